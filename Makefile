@@ -1,0 +1,48 @@
+# ============================================================================
+# Makefile : netlists, benches and tests of the Quavel PLL
+# ============================================================================
+
+CONFIG  := signoff/quavel.toml
+CORNER  ?= tt
+PYTHON  ?= python3
+SIM     := signoff sim $(CONFIG)
+RUNS    := build/signoff/quavel.sim
+
+.PHONY: all netlist lock vco blocks plots unit test clean
+
+all: netlist
+
+# Netlists
+netlist:
+	tclsh scripts/netlist.tcl
+
+# Main job: lock the transistor loop at one corner and plot it
+lock: netlist
+	$(SIM) loop --corner $(CORNER)
+	$(PYTHON) scripts/plots.py lock $(RUNS).loop/spec/loop/$(CORNER)/lock.csv doc/lock_transient.png "loop bench, $(CORNER), schematic"
+
+vco: netlist
+	$(SIM) vco --corner $(CORNER)
+	$(PYTHON) scripts/plots.py tuning $(RUNS).vco/spec/vco/$(CORNER)/tuning.csv doc/tuning_curves.png "vco bench, $(CORNER), schematic"
+
+# Block design benches (no row reads them)
+blocks: netlist
+	$(SIM) divider --corner $(CORNER)
+	$(SIM) pfdcp --corner $(CORNER)
+	$(SIM) clkbuf --corner $(CORNER)
+
+# Unit tests of the measurement and plot code
+unit:
+	tclsh tests/measure.test
+	$(PYTHON) -m pytest -q tests
+
+# Whole check: build from source, sign off every configuration, show what is open
+test: unit netlist
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,165 @@
+# ============================================================================
+# bench.tcl : ngspice runs for the command benches
+# ============================================================================
+
+package require Tcl 8.6
+package provide quavel::bench 1.0
+
+namespace eval bench {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable corner {}
+}
+
+# ---------------------------------------------------------------------------
+# Corner and run folder from signoff's environment
+# ---------------------------------------------------------------------------
+proc bench::setup {} {
+    variable corner
+    global env
+    foreach key {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP} {
+        if {![info exists env($key)] || $env($key) eq ""} {
+            error "bench: $key is not set; run the bench through signoff"
+        }
+    }
+    foreach key {SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![file readable $env($key)]} { error "bench: $key names a missing file: $env($key)" }
+    }
+    dict set corner name   $env(SIGNOFF_CORNER)
+    dict set corner vdd    $env(SIGNOFF_VDD)
+    dict set corner temp   $env(SIGNOFF_TEMP)
+    dict set corner header $env(SIGNOFF_HEADER)
+    dict set corner cells  $env(SIGNOFF_NETLIST)
+    dict set corner dir    $env(SIGNOFF_DIR)
+    foreach key {RES_SCALE CAP_SCALE CWIRE VTH_SIGMA_FIN} {
+        if {[info exists env(SIGNOFF_$key)]} {
+            dict set corner [string tolower $key] $env(SIGNOFF_$key)
+        }
+    }
+    file mkdir $env(SIGNOFF_DIR)
+    cd $env(SIGNOFF_DIR)
+    write_spiceinit
+    return $corner
+}
+
+proc bench::write_spiceinit {} {
+    global env
+    if {![info exists env(PDK_ROOT)]} { error "bench: PDK_ROOT is not set" }
+    set osdi [file join $env(PDK_ROOT) asap7 models osdi bsimcmg.osdi]
+    if {![file readable $osdi]} { error "bench: no BSIM-CMG model at $osdi" }
+    set handle [open .spiceinit w]
+    puts $handle "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nosdi $osdi"
+    close $handle
+}
+
+proc bench::corner {key} {
+    variable corner
+    if {![dict exists $corner $key]} { error "bench: corner has no $key" }
+    return [dict get $corner $key]
+}
+
+# ---------------------------------------------------------------------------
+# Level netlists above the leaves
+# ---------------------------------------------------------------------------
+proc bench::level {name} {
+    variable root
+    set path [file join $root build netlist $name.spice]
+    if {![file readable $path]} { error "bench: missing netlist $path (run make netlist)" }
+    return $path
+}
+
+# ---------------------------------------------------------------------------
+# Deck: title, corner header, leaves, levels, body
+# ---------------------------------------------------------------------------
+proc bench::write_deck {file title levels body} {
+    set lines [list $title ".include [corner header]" ".include [corner cells]"]
+    foreach level $levels { lappend lines ".include [level $level]" }
+    lappend lines $body ".end"
+    set handle [open $file w]
+    puts $handle [join $lines \n]
+    close $handle
+    return $file
+}
+
+# ---------------------------------------------------------------------------
+# One ngspice run; any abort is an error
+# ---------------------------------------------------------------------------
+proc bench::ngspice {deck} {
+    set log [file rootname $deck].log
+    set status [catch {exec ngspice -b $deck -o $log 2>@1} message]
+    if {![file exists $log]} { error "bench: ngspice left no log for $deck: $message" }
+    set handle [open $log r]
+    set text [read $handle]
+    close $handle
+    foreach pattern {
+        {[Tt]imestep too small} {simulation\(s\) aborted} {[Ee]rror:} {[Ff]atal}
+        {doAnalyses: } {run simulation\(s\) aborted} {Circuit not parsed}
+        {unknown subckt} {could not find a valid modelname}
+    } {
+        if {[regexp -line -- "^.*$pattern.*\$" $text line]} {
+            error "bench: ngspice failed on $deck: [string trim $line] (log $log)"
+        }
+    }
+    if {$status && ![regexp {Total analysis time|Total elapsed time} $text]} {
+        error "bench: ngspice exited with an error on $deck: $message"
+    }
+    return $text
+}
+
+# Values printed by 'print' or 'meas' as NAME = NUMBER
+proc bench::log_value {text name} {
+    if {![regexp -line -nocase -- "^\\s*$name\\s*=\\s*(\\S+)" $text -> value]} {
+        error "bench: no value $name in the ngspice log"
+    }
+    if {![string is double -strict $value]} { error "bench: $name is not a number: $value" }
+    return $value
+}
+
+# ---------------------------------------------------------------------------
+# wrdata files: time and one column for each vector
+# ---------------------------------------------------------------------------
+proc bench::read_wrdata {path count} {
+    if {![file readable $path]} { error "bench: no waveform file $path" }
+    set handle [open $path r]
+    set columns {}
+    for {set index 0} {$index <= $count} {incr index} { lappend columns {} }
+    set number 0
+    while {[gets $handle line] >= 0} {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {$fields eq {}} continue
+        if {$number == 1 && ![string is double -strict [lindex $fields 0]]} continue
+        if {[llength $fields] != $count + 1} {
+            close $handle
+            error "bench: $path line $number has [llength $fields] fields, not [expr {$count + 1}]"
+        }
+        for {set index 0} {$index <= $count} {incr index} {
+            set value [lindex $fields $index]
+            if {![string is double -strict $value]} {
+                close $handle
+                error "bench: $path line $number: '$value' is not a number"
+            }
+            lset columns $index end+1 $value
+        }
+    }
+    close $handle
+    if {[llength [lindex $columns 0]] < 2} { error "bench: $path holds no waveform" }
+    return $columns
+}
+
+# ---------------------------------------------------------------------------
+# Figures for signoff
+# ---------------------------------------------------------------------------
+proc bench::figure {name value {format %.4g}} {
+    if {![string is double -strict $value]} { error "bench: figure $name is not a number: $value" }
+    puts "$name = [format $format $value]"
+}
+
+# Run a bench body; any error ends the command with a non-zero exit
+proc bench::main {body} {
+    if {[catch {uplevel #0 $body} message options]} {
+        puts stderr "bench failed: $message"
+        if {[info exists ::env(QUAVEL_DEBUG)]} { puts stderr [dict get $options -errorinfo] }
+        exit 1
+    }
+    exit 0
+}

@@ -1,0 +1,340 @@
+# ============================================================================
+# loop.tcl : closed-loop lock of the PLL at one corner
+# ============================================================================
+# The whole transistor deck runs at about 12 s of CPU for each simulated ns,
+# so a lock from a phase error and a settled 150 ps step (about 800 ns) is
+# several hours. The bench therefore uses the two-run form: a settling run
+# with the ring and dividers behavioural (fitted here, at this corner, to
+# transistor runs of the ring with its loads) and transistor pump, detector,
+# filter and bias; then ten reference cycles of the whole transistor core,
+# started in lock, which give the count and the sign of the correction.
+
+source [file join [pwd] scripts bench.tcl]
+source [file join [pwd] scripts measure.tcl]
+
+# ---------------------------------------------------------------------------
+# Loop settings
+# ---------------------------------------------------------------------------
+set ratio        18
+set msel         {1 1}
+set pump_code    9
+set trim_code    16
+set fref         250e6
+set window_low   0.30
+set window_guard 0.15
+set initial_error 100e-12
+set step_delay   150e-12
+set settle_time  400e-9
+set after_step   480e-9
+set lock_cycles  20
+set count_cycles 10
+set transistor_error 20e-12
+
+# ---------------------------------------------------------------------------
+# Control bits as bench sources
+# ---------------------------------------------------------------------------
+proc bit_sources {band} {
+    global msel pump_code trim_code
+    set lines {}
+    set levels [dict create]
+    for {set bit 0} {$bit < 3} {incr bit} { dict set levels band$bit [expr {($band >> $bit) & 1}] }
+    for {set bit 0} {$bit < 4} {incr bit} { dict set levels icp$bit [expr {($pump_code >> $bit) & 1}] }
+    dict set levels msel0 [lindex $msel 0]
+    dict set levels msel1 [lindex $msel 1]
+    for {set phase 0} {$phase < 8} {incr phase} {
+        for {set bit 0} {$bit < 5} {incr bit} {
+            dict set levels t${phase}_$bit [expr {($trim_code >> $bit) & 1}]
+        }
+    }
+    foreach name {dsel0 dsel1 dsel2 chop vctl_hold} { dict set levels $name 0 }
+    dict set levels en 1
+    dict for {name level} $levels {
+        lappend lines [format "V%-10s %-10s 0 %s" $name $name [expr {$level ? "{vdd}" : "0"}]]
+    }
+    return [join $lines \n]
+}
+
+proc trim_nodes {} {
+    set nodes {}
+    for {set phase 0} {$phase < 8} {incr phase} {
+        for {set bit 0} {$bit < 5} {incr bit} { lappend nodes t${phase}_$bit }
+    }
+    return $nodes
+}
+
+# Output loads of the PHY: kit INVx8 and 15 fF of routing on every phase
+proc phase_loads {} {
+    set lines {}
+    for {set phase 0} {$phase < 8} {incr phase} {
+        lappend lines "Xload$phase 0 vdd ph$phase phy$phase INVx8_ASAP7_75t_R"
+        lappend lines "Croute$phase ph$phase 0 15f"
+    }
+    return [join $lines \n]
+}
+
+# Reference clock: PWL edges of 15 ps through a source resistance and a kit buffer
+proc reference_source {edges stop} {
+    set points [list 0 0]
+    set half [expr {0.5 / $::fref}]
+    foreach edge $edges {
+        if {$edge <= 20e-12} { error "loop: reference edge at $edge s is too early" }
+        lappend points [format %.6e [expr {$edge - 7.5e-12}]] 0
+        lappend points [format %.6e [expr {$edge + 7.5e-12}]] {vdd}
+        lappend points [format %.6e [expr {$edge + $half - 7.5e-12}]] {vdd}
+        lappend points [format %.6e [expr {$edge + $half + 7.5e-12}]] 0
+    }
+    lappend points [format %.6e $stop] 0
+    set text "Vrefsrc refsrc 0 pwl("
+    foreach {time value} $points { append text "\n+ $time $value" }
+    append text ")\nRrefsrc refsrc refin 100\nXrefbuf 0 vdd refin ref BUFx4_ASAP7_75t_R"
+    return $text
+}
+
+# ---------------------------------------------------------------------------
+# Fit: ring frequency and divider delay on transistors
+# ---------------------------------------------------------------------------
+proc osc_deck {name band vctl stop} {
+    set trims [join [trim_nodes] " "]
+    set body [join [list \
+        "Vdd vdd 0 {vdd}" \
+        [bit_sources $band] \
+        "Vctl vctl 0 $vctl" \
+        "Xbias en iref_cp iref_vco vmid vdd 0 bias" \
+        "* pump reference load as the pump presents it" \
+        "Ncpload iref_cp iref_cp vdd vdd pmos_lvt l=40n nfin=2" \
+        "Xosc vctl band0 band1 band2 en iref_vco msel0 msel1 $trims ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 div vdd 0 pll_osc" \
+        [phase_loads] \
+        "Xdivload 0 vdd div divload BUFx4_ASAP7_75t_R" \
+        ".ic v(xosc.op0)={vdd} v(xosc.on0)=$vctl" \
+        ".option method=trap" \
+        ".tran 2p $stop" \
+        ".control" \
+        "run" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "wrdata $name.dat v(ph0) v(div)" \
+        ".endc"] \n]
+    bench::write_deck $name.cir "loop fit $name" {vco_ring pll_osc} $body
+    return $name.cir
+}
+
+proc run_osc {name band vctl stop} {
+    set deck [osc_deck $name $band $vctl $stop]
+    bench::ngspice $deck
+    lassign [bench::read_wrdata $name.dat 2] time ph0 div
+    set half [expr {[bench::corner vdd] / 2.0}]
+    set edges [measure::crossings $time $ph0 $half rise]
+    set settled {}
+    foreach edge $edges { if {$edge > 1.0e-9} { lappend settled $edge } }
+    if {[llength $settled] < 4} { error "loop: ring in band $band at vctl $vctl V gave [llength $settled] edges" }
+    return [list [measure::frequency $settled] $time $ph0 $div $edges]
+}
+
+proc ring_frequency {band vctl} {
+    set name [format "fit_b%d_%03d" $band [expr {round($vctl * 1000)}]]
+    return [lindex [run_osc $name $band $vctl 3.0e-9] 0]
+}
+
+# ---------------------------------------------------------------------------
+# Band search at the middle of the window, as the logic does it
+# ---------------------------------------------------------------------------
+proc pick_band {target middle} {
+    set band 0
+    set cache [dict create]
+    foreach bit {4 2 1} {
+        set trial [expr {$band | $bit}]
+        dict set cache $trial [ring_frequency $trial $middle]
+        # A higher band is slower; keep the bit while the ring is still fast enough
+        if {[dict get $cache $trial] >= $target} { set band $trial }
+    }
+    if {![dict exists $cache $band]} { dict set cache $band [ring_frequency $band $middle] }
+    set neighbour [expr {$band + 1}]
+    if {$neighbour <= 7} {
+        if {![dict exists $cache $neighbour]} { dict set cache $neighbour [ring_frequency $neighbour $middle] }
+        if {abs([dict get $cache $neighbour] - $target) < abs([dict get $cache $band] - $target)} {
+            set band $neighbour
+        }
+    }
+    return [list $band $cache]
+}
+
+# Lock point by linear interpolation of a falling tuning curve
+proc lock_point {points target} {
+    set points [lsort -real -index 0 $points]
+    foreach lower [lrange $points 0 end-1] upper [lrange $points 1 end] {
+        lassign $lower v1 f1
+        lassign $upper v2 f2
+        if {($f1 - $target) * ($f2 - $target) <= 0 && $f1 != $f2} {
+            return [expr {$v1 + ($target - $f1) * ($v2 - $v1) / ($f2 - $f1)}]
+        }
+    }
+    error "loop: $target Hz lies outside the fitted tuning points"
+}
+
+# ---------------------------------------------------------------------------
+# Settling run: behavioural ring and dividers, transistor pump and detector
+# ---------------------------------------------------------------------------
+proc settle_deck {points vlock fnom delay_cycles phase0 ref_edges stop} {
+    global ratio
+    set table {}
+    foreach point [lsort -real -index 0 $points] {
+        lassign $point vctl frequency
+        lappend table [format %.5f $vctl] [format %.6e [expr {$frequency - $fnom}]]
+    }
+    set body [join [list \
+        "Vdd vdd 0 {vdd}" \
+        [bit_sources 0] \
+        [reference_source $ref_edges $stop] \
+        "Xbias en iref_cp iref_vco vmid vdd 0 bias" \
+        "* ring reference load as the ring bias presents it" \
+        "Nvcoload iref_vco iref_vco vdd vdd pmos_lvt l=40n nfin=2" \
+        "Xhold vctl_hold vmid vctl vdd 0 vhold" \
+        "Xlpf vctl 0 lpf" \
+        "Xpfd ref div up upb dn dnb win vdd 0 pfd" \
+        "Xcp up upb dn dnb icp0 icp1 icp2 icp3 iref_cp en vctl vdd 0 cp" \
+        "* ring phase less the nominal phase, in cycles, fitted tuning curve" \
+        "Bphase 0 phase I = pwl(v(vctl), [join $table {, }])" \
+        "Cphase phase 0 1" \
+        "* divider edge when the ring phase passes each multiple of N, after the fitted delay" \
+        "Bdiv divraw 0 V = {vdd}/2*(1+tanh(40*sin(2*pi*(($fnom*time + v(phase))/$ratio - $delay_cycles))))" \
+        "Xdivbuf 0 vdd divraw div BUFx4_ASAP7_75t_R" \
+        ".ic v(vctl)=$vlock v(xlpf.zero)=$vlock v(phase)=$phase0" \
+        ".option method=trap" \
+        ".tran 5p $stop" \
+        ".control" \
+        "run" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "wrdata settle.dat v(ref) v(div) v(vctl)" \
+        ".endc"] \n]
+    bench::write_deck settle.cir "loop settling run" {} $body
+    return settle.cir
+}
+
+# ---------------------------------------------------------------------------
+# Transistor run: the whole core, started in lock
+# ---------------------------------------------------------------------------
+proc core_deck {band vlock ref_edges stop} {
+    set trims [join [trim_nodes] " "]
+    set body [join [list \
+        "Vdd vdd 0 {vdd}" \
+        [bit_sources $band] \
+        [reference_source $ref_edges $stop] \
+        "Xcore ref div band0 band1 band2 icp0 icp1 icp2 icp3 msel0 msel1 $trims dsel0 dsel1 dsel2 chop en vctl_hold ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 dout win vdd 0 pll_core" \
+        [phase_loads] \
+        ".ic v(xcore.vctl)=$vlock v(xcore.xlpf.zero)=$vlock v(xcore.xosc.op0)={vdd} v(xcore.xosc.on0)=$vlock" \
+        ".option method=trap" \
+        ".tran 2p $stop" \
+        ".control" \
+        "run" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "wrdata core.dat v(ref) v(div) v(ph0) v(xcore.vctl)" \
+        ".endc"] \n]
+    bench::write_deck core.cir "loop transistor run" {vco_ring pll_osc pll_core} $body
+    return core.cir
+}
+
+proc cpu_seconds {script} {
+    set start [clock milliseconds]
+    uplevel 1 $script
+    return [expr {([clock milliseconds] - $start) / 1000.0}]
+}
+
+# ---------------------------------------------------------------------------
+# Bench
+# ---------------------------------------------------------------------------
+bench::main {
+    bench::setup
+    set vdd [bench::corner vdd]
+    set half [expr {$vdd / 2.0}]
+    set target [expr {$ratio * $fref}]
+    set window_high [expr {$vdd - $window_guard}]
+    set middle [expr {($window_low + $window_high) / 2.0}]
+
+    # Band and tuning points around the lock point
+    set fit_cpu [cpu_seconds {
+        lassign [pick_band $target $middle] band cache
+        set points [list [list $middle [dict get $cache $band]]]
+        foreach offset {-0.08 -0.04 0.04 0.08} {
+            set vctl [expr {$middle + $offset}]
+            lappend points [list $vctl [ring_frequency $band $vctl]]
+        }
+        set vlock [lock_point $points $target]
+
+        # Divider delay and first edges at the lock point
+        lassign [run_osc lockpoint $band $vlock 12.0e-9] flock time ph0 div ring_edges
+        set div_edges [measure::crossings $time $div $half rise]
+        set div_edges [lrange $div_edges 0 end]
+        if {[llength $div_edges] < 2} { error "loop: the divider gave [llength $div_edges] edges at the lock point" }
+    }]
+    set last_div [lindex $div_edges end]
+    set previous {}
+    foreach edge $ring_edges { if {$edge < $last_div} { set previous $edge } }
+    set chain_delay [expr {$last_div - $previous}]
+    set delay_cycles [expr {$chain_delay * $target / $ratio}]
+
+    # Settling run from a preset phase error, then the reference step
+    set period [expr {1.0 / $fref}]
+    set first_ref 2.0e-9
+    set stop [expr {$settle_time + $after_step}]
+    set ref_edges {}
+    for {set edge $first_ref} {$edge < $stop - $period} {set edge [expr {$edge + $period}]} {
+        if {$edge >= $settle_time} {
+            lappend ref_edges [expr {$edge + $step_delay}]
+        } else {
+            lappend ref_edges $edge
+        }
+    }
+    # div edges at first_ref + initial_error: the reference leads
+    set phase0 [expr {$ratio * ($delay_cycles + 1.0) - $target * ($first_ref + $initial_error)}]
+    set settle_cpu [cpu_seconds {
+        bench::ngspice [settle_deck $points $vlock $target $delay_cycles $phase0 $ref_edges $stop]
+    }]
+    lassign [bench::read_wrdata settle.dat 3] time ref div vctl
+    set ref_times [measure::crossings $time $ref $half rise]
+    set div_times [measure::crossings $time $div $half rise]
+    set lock_error [measure::lock_error $ref_times $div_times $lock_cycles]
+    set errors [measure::phase_errors $ref_times $div_times]
+
+    # Lock transient for the plot
+    set handle [open lock.csv w]
+    puts $handle "time_ns,vctl_v,phase_error_ps"
+    set index 0
+    set count [llength $time]
+    foreach edge $ref_times error $errors {
+        while {$index < $count - 1 && [lindex $time $index] < $edge} { incr index }
+        puts $handle [format "%.3f,%.5f,%.2f" [expr {$edge * 1e9}] [lindex $vctl $index] [expr {$error * 1e12}]]
+    }
+    close $handle
+
+    # Transistor run, started in lock with the reference a little ahead
+    set core_edges {}
+    set first [lindex $div_edges 0]
+    for {set cycle 0} {$cycle < $count_cycles + 2} {incr cycle} {
+        lappend core_edges [expr {$first + $cycle * $period - $transistor_error}]
+    }
+    set core_stop [expr {[lindex $core_edges end] + 0.5 * $period}]
+    set core_cpu [cpu_seconds { bench::ngspice [core_deck $band $vlock $core_edges $core_stop] }]
+    lassign [bench::read_wrdata core.dat 4] time ref div ph0 vctl_core
+    set ref_times [measure::crossings $time $ref $half rise]
+    set div_times [measure::crossings $time $div $half rise]
+    set ph0_times [measure::crossings $time $ph0 $half rise]
+    set count_error [measure::count_error $ph0_times $ref_times $count_cycles $ratio]
+    set core_errors [measure::phase_errors $ref_times $div_times]
+
+    # Figures
+    bench::figure lock_error_ps [expr {$lock_error * 1e12}]
+    bench::figure count_error $count_error %d
+    bench::figure band $band %d
+    bench::figure vctl_lock_v $vlock
+    bench::figure ring_lock_ghz [expr {$flock / 1e9}]
+    bench::figure chain_delay_ps [expr {$chain_delay * 1e12}]
+    bench::figure settle_static_error_ps [expr {[lindex $errors end] * 1e12}]
+    bench::figure core_error_first_ps [expr {[lindex $core_errors 1] * 1e12}]
+    bench::figure core_error_last_ps [expr {[lindex $core_errors end] * 1e12}]
+    bench::figure fit_cpu_s $fit_cpu
+    bench::figure settle_cpu_s $settle_cpu
+    bench::figure core_cpu_s $core_cpu
+    bench::figure core_cpu_s_per_ns [expr {$core_cpu / ($core_stop * 1e9)}]
+}
