@@ -47,7 +47,7 @@ proc bench::write_spiceinit {} {
     set osdi [file join $env(PDK_ROOT) asap7 models osdi bsimcmg.osdi]
     if {![file readable $osdi]} { error "bench: no BSIM-CMG model at $osdi" }
     set handle [open .spiceinit w]
-    puts $handle "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nosdi $osdi"
+    puts $handle "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset wr_singlescale\nset wr_vecnames\nosdi $osdi"
     close $handle
 }
 
@@ -81,11 +81,9 @@ proc bench::write_deck {file title levels body} {
 }
 
 # ---------------------------------------------------------------------------
-# One ngspice run; any abort is an error
+# ngspice runs; any abort is an error
 # ---------------------------------------------------------------------------
-proc bench::ngspice {deck} {
-    set log [file rootname $deck].log
-    set status [catch {exec ngspice -b $deck -o $log 2>@1} message]
+proc bench::check_log {deck log message} {
     if {![file exists $log]} { error "bench: ngspice left no log for $deck: $message" }
     set handle [open $log r]
     set text [read $handle]
@@ -99,10 +97,51 @@ proc bench::ngspice {deck} {
             error "bench: ngspice failed on $deck: [string trim $line] (log $log)"
         }
     }
-    if {$status && ![regexp {Total analysis time|Total elapsed time} $text]} {
+    if {![regexp {Total analysis time|Total elapsed time|Simulation executed} $text] && $message ne ""} {
         error "bench: ngspice exited with an error on $deck: $message"
     }
     return $text
+}
+
+# One deck in the background; bench::ngspice_finish waits for it
+proc bench::ngspice_start {deck} {
+    set log [file rootname $deck].log
+    file delete -force $log
+    return [list $deck [open [list | ngspice -b $deck -o $log 2>@1] r]]
+}
+
+proc bench::ngspice_finish {run} {
+    lassign $run deck pipe
+    read $pipe
+    set message ""
+    if {[catch {close $pipe} message]} { if {$message eq ""} { set message "exit status non-zero" } }
+    return [bench::check_log $deck [file rootname $deck].log $message]
+}
+
+proc bench::ngspice {deck} {
+    return [lindex [bench::ngspice_all [list $deck]] 0]
+}
+
+# Several decks at once, one thread each; returns their logs in order
+proc bench::ngspice_all {decks} {
+    set pipes {}
+    foreach deck $decks {
+        set log [file rootname $deck].log
+        file delete -force $log
+        lappend pipes [open [list | ngspice -b $deck -o $log 2>@1] r]
+    }
+    set messages {}
+    foreach pipe $pipes {
+        read $pipe
+        set message ""
+        if {[catch {close $pipe} message]} { if {$message eq ""} { set message "exit status non-zero" } }
+        lappend messages $message
+    }
+    set texts {}
+    foreach deck $decks message $messages {
+        lappend texts [bench::check_log $deck [file rootname $deck].log $message]
+    }
+    return $texts
 }
 
 # Values printed by 'print' or 'meas' as NAME = NUMBER
@@ -127,14 +166,25 @@ proc bench::read_wrdata {path count} {
         incr number
         set fields [regexp -all -inline {\S+} $line]
         if {$fields eq {}} continue
-        if {$number == 1 && ![string is double -strict [lindex $fields 0]]} continue
+        # wr_vecnames header: one name for each column
+        if {$number == 1 && [regexp {^[A-Za-z]} [lindex $fields 0]]} {
+            if {[llength $fields] != $count + 1} {
+                close $handle
+                error "bench: $path header has [llength $fields] fields, not [expr {$count + 1}]"
+            }
+            if {[lsearch -regexp $fields {^[-+.0-9]}] >= 0} {
+                close $handle
+                error "bench: $path has a garbled header: $line"
+            }
+            continue
+        }
         if {[llength $fields] != $count + 1} {
             close $handle
             error "bench: $path line $number has [llength $fields] fields, not [expr {$count + 1}]"
         }
         for {set index 0} {$index <= $count} {incr index} {
             set value [lindex $fields $index]
-            if {![string is double -strict $value]} {
+            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
                 close $handle
                 error "bench: $path line $number: '$value' is not a number"
             }

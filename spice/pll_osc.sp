@@ -31,11 +31,15 @@ Xbuf7   on3 op3 t7_0 t7_1 t7_2 t7_3 t7_4 ph7 vdd vss          clkbuf
 * ----------------------------------------------------------------------------
 * Feedback divider
 * ----------------------------------------------------------------------------
-* stages 1 to 3 carry dummy converters so every ring node sees the same load
+* stages 1 to 3 carry dummy converters, each into a divide-by-2 as the real
+* one is, so every ring node sees the same load
 Xd2s0   op0 on0 fbclk en vdd vss                              d2s
 Xd2s1   op1 on1 dummy1 en vdd vss                             d2s
 Xd2s2   op2 on2 dummy2 en vdd vss                             d2s
 Xd2s3   op3 on3 dummy3 en vdd vss                             d2s
 Xdiv2   fbclk half halfb vdd vss                              div2
+Xdummy1 dummy1 dhalf1 dhalfb1 vdd vss                         div2
+Xdummy2 dummy2 dhalf2 dhalfb2 vdd vss                         div2
+Xdummy3 dummy3 dhalf3 dhalfb3 vdd vss                         div2
 Xdivm   half msel0 msel1 div vdd vss                          div_m
 .ends pll_osc

@@ -17,7 +17,7 @@ source [file join [pwd] scripts measure.tcl]
 # ---------------------------------------------------------------------------
 set ratio        18
 set msel         {1 1}
-set pump_code    9
+set pump_code    3
 set trim_code    16
 set fref         250e6
 set window_low   0.30
@@ -29,6 +29,7 @@ set after_step   480e-9
 set lock_cycles  20
 set count_cycles 10
 set transistor_error 20e-12
+set fit_parallel 4
 
 # ---------------------------------------------------------------------------
 # Control bits as bench sources
@@ -72,22 +73,52 @@ proc phase_loads {} {
     return [join $lines \n]
 }
 
-# Reference clock: PWL edges of 15 ps through a source resistance and a kit buffer
-proc reference_source {edges stop} {
+# Reference clock: PWL edges of 40 ps through a source resistance and a kit
+# buffer. With 15 ps source edges the whole-core run aborts at a falling
+# reference edge (timestep too small), although the kit buffer's own edge is
+# what the detector sees either way.
+proc reference_source {pulses stop} {
     set points [list 0 0]
-    set half [expr {0.5 / $::fref}]
-    foreach edge $edges {
-        if {$edge <= 20e-12} { error "loop: reference edge at $edge s is too early" }
-        lappend points [format %.6e [expr {$edge - 7.5e-12}]] 0
-        lappend points [format %.6e [expr {$edge + 7.5e-12}]] {vdd}
-        lappend points [format %.6e [expr {$edge + $half - 7.5e-12}]] {vdd}
-        lappend points [format %.6e [expr {$edge + $half + 7.5e-12}]] 0
+    set high [bench::corner vdd]
+    set last 0
+    foreach pulse $pulses {
+        lassign $pulse rise fall
+        if {$rise - 20e-12 <= $last || $fall - 20e-12 <= $rise + 20e-12} {
+            error "loop: reference pulse $rise to $fall s overlaps the one before"
+        }
+        lappend points [format %.6e [expr {$rise - 20e-12}]] 0
+        lappend points [format %.6e [expr {$rise + 20e-12}]] $high
+        lappend points [format %.6e [expr {$fall - 20e-12}]] $high
+        lappend points [format %.6e [expr {$fall + 20e-12}]] 0
+        set last [expr {$fall + 20e-12}]
     }
+    if {$stop <= $last} { error "loop: reference ends after the run" }
     lappend points [format %.6e $stop] 0
     set text "Vrefsrc refsrc 0 pwl("
     foreach {time value} $points { append text "\n+ $time $value" }
     append text ")\nRrefsrc refsrc refin 100\nXrefbuf 0 vdd refin ref BUFx4_ASAP7_75t_R"
     return $text
+}
+
+# Rising edges of a periodic reference as pulses of half a period
+proc periodic_pulses {edges} {
+    set half [expr {0.5 / $::fref}]
+    set pulses {}
+    foreach edge $edges { lappend pulses [list $edge [expr {$edge + $half}]] }
+    return $pulses
+}
+
+# Start-up state of the detector's dynamic nodes and the bias loops; without
+# it the operating point of the self-biased loops fails
+proc start_state {prefix} {
+    set vdd [bench::corner vdd]
+    set gate [expr {$vdd - 0.27}]
+    set lines {}
+    lappend lines [format ".ic v(%sxpfd.xu)=%s v(%sxpfd.xd)=%s v(%sxpfd.ybu)=%s v(%sxpfd.ybd)=%s v(%sxpfd.ok)=%s v(%sxpfd.miss)=0" \
+        $prefix $vdd $prefix $vdd $prefix $vdd $prefix $vdd $prefix $vdd $prefix]
+    lappend lines [format ".nodeset v(%sxbias.vp)=%s v(%sxbias.nb)=0.28 v(%sxbias.kick)=0 v(%sxcp.vbp)=%s v(%sxcp.vbn)=0.28" \
+        $prefix $gate $prefix $prefix $prefix $gate $prefix]
+    return [join $lines \n]
 }
 
 # ---------------------------------------------------------------------------
@@ -105,8 +136,10 @@ proc osc_deck {name band vctl stop} {
         "Xosc vctl band0 band1 band2 en iref_vco msel0 msel1 $trims ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 div vdd 0 pll_osc" \
         [phase_loads] \
         "Xdivload 0 vdd div divload BUFx4_ASAP7_75t_R" \
-        ".ic v(xosc.op0)={vdd} v(xosc.on0)=$vctl" \
-        ".option method=trap" \
+        "* a current pulse across one stage starts the ring; .ic on a ring node fails the operating point" \
+        "Ikick xosc.on0 xosc.op0 pwl(0 0 5p 20u 25p 20u 30p 0)" \
+        "* the d2s mirrors leave the operating point singular without rshunt" \
+        ".option method=trap rshunt=1e9" \
         ".tran 2p $stop" \
         ".control" \
         "run" \
@@ -118,44 +151,48 @@ proc osc_deck {name band vctl stop} {
     return $name.cir
 }
 
-proc run_osc {name band vctl stop} {
-    set deck [osc_deck $name $band $vctl $stop]
-    bench::ngspice $deck
+# Frequency and waveforms of finished fit runs
+proc read_osc {name} {
     lassign [bench::read_wrdata $name.dat 2] time ph0 div
     set half [expr {[bench::corner vdd] / 2.0}]
     set edges [measure::crossings $time $ph0 $half rise]
     set settled {}
     foreach edge $edges { if {$edge > 1.0e-9} { lappend settled $edge } }
-    if {[llength $settled] < 4} { error "loop: ring in band $band at vctl $vctl V gave [llength $settled] edges" }
+    if {[llength $settled] < 4} { error "loop: fit run $name gave [llength $settled] ring edges" }
     return [list [measure::frequency $settled] $time $ph0 $div $edges]
 }
 
-proc ring_frequency {band vctl} {
-    set name [format "fit_b%d_%03d" $band [expr {round($vctl * 1000)}]]
-    return [lindex [run_osc $name $band $vctl 3.0e-9] 0]
+# Ring frequency at a list of {band vctl} points, run side by side
+proc ring_frequencies {points} {
+    global fit_parallel
+    set decks {}
+    set names {}
+    foreach point $points {
+        lassign $point band vctl
+        set name [format "fit_b%d_%03d" $band [expr {round($vctl * 1000)}]]
+        lappend names $name
+        lappend decks [osc_deck $name $band $vctl 3.0e-9]
+    }
+    for {set first 0} {$first < [llength $decks]} {incr first $fit_parallel} {
+        bench::ngspice_all [lrange $decks $first [expr {$first + $fit_parallel - 1}]]
+    }
+    set result {}
+    foreach name $names { lappend result [lindex [read_osc $name] 0] }
+    return $result
 }
 
-# ---------------------------------------------------------------------------
-# Band search at the middle of the window, as the logic does it
-# ---------------------------------------------------------------------------
+# Band search: the band whose ring is nearest the target at mid-window
 proc pick_band {target middle} {
-    set band 0
-    set cache [dict create]
-    foreach bit {4 2 1} {
-        set trial [expr {$band | $bit}]
-        dict set cache $trial [ring_frequency $trial $middle]
-        # A higher band is slower; keep the bit while the ring is still fast enough
-        if {[dict get $cache $trial] >= $target} { set band $trial }
-    }
-    if {![dict exists $cache $band]} { dict set cache $band [ring_frequency $band $middle] }
-    set neighbour [expr {$band + 1}]
-    if {$neighbour <= 7} {
-        if {![dict exists $cache $neighbour]} { dict set cache $neighbour [ring_frequency $neighbour $middle] }
-        if {abs([dict get $cache $neighbour] - $target) < abs([dict get $cache $band] - $target)} {
-            set band $neighbour
+    set points {}
+    for {set band 0} {$band < 8} {incr band} { lappend points [list $band $middle] }
+    set frequencies [ring_frequencies $points]
+    set best 0
+    for {set band 1} {$band < 8} {incr band} {
+        if {abs([lindex $frequencies $band] - $target) < abs([lindex $frequencies $best] - $target)} {
+            set best $band
         }
     }
-    return [list $band $cache]
+    return [list $best $frequencies]
 }
 
 # Lock point by linear interpolation of a falling tuning curve
@@ -184,7 +221,7 @@ proc settle_deck {points vlock fnom delay_cycles phase0 ref_edges stop} {
     set body [join [list \
         "Vdd vdd 0 {vdd}" \
         [bit_sources 0] \
-        [reference_source $ref_edges $stop] \
+        [reference_source [periodic_pulses $ref_edges] $stop] \
         "Xbias en iref_cp iref_vco vmid vdd 0 bias" \
         "* ring reference load as the ring bias presents it" \
         "Nvcoload iref_vco iref_vco vdd vdd pmos_lvt l=40n nfin=2" \
@@ -199,8 +236,10 @@ proc settle_deck {points vlock fnom delay_cycles phase0 ref_edges stop} {
         "Bdiv divraw 0 V = {vdd}/2*(1+tanh(40*sin(2*pi*(($fnom*time + v(phase))/$ratio - $delay_cycles))))" \
         "Xdivbuf 0 vdd divraw div BUFx4_ASAP7_75t_R" \
         ".ic v(vctl)=$vlock v(xlpf.zero)=$vlock v(phase)=$phase0" \
-        ".option method=trap" \
-        ".tran 5p $stop" \
+        [start_state ""] \
+        ".option method=trap rshunt=1e9" \
+        "* the detector's edges abort the run above a 3 ps step" \
+        ".tran 1p $stop 0 3p" \
         ".control" \
         "run" \
         "set wr_singlescale" \
@@ -214,28 +253,30 @@ proc settle_deck {points vlock fnom delay_cycles phase0 ref_edges stop} {
 # ---------------------------------------------------------------------------
 # Transistor run: the whole core, started in lock
 # ---------------------------------------------------------------------------
-proc core_deck {band vlock ref_edges stop} {
+proc core_deck {name band vlock pulses stop} {
     set trims [join [trim_nodes] " "]
     set body [join [list \
         "Vdd vdd 0 {vdd}" \
         [bit_sources $band] \
-        [reference_source $ref_edges $stop] \
+        [reference_source $pulses $stop] \
         "Xcore ref div band0 band1 band2 icp0 icp1 icp2 icp3 msel0 msel1 $trims dsel0 dsel1 dsel2 chop en vctl_hold ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 dout win vdd 0 pll_core" \
         [phase_loads] \
-        ".ic v(xcore.vctl)=$vlock v(xcore.xlpf.zero)=$vlock v(xcore.xosc.op0)={vdd} v(xcore.xosc.on0)=$vlock" \
-        ".option method=trap" \
-        ".tran 2p $stop" \
+        "Ikick xcore.xosc.on0 xcore.xosc.op0 pwl(0 0 5p 20u 25p 20u 30p 0)" \
+        ".ic v(xcore.vctl)=$vlock v(xcore.xlpf.zero)=$vlock" \
+        [start_state xcore.] \
+        ".option method=trap rshunt=1e9" \
+        ".tran 1p $stop 0 2p" \
         ".control" \
         "run" \
         "set wr_singlescale" \
         "set wr_vecnames" \
-        "wrdata core.dat v(ref) v(div) v(ph0) v(xcore.vctl)" \
+        "wrdata $name.dat v(ref) v(div) v(ph0) v(xcore.vctl)" \
         ".endc"] \n]
-    bench::write_deck core.cir "loop transistor run" {vco_ring pll_osc pll_core} $body
-    return core.cir
+    bench::write_deck $name.cir "loop transistor run $name" {vco_ring pll_osc pll_core} $body
+    return $name.cir
 }
 
-proc cpu_seconds {script} {
+proc wall_seconds {script} {
     set start [clock milliseconds]
     uplevel 1 $script
     return [expr {([clock milliseconds] - $start) / 1000.0}]
@@ -253,19 +294,24 @@ bench::main {
     set middle [expr {($window_low + $window_high) / 2.0}]
 
     # Band and tuning points around the lock point
-    set fit_cpu [cpu_seconds {
-        lassign [pick_band $target $middle] band cache
-        set points [list [list $middle [dict get $cache $band]]]
-        foreach offset {-0.08 -0.04 0.04 0.08} {
-            set vctl [expr {$middle + $offset}]
-            lappend points [list $vctl [ring_frequency $band $vctl]]
+    set fit_wall [wall_seconds {
+        lassign [pick_band $target $middle] band band_frequencies
+        set points [list [list $middle [lindex $band_frequencies $band]]]
+        set offsets {-0.08 -0.04 0.04 0.08}
+        set trial {}
+        foreach offset $offsets { lappend trial [list $band [expr {$middle + $offset}]] }
+        foreach offset $offsets frequency [ring_frequencies $trial] {
+            lappend points [list [expr {$middle + $offset}] $frequency]
         }
         set vlock [lock_point $points $target]
 
         # Divider delay and first edges at the lock point
-        lassign [run_osc lockpoint $band $vlock 12.0e-9] flock time ph0 div ring_edges
-        set div_edges [measure::crossings $time $div $half rise]
-        set div_edges [lrange $div_edges 0 end]
+        bench::ngspice [osc_deck lockpoint $band $vlock 12.0e-9]
+        lassign [read_osc lockpoint] flock time ph0 div ring_edges
+        set div_edges {}
+        foreach edge [measure::crossings $time $div $half rise] {
+            if {$edge > 2.0e-9} { lappend div_edges $edge }
+        }
         if {[llength $div_edges] < 2} { error "loop: the divider gave [llength $div_edges] edges at the lock point" }
     }]
     set last_div [lindex $div_edges end]
@@ -288,9 +334,40 @@ bench::main {
     }
     # div edges at first_ref + initial_error: the reference leads
     set phase0 [expr {$ratio * ($delay_cycles + 1.0) - $target * ($first_ref + $initial_error)}]
-    set settle_cpu [cpu_seconds {
-        bench::ngspice [settle_deck $points $vlock $target $delay_cycles $phase0 $ref_edges $stop]
+
+    # Settling run in the background
+    set settle [bench::ngspice_start [settle_deck $points $vlock $target $delay_cycles $phase0 $ref_edges $stop]]
+
+    # Transistor run, started in lock. The divider gives one edge at power-up,
+    # before its count is regular; a first reference pulse right after it
+    # clears the detector. A short run finds that edge, a second finds the
+    # regular edges with the clearing pulse in place, and the last run puts
+    # the periodic reference a little ahead of them.
+    set run_wall [wall_seconds {
+        set pulses {}
+        bench::ngspice [core_deck corepower $band $vlock {} 1.5e-9]
+        lassign [bench::read_wrdata corepower.dat 4] time ref div
+        set early [measure::crossings $time $div $half rise]
+        if {[llength $early] > 0} {
+            set clear [expr {[lindex $early 0] + 30e-12}]
+            lappend pulses [list $clear [expr {$clear + 0.3e-9}]]
+        }
+        bench::ngspice [core_deck corestart $band $vlock $pulses 9.0e-9]
+        lassign [bench::read_wrdata corestart.dat 4] time ref div
+        set regular {}
+        foreach edge [measure::crossings $time $div $half rise] {
+            if {$pulses eq {} || $edge > [lindex $pulses 0 1] + 0.2e-9} { lappend regular $edge }
+        }
+        if {[llength $regular] < 1} { error "loop: no regular divider edge in the first 9 ns" }
+        for {set cycle 0} {$cycle < $count_cycles + 2} {incr cycle} {
+            set edge [expr {[lindex $regular 0] + $cycle * $period - $transistor_error}]
+            lappend pulses [list $edge [expr {$edge + 0.5 * $period}]]
+        }
+        set core_stop [expr {[lindex $pulses end 1] + 0.3 * $period}]
+        bench::ngspice [core_deck core $band $vlock $pulses $core_stop]
     }]
+    bench::ngspice_finish $settle
+
     lassign [bench::read_wrdata settle.dat 3] time ref div vctl
     set ref_times [measure::crossings $time $ref $half rise]
     set div_times [measure::crossings $time $div $half rise]
@@ -308,20 +385,13 @@ bench::main {
     }
     close $handle
 
-    # Transistor run, started in lock with the reference a little ahead
-    set core_edges {}
-    set first [lindex $div_edges 0]
-    for {set cycle 0} {$cycle < $count_cycles + 2} {incr cycle} {
-        lappend core_edges [expr {$first + $cycle * $period - $transistor_error}]
-    }
-    set core_stop [expr {[lindex $core_edges end] + 0.5 * $period}]
-    set core_cpu [cpu_seconds { bench::ngspice [core_deck $band $vlock $core_edges $core_stop] }]
     lassign [bench::read_wrdata core.dat 4] time ref div ph0 vctl_core
     set ref_times [measure::crossings $time $ref $half rise]
     set div_times [measure::crossings $time $div $half rise]
     set ph0_times [measure::crossings $time $ph0 $half rise]
     set count_error [measure::count_error $ph0_times $ref_times $count_cycles $ratio]
     set core_errors [measure::phase_errors $ref_times $div_times]
+    set core_move [expr {[lindex $vctl_core end] - [lindex $vctl_core 0]}]
 
     # Figures
     bench::figure lock_error_ps [expr {$lock_error * 1e12}]
@@ -333,8 +403,7 @@ bench::main {
     bench::figure settle_static_error_ps [expr {[lindex $errors end] * 1e12}]
     bench::figure core_error_first_ps [expr {[lindex $core_errors 1] * 1e12}]
     bench::figure core_error_last_ps [expr {[lindex $core_errors end] * 1e12}]
-    bench::figure fit_cpu_s $fit_cpu
-    bench::figure settle_cpu_s $settle_cpu
-    bench::figure core_cpu_s $core_cpu
-    bench::figure core_cpu_s_per_ns [expr {$core_cpu / ($core_stop * 1e9)}]
+    bench::figure core_vctl_move_mv [expr {$core_move * 1e3}]
+    bench::figure fit_wall_s $fit_wall
+    bench::figure runs_wall_s $run_wall
 }

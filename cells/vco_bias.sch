@@ -1,0 +1,191 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {============================================================
+vco_bias.sch : replica bias for the ring tails
+============================================================} -400 -700 0 0 0.4 0.4 {}
+C {ipin.sym} -700 -500 0 0 {name=p1 lab=vctl}
+C {opin.sym} -700 -470 0 0 {name=p2 lab=vbn}
+C {ipin.sym} -700 -440 0 0 {name=p3 lab=en}
+C {iopin.sym} -700 -410 0 0 {name=p4 lab=iref}
+C {iopin.sym} -700 -380 0 0 {name=p5 lab=vdd}
+C {iopin.sym} -700 -350 0 0 {name=p6 lab=vss}
+T {Replica half cell} -100 -460 0 0 0.3 0.3 {}
+C {pfet.sym} 0 -300 0 0 {name=N1 model=pmos_slvt l=20n nfin=4}
+C {lab_pin.sym} 20 -270 0 0 {name=l1 sig_type=std_logic lab=vrep}
+C {lab_pin.sym} -20 -300 0 0 {name=l2 sig_type=std_logic lab=vctl}
+C {lab_pin.sym} 20 -330 0 0 {name=l3 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 -300 0 0 {name=l4 sig_type=std_logic lab=vdd}
+T {replica biased load: equals the stage} 70 -340 0 0 0.15 0.15 {}
+C {pfet.sym} 200 -300 0 0 {name=N2 model=pmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 220 -270 0 0 {name=l5 sig_type=std_logic lab=vrep}
+C {lab_pin.sym} 180 -300 0 0 {name=l6 sig_type=std_logic lab=vrep}
+C {lab_pin.sym} 220 -330 0 0 {name=l7 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 -300 0 0 {name=l8 sig_type=std_logic lab=vdd}
+T {replica diode load: equals the stage} 270 -340 0 0 0.15 0.15 {}
+C {pfet.sym} 400 -300 0 0 {name=N3 model=pmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 420 -270 0 0 {name=l9 sig_type=std_logic lab=vrep}
+C {lab_pin.sym} 380 -300 0 0 {name=l10 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 420 -330 0 0 {name=l11 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 420 -300 0 0 {name=l12 sig_type=std_logic lab=vdd}
+T {replica cross device: gate at the high side, off} 470 -340 0 0 0.15 0.15 {}
+C {pfet.sym} 600 -300 0 0 {name=N4 model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 620 -270 0 0 {name=l13 sig_type=std_logic lab=vrep}
+C {lab_pin.sym} 580 -300 0 0 {name=l14 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 -330 0 0 {name=l15 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 620 -300 0 0 {name=l16 sig_type=std_logic lab=vdd}
+T {replica fixed load: equals the stage} 670 -340 0 0 0.15 0.15 {}
+C {nfet.sym} 0 -100 0 0 {name=N5 model=nmos_lvt l=20n nfin=8}
+C {lab_pin.sym} 20 -130 0 0 {name=l17 sig_type=std_logic lab=vrep}
+C {lab_pin.sym} -20 -100 0 0 {name=l18 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 -70 0 0 {name=l19 sig_type=std_logic lab=rtail}
+C {lab_pin.sym} 20 -100 0 0 {name=l20 sig_type=std_logic lab=vss}
+T {replica pair side: held on} 70 -140 0 0 0.15 0.15 {}
+C {nfet.sym} 200 -100 0 0 {name=N6 model=nmos_lvt l=20n nfin=8}
+C {lab_pin.sym} 220 -130 0 0 {name=l21 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 180 -100 0 0 {name=l22 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 -70 0 0 {name=l23 sig_type=std_logic lab=rtail}
+C {lab_pin.sym} 220 -100 0 0 {name=l24 sig_type=std_logic lab=vss}
+T {replica off side: matches the tail node load} 270 -140 0 0 0.15 0.15 {}
+C {nfet.sym} 0 50 0 0 {name=N7 model=nmos_lvt l=40n nfin=16}
+C {lab_pin.sym} 20 20 0 0 {name=l25 sig_type=std_logic lab=rtail}
+C {lab_pin.sym} -20 50 0 0 {name=l26 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 20 80 0 0 {name=l27 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 50 0 0 {name=l28 sig_type=std_logic lab=vss}
+T {replica tail: equals the stage} 70 10 0 0 0.15 0.15 {}
+T {Reference mirror} 900 -460 0 0 0.3 0.3 {}
+C {pfet.sym} 1000 -300 0 0 {name=N8 model=pmos_lvt l=40n nfin=4}
+C {lab_pin.sym} 1020 -270 0 0 {name=l29 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 980 -300 0 0 {name=l30 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 1020 -330 0 0 {name=l31 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1020 -300 0 0 {name=l32 sig_type=std_logic lab=vdd}
+T {iref diode: 10 uA from the pin} 1070 -340 0 0 0.15 0.15 {}
+C {pfet.sym} 1200 -300 0 0 {name=N9 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1220 -270 0 0 {name=l33 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 1180 -300 0 0 {name=l34 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1220 -330 0 0 {name=l35 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 -300 0 0 {name=l36 sig_type=std_logic lab=vdd}
+T {disable: turns every mirror off} 1270 -340 0 0 0.15 0.15 {}
+C {pfet.sym} 1400 -300 0 0 {name=N10 model=pmos_lvt l=40n nfin=4}
+C {lab_pin.sym} 1420 -270 0 0 {name=l37 sig_type=std_logic lab=ptail}
+C {lab_pin.sym} 1380 -300 0 0 {name=l38 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 1420 -330 0 0 {name=l39 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1420 -300 0 0 {name=l40 sig_type=std_logic lab=vdd}
+T {p pair tail: mirror of iref} 1470 -340 0 0 0.15 0.15 {}
+C {pfet.sym} 1600 -300 0 0 {name=N11 model=pmos_lvt l=40n nfin=4}
+C {lab_pin.sym} 1620 -270 0 0 {name=l41 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 1580 -300 0 0 {name=l42 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 1620 -330 0 0 {name=l43 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1620 -300 0 0 {name=l44 sig_type=std_logic lab=vdd}
+T {feeds the n mirror: 1:1} 1670 -340 0 0 0.15 0.15 {}
+C {nfet.sym} 1600 -100 0 0 {name=N12 model=nmos_lvt l=40n nfin=4}
+C {lab_pin.sym} 1620 -130 0 0 {name=l45 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 1580 -100 0 0 {name=l46 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 1620 -70 0 0 {name=l47 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1620 -100 0 0 {name=l48 sig_type=std_logic lab=vss}
+T {n mirror diode} 1670 -140 0 0 0.15 0.15 {}
+C {nfet.sym} 1800 -100 0 0 {name=N13 model=nmos_lvt l=40n nfin=4}
+C {lab_pin.sym} 1820 -130 0 0 {name=l49 sig_type=std_logic lab=ntail}
+C {lab_pin.sym} 1780 -100 0 0 {name=l50 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 1820 -70 0 0 {name=l51 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1820 -100 0 0 {name=l52 sig_type=std_logic lab=vss}
+T {n pair tail: mirror of nref} 1870 -140 0 0 0.15 0.15 {}
+T {Error amplifier (both input pairs)} -100 250 0 0 0.3 0.3 {}
+C {nfet.sym} 0 500 0 0 {name=N14 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 20 470 0 0 {name=l53 sig_type=std_logic lab=na}
+C {lab_pin.sym} -20 500 0 0 {name=l54 sig_type=std_logic lab=vrep}
+C {lab_pin.sym} 20 530 0 0 {name=l55 sig_type=std_logic lab=ntail}
+C {lab_pin.sym} 20 500 0 0 {name=l56 sig_type=std_logic lab=vss}
+T {n pair: works at high vctl} 70 460 0 0 0.15 0.15 {}
+C {nfet.sym} 200 500 0 0 {name=N15 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 220 470 0 0 {name=l57 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 180 500 0 0 {name=l58 sig_type=std_logic lab=vctl}
+C {lab_pin.sym} 220 530 0 0 {name=l59 sig_type=std_logic lab=ntail}
+C {lab_pin.sym} 220 500 0 0 {name=l60 sig_type=std_logic lab=vss}
+T {n pair: works at high vctl} 270 460 0 0 0.15 0.15 {}
+C {pfet.sym} 0 350 0 0 {name=N16 model=pmos_lvt l=40n nfin=2}
+C {lab_pin.sym} 20 380 0 0 {name=l61 sig_type=std_logic lab=na}
+C {lab_pin.sym} -20 350 0 0 {name=l62 sig_type=std_logic lab=na}
+C {lab_pin.sym} 20 320 0 0 {name=l63 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 350 0 0 {name=l64 sig_type=std_logic lab=vdd}
+T {n pair mirror: long for matching} 70 310 0 0 0.15 0.15 {}
+C {pfet.sym} 200 350 0 0 {name=N17 model=pmos_lvt l=40n nfin=2}
+C {lab_pin.sym} 220 380 0 0 {name=l65 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 180 350 0 0 {name=l66 sig_type=std_logic lab=na}
+C {lab_pin.sym} 220 320 0 0 {name=l67 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 350 0 0 {name=l68 sig_type=std_logic lab=vdd}
+T {n pair mirror: long for matching} 270 310 0 0 0.15 0.15 {}
+C {pfet.sym} 500 350 0 0 {name=N18 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 520 380 0 0 {name=l69 sig_type=std_logic lab=pa}
+C {lab_pin.sym} 480 350 0 0 {name=l70 sig_type=std_logic lab=vrep}
+C {lab_pin.sym} 520 320 0 0 {name=l71 sig_type=std_logic lab=ptail}
+C {lab_pin.sym} 520 350 0 0 {name=l72 sig_type=std_logic lab=vdd}
+T {p pair: works at low vctl} 570 310 0 0 0.15 0.15 {}
+C {pfet.sym} 700 350 0 0 {name=N19 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 720 380 0 0 {name=l73 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 680 350 0 0 {name=l74 sig_type=std_logic lab=vctl}
+C {lab_pin.sym} 720 320 0 0 {name=l75 sig_type=std_logic lab=ptail}
+C {lab_pin.sym} 720 350 0 0 {name=l76 sig_type=std_logic lab=vdd}
+T {p pair: works at low vctl} 770 310 0 0 0.15 0.15 {}
+C {nfet.sym} 500 500 0 0 {name=N20 model=nmos_lvt l=40n nfin=2}
+C {lab_pin.sym} 520 470 0 0 {name=l77 sig_type=std_logic lab=pa}
+C {lab_pin.sym} 480 500 0 0 {name=l78 sig_type=std_logic lab=pa}
+C {lab_pin.sym} 520 530 0 0 {name=l79 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 520 500 0 0 {name=l80 sig_type=std_logic lab=vss}
+T {p pair mirror: long for matching} 570 460 0 0 0.15 0.15 {}
+C {nfet.sym} 700 500 0 0 {name=N21 model=nmos_lvt l=40n nfin=2}
+C {lab_pin.sym} 720 470 0 0 {name=l81 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 680 500 0 0 {name=l82 sig_type=std_logic lab=pa}
+C {lab_pin.sym} 720 530 0 0 {name=l83 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 720 500 0 0 {name=l84 sig_type=std_logic lab=vss}
+T {p pair mirror: long for matching} 770 460 0 0 0.15 0.15 {}
+C {capa.sym} 900 500 0 0 {name=C1 value="\{200f*cap_scale\}" m=1}
+C {lab_pin.sym} 900 470 0 0 {name=l85 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 900 530 0 0 {name=l86 sig_type=std_logic lab=vss}
+T {C1 is the dominant pole of the replica loop} 950 450 0 0 0.15 0.15 {}
+T {Start-up and enable} -100 700 0 0 0.3 0.3 {}
+C {pfet.sym} 0 850 0 0 {name=N22 model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 20 880 0 0 {name=l87 sig_type=std_logic lab=kick}
+C {lab_pin.sym} -20 850 0 0 {name=l88 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 20 820 0 0 {name=l89 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 850 0 0 {name=l90 sig_type=std_logic lab=vdd}
+T {start-up source: a fraction of iref} 70 810 0 0 0.15 0.15 {}
+C {nfet.sym} 200 850 0 0 {name=N23 model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 220 820 0 0 {name=l91 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 180 850 0 0 {name=l92 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 220 880 0 0 {name=l93 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 850 0 0 {name=l94 sig_type=std_logic lab=vss}
+T {senses tail current: wins over the source once running} 270 810 0 0 0.15 0.15 {}
+C {nfet.sym} 400 850 0 0 {name=N24 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 420 820 0 0 {name=l95 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 380 850 0 0 {name=l96 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 420 880 0 0 {name=l97 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 420 850 0 0 {name=l98 sig_type=std_logic lab=vss}
+T {start-up follower: lifts vbn from zero} 470 810 0 0 0.15 0.15 {}
+C {pfet.sym} 600 850 0 0 {name=N25 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 620 880 0 0 {name=l99 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 580 850 0 0 {name=l100 sig_type=std_logic lab=en}
+C {lab_pin.sym} 620 820 0 0 {name=l101 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 620 850 0 0 {name=l102 sig_type=std_logic lab=vdd}
+T {enable inverter: light load} 670 810 0 0 0.15 0.15 {}
+C {nfet.sym} 600 1000 0 0 {name=N26 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 620 970 0 0 {name=l103 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 580 1000 0 0 {name=l104 sig_type=std_logic lab=en}
+C {lab_pin.sym} 620 1030 0 0 {name=l105 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 1000 0 0 {name=l106 sig_type=std_logic lab=vss}
+T {enable inverter: light load} 670 960 0 0 0.15 0.15 {}
+C {nfet.sym} 800 850 0 0 {name=N27 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 820 820 0 0 {name=l107 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 780 850 0 0 {name=l108 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 820 880 0 0 {name=l109 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 850 0 0 {name=l110 sig_type=std_logic lab=vss}
+T {disable: pulls vbn to vss} 870 810 0 0 0.15 0.15 {}
+C {nfet.sym} 1000 850 0 0 {name=N28 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1020 820 0 0 {name=l111 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 980 850 0 0 {name=l112 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1020 880 0 0 {name=l113 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 850 0 0 {name=l114 sig_type=std_logic lab=vss}
+T {disable: holds the start-up off} 1070 810 0 0 0.15 0.15 {}

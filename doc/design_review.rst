@@ -1,0 +1,98 @@
+=====================================
+Quavel design review findings
+=====================================
+
+1. Findings
+===========
+
+The plan was read by reviewers who had no part in writing it. They worked
+concrete cases through it by hand and reported only faults they could show.
+The table below keeps each finding with its failing case, its severity, the
+fix taken and the run that covers it. A run named here is a bench of
+signoff/quavel.toml; "not built yet" means the part that would cover it is
+still on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A pump current proportional to N does not hold the bandwidth, because
+       switched-capacitor bands make Kvco follow f_out. At ff with N = 12 the
+       loop falls to 2.3 to 2.9 MHz and 46 to 51 degrees.
+     - serious
+     - One pump code for each ratio, fitted to the measured Kvco. The pump's
+       reference current is set by a resistor of the same kind as R.
+     - The bias block holds the resistor reference (pfdcp block bench,
+       iref_cp_ua). The model rows are not built yet.
+   * - R2
+     - The symmetric load's gain can be 15 to 20 GHz/V at mid-window, which
+       gives 10.7 to 13.7 MHz and under 55 degrees with the planned filter.
+     - serious
+     - Kvco is measured at each ratio's lock point before the filter is sized.
+     - vco bench (kvco_nNN_ghz_per_v); loop bench fits its ring to
+       transistor runs at the corner.
+   * - R3
+     - NMOS band switches barely conduct, because the ring nodes live
+       between vctl and vdd, so every band counts alike.
+     - serious
+     - PMOS switches with the capacitors returned to vdd.
+     - vco bench tuning curves at tt. Band steps at ss and ff are printed by
+       the same bench and are not yet met.
+   * - R4
+     - Binary capacitors give uneven steps and a 3-step search can stop 16 to
+       20% from target.
+     - serious
+     - Capacitors sized for even steps, a neighbour-band window and an
+       end-band window in the band search.
+     - vco bench (overlap_pct). The band search logic is not built yet.
+   * - R5
+     - Lock from counts alone reads a slipping loop as locked.
+     - serious
+     - Lock needs 64 cycles with win high and no slip.
+     - The pfd holds win. The logic and its bench are not built yet.
+   * - R6
+     - With the reference stopped, the ref_clk logic freezes with lock high
+       while the pump rails vctl.
+     - serious
+     - A reference-loss detector in the div_clk domain.
+     - Not built yet (logic).
+   * - R7
+     - The band search visits bands faster than the target, where a TSPC
+       divider past its limit drops edges and drives the search the wrong way.
+     - serious
+     - d2s, div2 and div_m work to the highest frequency the ring can reach.
+     - vco bench (ring_max_ghz, divider_reach_ok); divider block bench
+       (reach_ghz).
+   * - R8
+     - A step comparison from presets measures the preset error and the
+       static offset, so a correct design fails.
+     - serious
+     - Lock first, then move the reference edge by 150 ps, and compare the
+       responses less their own settled values.
+     - loop bench moves the reference by 150 ps after lock. The comparison
+       with the model is not built yet.
+   * - R9
+     - The oscillator's 2 ps share of jitter needs a figure of merit near
+       -153 dB at the planned power, which the cited design does not reach.
+     - serious
+     - Ring power set from measured phase noise, and a revised jitter budget.
+     - Not built yet (model, ISF and .noise runs).
+   * - R10
+     - A 4-bit trim at 0.8% steps reaches only +/-6%.
+     - minor
+     - trim[4:0] at 0.6% steps.
+     - clkbuf block bench (duty_step_pct, duty_min_pct, duty_max_pct). The
+       duty bench is not built yet.
+   * - R11
+     - A duty bench that runs the detector in the loop needs about 12
+       CPU-hours, and the loop after the model is a 40-minute critical path.
+     - serious
+     - Duty codes from short parallel runs, and the whole transistor loop in
+       CI only where it takes 30 minutes or less.
+     - loop bench uses the two-run form (its CPU time is in the README).

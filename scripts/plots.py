@@ -1,0 +1,162 @@
+#!/usr/bin/env python3
+# ============================================================================
+# plots.py : tuning curve and lock transient plots
+# ============================================================================
+"""Usage: plots.py tuning|lock CSV PNG [RUN]"""
+
+import csv
+import math
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+TUNING_HEADER = ["band", "vctl_v", "f_ghz"]
+LOCK_HEADER = ["time_ns", "vctl_v", "phase_error_ps"]
+F_LOW_GHZ = 3.0
+F_HIGH_GHZ = 4.5
+SIZE_IN = (8.0, 5.0)
+DPI = 100
+
+
+class PlotError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# CSV reading
+# ---------------------------------------------------------------------------
+def number(path, line, name, text, allow_empty=False):
+    text = text.strip()
+    if text == "" and allow_empty:
+        return math.nan
+    try:
+        value = float(text)
+    except ValueError:
+        raise PlotError(f"{path} line {line}: {name} '{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise PlotError(f"{path} line {line}: {name} '{text}' is not finite")
+    return value
+
+
+def read_rows(path, header):
+    try:
+        with open(path, newline="") as handle:
+            lines = list(csv.reader(handle))
+    except OSError as error:
+        raise PlotError(f"cannot read {path}: {error.strerror}") from None
+    if not lines:
+        raise PlotError(f"{path} is empty")
+    found = [field.strip() for field in lines[0]]
+    if found != header:
+        raise PlotError(f"{path} line 1: header is {','.join(found)}, expected {','.join(header)}")
+    rows = []
+    for line, fields in enumerate(lines[1:], start=2):
+        if not fields or all(field.strip() == "" for field in fields):
+            continue
+        if len(fields) != len(header):
+            raise PlotError(f"{path} line {line}: {len(fields)} fields, expected {len(header)}")
+        rows.append((line, fields))
+    if not rows:
+        raise PlotError(f"{path} holds no data rows")
+    return rows
+
+
+def read_tuning(path):
+    bands = {}
+    for line, (band, vctl, frequency) in read_rows(path, TUNING_HEADER):
+        code = number(path, line, "band", band)
+        if code != int(code) or not 0 <= code <= 7:
+            raise PlotError(f"{path} line {line}: band '{band.strip()}' is not a code from 0 to 7")
+        bands.setdefault(int(code), []).append(
+            (number(path, line, "vctl_v", vctl), number(path, line, "f_ghz", frequency)))
+    return {band: sorted(points) for band, points in sorted(bands.items())}
+
+
+def read_lock(path):
+    times, vctl, phase = [], [], []
+    previous = -math.inf
+    for line, (time, control, error) in read_rows(path, LOCK_HEADER):
+        time = number(path, line, "time_ns", time)
+        if time < previous:
+            raise PlotError(f"{path} line {line}: time_ns steps back")
+        previous = time
+        times.append(time)
+        vctl.append(number(path, line, "vctl_v", control))
+        phase.append(number(path, line, "phase_error_ps", error, allow_empty=True))
+    if all(math.isnan(value) for value in phase):
+        raise PlotError(f"{path}: no row holds a phase error")
+    return times, vctl, phase
+
+
+# ---------------------------------------------------------------------------
+# Plots
+# ---------------------------------------------------------------------------
+def titled(text, run):
+    return f"{text}, {run}" if run else text
+
+
+def plot_tuning(csv_path, png_path, run=""):
+    bands = read_tuning(csv_path)
+    figure, axes = plt.subplots(figsize=SIZE_IN, dpi=DPI)
+    for band, points in bands.items():
+        axes.plot([p[0] for p in points], [p[1] for p in points], marker=".", label=f"band {band}")
+    for limit in (F_LOW_GHZ, F_HIGH_GHZ):
+        axes.axhline(limit, color="black", linestyle="--", linewidth=0.8)
+    axes.set_xlabel("vctl (V)")
+    axes.set_ylabel("f (GHz)")
+    axes.set_title(titled("Tuning curves", run))
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize="small", ncol=2)
+    figure.tight_layout()
+    figure.savefig(png_path, dpi=DPI)
+    plt.close(figure)
+
+
+def plot_lock(csv_path, png_path, run=""):
+    times, vctl, phase = read_lock(csv_path)
+    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=SIZE_IN, dpi=DPI)
+    upper.plot(times, vctl, linewidth=0.8)
+    upper.set_ylabel("vctl (V)")
+    upper.set_title(titled("Lock transient", run))
+    upper.grid(True, alpha=0.3)
+
+    # Phase error exists only on reference edges, so gaps are skipped, not joined
+    defined = [(t, p) for t, p in zip(times, phase) if not math.isnan(p)]
+    lower.plot([d[0] for d in defined], [d[1] for d in defined], marker=".", linewidth=0.8)
+    lower.axhline(0.0, color="black", linewidth=0.5)
+    lower.set_ylabel("phase error (ps)")
+    lower.set_xlabel("time (ns)")
+    lower.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(png_path, dpi=DPI)
+    plt.close(figure)
+
+
+# ---------------------------------------------------------------------------
+# Command line
+# ---------------------------------------------------------------------------
+PLOTS = {"tuning": plot_tuning, "lock": plot_lock}
+
+
+def main(argv):
+    if len(argv) not in (3, 4) or argv[0] not in PLOTS:
+        print(__doc__, file=sys.stderr)
+        return 2
+    kind, csv_path, png_path = argv[:3]
+    run = argv[3] if len(argv) == 4 else ""
+    try:
+        PLOTS[kind](csv_path, png_path, run)
+    except PlotError as error:
+        print(f"plots: {error}", file=sys.stderr)
+        return 1
+    except OSError as error:
+        print(f"plots: cannot write {png_path}: {error.strerror}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

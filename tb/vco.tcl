@@ -1,0 +1,450 @@
+# ============================================================================
+# vco.tcl : ring oscillator tuning, gain and divider reach
+# ============================================================================
+
+source [file join [pwd] scripts bench.tcl]
+source [file join [pwd] scripts measure.tcl]
+
+namespace eval vco {
+    variable periods  6
+    variable parallel 4
+    variable ratio_m  9
+    variable running  0
+    variable wake     0
+    variable status   [dict create]
+}
+
+# ---------------------------------------------------------------------------
+# Test fixture: ring, bias block, loads, kick
+# ---------------------------------------------------------------------------
+proc vco::fixture {chain control} {
+    set vdd [bench::corner vdd]
+    set text "
+.param vc=0.4 b0=0 b1=0 b2=0
+vring vring 0 {vdd}
+vdd   vdd   0 {vdd}
+vctl  vctl  0 $control
+vb0   band0 0 {b0*vdd}
+vb1   band1 0 {b1*vdd}
+vb2   band2 0 {b2*vdd}
+Xring vctl band0 band1 band2 vdd iref_vco op0 op1 op2 op3 on0 on1 on2 on3 vring 0 vco_ring
+
+* references
+Xbias  vdd iref_cp iref_vco vmid vdd 0 bias
+Ncpload iref_cp iref_cp vdd vdd pmos_lvt l=40n nfin=2
+"
+    append text [format ".nodeset v(xbias.vp)=%.4f v(xbias.nb)=0.28 v(xbias.kick)=0\n" [expr {$vdd - 0.27}]]
+    append text "
+* a 20 ps current pulse across op0/on0 starts the ring, because .ic on a
+* ring node fails the operating point
+ikick on0 op0 pwl(0 0 5p 20u 25p 20u 30p 0)
+
+* phase buffers: pair k feeds buffers k and k+4 with the inputs swapped
+vtrim1 trim_hi 0 {vdd}
+vtrim0 trim_lo 0 0
+"
+    for {set k 0} {$k < 4} {incr k} {
+        set j [expr {$k + 4}]
+        append text "Xbuf$k op$k on$k trim_lo trim_lo trim_lo trim_lo trim_hi ph$k vdd 0 clkbuf\n"
+        append text "Xbuf$j on$k op$k trim_lo trim_lo trim_lo trim_lo trim_hi ph$j vdd 0 clkbuf\n"
+    }
+    for {set k 0} {$k < 8} {incr k} {
+        append text "Xinv$k 0 vdd ph$k phb$k INVx8_ASAP7_75t_R\n"
+        append text "Croute$k ph$k 0 15f\n"
+    }
+    append text "\n* feedback converter and three dummies, each into a divide-by-2\n"
+    for {set k 0} {$k < 4} {incr k} {
+        append text "Xd2s$k op$k on$k clk$k vdd vdd 0 d2s\n"
+        append text "Xdiv$k clk$k half$k halfb$k vdd 0 div2\n"
+    }
+    if {$chain} {
+        append text "Xdivm half0 vdd vdd divout vdd 0 div_m\n"
+        append text "Xpfdload 0 vdd divout pfdin BUFx4_ASAP7_75t_R\n"
+    }
+    append text "
+* the d2s mirrors leave the operating point singular without rshunt
+.option method=trap rshunt=1e9
+"
+    return $text
+}
+
+# ---------------------------------------------------------------------------
+# Frequency guess, only to size each transient
+# ---------------------------------------------------------------------------
+# Fitted to earlier tuning runs at tt; a short run is repeated longer.
+proc vco::guess {band vctl} {
+    set fast [expr {7.27 * exp(-3.7 * (max($vctl, 0.2) - 0.30))}]
+    return [expr {$fast / (1.0 + 0.12 * $band)}]
+}
+
+# The kicked ring holds its period to 0.1% from the second cycle on, so the
+# start-up allowed is three cycles, at most 1 ns
+proc vco::settle_time {band vctl} {
+    return [expr {min(1e-9, 3 / ([guess $band $vctl] * 1e9))}]
+}
+
+proc vco::stop_time {band vctl} {
+    variable periods
+    return [expr {[settle_time $band $vctl] + ($periods + 1) / (0.9 * [guess $band $vctl] * 1e9)}]
+}
+
+# ---------------------------------------------------------------------------
+# Parallel ngspice runs
+# ---------------------------------------------------------------------------
+proc vco::launch {deck} {
+    variable running
+    set log [file rootname $deck].log
+    file delete $log
+    set pipe [open |[list ngspice -b $deck -o $log 2>@1] r]
+    fconfigure $pipe -blocking 0
+    fileevent $pipe readable [list vco::drain $pipe $deck]
+    incr running
+}
+
+proc vco::drain {pipe deck} {
+    variable running
+    variable status
+    variable wake
+    read $pipe
+    if {![eof $pipe]} return
+    fconfigure $pipe -blocking 1
+    set failed [catch {close $pipe} message]
+    dict set status $deck [list $failed $message]
+    incr running -1
+    incr wake
+}
+
+# Same abort patterns as bench::ngspice, applied to every log
+proc vco::check {deck} {
+    variable status
+    set log [file rootname $deck].log
+    lassign [dict get $status $deck] failed message
+    if {![file exists $log]} { error "vco: ngspice left no log for $deck: $message" }
+    set handle [open $log r]
+    set text [read $handle]
+    close $handle
+    foreach pattern {
+        {[Tt]imestep too small} {simulation\(s\) aborted} {[Ee]rror:} {[Ff]atal}
+        {doAnalyses: } {run simulation\(s\) aborted} {Circuit not parsed}
+        {unknown subckt} {could not find a valid modelname}
+    } {
+        if {[regexp -line -- "^.*$pattern.*\$" $text line]} {
+            error "vco: ngspice failed on $deck: [string trim $line] (log $log)"
+        }
+    }
+    if {$failed && ![regexp {Total analysis time|Total elapsed time} $text]} {
+        error "vco: ngspice exited with an error on $deck: $message"
+    }
+}
+
+# Decks start in the order given, at most $parallel at a time with any
+# deck already running; returns when all of these have finished
+proc vco::run_decks {decks} {
+    variable parallel
+    variable running
+    variable status
+    foreach deck $decks { dict unset status $deck }
+    set queue $decks
+    while {1} {
+        while {$running < $parallel && [llength $queue] > 0} {
+            launch [lindex $queue 0]
+            set queue [lrange $queue 1 end]
+        }
+        set open [llength $queue]
+        foreach deck $decks {
+            if {![dict exists $status $deck]} { incr open }
+        }
+        if {$open == 0} break
+        vwait ::vco::wake
+    }
+    foreach deck $decks { check $deck }
+}
+
+proc vco::finish {deck} {
+    variable status
+    while {![dict exists $status $deck]} { vwait ::vco::wake }
+    check $deck
+}
+
+# ---------------------------------------------------------------------------
+# Free-running points: one deck for each group of {band vctl stop}
+# ---------------------------------------------------------------------------
+proc vco::write_group {name points} {
+    set body [fixture 0 "{vc}"]
+    append body ".control\n"
+    set index 0
+    foreach point $points {
+        lassign $point band vctl stop
+        append body "alterparam vc=$vctl\n"
+        append body "alterparam b0=[expr {$band & 1}]\nalterparam b1=[expr {($band >> 1) & 1}]\nalterparam b2=[expr {($band >> 2) & 1}]\n"
+        append body "reset\ntran 1p [format %.4g $stop]\n"
+        append body "let ring = v(op0)-v(on0)\nwrdata ${name}_$index.txt ring i(vring)\n"
+        incr index
+    }
+    append body ".endc\n"
+    bench::write_deck $name.cir "vco bench: $name" {vco_ring} $body
+    return $name.cir
+}
+
+# Rising zero crossings of the differential ring voltage, each counted only
+# after the ring went below -50 mV, so a stalled ring gives none
+proc vco::ring_edges {time ring start} {
+    set edges {}
+    set armed 0
+    set before [lindex $time 0]
+    set previous [lindex $ring 0]
+    foreach moment $time value $ring {
+        if {$value < -0.05} {
+            set armed 1
+        } elseif {$armed && $previous < 0 && $value >= 0} {
+            set edge [expr {$before + ($moment - $before) * (0 - $previous) / ($value - $previous)}]
+            if {$edge > $start} { lappend edges $edge }
+            set armed 0
+        }
+        set before $moment
+        set previous $value
+    }
+    return $edges
+}
+
+# Frequency (GHz) and ring power (mW) over $periods cycles after the
+# settling time; an empty result when the run was too short
+proc vco::measure_point {file band vctl} {
+    variable periods
+    lassign [bench::read_wrdata $file 2] time ring current
+    set edges [ring_edges $time $ring [settle_time $band $vctl]]
+    if {[llength $edges] < $periods + 1} { return {} }
+    set first [lindex $edges 0]
+    set last  [lindex $edges $periods]
+    set frequency [expr {$periods / ($last - $first) / 1e9}]
+    set charge 0.0
+    set begin {}
+    foreach moment $time value $current {
+        if {$moment < $first || $moment > $last} continue
+        if {$begin eq {}} {
+            set begin $moment
+        } else {
+            set charge [expr {$charge + 0.5 * ($value + $previous) * ($moment - $end)}]
+        }
+        set end $moment
+        set previous $value
+    }
+    set power [expr {-$charge / ($end - $begin) * [bench::corner vdd] * 1e3}]
+    return [list $frequency $power]
+}
+
+# Runs every group of points; a short point is run once more, twice as long
+proc vco::run_points {groups} {
+    set results [dict create]
+    set pending $groups
+    for {set attempt 0} {$attempt < 2 && [dict size $pending] > 0} {incr attempt} {
+        set decks {}
+        set order [lsort -real -decreasing -index 1 [lmap {name points} $pending {
+            list $name [tcl::mathop::+ 0 {*}[lmap point $points { lindex $point 2 }]]
+        }]]
+        foreach entry $order {
+            set name [lindex $entry 0]
+            lappend decks [write_group $name$attempt [dict get $pending $name]]
+        }
+        run_decks $decks
+        set retry [dict create]
+        dict for {name points} $pending {
+            set index 0
+            foreach point $points {
+                lassign $point band vctl stop
+                set value [measure_point $name${attempt}_$index.txt $band $vctl]
+                if {$value eq {}} {
+                    dict lappend retry $name [list $band $vctl [expr {2 * $stop}]]
+                } else {
+                    dict set results [lrange $point 0 1] $value
+                }
+                incr index
+            }
+        }
+        set pending $retry
+    }
+    if {[dict size $pending] > 0} {
+        error "vco: fewer than $vco::periods ring cycles at [join [dict values $pending] {, }]"
+    }
+    return $results
+}
+
+# ---------------------------------------------------------------------------
+# Divider reach at the pump's lower limit (band 0, vctl = 0.10 V)
+# ---------------------------------------------------------------------------
+# The operating point fails at vctl = 0.10 V in the replica amplifier, so the
+# run starts at 0.30 V and vctl falls to 0.10 V in 100 ps, as the pump would
+# drive it. The measure waits for the replica loop to settle.
+proc vco::write_reach {name stop} {
+    set body [fixture 1 "PWL(0 0.30 100p 0.30 200p 0.10)"]
+    append body "
+.control
+tran 1p [format %.4g $stop]
+let ring = v(op0)-v(on0)
+wrdata $name.txt ring v(divout)
+.endc
+"
+    bench::write_deck $name.cir "vco bench: divider reach" {vco_ring} $body
+    return $name.cir
+}
+
+# Ring frequency and the check that every div_m period after start-up
+# holds exactly 2M ring cycles, over at least three periods
+proc vco::measure_reach {file start} {
+    variable ratio_m
+    lassign [bench::read_wrdata $file 2] time ring divout
+    set half [expr {[bench::corner vdd] / 2.0}]
+    set ring_edges [ring_edges $time $ring $start]
+    set div_edges {}
+    foreach edge [measure::crossings $time $divout $half rise] {
+        if {$edge > $start} { lappend div_edges $edge }
+    }
+    if {[llength $ring_edges] < 2} { return {} }
+    set frequency [expr {[measure::frequency $ring_edges] / 1e9}]
+    if {[llength $div_edges] < 4} { return [list $frequency {}] }
+    set reach 1
+    foreach first [lrange $div_edges 0 end-1] second [lrange $div_edges 1 end] {
+        set cycles 0
+        foreach edge $ring_edges {
+            if {$edge > $first && $edge <= $second} { incr cycles }
+        }
+        if {$cycles != 2 * $ratio_m} { set reach 0 }
+    }
+    return [list $frequency $reach]
+}
+
+# vctl where a falling curve crosses a frequency, interpolating log(f)
+proc vco::crossing {curve target} {
+    lassign [lrange $curve 0 1] v1 f1
+    foreach {v2 f2} [lrange $curve 2 end] {
+        if {($f1 - $target) * ($f2 - $target) <= 0 && $f1 != $f2} {
+            return [expr {$v1 + log($target / $f1) * ($v2 - $v1) / log($f2 / $f1)}]
+        }
+        set v1 $v2
+        set f1 $f2
+    }
+    return {}
+}
+
+bench::main {
+    bench::setup
+    set vdd   [bench::corner vdd]
+    set low   0.30
+    set high  [expr {$vdd - 0.15}]
+    set count 4
+
+    # -----------------------------------------------------------------------
+    # Tuning curves, ring_min and divider reach, run side by side
+    # -----------------------------------------------------------------------
+    set reach_start 3e-9
+    set reach_stop  [expr {$reach_start + 4.5 * 2 * $vco::ratio_m / 11e9}]
+    set groups [dict create]
+    for {set band 0} {$band < 8} {incr band} {
+        set points {}
+        for {set i 0} {$i < $count} {incr i} {
+            set vctl [format %.4f [expr {$low + ($high - $low) * $i / ($count - 1)}]]
+            lappend points [list $band $vctl [vco::stop_time $band $vctl]]
+        }
+        set tuning($band) $points
+        dict set groups band${band}a [lrange $points 0 1]
+        dict set groups band${band}b [lrange $points 2 end]
+    }
+    set slow [format %.4f [expr {$vdd - 0.05}]]
+    dict set groups limit [list [list 7 $slow [vco::stop_time 7 $slow]]]
+
+    set reach_deck [vco::write_reach reach0 $reach_stop]
+    vco::launch $reach_deck
+    set results [vco::run_points $groups]
+    set slowest [lindex [dict get $results [list 7 $slow]] 0]
+
+    set csv [open tuning.csv w]
+    puts $csv "band,vctl_v,f_ghz"
+    for {set band 0} {$band < 8} {incr band} {
+        set curve {}
+        foreach point $tuning($band) {
+            lassign $point band vctl
+            set f [lindex [dict get $results [list $band $vctl]] 0]
+            lappend curve $vctl $f
+            puts $csv "$band,$vctl,[format %.4f $f]"
+        }
+        set curves($band) $curve
+    }
+    close $csv
+
+    bench::figure f_low_ghz  [lindex $curves(7) end]
+    bench::figure f_high_ghz [lindex $curves(0) 1]
+
+    # -----------------------------------------------------------------------
+    # Band overlap inside the window
+    # -----------------------------------------------------------------------
+    set least 1e9
+    for {set band 0} {$band < 7} {incr band} {
+        set fast $curves($band)
+        set slow_curve $curves([expr {$band + 1}])
+        set top    [expr {min([lindex $fast 1], [lindex $slow_curve 1])}]
+        set bottom [expr {max([lindex $fast end], [lindex $slow_curve end])}]
+        set span   [expr {[lindex $slow_curve 1] - [lindex $slow_curve end]}]
+        set least  [expr {min($least, 100.0 * ($top - $bottom) / $span)}]
+    }
+    bench::figure overlap_pct $least
+
+    # -----------------------------------------------------------------------
+    # Lock points: band nearest mid-window, then two close points for Kvco
+    # -----------------------------------------------------------------------
+    set middle [expr {($low + $high) / 2}]
+    set groups [dict create]
+    foreach ratio {12 14 16 18} {
+        set target [expr {$ratio * 0.25}]
+        set best {}
+        for {set band 0} {$band < 8} {incr band} {
+            set vctl [vco::crossing $curves($band) $target]
+            if {$vctl eq {}} continue
+            if {$best eq {} || abs($vctl - $middle) < abs([lindex $best 1] - $middle)} {
+                set best [list $band $vctl]
+            }
+        }
+        if {$best eq {}} { error "vco: no band holds [format %.2f $target] GHz" }
+        set lock($ratio) $best
+        lassign $best band vctl
+        set points {}
+        foreach offset {-0.01 0.01} {
+            set v [format %.4f [expr {$vctl + $offset}]]
+            lappend points [list $band $v [vco::stop_time $band $v]]
+        }
+        dict set groups lock$ratio $points
+    }
+    set results [vco::run_points $groups]
+    foreach ratio {12 14 16 18} {
+        lassign [dict get $groups lock$ratio] first second
+        lassign $first band v1
+        set v2 [lindex $second 1]
+        lassign [dict get $results [list $band $v1]] f1 p1
+        lassign [dict get $results [list $band $v2]] f2 p2
+        set target [expr {$ratio * 0.25}]
+        set vctl [expr {$v1 + ($target - $f1) * ($v2 - $v1) / ($f2 - $f1)}]
+        set kvco [expr {abs(($f2 - $f1) / ($v2 - $v1))}]
+        bench::figure band_n$ratio $band
+        bench::figure vctl_n${ratio}_v $vctl
+        bench::figure kvco_n${ratio}_ghz_per_v $kvco
+        if {$ratio == 18} {
+            set power [expr {$p1 + ($p2 - $p1) * ($vctl - $v1) / ($v2 - $v1)}]
+        }
+    }
+
+    # -----------------------------------------------------------------------
+    # Pump limits, divider reach and ring power
+    # -----------------------------------------------------------------------
+    vco::finish $reach_deck
+    set reach [vco::measure_reach reach0.txt $reach_start]
+    if {[llength $reach] < 2 || [lindex $reach 1] eq {}} {
+        vco::run_decks [list [vco::write_reach reach1 [expr {2 * $reach_stop}]]]
+        set reach [vco::measure_reach reach1.txt $reach_start]
+    }
+    if {$reach eq {}} { error "vco: the ring did not start at vctl = 0.10 V" }
+    lassign $reach fastest reach_ok
+    if {$reach_ok eq {}} { set reach_ok 0 }
+    bench::figure ring_max_ghz $fastest
+    bench::figure ring_min_ghz $slowest
+    bench::figure divider_reach_ok $reach_ok %d
+    bench::figure power_mw $power
+}
