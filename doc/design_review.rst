@@ -96,3 +96,74 @@ still on the pending list.
      - Duty codes from short parallel runs, and the whole transistor loop in
        CI only where it takes 30 minutes or less.
      - loop bench uses the two-run form (its CPU time is in the README).
+
+2. Second review
+================
+
+A second reading of the plan and the specification produced the five cases
+below. Nothing was simulated in that reading. Each case was then checked
+against the circuits where they exist, with the shortest run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - In lock the div_clk Gray count changes a fixed delay after each
+       reference edge. Clock-tree delays that differ by about one
+       clock-to-output delay make ref_clk sample it as it changes, so jitter
+       reads 0 edges and then 2 in successive cycles, which the logic takes
+       for a slip.
+     - serious
+     - A slip is called only when the running difference between the
+       div_clk and ref_clk counts moves by two or more. A real single slip
+       already holds win low for more than four cycles.
+     - Not built yet (logic). The rule is part of the pll_ctrl description
+       in the README.
+   * - S2
+     - In lock up and dn both last at least the reset pulse, so a window
+       applied to each pulse's full width is nearly filled at tt and
+       overfilled at ss, lock is never declared and the time-out sets
+       cal_fail.
+     - serious
+     - The pfd compares XOR(up, dn) with the 60 ps window. The reset pulse
+       measures 60.0 ps at tt, 82.0 ps at ss and 45.8 ps at ff, so the old
+       definition would have failed at every corner.
+     - pfdcp block bench at tt, ss and ff: win_at_zero = 1 and
+       win_at_100ps = 0. A sweep of the window's threshold is not built yet.
+   * - S3
+     - During acquisition Icp·R can pull vctl below the window's fast end,
+       where the ring runs faster than the dividers were checked for. If they
+       drop edges, the loop runs vctl to ground and cannot recover.
+     - serious
+     - The divider chain is checked at the pump's lower limit (0.10 V) in
+       band 0, the fastest case of all bands.
+     - vco bench at tt: ring_max_ghz = 11.83 with divider_reach_ok = 1. The
+       bench does not yet run at ss and ff (see doc/failures.rst, note
+       1.12), so the case stays open there.
+   * - S4
+     - With the reference lost, dn stays on and vctl heads past the window's
+       slow end. If the ring stops, div_clk stops too and the
+       reference-loss detector never fires.
+     - serious
+     - A fixed PMOS load (1 fin, gate at vss) on each stage side keeps the
+       ring running up to the pump's upper limit, and the d2s keeps toggling
+       at the small swing there.
+     - vco bench at tt: ring_min_ghz = 1.50 in band 7 at vdd - 0.05 V.
+       divider block bench at tt, ss and ff: d2s_slow_ok = 1 at 0.05 V of
+       swing. The vco bench at ss and ff is open (note 1.12).
+   * - S5
+     - Lock rises before the duty trim, which then moves the duty cycle of
+       phases already in use by up to 4.8%. No output tells the PHY when the
+       trim has ended.
+     - serious
+     - A ready output and status bit rise when all eight phases are trimmed,
+       and the PHY must wait for ready. Lock keeps its meaning for the 3 us
+       limit.
+     - Not built yet (logic). The rule is part of the pll_ctrl description
+       in the README.

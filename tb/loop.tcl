@@ -28,7 +28,7 @@ set settle_time  400e-9
 set after_step   480e-9
 set lock_cycles  20
 set count_cycles 10
-set transistor_error 20e-12
+set transistor_error 30e-12
 set fit_parallel 4
 
 # ---------------------------------------------------------------------------
@@ -270,7 +270,7 @@ proc core_deck {name band vlock pulses stop} {
         "run" \
         "set wr_singlescale" \
         "set wr_vecnames" \
-        "wrdata $name.dat v(ref) v(div) v(ph0) v(xcore.vctl)" \
+        "wrdata $name.dat v(ref) v(div) v(ph0) v(xcore.vctl) v(xcore.dn)" \
         ".endc"] \n]
     bench::write_deck $name.cir "loop transistor run $name" {vco_ring pll_osc pll_core} $body
     return $name.cir
@@ -314,6 +314,10 @@ bench::main {
         }
         if {[llength $div_edges] < 2} { error "loop: the divider gave [llength $div_edges] edges at the lock point" }
     }]
+    # Refine the lock point with the measured frequency there
+    lappend points [list $vlock $flock]
+    set vlock [lock_point $points $target]
+
     set last_div [lindex $div_edges end]
     set previous {}
     foreach edge $ring_edges { if {$edge < $last_div} { set previous $edge } }
@@ -338,29 +342,38 @@ bench::main {
     # Settling run in the background
     set settle [bench::ngspice_start [settle_deck $points $vlock $target $delay_cycles $phase0 $ref_edges $stop]]
 
-    # Transistor run, started in lock. The divider gives one edge at power-up,
-    # before its count is regular; a first reference pulse right after it
-    # clears the detector. A short run finds that edge, a second finds the
-    # regular edges with the clearing pulse in place, and the last run puts
-    # the periodic reference a little ahead of them.
+    # Transistor run, started in lock. The detector can come up with dn set,
+    # because the divider output sits high at the operating point; a first
+    # reference pulse right after that clears it. A short run finds the power-up
+    # state, a second finds the regular divider edges with the clearing pulse
+    # in place, and the last run puts the periodic reference a little ahead.
     set run_wall [wall_seconds {
         set pulses {}
         bench::ngspice [core_deck corepower $band $vlock {} 1.5e-9]
-        lassign [bench::read_wrdata corepower.dat 4] time ref div
-        set early [measure::crossings $time $div $half rise]
+        lassign [bench::read_wrdata corepower.dat 5] time ref div ph0 vctl_core dn
+        set early [measure::crossings $time $dn $half rise]
+        if {[lindex $dn 0] > $half} { set early [list 0] }
         if {[llength $early] > 0} {
-            set clear [expr {[lindex $early 0] + 30e-12}]
+            set clear [expr {max([lindex $early 0], 0.1e-9) + 30e-12}]
             lappend pulses [list $clear [expr {$clear + 0.3e-9}]]
         }
         bench::ngspice [core_deck corestart $band $vlock $pulses 9.0e-9]
-        lassign [bench::read_wrdata corestart.dat 4] time ref div
+        lassign [bench::read_wrdata corestart.dat 5] time ref div
         set regular {}
         foreach edge [measure::crossings $time $div $half rise] {
             if {$pulses eq {} || $edge > [lindex $pulses 0 1] + 0.2e-9} { lappend regular $edge }
         }
         if {[llength $regular] < 1} { error "loop: no regular divider edge in the first 9 ns" }
+
+        # Reference edges so that the detector sees the reference ahead of
+        # div by transistor_error, less the delay of the reference's buffer
+        set buffer_delay 0.0
+        if {$pulses ne {}} {
+            set seen [lindex [measure::crossings $time $ref $half rise] 0]
+            set buffer_delay [expr {$seen - [lindex $pulses 0 0]}]
+        }
         for {set cycle 0} {$cycle < $count_cycles + 2} {incr cycle} {
-            set edge [expr {[lindex $regular 0] + $cycle * $period - $transistor_error}]
+            set edge [expr {[lindex $regular 0] + $cycle * $period - $transistor_error - $buffer_delay}]
             lappend pulses [list $edge [expr {$edge + 0.5 * $period}]]
         }
         set core_stop [expr {[lindex $pulses end 1] + 0.3 * $period}]
@@ -385,7 +398,7 @@ bench::main {
     }
     close $handle
 
-    lassign [bench::read_wrdata core.dat 4] time ref div ph0 vctl_core
+    lassign [bench::read_wrdata core.dat 5] time ref div ph0 vctl_core
     set ref_times [measure::crossings $time $ref $half rise]
     set div_times [measure::crossings $time $div $half rise]
     set ph0_times [measure::crossings $time $ph0 $half rise]

@@ -1,0 +1,119 @@
+==============================
+Quavel design failures
+==============================
+
+1. Notes
+========
+
+Each note below records a failure met while the first transistor loop was
+built, with its cause and the fix. The run that showed it is named. All runs
+are schematic netlists at tt unless a corner is given.
+
+1.1 Ring far above the band with real loads
+-------------------------------------------
+
+The first ring ran near 28 GHz in band 0 once the real clkbuf and d2s inputs
+were connected (vco bench). The inputs are only about 1.5 fF per node, far
+less than the estimate the stage was sized for. A fixed 4 fF capacitor to vdd
+on each stage output now sets band 0, and the band capacitors of 0.6, 1.2
+and 2.5 fF sit on top of it.
+
+1.2 Ring start from an initial condition
+----------------------------------------
+
+An .ic on a ring node made the operating point fail (vco bench). The benches
+now start the ring with a 20 uA, 20 ps current pulse across op0 and on0.
+
+1.3 Singular operating point at the d2s mirror
+----------------------------------------------
+
+The d2s mirror node went to NaN in the operating point of every deck that
+holds the ring and its loads. The benches set rshunt = 1e9, which gives each
+node a 1 GOhm path to ground and removes the singularity. The d2s itself was
+not changed.
+
+1.4 d2s without gain at high common mode
+----------------------------------------
+
+The first d2s used a plain enable tail. At a common mode of 0.675 V (vctl at
+the pump's upper limit) its gain was about 1 and it stopped toggling
+(divider block bench). The tail gate now follows the mirror node, so the tail
+current falls as the common mode rises, and the converter toggles with a
+0.05 V swing at 2.5 GHz.
+
+1.5 Pump current high by 9%
+---------------------------
+
+With a 12-fin copy of the reference diode the pump gave 49.2 uA at code 9
+(pfdcp block bench). The copy that feeds the NMOS unit diode now has 11 fins,
+which gives 45.2 uA.
+
+1.6 Pump mismatch from output resistance
+----------------------------------------
+
+Plain mirrors at l = 60n changed their current by about 7% over 0.25 V of
+drain voltage, so up and dn could not match within 3% over the window. A
+replica branch and an amplifier now set the PMOS gate so that the replica
+node equals out. The worst mismatch over the window is 0.36% at tt (pfdcp
+block bench).
+
+1.7 Duty-cycle trim as a fixed pull
+-----------------------------------
+
+A fixed 16-unit pull on the clkbuf's output node left 66 uA standing in each
+branch and gave 14% duty (clkbuf block bench). The fixed share now pushes the
+mirror node, and the binary trim legs cancel it at code 16.
+
+1.8 Trim stops the buffer at the slow end of the window (open)
+--------------------------------------------------------------
+
+At 3.0 GHz with vctl = 0.55 V the input swing is 0.15 V, and at code 0 the
+trim offset exceeds it, so the buffer output stops (clkbuf block bench).
+Codes 1 to 7 were not simulated there. The trim step also doubles to 1.23%
+per code at that swing. A trim in the CMOS (time) domain, or a smaller unit
+with more bits, is the intended fix. It is not made yet, and the duty bench
+that would judge it is on the pending list.
+
+1.9 Loop filter sized for the planned gain
+------------------------------------------
+
+The plan's filter (45 uA, 2.0 kOhm, 100 pF, 2.5 pF) assumed 6 GHz/V. The vco
+bench measured 14 to 20 GHz/V at the lock points, which puts the crossover
+near 15 MHz. The pump now runs at code 3 (15 uA) for every ratio, with
+2.0 kOhm, 80 pF and 2.0 pF, which gives about 5.1 MHz and 68 degrees at
+N = 18 and 5.6 MHz at N = 12 from the open-loop expression with the measured
+Kvco and half a reference period of delay (hand calculation with NumPy, not
+the model, which is not built yet).
+
+1.10 Whole-core run aborts at a sharp reference edge
+----------------------------------------------------
+
+With 15 ps source edges into the kit buffer, the whole transistor core
+aborted with "timestep too small" exactly at a falling reference edge, while
+the same deck without the duty detector ran (loop bench, transistor run).
+The detector alone with the same source did not fail. The cause was not
+found. The source edges are now 40 ps, which the kit buffer sharpens, and the
+run completes.
+
+1.11 Detector set at power-up
+-----------------------------
+
+The divider output sits high at the operating point, so the detector came up
+with dn set and the pump pulled vctl up by about 25 mV before the first
+reference edge (loop bench, transistor run). The loop then spent 30 ns
+reacquiring, and the count over ten cycles was 12 to 13 too high. The bench
+now finds this state in a 1.5 ns run and places one clearing reference pulse
+right after power-up before the periodic reference starts. In the product
+the sequencer holds vctl at vmid with the pump off until the band search is
+done, so the state is harmless there.
+
+1.12 Replica bias at the pump's lower limit
+-------------------------------------------
+
+With vctl at 0.10 V the replica's low level cannot follow below about
+0.27 V, and the operating point does not converge there (vco bench,
+ring_max point). The bench now finds the operating point at 0.30 V and
+steps vctl to 0.10 V. The ring then runs at 11.8 GHz in band 0 and the
+divider chain still divides exactly. The replica node is also where the
+vco bench aborts at ss and ff, and where a 2 ps step aborts at tt. The
+amplifier's input range is the intended fix and is not made yet.
