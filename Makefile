@@ -33,7 +33,7 @@ blocks: netlist
 
 # Unit tests of the measurement and plot code
 unit:
-	tclsh tests/measure.test
+	@for file in tests/*.test; do tclsh $$file || exit 1; done
 	$(PYTHON) -m pytest -q tests
 
 # Whole check: build from source, sign off every configuration, show what is open

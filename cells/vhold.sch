@@ -18,6 +18,7 @@ C {lab_pin.sym} -20 -150 0 0 {name=l2 lab=hold}
 C {lab_pin.sym} 20 -120 0 0 {name=l3 lab=holdb}
 C {lab_pin.sym} 20 -150 0 0 {name=l4 lab=vdd}
 C {nfet.sym} 0 -50 0 0 {name=N2 model=nmos_lvt l=20n nfin=1}
+T {minimum, as N1} 60 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -80 0 0 {name=l5 lab=holdb}
 C {lab_pin.sym} -20 -50 0 0 {name=l6 lab=hold}
 C {lab_pin.sym} 20 -20 0 0 {name=l7 lab=vss}

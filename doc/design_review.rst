@@ -124,7 +124,7 @@ against the circuits where they exist, with the shortest run that shows it.
        div_clk and ref_clk counts moves by two or more. A real single slip
        already holds win low for more than four cycles.
      - Not built yet (logic). The rule is part of the pll_ctrl description
-       in the README.
+       in section 5 of the README.
    * - S2
      - In lock up and dn both last at least the reset pulse, so a window
        applied to each pulse's full width is nearly filled at tt and
@@ -144,8 +144,8 @@ against the circuits where they exist, with the shortest run that shows it.
      - The divider chain is checked at the pump's lower limit (0.10 V) in
        band 0, the fastest case of all bands.
      - vco bench at tt: ring_max_ghz = 11.83 with divider_reach_ok = 1. The
-       bench does not yet run at ss and ff (see doc/failures.rst, note
-       1.12), so the case stays open there.
+       bench does not yet run at ss and ff (Quavel design failures, note
+       1.13), so the case stays open there.
    * - S4
      - With the reference lost, dn stays on and vctl heads past the window's
        slow end. If the ring stops, div_clk stops too and the
@@ -156,7 +156,7 @@ against the circuits where they exist, with the shortest run that shows it.
        at the small swing there.
      - vco bench at tt: ring_min_ghz = 1.50 in band 7 at vdd - 0.05 V.
        divider block bench at tt, ss and ff: d2s_slow_ok = 1 at 0.05 V of
-       swing. The vco bench at ss and ff is open (note 1.12).
+       swing. The vco bench at ss and ff is open (note 1.13).
    * - S5
      - Lock rises before the duty trim, which then moves the duty cycle of
        phases already in use by up to 4.8%. No output tells the PHY when the
@@ -166,4 +166,4 @@ against the circuits where they exist, with the shortest run that shows it.
        and the PHY must wait for ready. Lock keeps its meaning for the 3 us
        limit.
      - Not built yet (logic). The rule is part of the pll_ctrl description
-       in the README.
+       in section 5 of the README.

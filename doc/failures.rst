@@ -79,13 +79,24 @@ that would judge it is on the pending list.
 
 The plan's filter (45 uA, 2.0 kOhm, 100 pF, 2.5 pF) assumed 6 GHz/V. The vco
 bench measured 14 to 20 GHz/V at the lock points, which puts the crossover
-near 15 MHz. The pump now runs at code 3 (15 uA) for every ratio, with
-2.0 kOhm, 80 pF and 2.0 pF, which gives about 5.1 MHz and 68 degrees at
-N = 18 and 5.6 MHz at N = 12 from the open-loop expression with the measured
-Kvco and half a reference period of delay (hand calculation with NumPy, not
-the model, which is not built yet).
+near 15 MHz. The filter was first resized for 15 uA (code 3) with 2.0 kOhm,
+80 pF and 2.0 pF, which gives about 5 MHz and 68 degrees from the open-loop
+expression with the measured Kvco and half a reference period of delay (a
+hand calculation with NumPy, not the model, which is not built yet).
 
-1.10 Whole-core run aborts at a sharp reference edge
+1.10 Static offset at the 15 uA pump code
+------------------------------------------
+
+With 15 uA the settling run converged on a static phase error of about
+-12 ps at tt, from above after the 150 ps step and from below before it
+(loop bench, settling run). The offset is the pump's fixed charge error and
+the leakage on vctl, so it scales with 1/Icp, and it left little room under
+the 15 ps of the lock row and none for mismatch at ss. The pump now runs at
+code 6 (30 uA) with 1.0 kOhm, 160 pF and 4.0 pF, which keeps every time
+constant and so the crossover (5.2 to 5.5 MHz over N = 12 to 18) and the
+phase margin (68 degrees), and halves the offset.
+
+1.11 Whole-core run aborts at a sharp reference edge
 ----------------------------------------------------
 
 With 15 ps source edges into the kit buffer, the whole transistor core
@@ -95,7 +106,7 @@ The detector alone with the same source did not fail. The cause was not
 found. The source edges are now 40 ps, which the kit buffer sharpens, and the
 run completes.
 
-1.11 Detector set at power-up
+1.12 Detector set at power-up
 -----------------------------
 
 The divider output sits high at the operating point, so the detector came up
@@ -103,17 +114,35 @@ with dn set and the pump pulled vctl up by about 25 mV before the first
 reference edge (loop bench, transistor run). The loop then spent 30 ns
 reacquiring, and the count over ten cycles was 12 to 13 too high. The bench
 now finds this state in a 1.5 ns run and places one clearing reference pulse
-right after power-up before the periodic reference starts. In the product
+right after power-up before the periodic reference starts. The settling
+run met the same state when its behavioural div started high, which cost a
+cycle slip at start-up, so its first div edge now falls in the first half
+of a reference period and the div starts low. In the product
 the sequencer holds vctl at vmid with the pump off until the band search is
 done, so the state is harmless there.
 
-1.12 Replica bias at the pump's lower limit
+1.13 Ring benches abort at ss and ff (open)
+-------------------------------------------
+
+The vco bench and the loop bench's ring fit abort at ss (the transient's
+operating point fails in every deck) and at ff (timestep too small within
+the first 0.3 ns). ngspice names xring.xbias.vrep, but that is only the
+first node of its list. With ngspice's debug output every node is NaN at the
+failure, and vrep itself is quiet. Removing the div2 loads behind the d2s
+converters makes both corners run, and a d2s with div2 alone, driven by an
+ideal sine, aborts the same way at ff but not at ss. A 0.5 ps step lets the
+ff decks run. The NaN comes from the BSIM-CMG evaluation during Newton
+iterations on the small d2s and div2 nets, and its cause inside the model
+is not found. A div2 that is easier to solve, or a start from uic with
+initial conditions on the divider nets, are the routes left to try. Until
+then the range rows and the loop rows at ss and ff are on the pending list.
+
+1.14 Replica bias at the pump's lower limit
 -------------------------------------------
 
 With vctl at 0.10 V the replica's low level cannot follow below about
 0.27 V, and the operating point does not converge there (vco bench,
-ring_max point). The bench now finds the operating point at 0.30 V and
-steps vctl to 0.10 V. The ring then runs at 11.8 GHz in band 0 and the
-divider chain still divides exactly. The replica node is also where the
-vco bench aborts at ss and ff, and where a 2 ps step aborts at tt. The
-amplifier's input range is the intended fix and is not made yet.
+ring_max point). The bench finds the operating point at 0.30 V and steps
+vctl to 0.10 V. The ring then runs at 11.8 GHz in band 0 and the divider
+chain still divides exactly, so the case holds, but the replica amplifier's
+input range is still to be widened.

@@ -144,12 +144,17 @@ proc bench::ngspice_all {decks} {
     return $texts
 }
 
+# Decimal numbers only: 'string is double' also takes NaN, Inf and hex
+proc bench::is_number {value} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
+}
+
 # Values printed by 'print' or 'meas' as NAME = NUMBER
 proc bench::log_value {text name} {
     if {![regexp -line -nocase -- "^\\s*$name\\s*=\\s*(\\S+)" $text -> value]} {
         error "bench: no value $name in the ngspice log"
     }
-    if {![string is double -strict $value]} { error "bench: $name is not a number: $value" }
+    if {![bench::is_number $value]} { error "bench: $name is not a number: $value" }
     return $value
 }
 
@@ -184,7 +189,7 @@ proc bench::read_wrdata {path count} {
         }
         for {set index 0} {$index <= $count} {incr index} {
             set value [lindex $fields $index]
-            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+            if {![bench::is_number $value]} {
                 close $handle
                 error "bench: $path line $number: '$value' is not a number"
             }
@@ -200,7 +205,7 @@ proc bench::read_wrdata {path count} {
 # Figures for signoff
 # ---------------------------------------------------------------------------
 proc bench::figure {name value {format %.4g}} {
-    if {![string is double -strict $value]} { error "bench: figure $name is not a number: $value" }
+    if {![bench::is_number $value]} { error "bench: figure $name is not a number: $value" }
     puts "$name = [format $format $value]"
 }
 

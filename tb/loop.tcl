@@ -1,7 +1,7 @@
 # ============================================================================
 # loop.tcl : closed-loop lock of the PLL at one corner
 # ============================================================================
-# The whole transistor deck runs at about 12 s of CPU for each simulated ns,
+# The whole transistor deck runs at about 11 s of CPU for each simulated ns,
 # so a lock from a phase error and a settled 150 ps step (about 800 ns) is
 # several hours. The bench therefore uses the two-run form: a settling run
 # with the ring and dividers behavioural (fitted here, at this corner, to
@@ -15,21 +15,21 @@ source [file join [pwd] scripts measure.tcl]
 # ---------------------------------------------------------------------------
 # Loop settings
 # ---------------------------------------------------------------------------
-set ratio        18
-set msel         {1 1}
-set pump_code    3
-set trim_code    16
-set fref         250e6
-set window_low   0.30
-set window_guard 0.15
-set initial_error 100e-12
-set step_delay   150e-12
-set settle_time  400e-9
-set after_step   480e-9
-set lock_cycles  20
-set count_cycles 10
+set ratio            18
+set msel             {1 1}
+set pump_code        6
+set trim_code        16
+set fref             250e6
+set window_low       0.30
+set window_guard     0.15
+set initial_error    100e-12
+set step_delay       150e-12
+set settle_time      400e-9
+set after_step       480e-9
+set lock_cycles      20
+set count_cycles     10
 set transistor_error 30e-12
-set fit_parallel 4
+set fit_parallel     4
 
 # ---------------------------------------------------------------------------
 # Control bits as bench sources
@@ -326,7 +326,9 @@ bench::main {
 
     # Settling run from a preset phase error, then the reference step
     set period [expr {1.0 / $fref}]
-    set first_ref 2.0e-9
+    # The first div edge falls inside the first half of a reference period,
+    # so the behavioural div starts low and the detector starts clear
+    set first_ref 1.0e-9
     set stop [expr {$settle_time + $after_step}]
     set ref_edges {}
     for {set edge $first_ref} {$edge < $stop - $period} {set edge [expr {$edge + $period}]} {

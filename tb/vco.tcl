@@ -114,27 +114,12 @@ proc vco::drain {pipe deck} {
     incr wake
 }
 
-# Same abort patterns as bench::ngspice, applied to every log
+# Abort check of bench::ngspice, applied to every log
 proc vco::check {deck} {
     variable status
-    set log [file rootname $deck].log
     lassign [dict get $status $deck] failed message
-    if {![file exists $log]} { error "vco: ngspice left no log for $deck: $message" }
-    set handle [open $log r]
-    set text [read $handle]
-    close $handle
-    foreach pattern {
-        {[Tt]imestep too small} {simulation\(s\) aborted} {[Ee]rror:} {[Ff]atal}
-        {doAnalyses: } {run simulation\(s\) aborted} {Circuit not parsed}
-        {unknown subckt} {could not find a valid modelname}
-    } {
-        if {[regexp -line -- "^.*$pattern.*\$" $text line]} {
-            error "vco: ngspice failed on $deck: [string trim $line] (log $log)"
-        }
-    }
-    if {$failed && ![regexp {Total analysis time|Total elapsed time} $text]} {
-        error "vco: ngspice exited with an error on $deck: $message"
-    }
+    if {!$failed} { set message "" }
+    bench::check_log $deck [file rootname $deck].log $message
 }
 
 # Decks start in the order given, at most $parallel at a time with any

@@ -30,7 +30,8 @@ amplifier into a second-order passive filter.
 
 Every block is one file. Leaf cells are xschem schematics in `cells/`, and the
 levels above them (`vco_ring`, `pll_osc`, `pll_core`) are hand-written SPICE in
-`spice/`. Every device comment on a schematic gives the reason for its size.
+`spice/`. The schematics carry the reason for each size in a note beside the
+device.
 
 ## 2. Results
 
@@ -38,14 +39,76 @@ The table below holds every figure measured so far. All come from schematic
 netlists with 0.15 fF on every local net, run through `signoff sim` at tt
 (0.70 V, 25 °C). Limits are the specification's.
 
-RESULTS_TABLE
+| Figure | Value | Limit | Bench | Netlist |
+|--------|-------|-------|-------|---------|
+| Lowest band at the slow end of the window | 1.558 GHz | at most 3.0 GHz | vco | schematic |
+| Highest band at the fast end of the window | 7.274 GHz | at least 4.5 GHz | vco | schematic |
+| Least overlap of adjacent bands | 91.8% | at least 10% | vco | schematic |
+| Lock points N = 12, 14, 16, 18 (band, vctl) | 4, 0.427 V; 2, 0.431 V; 1, 0.421 V; 0, 0.420 V | | vco | schematic |
+| Kvco at those lock points | 14.0, 16.1, 18.3, 20.0 GHz/V | | vco | schematic |
+| Ring at the pump's lower limit (band 0, 0.10 V) | 11.83 GHz, divided exactly by 18 | | vco | schematic |
+| Ring at the pump's upper limit (band 7, vdd - 0.05 V) | 1.502 GHz | | vco | schematic |
+| Ring and replica bias power at the N = 18 lock point | 0.172 mW | | vco | schematic |
+| Phase error held over the last 20 reference cycles | 1.061 ps | at most 15 ps | loop, settling run | schematic, ring and dividers behavioural |
+| Output cycles over 10 reference cycles less 10 N | 0 | 0 | loop, transistor run | schematic, whole core |
+| Phase error of the transistor run, first and last cycle | 30.0 ps, 10.4 ps | | loop, transistor run | schematic, whole core |
+| Divider chain reach, every M | 8.5 GHz (top of the test list) | | divider | schematic |
+| Divider chain delay and power at 4.5 GHz, M = 9 | 112.5 ps, 0.018 mW | | divider | schematic |
+| Detector reset pulse | 60.0 ps | at least 40 ps | pfdcp | schematic |
+| Pump current at code 9, up and dn | 45.18 uA, 45.23 uA | | pfdcp | schematic |
+| Worst pump mismatch, 0.30 V to vdd - 0.15 V | 0.36% | at most 3% | pfdcp | schematic |
+| Lock window flag at 0 ps and 100 ps offset | 1, 0 | | pfdcp | schematic |
+| Buffer duty at trim code 16, 4.5 GHz | 50.66% | | clkbuf | schematic |
+| Buffer trim step and range (codes 0 to 31) | 0.58%, 40.96% to 58.95% | | clkbuf | schematic |
+| Buffer delay and power at 4.5 GHz | 39.2 ps, 0.163 mW | | clkbuf | schematic |
 
 The loop bench uses the two-run form that the specification allows where the
-whole transistor run would pass 30 minutes. LOOP_FORM
+whole transistor run would pass 30 minutes. The whole transistor core runs
+at about 11 s of CPU for each simulated nanosecond at tt (a 50 ns run took
+9 min on one core). A lock from a preset phase error, the 150 ps step and a
+settled window of 20 cycles take about 880 ns, or some 2.7 CPU-hours, so the
+bench runs in two parts instead:
 
-Nothing at ss or ff is met yet. The vco bench aborts there at the replica
-bias node (doc/failures.rst, note 1.12), and the loop bench runs but is not
-tuned there. signoff/pending lists every open row and every part not built
+1. Fit. Short transistor runs of the ring with every load it has in the
+   PLL (eight clkbufs driving INVx8 and 15 fF, four d2s with their div2) and
+   the bias block choose the band whose ring is nearest 4.5 GHz at mid-window,
+   measure the tuning curve around it and the divider's delay, and refine the
+   lock point with a run there.
+2. Settling run. The pump, detector, filter, hold switch and bias are
+   transistors, and the ring and dividers are a phase integrator with the
+   fitted tuning curve and delay. The loop starts at the lock point with the
+   reference 100 ps ahead, settles for 400 ns, then the reference edge moves
+   by 150 ps and the loop settles for 480 ns more. `lock_error_ps` comes from
+   this run.
+3. Transistor run. The whole pll_core starts at the fitted lock point with
+   the reference 30 ps ahead of div and runs for twelve reference cycles.
+   `count_error` comes from this run, and the phase error's move from the
+   first to the last cycle with vctl moving down shows a correction of the
+   right sign. Two short runs before it find the detector's power-up state and
+   the first regular divider edge.
+
+The bench takes 14.3 minutes of wall time at tt (28.5 minutes of CPU, the
+settling and transistor runs side by side). Its lock transient is below,
+drawn by `scripts/plots.py` from the bench's lock.csv; the tuning curves are
+drawn the same way from the vco bench.
+
+![lock transient](doc/lock_transient.png)
+
+![tuning curves](doc/tuning_curves.png)
+
+The loop was sized from the measured Kvco, not from the plan's 6 GHz/V. The
+pump runs at code 6 (30 uA) for every ratio, into R = 1.0 kOhm,
+C1 = 160 pF and C2 = 4.0 pF. With the Kvco of the vco bench and half a
+reference period of delay, the open-loop expression gives 5.2 to 5.5 MHz and
+68 degrees over N = 12 to 18 at tt. That is a hand calculation with NumPy;
+the model rows that judge it are not built yet.
+
+At ff the loop bench locks as well, with 2.111 ps and a count error of 0 in
+band 4 (loop bench, ff, schematic, 15.5 minutes wall time). At ss the loop's
+ring fit aborts, and the vco bench aborts at ss and ff, on NaN in the divider
+nets of the ring's load (Quavel design failures, note 1.13).
+
+signoff/pending lists every open row and every part not built
 yet, and the make test target prints it.
 
 ## 3. Running it
