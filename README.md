@@ -108,8 +108,8 @@ band 4 (loop bench, ff, schematic, 15.5 minutes wall time). At ss the loop's
 ring fit aborts, and the vco bench aborts at ss and ff, on NaN in the divider
 nets of the ring's load (Quavel design failures, note 1.13).
 
-signoff/pending lists every open row and every part not built
-yet, and the make test target prints it.
+signoff/pending lists every open row and every part not built yet, and the
+make test target prints it.
 
 ## 3. Running it
 
