@@ -111,32 +111,29 @@ proc bench::ngspice_start {deck} {
 }
 
 proc bench::ngspice_finish {run} {
-    lassign $run deck pipe
+    return [bench::check_log [lindex $run 0] [file rootname [lindex $run 0]].log [bench::ngspice_wait $run]]
+}
+
+# Exit message of a background run, empty when it exited cleanly
+proc bench::ngspice_wait {run} {
+    set pipe [lindex $run 1]
     read $pipe
     set message ""
     if {[catch {close $pipe} message]} { if {$message eq ""} { set message "exit status non-zero" } }
-    return [bench::check_log $deck [file rootname $deck].log $message]
+    return $message
 }
 
 proc bench::ngspice {deck} {
     return [lindex [bench::ngspice_all [list $deck]] 0]
 }
 
-# Several decks at once, one thread each; returns their logs in order
+# Several decks at once, one thread each; every run has ended before any log
+# is judged, so a failure leaves no run behind
 proc bench::ngspice_all {decks} {
-    set pipes {}
-    foreach deck $decks {
-        set log [file rootname $deck].log
-        file delete -force $log
-        lappend pipes [open [list | ngspice -b $deck -o $log 2>@1] r]
-    }
+    set runs {}
+    foreach deck $decks { lappend runs [bench::ngspice_start $deck] }
     set messages {}
-    foreach pipe $pipes {
-        read $pipe
-        set message ""
-        if {[catch {close $pipe} message]} { if {$message eq ""} { set message "exit status non-zero" } }
-        lappend messages $message
-    }
+    foreach run $runs { lappend messages [bench::ngspice_wait $run] }
     set texts {}
     foreach deck $decks message $messages {
         lappend texts [bench::check_log $deck [file rootname $deck].log $message]

@@ -349,7 +349,7 @@ bench::main {
     # reference pulse right after that clears it. A short run finds the power-up
     # state, a second finds the regular divider edges with the clearing pulse
     # in place, and the last run puts the periodic reference a little ahead.
-    set run_wall [wall_seconds {
+    set failed [catch {set run_wall [wall_seconds {
         set pulses {}
         bench::ngspice [core_deck corepower $band $vlock {} 1.5e-9]
         lassign [bench::read_wrdata corepower.dat 5] time ref div ph0 vctl_core dn
@@ -380,7 +380,14 @@ bench::main {
         }
         set core_stop [expr {[lindex $pulses end 1] + 0.3 * $period}]
         bench::ngspice [core_deck core $band $vlock $pulses $core_stop]
-    }]
+    }]} message options]
+
+    # A failed transistor run stops the settling run too, so none outlives the bench
+    if {$failed} {
+        catch {exec kill {*}[pid [lindex $settle 1]]}
+        catch {bench::ngspice_wait $settle}
+        error $message [dict get $options -errorinfo]
+    }
     bench::ngspice_finish $settle
 
     lassign [bench::read_wrdata settle.dat 3] time ref div vctl
