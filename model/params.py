@@ -1,0 +1,111 @@
+# ============================================================================
+# params.py : corner parameters and the pump code table
+# ============================================================================
+import json
+import math
+import re
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PUMP_TABLE = ROOT / "rtl" / "pump_codes.svh"
+RATIOS = (12, 14, 16, 18)
+PUMP_STEP_A = 5e-6
+BANDS = 8
+
+REQUIRED = {
+    "corner": str,
+    "vdd_v": float,
+    "temp_c": float,
+    "fref_hz": float,
+    "window_v": list,
+    "vmid_v": float,
+    "tuning": dict,
+    "lock": dict,
+    "filter": dict,
+    "delay": dict,
+    "lock_window_s": float,
+}
+
+
+class ParameterError(ValueError):
+    pass
+
+
+def _number(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ParameterError(f"{where} is not a finite number: {value!r}")
+    return float(value)
+
+
+def pump_codes(path=PUMP_TABLE):
+    """Pump code by ratio from the SystemVerilog table."""
+    path = Path(path)
+    if not path.is_file():
+        raise ParameterError(f"pump code table missing: {path}")
+    codes = {}
+    for line in path.read_text().splitlines():
+        match = re.match(r"\s*localparam\s+logic\s+\[3:0\]\s+PUMP_CODE_N(\d+)\s*=\s*4'd(\d+)\s*;", line)
+        if match:
+            codes[int(match.group(1))] = int(match.group(2))
+    missing = [ratio for ratio in RATIOS if ratio not in codes]
+    if missing:
+        raise ParameterError(f"pump code table {path} has no code for N = {missing}")
+    for ratio, code in codes.items():
+        if not 0 <= code <= 15:
+            raise ParameterError(f"pump code {code} for N = {ratio} is outside 0 to 15")
+    return codes
+
+
+def load(path):
+    """Corner parameters from a JSON file, checked key by key."""
+    path = Path(path)
+    if not path.is_file():
+        raise ParameterError(f"parameter file missing: {path}")
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ParameterError(f"parameter file {path} is not JSON: {error}") from None
+    if not isinstance(data, dict):
+        raise ParameterError(f"parameter file {path} holds no object")
+
+    for key, kind in REQUIRED.items():
+        if key not in data:
+            raise ParameterError(f"{path}: missing key '{key}'")
+        if kind is float:
+            data[key] = _number(data[key], f"{path}: {key}")
+        elif not isinstance(data[key], kind):
+            raise ParameterError(f"{path}: '{key}' should be a {kind.__name__}")
+
+    tuning = data["tuning"]
+    vctl = [_number(v, f"{path}: tuning.vctl_v") for v in tuning.get("vctl_v", [])]
+    curves = tuning.get("f_hz", [])
+    if len(vctl) < 2 or len(curves) != BANDS:
+        raise ParameterError(f"{path}: tuning needs vctl_v (2 or more points) and f_hz for {BANDS} bands")
+    for band, curve in enumerate(curves):
+        if len(curve) != len(vctl):
+            raise ParameterError(f"{path}: tuning band {band} has {len(curve)} points, not {len(vctl)}")
+        tuning["f_hz"][band] = [_number(f, f"{path}: tuning band {band}") for f in curve]
+    tuning["vctl_v"] = vctl
+
+    lock = {}
+    for ratio in RATIOS:
+        entry = data["lock"].get(str(ratio))
+        if entry is None:
+            raise ParameterError(f"{path}: lock has no entry for N = {ratio}")
+        for key in ("band", "vctl_v", "kvco_hz_per_v", "icp_a"):
+            if key not in entry:
+                raise ParameterError(f"{path}: lock N = {ratio} has no '{key}'")
+            entry[key] = _number(entry[key], f"{path}: lock N = {ratio} {key}")
+        entry["band"] = int(entry["band"])
+        lock[ratio] = entry
+    data["lock"] = lock
+
+    for key in ("r_ohm", "c1_f", "c2_f"):
+        if key not in data["filter"]:
+            raise ParameterError(f"{path}: filter has no '{key}'")
+        data["filter"][key] = _number(data["filter"][key], f"{path}: filter {key}")
+    for key in ("divider_s", "pfd_reset_s"):
+        if key not in data["delay"]:
+            raise ParameterError(f"{path}: delay has no '{key}'")
+        data["delay"][key] = _number(data["delay"][key], f"{path}: delay {key}")
+    return data
