@@ -26,6 +26,18 @@ REQUIRED = {
     "lock_window_s": float,
 }
 
+# Groups that the model bench adds; each is checked where a figure needs it
+GROUPS = {
+    "oscillator": ("f0_hz", "qmax_c", "nodes", "phase", "gamma", "white_a2_hz", "flicker_a2"),
+    "pump":       ("noise_a2_hz", "ripple_a"),
+    "divider":    ("floor_dbc_hz",),
+    "reference":  ("floor_dbc_hz", "flicker_corner_hz"),
+    "startup":    ("bias_settle_s",),
+}
+SAMPLED = ("phase", "gamma", "white_a2_hz", "flicker_a2")
+NOT_NEGATIVE = ("white_a2_hz", "flicker_a2", "noise_a2_hz", "ripple_a", "flicker_corner_hz", "bias_settle_s")
+POSITIVE = ("f0_hz", "qmax_c", "nodes")
+
 
 class ParameterError(ValueError):
     pass
@@ -108,4 +120,58 @@ def load(path):
         if key not in data["delay"]:
             raise ParameterError(f"{path}: delay has no '{key}'")
         data["delay"][key] = _number(data["delay"][key], f"{path}: delay {key}")
+
+    for name in GROUPS:
+        if name in data:
+            data[name] = _group(data[name], name, f"{path}: ")
     return data
+
+
+# ---------------------------------------------------------------------------
+# Groups added by the model bench
+# ---------------------------------------------------------------------------
+def _group(entry, name, where=""):
+    """Check the keys of a group that are present; need() reports missing ones."""
+    if not isinstance(entry, dict):
+        raise ParameterError(f"{where}'{name}' should be an object")
+    checked = dict(entry)
+    for key in GROUPS[name]:
+        if key not in entry:
+            continue
+        label = f"{where}{name}.{key}"
+        if key in SAMPLED:
+            if not isinstance(entry[key], list):
+                raise ParameterError(f"{label} should be a list")
+            values = [_number(value, label) for value in entry[key]]
+        else:
+            values = [_number(entry[key], label)]
+        if key in NOT_NEGATIVE and min(values, default=0.0) < 0.0:
+            raise ParameterError(f"{label} is negative")
+        if key in POSITIVE and min(values) <= 0.0:
+            raise ParameterError(f"{label} must be above zero")
+        checked[key] = values if key in SAMPLED else values[0]
+    if "nodes" in checked:
+        if checked["nodes"] != int(checked["nodes"]):
+            raise ParameterError(f"{where}{name}.nodes is not a whole count")
+        checked["nodes"] = int(checked["nodes"])
+    return checked
+
+
+def need(params, name):
+    """A group with every key, or a ParameterError naming the first missing one."""
+    if name not in params:
+        raise ParameterError(f"missing key '{name}'")
+    entry = _group(params[name], name)
+    for key in GROUPS[name]:
+        if key not in entry:
+            raise ParameterError(f"missing key '{name}.{key}'")
+    if name == "oscillator":
+        lengths = {key: len(entry[key]) for key in SAMPLED}
+        if len(set(lengths.values())) != 1:
+            raise ParameterError(f"oscillator samples differ in length: {lengths}")
+        phase = entry["phase"]
+        if len(phase) < 4:
+            raise ParameterError(f"oscillator has {len(phase)} samples over the cycle, fewer than 4")
+        if phase[0] < 0.0 or phase[-1] >= 1.0 or any(b <= a for a, b in zip(phase, phase[1:])):
+            raise ParameterError("oscillator.phase must rise from 0 to below 1")
+    return entry

@@ -1,0 +1,204 @@
+# ============================================================================
+# lock.py : start-up, band search and acquisition time
+# ============================================================================
+import math
+from bisect import bisect_right
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.linalg import expm
+
+from model.loop import ModelError
+from model.params import BANDS, RATIOS, need
+
+# ---------------------------------------------------------------------------
+# Sequencer counts (reference cycles)
+# ---------------------------------------------------------------------------
+SEARCH_STEPS         = 3
+COUNT_WINDOW_CYCLES  = 32
+NEIGHBOUR_WINDOWS    = 1
+BAND_SETTLE_CYCLES   = 4
+LOCK_CHECK_CYCLES    = 64
+
+# ---------------------------------------------------------------------------
+# Acquisition run
+# ---------------------------------------------------------------------------
+VCTL_FLOOR_V         = 0.10
+VCTL_HEADROOM_V      = 0.05
+STEPS_PER_CYCLE      = 50
+START_PHASES         = (0.0, 0.25, 0.5, 0.75)
+LIMIT_CYCLES         = 5000
+
+
+@dataclass
+class Acquisition:
+    ratio: int
+    band: int
+    reached: bool
+    time_s: float
+    start_phase: float
+
+
+def band_search_s(fref_hz):
+    windows = SEARCH_STEPS + NEIGHBOUR_WINDOWS
+    return windows * (COUNT_WINDOW_CYCLES + BAND_SETTLE_CYCLES) / fref_hz
+
+
+# ---------------------------------------------------------------------------
+# Tuning curve
+# ---------------------------------------------------------------------------
+class Tuning:
+    """Ring frequency of one band against vctl, linear beyond the measured points."""
+
+    def __init__(self, vctl_v, f_hz):
+        self.vctl = list(vctl_v)
+        self.f = list(f_hz)
+
+    def __call__(self, vctl):
+        points = self.vctl
+        index = min(max(bisect_right(points, vctl) - 1, 0), len(points) - 2)
+        v0, v1 = points[index], points[index + 1]
+        f0, f1 = self.f[index], self.f[index + 1]
+        return max(f0 + (f1 - f0) * (vctl - v0) / (v1 - v0), 0.0)
+
+
+def count(tuning, vctl, ratio, fref_hz):
+    """div_clk edges in one count window."""
+    return math.floor(tuning(vctl) / ratio / fref_hz * COUNT_WINDOW_CYCLES)
+
+
+def search_band(params, ratio):
+    """Band that the 3-step search and the neighbour window settle on at vmid."""
+    fref = params["fref_hz"]
+    vmid = params["vmid_v"]
+    curves = [Tuning(params["tuning"]["vctl_v"], f) for f in params["tuning"]["f_hz"]]
+
+    # Band 0 is the fastest, so a count above the window keeps the bit
+    code = 0
+    for bit in reversed(range(SEARCH_STEPS)):
+        trial = code | (1 << bit)
+        if count(curves[trial], vmid, ratio, fref) >= COUNT_WINDOW_CYCLES:
+            code = trial
+    if code + 1 < BANDS:
+        here = abs(count(curves[code], vmid, ratio, fref) - COUNT_WINDOW_CYCLES)
+        slower = abs(count(curves[code + 1], vmid, ratio, fref) - COUNT_WINDOW_CYCLES)
+        if slower < here:
+            code += 1
+    return code
+
+
+# ---------------------------------------------------------------------------
+# Nonlinear loop, step by step
+# ---------------------------------------------------------------------------
+def acquire(params, ratio, band, start_phase=0.0, limit_cycles=LIMIT_CYCLES, trace=None):
+    """Time from pump release at vmid until the lock check starts (s).
+
+    The tristate PFD is simulated edge by edge, the pump adds exactly its
+    charge in each step, and vctl is clipped at the pump's limits. The
+    result is the first reference edge of the run of LOCK_CHECK_CYCLES edges
+    that each see one div edge and a phase error inside lock_window_s.
+    A list given as trace receives (time, phase error, vctl) at every
+    reference edge."""
+    fref = params["fref_hz"]
+    period = 1.0 / fref
+    step = period / STEPS_PER_CYCLE
+    icp = params["lock"][ratio]["icp_a"]
+    window = params["lock_window_s"]
+    low, high = VCTL_FLOOR_V, params["vdd_v"] - VCTL_HEADROOM_V
+    tuning = Tuning(params["tuning"]["vctl_v"], params["tuning"]["f_hz"][band])
+    r, c1, c2 = (params["filter"][key] for key in ("r_ohm", "c1_f", "c2_f"))
+
+    # Filter over one step with a constant pump current (states vc1, vctl)
+    system = np.array([
+        [-1.0 / (r * c1), 1.0 / (r * c1), 0.0],
+        [1.0 / (r * c2), -1.0 / (r * c2), 1.0 / c2],
+        [0.0, 0.0, 0.0],
+    ])
+    exact = expm(system * step)
+    a11, a12, a21, a22 = exact[0, 0], exact[0, 1], exact[1, 0], exact[1, 1]
+    b1, b2 = exact[0, 2], exact[1, 2]
+
+    vc1 = vctl = params["vmid_v"]
+    div_phase = start_phase
+    up = down = False
+    time = 0.0
+    next_ref = period
+    run = 0
+    run_start = None
+    div_edges = 0
+
+    for _ in range(limit_cycles * STEPS_PER_CYCLE):
+        rate = tuning(vctl) / ratio
+        end = time + step
+        next_div = time + (math.floor(div_phase) + 1.0 - div_phase) / rate if rate > 0.0 else math.inf
+
+        # Edges inside the step, in time order
+        up_time = down_time = 0.0
+        mark = time
+        while True:
+            edge = min(next_ref, next_div)
+            if edge > end:
+                break
+            if up:
+                up_time += edge - mark
+            if down:
+                down_time += edge - mark
+            mark = edge
+            if next_ref <= next_div:
+                error = (edge - time) * rate + div_phase
+                error = -(error - round(error)) / rate if rate > 0.0 else math.inf
+                if trace is not None:
+                    trace.append((edge, error, vctl))
+                if div_edges == 1 and abs(error) < window:
+                    if run == 0:
+                        run_start = edge
+                    run += 1
+                    if run >= LOCK_CHECK_CYCLES:
+                        return run_start
+                else:
+                    run = 0
+                div_edges = 0
+                up = True
+                next_ref += period
+            else:
+                div_edges += 1
+                down = True
+                next_div += 1.0 / rate
+            if up and down:
+                up = down = False
+        if up:
+            up_time += end - mark
+        if down:
+            down_time += end - mark
+
+        # Up lowers vctl, because the ring's gain is negative
+        current = icp * (down_time - up_time) / step
+        vc1, vctl = (a11 * vc1 + a12 * vctl + b1 * current,
+                     a21 * vc1 + a22 * vctl + b2 * current)
+        vctl = min(max(vctl, low), high)
+        div_phase += rate * step
+        time = end
+    return None
+
+
+def lock_time(params, ratio, start_phases=START_PHASES):
+    """Worst lock time over the start phases, from enable to lock.
+
+    A loop that never locks is given the run's limit and reached = False."""
+    startup = need(params, "startup")
+    fref = params["fref_hz"]
+    band = search_band(params, ratio)
+    fixed = startup["bias_settle_s"] + band_search_s(fref) + LOCK_CHECK_CYCLES / fref
+    worst = None
+    for phase in start_phases:
+        acquired = acquire(params, ratio, band, phase)
+        if acquired is None:
+            return Acquisition(ratio, band, False, fixed + LIMIT_CYCLES / fref, phase)
+        if worst is None or fixed + acquired > worst.time_s:
+            worst = Acquisition(ratio, band, True, fixed + acquired, phase)
+    return worst
+
+
+def lock_times(params, ratios=RATIOS):
+    return {ratio: lock_time(params, ratio) for ratio in ratios}
+
