@@ -8,7 +8,6 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.linalg import expm
 
-from model.loop import ModelError
 from model.params import BANDS, RATIOS, need
 
 # ---------------------------------------------------------------------------

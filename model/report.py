@@ -65,6 +65,8 @@ def spur_dbc(params, ratio):
 
 
 def figures(params):
+    for name in ("oscillator", "pump", "divider", "reference", "startup"):
+        need(params, name)
     lines = []
 
     def put(name, value):

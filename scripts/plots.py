@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 # ============================================================================
-# plots.py : tuning curve and lock transient plots
+# plots.py : tuning, lock transient and phase noise plots
 # ============================================================================
-"""Usage: plots.py tuning|lock CSV PNG [RUN]"""
+"""Usage: plots.py tuning|lock|noise CSV PNG [RUN]"""
 
 import csv
 import math
@@ -15,6 +15,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 TUNING_HEADER = ["band", "vctl_v", "f_ghz"]
 LOCK_HEADER = ["time_ns", "vctl_v", "phase_error_ps"]
+NOISE_SOURCES = ["oscillator", "reference", "divider", "pump", "resistor"]
+NOISE_HEADER = ["offset_hz", *(f"{source}_dbc_hz" for source in NOISE_SOURCES), "total_dbc_hz"]
+NOISE_SIZE_IN = (6.0, 4.0)
 F_LOW_GHZ = 3.0
 F_HIGH_GHZ = 4.5
 SIZE_IN = (8.0, 5.0)
@@ -91,6 +94,19 @@ def read_lock(path):
     return times, vctl, phase
 
 
+def read_noise(path):
+    columns = {name: [] for name in NOISE_HEADER}
+    for line, fields in read_rows(path, NOISE_HEADER):
+        for name, text in zip(NOISE_HEADER, fields):
+            columns[name].append(number(path, line, name, text))
+    offsets = columns["offset_hz"]
+    if any(offset <= 0.0 for offset in offsets):
+        raise PlotError(f"{path}: offset_hz must be above zero")
+    if any(b <= a for a, b in zip(offsets, offsets[1:])):
+        raise PlotError(f"{path}: offset_hz does not rise")
+    return columns
+
+
 # ---------------------------------------------------------------------------
 # Plots
 # ---------------------------------------------------------------------------
@@ -135,10 +151,27 @@ def plot_lock(csv_path, png_path, run=""):
     plt.close(figure)
 
 
+def plot_noise(csv_path, png_path, run=""):
+    columns = read_noise(csv_path)
+    offsets = columns["offset_hz"]
+    figure, axes = plt.subplots(figsize=NOISE_SIZE_IN, dpi=DPI)
+    for source in NOISE_SOURCES:
+        axes.semilogx(offsets, columns[f"{source}_dbc_hz"], linewidth=0.9, label=source)
+    axes.semilogx(offsets, columns["total_dbc_hz"], color="black", linewidth=1.4, label="total")
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("L(f) at the output (dBc/Hz)")
+    axes.set_title(titled("Phase noise by source, estimate", run), fontsize="medium")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize="small")
+    figure.tight_layout()
+    figure.savefig(png_path, dpi=DPI)
+    plt.close(figure)
+
+
 # ---------------------------------------------------------------------------
 # Command line
 # ---------------------------------------------------------------------------
-PLOTS = {"tuning": plot_tuning, "lock": plot_lock}
+PLOTS = {"tuning": plot_tuning, "lock": plot_lock, "noise": plot_noise}
 
 
 def main(argv):

@@ -1,0 +1,105 @@
+# ============================================================================
+# test_model_lock.py : band search and acquisition
+# ============================================================================
+import copy
+from pathlib import Path
+
+import pytest
+
+from model import lock
+from model.params import RATIOS, load
+
+ROOT = Path(__file__).resolve().parent.parent
+TT = ROOT / "tests" / "cases" / "model_params_tt.json"
+
+
+def lock_vctl(params, ratio, band):
+    """vctl where the band's measured curve meets N fref, by linear interpolation."""
+    target = ratio * params["fref_hz"]
+    vctl = params["tuning"]["vctl_v"]
+    f_hz = params["tuning"]["f_hz"][band]
+    for index in range(len(vctl) - 1):
+        if f_hz[index] >= target >= f_hz[index + 1]:
+            share = (f_hz[index] - target) / (f_hz[index] - f_hz[index + 1])
+            return vctl[index] + share * (vctl[index + 1] - vctl[index])
+    raise AssertionError("target outside the band")
+
+
+def test_band_search_time():
+    # Four windows of 32 cycles, each after a 4-cycle settle, at 250 MHz
+    assert lock.band_search_s(250e6) == pytest.approx(4 * 36 * 4e-9)
+
+
+def test_tuning_extends_end_segments():
+    tuning = lock.Tuning([0.3, 0.4, 0.5], [6e9, 5e9, 3e9])
+    assert tuning(0.35) == pytest.approx(5.5e9)
+    assert tuning(0.2) == pytest.approx(7e9)
+    assert tuning(0.6) == pytest.approx(1e9)
+    assert tuning(0.9) == 0.0
+
+
+@pytest.mark.parametrize("ratio", RATIOS)
+def test_search_finds_lock_band(ratio):
+    params = load(TT)
+    assert lock.search_band(params, ratio) == params["lock"][ratio]["band"]
+
+
+def test_search_takes_nearer_neighbour():
+    # Counts of 32 and 28 keep band 3, counts of 34 and 31 move to band 4
+    params = load(TT)
+    target = 12 * 250e6
+    speeds = [1.5, 1.35, 1.2, 1.02, 0.9, 0.85, 0.75, 0.65]
+    params["tuning"]["f_hz"] = [[target * speed] * 4 for speed in speeds]
+    assert lock.search_band(params, 12) == 3
+    speeds[3], speeds[4] = 1.09, 0.98
+    params["tuning"]["f_hz"] = [[target * speed] * 4 for speed in speeds]
+    assert lock.search_band(params, 12) == 4
+
+
+def test_acquisition_settles_at_lock_point():
+    params = load(TT)
+    trace = []
+    acquired = lock.acquire(params, 18, 0, 0.5, trace=trace)
+    assert acquired is not None and 0.05e-6 < acquired < 1.5e-6
+    assert abs(trace[-1][1]) < params["lock_window_s"]
+    assert trace[-1][2] == pytest.approx(lock_vctl(params, 18, 0), abs=2e-3)
+    # div starts half a cycle early, so the pump first raises vctl to slow the ring
+    assert trace[0][1] < 0.0
+    assert max(point[2] for point in trace[:10]) > params["vmid_v"]
+
+
+def test_rising_tuning_curve_never_locks():
+    params = load(TT)
+    params["tuning"]["f_hz"] = [list(reversed(curve)) for curve in params["tuning"]["f_hz"]]
+    assert lock.acquire(params, 18, 0, 0.5, limit_cycles=400) is None
+
+
+def test_weak_pump_locks_later():
+    params = load(TT)
+    weak = copy.deepcopy(params)
+    weak["lock"][18]["icp_a"] = 0.5 * params["lock"][18]["icp_a"]
+    assert lock.acquire(weak, 18, 0, 0.5) > lock.acquire(params, 18, 0, 0.5)
+
+
+def test_lock_time_adds_its_parts():
+    params = load(TT)
+    result = lock.lock_time(params, 18, start_phases=(0.5,))
+    acquired = lock.acquire(params, 18, 0, 0.5)
+    expected = 100e-9 + lock.band_search_s(250e6) + acquired + 64 * 4e-9
+    assert result.reached and result.band == 0
+    assert result.time_s == pytest.approx(expected)
+
+
+def test_lock_time_is_worst_start_phase():
+    params = load(TT)
+    each = [lock.lock_time(params, 16, start_phases=(phase,)).time_s for phase in (0.0, 0.75)]
+    assert each[0] != each[1]
+    assert lock.lock_time(params, 16, start_phases=(0.0, 0.75)).time_s == max(each)
+    assert lock.lock_time(params, 16, start_phases=(0.75, 0.0)).time_s == max(each)
+
+
+def test_lock_time_needs_startup():
+    params = load(TT)
+    del params["startup"]
+    with pytest.raises(Exception, match="missing key 'startup'"):
+        lock.lock_time(params, 18)
