@@ -103,9 +103,11 @@ def figures(params):
     times = lock.lock_times(params)
     slowest = largest({ratio: result.time_s for ratio, result in times.items()})
     put("lock_time_us", times[slowest].time_s * 1e6)
+    # A ratio that never locks is printed at the run's limit with lock_reached 0
     for ratio in RATIOS:
         put(f"lock_time_n{ratio}_us", times[ratio].time_s * 1e6)
         put(f"lock_band_n{ratio}", times[ratio].band)
+        put(f"lock_reached_n{ratio}", int(times[ratio].reached))
     put("lock_reached", int(all(result.reached for result in times.values())))
 
     # Reference spur, a stretch figure
@@ -155,11 +157,6 @@ def main(argv=None):
 
     for name, value in lines:
         print(f"{name} = {show(value)}")
-    for ratio, result in times.items():
-        if not result.reached:
-            print(f"model: N = {ratio} did not lock within {lock.LIMIT_CYCLES} reference cycles "
-                  f"from start phase {result.start_phase}; its lock time is printed at that limit",
-                  file=sys.stderr)
     return 0
 
 

@@ -57,6 +57,13 @@ def test_white_term_of_sine_isf():
     assert noise.oscillator_free(ring, 1e6) / 2.0 == pytest.approx(expected, rel=1e-9)
 
 
+def test_four_stage_ring_form():
+    # Eight alike nodes give L = Grms^2 S / (pi qmax f)^2, the four-stage ring's own form
+    ring = sine_ring()
+    expected = 0.5 * 1e-22 / (math.pi * 1e-13 * 1e5) ** 2
+    assert noise.oscillator_free(ring, 1e5) / 2.0 == pytest.approx(expected, rel=1e-9)
+
+
 def test_noise_modulation_weights_isf():
     # White noise only while the ISF is positive halves the rms term
     ring = sine_ring()

@@ -253,3 +253,16 @@ def test_step_nothing_to_compare(capsys, tmp_path):
     result = run_main(capsys, step, TT, "--ratio", 18, "--measured", measured_case(tmp_path), "--step-ps", 0)
     assert result.returncode != 0
     assert "nothing to compare" in result.stderr
+
+
+def test_report_unlocked_ratio(capsys, tmp_path):
+    # A band that never reaches 4.5 GHz inside the pump's limits cannot lock N = 18
+    def slow_band(data):
+        data["tuning"]["f_hz"][0] = [2.0e9, 1.9e9, 1.8e9, 1.7e9]
+        data["tuning"]["f_hz"][1] = [1.9e9, 1.8e9, 1.7e9, 1.6e9]
+    result = run_main(capsys, report, edited_copy(tmp_path, slow_band))
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+    assert figures["lock_reached_n18"] == 0 and figures["lock_reached"] == 0
+    assert figures["lock_reached_n12"] == 1
+    assert figures["lock_time_us"] == figures["lock_time_n18_us"] > 20.0
