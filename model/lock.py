@@ -144,8 +144,8 @@ def acquire(params, ratio, band, start_phase=0.0, limit_cycles=LIMIT_CYCLES, tra
                 down_time += edge - mark
             mark = edge
             if next_ref <= next_div:
-                error = (edge - time) * rate + div_phase
-                error = -(error - round(error)) / rate if rate > 0.0 else math.inf
+                phase = (edge - time) * rate + div_phase
+                error = -(phase - round(phase)) / rate if rate > 0.0 else math.inf
                 if trace is not None:
                     trace.append((edge, error, vctl))
                 if div_edges == 1 and abs(error) < window:

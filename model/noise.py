@@ -8,12 +8,13 @@ from scipy.constants import Boltzmann, zero_Celsius
 from scipy.integrate import trapezoid
 
 from model.loop import ModelError, closed_loop, error_transfer, loop_of
-from model.params import need
+from model.params import ParameterError, need
 
 JITTER_RATIO = 18
 BAND_HZ = (10e3, 100e6)
 POINTS_PER_DECADE = 400
 SOURCES = ("oscillator", "reference", "divider", "pump", "resistor")
+CARRIER_TOLERANCE = 0.10
 
 
 def offsets(band_hz=BAND_HZ, per_decade=POINTS_PER_DECADE):
@@ -82,6 +83,10 @@ def source_spectra(params, f_hz, ratio=JITTER_RATIO):
     reference = need(params, "reference")
 
     loop = loop_of(params, ratio)
+    carrier = ratio * params["fref_hz"]
+    if abs(oscillator["f0_hz"] / carrier - 1.0) > CARRIER_TOLERANCE:
+        raise ParameterError(f"oscillator.f0_hz is {oscillator['f0_hz']:.4g} Hz, not within "
+                             f"{CARRIER_TOLERANCE:.0%} of the N = {ratio} carrier {carrier:.4g} Hz")
     f_hz = np.asarray(f_hz, dtype=float)
     to_output = ratio ** 2 * np.abs(closed_loop(loop, f_hz)) ** 2
     suppressed = np.abs(error_transfer(loop, f_hz)) ** 2

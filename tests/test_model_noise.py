@@ -145,3 +145,10 @@ def test_missing_group_named():
     del params["reference"]
     with pytest.raises(ParameterError, match="missing key 'reference'"):
         noise.jitter(params)
+
+
+def test_ring_measured_off_carrier():
+    params = load(TT)
+    params["oscillator"]["f0_hz"] = 3.0e9
+    with pytest.raises(ParameterError, match="oscillator.f0_hz is 3e.09 Hz, not within 10% of the N = 18 carrier"):
+        noise.jitter(params)
