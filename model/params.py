@@ -26,7 +26,7 @@ REQUIRED = {
     "lock_window_s": float,
 }
 
-# Groups that the model bench adds; each is checked where a figure needs it
+# Groups that the model bench adds, checked where a figure needs them
 GROUPS = {
     "oscillator": ("f0_hz", "qmax_c", "nodes", "phase", "gamma", "white_a2_hz", "flicker_a2"),
     "pump":       ("noise_a2_hz", "ripple_a"),

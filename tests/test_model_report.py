@@ -174,6 +174,8 @@ def test_report_missing_kvco(capsys, tmp_path):
     (lambda data: data["pump"].__setitem__("noise_a2_hz", -1e-25), "pump.noise_a2_hz is negative"),
     (lambda data: data["oscillator"].__setitem__("nodes", 2.5), "oscillator.nodes is not a whole count"),
     (lambda data: data.__setitem__("reference", [1, 2]), "'reference' should be an object"),
+    (lambda data: data["oscillator"]["phase"].reverse(), "oscillator.phase must rise from 0 to below 1"),
+    (lambda data: data["oscillator"].__setitem__("qmax_c", 0.0), "oscillator.qmax_c must be above zero"),
 ])
 def test_report_garbled_value(capsys, tmp_path, edit, message):
     result = run_main(capsys, report, edited_copy(tmp_path, edit))
