@@ -126,11 +126,11 @@ def write_plot_data(path, offsets, spectra):
             writer.writerow([f"{offset:.6g}", *(f"{column[index]:.3f}" for column in columns)])
 
 
-def show(value):
+def show(name, value):
     if isinstance(value, int):
         return str(value)
     if not math.isfinite(value):
-        raise ModelError(f"a figure came out as {value}")
+        raise ModelError(f"{name} came out as {value}")
     return f"{value:.6g}"
 
 
@@ -145,7 +145,9 @@ def main(argv=None):
 
     try:
         params = load(args.params)
-        lines, times, (offsets, spectra) = figures(params)
+        with np.errstate(divide="ignore"):
+            lines, times, (offsets, spectra) = figures(params)
+        shown = [f"{name} = {show(name, value)}" for name, value in lines]
         if args.plot_data:
             write_plot_data(args.plot_data, offsets, spectra)
     except (ParameterError, ModelError) as error:
@@ -155,8 +157,7 @@ def main(argv=None):
         print(f"model: cannot write {error.filename}: {error.strerror}", file=sys.stderr)
         return 1
 
-    for name, value in lines:
-        print(f"{name} = {show(value)}")
+    print("\n".join(shown))
     return 0
 
 

@@ -268,3 +268,10 @@ def test_report_unlocked_ratio(capsys, tmp_path):
     assert figures["lock_reached_n18"] == 0 and figures["lock_reached"] == 0
     assert figures["lock_reached_n12"] == 1
     assert figures["lock_time_us"] == figures["lock_time_n18_us"] > 20.0
+
+
+def test_report_silent_source(capsys, tmp_path):
+    result = run_main(capsys, report, edited_copy(tmp_path, lambda data: data["pump"].__setitem__("noise_a2_hz", 0.0)))
+    assert result.returncode != 0
+    assert "phase_noise_1mhz_pump_dbc_hz came out as -inf" in result.stderr
+    assert result.stdout == ""
