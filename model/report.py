@@ -22,7 +22,7 @@ PLOT_HEADER = ["offset_hz", *(f"{name}_dbc_hz" for name in noise.SOURCES), "tota
 # Worst picks
 # ---------------------------------------------------------------------------
 def largest(values):
-    """Key of the largest value; ties keep the first."""
+    """Key of the largest value, the first one on a tie."""
     if not values:
         raise ModelError("no values to pick from")
     return max(values, key=lambda key: values[key])
