@@ -1,0 +1,174 @@
+# ============================================================================
+# plant.py : phase-domain stand-in for pll_core around pll_ctrl
+# ============================================================================
+
+import math
+import random
+from dataclasses import dataclass, field
+
+from model.params import PUMP_STEP_A, RATIOS
+
+TRIM_STEP      = 0.006
+TRIM_MID       = 16
+PHASES         = 8
+VCTL_FLOOR_V   = 0.10
+VCTL_HEADROOM  = 0.05
+HOLD_LEVELS    = ("mid", "low", "high")
+
+
+@dataclass
+class Controls:
+    en:        int = 0
+    vctl_hold: int = 1
+    hold_sel:  int = 0
+    band:      int = 4
+    icp:       int = 0
+    msel:      int = 3
+    trim:      list = field(default_factory=lambda: [TRIM_MID] * PHASES)
+    dsel:      int = 0
+    chop:      int = 0
+
+
+@dataclass
+class Cycle:
+    div_edges: list
+    divided:   float
+    win:       int
+    up_s:      float
+    dn_s:      float
+
+
+class Plant:
+    """Ring, pump, filter, detector and duty detector, one reference cycle a step."""
+
+    def __init__(self, params, tuning_scale=1.0, duty_offsets=None,
+                 detector_offset=0.003, detector_noise=0.003, seed=1):
+        self.period = 1.0 / params["fref_hz"]
+        self.vdd = params["vdd_v"]
+        self.window = tuple(params["window_v"])
+        self.vmid = params["vmid_v"]
+        self.lock_window = params["lock_window_s"]
+        self.vctl_points = list(params["tuning"]["vctl_v"])
+        self.curves = [list(curve) for curve in params["tuning"]["f_hz"]]
+        self.r = params["filter"]["r_ohm"]
+        self.c1 = params["filter"]["c1_f"]
+        self.c2 = params["filter"]["c2_f"]
+        self.tuning_scale = tuning_scale
+        self.duty_offsets = list(duty_offsets) if duty_offsets is not None else [0.0] * PHASES
+        if len(self.duty_offsets) != PHASES:
+            raise ValueError(f"duty offsets need {PHASES} values")
+        self.detector_offset = detector_offset
+        self.detector_noise = detector_noise
+        self.random = random.Random(seed)
+
+        self.v1 = self.vmid
+        self.v2 = self.vmid
+        self.div_phase = 0.37
+        self.pfd_state = 0
+
+    # ------------------------------------------------------------------------
+    # Ring and hold levels
+    # ------------------------------------------------------------------------
+    def frequency(self, band, vctl):
+        """Ring frequency from the band's tuning curve, held flat past its ends."""
+        points = self.vctl_points
+        curve = self.curves[band]
+        if vctl <= points[0]:
+            value = curve[0]
+        elif vctl >= points[-1]:
+            value = curve[-1]
+        else:
+            index = 1
+            while points[index] < vctl:
+                index += 1
+            fraction = (vctl - points[index - 1]) / (points[index] - points[index - 1])
+            value = curve[index - 1] + fraction * (curve[index] - curve[index - 1])
+        return value * self.tuning_scale
+
+    def hold_level(self, hold_sel):
+        if hold_sel == 1:
+            return self.window[0]
+        if hold_sel == 2:
+            return self.window[1]
+        return self.vmid
+
+    def duty(self, phase, code):
+        return 0.5 + self.duty_offsets[phase] + (code - TRIM_MID) * TRIM_STEP
+
+    # ------------------------------------------------------------------------
+    # One reference cycle
+    # ------------------------------------------------------------------------
+    def step(self, controls, ref_present=True):
+        """Advance one reference period from a reference edge at time 0."""
+        period = self.period
+        ratio = RATIOS[controls.msel & 3]
+        ring = self.frequency(controls.band, self.v2) if controls.en else 0.0
+        divided = ring / ratio
+
+        # div_clk edges where the ring phase crosses a multiple of N
+        edges = []
+        if divided > 0.0:
+            time = (1.0 - self.div_phase) / divided
+            while time < period:
+                edges.append(time)
+                time += 1.0 / divided
+            self.div_phase = (self.div_phase + divided * period) % 1.0
+
+        # Tristate detector, state carried across cycles
+        events = [(0.0, 0, "ref")] if ref_present else []
+        events += [(edge, 1, "div") for edge in edges]
+        events.sort()
+        up = dn = 0.0
+        last = 0.0
+        state = self.pfd_state
+        for time, _, kind in events:
+            if state > 0:
+                up += time - last
+            elif state < 0:
+                dn += time - last
+            last = time
+            if kind == "ref":
+                state = 0 if state < 0 else 1
+            else:
+                state = 0 if state > 0 else -1
+        if state > 0:
+            up += period - last
+        elif state < 0:
+            dn += period - last
+        self.pfd_state = state
+        win = int(ref_present and abs(up - dn) < self.lock_window)
+
+        # Pump and filter; Kvco is negative, so an up pulse lowers vctl
+        if controls.vctl_hold:
+            self.v1 = self.v2 = self.hold_level(controls.hold_sel)
+        else:
+            current = controls.icp * PUMP_STEP_A if controls.en else 0.0
+            self.v2 -= current * (up - dn) / self.c2
+            self.relax(period)
+        return Cycle(edges, divided, win, up, dn)
+
+    def relax(self, time):
+        """Charge shared between C2 and the R, C1 branch, then the pump's limits."""
+        total = self.c1 * self.v1 + self.c2 * self.v2
+        series = self.r * self.c1 * self.c2 / (self.c1 + self.c2)
+        difference = (self.v2 - self.v1) * math.exp(-time / series)
+        self.v1 = (total - self.c2 * difference) / (self.c1 + self.c2)
+        self.v2 = self.v1 + difference
+        low, high = VCTL_FLOOR_V, self.vdd - VCTL_HEADROOM
+        self.v1 = min(max(self.v1, low), high)
+        self.v2 = min(max(self.v2, low), high)
+
+    def detector(self, controls):
+        """Duty detector output; chop swaps its inputs and inverts the sense."""
+        phase = controls.dsel & 7
+        excess = self.duty(phase, controls.trim[phase]) - 0.5
+        if controls.chop:
+            excess = -excess
+        sample = excess + self.detector_offset + self.random.gauss(0.0, self.detector_noise)
+        return int(sample > 0.0)
+
+    # ------------------------------------------------------------------------
+    # Disturbances
+    # ------------------------------------------------------------------------
+    def shift_phase(self, cycles):
+        self.div_phase = (self.div_phase + cycles) % 1.0

@@ -1,0 +1,127 @@
+#!/usr/bin/env python3
+# ============================================================================
+# run.py : logic bench, cocotb scenarios and reset test
+# ============================================================================
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parents[1]
+RTL = ROOT / "rtl"
+TOP = "pll_ctrl"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def work_folder():
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def check_tools():
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise BenchError(f"{tool} is not installed")
+
+
+# ---------------------------------------------------------------------------
+# Scenarios
+# ---------------------------------------------------------------------------
+def declared_scenarios(path):
+    text = path.read_text()
+    return re.findall(r"@cocotb\.test\(\)\s*\nasync def (\w+)", text)
+
+
+def read_results(path, expected):
+    """Scenario count and failures from cocotb's xUnit file."""
+    if not path.is_file():
+        raise BenchError(f"cocotb wrote no results file {path}")
+    try:
+        tree = ElementTree.parse(path)
+    except ElementTree.ParseError as error:
+        raise BenchError(f"results file {path} is not XML: {error}") from None
+    outcomes = {}
+    for case in tree.iter("testcase"):
+        name = case.get("name", "")
+        failed = case.find("failure") is not None or case.find("error") is not None
+        if case.find("skipped") is not None:
+            raise BenchError(f"scenario {name} was skipped")
+        outcomes[name] = failed
+    missing = [name for name in expected if name not in outcomes]
+    if missing:
+        raise BenchError(f"scenarios without a result (simulator crash?): {', '.join(missing)}")
+    return outcomes
+
+
+def run_scenarios(folder):
+    from cocotb_tools.runner import get_runner
+
+    sys.path[:0] = [str(ROOT), str(HERE)]
+    expected = declared_scenarios(HERE / "test_pll_ctrl.py")
+    if not expected:
+        raise BenchError("test_pll_ctrl.py declares no scenario")
+
+    build = folder / "cocotb"
+    results = build / "results.xml"
+    runner = get_runner("icarus")
+    try:
+        runner.build(sources=[RTL / "pll_ctrl.sv"], includes=[RTL], hdl_toplevel=TOP,
+                     build_dir=build, timescale=("1ps", "1ps"), always=True)
+        runner.test(hdl_toplevel=TOP, test_module="test_pll_ctrl", build_dir=build,
+                    test_dir=build, results_xml=str(results))
+    except (subprocess.CalledProcessError, SystemExit) as error:
+        raise BenchError(f"cocotb run failed: {error}") from None
+    outcomes = read_results(results, expected)
+    for name in expected:
+        print(f"scenario {name:24s} {'FAIL' if outcomes[name] else 'pass'}")
+    return sum(outcomes[name] for name in expected), len(expected)
+
+
+# ---------------------------------------------------------------------------
+# Reset test
+# ---------------------------------------------------------------------------
+def run_reset_test(folder):
+    image = folder / "reset_test.vvp"
+    compile_command = ["iverilog", "-g2012", "-I", str(RTL), "-s", "reset_test", "-o", str(image),
+                       str(HERE / "reset_test.sv"), str(RTL / "pll_ctrl.sv")]
+    compiled = subprocess.run(compile_command, capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise BenchError(f"reset test does not compile:\n{compiled.stderr}")
+    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=folder, timeout=300)
+    for line in run.stdout.splitlines():
+        if not line.startswith("reset_unknowns"):
+            print(f"reset test: {line}")
+    if run.returncode != 0:
+        raise BenchError(f"reset test exited with {run.returncode}:\n{run.stderr}")
+    values = re.findall(r"^reset_unknowns = (\d+)$", run.stdout, re.MULTILINE)
+    if len(values) != 1:
+        raise BenchError("reset test printed no single reset_unknowns line")
+    return int(values[0])
+
+
+def main():
+    try:
+        check_tools()
+        folder = work_folder()
+        unknowns = run_reset_test(folder)
+        failures, scenarios = run_scenarios(folder)
+    except BenchError as error:
+        print(f"bench failed: {error}", file=sys.stderr)
+        return 1
+    print(f"failures = {failures}")
+    print(f"scenarios = {scenarios}")
+    print(f"reset_unknowns = {unknowns}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

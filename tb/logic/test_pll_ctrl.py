@@ -1,0 +1,452 @@
+# ============================================================================
+# test_pll_ctrl.py : closed-loop scenarios of pll_ctrl around the plant
+# ============================================================================
+
+import heapq
+import os
+from pathlib import Path
+
+import cocotb
+from cocotb.triggers import Timer
+from cocotb.utils import get_sim_time
+
+from model.params import RATIOS, load, pump_codes
+from plant import PHASES, TRIM_STEP, Controls, Plant
+
+ROOT = Path(__file__).resolve().parents[2]
+PARAMS = Path(os.environ.get("QUAVEL_LOGIC_PARAMS", ROOT / "tests" / "cases" / "model_params_tt.json"))
+
+PERIOD_PS      = 4000
+LOCK_LIMIT_S   = 3e-6
+LOCK_LIMIT     = round(LOCK_LIMIT_S / (PERIOD_PS * 1e-12))
+LOSS_LIMIT     = 12
+TRIM_LIMIT     = 4000
+SETTLED_CYCLES = 100
+
+ADDR_CTRL   = 0x00
+ADDR_STATUS = 0x04
+ADDR_PUMP   = 0x08
+
+FAIL_SEARCH = 1 << 8
+FAIL_LOCK   = 1 << 9
+FAIL_TRIM   = 1 << 10
+
+
+# ---------------------------------------------------------------------------
+# Harness: reference clock, div_clk edges and the plant, cycle by cycle
+# ---------------------------------------------------------------------------
+class Harness:
+    def __init__(self, dut, plant):
+        self.dut = dut
+        self.plant = plant
+        self.now = get_sim_time("ps")
+        self.start = self.now + 1
+        self.events = []
+        self.order = 0
+        self.cycle = 0
+        self.controls = Controls()
+        self.last = None
+        self.trace = []
+        self.monitors = []
+
+    def push(self, time, priority, name, value):
+        self.order += 1
+        heapq.heappush(self.events, (time, priority, self.order, name, value))
+
+    def read(self, cycle):
+        dut = self.dut
+        trim_bits = int(dut.trim.value)
+        self.controls = Controls(
+            en=int(dut.en.value),
+            vctl_hold=int(dut.vctl_hold.value),
+            hold_sel=int(dut.hold_sel.value),
+            band=int(dut.band.value),
+            icp=int(dut.icp.value),
+            msel=int(dut.msel.value),
+            trim=[(trim_bits >> (5 * phase)) & 31 for phase in range(PHASES)],
+            dsel=int(dut.dsel.value),
+            chop=int(dut.chop.value),
+        )
+        dut.dout.value = self.plant.detector(self.controls)
+        dut.win.value = cycle.win
+        sample = {
+            "cycle": self.cycle,
+            "lock": int(dut.lock.value),
+            "ready": int(dut.ready.value),
+            "cal_fail": int(dut.cal_fail.value),
+            "controls": self.controls,
+            "win": cycle.win,
+            "error_s": cycle.up_s - cycle.dn_s,
+            "vctl": self.plant.v2,
+        }
+        self.last = sample
+        self.trace.append(sample)
+        for monitor in self.monitors:
+            monitor(sample)
+
+    async def run(self, cycles, ref_present=True, until=None):
+        """Run whole reference cycles; returns the cycle where until() held first."""
+        for _ in range(cycles):
+            start = self.start
+            cycle = self.plant.step(self.controls, ref_present)
+            if ref_present:
+                self.push(start, 0, "ref_clk", 1)
+                self.push(start + PERIOD_PS // 2, 1, "ref_clk", 0)
+            self.push(start + PERIOD_PS // 2, 2, "read", cycle)
+            if cycle.div_edges:
+                high = max(1, round(0.4e12 / cycle.divided))
+            for edge in cycle.div_edges:
+                rise = start + round(edge * 1e12)
+                self.push(rise, 3, "div_clk", 1)
+                self.push(rise + high, 4, "div_clk", 0)
+
+            end = start + PERIOD_PS
+            while self.events and self.events[0][0] < end:
+                time, _, _, name, value = heapq.heappop(self.events)
+                if time > self.now:
+                    await Timer(time - self.now, unit="ps")
+                    self.now = time
+                if name == "read":
+                    self.read(value)
+                else:
+                    getattr(self.dut, name).value = value
+            # Stop 1 ps short of the next reference edge, so inputs set between
+            # calls (APB) meet that edge with setup time
+            if end - 1 > self.now:
+                await Timer(end - 1 - self.now, unit="ps")
+                self.now = end - 1
+            self.start = end
+            self.cycle += 1
+            if until is not None and until(self.last):
+                return self.cycle
+        return None
+
+    async def reset(self):
+        dut = self.dut
+        for name in ("psel", "penable", "pwrite", "paddr", "pwdata", "win", "dout", "div_clk", "ref_clk"):
+            getattr(dut, name).value = 0
+        dut.rst_n.value = 0
+        await Timer(1, unit="ps")
+        self.now = get_sim_time("ps")
+        self.start = self.now + 1
+        await self.run(4)
+        dut.rst_n.value = 1
+        self.cycle = 0
+
+    async def apb(self, address, data=None):
+        dut = self.dut
+        dut.psel.value = 1
+        dut.penable.value = 0
+        dut.pwrite.value = int(data is not None)
+        dut.paddr.value = address
+        dut.pwdata.value = data if data is not None else 0
+        await self.run(1)
+        dut.penable.value = 1
+        while True:
+            ready = int(dut.pready.value)
+            await self.run(1)
+            if ready:
+                break
+        value = int(dut.prdata.value)
+        error = int(dut.pslverr.value)
+        dut.psel.value = 0
+        dut.penable.value = 0
+        dut.pwrite.value = 0
+        return value, error
+
+    async def write(self, address, data):
+        _, error = await self.apb(address, data)
+        return error
+
+    async def read_register(self, address):
+        value, _ = await self.apb(address)
+        return value
+
+    async def set_ratio(self, ratio):
+        return await self.write(ADDR_CTRL, RATIOS.index(ratio))
+
+
+# ---------------------------------------------------------------------------
+# Checks gathered per scenario
+# ---------------------------------------------------------------------------
+class Checks:
+    def __init__(self, dut, name):
+        self.log = dut._log
+        self.name = name
+        self.misses = []
+
+    def expect(self, condition, message):
+        if not condition:
+            self.misses.append(message)
+            self.log.error("%s: %s", self.name, message)
+        return condition
+
+    def finish(self):
+        assert not self.misses, "; ".join(self.misses)
+
+
+def parameters():
+    return load(PARAMS)
+
+
+def lock_band(params, ratio):
+    return params["lock"][ratio]["band"]
+
+
+def is_locked(sample):
+    return sample["lock"] == 1
+
+
+async def start(dut, name, ratio=18, **plant_options):
+    params = parameters()
+    harness = Harness(dut, Plant(params, **plant_options))
+    checks = Checks(dut, name)
+    await harness.reset()
+    if ratio != 18:
+        checks.expect(await harness.set_ratio(ratio) == 0, "ratio write answered with pslverr")
+    return params, harness, checks
+
+
+async def expect_lock(harness, checks, params, ratio, label):
+    """Lock within the lock-time limit at the table's band, then hold it."""
+    begin = harness.cycle
+    locked = await harness.run(LOCK_LIMIT, until=is_locked)
+    if not checks.expect(locked is not None, f"{label}: no lock within {LOCK_LIMIT_S * 1e6:.1f} us"):
+        return None
+    lock_time = (locked - begin) * PERIOD_PS * 1e-12
+    harness.dut._log.info("%s: lock after %.2f us at band %d", label, lock_time * 1e6, harness.last["controls"].band)
+    controls = harness.last["controls"]
+    checks.expect(controls.band == lock_band(params, ratio),
+                  f"{label}: band {controls.band}, expected {lock_band(params, ratio)}")
+    checks.expect(controls.msel == RATIOS.index(ratio), f"{label}: msel {controls.msel} for N = {ratio}")
+    checks.expect(controls.icp == pump_codes()[ratio], f"{label}: pump code {controls.icp}, table {pump_codes()[ratio]}")
+    checks.expect(controls.vctl_hold == 0, f"{label}: vctl still held in lock")
+
+    settled = len(harness.trace)
+    await harness.run(SETTLED_CYCLES)
+    after = harness.trace[settled:]
+    checks.expect(all(sample["lock"] for sample in after), f"{label}: lock dropped within {SETTLED_CYCLES} cycles")
+    worst = max(abs(sample["error_s"]) for sample in after[-20:])
+    checks.expect(worst < params["lock_window_s"], f"{label}: phase error {worst * 1e12:.0f} ps in lock")
+    checks.expect(harness.last["cal_fail"] == 0, f"{label}: cal_fail set")
+    return lock_time
+
+
+# ---------------------------------------------------------------------------
+# Cold start at each ratio
+# ---------------------------------------------------------------------------
+async def cold_start(dut, ratio):
+    params, harness, checks = await start(dut, f"cold start N = {ratio}", ratio)
+    seen_pump = []
+    harness.monitors.append(lambda sample: seen_pump.append(sample["controls"].icp)
+                            if sample["controls"].vctl_hold else None)
+    lock_time = await expect_lock(harness, checks, params, ratio, f"N = {ratio}")
+    checks.expect(not any(seen_pump), "pump on while vctl was held")
+    if lock_time is not None:
+        checks.expect(lock_time < LOCK_LIMIT_S, f"lock time {lock_time * 1e6:.2f} us")
+    checks.finish()
+
+
+@cocotb.test()
+async def cold_start_n12(dut):
+    await cold_start(dut, 12)
+
+
+@cocotb.test()
+async def cold_start_n14(dut):
+    await cold_start(dut, 14)
+
+
+@cocotb.test()
+async def cold_start_n16(dut):
+    await cold_start(dut, 16)
+
+
+@cocotb.test()
+async def cold_start_n18(dut):
+    await cold_start(dut, 18)
+
+
+# ---------------------------------------------------------------------------
+# Ratio write during lock
+# ---------------------------------------------------------------------------
+@cocotb.test()
+async def ratio_write_in_lock(dut):
+    params, harness, checks = await start(dut, "ratio write")
+    await expect_lock(harness, checks, params, 18, "N = 18")
+
+    mark = len(harness.trace)
+    checks.expect(await harness.set_ratio(12) == 0, "ratio write answered with pslverr")
+    await harness.run(2)
+    checks.expect(not any(sample["lock"] for sample in harness.trace[mark + 2:]), "lock held after the ratio write")
+    await expect_lock(harness, checks, params, 12, "N = 12 after the write")
+    status = await harness.read_register(ADDR_STATUS)
+    checks.expect(status & 0x7 == 0x1, f"status {status:#x} after relock")
+    checks.finish()
+
+
+# ---------------------------------------------------------------------------
+# Reference loss and return
+# ---------------------------------------------------------------------------
+@cocotb.test()
+async def reference_loss(dut):
+    params, harness, checks = await start(dut, "reference loss", 16)
+    await expect_lock(harness, checks, params, 16, "N = 16")
+
+    outage = 60
+    mark = len(harness.trace)
+    await harness.run(outage, ref_present=False)
+    during = harness.trace[mark:]
+    cleared = next((index for index, sample in enumerate(during) if not sample["lock"]), None)
+    checks.expect(cleared is not None and cleared <= LOSS_LIMIT,
+                  f"lock cleared {cleared} cycles after the reference stopped")
+    if cleared is not None:
+        safe = during[cleared:]
+        checks.expect(all(sample["controls"].icp == 0 for sample in safe), "pump on without reference")
+        checks.expect(all(sample["controls"].vctl_hold and sample["controls"].hold_sel == 0 for sample in safe),
+                      "vctl not held at vmid without reference")
+    checks.expect(abs(harness.plant.v2 - params["vmid_v"]) < 1e-3, f"vctl {harness.plant.v2:.3f} V after the outage")
+
+    mark = len(harness.trace)
+    await expect_lock(harness, checks, params, 16, "after the reference returned")
+    after = harness.trace[mark:]
+    searched = any(sample["controls"].vctl_hold and sample["controls"].band == 4 for sample in after)
+    checks.expect(searched, "no band search after the reference returned")
+    checks.finish()
+
+
+# ---------------------------------------------------------------------------
+# Loss of lock from a phase step and a frequency step
+# ---------------------------------------------------------------------------
+@cocotb.test()
+async def loss_of_lock(dut):
+    params, harness, checks = await start(dut, "loss of lock", 14)
+    await expect_lock(harness, checks, params, 14, "N = 14")
+
+    harness.plant.shift_phase(0.5)
+    lost = await harness.run(LOSS_LIMIT, until=lambda sample: not sample["lock"])
+    checks.expect(lost is not None, "lock held through a half-cycle phase step")
+    await expect_lock(harness, checks, params, 14, "after the phase step")
+
+    harness.plant.tuning_scale *= 1.04
+    lost = await harness.run(LOSS_LIMIT, until=lambda sample: not sample["lock"])
+    checks.expect(lost is not None, "lock held through a 4% frequency step")
+    await expect_lock(harness, checks, params, 14, "after the frequency step")
+    checks.finish()
+
+
+# ---------------------------------------------------------------------------
+# Duty trim
+# ---------------------------------------------------------------------------
+class TrimMonitor:
+    """Counts decisions per phase and notes when ready rises."""
+
+    def __init__(self):
+        self.decisions = [0] * PHASES
+        self.previous = None
+        self.ready_at = None
+        self.ready_decisions = None
+        self.ready_dropped = False
+
+    def __call__(self, sample):
+        controls = sample["controls"]
+        if self.previous is not None and self.previous.chop and not controls.chop:
+            self.decisions[self.previous.dsel] += 1
+        if sample["ready"] and self.ready_at is None:
+            self.ready_at = sample["cycle"]
+            self.ready_decisions = list(self.decisions)
+        if self.ready_at is not None and not sample["ready"]:
+            self.ready_dropped = True
+        self.previous = controls
+
+
+async def trim_run(dut, name, offsets):
+    params, harness, checks = await start(dut, name, duty_offsets=offsets)
+    monitor = TrimMonitor()
+    harness.monitors.append(monitor)
+    await expect_lock(harness, checks, params, 18, "N = 18")
+    await harness.run(TRIM_LIMIT, until=lambda sample: sample["ready"] == 1)
+    checks.expect(monitor.ready_at is not None, f"ready not raised within {TRIM_LIMIT} cycles of lock")
+    await harness.run(20)
+    checks.expect(not monitor.ready_dropped, "ready fell after it rose")
+    if monitor.ready_at is not None:
+        checks.expect(monitor.ready_decisions == [5] * PHASES,
+                      f"decisions per phase when ready rose: {monitor.ready_decisions}")
+    return params, harness, checks, monitor
+
+
+@cocotb.test()
+async def duty_trim(dut):
+    offsets = [0.041, -0.033, 0.011, -0.007, 0.060, -0.052, 0.002, -0.025]
+    params, harness, checks, monitor = await trim_run(dut, "duty trim", offsets)
+    codes = harness.last["controls"].trim
+    for phase in range(PHASES):
+        duty = harness.plant.duty(phase, codes[phase])
+        checks.expect(abs(duty - 0.5) <= TRIM_STEP,
+                      f"phase {phase} ends at {duty * 100:.2f}% (code {codes[phase]})")
+    dut._log.info("trim codes %s", codes)
+    checks.expect(harness.last["cal_fail"] == 0, "cal_fail set by the trim")
+    checks.expect(harness.last["lock"] == 1, "lock lost during the trim")
+    checks.finish()
+
+
+@cocotb.test()
+async def trim_range_end(dut):
+    offsets = [0.010, -0.020, 0.120, 0.0, -0.010, 0.020, 0.005, -0.005]
+    params, harness, checks, monitor = await trim_run(dut, "trim at range end", offsets)
+    codes = harness.last["controls"].trim
+    checks.expect(codes[2] == 0, f"phase 2 code {codes[2]}, expected the range end 0")
+    checks.expect(harness.last["cal_fail"] == 1, "cal_fail not set by a trim at its range end")
+    status = await harness.read_register(ADDR_STATUS)
+    checks.expect(status & FAIL_TRIM, f"status {status:#x} has no trim failure")
+    checks.expect(harness.last["lock"] == 1, "lock dropped with the trim failure")
+    checks.finish()
+
+
+# ---------------------------------------------------------------------------
+# Calibrations that cannot succeed
+# ---------------------------------------------------------------------------
+async def unreachable(dut, name, ratio, scale, band):
+    params, harness, checks = await start(dut, name, ratio, tuning_scale=scale)
+    failed = await harness.run(LOCK_LIMIT, until=lambda sample: sample["cal_fail"] == 1)
+    checks.expect(failed is not None, "cal_fail not set within the lock-time limit")
+    await harness.run(500)
+    checks.expect(not any(sample["lock"] for sample in harness.trace), "lock declared")
+    checks.expect(harness.last["cal_fail"] == 1, "cal_fail cleared")
+    controls = harness.last["controls"]
+    checks.expect(controls.band == band, f"band {controls.band}, expected the end band {band}")
+    checks.expect(controls.icp == 0 and controls.vctl_hold == 1 and controls.hold_sel == 0,
+                  "pump not off and vctl not held at vmid after the failure")
+    status = await harness.read_register(ADDR_STATUS)
+    checks.expect(status & FAIL_SEARCH, f"status {status:#x} has no band search failure")
+    checks.finish()
+
+
+@cocotb.test()
+async def unreachable_slow(dut):
+    await unreachable(dut, "every band too slow", 18, 0.55, 0)
+
+
+@cocotb.test()
+async def unreachable_fast(dut):
+    await unreachable(dut, "every band too fast", 12, 2.2, 7)
+
+
+# ---------------------------------------------------------------------------
+# Pump off: the loop slips and must never read as locked
+# ---------------------------------------------------------------------------
+@cocotb.test()
+async def pump_off_never_locks(dut):
+    params, harness, checks = await start(dut, "pump off")
+    codes = pump_codes()
+    table = sum(codes[ratio] << (4 * index) for index, ratio in enumerate(RATIOS)) & 0x0FFF
+    checks.expect(await harness.write(ADDR_PUMP, table) == 0, "pump table write answered with pslverr")
+    checks.expect(await harness.read_register(ADDR_PUMP) == table, "pump table read back differs")
+    await harness.set_ratio(18)
+    mark = len(harness.trace)
+    failed = await harness.run(1600, until=lambda sample: sample["cal_fail"] == 1)
+    checks.expect(failed is not None, "no lock time-out")
+    checks.expect(not any(sample["lock"] for sample in harness.trace[mark:]), "lock declared with the pump off")
+    status = await harness.read_register(ADDR_STATUS)
+    checks.expect(status & FAIL_LOCK, f"status {status:#x} has no lock time-out")
+    checks.finish()
