@@ -8,7 +8,7 @@ PYTHON  ?= python3
 SIM     := signoff sim $(CONFIG)
 RUNS    := build/signoff/quavel.sim
 
-.PHONY: all netlist lock vco blocks plots unit test clean
+.PHONY: all netlist lock vco blocks plots unit logic test clean
 
 all: netlist
 
@@ -35,6 +35,10 @@ blocks: netlist
 unit:
 	@for file in tests/*.test; do tclsh $$file || exit 1; done
 	$(PYTHON) -m pytest -q tests
+
+# RTL bench of pll_ctrl: closed-loop scenarios and the reset test
+logic:
+	$(SIM) logic --corner $(CORNER)
 
 # Whole check: build from source, sign off every configuration, show what is open
 test: unit netlist

@@ -13,7 +13,7 @@ TRIM_MID       = 16
 PHASES         = 8
 VCTL_FLOOR_V   = 0.10
 VCTL_HEADROOM  = 0.05
-HOLD_LEVELS    = ("mid", "low", "high")
+EDGE_LEAD      = 20e-12
 
 
 @dataclass
@@ -42,7 +42,7 @@ class Plant:
     """Ring, pump, filter, detector and duty detector, one reference cycle a step."""
 
     def __init__(self, params, tuning_scale=1.0, duty_offsets=None,
-                 detector_offset=0.003, detector_noise=0.003, seed=1):
+                 detector_offset=0.003, detector_noise=0.003, ring_jitter=0.0, seed=1):
         self.period = 1.0 / params["fref_hz"]
         self.vdd = params["vdd_v"]
         self.window = tuple(params["window_v"])
@@ -59,11 +59,13 @@ class Plant:
             raise ValueError(f"duty offsets need {PHASES} values")
         self.detector_offset = detector_offset
         self.detector_noise = detector_noise
+        self.ring_jitter = ring_jitter
         self.random = random.Random(seed)
 
         self.v1 = self.vmid
         self.v2 = self.vmid
         self.div_phase = 0.37
+        self.carried = []
         self.pfd_state = 0
 
     # ------------------------------------------------------------------------
@@ -105,14 +107,21 @@ class Plant:
         ring = self.frequency(controls.band, self.v2) if controls.en else 0.0
         divided = ring / ratio
 
-        # div_clk edges where the ring phase crosses a multiple of N
-        edges = []
+        # div_clk edges where the ring phase crosses a multiple of N. The
+        # phase is counted from EDGE_LEAD after the reference edge, so that
+        # jitter can move an edge to either side of the next reference edge;
+        # edges past the period are carried into the next cycle.
+        edges = self.carried
+        self.carried = []
         if divided > 0.0:
-            time = (1.0 - self.div_phase) / divided
-            while time < period:
-                edges.append(time)
+            time = EDGE_LEAD + ((1.0 - self.div_phase) % 1.0) / divided
+            while time < period + EDGE_LEAD:
+                jitter = self.random.gauss(0.0, self.ring_jitter) if self.ring_jitter else 0.0
+                edges.append(max(time + jitter, 0.0))
                 time += 1.0 / divided
             self.div_phase = (self.div_phase + divided * period) % 1.0
+        self.carried = [edge - period for edge in edges if edge >= period]
+        edges = sorted(edge for edge in edges if edge < period)
 
         # Tristate detector, state carried across cycles
         events = [(0.0, 0, "ref")] if ref_present else []

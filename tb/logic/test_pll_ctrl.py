@@ -48,6 +48,7 @@ class Harness:
         self.last = None
         self.trace = []
         self.monitors = []
+        self.glitches = 0
 
     def push(self, time, priority, name, value):
         self.order += 1
@@ -99,6 +100,14 @@ class Harness:
                 rise = start + round(edge * 1e12)
                 self.push(rise, 3, "div_clk", 1)
                 self.push(rise + high, 4, "div_clk", 0)
+
+            # Extra div_clk pulses reach the counter only, not the detector.
+            # They sit after the fall of a locked div_clk pulse (40% high).
+            for index in range(self.glitches):
+                rise = start + PERIOD_PS // 2 + 200 * (index + 1)
+                self.push(rise, 3, "div_clk", 1)
+                self.push(rise + 80, 4, "div_clk", 0)
+            self.glitches = 0
 
             end = start + PERIOD_PS
             while self.events and self.events[0][0] < end:
@@ -449,4 +458,32 @@ async def pump_off_never_locks(dut):
     checks.expect(not any(sample["lock"] for sample in harness.trace[mark:]), "lock declared with the pump off")
     status = await harness.read_register(ADDR_STATUS)
     checks.expect(status & FAIL_LOCK, f"status {status:#x} has no lock time-out")
+    checks.finish()
+
+
+# ---------------------------------------------------------------------------
+# Slip rule: count wobble at the sampling edge, then a real double count
+# ---------------------------------------------------------------------------
+@cocotb.test()
+async def slip_rule(dut):
+    params, harness, checks = await start(dut, "slip rule", ring_jitter=1e-12)
+    await expect_lock(harness, checks, params, 18, "N = 18 with 1 ps ring jitter")
+
+    wobble = []
+    harness.monitors.append(lambda sample: wobble.append(int(dut.cycle_count.value)) if sample["lock"] else None)
+    mark = len(harness.trace)
+    await harness.run(2000)
+    held = harness.trace[mark:]
+    uneven = sum(count != 1 for count in wobble)
+    dut._log.info("slip rule: %d of %d locked cycles sampled a count other than 1", uneven, len(wobble))
+    checks.expect(uneven > 0, "the count never straddled the sampling edge, so the rule was not exercised")
+    checks.expect(all(sample["lock"] for sample in held), "lock dropped on count wobble alone")
+
+    mark = len(harness.trace)
+    harness.glitches = 2
+    lost = await harness.run(LOSS_LIMIT, until=lambda sample: not sample["lock"])
+    checks.expect(lost is not None, "two extra div_clk counts were not called a slip")
+    checks.expect(all(sample["win"] for sample in harness.trace[mark:]),
+                  "win fell after the extra counts, so the slip rule was not what dropped lock")
+    await expect_lock(harness, checks, params, 18, "after the slip")
     checks.finish()

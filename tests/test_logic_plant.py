@@ -1,0 +1,215 @@
+# ============================================================================
+# test_logic_plant.py : logic bench plant and result reader
+# ============================================================================
+
+import copy
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path[:0] = [str(ROOT), str(ROOT / "tb" / "logic")]
+
+from model.params import PUMP_STEP_A, load   # noqa: E402
+from plant import EDGE_LEAD, TRIM_STEP, Controls, Plant  # noqa: E402
+import run as bench                            # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+PERIOD = 4e-9
+
+
+@pytest.fixture(scope="module")
+def params():
+    return load(CASES / "model_params_tt.json")
+
+
+def quiet(params, **options):
+    return Plant(params, detector_offset=0.0, detector_noise=0.0, **options)
+
+
+def place_edge(plant, late):
+    """Flat tuning at 18 x 250 MHz with the first div_clk edge late by this much."""
+    plant.curves = [[18 * 250e6] * len(plant.vctl_points)] * 8
+    plant.div_phase = ((EDGE_LEAD - late) * 250e6) % 1.0
+
+
+def free_run(band=0, msel=3, icp=0, hold=0, hold_sel=0):
+    return Controls(en=1, vctl_hold=hold, hold_sel=hold_sel, band=band, icp=icp, msel=msel)
+
+
+# ---------------------------------------------------------------------------
+# Ring and dividers
+# ---------------------------------------------------------------------------
+def test_frequency_on_and_between_points(params):
+    plant = quiet(params)
+    curve = params["tuning"]["f_hz"][3]
+    points = params["tuning"]["vctl_v"]
+    assert plant.frequency(3, points[1]) == pytest.approx(curve[1])
+    middle = (points[1] + points[2]) / 2
+    assert plant.frequency(3, middle) == pytest.approx((curve[1] + curve[2]) / 2)
+    assert plant.frequency(3, 0.10) == pytest.approx(curve[0])
+    assert plant.frequency(3, 0.70) == pytest.approx(curve[-1])
+
+
+def test_higher_band_is_slower_and_scale_applies(params):
+    plant = quiet(params, tuning_scale=0.5)
+    assert plant.frequency(1, 0.425) < plant.frequency(0, 0.425)
+    assert plant.frequency(0, 0.40) == pytest.approx(0.5 * quiet(params).frequency(0, 0.40))
+
+
+def test_edge_count_follows_ratio(params):
+    plant = quiet(params)
+    controls = free_run(band=0, msel=0, hold=1)
+    ring = plant.frequency(0, plant.vmid)
+    edges = sum(len(plant.step(controls).div_edges) for _ in range(100))
+    assert edges == pytest.approx(100 * PERIOD * ring / 12, abs=1)
+
+
+# ---------------------------------------------------------------------------
+# Detector, pump and filter
+# ---------------------------------------------------------------------------
+def test_aligned_edges_open_the_window(params):
+    plant = quiet(params)
+    place_edge(plant, 0.0)
+    controls = free_run(icp=6)
+    cycles = [plant.step(controls) for _ in range(10)]
+    assert all(cycle.win == 1 for cycle in cycles[1:])
+    assert all(abs(cycle.up_s - cycle.dn_s) < 1e-15 for cycle in cycles[1:])
+
+
+def test_late_divider_pumps_up_and_lowers_vctl(params):
+    plant = quiet(params)
+    place_edge(plant, 0.4e-9)
+    cycle = plant.step(free_run(icp=6))
+    assert cycle.up_s == pytest.approx(0.4e-9, rel=1e-6)
+    assert cycle.dn_s == 0.0
+    assert cycle.win == 0
+    assert plant.v2 < plant.vmid
+
+
+def test_early_divider_raises_vctl(params):
+    plant = quiet(params)
+    place_edge(plant, 0.4e-9)
+    plant.step(free_run(icp=0))
+    plant.pfd_state = -1
+    cycle = plant.step(free_run(icp=6))
+    assert cycle.dn_s > cycle.up_s
+    assert plant.v2 > plant.vmid
+
+
+def test_jitter_moves_edges_across_the_reference_edge(params):
+    plant = quiet(params, ring_jitter=2e-12)
+    place_edge(plant, 0.0)
+    controls = free_run(hold=1)
+    counts = [len(plant.step(controls).div_edges) for _ in range(400)]
+    assert sum(counts[1:]) == pytest.approx(399, abs=1)
+    assert 0 in counts[1:] and 2 in counts[1:]
+
+
+def test_pump_charge_is_conserved(params):
+    plant = quiet(params)
+    place_edge(plant, 0.4e-9)
+    before = plant.c1 * plant.v1 + plant.c2 * plant.v2
+    cycle = plant.step(free_run(icp=6))
+    after = plant.c1 * plant.v1 + plant.c2 * plant.v2
+    assert before - after == pytest.approx(6 * PUMP_STEP_A * (cycle.up_s - cycle.dn_s), rel=1e-9)
+
+
+def test_hold_levels(params):
+    plant = quiet(params)
+    for hold_sel, level in ((0, params["vmid_v"]), (1, params["window_v"][0]), (2, params["window_v"][1])):
+        plant.v1 = plant.v2 = 0.2
+        plant.step(free_run(icp=6, hold=1, hold_sel=hold_sel))
+        assert plant.v2 == pytest.approx(level)
+        assert plant.v1 == pytest.approx(level)
+
+
+def test_missing_reference_pumps_down(params):
+    plant = quiet(params)
+    cycle = plant.step(free_run(icp=6), ref_present=False)
+    assert cycle.up_s == 0.0
+    assert cycle.dn_s > 0.0
+    assert cycle.win == 0
+
+
+def test_vctl_stops_at_pump_limits(params):
+    plant = quiet(params)
+    plant.v1 = plant.v2 = 0.11
+    plant.pfd_state = 1
+    plant.step(free_run(band=7, icp=15), ref_present=True)
+    assert plant.v2 >= 0.10
+
+
+# ---------------------------------------------------------------------------
+# Duty detector
+# ---------------------------------------------------------------------------
+def test_trim_step_and_chop_sense(params):
+    plant = quiet(params, duty_offsets=[0.02, -0.02, 0, 0, 0, 0, 0, 0])
+    assert plant.duty(0, 17) - plant.duty(0, 16) == pytest.approx(TRIM_STEP)
+    controls = free_run()
+    controls.dsel = 0
+    assert plant.detector(controls) == 1
+    controls.chop = 1
+    assert plant.detector(controls) == 0
+    controls.dsel = 1
+    assert plant.detector(controls) == 1
+    controls.chop = 0
+    assert plant.detector(controls) == 0
+
+
+def test_detector_offset_flips_a_small_duty_error(params):
+    plant = Plant(params, duty_offsets=[-0.002] + [0.0] * 7, detector_offset=0.004, detector_noise=0.0)
+    controls = free_run()
+    assert plant.detector(controls) == 1
+    controls.chop = 1
+    assert plant.detector(controls) == 1
+
+
+def test_bad_inputs_fail(params):
+    with pytest.raises(ValueError):
+        Plant(params, duty_offsets=[0.0] * 7)
+    broken = copy.deepcopy(params)
+    del broken["filter"]
+    with pytest.raises(KeyError):
+        Plant(broken)
+
+
+# ---------------------------------------------------------------------------
+# Bench result reader
+# ---------------------------------------------------------------------------
+RESULTS = """<testsuites><testsuite name="all">
+<testcase name="first" classname="test_pll_ctrl"/>
+<testcase name="second" classname="test_pll_ctrl"><failure message="band 6"/></testcase>
+<testcase name="third" classname="test_pll_ctrl"><error message="crash"/></testcase>
+</testsuite></testsuites>
+"""
+
+
+def test_results_count_failures_and_errors(tmp_path):
+    path = tmp_path / "results.xml"
+    path.write_text(RESULTS)
+    outcomes = bench.read_results(path, ["first", "second", "third"])
+    assert outcomes == {"first": False, "second": True, "third": True}
+
+
+def test_results_missing_scenario_fails(tmp_path):
+    path = tmp_path / "results.xml"
+    path.write_text(RESULTS)
+    with pytest.raises(bench.BenchError):
+        bench.read_results(path, ["first", "second", "third", "fourth"])
+
+
+def test_results_garbled_or_missing_fail(tmp_path):
+    path = tmp_path / "results.xml"
+    path.write_text(RESULTS[:60])
+    with pytest.raises(bench.BenchError):
+        bench.read_results(path, ["first"])
+    with pytest.raises(bench.BenchError):
+        bench.read_results(tmp_path / "none.xml", ["first"])
+
+
+def test_every_scenario_is_declared():
+    names = bench.declared_scenarios(ROOT / "tb" / "logic" / "test_pll_ctrl.py")
+    assert len(names) == len(set(names)) >= 6
+    assert "unreachable_slow" in names and "duty_trim" in names
