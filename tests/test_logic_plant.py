@@ -3,6 +3,7 @@
 # ============================================================================
 
 import copy
+import math
 import sys
 from pathlib import Path
 
@@ -29,9 +30,10 @@ def quiet(params, **options):
 
 
 def place_edge(plant, late):
-    """Flat tuning at 18 x 250 MHz with the first div_clk edge late by this much."""
+    """Flat tuning at 18 x 250 MHz, vctl at vmid, first div_clk edge late by this much."""
     plant.curves = [[18 * 250e6] * len(plant.vctl_points)] * 8
     plant.div_phase = ((EDGE_LEAD - late) * 250e6) % 1.0
+    plant.v1 = plant.v2 = plant.vmid
 
 
 def free_run(band=0, msel=3, icp=0, hold=0, hold_sel=0):
@@ -122,7 +124,16 @@ def test_hold_levels(params):
         plant.v1 = plant.v2 = 0.2
         plant.step(free_run(icp=6, hold=1, hold_sel=hold_sel))
         assert plant.v2 == pytest.approx(level)
-        assert plant.v1 == pytest.approx(level)
+
+
+def test_c1_follows_the_hold_through_r(params):
+    plant = quiet(params)
+    plant.v1 = plant.v2 = 0.2
+    tau = params["filter"]["r_ohm"] * params["filter"]["c1_f"]
+    cycles = round(tau / PERIOD)
+    for _ in range(cycles):
+        plant.step(free_run(hold=1))
+    assert plant.v1 == pytest.approx(params["vmid_v"] - (params["vmid_v"] - 0.2) / math.e, abs=2e-3)
 
 
 def test_missing_reference_pumps_down(params):
@@ -190,7 +201,7 @@ def test_results_count_failures_and_errors(tmp_path):
     path = tmp_path / "results.xml"
     path.write_text(RESULTS)
     outcomes = bench.read_results(path, ["first", "second", "third"])
-    assert outcomes == {"first": False, "second": True, "third": True}
+    assert outcomes == {"first": "", "second": "band 6", "third": "crash"}
 
 
 def test_results_missing_scenario_fails(tmp_path):

@@ -62,8 +62,9 @@ class Plant:
         self.ring_jitter = ring_jitter
         self.random = random.Random(seed)
 
-        self.v1 = self.vmid
-        self.v2 = self.vmid
+        # Cold start: the filter capacitors are empty
+        self.v1 = 0.0
+        self.v2 = 0.0
         self.div_phase = 0.37
         self.carried = []
         self.pfd_state = 0
@@ -148,8 +149,10 @@ class Plant:
         win = int(ref_present and abs(up - dn) < self.lock_window)
 
         # Pump and filter; Kvco is negative, so an up pulse lowers vctl
+        # The hold switch sets vctl (C2) only, and C1 follows through R
         if controls.vctl_hold:
-            self.v1 = self.v2 = self.hold_level(controls.hold_sel)
+            self.v2 = self.hold_level(controls.hold_sel)
+            self.v1 += (self.v2 - self.v1) * (1.0 - math.exp(-period / (self.r * self.c1)))
         else:
             current = controls.icp * PUMP_STEP_A if controls.en else 0.0
             self.v2 -= current * (up - dn) / self.c2

@@ -42,7 +42,7 @@ def declared_scenarios(path):
 
 
 def read_results(path, expected):
-    """Scenario count and failures from cocotb's xUnit file."""
+    """Failure message (empty when passed) of each scenario in cocotb's xUnit file."""
     if not path.is_file():
         raise BenchError(f"cocotb wrote no results file {path}")
     try:
@@ -52,10 +52,12 @@ def read_results(path, expected):
     outcomes = {}
     for case in tree.iter("testcase"):
         name = case.get("name", "")
-        failed = case.find("failure") is not None or case.find("error") is not None
         if case.find("skipped") is not None:
             raise BenchError(f"scenario {name} was skipped")
-        outcomes[name] = failed
+        miss = case.find("failure")
+        if miss is None:
+            miss = case.find("error")
+        outcomes[name] = "" if miss is None else (miss.get("message") or "failed")
     missing = [name for name in expected if name not in outcomes]
     if missing:
         raise BenchError(f"scenarios without a result (simulator crash?): {', '.join(missing)}")
@@ -71,19 +73,25 @@ def run_scenarios(folder):
         raise BenchError("test_pll_ctrl.py declares no scenario")
 
     build = folder / "cocotb"
+    build.mkdir(parents=True, exist_ok=True)
     results = build / "results.xml"
+    log = build / "cocotb.log"
     runner = get_runner("icarus")
     try:
         runner.build(sources=[RTL / "pll_ctrl.sv"], includes=[RTL], hdl_toplevel=TOP,
-                     build_dir=build, timescale=("1ps", "1ps"), always=True)
+                     build_dir=build, timescale=("1ps", "1ps"), always=True, log_file=log)
         runner.test(hdl_toplevel=TOP, test_module="test_pll_ctrl", build_dir=build,
-                    test_dir=build, results_xml=str(results))
-    except (subprocess.CalledProcessError, SystemExit) as error:
-        raise BenchError(f"cocotb run failed: {error}") from None
+                    test_dir=build, results_xml=str(results), log_file=log)
+    except (RuntimeError, subprocess.CalledProcessError, SystemExit) as error:
+        tail = log.read_text().splitlines()[-40:] if log.is_file() else []
+        raise BenchError("cocotb run failed: {}\n{}".format(error, "\n".join(tail))) from None
     outcomes = read_results(results, expected)
+    for line in log.read_text().splitlines():
+        if "INFO" in line and "cocotb.pll_ctrl" in line:
+            print("note: " + line.split("cocotb.pll_ctrl", 1)[1].strip().replace(" = ", "="))
     for name in expected:
-        print(f"scenario {name:24s} {'FAIL' if outcomes[name] else 'pass'}")
-    return sum(outcomes[name] for name in expected), len(expected)
+        print(f"scenario {name:24s} {'FAIL ' + outcomes[name] if outcomes[name] else 'pass'}")
+    return sum(bool(outcomes[name]) for name in expected), len(expected)
 
 
 # ---------------------------------------------------------------------------
