@@ -52,7 +52,9 @@ module pll_ctrl (
     localparam int LOCK_TIMEOUT   = 1024;
     localparam int REF_LOSS_LIMIT = 8;
     localparam int TRIM_SETTLE    = 4;
-    localparam int TRIM_SAMPLES   = 32;
+    localparam int TRIM_SAMPLES   = 64;
+    localparam int SAMPLE_BITS    = $clog2(TRIM_SAMPLES);
+    localparam int ABOVE_BITS     = SAMPLE_BITS + 2;
 
     localparam logic [1:0] HOLD_MID  = 2'd0;
     localparam logic [1:0] HOLD_LOW  = 2'd1;
@@ -473,19 +475,19 @@ module pll_ctrl (
     logic [2:0]  trim_bit;
     logic [4:0]  trim_code;
     logic [2:0]  trim_timer;
-    logic [5:0]  sample_count;
-    logic [6:0]  above_count;
+    logic [SAMPLE_BITS-1:0] sample_count;
+    logic [ABOVE_BITS-1:0]  above_count;
     logic        chop_reg;
     logic        trim_restart;
-    logic [6:0]  above_total;
+    logic [ABOVE_BITS-1:0]  above_total;
     logic [4:0]  trim_decided, trim_next;
 
     assign trim_restart = restart || lost_sync;
-    assign above_total  = above_count + 7'(!dout_sync);
+    assign above_total  = above_count + ABOVE_BITS'(!dout_sync);
 
     always_comb begin
         trim_decided = trim_code;
-        if (above_total > 7'(TRIM_SAMPLES))
+        if (above_total > ABOVE_BITS'(TRIM_SAMPLES))
             trim_decided[trim_bit] = 1'b0;
         trim_next = trim_decided;
         if (trim_bit != 3'd0)
@@ -539,9 +541,9 @@ module pll_ctrl (
                 end
 
                 T_SAMPLE_DIRECT: begin
-                    above_count  <= above_count + 7'(dout_sync);
-                    sample_count <= sample_count + 6'd1;
-                    if (sample_count == 6'(TRIM_SAMPLES - 1)) begin
+                    above_count  <= above_count + ABOVE_BITS'(dout_sync);
+                    sample_count <= sample_count + 1'b1;
+                    if (sample_count == SAMPLE_BITS'(TRIM_SAMPLES - 1)) begin
                         trim_state <= T_SETTLE_CHOPPED;
                         trim_timer <= '0;
                         chop_reg   <= 1'b1;
@@ -552,8 +554,8 @@ module pll_ctrl (
                 // so the detector's own offset cancels.
                 T_SAMPLE_CHOPPED: begin
                     above_count  <= above_total;
-                    sample_count <= sample_count + 6'd1;
-                    if (sample_count == 6'(TRIM_SAMPLES - 1)) begin
+                    sample_count <= sample_count + 1'b1;
+                    if (sample_count == SAMPLE_BITS'(TRIM_SAMPLES - 1)) begin
                         chop_reg         <= 1'b0;
                         trim_timer       <= '0;
                         trim_code        <= trim_next;

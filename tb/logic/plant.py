@@ -42,7 +42,7 @@ class Plant:
     """Ring, pump, filter, detector and duty detector, one reference cycle a step."""
 
     def __init__(self, params, tuning_scale=1.0, duty_offsets=None,
-                 detector_offset=0.003, detector_noise=0.003, ring_jitter=0.0, seed=1):
+                 detector_offset=0.007, detector_noise=0.007, ring_jitter=0.0, seed=1):
         self.period = 1.0 / params["fref_hz"]
         self.vdd = params["vdd_v"]
         self.window = tuple(params["window_v"])
