@@ -121,9 +121,10 @@ module pll_ctrl (
             div_gray  <= (div_count + 8'd1) ^ ((div_count + 8'd1) >> 1);
         end
 
-    // A 4-bit Gray count of reference cycles, not a toggle, crosses over, so a
-    // slow div_clk near an even multiple of the reference period cannot alias
-    // it into a frozen value.
+    // A 4-bit Gray count of reference cycles crosses over instead of a toggle,
+    // because a div_clk slower than the reference can alias a toggle into a
+    // frozen value. The count freezes only for a div_clk period that is a
+    // multiple of 16 reference periods.
     always_ff @(posedge div_clk or negedge div_rst_n)
         if (!div_rst_n) begin
             ref_gray_meta <= '0;
@@ -166,26 +167,26 @@ module pll_ctrl (
 
     always_ff @(posedge ref_clk or negedge ref_rst_n)
         if (!ref_rst_n) begin
-            gray_meta <= '0;
-            gray_sync <= '0;
-            div_last  <= '0;
+            gray_meta  <= '0;
+            gray_sync  <= '0;
+            div_last   <= '0;
             ref_cycles <= '0;
-            ref_gray  <= '0;
-            lost_meta <= 1'b0;
-            lost_sync <= 1'b0;
-            lost_ack  <= 1'b0;
-            win_meta  <= 1'b0;
-            win_sync  <= 1'b0;
-            dout_meta <= 1'b0;
-            dout_sync <= 1'b0;
+            ref_gray   <= '0;
+            lost_meta  <= 1'b0;
+            lost_sync  <= 1'b0;
+            lost_ack   <= 1'b0;
+            win_meta   <= 1'b0;
+            win_sync   <= 1'b0;
+            dout_meta  <= 1'b0;
+            dout_sync  <= 1'b0;
         end else begin
-            gray_meta <= div_gray;
-            gray_sync <= gray_meta;
-            div_last  <= div_binary;
+            gray_meta  <= div_gray;
+            gray_sync  <= gray_meta;
+            div_last   <= div_binary;
             ref_cycles <= ref_cycles + 4'd1;
             ref_gray   <= (ref_cycles + 4'd1) ^ ((ref_cycles + 4'd1) >> 1);
+            lost_ack   <= lost_sync;
             {lost_sync, lost_meta} <= {lost_meta, ref_lost};
-            lost_ack  <= lost_sync;
             {win_sync, win_meta}   <= {win_meta, win};
             {dout_sync, dout_meta} <= {dout_meta, dout};
         end
@@ -207,8 +208,9 @@ module pll_ctrl (
     logic             lock_reg, ready_reg;
     logic [2:0]       band_reg;
 
-    // Data is registered while the transfer waits, and pready stays low for
-    // one cycle after the reset synchroniser releases, so that wait covers it
+    // Read data is registered in every cycle that does not complete a
+    // transfer, and pready is held low for one cycle after the reset
+    // synchroniser releases, so a read that starts in reset returns live data.
     assign apb_write = psel && penable && pwrite && pready;
     assign apb_setup = psel && !(penable && pready);
 
@@ -377,8 +379,8 @@ module pll_ctrl (
                                 band_reg[0] <= 1'b0;
                             end
                         end else begin
-                            search_bit                   <= search_bit - 2'd1;
-                            band_reg[search_bit - 2'd1]  <= 1'b1;
+                            search_bit                  <= search_bit - 2'd1;
+                            band_reg[search_bit - 2'd1] <= 1'b1;
                         end
                     end
 

@@ -3,7 +3,6 @@
 # ============================================================================
 
 import heapq
-import os
 from pathlib import Path
 
 import cocotb
@@ -14,7 +13,7 @@ from model.params import RATIOS, load, pump_codes
 from plant import PHASES, TRIM_STEP, Controls, Plant
 
 ROOT = Path(__file__).resolve().parents[2]
-PARAMS = Path(os.environ.get("QUAVEL_LOGIC_PARAMS", ROOT / "tests" / "cases" / "model_params_tt.json"))
+PARAMS = ROOT / "tests" / "cases" / "model_params_tt.json"
 
 PERIOD_PS      = 4000
 LOCK_LIMIT_S   = 3e-6
@@ -216,10 +215,10 @@ async def start(dut, name, ratio=18, **plant_options):
     return params, harness, checks
 
 
-async def expect_lock(harness, checks, params, ratio, label):
+async def expect_lock(harness, checks, params, ratio, label, begin=None):
     """Lock within the lock-time limit at the table's band, then hold it."""
-    begin = harness.cycle
-    locked = await harness.run(LOCK_LIMIT, until=is_locked)
+    begin = harness.cycle if begin is None else begin
+    locked = await harness.run(LOCK_LIMIT - (harness.cycle - begin), until=is_locked)
     if not checks.expect(locked is not None, f"{label}: no lock within {LOCK_LIMIT_S * 1e6:.1f} us"):
         return None
     lock_time = (locked - begin) * PERIOD_PS * 1e-12
@@ -249,7 +248,7 @@ async def cold_start(dut, ratio):
     seen_pump = []
     harness.monitors.append(lambda sample: seen_pump.append(sample["controls"].icp)
                             if sample["controls"].vctl_hold else None)
-    lock_time = await expect_lock(harness, checks, params, ratio, f"N = {ratio}")
+    lock_time = await expect_lock(harness, checks, params, ratio, f"N = {ratio}", begin=0)
     checks.expect(not any(seen_pump), "pump on while vctl was held")
     if lock_time is not None:
         checks.expect(lock_time < LOCK_LIMIT_S, f"lock time {lock_time * 1e6:.2f} us")
