@@ -308,6 +308,7 @@ async def reference_loss(dut):
     cleared = next((index for index, sample in enumerate(during) if not sample["lock"]), None)
     checks.expect(cleared is not None and cleared <= LOSS_LIMIT,
                   f"lock cleared {cleared} cycles after the reference stopped")
+    dut._log.info("reference loss: lock cleared in reference period %s of the outage", cleared)
     if cleared is not None:
         safe = during[cleared:]
         checks.expect(all(sample["controls"].icp == 0 for sample in safe), "pump on without reference")
