@@ -140,17 +140,17 @@ C {lab_pin.sym} 1660 520 0 0 {name=l82 lab=kick}
 C {lab_pin.sym} 1700 550 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 1700 520 0 1 {name=l84 lab=vss}
 T {pulls vp down from the zero state} 1620 565 0 0 0.18 0.18 {}
-C {pfet.sym} 2100 520 0 0 {name=Nms model=pmos_lvt l=20n nfin=24}
+C {pfet.sym} 2100 520 0 0 {name=Nms model=pmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 2120 490 0 1 {name=l85 lab=vdd}
 C {lab_pin.sym} 2080 520 0 0 {name=l86 lab=enb}
 C {lab_pin.sym} 2120 550 0 1 {name=l87 lab=mtop}
 C {lab_pin.sym} 2120 520 0 1 {name=l88 lab=vdd}
-T {wide switch, about 1% of the divider} 2040 565 0 0 0.18 0.18 {}
-C {res.sym} 0 720 0 0 {name=R4 value="\{3.65k*res_scale\}" m=1}
+T {switch, about 1% of the divider} 2040 565 0 0 0.18 0.18 {}
+C {res.sym} 0 720 0 0 {name=R4 value="\{36.5k*res_scale\}" m=1}
 C {lab_pin.sym} 0 690 0 0 {name=l89 lab=mtop}
 C {lab_pin.sym} 0 750 0 0 {name=l90 lab=vmid}
-T {low source resistance for the hold switch} -60 765 0 0 0.18 0.18 {}
-C {res.sym} 420 720 0 0 {name=R5 value="\{6.2k*res_scale\}" m=1}
+T {7 uA, vmid feeds only a gate in vhold} -60 765 0 0 0.18 0.18 {}
+C {res.sym} 420 720 0 0 {name=R5 value="\{62k*res_scale\}" m=1}
 C {lab_pin.sym} 420 690 0 0 {name=l91 lab=vmid}
 C {lab_pin.sym} 420 750 0 0 {name=l92 lab=vss}
 T {vmid near 0.61 of vdd} 360 765 0 0 0.18 0.18 {}

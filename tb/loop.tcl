@@ -47,7 +47,7 @@ proc bit_sources {band} {
             dict set levels t${phase}_$bit [expr {($trim_code >> $bit) & 1}]
         }
     }
-    foreach name {dsel0 dsel1 dsel2 chop vctl_hold} { dict set levels $name 0 }
+    foreach name {dsel0 dsel1 dsel2 chop vctl_hold hold_sel0 hold_sel1} { dict set levels $name 0 }
     dict set levels en 1
     dict for {name level} $levels {
         lappend lines [format "V%-10s %-10s 0 %s" $name $name [expr {$level ? "{vdd}" : "0"}]]
@@ -225,7 +225,7 @@ proc settle_deck {points vlock fnom delay_cycles phase0 ref_edges stop} {
         "Xbias en iref_cp iref_vco vmid vdd 0 bias" \
         "* ring reference load as the ring bias presents it" \
         "Nvcoload iref_vco iref_vco vdd vdd pmos_lvt l=40n nfin=2" \
-        "Xhold vctl_hold vmid vctl vdd 0 vhold" \
+        "Xhold vctl_hold hold_sel0 hold_sel1 vmid vctl vdd 0 vhold" \
         "Xlpf vctl 0 lpf" \
         "Xpfd ref div up upb dn dnb win vdd 0 pfd" \
         "Xcp up upb dn dnb icp0 icp1 icp2 icp3 iref_cp en vctl vdd 0 cp" \
@@ -259,7 +259,7 @@ proc core_deck {name band vlock pulses stop} {
         "Vdd vdd 0 {vdd}" \
         [bit_sources $band] \
         [reference_source $pulses $stop] \
-        "Xcore ref div band0 band1 band2 icp0 icp1 icp2 icp3 msel0 msel1 $trims dsel0 dsel1 dsel2 chop en vctl_hold ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 dout win vdd 0 pll_core" \
+        "Xcore ref div band0 band1 band2 icp0 icp1 icp2 icp3 msel0 msel1 $trims dsel0 dsel1 dsel2 chop en vctl_hold hold_sel0 hold_sel1 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 dout win vdd 0 pll_core" \
         [phase_loads] \
         "Ikick xcore.xosc.on0 xcore.xosc.op0 pwl(0 0 5p 20u 25p 20u 30p 0)" \
         ".ic v(xcore.vctl)=$vlock v(xcore.xlpf.zero)=$vlock" \
