@@ -238,8 +238,8 @@ C {lab_pin.sym} 2120 1200 0 0 {name=l144 lab=vdd}
 T {parks the output gate at vdd when released} 2040 1245 0 0 0.18 0.18 {}
 C {capa.sym} 0 1400 0 0 {name=Cc value="\{200f*cap_scale\}" m=1}
 C {lab_pin.sym} 0 1370 0 0 {name=l145 lab=gate}
-C {lab_pin.sym} 0 1430 0 0 {name=l146 lab=vctl}
-T {Miller capacitor, C2 of the filter is the output load} -60 1445 0 0 0.18 0.18 {}
+C {lab_pin.sym} 0 1430 0 0 {name=l146 lab=pout}
+T {Miller capacitor, on pout so the released vctl sees no supply coupling} -60 1445 0 0 0.18 0.18 {}
 T {output stage} -400 1630 0 0 0.3 0.3 {}
 C {pfet.sym} 0 1700 0 0 {name=Nps model=pmos_lvt l=20n nfin=256}
 C {lab_pin.sym} 20 1670 0 0 {name=l147 lab=vdd}
