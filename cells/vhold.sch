@@ -127,7 +127,7 @@ C {lab_pin.sym} 20 370 0 0 {name=l73 lab=vdd}
 C {lab_pin.sym} -20 400 0 0 {name=l74 lab=holdb}
 C {lab_pin.sym} 20 430 0 0 {name=l75 lab=top}
 C {lab_pin.sym} 20 400 0 0 {name=l76 lab=vdd}
-T {string on only during hold, a few mV drop at 10 uA} -60 445 0 0 0.18 0.18 {}
+T {string on only during hold, about 8 mV drop at 10 uA} -60 445 0 0 0.18 0.18 {}
 C {res.sym} 420 400 0 0 {name=R1 value="\{15k*res_scale\}" m=1}
 C {lab_pin.sym} 420 370 0 0 {name=l77 lab=top}
 C {lab_pin.sym} 420 430 0 0 {name=l78 lab=slow}
@@ -246,13 +246,13 @@ C {lab_pin.sym} 20 1670 0 0 {name=l147 lab=vdd}
 C {lab_pin.sym} -20 1700 0 0 {name=l148 lab=holdb}
 C {lab_pin.sym} 20 1730 0 0 {name=l149 lab=psrc}
 C {lab_pin.sym} 20 1700 0 0 {name=l150 lab=vdd}
-T {full gate drive, about 20 mV at 1 mA, so Nsrc keeps its headroom} -60 1745 0 0 0.18 0.18 {}
+T {full gate drive and wide, so Nsrc keeps its headroom at the slow end} -60 1745 0 0 0.18 0.18 {}
 C {pfet.sym} 420 1700 0 0 {name=Nsrc model=pmos_slvt l=20n nfin=256}
 C {lab_pin.sym} 440 1670 0 0 {name=l151 lab=psrc}
 C {lab_pin.sym} 400 1700 0 0 {name=l152 lab=gate}
 C {lab_pin.sym} 440 1730 0 0 {name=l153 lab=pout}
 C {lab_pin.sym} 440 1700 0 0 {name=l154 lab=vdd}
-T {slvt and wide, sources 1 mA at the slow end with 0.25 V of gate drive} 360 1745 0 0 0.18 0.18 {}
+T {slvt and wide, because the slow end leaves it only about 0.25 V of gate drive} 360 1745 0 0 0.18 0.18 {}
 C {pfet.sym} 840 1700 0 0 {name=Nblk model=pmos_rvt l=20n nfin=512}
 C {lab_pin.sym} 860 1670 0 0 {name=l155 lab=pout}
 C {lab_pin.sym} 820 1700 0 0 {name=l156 lab=holdb}
@@ -264,7 +264,7 @@ C {lab_pin.sym} 1280 1670 0 0 {name=l159 lab=vctl}
 C {lab_pin.sym} 1240 1700 0 0 {name=l160 lab=nbias}
 C {lab_pin.sym} 1280 1730 0 0 {name=l161 lab=nsrc}
 C {lab_pin.sym} 1280 1700 0 0 {name=l162 lab=vss}
-T {class-A sink of 36 units (0.5 mA) covers a step down with C1 behind R} 1200 1745 0 0 0.18 0.18 {}
+T {class-A sink of 36 units (0.54 mA at tt) covers a step down with C1 behind R} 1200 1745 0 0 0.18 0.18 {}
 C {nfet.sym} 1680 1700 0 0 {name=Nns model=nmos_lvt l=20n nfin=256}
 C {lab_pin.sym} 1700 1670 0 0 {name=l163 lab=nsrc}
 C {lab_pin.sym} 1660 1700 0 0 {name=l164 lab=hold}
