@@ -30,6 +30,7 @@ blocks: netlist
 	$(SIM) divider --corner $(CORNER)
 	$(SIM) pfdcp --corner $(CORNER)
 	$(SIM) clkbuf --corner $(CORNER)
+	$(SIM) hold --corner $(CORNER)
 
 # Unit tests of the measurement and plot code
 unit:
