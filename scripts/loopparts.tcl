@@ -1,0 +1,629 @@
+# ============================================================================
+# loopparts.tcl : ring, pump and filter decks for the loop parameters
+# ============================================================================
+
+package require Tcl 8.6
+package provide quavel::loopparts 1.0
+
+namespace eval loopparts {
+    variable fref         250e6
+    variable ratios       {12 14 16 18}
+    variable window_low   0.30
+    variable window_guard 0.15
+    variable trim_code    16
+    variable parallel     2
+    variable finished       {}
+    variable ripple_offsets {-20 0 20}
+}
+
+# ---------------------------------------------------------------------------
+# Control window and divide ratios
+# ---------------------------------------------------------------------------
+proc loopparts::window {} {
+    variable window_low
+    variable window_guard
+    set high [expr {[bench::corner vdd] - $window_guard}]
+    return [list $window_low $high [expr {($window_low + $high) / 2.0}]]
+}
+
+# msel[1:0] counts N = 12, 14, 16, 18 as 0 to 3
+proc loopparts::msel {ratio} {
+    set code [expr {($ratio - 12) / 2}]
+    if {$ratio % 2 || $code < 0 || $code > 3} { error "loopparts: no divide ratio $ratio" }
+    return [list [expr {$code & 1}] [expr {($code >> 1) & 1}]]
+}
+
+# ---------------------------------------------------------------------------
+# Pump code table
+# ---------------------------------------------------------------------------
+proc loopparts::pump_codes {path} {
+    variable ratios
+    if {![file readable $path]} { error "loopparts: pump code table missing: $path" }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set codes [dict create]
+    foreach {-> ratio code} [regexp -all -line -inline \
+            {^\s*localparam\s+logic\s+\[3:0\]\s+PUMP_CODE_N(\d+)\s*=\s*4'd(\d+)\s*;} $text] {
+        dict set codes $ratio $code
+    }
+    foreach ratio $ratios {
+        if {![dict exists $codes $ratio]} { error "loopparts: $path has no pump code for N = $ratio" }
+        if {[dict get $codes $ratio] > 15} { error "loopparts: pump code for N = $ratio is over 15" }
+    }
+    return $codes
+}
+
+# ---------------------------------------------------------------------------
+# Filter values from the netlist at the corner's scales
+# ---------------------------------------------------------------------------
+proc loopparts::spice_number {text} {
+    array set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9}
+    if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?$} $text -> mantissa suffix]} {
+        error "loopparts: '$text' is not a SPICE number"
+    }
+    if {$suffix eq ""} { return [expr {double($mantissa)}] }
+    return [expr {$mantissa * $scale([string tolower $suffix])}]
+}
+
+proc loopparts::filter_values {netlist res_scale cap_scale} {
+    if {![file readable $netlist]} { error "loopparts: netlist missing: $netlist" }
+    set handle [open $netlist r]
+    set text [read $handle]
+    close $handle
+    set inside 0
+    set top {}
+    set body {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\.subckt\s+lpf\s+(\S+)\s+(\S+)} $line -> top bottom]} {
+            set inside 1
+        } elseif {$inside && [regexp -nocase {^\.ends} $line]} {
+            break
+        } elseif {$inside} {
+            lappend body $line
+        }
+    }
+    if {$top eq {}} { error "loopparts: no lpf subcircuit in $netlist" }
+    set resistors {}
+    set capacitors {}
+    foreach line $body {
+        if {![regexp {^([RC])\S*\s+(\S+)\s+(\S+)\s+\{?([-+0-9.eE]+[a-zA-Z]*)\s*\*\s*(res|cap)_scale\}?} $line -> kind a b value]} continue
+        set value [spice_number $value]
+        if {$kind eq "R"} {
+            lappend resistors [list $a $b [expr {$value * $res_scale}]]
+        } else {
+            lappend capacitors [list $a $b [expr {$value * $cap_scale}]]
+        }
+    }
+    if {[llength $resistors] != 1 || [llength $capacitors] != 2} {
+        error "loopparts: lpf holds [llength $resistors] scaled resistors and [llength $capacitors] scaled capacitors, not 1 and 2"
+    }
+
+    # C2 sits on vctl itself, C1 behind the resistor
+    set r [lindex $resistors 0 2]
+    set c1 {}
+    set c2 {}
+    foreach capacitor $capacitors {
+        lassign $capacitor a b value
+        if {$top in [list $a $b]} { set c2 $value } else { set c1 $value }
+    }
+    if {$c1 eq {} || $c2 eq {}} { error "loopparts: lpf has no capacitor on $top, or none behind its resistor" }
+    return [dict create r_ohm $r c1_f $c1 c2_f $c2]
+}
+
+# ---------------------------------------------------------------------------
+# Bench sources
+# ---------------------------------------------------------------------------
+proc loopparts::bit_sources {band code ratio} {
+    variable trim_code
+    set levels [dict create]
+    for {set bit 0} {$bit < 3} {incr bit} { dict set levels band$bit [expr {($band >> $bit) & 1}] }
+    for {set bit 0} {$bit < 4} {incr bit} { dict set levels icp$bit [expr {($code >> $bit) & 1}] }
+    lassign [msel $ratio] msel0 msel1
+    dict set levels msel0 $msel0
+    dict set levels msel1 $msel1
+    for {set phase 0} {$phase < 8} {incr phase} {
+        for {set bit 0} {$bit < 5} {incr bit} {
+            dict set levels t${phase}_$bit [expr {($trim_code >> $bit) & 1}]
+        }
+    }
+    dict set levels en 1
+    set lines {}
+    dict for {name level} $levels {
+        lappend lines [format "V%-10s %-10s 0 %s" $name $name [expr {$level ? "{vdd}" : "0"}]]
+    }
+    return [join $lines \n]
+}
+
+proc loopparts::trim_nodes {} {
+    set nodes {}
+    for {set phase 0} {$phase < 8} {incr phase} {
+        for {set bit 0} {$bit < 5} {incr bit} { lappend nodes t${phase}_$bit }
+    }
+    return [join $nodes " "]
+}
+
+# ---------------------------------------------------------------------------
+# Ring with every load it has in the core
+# ---------------------------------------------------------------------------
+# pll_osc with its buffers, converters and divider, the PHY's INVx8 and
+# 15 fF on each phase, the bias block and the pump's reference load.
+# extra holds sources or kicks added by the caller.
+proc loopparts::osc_fixture {band ratio vctl extra} {
+    set lines [list \
+        "Vdd vdd 0 {vdd}" \
+        [bit_sources $band 0 $ratio] \
+        "Vctl vctl 0 $vctl" \
+        "Xbias en iref_cp iref_vco vmid vdd 0 bias" \
+        "Ncpload iref_cp iref_cp vdd vdd pmos_lvt l=40n nfin=2" \
+        "Xosc vctl band0 band1 band2 en iref_vco msel0 msel1 [trim_nodes] ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 div vdd 0 pll_osc" \
+        "Xdivload 0 vdd div divload BUFx4_ASAP7_75t_R"]
+    for {set phase 0} {$phase < 8} {incr phase} {
+        lappend lines "Xload$phase 0 vdd ph$phase phy$phase INVx8_ASAP7_75t_R"
+        lappend lines "Croute$phase ph$phase 0 15f"
+    }
+    lappend lines $extra
+    return [join $lines \n]
+}
+
+# A 20 ps current pulse across one stage starts the ring, because .ic on a
+# ring node fails the operating point. The d2s mirrors leave the operating
+# point singular without rshunt.
+proc loopparts::osc_deck {name band ratio vctl stop step vectors {extra ""}} {
+    set body [join [list \
+        [osc_fixture $band $ratio $vctl $extra] \
+        "Istart xosc.on0 xosc.op0 pwl(0 0 5p 20u 25p 20u 30p 0)" \
+        ".option method=trap rshunt=1e9" \
+        ".tran $step $stop 0 $step" \
+        ".control" \
+        "run" \
+        "wrdata $name.dat [join $vectors { }]" \
+        ".endc"] \n]
+    bench::write_deck $name.cir "ring $name" {vco_ring pll_osc} $body
+    return $name.cir
+}
+
+# Settled ring frequency from the rising edges of one waveform, empty when
+# the run is too short for it. The first two edges belong to the start-up,
+# after which the period holds within 0.05%.
+proc loopparts::ring_frequency {name} {
+    lassign [bench::read_wrdata $name.dat 1] time ph0
+    set settled [lrange [measure::crossings $time $ph0 [expr {[bench::corner vdd] / 2.0}] rise] 2 end]
+    if {[llength $settled] < 2} { return {} }
+    return [measure::frequency $settled]
+}
+
+# Run length for about four and a half periods of a ring at the given
+# frequency, the start-up included
+proc loopparts::run_length {frequency} {
+    return [format %.3g [expr {max(0.8e-9, 4.5 / $frequency)}]]
+}
+
+# Frequencies at a list of {band vctl ?length?} points. A 4 ps step reads
+# the frequency 0.1% high against a 2 ps step, the same in every run, so
+# gains from pairs of runs keep their accuracy. A run too short for three
+# settled edges is run again for twice as long.
+proc loopparts::ring_frequencies {points {stop 1.8e-9}} {
+    set result {}
+    set lengths {}
+    foreach point $points {
+        lappend result {}
+        lappend lengths [expr {[llength $point] > 2 ? [lindex $point 2] : $stop}]
+    }
+    set pending [lsearch -all $result {}]
+    for {set attempt 0} {$attempt < 3 && $pending ne {}} {incr attempt} {
+        set decks {}
+        set names {}
+        foreach index $pending {
+            lassign [lindex $points $index] band vctl
+            set length [lindex $lengths $index]
+            set name [format "ring_b%d_%04d_%d" $band [expr {round($vctl * 10000)}] [expr {round($length * 1e12)}]]
+            lappend names $name
+            lappend decks [osc_deck $name $band 18 $vctl $length 4p {v(ph0)}]
+        }
+        run_pool $decks
+        set still {}
+        foreach index $pending name $names {
+            set frequency [ring_frequency $name]
+            if {$frequency eq {}} {
+                lappend still $index
+                lset lengths $index [expr {2.0 * [lindex $lengths $index]}]
+            } else {
+                lset result $index $frequency
+            }
+        }
+        set pending $still
+    }
+    if {$pending ne {}} {
+        error "loopparts: the ring gave too few edges at [llength $pending] points, first at band and vctl [lrange [lindex $points [lindex $pending 0]] 0 1]"
+    }
+    return $result
+}
+
+# ---------------------------------------------------------------------------
+# Runs on a fixed number of workers
+# ---------------------------------------------------------------------------
+# Every run has ended before any log is judged, so a failure leaves no run
+# behind
+proc loopparts::run_pool {decks} {
+    variable parallel
+    variable finished
+    set queue $decks
+    set runs [dict create]
+    set active 0
+    set messages [dict create]
+    while {[llength $queue] > 0 || $active > 0} {
+        while {$active < $parallel && [llength $queue] > 0} {
+            set deck [lindex $queue 0]
+            set queue [lrange $queue 1 end]
+            set run [bench::ngspice_start $deck]
+            dict set runs $deck $run
+            set pipe [lindex $run 1]
+            fconfigure $pipe -blocking 0
+            fileevent $pipe readable [list loopparts::drain $deck $pipe]
+            incr active
+        }
+        vwait loopparts::finished
+        set deck $finished
+        set run [dict get $runs $deck]
+        fconfigure [lindex $run 1] -blocking 1
+        dict set messages $deck [bench::ngspice_wait $run]
+        incr active -1
+    }
+    set texts {}
+    foreach deck $decks {
+        lappend texts [bench::check_log $deck [file rootname $deck].log [dict get $messages $deck]]
+    }
+    return $texts
+}
+
+proc loopparts::drain {deck pipe} {
+    read $pipe
+    if {[eof $pipe]} {
+        fileevent $pipe readable {}
+        set loopparts::finished $deck
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Tuning curve: linear interpolation and local slope
+# ---------------------------------------------------------------------------
+proc loopparts::lock_point {points target} {
+    set points [lsort -real -index 0 $points]
+    foreach lower [lrange $points 0 end-1] upper [lrange $points 1 end] {
+        lassign $lower v1 f1
+        lassign $upper v2 f2
+        if {($f1 - $target) * ($f2 - $target) <= 0 && $f1 != $f2} {
+            return [expr {$v1 + ($target - $f1) * ($v2 - $v1) / ($f2 - $f1)}]
+        }
+    }
+    error "loopparts: $target Hz lies outside the tuning points"
+}
+
+# Gain from the two points either side of the lock point (negative: the
+# frequency falls as vctl rises)
+proc loopparts::gain {below above} {
+    lassign $below v1 f1
+    lassign $above v2 f2
+    if {$v2 <= $v1} { error "loopparts: gain points are not in order ($v1, $v2 V)" }
+    return [expr {($f2 - $f1) / ($v2 - $v1)}]
+}
+
+# ---------------------------------------------------------------------------
+# Pump current into the filter, up and dn held on in turn
+# ---------------------------------------------------------------------------
+# The filter starts at mid-window, and the current is read over a window in
+# which vctl moves by a few millivolts only.
+proc loopparts::pump_deck {name code state vstart stop} {
+    set vdd [bench::corner vdd]
+    if {$state eq "up"} {
+        set levels [list {vdd} 0 0 {vdd}]
+    } elseif {$state eq "dn"} {
+        set levels [list 0 {vdd} {vdd} 0]
+    } else {
+        error "loopparts: pump state must be up or dn, not '$state'"
+    }
+    set lines [list \
+        "Vdd vdd 0 {vdd}" \
+        [bit_sources 0 $code 18] \
+        "Xbias en iref_cp iref_vco vmid vdd 0 bias" \
+        "Nvcoload iref_vco iref_vco vdd vdd pmos_lvt l=40n nfin=2"]
+    foreach net {up upb dn dnb} level $levels {
+        lappend lines "V$net ${net}src 0 $level" "R$net ${net}src $net 100"
+    }
+    lappend lines \
+        "Xcp up upb dn dnb icp0 icp1 icp2 icp3 iref_cp en out vdd 0 cp" \
+        "Vsense out vctl 0" \
+        "Xlpf vctl 0 lpf" \
+        ".ic v(vctl)=$vstart v(xlpf.zero)=$vstart v(out)=$vstart" \
+        [format ".nodeset v(xbias.vp)=%.4f v(xbias.nb)=0.28 v(xbias.kick)=0 v(xcp.vbp)=%.4f v(xcp.vbn)=0.28" \
+            [expr {$vdd - 0.27}] [expr {$vdd - 0.27}]] \
+        ".option method=trap rshunt=1e9" \
+        ".tran 5p $stop 0 20p" \
+        ".control" \
+        "run" \
+        "wrdata $name.dat i(vsense) v(vctl)" \
+        ".endc"
+    bench::write_deck $name.cir "pump $name" {} [join $lines \n]
+    return $name.cir
+}
+
+# Pump current in amperes at each code, up (sinking, so vctl falls) and dn
+# (sourcing) as positive magnitudes
+proc loopparts::pump_currents {codes} {
+    lassign [window] low high middle
+    set stop 6e-9
+    set decks {}
+    set names {}
+    foreach code [lsort -unique -integer $codes] {
+        foreach state {up dn} {
+            set name pump_${state}_$code
+            lappend names $name
+            lappend decks [pump_deck $name $code $state $middle $stop]
+        }
+    }
+    run_pool $decks
+    set result [dict create]
+    foreach name $names {
+        regexp {pump_(up|dn)_(\d+)} $name -> state code
+        lassign [bench::read_wrdata $name.dat 2] time current vctl
+        set mean [noise::mean $time $current [expr {$stop / 2.0}] $stop]
+        set moved [expr {abs([lindex $vctl end] - $middle)}]
+        if {$moved > 0.05} { error "loopparts: vctl moved $moved V in the pump run $name" }
+        if {$state eq "up"} { set mean [expr {-$mean}] }
+        if {$mean <= 0} { error "loopparts: pump $state at code $code drives the wrong way ($mean A)" }
+        dict set result $code $state $mean
+    }
+    return $result
+}
+
+# ---------------------------------------------------------------------------
+# Detector and pump into the filter at a few offsets
+# ---------------------------------------------------------------------------
+proc loopparts::clock_pwl {rises period} {
+    set high [bench::corner vdd]
+    set points [list 0 0]
+    foreach rise $rises {
+        set fall [expr {$rise + $period / 2}]
+        lappend points [format %.6e $rise] 0 [format %.6e [expr {$rise + 15e-12}]] $high
+        lappend points [format %.6e $fall] $high [format %.6e [expr {$fall + 15e-12}]] 0
+    }
+    return "pwl([join $points { }])"
+}
+
+# Two settling cycles, two cycles at each offset, and a last plain cycle;
+# the second cycle of each offset is read
+proc loopparts::ripple_schedule {period} {
+    variable ripple_offsets
+    set first 1e-9
+    set offsets {0 0}
+    foreach offset $ripple_offsets { lappend offsets $offset $offset }
+    lappend offsets 0
+    set ref {}
+    set div {}
+    set index 0
+    foreach offset $offsets {
+        set rise [expr {$first + $index * $period}]
+        lappend ref $rise
+        lappend div [expr {$rise + $offset * 1e-12}]
+        incr index
+    }
+    return [list $ref $div [expr {$first + $index * $period - 0.5e-9}]]
+}
+
+proc loopparts::ripple_deck {code vlock} {
+    variable fref
+    set period [expr {1.0 / $fref}]
+    set vdd [bench::corner vdd]
+    lassign [ripple_schedule $period] ref div stop
+    set body [join [list \
+        "Vdd vdd 0 {vdd}" \
+        [bit_sources 0 $code 18] \
+        "Xbias en iref_cp iref_vco vmid vdd 0 bias" \
+        "Nvcoload iref_vco iref_vco vdd vdd pmos_lvt l=40n nfin=2" \
+        "Vrefsrc refsrc 0 [clock_pwl $ref $period]" \
+        "Vdivsrc divsrc 0 [clock_pwl $div $period]" \
+        "Xbufref 0 vdd refsrc ref BUFx4_ASAP7_75t_R" \
+        "Xbufdiv 0 vdd divsrc div BUFx4_ASAP7_75t_R" \
+        "Xpfd ref div up upb dn dnb win vdd 0 pfd" \
+        "Xcp up upb dn dnb icp0 icp1 icp2 icp3 iref_cp en out vdd 0 cp" \
+        "Vsense out vctl 0" \
+        "Xlpf vctl 0 lpf" \
+        ".ic v(vctl)=$vlock v(xlpf.zero)=$vlock v(out)=$vlock" \
+        ".ic v(xpfd.xu)=$vdd v(xpfd.xd)=$vdd v(xpfd.ybu)=$vdd v(xpfd.ybd)=$vdd v(xpfd.ok)=$vdd v(xpfd.miss)=0" \
+        [format ".nodeset v(xbias.vp)=%.4f v(xbias.nb)=0.28 v(xbias.kick)=0 v(xcp.vbp)=%.4f v(xcp.vbn)=0.28" \
+            [expr {$vdd - 0.27}] [expr {$vdd - 0.27}]] \
+        ".option method=trap rshunt=1e9" \
+        ".tran 1p [format %.6e $stop] 0 3p" \
+        ".control" \
+        "run" \
+        "wrdata ripple.dat i(vsense) v(up) v(ref)" \
+        ".endc"] \n]
+    bench::write_deck ripple.cir "detector and pump ripple" {} $body
+    return ripple.cir
+}
+
+# Net charge, fundamental and up pulse of the read cycle at each offset
+proc loopparts::ripple_cycles {} {
+    variable ripple_offsets
+    variable fref
+    set period [expr {1.0 / $fref}]
+    lassign [bench::read_wrdata ripple.dat 3] time current up ref
+    set half [expr {[bench::corner vdd] / 2.0}]
+    set ref_edges [measure::crossings $time $ref $half rise]
+    set up_rises [measure::crossings $time $up $half rise]
+    set up_falls [measure::crossings $time $up $half fall]
+    set result {}
+    set cycle 3
+    foreach offset $ripple_offsets {
+        set edge [lindex $ref_edges $cycle]
+        if {$edge eq {}} { error "loopparts: ripple run has no reference edge $cycle" }
+        set start [expr {$edge - 0.25 * $period}]
+        set charge [noise::integral $time $current $start [expr {$start + $period}]]
+        lassign [noise::fundamental $time $current $start $period] amplitude real imaginary
+        set rise {}
+        foreach value $up_rises { if {$value > $start && $rise eq {}} { set rise $value } }
+        set fall {}
+        foreach value $up_falls { if {$rise ne {} && $value > $rise && $fall eq {}} { set fall $value } }
+        if {$rise eq {} || $fall eq {}} { error "loopparts: no up pulse at the $offset ps offset" }
+        lappend result [list $offset $charge $real $imaginary [expr {$fall - $rise}]]
+        incr cycle 2
+    }
+    return $result
+}
+
+# Locked offset (zero net charge) and the values there
+proc loopparts::locked_ripple {cycles} {
+    set cycles [lsort -real -index 1 $cycles]
+    foreach lower [lrange $cycles 0 end-1] upper [lrange $cycles 1 end] {
+        lassign $lower o1 q1 r1 i1 w1
+        lassign $upper o2 q2 r2 i2 w2
+        if {$q1 <= 0 && $q2 >= 0 && $q2 > $q1} {
+            set s [expr {-$q1 / ($q2 - $q1)}]
+            return [list \
+                [expr {$o1 + $s * ($o2 - $o1)}] \
+                [expr {hypot($r1 + $s * ($r2 - $r1), $i1 + $s * ($i2 - $i1))}] \
+                [expr {$w1 + $s * ($w2 - $w1)}]]
+        }
+    }
+    error "loopparts: the net charge does not change sign over the offsets: $cycles"
+}
+
+# ---------------------------------------------------------------------------
+# Loop part: tuning of every band, lock points, gains and pump currents
+# ---------------------------------------------------------------------------
+proc loopparts::loop_part {codes {gain_span 0.02}} {
+    variable ratios
+    variable fref
+    lassign [window] low high middle
+    set vctl_points [list $low $middle $high]
+    # Fast end of the window first, whose frequencies set the length of the
+    # other runs (the ring slows about 1.8 and 2.8 times across the window)
+    set points {}
+    for {set band 0} {$band < 8} {incr band} { lappend points [list $band $low 1.1e-9] }
+    set fast [ring_frequencies $points]
+    set points {}
+    foreach frequency $fast band {0 1 2 3 4 5 6 7} {
+        lappend points [list $band $middle [run_length [expr {$frequency / 1.8}]]]
+        lappend points [list $band $high [run_length [expr {$frequency / 2.8}]]]
+    }
+    set slow [ring_frequencies $points]
+    set curves {}
+    foreach frequency $fast {middle_frequency high_frequency} $slow {
+        lappend curves [list $frequency $middle_frequency $high_frequency]
+    }
+
+    # Lock band: nearest the target at mid-window
+    set pairs {}
+    set lock [dict create]
+    foreach ratio $ratios {
+        set target [expr {$ratio * $fref}]
+        set band 0
+        for {set trial 1} {$trial < 8} {incr trial} {
+            if {abs([lindex $curves $trial 1] - $target) < abs([lindex $curves $band 1] - $target)} {
+                set band $trial
+            }
+        }
+        set curve {}
+        foreach vctl $vctl_points frequency [lindex $curves $band] { lappend curve [list $vctl $frequency] }
+        set vlock [lock_point $curve $target]
+        set below [expr {max($low, $vlock - $gain_span)}]
+        set above [expr {min($high, $vlock + $gain_span)}]
+        dict set lock $ratio [dict create band $band curve $curve below $below above $above]
+        lappend pairs [list $band $below [run_length $target]] [list $band $above [run_length $target]]
+    }
+
+    # Gain from runs either side of each lock point
+    set pair_frequencies [ring_frequencies $pairs]
+    set index 0
+    foreach ratio $ratios {
+        set entry [dict get $lock $ratio]
+        set lower [list [dict get $entry below] [lindex $pair_frequencies $index]]
+        set upper [list [dict get $entry above] [lindex $pair_frequencies [expr {$index + 1}]]]
+        set curve [concat [dict get $entry curve] [list $lower $upper]]
+        dict set lock $ratio vlock [lock_point $curve [expr {$ratio * $fref}]]
+        dict set lock $ratio kvco [gain $lower $upper]
+        incr index 2
+    }
+
+    # Pump current at each ratio's code
+    set currents [pump_currents [dict values $codes]]
+    foreach ratio $ratios {
+        set code [dict get $codes $ratio]
+        dict set lock $ratio code $code
+        dict set lock $ratio up [dict get $currents $code up]
+        dict set lock $ratio dn [dict get $currents $code dn]
+        dict set lock $ratio icp [expr {([dict get $currents $code up] + [dict get $currents $code dn]) / 2.0}]
+    }
+    return [dict create vctl_points $vctl_points curves $curves lock $lock]
+}
+
+# ---------------------------------------------------------------------------
+# Parameter file
+# ---------------------------------------------------------------------------
+proc loopparts::json {value} {
+    if {[bench::is_number $value]} { return $value }
+    return "\"[string map {\\ \\\\ \" \\\"} $value]\""
+}
+
+proc loopparts::json_list {values} {
+    set items {}
+    foreach value $values { lappend items [json $value] }
+    return "\[[join $items {, }]\]"
+}
+
+proc loopparts::json_object {pairs {indent "  "}} {
+    set items {}
+    foreach {key value} $pairs { lappend items "$indent  \"$key\": $value" }
+    return "\{\n[join $items ",\n"]\n$indent\}"
+}
+
+proc loopparts::write_text {path text} {
+    set handle [open $path w]
+    puts $handle $text
+    close $handle
+}
+
+# Base keys of the parameter file as {key json} pairs
+proc loopparts::base_pairs {part filter vmid chain_delay reset_width source} {
+    variable fref
+    variable ratios
+    lassign [window] low high middle
+    set tuning_lists {}
+    foreach curve [dict get $part curves] {
+        set row {}
+        foreach value $curve { lappend row [format %.6e $value] }
+        lappend tuning_lists [json_list $row]
+    }
+    set lock_pairs {}
+    foreach ratio $ratios {
+        set entry [dict get $part lock $ratio]
+        lappend lock_pairs $ratio [json_object [list \
+            band          [dict get $entry band] \
+            vctl_v        [format %.5f [dict get $entry vlock]] \
+            kvco_hz_per_v [format %.6e [dict get $entry kvco]] \
+            icp_a         [format %.6e [dict get $entry icp]] \
+            icp_up_a      [format %.6e [dict get $entry up]] \
+            icp_dn_a      [format %.6e [dict get $entry dn]] \
+            code          [dict get $entry code]] "    "]
+    }
+    return [list \
+        corner  [json [bench::corner name]] \
+        source  [json $source] \
+        vdd_v   [bench::corner vdd] \
+        temp_c  [bench::corner temp] \
+        fref_hz $fref \
+        window_v [json_list [list $low $high]] \
+        vmid_v  [format %.5f $vmid] \
+        tuning  [json_object [list \
+            vctl_v [json_list [dict get $part vctl_points]] \
+            f_hz "\[\n      [join $tuning_lists ",\n      "]\n    \]"] "  "] \
+        lock    [json_object $lock_pairs "  "] \
+        filter  [json_object [list \
+            r_ohm [format %.6e [dict get $filter r_ohm]] \
+            c1_f  [format %.6e [dict get $filter c1_f]] \
+            c2_f  [format %.6e [dict get $filter c2_f]]] "  "] \
+        delay   [json_object [list \
+            divider_s   [format %.6e $chain_delay] \
+            pfd_reset_s [format %.6e $reset_width]] "  "]]
+}

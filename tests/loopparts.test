@@ -1,0 +1,130 @@
+# ============================================================================
+# loopparts.test : known-answer tests of the loop parameter helpers
+# ============================================================================
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set here  [file dirname [file normalize [info script]]]
+set cases [file join $here cases]
+source [file join $here .. scripts bench.tcl]
+source [file join $here .. scripts measure.tcl]
+source [file join $here .. scripts noise.tcl]
+source [file join $here .. scripts loopparts.tcl]
+
+proc within_match {expected actual} {
+    lassign $expected tolerance values
+    if {[llength $values] != [llength $actual]} { return 0 }
+    foreach want $values got $actual {
+        if {![string is double -strict $got] || abs($got - $want) > $tolerance * max(abs($want), 1e-30)} { return 0 }
+    }
+    return 1
+}
+customMatch relative within_match
+
+# ---------------------------------------------------------------------------
+# pump_codes
+# ---------------------------------------------------------------------------
+test pump-codes-project {the project's table holds a code for every ratio} -body {
+    dict keys [loopparts::pump_codes [file join $here .. rtl pump_codes.svh]]
+} -result {12 14 16 18}
+
+test pump-codes-mixed {unequal codes stay with their ratios} -body {
+    loopparts::pump_codes [file join $cases pump_codes_mixed.svh]
+} -result {12 9 14 10 16 11 18 12}
+
+test pump-codes-short {a table without N = 18 fails} -body {
+    loopparts::pump_codes [file join $cases pump_codes_short.svh]
+} -returnCodes error -match glob -result {*no pump code for N = 18}
+
+test pump-codes-missing {a missing table fails} -body {
+    loopparts::pump_codes [file join $cases no_such_table.svh]
+} -returnCodes error -match glob -result {*pump code table missing*}
+
+# ---------------------------------------------------------------------------
+# filter_values
+# ---------------------------------------------------------------------------
+test filter-scaled {R, C1 and C2 of the lpf at res_scale 1.2 and cap_scale 0.8} -body {
+    set values [loopparts::filter_values [file join $cases lpf_netlist.spice] 1.2 0.8]
+    list [dict get $values r_ohm] [dict get $values c1_f] [dict get $values c2_f]
+} -match relative -result {1e-9 {2400.0 80e-12 2.0e-12}}
+
+test filter-swapped {terminals and lines in another order give the same roles} -body {
+    set values [loopparts::filter_values [file join $cases lpf_swapped.spice] 1.0 1.0]
+    list [dict get $values r_ohm] [dict get $values c1_f] [dict get $values c2_f]
+} -match relative -result {1e-9 {1500.0 120e-12 3.0e-12}}
+
+test filter-unscaled {a capacitor without its scale fails} -body {
+    loopparts::filter_values [file join $cases lpf_garbled.spice] 1.0 1.0
+} -returnCodes error -match glob -result {*1 scaled resistors and 1 scaled capacitors*}
+
+test filter-absent {a netlist without lpf fails} -body {
+    loopparts::filter_values [file join $cases ngspice_clean.log] 1.0 1.0
+} -returnCodes error -match glob -result {*no lpf subcircuit*}
+
+test spice-number {suffixes, meg before m} -body {
+    list [loopparts::spice_number 4.0p] [loopparts::spice_number 1.0k] \
+         [loopparts::spice_number 2meg] [loopparts::spice_number 3m] [loopparts::spice_number 5e-3]
+} -match relative -result {1e-12 {4e-12 1e3 2e6 3e-3 5e-3}}
+
+test spice-number-garbled {a value with a stray letter fails} -body {
+    loopparts::spice_number 4.0px
+} -returnCodes error -match glob -result {*not a SPICE number*}
+
+# ---------------------------------------------------------------------------
+# lock_point and gain
+# ---------------------------------------------------------------------------
+set curve {{0.30 6.0e9} {0.425 4.0e9} {0.55 3.0e9}}
+
+test lock-point-falling {interpolation on a falling curve} -body {
+    loopparts::lock_point $curve 4.5e9
+} -match relative -result {1e-9 {0.39375}}
+
+test lock-point-order {points in any order give the same lock point} -body {
+    loopparts::lock_point [lreverse $curve] 3.5e9
+} -match relative -result {1e-9 {0.4875}}
+
+test lock-point-outside {a target beyond the band fails} -body {
+    loopparts::lock_point $curve 7.0e9
+} -returnCodes error -match glob -result {*outside the tuning points*}
+
+test gain-negative {a falling curve gives a negative gain} -body {
+    loopparts::gain {0.40 4.6e9} {0.44 4.2e9}
+} -match relative -result {1e-9 {-10e9}}
+
+test gain-swapped {points in the wrong order fail} -body {
+    loopparts::gain {0.44 4.2e9} {0.40 4.6e9}
+} -returnCodes error -match glob -result {*not in order*}
+
+test msel-codes {N = 12 to 18 count msel from 0 to 3} -body {
+    list [loopparts::msel 12] [loopparts::msel 14] [loopparts::msel 16] [loopparts::msel 18]
+} -result {{0 0} {1 0} {0 1} {1 1}}
+
+test msel-odd {an odd ratio fails} -body {
+    loopparts::msel 13
+} -returnCodes error -match glob -result {*no divide ratio 13}
+
+# ---------------------------------------------------------------------------
+# locked_ripple
+# ---------------------------------------------------------------------------
+# {offset_ps charge real imaginary up_width}; zero charge lies a quarter of
+# the way from -20 ps to 0 ps
+set cycles {{-20 -1e-15 4e-6 0 50e-12} {0 3e-15 8e-6 4e-6 60e-12} {20 7e-15 12e-6 8e-6 70e-12}}
+
+test locked-ripple {offset, ripple and reset width at zero net charge} -body {
+    loopparts::locked_ripple $cycles
+} -match relative -result {1e-6 {-15.0 5.0990195e-6 52.5e-12}}
+
+test locked-ripple-order {cycles in the other order give the same point} -body {
+    loopparts::locked_ripple [lreverse $cycles]
+} -match relative -result {1e-6 {-15.0 5.0990195e-6 52.5e-12}}
+
+test locked-ripple-falling {a charge that falls with the offset is interpolated too} -body {
+    loopparts::locked_ripple {{-20 2e-15 1e-6 0 50e-12} {20 -2e-15 3e-6 0 70e-12}}
+} -match relative -result {1e-9 {0.0 2e-6 60e-12}}
+
+test locked-ripple-no-sign {a charge of one sign everywhere fails} -body {
+    loopparts::locked_ripple {{-20 1e-15 0 0 50e-12} {20 5e-15 0 0 70e-12}}
+} -returnCodes error -match glob -result {*does not change sign*}
+
+cleanupTests
