@@ -8,7 +8,7 @@ PYTHON  ?= python3
 SIM     := signoff sim $(CONFIG)
 RUNS    := build/signoff/quavel.sim
 
-.PHONY: all netlist lock vco blocks plots unit test clean
+.PHONY: all netlist lock vco blocks model plots unit test clean
 
 all: netlist
 
@@ -30,6 +30,10 @@ blocks: netlist
 	$(SIM) divider --corner $(CORNER)
 	$(SIM) pfdcp --corner $(CORNER)
 	$(SIM) clkbuf --corner $(CORNER)
+
+# Block measurements for the loop model, then the model's figures
+model: netlist
+	$(SIM) model --corner $(CORNER)
 
 # Unit tests of the measurement and plot code
 unit:
