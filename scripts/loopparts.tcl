@@ -613,10 +613,10 @@ proc loopparts::base_pairs {part filter vmid chain_delay reset_width source} {
         vdd_v   [bench::corner vdd] \
         temp_c  [bench::corner temp] \
         fref_hz $fref \
-        window_v [json_list [list $low $high]] \
+        window_v [json_list [list [format %.4f $low] [format %.4f $high]]] \
         vmid_v  [format %.5f $vmid] \
         tuning  [json_object [list \
-            vctl_v [json_list [dict get $part vctl_points]] \
+            vctl_v [json_list [lmap vctl [dict get $part vctl_points] {format %.4f $vctl}]] \
             f_hz "\[\n      [join $tuning_lists ",\n      "]\n    \]"] "  "] \
         lock    [json_object $lock_pairs "  "] \
         filter  [json_object [list \
