@@ -6,12 +6,12 @@ package require Tcl 8.6
 package provide quavel::loopparts 1.0
 
 namespace eval loopparts {
-    variable fref         250e6
-    variable ratios       {12 14 16 18}
-    variable window_low   0.30
-    variable window_guard 0.15
-    variable trim_code    16
-    variable parallel     2
+    variable fref           250e6
+    variable ratios         {12 14 16 18}
+    variable window_low     0.30
+    variable window_guard   0.15
+    variable trim_code      16
+    variable parallel       2
     variable finished       {}
     variable ripple_offsets {-20 0 20}
 }
@@ -391,8 +391,8 @@ proc loopparts::clock_pwl {rises period} {
     return "pwl([join $points { }])"
 }
 
-# Two settling cycles, two cycles at each offset, and a last plain cycle;
-# the second cycle of each offset is read
+# Two settling cycles, two cycles at each offset, and a last plain cycle.
+# The second cycle of each offset is read.
 proc loopparts::ripple_schedule {period} {
     variable ripple_offsets
     set first 1e-9

@@ -283,6 +283,52 @@ proc wall_seconds {script} {
 }
 
 # ---------------------------------------------------------------------------
+# Model comparison: step responses against the phase-domain model
+# ---------------------------------------------------------------------------
+source [file join [pwd] scripts noise.tcl]
+source [file join [pwd] scripts loopparts.tcl]
+
+# Gain at the lock point from the nearest fitted points on either side. The
+# first lock point sits within millivolts of the refined one, too close for
+# a slope, so points nearer than 10 mV are passed over.
+proc fitted_gain {points vlock} {
+    set below {}
+    set above {}
+    foreach point [lsort -real -index 0 $points] {
+        set vctl [lindex $point 0]
+        if {$vctl < $vlock - 0.01} { set below $point }
+        if {$vctl > $vlock + 0.01 && $above eq {}} { set above $point }
+    }
+    if {$below eq {} || $above eq {}} { error "loop: no fitted point on both sides of $vlock V" }
+    return [loopparts::gain $below $above]
+}
+
+# Phase error at each reference edge, as model.step reads it
+proc write_response {path ref_edges errors} {
+    set handle [open $path w]
+    puts $handle "time_ns,phase_error_ps"
+    foreach edge $ref_edges error $errors {
+        puts $handle [format "%.5f,%.4f" [expr {$edge * 1e9}] [expr {$error * 1e12}]]
+    }
+    close $handle
+}
+
+# step_error_pct printed by model.step for one measured response. Values go
+# as --name=value, because argparse takes a bare negative exponent form such
+# as -3.5e6 for an option.
+proc model_step {arguments} {
+    set here [pwd]
+    cd $bench::root
+    set failed [catch {exec python3 -m model.step {*}$arguments 2>@1} output]
+    cd $here
+    if {$failed} { error "loop: model.step failed: $output" }
+    if {![regexp -line {^\s*step_error_pct\s*=\s*(\S+)\s*$} $output -> value] || ![bench::is_number $value]} {
+        error "loop: model.step printed no step_error_pct: $output"
+    }
+    return $value
+}
+
+# ---------------------------------------------------------------------------
 # Bench
 # ---------------------------------------------------------------------------
 bench::main {
@@ -428,4 +474,58 @@ bench::main {
     bench::figure core_vctl_move_mv [expr {$core_move * 1e3}]
     bench::figure fit_wall_s $fit_wall
     bench::figure runs_wall_s $run_wall
+
+    # Model comparison with the loop's own fit at this corner
+    set codes [loopparts::pump_codes [file join $bench::root rtl pump_codes.svh]]
+    set part [loopparts::loop_part $codes]
+    set loop_current [loopparts::pump_currents [list $pump_code]]
+    dict set part lock $ratio band $band
+    dict set part lock $ratio vlock $vlock
+    dict set part lock $ratio kvco [fitted_gain $points $vlock]
+    dict set part lock $ratio code $pump_code
+    dict set part lock $ratio up [dict get $loop_current $pump_code up]
+    dict set part lock $ratio dn [dict get $loop_current $pump_code dn]
+    dict set part lock $ratio icp [expr {([dict get $loop_current $pump_code up] + [dict get $loop_current $pump_code dn]) / 2.0}]
+    loopparts::run_pool [list [loopparts::ripple_deck $pump_code $vlock]]
+    set reset_width [lindex [loopparts::locked_ripple [loopparts::ripple_cycles]] 2]
+    set filter [loopparts::filter_values [bench::corner cells] [bench::corner res_scale] [bench::corner cap_scale]]
+    set base [loopparts::base_pairs $part $filter $middle $chain_delay $reset_width \
+        "loop bench fit at [bench::corner name], schematic netlist; N = $ratio from the loop's own tuning points"]
+    loopparts::write_text model_params.json [loopparts::json_object [concat $base \
+        [list lock_window_s 60e-12]] ""]
+
+    # (a) settling run from the reference step on, less its own settled value
+    lassign [bench::read_wrdata settle.dat 3] time ref div
+    set settle_refs [measure::crossings $time $ref $half rise]
+    set settle_errors [measure::phase_errors $settle_refs [measure::crossings $time $div $half rise]]
+    set step_start {}
+    foreach edge $settle_refs { if {$edge > $settle_time && $step_start eq {}} { set step_start $edge } }
+    if {$step_start eq {}} { error "loop: no reference edge after the step" }
+    set tail [lrange $settle_errors end-9 end]
+    set settled [expr {[tcl::mathop::+ {*}$tail] / [llength $tail]}]
+    write_response step_settling.csv $settle_refs $settle_errors
+    set error_settling [model_step [list [file join [pwd] model_params.json] --ratio $ratio \
+        --measured [file join [pwd] step_settling.csv] --step-ps=[expr {$step_delay * 1e12}] \
+        --start-ns=[expr {$step_start * 1e9}] --settled-ps=[expr {$settled * 1e12}]]]
+
+    # (b) transistor run from its own phase and frequency error, less the
+    # settling run's settled value
+    set core_refs [lrange $ref_times end-[expr {$count_cycles + 1}] end]
+    write_response step_transistor.csv $ref_times $core_errors
+    set first_cycle {}
+    foreach edge $ph0_times {
+        if {$edge >= [lindex $core_refs 0] && $edge < [lindex $core_refs 1]} { lappend first_cycle $edge }
+    }
+    set frequency_error [expr {[measure::frequency $first_cycle] - $target}]
+    set start_error [lindex [measure::phase_errors [list [lindex $core_refs 0]] $div_times] 0]
+    set error_transistor [model_step [list [file join [pwd] model_params.json] --ratio $ratio \
+        --measured [file join [pwd] step_transistor.csv] --step-ps=0 \
+        --start-ns=[expr {[lindex $core_refs 0] * 1e9}] \
+        --initial-error-ps=[expr {($start_error - $settled) * 1e12}] \
+        --initial-frequency-hz=$frequency_error --settled-ps=[expr {$settled * 1e12}]]]
+
+    bench::figure core_frequency_error_mhz [expr {$frequency_error / 1e6}]
+    bench::figure step_error_settling_pct $error_settling
+    bench::figure step_error_transistor_pct $error_transistor
+    bench::figure step_error_pct [expr {max($error_settling, $error_transistor)}]
 }
