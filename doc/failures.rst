@@ -146,3 +146,54 @@ ring_max point). The bench finds the operating point at 0.30 V and steps
 vctl to 0.10 V. The ring then runs at 11.8 GHz in band 0 and the divider
 chain still divides exactly, so the case holds, but the replica amplifier's
 input range is still to be widened.
+
+1.15 APB write lost after reset
+-------------------------------
+
+pready was tied high while the reset synchroniser still held the registers
+in reset, so a ratio write in the first cycles was dropped and the cold
+starts at N = 12, 14 and 16 stayed at N = 18 (logic bench). pready is now
+registered and low until one cycle after the synchroniser releases, and the
+read data is held until the transfer completes.
+
+1.16 Pump released at the window's end
+--------------------------------------
+
+After the end-band window on band 0 the pump started with vctl still at the
+window's fast end, and N = 18 locked in 2.54 us in the logic bench. The
+sequencer now holds vctl at vmid for 8 reference cycles on the chosen band
+before it releases the hold, which gives 2.04 us in the same bench with the
+filter's C1 following through R.
+
+1.17 Plant lost an aligned divider edge
+---------------------------------------
+
+The logic bench's plant dropped a div_clk edge that fell exactly on a
+reference cycle boundary, which its own test of aligned edges caught. The
+first edge of each cycle is now taken modulo one period.
+
+1.18 Hold switch too weak for the filter
+----------------------------------------
+
+The first hold was one transmission gate from the bias block's vmid
+divider (about 2.3 kOhm), so from power-up the held vctl needed several
+times 0.5 us to reach vmid with C1 behind the filter's R, against a 0.1 us
+bias share of the lock time. vhold now holds vctl through a two-stage
+amplifier that senses vctl and selects vmid or one of the window's ends
+from a string gated on with hold. A 32-fin transmission gate in the output
+path dropped 0.12 V at 0.35 mA, and an slvt pull-up wired straight to vctl
+leaked 135 nA at ss, so the selection moved to the source side and a
+512-fin rvt device in series blocks the released path. The hold bench gives
+15.3 ns from power-up and 20.0 ns for a level step at ss, and 4.65 nA of
+off leakage at ss. The bench's transient uses a 5 ps step, because steps of
+20 ps or more stopped at the level-select edges with "timestep too small".
+
+1.19 Frozen ring without an operating point
+-------------------------------------------
+
+The model bench freezes the ring at instants of its cycle for .noise. With
+the converters and dividers on the held nodes the operating point failed at
+some instants (phases 0.5/16 and 8/16 at tt, model bench), most likely
+with a pair held at its crossing and its converter at the trip point. The
+frozen decks now hold only vco_ring and its bias, so qmax and the ISF both
+use the ring's own node capacitance.
