@@ -5,52 +5,53 @@ V {}
 S {}
 E {}
 T {============================================================
-vco_bias.sch : replica bias for the ring tails
+vco_bias.sch : replica bias for the ring tails and fixed loads
 ============================================================} -400 -700 0 0 0.4 0.4 {}
 C {ipin.sym} -700 -500 0 0 {name=p1 lab=vctl}
 C {opin.sym} -700 -470 0 0 {name=p2 lab=vbn}
-C {ipin.sym} -700 -440 0 0 {name=p3 lab=en}
+C {ipin.sym} -700 -455 0 0 {name=p3 lab=en}
+C {opin.sym} -700 -440 0 0 {name=p7 lab=vfix}
 C {iopin.sym} -700 -410 0 0 {name=p4 lab=iref}
 C {iopin.sym} -700 -380 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -700 -350 0 0 {name=p6 lab=vss}
 T {Replica half cell} -100 -460 0 0 0.3 0.3 {}
-C {pfet.sym} 0 -300 0 0 {name=N1 model=pmos_slvt l=20n nfin=4}
+C {pfet.sym} 0 -300 0 0 {name=N1 model=pmos_slvt l=20n nfin=136}
 C {lab_pin.sym} 20 -270 0 0 {name=l1 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 sig_type=std_logic lab=vctl}
 C {lab_pin.sym} 20 -330 0 0 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 -300 0 0 {name=l4 sig_type=std_logic lab=vdd}
 T {replica biased load: equals the stage} 70 -340 0 0 0.15 0.15 {}
-C {pfet.sym} 200 -300 0 0 {name=N2 model=pmos_slvt l=20n nfin=2}
+C {pfet.sym} 200 -300 0 0 {name=N2 model=pmos_slvt l=20n nfin=68}
 C {lab_pin.sym} 220 -270 0 0 {name=l5 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 180 -300 0 0 {name=l6 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 220 -330 0 0 {name=l7 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 -300 0 0 {name=l8 sig_type=std_logic lab=vdd}
 T {replica diode load: equals the stage} 270 -340 0 0 0.15 0.15 {}
-C {pfet.sym} 400 -300 0 0 {name=N3 model=pmos_slvt l=20n nfin=2}
+C {pfet.sym} 400 -300 0 0 {name=N3 model=pmos_slvt l=20n nfin=68}
 C {lab_pin.sym} 420 -270 0 0 {name=l9 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 380 -300 0 0 {name=l10 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 -330 0 0 {name=l11 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 -300 0 0 {name=l12 sig_type=std_logic lab=vdd}
 T {replica cross device: gate at the high side, off} 470 -340 0 0 0.15 0.15 {}
-C {pfet.sym} 600 -300 0 0 {name=N4 model=pmos_lvt l=40n nfin=1}
+C {pfet.sym} 600 -300 0 0 {name=N4 model=pmos_slvt l=20n nfin=170}
 C {lab_pin.sym} 620 -270 0 0 {name=l13 sig_type=std_logic lab=vrep}
-C {lab_pin.sym} 580 -300 0 0 {name=l14 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 580 -300 0 0 {name=l14 sig_type=std_logic lab=vfix}
 C {lab_pin.sym} 620 -330 0 0 {name=l15 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 -300 0 0 {name=l16 sig_type=std_logic lab=vdd}
-T {replica fixed load: equals the stage} 670 -340 0 0 0.15 0.15 {}
-C {nfet.sym} 0 -100 0 0 {name=N5 model=nmos_lvt l=20n nfin=8}
+T {replica fixed-bias load: equals the stage} 670 -340 0 0 0.15 0.15 {}
+C {nfet.sym} 0 -100 0 0 {name=N5 model=nmos_lvt l=20n nfin=1088}
 C {lab_pin.sym} 20 -130 0 0 {name=l17 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} -20 -100 0 0 {name=l18 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 -70 0 0 {name=l19 sig_type=std_logic lab=rtail}
 C {lab_pin.sym} 20 -100 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {replica pair side: held on} 70 -140 0 0 0.15 0.15 {}
-C {nfet.sym} 200 -100 0 0 {name=N6 model=nmos_lvt l=20n nfin=8}
+T {replica pair side: held on, equals the stage} 70 -140 0 0 0.15 0.15 {}
+C {nfet.sym} 200 -100 0 0 {name=N6 model=nmos_lvt l=20n nfin=1088}
 C {lab_pin.sym} 220 -130 0 0 {name=l21 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 180 -100 0 0 {name=l22 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 -70 0 0 {name=l23 sig_type=std_logic lab=rtail}
 C {lab_pin.sym} 220 -100 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {replica off side: matches the tail node load} 270 -140 0 0 0.15 0.15 {}
-C {nfet.sym} 0 50 0 0 {name=N7 model=nmos_lvt l=40n nfin=16}
+C {nfet.sym} 0 50 0 0 {name=N7 model=nmos_lvt l=40n nfin=544}
 C {lab_pin.sym} 20 20 0 0 {name=l25 sig_type=std_logic lab=rtail}
 C {lab_pin.sym} -20 50 0 0 {name=l26 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 20 80 0 0 {name=l27 sig_type=std_logic lab=vss}
@@ -189,3 +190,24 @@ C {lab_pin.sym} 980 850 0 0 {name=l112 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 1020 880 0 0 {name=l113 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 850 0 0 {name=l114 sig_type=std_logic lab=vss}
 T {disable: holds the start-up off} 1070 810 0 0 0.15 0.15 {}
+T {Fixed load bias} 900 100 0 0 0.3 0.3 {}
+C {nfet.sym} 1000 250 0 0 {name=N29 model=nmos_lvt l=40n nfin=8}
+C {lab_pin.sym} 1020 220 0 0 {name=l115 sig_type=std_logic lab=vfix}
+C {lab_pin.sym} 980 250 0 0 {name=l116 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 1020 280 0 0 {name=l117 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 250 0 0 {name=l118 sig_type=std_logic lab=vss}
+T {2x the n mirror: 20 uA into the fixed-load diode} 1070 210 0 0 0.15 0.15 {}
+C {pfet.sym} 1200 150 0 0 {name=N30 model=pmos_slvt l=20n nfin=4}
+C {lab_pin.sym} 1220 180 0 0 {name=l119 sig_type=std_logic lab=vfix}
+C {lab_pin.sym} 1180 150 0 0 {name=l120 sig_type=std_logic lab=vfix}
+C {lab_pin.sym} 1220 120 0 0 {name=l121 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 150 0 0 {name=l122 sig_type=std_logic lab=vdd}
+T {diode: 5 uA a fin, so each fixed-load fin carries 5 uA} 1270 110 0 0 0.15 0.15 {}
+C {capa.sym} 1400 150 0 0 {name=C2 value="\{1p*cap_scale\}" m=1}
+C {lab_pin.sym} 1400 120 0 0 {name=l123 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1400 180 0 0 {name=l124 sig_type=std_logic lab=vfix}
+T {C2 filters the mirror noise, which the 382:1 ratio would carry into every fixed load} 1450 110 0 0 0.15 0.15 {}
+C {capa.sym} 800 -150 0 0 {name=C3 value="\{154f*cap_scale\}" m=1}
+C {lab_pin.sym} 800 -180 0 0 {name=l125 sig_type=std_logic lab=vrep}
+C {lab_pin.sym} 800 -120 0 0 {name=l126 sig_type=std_logic lab=vdd}
+T {C3 equals the stage C7, so vrep carries the load of a ring node} 850 -190 0 0 0.15 0.15 {}

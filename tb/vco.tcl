@@ -4,10 +4,10 @@
 
 source [file join [pwd] scripts bench.tcl]
 source [file join [pwd] scripts measure.tcl]
+source [file join [pwd] scripts vco_measure.tcl]
 
 namespace eval vco {
-    variable periods  6
-    variable parallel 4
+    variable parallel 3
     variable ratio_m  9
     variable running  0
     variable wake     0
@@ -61,6 +61,12 @@ vtrim0 trim_lo 0 0
         append text "Xdivm half0 vdd vdd divout vdd 0 div_m\n"
         append text "Xpfdload 0 vdd divout pfdin BUFx4_ASAP7_75t_R\n"
     }
+    append text "\n* wire load on every net made here\n"
+    set nets {vctl band0 band1 band2 iref_vco iref_cp vmid trim_hi trim_lo}
+    for {set k 0} {$k < 4} {incr k} { lappend nets op$k on$k clk$k half$k halfb$k }
+    for {set k 0} {$k < 8} {incr k} { lappend nets ph$k phb$k }
+    if {$chain} { lappend nets divout pfdin }
+    foreach net $nets { append text "Cwire_$net $net 0 {cwire}\n" }
     append text "
 * the d2s mirrors leave the operating point singular without rshunt
 .option method=trap rshunt=1e9
@@ -71,21 +77,18 @@ vtrim0 trim_lo 0 0
 # ---------------------------------------------------------------------------
 # Frequency guess, only to size each transient
 # ---------------------------------------------------------------------------
-# Fitted to earlier tuning runs at tt; a short run is repeated longer.
+# Fitted to tuning runs at tt; a point that comes out short is run again
 proc vco::guess {band vctl} {
-    set fast [expr {7.27 * exp(-3.7 * (max($vctl, 0.2) - 0.30))}]
-    return [expr {$fast / (1.0 + 0.12 * $band)}]
+    return [expr {5.2 * exp(-2.0 * ($vctl - 0.425)) / pow(1.14, $band)}]
 }
 
-# The kicked ring holds its period to 0.1% from the second cycle on, so the
-# start-up allowed is three cycles, at most 1 ns
-proc vco::settle_time {band vctl} {
-    return [expr {min(1e-9, 3 / ([guess $band $vctl] * 1e9))}]
-}
-
+# The 20 uA kick moves the scaled ring by about 2 mV, and the ring grows
+# slowly where the swing is small: about 0.3 ns at vctl = 0.30 V and 3.5 ns
+# at vdd - 0.15 V (tt)
 proc vco::stop_time {band vctl} {
     variable periods
-    return [expr {[settle_time $band $vctl] + ($periods + 1) / (0.9 * [guess $band $vctl] * 1e9)}]
+    set grow [expr {0.4e-9 * exp(max(0.0, $vctl - 0.30) / 0.115)}]
+    return [expr {min(6e-9, $grow) + ($periods + 3) / (0.8 * [guess $band $vctl] * 1e9)}]
 }
 
 # ---------------------------------------------------------------------------
@@ -171,57 +174,11 @@ proc vco::write_group {name points} {
     return $name.cir
 }
 
-# Rising zero crossings of the differential ring voltage, each counted only
-# after the ring went below -50 mV, so a stalled ring gives none
-proc vco::ring_edges {time ring start} {
-    set edges {}
-    set armed 0
-    set before [lindex $time 0]
-    set previous [lindex $ring 0]
-    foreach moment $time value $ring {
-        if {$value < -0.05} {
-            set armed 1
-        } elseif {$armed && $previous < 0 && $value >= 0} {
-            set edge [expr {$before + ($moment - $before) * (0 - $previous) / ($value - $previous)}]
-            if {$edge > $start} { lappend edges $edge }
-            set armed 0
-        }
-        set before $moment
-        set previous $value
-    }
-    return $edges
-}
-
-# Frequency (GHz) and ring power (mW) over $periods cycles after the
-# settling time; an empty result when the run was too short
-proc vco::measure_point {file band vctl} {
-    variable periods
-    lassign [bench::read_wrdata $file 2] time ring current
-    set edges [ring_edges $time $ring [settle_time $band $vctl]]
-    if {[llength $edges] < $periods + 1} { return {} }
-    set first [lindex $edges 0]
-    set last  [lindex $edges $periods]
-    set frequency [expr {$periods / ($last - $first) / 1e9}]
-    set charge 0.0
-    set begin {}
-    foreach moment $time value $current {
-        if {$moment < $first || $moment > $last} continue
-        if {$begin eq {}} {
-            set begin $moment
-        } else {
-            set charge [expr {$charge + 0.5 * ($value + $previous) * ($moment - $end)}]
-        }
-        set end $moment
-        set previous $value
-    }
-    set power [expr {-$charge / ($end - $begin) * [bench::corner vdd] * 1e3}]
-    return [list $frequency $power]
-}
-
 # Runs every group of points; a short point is run once more, twice as long
 proc vco::run_points {groups} {
     set results [dict create]
     set pending $groups
+    set vdd [bench::corner vdd]
     for {set attempt 0} {$attempt < 2 && [dict size $pending] > 0} {incr attempt} {
         set decks {}
         set order [lsort -real -decreasing -index 1 [lmap {name points} $pending {
@@ -237,7 +194,7 @@ proc vco::run_points {groups} {
             set index 0
             foreach point $points {
                 lassign $point band vctl stop
-                set value [measure_point $name${attempt}_$index.txt $band $vctl]
+                set value [measure_point $name${attempt}_$index.txt $vdd]
                 if {$value eq {}} {
                     dict lappend retry $name [list $band $vctl [expr {2 * $stop}]]
                 } else {
@@ -249,7 +206,7 @@ proc vco::run_points {groups} {
         set pending $retry
     }
     if {[dict size $pending] > 0} {
-        error "vco: fewer than $vco::periods ring cycles at [join [dict values $pending] {, }]"
+        error "vco: no steady ring over $vco::periods cycles at [join [dict values $pending] {, }]"
     }
     return $results
 }
@@ -257,9 +214,10 @@ proc vco::run_points {groups} {
 # ---------------------------------------------------------------------------
 # Divider reach at the pump's lower limit (band 0, vctl = 0.10 V)
 # ---------------------------------------------------------------------------
-# The operating point fails at vctl = 0.10 V in the replica amplifier, so the
-# run starts at 0.30 V and vctl falls to 0.10 V in 100 ps, as the pump would
-# drive it. The measure waits for the replica loop to settle.
+# The operating point at vctl = 0.10 V does not converge while the replica is
+# out of regulation there, so the run starts at 0.30 V and vctl falls to
+# 0.10 V in 100 ps, as the pump would drive it. vbn then slews for about
+# 4 ns on the tail gates, and the measure starts after that.
 proc vco::write_reach {name stop} {
     set body [fixture 1 "PWL(0 0.30 100p 0.30 200p 0.10)"]
     append body "
@@ -298,52 +256,68 @@ proc vco::measure_reach {file start} {
     return [list $frequency $reach]
 }
 
-# vctl where a falling curve crosses a frequency, interpolating log(f)
-proc vco::crossing {curve target} {
-    lassign [lrange $curve 0 1] v1 f1
-    foreach {v2 f2} [lrange $curve 2 end] {
-        if {($f1 - $target) * ($f2 - $target) <= 0 && $f1 != $f2} {
-            return [expr {$v1 + log($target / $f1) * ($v2 - $v1) / log($f2 / $f1)}]
-        }
-        set v1 $v2
-        set f1 $f2
-    }
-    return {}
+# ---------------------------------------------------------------------------
+# Replica regulation: DC sweep of vctl over the pump's range
+# ---------------------------------------------------------------------------
+# The replica is swept alone, with the bias block for its reference, because
+# the whole ring loses the DC solution below about 0.2 V where the replica is
+# out of regulation; vbn only drives gates, so nothing else sets its level.
+proc vco::write_replica {name low high} {
+    set vdd [bench::corner vdd]
+    set body "
+vdd   vdd   0 {vdd}
+vctl  vctl  0 0.40
+Xbias  vdd iref_cp iref_vco vmid vdd 0 bias
+Ncpload iref_cp iref_cp vdd vdd pmos_lvt l=40n nfin=2
+[format {.nodeset v(xbias.vp)=%.4f v(xbias.nb)=0.28 v(xbias.kick)=0} [expr {$vdd - 0.27}]]
+Xrep  vctl vbn vdd vfix iref_vco vdd 0 vco_bias
+"
+    foreach net {vctl vbn vfix iref_vco iref_cp vmid} { append body "Cwire_$net $net 0 {cwire}\n" }
+    append body "
+.option method=trap rshunt=1e9
+.control
+dc vctl [format %.3f $high] [format %.3f $low] -0.01
+wrdata $name.txt v(xrep.vrep)
+.endc
+"
+    bench::write_deck $name.cir "vco bench: replica regulation" {} $body
+    return $name.cir
 }
 
 bench::main {
     bench::setup
-    set vdd   [bench::corner vdd]
-    set low   0.30
-    set high  [expr {$vdd - 0.15}]
-    set count 4
+    set vdd    [bench::corner vdd]
+    set low    0.30
+    set high   [format %.4f [expr {$vdd - 0.15}]]
+    set middle [format %.4f [expr {($low + $high) / 2}]]
+    set slow   [format %.4f [expr {$vdd - 0.05}]]
 
     # -----------------------------------------------------------------------
-    # Tuning curves, ring_min and divider reach, run side by side
+    # Tuning ends and middle, ring_min, divider reach and replica sweep
     # -----------------------------------------------------------------------
-    set reach_start 3e-9
-    set reach_stop  [expr {$reach_start + 4.5 * 2 * $vco::ratio_m / 11e9}]
+    set reach_start 5e-9
+    set reach_stop  [expr {$reach_start + 4.5 * 2 * $vco::ratio_m / 8e9}]
     set groups [dict create]
     for {set band 0} {$band < 8} {incr band} {
         set points {}
-        for {set i 0} {$i < $count} {incr i} {
-            set vctl [format %.4f [expr {$low + ($high - $low) * $i / ($count - 1)}]]
+        foreach vctl [list $low $middle $high] {
             lappend points [list $band $vctl [vco::stop_time $band $vctl]]
         }
         set tuning($band) $points
-        dict set groups band${band}a [lrange $points 0 1]
-        dict set groups band${band}b [lrange $points 2 end]
+        dict set groups band$band $points
     }
-    set slow [format %.4f [expr {$vdd - 0.05}]]
     dict set groups limit [list [list 7 $slow [vco::stop_time 7 $slow]]]
 
+    set replica_deck [vco::write_replica replica 0.10 $slow]
     set reach_deck [vco::write_reach reach0 $reach_stop]
     vco::launch $reach_deck
     set results [vco::run_points $groups]
+    vco::run_decks [list $replica_deck]
     set slowest [lindex [dict get $results [list 7 $slow]] 0]
 
     set csv [open tuning.csv w]
     puts $csv "band,vctl_v,f_ghz"
+    set curves {}
     for {set band 0} {$band < 8} {incr band} {
         set curve {}
         foreach point $tuning($band) {
@@ -352,44 +326,30 @@ bench::main {
             lappend curve $vctl $f
             puts $csv "$band,$vctl,[format %.4f $f]"
         }
-        set curves($band) $curve
+        lappend curves $curve
     }
     close $csv
 
-    bench::figure f_low_ghz  [lindex $curves(7) end]
-    bench::figure f_high_ghz [lindex $curves(0) 1]
-
-    # -----------------------------------------------------------------------
-    # Band overlap inside the window
-    # -----------------------------------------------------------------------
-    set least 1e9
-    for {set band 0} {$band < 7} {incr band} {
-        set fast $curves($band)
-        set slow_curve $curves([expr {$band + 1}])
-        set top    [expr {min([lindex $fast 1], [lindex $slow_curve 1])}]
-        set bottom [expr {max([lindex $fast end], [lindex $slow_curve end])}]
-        set span   [expr {[lindex $slow_curve 1] - [lindex $slow_curve end]}]
-        set least  [expr {min($least, 100.0 * ($top - $bottom) / $span)}]
-    }
-    bench::figure overlap_pct $least
+    bench::figure f_low_ghz   [lindex $curves 7 end]
+    bench::figure f_high_ghz  [lindex $curves 0 1]
+    bench::figure overlap_pct [vco::overlap $curves]
+    bench::figure replica_error_mv [vco::replica_error replica.txt 0.10 $slow]
 
     # -----------------------------------------------------------------------
     # Lock points: band nearest mid-window, then two close points for Kvco
     # -----------------------------------------------------------------------
-    set middle [expr {($low + $high) / 2}]
     set groups [dict create]
     foreach ratio {12 14 16 18} {
         set target [expr {$ratio * 0.25}]
         set best {}
         for {set band 0} {$band < 8} {incr band} {
-            set vctl [vco::crossing $curves($band) $target]
+            set vctl [vco::crossing [lindex $curves $band] $target]
             if {$vctl eq {}} continue
             if {$best eq {} || abs($vctl - $middle) < abs([lindex $best 1] - $middle)} {
                 set best [list $band $vctl]
             }
         }
         if {$best eq {}} { error "vco: no band holds [format %.2f $target] GHz" }
-        set lock($ratio) $best
         lassign $best band vctl
         set points {}
         foreach offset {-0.01 0.01} {

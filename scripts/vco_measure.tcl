@@ -1,0 +1,150 @@
+# ============================================================================
+# vco_measure.tcl : ring frequency, band overlap and replica error
+# ============================================================================
+
+package require Tcl 8.6
+package provide quavel::vco_measure 1.0
+
+namespace eval vco {
+    variable periods 5
+}
+
+proc vco::require_numbers {values} {
+    foreach value $values {
+        if {![bench::is_number $value]} { error "vco: '$value' is not a number" }
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Ring edges
+# ---------------------------------------------------------------------------
+# Rising zero crossings of the differential ring voltage, each counted only
+# after the ring went below -50 mV, so a stalled ring gives none
+proc vco::ring_edges {time ring start} {
+    set edges {}
+    set armed 0
+    set before [lindex $time 0]
+    set previous [lindex $ring 0]
+    foreach moment $time value $ring {
+        if {$value < -0.05} {
+            set armed 1
+        } elseif {$armed && $previous < 0 && $value >= 0} {
+            set edge [expr {$before + ($moment - $before) * (0 - $previous) / ($value - $previous)}]
+            if {$edge > $start} { lappend edges $edge }
+            set armed 0
+        }
+        set before $moment
+        set previous $value
+    }
+    return $edges
+}
+
+# Peak of the ring voltage between two times
+proc vco::peak {time ring first last} {
+    set peak {}
+    foreach moment $time value $ring {
+        if {$moment < $first || $moment > $last} continue
+        if {$peak eq {} || $value > $peak} { set peak $value }
+    }
+    return $peak
+}
+
+# ---------------------------------------------------------------------------
+# Free-running point
+# ---------------------------------------------------------------------------
+# Frequency (GHz) and supply power (mW) over the last $periods cycles. The
+# small start-up kick leaves the scaled ring growing for a few cycles, so the
+# result is empty when fewer than two cycles precede the window or when the
+# first cycle of the window peaks more than 2% below the last; the caller
+# then runs the point longer.
+proc vco::measure_point {file vdd} {
+    variable periods
+    lassign [bench::read_wrdata $file 2] time ring current
+    set edges [ring_edges $time $ring [lindex $time 0]]
+    if {[llength $edges] < $periods + 3} { return {} }
+    set window [lrange $edges end-$periods end]
+    set first [lindex $window 0]
+    set last  [lindex $window end]
+    set early [peak $time $ring $first [lindex $window 1]]
+    set late  [peak $time $ring [lindex $window end-1] $last]
+    if {$early < 0.98 * $late} { return {} }
+    set frequency [expr {[measure::frequency $window] / 1e9}]
+
+    set charge 0.0
+    set begin {}
+    foreach moment $time value $current {
+        if {$moment < $first || $moment > $last} continue
+        if {$begin eq {}} {
+            set begin $moment
+        } else {
+            set charge [expr {$charge + 0.5 * ($value + $previous) * ($moment - $end)}]
+        }
+        set end $moment
+        set previous $value
+    }
+    set power [expr {-$charge / ($end - $begin) * $vdd * 1e3}]
+    return [list $frequency $power]
+}
+
+# ---------------------------------------------------------------------------
+# Tuning curves
+# ---------------------------------------------------------------------------
+# vctl where a falling curve {v f v f ...} crosses a frequency, interpolating
+# log(f); empty when the curve does not reach it
+proc vco::crossing {curve target} {
+    lassign [lrange $curve 0 1] v1 f1
+    foreach {v2 f2} [lrange $curve 2 end] {
+        if {($f1 - $target) * ($f2 - $target) <= 0 && $f1 != $f2} {
+            return [expr {$v1 + log($target / $f1) * ($v2 - $v1) / log($f2 / $f1)}]
+        }
+        set v1 $v2
+        set f1 $f2
+    }
+    return {}
+}
+
+# Least overlap of adjacent bands (%) inside the window, as a share of the
+# slower band's span. Each curve runs from the fast end to the slow end of
+# the window; the curves come in band order, fastest first.
+proc vco::overlap {curves} {
+    if {[llength $curves] < 2} { error "vco: overlap needs at least two bands" }
+    set least {}
+    foreach fast [lrange $curves 0 end-1] slow [lrange $curves 1 end] {
+        foreach curve [list $fast $slow] {
+            if {[llength $curve] < 4 || [llength $curve] % 2} {
+                error "vco: a tuning curve needs vctl and f pairs: $curve"
+            }
+            require_numbers $curve
+        }
+        set top    [expr {min([lindex $fast 1], [lindex $slow 1])}]
+        set bottom [expr {max([lindex $fast end], [lindex $slow end])}]
+        set span   [expr {[lindex $slow 1] - [lindex $slow end]}]
+        if {$span <= 0} { error "vco: band curve does not fall across the window: $slow" }
+        set share [expr {100.0 * ($top - $bottom) / $span}]
+        if {$least eq {} || $share < $least} { set least $share }
+    }
+    return $least
+}
+
+# ---------------------------------------------------------------------------
+# Replica regulation
+# ---------------------------------------------------------------------------
+# Largest |replica low level - vctl| (mV) over vctl from low to high, from a
+# DC sweep written as vctl, vrep; the sweep must cover the whole range
+proc vco::replica_error {file low high} {
+    lassign [bench::read_wrdata $file 1] vctl vrep
+    set worst {}
+    set reached_low 0
+    set reached_high 0
+    foreach control $vctl level $vrep {
+        if {$control < $low - 1e-6 || $control > $high + 1e-6} continue
+        if {abs($control - $low) < 1e-6} { set reached_low 1 }
+        if {abs($control - $high) < 1e-6} { set reached_high 1 }
+        set error [expr {abs($level - $control) * 1e3}]
+        if {$worst eq {} || $error > $worst} { set worst $error }
+    }
+    if {!$reached_low || !$reached_high} {
+        error "vco: replica sweep in $file does not run from $low to $high V"
+    }
+    return $worst
+}
