@@ -264,6 +264,7 @@ proc vco::measure_reach {file start} {
 # out of regulation; vbn only drives gates, so nothing else sets its level.
 proc vco::write_replica {name low high} {
     set vdd [bench::corner vdd]
+    set steps [expr {int(ceil(($high - $low) / 0.01 - 1e-9))}]
     set body "
 vdd   vdd   0 {vdd}
 vctl  vctl  0 0.40
@@ -276,7 +277,7 @@ Xrep  vctl vbn vdd vfix iref_vco vdd 0 vco_bias
     append body "
 .option method=trap rshunt=1e9
 .control
-dc vctl [format %.3f $high] [format %.3f $low] -0.01
+dc vctl [format %.4f $high] [format %.4f $low] -[format %.10f [expr {($high - $low) / $steps}]]
 wrdata $name.txt v(xrep.vrep)
 .endc
 "
