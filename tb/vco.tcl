@@ -265,6 +265,9 @@ proc vco::measure_reach {file start} {
 proc vco::write_replica {name low high} {
     set vdd [bench::corner vdd]
     set steps [expr {int(ceil(($high - $low) / 0.01 - 1e-9))}]
+
+    # ngspice drops a last point that rounding puts just past the stop value,
+    # so the sweep is told to run 1 mV beyond it
     set body "
 vdd   vdd   0 {vdd}
 vctl  vctl  0 0.40
@@ -277,7 +280,7 @@ Xrep  vctl vbn vdd vfix iref_vco vdd 0 vco_bias
     append body "
 .option method=trap rshunt=1e9
 .control
-dc vctl [format %.4f $high] [format %.4f $low] -[format %.10f [expr {($high - $low) / $steps}]]
+dc vctl [format %.4f $high] [format %.4f [expr {$low - 0.001}]] -[format %.10f [expr {($high - $low) / $steps}]]
 wrdata $name.txt v(xrep.vrep)
 .endc
 "
