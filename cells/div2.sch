@@ -94,3 +94,10 @@ C {lab_pin.sym} 1240 600 0 0 {name=l50 lab=q}
 C {lab_pin.sym} 1280 630 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} 1280 600 0 0 {name=l52 lab=vss}
 T {complement, light load only} 1370 570 0 0 0.2 0.2 {}
+C {capa.sym} 1680 600 0 0 {name=C1 value="\{cwire\}" m=1}
+C {lab_pin.sym} 1680 570 0 0 {name=l53 lab=qb}
+C {lab_pin.sym} 1680 630 0 0 {name=l54 lab=vss}
+T {No level loads qb and the kit cards carry no junction capacitance, so its wire load is placed here. A bare qb node of about 0.04 fF aborts the transient at ff.} 1790 570 0 0 0.2 0.2 {}
+T {Start state} 0 710 0 0 0.35 0.35 {}
+C {code_shown.sym} 0 760 0 0 {name=s1 only_toplevel=false value=".ic v(first)=0 v(second)=0"}
+T {first and second float at the operating point whatever the clk level, and the operating point of a deck holding this cell can fail on them. Both start low, which every clk level accepts.} 420 770 0 0 0.2 0.2 {}

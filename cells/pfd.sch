@@ -596,3 +596,7 @@ C {lab_pin.sym} -20 3210 0 0 {name=l386 lab=fq}
 C {lab_pin.sym} 20 3240 0 1 {name=l387 lab=vss}
 C {lab_pin.sym} 20 3210 0 1 {name=l388 lab=vss}
 T {logic inverter, minimum length} -60 3255 0 0 0.18 0.18 {}
+C {capa.sym} 440 3210 0 0 {name=C1 value="\{cwire\}" m=1}
+C {lab_pin.sym} 440 3180 0 1 {name=l389 lab=win}
+C {lab_pin.sym} 440 3240 0 1 {name=l390 lab=vss}
+T {win leaves the analog core with no level to load it, and the kit cards carry no junction capacitance, so its wire load is placed here. A bare win node aborts the transient as it falls.} 550 3195 0 0 0.18 0.18 {}

@@ -74,9 +74,7 @@ proc phase_loads {} {
 }
 
 # Reference clock: PWL edges of 40 ps through a source resistance and a kit
-# buffer. With 15 ps source edges the whole-core run aborts at a falling
-# reference edge (timestep too small), although the kit buffer's own edge is
-# what the detector sees either way.
+# buffer, whose own edge is what the detector sees
 proc reference_source {pulses stop} {
     set points [list 0 0]
     set high [bench::corner vdd]
@@ -114,8 +112,10 @@ proc start_state {prefix} {
     set vdd [bench::corner vdd]
     set gate [expr {$vdd - 0.27}]
     set lines {}
-    lappend lines [format ".ic v(%sxpfd.xu)=%s v(%sxpfd.xd)=%s v(%sxpfd.ybu)=%s v(%sxpfd.ybd)=%s v(%sxpfd.ok)=%s v(%sxpfd.miss)=0" \
-        $prefix $vdd $prefix $vdd $prefix $vdd $prefix $vdd $prefix $vdd $prefix]
+    # The lock-window latch (ok, miss) is left to its own operating point.
+    # Holding it against the window input gave a singular matrix at miss.
+    lappend lines [format ".ic v(%sxpfd.xu)=%s v(%sxpfd.xd)=%s v(%sxpfd.ybu)=%s v(%sxpfd.ybd)=%s" \
+        $prefix $vdd $prefix $vdd $prefix $vdd $prefix $vdd]
     lappend lines [format ".nodeset v(%sxbias.vp)=%s v(%sxbias.nb)=0.28 v(%sxbias.kick)=0 v(%sxcp.vbp)=%s v(%sxcp.vbn)=0.28" \
         $prefix $gate $prefix $prefix $prefix $gate $prefix]
     return [join $lines \n]
@@ -138,7 +138,7 @@ proc osc_deck {name band vctl stop} {
         "Xdivload 0 vdd div divload BUFx4_ASAP7_75t_R" \
         "* a current pulse across one stage starts the ring; .ic on a ring node fails the operating point" \
         "Ikick xosc.on0 xosc.op0 pwl(0 0 5p 20u 25p 20u 30p 0)" \
-        "* the d2s mirrors leave the operating point singular without rshunt" \
+        "* rshunt holds nodes that only off devices touch, beside the kit's 1 mOhm contact resistors" \
         ".option method=trap rshunt=1e9" \
         ".tran 2p $stop" \
         ".control" \

@@ -62,7 +62,9 @@ vtrim0 trim_lo 0 0
         append text "Xpfdload 0 vdd divout pfdin BUFx4_ASAP7_75t_R\n"
     }
     append text "
-* the d2s mirrors leave the operating point singular without rshunt
+* rshunt gives every node 1 GOhm to ground. Without it the operating point
+* fails at tt and ff, on nodes held only by off devices next to the kit's
+* 1 mOhm contact resistors.
 .option method=trap rshunt=1e9
 "
     return $text
