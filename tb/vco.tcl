@@ -68,7 +68,9 @@ vtrim0 trim_lo 0 0
     if {$chain} { lappend nets divout pfdin }
     foreach net $nets { append text "Cwire_$net $net 0 {cwire}\n" }
     append text "
-* the d2s mirrors leave the operating point singular without rshunt
+* rshunt gives every node 1 GOhm to ground. Without it the operating point
+* fails at tt and ff, on nodes held only by off devices next to the kit's
+* 1 mOhm contact resistors.
 .option method=trap rshunt=1e9
 "
     return $text
