@@ -471,3 +471,7 @@ C {lab_pin.sym} 1680 1380 0 0 {name=l288 lab=dm}
 C {lab_pin.sym} 1720 1410 0 0 {name=l289 lab=vss}
 C {lab_pin.sym} 1720 1380 0 0 {name=l290 lab=vss}
 T {output drive} 1730 1402 0 0 0.15 0.15 {}
+C {capa.sym} 1900 1320 0 0 {name=C9 value="\{cwire\}" m=1}
+C {lab_pin.sym} 1900 1290 0 0 {name=l291 lab=dout}
+C {lab_pin.sym} 1900 1350 0 0 {name=l292 lab=vss}
+T {dout leaves the core for the logic with no level to load it, and the kit cards carry no junction capacitance, so its wire load is placed here as on the pfd's win.} 2000 1305 0 0 0.15 0.15 {}
