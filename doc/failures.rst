@@ -24,13 +24,21 @@ and 2.5 fF sit on top of it.
 An .ic on a ring node made the operating point fail (vco bench). The benches
 now start the ring with a 20 uA, 20 ps current pulse across op0 and on0.
 
-1.3 Singular operating point at the d2s mirror
-----------------------------------------------
+1.3 rshunt on the ring decks
+----------------------------
 
-The d2s mirror node went to NaN in the operating point of every deck that
-holds the ring and its loads. The benches set rshunt = 1e9, which gives each
-node a 1 GOhm path to ground and removes the singularity. The d2s itself was
-not changed.
+The operating point of every deck that holds the ring and its loads failed
+without rshunt. The d2s mirror node named in the first notes was never the
+cause, because it has a DC path through its diode. When every node is NaN,
+ngspice names the first node of its list. The kit's cards set RSHS and RSHD
+to zero, so the model clamps every source and drain resistance to 1 mOhm,
+and a node touched only by off devices has almost no conductance beside
+neighbours tied by 1000 S. Short ring decks failed the operating point at tt
+and ff without the option and with rshunt = 1e11 and 1e12, and ran at
+rshunt = 1e10 (vco fixture decks with the new div2). The benches keep
+rshunt = 1e9, which puts at most 0.7 nA on any node. A run without the
+option cannot converge, so no figure was compared with and without it, and
+no cell was changed for it.
 
 1.4 d2s without gain at high common mode
 ----------------------------------------
@@ -96,15 +104,22 @@ code 6 (30 uA) with 1.0 kOhm, 160 pF and 4.0 pF, which keeps every time
 constant and so the crossover (5.2 to 5.5 MHz over N = 12 to 18) and the
 phase margin (68 degrees), and halves the offset.
 
-1.11 Whole-core run aborts at a sharp reference edge
-----------------------------------------------------
+1.11 Bare output nodes abort the transient
+------------------------------------------
 
-With 15 ps source edges into the kit buffer, the whole transistor core
-aborted with "timestep too small" exactly at a falling reference edge, while
-the same deck without the duty detector ran (loop bench, transistor run).
-The detector alone with the same source did not fail. The cause was not
-found. The source edges are now 40 ps, which the kit buffer sharpens, and the
-run completes.
+The kit's cards carry no junction capacitance, so a net touched only by
+drains is about 0.04 fF (a one-fin inverter output, AC run at ff). div2's qb,
+which no level uses, and the pfd's win, which leaves the core unloaded, were
+such nets. When one switches, the BSIM-CMG model, which does not limit its
+Newton steps, throws the node tens of volts outside the rails in one
+iteration, and the next evaluation is NaN everywhere. This is why 40 ps
+source edges, a 0.5 ps step or removing the div2 loads only seemed to help.
+Both outputs now carry a wire-load capacitor in their cells, and so does the
+duty detector's dout, which is the same kind of net. A d2s and div2 deck
+aborted 13 times in 20 at ff with qb bare and never with 0.15 fF on it, and
+the loop's settling deck at cwire = 0.30 fF aborted 6 times in 6 with win
+bare and never with it loaded. With both fixes no deck of 24 aborted, with
+15 ps or 40 ps reference edges at 0.15 and 0.30 fF.
 
 1.12 Detector set at power-up
 -----------------------------
@@ -121,21 +136,16 @@ of a reference period and the div starts low. In the product
 the sequencer holds vctl at vmid with the pump off until the band search is
 done, so the state is harmless there.
 
-1.13 Ring benches abort at ss and ff (open)
--------------------------------------------
+1.13 Divider start state
+------------------------
 
-The vco bench and the loop bench's ring fit abort at ss (the transient's
-operating point fails in every deck) and at ff (timestep too small within
-the first 0.3 ns). ngspice names xring.xbias.vrep, but that is only the
-first node of its list. With ngspice's debug output every node is NaN at the
-failure, and vrep itself is quiet. Removing the div2 loads behind the d2s
-converters makes both corners run, and a d2s with div2 alone, driven by an
-ideal sine, aborts the same way at ff but not at ss. A 0.5 ps step lets the
-ff decks run. The NaN comes from the BSIM-CMG evaluation during Newton
-iterations on the small d2s and div2 nets, and its cause inside the model
-is not found. A div2 that is easier to solve, or a start from uic with
-initial conditions on the divider nets, are the routes left to try. Until
-then the range rows and the loop rows at ss and ff are on the pending list.
+Every d2s output sits high when its inputs are balanced, as they are at the
+ring's operating point at every corner. With clk high, div2's nodes first
+and second float in every logic state, so gmin and source stepping fail and
+the vco bench's operating point failed at ss (group band7b0). div2 now
+carries .ic v(first)=0 v(second)=0, which is valid at either clk level.
+Without it the d2s and div2 deck failed its operating point at tt in 10 runs
+of 10, and with it every run passed.
 
 1.14 Replica bias at the pump's lower limit
 -------------------------------------------
@@ -197,3 +207,12 @@ some instants (phases 0.5/16 and 8/16 at tt, model bench), most likely
 with a pair held at its crossing and its converter at the trip point. The
 frozen decks now hold only vco_ring and its bias, so qmax and the ISF both
 use the ring's own node capacitance.
+
+1.20 Lock-window latch held against its input
+---------------------------------------------
+
+The loop decks set the pfd's window latch (ok high, miss low) in their
+start state while the window input holds ok low at the operating point,
+which gave a singular matrix at the internal drain node of one latch device.
+The latch is now left to its own operating point, and the warning is gone in
+the settling deck (loop bench, tt).
