@@ -312,8 +312,8 @@ proc loopparts::gain {below above} {
 # ---------------------------------------------------------------------------
 # Pump current into the filter, up and dn held on in turn
 # ---------------------------------------------------------------------------
-# The filter starts at mid-window, and the current is read over a window in
-# which vctl moves by a few millivolts only.
+# The filter starts at mid-window. vctl steps by I R at once and then ramps
+# slowly on C1, so the current is read in the second half of the run.
 proc loopparts::pump_deck {name code state vstart stop} {
     set vdd [bench::corner vdd]
     if {$state eq "up"} {
@@ -368,8 +368,11 @@ proc loopparts::pump_currents {codes} {
         regexp {pump_(up|dn)_(\d+)} $name -> state code
         lassign [bench::read_wrdata $name.dat 2] time current vctl
         set mean [noise::mean $time $current [expr {$stop / 2.0}] $stop]
-        set moved [expr {abs([lindex $vctl end] - $middle)}]
-        if {$moved > 0.05} { error "loopparts: vctl moved $moved V in the pump run $name" }
+        # vctl steps by I R at once, so the guard is the control window itself
+        set final [lindex $vctl end]
+        if {$final < $low || $final > $high} {
+            error "loopparts: vctl left the window in the pump run $name ($final V)"
+        }
         if {$state eq "up"} { set mean [expr {-$mean}] }
         if {$mean <= 0} { error "loopparts: pump $state at code $code drives the wrong way ($mean A)" }
         dict set result $code $state $mean
