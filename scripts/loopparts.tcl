@@ -172,7 +172,7 @@ proc loopparts::osc_fixture {band ratio vctl extra} {
 proc loopparts::osc_deck {name band ratio vctl stop step vectors {extra ""}} {
     set body [join [list \
         [osc_fixture $band $ratio $vctl $extra] \
-        "Istart xosc.on0 xosc.op0 pwl(0 0 5p 20u 25p 20u 30p 0)" \
+        "Istart xosc.on0 xosc.op0 pwl(0 0 5p 0.7m 25p 0.7m 30p 0)" \
         ".option method=trap rshunt=1e9" \
         ".tran $step $stop 0 $step" \
         ".control" \

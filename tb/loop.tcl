@@ -137,7 +137,7 @@ proc osc_deck {name band vctl stop} {
         [phase_loads] \
         "Xdivload 0 vdd div divload BUFx4_ASAP7_75t_R" \
         "* a current pulse across one stage starts the ring; .ic on a ring node fails the operating point" \
-        "Ikick xosc.on0 xosc.op0 pwl(0 0 5p 20u 25p 20u 30p 0)" \
+        "Ikick xosc.on0 xosc.op0 pwl(0 0 5p 0.7m 25p 0.7m 30p 0)" \
         "* rshunt holds nodes that only off devices touch, beside the kit's 1 mOhm contact resistors" \
         ".option method=trap rshunt=1e9" \
         ".tran 2p $stop" \
@@ -261,7 +261,7 @@ proc core_deck {name band vlock pulses stop} {
         [reference_source $pulses $stop] \
         "Xcore ref div band0 band1 band2 icp0 icp1 icp2 icp3 msel0 msel1 $trims dsel0 dsel1 dsel2 chop en vctl_hold hold_sel0 hold_sel1 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 dout win vdd 0 pll_core" \
         [phase_loads] \
-        "Ikick xcore.xosc.on0 xcore.xosc.op0 pwl(0 0 5p 20u 25p 20u 30p 0)" \
+        "Ikick xcore.xosc.on0 xcore.xosc.op0 pwl(0 0 5p 0.7m 25p 0.7m 30p 0)" \
         ".ic v(xcore.vctl)=$vlock v(xcore.xlpf.zero)=$vlock" \
         [start_state xcore.] \
         ".option method=trap rshunt=1e9" \

@@ -73,7 +73,7 @@ proc freeze_deck {band vctl start stop} {
     foreach node [ring_nodes] { lappend vectors v(xosc.$node) }
     set body [join [list \
         [loopparts::osc_fixture $band $::isf_ratio $vctl ""] \
-        "Istart xosc.on0 xosc.op0 pwl(0 0 5p 20u 25p 20u 30p 0)" \
+        "Istart xosc.on0 xosc.op0 pwl(0 0 5p 0.7m 25p 0.7m 30p 0)" \
         ".option method=trap rshunt=1e9" \
         ".tran 3p $stop $start 3p" \
         ".control" \
