@@ -103,11 +103,12 @@ def bandwidth_and_margin(loop):
 # The pump delivers Icp times the phase error as one charge at each reference
 # edge, and the filter and ring run freely in between. States are the C1 and
 # C2 voltages (from the lock point) and the lateness of the div edge (s).
-def step_response(loop, cycles, step_s=0.0, initial_error_s=0.0, initial_frequency_hz=0.0):
+def step_response(loop, cycles, step_s=0.0, initial_error_s=0.0, initial_frequency_hz=0.0, initial_split_v=0.0):
     """Phase error at the PFD (div minus reference, s) at reference edges 0 to cycles - 1.
 
     The reference edges move later by step_s from edge 0 on. The div edge
-    starts initial_error_s late and the ring initial_frequency_hz fast."""
+    starts initial_error_s late and the ring initial_frequency_hz fast, and
+    C2 (vctl) starts initial_split_v above C1 (the filter's zero node)."""
     if loop.c2_f <= 0.0:
         raise ModelError("the sampled step response needs C2 above zero")
     period = 1.0 / loop.fref_hz
@@ -121,7 +122,7 @@ def step_response(loop, cycles, step_s=0.0, initial_error_s=0.0, initial_frequen
     advance = expm(system * period)
 
     offset = initial_frequency_hz / kvco
-    state = np.array([offset, offset, initial_error_s])
+    state = np.array([offset - initial_split_v, offset, initial_error_s])
     errors = np.empty(cycles)
     for cycle in range(cycles):
         errors[cycle] = state[2] - step_s

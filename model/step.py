@@ -79,7 +79,7 @@ def read_measured(path):
 # Comparison
 # ---------------------------------------------------------------------------
 def compare(loop, samples, step_s, start_s=None, initial_error_s=0.0, initial_frequency_hz=0.0,
-            settled_s=None, window_s=None):
+            settled_s=None, window_s=None, initial_split_v=0.0):
     """Largest difference of model and measured responses, each less its settled value.
 
     Measured edges are matched to model cycles by their time from start_s, the
@@ -107,7 +107,8 @@ def compare(loop, samples, step_s, start_s=None, initial_error_s=0.0, initial_fr
         raise ModelError(f"{len(matched)} measured edges in the compared window, fewer than 2")
 
     cycles = max(matched) + 1
-    model = step_response(loop, max(cycles, SETTLE_HORIZON_CYCLES), step_s, initial_error_s, initial_frequency_hz)
+    model = step_response(loop, max(cycles, SETTLE_HORIZON_CYCLES), step_s, initial_error_s, initial_frequency_hz,
+                          initial_split_v)
     model_settled = float(model[-1])
     if settled_s is None:
         tail = sorted(matched)[-SETTLED_CYCLES:]
@@ -151,6 +152,8 @@ def main(argv=None):
                         help="phase error at the start edge before any step, less the settled value")
     parser.add_argument("--initial-frequency-hz", type=float, default=0.0, metavar="HZ",
                         help="ring frequency error at the start (positive: ring fast)")
+    parser.add_argument("--initial-split-mv", type=float, default=0.0, metavar="MV",
+                        help="vctl less the filter's zero node at the start (the charge C2 still holds)")
     parser.add_argument("--settled-ps", type=float, metavar="PS",
                         help="measured settled value (default: mean of the last 10 compared edges)")
     parser.add_argument("--window-ns", type=float, nargs=2, metavar=("FROM", "TO"),
@@ -168,7 +171,8 @@ def main(argv=None):
             initial_error_s=args.initial_error_ps * 1e-12,
             initial_frequency_hz=args.initial_frequency_hz,
             settled_s=None if args.settled_ps is None else args.settled_ps * 1e-12,
-            window_s=None if args.window_ns is None else (args.window_ns[0] * 1e-9, args.window_ns[1] * 1e-9))
+            window_s=None if args.window_ns is None else (args.window_ns[0] * 1e-9, args.window_ns[1] * 1e-9),
+            initial_split_v=args.initial_split_mv * 1e-3)
         if args.response:
             write_response(args.response, result.rows)
     except (ParameterError, ModelError) as error:

@@ -559,6 +559,63 @@ proc loopparts::loop_part {codes {gain_span 0.02}} {
 }
 
 # ---------------------------------------------------------------------------
+# Ring state at the start of a transistor run
+# ---------------------------------------------------------------------------
+# Linear interpolation of a sampled waveform
+proc loopparts::value_at {times values at} {
+    set last [expr {[llength $times] - 1}]
+    if {$at < [lindex $times 0] || $at > [lindex $times $last]} {
+        error "loopparts: $at s lies outside the run"
+    }
+    set low 0
+    set high $last
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $at} { set low $middle } else { set high $middle }
+    }
+    set t1 [lindex $times $low]
+    set t2 [lindex $times $high]
+    set v1 [lindex $values $low]
+    if {$t2 == $t1} { return $v1 }
+    return [expr {$v1 + ($at - $t1) * ([lindex $values $high] - $v1) / ($t2 - $t1)}]
+}
+
+# Time average of a sampled waveform between two instants
+proc loopparts::mean_between {times values from to} {
+    if {$to <= $from} { error "loopparts: empty span from $from to $to s" }
+    set area 0.0
+    set previous_time $from
+    set previous_value [value_at $times $values $from]
+    foreach time $times value $values {
+        if {$time <= $from} { continue }
+        if {$time >= $to} { break }
+        set area [expr {$area + 0.5 * ($value + $previous_value) * ($time - $previous_time)}]
+        set previous_time $time
+        set previous_value $value
+    }
+    set final [value_at $times $values $to]
+    set area [expr {$area + 0.5 * ($final + $previous_value) * ($to - $previous_time)}]
+    return [expr {$area / ($to - $from)}]
+}
+
+# Ring state at the first reference edge of the whole-core run, from the
+# pump's idle span just before it: {frequency error Hz, vctl less zero V}.
+# Power-up leaves charge on C2 that drains into C1 over R C2, so the ring is
+# off frequency by an amount that fades. The mean ring frequency over the
+# span is carried to the edge along the tuning slope.
+proc loopparts::ring_start_state {time ph0 vctl zero start target kvco span} {
+    set edges {}
+    foreach edge $ph0 { if {$edge >= $start - $span && $edge < $start} { lappend edges $edge } }
+    if {[llength $edges] < 3} {
+        error "loopparts: [llength $edges] ring edges in the $span s before the first reference edge"
+    }
+    set mean_vctl [mean_between $time $vctl [lindex $edges 0] [lindex $edges end]]
+    set edge_vctl [value_at $time $vctl $start]
+    set frequency [expr {[measure::frequency $edges] + $kvco * ($edge_vctl - $mean_vctl) - $target}]
+    return [list $frequency [expr {$edge_vctl - [value_at $time $zero $start]}]]
+}
+
+# ---------------------------------------------------------------------------
 # Parameter file
 # ---------------------------------------------------------------------------
 proc loopparts::json {value} {

@@ -270,7 +270,7 @@ proc core_deck {name band vlock pulses stop} {
         "run" \
         "set wr_singlescale" \
         "set wr_vecnames" \
-        "wrdata $name.dat v(ref) v(div) v(ph0) v(xcore.vctl) v(xcore.dn)" \
+        "wrdata $name.dat v(ref) v(div) v(ph0) v(xcore.vctl) v(xcore.dn) v(xcore.xlpf.zero)" \
         ".endc"] \n]
     bench::write_deck $name.cir "loop transistor run $name" {vco_ring pll_osc pll_core} $body
     return $name.cir
@@ -453,7 +453,7 @@ bench::main {
     }
     close $handle
 
-    lassign [bench::read_wrdata core.dat 5] time ref div ph0 vctl_core
+    lassign [bench::read_wrdata core.dat 6] time ref div ph0 vctl_core dn_core zero_core
     set ref_times [measure::crossings $time $ref $half rise]
     set div_times [measure::crossings $time $div $half rise]
     set ph0_times [measure::crossings $time $ph0 $half rise]
@@ -508,23 +508,22 @@ bench::main {
         --measured [file join [pwd] step_settling.csv] --step-ps=[expr {$step_delay * 1e12}] \
         --start-ns=[expr {$step_start * 1e9}] --settled-ps=[expr {$settled * 1e12}]]]
 
-    # (b) transistor run from its own phase and frequency error, less the
-    # settling run's settled value
+    # (b) transistor run from its own phase error, ring frequency and C2
+    # charge at the first reference edge, less the settling run's settled value
     set core_refs [lrange $ref_times end-[expr {$count_cycles + 1}] end]
     write_response step_transistor.csv $ref_times $core_errors
-    set first_cycle {}
-    foreach edge $ph0_times {
-        if {$edge >= [lindex $core_refs 0] && $edge < [lindex $core_refs 1]} { lappend first_cycle $edge }
-    }
-    set frequency_error [expr {[measure::frequency $first_cycle] - $target}]
+    lassign [loopparts::ring_start_state $time $ph0_times $vctl_core $zero_core [lindex $core_refs 0] $target \
+        [dict get $part lock $ratio kvco] 1.2e-9] frequency_error split
     set start_error [lindex [measure::phase_errors [list [lindex $core_refs 0]] $div_times] 0]
     set error_transistor [model_step [list [file join [pwd] model_params.json] --ratio $ratio \
         --measured [file join [pwd] step_transistor.csv] --step-ps=0 \
         --start-ns=[expr {[lindex $core_refs 0] * 1e9}] \
         --initial-error-ps=[expr {($start_error - $settled) * 1e12}] \
-        --initial-frequency-hz=$frequency_error --settled-ps=[expr {$settled * 1e12}]]]
+        --initial-frequency-hz=$frequency_error --initial-split-mv=[expr {$split * 1e3}] \
+        --settled-ps=[expr {$settled * 1e12}] --response [file join [pwd] step_transistor_model.csv]]]
 
     bench::figure core_frequency_error_mhz [expr {$frequency_error / 1e6}]
+    bench::figure core_split_mv [expr {$split * 1e3}]
     bench::figure step_error_settling_pct $error_settling
     bench::figure step_error_transistor_pct $error_transistor
     bench::figure step_error_pct [expr {max($error_settling, $error_transistor)}]

@@ -127,4 +127,61 @@ test locked-ripple-no-sign {a charge of one sign everywhere fails} -body {
     loopparts::locked_ripple {{-20 1e-15 0 0 50e-12} {20 5e-15 0 0 70e-12}}
 } -returnCodes error -match glob -result {*does not change sign*}
 
+# ---------------------------------------------------------------------------
+# ring_start_state
+# ---------------------------------------------------------------------------
+# Ring on a tuning slope of -20 GHz/V, vctl 0.5 mV above the zero node and
+# draining with 4 ns, so the frequency error at 3.8 ns is
+# -10 MHz exp(-0.95) = -3.867 MHz
+proc draining_ring {split} {
+    set times {}
+    set vctl {}
+    set zero {}
+    set edges {}
+    set phase 0.0
+    set count 1
+    for {set step 0} {$step <= 4000} {incr step} {
+        set time [expr {$step * 1e-12}]
+        set offset [expr {$split * exp(-$time / 4e-9)}]
+        lappend times $time
+        lappend vctl [expr {0.4 + $offset}]
+        lappend zero 0.4
+        set frequency [expr {4.5e9 - 20e9 * $offset}]
+        set next [expr {$phase + $frequency * 1e-12}]
+        if {$next >= $count} {
+            lappend edges [expr {$time + ($count - $phase) / $frequency}]
+            incr count
+        }
+        set phase $next
+    }
+    return [list $times $edges $vctl $zero]
+}
+
+test value-at {a point between samples is interpolated} -body {
+    loopparts::value_at {0 1 3} {0 10 30} 2.5
+} -match relative -result {1e-12 25.0}
+
+test value-at-outside {a time past the run fails} -body {
+    loopparts::value_at {0 1 3} {0 10 30} 3.5
+} -returnCodes error -match glob -result {*outside the run}
+
+test mean-between {the mean of a ramp is its value at the middle} -body {
+    loopparts::mean_between {0 1 2 3 4} {0 2 4 6 8} 0.5 3.5
+} -match relative -result {1e-12 4.0}
+
+test ring-start-draining {frequency at the edge, not the span's mean, and the split} -body {
+    lassign [draining_ring 0.5e-3] times edges vctl zero
+    loopparts::ring_start_state $times $edges $vctl $zero 3.8e-9 4.5e9 -20e9 1.2e-9
+} -match relative -result {0.01 {-3.867e6 0.1934e-3}}
+
+test ring-start-sign {C2 charge of the other sign gives a fast ring} -body {
+    lassign [draining_ring -0.5e-3] times edges vctl zero
+    loopparts::ring_start_state $times $edges $vctl $zero 3.8e-9 4.5e9 -20e9 1.2e-9
+} -match relative -result {0.01 {3.867e6 -0.1934e-3}}
+
+test ring-start-few-edges {a span with two ring edges fails} -body {
+    lassign [draining_ring 0.5e-3] times edges vctl zero
+    loopparts::ring_start_state $times $edges $vctl $zero 3.8e-9 4.5e9 -20e9 0.3e-9
+} -returnCodes error -match glob -result {*2 ring edges*}
+
 cleanupTests

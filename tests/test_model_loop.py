@@ -115,3 +115,29 @@ def test_initial_error_decays():
     assert errors[0] == pytest.approx(30e-12)
     assert errors[1] < 30e-12
     assert abs(errors[-1]) < 0.01e-12
+
+
+def test_split_drains_into_c1():
+    # Pump off: C2 charge shares into C1 over R C1 C2 / (C1 + C2), and the
+    # ring slows by Kvco times vctl on the way
+    params = load(TT)
+    loop = replace(loopmodel.loop_of(params, 18), icp_a=0.0)
+    split = 0.5e-3
+    errors = loopmodel.step_response(loop, 8, initial_error_s=1e-12,
+                                     initial_frequency_hz=loop.kvco_hz_per_v * split, initial_split_v=split)
+    c_sum = loop.c1_f + loop.c2_f
+    tau = loop.r_ohm * loop.c1_f * loop.c2_f / c_sum
+    times = np.arange(8) / loop.fref_hz
+    integral = split * (loop.c2_f * times + loop.c1_f * tau * (1.0 - np.exp(-times / tau))) / c_sum
+    expected = 1e-12 - loop.kvco_hz_per_v * integral / (loop.ratio * loop.fref_hz)
+    assert np.max(np.abs(errors - expected)) < 1e-15
+
+
+def test_split_fades_unlike_an_offset():
+    # The same starting frequency error lasts when both capacitors carry it
+    params = load(TT)
+    loop = loopmodel.loop_of(params, 18)
+    frequency = loop.kvco_hz_per_v * 0.5e-3
+    drained = loopmodel.step_response(loop, 12, 30e-12, 0.0, frequency, initial_split_v=0.5e-3)
+    offset = loopmodel.step_response(loop, 12, 30e-12, 0.0, frequency)
+    assert abs(drained[-1]) < 0.5 * abs(offset[-1])

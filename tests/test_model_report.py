@@ -275,3 +275,22 @@ def test_report_silent_source(capsys, tmp_path):
     assert result.returncode != 0
     assert "phase_noise_1mhz_pump_dbc_hz came out as -inf" in result.stderr
     assert result.stdout == ""
+
+
+def test_step_initial_split(capsys, tmp_path):
+    # A run that starts with C2 charged matches its own model exactly, and the
+    # same run read as a lasting frequency offset misses by far
+    loop = loop_of(load(TT), 18)
+    frequency = loop.kvco_hz_per_v * 0.4e-3
+    errors = step_response(loop, 12, 0.0, 30e-12, frequency, initial_split_v=0.4e-3)
+    measured = tmp_path / "measured.csv"
+    with open(measured, "w") as handle:
+        handle.write("time_ns,phase_error_ps\n")
+        for cycle, error in enumerate(errors):
+            handle.write(f"{4.0 + 4 * cycle:.3f},{error * 1e12 + 2.0:.4f}\n")
+    args = ["--ratio", 18, "--measured", measured, "--step-ps", 0, "--start-ns", 4.0,
+            "--initial-error-ps", 30, f"--initial-frequency-hz={frequency}", "--settled-ps", 2.0]
+    drained = figures_of(run_main(capsys, step, TT, *args, "--initial-split-mv", 0.4).stdout)
+    lasting = figures_of(run_main(capsys, step, TT, *args).stdout)
+    assert drained["step_error_pct"] < 0.01
+    assert lasting["step_error_pct"] > 50.0
