@@ -29,6 +29,7 @@ set after_step       480e-9
 set lock_cycles      20
 set count_cycles     10
 set transistor_error 30e-12
+set settle_cycles    3
 set fit_parallel     4
 
 # ---------------------------------------------------------------------------
@@ -394,11 +395,12 @@ bench::main {
     # because the divider output sits high at the operating point; a first
     # reference pulse right after that clears it. A short run finds the power-up
     # state, a second finds the regular divider edges with the clearing pulse
-    # in place, and the last run puts the periodic reference a little ahead.
+    # in place, and the last run follows those edges and then puts the
+    # periodic reference a little ahead.
     set failed [catch {set run_wall [wall_seconds {
         set pulses {}
         bench::ngspice [core_deck corepower $band $vlock {} 1.5e-9]
-        lassign [bench::read_wrdata corepower.dat 5] time ref div ph0 vctl_core dn
+        lassign [bench::read_wrdata corepower.dat 6] time ref div ph0 vctl_core dn
         set early [measure::crossings $time $dn $half rise]
         if {[lindex $dn 0] > $half} { set early [list 0] }
         if {[llength $early] > 0} {
@@ -406,22 +408,25 @@ bench::main {
             lappend pulses [list $clear [expr {$clear + 0.3e-9}]]
         }
         bench::ngspice [core_deck corestart $band $vlock $pulses 9.0e-9]
-        lassign [bench::read_wrdata corestart.dat 5] time ref div
+        lassign [bench::read_wrdata corestart.dat 6] time ref div
         set regular {}
         foreach edge [measure::crossings $time $div $half rise] {
             if {$pulses eq {} || $edge > [lindex $pulses 0 1] + 0.2e-9} { lappend regular $edge }
         }
         if {[llength $regular] < 1} { error "loop: no regular divider edge in the first 9 ns" }
 
-        # Reference edges so that the detector sees the reference ahead of
-        # div by transistor_error, less the delay of the reference's buffer
+        # Reference edges on the regular divider edges, less the delay of the
+        # reference's buffer, then ahead of div by transistor_error. The ring
+        # still drifts by about 1 MHz at a fixed vctl for some 10 ns after
+        # power-up, so the step waits settle_cycles cycles.
         set buffer_delay 0.0
         if {$pulses ne {}} {
             set seen [lindex [measure::crossings $time $ref $half rise] 0]
             set buffer_delay [expr {$seen - [lindex $pulses 0 0]}]
         }
-        for {set cycle 0} {$cycle < $count_cycles + 2} {incr cycle} {
-            set edge [expr {[lindex $regular 0] + $cycle * $period - $transistor_error - $buffer_delay}]
+        for {set cycle 0} {$cycle < $settle_cycles + $count_cycles + 2} {incr cycle} {
+            set edge [expr {[lindex $regular 0] + $cycle * $period - $buffer_delay}]
+            if {$cycle >= $settle_cycles} { set edge [expr {$edge - $transistor_error}] }
             lappend pulses [list $edge [expr {$edge + 0.5 * $period}]]
         }
         set core_stop [expr {[lindex $pulses end 1] + 0.3 * $period}]
@@ -469,7 +474,7 @@ bench::main {
     bench::figure ring_lock_ghz [expr {$flock / 1e9}]
     bench::figure chain_delay_ps [expr {$chain_delay * 1e12}]
     bench::figure settle_static_error_ps [expr {[lindex $errors end] * 1e12}]
-    bench::figure core_error_first_ps [expr {[lindex $core_errors 1] * 1e12}]
+    bench::figure core_error_first_ps [expr {[lindex $core_errors end-[expr {$count_cycles + 1}]] * 1e12}]
     bench::figure core_error_last_ps [expr {[lindex $core_errors end] * 1e12}]
     bench::figure core_vctl_move_mv [expr {$core_move * 1e3}]
     bench::figure fit_wall_s $fit_wall
