@@ -459,6 +459,7 @@ bench::main {
     close $handle
 
     lassign [bench::read_wrdata core.dat 6] time ref div ph0 vctl_core dn_core zero_core
+    set core_time $time
     set ref_times [measure::crossings $time $ref $half rise]
     set div_times [measure::crossings $time $div $half rise]
     set ph0_times [measure::crossings $time $ph0 $half rise]
@@ -517,7 +518,7 @@ bench::main {
     # charge at the first reference edge, less the settling run's settled value
     set core_refs [lrange $ref_times end-[expr {$count_cycles + 1}] end]
     write_response step_transistor.csv $ref_times $core_errors
-    lassign [loopparts::ring_start_state $time $ph0_times $vctl_core $zero_core [lindex $core_refs 0] $target \
+    lassign [loopparts::ring_start_state $core_time $ph0_times $vctl_core $zero_core [lindex $core_refs 0] $target \
         [dict get $part lock $ratio kvco] 1.2e-9] frequency_error split
     set start_error [lindex [measure::phase_errors [list [lindex $core_refs 0]] $div_times] 0]
     set error_transistor [model_step [list [file join [pwd] model_params.json] --ratio $ratio \
