@@ -604,6 +604,9 @@ proc loopparts::mean_between {times values from to} {
 # off frequency by an amount that fades. The mean ring frequency over the
 # span is carried to the edge along the tuning slope.
 proc loopparts::ring_start_state {time ph0 vctl zero start target kvco span} {
+    if {[llength $vctl] != [llength $time] || [llength $zero] != [llength $time]} {
+        error "loopparts: vctl, zero and time of the start state differ in length"
+    }
     set edges {}
     foreach edge $ph0 { if {$edge >= $start - $span && $edge < $start} { lappend edges $edge } }
     if {[llength $edges] < 3} {

@@ -179,6 +179,11 @@ test ring-start-sign {C2 charge of the other sign gives a fast ring} -body {
     loopparts::ring_start_state $times $edges $vctl $zero 3.8e-9 4.5e9 -20e9 1.2e-9
 } -match relative -result {0.01 {3.867e6 -0.1934e-3}}
 
+test ring-start-other-run {waveforms of another run's time base fail} -body {
+    lassign [draining_ring 0.5e-3] times edges vctl zero
+    loopparts::ring_start_state [lrange $times 0 end-1] $edges $vctl $zero 3.8e-9 4.5e9 -20e9 1.2e-9
+} -returnCodes error -match glob -result {*differ in length}
+
 test ring-start-few-edges {a span with two ring edges fails} -body {
     lassign [draining_ring 0.5e-3] times edges vctl zero
     loopparts::ring_start_state $times $edges $vctl $zero 3.8e-9 4.5e9 -20e9 0.3e-9
