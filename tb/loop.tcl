@@ -29,6 +29,7 @@ set after_step       480e-9
 set lock_cycles      20
 set count_cycles     10
 set transistor_error 30e-12
+set settle_cycles    3
 set fit_parallel     4
 
 # ---------------------------------------------------------------------------
@@ -270,7 +271,7 @@ proc core_deck {name band vlock pulses stop} {
         "run" \
         "set wr_singlescale" \
         "set wr_vecnames" \
-        "wrdata $name.dat v(ref) v(div) v(ph0) v(xcore.vctl) v(xcore.dn)" \
+        "wrdata $name.dat v(ref) v(div) v(ph0) v(xcore.vctl) v(xcore.dn) v(xcore.xlpf.zero)" \
         ".endc"] \n]
     bench::write_deck $name.cir "loop transistor run $name" {vco_ring pll_osc pll_core} $body
     return $name.cir
@@ -394,11 +395,12 @@ bench::main {
     # because the divider output sits high at the operating point; a first
     # reference pulse right after that clears it. A short run finds the power-up
     # state, a second finds the regular divider edges with the clearing pulse
-    # in place, and the last run puts the periodic reference a little ahead.
+    # in place, and the last run follows those edges and then puts the
+    # periodic reference a little ahead.
     set failed [catch {set run_wall [wall_seconds {
         set pulses {}
         bench::ngspice [core_deck corepower $band $vlock {} 1.5e-9]
-        lassign [bench::read_wrdata corepower.dat 5] time ref div ph0 vctl_core dn
+        lassign [bench::read_wrdata corepower.dat 6] time ref div ph0 vctl_core dn
         set early [measure::crossings $time $dn $half rise]
         if {[lindex $dn 0] > $half} { set early [list 0] }
         if {[llength $early] > 0} {
@@ -406,22 +408,25 @@ bench::main {
             lappend pulses [list $clear [expr {$clear + 0.3e-9}]]
         }
         bench::ngspice [core_deck corestart $band $vlock $pulses 9.0e-9]
-        lassign [bench::read_wrdata corestart.dat 5] time ref div
+        lassign [bench::read_wrdata corestart.dat 6] time ref div
         set regular {}
         foreach edge [measure::crossings $time $div $half rise] {
             if {$pulses eq {} || $edge > [lindex $pulses 0 1] + 0.2e-9} { lappend regular $edge }
         }
         if {[llength $regular] < 1} { error "loop: no regular divider edge in the first 9 ns" }
 
-        # Reference edges so that the detector sees the reference ahead of
-        # div by transistor_error, less the delay of the reference's buffer
+        # Reference edges on the regular divider edges, less the delay of the
+        # reference's buffer, then ahead of div by transistor_error. The ring
+        # still drifts by about 1 MHz at a fixed vctl for some 10 ns after
+        # power-up, so the step waits settle_cycles cycles.
         set buffer_delay 0.0
         if {$pulses ne {}} {
             set seen [lindex [measure::crossings $time $ref $half rise] 0]
             set buffer_delay [expr {$seen - [lindex $pulses 0 0]}]
         }
-        for {set cycle 0} {$cycle < $count_cycles + 2} {incr cycle} {
-            set edge [expr {[lindex $regular 0] + $cycle * $period - $transistor_error - $buffer_delay}]
+        for {set cycle 0} {$cycle < $settle_cycles + $count_cycles + 2} {incr cycle} {
+            set edge [expr {[lindex $regular 0] + $cycle * $period - $buffer_delay}]
+            if {$cycle >= $settle_cycles} { set edge [expr {$edge - $transistor_error}] }
             lappend pulses [list $edge [expr {$edge + 0.5 * $period}]]
         }
         set core_stop [expr {[lindex $pulses end 1] + 0.3 * $period}]
@@ -453,7 +458,8 @@ bench::main {
     }
     close $handle
 
-    lassign [bench::read_wrdata core.dat 5] time ref div ph0 vctl_core
+    lassign [bench::read_wrdata core.dat 6] time ref div ph0 vctl_core dn_core zero_core
+    set core_time $time
     set ref_times [measure::crossings $time $ref $half rise]
     set div_times [measure::crossings $time $div $half rise]
     set ph0_times [measure::crossings $time $ph0 $half rise]
@@ -469,7 +475,7 @@ bench::main {
     bench::figure ring_lock_ghz [expr {$flock / 1e9}]
     bench::figure chain_delay_ps [expr {$chain_delay * 1e12}]
     bench::figure settle_static_error_ps [expr {[lindex $errors end] * 1e12}]
-    bench::figure core_error_first_ps [expr {[lindex $core_errors 1] * 1e12}]
+    bench::figure core_error_first_ps [expr {[lindex $core_errors end-[expr {$count_cycles + 1}]] * 1e12}]
     bench::figure core_error_last_ps [expr {[lindex $core_errors end] * 1e12}]
     bench::figure core_vctl_move_mv [expr {$core_move * 1e3}]
     bench::figure fit_wall_s $fit_wall
@@ -508,23 +514,22 @@ bench::main {
         --measured [file join [pwd] step_settling.csv] --step-ps=[expr {$step_delay * 1e12}] \
         --start-ns=[expr {$step_start * 1e9}] --settled-ps=[expr {$settled * 1e12}]]]
 
-    # (b) transistor run from its own phase and frequency error, less the
-    # settling run's settled value
+    # (b) transistor run from its own phase error, ring frequency and C2
+    # charge at the first reference edge, less the settling run's settled value
     set core_refs [lrange $ref_times end-[expr {$count_cycles + 1}] end]
     write_response step_transistor.csv $ref_times $core_errors
-    set first_cycle {}
-    foreach edge $ph0_times {
-        if {$edge >= [lindex $core_refs 0] && $edge < [lindex $core_refs 1]} { lappend first_cycle $edge }
-    }
-    set frequency_error [expr {[measure::frequency $first_cycle] - $target}]
+    lassign [loopparts::ring_start_state $core_time $ph0_times $vctl_core $zero_core [lindex $core_refs 0] $target \
+        [dict get $part lock $ratio kvco] 1.2e-9] frequency_error split
     set start_error [lindex [measure::phase_errors [list [lindex $core_refs 0]] $div_times] 0]
     set error_transistor [model_step [list [file join [pwd] model_params.json] --ratio $ratio \
         --measured [file join [pwd] step_transistor.csv] --step-ps=0 \
         --start-ns=[expr {[lindex $core_refs 0] * 1e9}] \
         --initial-error-ps=[expr {($start_error - $settled) * 1e12}] \
-        --initial-frequency-hz=$frequency_error --settled-ps=[expr {$settled * 1e12}]]]
+        --initial-frequency-hz=$frequency_error --initial-split-mv=[expr {$split * 1e3}] \
+        --settled-ps=[expr {$settled * 1e12}] --response [file join [pwd] step_transistor_model.csv]]]
 
     bench::figure core_frequency_error_mhz [expr {$frequency_error / 1e6}]
+    bench::figure core_split_mv [expr {$split * 1e3}]
     bench::figure step_error_settling_pct $error_settling
     bench::figure step_error_transistor_pct $error_transistor
     bench::figure step_error_pct [expr {max($error_settling, $error_transistor)}]
