@@ -216,3 +216,42 @@ start state while the window input holds ok low at the operating point,
 which gave a singular matrix at the internal drain node of one latch device.
 The latch is now left to its own operating point, and the warning is gone in
 the settling deck (loop bench, tt).
+
+1.21 Resized ring stalls at the slow end at ss
+----------------------------------------------
+
+The ring and replica were scaled 34 times (5.44 mW at the N = 18 lock point,
+tt) and a fixed-bias load of 170 fins (gate vfix) was placed beside each
+symmetric load, which brought Kvco at the lock points to 6.5 to 8.9 GHz/V
+(vco bench, tt). At ss the ring decays at vdd - 0.05 V in bands 0 and 7 and
+grows for over 8 ns at vdd - 0.15 V (private vco decks at ss), because the
+fixed load is in triode at the slow end and its conductance takes the stage
+gain below what four stages need. A 102-fin fixed load runs in every band at
+ss, but raises Kvco at tt to 12.9 to 18.6 GHz/V, so it was not taken. Open.
+
+1.22 Oscillator noise above its budget
+--------------------------------------
+
+The model bench gives 3.78 ps of jitter at tt, of which the oscillator is
+3.61 ps (estimate from the ring's ISF and .noise of the frozen ring), with a
+free-running L(1 MHz) of -76.7 dBc/Hz and a 1/f^3 corner near 735 kHz. The
+.noise contributions at 100 kHz are led by the bias devices: the vfix diode
+and its mirror, the reference mirror of vco_bias and the bias block's
+reference branch. A 200 kOhm, 2 pF filter on vfix lowered the oscillator
+term only to 3.42 ps (model bench, tt, on a scratch copy, not committed).
+Filtering vbn and the reference current is the next step.
+
+1.23 Model against the whole-core run
+-------------------------------------
+
+The whole-core run powers up with the detector's dn set, and about 2.9 fC
+reaches C2 before the clearing reference pulse, so vctl starts 0.72 mV above
+the zero node and the ring is about 10 MHz slow at the first reference edge,
+fading with R C2. The bench gave the model this as a lasting offset and the
+comparison read 37.1% (loop bench, tt). The bench now reads vctl and the
+zero node at the start edge, measures the ring frequency from ph0 before
+it, and starts the model from that C2 charge, after three reference cycles
+on the divider's edges (the ring also drifts about 1 MHz over its first
+10 ns). Recomputed from a run's files this gives 1.04%; the mended bench
+itself has not been rerun. A pump current or Kvco off by a factor of 2 gives
+32 to 35% on the same data.
