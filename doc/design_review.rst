@@ -167,3 +167,109 @@ against the circuits where they exist, with the shortest run that shows it.
        limit.
      - Not built yet (logic). The rule is part of the pll_ctrl description
        in section 5 of the README.
+
+3. Review of the first loop
+===========================
+
+The first closed loop was read from its netlists, bench decks and logs at
+tt, ss and ff, and from the open-loop expression with the landed values. A
+second reading of the plan of work after that loop found five faults between
+the parts (W1 to W5); W1, W2 and W4 are answered here, W3 and W5 belong to
+the duty bench, which is not built yet. The table below keeps each finding
+with the fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The ring and its replica drew 0.172 mW at the N = 18 lock point
+       (vco bench, tt). At a figure of merit of -155 to -160 dB the ring
+       alone gives 3.3 to 5.9 ps of the 4 ps jitter limit.
+     - serious
+     - Ring and replica devices and the fixed and band capacitors scaled 34 times, to 5.44 mW at the N = 18 lock point. The oscillator term is still 3.61 ps at tt (failures note 1.22).
+     - model bench jitter row with each source's share; pending at ss.
+   * - L2
+     - Kvco stayed at 14 to 20 GHz/V, and the filter moved to 1.0 kOhm. The
+       resistor's noise through Kv/s/(1+L) gives 1.9 ps at N = 18 and
+       125 °C against a 1.0 ps budget.
+     - serious
+     - A fixed-bias load (170 fins, gate vfix from the replica bias) beside each symmetric load. Kvco at the lock points is 6.5 to 8.9 GHz/V at tt. Filter 1.1 kOhm, 160 pF, 2.5 pF with pump codes 10, 10, 10, 12, sized from the measured Kvco. The resistor term is 0.80 ps at tt.
+     - vco bench Kvco at the lock points; model bench bandwidth, margin and jitter at tt. The fixed load stalls the ring at the slow end at ss (note 1.21).
+   * - L3
+     - The vco bench aborted at ss (transient operating point) and at ff
+       (timestep too small at 0.29 ns), and the loop's ring fit aborted at
+       ss, so the range and lock rows stood at tt alone.
+     - serious
+     - Wire-load capacitors on the bare outputs (div2 qb, pfd win, duty_det dout) and a start state for div2's floating nodes (notes 1.11 and 1.13).
+     - divider and pfdcp benches at tt, ss and ff; vco decks at ss and ff ran without an abort. The vco bench at ss and ff passed signoff's 20 minutes before it finished.
+   * - L4
+     - The replica could not follow vctl below about 0.27 V, so the tail
+       current was undefined where acquisition drives vctl.
+     - moderate
+     - Not fixed. A two-stage amplifier gave 27 mV but stopped the ring at the slow end at ss, so it was not taken.
+     - vco bench replica_error_mv (115.5 mV at tt); listed in the pending list.
+   * - L5
+     - The vco bench placed vco_ring directly, so the ring nodes and phase
+       nets carried no wire load.
+     - minor
+     - The vco bench adds the wire load on every net it makes.
+     - vco bench deck.
+   * - L6
+     - Every ring deck set rshunt = 1e9 because a d2s node had no DC path at
+       the operating point.
+     - minor
+     - The cause is the kit's 1 mOhm contact resistors beside nodes held only by off devices (note 1.3). The option stays. A run without it does not converge, so no figure was compared.
+     - note 1.3 with the runs named there.
+   * - L7
+     - The whole-core transistor run is already a phase-step response, and
+       comparing the model with the settling run alone judges it against a
+       partly behavioural loop. A preset 0.1% off in frequency adds about
+       23 ps to a 30 ps response (W1).
+     - moderate
+     - The loop bench compares the model with the settling run's 150 ps step and with the whole-core run, each named, and the row takes the larger. The model starts from the run's measured C2 charge and ring frequency (note 1.23).
+     - loop bench step_error_pct; pending until the mended bench runs.
+   * - L8
+     - One pump code for every ratio hid which code each ratio needs, and a
+       table kept in two places can drift.
+     - moderate
+     - The table is rtl/pump_codes.svh. pll_ctrl includes it for the reset
+       values of its PUMP register, and the model reads the same lines.
+       Codes 10, 10, 10 and 12 for N = 12 to 18.
+     - logic bench (reset values), model bench (every ratio's code and
+       current), the pump-leg fault.
+   * - L9
+     - With the wire loads doubled the loop bench aborted at tt, after a
+       falling reference edge, and the operating point reported a singular
+       matrix inside a PFD device.
+     - serious
+     - Same cause as L3 (note 1.11). The singular matrix came from the start state holding the window latch against its input (note 1.20).
+     - loop bench at tt with cwire = 0.30 fF: lock error 2.13 ps, count error 0 (first ring).
+   * - W1
+     - The twelve-cycle transistor run never settles, and its preset comes
+       from the behavioural fit, so a comparison from presets fails a good
+       loop.
+     - serious
+     - The model starts from the run's own measured phase and frequency
+       error, and the settled value subtracted is the settling run's at the
+       same corner.
+     - loop bench step_error_transistor_pct.
+   * - W2
+     - The benches of the plan sum to about 204 CPU-minutes and the fault
+       reruns to 47 more, over 30 minutes on 8 cores once ss and ff run in
+       full.
+     - serious
+     - The model bench takes about 9 CPU-minutes a corner. CI time is recorded in the README.
+     - CI wall time in the README.
+   * - W4
+     - A slip in the pump-code table moves the bandwidth by a code or two and
+       fails no row, and 75 uA is already the top code.
+     - serious
+     - The model-moving fault is a circuit slip, one binary leg of the cp
+       cell drawn at a quarter of its fins. The pump code sits mid-range.
+     - fault cp_leg_quarter on loop_bandwidth: 5.2 MHz clean, 1.9 MHz patched at tt (model bench on a copy).
