@@ -272,4 +272,4 @@ with the fix and the run that covers it.
      - serious
      - The model-moving fault is a circuit slip, one binary leg of the cp
        cell drawn at a quarter of its fins. The pump code sits mid-range.
-     - fault cp_leg_quarter on loop_bandwidth: 5.2 MHz clean, 1.9 MHz patched at tt (model bench on a copy).
+     - fault cp_leg_quarter on loop_bandwidth: 7.2 MHz clean and 1.9 MHz patched at tt, every ratio at code 8, first ring (model bench on copies).
