@@ -35,9 +35,44 @@ device.
 
 ## 2. Results
 
-The table below holds every figure measured so far. All come from schematic
-netlists with 0.15 fF on every local net, run through `signoff sim` at tt
-(0.70 V, 25 °C). Limits are the specification's.
+The tables below hold the figures measured on the present design. All come
+from schematic netlists with 0.15 fF on every local net, run through
+`signoff sim` at tt (0.70 V, 25 °C) unless a corner is named. Model figures
+come from the phase-domain model (model/) with parameters that the model
+bench measured at the same corner; jitter and phase noise are estimates from
+simulated sensitivities and device noise. Limits are the specification's.
+
+| Figure | Value | Limit | Bench | Netlist |
+|--------|-------|-------|-------|---------|
+| Lowest band at the slow end of the window | 1.859 GHz | at most 3.0 GHz | vco | schematic |
+| Highest band at the fast end of the window | 7.298 GHz | at least 4.5 GHz | vco | schematic |
+| Least overlap of adjacent bands | 70.3% | at least 10% | vco | schematic |
+| Kvco at the lock points, N = 12, 14, 16, 18 | 6.41, 7.71, 8.76, 8.96 GHz/V | | model | schematic |
+| Pump current at codes 10, 10, 10, 12 | 50.1, 50.1, 50.1, 60.0 uA | | model | schematic |
+| Ring and replica power at the N = 18 lock point | 5.44 mW | | vco | schematic |
+| Replica regulation error, 0.10 V to vdd - 0.05 V | 115.5 mV | | vco | schematic |
+| Loop bandwidth, worst over N | 4.68 to 5.21 MHz | 2.5 to 8 MHz | model | model |
+| Phase margin, worst over N | 71.0 deg | at least 55 deg | model | model |
+| Jitter at 4.5 GHz, 10 kHz to 100 MHz (estimate) | 3.78 ps | at most 4 ps | model | model |
+| Oscillator, resistor, pump shares (estimate) | 3.61, 0.80, 0.76 ps | | model | model |
+| Free-running ring L(1 MHz) (estimate) | -76.7 dBc/Hz | | model | model |
+| Lock time from start-up, worst over N | 1.54 us | at most 3 us | model | model |
+| Reference spur | -81.4 dBc | at most -35 dBc (stretch) | model | model |
+| Logic bench scenarios, failures | 13, 0 | at least 6, 0 | logic | RTL |
+| Outputs unknown after reset | 0 | 0 | logic | RTL |
+| Hold settling from power-up, ss | 15.3 ns | | hold | schematic |
+| Hold leakage into vctl, ss | 4.65 nA | | hold | schematic |
+
+The loop (R = 1.1 kOhm, C1 = 160 pF, C2 = 2.5 pF, pump codes 10, 10, 10 and
+12 in rtl/pump_codes.svh) was sized from the measured Kvco. The resized ring
+does not yet oscillate steadily at the slow end of the window at ss, so the
+ring, model and loop benches do not complete there (Quavel design failures,
+note 1.21), and the replica is not yet in regulation at the pump's lower
+limit. signoff/pending lists these with their figures.
+
+### 2.1 First loop
+
+The figures below come from the first ring (0.17 mW) and stay for reference.
 
 | Figure | Value | Limit | Bench | Netlist |
 |--------|-------|-------|-------|---------|
@@ -138,13 +173,15 @@ ASAP7 kit under `$PDK_ROOT`, xschem 3.4, tclsh 8.6 with tcltest, and Python 3
 with NumPy, SciPy, matplotlib and pytest (`.ci/run` installs the Python
 packages).
 
-## 5. Logic (not built yet)
+## 5. Logic
 
-pll_ctrl runs on ref_clk and holds the start-up sequencer, the band search by
-frequency count, the duty-cycle trim, lock and loss-of-lock detection and the
-APB registers. Two rules bind it beyond the plan. A cycle slip is called only
-when the running difference between the div_clk and ref_clk counts moves by
-two or more, because in lock the Gray count changes right at the sampling
-edge. A ready output and status bit rise when all eight phases are trimmed,
-and the PHY must wait for ready before it uses a phase; lock keeps its
-meaning for the lock-time limit.
+pll_ctrl (rtl/pll_ctrl.sv) runs on ref_clk and holds the start-up sequencer,
+the band search by frequency count with the end-band windows at the
+window's ends (hold_sel), lock and loss-of-lock detection, the reference-loss
+detector, the chopped duty trim, the ready output and the APB registers. A
+cycle slip is called only when the running difference between the div_clk
+and ref_clk counts moves by two or more, because in lock the Gray count
+changes right at the sampling edge. ready rises when all eight phases are
+trimmed, and the PHY must wait for it. The logic bench (`make logic`) runs 13
+cocotb scenarios around a phase-domain plant fed by
+tests/cases/model_params_tt.json, and an Icarus reset test.
