@@ -170,8 +170,9 @@ judges every bench against the locked limits. Only `SIGNOFF PASS`, its last
 line, is signed off; `SIGNOFF OPEN` means that all that failed is on the
 pending list. It also needs ngspice 45 with the OSDI BSIM-CMG model of the
 ASAP7 kit under `$PDK_ROOT`, xschem 3.4, tclsh 8.6 with tcltest, and Python 3
-with NumPy, SciPy, matplotlib and pytest (`.ci/run` installs the Python
-packages).
+with NumPy, SciPy, matplotlib, pytest and cocotb, and Icarus Verilog for
+the logic bench (`.ci/run` installs the Python packages, and iverilog where
+it is missing).
 
 ## 5. Logic
 
