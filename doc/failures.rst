@@ -80,7 +80,10 @@ trim offset exceeds it, so the buffer output stops (clkbuf block bench).
 Codes 1 to 7 were not simulated there. The trim step also doubles to 1.23%
 per code at that swing. A trim in the CMOS (time) domain, or a smaller unit
 with more bits, is the intended fix. It is not made yet, and the duty bench
-that would judge it is on the pending list.
+that would judge it is on the pending list. On the resized ring at ff the
+buffers stop at the window's top (0.585 V, 0.15 V of swing) at the middle
+code 16 as well, in every band, while the ring runs at 0.15 V (model bench,
+ff), so the ring runs that fit the model now read the ring's own nodes.
 
 1.9 Loop filter sized for the planned gain
 ------------------------------------------
@@ -255,3 +258,38 @@ on the divider's edges (the ring also drifts about 1 MHz over its first
 10 ns). Recomputed from a run's files this gives 1.04%; the mended bench
 itself has not been rerun. A pump current or Kvco off by a factor of 2 gives
 32 to 35% on the same data.
+
+1.24 Bench time-outs when every corner runs at once
+---------------------------------------------------
+
+In CI every bench runs at its three corners side by side on eight cores.
+The vco bench passed its 20 minutes at tt, ss and ff, and the loop bench
+passed its 30 minutes at tt while it ran the model's loop part, so the two
+lock rows at tt had no value and CI failed (CI run of 22 December, 33
+minutes for the rows). Run alone, the vco bench took 12.6 minutes at tt.
+Most of its points spent their time growing from the 20 uA start kick, which
+moves the ring by about 2 mV. The vco bench now starts the ring with the
+same 0.7 mA kick as the other benches, and the same figures came out in 9.1
+minutes of wall time (vco bench, tt). The bench limits are now 40 minutes
+for the vco and model benches and 60 for the loop bench.
+
+1.25 Ring runs abort at ff with a 4 ps step
+-------------------------------------------
+
+The model bench's ring runs aborted at ff with "timestep too small" at the
+bias block's enb, a quiet node, in every band at 0.30 V and again at the
+window's top, at 11.6 and 4.1 GHz alike (model bench, ff). The same deck
+passed with 3, 2 and 1 ps steps, and with the gear method at 4 ps, so the
+step itself, not the points in a cycle, sets the failure. A 4 ps step also
+read band 0 at 11.6 GHz 4.5% low against 1 ps, and 3 ps 0.5% low. The ring
+runs now take a 60th of the expected period, between 1 and 2 ps, and 1 ps
+where no frequency is expected yet.
+
+1.26 Band 7 below the loop fit's run length at ss
+-------------------------------------------------
+
+The loop bench picks its band from runs of every band at mid-window. At ss
+band 7 gave three ring edges in its 2 ns, below the four the fit needs, and
+the bench stopped (CI run of 22 December, loop bench, ss). A band that slow
+is below every target, so the band search now reads it as 0 GHz and goes on,
+while the runs that set the lock point still require four edges.

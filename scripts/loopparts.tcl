@@ -183,12 +183,30 @@ proc loopparts::osc_deck {name band ratio vctl stop step vectors {extra ""}} {
     return $name.cir
 }
 
-# Settled ring frequency from the rising edges of one waveform, empty when
-# the run is too short for it. The first two edges belong to the start-up,
+# Settled ring frequency from the ring's own differential node, empty when
+# the run is too short for it. The buffers are not used because at ff they
+# stop at the window's top, where the ring still runs at 0.15 V of swing. A
+# rising zero crossing counts only after the node went below -20 mV, so a
+# stalled ring gives none. The first two edges belong to the start-up,
 # after which the period holds within 0.05%.
 proc loopparts::ring_frequency {name} {
-    lassign [bench::read_wrdata $name.dat 1] time ph0
-    set settled [lrange [measure::crossings $time $ph0 [expr {[bench::corner vdd] / 2.0}] rise] 2 end]
+    lassign [bench::read_wrdata $name.dat 2] time positive negative
+    set edges {}
+    set armed 0
+    set before {}
+    set previous {}
+    foreach moment $time high $positive low $negative {
+        set value [expr {$high - $low}]
+        if {$value < -0.02} {
+            set armed 1
+        } elseif {$armed && $previous ne {} && $previous < 0 && $value >= 0} {
+            lappend edges [expr {$before + ($moment - $before) * (0 - $previous) / ($value - $previous)}]
+            set armed 0
+        }
+        set before $moment
+        set previous $value
+    }
+    set settled [lrange $edges 2 end]
     if {[llength $settled] < 2} { return {} }
     return [measure::frequency $settled]
 }
@@ -199,10 +217,20 @@ proc loopparts::run_length {frequency} {
     return [format %.3g [expr {max(0.8e-9, 4.5 / $frequency)}]]
 }
 
-# Frequencies at a list of {band vctl ?length?} points. A 4 ps step reads
-# the frequency 0.1% high against a 2 ps step, the same in every run, so
-# gains from pairs of runs keep their accuracy. A run too short for three
-# settled edges is run again for twice as long.
+# Time step for a ring expected near the given frequency (GHz unknown: {})
+proc loopparts::ring_step {frequency} {
+    if {$frequency eq {}} { return 1e-12 }
+    set step [expr {min(2e-12, max(1e-12, 1.0 / (60.0 * $frequency)))}]
+    return [format %.3g $step]
+}
+
+# Frequencies at a list of {band vctl ?length? ?frequency?} points, the
+# frequency being the expected one. The step is a 60th of the expected
+# period, at most 2 ps, and 1 ps where nothing is expected. At ff every run
+# with a 4 ps step aborted (timestep too small at the bias block's enb, at
+# 4.1 and 11.6 GHz alike), and 3 ps read band 0 at 11.6 GHz 0.5% low
+# against 1 ps. A run too short for three settled edges is run again for
+# twice as long.
 proc loopparts::ring_frequencies {points {stop 1.8e-9}} {
     set result {}
     set lengths {}
@@ -215,11 +243,11 @@ proc loopparts::ring_frequencies {points {stop 1.8e-9}} {
         set decks {}
         set names {}
         foreach index $pending {
-            lassign [lindex $points $index] band vctl
+            lassign [lindex $points $index] band vctl - expected
             set length [lindex $lengths $index]
             set name [format "ring_b%d_%04d_%d" $band [expr {round($vctl * 10000)}] [expr {round($length * 1e12)}]]
             lappend names $name
-            lappend decks [osc_deck $name $band 18 $vctl $length 4p {v(ph0)}]
+            lappend decks [osc_deck $name $band 18 $vctl $length [ring_step $expected] {v(xosc.op0) v(xosc.on0)}]
         }
         run_pool $decks
         set still {}
@@ -507,8 +535,10 @@ proc loopparts::loop_part {codes {gain_span 0.02}} {
     set fast [ring_frequencies $points]
     set points {}
     foreach frequency $fast band {0 1 2 3 4 5 6 7} {
-        lappend points [list $band $middle [run_length [expr {$frequency / 1.8}]]]
-        lappend points [list $band $high [run_length [expr {$frequency / 2.8}]]]
+        set guess [expr {$frequency / 1.8}]
+        lappend points [list $band $middle [run_length $guess] $guess]
+        set guess [expr {$frequency / 2.8}]
+        lappend points [list $band $high [run_length $guess] $guess]
     }
     set slow [ring_frequencies $points]
     set curves {}
@@ -533,7 +563,7 @@ proc loopparts::loop_part {codes {gain_span 0.02}} {
         set below [expr {max($low, $vlock - $gain_span)}]
         set above [expr {min($high, $vlock + $gain_span)}]
         dict set lock $ratio [dict create band $band curve $curve below $below above $above]
-        lappend pairs [list $band $below [run_length $target]] [list $band $above [run_length $target]]
+        lappend pairs [list $band $below [run_length $target] $target] [list $band $above [run_length $target] $target]
     }
 
     # Gain from runs either side of each lock point

@@ -53,7 +53,7 @@ proc vco::peak {time ring first last} {
 # Free-running point
 # ---------------------------------------------------------------------------
 # Frequency (GHz) and supply power (mW) over the last $periods cycles. The
-# small start-up kick leaves the scaled ring growing for a few cycles, so the
+# start-up kick can leave the ring growing for a few cycles, so the
 # result is empty when fewer than two cycles precede the window or when the
 # first cycle of the window peaks more than 2% below the last; the caller
 # then runs the point longer.

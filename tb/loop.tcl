@@ -163,8 +163,10 @@ proc read_osc {name} {
     return [list [measure::frequency $settled] $time $ph0 $div $edges]
 }
 
-# Ring frequency at a list of {band vctl} points, run side by side
-proc ring_frequencies {points} {
+# Ring frequency at a list of {band vctl} points, run side by side. With
+# slow set, a run with too few edges reads 0: under 1.5 GHz, it is below
+# every target (band 7 mid-window at ss).
+proc ring_frequencies {points {slow 0}} {
     global fit_parallel
     set decks {}
     set names {}
@@ -178,7 +180,15 @@ proc ring_frequencies {points} {
         bench::ngspice_all [lrange $decks $first [expr {$first + $fit_parallel - 1}]]
     }
     set result {}
-    foreach name $names { lappend result [lindex [read_osc $name] 0] }
+    foreach name $names {
+        if {![catch {read_osc $name} osc]} {
+            lappend result [lindex $osc 0]
+        } elseif {$slow && [string match "*ring edges" $osc]} {
+            lappend result 0.0
+        } else {
+            error $osc
+        }
+    }
     return $result
 }
 
@@ -186,7 +196,7 @@ proc ring_frequencies {points} {
 proc pick_band {target middle} {
     set points {}
     for {set band 0} {$band < 8} {incr band} { lappend points [list $band $middle] }
-    set frequencies [ring_frequencies $points]
+    set frequencies [ring_frequencies $points 1]
     set best 0
     for {set band 1} {$band < 8} {incr band} {
         if {abs([lindex $frequencies $band] - $target) < abs([lindex $frequencies $best] - $target)} {

@@ -37,7 +37,7 @@ Ncpload iref_cp iref_cp vdd vdd pmos_lvt l=40n nfin=2
     append text "
 * a 20 ps current pulse across op0/on0 starts the ring, because .ic on a
 * ring node fails the operating point
-ikick on0 op0 pwl(0 0 5p 20u 25p 20u 30p 0)
+ikick on0 op0 pwl(0 0 5p 0.7m 25p 0.7m 30p 0)
 
 * phase buffers: pair k feeds buffers k and k+4 with the inputs swapped
 vtrim1 trim_hi 0 {vdd}
@@ -84,12 +84,12 @@ proc vco::guess {band vctl} {
     return [expr {5.2 * exp(-2.0 * ($vctl - 0.425)) / pow(1.14, $band)}]
 }
 
-# The 20 uA kick moves the scaled ring by about 2 mV, and the ring grows
-# slowly where the swing is small: about 0.3 ns at vctl = 0.30 V and 3.5 ns
-# at vdd - 0.15 V (tt)
+# The 0.7 mA kick puts about 50 mV on the ring, near the swing of the slow
+# end, so little growth is left there. A point whose amplitude has not
+# settled is run again for twice as long.
 proc vco::stop_time {band vctl} {
     variable periods
-    set grow [expr {0.4e-9 * exp(max(0.0, $vctl - 0.30) / 0.115)}]
+    set grow [expr {0.4e-9 * exp(max(0.0, $vctl - 0.30) / 0.25)}]
     return [expr {min(6e-9, $grow) + ($periods + 3) / (0.8 * [guess $band $vctl] * 1e9)}]
 }
 

@@ -189,4 +189,70 @@ test ring-start-few-edges {a span with two ring edges fails} -body {
     loopparts::ring_start_state $times $edges $vctl $zero 3.8e-9 4.5e9 -20e9 0.3e-9
 } -returnCodes error -match glob -result {*2 ring edges*}
 
+# ---------------------------------------------------------------------------
+# ring_frequency
+# ---------------------------------------------------------------------------
+# Ring nodes op0 and on0 around a common level, written as wrdata writes
+# them, with a 1 ps step
+proc ring_file {name frequency amplitude stop} {
+    set handle [open [file join [temporaryDirectory] $name.dat] w]
+    puts $handle "time v(xosc.op0) v(xosc.on0)"
+    set pi [expr {acos(-1)}]
+    for {set step 0} {$step * 1e-12 <= $stop} {incr step} {
+        set time [expr {$step * 1e-12}]
+        set half [expr {0.5 * $amplitude * sin(2 * $pi * $frequency * $time)}]
+        puts $handle [format "%.6e %.6e %.6e" $time [expr {0.6 + $half}] [expr {0.6 - $half}]]
+    }
+    close $handle
+}
+
+proc ring_frequency_in {name} {
+    set here [pwd]
+    cd [temporaryDirectory]
+    set failed [catch {loopparts::ring_frequency $name} result]
+    cd $here
+    if {$failed} { error $result }
+    return $result
+}
+
+test ring-frequency-known {a 4.5 GHz ring at 0.15 V of swing} -setup {
+    ring_file known 4.5e9 0.15 2e-9
+} -body {
+    ring_frequency_in known
+} -match relative -result {0.001 4.5e9}
+
+test ring-frequency-slow {a ring at half the frequency reads half} -setup {
+    ring_file slow 2.25e9 0.15 3e-9
+} -body {
+    ring_frequency_in slow
+} -match relative -result {0.001 2.25e9}
+
+test ring-frequency-stalled {a ring at 10 mV gives no frequency} -setup {
+    ring_file stalled 4.5e9 0.01 2e-9
+} -body {
+    ring_frequency_in stalled
+} -result {}
+
+test ring-frequency-short {a run of three cycles gives no frequency} -setup {
+    ring_file short 4.5e9 0.15 0.6e-9
+} -body {
+    ring_frequency_in short
+} -result {}
+
+test ring-frequency-missing {a missing waveform file fails} -body {
+    ring_frequency_in nothing_here
+} -returnCodes error -match glob -result {*no waveform file*}
+
+test ring-frequency-garbled {a waveform of one node fails} -setup {
+    set handle [open [file join [temporaryDirectory] garbled.dat] w]
+    puts $handle "time v(xosc.op0)\n0 0.6\n1e-12 0.61"
+    close $handle
+} -body {
+    ring_frequency_in garbled
+} -returnCodes error -match glob -result {*fields*}
+
+foreach name {known slow stalled short garbled} {
+    file delete [file join [temporaryDirectory] $name.dat]
+}
+
 cleanupTests
