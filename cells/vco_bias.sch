@@ -211,3 +211,67 @@ C {capa.sym} 800 -150 0 0 {name=C3 value="\{154f*cap_scale\}" m=1}
 C {lab_pin.sym} 800 -180 0 0 {name=l125 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 800 -120 0 0 {name=l126 sig_type=std_logic lab=vdd}
 T {C3 equals the stage C7, so vrep carries the load of a ring node} 850 -190 0 0 0.15 0.15 {}
+T {Swing floor} -100 1250 0 0 0.3 0.3 {}
+C {pfet.sym} 0 1400 0 0 {name=N31 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 20 1370 0 0 {name=l127 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 1400 0 0 {name=l128 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 20 1430 0 0 {name=l129 sig_type=std_logic lab=ctop}
+C {lab_pin.sym} 20 1400 0 0 {name=l130 sig_type=std_logic lab=vdd}
+T {divider switch: drop negligible at 7 uA} 70 1360 0 0 0.15 0.15 {}
+C {res.sym} 300 1400 0 0 {name=R4 value="\{15k*res_scale\}" m=1}
+C {lab_pin.sym} 300 1370 0 0 {name=l131 sig_type=std_logic lab=ctop}
+C {lab_pin.sym} 300 1430 0 0 {name=l132 sig_type=std_logic lab=vclamp}
+T {R4, R5 put vclamp at 0.85 vdd} 350 1360 0 0 0.15 0.15 {}
+C {res.sym} 500 1400 0 0 {name=R5 value="\{85k*res_scale\}" m=1}
+C {lab_pin.sym} 500 1370 0 0 {name=l133 sig_type=std_logic lab=vclamp}
+C {lab_pin.sym} 500 1430 0 0 {name=l134 sig_type=std_logic lab=vss}
+C {capa.sym} 700 1400 0 0 {name=C4 value="\{1p*cap_scale\}" m=1}
+C {lab_pin.sym} 700 1370 0 0 {name=l135 sig_type=std_logic lab=vclamp}
+C {lab_pin.sym} 700 1430 0 0 {name=l136 sig_type=std_logic lab=vss}
+T {C4 filters the divider noise} 750 1360 0 0 0.15 0.15 {}
+C {nfet.sym} 0 1600 0 0 {name=N32 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 20 1570 0 0 {name=l137 sig_type=std_logic lab=vlift}
+C {lab_pin.sym} -20 1600 0 0 {name=l138 sig_type=std_logic lab=vclamp}
+C {lab_pin.sym} 20 1630 0 0 {name=l139 sig_type=std_logic lab=ftail}
+C {lab_pin.sym} 20 1600 0 0 {name=l140 sig_type=std_logic lab=vss}
+T {floor pair, reference side} 70 1560 0 0 0.15 0.15 {}
+C {nfet.sym} 300 1600 0 0 {name=N33 model=nmos_lvt l=20n nfin=6}
+C {lab_pin.sym} 320 1570 0 0 {name=l141 sig_type=std_logic lab=fm}
+C {lab_pin.sym} 280 1600 0 0 {name=l142 sig_type=std_logic lab=vrep}
+C {lab_pin.sym} 320 1630 0 0 {name=l143 sig_type=std_logic lab=ftail}
+C {lab_pin.sym} 320 1600 0 0 {name=l144 sig_type=std_logic lab=vss}
+T {3x the reference side: the offset grows with temperature, so the floor is widest at ss} 370 1560 0 0 0.15 0.15 {}
+C {nfet.sym} 150 1750 0 0 {name=N34 model=nmos_lvt l=40n nfin=2}
+C {lab_pin.sym} 170 1720 0 0 {name=l145 sig_type=std_logic lab=ftail}
+C {lab_pin.sym} 130 1750 0 0 {name=l146 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 170 1780 0 0 {name=l147 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 170 1750 0 0 {name=l148 sig_type=std_logic lab=vss}
+T {floor pair tail: 5 uA from nref} 220 1710 0 0 0.15 0.15 {}
+C {pfet.sym} 0 1500 0 0 {name=N35 model=pmos_lvt l=40n nfin=2}
+C {lab_pin.sym} 20 1470 0 0 {name=l149 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 1500 0 0 {name=l150 sig_type=std_logic lab=fm}
+C {lab_pin.sym} 20 1530 0 0 {name=l151 sig_type=std_logic lab=fm}
+C {lab_pin.sym} 20 1500 0 0 {name=l152 sig_type=std_logic lab=vdd}
+T {floor mirror: long for matching} 70 1460 0 0 0.15 0.15 {}
+C {pfet.sym} 300 1500 0 0 {name=N36 model=pmos_lvt l=40n nfin=2}
+C {lab_pin.sym} 320 1470 0 0 {name=l153 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 280 1500 0 0 {name=l154 sig_type=std_logic lab=fm}
+C {lab_pin.sym} 320 1530 0 0 {name=l155 sig_type=std_logic lab=vlift}
+C {lab_pin.sym} 320 1500 0 0 {name=l156 sig_type=std_logic lab=vdd}
+T {floor mirror: long for matching} 370 1460 0 0 0.15 0.15 {}
+C {capa.sym} 1100 1600 0 0 {name=C5 value="\{30f*cap_scale\}" m=1}
+C {lab_pin.sym} 1100 1570 0 0 {name=l157 sig_type=std_logic lab=vlift}
+C {lab_pin.sym} 1100 1630 0 0 {name=l158 sig_type=std_logic lab=vss}
+T {without C5 the floor loop rings at ff} 1150 1560 0 0 0.15 0.15 {}
+C {nfet.sym} 1300 1600 0 0 {name=N37 model=nmos_slvt l=20n nfin=4}
+C {lab_pin.sym} 1320 1570 0 0 {name=l159 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1280 1600 0 0 {name=l160 sig_type=std_logic lab=vlift}
+C {lab_pin.sym} 1320 1630 0 0 {name=l161 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1320 1600 0 0 {name=l162 sig_type=std_logic lab=vss}
+T {follower: lifts vbn against the n pair sink, slvt for headroom at ss} 1370 1560 0 0 0.15 0.15 {}
+C {nfet.sym} 1600 1600 0 0 {name=N38 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1620 1570 0 0 {name=l163 sig_type=std_logic lab=vlift}
+C {lab_pin.sym} 1580 1600 0 0 {name=l164 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1620 1630 0 0 {name=l165 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1620 1600 0 0 {name=l166 sig_type=std_logic lab=vss}
+T {disable: holds the floor off} 1670 1560 0 0 0.15 0.15 {}
