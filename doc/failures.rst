@@ -226,11 +226,30 @@ the settling deck (loop bench, tt).
 The ring and replica were scaled 34 times (5.44 mW at the N = 18 lock point,
 tt) and a fixed-bias load of 170 fins (gate vfix) was placed beside each
 symmetric load, which brought Kvco at the lock points to 6.5 to 8.9 GHz/V
-(vco bench, tt). At ss the ring decays at vdd - 0.05 V in bands 0 and 7 and
-grows for over 8 ns at vdd - 0.15 V (private vco decks at ss), because the
-fixed load is in triode at the slow end and its conductance takes the stage
-gain below what four stages need. A 102-fin fixed load runs in every band at
-ss, but raises Kvco at tt to 12.9 to 18.6 GHz/V, so it was not taken. Open.
+(vco bench, tt). At ss the ring then decayed at vdd - 0.05 V. Above the
+window the replica's n pair cannot pull vbn below its own tail node, so the
+swing stays near 130 mV there instead of following vctl (DC sweep of
+vco_bias, private decks). At 125 °C that swing leaves the stage gain too low
+against the fixed load. Band 7 at ss decayed at a 131 mV swing and settled
+in about 8 ns at 153 mV (private transients).
+
+vco_bias now holds a swing floor. A second pair compares vrep with vclamp
+(0.85 vdd from R4 and R5) and lifts vbn through the follower N37 once vrep
+rises past the floor, so the tail current stays near its value at the
+window's top. The pair is unequal (3:1) and its offset grows with
+temperature, so the floor is 170 mV at ss and 160 and 158 mV at tt and ff.
+C5 keeps the floor loop from ringing at ff. Bands 0 and 7 now settle at
+vdd - 0.15 V and vdd - 0.05 V at ss, tt and ff (vco bench at ss and tt,
+private transients at ff). Kvco at the tt lock points is unchanged at 6.50,
+7.90, 8.91 and 8.70 GHz/V (vco bench, tt).
+
+Three other changes were tried and not taken. Half of the vfix current
+taken from a copy of the tail current left band 7 still growing at 10 ns at
+vdd - 0.05 V (ss) and raised Kvco to 22 GHz/V. Fixed loads of 136 and 102
+fins at the same fixed current still grew slowly at the upper limit and
+raised Kvco to 10.2 and 11.9 GHz/V. Stacked devices on the amplifier's vctl
+input moved the top of the window by 35 to 58 mV and raised the replica
+error to as much as 153 mV (private decks, band 1 at tt for Kvco).
 
 1.22 Oscillator noise above its budget
 --------------------------------------
@@ -293,3 +312,38 @@ band 7 gave three ring edges in its 2 ns, below the four the fit needs, and
 the bench stopped (CI run of 22 December, loop bench, ss). A band that slow
 is below every target, so the band search now reads it as 0 GHz and goes on,
 while the runs that set the lock point still require four edges.
+
+1.27 Lock points beyond the window's top at ff (open)
+-----------------------------------------------------
+
+At ff the tuning curves are steep from 0.30 V to mid-window and nearly flat
+above it (band 4 falls only from 4.26 to 4.02 GHz over the upper half), and
+band 7 reaches only 2.99 GHz at the window's top (vco bench, ff). N = 12
+therefore locks in band 7 at 0.591 V, past the top, with Kvco 1.46 GHz/V,
+and the model gives 1.50 MHz and 44.7 degrees there (model bench, ff); the
+other ratios lock below mid-window with 4.7 to 8.2 GHz/V.
+
+Attempt 1 widened the band capacitors by 1.3 (58, 120 and 244 fF, switches
+scaled with them). Band 7 then reached 2.52 GHz and N = 12 locked in band 6
+at 0.421 V with 4.52 GHz/V (vco bench, ff, on a branch), but the model
+bench stopped at N = 14: the band search keeps the band whose count at
+mid-window is nearest the target, which at ff is band 4 (3.70 GHz against
+3.5), and 3.5 GHz lies past its flat upper half (model bench, ff, on that
+branch). The wider bands also raised Kvco at tt to 10.9 GHz/V at N = 16.
+They were not taken. The next steps are a band search that prefers the band
+whose mid-window count lies below the target, so every lock point falls in
+the steep half, or a fixed-load share that leaves the upper half of the
+window less flat at ff.
+
+1.28 Whole-core run aborts at ss with a 2 ps ceiling
+----------------------------------------------------
+
+The loop bench's transistor run stopped at 24.2 ns at ss with "timestep too
+small" at the enable source's branch (loop bench, ss). The same deck with a
+1 ps ceiling ran through, while abstol at 1e-10 A did not help on the ff
+ring deck of note 1.25, which points at the step rather than at a current
+tolerance. A 1 ps ceiling doubles the cost of the longest run of CI, so the
+bench runs the core with 2 ps and, only after that abort, once more with
+1 ps. Like the ring runs of note 1.25, these aborts come from the step size
+on quiet nodes of the bias block, and the cause inside the model's Newton
+iteration was not found.

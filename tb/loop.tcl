@@ -264,7 +264,7 @@ proc settle_deck {points vlock fnom delay_cycles phase0 ref_edges stop} {
 # ---------------------------------------------------------------------------
 # Transistor run: the whole core, started in lock
 # ---------------------------------------------------------------------------
-proc core_deck {name band vlock pulses stop} {
+proc core_deck {name band vlock pulses stop {step 2p}} {
     set trims [join [trim_nodes] " "]
     set body [join [list \
         "Vdd vdd 0 {vdd}" \
@@ -276,7 +276,7 @@ proc core_deck {name band vlock pulses stop} {
         ".ic v(xcore.vctl)=$vlock v(xcore.xlpf.zero)=$vlock" \
         [start_state xcore.] \
         ".option method=trap rshunt=1e9" \
-        ".tran 1p $stop 0 2p" \
+        ".tran 1p $stop 0 $step" \
         ".control" \
         "run" \
         "set wr_singlescale" \
@@ -439,8 +439,14 @@ bench::main {
             if {$cycle >= $settle_cycles} { set edge [expr {$edge - $transistor_error}] }
             lappend pulses [list $edge [expr {$edge + 0.5 * $period}]]
         }
+        # At ss the run with a 2 ps ceiling stopped at 24 ns on "timestep too
+        # small" at the enable source, and the same deck at 1 ps ran through.
+        # The finer step costs twice the time, so it is only the second try.
         set core_stop [expr {[lindex $pulses end 1] + 0.3 * $period}]
-        bench::ngspice [core_deck core $band $vlock $pulses $core_stop]
+        if {[catch {bench::ngspice [core_deck core $band $vlock $pulses $core_stop]} first]} {
+            if {![string match "*Timestep too small*" $first]} { error $first }
+            bench::ngspice [core_deck core $band $vlock $pulses $core_stop 1p]
+        }
     }]} message options]
 
     # A failed transistor run stops the settling run too, so none outlives the bench

@@ -37,38 +37,58 @@ device.
 
 The tables below hold the figures measured on the present design. All come
 from schematic netlists with 0.15 fF on every local net, run through
-`signoff sim` at tt (0.70 V, 25 °C) unless a corner is named. Model figures
+`signoff sim`. Model figures
 come from the phase-domain model (model/) with parameters that the model
 bench measured at the same corner; jitter and phase noise are estimates from
 simulated sensitivities and device noise. Limits are the specification's.
 
-| Figure | Value | Limit | Bench | Netlist |
-|--------|-------|-------|-------|---------|
-| Lowest band at the slow end of the window | 1.859 GHz | at most 3.0 GHz | vco | schematic |
-| Highest band at the fast end of the window | 7.298 GHz | at least 4.5 GHz | vco | schematic |
-| Least overlap of adjacent bands | 70.3% | at least 10% | vco | schematic |
-| Kvco at the lock points, N = 12, 14, 16, 18 | 6.41, 7.71, 8.76, 8.96 GHz/V | | model | schematic |
-| Pump current at codes 10, 10, 10, 12 | 50.1, 50.1, 50.1, 60.0 uA | | model | schematic |
-| Ring and replica power at the N = 18 lock point | 5.44 mW | | vco | schematic |
-| Replica regulation error, 0.10 V to vdd - 0.05 V | 115.5 mV | | vco | schematic |
-| Loop bandwidth, worst over N | 4.68 to 5.21 MHz | 2.5 to 8 MHz | model | model |
-| Phase margin, worst over N | 71.0 deg | at least 55 deg | model | model |
-| Jitter at 4.5 GHz, 10 kHz to 100 MHz (estimate) | 3.78 ps | at most 4 ps | model | model |
-| Oscillator, resistor, pump shares (estimate) | 3.61, 0.80, 0.76 ps | | model | model |
-| Free-running ring L(1 MHz) (estimate) | -76.7 dBc/Hz | | model | model |
-| Lock time from start-up, worst over N | 1.54 us | at most 3 us | model | model |
-| Reference spur | -81.4 dBc | at most -35 dBc (stretch) | model | model |
-| Logic bench scenarios, failures | 13, 0 | at least 6, 0 | logic | RTL |
-| Outputs unknown after reset | 0 | 0 | logic | RTL |
-| Hold settling from power-up, ss | 15.3 ns | | hold | schematic |
-| Hold leakage into vctl, ss | 4.65 nA | | hold | schematic |
+The table below gives each figure at the three corners (tt 0.70 V 25 °C, ss
+0.665 V 125 °C, ff 0.735 V -40 °C). An empty cell is a figure not measured
+at that corner.
+
+| Figure | tt | ss | ff | Limit | Bench | Netlist |
+|--------|----|----|----|-------|-------|---------|
+| Lowest band at the window's slow end (GHz) | 1.852 | 1.383 | 2.990 | at most 3.0 | vco | schematic |
+| Highest band at the window's fast end (GHz) | 7.298 | 5.117 | 11.65 | at least 4.5 | vco | schematic |
+| Least overlap of adjacent bands (%) | 70.5 | 66.6 | 71.5 | at least 10 | vco | schematic |
+| Kvco at the lock points, N = 12, 14, 16, 18 (GHz/V) | 6.44, 7.78, 8.81, 8.84 | 6.02, 6.82, 6.92, 8.53 | 1.45, 4.68, 6.40, 7.57 | | model | schematic |
+| Pump current at codes 10 and 12 (uA) | 50.1, 60.0 | 42.9, 51.4 | 65.1, 78.1 | | model | schematic |
+| Ring and replica power at the N = 18 lock point (mW) | 5.45 | 5.88 | 9.57 | | vco | schematic |
+| Ring at the pump's lower limit, divided exactly by 18 (GHz) | 11.47, yes | 7.52, yes | 18.19, yes | | vco | schematic |
+| Ring at the pump's upper limit (GHz) | 1.799 | 1.209 | 3.013 | | vco | schematic |
+| Replica regulation error, 0.10 V to vdd - 0.05 V (mV) | 115.5 | 123.5 | 114.6 | | vco | schematic |
+| Loop bandwidth, worst over N (MHz) | 5.14 | 3.88 | 1.49 | 2.5 to 8 | model | model |
+| Phase margin, worst over N (deg) | 71.0 | 72.1 | 44.5 | at least 55 | model | model |
+| Jitter at 4.5 GHz, 10 kHz to 100 MHz, estimate (ps) | 3.73 | 2.63 | 3.60 | at most 4 | model | model |
+| Oscillator, resistor, pump shares, estimate (ps) | 3.57, 0.80, 0.76 | 2.27, 0.99, 0.86 | 3.50, 0.56, 0.64 | | model | model |
+| Free-running L(1 MHz) at 4.5 GHz, estimate (dBc/Hz) | -76.9 | -81.2 | -78.3 | | model | model |
+| Ring figure of merit at 1 MHz, estimate (dB) | -142.6 | -146.5 | -141.5 | | model | model |
+| Lock time from start-up, worst over N (us) | 1.56 | 1.79 | 2.99 | at most 3 | model | model |
+| Reference spur (dBc) | -81.5 | -80.6 | -84.1 | at most -35 (stretch) | model | model |
+| Phase error held, settling run (ps) | 8.84 | see below | 2.00 | at most 15 | loop | schematic, ring behavioural |
+| Output cycles over 10 reference cycles less 10 N | 0 | see below | 0 | 0 | loop | schematic, whole core |
+| Model against the loop's step responses (%) | 11.7 | see below | 3.9 | at most 20 | loop | model and schematic |
+| Logic bench scenarios, failures | 13, 0 | | | at least 6, 0 | logic | RTL |
+| Outputs unknown after reset | 0 | | | 0 | logic | RTL |
+| Hold settling from power-up (ns) | | 15.3 | | | hold | schematic |
+| Hold leakage into vctl (nA) | | 4.65 | | | hold | schematic |
+
+The vco figures come from `signoff sim` runs of the vco bench on the present
+ring, and the model figures from model bench runs at each corner. The loop
+figures at tt and ff come from loop bench runs made before the swing floor
+was added to vco_bias, which moves nothing inside the control window (Kvco
+at the tt lock points agrees to four digits). The figure of merit is
+L(1 MHz) - 20 log(4.5 GHz / 1 MHz) + 10 log(P / 1 mW), with L the model's
+free-running estimate and P the ring's power above.
 
 The loop (R = 1.1 kOhm, C1 = 160 pF, C2 = 2.5 pF, pump codes 10, 10, 10 and
-12 in rtl/pump_codes.svh) was sized from the measured Kvco. The resized ring
-does not yet oscillate steadily at the slow end of the window at ss, so the
-ring, model and loop benches do not complete there (Quavel design failures,
-note 1.21), and the replica is not yet in regulation at the pump's lower
-limit. signoff/pending lists these with their figures.
+12 in rtl/pump_codes.svh) was sized from the measured Kvco. At ff the tuning
+curves are nearly flat over the upper half of the window, and N = 12 locks
+in band 7 just past the window's top, where Kvco is 1.45 GHz/V, so
+bandwidth and phase margin miss there (Quavel design failures, note 1.27).
+The oscillator term of the jitter is 3.57 ps at tt against the 1.2 ps that
+the plan gave it, and the row holds with 0.27 ps of margin (note 1.22).
+signoff/pending lists every open row with its figures.
 
 ### 2.1 First loop
 
@@ -138,10 +158,9 @@ reference period of delay, the open-loop expression gives 5.2 to 5.5 MHz and
 68 degrees over N = 12 to 18 at tt. That is a hand calculation with NumPy;
 the model rows that judge it are not built yet.
 
-At ff the loop bench locks as well, with 2.111 ps and a count error of 0 in
-band 4 (loop bench, ff, schematic, 15.5 minutes wall time). At ss the loop's
-ring fit aborts, and the vco bench aborts at ss and ff, on NaN in the divider
-nets of the ring's load (Quavel design failures, note 1.13).
+On the first ring the loop bench locked at ff as well, with 2.111 ps and a
+count error of 0 in band 4 (loop bench, ff, schematic, 15.5 minutes wall
+time).
 
 signoff/pending lists every open row and every part not built yet, and the
 make test target prints it.
