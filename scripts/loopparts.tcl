@@ -185,28 +185,13 @@ proc loopparts::osc_deck {name band ratio vctl stop step vectors {extra ""}} {
 
 # Settled ring frequency from the ring's own differential node, empty when
 # the run is too short for it. The buffers are not used because at ff they
-# stop at the window's top, where the ring still runs at 0.15 V of swing. A
-# rising zero crossing counts only after the node went below -20 mV, so a
-# stalled ring gives none. The first two edges belong to the start-up,
-# after which the period holds within 0.05%.
+# stop at the window's top, where the ring still runs at 0.15 V of swing.
+# The first two edges belong to the start-up, after which the period holds
+# within 0.05%.
 proc loopparts::ring_frequency {name} {
     lassign [bench::read_wrdata $name.dat 2] time positive negative
-    set edges {}
-    set armed 0
-    set before {}
-    set previous {}
-    foreach moment $time high $positive low $negative {
-        set value [expr {$high - $low}]
-        if {$value < -0.02} {
-            set armed 1
-        } elseif {$armed && $previous ne {} && $previous < 0 && $value >= 0} {
-            lappend edges [expr {$before + ($moment - $before) * (0 - $previous) / ($value - $previous)}]
-            set armed 0
-        }
-        set before $moment
-        set previous $value
-    }
-    set settled [lrange $edges 2 end]
+    set ring [lmap high $positive low $negative { expr {$high - $low} }]
+    set settled [lrange [vco::ring_edges $time $ring [lindex $time 0]] 2 end]
     if {[llength $settled] < 2} { return {} }
     return [measure::frequency $settled]
 }
@@ -217,7 +202,7 @@ proc loopparts::run_length {frequency} {
     return [format %.3g [expr {max(0.8e-9, 4.5 / $frequency)}]]
 }
 
-# Time step for a ring expected near the given frequency (GHz unknown: {})
+# Time step for a ring expected near the given frequency (Hz, or {})
 proc loopparts::ring_step {frequency} {
     if {$frequency eq {}} { return 1e-12 }
     set step [expr {min(2e-12, max(1e-12, 1.0 / (60.0 * $frequency)))}]

@@ -297,6 +297,7 @@ proc wall_seconds {script} {
 # Model comparison: step responses against the phase-domain model
 # ---------------------------------------------------------------------------
 source [file join [pwd] scripts noise.tcl]
+source [file join [pwd] scripts vco_measure.tcl]
 source [file join [pwd] scripts loopparts.tcl]
 
 # Gain at the lock point from the nearest fitted points on either side. The

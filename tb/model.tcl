@@ -5,6 +5,7 @@
 source [file join [pwd] scripts bench.tcl]
 source [file join [pwd] scripts measure.tcl]
 source [file join [pwd] scripts noise.tcl]
+source [file join [pwd] scripts vco_measure.tcl]
 source [file join [pwd] scripts loopparts.tcl]
 
 # ---------------------------------------------------------------------------

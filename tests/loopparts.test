@@ -10,6 +10,7 @@ set cases [file join $here cases]
 source [file join $here .. scripts bench.tcl]
 source [file join $here .. scripts measure.tcl]
 source [file join $here .. scripts noise.tcl]
+source [file join $here .. scripts vco_measure.tcl]
 source [file join $here .. scripts loopparts.tcl]
 
 proc within_match {expected actual} {
