@@ -340,10 +340,12 @@ window less flat at ff.
 
 The loop bench's transistor run stopped at 24.2 ns at ss with "timestep too
 small" at the enable source's branch (loop bench, ss). The same deck with a
-1 ps ceiling ran through, while abstol at 1e-10 A did not help on the ff
-ring deck of note 1.25, which points at the step rather than at a current
-tolerance. A 1 ps ceiling doubles the cost of the longest run of CI, so the
-bench runs the core with 2 ps and, only after that abort, once more with
-1 ps. Like the ring runs of note 1.25, these aborts come from the step size
-on quiet nodes of the bias block, and the cause inside the model's Newton
-iteration was not found.
+1 ps ceiling ran through at exactly one point a picosecond (63841 points for
+63.8 ns), while abstol at 1e-10 A did not help on the ff ring deck of note
+1.25, which points at the step rather than at a current tolerance. After
+the swing floor of note 1.21 the 2 ps run at ss no longer stopped at 24 ns
+but was still running after 35 CPU-minutes, against 24 minutes for the
+whole 1 ps run. At tt and ff the 2 ps runs take 31800 to 35500 points, close
+to one a step. The bench therefore runs the core with 1 ps at ss and 2 ps
+elsewhere, where 1 ps is the second try after an abort. The cause inside the
+model's Newton iteration was not found.

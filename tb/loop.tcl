@@ -440,12 +440,14 @@ bench::main {
             if {$cycle >= $settle_cycles} { set edge [expr {$edge - $transistor_error}] }
             lappend pulses [list $edge [expr {$edge + 0.5 * $period}]]
         }
-        # At ss the run with a 2 ps ceiling stopped at 24 ns on "timestep too
-        # small" at the enable source, and the same deck at 1 ps ran through.
-        # The finer step costs twice the time, so it is only the second try.
+        # At ss a 2 ps ceiling stopped the run at 24 ns on "timestep too
+        # small" at the enable source, or crawled on rejected steps, while
+        # 1 ps runs through at one point a picosecond. Elsewhere 2 ps runs
+        # through at half the cost, and 1 ps is the second try after an abort.
         set core_stop [expr {[lindex $pulses end 1] + 0.3 * $period}]
-        if {[catch {bench::ngspice [core_deck core $band $vlock $pulses $core_stop]} first]} {
-            if {![string match "*Timestep too small*" $first]} { error $first }
+        set core_step [expr {[bench::corner name] eq "ss" ? "1p" : "2p"}]
+        if {[catch {bench::ngspice [core_deck core $band $vlock $pulses $core_stop $core_step]} first]} {
+            if {$core_step eq "1p" || ![string match "*Timestep too small*" $first]} { error $first }
             bench::ngspice [core_deck core $band $vlock $pulses $core_stop 1p]
         }
     }]} message options]
