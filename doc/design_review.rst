@@ -192,28 +192,28 @@ with the fix and the run that covers it.
        (vco bench, tt). At a figure of merit of -155 to -160 dB the ring
        alone gives 3.3 to 5.9 ps of the 4 ps jitter limit.
      - serious
-     - Ring and replica devices and the fixed and band capacitors scaled 34 times, to 5.44 mW at the N = 18 lock point. The oscillator term is still 3.61 ps at tt (failures note 1.22).
-     - model bench jitter row with each source's share; pending at ss.
+     - Ring and replica devices and the fixed and band capacitors scaled 34 times, to 5.45 mW at the N = 18 lock point. The oscillator term is still 3.57 ps at tt against its 1.2 ps budget (failures note 1.22).
+     - model bench jitter row with each source's share: 3.73, 2.63 and 3.60 ps at tt, ss and ff.
    * - L2
      - Kvco stayed at 14 to 20 GHz/V, and the filter moved to 1.0 kOhm. The
        resistor's noise through Kv/s/(1+L) gives 1.9 ps at N = 18 and
        125 °C against a 1.0 ps budget.
      - serious
      - A fixed-bias load (170 fins, gate vfix from the replica bias) beside each symmetric load. Kvco at the lock points is 6.5 to 8.9 GHz/V at tt. Filter 1.1 kOhm, 160 pF, 2.5 pF with pump codes 10, 10, 10, 12, sized from the measured Kvco. The resistor term is 0.80 ps at tt.
-     - vco bench Kvco at the lock points; model bench bandwidth, margin and jitter at tt. The fixed load stalls the ring at the slow end at ss (note 1.21).
+     - vco bench Kvco at the lock points; model bench bandwidth, margin and jitter at tt, ss and ff. At ff N = 12 locks past the window's top and misses bandwidth and margin (note 1.27). The fixed load stalled the ring at the slow end at ss until the swing floor of note 1.21.
    * - L3
      - The vco bench aborted at ss (transient operating point) and at ff
        (timestep too small at 0.29 ns), and the loop's ring fit aborted at
        ss, so the range and lock rows stood at tt alone.
      - serious
-     - Wire-load capacitors on the bare outputs (div2 qb, pfd win, duty_det dout) and a start state for div2's floating nodes (notes 1.11 and 1.13).
-     - divider and pfdcp benches at tt, ss and ff; vco decks at ss and ff ran without an abort. The vco bench at ss and ff passed signoff's 20 minutes before it finished.
+     - Wire-load capacitors on the bare outputs (div2 qb, pfd win, duty_det dout) and a start state for div2's floating nodes (notes 1.11 and 1.13). A swing floor in the replica bias keeps the ring running above the window at ss (note 1.21). Ring runs take a step from the expected period, at most 2 ps, and the whole-core run 1 ps at ss (notes 1.25 and 1.28).
+     - vco, model and loop benches at tt, ss and ff (CI run of 22 December).
    * - L4
      - The replica could not follow vctl below about 0.27 V, so the tail
        current was undefined where acquisition drives vctl.
      - moderate
      - Not fixed. A two-stage amplifier gave 27 mV but stopped the ring at the slow end at ss, so it was not taken.
-     - vco bench replica_error_mv (115.5 mV at tt); listed in the pending list.
+     - vco bench replica_error_mv (115.5, 123.5 and 114.6 mV at tt, ss and ff); listed in the pending list.
    * - L5
      - The vco bench placed vco_ring directly, so the ring nodes and phase
        nets carried no wire load.
@@ -233,7 +233,7 @@ with the fix and the run that covers it.
        23 ps to a 30 ps response (W1).
      - moderate
      - The loop bench compares the model with the settling run's 150 ps step and with the whole-core run, each named, and the row takes the larger. The model starts from the run's measured C2 charge and ring frequency (note 1.23).
-     - loop bench step_error_pct; pending until the mended bench runs.
+     - loop bench step_error_pct: 11.8, 8.6 and 3.7% at tt, ss and ff (CI run of 22 December).
    * - L8
      - One pump code for every ratio hid which code each ratio needs, and a
        table kept in two places can drift.
@@ -249,7 +249,7 @@ with the fix and the run that covers it.
        matrix inside a PFD device.
      - serious
      - Same cause as L3 (note 1.11). The singular matrix came from the start state holding the window latch against its input (note 1.20).
-     - loop bench at tt with cwire = 0.30 fF: lock error 2.13 ps, count error 0 (first ring).
+     - loop bench at tt with cwire = 0.30 fF: lock error 2.13 ps, count error 0 (first ring), and 10.16 ps, count error 0 and 12.0% agreement on the resized ring with the swing floor.
    * - W1
      - The twelve-cycle transistor run never settles, and its preset comes
        from the behavioural fit, so a comparison from presets fails a good

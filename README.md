@@ -48,14 +48,14 @@ at that corner.
 
 | Figure | tt | ss | ff | Limit | Bench | Netlist |
 |--------|----|----|----|-------|-------|---------|
-| Lowest band at the window's slow end (GHz) | 1.852 | 1.383 | 2.990 | at most 3.0 | vco | schematic |
-| Highest band at the window's fast end (GHz) | 7.298 | 5.117 | 11.65 | at least 4.5 | vco | schematic |
+| Lowest band at the window's slow end (GHz) | 1.853 | 1.383 | 2.990 | at most 3.0 | vco | schematic |
+| Highest band at the window's fast end (GHz) | 7.300 | 5.118 | 11.65 | at least 4.5 | vco | schematic |
 | Least overlap of adjacent bands (%) | 70.5 | 66.6 | 71.5 | at least 10 | vco | schematic |
 | Kvco at the lock points, N = 12, 14, 16, 18 (GHz/V) | 6.44, 7.78, 8.81, 8.84 | 6.02, 6.82, 6.92, 8.53 | 1.45, 4.68, 6.40, 7.57 | | model | schematic |
 | Pump current at codes 10 and 12 (uA) | 50.1, 60.0 | 42.9, 51.4 | 65.1, 78.1 | | model | schematic |
-| Ring and replica power at the N = 18 lock point (mW) | 5.45 | 5.88 | 9.57 | | vco | schematic |
+| Ring and replica power at the N = 18 lock point (mW) | 5.45 | 5.89 | 9.57 | | vco | schematic |
 | Ring at the pump's lower limit, divided exactly by 18 (GHz) | 11.47, yes | 7.52, yes | 18.19, yes | | vco | schematic |
-| Ring at the pump's upper limit (GHz) | 1.799 | 1.209 | 3.013 | | vco | schematic |
+| Ring at the pump's upper limit (GHz) | 1.800 | 1.210 | 3.013 | | vco | schematic |
 | Replica regulation error, 0.10 V to vdd - 0.05 V (mV) | 115.5 | 123.5 | 114.6 | | vco | schematic |
 | Loop bandwidth, worst over N (MHz) | 5.14 | 3.88 | 1.49 | 2.5 to 8 | model | model |
 | Phase margin, worst over N (deg) | 71.0 | 72.1 | 44.5 | at least 55 | model | model |
@@ -65,19 +65,21 @@ at that corner.
 | Ring figure of merit at 1 MHz, estimate (dB) | -142.6 | -146.5 | -141.5 | | model | model |
 | Lock time from start-up, worst over N (us) | 1.56 | 1.79 | 2.99 | at most 3 | model | model |
 | Reference spur (dBc) | -81.5 | -80.6 | -84.1 | at most -35 (stretch) | model | model |
-| Phase error held, settling run (ps) | 8.84 | see below | 2.00 | at most 15 | loop | schematic, ring behavioural |
-| Output cycles over 10 reference cycles less 10 N | 0 | see below | 0 | 0 | loop | schematic, whole core |
-| Model against the loop's step responses (%) | 11.7 | see below | 3.9 | at most 20 | loop | model and schematic |
+| Phase error held, settling run (ps) | 8.88 | 8.11 | 2.00 | at most 15 | loop | schematic, ring behavioural |
+| Output cycles over 10 reference cycles less 10 N | 0 | 0 | 0 | 0 | loop | schematic, whole core |
+| Model against the loop's step responses (%) | 11.8 | 8.6 | 3.7 | at most 20 | loop | model and schematic |
 | Logic bench scenarios, failures | 13, 0 | | | at least 6, 0 | logic | RTL |
 | Outputs unknown after reset | 0 | | | 0 | logic | RTL |
 | Hold settling from power-up (ns) | | 15.3 | | | hold | schematic |
 | Hold leakage into vctl (nA) | | 4.65 | | | hold | schematic |
 
-The vco figures come from `signoff sim` runs of the vco bench on the present
-ring, and the model figures from model bench runs at each corner. The loop
-figures at tt and ff come from loop bench runs made before the swing floor
-was added to vco_bias, which moves nothing inside the control window (Kvco
-at the tt lock points agrees to four digits). The figure of merit is
+Every figure above except the hold rows comes from the CI run of
+22 December on a clean clone (`signoff run`, schematic netlists), and the
+vco and model figures agree with the `signoff sim` runs made while the ring
+was changed. The hold rows come from an earlier run of the hold bench, which
+CI does not run. With the wire loads doubled (`--at cwire=0.3e-15`) the loop
+bench at tt holds 10.16 ps with a count error of 0, and the model agrees
+with its step responses within 12.0%. The figure of merit is
 L(1 MHz) - 20 log(4.5 GHz / 1 MHz) + 10 log(P / 1 mW), with L the model's
 free-running estimate and P the ring's power above.
 
@@ -177,6 +179,14 @@ measurement and plot code, run `signoff run signoff/quavel.toml` whole and
 print `signoff/pending`. `.ci/run` calls this target:
 
     make test
+
+The benches run at their three corners side by side, so CI takes longer
+than the 30 minutes it aims at. In the CI run of 22 December on the eight
+cores of this machine the vco bench took 22 to 25 minutes a corner, the
+model bench 18 to 22, and the loop bench 24 minutes at ff and about an hour
+at tt and ss, where its whole-core run is the longest single simulation. The
+bench limits in signoff/quavel.toml (40 minutes for vco and model, 90 for
+loop) leave room for that load. The whole run took 71 minutes.
 
 Other targets: `make vco` (tuning curves and `doc/tuning_curves.png`),
 `make blocks` (the divider, pfdcp and clkbuf design benches, which no row
