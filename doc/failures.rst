@@ -261,7 +261,10 @@ free-running L(1 MHz) of -76.7 dBc/Hz and a 1/f^3 corner near 735 kHz. The
 and its mirror, the reference mirror of vco_bias and the bias block's
 reference branch. A 200 kOhm, 2 pF filter on vfix lowered the oscillator
 term only to 3.42 ps (model bench, tt, on a scratch copy, not committed).
-Filtering vbn and the reference current is the next step.
+Filtering vbn and the reference current is the next step. On the present
+ring with the swing floor the oscillator term is 3.57 ps of 3.73 ps at tt,
+2.27 of 2.63 ps at ss and 3.50 of 3.60 ps at ff (model bench, CI run of 22
+December), so the jitter row holds but the term stays above its budget.
 
 1.23 Model against the whole-core run
 -------------------------------------
@@ -290,7 +293,9 @@ Most of its points spent their time growing from the 20 uA start kick, which
 moves the ring by about 2 mV. The vco bench now starts the ring with the
 same 0.7 mA kick as the other benches, and the same figures came out in 9.1
 minutes of wall time (vco bench, tt). The bench limits are now 40 minutes
-for the vco and model benches and 60 for the loop bench.
+for the vco and model benches and 90 for the loop bench, whose whole-core
+runs at tt and ss took about an hour under that load (CI run of 22
+December, 71 minutes in all).
 
 1.25 Ring runs abort at ff with a 4 ps step
 -------------------------------------------
