@@ -318,27 +318,49 @@ the bench stopped (CI run of 22 December, loop bench, ss). A band that slow
 is below every target, so the band search now reads it as 0 GHz and goes on,
 while the runs that set the lock point still require four edges.
 
-1.27 Lock points beyond the window's top at ff (open)
------------------------------------------------------
+1.27 Lock points beyond the window's top at ff
+---------------------------------------------
 
 At ff the tuning curves are steep from 0.30 V to mid-window and nearly flat
 above it (band 4 falls only from 4.26 to 4.02 GHz over the upper half), and
-band 7 reaches only 2.99 GHz at the window's top (vco bench, ff). N = 12
-therefore locks in band 7 at 0.591 V, past the top, with Kvco 1.46 GHz/V,
-and the model gives 1.50 MHz and 44.7 degrees there (model bench, ff); the
-other ratios lock below mid-window with 4.7 to 8.2 GHz/V.
+band 7 reached only 2.99 GHz at the window's top (vco bench, ff). N = 12
+therefore locked in band 7 at 0.591 V, past the top, with Kvco 1.46 GHz/V,
+and the model gave 1.50 MHz and 44.7 degrees there (model bench, ff). The
+band search then kept the band whose count at mid-window was nearest the
+target, so a lock point could lie up to half a band step above mid-window,
+while the whole upper half at ff holds only about 5% of tuning.
 
 Attempt 1 widened the band capacitors by 1.3 (58, 120 and 244 fF, switches
 scaled with them). Band 7 then reached 2.52 GHz and N = 12 locked in band 6
-at 0.421 V with 4.52 GHz/V (vco bench, ff, on a branch), but the model
-bench stopped at N = 14: the band search keeps the band whose count at
-mid-window is nearest the target, which at ff is band 4 (3.70 GHz against
-3.5), and 3.5 GHz lies past its flat upper half (model bench, ff, on that
-branch). The wider bands also raised Kvco at tt to 10.9 GHz/V at N = 16.
-They were not taken. The next steps are a band search that prefers the band
-whose mid-window count lies below the target, so every lock point falls in
-the steep half, or a fixed-load share that leaves the upper half of the
-window less flat at ff.
+at 0.421 V with 4.52 GHz/V (vco bench, ff, on a branch), but N = 14 moved
+to band 4 (3.70 GHz at mid-window against 3.5) and past its flat upper half
+(model bench, ff, on that branch). Not taken.
+
+Attempt 2 changed the form of the fixed load on private ring decks (ring
+and bias alone, 1.5 fF on each output, band 4 at five points across the
+window). The present load, gate at vfix with 5 uA a fin, acts as a current
+source over most of the swing, and as the biased load turns off its share
+of the stage current grows while the swing falls, which holds the
+frequency up: 3.48, 3.28 and 3.27 GHz from mid-window to the top at ff. A
+load in triode (gate at vss) keeps the upper half steep (24 fins: 3.50 to
+2.42 GHz at ff) but stops the ring at the slow end of band 7 at ss from
+0.41 V up, and 32 fins still stop it at the top at ss. A load with its gate
+at the mid-window voltage stopped the ring from mid-window up at tt. Not
+taken, since each needs the swing floor of note 1.21 designed again.
+
+Attempt 3, taken: the search keeps the slower band of its last pair, whose
+count at mid-window is below the target, so every lock point lies below
+mid-window, where the curves are steep at every corner, and the band
+capacitors grow by 1.2 (54, 110 and 226 fF, switches 82, 166 and 338 fins)
+so that band 7 is below 3.0 GHz at mid-window at ff (2.77 GHz, and 2.66 GHz
+at the top; vco bench, ff). The rule is the same in pll_ctrl, in the
+model's band search, in the loop bench's fit and in the vco bench's lock
+points. At ff the lock points now lie at 0.38 to 0.43 V with 4.75 to
+13.9 GHz/V, and the model gives 3.31 to 7.39 MHz and at least 62.4 degrees
+(model bench, ff). At tt the bandwidth is 5.39 to 5.63 MHz and at ss 4.56
+to 5.04 MHz, with 71 and 72 degrees (model bench, tt and ss). The pump
+codes were kept: the N = 18 bandwidth at ff is the closest to a limit, at
+7.39 MHz against 8.
 
 1.28 Whole-core run aborts at ss with a 2 ps ceiling
 ----------------------------------------------------

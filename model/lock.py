@@ -78,11 +78,9 @@ def search_band(params, ratio):
         trial = code | (1 << bit)
         if count(curves[trial], vmid, ratio, fref) >= COUNT_WINDOW_CYCLES:
             code = trial
-    if code + 1 < BANDS:
-        here = abs(count(curves[code], vmid, ratio, fref) - COUNT_WINDOW_CYCLES)
-        slower = abs(count(curves[code + 1], vmid, ratio, fref) - COUNT_WINDOW_CYCLES)
-        if slower < here:
-            code += 1
+    # The slower band of the last pair, so the lock point lies below vmid
+    if code + 1 < BANDS and count(curves[code], vmid, ratio, fref) >= COUNT_WINDOW_CYCLES:
+        code += 1
     return code
 
 

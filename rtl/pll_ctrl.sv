@@ -271,7 +271,6 @@ module pll_ctrl (
     logic [7:0]  window_start, window_count;
     logic [1:0]  search_bit;
     logic        last_fast;
-    logic [7:0]  trial_count;
     logic [1:0]  hold_sel_reg;
     logic        hold_reg, en_reg;
     logic [3:0]  icp_reg;
@@ -282,7 +281,6 @@ module pll_ctrl (
     logic        window_end;
     logic        fast;
     logic        fail_search, fail_lock, fail_trim;
-    logic [7:0]  distance_trial, distance_window;
 
     assign window_count = div_binary - window_start;
     assign window_end   = counting && timer == 11'(WINDOW_CYCLES - 1);
@@ -294,13 +292,6 @@ module pll_ctrl (
     assign slip_next = slip_offset + $signed({1'b0, cycle_count[2:0]}) - 4'sd1;
     assign slip      = cycle_count > 8'd3 || slip_next >= 4'sd2 || slip_next <= -4'sd2;
 
-    function automatic logic [7:0] distance(input logic [7:0] count);
-        return (count >= 8'(TARGET_COUNT)) ? count - 8'(TARGET_COUNT) : 8'(TARGET_COUNT) - count;
-    endfunction
-
-    assign distance_trial  = distance(trial_count);
-    assign distance_window = distance(window_count);
-
     always_ff @(posedge ref_clk or negedge ref_rst_n)
         if (!ref_rst_n) begin
             state        <= S_IDLE;
@@ -309,7 +300,6 @@ module pll_ctrl (
             window_start <= '0;
             search_bit   <= '0;
             last_fast    <= 1'b0;
-            trial_count  <= '0;
             last_count   <= '0;
             band_reg     <= 3'd4;
             hold_sel_reg <= HOLD_MID;
@@ -365,7 +355,6 @@ module pll_ctrl (
                         counting    <= 1'b0;
                         timer       <= '0;
                         last_fast   <= fast;
-                        trial_count <= window_count;
                         last_count  <= window_count;
                         if (!fast)
                             band_reg[search_bit] <= 1'b0;
@@ -384,11 +373,12 @@ module pll_ctrl (
                         end
                     end
 
-                // The trial count belongs to the band on the other side of
-                // the neighbour window. Band 7 has no slower neighbour, so its
-                // window is taken at the slow end of the control window, and
-                // band 0 gets a second window at the fast end when it is still
-                // slow at vmid.
+                // Of the last pair the slower band is kept, whose count at vmid
+                // is below the target, so the loop locks below vmid where the
+                // tuning curve is steep at every corner. Band 7 has no slower
+                // neighbour, so its window is taken at the slow end of the
+                // control window, and band 0 gets a second window at the fast
+                // end when it is still slow at vmid.
                 S_NEIGHBOUR:
                     if (!counting) begin
                         if (timer == 11'(SETTLE_CYCLES - 1)) begin
@@ -410,8 +400,8 @@ module pll_ctrl (
                         end else begin
                             hold_sel_reg <= HOLD_MID;
                             state        <= S_RELEASE;
-                            if (hold_sel_reg == HOLD_MID && distance_trial < distance_window)
-                                band_reg <= last_fast ? band_reg - 3'd1 : band_reg + 3'd1;
+                            if (hold_sel_reg == HOLD_MID && !last_fast)
+                                band_reg <= band_reg + 3'd1;
                         end
                     end
 

@@ -531,16 +531,15 @@ proc loopparts::loop_part {codes {gain_span 0.02}} {
         lappend curves [list $frequency $middle_frequency $high_frequency]
     }
 
-    # Lock band: nearest the target at mid-window
+    # Lock band: the fastest band below the target at mid-window, as the
+    # logic's search keeps it
     set pairs {}
     set lock [dict create]
     foreach ratio $ratios {
         set target [expr {$ratio * $fref}]
-        set band 0
-        for {set trial 1} {$trial < 8} {incr trial} {
-            if {abs([lindex $curves $trial 1] - $target) < abs([lindex $curves $band 1] - $target)} {
-                set band $trial
-            }
+        set band 7
+        for {set trial 7} {$trial >= 0} {incr trial -1} {
+            if {[lindex $curves $trial 1] < $target} { set band $trial }
         }
         set curve {}
         foreach vctl $vctl_points frequency [lindex $curves $band] { lappend curve [list $vctl $frequency] }

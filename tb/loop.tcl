@@ -192,16 +192,15 @@ proc ring_frequencies {points {slow 0}} {
     return $result
 }
 
-# Band search: the band whose ring is nearest the target at mid-window
+# Band search: the fastest band that is below the target at mid-window, or
+# band 7 when every band is above it
 proc pick_band {target middle} {
     set points {}
     for {set band 0} {$band < 8} {incr band} { lappend points [list $band $middle] }
     set frequencies [ring_frequencies $points 1]
-    set best 0
-    for {set band 1} {$band < 8} {incr band} {
-        if {abs([lindex $frequencies $band] - $target) < abs([lindex $frequencies $best] - $target)} {
-            set best $band
-        }
+    set best 7
+    for {set band 7} {$band >= 0} {incr band -1} {
+        if {[lindex $frequencies $band] < $target} { set best $band }
     }
     return [list $best $frequencies]
 }

@@ -342,19 +342,25 @@ bench::main {
     bench::figure replica_error_mv [vco::replica_error replica.txt 0.10 $slow]
 
     # -----------------------------------------------------------------------
-    # Lock points: band nearest mid-window, then two close points for Kvco
+    # Lock points: the band whose crossing lies nearest below mid-window, as
+    # the logic's search keeps it (the slowest crossing above it when none
+    # lies below), then two close points for Kvco
     # -----------------------------------------------------------------------
     set groups [dict create]
     foreach ratio {12 14 16 18} {
         set target [expr {$ratio * 0.25}]
         set best {}
+        set above {}
         for {set band 0} {$band < 8} {incr band} {
             set vctl [vco::crossing [lindex $curves $band] $target]
             if {$vctl eq {}} continue
-            if {$best eq {} || abs($vctl - $middle) < abs([lindex $best 1] - $middle)} {
-                set best [list $band $vctl]
+            if {$vctl <= $middle} {
+                if {$best eq {} || $vctl > [lindex $best 1]} { set best [list $band $vctl] }
+            } elseif {$above eq {} || $vctl < [lindex $above 1]} {
+                set above [list $band $vctl]
             }
         }
+        if {$best eq {}} { set best $above }
         if {$best eq {}} { error "vco: no band holds [format %.2f $target] GHz" }
         lassign $best band vctl
         set points {}

@@ -44,16 +44,26 @@ def test_search_finds_lock_band(ratio):
     assert lock.search_band(params, ratio) == params["lock"][ratio]["band"]
 
 
-def test_search_takes_nearer_neighbour():
-    # Counts of 32 and 28 keep band 3, counts of 34 and 31 move to band 4
+def test_search_keeps_slower_band():
+    # Band 3 counts 32 and band 4 counts 28, so band 4 is kept
     params = load(TT)
     target = 12 * 250e6
     speeds = [1.5, 1.35, 1.2, 1.02, 0.9, 0.85, 0.75, 0.65]
     params["tuning"]["f_hz"] = [[target * speed] * 4 for speed in speeds]
-    assert lock.search_band(params, 12) == 3
-    speeds[3], speeds[4] = 1.09, 0.98
-    params["tuning"]["f_hz"] = [[target * speed] * 4 for speed in speeds]
     assert lock.search_band(params, 12) == 4
+    # Band 3 counts 31, so it is the slower band of the pair
+    speeds[3], speeds[4] = 0.98, 0.9
+    params["tuning"]["f_hz"] = [[target * speed] * 4 for speed in speeds]
+    assert lock.search_band(params, 12) == 3
+
+
+def test_search_ends_at_either_end():
+    params = load(TT)
+    target = 12 * 250e6
+    params["tuning"]["f_hz"] = [[target * (1.6 - 0.05 * band)] * 4 for band in range(8)]
+    assert lock.search_band(params, 12) == 7
+    params["tuning"]["f_hz"] = [[target * (0.95 - 0.05 * band)] * 4 for band in range(8)]
+    assert lock.search_band(params, 12) == 0
 
 
 def test_acquisition_settles_at_lock_point():

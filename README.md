@@ -128,7 +128,7 @@ bench runs in two parts instead:
 
 1. Fit. Short transistor runs of the ring with every load it has in the
    PLL (eight clkbufs driving INVx8 and 15 fF, four d2s with their div2) and
-   the bias block choose the band whose ring is nearest 4.5 GHz at mid-window,
+   the bias block choose the band that the logic's search keeps for 4.5 GHz,
    measure the tuning curve around it and the divider's delay, and refine the
    lock point with a run there.
 2. Settling run. The pump, detector, filter, hold switch and bias are
@@ -211,7 +211,10 @@ window's ends (hold_sel), lock and loss-of-lock detection, the reference-loss
 detector, the chopped duty trim, the ready output and the APB registers. A
 cycle slip is called only when the running difference between the div_clk
 and ref_clk counts moves by two or more, because in lock the Gray count
-changes right at the sampling edge. ready rises when all eight phases are
-trimmed, and the PHY must wait for it. The logic bench (`make logic`) runs 13
+changes right at the sampling edge. Of the last two bands counted, the
+search keeps the slower one, whose count at vmid is below the target, so
+every lock point lies below vmid, where the tuning curves are steep at
+every corner (Quavel design failures, note 1.27). ready rises when all
+eight phases are trimmed, and the PHY must wait for it. The logic bench (`make logic`) runs 13
 cocotb scenarios around a phase-domain plant fed by
 tests/cases/model_params_tt.json, and an Icarus reset test.
