@@ -199,7 +199,7 @@ with the fix and the run that covers it.
        resistor's noise through Kv/s/(1+L) gives 1.9 ps at N = 18 and
        125 °C against a 1.0 ps budget.
      - serious
-     - A fixed-bias load (170 fins, gate vfix from the replica bias) beside each symmetric load. Kvco at the lock points is 6.5 to 8.9 GHz/V at tt. Filter 1.1 kOhm, 160 pF, 2.5 pF with pump codes 10, 10, 10, 12, sized from the measured Kvco. The resistor term is 0.80 ps at tt.
+     - A fixed-bias load (170 fins, gate vfix from the replica bias) beside each symmetric load. Kvco at the lock points was 6.5 to 8.9 GHz/V at tt, and is 8.1 to 10.3 GHz/V since the band search keeps the slower band (note 1.27). Filter 1.1 kOhm, 160 pF, 2.5 pF with pump codes 10, 10, 10, 12, sized from the measured Kvco. The resistor term is 0.84 ps at tt (model bench, tt).
      - vco bench Kvco at the lock points; model bench bandwidth, margin and jitter at tt, ss and ff. At ff N = 12 locked past the window's top and missed bandwidth and margin until the band search kept the slower band and the band capacitors grew by 1.2 (note 1.27). The fixed load stalled the ring at the slow end at ss until the swing floor of note 1.21.
    * - L3
      - The vco bench aborted at ss (transient operating point) and at ff
