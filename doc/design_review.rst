@@ -192,8 +192,8 @@ with the fix and the run that covers it.
        (vco bench, tt). At a figure of merit of -155 to -160 dB the ring
        alone gives 3.3 to 5.9 ps of the 4 ps jitter limit.
      - serious
-     - Ring and replica devices and the fixed and band capacitors scaled 34 times, to 5.45 mW at the N = 18 lock point. The oscillator term is still 3.57 ps at tt against its 1.2 ps budget (failures note 1.22).
-     - model bench jitter row with each source's share: 3.73, 2.63 and 3.60 ps at tt, ss and ff.
+     - Ring and replica devices and the fixed and band capacitors scaled 34 times, to 5.45 mW at the N = 18 lock point (6.14 mW since the wider bands of note 1.27). The oscillator term is still 3.18 ps at tt against its 1.2 ps budget (failures note 1.22).
+     - model bench jitter row with each source's share: 3.39, 2.62 and 2.56 ps at tt, ss and ff (second CI run of 22 December).
    * - L2
      - Kvco stayed at 14 to 20 GHz/V, and the filter moved to 1.0 kOhm. The
        resistor's noise through Kv/s/(1+L) gives 1.9 ps at N = 18 and
@@ -249,7 +249,7 @@ with the fix and the run that covers it.
        matrix inside a PFD device.
      - serious
      - Same cause as L3 (note 1.11). The singular matrix came from the start state holding the window latch against its input (note 1.20).
-     - loop bench at tt with cwire = 0.30 fF: lock error 2.13 ps, count error 0 (first ring), and 10.16 ps, count error 0 and 12.0% agreement on the resized ring with the swing floor.
+     - loop bench at tt with cwire = 0.30 fF: lock error 2.13 ps, count error 0 (first ring), 10.16 ps, count error 0 and 12.0% agreement on the resized ring with the swing floor, and 6.28 ps, count error 0 and 5.7% since the wider bands and search of failures note 1.27 (signoff sim).
    * - W1
      - The twelve-cycle transistor run never settles, and its preset comes
        from the behavioural fit, so a comparison from presets fails a good
@@ -272,4 +272,4 @@ with the fix and the run that covers it.
      - serious
      - The model-moving fault is a circuit slip, one binary leg of the cp
        cell drawn at a quarter of its fins. The pump code sits mid-range.
-     - fault cp_leg_quarter on loop_bandwidth: 7.2 MHz clean and 1.9 MHz patched at tt, every ratio at code 8, first ring (model bench on copies).
+     - fault cp_leg_quarter on loop_bandwidth: 7.2 MHz clean and 1.9 MHz patched at tt, every ratio at code 8, first ring (model bench on copies). On the present loop the patched copy gives 1.62 to 2.30 MHz at tt, ss and ff, every corner outside the row (second CI run of 22 December).

@@ -265,6 +265,9 @@ Filtering vbn and the reference current is the next step. On the present
 ring with the swing floor the oscillator term is 3.57 ps of 3.73 ps at tt,
 2.27 of 2.63 ps at ss and 3.50 of 3.60 ps at ff (model bench, CI run of 22
 December), so the jitter row holds but the term stays above its budget.
+With the wider bands and the search of note 1.27 it is 3.18 of 3.39 ps at
+tt, 2.26 of 2.62 ps at ss and 2.32 of 2.56 ps at ff (model bench, second CI
+run of 22 December).
 
 1.23 Model against the whole-core run
 -------------------------------------

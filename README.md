@@ -48,48 +48,50 @@ at that corner.
 
 | Figure | tt | ss | ff | Limit | Bench | Netlist |
 |--------|----|----|----|-------|-------|---------|
-| Lowest band at the window's slow end (GHz) | 1.853 | 1.383 | 2.990 | at most 3.0 | vco | schematic |
-| Highest band at the window's fast end (GHz) | 7.300 | 5.118 | 11.65 | at least 4.5 | vco | schematic |
-| Least overlap of adjacent bands (%) | 70.5 | 66.6 | 71.5 | at least 10 | vco | schematic |
-| Kvco at the lock points, N = 12, 14, 16, 18 (GHz/V) | 6.44, 7.78, 8.81, 8.84 | 6.02, 6.82, 6.92, 8.53 | 1.45, 4.68, 6.40, 7.57 | | model | schematic |
+| Lowest band at the window's slow end (GHz) | 1.644 | 1.224 | 2.657 | at most 3.0 | vco | schematic |
+| Highest band at the window's fast end (GHz) | 7.263 | 5.097 | 11.58 | at least 4.5 | vco | schematic |
+| Least overlap of adjacent bands (%) | 64.9 | 60.1 | 66.1 | at least 10 | vco | schematic |
+| Kvco at the lock points, N = 12, 14, 16, 18 (GHz/V) | 7.75, 9.03, 9.89, 9.71 | 6.45, 7.16, 8.89, 8.53 | 5.69, 4.75, 5.91, 12.18 | | model | schematic |
 | Pump current at codes 10 and 12 (uA) | 50.1, 60.0 | 42.9, 51.4 | 65.1, 78.1 | | model | schematic |
-| Ring and replica power at the N = 18 lock point (mW) | 5.45 | 5.89 | 9.57 | | vco | schematic |
-| Ring at the pump's lower limit, divided exactly by 18 (GHz) | 11.47, yes | 7.52, yes | 18.19, yes | | vco | schematic |
-| Ring at the pump's upper limit (GHz) | 1.800 | 1.210 | 3.013 | | vco | schematic |
+| Ring and replica power at the N = 18 lock point (mW) | 6.14 | 5.95 | 12.04 | | vco | schematic |
+| Ring at the pump's lower limit, divided exactly by 18 (GHz) | 11.42, yes | 7.49, yes | 18.09, yes | | vco | schematic |
+| Ring at the pump's upper limit (GHz) | 1.597 | 1.071 | 2.678 | | vco | schematic |
 | Replica regulation error, 0.10 V to vdd - 0.05 V (mV) | 115.5 | 123.5 | 114.6 | | vco | schematic |
-| Loop bandwidth, worst over N (MHz) | 5.14 | 3.88 | 1.49 | 2.5 to 8 | model | model |
-| Phase margin, worst over N (deg) | 71.0 | 72.1 | 44.5 | at least 55 | model | model |
-| Jitter at 4.5 GHz, 10 kHz to 100 MHz, estimate (ps) | 3.73 | 2.63 | 3.60 | at most 4 | model | model |
-| Oscillator, resistor, pump shares, estimate (ps) | 3.57, 0.80, 0.76 | 2.27, 0.99, 0.86 | 3.50, 0.56, 0.64 | | model | model |
-| Free-running L(1 MHz) at 4.5 GHz, estimate (dBc/Hz) | -76.9 | -81.2 | -78.3 | | model | model |
-| Ring figure of merit at 1 MHz, estimate (dB) | -142.6 | -146.5 | -141.5 | | model | model |
-| Lock time from start-up, worst over N (us) | 1.56 | 1.79 | 2.99 | at most 3 | model | model |
-| Reference spur (dBc) | -81.5 | -80.6 | -84.1 | at most -35 (stretch) | model | model |
-| Phase error held, settling run (ps) | 8.88 | 8.11 | 2.00 | at most 15 | loop | schematic, ring behavioural |
+| Loop bandwidth, worst over N (MHz) | 5.63 | 5.04 | 7.39 | 2.5 to 8 | model | model |
+| Phase margin, worst over N (deg) | 71.2 | 72.1 | 62.4 | at least 55 | model | model |
+| Jitter at 4.5 GHz, 10 kHz to 100 MHz, estimate (ps) | 3.39 | 2.62 | 2.56 | at most 4 | model | model |
+| Oscillator, resistor, pump shares, estimate (ps) | 3.18, 0.84, 0.80 | 2.26, 0.99, 0.86 | 2.32, 0.73, 0.79 | | model | model |
+| Free-running L(1 MHz) at 4.5 GHz, estimate (dBc/Hz) | -77.4 | -81.2 | -78.7 | | model | model |
+| Ring figure of merit at 1 MHz, estimate (dB) | -142.6 | -146.5 | -141.0 | | model | model |
+| Lock time from start-up, worst over N (us) | 1.54 | 1.95 | 1.97 | at most 3 | model | model |
+| Reference spur (dBc) | -81.0 | -80.3 | -81.4 | at most -35 (stretch) | model | model |
+| Phase error held, settling run (ps) | 5.06 | 10.81 | 1.39 | at most 15 | loop | schematic, ring behavioural |
 | Output cycles over 10 reference cycles less 10 N | 0 | 0 | 0 | 0 | loop | schematic, whole core |
-| Model against the loop's step responses (%) | 11.8 | 8.6 | 3.7 | at most 20 | loop | model and schematic |
+| Model against the loop's step responses (%) | 6.9 | 14.9 | 2.1 | at most 20 | loop | model and schematic |
 | Logic bench scenarios, failures | 13, 0 | | | at least 6, 0 | logic | RTL |
 | Outputs unknown after reset | 0 | | | 0 | logic | RTL |
 | Hold settling from power-up (ns) | | 15.3 | | | hold | schematic |
 | Hold leakage into vctl (nA) | | 4.65 | | | hold | schematic |
 
-Every figure above except the hold rows comes from the CI run of
+Every figure above except the hold rows comes from the second CI run of
 22 December on a clean clone (`signoff run`, schematic netlists), and the
-vco and model figures agree with the `signoff sim` runs made while the ring
-was changed. The hold rows come from an earlier run of the hold bench, which
-CI does not run. With the wire loads doubled (`--at cwire=0.3e-15`) the loop
-bench at tt holds 10.16 ps with a count error of 0, and the model agrees
-with its step responses within 12.0%. The figure of merit is
+vco, model and loop figures equal those of the `signoff sim` runs made while
+the band search was changed. The hold rows come from an earlier run of the
+hold bench, which CI does not run. With the wire loads doubled
+(`--at cwire=0.3e-15`) the loop bench at tt holds 6.28 ps with a count
+error of 0, and the model agrees with its step responses within
+5.7% (loop bench, tt, `signoff sim`). The figure of merit is
 L(1 MHz) - 20 log(4.5 GHz / 1 MHz) + 10 log(P / 1 mW), with L the model's
 free-running estimate and P the ring's power above.
 
 The loop (R = 1.1 kOhm, C1 = 160 pF, C2 = 2.5 pF, pump codes 10, 10, 10 and
 12 in rtl/pump_codes.svh) was sized from the measured Kvco. At ff the tuning
-curves are nearly flat over the upper half of the window, and N = 12 locks
-in band 7 just past the window's top, where Kvco is 1.45 GHz/V, so
-bandwidth and phase margin miss there (Quavel design failures, note 1.27).
-The oscillator term of the jitter is 3.57 ps at tt against the 1.2 ps that
-the plan gave it, and the row holds with 0.27 ps of margin (note 1.22).
+curves are nearly flat over the upper half of the window, so the band
+search keeps the slower band of its last pair and every lock point lies
+below mid-window (Quavel design failures, note 1.27). The N = 18 bandwidth
+at ff, 7.39 MHz against 8, is the figure closest to its limit. The
+oscillator term of the jitter is 3.18 ps at tt against the 1.2 ps that the
+plan gave it, and the row holds with 0.61 ps of margin (note 1.22).
 signoff/pending lists every open row with its figures.
 
 ### 2.1 First loop
@@ -186,7 +188,8 @@ cores of this machine the vco bench took 22 to 25 minutes a corner, the
 model bench 18 to 22, and the loop bench 24 minutes at ff and about an hour
 at tt and ss, where its whole-core run is the longest single simulation. The
 bench limits in signoff/quavel.toml (40 minutes for vco and model, 90 for
-loop) leave room for that load. The whole run took 71 minutes.
+loop) leave room for that load. The whole run took 71 minutes, and the
+second run of that day 66 minutes.
 
 Other targets: `make vco` (tuning curves and `doc/tuning_curves.png`),
 `make blocks` (the divider, pfdcp and clkbuf design benches, which no row
