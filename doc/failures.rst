@@ -365,6 +365,17 @@ to 5.04 MHz, with 71 and 72 degrees (model bench, tt and ss). The pump
 codes were kept: the N = 18 bandwidth at ff is the closest to a limit, at
 7.39 MHz against 8.
 
+Because the lock points now sit below mid-window, Kvco at the tt lock points
+rose from 6.5 to 8.9 GHz/V to 8.1 to 10.3 GHz/V (vco bench, tt), above the
+6 to 8 GHz/V that the plan aims at. The resistor's jitter term rose from
+0.80 to 0.84 ps at tt and the jitter row holds at 3.39 ps (model bench, tt).
+The ring and replica power at the N = 18 lock point went from 5.45 to
+6.14 mW at tt and from 9.57 to 12.04 mW at ff (vco bench, tt and ff), where
+that lock point moved to 0.38 V. The Tcl form of the rule is written twice,
+in loopparts::loop_part and in the loop bench's pick_band, with no unit test
+of its own; the logic bench and the model's tests cover the RTL and Python
+forms.
+
 1.28 Whole-core run aborts at ss with a 2 ps ceiling
 ----------------------------------------------------
 
