@@ -8,7 +8,7 @@ PYTHON  ?= python3
 SIM     := signoff sim $(CONFIG)
 RUNS    := build/signoff/quavel.sim
 
-.PHONY: all netlist lock vco blocks model plots unit logic test clean
+.PHONY: all netlist lock vco blocks model unit logic wires crossings test clean
 
 all: netlist
 
@@ -44,6 +44,14 @@ unit:
 # RTL bench of pll_ctrl: closed-loop scenarios and the reset test
 logic:
 	$(SIM) logic --corner $(CORNER)
+
+# Every row's bench with doubled wire loads, against the figures of the last make test
+wires: netlist
+	tclsh scripts/sweep.tcl wires 2
+
+# Each block's shortest bench at the crossings of the specification's ranges
+crossings: netlist
+	tclsh scripts/sweep.tcl crossings 2
 
 # Whole check: build from source, sign off every configuration, show what is open
 test: unit netlist

@@ -135,7 +135,10 @@ against the circuits where they exist, with the shortest run that shows it.
        measures 60.0 ps at tt, 82.0 ps at ss and 45.8 ps at ff, so the old
        definition would have failed at every corner.
      - pfdcp block bench at tt, ss and ff: win_at_zero = 1 and
-       win_at_100ps = 0. A sweep of the window's threshold is not built yet.
+       win_at_100ps = 0. The threshold sweep is built: win falls at 47.5
+       and 59.5 ps at tt, 65.5 and 79.5 ps at ss and 35.5 and 44.5 ps at
+       ff (div late and early), so it follows the chain's delay and is not
+       near 60 ps at ss and ff (failures note 1.36, open).
    * - S3
      - During acquisition Icp·R can pull vctl below the window's fast end,
        where the ring runs faster than the dividers were checked for. If they
@@ -174,8 +177,7 @@ against the circuits where they exist, with the shortest run that shows it.
 The first closed loop was read from its netlists, bench decks and logs at
 tt, ss and ff, and from the open-loop expression with the landed values. A
 second reading of the plan of work after that loop found five faults between
-the parts (W1 to W5); W1, W2 and W4 are answered here, W3 and W5 belong to
-the duty bench, which is not built yet. The table below keeps each finding
+the parts (W1 to W5); W3 and W5 belong to the duty bench. The table below keeps each finding
 with the fix and the run that covers it.
 
 .. list-table::
@@ -192,14 +194,14 @@ with the fix and the run that covers it.
        (vco bench, tt). At a figure of merit of -155 to -160 dB the ring
        alone gives 3.3 to 5.9 ps of the 4 ps jitter limit.
      - serious
-     - Ring and replica devices and the fixed and band capacitors scaled 34 times, to 5.45 mW at the N = 18 lock point (6.14 mW since the wider bands of note 1.27). The oscillator term is still 3.18 ps at tt against its 1.2 ps budget (failures note 1.22).
-     - model bench jitter row with each source's share: 3.39, 2.62 and 2.56 ps at tt, ss and ff (second CI run of 22 December).
+     - Ring and replica devices and the fixed and band capacitors scaled 34 times, to 5.45 mW at the N = 18 lock point (6.14 mW since the wider bands of note 1.27, 8.47 mW since the smaller capacitors of note 1.31). The oscillator term is 2.19 ps at tt and 2.94 ps at ff against its 1.2 ps budget (failures note 1.22).
+     - model bench jitter row with each source's share: 2.44, 2.89 and 3.04 ps at tt, ss and ff (CI run of 23 December).
    * - L2
      - Kvco stayed at 14 to 20 GHz/V, and the filter moved to 1.0 kOhm. The
        resistor's noise through Kv/s/(1+L) gives 1.9 ps at N = 18 and
        125 °C against a 1.0 ps budget.
      - serious
-     - A fixed-bias load (170 fins, gate vfix from the replica bias) beside each symmetric load. Kvco at the lock points was 6.5 to 8.9 GHz/V at tt, and is 8.1 to 10.3 GHz/V since the band search keeps the slower band (note 1.27). Filter 1.1 kOhm, 160 pF, 2.5 pF with pump codes 10, 10, 10, 12, sized from the measured Kvco. The resistor term is 0.84 ps at tt (model bench, tt).
+     - A fixed-bias load (170 fins, gate vfix from the replica bias) beside each symmetric load. Kvco at the lock points was 6.5 to 8.9 GHz/V at tt, 8.1 to 10.3 GHz/V once the band search kept the slower band (note 1.27), and is 6.9 to 12.4 GHz/V since the smaller ring capacitors of note 1.31. Filter 1.1 kOhm, 160 pF, 2.5 pF with pump codes 10, 10, 10, 12, sized from the measured Kvco. The resistor term is 0.98 ps at tt (model bench, tt, CI run of 23 December).
      - vco bench Kvco at the lock points; model bench bandwidth, margin and jitter at tt, ss and ff. At ff N = 12 locked past the window's top and missed bandwidth and margin until the band search kept the slower band and the band capacitors grew by 1.2 (note 1.27). The fixed load stalled the ring at the slow end at ss until the swing floor of note 1.21.
    * - L3
      - The vco bench aborted at ss (transient operating point) and at ff
@@ -273,3 +275,32 @@ with the fix and the run that covers it.
      - The model-moving fault is a circuit slip, one binary leg of the cp
        cell drawn at a quarter of its fins. The pump code sits mid-range.
      - fault cp_leg_quarter on loop_bandwidth: 7.2 MHz clean and 1.9 MHz patched at tt, every ratio at code 8, first ring (model bench on copies). On the present loop the patched copy gives 1.62 to 2.30 MHz at tt, ss and ff, every corner outside the row (second CI run of 22 December).
+   * - W3
+     - No row checked the duty detector's sign: a bench that applied its own
+       sign to each decision would pass a swapped comparator input or a
+       wrong dsel decode, and the trim would run to its range end in the
+       chip.
+     - serious
+     - The duty bench reads every decision from the transistor detector's
+       dout at that code and dsel, and the project row duty_decisions
+       allows none that disagrees with the measured duty. Its first deck
+       found such a fault: the detector swapped dout back with chop, so
+       every chopped decision would tie (note 1.37). dout now inverts with
+       chop.
+     - duty bench, every corner. On the buffer before note 1.30 it ran at
+       tt with 45 disagreeing decisions. On the present detector (note
+       1.38) and bench (note 1.39) it gives 16 at tt, 32 at ss and 15 at
+       ff. Every one reads a phase at 50.19 to 52.17% crossing duty as not
+       above, inside the detector's edge-shape gap plus its comparator
+       offset, so none points to a swapped sign or decode (duty bench at
+       tt, ss and ff in the local CI run of 23 December; pending).
+   * - W5
+     - Phase spacing was judged only before trim, while a trim of five
+       codes moves a rising edge by about 6.7 ps.
+     - serious
+     - The duty bench prints the spacing of the eight phases at their final
+       codes, held to 3 ps by the project row spacing_after_trim.
+     - duty bench, every corner: 11.91 ps at tt on the buffer before note
+       1.30; 1.018 ps at tt, 0.783 ps at ss and 1.164 ps at ff on the
+       present detector and bench (duty bench in the local CI run of
+       23 December, note 1.39).

@@ -85,6 +85,14 @@ buffers stop at the window's top (0.585 V, 0.15 V of swing) at the middle
 code 16 as well, in every band, while the ring runs at 0.15 V (model bench,
 ff), so the ring runs that fit the model now read the ring's own nodes.
 
+On the buffer of note 1.30 every code toggles at 4.5 GHz at ss (42.0 to
+60.74%, clkbuf bench, ss). At 3.0 GHz with 0.15 V of swing at the window's
+top the low codes now toggle (36.79% at code 0), and codes 29 to 31 stop
+after 81.01% at code 28 (clkbuf bench, ss). The trim runs only in lock,
+where every lock point lies below mid-window (note 1.27) and the swing is
+larger, but the case stays open on the pending list. The bench was not run
+at tt and ff on this buffer.
+
 1.9 Loop filter sized for the planned gain
 ------------------------------------------
 
@@ -390,3 +398,294 @@ whole 1 ps run. At tt and ff the 2 ps runs take 31800 to 35500 points, close
 to one a step. The bench therefore runs the core with 1 ps at ss and 2 ps
 elsewhere, where 1 ps is the second try after an abort. The cause inside the
 model's Newton iteration was not found.
+
+1.29 Loop bench at a pump code the product does not use
+--------------------------------------------------------
+
+The loop bench kept the fixed pump code 6 (30 uA) of note 1.10 after the
+code table moved to 10, 10, 10 and 12, so its transistor runs judged a loop
+at half the product's N = 18 current. The mismatch showed when the power
+bench took its code from the table. The loop bench now reads the code for
+N = 18 from the table. At code 12 it gives 6.34 ps held, a count error of 0
+and 7.2% model agreement (loop bench, tt, `signoff sim` on the commit that
+made the change), against 5.06 ps and 6.9% at code 6.
+
+1.30 Phase spacing set by buffer mismatch at ss
+-----------------------------------------------
+
+With five mismatch seeds the first phases bench gave 5.29, 7.51, 8.84, 28.86
+and 14.97 ps against the 3 ps row (phases bench, ss). The ring's own share
+stayed at or below 0.45 ps. Private decks that kept offsets on one group of
+buffer devices at a time gave 2.1 to 5.3 ps from the buffer's own bias
+reference (1- and 2-fin devices), 4.1 to 8.3 ps from the push and trim
+legs, and 1.7 to 5.0 ps from the pair, mirror and tail. The trim moves the
+rising edge from 65 to 41 ps over its 32 codes at ss, so any current error
+on the mirror node turns straight into time. Seed 4 is the worst seed every time,
+because its ring is 11% fast at the nominal vctl and so locks at 0.42 V,
+where the swing and the slope at the crossing are smallest.
+
+Three attempts were recorded: the bias chain eight times wider (19.39 ps),
+every device four times wider with a doubled output inverter (4.42 ps), and
+the pair, mirror and tail wider again (2.45 ps, but with a narrower trim
+range and code 16 off centre). The buffer as built takes attempt 3 with the
+trim legs, switches and push mirror 1.5 times wider, which restores the trim
+range (41.9% to 59.2% at tt) and gives 1.08, 1.83, 1.58, 2.58 and 1.77 ps
+(phases bench, ss). Each buffer now draws 1.07 mW at tt against 0.163 mW,
+and presents 1.09 fF to its ring node against 0.18 fF, which slows the ring
+by about 2% at ss. About 40% of the buffer current is its own bias
+reference, so a shared buffer bias from the bias block would save most of
+it. That change is not made.
+
+1.31 Band 0 short of 4.5 GHz at ss and -40 C
+--------------------------------------------
+
+At the slow and cold crossing (ss, -40 C, 0.665 V) the fastest band reached
+4.311 GHz at the window's fast end, short of 4.5 GHz (vco bench, crossing
+run). At 0.665 V the ring is slower cold than hot, and its range narrows
+from 5.10 GHz at 125 C. The room to move is small, because band 7 must stay
+below 3.0 GHz at mid-window at ff (note 1.27), and it stood at 2.77 GHz.
+Every ring capacitor was made 10% smaller (138 fF fixed, bands 50, 101 and
+208 fF), which speeds the whole ring by about 8.5% with the new buffer load
+of note 1.30. Band 0 now reaches 4.596 GHz at ss and -40 C, the lowest band
+ends at 2.809 GHz at ff, and the least overlap is 18.2% at ss and -40 C
+(vco bench, ss at -40 C and ff, on the branch before it was merged).
+
+The lock points moved with the curves. With the pump codes kept, the model
+gives 5.05 to 7.14 MHz and 70.5 degrees at tt, 4.80 to 5.14 MHz and 71.9
+degrees at ss, and 3.37 to 6.12 MHz and 62.7 degrees at ff, with jitter of
+2.54, 2.94 and 3.08 ps (model bench at each corner, same branch). N = 18 now
+locks in band 2 at tt with 12.4 GHz/V. A code of 11 for N = 18 would centre
+its bandwidth, but with it the logic bench's slip_rule scenario failed: two
+extra div_clk counts were not called a slip within 12 cycles (logic bench,
+tt). The cause was not found, so the code stays at 12 and the case is on
+the pending list.
+
+The change has two costs, both measured in the CI run of 23 December. The
+phases bench's nominal lock point at ss moved from 0.355 to 0.396 V and
+seed 4's to 0.477 V, near the window's top, where the swing is smallest, so
+the phase spacing rose from 2.58 to 4.458 ps and the row is on the pending
+list again (phases bench, ss). And the N = 18 lock point at tt moved to
+band 2 at 0.363 V, so the ring and replica there draw 8.47 mW against 6.14
+(vco bench, tt), and the core 17.58 mW against the 20 mW row (power bench,
+tt).
+
+1.32 Hold level off by 5 mV at ff, 125 C and 0.665 V (open)
+-----------------------------------------------------------
+
+At the fast and hot crossing with low supply the hold bench stopped with its
+level still 5.0 mV above the slow reference at the end of its 60 ns dwell,
+and 5.0 mV above vmid on the last dwell (hold bench, crossing run). The
+error settles within 10 ns to 3 to 5 mV and then creeps, which points at
+the amplifier's finite gain against the hot leakage and the fixed sink,
+not at its speed. 5 mV is the bench's own band. Held 5 mV off, the ring
+runs about 1% off its mid-window frequency during the band search, against
+band steps of 10 to 18%. One attempt was recorded: the output source at 72 fins instead of 256, so
+that its gate sits nearer the mirror's level at the sink's current, stopped
+the power-up settling inside the band at the crossing and the slow dwell at
+tt (hold bench, ff at 125 C and 0.665 V, and tt, on a copy). The amplifier
+is not changed and the case is on the pending list.
+
+1.33 Static phase error with seeds at ss
+----------------------------------------
+
+The first pfdcp run with five seeds gave 24.27 ps at ss (seed 4, 0.30 V)
+against 15 ps, and without mismatch the offset was already 4 to 7 ps at the
+window's fast end (pfdcp bench, ss). Private decks showed two causes. The
+pump sources run near weak inversion at 5 uA a unit, so the one-unit
+replica and the legs differ by about 10% in current, and the 82 ps reset
+overlap turns that into picoseconds; with offsets on the sources alone,
+seed 2 read 17.1 of its 18.4 ps. And the dn output switch turned on one
+inverter after its dummy switch turned off, so the source node charged in
+the gap and emptied into the filter at every pulse.
+
+Attempt 1, replica source and sink at four units, gave 15.92 ps. Attempt 2,
+with the dummy p switches driven one inverter after dnb, brought the
+nominal offset to -0.6 to 1.7 ps and the worst seed to 15.52 ps. Attempt 3,
+taken: the n sources, their diode and tails at 180 nm and the p sources at
+120 nm, which gives 10.72 ps (pfdcp bench, ss; all sources at 180 nm gave
+10.43 ps but a 4.4% DC match at the window top). The pump current at codes
+10 and 12 falls by 1.4 to 2.6% (49.3 and 59.2 uA at tt, private DC decks),
+the top of the compliance by 30 mV, and the worst DC match is 1.42%.
+
+1.34 Ring leakage from an oscillating operating point at ff
+-----------------------------------------------------------
+
+At ff the operating point of the ring at 0.30 V failed gmin and source
+stepping, and ngspice fell back to a pseudo-transient operating point that
+leaves the ring running. Its capacitive current read as -47 to +34 nA of
+leakage into vctl (pfdcp bench, ff). The bench now sweeps vctl with rshunt
+and subtracts the shunt's current, which gives 0.06 to 0.56 nA, and a log
+that shows a pseudo-transient operating point fails the bench.
+
+1.35 A reset without its delay leaves no dead zone
+--------------------------------------------------
+
+The planted fault takes the four long-gate inverters out of the reset path.
+Up and dn still last 27.2 ps at tt, 36.9 ps at ss and 21.1 ps at ff, long
+enough for the pump, so the gain within 5 ps of zero against 40 ps stays at
+0.95, 0.94 and 0.92 (0.97, 0.93 and 0.89 without the fault), and the static
+phase error at ss falls to 7.2 ps. Neither the static phase error nor a gain
+row catches it. The project row reset_pulse holds the detector bench's
+pulse to the plan's 40 ps, and misses at all three corners with the fault
+(detector bench, on a patched copy).
+
+1.36 Lock window threshold follows the corner (open)
+----------------------------------------------------
+
+win falls at 47.5 and 59.5 ps at tt, 65.5 and 79.5 ps at ss and 35.5 and
+44.5 ps at ff, with div late and early (pfdcp bench). The threshold follows
+the window chain's gate delay, and the early side sits 9 to 14 ps higher.
+At ff a loop held 36 ps off would already read as out of the window. The
+chain is not changed yet.
+
+1.37 Duty trim on the transistor detector
+-----------------------------------------
+
+The duty bench trims each phase by the successive approximation of
+pll_ctrl, with every decision read from the transistor detector at that
+code and dsel. Its first deck showed that the detector swapped its output
+back with chop, so dout had the same sense in both chop states, while
+pll_ctrl counts !dout in the chopped half, so every decision would tie and
+every code would run to 31 (review W3). dout now comes from qb and inverts
+with chop.
+
+On the buffer before note 1.30 the bench then ran at tt and missed all three
+of its rows: the worst phase ended at 41.32%, 45 decisions disagreed with
+the measured duty, and the spacing at the final codes was 11.91 ps (duty
+bench, tt, on the branch before the merge). With mismatch the duty at code
+16 spread from 32.1 to 57.5%, far beyond the trim range. The 45 decisions
+are not sign or decode faults: in each, the detector's mean at the selected
+phase reads 1 to 2% below the crossing duty, because it measures the mean
+voltage and the selection tree adds about -0.5%. Two more faults were found
+and are open: the detector's averaging poles are 500 kOhm and 4 pF (about
+2 us) where pll_ctrl waits 16 ns before it samples, and a tie keeps the
+bit, so the trim settles about one detector offset high.
+
+A trim unit of a sixth of the reference (with a tail of 96 fins) made every
+code toggle at both ends of the window at tt and ss, but cut the range at
+the fast end to 47.6 to 54.6%, so it was not taken; the buffer of note 1.30
+was kept. On that buffer the bench stopped at tt, because the detector's
+trip sweep found 3 level changes instead of 1 (duty bench, tt). Note 1.38
+gives the cause and the detector that replaced it.
+
+1.38 Duty detector decisions (open)
+-----------------------------------
+
+The trip sweep of note 1.37 was not monotonic because the detector's NAND
+hold latch hung directly on the comparator's outputs. A short run starts
+it metastable (q and qb at 0.33 V), and it resolves during the
+comparator's common-mode dip and kicks back into the decision, so seed 4
+read 0, 1, 0, 1 from 2 to 6 mV (private deck on the duty bench's seed 4).
+Each comparator output now drives a small skewed inverter, and a NOR latch
+that holds while the comparator resets follows them. The sweep is then
+monotonic at every seed.
+
+Two more causes of error were found on the same private decks. The
+comparator's kickback on its inputs recovered through the two 1-fin chop
+switches in its path, which differ by mismatch and change with chop, so
+1 to 7 mV of the offset did not cancel. 10 fF on each comparator input holds
+it (residual 0 to 1 mV, seeds 3 and 5), and the input pair is 16 fins, so
+the offsets fell to 1 to 7.5 mV (0.14 to 1.1% of duty, duty bench, tt). The
+averaging poles were 2 us where pll_ctrl waited 16 ns, so every decision
+saw the average of earlier codes. The poles are now 100 ns each and
+pll_ctrl waits 256 reference cycles (1 us) after every code. The logic
+bench's plant now carries the same two poles.
+
+A tie in the chopped majority kept the bit, so the trim settled a whole
+comparator offset high. pll_ctrl now runs two successive approximations on
+each phase, the first with chop low and the second with chop high, each
+stopping one offset to its side of 50%, and keeps the mean of the two
+codes. A pass that ends at code 0 or 31 sets cal_fail. The trim takes 8
+phases, 2 passes, 5 decisions and 320 cycles each, about 102 us after lock.
+
+The detector first averaged after its 1-fin selection tree. There the mean
+read 0.24 to 2.2% (median 1.0%) below the duty measured at vdd/2 crossings
+over the 400 decisions at tt, and 1.09 to 3.08% (median 1.75%) at ss, where
+the worst phase ended at 52.44% against the 52% limit (duty bench, ss, on
+commit bdde3f5). The buffer output's edge shape gave 0.43 to 0.53% of the
+gap at tt (output mean against crossing duty in the final runs), and the
+tree, whose resistance differs for rising and falling edges, gave the rest.
+Each phase now has its own 500 kOhm and 200 fF ahead of the tree, so the
+tree passes a settled level, and the second pole follows the tree. The
+leakage of the off switches between those levels flows through 500 kOhm,
+but the levels differ by a few millivolts once the phases are near 50%. At
+ss the gap fell to 0.76 to 0.89% and the worst phase to 51.11%, the spacing
+after trim to 0.78 ps, and the disagreeing decisions from 71 to 38 (duty
+bench, ss). At tt the gap is 0.41 to 0.53%, the worst phase 50.99%, the
+spacing 1.02 ps and the disagreeing decisions 18 (duty bench, tt, in the CI
+run started on commit f6604c3, which gave the same ss figures). On the bench
+of note 1.39 they are 16 at tt, 32 at ss and 15 at ff.
+
+duty_decisions is still missed. The remaining gap is the buffer output's
+edge shape, above the 0.5% of residual that the plan's budget gives the
+detector. A pass keeps its bit on a phase whose crossing duty lies above
+the accepted band but within that gap of its own trip point, and each such
+decision is counted as wrong (all 18 at tt and 38 at ss are kept bits at
+50.14 to 52.16%).
+Attempts recorded for this row: the first deck with the swapped chop sense
+corrected (45 wrong decisions at tt, on the buffer before note 1.30), the
+comparator and two-pass trim above (60 wrong at tt, 71 at ss), and the
+averaging ahead of the tree (38 at ss). A detector that sliced each phase
+at vdd/2 before averaging would remove most of the rest; it is not built.
+
+1.39 Duty bench at ff: ring runs crawl
+--------------------------------------
+
+At ff the seeds' rings differ by up to 30% at mid-window in the same band
+(band 4: 3.06 to 5.53 GHz against 4.06 GHz nominal), so the duty bench now
+picks each seed's band as the logic's search would, from the seed's own
+mid-window runs. Seeds 1 and 2 need band 2, and seed 4 needs band 6. The
+first ff run, which kept every seed in the nominal band, put seed 4 at
+0.545 V and 5.19 GHz, where its detector deck failed the operating point
+(duty bench, ff). With the band pick, seed 4's run in band 6 crawls: 0.6 ns
+of its 2.8 ns took more than 6.4 minutes of CPU and did not finish, against
+2.5 minutes for the same deck in band 5 (private copies of the bench's
+deck).
+
+Cause: the solver's current tolerance. With ngspice's default abstol of
+1 pA, the seed-4 deck at ff took 14 Newton iterations at each time point
+(1539 for 107 points over 0.1 ns) and rejected 12 points, against 3.6 at tt
+(246 for 68 points). The same deck without mismatch took 3.7, and so did the
+mismatch deck with abstol at 100 pA (239 for 68 points) or with vntol at
+10 uV (244); gear integration did not help (1557). So some node at ff with
+seed 4's offsets carries a leakage current that Newton cannot settle to
+1 pA, and every step pays for it (private copies of the bench's deck, 0.1 ns
+each, with rusage). Fix: the duty bench's ring and buffer decks set
+abstol = 100 pA, far below any branch current that moves an edge. On the
+tt deck of seed 1 the eight duties moved by less than 0.001% and the last
+rising edge by 1.2 fs (full 2.8 ns run, with and without).
+
+The same work cut the bench's cost. The trim's steps no longer run the
+ring: a trim code changes only its buffer, so one ring run per seed at the
+start codes gives a period of the ring's nodes, and each step drives the
+eight buffers from it (twelve harmonics of each node, as sine sources),
+with their inverter loads, route capacitance and the detector's 500 kOhm
+input. The buffers must draw the same offsets as in the ring run, and
+ngspice draws them in device order, so the buffer deck keeps the ring in
+place, held off, ahead of the buffers. At the start codes the buffer deck
+matched the ring run within 0.016% at tt, 0.032% at ss and 0.037% at ff on
+every phase of every seed (the bench's replay_error_pct), which also shows
+that the offsets are the same (a different draw moves a phase by about 1%).
+The final codes still run the whole ring. The nominal band is found by
+bisection (three runs instead of eight), and each seed's band search starts
+from the nominal band and the next faster one.
+
+The first ff run of this bench then stopped in a detector deck: the
+operating point of seed 4's case for ph6, with its average preset 96 mV
+above the reference, went to NaN in the first Newton pass (timestep too
+small). abstol alone moved the failure to another case. The detector decks
+now start from gmin stepping at once (noopiter) with abstol at 100 pA:
+every case of the 20 ff decks of that run then solved, with the same
+decisions as before on all the others, and all 50 tt decks gave the same
+decisions (private copies of the bench's decks).
+
+Results (duty bench in the local CI run of 23 December, schematic,
+five seeds): worst duty 50.99% at tt, 51.11% at ss and 50.96% at ff; spacing
+at the trimmed codes 1.018, 0.783 and 1.164 ps; disagreeing decisions 16, 32
+and 15 (note 1.38). The `signoff sim` runs before it gave the same at tt and
+ff; at ss, run before the detector decks took noopiter, they gave 38
+decisions and 0.733 ps, so that option moved some ss decisions. At ff the
+seeds took bands 2, 2, 4, 6 and 3. The `signoff sim` runs took 22.7, 17.8
+and 21.5 minutes of wall time and 47.7, 35.7 and 47.1 minutes of CPU at tt,
+ss and ff, the three side by side; inside the CI run the bench took 43.2,
+31.8 and 37.6 minutes, against 83.8 and 56.4 at tt and ss before.

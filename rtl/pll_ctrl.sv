@@ -51,10 +51,9 @@ module pll_ctrl (
     localparam int MISS_LIMIT     = 4;
     localparam int LOCK_TIMEOUT   = 1024;
     localparam int REF_LOSS_LIMIT = 8;
-    localparam int TRIM_SETTLE    = 4;
+    localparam int TRIM_SETTLE    = 256;
     localparam int TRIM_SAMPLES   = 64;
     localparam int SAMPLE_BITS    = $clog2(TRIM_SAMPLES);
-    localparam int ABOVE_BITS     = SAMPLE_BITS + 2;
 
     localparam logic [1:0] HOLD_MID  = 2'd0;
     localparam logic [1:0] HOLD_LOW  = 2'd1;
@@ -80,10 +79,8 @@ module pll_ctrl (
 
     typedef enum logic [2:0] {
         T_IDLE,
-        T_SETTLE_DIRECT,
-        T_SAMPLE_DIRECT,
-        T_SETTLE_CHOPPED,
-        T_SAMPLE_CHOPPED,
+        T_SETTLE,
+        T_SAMPLE,
         T_DONE
     } trim_state_t;
 
@@ -461,102 +458,109 @@ module pll_ctrl (
         end
 
     // ------------------------------------------------------------------------
-    // Duty trim: chopped successive approximation, phase by phase
+    // Duty trim: two successive approximations per phase, one in each chop
+    // state, averaged
     // ------------------------------------------------------------------------
+    // Each pass stops where the detector trips, one comparator offset to
+    // either side of 50%, so the mean of the two codes cancels the offset.
+    // A tie inside one chopped majority would keep the bit and leave the
+    // whole offset in the code.
     logic [2:0]  trim_phase;
+    logic        trim_pass;
     logic [2:0]  trim_bit;
     logic [4:0]  trim_code;
-    logic [2:0]  trim_timer;
+    logic [4:0]  direct_code;
+    logic [$clog2(TRIM_SETTLE)-1:0] trim_timer;
+    logic [SAMPLE_BITS:0]   above_count;
     logic [SAMPLE_BITS-1:0] sample_count;
-    logic [ABOVE_BITS-1:0]  above_count;
-    logic        chop_reg;
     logic        trim_restart;
-    logic [ABOVE_BITS-1:0]  above_total;
+    logic        above;
     logic [4:0]  trim_decided, trim_next;
+    logic [5:0]  code_sum;
+    logic [4:0]  trim_mean;
 
     assign trim_restart = restart || lost_sync;
-    assign above_total  = above_count + ABOVE_BITS'(!dout_sync);
+
+    // dout reads high for a phase above 50% with chop low and low with chop high
+    assign above = (above_count + (SAMPLE_BITS+1)'(dout_sync ^ trim_pass)) > (SAMPLE_BITS+1)'(TRIM_SAMPLES / 2);
 
     always_comb begin
         trim_decided = trim_code;
-        if (above_total > ABOVE_BITS'(TRIM_SAMPLES))
+        if (above)
             trim_decided[trim_bit] = 1'b0;
         trim_next = trim_decided;
         if (trim_bit != 3'd0)
             trim_next[trim_bit - 3'd1] = 1'b1;
     end
 
+    assign code_sum  = {1'b0, direct_code} + {1'b0, trim_decided} + 6'd1;
+    assign trim_mean = code_sum[5:1];
+
     always_ff @(posedge ref_clk or negedge ref_rst_n)
         if (!ref_rst_n) begin
             trim_state   <= T_IDLE;
             trim         <= {8{5'd16}};
             trim_phase   <= '0;
+            trim_pass    <= 1'b0;
             trim_bit     <= 3'd4;
             trim_code    <= '0;
+            direct_code  <= '0;
             trim_timer   <= '0;
             sample_count <= '0;
             above_count  <= '0;
-            chop_reg     <= 1'b0;
             ready_reg    <= 1'b0;
             fail_trim    <= 1'b0;
         end else if (trim_restart) begin
             trim_state <= T_IDLE;
             trim_phase <= '0;
-            chop_reg   <= 1'b0;
+            trim_pass  <= 1'b0;
             ready_reg  <= 1'b0;
             fail_trim  <= 1'b0;
         end else if (state != S_LOCKED && trim_state != T_DONE) begin
             trim_state <= T_IDLE;
             trim_phase <= '0;
-            chop_reg   <= 1'b0;
+            trim_pass  <= 1'b0;
         end else
             case (trim_state)
                 T_IDLE: begin
-                    trim_state        <= T_SETTLE_DIRECT;
-                    trim_bit          <= 3'd4;
-                    trim_code         <= 5'b10000;
-                    trim[trim_phase]  <= 5'b10000;
-                    trim_timer        <= '0;
-                    chop_reg          <= 1'b0;
+                    trim_state       <= T_SETTLE;
+                    trim_bit         <= 3'd4;
+                    trim_code        <= 5'b10000;
+                    trim[trim_phase] <= 5'b10000;
+                    trim_timer       <= '0;
                 end
 
-                T_SETTLE_DIRECT, T_SETTLE_CHOPPED: begin
-                    trim_timer <= trim_timer + 3'd1;
-                    if (trim_timer == 3'(TRIM_SETTLE - 1)) begin
+                // The detector's average needs ten time constants after
+                // every code change
+                T_SETTLE: begin
+                    trim_timer <= trim_timer + 1'b1;
+                    if (trim_timer == $bits(trim_timer)'(TRIM_SETTLE - 1)) begin
+                        trim_state   <= T_SAMPLE;
                         sample_count <= '0;
-                        if (trim_state == T_SETTLE_DIRECT) begin
-                            trim_state  <= T_SAMPLE_DIRECT;
-                            above_count <= '0;
-                        end else
-                            trim_state  <= T_SAMPLE_CHOPPED;
+                        above_count  <= '0;
                     end
                 end
 
-                T_SAMPLE_DIRECT: begin
-                    above_count  <= above_count + ABOVE_BITS'(dout_sync);
+                T_SAMPLE: begin
+                    above_count  <= above_count + (SAMPLE_BITS+1)'(dout_sync ^ trim_pass);
                     sample_count <= sample_count + 1'b1;
                     if (sample_count == SAMPLE_BITS'(TRIM_SAMPLES - 1)) begin
-                        trim_state <= T_SETTLE_CHOPPED;
                         trim_timer <= '0;
-                        chop_reg   <= 1'b1;
-                    end
-                end
-
-                // A decision needs a majority of both chop states together,
-                // so the detector's own offset cancels.
-                T_SAMPLE_CHOPPED: begin
-                    above_count  <= above_total;
-                    sample_count <= sample_count + 1'b1;
-                    if (sample_count == SAMPLE_BITS'(TRIM_SAMPLES - 1)) begin
-                        chop_reg         <= 1'b0;
-                        trim_timer       <= '0;
-                        trim_code        <= trim_next;
-                        trim[trim_phase] <= trim_next;
                         if (trim_bit != 3'd0) begin
-                            trim_bit   <= trim_bit - 3'd1;
-                            trim_state <= T_SETTLE_DIRECT;
+                            trim_code        <= trim_next;
+                            trim[trim_phase] <= trim_next;
+                            trim_bit         <= trim_bit - 3'd1;
+                            trim_state       <= T_SETTLE;
+                        end else if (!trim_pass) begin
+                            direct_code <= trim_decided;
+                            trim_pass   <= 1'b1;
+                            trim_state  <= T_IDLE;
+                            if (trim_decided == 5'd0 || trim_decided == 5'd31)
+                                fail_trim <= 1'b1;
                         end else begin
-                            if (trim_next == 5'd0 || trim_next == 5'd31)
+                            trim[trim_phase] <= trim_mean;
+                            trim_pass        <= 1'b0;
+                            if (trim_decided == 5'd0 || trim_decided == 5'd31)
                                 fail_trim <= 1'b1;
                             if (trim_phase == 3'd7) begin
                                 trim_state <= T_DONE;
@@ -588,7 +592,7 @@ module pll_ctrl (
     assign band      = band_reg;
     assign msel      = msel_reg;
     assign dsel      = trim_phase;
-    assign chop      = chop_reg;
+    assign chop      = trim_pass;
     assign lock      = lock_reg && !ref_lost;
     assign ready     = ready_reg;
     assign cal_fail  = |fail_cause;

@@ -141,6 +141,30 @@ proc bench::ngspice_all {decks} {
     return $texts
 }
 
+# Runs at a time: QUAVEL_JOBS may lower the width on a shared machine, never
+# raise it
+proc bench::pool_width {width} {
+    global env
+    if {[info exists env(QUAVEL_JOBS)] && $env(QUAVEL_JOBS) ne ""} {
+        if {![string is integer -strict $env(QUAVEL_JOBS)] || $env(QUAVEL_JOBS) < 1} {
+            error "bench: QUAVEL_JOBS must be a positive integer, not '$env(QUAVEL_JOBS)'"
+        }
+        set width [expr {min($width, $env(QUAVEL_JOBS))}]
+    }
+    if {![string is integer -strict $width] || $width < 1} { error "bench: pool width must be a positive integer" }
+    return $width
+}
+
+# Decks in groups of at most width runs at a time
+proc bench::ngspice_pool {decks width} {
+    set width [bench::pool_width $width]
+    set texts {}
+    for {set first 0} {$first < [llength $decks]} {incr first $width} {
+        lappend texts {*}[bench::ngspice_all [lrange $decks $first [expr {$first + $width - 1}]]]
+    }
+    return $texts
+}
+
 # Decimal numbers only: 'string is double' also takes NaN, Inf and hex
 proc bench::is_number {value} {
     return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]

@@ -169,8 +169,8 @@ proc loopparts::osc_fixture {band ratio vctl extra} {
 # A 20 ps current pulse across one stage starts the ring, because .ic on a
 # ring node fails the operating point. The d2s mirrors leave the operating
 # point singular without rshunt.
-proc loopparts::osc_deck {name band ratio vctl stop step vectors {extra ""}} {
-    set body [join [list \
+proc loopparts::osc_body {name band ratio vctl stop step vectors {extra ""}} {
+    return [join [list \
         [osc_fixture $band $ratio $vctl $extra] \
         "Istart xosc.on0 xosc.op0 pwl(0 0 5p 0.7m 25p 0.7m 30p 0)" \
         ".option method=trap rshunt=1e9" \
@@ -179,7 +179,11 @@ proc loopparts::osc_deck {name band ratio vctl stop step vectors {extra ""}} {
         "run" \
         "wrdata $name.dat [join $vectors { }]" \
         ".endc"] \n]
-    bench::write_deck $name.cir "ring $name" {vco_ring pll_osc} $body
+}
+
+proc loopparts::osc_deck {name band ratio vctl stop step vectors {extra ""}} {
+    bench::write_deck $name.cir "ring $name" {vco_ring pll_osc} \
+        [osc_body $name $band $ratio $vctl $stop $step $vectors $extra]
     return $name.cir
 }
 
@@ -265,8 +269,9 @@ proc loopparts::run_pool {decks} {
     set runs [dict create]
     set active 0
     set messages [dict create]
+    set width [bench::pool_width $parallel]
     while {[llength $queue] > 0 || $active > 0} {
-        while {$active < $parallel && [llength $queue] > 0} {
+        while {$active < $width && [llength $queue] > 0} {
             set deck [lindex $queue 0]
             set queue [lrange $queue 1 end]
             set run [bench::ngspice_start $deck]
@@ -296,6 +301,29 @@ proc loopparts::drain {deck pipe} {
         fileevent $pipe readable {}
         set loopparts::finished $deck
     }
+}
+
+# ---------------------------------------------------------------------------
+# Band that the logic's search keeps
+# ---------------------------------------------------------------------------
+# The fastest band whose ring at mid-window is below the target, or band 7
+# when every band is above it, so the lock point lies below mid-window.
+# frequencies runs from band 0 and may stop short of band 7; the band is
+# empty while none of those given is below the target.
+proc loopparts::lock_band {frequencies target} {
+    if {[llength $frequencies] < 1 || [llength $frequencies] > 8} {
+        error "loopparts: the band search takes 1 to 8 mid-window frequencies, not [llength $frequencies]"
+    }
+    foreach frequency [concat $frequencies [list $target]] {
+        if {![bench::is_number $frequency]} { error "loopparts: '$frequency' is not a frequency" }
+    }
+    set band 0
+    foreach frequency $frequencies {
+        if {$frequency < $target} { return $band }
+        incr band
+    }
+    if {$band == 8} { return 7 }
+    return {}
 }
 
 # ---------------------------------------------------------------------------
@@ -531,16 +559,11 @@ proc loopparts::loop_part {codes {gain_span 0.02}} {
         lappend curves [list $frequency $middle_frequency $high_frequency]
     }
 
-    # Lock band: the fastest band below the target at mid-window, as the
-    # logic's search keeps it
     set pairs {}
     set lock [dict create]
     foreach ratio $ratios {
         set target [expr {$ratio * $fref}]
-        set band 7
-        for {set trial 7} {$trial >= 0} {incr trial -1} {
-            if {[lindex $curves $trial 1] < $target} { set band $trial }
-        }
+        set band [lock_band [lmap curve $curves { lindex $curve 1 }] $target]
         set curve {}
         foreach vctl $vctl_points frequency [lindex $curves $band] { lappend curve [list $vctl $frequency] }
         set vlock [lock_point $curve $target]

@@ -17,8 +17,6 @@ source [file join [pwd] scripts measure.tcl]
 # ---------------------------------------------------------------------------
 set ratio            18
 set msel             {1 1}
-set pump_code        6
-set trim_code        16
 set fref             250e6
 set window_low       0.30
 set window_guard     0.15
@@ -33,94 +31,26 @@ set settle_cycles    3
 set fit_parallel     4
 
 # ---------------------------------------------------------------------------
-# Control bits as bench sources
+# Deck parts of the whole-core run, at this bench's settings
 # ---------------------------------------------------------------------------
+source [file join [pwd] scripts corerun.tcl]
+set corerun::fref $fref
+
+proc core_setup {} {
+    global msel pump_code
+    return [dict create code $pump_code msel $msel]
+}
+
 proc bit_sources {band} {
-    global msel pump_code trim_code
-    set lines {}
-    set levels [dict create]
-    for {set bit 0} {$bit < 3} {incr bit} { dict set levels band$bit [expr {($band >> $bit) & 1}] }
-    for {set bit 0} {$bit < 4} {incr bit} { dict set levels icp$bit [expr {($pump_code >> $bit) & 1}] }
-    dict set levels msel0 [lindex $msel 0]
-    dict set levels msel1 [lindex $msel 1]
-    for {set phase 0} {$phase < 8} {incr phase} {
-        for {set bit 0} {$bit < 5} {incr bit} {
-            dict set levels t${phase}_$bit [expr {($trim_code >> $bit) & 1}]
-        }
-    }
-    foreach name {dsel0 dsel1 dsel2 chop vctl_hold hold_sel0 hold_sel1} { dict set levels $name 0 }
-    dict set levels en 1
-    dict for {name level} $levels {
-        lappend lines [format "V%-10s %-10s 0 %s" $name $name [expr {$level ? "{vdd}" : "0"}]]
-    }
-    return [join $lines \n]
+    global msel pump_code
+    return [corerun::bit_sources $band $pump_code $msel]
 }
 
-proc trim_nodes {} {
-    set nodes {}
-    for {set phase 0} {$phase < 8} {incr phase} {
-        for {set bit 0} {$bit < 5} {incr bit} { lappend nodes t${phase}_$bit }
-    }
-    return $nodes
-}
-
-# Output loads of the PHY: kit INVx8 and 15 fF of routing on every phase
-proc phase_loads {} {
-    set lines {}
-    for {set phase 0} {$phase < 8} {incr phase} {
-        lappend lines "Xload$phase 0 vdd ph$phase phy$phase INVx8_ASAP7_75t_R"
-        lappend lines "Croute$phase ph$phase 0 15f"
-    }
-    return [join $lines \n]
-}
-
-# Reference clock: PWL edges of 40 ps through a source resistance and a kit
-# buffer, whose own edge is what the detector sees
-proc reference_source {pulses stop} {
-    set points [list 0 0]
-    set high [bench::corner vdd]
-    set last 0
-    foreach pulse $pulses {
-        lassign $pulse rise fall
-        if {$rise - 20e-12 <= $last || $fall - 20e-12 <= $rise + 20e-12} {
-            error "loop: reference pulse $rise to $fall s overlaps the one before"
-        }
-        lappend points [format %.6e [expr {$rise - 20e-12}]] 0
-        lappend points [format %.6e [expr {$rise + 20e-12}]] $high
-        lappend points [format %.6e [expr {$fall - 20e-12}]] $high
-        lappend points [format %.6e [expr {$fall + 20e-12}]] 0
-        set last [expr {$fall + 20e-12}]
-    }
-    if {$stop <= $last} { error "loop: reference ends after the run" }
-    lappend points [format %.6e $stop] 0
-    set text "Vrefsrc refsrc 0 pwl("
-    foreach {time value} $points { append text "\n+ $time $value" }
-    append text ")\nRrefsrc refsrc refin 100\nXrefbuf 0 vdd refin ref BUFx4_ASAP7_75t_R"
-    return $text
-}
-
-# Rising edges of a periodic reference as pulses of half a period
-proc periodic_pulses {edges} {
-    set half [expr {0.5 / $::fref}]
-    set pulses {}
-    foreach edge $edges { lappend pulses [list $edge [expr {$edge + $half}]] }
-    return $pulses
-}
-
-# Start-up state of the detector's dynamic nodes and the bias loops; without
-# it the operating point of the self-biased loops fails
-proc start_state {prefix} {
-    set vdd [bench::corner vdd]
-    set gate [expr {$vdd - 0.27}]
-    set lines {}
-    # The lock-window latch (ok, miss) is left to its own operating point.
-    # Holding it against the window input gave a singular matrix at miss.
-    lappend lines [format ".ic v(%sxpfd.xu)=%s v(%sxpfd.xd)=%s v(%sxpfd.ybu)=%s v(%sxpfd.ybd)=%s" \
-        $prefix $vdd $prefix $vdd $prefix $vdd $prefix $vdd]
-    lappend lines [format ".nodeset v(%sxbias.vp)=%s v(%sxbias.nb)=0.28 v(%sxbias.kick)=0 v(%sxcp.vbp)=%s v(%sxcp.vbn)=0.28" \
-        $prefix $gate $prefix $prefix $prefix $gate $prefix]
-    return [join $lines \n]
-}
+proc trim_nodes {} { return [corerun::trim_nodes] }
+proc phase_loads {} { return [corerun::phase_loads] }
+proc reference_source {pulses stop} { return [corerun::reference_source $pulses $stop] }
+proc periodic_pulses {edges} { return [corerun::periodic_pulses $edges] }
+proc start_state {prefix} { return [corerun::start_state $prefix] }
 
 # ---------------------------------------------------------------------------
 # Fit: ring frequency and divider delay on transistors
@@ -198,24 +128,7 @@ proc pick_band {target middle} {
     set points {}
     for {set band 0} {$band < 8} {incr band} { lappend points [list $band $middle] }
     set frequencies [ring_frequencies $points 1]
-    set best 7
-    for {set band 7} {$band >= 0} {incr band -1} {
-        if {[lindex $frequencies $band] < $target} { set best $band }
-    }
-    return [list $best $frequencies]
-}
-
-# Lock point by linear interpolation of a falling tuning curve
-proc lock_point {points target} {
-    set points [lsort -real -index 0 $points]
-    foreach lower [lrange $points 0 end-1] upper [lrange $points 1 end] {
-        lassign $lower v1 f1
-        lassign $upper v2 f2
-        if {($f1 - $target) * ($f2 - $target) <= 0 && $f1 != $f2} {
-            return [expr {$v1 + ($target - $f1) * ($v2 - $v1) / ($f2 - $f1)}]
-        }
-    }
-    error "loop: $target Hz lies outside the fitted tuning points"
+    return [list [loopparts::lock_band $frequencies $target] $frequencies]
 }
 
 # ---------------------------------------------------------------------------
@@ -260,32 +173,6 @@ proc settle_deck {points vlock fnom delay_cycles phase0 ref_edges stop} {
     return settle.cir
 }
 
-# ---------------------------------------------------------------------------
-# Transistor run: the whole core, started in lock
-# ---------------------------------------------------------------------------
-proc core_deck {name band vlock pulses stop {step 2p}} {
-    set trims [join [trim_nodes] " "]
-    set body [join [list \
-        "Vdd vdd 0 {vdd}" \
-        [bit_sources $band] \
-        [reference_source $pulses $stop] \
-        "Xcore ref div band0 band1 band2 icp0 icp1 icp2 icp3 msel0 msel1 $trims dsel0 dsel1 dsel2 chop en vctl_hold hold_sel0 hold_sel1 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 dout win vdd 0 pll_core" \
-        [phase_loads] \
-        "Ikick xcore.xosc.on0 xcore.xosc.op0 pwl(0 0 5p 0.7m 25p 0.7m 30p 0)" \
-        ".ic v(xcore.vctl)=$vlock v(xcore.xlpf.zero)=$vlock" \
-        [start_state xcore.] \
-        ".option method=trap rshunt=1e9" \
-        ".tran 1p $stop 0 $step" \
-        ".control" \
-        "run" \
-        "set wr_singlescale" \
-        "set wr_vecnames" \
-        "wrdata $name.dat v(ref) v(div) v(ph0) v(xcore.vctl) v(xcore.dn) v(xcore.xlpf.zero)" \
-        ".endc"] \n]
-    bench::write_deck $name.cir "loop transistor run $name" {vco_ring pll_osc pll_core} $body
-    return $name.cir
-}
-
 proc wall_seconds {script} {
     set start [clock milliseconds]
     uplevel 1 $script
@@ -298,6 +185,9 @@ proc wall_seconds {script} {
 source [file join [pwd] scripts noise.tcl]
 source [file join [pwd] scripts vco_measure.tcl]
 source [file join [pwd] scripts loopparts.tcl]
+
+# The transistor runs use the product's own pump code for this ratio
+set pump_code [dict get [loopparts::pump_codes [file join [pwd] rtl pump_codes.svh]] $ratio]
 
 # Gain at the lock point from the nearest fitted points on either side. The
 # first lock point sits within millivolts of the refined one, too close for
@@ -360,7 +250,7 @@ bench::main {
         foreach offset $offsets frequency [ring_frequencies $trial] {
             lappend points [list [expr {$middle + $offset}] $frequency]
         }
-        set vlock [lock_point $points $target]
+        set vlock [loopparts::lock_point $points $target]
 
         # Divider delay and first edges at the lock point
         bench::ngspice [osc_deck lockpoint $band $vlock 12.0e-9]
@@ -373,7 +263,7 @@ bench::main {
     }]
     # Refine the lock point with the measured frequency there
     lappend points [list $vlock $flock]
-    set vlock [lock_point $points $target]
+    set vlock [loopparts::lock_point $points $target]
 
     set last_div [lindex $div_edges end]
     set previous {}
@@ -401,54 +291,13 @@ bench::main {
     # Settling run in the background
     set settle [bench::ngspice_start [settle_deck $points $vlock $target $delay_cycles $phase0 $ref_edges $stop]]
 
-    # Transistor run, started in lock. The detector can come up with dn set,
-    # because the divider output sits high at the operating point; a first
-    # reference pulse right after that clears it. A short run finds the power-up
-    # state, a second finds the regular divider edges with the clearing pulse
-    # in place, and the last run follows those edges and then puts the
-    # periodic reference a little ahead.
+    # Transistor run, started in lock, with the reference a little ahead of
+    # div after settle_cycles. The ring still drifts by about 1 MHz at a fixed
+    # vctl for some 10 ns after power-up, so the step waits that long.
     set failed [catch {set run_wall [wall_seconds {
-        set pulses {}
-        bench::ngspice [core_deck corepower $band $vlock {} 1.5e-9]
-        lassign [bench::read_wrdata corepower.dat 6] time ref div ph0 vctl_core dn
-        set early [measure::crossings $time $dn $half rise]
-        if {[lindex $dn 0] > $half} { set early [list 0] }
-        if {[llength $early] > 0} {
-            set clear [expr {max([lindex $early 0], 0.1e-9) + 30e-12}]
-            lappend pulses [list $clear [expr {$clear + 0.3e-9}]]
-        }
-        bench::ngspice [core_deck corestart $band $vlock $pulses 9.0e-9]
-        lassign [bench::read_wrdata corestart.dat 6] time ref div
-        set regular {}
-        foreach edge [measure::crossings $time $div $half rise] {
-            if {$pulses eq {} || $edge > [lindex $pulses 0 1] + 0.2e-9} { lappend regular $edge }
-        }
-        if {[llength $regular] < 1} { error "loop: no regular divider edge in the first 9 ns" }
-
-        # Reference edges on the regular divider edges, less the delay of the
-        # reference's buffer, then ahead of div by transistor_error. The ring
-        # still drifts by about 1 MHz at a fixed vctl for some 10 ns after
-        # power-up, so the step waits settle_cycles cycles.
-        set buffer_delay 0.0
-        if {$pulses ne {}} {
-            set seen [lindex [measure::crossings $time $ref $half rise] 0]
-            set buffer_delay [expr {$seen - [lindex $pulses 0 0]}]
-        }
-        for {set cycle 0} {$cycle < $settle_cycles + $count_cycles + 2} {incr cycle} {
-            set edge [expr {[lindex $regular 0] + $cycle * $period - $buffer_delay}]
-            if {$cycle >= $settle_cycles} { set edge [expr {$edge - $transistor_error}] }
-            lappend pulses [list $edge [expr {$edge + 0.5 * $period}]]
-        }
-        # At ss a 2 ps ceiling stopped the run at 24 ns on "timestep too
-        # small" at the enable source, or crawled on rejected steps, while
-        # 1 ps runs through at one point a picosecond. Elsewhere 2 ps runs
-        # through at half the cost, and 1 ps is the second try after an abort.
-        set core_stop [expr {[lindex $pulses end 1] + 0.3 * $period}]
-        set core_step [expr {[bench::corner name] eq "ss" ? "1p" : "2p"}]
-        if {[catch {bench::ngspice [core_deck core $band $vlock $pulses $core_stop $core_step]} first]} {
-            if {$core_step eq "1p" || ![string match "*Timestep too small*" $first]} { error $first }
-            bench::ngspice [core_deck core $band $vlock $pulses $core_stop 1p]
-        }
+        set pulses [corerun::lock_pulses [core_setup] $band $vlock $settle_cycles \
+            [expr {$count_cycles + 2}] $transistor_error]
+        corerun::run_core core [core_setup] $band $vlock $pulses
     }]} message options]
 
     # A failed transistor run stops the settling run too, so none outlives the bench

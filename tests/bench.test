@@ -77,6 +77,48 @@ test main-exit {a failing bench body exits non-zero and prints no figure} -body 
 } -result {1 1 0}
 
 # ---------------------------------------------------------------------------
+# Pool of runs
+# ---------------------------------------------------------------------------
+proc pool_groups {decks width jobs} {
+    global env groups
+    set groups {}
+    rename bench::ngspice_all saved_ngspice_all
+    proc bench::ngspice_all {decks} { lappend ::groups $decks; return $decks }
+    if {$jobs eq {}} { unset -nocomplain env(QUAVEL_JOBS) } else { set env(QUAVEL_JOBS) $jobs }
+    set code [catch {bench::ngspice_pool $decks $width} result]
+    unset -nocomplain env(QUAVEL_JOBS)
+    rename bench::ngspice_all {}
+    rename saved_ngspice_all bench::ngspice_all
+    if {$code} { error $result }
+    return [list $groups $result]
+}
+
+test pool-groups {runs go in groups of the width, in order} -body {
+    pool_groups {a b c d e} 2 {}
+} -result {{{a b} {c d} e} {a b c d e}}
+
+test pool-lower {QUAVEL_JOBS lowers the width} -body {
+    lindex [pool_groups {a b c} 3 1] 0
+} -result {a b c}
+
+test pool-never-raise {QUAVEL_JOBS never raises the width} -body {
+    lindex [pool_groups {a b c} 2 8] 0
+} -result {{a b} c}
+
+test pool-width {the width that loopparts::run_pool takes follows QUAVEL_JOBS the same way} -body {
+    set env(QUAVEL_JOBS) 1
+    set lowered [bench::pool_width 2]
+    set env(QUAVEL_JOBS) 8
+    set kept [bench::pool_width 2]
+    unset env(QUAVEL_JOBS)
+    list $lowered $kept [bench::pool_width 3]
+} -result {1 2 3}
+
+test pool-garbled {a garbled QUAVEL_JOBS fails} -body {
+    pool_groups {a b} 2 two
+} -returnCodes error -match glob -result {*positive integer*}
+
+# ---------------------------------------------------------------------------
 # Totals
 # ---------------------------------------------------------------------------
 set passed $::tcltest::numTests(Passed)

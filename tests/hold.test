@@ -104,4 +104,8 @@ test worst-empty {an empty list fails} -body {
     hold::worst_index {}
 } -returnCodes error -result {hold: no values to compare}
 
+set passed $::tcltest::numTests(Passed)
+set failed $::tcltest::numTests(Failed)
 cleanupTests
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0 ? 1 : 0}]

@@ -97,6 +97,36 @@ test gain-swapped {points in the wrong order fail} -body {
     loopparts::gain {0.44 4.2e9} {0.40 4.6e9}
 } -returnCodes error -match glob -result {*not in order*}
 
+# ---------------------------------------------------------------------------
+# lock_band
+# ---------------------------------------------------------------------------
+set middles {7.1e9 6.2e9 5.5e9 4.9e9 4.4e9 3.9e9 3.5e9 3.1e9}
+
+test lock-band-below {the fastest band below the target at mid-window} -body {
+    list [loopparts::lock_band $middles 4.5e9] [loopparts::lock_band $middles 3.0e9] \
+         [loopparts::lock_band $middles 3.6e9] [loopparts::lock_band $middles 8.0e9]
+} -result {4 7 6 0}
+
+test lock-band-above {band 7 when every band is above the target} -body {
+    loopparts::lock_band $middles 2.5e9
+} -result 7
+
+test lock-band-partial {bands from band 0 settle the search once one is below} -body {
+    list [loopparts::lock_band [lrange $middles 0 4] 4.5e9] [loopparts::lock_band [lrange $middles 0 3] 4.5e9]
+} -result {4 {}}
+
+test lock-band-unordered {a slower band ahead of a faster one is still taken first} -body {
+    loopparts::lock_band {5.0e9 4.0e9 4.6e9 4.2e9 3.9e9 3.5e9 3.1e9 2.8e9} 4.5e9
+} -result 1
+
+test lock-band-garbled {a frequency that is not a number fails} -body {
+    loopparts::lock_band {7.1e9 x} 4.5e9
+} -returnCodes error -match glob -result {*'x' is not a frequency*}
+
+test lock-band-nine {nine bands fail} -body {
+    loopparts::lock_band [concat $middles 2.9e9] 4.5e9
+} -returnCodes error -match glob -result {*1 to 8*}
+
 test msel-codes {N = 12 to 18 count msel from 0 to 3} -body {
     list [loopparts::msel 12] [loopparts::msel 14] [loopparts::msel 16] [loopparts::msel 18]
 } -result {{0 0} {1 0} {0 1} {1 1}}
@@ -256,4 +286,8 @@ foreach name {known slow stalled short garbled} {
     file delete [file join [temporaryDirectory] $name.dat]
 }
 
+set passed $::tcltest::numTests(Passed)
+set failed $::tcltest::numTests(Failed)
 cleanupTests
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0 ? 1 : 0}]

@@ -267,4 +267,8 @@ test levels-garbled {a garbled density fails} -body {
     noise::levels {1e3 1e9} {1e-24 1e-2x4}
 } -returnCodes error -match glob -result {*not a number*}
 
+set passed $::tcltest::numTests(Passed)
+set failed $::tcltest::numTests(Failed)
 cleanupTests
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0 ? 1 : 0}]

@@ -155,24 +155,40 @@ def test_vctl_stops_at_pump_limits(params):
 # ---------------------------------------------------------------------------
 # Duty detector
 # ---------------------------------------------------------------------------
+def settled(plant, controls, cycles=300):
+    """Detector output once its averaging poles have settled."""
+    for _ in range(cycles):
+        level = plant.detector(controls)
+    return level
+
+
 def test_trim_step_and_chop_sense(params):
     plant = quiet(params, duty_offsets=[0.02, -0.02, 0, 0, 0, 0, 0, 0])
     assert plant.duty(0, 17) - plant.duty(0, 16) == pytest.approx(TRIM_STEP)
     controls = free_run()
     controls.dsel = 0
-    assert plant.detector(controls) == 1
+    assert settled(plant, controls) == 1
     controls.chop = 1
     assert plant.detector(controls) == 0
     controls.dsel = 1
-    assert plant.detector(controls) == 1
+    assert settled(plant, controls) == 1
     controls.chop = 0
     assert plant.detector(controls) == 0
+
+
+def test_detector_lags_a_phase_change(params):
+    plant = quiet(params, duty_offsets=[0.02, -0.02, 0, 0, 0, 0, 0, 0])
+    controls = free_run()
+    assert settled(plant, controls) == 1
+    controls.dsel = 1
+    assert [plant.detector(controls) for _ in range(5)] == [1] * 5
+    assert settled(plant, controls) == 0
 
 
 def test_detector_offset_flips_a_small_duty_error(params):
     plant = Plant(params, duty_offsets=[-0.002] + [0.0] * 7, detector_offset=0.004, detector_noise=0.0)
     controls = free_run()
-    assert plant.detector(controls) == 1
+    assert settled(plant, controls) == 1
     controls.chop = 1
     assert plant.detector(controls) == 1
 

@@ -3,12 +3,24 @@
 # ============================================================================
 
 source [file join [pwd] scripts bench.tcl]
+source [file join [pwd] scripts mismatch.tcl]
+source [file join [pwd] scripts loopparts.tcl]
+source [file join [pwd] scripts charge.tcl]
 
 namespace eval pfdcp {
-    variable period     4e-9
-    variable edge       15e-12
-    variable offsets_ps {-100 -30 -10 0 10 30 100}
-    variable code       9
+    variable period          4e-9
+    variable edge            15e-12
+    variable first           1e-9
+    variable offsets_ps      {-100 -30 -10 0 10 30 100}
+    variable code            9
+    variable static_offsets  {-20 0 20}
+    variable window_points   3
+    variable threshold_start {0 128}
+    variable threshold_steps 7
+    variable gain_offsets    {-40 -5 5 40}
+    variable gain_small      5
+    variable gain_large      40
+    variable width           2
 }
 
 # ---------------------------------------------------------------------------
@@ -150,54 +162,50 @@ proc pfdcp::clock_pwl {rises} {
     return "pwl([join $points { }])"
 }
 
-proc pfdcp::tran_run {} {
+# Reference edges one period apart from the first, div edges offset by the
+# list in ps, one cycle each
+proc pfdcp::edges {offsets} {
     variable period
-    variable offsets_ps
-    variable code
-    set vdd [bench::corner vdd]
-    set mid [expr {(0.30 + $vdd - 0.15) / 2}]
-    set gate_p [expr {$vdd - 0.27}]
-
-    # The dynamic nodes of the detector and the floating filter have no DC
-    # solution of their own, so the operating point starts from a reset
-    # detector and a filter at mid-window.
-
-    # Two settling cycles at zero offset, two cycles for each offset, and one
-    # cycle more so that the last window flag is taken.
-    set first 1e-9
+    variable first
     set ref_rises {}
     set div_rises {}
-    set cycle_offsets {0 0}
-    foreach offset $offsets_ps { lappend cycle_offsets $offset $offset }
-    lappend cycle_offsets 0
     set index 0
-    foreach offset $cycle_offsets {
+    foreach offset $offsets {
         set rise [expr {$first + $index * $period}]
         lappend ref_rises $rise
         lappend div_rises [expr {$rise + $offset * 1e-12}]
         incr index
     }
-    set stop [expr {$first + $index * $period - 0.5e-9}]
+    return [list $ref_rises $div_rises]
+}
 
-    set measures {}
-    set index 2
-    foreach offset $offsets_ps {
-        set cycle [expr {$index + 1}]
-        set start [expr {$first + $cycle * $period - 1e-9}]
-        set end   [expr {$start + $period}]
-        set flag  [expr {$first + ($cycle + 1) * $period + 0.3e-9}]
-        set tag   [expr {$offset < 0 ? "m[expr {-$offset}]" : "p$offset"}]
-        lappend measures [format "meas tran q_%s integ i(vmeas) from=%.6e to=%.6e" $tag $start $end]
-        lappend measures [format "meas tran win_%s find v(win) at=%.6e" $tag $flag]
-        if {$offset == 0} {
-            set edge_time [expr {$first + $cycle * $period - 0.2e-9}]
-            lappend measures [format "meas tran reset_width trig v(up) val=%.4f td=%.6e rise=1 targ v(up) val=%.4f td=%.6e fall=1" \
-                [expr {$vdd / 2}] $edge_time [expr {$vdd / 2}] $edge_time]
-        }
-        incr index 2
-    }
+proc pfdcp::edge_time {cycle} {
+    variable period
+    variable first
+    return [expr {$first + $cycle * $period}]
+}
 
-    set body "[bias_block]
+# Net charge into the filter over one period, from 1 ns before the cycle's
+# reference edge
+proc pfdcp::charge_measure {name cycle} {
+    variable period
+    set start [expr {[edge_time $cycle] - 1e-9}]
+    return [format "meas tran %s integ i(vmeas) from=%.6e to=%.6e" $name $start [expr {$start + $period}]]
+}
+
+# Detector, pump, filter and hold switch at one control voltage
+proc pfdcp::circuit {code vctl offsets} {
+    set vdd [bench::corner vdd]
+    set gate_p [expr {$vdd - 0.27}]
+    lassign [edges $offsets] ref_rises div_rises
+
+    # The dynamic nodes of the detector and the floating filter have no DC
+    # solution of their own, so the operating point starts from a reset
+    # detector and a filter at the chosen voltage.
+
+    # The hold switch is off and sits on the pump side of vmeas, so that its
+    # leakage is part of the measured charge.
+    return "[bias_block]
 [code_sources $code]
 vref_src ref_src 0 [clock_pwl $ref_rises]
 vdiv_src div_src 0 [clock_pwl $div_rises]
@@ -205,29 +213,266 @@ xbuf_ref 0 vdd ref_src ref BUFx4_ASAP7_75t_R
 xbuf_div 0 vdd div_src div BUFx4_ASAP7_75t_R
 xpfd ref div up upb dn dnb win vdd 0 pfd
 xcp up upb dn dnb icp0 icp1 icp2 icp3 iref en out vdd 0 cp
+xhold 0 0 0 vmid out vdd 0 vhold
 vmeas out vctl 0
 xlpf vctl 0 lpf
-.ic v(vctl)=$mid v(xlpf.zero)=$mid v(out)=$mid
+.ic v(vctl)=$vctl v(xlpf.zero)=$vctl v(out)=$vctl
 .ic v(xpfd.xu)=$vdd v(xpfd.xd)=$vdd v(xpfd.ybu)=$vdd v(xpfd.ybd)=$vdd v(xpfd.ok)=$vdd v(xpfd.miss)=0
 .nodeset v(xbias.vp)=$gate_p v(xbias.nb)=0.28 v(xbias.kick)=0 v(xcp.vbp)=$gate_p v(xcp.vbn)=0.28 v(iref)=$gate_p
-.option method=trap rshunt=1e9
+.option method=trap rshunt=1e9"
+}
+
+proc pfdcp::tran_body {code vctl offsets measures} {
+    variable period
+    set stop [expr {[edge_time [llength $offsets]] - 0.5e-9}]
+    return "[circuit $code $vctl $offsets]
 .tran 1p [format %.6e $stop] 0 3p
 .control
 run
 [join $measures \n]
 .endc
 "
-    bench::write_deck pfdcp_tran.cir "pfdcp transient" {} $body
+}
+
+proc pfdcp::tran_run {} {
+    variable offsets_ps
+    variable code
+    set vdd [bench::corner vdd]
+    set mid [lindex [loopparts::window] 2]
+
+    # Two settling cycles at zero offset, two cycles for each offset, and one
+    # cycle more so that the last window flag is taken.
+    set cycle_offsets {0 0}
+    foreach offset $offsets_ps { lappend cycle_offsets $offset $offset }
+    lappend cycle_offsets 0
+
+    set measures {}
+    set index 2
+    foreach offset $offsets_ps {
+        set cycle [expr {$index + 1}]
+        set tag [expr {$offset < 0 ? "m[expr {-$offset}]" : "p$offset"}]
+        lappend measures [charge_measure q_$tag $cycle]
+        lappend measures [format "meas tran win_%s find v(win) at=%.6e" $tag [expr {[edge_time [expr {$cycle + 1}]] + 0.3e-9}]]
+        if {$offset == 0} {
+            set edge_time [expr {[edge_time $cycle] - 0.2e-9}]
+            lappend measures [format "meas tran reset_width trig v(up) val=%.4f td=%.6e rise=1 targ v(up) val=%.4f td=%.6e fall=1" \
+                [expr {$vdd / 2}] $edge_time [expr {$vdd / 2}] $edge_time]
+        }
+        incr index 2
+    }
+    bench::write_deck pfdcp_tran.cir "pfdcp transient" {} [tran_body $code $mid $cycle_offsets $measures]
     return [bench::ngspice pfdcp_tran.cir]
+}
+
+# ---------------------------------------------------------------------------
+# Static phase error: seeds across the control window
+# ---------------------------------------------------------------------------
+
+# Control voltages from the window's low end to its high end
+proc pfdcp::window_voltages {} {
+    variable window_points
+    lassign [loopparts::window] low high
+    set points {}
+    for {set index 0} {$index < $window_points} {incr index} {
+        lappend points [expr {$low + ($high - $low) * $index / ($window_points - 1)}]
+    }
+    return $points
+}
+
+# The smallest pump code of the ratio table, where a leakage or injection
+# charge costs the most time
+proc pfdcp::static_code {} {
+    set codes [loopparts::pump_codes [file join $bench::root rtl pump_codes.svh]]
+    return [tcl::mathfunc::min {*}[dict values $codes]]
+}
+
+# One settling cycle at zero offset, then one cycle for each offset
+proc pfdcp::static_deck {file seed cells code vctl} {
+    variable static_offsets
+    set measures {}
+    set cycle 1
+    foreach offset $static_offsets {
+        lappend measures [charge_measure q$cycle $cycle]
+        incr cycle
+    }
+    set body [tran_body $code $vctl [concat 0 $static_offsets] $measures]
+    return [mismatch::write_deck $file "pfdcp static offset, seed $seed" {} $body $seed $cells]
+}
+
+# Gate current of the ring and its replica into vctl across the window
+proc pfdcp::ring_deck {file seed cells points} {
+    set high [lindex $points end]
+    set low [lindex $points 0]
+    set step [format %.6g [expr {($high - $low) / 40.0}]]
+
+    # At ff the ring has an operating point near the window's low end only
+    # with rshunt, so the shunt's own current on ring_vctl is taken back out.
+    set body "vdd vdd 0 {vdd}
+ven en 0 {vdd}
+vband0 band0 0 0
+vband1 band1 0 0
+vband2 band2 0 0
+xbias en iref_cp iref_vco vmid vdd 0 bias
+Ncp_load iref_cp iref_cp vdd vdd pmos_lvt l=60n nfin=12
+vforce vctl 0 $high
+vsense vctl ring_vctl 0
+xring ring_vctl band0 band1 band2 en iref_vco op0 op1 op2 op3 on0 on1 on2 on3 vdd 0 vco_ring
+.option rshunt=1e9
+.dc vforce $high $low -$step
+.control
+run
+let ring_leak = -i(vsense) + v(ring_vctl) / 1e9
+wrdata [file rootname $file].dat ring_leak
+.endc
+"
+    return [mismatch::write_deck $file "ring gate leakage into vctl, seed $seed" {vco_ring} $body $seed $cells]
+}
+
+# Leakage at each window point. A pseudo-transient operating point would
+# leave the ring oscillating, so its currents are not a leakage and fail.
+proc pfdcp::ring_leaks {deck log points} {
+    if {[regexp {Transient op started} $log]} {
+        error "pfdcp: $deck found no DC operating point of the ring"
+    }
+    lassign [bench::read_wrdata [file rootname $deck].dat 1] volts currents
+    set step [expr {abs([lindex $volts 1] - [lindex $volts 0])}]
+    set leaks {}
+    foreach point $points {
+        set found {}
+        foreach volt $volts current $currents {
+            if {abs($volt - $point) < $step / 2} { set found $current; break }
+        }
+        if {$found eq {}} { error "pfdcp: $deck has no point at $point V" }
+        lappend leaks $found
+    }
+    return $leaks
+}
+
+proc pfdcp::static_run {} {
+    variable static_offsets
+    variable period
+    variable width
+    set code [static_code]
+    set points [window_voltages]
+    set cells [mismatch::write_cells [bench::corner cells] cells_mismatch.spice [bench::corner vth_sigma_fin]]
+
+    set decks {}
+    foreach seed $mismatch::seeds {
+        lappend decks [ring_deck ring_s$seed.cir $seed $cells $points]
+        set index 0
+        foreach point $points {
+            lappend decks [static_deck static_s${seed}_v$index.cir $seed $cells $code $point]
+            incr index
+        }
+    }
+    set logs [bench::ngspice_pool $decks $width]
+
+    # Ring leakage enters as a steady current over the whole period
+    set results [dict create]
+    set leaks {}
+    foreach seed $mismatch::seeds {
+        set ring_leaks [ring_leaks ring_s$seed.cir [lindex $logs 0] $points]
+        set logs [lrange $logs 1 end]
+        set index 0
+        foreach point $points leak $ring_leaks {
+            lappend leaks $leak
+            set log [lindex $logs 0]
+            set logs [lrange $logs 1 end]
+            set charges {}
+            for {set cycle 1} {$cycle <= [llength $static_offsets]} {incr cycle} {
+                lappend charges [expr {([bench::log_value $log q$cycle] + $leak * $period) * 1e15}]
+            }
+            dict set results $seed $index [charge::zero_offset $static_offsets $charges]
+            incr index
+        }
+    }
+    return [list $code $points $results $leaks]
+}
+
+# ---------------------------------------------------------------------------
+# Lock window threshold: bisection on each side at once
+# ---------------------------------------------------------------------------
+
+# Settling cycle, two cycles with div late, two with div early. Each flag is
+# read at the reference edge that closes the first cycle of its pair, where
+# the early pulse of the pair's second cycle has already begun.
+proc pfdcp::window_deck {file late early} {
+    variable code
+    set mid [lindex [loopparts::window] 2]
+    set offsets [list 0 $late $late [expr {-$early}] [expr {-$early}]]
+    set measures [list \
+        [format "meas tran win_late find v(win) at=%.6e" [expr {[edge_time 2] + 0.3e-9}]] \
+        [format "meas tran win_early find v(win) at=%.6e" [expr {[edge_time 4] + 0.3e-9}]]]
+    set body [tran_body $code $mid $offsets $measures]
+    return [bench::write_deck $file "pfdcp window threshold, late $late ps, early $early ps" {} $body]
+}
+
+proc pfdcp::window_run {} {
+    variable threshold_start
+    variable threshold_steps
+    set vdd [bench::corner vdd]
+    set late $threshold_start
+    set early $threshold_start
+    for {set step 0} {$step < $threshold_steps} {incr step} {
+        set late_probe [charge::probe $late]
+        set early_probe [charge::probe $early]
+        set log [bench::ngspice [window_deck window_$step.cir $late_probe $early_probe]]
+        set late [charge::narrow $late $late_probe [charge::flag [bench::log_value $log win_late] $vdd]]
+        set early [charge::narrow $early $early_probe [charge::flag [bench::log_value $log win_early] $vdd]]
+    }
+    return [list [charge::threshold $late $threshold_start] [charge::threshold $early $threshold_start]]
+}
+
+# ---------------------------------------------------------------------------
+# Short run: reset pulse and gain near zero offset
+# ---------------------------------------------------------------------------
+proc pfdcp::short_run {} {
+    variable code
+    variable gain_offsets
+    set vdd [bench::corner vdd]
+    set half [format %.4f [expr {$vdd / 2}]]
+    set mid [lindex [loopparts::window] 2]
+    set offsets [concat 0 0 $gain_offsets]
+    set start [expr {[edge_time 1] - 0.2e-9}]
+    set measures {}
+    foreach pulse {up dn} {
+        lappend measures [format "meas tran width_%s trig v(%s) val=%s td=%.6e rise=1 targ v(%s) val=%s td=%.6e fall=1" \
+            $pulse $pulse $half $start $pulse $half $start]
+    }
+    set cycle 2
+    foreach offset $gain_offsets {
+        lappend measures [charge_measure q$cycle $cycle]
+        incr cycle
+    }
+    bench::write_deck pfdcp_short.cir "pfdcp reset pulse and gain" {} [tran_body $code $mid $offsets $measures]
+    set log [bench::ngspice pfdcp_short.cir]
+
+    set charges {}
+    for {set cycle 2} {$cycle < [llength $offsets]} {incr cycle} {
+        lappend charges [expr {[bench::log_value $log q$cycle] * 1e15}]
+    }
+    set widths [list [bench::log_value $log width_up] [bench::log_value $log width_dn]]
+    return [list [expr {[tcl::mathfunc::min {*}$widths] * 1e12}] $charges]
 }
 
 # ---------------------------------------------------------------------------
 # Figures
 # ---------------------------------------------------------------------------
-bench::main {
-    bench::setup
+proc pfdcp::short_figures {} {
+    variable gain_offsets
+    variable gain_small
+    variable gain_large
+    lassign [short_run] reset_ps charges
+    lassign [charge::gain_ratio $gain_offsets $charges $gain_small $gain_large] near far ratio
+    bench::figure reset_pulse_ps           $reset_ps
+    bench::figure gain_near_zero_fc_per_ps $near
+    bench::figure gain_far_fc_per_ps       $far
+    bench::figure gain_ratio               $ratio
+}
+
+proc pfdcp::full_figures {} {
     set vdd [bench::corner vdd]
-    set mid [expr {(0.30 + $vdd - 0.15) / 2}]
+    set mid [lindex [loopparts::window] 2]
 
     lassign [pfdcp::dc_run] iref_cp iref_vco vmid up dn
     set volts [lindex $up 0]
@@ -300,5 +545,45 @@ bench::main {
     foreach offset $offsets charge $charges {
         set tag [expr {$offset < 0 ? "m[expr {-$offset}]" : "p$offset"}]
         bench::figure charge_${tag}_fc $charge
+    }
+
+    # Static phase error, worst over seeds and window points
+    lassign [static_run] code points results leaks
+    set labels {}
+    set zeros {}
+    set index 0
+    foreach point $points {
+        set column {}
+        foreach seed $mismatch::seeds {
+            set zero [dict get $results $seed $index]
+            lappend column $zero
+            lappend labels [list $seed $point]
+            lappend zeros $zero
+            bench::figure static_offset_s${seed}_v${index}_ps $zero
+        }
+        mismatch::check_distinct "zero-charge offset at [format %.3f $point] V" $column
+        incr index
+    }
+    lassign [charge::worst $labels $zeros] where magnitude
+    lassign [charge::worst $leaks $leaks] -> leak
+    bench::figure static_code              $code
+    bench::figure ring_leak_na             [expr {$leak * 1e9}]
+    bench::figure static_worst_seed        [lindex $where 0]
+    bench::figure static_worst_vctl_v      [lindex $where 1]
+    bench::figure static_phase_error_ps    $magnitude
+
+    # Lock window threshold on each side
+    lassign [window_run] late early
+    bench::figure win_threshold_late_ps    $late
+    bench::figure win_threshold_early_ps   $early
+    bench::figure win_threshold_ps         [expr {min($late, $early)}]
+}
+
+bench::main {
+    bench::setup
+    switch -- [lindex $argv 0] {
+        ""      { pfdcp::full_figures }
+        short   { pfdcp::short_figures }
+        default { error "pfdcp: unknown part '[lindex $argv 0]'" }
     }
 }

@@ -14,6 +14,7 @@ PHASES         = 8
 VCTL_FLOOR_V   = 0.10
 VCTL_HEADROOM  = 0.05
 EDGE_LEAD      = 20e-12
+DETECTOR_POLE  = 100e-9
 
 
 @dataclass
@@ -61,6 +62,7 @@ class Plant:
         self.detector_noise = detector_noise
         self.ring_jitter = ring_jitter
         self.random = random.Random(seed)
+        self.averages = [0.0, 0.0]
 
         # Cold start: the filter capacitors are empty
         self.v1 = 0.0
@@ -173,7 +175,10 @@ class Plant:
     def detector(self, controls):
         """Duty detector output; chop swaps its inputs and inverts the sense."""
         phase = controls.dsel & 7
-        excess = self.duty(phase, controls.trim[phase]) - 0.5
+        step = 1.0 - math.exp(-self.period / DETECTOR_POLE)
+        self.averages[0] += (self.duty(phase, controls.trim[phase]) - 0.5 - self.averages[0]) * step
+        self.averages[1] += (self.averages[0] - self.averages[1]) * step
+        excess = self.averages[1]
         if controls.chop:
             excess = -excess
         sample = excess + self.detector_offset + self.random.gauss(0.0, self.detector_noise)

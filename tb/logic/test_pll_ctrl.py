@@ -19,7 +19,7 @@ PERIOD_PS      = 4000
 LOCK_LIMIT_S   = 3e-6
 LOCK_LIMIT     = round(LOCK_LIMIT_S / (PERIOD_PS * 1e-12))
 LOSS_LIMIT     = 12
-TRIM_LIMIT     = 7000
+TRIM_LIMIT     = 30000
 SETTLED_CYCLES = 100
 
 ADDR_CTRL   = 0x00
@@ -348,22 +348,27 @@ async def loss_of_lock(dut):
 # Duty trim
 # ---------------------------------------------------------------------------
 class TrimMonitor:
-    """Counts decisions per phase and notes when ready rises."""
+    """Counts finished passes per phase and notes when ready rises.
+
+    The trim runs one pass with chop low and one with chop high on each
+    phase, so chop rises at the end of the first pass and falls at the end of
+    the second.
+    """
 
     def __init__(self):
-        self.decisions = [0] * PHASES
+        self.passes = [0] * PHASES
         self.previous = None
         self.ready_at = None
-        self.ready_decisions = None
+        self.ready_passes = None
         self.ready_dropped = False
 
     def __call__(self, sample):
         controls = sample["controls"]
-        if self.previous is not None and self.previous.chop and not controls.chop:
-            self.decisions[self.previous.dsel] += 1
+        if self.previous is not None and self.previous.chop != controls.chop:
+            self.passes[self.previous.dsel] += 1
         if sample["ready"] and self.ready_at is None:
             self.ready_at = sample["cycle"]
-            self.ready_decisions = list(self.decisions)
+            self.ready_passes = list(self.passes)
         if self.ready_at is not None and not sample["ready"]:
             self.ready_dropped = True
         self.previous = controls
@@ -379,8 +384,8 @@ async def trim_run(dut, name, offsets):
     await harness.run(20)
     checks.expect(not monitor.ready_dropped, "ready fell after it rose")
     if monitor.ready_at is not None:
-        checks.expect(monitor.ready_decisions == [5] * PHASES,
-                      f"decisions per phase when ready rose: {monitor.ready_decisions}")
+        checks.expect(monitor.ready_passes == [2] * PHASES,
+                      f"passes per phase when ready rose: {monitor.ready_passes}")
     return params, harness, checks, monitor
 
 

@@ -1,0 +1,160 @@
+# ============================================================================
+# charge.tcl : zero-charge offset, window threshold and detector gain
+# ============================================================================
+
+package require Tcl 8.6
+package provide quavel::charge 1.0
+
+namespace eval charge {}
+
+# ---------------------------------------------------------------------------
+# Argument checks
+# ---------------------------------------------------------------------------
+proc charge::require_numbers {name values} {
+    if {[llength $values] == 0} { error "charge: $name is empty" }
+    foreach value $values {
+        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+            error "charge: $name holds '$value', which is not a number"
+        }
+    }
+}
+
+proc charge::require_pairs {offsets charges} {
+    require_numbers offsets $offsets
+    require_numbers charges $charges
+    if {[llength $offsets] != [llength $charges]} {
+        error "charge: [llength $offsets] offsets against [llength $charges] charges"
+    }
+    if {[llength $offsets] < 2} { error "charge: two offsets or more are needed" }
+    for {set index 1} {$index < [llength $offsets]} {incr index} {
+        if {[lindex $offsets $index] <= [lindex $offsets [expr {$index - 1}]]} {
+            error "charge: offsets must rise strictly: $offsets"
+        }
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Offset at which the net charge of a cycle is zero
+# ---------------------------------------------------------------------------
+
+# A late div lengthens up, which sinks charge, so the charge must fall across
+# the sweep. A zero beyond either end is extrapolated from the end segment,
+# but never by more than the width of the sweep.
+proc charge::zero_offset {offsets charges} {
+    require_pairs $offsets $charges
+    set count [llength $offsets]
+    set first_q [lindex $charges 0]
+    set last_q [lindex $charges end]
+    if {$last_q >= $first_q} {
+        error "charge: charge does not fall with a late div ($charges)"
+    }
+
+    set crossings {}
+    for {set index 1} {$index < $count} {incr index} {
+        set q0 [lindex $charges [expr {$index - 1}]]
+        set q1 [lindex $charges $index]
+        if {$q0 == 0.0} { lappend crossings [lindex $offsets [expr {$index - 1}]]; continue }
+        if {($q0 > 0) != ($q1 > 0) && $q1 != 0.0} {
+            set t0 [lindex $offsets [expr {$index - 1}]]
+            set t1 [lindex $offsets $index]
+            lappend crossings [expr {$t0 + ($t1 - $t0) * $q0 / ($q0 - $q1)}]
+        }
+    }
+    if {$last_q == 0.0} { lappend crossings [lindex $offsets end] }
+    if {[llength $crossings] > 1} {
+        error "charge: charge crosses zero [llength $crossings] times ($charges)"
+    }
+    if {[llength $crossings] == 1} { return [lindex $crossings 0] }
+
+    # No sign change inside the sweep
+    if {$first_q > 0} {
+        set pair [list [expr {$count - 2}] [expr {$count - 1}]]
+    } else {
+        set pair {0 1}
+    }
+    lassign $pair a b
+    set t0 [lindex $offsets $a]; set t1 [lindex $offsets $b]
+    set q0 [lindex $charges $a]; set q1 [lindex $charges $b]
+    if {$q1 >= $q0} { error "charge: end segment does not fall, no zero can be extrapolated ($charges)" }
+    set zero [expr {$t0 + ($t1 - $t0) * $q0 / ($q0 - $q1)}]
+    set span [expr {[lindex $offsets end] - [lindex $offsets 0]}]
+    if {$zero > [lindex $offsets end] + $span || $zero < [lindex $offsets 0] - $span} {
+        error "charge: zero at $zero lies more than a sweep width outside the sweep"
+    }
+    return $zero
+}
+
+# ---------------------------------------------------------------------------
+# Largest magnitude among labelled values
+# ---------------------------------------------------------------------------
+proc charge::worst {labels values} {
+    require_numbers values $values
+    if {[llength $labels] != [llength $values]} {
+        error "charge: [llength $labels] labels against [llength $values] values"
+    }
+    set best 0
+    for {set index 1} {$index < [llength $values]} {incr index} {
+        if {abs([lindex $values $index]) > abs([lindex $values $best])} { set best $index }
+    }
+    return [list [lindex $labels $best] [expr {abs([lindex $values $best])}]]
+}
+
+# ---------------------------------------------------------------------------
+# Gain near zero offset against the gain at large offset
+# ---------------------------------------------------------------------------
+
+# Gain is charge per ps between -offset and +offset, positive when a late
+# div sinks charge
+proc charge::gain {offsets charges offset} {
+    require_pairs $offsets $charges
+    set early [lsearch -exact -real $offsets [expr {-$offset}]]
+    set late  [lsearch -exact -real $offsets $offset]
+    if {$offset <= 0 || $early < 0 || $late < 0} {
+        error "charge: the sweep lacks -$offset or +$offset ps"
+    }
+    return [expr {([lindex $charges $early] - [lindex $charges $late]) / (2.0 * $offset)}]
+}
+
+proc charge::gain_ratio {offsets charges small large} {
+    set near [gain $offsets $charges $small]
+    set far  [gain $offsets $charges $large]
+    if {$far <= 0} { error "charge: charge does not fall with a late div at $large ps" }
+    return [list $near $far [expr {$near / $far}]]
+}
+
+# ---------------------------------------------------------------------------
+# Window threshold by bisection
+# ---------------------------------------------------------------------------
+
+# Logic level of a sampled flag; a level far from both rails fails
+proc charge::flag {volts vdd} {
+    require_numbers level [list $volts $vdd]
+    if {$vdd <= 0} { error "charge: supply must be positive" }
+    if {$volts > 0.8 * $vdd} { return 1 }
+    if {$volts < 0.2 * $vdd} { return 0 }
+    error "charge: flag at $volts V is neither high nor low"
+}
+
+# A bracket is {low high}: the flag is high at low and low at high
+proc charge::probe {bracket} {
+    lassign $bracket low high
+    return [expr {($low + $high) / 2.0}]
+}
+
+proc charge::narrow {bracket probe flag} {
+    lassign $bracket low high
+    if {$flag ni {0 1}} { error "charge: flag must be 0 or 1, not '$flag'" }
+    if {$probe <= $low || $probe >= $high} { error "charge: probe $probe lies outside $bracket" }
+    if {$flag} { return [list $probe $high] }
+    return [list $low $probe]
+}
+
+# The threshold is the middle of the last bracket; a bracket still at either
+# starting bound means the flag never changed within the search
+proc charge::threshold {bracket start} {
+    lassign $bracket low high
+    lassign $start first last
+    if {$low == $first} { error "charge: the flag was low at every probe from $first ps" }
+    if {$high == $last} { error "charge: the flag was high at every probe up to $last ps" }
+    return [expr {($low + $high) / 2.0}]
+}

@@ -1,0 +1,205 @@
+# ============================================================================
+# corerun.tcl : whole transistor core started in lock
+# ============================================================================
+
+package require Tcl 8.6
+package provide quavel::corerun 1.0
+
+namespace eval corerun {
+    variable fref      250e6
+    variable trim_code 16
+    variable vectors   {v(ref) v(div) v(ph0) v(xcore.vctl) v(xcore.dn) v(xcore.xlpf.zero)}
+}
+
+# ---------------------------------------------------------------------------
+# Control bits as bench sources
+# ---------------------------------------------------------------------------
+proc corerun::bit_sources {band code msel} {
+    variable trim_code
+    set lines {}
+    set levels [dict create]
+    for {set bit 0} {$bit < 3} {incr bit} { dict set levels band$bit [expr {($band >> $bit) & 1}] }
+    for {set bit 0} {$bit < 4} {incr bit} { dict set levels icp$bit [expr {($code >> $bit) & 1}] }
+    dict set levels msel0 [lindex $msel 0]
+    dict set levels msel1 [lindex $msel 1]
+    for {set phase 0} {$phase < 8} {incr phase} {
+        for {set bit 0} {$bit < 5} {incr bit} {
+            dict set levels t${phase}_$bit [expr {($trim_code >> $bit) & 1}]
+        }
+    }
+    foreach name {dsel0 dsel1 dsel2 chop vctl_hold hold_sel0 hold_sel1} { dict set levels $name 0 }
+    dict set levels en 1
+    dict for {name level} $levels {
+        lappend lines [format "V%-10s %-10s 0 %s" $name $name [expr {$level ? "{vdd}" : "0"}]]
+    }
+    return [join $lines \n]
+}
+
+proc corerun::trim_nodes {} {
+    set nodes {}
+    for {set phase 0} {$phase < 8} {incr phase} {
+        for {set bit 0} {$bit < 5} {incr bit} { lappend nodes t${phase}_$bit }
+    }
+    return $nodes
+}
+
+# Output loads of the PHY: kit INVx8 and 15 fF of routing on every phase
+proc corerun::phase_loads {} {
+    set lines {}
+    for {set phase 0} {$phase < 8} {incr phase} {
+        lappend lines "Xload$phase 0 vdd ph$phase phy$phase INVx8_ASAP7_75t_R"
+        lappend lines "Croute$phase ph$phase 0 15f"
+    }
+    return [join $lines \n]
+}
+
+# ---------------------------------------------------------------------------
+# Reference through a kit buffer
+# ---------------------------------------------------------------------------
+# PWL edges of 40 ps through a source resistance and a kit buffer, whose own
+# edge is what the detector sees
+proc corerun::reference_source {pulses stop} {
+    set points [list 0 0]
+    set high [bench::corner vdd]
+    set last 0
+    foreach pulse $pulses {
+        lassign $pulse rise fall
+        if {$rise - 20e-12 <= $last || $fall - 20e-12 <= $rise + 20e-12} {
+            error "corerun: reference pulse $rise to $fall s overlaps the one before"
+        }
+        lappend points [format %.6e [expr {$rise - 20e-12}]] 0
+        lappend points [format %.6e [expr {$rise + 20e-12}]] $high
+        lappend points [format %.6e [expr {$fall - 20e-12}]] $high
+        lappend points [format %.6e [expr {$fall + 20e-12}]] 0
+        set last [expr {$fall + 20e-12}]
+    }
+    if {$stop <= $last} { error "corerun: reference ends after the run" }
+    lappend points [format %.6e $stop] 0
+    set text "Vrefsrc refsrc 0 pwl("
+    foreach {time value} $points { append text "\n+ $time $value" }
+    append text ")\nRrefsrc refsrc refin 100\nXrefbuf 0 vdd refin ref BUFx4_ASAP7_75t_R"
+    return $text
+}
+
+# Rising edges of a periodic reference as pulses of half a period
+proc corerun::periodic_pulses {edges} {
+    variable fref
+    set half [expr {0.5 / $fref}]
+    set pulses {}
+    foreach edge $edges { lappend pulses [list $edge [expr {$edge + $half}]] }
+    return $pulses
+}
+
+# Start-up state of the detector's dynamic nodes and the bias loops; without
+# it the operating point of the self-biased loops fails
+proc corerun::start_state {prefix} {
+    set vdd [bench::corner vdd]
+    set gate [expr {$vdd - 0.27}]
+    set lines {}
+    # The lock-window latch (ok, miss) is left to its own operating point.
+    # Holding it against the window input gave a singular matrix at miss.
+    lappend lines [format ".ic v(%sxpfd.xu)=%s v(%sxpfd.xd)=%s v(%sxpfd.ybu)=%s v(%sxpfd.ybd)=%s" \
+        $prefix $vdd $prefix $vdd $prefix $vdd $prefix $vdd]
+    lappend lines [format ".nodeset v(%sxbias.vp)=%s v(%sxbias.nb)=0.28 v(%sxbias.kick)=0 v(%sxcp.vbp)=%s v(%sxcp.vbn)=0.28" \
+        $prefix $gate $prefix $prefix $prefix $gate $prefix]
+    return [join $lines \n]
+}
+
+# ---------------------------------------------------------------------------
+# Whole-core deck
+# ---------------------------------------------------------------------------
+# setup holds code and msel, and may hold title, levels, supply (the node of
+# the core's vdd pin), extra (lines ahead of the core) and vectors
+proc corerun::core_deck {name setup band vlock pulses stop {step 2p}} {
+    variable vectors
+    set title  [expr {[dict exists $setup title] ? [dict get $setup title] : "loop transistor run"}]
+    set levels [expr {[dict exists $setup levels] ? [dict get $setup levels] : {vco_ring pll_osc pll_core}}]
+    set supply [expr {[dict exists $setup supply] ? [dict get $setup supply] : "vdd"}]
+    set saved  [expr {[dict exists $setup vectors] ? [dict get $setup vectors] : $vectors}]
+    set lines [list \
+        "Vdd vdd 0 {vdd}" \
+        [bit_sources $band [dict get $setup code] [dict get $setup msel]] \
+        [reference_source $pulses $stop]]
+    if {[dict exists $setup extra]} { lappend lines [dict get $setup extra] }
+    lappend lines \
+        "Xcore ref div band0 band1 band2 icp0 icp1 icp2 icp3 msel0 msel1 [join [trim_nodes] { }] dsel0 dsel1 dsel2 chop en vctl_hold hold_sel0 hold_sel1 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 dout win $supply 0 pll_core" \
+        [phase_loads] \
+        "Ikick xcore.xosc.on0 xcore.xosc.op0 pwl(0 0 5p 0.7m 25p 0.7m 30p 0)" \
+        ".ic v(xcore.vctl)=$vlock v(xcore.xlpf.zero)=$vlock" \
+        [start_state xcore.] \
+        ".option method=trap rshunt=1e9" \
+        ".tran 1p $stop 0 $step" \
+        ".control" \
+        "run" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "wrdata $name.dat [join $saved { }]" \
+        ".endc"
+    bench::write_deck $name.cir "$title $name" $levels [join $lines \n]
+    return $name.cir
+}
+
+# ---------------------------------------------------------------------------
+# Reference pulses that start the core in lock
+# ---------------------------------------------------------------------------
+# The detector can come up with dn set, because the divider output sits high
+# at the operating point; a first reference pulse right after that clears it.
+# A short run finds the power-up state, and a second finds the regular divider
+# edges with the clearing pulse in place. The pulses then follow those edges,
+# less the delay of the reference's buffer, for settle cycles, and lead them
+# by lead seconds for more cycles after that.
+proc corerun::lock_pulses {setup band vlock settle more lead} {
+    variable fref
+    set period [expr {1.0 / $fref}]
+    set half [expr {[bench::corner vdd] / 2.0}]
+    dict unset setup vectors
+
+    set pulses {}
+    bench::ngspice_pool [list [core_deck corepower $setup $band $vlock {} 1.5e-9]] 1
+    lassign [bench::read_wrdata corepower.dat 6] time ref div ph0 vctl dn
+    set early [measure::crossings $time $dn $half rise]
+    if {[lindex $dn 0] > $half} { set early [list 0] }
+    if {[llength $early] > 0} {
+        set clear [expr {max([lindex $early 0], 0.1e-9) + 30e-12}]
+        lappend pulses [list $clear [expr {$clear + 0.3e-9}]]
+    }
+
+    bench::ngspice_pool [list [core_deck corestart $setup $band $vlock $pulses 9.0e-9]] 1
+    lassign [bench::read_wrdata corestart.dat 6] time ref div
+    set regular {}
+    foreach edge [measure::crossings $time $div $half rise] {
+        if {$pulses eq {} || $edge > [lindex $pulses 0 1] + 0.2e-9} { lappend regular $edge }
+    }
+    if {[llength $regular] < 1} { error "corerun: no regular divider edge in the first 9 ns" }
+
+    set buffer_delay 0.0
+    if {$pulses ne {}} {
+        set seen [lindex [measure::crossings $time $ref $half rise] 0]
+        set buffer_delay [expr {$seen - [lindex $pulses 0 0]}]
+    }
+    for {set cycle 0} {$cycle < $settle + $more} {incr cycle} {
+        set edge [expr {[lindex $regular 0] + $cycle * $period - $buffer_delay}]
+        if {$cycle >= $settle} { set edge [expr {$edge - $lead}] }
+        lappend pulses [list $edge [expr {$edge + 0.5 * $period}]]
+    }
+    return $pulses
+}
+
+# ---------------------------------------------------------------------------
+# Core run over the pulses
+# ---------------------------------------------------------------------------
+# At ss a 2 ps ceiling stopped the run at 24 ns on "timestep too small" at
+# the enable source, or crawled on rejected steps, while 1 ps runs through at
+# one point a picosecond. Elsewhere 2 ps runs through at half the cost, and
+# 1 ps is the second try after an abort.
+proc corerun::run_core {name setup band vlock pulses} {
+    variable fref
+    set period [expr {1.0 / $fref}]
+    set stop [expr {[lindex $pulses end 1] + 0.3 * $period}]
+    set step [expr {[bench::corner name] eq "ss" ? "1p" : "2p"}]
+    if {[catch {bench::ngspice_pool [list [core_deck $name $setup $band $vlock $pulses $stop $step]] 1} first]} {
+        if {$step eq "1p" || ![string match "*Timestep too small*" $first]} { error $first }
+        bench::ngspice_pool [list [core_deck $name $setup $band $vlock $pulses $stop 1p]] 1
+    }
+    return $name.dat
+}

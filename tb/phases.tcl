@@ -1,0 +1,249 @@
+# ============================================================================
+# phases.tcl : phase spacing at 4.5 GHz with threshold mismatch
+# ============================================================================
+
+source [file join [pwd] scripts bench.tcl]
+source [file join [pwd] scripts measure.tcl]
+source [file join [pwd] scripts vco_measure.tcl]
+source [file join [pwd] scripts loopparts.tcl]
+source [file join [pwd] scripts mismatch.tcl]
+source [file join [pwd] scripts phases.tcl]
+
+# ---------------------------------------------------------------------------
+# Settings
+# ---------------------------------------------------------------------------
+set ratio       18
+set jobs        2
+set band_length 1.8e-9
+set step        1e-12
+set settle      2.0e-9
+set stop        4.0e-9
+set tolerance   0.002
+set drift       0.01
+set lock_runs   3
+set least       6
+
+# ---------------------------------------------------------------------------
+# Short ring runs for frequency
+# ---------------------------------------------------------------------------
+proc ring_deck {name band vctl length vectors seed} {
+    global ratio step
+    if {$seed eq {}} {
+        return [loopparts::osc_deck $name $band $ratio $vctl $length $step $vectors]
+    }
+    set body [loopparts::osc_body $name $band $ratio $vctl $length $step $vectors]
+    return [mismatch::write_deck $name.cir "phases $name" {vco_ring pll_osc} $body $seed cells_mismatch.spice]
+}
+
+# Each point is {name band vctl length seed}, seed empty for the nominal
+# ring. A run too short for three settled edges is run once more for twice
+# as long.
+proc frequencies {points} {
+    global jobs
+    set result [lrepeat [llength $points] {}]
+    set lengths [lmap point $points { lindex $point 3 }]
+    set pending {}
+    for {set index 0} {$index < [llength $points]} {incr index} { lappend pending $index }
+    for {set attempt 0} {$attempt < 2 && $pending ne {}} {incr attempt} {
+        set decks {}
+        foreach index $pending {
+            lassign [lindex $points $index] name band vctl - seed
+            lappend decks [ring_deck ${name}_$attempt $band $vctl [lindex $lengths $index] {v(xosc.op0) v(xosc.on0)} $seed]
+        }
+        bench::ngspice_pool $decks $jobs
+        set still {}
+        foreach index $pending deck $decks {
+            set frequency [loopparts::ring_frequency [file rootname $deck]]
+            if {$frequency eq {}} {
+                lappend still $index
+                lset lengths $index [expr {2 * [lindex $lengths $index]}]
+            } else {
+                lset result $index $frequency
+            }
+        }
+        set pending $still
+    }
+    if {$pending ne {}} {
+        error "phases: the ring gave too few edges at [lrange [lindex $points [lindex $pending 0]] 0 2]"
+    }
+    return $result
+}
+
+# ---------------------------------------------------------------------------
+# Band and lock point
+# ---------------------------------------------------------------------------
+# Bands at mid-window in pairs from band 0 until the search's rule settles
+proc search_band {middle target} {
+    global jobs band_length
+    set found {}
+    for {set band 0} {$band < 8} {incr band $jobs} {
+        set points {}
+        for {set trial $band} {$trial < min(8, $band + $jobs)} {incr trial} {
+            lappend points [list mid_b$trial $trial $middle $band_length]
+        }
+        lappend found {*}[frequencies $points]
+        set chosen [loopparts::lock_band $found $target]
+        if {$chosen ne {}} { return [list $chosen $found] }
+    }
+    error "phases: the band search did not settle"
+}
+
+# Newton steps on vctl until each ring is within tolerance of the target,
+# the rings of one round side by side. A state is {seed vctl frequency
+# slope}, with seed empty for the nominal ring. The slope becomes the secant
+# of a ring's last two runs where that has the sign of the one given. A ring
+# still off after lock_runs rounds fails the bench.
+proc lock_rings {prefix band states target} {
+    global lock_runs tolerance
+    set length [loopparts::run_length $target]
+    for {set round 0} {1} {incr round} {
+        set open {}
+        for {set index 0} {$index < [llength $states]} {incr index} {
+            set frequency [lindex $states $index 2]
+            if {abs($frequency / $target - 1) > $tolerance} { lappend open $index }
+        }
+        if {$open eq {}} break
+        if {$round == $lock_runs} {
+            lassign [lindex $states [lindex $open 0]] seed vctl frequency
+            error "phases: $prefix$seed stays [format %.2f [expr {100 * ($frequency / $target - 1)}]]% off after $lock_runs runs"
+        }
+        set points {}
+        foreach index $open {
+            lassign [lindex $states $index] seed vctl frequency slope
+            set next [format %.5f [expr {$vctl + ($target - $frequency) / $slope}]]
+            lappend points [list $prefix${seed}_$round $band $next $length $seed]
+        }
+        foreach index $open point $points measured [frequencies $points] {
+            lassign [lindex $states $index] seed vctl frequency slope
+            set next [lindex $point 2]
+            if {$next != $vctl} {
+                set secant [expr {($measured - $frequency) / ($next - $vctl)}]
+                if {$secant * $slope > 0} { set slope $secant }
+            }
+            lset states $index [list $seed $next $measured $slope]
+        }
+    }
+    return $states
+}
+
+# ---------------------------------------------------------------------------
+# Spacing runs
+# ---------------------------------------------------------------------------
+proc spacing_vectors {} {
+    set vectors {}
+    for {set phase 0} {$phase < 8} {incr phase} { lappend vectors v(ph$phase) }
+    foreach side {op on} {
+        for {set stage 0} {$stage < 4} {incr stage} { lappend vectors v(xosc.$side$stage) }
+    }
+    return $vectors
+}
+
+# Worst output and ring error of each cycle (s) and the ring frequency. The
+# ring's periods must agree within 0.1%, or the run has not settled. The
+# short lock runs end while the ring still slows by about 0.2%, so the
+# spacing run is held to drift, not to the lock tolerance.
+proc spacing {name target} {
+    global settle least drift
+    set edges [phases::read_run $name.dat [bench::corner vdd] $settle]
+    set periods [phases::periods [phases::cycles [dict get $edges ring]]]
+    set longest [tcl::mathfunc::max {*}$periods]
+    set shortest [tcl::mathfunc::min {*}$periods]
+    if {$longest - $shortest > 0.001 * $shortest} {
+        error "phases: $name periods run from [format %.5g $shortest] to [format %.5g $longest] s, so the ring has not settled"
+    }
+    set frequency [measure::frequency [lindex [dict get $edges ring] 0]]
+    if {abs($frequency / $target - 1) > $drift} {
+        error "phases: $name runs at [format %.5g $frequency] Hz, away from the lock of its short runs"
+    }
+    set output [phases::cycle_errors [dict get $edges outputs] $least]
+    set ring [phases::cycle_errors [dict get $edges ring] $least]
+    return [dict create output $output ring $ring frequency $frequency]
+}
+
+# ---------------------------------------------------------------------------
+# Bench
+# ---------------------------------------------------------------------------
+bench::main {
+    bench::setup
+    set target [expr {$ratio * $loopparts::fref}]
+    lassign [loopparts::window] low high middle
+    set sigma [bench::corner vth_sigma_fin]
+
+    # -----------------------------------------------------------------------
+    # Nominal fit: band as the search keeps it, then vctl for 4.5 GHz
+    # -----------------------------------------------------------------------
+    lassign [search_band $middle $target] band found
+    set fmid [lindex $found $band]
+    set edge [expr {$fmid < $target ? $low : $high}]
+    set length [loopparts::run_length $target]
+    set fedge [lindex [frequencies [list [list edge_b$band $band $edge $length {}]]] 0]
+    set curve [list [list $middle $fmid] [list $edge $fedge]]
+    set start [format %.5f [loopparts::lock_point $curve $target]]
+    set fstart [lindex [frequencies [list [list fit_start $band $start $length {}]]] 0]
+    set slope [expr {($fmid - $fedge) / ($middle - $edge)}]
+    lassign [lindex [lock_rings fit $band [list [list {} $start $fstart $slope]] $target] 0] - vlock flock slope
+
+    # -----------------------------------------------------------------------
+    # Each seed relocked to 4.5 GHz, as the loop would relock its die
+    # -----------------------------------------------------------------------
+    # Mismatch moves the ring by up to 11% at the nominal vctl at ss, and
+    # its swing at lock with it, which sets how much buffer offset turns into
+    # time. A vctl shared by every seed would judge rings the loop never runs.
+    mismatch::write_cells [bench::corner cells] cells_mismatch.spice $sigma
+    set points [lmap seed $mismatch::seeds { list seed${seed}_at $band $vlock $length $seed }]
+    set states [lmap seed $mismatch::seeds frequency [frequencies $points] { list $seed $vlock $frequency $slope }]
+    set seed_vctl [dict create]
+    foreach state [lock_rings seed $band $states $target] {
+        dict set seed_vctl [lindex $state 0] [lindex $state 1]
+    }
+
+    # -----------------------------------------------------------------------
+    # Spacing runs: the nominal ring and every seed
+    # -----------------------------------------------------------------------
+    set decks [list [ring_deck nominal $band $vlock $stop [spacing_vectors] {}]]
+    foreach seed $mismatch::seeds {
+        lappend decks [ring_deck seed$seed $band [dict get $seed_vctl $seed] $stop [spacing_vectors] $seed]
+    }
+    bench::ngspice_pool $decks $jobs
+
+    set nominal [spacing nominal $target]
+    set results [dict create]
+    set worst_output {}
+    set worst_ring {}
+    foreach seed $mismatch::seeds {
+        set result [spacing seed$seed $target]
+        dict set results $seed $result
+        lappend worst_output [lindex [phases::worst [dict get $result output]] 1]
+        lappend worst_ring [lindex [phases::worst [dict get $result ring]] 1]
+    }
+    mismatch::check_distinct "spacing error" $worst_output
+    lassign [phases::worst $worst_output] worst_index worst
+    lassign [phases::worst $worst_ring] - ring_worst
+
+    # -----------------------------------------------------------------------
+    # Report
+    # -----------------------------------------------------------------------
+    puts "Mismatch is delvtrand on every transistor, with sigma [format %.4g $sigma] V for one fin divided by the square root of nfin."
+    puts "Seeds [join $mismatch::seeds {, }], one run each; every seed is relocked to [format %.4g [expr {$target / 1e9}]] GHz within [format %.2g [expr {100 * $tolerance}]]% before its spacing run."
+    puts "Edges are read from [format %.3g [expr {$settle * 1e9}]] ns to [format %.3g [expr {$stop * 1e9}]] ns at a [format %.3g [expr {$step * 1e12}]] ps step, trim code $loopparts::trim_code on every buffer."
+    foreach seed $mismatch::seeds output $worst_output ring $worst_ring {
+        set result [dict get $results $seed]
+        puts [format "Seed %d: %.3f ps at the buffer outputs, %.3f ps at the ring nodes, vctl %.4f V, %.4f GHz." \
+            $seed [expr {$output * 1e12}] [expr {$ring * 1e12}] [dict get $seed_vctl $seed] [expr {[dict get $result frequency] / 1e9}]]
+    }
+    puts "The worst seed is [lindex $mismatch::seeds $worst_index]."
+
+    bench::figure band $band %d
+    bench::figure vctl_v $vlock %.5f
+    bench::figure frequency_ghz [expr {[dict get $nominal frequency] / 1e9}] %.5f
+    bench::figure kvco_ghz_per_v [expr {abs($slope) / 1e9}]
+    bench::figure nominal_error_ps [expr {[lindex [phases::worst [dict get $nominal output]] 1] * 1e12}]
+    bench::figure nominal_ring_error_ps [expr {[lindex [phases::worst [dict get $nominal ring]] 1] * 1e12}]
+    foreach seed $mismatch::seeds output $worst_output ring $worst_ring {
+        bench::figure seed${seed}_error_ps [expr {$output * 1e12}]
+        bench::figure seed${seed}_ring_error_ps [expr {$ring * 1e12}]
+        bench::figure seed${seed}_vctl_v [dict get $seed_vctl $seed] %.5f
+    }
+    bench::figure ring_error_ps [expr {$ring_worst * 1e12}]
+    bench::figure spacing_error_ps [expr {$worst * 1e12}]
+}

@@ -1,0 +1,160 @@
+# ============================================================================
+# pfdcp.test : zero-charge offset, window threshold and detector gain
+# ============================================================================
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. scripts charge.tcl]
+
+proc near {expected actual} {
+    lassign $expected tolerance values
+    if {[llength $values] != [llength $actual]} { return 0 }
+    foreach want $values got $actual {
+        if {![string is double -strict $got] || abs($got - $want) > $tolerance} { return 0 }
+    }
+    return 1
+}
+customMatch near near
+
+# Charge of a pump of gain fc_per_ps whose charge is zero at offset zero_ps
+proc line {offsets fc_per_ps zero_ps} {
+    set charges {}
+    foreach offset $offsets { lappend charges [expr {-$fc_per_ps * ($offset - $zero_ps)}] }
+    return $charges
+}
+
+# ---------------------------------------------------------------------------
+# Zero-charge offset
+# ---------------------------------------------------------------------------
+test zero-late {zero of a line through a late offset} -body {
+    charge::zero_offset {-20 0 20} [line {-20 0 20} 0.045 7.5]
+} -match near -result {1e-9 7.5}
+
+test zero-early {an early zero keeps its sign} -body {
+    charge::zero_offset {-20 0 20} [line {-20 0 20} 0.045 -12.0]
+} -match near -result {1e-9 -12.0}
+
+test zero-gain {the gain of the pump does not move the zero} -body {
+    list [charge::zero_offset {-20 0 20} [line {-20 0 20} 0.09 3.0]] \
+         [charge::zero_offset {-20 0 20} [line {-20 0 20} 0.0225 3.0]]
+} -match near -result {1e-9 {3.0 3.0}}
+
+test zero-beyond {a zero past the sweep comes from the end segment} -body {
+    list [charge::zero_offset {-20 0 20} [line {-20 0 20} 0.04 24.0]] \
+         [charge::zero_offset {-20 0 20} [line {-20 0 20} 0.04 -31.0]]
+} -match near -result {1e-9 {24.0 -31.0}}
+
+test zero-far {a zero more than a sweep width away fails} -body {
+    charge::zero_offset {-20 0 20} [line {-20 0 20} 0.04 90.0]
+} -returnCodes error -match glob -result {*outside the sweep*}
+
+test zero-rising {charge that rises with a late div fails} -body {
+    charge::zero_offset {-20 0 20} [line {-20 0 20} -0.045 2.0]
+} -returnCodes error -match glob -result {*does not fall*}
+
+test zero-twice {two crossings fail} -body {
+    charge::zero_offset {-20 -10 0 10 20} {1.0 -0.2 0.3 -0.5 -1.0}
+} -returnCodes error -match glob -result {*crosses zero 3 times*}
+
+test zero-garbled {a charge that is not a number fails} -body {
+    charge::zero_offset {-20 0 20} {0.9 nan -0.9}
+} -returnCodes error -match glob -result {*not a number*}
+
+test zero-missing {a missing charge fails} -body {
+    charge::zero_offset {-20 0 20} {0.9 -0.9}
+} -returnCodes error -match glob -result {*3 offsets against 2 charges*}
+
+test zero-order {offsets out of order fail} -body {
+    charge::zero_offset {20 0 -20} {0.9 0.0 -0.9}
+} -returnCodes error -match glob -result {*rise strictly*}
+
+# ---------------------------------------------------------------------------
+# Worst over seeds and window points
+# ---------------------------------------------------------------------------
+test worst-both-orders {largest magnitude wins in either order} -body {
+    list [charge::worst {a b c} {3.0 -11.5 7.0}] [charge::worst {c b a} {7.0 -11.5 3.0}] \
+         [charge::worst {a b} {-2.0 9.0}] [charge::worst {b a} {9.0 -2.0}]
+} -result {{b 11.5} {b 11.5} {b 9.0} {b 9.0}}
+
+test worst-garbled {a value that is not a number fails} -body {
+    charge::worst {a b} {1.0 {}}
+} -returnCodes error -match glob -result {*not a number*}
+
+test worst-empty {no values fail} -body {
+    charge::worst {} {}
+} -returnCodes error -match glob -result {*empty*}
+
+# ---------------------------------------------------------------------------
+# Gain near zero
+# ---------------------------------------------------------------------------
+test gain-linear {a linear pump has a ratio of one} -body {
+    set offsets {-40 -5 5 40}
+    charge::gain_ratio $offsets [line $offsets 0.045 2.0] 5 40
+} -match near -result {1e-9 {0.045 0.045 1.0}}
+
+test gain-dead-zone {a dead zone of 10 ps each side lowers the gain near zero} -body {
+    set offsets {-40 -5 5 40}
+    set charges {}
+    foreach offset $offsets {
+        set excess [expr {abs($offset) > 10 ? abs($offset) - 10 : 0}]
+        lappend charges [expr {$offset < 0 ? 0.045 * $excess : -0.045 * $excess}]
+    }
+    charge::gain_ratio $offsets $charges 5 40
+} -match near -result {1e-9 {0.0 0.03375 0.0}}
+
+test gain-sign {a gain of the wrong sign fails} -body {
+    set offsets {-40 -5 5 40}
+    charge::gain_ratio $offsets [line $offsets -0.045 0.0] 5 40
+} -returnCodes error -match glob -result {*does not fall*}
+
+test gain-missing {a sweep without the small offset fails} -body {
+    charge::gain_ratio {-40 -10 10 40} {1.8 0.45 -0.45 -1.8} 5 40
+} -returnCodes error -match glob -result {*lacks*}
+
+# ---------------------------------------------------------------------------
+# Window threshold
+# ---------------------------------------------------------------------------
+proc search {threshold start steps} {
+    set bracket $start
+    for {set step 0} {$step < $steps} {incr step} {
+        set probe [charge::probe $bracket]
+        set bracket [charge::narrow $bracket $probe [expr {$probe < $threshold ? 1 : 0}]]
+    }
+    return [charge::threshold $bracket $start]
+}
+
+test threshold-search {bisection lands within half a step} -body {
+    list [search 61.3 {0 128} 7] [search 33.0 {0 128} 7]
+} -match near -result {0.5 {61.3 33.0}}
+
+test threshold-never-low {a flag high at every probe fails} -body {
+    search 500 {0 128} 7
+} -returnCodes error -match glob -result {*high at every probe*}
+
+test threshold-never-high {a flag low at every probe fails} -body {
+    search -1 {0 128} 7
+} -returnCodes error -match glob -result {*low at every probe*}
+
+test narrow-outside {a probe outside the bracket fails} -body {
+    charge::narrow {0 64} 80 1
+} -returnCodes error -match glob -result {*outside*}
+
+test flag-levels {flags from levels near the rails} -body {
+    list [charge::flag 0.66 0.665] [charge::flag 0.00005 0.665]
+} -result {1 0}
+
+test flag-middle {a flag halfway between the rails fails} -body {
+    charge::flag 0.33 0.665
+} -returnCodes error -match glob -result {*neither high nor low*}
+
+test flag-garbled {a flag that is not a number fails} -body {
+    charge::flag high 0.665
+} -returnCodes error -match glob -result {*not a number*}
+
+set passed $::tcltest::numTests(Passed)
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0 ? 1 : 0}]

@@ -48,53 +48,142 @@ at that corner.
 
 | Figure | tt | ss | ff | Limit | Bench | Netlist |
 |--------|----|----|----|-------|-------|---------|
-| Lowest band at the window's slow end (GHz) | 1.644 | 1.224 | 2.657 | at most 3.0 | vco | schematic |
-| Highest band at the window's fast end (GHz) | 7.263 | 5.097 | 11.58 | at least 4.5 | vco | schematic |
-| Least overlap of adjacent bands (%) | 64.9 | 60.1 | 66.1 | at least 10 | vco | schematic |
-| Kvco at the lock points, N = 12, 14, 16, 18 (GHz/V) | 7.75, 9.03, 9.89, 9.71 | 6.45, 7.16, 8.89, 8.53 | 5.69, 4.75, 5.91, 12.18 | | model | schematic |
-| Pump current at codes 10 and 12 (uA) | 50.1, 60.0 | 42.9, 51.4 | 65.1, 78.1 | | model | schematic |
-| Ring and replica power at the N = 18 lock point (mW) | 6.14 | 5.95 | 12.04 | | vco | schematic |
-| Ring at the pump's lower limit, divided exactly by 18 (GHz) | 11.42, yes | 7.49, yes | 18.09, yes | | vco | schematic |
-| Ring at the pump's upper limit (GHz) | 1.597 | 1.071 | 2.678 | | vco | schematic |
+| Lowest band at the window's slow end (GHz) | 1.752 | 1.312 | 2.809 | at most 3.0 | vco | schematic |
+| Highest band at the window's fast end (GHz) | 7.652 | 5.423 | 12.01 | at least 4.5 | vco | schematic |
+| Least overlap of adjacent bands (%) | 65.8 | 60.7 | 67.4 | at least 10 | vco | schematic |
+| Kvco at the lock points, N = 12, 14, 16, 18 (GHz/V) | 6.93, 8.15, 8.97, 12.40 | 6.95, 8.05, 8.64, 8.40 | 4.16, 6.84, 8.92, 10.00 | | model | schematic |
+| Pump current at codes 10 and 12 (uA) | 49.1, 58.8 | 41.7, 49.8 | 64.1, 76.9 | | model | schematic |
+| Ring and replica power at the N = 18 lock point (mW) | 8.47 | 5.00 | 10.82 | | vco | schematic |
+| Ring at the pump's lower limit, divided exactly by 18 (GHz) | 12.04, yes | 7.97, yes | 18.80, yes | | vco | schematic |
+| Ring at the pump's upper limit (GHz) | 1.702 | 1.149 | 2.831 | | vco | schematic |
 | Replica regulation error, 0.10 V to vdd - 0.05 V (mV) | 115.5 | 123.5 | 114.6 | | vco | schematic |
-| Loop bandwidth, worst over N (MHz) | 5.63 | 5.04 | 7.39 | 2.5 to 8 | model | model |
-| Phase margin, worst over N (deg) | 71.2 | 72.1 | 62.4 | at least 55 | model | model |
-| Jitter at 4.5 GHz, 10 kHz to 100 MHz, estimate (ps) | 3.39 | 2.62 | 2.56 | at most 4 | model | model |
-| Oscillator, resistor, pump shares, estimate (ps) | 3.18, 0.84, 0.80 | 2.26, 0.99, 0.86 | 2.32, 0.73, 0.79 | | model | model |
-| Free-running L(1 MHz) at 4.5 GHz, estimate (dBc/Hz) | -77.4 | -81.2 | -78.7 | | model | model |
-| Ring figure of merit at 1 MHz, estimate (dB) | -142.6 | -146.5 | -141.0 | | model | model |
-| Lock time from start-up, worst over N (us) | 1.54 | 1.95 | 1.97 | at most 3 | model | model |
-| Reference spur (dBc) | -81.0 | -80.3 | -81.4 | at most -35 (stretch) | model | model |
-| Phase error held, settling run (ps) | 5.06 | 10.81 | 1.39 | at most 15 | loop | schematic, ring behavioural |
+| Loop bandwidth, least and most over N (MHz) | 4.81, 7.00 | 4.66, 4.99 | 3.33, 6.04 | 2.5 to 8 | model | model |
+| Phase margin, worst over N (deg) | 70.6 | 72.0 | 62.4 | at least 55 | model | model |
+| Jitter at 4.5 GHz, 10 kHz to 100 MHz, estimate (ps) | 2.44 | 2.89 | 3.04 | at most 4 | model | model |
+| Oscillator, resistor, pump shares, estimate (ps) | 2.19, 0.98, 0.43 | 2.67, 1.00, 0.43 | 2.94, 0.66, 0.35 | | model | model |
+| Free-running L(1 MHz) at 4.5 GHz, estimate (dBc/Hz) | -79.5 | -80.3 | -77.5 | | model | model |
+| Ring figure of merit at 1 MHz, estimate (dB) | -143.3 | -146.4 | -140.2 | | model | model |
+| Lock time from start-up, worst over N (us) | 1.55 | 1.89 | 1.37 | at most 3 | model | model |
+| Reference spur (dBc) | -76.3 | -74.8 | -78.6 | at most -35 (stretch) | model | model |
+| Phase error held, settling run (ps) | 0.92 | 4.94 | 1.43 | at most 15 | loop | schematic, ring behavioural |
 | Output cycles over 10 reference cycles less 10 N | 0 | 0 | 0 | 0 | loop | schematic, whole core |
-| Model against the loop's step responses (%) | 6.9 | 14.9 | 2.1 | at most 20 | loop | model and schematic |
+| Model against the loop's step responses (%) | 3.5 | 4.9 | 14.1 | at most 20 | loop | model and schematic |
+| Phase spacing at 4.5 GHz before trim, worst of five seeds (ps) | | 4.458 | | at most 3 | phases | schematic, mismatch |
+| Spacing at the ring nodes, worst of five seeds (ps) | | 0.502 | | | phases | schematic, mismatch |
+| Static phase error, worst of five seeds at three window points, code 10 (ps) | | 10.72 | | at most 15 | pfdcp | schematic, mismatch |
+| Lock window threshold, div late and early (ps) | | 65.5, 79.5 | | | pfdcp | schematic |
+| Detector reset pulse at zero offset (ps) | 60.07 | 82.55 | 45.5 | at least 40 (project row) | detector | schematic |
+| Detector gain within 5 ps against 40 ps | 0.974 | 0.933 | 0.892 | | detector | schematic |
+| Core power in lock at 4.5 GHz, pll_ctrl not included (mW) | 17.58 | | | at most 20 | power | schematic, whole core |
+| Ring, buffers, d2s, dividers, pump, rest at 4.5 GHz (mW) | 8.47, 8.91, 0.048, 0.016, 0.115, 0.025 | | | | power | schematic, whole core |
+| Duty after trim, worst phase of five seeds (%) | 50.99 | 51.11 | 50.96 | 48 to 52 | duty | schematic, mismatch |
+| Trim decisions against the crossing duty, five seeds | 16 | 32 | 15 | 0 (project row) | duty | schematic, mismatch |
+| Spacing at the trimmed codes, worst of five seeds (ps) | 1.018 | 0.783 | 1.164 | at most 3 (project row) | duty | schematic, mismatch |
 | Logic bench scenarios, failures | 13, 0 | | | at least 6, 0 | logic | RTL |
 | Outputs unknown after reset | 0 | | | 0 | logic | RTL |
 | Hold settling from power-up (ns) | | 15.3 | | | hold | schematic |
 | Hold leakage into vctl (nA) | | 4.65 | | | hold | schematic |
 
-Every figure above except the hold rows comes from the second CI run of
-22 December on a clean clone (`signoff run`, schematic netlists), and the
-vco, model and loop figures equal those of the `signoff sim` runs made while
-the band search was changed. The hold rows come from an earlier run of the
-hold bench, which CI does not run. With the wire loads doubled
-(`--at cwire=0.3e-15`) the loop bench at tt holds 6.28 ps with a count
-error of 0, and the model agrees with its step responses within
-5.7% (loop bench, tt, `signoff sim`). The figure of merit is
-L(1 MHz) - 20 log(4.5 GHz / 1 MHz) + 10 log(P / 1 mW), with L the model's
-free-running estimate and P the ring's power above.
+Every figure above except the hold rows comes from the CI run of 23
+December on a clean clone (`signoff run`, schematic netlists). The hold rows
+come from an earlier run of the hold bench, which CI does not run. The duty
+rows come from the duty bench of note 1.39 (the solver tolerance that ended
+the ff crawl, and trim steps on the buffers driven by the ring's harmonics)
+in the local CI run of 23 December on a clean clone; `signoff sim` runs
+beforehand gave the same figures at tt and ff. The figure of merit is L(1 MHz) - 20 log(4.5 GHz /
+1 MHz) + 10 log(P / 1 mW), with L the model's free-running estimate and P
+the ring's power above.
 
 The loop (R = 1.1 kOhm, C1 = 160 pF, C2 = 2.5 pF, pump codes 10, 10, 10 and
-12 in rtl/pump_codes.svh) was sized from the measured Kvco. At ff the tuning
-curves are nearly flat over the upper half of the window, so the band
-search keeps the slower band of its last pair and every lock point lies
-below mid-window (Quavel design failures, note 1.27). The N = 18 bandwidth
-at ff, 7.39 MHz against 8, is the figure closest to its limit. The
-oscillator term of the jitter is 3.18 ps at tt against the 1.2 ps that the
-plan gave it, and the row holds with 0.61 ps of margin (note 1.22).
-signoff/pending lists every open row with its figures.
+12 in rtl/pump_codes.svh) was sized from the measured Kvco, and the band
+search keeps the slower band of its last pair, so every lock point lies
+below mid-window (note 1.27). The ring capacitors were made 10% smaller so
+that band 0 reaches 4.5 GHz at ss and -40 °C (note 1.31). That moved the
+N = 18 lock point at tt into band 2 at 12.4 GHz/V, whose 7.00 MHz against
+8 is now the loop figure closest to its limit. It also moved the ss lock
+point up the window, where the buffers' mismatch costs more time, so the
+phase spacing misses at 4.458 ps (2.58 ps on the ring before the change,
+note 1.30). The buffers sized for phase spacing take 8.9 mW of the 17.6 mW
+core power. The oscillator term of the jitter is 2.19 ps at tt and 2.94 ps
+at ff against the 1.2 ps that the plan gave it, and the row holds with
+0.96 ps of margin (note 1.22). signoff/pending lists every open row with its
+figures.
 
-### 2.1 First loop
+### 2.1 Crossings
+
+`make crossings` runs each block's shortest bench once at the crossings of
+the specification's ranges: slow and cold (ss at -40 °C), fast and hot at
+low supply (ff at 125 °C and 0.665 V), and the passives against the
+transistors (ss with resistors and capacitors at 0.8, ff with them at 1.2).
+The table below was made by scripts/margins.py from those `signoff sim` runs
+on the schematic netlists of 22 and 23 December, before the duty detector
+of note 1.38, which none of these benches holds. The pfdcp and clkbuf
+benches were not run at the crossings, so the target's own table is not
+complete yet.
+
+| Bench | Crossing | Result | Figures |
+|---|---|---|---|
+| vco | slow_cold | ran | f_low_ghz 1.285, f_high_ghz 4.596, overlap_pct 18.18 |
+| vco | fast_hot_low | ran | f_low_ghz 2.661, f_high_ghz 10.6, overlap_pct 66.05 |
+| vco | slow_passives_08 | ran | f_low_ghz 2.18, f_high_ghz 7.888, overlap_pct 57.68 |
+| vco | fast_passives_12 | ran | f_low_ghz 1.544, f_high_ghz 8.558, overlap_pct 75.88 |
+| divider | slow_cold | ran | divider_ok_m6 1, divider_ok_m7 1, divider_ok_m8 1, divider_ok_m9 1, reach_ghz 8.5, d2s_slow_ok 1, chain_delay_ps 137.3 |
+| divider | fast_hot_low | ran | divider_ok_m6 1, divider_ok_m7 1, divider_ok_m8 1, divider_ok_m9 1, reach_ghz 8.5, d2s_slow_ok 1, chain_delay_ps 110 |
+| divider | slow_passives_08 | ran | divider_ok_m6 1, divider_ok_m7 1, divider_ok_m8 1, divider_ok_m9 1, reach_ghz 8.5, d2s_slow_ok 1, chain_delay_ps 149.3 |
+| divider | fast_passives_12 | ran | divider_ok_m6 1, divider_ok_m7 1, divider_ok_m8 1, divider_ok_m9 1, reach_ghz 8.5, d2s_slow_ok 1, chain_delay_ps 87.1 |
+| hold | slow_cold | ran | settle_powerup_ns 9.44, settle_step1_fast_ns 13.35, settle_step2_mid_ns 6.84, settle_step3_slow_ns 10.14, settle_step4_mid_ns 10.54, settle_step_ns 13.35, error_mid_mv 0.83, error_fast_mv 0.36, error_slow_mv 0.69, leakage_na 0.102 |
+| hold | fast_hot_low | failed: hold: error still above 0.005 V at 3e-07 s | settle_powerup_ns 6.55 |
+| hold | slow_passives_08 | ran | settle_powerup_ns 4.02, settle_step1_fast_ns 13.32, settle_step2_mid_ns 8.71, settle_step3_slow_ns 9.96, settle_step4_mid_ns 19.71, settle_step_ns 19.71, error_mid_mv 4.76, error_fast_mv 1.68, error_slow_mv 3.71, leakage_na 4.651 |
+| hold | fast_passives_12 | ran | settle_powerup_ns 6.75, settle_step1_fast_ns 8.49, settle_step2_mid_ns 6.4, settle_step3_slow_ns 6.93, settle_step4_mid_ns 7.37, settle_step_ns 8.49, error_mid_mv 0.83, error_fast_mv 0.57, error_slow_mv 0.91, leakage_na 0.316 |
+| pfdcp | every crossing | not run | |
+| clkbuf | every crossing | not run | |
+
+At ss and -40 °C band 0 first reached 4.311 GHz, short of 4.5 GHz, and the
+ring capacitors were made 10% smaller (Quavel design failures, note 1.31);
+the row above is after that change. The hold level stays 5.0 mV off at ff,
+125 °C and 0.665 V, at the edge of the hold bench's own 5 mV band (note
+1.32), and the case is on the pending list.
+
+### 2.2 Doubled wire loads
+
+`make wires` runs every row's bench at its row's corners with cwire =
+0.30 fF and writes each row's figure and margin at 1x and 2x wire load
+against the last `make test`. Its runs on this design were made by hand
+with the same `signoff sim` commands on commit 34d6f38, whose netlists equal
+those of the CI run of 23 December that gave the 1x column, so the table
+below was written from the two runs' outputs rather than by
+`sweep.tcl wires-table`. Both columns come from the schematic netlists, or
+from the model where the bench is model; the duty detector of note 1.38 is
+not in either.
+
+| Row | Corner | Limit | 1x | 2x | Result at 2x |
+|---|---|---|---|---|---|
+| range_low (GHz) | tt, ss, ff | at most 3.0 | 1.752, 1.312, 2.809 | 1.750, 1.311, 2.806 | met, margin within 0.003 |
+| range_high (GHz) | tt, ss, ff | at least 4.5 | 7.652, 5.423, 12.01 | 7.649, 5.421, 12.00 | met, margin within 0.01 |
+| band_overlap (%) | tt, ss, ff | at least 10 | 65.8, 60.7, 67.4 | 65.73, 60.62, 67.31 | met, margin within 0.1 |
+| loop_bandwidth, most over N (MHz) | tt, ff | 2.5 to 8 | 7.00, 6.04 | 7.004, 6.049 | met, margin within 0.01 |
+| phase_margin (deg) | tt, ff | at least 55 | 70.6, 62.4 | 70.49, 62.5 | met |
+| jitter, estimate (ps) | tt, ff | at most 4 | 2.44, 3.04 | 2.45, 3.042 | met |
+| lock_time (us) | tt, ff | at most 3 | 1.55, 1.37 | 1.554, 1.344 | met |
+| reference_spur (dBc) | tt, ff | at most -35 | -76.3, -78.6 | -74.08, -76.59 | met, 2 dB less margin |
+| model rows at ss | ss | as above | met | no figure | the model bench stops: "noise: waveform never settles" |
+| phase_spacing (ps) | ss | at most 3 | 4.458 | 4.476 | missed at both |
+| static_phase_error (ps) | ss | at most 15 | 10.72 | 12.06 printed, no row value | the bench then stops: the lock window flag stays high at every probe up to 128 ps |
+| power (mW) | tt | at most 20 | 17.58 | 17.61 | met |
+| lock_typical, lock_every_corner (ps) | tt | at most 15 | 0.92 | 0.586 | met |
+| lock_count rows | tt | 0 | 0 | 0 | met |
+| model_agreement (%) | tt | at most 20 | 3.5 | 2.48 | met |
+| loop rows at ss and ff | ss, ff | as above | met | not run | the ss run was stopped to free the machine, and ff was not started |
+| duty rows | every corner | as in section 2 | | not run | |
+
+Two benches stop at 2x, and neither stop is understood yet. At ss the lock
+window's threshold, 65.5 and 79.5 ps at 1x, no longer falls below 128 ps, so
+the lock flag would stay high well past the 60 ps window (review case S2,
+pending as review_win_threshold). The model bench's noise measurement at ss
+finds a waveform that never settles. Both stay as found, on the pending list
+under wire_load_report. The logic bench and the flow carry no wire load.
+
+### 2.3 First loop
 
 The figures below come from the first ring (0.17 mW) and stay for reference.
 
@@ -187,13 +276,23 @@ than the 30 minutes it aims at. In the CI run of 22 December on the eight
 cores of this machine the vco bench took 22 to 25 minutes a corner, the
 model bench 18 to 22, and the loop bench 24 minutes at ff and about an hour
 at tt and ss, where its whole-core run is the longest single simulation. The
-bench limits in signoff/quavel.toml (40 minutes for vco and model, 90 for
-loop) leave room for that load. The whole run took 71 minutes, and the
-second run of that day 66 minutes.
+whole run took 71 minutes, and the second run of that day 66 minutes. The
+phases, pfdcp, power and duty benches came after. The project's CI on the
+last submitted work did not end within its 7200 s: the duty bench took 83.8
+minutes at tt, and at ff one of its ring runs crawled (note 1.39). In the
+local CI run of 23 December, with that crawl mended and the duty bench
+cheaper, the phases bench took 25 minutes, model 28 to 38, vco 34 and 36 at
+tt and ss, and duty 43.2, 31.8 and 37.6 at tt, ss and ff, all under the load
+of the others. The vco bench at ff was stopped at its 40-minute limit, so
+that run ends in SIGNOFF FAIL, and the limit is now 60 minutes. The loop
+bench started 40 minutes into the run, once six earlier bench runs had ended
+(signoff seems to start them in the order of the rows), and 96 minutes into
+the run one loop corner was still running.
 
 Other targets: `make vco` (tuning curves and `doc/tuning_curves.png`),
-`make blocks` (the divider, pfdcp and clkbuf design benches, which no row
-reads), `make unit`, and `CORNER=ss` on any bench target.
+`make blocks` (the divider, pfdcp, clkbuf and hold design benches),
+`make wires` and `make crossings` (section 2, outside CI), `make unit`, and
+`CORNER=ss` on any bench target.
 
 ## 4. Tools
 
@@ -211,13 +310,18 @@ it is missing).
 pll_ctrl (rtl/pll_ctrl.sv) runs on ref_clk and holds the start-up sequencer,
 the band search by frequency count with the end-band windows at the
 window's ends (hold_sel), lock and loss-of-lock detection, the reference-loss
-detector, the chopped duty trim, the ready output and the APB registers. A
+detector, the duty trim, the ready output and the APB registers. A
 cycle slip is called only when the running difference between the div_clk
 and ref_clk counts moves by two or more, because in lock the Gray count
 changes right at the sampling edge. Of the last two bands counted, the
 search keeps the slower one, whose count at vmid is below the target, so
 every lock point lies below vmid, where the tuning curves are steep at
-every corner (Quavel design failures, note 1.27). ready rises when all
-eight phases are trimmed, and the PHY must wait for it. The logic bench (`make logic`) runs 13
+every corner (Quavel design failures, note 1.27). The duty trim runs two
+successive approximations on each phase, the first with chop low and the
+second with chop high, and keeps the mean of the two codes, so the
+detector's comparator offset cancels. It waits 256 cycles after each code
+for the detector's 100 ns averaging poles, and the whole trim takes about
+102 us after lock (note 1.38). ready rises when all eight phases are
+trimmed, and the PHY must wait for it. The logic bench (`make logic`) runs 13
 cocotb scenarios around a phase-domain plant fed by
 tests/cases/model_params_tt.json, and an Icarus reset test.
