@@ -689,3 +689,30 @@ seeds took bands 2, 2, 4, 6 and 3. The `signoff sim` runs took 22.7, 17.8
 and 21.5 minutes of wall time and 47.7, 35.7 and 47.1 minutes of CPU at tt,
 ss and ff, the three side by side; inside the CI run the bench took 43.2,
 31.8 and 37.6 minutes, against 83.8 and 56.4 at tt and ss before.
+
+1.40 vco bench runs one deck at a time
+--------------------------------------
+
+The vco bench at ff was stopped at its 40-minute limit in the local CI run
+of 23 December with band 1 running and band 0 not started, and in a
+`signoff sim` run at ff on 23 December only the divider-reach deck was
+running three minutes in, with eleven decks waiting. Cause: ngspice -o
+gives up its standard output as soon as it starts, so the bench's pipe
+reached end of file within 4 ms of the start (a Tcl test of the same
+pattern), and the close that followed held the bench until that run ended.
+The 15 ns reach deck therefore held back every tuning deck behind it, and
+the pool of three ran one deck for most of the bench. Fix: each deck runs
+under a shell that keeps the pipe open until ngspice exits and passes on its
+exit status.
+
+The tuning and lock-point runs also went from a 1 ps to a 2 ps step. On the
+fastest point of the bench (band 0 at 0.30 V at ff, about 12 GHz) the ring
+read 12.010 GHz at 1 ps, 11.974 GHz at 2 ps and 11.914 GHz at 3 ps, for
+32.9, 15.9 and about 11 seconds of analysis over 2.5 ns, so 2 ps costs 0.3%
+there and about 0.05% at the lock points, where the error scales with the
+square of the frequency (private copies of the bench's deck, rusage). The
+reach deck keeps 1 ps. With both changes the bench at ff took 8.5 minutes
+of wall time beside a loop bench run, against more than 40 before
+(`signoff sim`, vco bench, ff, 23 December). It gave 2.809 and 11.97 GHz
+at the ends of the range, 67.28% band overlap, Kvco of 4.23 to 11.47 GHz/V
+at the four lock points and divider reach at 0.10 V.

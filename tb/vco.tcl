@@ -100,7 +100,12 @@ proc vco::launch {deck} {
     variable running
     set log [file rootname $deck].log
     file delete $log
-    set pipe [open |[list ngspice -b $deck -o $log 2>@1] r]
+    # ngspice -o gives up its standard output at once, so the pipe would
+    # reach end of file while the run goes on and the close in vco::drain
+    # would hold the bench until that deck ends, with no other deck started
+    # (note 1.40). The shell keeps the pipe open until ngspice exits and
+    # passes on its exit status.
+    set pipe [open |[list sh -c {ngspice -b "$1" -o "$2"} sh $deck $log 2>@1] r]
     fconfigure $pipe -blocking 0
     fileevent $pipe readable [list vco::drain $pipe $deck]
     incr running
@@ -167,7 +172,10 @@ proc vco::write_group {name points} {
         lassign $point band vctl stop
         append body "alterparam vc=$vctl\n"
         append body "alterparam b0=[expr {$band & 1}]\nalterparam b1=[expr {($band >> 1) & 1}]\nalterparam b2=[expr {($band >> 2) & 1}]\n"
-        append body "reset\ntran 1p [format %.4g $stop]\n"
+        # 2 ps steps: at 12 GHz (band 0 at ff, the fastest point) the
+        # frequency reads 0.3% below a 1 ps run, and at the lock points below
+        # 0.05%, for half the time (note 1.40)
+        append body "reset\ntran 2p [format %.4g $stop]\n"
         append body "let ring = v(op0)-v(on0)\nwrdata ${name}_$index.txt ring i(vring)\n"
         incr index
     }

@@ -284,10 +284,15 @@ local CI run of 23 December, with that crawl mended and the duty bench
 cheaper, the phases bench took 25 minutes, model 28 to 38, vco 34 and 36 at
 tt and ss, and duty 43.2, 31.8 and 37.6 at tt, ss and ff, all under the load
 of the others. The vco bench at ff was stopped at its 40-minute limit, so
-that run ends in SIGNOFF FAIL, and the limit is now 60 minutes. The loop
-bench started 40 minutes into the run, once six earlier bench runs had ended
-(signoff seems to start them in the order of the rows), and 96 minutes into
-the run one loop corner was still running.
+that run ends in SIGNOFF FAIL. The loop bench started 40 minutes into the
+run, once six earlier bench runs had ended (signoff seems to start them in
+the order of the rows), and 96 minutes into the run one loop corner was
+still running. The vco bench's pool had been running one deck at a time
+(note 1.40). Mended, it took 8.5 minutes at ff beside one loop bench run,
+so its slots free early and the loop bench starts sooner. The whole-core run
+of the loop bench at ss takes about 29 ms of CPU a picosecond (private copy
+of the bench's deck), about 31 minutes alone, and is the longest part of
+CI.
 
 Other targets: `make vco` (tuning curves and `doc/tuning_curves.png`),
 `make blocks` (the divider, pfdcp, clkbuf and hold design benches),
