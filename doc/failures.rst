@@ -716,3 +716,10 @@ of wall time beside a loop bench run, against more than 40 before
 (`signoff sim`, vco bench, ff, 23 December). It gave 2.809 and 11.97 GHz
 at the ends of the range, 67.28% band overlap, Kvco of 4.23 to 11.47 GHz/V
 at the four lock points and divider reach at 0.10 V.
+
+The first CI run after that change stopped in the vco bench at tt: band 6
+at the window's top stopped at 6.5 ns on "Timestep too small" at the trim
+source's branch with the 2 ps step (local CI run of 23 December, vco bench,
+tt), a quiet node as in note 1.25. A tuning deck that stops that way is now
+run again at 1 ps, the first log kept as .coarse.log, as the loop bench does
+for its whole-core run (note 1.28).

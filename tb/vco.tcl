@@ -135,6 +135,12 @@ proc vco::check {deck} {
 # Decks start in the order given, at most $parallel at a time with any
 # deck already running; returns when all of these have finished
 proc vco::run_decks {decks} {
+    run_decks_unchecked $decks
+    foreach deck $decks { check $deck }
+}
+
+# Queue of vco::run_decks, with the log checks left to the caller
+proc vco::run_decks_unchecked {decks} {
     variable parallel
     variable running
     variable status
@@ -152,7 +158,30 @@ proc vco::run_decks {decks} {
         if {$open == 0} break
         vwait ::vco::wake
     }
-    foreach deck $decks { check $deck }
+}
+
+# Tuning decks run at 2 ps. A deck that stops there on "Timestep too small"
+# (band 6 at the window's top at tt, at a trim source's branch) is run again
+# at 1 ps, with its first log kept beside it as .coarse.log (note 1.40)
+proc vco::run_tuning {decks} {
+    variable status
+    run_decks_unchecked $decks
+    set again {}
+    foreach deck $decks {
+        if {[catch {check $deck} message options]} {
+            if {![string match "*imestep too small*" $message]} { return -options $options $message }
+            set handle [open $deck r]
+            set text [read $handle]
+            close $handle
+            if {[string first "tran 2p " $text] < 0} { return -options $options $message }
+            file rename -force [file rootname $deck].log [file rootname $deck].coarse.log
+            set handle [open $deck w]
+            puts -nonewline $handle [string map {"tran 2p " "tran 1p "} $text]
+            close $handle
+            lappend again $deck
+        }
+    }
+    if {[llength $again] > 0} { run_decks $again }
 }
 
 proc vco::finish {deck} {
@@ -198,7 +227,7 @@ proc vco::run_points {groups} {
             set name [lindex $entry 0]
             lappend decks [write_group $name$attempt [dict get $pending $name]]
         }
-        run_decks $decks
+        run_tuning $decks
         set retry [dict create]
         dict for {name points} $pending {
             set index 0
