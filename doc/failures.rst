@@ -723,3 +723,8 @@ source's branch with the 2 ps step (local CI run of 23 December, vco bench,
 tt), a quiet node as in note 1.25. A tuning deck that stops that way is now
 run again at 1 ps, the first log kept as .coarse.log, as the loop bench does
 for its whole-core run (note 1.28).
+The stop was at that deck's last time point (6.507 ns, an odd number of
+picoseconds). In the CI run that followed, band 6 at tt again took the 1 ps
+retry, and the bench gave 1.752 and 7.643 GHz at the ends of the range and
+65.74% overlap at tt, against 7.652 GHz and 65.78% at 1 ps before (local CI
+run of 23 December, vco bench, tt).

@@ -49,8 +49,8 @@ at that corner.
 | Figure | tt | ss | ff | Limit | Bench | Netlist |
 |--------|----|----|----|-------|-------|---------|
 | Lowest band at the window's slow end (GHz) | 1.752 | 1.312 | 2.809 | at most 3.0 | vco | schematic |
-| Highest band at the window's fast end (GHz) | 7.652 | 5.423 | 12.01 | at least 4.5 | vco | schematic |
-| Least overlap of adjacent bands (%) | 65.8 | 60.7 | 67.4 | at least 10 | vco | schematic |
+| Highest band at the window's fast end (GHz) | 7.643 | 5.420 | 11.97 | at least 4.5 | vco | schematic |
+| Least overlap of adjacent bands (%) | 65.7 | 60.6 | 67.3 | at least 10 | vco | schematic |
 | Kvco at the lock points, N = 12, 14, 16, 18 (GHz/V) | 6.93, 8.15, 8.97, 12.40 | 6.95, 8.05, 8.64, 8.40 | 4.16, 6.84, 8.92, 10.00 | | model | schematic |
 | Pump current at codes 10 and 12 (uA) | 49.1, 58.8 | 41.7, 49.8 | 64.1, 76.9 | | model | schematic |
 | Ring and replica power at the N = 18 lock point (mW) | 8.47 | 5.00 | 10.82 | | vco | schematic |
@@ -67,7 +67,7 @@ at that corner.
 | Reference spur (dBc) | -76.3 | -74.8 | -78.6 | at most -35 (stretch) | model | model |
 | Phase error held, settling run (ps) | 0.92 | 4.94 | 1.43 | at most 15 | loop | schematic, ring behavioural |
 | Output cycles over 10 reference cycles less 10 N | 0 | 0 | 0 | 0 | loop | schematic, whole core |
-| Model against the loop's step responses (%) | 3.5 | 4.9 | 14.1 | at most 20 | loop | model and schematic |
+| Model against the loop's step responses (%) | 2.5 | 4.9 | 10.1 | at most 20 | loop | model and schematic |
 | Phase spacing at 4.5 GHz before trim, worst of five seeds (ps) | | 4.458 | | at most 3 | phases | schematic, mismatch |
 | Spacing at the ring nodes, worst of five seeds (ps) | | 0.502 | | | phases | schematic, mismatch |
 | Static phase error, worst of five seeds at three window points, code 10 (ps) | | 10.72 | | at most 15 | pfdcp | schematic, mismatch |
@@ -84,8 +84,10 @@ at that corner.
 | Hold settling from power-up (ns) | | 15.3 | | | hold | schematic |
 | Hold leakage into vctl (nA) | | 4.65 | | | hold | schematic |
 
-Every figure above except the hold rows comes from the CI run of 23
-December on a clean clone (`signoff run`, schematic netlists). The hold rows
+Every figure above except the hold rows comes from the last local CI run
+of 23 December on a clean clone (`signoff run`, schematic netlists, 84
+minutes), which checked out the commit that added the vco bench's 1 ps
+retry. The hold rows
 come from an earlier run of the hold bench, which CI does not run. The duty
 rows come from the duty bench of note 1.39 (the solver tolerance that ended
 the ff crawl, and trim steps on the buffers driven by the ring's harmonics)
@@ -291,8 +293,12 @@ still running. The vco bench's pool had been running one deck at a time
 (note 1.40). Mended, it took 8.5 minutes at ff beside one loop bench run,
 so its slots free early and the loop bench starts sooner. The whole-core run
 of the loop bench at ss takes about 29 ms of CPU a picosecond (private copy
-of the bench's deck), about 31 minutes alone, and is the longest part of
-CI.
+of the bench's deck), about 23 minutes alone, and is the longest single
+simulation. In the last local CI run of 23 December, on the commit that
+added the vco bench's 1 ps retry, the whole `.ci/run` took 84 minutes. Its
+spec checks took 66 minutes, and the loop benches started about 33 minutes
+in and ended near 64. The faults took 17 minutes. CI still runs well past
+the 30 minutes it aims at.
 
 Other targets: `make vco` (tuning curves and `doc/tuning_curves.png`),
 `make blocks` (the divider, pfdcp, clkbuf and hold design benches),
