@@ -728,3 +728,27 @@ picoseconds). In the CI run that followed, band 6 at tt again took the 1 ps
 retry, and the bench gave 1.752 and 7.643 GHz at the ends of the range and
 65.74% overlap at tt, against 7.652 GHz and 65.78% at 1 ps before (local CI
 run of 23 December, vco bench, tt).
+
+Two cheaper steps for the loop bench's whole-core run at ss were tried on a
+private copy of that run's deck (64.3 ns, 23 December). Both ran through,
+but neither gives the same response as the 1 ps trapezoidal run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - CPU (s)
+     - Phase error over the last twelve reference edges (ps)
+   * - trap, 1 ps (the bench's run in CI)
+     - about 1380
+     - -28.48 to -1.08
+   * - trap, 1.5 ps
+     - 936
+     - -30.20 to -4.22
+   * - gear, 2 ps
+     - 783
+     - -48.47 to -38.22
+
+Every run counted 180 ring cycles over the last ten reference cycles. Gear
+damps the ring and shifts its phase by about 20 ps, and at 1.5 ps the
+trapezoidal run drifts by 3 ps over the run, so the bench keeps 1 ps at ss.
