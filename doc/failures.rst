@@ -740,7 +740,7 @@ but neither gives the same response as the 1 ps trapezoidal run:
      - CPU (s)
      - Phase error over the last twelve reference edges (ps)
    * - trap, 1 ps (the bench's run in CI)
-     - about 1380
+     - about 1840, from 86 s for its first 3 ns
      - -28.48 to -1.08
    * - trap, 1.5 ps
      - 936
