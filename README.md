@@ -292,9 +292,9 @@ the order of the rows), and 96 minutes into the run one loop corner was
 still running. The vco bench's pool had been running one deck at a time
 (note 1.40). Mended, it took 8.5 minutes at ff beside one loop bench run,
 so its slots free early and the loop bench starts sooner. The whole-core run
-of the loop bench at ss takes about 29 ms of CPU a picosecond (private copy
-of the bench's deck), about 23 minutes alone, and is the longest single
-simulation. In the last local CI run of 23 December, on the commit that
+of the loop bench at ss took 86 s of CPU for its first 3 ns (private copy
+of the bench's deck) and 23 minutes of wall time for its 64 ns in a loop
+bench run at ss, and is the longest single simulation. In the last local CI run of 23 December, on the commit that
 added the vco bench's 1 ps retry, the whole `.ci/run` took 84 minutes. Its
 spec checks took 66 minutes, and the loop benches started about 33 minutes
 in and ended near 64. The faults took 17 minutes. CI still runs well past
