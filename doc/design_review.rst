@@ -29,7 +29,10 @@ still on the pending list.
      - One pump code for each ratio, fitted to the measured Kvco. The pump's
        reference current is set by a resistor of the same kind as R.
      - The bias block holds the resistor reference (pfdcp block bench,
-       iref_cp_ua). The model rows are not built yet.
+       iref_cp_ua). Model rows loop_bandwidth and phase_margin at every
+       corner and ratio: 4.81 to 7.00 MHz and 70.6 degrees at tt, 4.66 to
+       4.99 MHz and 72.0 degrees at ss, 3.33 to 6.04 MHz and 62.4 degrees at
+       ff (model bench, local CI run of 23 December).
    * - R2
      - The symmetric load's gain can be 15 to 20 GHz/V at mid-window, which
        gives 10.7 to 13.7 MHz and under 55 degrees with the planned filter.
@@ -50,18 +53,22 @@ still on the pending list.
      - serious
      - Capacitors sized for even steps, a neighbour-band window and an
        end-band window in the band search.
-     - vco bench (overlap_pct). The band search logic is not built yet.
+     - vco bench (overlap_pct, 60.6% least, at ss). The band search is in
+       pll_ctrl, and the logic bench runs it at every ratio and with a
+       target beyond either end of the bands (cal_fail).
    * - R5
      - Lock from counts alone reads a slipping loop as locked.
      - serious
      - Lock needs 64 cycles with win high and no slip.
-     - The pfd holds win. The logic and its bench are not built yet.
+     - The pfd holds win. The logic bench's scenario with the pump
+       disabled never declares lock, and the model's lock_time is taken
+       from the phase error.
    * - R6
      - With the reference stopped, the ref_clk logic freezes with lock high
        while the pump rails vctl.
      - serious
      - A reference-loss detector in the div_clk domain.
-     - Not built yet (logic).
+     - Logic bench scenario with the reference stopped and restarted.
    * - R7
      - The band search visits bands faster than the target, where a TSPC
        divider past its limit drops edges and drives the search the wrong way.
@@ -75,20 +82,25 @@ still on the pending list.
      - serious
      - Lock first, then move the reference edge by 150 ps, and compare the
        responses less their own settled values.
-     - loop bench moves the reference by 150 ps after lock. The comparison
-       with the model is not built yet.
+     - loop bench moves the reference by 150 ps after lock, and
+       step_error_pct compares the responses less their settled values
+       with the model (row model_agreement: 2.5, 4.9 and 10.1% at tt, ss
+       and ff, local CI run of 23 December).
    * - R9
      - The oscillator's 2 ps share of jitter needs a figure of merit near
        -153 dB at the planned power, which the cited design does not reach.
      - serious
      - Ring power set from measured phase noise, and a revised jitter budget.
-     - Not built yet (model, ISF and .noise runs).
+     - model bench jitter row with the share of each source, from the
+       ring's ISF and .noise at each corner (estimate): 2.44, 2.89 and
+       3.04 ps at tt, ss and ff (local CI run of 23 December).
    * - R10
      - A 4-bit trim at 0.8% steps reaches only +/-6%.
      - minor
      - trim[4:0] at 0.6% steps.
-     - clkbuf block bench (duty_step_pct, duty_min_pct, duty_max_pct). The
-       duty bench is not built yet.
+     - clkbuf block bench (duty_step_pct, duty_min_pct, duty_max_pct), and
+       the duty bench at every corner with five seeds; the logic bench's
+       scenario with a trim at its range end sets cal_fail.
    * - R11
      - A duty bench that runs the detector in the loop needs about 12
        CPU-hours, and the loop after the model is a 40-minute critical path.
@@ -123,8 +135,9 @@ against the circuits where they exist, with the shortest run that shows it.
      - A slip is called only when the running difference between the
        div_clk and ref_clk counts moves by two or more. A real single slip
        already holds win low for more than four cycles.
-     - Not built yet (logic). The rule is part of the pll_ctrl description
-       in section 5 of the README.
+     - pll_ctrl and the logic bench's slip_rule scenario. At N = 18 with
+       pump code 11 that scenario failed (review_slip_code, failures note
+       1.31); the cause is in failures note 1.41.
    * - S2
      - In lock up and dn both last at least the reset pulse, so a window
        applied to each pulse's full width is nearly filled at tt and
@@ -146,9 +159,9 @@ against the circuits where they exist, with the shortest run that shows it.
      - serious
      - The divider chain is checked at the pump's lower limit (0.10 V) in
        band 0, the fastest case of all bands.
-     - vco bench at tt: ring_max_ghz = 11.83 with divider_reach_ok = 1. The
-       bench does not yet run at ss and ff (Quavel design failures, note
-       1.13), so the case stays open there.
+     - vco bench at every corner: ring_max_ghz = 12.04, 7.97 and 18.80 GHz
+       at tt, ss and ff, each with divider_reach_ok = 1 (local CI run of
+       23 December).
    * - S4
      - With the reference lost, dn stays on and vctl heads past the window's
        slow end. If the ring stops, div_clk stops too and the
@@ -157,9 +170,10 @@ against the circuits where they exist, with the shortest run that shows it.
      - A fixed PMOS load (1 fin, gate at vss) on each stage side keeps the
        ring running up to the pump's upper limit, and the d2s keeps toggling
        at the small swing there.
-     - vco bench at tt: ring_min_ghz = 1.50 in band 7 at vdd - 0.05 V.
-       divider block bench at tt, ss and ff: d2s_slow_ok = 1 at 0.05 V of
-       swing. The vco bench at ss and ff is open (note 1.13).
+     - vco bench at every corner: ring_min_ghz = 1.702, 1.149 and 2.831 GHz
+       at tt, ss and ff in band 7 at vdd - 0.05 V (local CI run of
+       23 December). divider block bench at tt, ss and ff: d2s_slow_ok = 1
+       at 0.05 V of swing.
    * - S5
      - Lock rises before the duty trim, which then moves the duty cycle of
        phases already in use by up to 4.8%. No output tells the PHY when the
@@ -168,8 +182,8 @@ against the circuits where they exist, with the shortest run that shows it.
      - A ready output and status bit rise when all eight phases are trimmed,
        and the PHY must wait for ready. Lock keeps its meaning for the 3 us
        limit.
-     - Not built yet (logic). The rule is part of the pll_ctrl description
-       in section 5 of the README.
+     - pll_ctrl raises ready after the trim of all eight phases, and the
+       logic bench checks it.
 
 3. Review of the first loop
 ===========================
