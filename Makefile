@@ -8,7 +8,7 @@ PYTHON  ?= python3
 SIM     := signoff sim $(CONFIG)
 RUNS    := build/signoff/quavel.sim
 
-.PHONY: all netlist lock vco blocks model unit logic wires crossings test clean
+.PHONY: all netlist lock vco blocks model plant unit logic wires crossings test clean
 
 all: netlist
 
@@ -35,6 +35,12 @@ blocks: netlist
 # Block measurements for the loop model, then the model's figures
 model: netlist
 	$(SIM) model --corner $(CORNER)
+
+# Logic bench plant parameters from a fresh model bench run
+plant: netlist
+	$(SIM) model --corner $(CORNER)
+	$(PYTHON) tb/logic/plant_file.py $(RUNS).model/spec/model/$(CORNER)/params.json \
+	  tests/cases/model_params_$(CORNER).json $(CORNER)
 
 # Unit tests of the measurement and plot code
 unit:
