@@ -273,7 +273,7 @@ module pll_ctrl (
     logic [3:0]  icp_reg;
     logic [6:0]  good_cycles;
     logic [2:0]  miss_cycles;
-    logic signed [3:0] slip_offset, slip_next;
+    logic signed [3:0] slip_offset, slip_next, slip_low, slip_high;
     logic        slip;
     logic        window_end;
     logic        fast;
@@ -283,11 +283,14 @@ module pll_ctrl (
     assign window_end   = counting && timer == 11'(WINDOW_CYCLES - 1);
     assign fast         = window_count >= 8'(TARGET_COUNT);
 
-    // The running difference between the div_clk and ref_clk counts may step
-    // by one either way in lock, because the Gray count changes right at the
-    // sampling edge. Only a move of two or more is a slip.
+    // In lock the running difference between the div_clk and ref_clk counts
+    // wobbles between two adjacent values, because the Gray count changes
+    // right at the sampling edge. Which two depends on the side the first
+    // sample fell on, so the offset is held against the lowest and highest
+    // values seen since it was cleared, not against zero. A spread of two
+    // or more is a slip.
     assign slip_next = slip_offset + $signed({1'b0, cycle_count[2:0]}) - 4'sd1;
-    assign slip      = cycle_count > 8'd3 || slip_next >= 4'sd2 || slip_next <= -4'sd2;
+    assign slip      = cycle_count > 8'd3 || slip_next > slip_low + 4'sd1 || slip_next < slip_high - 4'sd1;
 
     always_ff @(posedge ref_clk or negedge ref_rst_n)
         if (!ref_rst_n) begin
@@ -306,6 +309,8 @@ module pll_ctrl (
             good_cycles  <= '0;
             miss_cycles  <= '0;
             slip_offset  <= '0;
+            slip_low     <= '0;
+            slip_high    <= '0;
             lock_reg     <= 1'b0;
             fail_search  <= 1'b0;
             fail_lock    <= 1'b0;
@@ -411,11 +416,21 @@ module pll_ctrl (
                         good_cycles <= '0;
                         miss_cycles <= '0;
                         slip_offset <= '0;
+                        slip_low    <= '0;
+                        slip_high   <= '0;
                     end
 
                 S_ACQUIRE: begin
-                    icp_reg     <= pump_code[msel_reg];
-                    slip_offset <= slip ? 4'sd0 : slip_next;
+                    icp_reg <= pump_code[msel_reg];
+                    if (slip) begin
+                        slip_offset <= '0;
+                        slip_low    <= '0;
+                        slip_high   <= '0;
+                    end else begin
+                        slip_offset <= slip_next;
+                        if (slip_next < slip_low)  slip_low  <= slip_next;
+                        if (slip_next > slip_high) slip_high <= slip_next;
+                    end
                     if (!win_sync || slip)
                         good_cycles <= '0;
                     else if (good_cycles == 7'(LOCK_CYCLES - 1)) begin
@@ -423,6 +438,8 @@ module pll_ctrl (
                         lock_reg    <= 1'b1;
                         miss_cycles <= '0;
                         slip_offset <= '0;
+                        slip_low    <= '0;
+                        slip_high   <= '0;
                     end else
                         good_cycles <= good_cycles + 7'd1;
 
@@ -437,6 +454,8 @@ module pll_ctrl (
                 S_LOCKED: begin
                     icp_reg     <= pump_code[msel_reg];
                     slip_offset <= slip_next;
+                    if (slip_next < slip_low)  slip_low  <= slip_next;
+                    if (slip_next > slip_high) slip_high <= slip_next;
                     miss_cycles <= win_sync ? 3'd0 : miss_cycles + 3'd1;
                     if (slip || (!win_sync && miss_cycles == 3'(MISS_LIMIT - 1))) begin
                         state       <= S_ACQUIRE;
@@ -444,6 +463,8 @@ module pll_ctrl (
                         timer       <= '0;
                         good_cycles <= '0;
                         slip_offset <= '0;
+                        slip_low    <= '0;
+                        slip_high   <= '0;
                     end
                 end
 

@@ -19,6 +19,8 @@ PERIOD_PS      = 4000
 LOCK_LIMIT_S   = 3e-6
 LOCK_LIMIT     = round(LOCK_LIMIT_S / (PERIOD_PS * 1e-12))
 LOSS_LIMIT     = 12
+SLIP_LIMIT     = 4
+WOBBLE_CYCLES  = 2000
 TRIM_LIMIT     = 30000
 SETTLED_CYCLES = 100
 
@@ -47,7 +49,10 @@ class Harness:
         self.last = None
         self.trace = []
         self.monitors = []
+        self.codes = pump_codes()
         self.glitches = 0
+        self.withheld = 0
+        self.altered = None
 
     def push(self, time, priority, name, value):
         self.order += 1
@@ -96,16 +101,22 @@ class Harness:
             if cycle.div_edges:
                 high = max(1, round(0.4e12 / cycle.divided))
             for edge in cycle.div_edges:
+                if self.withheld:
+                    self.withheld -= 1
+                    self.altered = self.cycle
+                    continue
                 rise = start + round(edge * 1e12)
                 self.push(rise, 3, "div_clk", 1)
                 self.push(rise + high, 4, "div_clk", 0)
 
-            # Extra div_clk pulses reach the counter only, not the detector.
-            # They sit after the fall of a locked div_clk pulse (40% high).
+            # Extra and withheld div_clk pulses reach the counter only, not
+            # the detector. Extra ones sit after the fall of a locked div_clk
+            # pulse (40% high).
             for index in range(self.glitches):
                 rise = start + PERIOD_PS // 2 + 200 * (index + 1)
                 self.push(rise, 3, "div_clk", 1)
                 self.push(rise + 80, 4, "div_clk", 0)
+                self.altered = self.cycle
             self.glitches = 0
 
             end = start + PERIOD_PS
@@ -173,6 +184,16 @@ class Harness:
     async def set_ratio(self, ratio):
         return await self.write(ADDR_CTRL, RATIOS.index(ratio))
 
+    async def set_pump_code(self, ratio, code):
+        """Override one ratio's pump code through the register; True when it reads back."""
+        codes = {**self.codes, ratio: code}
+        table = sum(codes[each] << (4 * index) for index, each in enumerate(RATIOS))
+        error = await self.write(ADDR_PUMP, table)
+        if error or await self.read_register(ADDR_PUMP) != table:
+            return False
+        self.codes = codes
+        return True
+
 
 # ---------------------------------------------------------------------------
 # Checks gathered per scenario
@@ -205,11 +226,13 @@ def is_locked(sample):
     return sample["lock"] == 1
 
 
-async def start(dut, name, ratio=18, **plant_options):
+async def start(dut, name, ratio=18, code=None, **plant_options):
     params = parameters()
     harness = Harness(dut, Plant(params, **plant_options))
     checks = Checks(dut, name)
     await harness.reset()
+    if code is not None:
+        checks.expect(await harness.set_pump_code(ratio, code), f"pump code {code} for N = {ratio} not taken")
     if ratio != 18:
         checks.expect(await harness.set_ratio(ratio) == 0, "ratio write answered with pslverr")
     return params, harness, checks
@@ -227,7 +250,7 @@ async def expect_lock(harness, checks, params, ratio, label, begin=None):
     checks.expect(controls.band == lock_band(params, ratio),
                   f"{label}: band {controls.band}, expected {lock_band(params, ratio)}")
     checks.expect(controls.msel == RATIOS.index(ratio), f"{label}: msel {controls.msel} for N = {ratio}")
-    checks.expect(controls.icp == pump_codes()[ratio], f"{label}: pump code {controls.icp}, table {pump_codes()[ratio]}")
+    checks.expect(controls.icp == harness.codes[ratio], f"{label}: pump code {controls.icp}, expected {harness.codes[ratio]}")
     checks.expect(controls.vctl_hold == 0, f"{label}: vctl still held in lock")
 
     settled = len(harness.trace)
@@ -243,8 +266,9 @@ async def expect_lock(harness, checks, params, ratio, label, begin=None):
 # ---------------------------------------------------------------------------
 # Cold start at each ratio
 # ---------------------------------------------------------------------------
-async def cold_start(dut, ratio):
-    params, harness, checks = await start(dut, f"cold start N = {ratio}", ratio)
+async def cold_start(dut, ratio, code=None):
+    name = f"cold start N = {ratio}" + ("" if code is None else f" at pump code {code}")
+    params, harness, checks = await start(dut, name, ratio, code)
     seen_pump = []
     harness.monitors.append(lambda sample: seen_pump.append(sample["controls"].icp)
                             if sample["controls"].vctl_hold else None)
@@ -273,6 +297,13 @@ async def cold_start_n16(dut):
 @cocotb.test()
 async def cold_start_n18(dut):
     await cold_start(dut, 18)
+
+
+# The N = 18 code may move to 11 in a refit, so both candidates run through
+# the pump register
+@cocotb.test()
+async def cold_start_n18_code11(dut):
+    await cold_start(dut, 18, 11)
 
 
 # ---------------------------------------------------------------------------
@@ -467,28 +498,65 @@ async def pump_off_never_locks(dut):
 
 
 # ---------------------------------------------------------------------------
-# Slip rule: count wobble at the sampling edge, then a real double count
+# Slip rule: count wobble at the sampling edge, then real double counts
 # ---------------------------------------------------------------------------
-@cocotb.test()
-async def slip_rule(dut):
-    params, harness, checks = await start(dut, "slip rule", ring_jitter=1e-12)
-    await expect_lock(harness, checks, params, 18, "N = 18 with 1 ps ring jitter")
-
-    wobble = []
-    harness.monitors.append(lambda sample: wobble.append(int(dut.cycle_count.value)) if sample["lock"] else None)
+async def wobble(harness, checks):
+    """Locked cycles with the count straddling the sampling edge; lock must hold."""
+    counts = []
+    harness.monitors.append(lambda sample: counts.append(int(harness.dut.cycle_count.value))
+                            if sample["lock"] else None)
     mark = len(harness.trace)
-    await harness.run(2000)
-    held = harness.trace[mark:]
-    uneven = sum(count != 1 for count in wobble)
-    dut._log.info("slip rule: %d of %d locked cycles sampled a count other than 1", uneven, len(wobble))
+    await harness.run(WOBBLE_CYCLES)
+    harness.monitors.pop()
+    uneven = sum(count != 1 for count in counts)
+    harness.dut._log.info("%s: %d of %d locked cycles sampled a count other than 1", checks.name, uneven, len(counts))
     checks.expect(uneven > 0, "the count never straddled the sampling edge, so the rule was not exercised")
-    checks.expect(all(sample["lock"] for sample in held), "lock dropped on count wobble alone")
+    checks.expect(all(sample["lock"] for sample in harness.trace[mark:]), "lock dropped on count wobble alone")
 
+
+async def double_count(harness, checks, extra):
+    """Two div_clk counts added or withheld; lock must clear within SLIP_LIMIT cycles.
+
+    The limit counts from the cycle that holds the last changed count: that
+    cycle, the two crossing flops and the sequencer's flop.
+    """
+    kind = "extra" if extra else "withheld"
     mark = len(harness.trace)
-    harness.glitches = 2
-    lost = await harness.run(LOSS_LIMIT, until=lambda sample: not sample["lock"])
-    checks.expect(lost is not None, "two extra div_clk counts were not called a slip")
+    harness.altered = None
+    if extra:
+        harness.glitches = 2
+    else:
+        harness.withheld = 2
+    lost = await harness.run(SLIP_LIMIT + 2, until=lambda sample: not sample["lock"])
+    harness.withheld = 0
+    if not checks.expect(harness.altered is not None, f"the {kind} div_clk counts were never applied"):
+        return
+    delay = None if lost is None else lost - harness.altered
+    if checks.expect(delay is not None and delay <= SLIP_LIMIT,
+                     f"two {kind} div_clk counts were not called a slip within {SLIP_LIMIT} cycles (took {delay})"):
+        harness.dut._log.info("%s: lock cleared in cycle %d after two %s counts", checks.name, delay, kind)
     checks.expect(all(sample["win"] for sample in harness.trace[mark:]),
-                  "win fell after the extra counts, so the slip rule was not what dropped lock")
-    await expect_lock(harness, checks, params, 18, "after the slip")
+                  f"win fell after the {kind} counts, so the slip rule was not what dropped lock")
+
+
+async def slip_rule(dut, code):
+    label = f"slip rule at pump code {code}"
+    params, harness, checks = await start(dut, label, 18, code, ring_jitter=1e-12)
+    await expect_lock(harness, checks, params, 18, "N = 18 with 1 ps ring jitter")
+    await wobble(harness, checks)
+    await double_count(harness, checks, extra=True)
+    await expect_lock(harness, checks, params, 18, "after the extra counts")
+    await wobble(harness, checks)
+    await double_count(harness, checks, extra=False)
+    await expect_lock(harness, checks, params, 18, "after the withheld counts")
     checks.finish()
+
+
+@cocotb.test()
+async def slip_rule_code11(dut):
+    await slip_rule(dut, 11)
+
+
+@cocotb.test()
+async def slip_rule_code12(dut):
+    await slip_rule(dut, 12)
