@@ -36,11 +36,13 @@ blocks: netlist
 model: netlist
 	$(SIM) model --corner $(CORNER)
 
-# Logic bench plant parameters from a fresh model bench run
+# Logic bench plant parameters from a fresh model bench run. The revision is
+# read before the run starts, so later edits do not get its name.
+plant: REVISION := $(shell git describe --always --dirty)
 plant: netlist
 	$(SIM) model --corner $(CORNER)
 	$(PYTHON) tb/logic/plant_file.py $(RUNS).model/spec/model/$(CORNER)/params.json \
-	  tests/cases/model_params_$(CORNER).json $(CORNER)
+	  tests/cases/model_params_$(CORNER).json $(CORNER) "$(REVISION)"
 
 # Unit tests of the measurement and plot code
 unit:

@@ -5,7 +5,6 @@
 
 import datetime
 import json
-import subprocess
 import sys
 from pathlib import Path
 
@@ -17,23 +16,23 @@ from model.params import ParameterError, load   # noqa: E402
 GENERATOR = "make plant (model bench through signoff sim, then tb/logic/plant_file.py)"
 
 
-def commit():
-    try:
-        done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                              capture_output=True, text=True, check=True)
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise ParameterError(f"no git commit to name the run: {error}") from None
-    revision = done.stdout.strip()
-    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                             capture_output=True, text=True)
-    if changed.returncode != 0 or changed.stdout.strip():
-        revision += " with uncommitted changes"
-    return revision
+def dump(value, depth=0):
+    """JSON with objects opened up and each list of numbers on one line."""
+    pad = "  " * (depth + 1)
+    if isinstance(value, dict) and value:
+        items = [f"{pad}{json.dumps(key)}: {dump(entry, depth + 1)}" for key, entry in value.items()]
+        return "{\n" + ",\n".join(items) + "\n" + "  " * depth + "}"
+    if isinstance(value, list) and any(isinstance(entry, (dict, list)) for entry in value):
+        items = [pad + dump(entry, depth + 1) for entry in value]
+        return "[\n" + ",\n".join(items) + "\n" + "  " * depth + "]"
+    return json.dumps(value)
 
 
 def stamp(source, target, corner, revision):
     """Copy a model run's params.json with its generator and run named."""
     source = Path(source)
+    if not revision:
+        raise ParameterError("no revision to name the run")
     data = load(source)
     if data["corner"] != corner:
         raise ParameterError(f"{source} is for corner {data['corner']}, not {corner}")
@@ -41,20 +40,20 @@ def stamp(source, target, corner, revision):
     finished = datetime.datetime.fromtimestamp(source.stat().st_mtime, datetime.timezone.utc)
     stamped = {
         "generator": GENERATOR,
-        "run": f"model bench, {corner}, schematic netlist, commit {revision}, "
+        "run": f"model bench, {corner}, schematic netlist, revision {revision}, "
                f"finished {finished:%Y-%m-%d %H:%M} UTC",
     }
     stamped.update({key: value for key, value in text.items() if key not in stamped})
-    Path(target).write_text(json.dumps(stamped, indent=2) + "\n")
+    Path(target).write_text(dump(stamped) + "\n")
     load(target)
 
 
 def main(argv):
-    if len(argv) != 4:
-        print("usage: plant_file.py RUN_PARAMS_JSON TARGET_JSON CORNER", file=sys.stderr)
+    if len(argv) != 5:
+        print("usage: plant_file.py RUN_PARAMS_JSON TARGET_JSON CORNER REVISION", file=sys.stderr)
         return 2
     try:
-        stamp(argv[1], argv[2], argv[3], commit())
+        stamp(argv[1], argv[2], argv[3], argv[4])
     except ParameterError as error:
         print(f"plant_file: {error}", file=sys.stderr)
         return 1
