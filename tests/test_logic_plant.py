@@ -3,6 +3,7 @@
 # ============================================================================
 
 import copy
+import json
 import math
 import sys
 from pathlib import Path
@@ -12,9 +13,10 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "tb" / "logic")]
 
-from model.params import PUMP_STEP_A, load   # noqa: E402
-from plant import EDGE_LEAD, TRIM_STEP, Controls, Plant  # noqa: E402
-import run as bench                            # noqa: E402
+from model.params import PUMP_STEP_A, ParameterError, load   # noqa: E402
+from plant import EDGE_LEAD, TRIM_STEP, Controls, Plant         # noqa: E402
+import plant_file                                               # noqa: E402
+import run as bench                                             # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 PERIOD = 4e-9
@@ -62,6 +64,7 @@ def test_higher_band_is_slower_and_scale_applies(params):
 
 def test_edge_count_follows_ratio(params):
     plant = quiet(params)
+    plant.v1 = plant.v2 = plant.vmid
     controls = free_run(band=0, msel=0, hold=1)
     ring = plant.frequency(0, plant.vmid)
     edges = sum(len(plant.step(controls).div_edges) for _ in range(100))
@@ -240,3 +243,40 @@ def test_every_scenario_is_declared():
     names = bench.declared_scenarios(ROOT / "tb" / "logic" / "test_pll_ctrl.py")
     assert len(names) == len(set(names)) >= 6
     assert "unreachable_slow" in names and "duty_trim" in names
+    assert "slip_rule_code11" in names and "slip_rule_code12" in names
+
+
+# ---------------------------------------------------------------------------
+# Plant parameter file from a model run
+# ---------------------------------------------------------------------------
+def test_stamp_names_generator_and_run(tmp_path):
+    source = CASES / "model_params_tt.json"
+    target = tmp_path / "params.json"
+    plant_file.stamp(source, target, "tt", "abc1234")
+    written = json.loads(target.read_text())
+    original = json.loads(source.read_text())
+    assert list(written)[:2] == ["generator", "run"]
+    assert written["generator"].startswith("make plant")
+    assert written["run"].startswith("model bench, tt, schematic netlist, revision abc1234, finished ")
+    assert {key: value for key, value in written.items() if key not in ("generator", "run")} == \
+        {key: value for key, value in original.items() if key not in ("generator", "run")}
+    assert load(target)["lock"][18]["band"] == load(source)["lock"][18]["band"]
+
+
+def test_stamp_bad_inputs_fail(tmp_path):
+    target = tmp_path / "params.json"
+    with pytest.raises(ParameterError):
+        plant_file.stamp(CASES / "model_params_tt.json", target, "ss", "abc1234")
+    with pytest.raises(ParameterError):
+        plant_file.stamp(CASES / "model_params_garbled.json", target, "tt", "abc1234")
+    with pytest.raises(ParameterError):
+        plant_file.stamp(tmp_path / "none.json", target, "tt", "abc1234")
+    with pytest.raises(ParameterError):
+        plant_file.stamp(CASES / "model_params_tt.json", target, "tt", "")
+    assert not target.exists()
+
+
+def test_plant_file_names_its_run():
+    data = json.loads((CASES / "model_params_tt.json").read_text())
+    assert data.get("generator", "").startswith("make plant")
+    assert data.get("run", "").startswith("model bench, tt, schematic netlist, revision ")

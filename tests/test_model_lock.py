@@ -69,10 +69,11 @@ def test_search_ends_at_either_end():
 def test_acquisition_settles_at_lock_point():
     params = load(TT)
     trace = []
-    acquired = lock.acquire(params, 18, 0, 0.5, trace=trace)
+    band = params["lock"][18]["band"]
+    acquired = lock.acquire(params, 18, band, 0.5, trace=trace)
     assert acquired is not None and 0.05e-6 < acquired < 1.5e-6
     assert abs(trace[-1][1]) < params["lock_window_s"]
-    assert trace[-1][2] == pytest.approx(lock_vctl(params, 18, 0), abs=2e-3)
+    assert trace[-1][2] == pytest.approx(lock_vctl(params, 18, band), abs=2e-3)
     # div starts half a cycle early, so the pump first raises vctl to slow the ring
     assert trace[0][1] < 0.0
     assert max(point[2] for point in trace[:10]) > params["vmid_v"]
@@ -94,9 +95,9 @@ def test_weak_pump_locks_later():
 def test_lock_time_adds_its_parts():
     params = load(TT)
     result = lock.lock_time(params, 18, start_phases=(0.5,))
-    acquired = lock.acquire(params, 18, 0, 0.5)
-    expected = 100e-9 + lock.band_search_s(250e6) + acquired + 64 * 4e-9
-    assert result.reached and result.band == 0
+    acquired = lock.acquire(params, 18, 2, 0.5)
+    expected = 24.3376e-9 + lock.band_search_s(250e6) + acquired + 64 * 4e-9
+    assert result.reached and result.band == 2
     assert result.time_s == pytest.approx(expected)
 
 

@@ -67,8 +67,8 @@ def test_c2_pole_takes_margin():
 def test_parameter_file_delay():
     params = load(TT)
     loop = loopmodel.loop_of(params, 18)
-    assert loop.delay_s == pytest.approx(2e-9 + 112.5e-12)
-    assert loop.kvco_hz_per_v == -20.0e9
+    assert loop.delay_s == pytest.approx(2e-9 + 94.25532e-12)
+    assert loop.kvco_hz_per_v == -12.40462e9
 
 
 # ---------------------------------------------------------------------------

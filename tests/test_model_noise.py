@@ -1,6 +1,7 @@
 # ============================================================================
 # test_model_noise.py : phase noise by source and jitter
 # ============================================================================
+import cmath
 import copy
 import math
 from pathlib import Path
@@ -103,13 +104,23 @@ def test_transfers_at_band_ends():
     assert spectra["oscillator"][0] < 1e-3 * free[0]
     divider = noise.from_dbc(-150.0)
     assert spectra["divider"][0] == pytest.approx(18 ** 2 * divider, rel=0.01)
-    assert spectra["divider"][1] < 1e-3 * 18 ** 2 * divider
+    # Out of band the divider sees the open-loop gain, by hand at 100 MHz
+    w = 2.0 * math.pi * 1e8
+    lock = params["lock"][18]
+    r, c1, c2 = (params["filter"][key] for key in ("r_ohm", "c1_f", "c2_f"))
+    branch = r + 1.0 / (1j * w * c1)
+    shunt = 1.0 / (1j * w * c2)
+    filter_z = branch * shunt / (branch + shunt)
+    delay = 2e-9 + params["delay"]["divider_s"]
+    gain = lock["icp_a"] * abs(lock["kvco_hz_per_v"]) * filter_z / (1j * w * 18) * cmath.exp(-1j * w * delay)
+    assert spectra["divider"][1] == pytest.approx(18 ** 2 * divider * abs(gain / (1 + gain)) ** 2, rel=0.02)
+    assert spectra["divider"][1] < 2e-3 * 18 ** 2 * divider
 
 
 def test_pump_referred_to_reference():
     params = load(TT)
     spectra = noise.source_spectra(params, np.array([1e4]))
-    expected = 2e-25 / (30e-6 / (2.0 * math.pi)) ** 2 * 18 ** 2
+    expected = 2.946437e-24 / (58.82821e-6 / (2.0 * math.pi)) ** 2 * 18 ** 2
     assert spectra["pump"][0] == pytest.approx(expected, rel=0.01)
 
 

@@ -84,10 +84,10 @@ def test_bandwidth_nearest_limit(low, high, expected):
 def test_spur_by_hand():
     params = load(TT)
     loop = loop_of(params, 18)
-    volts = 3.0e-8 * abs(impedance(loop, 2j * math.pi * 250e6))
-    # R in series with C1 nearly shorted, across C2: about 157 ohm at 250 MHz
-    assert volts == pytest.approx(3.0e-8 * 157.3, rel=0.01)
-    assert report.spur_dbc(params, 18) == pytest.approx(20 * math.log10(20e9 * volts / 500e6), abs=1e-9)
+    volts = 2.480341e-8 * abs(impedance(loop, 2j * math.pi * 250e6))
+    # R in series with C1 nearly shorted, across C2: about 248 ohm at 250 MHz
+    assert volts == pytest.approx(2.480341e-8 * 247.9, rel=0.01)
+    assert report.spur_dbc(params, 18) == pytest.approx(20 * math.log10(12.40462e9 * volts / 500e6), abs=1e-9)
 
 
 # ---------------------------------------------------------------------------
@@ -260,8 +260,9 @@ def test_step_nothing_to_compare(capsys, tmp_path):
 def test_report_unlocked_ratio(capsys, tmp_path):
     # A band that never reaches 4.5 GHz inside the pump's limits cannot lock N = 18
     def slow_band(data):
-        data["tuning"]["f_hz"][0] = [2.0e9, 1.9e9, 1.8e9, 1.7e9]
-        data["tuning"]["f_hz"][1] = [1.9e9, 1.8e9, 1.7e9, 1.6e9]
+        points = len(data["tuning"]["vctl_v"])
+        data["tuning"]["f_hz"][0] = [2.0e9 - 0.1e9 * index for index in range(points)]
+        data["tuning"]["f_hz"][1] = [1.9e9 - 0.1e9 * index for index in range(points)]
     result = run_main(capsys, report, edited_copy(tmp_path, slow_band))
     assert result.returncode == 0, result.stderr
     figures = figures_of(result.stdout)
