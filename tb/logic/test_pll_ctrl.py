@@ -299,8 +299,8 @@ async def cold_start_n18(dut):
     await cold_start(dut, 18)
 
 
-# The N = 18 code may move to 11 in a refit, so both candidates run through
-# the pump register
+# Code 11 is the refit candidate for N = 18, so it is set through the pump
+# register and the code table stays as it is
 @cocotb.test()
 async def cold_start_n18_code11(dut):
     await cold_start(dut, 18, 11)
