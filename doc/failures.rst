@@ -752,3 +752,40 @@ but neither gives the same response as the 1 ps trapezoidal run:
 Every run counted 180 ring cycles over the last ten reference cycles. Gear
 damps the ring and shifts its phase by about 20 ps, and at 1.5 ps the
 trapezoidal run drifts by 3 ps over the run, so the bench keeps 1 ps at ss.
+
+1.41 Slip rule measured from one sample
+---------------------------------------
+
+With N = 18 at pump code 11 the logic bench did not call two extra div_clk
+counts a slip within 12 cycles (note 1.31). pll_ctrl clears the running
+difference of the div_clk and ref_clk counts at one sample and calls a slip
+when it reaches two either way. In lock the div_clk edge sits on the
+sampling edge, so each sample catches the new count or the old one, and the
+difference wobbles between two adjacent values. Which two depends on the
+side the clearing sample fell on. At code 11 it caught the new count and
+most later samples the old one, so the difference rested at -1 and 0, the
+two extra counts moved it to +1, and lock dropped only 13 cycles later, when
+a sample on the other side gave +2 (logic bench with the code table at 11
+on a private copy, typed plant file). A move of -2 from a rest at 0 and +1
+is missed the same way, so code 12 passed by the side its first sample fell
+on. With the earlier rule and the scenario below, two withheld counts at
+code 12 took 5 cycles and two extra counts at code 11 were not called within
+6 on the typed plant file, and on the model bench's file two withheld counts
+at code 11 were not called within 6 (logic bench, private copies).
+
+pll_ctrl now keeps the lowest and highest difference seen since it was
+cleared and calls a slip when they span two or more. The wobble spans one.
+A real move of two spans two at once when the wobble has shown both of its
+values, and otherwise at the next sample on the side it has shown.
+
+The slip_rule scenario runs at codes 11 and 12, written to the pump register
+with the code table unchanged, and N = 18 also cold-starts at code 11. After
+2000 locked cycles of wobble it adds two div_clk counts, and after a relock
+and another 2000 cycles it withholds two. Each must clear lock within 4
+cycles of the last changed count, which is that cycle, the two crossing
+flops and the sequencer's flop. The plant file is now the model bench's
+output at tt (make plant), where N = 18 locks in band 2. On it lock held
+through 827 to 837 uneven counts in 2000 cycles and cleared 3 to 4 cycles
+after every double count, and the bench passed all 15 scenarios with no
+unknown output in the reset test (logic bench, tt). With the band search
+fault applied the bench fails 14 of them (private copy).
