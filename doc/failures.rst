@@ -457,8 +457,8 @@ degrees at ss, and 3.37 to 6.12 MHz and 62.7 degrees at ff, with jitter of
 locks in band 2 at tt with 12.4 GHz/V. A code of 11 for N = 18 would centre
 its bandwidth, but with it the logic bench's slip_rule scenario failed: two
 extra div_clk counts were not called a slip within 12 cycles (logic bench,
-tt). The cause was not found, so the code stays at 12 and the case is on
-the pending list.
+tt). The code stays at 12. The cause, a slip rule measured from one
+sample, is in note 1.41.
 
 The change has two costs, both measured in the CI run of 23 December. The
 phases bench's nominal lock point at ss moved from 0.355 to 0.396 V and
