@@ -88,27 +88,43 @@ proc noise::fundamental {times values start period} {
     return [list [expr {hypot($real, $imaginary)}] $real $imaginary]
 }
 
-# Last time the waveform lies outside tolerance (a share of its final value)
-# of its final value, after start
+# Last time after start that the waveform lies outside tolerance (a share
+# of its final value) of its final value. The final value is the mean of the
+# last tenth after start, which must hold within a quarter of the band,
+# because a last sample alone moves with any ringing or creep left there.
 proc noise::settle_time {times values start tolerance} {
     require_waveform $times $values
+    require_numbers start [list $start]
     require_numbers tolerance [list $tolerance]
     if {$tolerance <= 0} { error "noise: tolerance must be positive" }
-    set final [lindex $values end]
+    set end [lindex $times end]
+    if {$start < [lindex $times 0] || $start >= $end} {
+        error "noise: start $start lies outside the waveform"
+    }
+
+    # Final value and its stretch
+    set tail [expr {$end - 0.1 * ($end - $start)}]
+    set final [mean $times $values $tail $end]
     if {$final == 0} { error "noise: final value is zero, so no relative band exists" }
     set band [expr {abs($final) * $tolerance}]
-    set outside {}
-    set last {}
-    set index 0
+    set previous [lindex $values 0]
     foreach time $times value $values {
-        if {$time >= $start && abs($value - $final) > $band} {
-            set outside $time
-            set last $index
+        if {$time >= $tail} {
+            foreach sample [list $previous $value] {
+                if {abs($sample - $final) > 0.25 * $band} {
+                    error "noise: waveform never settles (it moves by more than a quarter of the band in its last tenth)"
+                }
+            }
         }
-        incr index
+        set previous $value
+    }
+
+    # Last sample outside the band
+    set outside {}
+    foreach time $times value $values {
+        if {$time >= $start && abs($value - $final) > $band} { set outside $time }
     }
     if {$outside eq {}} { error "noise: waveform was settled at the start ($start s)" }
-    if {$last >= [llength $times] - 2} { error "noise: waveform never settles" }
     return [expr {$outside - $start}]
 }
 

@@ -162,11 +162,67 @@ test settle-never {a ramp that reaches its final value only at the end fails} -b
 } -returnCodes error -match glob -result {*never settles*}
 
 test settle-zero {a zero final value fails} -body {
-    noise::settle_time {0 1e-9 2e-9} {1 0.5 0} 0 0.01
+    noise::settle_time {0 1e-9 2e-9 3e-9} {1 0.5 0 0} 0 0.01
 } -returnCodes error -match glob -result {*final value is zero*}
 
 test settle-garbled {text in the waveform fails} -body {
     noise::settle_time {0 1e-9 2e-9} {1 abc 0} 0 0.01
+} -returnCodes error -match glob -result {*not a number*}
+
+# 0.5 exp(-t / 20 ns) cos(2 pi t / 20 ns) leaves the 1% band for the last
+# time 2.33 ns after its peak at 70 ns
+test settle-ringing {a ringing that decays from above} -body {
+    lassign [sampled 40000 400e-9 {expr {10e-6 * (1 + 0.5 * exp(-$t / 20e-9) * cos(2 * acos(-1) * $t / 20e-9))}}] times values
+    noise::settle_time $times $values 0 0.01
+} -match within -result {0.02e-9 {72.33e-9}}
+
+test settle-ringing-below {the same ringing from below} -body {
+    lassign [sampled 40000 400e-9 {expr {10e-6 * (1 - 0.5 * exp(-$t / 20e-9) * cos(2 * acos(-1) * $t / 20e-9))}}] times values
+    noise::settle_time $times $values 0 0.01
+} -match within -result {0.02e-9 {72.33e-9}}
+
+test settle-last {the last excursion counts, not the largest} -body {
+    lassign [corners {0 0 2e-9 0 10e-9 10 20e-9 10.5 20.1e-9 10 40e-9 9.7 40.1e-9 10 100e-9 10}] times values
+    noise::settle_time $times $values 2e-9 0.01
+} -match within -result {1e-15 {38e-9}}
+
+test settle-last-swapped {the same excursions in the other order} -body {
+    lassign [corners {0 0 2e-9 0 10e-9 10 20e-9 9.7 20.1e-9 10 40e-9 10.5 40.1e-9 10 100e-9 10}] times values
+    noise::settle_time $times $values 2e-9 0.01
+} -match within -result {1e-15 {38e-9}}
+
+test settle-undamped {a ringing that never decays fails} -body {
+    lassign [sampled 40000 400e-9 {expr {10e-6 * (1 + 0.05 * cos(2 * acos(-1) * $t / 20e-9))}}] times values
+    noise::settle_time $times $values 0 0.01
+} -returnCodes error -match glob -result {*never settles*}
+
+# Trapezoidal integration leaves a ringing from one step to the next on a
+# sensed current. At 0.4% the last sample alone sits inside a 1% band of
+# every other sample.
+test settle-alternating {a settled rise that alternates by 0.4% each sample fails} -body {
+    lassign [sampled 800 400e-9 {expr {10e-6 * (1 - exp(-$t / 10e-9)) * (1 + 0.004 * (round($t / 0.5e-9) % 2 ? 1 : -1))}}] times values
+    noise::settle_time $times $values 2e-9 0.01
+} -returnCodes error -match glob -result {*never settles*}
+
+test settle-creeping {a rise still creeping at the end of the run fails} -body {
+    lassign [sampled 4000 400e-9 {expr {10e-6 * (1 - 0.5 * exp(-$t / 10e-9) - 0.5 * exp(-$t / 300e-9))}}] times values
+    noise::settle_time $times $values 2e-9 0.01
+} -returnCodes error -match glob -result {*never settles*}
+
+test settle-start {a start after the waveform's end fails} -body {
+    noise::settle_time {0 1e-9 2e-9} {0 1 1} 3e-9 0.01
+} -returnCodes error -match glob -result {*outside the waveform*}
+
+# Start-up files as the model bench writes them: 4.2 uA at 8 ns is the last
+# sample outside 1% of 4.3 uA
+test settle-startup-file {a start-up file read as the model bench reads it} -body {
+    lassign [bench::read_wrdata [file join $cases startup_short.txt] 2] times iref vmid
+    noise::settle_time $times $iref 2e-9 0.01
+} -match within -result {1e-15 {6e-9}}
+
+test settle-startup-garbled {a garbled start-up file fails} -body {
+    lassign [bench::read_wrdata [file join $cases startup_garbled.txt] 2] times iref vmid
+    noise::settle_time $times $iref 2e-9 0.01
 } -returnCodes error -match glob -result {*not a number*}
 
 # ---------------------------------------------------------------------------
