@@ -157,6 +157,10 @@ proc pump_noise_deck {code vlock} {
 # ---------------------------------------------------------------------------
 # Bias start-up
 # ---------------------------------------------------------------------------
+# Gear, because trap leaves an undamped ringing from one step to the next on
+# the sensed current (0.57% at ss with doubled wire loads, note 1.43). The
+# charge tolerance sits below the kit's device charges so that the step is
+# held short through the enable edge, where the default of 1e-14 C aborts.
 proc startup_deck {stop} {
     set body [join [list \
         "Vdd vdd 0 {vdd}" \
@@ -166,8 +170,8 @@ proc startup_deck {stop} {
         "Vsense load iref_cp 0" \
         "Ncpload load load vdd vdd pmos_lvt l=40n nfin=2" \
         "Nvcoload iref_vco iref_vco vdd vdd pmos_lvt l=40n nfin=2" \
-        ".option method=trap rshunt=1e9" \
-        ".tran 0.1n $stop 0 0.5n" \
+        ".option method=gear chgtol=1e-16 rshunt=1e9" \
+        ".tran 0.1n $stop 0 0.1n" \
         ".control" \
         "run" \
         "wrdata startup.dat i(vsense) v(vmid)" \
