@@ -278,78 +278,54 @@ C {lab_pin.sym} 400 1410 0 0 {name=l174 lab=xnor}
 C {lab_pin.sym} 440 1440 0 1 {name=l175 lab=vss}
 C {lab_pin.sym} 440 1410 0 1 {name=l176 lab=vss}
 T {logic inverter, minimum length} 360 1455 0 0 0.18 0.18 {}
-C {pfet.sym} 840 1410 0 0 {name=Nwd0p model=pmos_lvt l=40n nfin=1}
+C {pfet.sym} 840 1410 0 0 {name=Nwd0p model=pmos_lvt l=40n nfin=2}
 C {lab_pin.sym} 860 1380 0 1 {name=l177 lab=vdd}
 C {lab_pin.sym} 820 1410 0 0 {name=l178 lab=xor}
 C {lab_pin.sym} 860 1440 0 1 {name=l179 lab=xd1}
 C {lab_pin.sym} 860 1410 0 1 {name=l180 lab=vdd}
-T {single fin, long gate sets the 60 ps window} 780 1455 0 0 0.18 0.18 {}
-C {nfet.sym} 1260 1410 0 0 {name=Nwd0n model=nmos_lvt l=40n nfin=1}
+T {two fins, half the window's delay into the gate load} 780 1455 0 0 0.18 0.18 {}
+C {nfet.sym} 1260 1410 0 0 {name=Nwd0n model=nmos_lvt l=40n nfin=2}
 C {lab_pin.sym} 1280 1380 0 1 {name=l181 lab=xd1}
 C {lab_pin.sym} 1240 1410 0 0 {name=l182 lab=xor}
 C {lab_pin.sym} 1280 1440 0 1 {name=l183 lab=vss}
 C {lab_pin.sym} 1280 1410 0 1 {name=l184 lab=vss}
-T {single fin, long gate sets the 60 ps window} 1200 1455 0 0 0.18 0.18 {}
-C {pfet.sym} 1680 1410 0 0 {name=Nwd1p model=pmos_lvt l=40n nfin=1}
-C {lab_pin.sym} 1700 1380 0 1 {name=l185 lab=vdd}
+T {two fins, half the window's delay into the gate load} 1200 1455 0 0 0.18 0.18 {}
+C {nfet.sym} 1680 1410 0 0 {name=Nwc0n model=nmos_lvt l=40n nfin=16}
+C {lab_pin.sym} 1700 1380 0 1 {name=l185 lab=vss}
 C {lab_pin.sym} 1660 1410 0 0 {name=l186 lab=xd1}
-C {lab_pin.sym} 1700 1440 0 1 {name=l187 lab=xd2}
-C {lab_pin.sym} 1700 1410 0 1 {name=l188 lab=vdd}
-T {single fin, long gate sets the 60 ps window} 1620 1455 0 0 0.18 0.18 {}
-C {nfet.sym} 2100 1410 0 0 {name=Nwd1n model=nmos_lvt l=40n nfin=1}
-C {lab_pin.sym} 2120 1380 0 1 {name=l189 lab=xd2}
+C {lab_pin.sym} 1700 1440 0 1 {name=l187 lab=vss}
+C {lab_pin.sym} 1700 1410 0 1 {name=l188 lab=vss}
+T {gate load, 16 fins far above the wire load} 1620 1455 0 0 0.18 0.18 {}
+C {pfet.sym} 2100 1410 0 0 {name=Nwc0p model=pmos_lvt l=40n nfin=16}
+C {lab_pin.sym} 2120 1380 0 1 {name=l189 lab=vdd}
 C {lab_pin.sym} 2080 1410 0 0 {name=l190 lab=xd1}
-C {lab_pin.sym} 2120 1440 0 1 {name=l191 lab=vss}
-C {lab_pin.sym} 2120 1410 0 1 {name=l192 lab=vss}
-T {single fin, long gate sets the 60 ps window} 2040 1455 0 0 0.18 0.18 {}
-C {pfet.sym} 0 1610 0 0 {name=Nwd2p model=pmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 2120 1440 0 1 {name=l191 lab=vdd}
+C {lab_pin.sym} 2120 1410 0 1 {name=l192 lab=vdd}
+T {gate load for the low half of the swing} 2040 1455 0 0 0.18 0.18 {}
+C {pfet.sym} 0 1610 0 0 {name=Nwd1p model=pmos_lvt l=40n nfin=2}
 C {lab_pin.sym} 20 1580 0 1 {name=l193 lab=vdd}
-C {lab_pin.sym} -20 1610 0 0 {name=l194 lab=xd2}
-C {lab_pin.sym} 20 1640 0 1 {name=l195 lab=xd3}
+C {lab_pin.sym} -20 1610 0 0 {name=l194 lab=xd1}
+C {lab_pin.sym} 20 1640 0 1 {name=l195 lab=xor_late}
 C {lab_pin.sym} 20 1610 0 1 {name=l196 lab=vdd}
-T {single fin, long gate sets the 60 ps window} -60 1655 0 0 0.18 0.18 {}
-C {nfet.sym} 420 1610 0 0 {name=Nwd2n model=nmos_lvt l=40n nfin=1}
-C {lab_pin.sym} 440 1580 0 1 {name=l197 lab=xd3}
-C {lab_pin.sym} 400 1610 0 0 {name=l198 lab=xd2}
+T {two fins, half the window's delay into the gate load} -60 1655 0 0 0.18 0.18 {}
+C {nfet.sym} 420 1610 0 0 {name=Nwd1n model=nmos_lvt l=40n nfin=2}
+C {lab_pin.sym} 440 1580 0 1 {name=l197 lab=xor_late}
+C {lab_pin.sym} 400 1610 0 0 {name=l198 lab=xd1}
 C {lab_pin.sym} 440 1640 0 1 {name=l199 lab=vss}
 C {lab_pin.sym} 440 1610 0 1 {name=l200 lab=vss}
-T {single fin, long gate sets the 60 ps window} 360 1655 0 0 0.18 0.18 {}
-C {pfet.sym} 840 1610 0 0 {name=Nwd3p model=pmos_lvt l=40n nfin=1}
-C {lab_pin.sym} 860 1580 0 1 {name=l201 lab=vdd}
-C {lab_pin.sym} 820 1610 0 0 {name=l202 lab=xd3}
-C {lab_pin.sym} 860 1640 0 1 {name=l203 lab=xd4}
-C {lab_pin.sym} 860 1610 0 1 {name=l204 lab=vdd}
-T {single fin, long gate sets the 60 ps window} 780 1655 0 0 0.18 0.18 {}
-C {nfet.sym} 1260 1610 0 0 {name=Nwd3n model=nmos_lvt l=40n nfin=1}
-C {lab_pin.sym} 1280 1580 0 1 {name=l205 lab=xd4}
-C {lab_pin.sym} 1240 1610 0 0 {name=l206 lab=xd3}
-C {lab_pin.sym} 1280 1640 0 1 {name=l207 lab=vss}
-C {lab_pin.sym} 1280 1610 0 1 {name=l208 lab=vss}
-T {single fin, long gate sets the 60 ps window} 1200 1655 0 0 0.18 0.18 {}
-C {pfet.sym} 1680 1610 0 0 {name=Nwd4p model=pmos_lvt l=40n nfin=1}
-C {lab_pin.sym} 1700 1580 0 1 {name=l209 lab=vdd}
-C {lab_pin.sym} 1660 1610 0 0 {name=l210 lab=xd4}
-C {lab_pin.sym} 1700 1640 0 1 {name=l211 lab=xd5}
-C {lab_pin.sym} 1700 1610 0 1 {name=l212 lab=vdd}
-T {single fin, long gate sets the 60 ps window} 1620 1655 0 0 0.18 0.18 {}
-C {nfet.sym} 2100 1610 0 0 {name=Nwd4n model=nmos_lvt l=40n nfin=1}
-C {lab_pin.sym} 2120 1580 0 1 {name=l213 lab=xd5}
-C {lab_pin.sym} 2080 1610 0 0 {name=l214 lab=xd4}
-C {lab_pin.sym} 2120 1640 0 1 {name=l215 lab=vss}
-C {lab_pin.sym} 2120 1610 0 1 {name=l216 lab=vss}
-T {single fin, long gate sets the 60 ps window} 2040 1655 0 0 0.18 0.18 {}
-C {pfet.sym} 0 1810 0 0 {name=Nwd5p model=pmos_lvt l=40n nfin=1}
-C {lab_pin.sym} 20 1780 0 1 {name=l217 lab=vdd}
-C {lab_pin.sym} -20 1810 0 0 {name=l218 lab=xd5}
-C {lab_pin.sym} 20 1840 0 1 {name=l219 lab=xor_late}
-C {lab_pin.sym} 20 1810 0 1 {name=l220 lab=vdd}
-T {single fin, long gate sets the 60 ps window} -60 1855 0 0 0.18 0.18 {}
-C {nfet.sym} 420 1810 0 0 {name=Nwd5n model=nmos_lvt l=40n nfin=1}
-C {lab_pin.sym} 440 1780 0 1 {name=l221 lab=xor_late}
-C {lab_pin.sym} 400 1810 0 0 {name=l222 lab=xd5}
-C {lab_pin.sym} 440 1840 0 1 {name=l223 lab=vss}
-C {lab_pin.sym} 440 1810 0 1 {name=l224 lab=vss}
-T {single fin, long gate sets the 60 ps window} 360 1855 0 0 0.18 0.18 {}
+T {two fins, half the window's delay into the gate load} 360 1655 0 0 0.18 0.18 {}
+C {nfet.sym} 840 1610 0 0 {name=Nwc1n model=nmos_lvt l=40n nfin=16}
+C {lab_pin.sym} 860 1580 0 1 {name=l201 lab=vss}
+C {lab_pin.sym} 820 1610 0 0 {name=l202 lab=xor_late}
+C {lab_pin.sym} 860 1640 0 1 {name=l203 lab=vss}
+C {lab_pin.sym} 860 1610 0 1 {name=l204 lab=vss}
+T {gate load, 16 fins far above the wire load} 780 1655 0 0 0.18 0.18 {}
+C {pfet.sym} 1260 1610 0 0 {name=Nwc1p model=pmos_lvt l=40n nfin=16}
+C {lab_pin.sym} 1280 1580 0 1 {name=l205 lab=vdd}
+C {lab_pin.sym} 1240 1610 0 0 {name=l206 lab=xor_late}
+C {lab_pin.sym} 1280 1640 0 1 {name=l207 lab=vdd}
+C {lab_pin.sym} 1280 1610 0 1 {name=l208 lab=vdd}
+T {gate load for the low half of the swing} 1200 1655 0 0 0.18 0.18 {}
 C {pfet.sym} 840 1810 0 0 {name=Nwapa model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 860 1780 0 1 {name=l225 lab=vdd}
 C {lab_pin.sym} 820 1810 0 0 {name=l226 lab=xor}
