@@ -158,3 +158,24 @@ proc charge::threshold {bracket start} {
     if {$high == $last} { error "charge: the flag was high at every probe up to $last ps" }
     return [expr {($low + $high) / 2.0}]
 }
+
+# Both sides at once. The command takes the step and the late and early
+# probes and returns their two flags, late first.
+proc charge::search {start steps command} {
+    if {![string is integer -strict $steps] || $steps < 1} {
+        error "charge: the search needs one step or more, not '$steps'"
+    }
+    set late $start
+    set early $start
+    for {set step 0} {$step < $steps} {incr step} {
+        set late_probe [probe $late]
+        set early_probe [probe $early]
+        set flags [{*}$command $step $late_probe $early_probe]
+        if {[llength $flags] != 2} {
+            error "charge: step $step returned [llength $flags] flags, not 2 ($flags)"
+        }
+        set late [narrow $late $late_probe [lindex $flags 0]]
+        set early [narrow $early $early_probe [lindex $flags 1]]
+    }
+    return [list [threshold $late $start] [threshold $early $start]]
+}

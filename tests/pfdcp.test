@@ -6,6 +6,8 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
+set cases [file join $here cases]
+source [file join $here .. scripts bench.tcl]
 source [file join $here .. scripts charge.tcl]
 
 proc near {expected actual} {
@@ -152,6 +154,53 @@ test flag-middle {a flag halfway between the rails fails} -body {
 test flag-garbled {a flag that is not a number fails} -body {
     charge::flag high 0.665
 } -returnCodes error -match glob -result {*not a number*}
+
+# Flags of a detector whose window ends at the given late and early offsets
+proc sides {late early step late_probe early_probe} {
+    return [list [expr {$late_probe < $late ? 1 : 0}] [expr {$early_probe < $early ? 1 : 0}]]
+}
+
+test search-sides {each side lands on its own threshold} -body {
+    list {*}[charge::search {0 128} 7 {sides 47.3 71.8}] {*}[charge::search {0 128} 7 {sides 71.8 47.3}]
+} -match near -result {0.5 {47.3 71.8 71.8 47.3}}
+
+test search-beyond {an early side past the probe fails} -body {
+    charge::search {0 128} 7 {sides 60.0 140.0}
+} -returnCodes error -match glob -result {*high at every probe up to 128*}
+
+test search-missing {a step with one flag fails} -body {
+    charge::search {0 128} 7 {apply {{step late early} { return 1 }}}
+} -returnCodes error -match glob -result {*returned 1 flags*}
+
+test search-garbled {a flag that is not 0 or 1 fails} -body {
+    charge::search {0 128} 7 {apply {{step late early} { return {1 high} }}}
+} -returnCodes error -match glob -result {*must be 0 or 1*}
+
+test search-no-steps {a search of no steps fails} -body {
+    charge::search {0 128} 0 {sides 60.0 70.0}
+} -returnCodes error -match glob -result {*one step or more*}
+
+# Window flag as the bench reads it from one run's log
+proc log_flag {name vdd} {
+    set text [bench::check_log $name.cir [file join $::cases $name.log] ""]
+    return [charge::flag [bench::log_value $text win_flag] $vdd]
+}
+
+test flag-logs {flags read from the logs of a high and a low run} -body {
+    list [log_flag window_flag_high 0.735] [log_flag window_flag_low 0.735]
+} -result {1 0}
+
+test flag-log-failed {a run whose measure failed gives no flag} -body {
+    log_flag window_flag_failed 0.735
+} -returnCodes error -match glob -result {*failed on window_flag_failed.cir*}
+
+test flag-log-missing {a clean log without the flag fails} -body {
+    log_flag ngspice_clean 0.735
+} -returnCodes error -match glob -result {*no value win_flag*}
+
+test flag-log-absent {a run that left no log fails} -body {
+    log_flag window_flag_none 0.735
+} -returnCodes error -match glob -result {*left no log*}
 
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)
