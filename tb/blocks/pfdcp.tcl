@@ -222,9 +222,9 @@ xlpf vctl 0 lpf
 .option method=trap rshunt=1e9"
 }
 
-proc pfdcp::tran_body {code vctl offsets measures} {
+proc pfdcp::tran_body {code vctl offsets measures {stop {}}} {
     variable period
-    set stop [expr {[edge_time [llength $offsets]] - 0.5e-9}]
+    if {$stop eq {}} { set stop [expr {[edge_time [llength $offsets]] - 0.5e-9}] }
     return "[circuit $code $vctl $offsets]
 .tran 1p [format %.6e $stop] 0 3p
 .control
@@ -393,34 +393,35 @@ proc pfdcp::static_run {} {
 # Lock window threshold: bisection on each side at once
 # ---------------------------------------------------------------------------
 
-# Settling cycle, two cycles with div late, two with div early. Each flag is
-# read at the reference edge that closes the first cycle of its pair, where
-# the early pulse of the pair's second cycle has already begun.
-proc pfdcp::window_deck {file late early} {
+# Settling cycle, then two cycles at the probe offset (positive for div late,
+# negative for div early). The flag is read at the reference edge that closes
+# the first of the two, where an early pulse of the second has already begun,
+# and the run stops just after it.
+proc pfdcp::window_deck {file offset} {
     variable code
     set mid [lindex [loopparts::window] 2]
-    set offsets [list 0 $late $late [expr {-$early}] [expr {-$early}]]
-    set measures [list \
-        [format "meas tran win_late find v(win) at=%.6e" [expr {[edge_time 2] + 0.3e-9}]] \
-        [format "meas tran win_early find v(win) at=%.6e" [expr {[edge_time 4] + 0.3e-9}]]]
-    set body [tran_body $code $mid $offsets $measures]
-    return [bench::write_deck $file "pfdcp window threshold, late $late ps, early $early ps" {} $body]
+    set read [expr {[edge_time 2] + 0.3e-9}]
+    set measures [list [format "meas tran win_flag find v(win) at=%.6e" $read]]
+    set body [tran_body $code $mid [list 0 $offset $offset] $measures [expr {$read + 0.1e-9}]]
+    return [bench::write_deck $file "pfdcp window flag, div offset $offset ps" {} $body]
+}
+
+# Flags with div late by one probe and early by the other, side by side
+proc pfdcp::window_flags {step late early} {
+    variable width
+    set vdd [bench::corner vdd]
+    set decks [list [window_deck window_late_$step.cir $late] [window_deck window_early_$step.cir [expr {-$early}]]]
+    set flags {}
+    foreach log [bench::ngspice_pool $decks $width] {
+        lappend flags [charge::flag [bench::log_value $log win_flag] $vdd]
+    }
+    return $flags
 }
 
 proc pfdcp::window_run {} {
     variable threshold_start
     variable threshold_steps
-    set vdd [bench::corner vdd]
-    set late $threshold_start
-    set early $threshold_start
-    for {set step 0} {$step < $threshold_steps} {incr step} {
-        set late_probe [charge::probe $late]
-        set early_probe [charge::probe $early]
-        set log [bench::ngspice [window_deck window_$step.cir $late_probe $early_probe]]
-        set late [charge::narrow $late $late_probe [charge::flag [bench::log_value $log win_late] $vdd]]
-        set early [charge::narrow $early $early_probe [charge::flag [bench::log_value $log win_early] $vdd]]
-    }
-    return [list [charge::threshold $late $threshold_start] [charge::threshold $early $threshold_start]]
+    return [charge::search $threshold_start $threshold_steps pfdcp::window_flags]
 }
 
 # ---------------------------------------------------------------------------
@@ -468,6 +469,10 @@ proc pfdcp::short_figures {} {
     bench::figure gain_near_zero_fc_per_ps $near
     bench::figure gain_far_fc_per_ps       $far
     bench::figure gain_ratio               $ratio
+
+    lassign [window_run] late early
+    bench::figure win_threshold_late_ps    $late
+    bench::figure win_threshold_early_ps   $early
 }
 
 proc pfdcp::full_figures {} {
@@ -571,12 +576,6 @@ proc pfdcp::full_figures {} {
     bench::figure static_worst_seed        [lindex $where 0]
     bench::figure static_worst_vctl_v      [lindex $where 1]
     bench::figure static_phase_error_ps    $magnitude
-
-    # Lock window threshold on each side
-    lassign [window_run] late early
-    bench::figure win_threshold_late_ps    $late
-    bench::figure win_threshold_early_ps   $early
-    bench::figure win_threshold_ps         [expr {min($late, $early)}]
 }
 
 bench::main {
