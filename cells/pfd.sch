@@ -283,49 +283,61 @@ C {lab_pin.sym} 860 1380 0 1 {name=l177 lab=vdd}
 C {lab_pin.sym} 820 1410 0 0 {name=l178 lab=xor}
 C {lab_pin.sym} 860 1440 0 1 {name=l179 lab=xd1}
 C {lab_pin.sym} 860 1410 0 1 {name=l180 lab=vdd}
-T {two fins, half the window's delay into the gate load} 780 1455 0 0 0.18 0.18 {}
+T {two fins, slow into the next stage's gate} 780 1455 0 0 0.18 0.18 {}
 C {nfet.sym} 1260 1410 0 0 {name=Nwd0n model=nmos_lvt l=40n nfin=2}
 C {lab_pin.sym} 1280 1380 0 1 {name=l181 lab=xd1}
 C {lab_pin.sym} 1240 1410 0 0 {name=l182 lab=xor}
 C {lab_pin.sym} 1280 1440 0 1 {name=l183 lab=vss}
 C {lab_pin.sym} 1280 1410 0 1 {name=l184 lab=vss}
-T {two fins, half the window's delay into the gate load} 1200 1455 0 0 0.18 0.18 {}
-C {nfet.sym} 1680 1410 0 0 {name=Nwc0n model=nmos_lvt l=40n nfin=16}
-C {lab_pin.sym} 1700 1380 0 1 {name=l185 lab=vss}
+T {two fins, slow into the next stage's gate} 1200 1455 0 0 0.18 0.18 {}
+C {pfet.sym} 1680 1410 0 0 {name=Nwd1p model=pmos_lvt l=40n nfin=20}
+C {lab_pin.sym} 1700 1380 0 1 {name=l185 lab=vdd}
 C {lab_pin.sym} 1660 1410 0 0 {name=l186 lab=xd1}
-C {lab_pin.sym} 1700 1440 0 1 {name=l187 lab=vss}
-C {lab_pin.sym} 1700 1410 0 1 {name=l188 lab=vss}
-T {gate load, 16 fins far above the wire load} 1620 1455 0 0 0.18 0.18 {}
-C {pfet.sym} 2100 1410 0 0 {name=Nwc0p model=pmos_lvt l=40n nfin=16}
-C {lab_pin.sym} 2120 1380 0 1 {name=l189 lab=vdd}
+C {lab_pin.sym} 1700 1440 0 1 {name=l187 lab=xd2}
+C {lab_pin.sym} 1700 1410 0 1 {name=l188 lab=vdd}
+T {20 fins of gate set the delay, far above the wire load} 1620 1455 0 0 0.18 0.18 {}
+C {nfet.sym} 2100 1410 0 0 {name=Nwd1n model=nmos_lvt l=40n nfin=20}
+C {lab_pin.sym} 2120 1380 0 1 {name=l189 lab=xd2}
 C {lab_pin.sym} 2080 1410 0 0 {name=l190 lab=xd1}
-C {lab_pin.sym} 2120 1440 0 1 {name=l191 lab=vdd}
-C {lab_pin.sym} 2120 1410 0 1 {name=l192 lab=vdd}
-T {gate load for the low half of the swing} 2040 1455 0 0 0.18 0.18 {}
-C {pfet.sym} 0 1610 0 0 {name=Nwd1p model=pmos_lvt l=40n nfin=2}
+C {lab_pin.sym} 2120 1440 0 1 {name=l191 lab=vss}
+C {lab_pin.sym} 2120 1410 0 1 {name=l192 lab=vss}
+T {20 fins of gate set the delay, far above the wire load} 2040 1455 0 0 0.18 0.18 {}
+C {pfet.sym} 0 1610 0 0 {name=Nwd2p model=pmos_lvt l=40n nfin=2}
 C {lab_pin.sym} 20 1580 0 1 {name=l193 lab=vdd}
-C {lab_pin.sym} -20 1610 0 0 {name=l194 lab=xd1}
-C {lab_pin.sym} 20 1640 0 1 {name=l195 lab=xor_late}
+C {lab_pin.sym} -20 1610 0 0 {name=l194 lab=xd2}
+C {lab_pin.sym} 20 1640 0 1 {name=l195 lab=xd3}
 C {lab_pin.sym} 20 1610 0 1 {name=l196 lab=vdd}
-T {two fins, half the window's delay into the gate load} -60 1655 0 0 0.18 0.18 {}
-C {nfet.sym} 420 1610 0 0 {name=Nwd1n model=nmos_lvt l=40n nfin=2}
-C {lab_pin.sym} 440 1580 0 1 {name=l197 lab=xor_late}
-C {lab_pin.sym} 400 1610 0 0 {name=l198 lab=xd1}
+T {two fins, slow into the next stage's gate} -60 1655 0 0 0.18 0.18 {}
+C {nfet.sym} 420 1610 0 0 {name=Nwd2n model=nmos_lvt l=40n nfin=2}
+C {lab_pin.sym} 440 1580 0 1 {name=l197 lab=xd3}
+C {lab_pin.sym} 400 1610 0 0 {name=l198 lab=xd2}
 C {lab_pin.sym} 440 1640 0 1 {name=l199 lab=vss}
 C {lab_pin.sym} 440 1610 0 1 {name=l200 lab=vss}
-T {two fins, half the window's delay into the gate load} 360 1655 0 0 0.18 0.18 {}
-C {nfet.sym} 840 1610 0 0 {name=Nwc1n model=nmos_lvt l=40n nfin=16}
-C {lab_pin.sym} 860 1580 0 1 {name=l201 lab=vss}
-C {lab_pin.sym} 820 1610 0 0 {name=l202 lab=xor_late}
-C {lab_pin.sym} 860 1640 0 1 {name=l203 lab=vss}
-C {lab_pin.sym} 860 1610 0 1 {name=l204 lab=vss}
-T {gate load, 16 fins far above the wire load} 780 1655 0 0 0.18 0.18 {}
-C {pfet.sym} 1260 1610 0 0 {name=Nwc1p model=pmos_lvt l=40n nfin=16}
-C {lab_pin.sym} 1280 1580 0 1 {name=l205 lab=vdd}
-C {lab_pin.sym} 1240 1610 0 0 {name=l206 lab=xor_late}
-C {lab_pin.sym} 1280 1640 0 1 {name=l207 lab=vdd}
-C {lab_pin.sym} 1280 1610 0 1 {name=l208 lab=vdd}
-T {gate load for the low half of the swing} 1200 1655 0 0 0.18 0.18 {}
+T {two fins, slow into the next stage's gate} 360 1655 0 0 0.18 0.18 {}
+C {pfet.sym} 840 1610 0 0 {name=Nwd3p model=pmos_lvt l=40n nfin=20}
+C {lab_pin.sym} 860 1580 0 1 {name=l201 lab=vdd}
+C {lab_pin.sym} 820 1610 0 0 {name=l202 lab=xd3}
+C {lab_pin.sym} 860 1640 0 1 {name=l203 lab=xor_late}
+C {lab_pin.sym} 860 1610 0 1 {name=l204 lab=vdd}
+T {20 fins of gate set the delay, far above the wire load} 780 1655 0 0 0.18 0.18 {}
+C {nfet.sym} 1260 1610 0 0 {name=Nwd3n model=nmos_lvt l=40n nfin=20}
+C {lab_pin.sym} 1280 1580 0 1 {name=l205 lab=xor_late}
+C {lab_pin.sym} 1240 1610 0 0 {name=l206 lab=xd3}
+C {lab_pin.sym} 1280 1640 0 1 {name=l207 lab=vss}
+C {lab_pin.sym} 1280 1610 0 1 {name=l208 lab=vss}
+T {20 fins of gate set the delay, far above the wire load} 1200 1655 0 0 0.18 0.18 {}
+C {pfet.sym} 1680 1610 0 0 {name=Nfckp model=pmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 1700 1580 0 1 {name=l209 lab=vdd}
+C {lab_pin.sym} 1660 1610 0 0 {name=l210 lab=ref}
+C {lab_pin.sym} 1700 1640 0 1 {name=l211 lab=refb}
+C {lab_pin.sym} 1700 1610 0 1 {name=l212 lab=vdd}
+T {ref's own gate load as before, so its edge does not move} 1620 1655 0 0 0.18 0.18 {}
+C {nfet.sym} 2100 1610 0 0 {name=Nfckn model=nmos_lvt l=20n nfin=5}
+C {lab_pin.sym} 2120 1580 0 1 {name=l213 lab=refb}
+C {lab_pin.sym} 2080 1610 0 0 {name=l214 lab=ref}
+C {lab_pin.sym} 2120 1640 0 1 {name=l215 lab=vss}
+C {lab_pin.sym} 2120 1610 0 1 {name=l216 lab=vss}
+T {ref's own gate load as before, so its edge does not move} 2040 1655 0 0 0.18 0.18 {}
 C {pfet.sym} 840 1810 0 0 {name=Nwapa model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 860 1780 0 1 {name=l225 lab=vdd}
 C {lab_pin.sym} 820 1810 0 0 {name=l226 lab=xor}
@@ -364,13 +376,13 @@ C {lab_pin.sym} 440 2010 0 1 {name=l248 lab=vss}
 T {logic inverter, minimum length} 360 2055 0 0 0.18 0.18 {}
 C {pfet.sym} 840 2010 0 0 {name=Ncd0p model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 860 1980 0 1 {name=l249 lab=vdd}
-C {lab_pin.sym} 820 2010 0 0 {name=l250 lab=ref}
+C {lab_pin.sym} 820 2010 0 0 {name=l250 lab=refb}
 C {lab_pin.sym} 860 2040 0 1 {name=l251 lab=rc1}
 C {lab_pin.sym} 860 2010 0 1 {name=l252 lab=vdd}
 T {single fin, edge delay for the clear pulse} 780 2055 0 0 0.18 0.18 {}
 C {nfet.sym} 1260 2010 0 0 {name=Ncd0n model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 1280 1980 0 1 {name=l253 lab=rc1}
-C {lab_pin.sym} 1240 2010 0 0 {name=l254 lab=ref}
+C {lab_pin.sym} 1240 2010 0 0 {name=l254 lab=refb}
 C {lab_pin.sym} 1280 2040 0 1 {name=l255 lab=vss}
 C {lab_pin.sym} 1280 2010 0 1 {name=l256 lab=vss}
 T {single fin, edge delay for the clear pulse} 1200 2055 0 0 0.18 0.18 {}
@@ -506,69 +518,147 @@ C {lab_pin.sym} 400 2810 0 0 {name=l342 lab=miss}
 C {lab_pin.sym} 440 2840 0 1 {name=l343 lab=vss}
 C {lab_pin.sym} 440 2810 0 1 {name=l344 lab=vss}
 T {NOR2, PMOS stack doubled} 360 2855 0 0 0.18 0.18 {}
-C {pfet.sym} 840 2810 0 0 {name=Nfpd model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 860 2780 0 1 {name=l345 lab=vdd}
-C {lab_pin.sym} 820 2810 0 0 {name=l346 lab=ok}
-C {lab_pin.sym} 860 2840 0 1 {name=l347 lab=fa_a}
-C {lab_pin.sym} 860 2810 0 1 {name=l348 lab=vdd}
-T {TSPC input stack} 780 2855 0 0 0.18 0.18 {}
-C {pfet.sym} 1260 2810 0 0 {name=Nfpc model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1280 2780 0 1 {name=l349 lab=fa_a}
-C {lab_pin.sym} 1240 2810 0 0 {name=l350 lab=ref}
-C {lab_pin.sym} 1280 2840 0 1 {name=l351 lab=fa}
-C {lab_pin.sym} 1280 2810 0 1 {name=l352 lab=vdd}
-T {TSPC input stack} 1200 2855 0 0 0.18 0.18 {}
-C {nfet.sym} 1680 2810 0 0 {name=Nfnd model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 1700 2780 0 1 {name=l353 lab=fa}
-C {lab_pin.sym} 1660 2810 0 0 {name=l354 lab=ok}
-C {lab_pin.sym} 1700 2840 0 1 {name=l355 lab=vss}
-C {lab_pin.sym} 1700 2810 0 1 {name=l356 lab=vss}
-T {TSPC input pull-down} 1620 2855 0 0 0.18 0.18 {}
-C {pfet.sym} 2100 2810 0 0 {name=Nfpb model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 2120 2780 0 1 {name=l357 lab=vdd}
-C {lab_pin.sym} 2080 2810 0 0 {name=l358 lab=ref}
-C {lab_pin.sym} 2120 2840 0 1 {name=l359 lab=fb}
-C {lab_pin.sym} 2120 2810 0 1 {name=l360 lab=vdd}
-T {TSPC precharge} 2040 2855 0 0 0.18 0.18 {}
-C {nfet.sym} 0 3010 0 0 {name=Nfna model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 20 2980 0 1 {name=l361 lab=fb}
-C {lab_pin.sym} -20 3010 0 0 {name=l362 lab=fa}
-C {lab_pin.sym} 20 3040 0 1 {name=l363 lab=fb_m}
-C {lab_pin.sym} 20 3010 0 1 {name=l364 lab=vss}
-T {TSPC evaluate stack} -60 3055 0 0 0.18 0.18 {}
-C {nfet.sym} 420 3010 0 0 {name=Nfnc model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 440 2980 0 1 {name=l365 lab=fb_m}
-C {lab_pin.sym} 400 3010 0 0 {name=l366 lab=ref}
-C {lab_pin.sym} 440 3040 0 1 {name=l367 lab=vss}
-C {lab_pin.sym} 440 3010 0 1 {name=l368 lab=vss}
-T {TSPC evaluate stack} 360 3055 0 0 0.18 0.18 {}
-C {pfet.sym} 840 3010 0 0 {name=Nfpq model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 860 2980 0 1 {name=l369 lab=vdd}
-C {lab_pin.sym} 820 3010 0 0 {name=l370 lab=fb}
-C {lab_pin.sym} 860 3040 0 1 {name=l371 lab=fq}
-C {lab_pin.sym} 860 3010 0 1 {name=l372 lab=vdd}
-T {TSPC output stage} 780 3055 0 0 0.18 0.18 {}
-C {nfet.sym} 1260 3010 0 0 {name=Nfnq model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1280 2980 0 1 {name=l373 lab=fq}
-C {lab_pin.sym} 1240 3010 0 0 {name=l374 lab=fb}
-C {lab_pin.sym} 1280 3040 0 1 {name=l375 lab=fq_m}
-C {lab_pin.sym} 1280 3010 0 1 {name=l376 lab=vss}
-T {TSPC output stack} 1200 3055 0 0 0.18 0.18 {}
-C {nfet.sym} 1680 3010 0 0 {name=Nfnk model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1700 2980 0 1 {name=l377 lab=fq_m}
-C {lab_pin.sym} 1660 3010 0 0 {name=l378 lab=ref}
-C {lab_pin.sym} 1700 3040 0 1 {name=l379 lab=vss}
-C {lab_pin.sym} 1700 3010 0 1 {name=l380 lab=vss}
-T {TSPC output stack} 1620 3055 0 0 0.18 0.18 {}
+C {pfet.sym} 840 2810 0 0 {name=Nfcdp model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 860 2780 0 1 {name=l400 lab=vdd}
+C {lab_pin.sym} 820 2810 0 0 {name=l401 lab=refb}
+C {lab_pin.sym} 860 2840 0 1 {name=l402 lab=refd}
+C {lab_pin.sym} 860 2810 0 1 {name=l403 lab=vdd}
+T {second clock phase of the flag flop} 780 2855 0 0 0.18 0.18 {}
+C {nfet.sym} 1260 2810 0 0 {name=Nfcdn model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1280 2780 0 1 {name=l404 lab=refd}
+C {lab_pin.sym} 1240 2810 0 0 {name=l405 lab=refb}
+C {lab_pin.sym} 1280 2840 0 1 {name=l406 lab=vss}
+C {lab_pin.sym} 1280 2810 0 1 {name=l407 lab=vss}
+T {second clock phase of the flag flop} 1200 2855 0 0 0.18 0.18 {}
+C {pfet.sym} 1680 2810 0 0 {name=Nfmpd model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1700 2780 0 1 {name=l408 lab=vdd}
+C {lab_pin.sym} 1660 2810 0 0 {name=l409 lab=ok}
+C {lab_pin.sym} 1700 2840 0 1 {name=l410 lab=fm_p}
+C {lab_pin.sym} 1700 2810 0 1 {name=l411 lab=vdd}
+T {flag master, open while ref is high} 1620 2855 0 0 0.18 0.18 {}
+C {pfet.sym} 2100 2810 0 0 {name=Nfmpc model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 2120 2780 0 1 {name=l412 lab=fm_p}
+C {lab_pin.sym} 2080 2810 0 0 {name=l413 lab=refdb}
+C {lab_pin.sym} 2120 2840 0 1 {name=l414 lab=fmb}
+C {lab_pin.sym} 2120 2810 0 1 {name=l415 lab=vdd}
+T {flag master, open while ref is high} 2040 2855 0 0 0.18 0.18 {}
+C {nfet.sym} 0 3010 0 0 {name=Nfmnc model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 20 2980 0 1 {name=l416 lab=fmb}
+C {lab_pin.sym} -20 3010 0 0 {name=l417 lab=refd}
+C {lab_pin.sym} 20 3040 0 1 {name=l418 lab=fm_n}
+C {lab_pin.sym} 20 3010 0 1 {name=l419 lab=vss}
+T {flag master, open while ref is high} -60 3055 0 0 0.18 0.18 {}
+C {nfet.sym} 420 3010 0 0 {name=Nfmnd model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 440 2980 0 1 {name=l420 lab=fm_n}
+C {lab_pin.sym} 400 3010 0 0 {name=l421 lab=ok}
+C {lab_pin.sym} 440 3040 0 1 {name=l422 lab=vss}
+C {lab_pin.sym} 440 3010 0 1 {name=l423 lab=vss}
+T {flag master, open while ref is high} 360 3055 0 0 0.18 0.18 {}
+C {pfet.sym} 840 3010 0 0 {name=Nfmip model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 860 2980 0 1 {name=l424 lab=vdd}
+C {lab_pin.sym} 820 3010 0 0 {name=l425 lab=fmb}
+C {lab_pin.sym} 860 3040 0 1 {name=l426 lab=fm}
+C {lab_pin.sym} 860 3010 0 1 {name=l427 lab=vdd}
+T {logic inverter, minimum length} 780 3055 0 0 0.18 0.18 {}
+C {nfet.sym} 1260 3010 0 0 {name=Nfmin model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1280 2980 0 1 {name=l428 lab=fm}
+C {lab_pin.sym} 1240 3010 0 0 {name=l429 lab=fmb}
+C {lab_pin.sym} 1280 3040 0 1 {name=l430 lab=vss}
+C {lab_pin.sym} 1280 3010 0 1 {name=l431 lab=vss}
+T {logic inverter, minimum length} 1200 3055 0 0 0.18 0.18 {}
+C {pfet.sym} 1680 3010 0 0 {name=Nfkpd model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1700 2980 0 1 {name=l432 lab=vdd}
+C {lab_pin.sym} 1660 3010 0 0 {name=l433 lab=fm}
+C {lab_pin.sym} 1700 3040 0 1 {name=l434 lab=fk_p}
+C {lab_pin.sym} 1700 3010 0 1 {name=l435 lab=vdd}
+T {keeps the master while ref is low, one fin} 1620 3055 0 0 0.18 0.18 {}
+C {pfet.sym} 0 3410 0 0 {name=Nfkpc model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 20 3380 0 1 {name=l436 lab=fk_p}
+C {lab_pin.sym} -20 3410 0 0 {name=l437 lab=refd}
+C {lab_pin.sym} 20 3440 0 1 {name=l438 lab=fmb}
+C {lab_pin.sym} 20 3410 0 1 {name=l439 lab=vdd}
+T {keeps the master while ref is low, one fin} -60 3455 0 0 0.18 0.18 {}
+C {nfet.sym} 420 3410 0 0 {name=Nfknc model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 440 3380 0 1 {name=l440 lab=fmb}
+C {lab_pin.sym} 400 3410 0 0 {name=l441 lab=refb}
+C {lab_pin.sym} 440 3440 0 1 {name=l442 lab=fk_n}
+C {lab_pin.sym} 440 3410 0 1 {name=l443 lab=vss}
+T {keeps the master while ref is low, one fin} 360 3455 0 0 0.18 0.18 {}
+C {nfet.sym} 840 3410 0 0 {name=Nfknd model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 860 3380 0 1 {name=l444 lab=fk_n}
+C {lab_pin.sym} 820 3410 0 0 {name=l445 lab=fm}
+C {lab_pin.sym} 860 3440 0 1 {name=l446 lab=vss}
+C {lab_pin.sym} 860 3410 0 1 {name=l447 lab=vss}
+T {keeps the master while ref is low, one fin} 780 3455 0 0 0.18 0.18 {}
+C {pfet.sym} 1260 3410 0 0 {name=Nfspd model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1280 3380 0 1 {name=l448 lab=vdd}
+C {lab_pin.sym} 1240 3410 0 0 {name=l449 lab=fm}
+C {lab_pin.sym} 1280 3440 0 1 {name=l450 lab=fs_p}
+C {lab_pin.sym} 1280 3410 0 1 {name=l451 lab=vdd}
+T {flag slave, open while ref is low, so win moves at the falling edge} 1200 3455 0 0 0.18 0.18 {}
+C {pfet.sym} 1680 3410 0 0 {name=Nfspc model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1700 3380 0 1 {name=l452 lab=fs_p}
+C {lab_pin.sym} 1660 3410 0 0 {name=l453 lab=refd}
+C {lab_pin.sym} 1700 3440 0 1 {name=l454 lab=fsb}
+C {lab_pin.sym} 1700 3410 0 1 {name=l455 lab=vdd}
+T {flag slave, open while ref is low, so win moves at the falling edge} 1620 3455 0 0 0.18 0.18 {}
+C {nfet.sym} 2100 3410 0 0 {name=Nfsnc model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 2120 3380 0 1 {name=l456 lab=fsb}
+C {lab_pin.sym} 2080 3410 0 0 {name=l457 lab=refb}
+C {lab_pin.sym} 2120 3440 0 1 {name=l458 lab=fs_n}
+C {lab_pin.sym} 2120 3410 0 1 {name=l459 lab=vss}
+T {flag slave, open while ref is low, so win moves at the falling edge} 2040 3455 0 0 0.18 0.18 {}
+C {nfet.sym} 0 3610 0 0 {name=Nfsnd model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 20 3580 0 1 {name=l460 lab=fs_n}
+C {lab_pin.sym} -20 3610 0 0 {name=l461 lab=fm}
+C {lab_pin.sym} 20 3640 0 1 {name=l462 lab=vss}
+C {lab_pin.sym} 20 3610 0 1 {name=l463 lab=vss}
+T {flag slave, open while ref is low, so win moves at the falling edge} -60 3655 0 0 0.18 0.18 {}
+C {pfet.sym} 420 3610 0 0 {name=Nfhpd model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 440 3580 0 1 {name=l464 lab=vdd}
+C {lab_pin.sym} 400 3610 0 0 {name=l465 lab=win}
+C {lab_pin.sym} 440 3640 0 1 {name=l466 lab=fh_p}
+C {lab_pin.sym} 440 3610 0 1 {name=l467 lab=vdd}
+T {keeps the slave while ref is high, one fin} 360 3655 0 0 0.18 0.18 {}
+C {pfet.sym} 840 3610 0 0 {name=Nfhpc model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 860 3580 0 1 {name=l468 lab=fh_p}
+C {lab_pin.sym} 820 3610 0 0 {name=l469 lab=refb}
+C {lab_pin.sym} 860 3640 0 1 {name=l470 lab=fsb}
+C {lab_pin.sym} 860 3610 0 1 {name=l471 lab=vdd}
+T {keeps the slave while ref is high, one fin} 780 3655 0 0 0.18 0.18 {}
+C {nfet.sym} 1260 3610 0 0 {name=Nfhnc model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1280 3580 0 1 {name=l472 lab=fsb}
+C {lab_pin.sym} 1240 3610 0 0 {name=l473 lab=refd}
+C {lab_pin.sym} 1280 3640 0 1 {name=l474 lab=fh_n}
+C {lab_pin.sym} 1280 3610 0 1 {name=l475 lab=vss}
+T {keeps the slave while ref is high, one fin} 1200 3655 0 0 0.18 0.18 {}
+C {nfet.sym} 1680 3610 0 0 {name=Nfhnd model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1700 3580 0 1 {name=l476 lab=fh_n}
+C {lab_pin.sym} 1660 3610 0 0 {name=l477 lab=win}
+C {lab_pin.sym} 1700 3640 0 1 {name=l478 lab=vss}
+C {lab_pin.sym} 1700 3610 0 1 {name=l479 lab=vss}
+T {keeps the slave while ref is high, one fin} 1620 3655 0 0 0.18 0.18 {}
+C {pfet.sym} 2100 3610 0 0 {name=Nfcep model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 2120 3580 0 1 {name=l480 lab=vdd}
+C {lab_pin.sym} 2080 3610 0 0 {name=l481 lab=refd}
+C {lab_pin.sym} 2120 3640 0 1 {name=l482 lab=refdb}
+C {lab_pin.sym} 2120 3610 0 1 {name=l483 lab=vdd}
+T {third phase, so the master opens after the slave has closed} 2040 3655 0 0 0.18 0.18 {}
+C {nfet.sym} 0 3810 0 0 {name=Nfcen model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 20 3780 0 1 {name=l484 lab=refdb}
+C {lab_pin.sym} -20 3810 0 0 {name=l485 lab=refd}
+C {lab_pin.sym} 20 3840 0 1 {name=l486 lab=vss}
+C {lab_pin.sym} 20 3810 0 1 {name=l487 lab=vss}
+T {third phase, so the master opens after the slave has closed} -60 3855 0 0 0.18 0.18 {}
 C {pfet.sym} 2100 3010 0 0 {name=Nfop model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 2120 2980 0 1 {name=l381 lab=vdd}
-C {lab_pin.sym} 2080 3010 0 0 {name=l382 lab=fq}
+C {lab_pin.sym} 2080 3010 0 0 {name=l382 lab=fsb}
 C {lab_pin.sym} 2120 3040 0 1 {name=l383 lab=win}
 C {lab_pin.sym} 2120 3010 0 1 {name=l384 lab=vdd}
 T {logic inverter, minimum length} 2040 3055 0 0 0.18 0.18 {}
 C {nfet.sym} 0 3210 0 0 {name=Nfon model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 20 3180 0 1 {name=l385 lab=win}
-C {lab_pin.sym} -20 3210 0 0 {name=l386 lab=fq}
+C {lab_pin.sym} -20 3210 0 0 {name=l386 lab=fsb}
 C {lab_pin.sym} 20 3240 0 1 {name=l387 lab=vss}
 C {lab_pin.sym} 20 3210 0 1 {name=l388 lab=vss}
 T {logic inverter, minimum length} -60 3255 0 0 0.18 0.18 {}

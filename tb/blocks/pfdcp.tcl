@@ -393,16 +393,17 @@ proc pfdcp::static_run {} {
 # Lock window threshold: bisection on each side at once
 # ---------------------------------------------------------------------------
 
-# Settling cycle, then two cycles at the probe offset (positive for div late,
-# negative for div early). The flag is read at the reference edge that closes
-# the first of the two, where an early pulse of the second has already begun,
-# and the run stops just after it.
+# Settling cycle, then one cycle at the probe offset (positive for div late,
+# negative for div early). The detector samples its window flag at the
+# falling reference edge, so the flag is read just after the probe cycle's
+# falling edge and the run stops there.
 proc pfdcp::window_deck {file offset} {
     variable code
+    variable period
     set mid [lindex [loopparts::window] 2]
-    set read [expr {[edge_time 2] + 0.3e-9}]
+    set read [expr {[edge_time 1] + $period / 2 + 0.3e-9}]
     set measures [list [format "meas tran win_flag find v(win) at=%.6e" $read]]
-    set body [tran_body $code $mid [list 0 $offset $offset] $measures [expr {$read + 0.1e-9}]]
+    set body [tran_body $code $mid [list 0 $offset] $measures [expr {$read + 0.1e-9}]]
     return [bench::write_deck $file "pfdcp window flag, div offset $offset ps" {} $body]
 }
 
