@@ -326,18 +326,18 @@ C {lab_pin.sym} 1240 1610 0 0 {name=l206 lab=xd3}
 C {lab_pin.sym} 1280 1640 0 1 {name=l207 lab=vss}
 C {lab_pin.sym} 1280 1610 0 1 {name=l208 lab=vss}
 T {20 fins of gate set the delay, far above the wire load} 1200 1655 0 0 0.18 0.18 {}
-C {pfet.sym} 1680 1610 0 0 {name=Nfckp model=pmos_lvt l=20n nfin=4}
+C {pfet.sym} 1680 1610 0 0 {name=Nfckp model=pmos_lvt l=20n nfin=3}
 C {lab_pin.sym} 1700 1580 0 1 {name=l209 lab=vdd}
 C {lab_pin.sym} 1660 1610 0 0 {name=l210 lab=ref}
 C {lab_pin.sym} 1700 1640 0 1 {name=l211 lab=refb}
 C {lab_pin.sym} 1700 1610 0 1 {name=l212 lab=vdd}
-T {ref's own gate load as before, so its edge does not move} 1620 1655 0 0 0.18 0.18 {}
-C {nfet.sym} 2100 1610 0 0 {name=Nfckn model=nmos_lvt l=20n nfin=5}
+T {sized so that ref keeps the edge it had before and the gain near zero holds} 1620 1655 0 0 0.18 0.18 {}
+C {nfet.sym} 2100 1610 0 0 {name=Nfckn model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 2120 1580 0 1 {name=l213 lab=refb}
 C {lab_pin.sym} 2080 1610 0 0 {name=l214 lab=ref}
 C {lab_pin.sym} 2120 1640 0 1 {name=l215 lab=vss}
 C {lab_pin.sym} 2120 1610 0 1 {name=l216 lab=vss}
-T {ref's own gate load as before, so its edge does not move} 2040 1655 0 0 0.18 0.18 {}
+T {sized so that ref keeps the edge it had before and the gain near zero holds} 2040 1655 0 0 0.18 0.18 {}
 C {pfet.sym} 840 1810 0 0 {name=Nwapa model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 860 1780 0 1 {name=l225 lab=vdd}
 C {lab_pin.sym} 820 1810 0 0 {name=l226 lab=xor}
