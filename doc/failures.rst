@@ -529,14 +529,17 @@ row catches it. The project row reset_pulse holds the detector bench's
 pulse to the plan's 40 ps, and misses at all three corners with the fault
 (detector bench, on a patched copy).
 
-1.36 Lock window threshold follows the corner (open)
-----------------------------------------------------
+1.36 Lock window threshold follows the corner (mended)
+------------------------------------------------------
 
 win falls at 47.5 and 59.5 ps at tt, 65.5 and 79.5 ps at ss and 35.5 and
 44.5 ps at ff, with div late and early (pfdcp bench). The threshold follows
 the window chain's gate delay, and the early side sits 9 to 14 ps higher.
-At ff a loop held 36 ps off would already read as out of the window. The
-chain is not changed yet.
+At ff a loop held 36 ps off would already read as out of the window.
+
+Mended by note 1.42. The threshold is now 50.5 and 62.5 ps at tt, 63.5 and
+78.5 ps at ss and 42.5 and 52.5 ps at ff, and at most 90.5 ps with doubled
+wire loads (detector bench, every corner, schematic, at 0.15 and 0.30 fF).
 
 1.37 Duty trim on the transistor detector
 -----------------------------------------
@@ -752,3 +755,105 @@ but neither gives the same response as the 1 ps trapezoidal run:
 Every run counted 180 ring cycles over the last ten reference cycles. Gear
 damps the ring and shifts its phase by about 20 ps, and at 1.5 ps the
 trapezoidal run drifts by 3 ps over the run, so the bench keeps 1 ps at ss.
+
+1.42 Lock window set by wires and by the clear pulse
+----------------------------------------------------
+
+The window chain was six single-fin inverters with 40 nm gates, each loading
+the one before with about 0.22 fF of gate beside 0.15 fF of wire. On a
+private deck of the chain alone, driven like xor and loaded like the NAND,
+doubled wire loads lengthened it from 45.5 to 63.7 ps at tt, from 63.4 to
+91.0 ps at ss and from 33.9 to 45.8 ps at ff. With doubled wire loads at ss
+the pfdcp bench found the lock flag high at every probe up to 128 ps. The
+chain is now two stages, each a two-fin inverter into the gates of a 20-fin
+inverter, so gate capacitance sets its delay: 50.0 and 53.1 ps at tt, 62.7
+and 67.2 ps at ss and 42.6 and 44.8 ps at ff, at 0.15 and 0.30 fF (the same
+chain deck). A first version loaded each stage with 16-fin n and p gate
+capacitors, whose drain and source sat on a rail. It gave the same delays,
+but ngspice reported the capacitors' internal nodes as singular in the
+operating point, so loaded inverters replaced them.
+
+With the new chain the detector bench still put the early threshold at 123.5
+ps at tt and found the flag high at every probe at ss, both with doubled
+wire loads (detector bench, tt and ss, on the first version). The flag flop
+sampled ok at the rising reference edge, in the middle of an early pulse,
+and the clear pulse that follows that edge erased every long pulse that
+ended before the clear did. An early pulse was therefore counted only when
+it outlasted the clear pulse, a race between the clear delay and the end of
+the dn pulse, and wires set both. The flag is now taken at the falling
+reference edge, when no pulse is in progress, and the clear pulse follows
+that edge, so every pulse lies between two samples. A TSPC flop on the
+inverted reference left its inner nodes without a DC path and the operating
+point failed (detector bench, tt, 0.30 fF), so a static master-slave flop is
+used. Its three clock phases are one inverter apart, so the master opens
+only after the slave has closed. win now changes just after the falling
+reference edge and is steady at the rising edge where pll_ctrl samples it.
+
+The first clock inverter loads ref. With four p and five n fins, the gate
+load that ref drove before, the gain within 5 ps against 40 ps fell from
+0.892 to 0.871 at ff, and with three p and four n fins it is 0.894 (private
+copies of the detector bench's deck, ff). The detector bench gives the
+following figures on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and wire load
+     - Threshold, div late and early (ps)
+     - Reset pulse (ps)
+     - Gain within 5 ps against 40 ps
+   * - tt, 0.15 fF
+     - 50.5, 62.5
+     - 60.07
+     - 0.975
+   * - ss, 0.15 fF
+     - 63.5, 78.5
+     - 82.54
+     - 0.934
+   * - ff, 0.15 fF
+     - 42.5, 52.5
+     - 45.5
+     - 0.894
+   * - tt, 0.30 fF
+     - 56.5, 70.5
+     - 77.93
+     - 0.980
+   * - ss, 0.30 fF
+     - 70.5, 90.5
+     - 109.2
+     - 0.949
+   * - ff, 0.30 fF
+     - 47.5, 58.5
+     - 57.33
+     - 0.860
+
+The early side still sits 10 to 20 ps higher. With div late by 58 ps the xor
+pulse lasts 70.5 ps at tt, and with div early by 58 ps only 59 ps, because
+the XNOR's stacks switch in a different order in the two cases (private copy
+of the bench's window deck, tt). Swapping the inputs of two XNOR stacks
+narrowed the gap by 2 ps but moved the gain near zero from 0.970 to 0.994 at
+tt, so it was not kept.
+
+The threshold search moved to the detector bench, which runs at every
+corner. Each step of the bisection from 0 to 128 ps runs a deck with div
+late and one with div early side by side, each a settling cycle and one
+probe cycle, with the flag read 0.3 ns after the probe cycle's falling edge.
+Without the settling cycle the flag at tt fell at 52 ps where it stays high
+with it, so it is kept. The bench now takes 3.4 to 4.1 CPU-minutes and about
+2 minutes of wall time at each corner, against 0.5 CPU-minutes before. The
+pfdcp bench no longer searches, and with doubled wire loads at ss it now
+runs to the end. In the detector and pfdcp decks the operating point now
+converges by source stepping after gmin stepping fails, where the old pfd's
+decks mostly converged by gmin stepping. The loop, power and model benches
+were not run on the new pfd.
+
+Its static phase error at ss is now 15.34 ps at 0.15 fF and 18.57 ps at 0.30
+fF, against 10.72 ps before, which misses the specification's 15 ps (pfdcp
+bench, ss, seed 4). The detector is not the cause. Without mismatch the
+zero-charge offset is 1.80 ps with the new pfd and 1.83 ps with the old. The
+seeded offsets are drawn in device order through the deck, and the pfd, now
+with 11 more transistors, is expanded ahead of the pump, so every pump
+device draws a different offset for the same seed. With the pfd instance
+moved after the pump in a private copy of the seed 4 deck, the old and new
+pfd both give 5.92 ps. The row stays missed until the offsets no longer
+depend on where a device sits in the deck.
