@@ -793,55 +793,6 @@ after every double count, and the bench passed all 15 scenarios with no
 unknown output in the reset test (logic bench, tt). With the band search
 fault applied the bench fails 14 of them (private copy).
 
-1.43 Bias start-up read through a solver ringing
-------------------------------------------------
-
-The model bench stopped at ss with doubled wire loads on "noise: waveform
-never settles" in its bias start-up run (`signoff sim`, model bench, ss,
-cwire = 0.3 fF). The bias block is not at fault. Its pump reference current
-rises without overshoot and holds within 1% of 4.301 uA from about 49 ns
-after enable at ss, and its operating point is the same at 1x and 2x wire
-loads (private copies of the bench's start-up deck, ss, 0.15 and 0.3 fF).
-
-Cause: the sensed current alternated from one time step to the next by
-0.57% at ss with doubled wire loads, and by 0.05 to 0.41% at the other
-corners and loads. The alternation follows the step (0.5 ns in the bench's
-deck, 0.05 ns in a finer copy), does not decay and is gone with Gear
-integration, so it is the trapezoidal rule's ringing on the capacitive part
-of the current. Its size is set by the step history, which is why it moved
-with the wire load. settle_time took the final value from the last sample,
-which fell on a high step, and every low step then lay 1.13% below it until
-the end of the run. At 1x the same ringing was smaller than the band and
-passed unseen into the settle time.
-
-Fix: the start-up deck uses Gear with a 0.1 ns maximum step. On the ss deck
-with doubled wire loads it gives 48.62 ns to 1%, against 48.72 ns from a
-trapezoidal run at 0.05 ns with its alternation averaged out and 48.73 ns
-from Gear at 10 ps. settle_time now reads the final value as the mean of
-the last tenth of the run after start, and fails as never settled when any
-sample there leaves a quarter of the band, so a waveform still ringing or
-creeping at the end gives no figure. Its known-answer tests hold a ringing
-that decays from above and from below, an undamped ringing, a 0.4%
-alternation from step to step and a slow creep. The old measurement gave a
-settle time for each of the last three.
-
-Gear at 0.1 ns alone aborted on "Timestep too small" at the enable edge
-(2.014 ns, node en) at ff with the 1x wire loads. The trapezoidal deck at
-0.5 ns aborts there too at ff with no wire load and with 0.45 fF, and at tt
-with no wire load, so the hazard was in the deck before and the bench's two
-loads missed it. The solver's check of charge error has a floor at chgtol,
-1e-14 C by default, which is over a hundred times the charge on a 0.1 fF gate
-at 0.7 V, so it did not shorten the step across the 20 ps edge. The failing
-ff run took steps of 2, 4 and 8 ps from the start of the edge and then
-aborted. The deck now sets chgtol = 1e-16 C, and the same run takes the
-same first two steps and then steps of 1 to 3 ps to the end of the edge. A
-sweep of the start-up deck over tt, ss and ff at 0, 0.15, 0.225, 0.3, 0.45
-and 0.6 fF then ran all 18 points
-through, where Gear without it aborted on 3 and the old deck aborted on 3
-(private copies of the bench's start-up deck, 0.8 s of CPU each).
-
-The sweep gave the settle times below, in ns.
-
 1.42 Lock window set by wires and by the clear pulse
 ----------------------------------------------------
 
@@ -883,34 +834,6 @@ following figures on the schematic.
 
 .. list-table::
    :header-rows: 1
-
-   * - Corner
-     - 0 fF
-     - 0.15 fF
-     - 0.3 fF
-     - 0.6 fF
-   * - tt
-     - 25.77
-     - 25.64
-     - 25.50
-     - 25.31
-   * - ss
-     - 48.95
-     - 48.85
-     - 48.62
-     - 48.36
-   * - ff
-     - 8.51
-     - 8.50
-     - 8.37
-     - 8.23
-
-The model bench then ran through at ss with doubled wire loads and at 1x
-(`signoff sim`, model bench, ss, schematic). Both met every row. The bias
-settled in 48.62 and 48.85 ns, the jitter estimate was 2.897 and 2.887 ps
-and the lock time 1.893 and 1.889 us. The runs took 19.1 and 17.4 minutes
-of CPU and 12.0 and 11.2 minutes of wall time, one after the other with the
-bench's pool at two.
 
    * - Corner and wire load
      - Threshold, div late and early (ps)
@@ -971,3 +894,83 @@ device draws a different offset for the same seed. With the pfd instance
 moved after the pump in a private copy of the seed 4 deck, the old and new
 pfd both give 5.92 ps. The row stays missed until the offsets no longer
 depend on where a device sits in the deck.
+
+1.43 Bias start-up read through a solver ringing
+------------------------------------------------
+
+The model bench stopped at ss with doubled wire loads on "noise: waveform
+never settles" in its bias start-up run (`signoff sim`, model bench, ss,
+cwire = 0.3 fF). The bias block is not at fault. Its pump reference current
+rises without overshoot and holds within 1% of 4.301 uA from about 49 ns
+after enable at ss, and its operating point is the same at 1x and 2x wire
+loads (private copies of the bench's start-up deck, ss, 0.15 and 0.3 fF).
+
+Cause: the sensed current alternated from one time step to the next by
+0.57% at ss with doubled wire loads, and by 0.05 to 0.41% at the other
+corners and loads. The alternation follows the step (0.5 ns in the bench's
+deck, 0.05 ns in a finer copy), does not decay and is gone with Gear
+integration, so it is the trapezoidal rule's ringing on the capacitive part
+of the current. Its size is set by the step history, which is why it moved
+with the wire load. settle_time took the final value from the last sample,
+which fell on a high step, and every low step then lay 1.13% below it until
+the end of the run. At 1x the same ringing was smaller than the band and
+passed unseen into the settle time.
+
+Fix: the start-up deck uses Gear with a 0.1 ns maximum step. On the ss deck
+with doubled wire loads it gives 48.62 ns to 1%, against 48.72 ns from a
+trapezoidal run at 0.05 ns with its alternation averaged out and 48.73 ns
+from Gear at 10 ps. settle_time now reads the final value as the mean of
+the last tenth of the run after start, and fails as never settled when any
+sample there leaves a quarter of the band, so a waveform still ringing or
+creeping at the end gives no figure. Its known-answer tests hold a ringing
+that decays from above and from below, an undamped ringing, a 0.4%
+alternation from step to step and a slow creep. The old measurement gave a
+settle time for each of the last three.
+
+Gear at 0.1 ns alone aborted on "Timestep too small" at the enable edge
+(2.014 ns, node en) at ff with the 1x wire loads. The trapezoidal deck at
+0.5 ns aborts there too at ff with no wire load and with 0.45 fF, and at tt
+with no wire load, so the hazard was in the deck before and the bench's two
+loads missed it. The solver's check of charge error has a floor at chgtol,
+1e-14 C by default, which is over a hundred times the charge on a 0.1 fF gate
+at 0.7 V, so it did not shorten the step across the 20 ps edge. The failing
+ff run took steps of 2, 4 and 8 ps from the start of the edge and then
+aborted. The deck now sets chgtol = 1e-16 C, and the same run takes the
+same first two steps and then steps of 1 to 3 ps to the end of the edge. A
+sweep of the start-up deck over tt, ss and ff at 0, 0.15, 0.225, 0.3, 0.45
+and 0.6 fF then ran all 18 points
+through, where Gear without it aborted on 3 and the old deck aborted on 3
+(private copies of the bench's start-up deck, 0.8 s of CPU each).
+
+The sweep gave the settle times below, in ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 0 fF
+     - 0.15 fF
+     - 0.3 fF
+     - 0.6 fF
+   * - tt
+     - 25.77
+     - 25.64
+     - 25.50
+     - 25.31
+   * - ss
+     - 48.95
+     - 48.85
+     - 48.62
+     - 48.36
+   * - ff
+     - 8.51
+     - 8.50
+     - 8.37
+     - 8.23
+
+The model bench then ran through at ss with doubled wire loads and at 1x
+(`signoff sim`, model bench, ss, schematic). Both met every row. The bias
+settled in 48.62 and 48.85 ns, the jitter estimate was 2.897 and 2.887 ps
+and the lock time 1.893 and 1.889 us. The runs took 19.1 and 17.4 minutes
+of CPU and 12.0 and 11.2 minutes of wall time, one after the other with the
+bench's pool at two.
