@@ -23,19 +23,27 @@ BLOCK_FIGURES = {
 # ---------------------------------------------------------------------------
 # Inputs
 # ---------------------------------------------------------------------------
-def read_limits(path):
+def read_limits(path, extra=()):
+    """Rows of the locked limits file, and the project's own rows of each
+    extra configuration at the limits file's corners."""
     with open(path, "rb") as handle:
         data = tomllib.load(handle)
     corners = [corner["name"] for corner in data.get("corner", [])]
     if not corners:
         raise ValueError(f"{path}: no corners")
     rows = {}
-    for spec in data.get("spec", []):
+    specs = [(path, spec) for spec in data.get("spec", [])]
+    for other in extra:
+        with open(other, "rb") as handle:
+            specs += [(other, spec) for spec in tomllib.load(handle).get("spec", [])]
+    for source, spec in specs:
         for key in ("name", "figure"):
             if key not in spec:
-                raise ValueError(f"{path}: a row has no {key}")
+                raise ValueError(f"{source}: a row has no {key}")
         if "min" not in spec and "max" not in spec:
-            raise ValueError(f"{path}: row {spec['name']} has no limit")
+            raise ValueError(f"{source}: row {spec['name']} has no limit")
+        if spec["name"] in rows:
+            raise ValueError(f"{source}: row {spec['name']} is defined twice")
         rows[spec["name"]] = {
             "figure":  spec["figure"],
             "bench":   spec["figure"].split(".")[0],
@@ -177,19 +185,22 @@ def main(argv):
     sub = parser.add_subparsers(dest="mode", required=True)
     pairs = sub.add_parser("pairs")
     pairs.add_argument("--limits", required=True)
+    pairs.add_argument("--rows", nargs="*", default=[], help="configurations with project rows")
     pairs.add_argument("--benches", nargs="+", required=True)
     wires = sub.add_parser("wires")
     wires.add_argument("--limits", required=True)
+    wires.add_argument("--rows", nargs="*", default=[], help="configurations with project rows")
     wires.add_argument("--single", required=True)
     wires.add_argument("--doubled", nargs="+", required=True)
     wires.add_argument("--benches", nargs="+", required=True)
     wires.add_argument("--skip", nargs="*", default=[], help="BENCH=reason")
     crossings = sub.add_parser("crossings")
     crossings.add_argument("--limits", required=True)
+    crossings.add_argument("--rows", nargs="*", default=[], help="configurations with project rows")
     crossings.add_argument("--log", nargs="+", required=True, help="BENCH:CROSSING:PATH")
     args = parser.parse_args(argv)
 
-    rows = read_limits(args.limits)
+    rows = read_limits(args.limits, args.rows)
     if args.mode == "pairs":
         for bench, corner in wire_pairs(rows, args.benches):
             print(bench, corner)

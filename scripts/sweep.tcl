@@ -17,7 +17,7 @@ set limits  signoff/quavel.limits.toml
 set python  [expr {[info exists env(PYTHON)] ? $env(PYTHON) : "python3"}]
 
 # Benches that carry wire loads; the logic bench and the flow have none
-set wire_benches {vco model loop phases duty pfdcp power}
+set wire_benches {vco model loop phases duty pfdcp detector power}
 set wire_skip    {logic "RTL, no wire load" flow "digital flow, its own parasitics"}
 
 # Each block's shortest bench at the crossings of the specification's ranges
@@ -95,7 +95,7 @@ proc wires {width only} {
         if {$bench ni $benches} { error "sweep: $bench is not a wire-load bench" }
     }
     single_figures
-    set pairs [exec $python scripts/margins.py pairs --limits $limits --benches {*}$only]
+    set pairs [exec $python scripts/margins.py pairs --limits $limits --rows $config --benches {*}$only]
     set jobs {}
     foreach {bench corner} $pairs {
         lappend jobs [list "$bench $corner cwire=0.3e-15" \
@@ -126,7 +126,7 @@ proc wires_table {failed} {
     if {$doubled eq {}} { error "sweep: no doubled-load run left figures" }
     set skip {}
     foreach {bench reason} $wire_skip { lappend skip "$bench=$reason" }
-    set table [exec $python scripts/margins.py wires --limits $limits --single $single \
+    set table [exec $python scripts/margins.py wires --limits $limits --rows $config --single $single \
         --doubled {*}$doubled --benches {*}[wire_bench_list] --skip {*}$skip]
     write_table build/wires/table.md $table $failed
 }
@@ -153,7 +153,7 @@ proc crossings {width only} {
             lappend logs "$bench:$name:[lindex $found 0]"
         }
     }
-    set table [exec $python scripts/margins.py crossings --limits $limits --log {*}$logs]
+    set table [exec $python scripts/margins.py crossings --limits $limits --rows $config --log {*}$logs]
     write_table build/crossings/table.md $table $failed
 }
 

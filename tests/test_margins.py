@@ -131,3 +131,38 @@ def test_crossing_log_garbled_figure(tmp_path):
     garbled.write_text("f_high_ghz = 4.2.1\n")
     with pytest.raises(ValueError):
         margins.read_command_figures(garbled)
+
+
+# ---------------------------------------------------------------------------
+# Project rows from the configuration
+# ---------------------------------------------------------------------------
+PROJECT = """
+include = "limits.toml"
+
+[[spec]]
+name   = "window_late"
+figure = "detector.window_late_ps"
+min    = 30
+max    = 100
+unit   = "ps"
+"""
+
+
+def test_project_rows_take_the_limit_corners(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(LIMITS)
+    config = tmp_path / "quavel.toml"
+    config.write_text(PROJECT)
+    rows = margins.read_limits(limits, [config])
+    assert rows["window_late"]["bench"] == "detector"
+    assert rows["window_late"]["corners"] == margins.read_limits(limits)["range_high"]["corners"]
+    assert ("detector", "ss") in margins.wire_pairs(rows, ["detector"])
+
+
+def test_project_row_defined_twice_fails(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(LIMITS)
+    config = tmp_path / "quavel.toml"
+    config.write_text(PROJECT + PROJECT.split("\n", 2)[2])
+    with pytest.raises(ValueError, match="defined twice"):
+        margins.read_limits(limits, [config])
