@@ -350,6 +350,67 @@ proc loopparts::gain {below above} {
     return [expr {($f2 - $f1) / ($v2 - $v1)}]
 }
 
+proc loopparts::checked_frequencies {frequencies count} {
+    if {[llength $frequencies] != $count} {
+        error "loopparts: [llength $frequencies] ring frequencies for $count runs"
+    }
+    foreach frequency $frequencies {
+        if {![bench::is_number $frequency] || $frequency <= 0} { error "loopparts: '$frequency' is not a ring frequency" }
+    }
+    return $frequencies
+}
+
+# ---------------------------------------------------------------------------
+# Lock point of a band, refined by a ring run there
+# ---------------------------------------------------------------------------
+# requests holds {band curve target}, the curve being {vctl frequency} points
+# of that band. The ring runs once at the lock point interpolated on the
+# curve, and the lock point is interpolated again with that run among the
+# points, because the slope changes up to 2.6 times across a band and a
+# three-point curve puts the first point some millivolts off. With a span,
+# runs that far either side of the refined point (kept in the window) give
+# the slope there as kvco. Every run goes through run, which takes
+# {band vctl length expected} points as ring_frequencies does.
+proc loopparts::ring_locks {requests {span {}} {run loopparts::ring_frequencies}} {
+    lassign [window] low high
+    set points {}
+    foreach request $requests {
+        lassign $request band curve target
+        if {[llength $curve] < 2} { error "loopparts: band $band has [llength $curve] tuning points, fewer than 2" }
+        set vctl [lock_point $curve $target]
+        if {$vctl < $low || $vctl > $high} {
+            error "loopparts: the lock point of band $band at $target Hz lies outside the window ($vctl V)"
+        }
+        lappend points [list $band $vctl [run_length $target] $target]
+    }
+    set frequencies [checked_frequencies [{*}$run $points] [llength $points]]
+
+    set result {}
+    set pairs {}
+    foreach request $requests point $points frequency $frequencies {
+        lassign $request band curve target
+        set vctl [lindex $point 1]
+        set vlock [lock_point [concat $curve [list [list $vctl $frequency]]] $target]
+        lappend result [dict create band $band target $target vlock $vlock run [list $vctl $frequency]]
+        if {$span ne {}} {
+            lappend pairs [list $band [expr {max($low, $vlock - $span)}] [run_length $target] $target] \
+                [list $band [expr {min($high, $vlock + $span)}] [run_length $target] $target]
+        }
+    }
+    if {$span eq {}} { return $result }
+
+    # Slope from runs either side of each refined point
+    set frequencies [checked_frequencies [{*}$run $pairs] [llength $pairs]]
+    set index 0
+    foreach entry $result {
+        set below [list [lindex $pairs $index 1] [lindex $frequencies $index]]
+        set above [list [lindex $pairs $index+1 1] [lindex $frequencies $index+1]]
+        lset result [expr {$index / 2}] [dict merge $entry [dict create kvco [gain $below $above] below $below above $above]]
+        incr index 2
+    }
+    return $result
+}
+
 # ---------------------------------------------------------------------------
 # Pump current into the filter, up and dn held on in turn
 # ---------------------------------------------------------------------------
