@@ -595,6 +595,29 @@ proc loopparts::locked_ripple {cycles} {
 }
 
 # ---------------------------------------------------------------------------
+# Tuning runs at the window's ends and middle
+# ---------------------------------------------------------------------------
+# The fast end runs first, because its frequencies set the length of the
+# other runs (the ring slows about 1.8 and 2.8 times across the window)
+proc loopparts::fast_end {} {
+    lassign [window] low
+    set points {}
+    for {set band 0} {$band < 8} {incr band} { lappend points [list $band $low 1.1e-9] }
+    return [ring_frequencies $points]
+}
+
+# Run point {band vctl length expected} at the middle or the high end
+proc loopparts::tuning_run {band end fast} {
+    lassign [window] low high middle
+    switch -- $end {
+        middle  { set vctl $middle; set guess [expr {$fast / 1.8}] }
+        high    { set vctl $high;   set guess [expr {$fast / 2.8}] }
+        default { error "loopparts: no tuning run at the window's '$end'" }
+    }
+    return [list $band $vctl [run_length $guess] $guess]
+}
+
+# ---------------------------------------------------------------------------
 # Loop part: tuning of every band, lock points, gains and pump currents
 # ---------------------------------------------------------------------------
 proc loopparts::loop_part {codes {gain_span 0.02}} {
@@ -602,17 +625,10 @@ proc loopparts::loop_part {codes {gain_span 0.02}} {
     variable fref
     lassign [window] low high middle
     set vctl_points [list $low $middle $high]
-    # Fast end of the window first, whose frequencies set the length of the
-    # other runs (the ring slows about 1.8 and 2.8 times across the window)
-    set points {}
-    for {set band 0} {$band < 8} {incr band} { lappend points [list $band $low 1.1e-9] }
-    set fast [ring_frequencies $points]
+    set fast [fast_end]
     set points {}
     foreach frequency $fast band {0 1 2 3 4 5 6 7} {
-        set guess [expr {$frequency / 1.8}]
-        lappend points [list $band $middle [run_length $guess] $guess]
-        set guess [expr {$frequency / 2.8}]
-        lappend points [list $band $high [run_length $guess] $guess]
+        lappend points [tuning_run $band middle $frequency] [tuning_run $band high $frequency]
     }
     set slow [ring_frequencies $points]
     set curves {}
@@ -620,31 +636,18 @@ proc loopparts::loop_part {codes {gain_span 0.02}} {
         lappend curves [list $frequency $middle_frequency $high_frequency]
     }
 
-    set pairs {}
-    set lock [dict create]
+    # Lock points and gains
+    set requests {}
     foreach ratio $ratios {
         set target [expr {$ratio * $fref}]
         set band [lock_band [lmap curve $curves { lindex $curve 1 }] $target]
         set curve {}
         foreach vctl $vctl_points frequency [lindex $curves $band] { lappend curve [list $vctl $frequency] }
-        set vlock [lock_point $curve $target]
-        set below [expr {max($low, $vlock - $gain_span)}]
-        set above [expr {min($high, $vlock + $gain_span)}]
-        dict set lock $ratio [dict create band $band curve $curve below $below above $above]
-        lappend pairs [list $band $below [run_length $target] $target] [list $band $above [run_length $target] $target]
+        lappend requests [list $band $curve $target]
     }
-
-    # Gain from runs either side of each lock point
-    set pair_frequencies [ring_frequencies $pairs]
-    set index 0
-    foreach ratio $ratios {
-        set entry [dict get $lock $ratio]
-        set lower [list [dict get $entry below] [lindex $pair_frequencies $index]]
-        set upper [list [dict get $entry above] [lindex $pair_frequencies [expr {$index + 1}]]]
-        set curve [concat [dict get $entry curve] [list $lower $upper]]
-        dict set lock $ratio vlock [lock_point $curve [expr {$ratio * $fref}]]
-        dict set lock $ratio kvco [gain $lower $upper]
-        incr index 2
+    set lock [dict create]
+    foreach ratio $ratios entry [ring_locks $requests $gain_span] {
+        dict set lock $ratio $entry
     }
 
     # Pump current at each ratio's code
