@@ -26,6 +26,13 @@ REQUIRED = {
     "lock_window_s": float,
 }
 
+STEP_REQUIRED = {
+    "fref_hz": float,
+    "lock": dict,
+    "filter": dict,
+    "delay": dict,
+}
+
 # Groups that the model bench adds, checked where a figure needs them
 GROUPS = {
     "oscillator": ("f0_hz", "qmax_c", "nodes", "phase", "gamma", "white_a2_hz", "flicker_a2"),
@@ -68,8 +75,7 @@ def pump_codes(path=PUMP_TABLE):
     return codes
 
 
-def load(path):
-    """Corner parameters from a JSON file, checked key by key."""
+def _read(path):
     path = Path(path)
     if not path.is_file():
         raise ParameterError(f"parameter file missing: {path}")
@@ -79,14 +85,54 @@ def load(path):
         raise ParameterError(f"parameter file {path} is not JSON: {error}") from None
     if not isinstance(data, dict):
         raise ParameterError(f"parameter file {path} holds no object")
+    return path, data
 
-    for key, kind in REQUIRED.items():
+
+def _required(data, keys, path):
+    for key, kind in keys.items():
         if key not in data:
             raise ParameterError(f"{path}: missing key '{key}'")
         if kind is float:
             data[key] = _number(data[key], f"{path}: {key}")
         elif not isinstance(data[key], kind):
             raise ParameterError(f"{path}: '{key}' should be a {kind.__name__}")
+
+
+def _lock(data, ratios, path):
+    lock = {}
+    for ratio in ratios:
+        entry = data["lock"].get(str(ratio))
+        if entry is None:
+            raise ParameterError(f"{path}: lock has no entry for N = {ratio}")
+        if not isinstance(entry, dict):
+            raise ParameterError(f"{path}: lock N = {ratio} should be an object")
+        for key in ("band", "vctl_v", "kvco_hz_per_v", "icp_a"):
+            if key not in entry:
+                raise ParameterError(f"{path}: lock N = {ratio} has no '{key}'")
+            entry[key] = _number(entry[key], f"{path}: lock N = {ratio} {key}")
+        entry["band"] = int(entry["band"])
+        lock[ratio] = entry
+    return lock
+
+
+def _filter(data, path):
+    for key in ("r_ohm", "c1_f", "c2_f"):
+        if key not in data["filter"]:
+            raise ParameterError(f"{path}: filter has no '{key}'")
+        data["filter"][key] = _number(data["filter"][key], f"{path}: filter {key}")
+
+
+def _delay(data, keys, path):
+    for key in keys:
+        if key not in data["delay"]:
+            raise ParameterError(f"{path}: delay has no '{key}'")
+        data["delay"][key] = _number(data["delay"][key], f"{path}: delay {key}")
+
+
+def load(path):
+    """Corner parameters from a JSON file, checked key by key."""
+    path, data = _read(path)
+    _required(data, REQUIRED, path)
 
     tuning = data["tuning"]
     vctl = [_number(v, f"{path}: tuning.vctl_v") for v in tuning.get("vctl_v", [])]
@@ -99,31 +145,25 @@ def load(path):
         tuning["f_hz"][band] = [_number(f, f"{path}: tuning band {band}") for f in curve]
     tuning["vctl_v"] = vctl
 
-    lock = {}
-    for ratio in RATIOS:
-        entry = data["lock"].get(str(ratio))
-        if entry is None:
-            raise ParameterError(f"{path}: lock has no entry for N = {ratio}")
-        for key in ("band", "vctl_v", "kvco_hz_per_v", "icp_a"):
-            if key not in entry:
-                raise ParameterError(f"{path}: lock N = {ratio} has no '{key}'")
-            entry[key] = _number(entry[key], f"{path}: lock N = {ratio} {key}")
-        entry["band"] = int(entry["band"])
-        lock[ratio] = entry
-    data["lock"] = lock
-
-    for key in ("r_ohm", "c1_f", "c2_f"):
-        if key not in data["filter"]:
-            raise ParameterError(f"{path}: filter has no '{key}'")
-        data["filter"][key] = _number(data["filter"][key], f"{path}: filter {key}")
-    for key in ("divider_s", "pfd_reset_s"):
-        if key not in data["delay"]:
-            raise ParameterError(f"{path}: delay has no '{key}'")
-        data["delay"][key] = _number(data["delay"][key], f"{path}: delay {key}")
+    data["lock"] = _lock(data, RATIOS, path)
+    _filter(data, path)
+    _delay(data, ("divider_s", "pfd_reset_s"), path)
 
     for name in GROUPS:
         if name in data:
             data[name] = _group(data[name], name, f"{path}: ")
+    return data
+
+
+def load_step(path, ratio):
+    """What a step response needs: the lock entry of one ratio, the filter and the divider delay."""
+    if ratio not in RATIOS:
+        raise ParameterError(f"ratio {ratio} is not one of {RATIOS}")
+    path, data = _read(path)
+    _required(data, STEP_REQUIRED, path)
+    data["lock"] = _lock(data, (ratio,), path)
+    _filter(data, path)
+    _delay(data, ("divider_s",), path)
     return data
 
 

@@ -12,7 +12,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from model.loop import ModelError, loop_of, step_response
-from model.params import RATIOS, ParameterError, load
+from model.params import RATIOS, ParameterError, load_step
 
 SETTLED_CYCLES = 10
 SETTLE_HORIZON_CYCLES = 4000
@@ -162,7 +162,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        params = load(args.params)
+        params = load_step(args.params, args.ratio)
         loop = loop_of(params, args.ratio)
         samples = read_measured(args.measured)
         result = compare(

@@ -748,6 +748,25 @@ proc loopparts::write_text {path text} {
     close $handle
 }
 
+# Lock entry of one ratio and the filter as JSON objects
+proc loopparts::lock_json {entry indent} {
+    return [json_object [list \
+        band          [dict get $entry band] \
+        vctl_v        [format %.5f [dict get $entry vlock]] \
+        kvco_hz_per_v [format %.6e [dict get $entry kvco]] \
+        icp_a         [format %.6e [dict get $entry icp]] \
+        icp_up_a      [format %.6e [dict get $entry up]] \
+        icp_dn_a      [format %.6e [dict get $entry dn]] \
+        code          [dict get $entry code]] $indent]
+}
+
+proc loopparts::filter_json {filter} {
+    return [json_object [list \
+        r_ohm [format %.6e [dict get $filter r_ohm]] \
+        c1_f  [format %.6e [dict get $filter c1_f]] \
+        c2_f  [format %.6e [dict get $filter c2_f]]] "  "]
+}
+
 # Base keys of the parameter file as {key json} pairs
 proc loopparts::base_pairs {part filter vmid chain_delay reset_width source} {
     variable fref
@@ -760,17 +779,7 @@ proc loopparts::base_pairs {part filter vmid chain_delay reset_width source} {
         lappend tuning_lists [json_list $row]
     }
     set lock_pairs {}
-    foreach ratio $ratios {
-        set entry [dict get $part lock $ratio]
-        lappend lock_pairs $ratio [json_object [list \
-            band          [dict get $entry band] \
-            vctl_v        [format %.5f [dict get $entry vlock]] \
-            kvco_hz_per_v [format %.6e [dict get $entry kvco]] \
-            icp_a         [format %.6e [dict get $entry icp]] \
-            icp_up_a      [format %.6e [dict get $entry up]] \
-            icp_dn_a      [format %.6e [dict get $entry dn]] \
-            code          [dict get $entry code]] "    "]
-    }
+    foreach ratio $ratios { lappend lock_pairs $ratio [lock_json [dict get $part lock $ratio] "    "] }
     return [list \
         corner  [json [bench::corner name]] \
         source  [json $source] \
@@ -783,10 +792,7 @@ proc loopparts::base_pairs {part filter vmid chain_delay reset_width source} {
             vctl_v [json_list [lmap vctl [dict get $part vctl_points] {format %.4f $vctl}]] \
             f_hz "\[\n      [join $tuning_lists ",\n      "]\n    \]"] "  "] \
         lock    [json_object $lock_pairs "  "] \
-        filter  [json_object [list \
-            r_ohm [format %.6e [dict get $filter r_ohm]] \
-            c1_f  [format %.6e [dict get $filter c1_f]] \
-            c2_f  [format %.6e [dict get $filter c2_f]]] "  "] \
+        filter  [filter_json $filter] \
         delay   [json_object [list \
             divider_s   [format %.6e $chain_delay] \
             pfd_reset_s [format %.6e $reset_width]] "  "]]

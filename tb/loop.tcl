@@ -29,6 +29,7 @@ set count_cycles     10
 set transistor_error 30e-12
 set settle_cycles    3
 set fit_parallel     4
+set gain_span        0.02
 
 # ---------------------------------------------------------------------------
 # Deck parts of the whole-core run, at this bench's settings
@@ -93,42 +94,25 @@ proc read_osc {name} {
     return [list [measure::frequency $settled] $time $ph0 $div $edges]
 }
 
-# Ring frequency at a list of {band vctl} points, run side by side. With
-# slow set, a run with too few edges reads 0: under 1.5 GHz, it is below
-# every target (band 7 mid-window at ss).
-proc ring_frequencies {points {slow 0}} {
+# Tuning points of the settling run's behavioural ring around mid-window,
+# beside the run at the lock point that gives the divider delay
+proc settle_points {band middle vlock} {
     global fit_parallel
-    set decks {}
+    set decks [list [osc_deck lockpoint $band $vlock 12.0e-9]]
     set names {}
-    foreach point $points {
-        lassign $point band vctl
+    foreach offset {-0.08 -0.04 0 0.04 0.08} {
+        set vctl [expr {$middle + $offset}]
         set name [format "fit_b%d_%03d" $band [expr {round($vctl * 1000)}]]
-        lappend names $name
+        lappend names [list $name $vctl]
         lappend decks [osc_deck $name $band $vctl 3.0e-9]
     }
-    for {set first 0} {$first < [llength $decks]} {incr first $fit_parallel} {
-        bench::ngspice_all [lrange $decks $first [expr {$first + $fit_parallel - 1}]]
-    }
-    set result {}
-    foreach name $names {
-        if {![catch {read_osc $name} osc]} {
-            lappend result [lindex $osc 0]
-        } elseif {$slow && [string match "*ring edges" $osc]} {
-            lappend result 0.0
-        } else {
-            error $osc
-        }
-    }
-    return $result
-}
-
-# Band search: the fastest band that is below the target at mid-window, or
-# band 7 when every band is above it
-proc pick_band {target middle} {
+    bench::ngspice_pool $decks $fit_parallel
     set points {}
-    for {set band 0} {$band < 8} {incr band} { lappend points [list $band $middle] }
-    set frequencies [ring_frequencies $points 1]
-    return [list [loopparts::lock_band $frequencies $target] $frequencies]
+    foreach pair $names {
+        lassign $pair name vctl
+        lappend points [list $vctl [lindex [read_osc $name] 0]]
+    }
+    return $points
 }
 
 # ---------------------------------------------------------------------------
@@ -189,21 +173,6 @@ source [file join [pwd] scripts loopparts.tcl]
 # The transistor runs use the product's own pump code for this ratio
 set pump_code [dict get [loopparts::pump_codes [file join [pwd] rtl pump_codes.svh]] $ratio]
 
-# Gain at the lock point from the nearest fitted points on either side. The
-# first lock point sits within millivolts of the refined one, too close for
-# a slope, so points nearer than 10 mV are passed over.
-proc fitted_gain {points vlock} {
-    set below {}
-    set above {}
-    foreach point [lsort -real -index 0 $points] {
-        set vctl [lindex $point 0]
-        if {$vctl < $vlock - 0.01} { set below $point }
-        if {$vctl > $vlock + 0.01 && $above eq {}} { set above $point }
-    }
-    if {$below eq {} || $above eq {}} { error "loop: no fitted point on both sides of $vlock V" }
-    return [loopparts::gain $below $above]
-}
-
 # Phase error at each reference edge, as model.step reads it
 proc write_response {path ref_edges errors} {
     set handle [open $path w]
@@ -240,20 +209,25 @@ bench::main {
     set window_high [expr {$vdd - $window_guard}]
     set middle [expr {($window_low + $window_high) / 2.0}]
 
-    # Band and tuning points around the lock point
+    # Band, lock point and gain as the model bench finds them
     set fit_wall [wall_seconds {
-        lassign [pick_band $target $middle] band band_frequencies
-        set points [list [list $middle [lindex $band_frequencies $band]]]
-        set offsets {-0.08 -0.04 0.04 0.08}
-        set trial {}
-        foreach offset $offsets { lappend trial [list $band [expr {$middle + $offset}]] }
-        foreach offset $offsets frequency [ring_frequencies $trial] {
-            lappend points [list [expr {$middle + $offset}] $frequency]
+        set fast [loopparts::fast_end]
+        set runs {}
+        foreach frequency $fast band {0 1 2 3 4 5 6 7} { lappend runs [loopparts::tuning_run $band middle $frequency] }
+        set middles [loopparts::ring_frequencies $runs]
+        set band [loopparts::lock_band $middles $target]
+        set curve [list [list [lindex [loopparts::window] 0] [lindex $fast $band]] \
+            [list [lindex $runs $band 1] [lindex $middles $band]]]
+        if {[lindex $middles $band] > $target} {
+            set run [loopparts::tuning_run $band high [lindex $fast $band]]
+            lappend curve [list [lindex $run 1] [lindex [loopparts::ring_frequencies [list $run]] 0]]
         }
-        set vlock [loopparts::lock_point $points $target]
+        set lock_entry [lindex [loopparts::ring_locks [list [list $band $curve $target]] $gain_span] 0]
+        set vlock [dict get $lock_entry vlock]
+        set kvco [dict get $lock_entry kvco]
 
-        # Divider delay and first edges at the lock point
-        bench::ngspice [osc_deck lockpoint $band $vlock 12.0e-9]
+        # Own tuning points, divider delay and first edges at the lock point
+        set points [settle_points $band $middle $vlock]
         lassign [read_osc lockpoint] flock time ph0 div ring_edges
         set div_edges {}
         foreach edge [measure::crossings $time $div $half rise] {
@@ -261,9 +235,7 @@ bench::main {
         }
         if {[llength $div_edges] < 2} { error "loop: the divider gave [llength $div_edges] edges at the lock point" }
     }]
-    # Refine the lock point with the measured frequency there
     lappend points [list $vlock $flock]
-    set vlock [loopparts::lock_point $points $target]
 
     set last_div [lindex $div_edges end]
     set previous {}
@@ -339,6 +311,7 @@ bench::main {
     bench::figure count_error $count_error %d
     bench::figure band $band %d
     bench::figure vctl_lock_v $vlock
+    bench::figure kvco_ghz_per_v [expr {abs($kvco) / 1e9}]
     bench::figure ring_lock_ghz [expr {$flock / 1e9}]
     bench::figure chain_delay_ps [expr {$chain_delay * 1e12}]
     bench::figure settle_static_error_ps [expr {[lindex $errors end] * 1e12}]
@@ -348,24 +321,19 @@ bench::main {
     bench::figure fit_wall_s $fit_wall
     bench::figure runs_wall_s $run_wall
 
-    # Model comparison with the loop's own fit at this corner
-    set codes [loopparts::pump_codes [file join $bench::root rtl pump_codes.svh]]
-    set part [loopparts::loop_part $codes]
-    set loop_current [loopparts::pump_currents [list $pump_code]]
-    dict set part lock $ratio band $band
-    dict set part lock $ratio vlock $vlock
-    dict set part lock $ratio kvco [fitted_gain $points $vlock]
-    dict set part lock $ratio code $pump_code
-    dict set part lock $ratio up [dict get $loop_current $pump_code up]
-    dict set part lock $ratio dn [dict get $loop_current $pump_code dn]
-    dict set part lock $ratio icp [expr {([dict get $loop_current $pump_code up] + [dict get $loop_current $pump_code dn]) / 2.0}]
-    loopparts::run_pool [list [loopparts::ripple_deck $pump_code $vlock]]
-    set reset_width [lindex [loopparts::locked_ripple [loopparts::ripple_cycles]] 2]
+    # Model comparison with the loop's own fit and pump current at this corner
+    set current [dict get [loopparts::pump_currents [list $pump_code]] $pump_code]
     set filter [loopparts::filter_values [bench::corner cells] [bench::corner res_scale] [bench::corner cap_scale]]
-    set base [loopparts::base_pairs $part $filter $middle $chain_delay $reset_width \
-        "loop bench fit at [bench::corner name], schematic netlist; N = $ratio from the loop's own tuning points"]
-    loopparts::write_text model_params.json [loopparts::json_object [concat $base \
-        [list lock_window_s 60e-12]] ""]
+    set entry [dict create band $band vlock $vlock kvco $kvco code $pump_code \
+        up [dict get $current up] dn [dict get $current dn] \
+        icp [expr {([dict get $current up] + [dict get $current dn]) / 2.0}]]
+    loopparts::write_text model_params.json [loopparts::json_object [list \
+        corner  [loopparts::json [bench::corner name]] \
+        source  [loopparts::json "loop bench fit at [bench::corner name], schematic netlist; N = $ratio only"] \
+        fref_hz $fref \
+        lock    [loopparts::json_object [list $ratio [loopparts::lock_json $entry "    "]] "  "] \
+        filter  [loopparts::filter_json $filter] \
+        delay   [loopparts::json_object [list divider_s [format %.6e $chain_delay]] "  "]] ""]
 
     # (a) settling run from the reference step on, less its own settled value
     lassign [bench::read_wrdata settle.dat 3] time ref div
@@ -386,7 +354,7 @@ bench::main {
     set core_refs [lrange $ref_times end-[expr {$count_cycles + 1}] end]
     write_response step_transistor.csv $ref_times $core_errors
     lassign [loopparts::ring_start_state $core_time $ph0_times $vctl_core $zero_core [lindex $core_refs 0] $target \
-        [dict get $part lock $ratio kvco] 1.2e-9] frequency_error split
+        $kvco 1.2e-9] frequency_error split
     set start_error [lindex [measure::phase_errors [list [lindex $core_refs 0]] $div_times] 0]
     set error_transistor [model_step [list [file join [pwd] model_params.json] --ratio $ratio \
         --measured [file join [pwd] step_transistor.csv] --step-ps=0 \

@@ -13,11 +13,12 @@ import pytest
 
 from model import report, step
 from model.loop import impedance, loop_of, step_response
-from model.params import load
+from model.params import ParameterError, load, load_step
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 TT = CASES / "model_params_tt.json"
+STEP_ONLY = CASES / "model_step_n18.json"
 
 _spec = importlib.util.spec_from_file_location("plots", ROOT / "scripts" / "plots.py")
 plots = importlib.util.module_from_spec(_spec)
@@ -249,6 +250,54 @@ def test_step_bad_params(capsys):
                         "--measured", CASES / "lock_small.csv", "--step-ps", 150)
     assert result.returncode != 0
     assert "is not JSON" in result.stderr
+
+
+@pytest.mark.parametrize("scale, expected", [(1.1, 10.0), (0.5, 50.0)])
+def test_step_own_file(capsys, tmp_path, scale, expected):
+    # The loop bench's file holds N = 18 alone, and gives what the full one gives
+    measured = measured_case(tmp_path, scale)
+    args = ["--ratio", 18, "--measured", measured, "--step-ps", 150, "--start-ns", 400.15, "--settled-ps", 3.0]
+    own = figures_of(run_main(capsys, step, STEP_ONLY, *args).stdout)
+    full = figures_of(run_main(capsys, step, TT, *args).stdout)
+    assert own["step_error_pct"] == pytest.approx(expected, abs=0.01)
+    assert own == full
+
+
+@pytest.mark.parametrize("ratio, kvco, band", [(12, -14.0e9, 5), (18, -20.0e9, 0)])
+def test_load_step_ratio(ratio, kvco, band):
+    params = load_step(TT, ratio)
+    assert list(params["lock"]) == [ratio]
+    assert params["lock"][ratio]["kvco_hz_per_v"] == kvco
+    assert params["lock"][ratio]["band"] == band
+
+
+def test_step_file_other_ratio(capsys, tmp_path):
+    result = run_main(capsys, step, STEP_ONLY, "--ratio", 16, "--measured", measured_case(tmp_path),
+                      "--step-ps", 150)
+    assert result.returncode != 0
+    assert "lock has no entry for N = 16" in result.stderr
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda data: data["delay"].pop("divider_s"), "delay has no 'divider_s'"),
+    (lambda data: data["filter"].pop("c2_f"), "filter has no 'c2_f'"),
+    (lambda data: data["lock"]["18"].pop("icp_a"), "lock N = 18 has no 'icp_a'"),
+    (lambda data: data.pop("fref_hz"), "missing key 'fref_hz'"),
+])
+def test_load_step_missing(tmp_path, edit, message):
+    data = json.loads(STEP_ONLY.read_text())
+    edit(data)
+    path = tmp_path / "step.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(ParameterError, match=message):
+        load_step(path, 18)
+
+
+def test_report_needs_full_file(capsys):
+    with pytest.raises(ParameterError, match="missing key 'vdd_v'"):
+        load(STEP_ONLY)
+    result = run_main(capsys, report, STEP_ONLY)
+    assert result.returncode != 0
 
 
 def test_step_nothing_to_compare(capsys, tmp_path):
