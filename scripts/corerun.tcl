@@ -14,14 +14,15 @@ namespace eval corerun {
 # ---------------------------------------------------------------------------
 # Control bits as bench sources
 # ---------------------------------------------------------------------------
-proc corerun::bit_sources {band code msel} {
+proc corerun::bit_sources {band code ratio} {
     variable trim_code
     set lines {}
     set levels [dict create]
     for {set bit 0} {$bit < 3} {incr bit} { dict set levels band$bit [expr {($band >> $bit) & 1}] }
     for {set bit 0} {$bit < 4} {incr bit} { dict set levels icp$bit [expr {($code >> $bit) & 1}] }
-    dict set levels msel0 [lindex $msel 0]
-    dict set levels msel1 [lindex $msel 1]
+    lassign [loopparts::msel $ratio] msel0 msel1
+    dict set levels msel0 $msel0
+    dict set levels msel1 $msel1
     for {set phase 0} {$phase < 8} {incr phase} {
         for {set bit 0} {$bit < 5} {incr bit} {
             dict set levels t${phase}_$bit [expr {($trim_code >> $bit) & 1}]
@@ -108,7 +109,7 @@ proc corerun::start_state {prefix} {
 # ---------------------------------------------------------------------------
 # Whole-core deck
 # ---------------------------------------------------------------------------
-# setup holds code and msel, and may hold title, levels, supply (the node of
+# setup holds code and ratio, and may hold title, levels, supply (the node of
 # the core's vdd pin), extra (lines ahead of the core) and vectors
 proc corerun::core_deck {name setup band vlock pulses stop {step 2p}} {
     variable vectors
@@ -118,7 +119,7 @@ proc corerun::core_deck {name setup band vlock pulses stop {step 2p}} {
     set saved  [expr {[dict exists $setup vectors] ? [dict get $setup vectors] : $vectors}]
     set lines [list \
         "Vdd vdd 0 {vdd}" \
-        [bit_sources $band [dict get $setup code] [dict get $setup msel]] \
+        [bit_sources $band [dict get $setup code] [dict get $setup ratio]] \
         [reference_source $pulses $stop]]
     if {[dict exists $setup extra]} { lappend lines [dict get $setup extra] }
     lappend lines \

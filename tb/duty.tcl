@@ -6,6 +6,7 @@ source [file join [pwd] scripts bench.tcl]
 source [file join [pwd] scripts measure.tcl]
 source [file join [pwd] scripts mismatch.tcl]
 source [file join [pwd] scripts duty.tcl]
+source [file join [pwd] scripts loopparts.tcl]
 
 # ---------------------------------------------------------------------------
 # Settings
@@ -32,8 +33,9 @@ proc level_source {name level} {
     return [format "V%-8s %-8s 0 %s" $name $name [expr {$level ? "{vdd}" : "0"}]]
 }
 
-proc control_sources {band msel codes} {
+proc control_sources {band ratio codes} {
     set lines {}
+    set msel [loopparts::msel $ratio]
     for {set bit 0} {$bit < 3} {incr bit} { lappend lines [level_source band$bit [expr {($band >> $bit) & 1}]] }
     lappend lines [level_source msel0 [lindex $msel 0]] [level_source msel1 [lindex $msel 1]] [level_source en 1]
     foreach name {dsel0 dsel1 dsel2 chop} { lappend lines [level_source $name 0] }
@@ -79,7 +81,7 @@ proc osc_body {name band vctl codes {ring 0}} {
     set phases {ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7}
     set lines [list \
         "Vdd vdd 0 {vdd}" \
-        [control_sources $band {1 1} $codes] \
+        [control_sources $band $::ratio $codes] \
         "Vctl vctl 0 $vctl" \
         "Xbias en iref_cp iref_vco vmid vdd 0 bias" \
         "* pump reference load as the pump presents it" \

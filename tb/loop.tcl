@@ -16,7 +16,6 @@ source [file join [pwd] scripts measure.tcl]
 # Loop settings
 # ---------------------------------------------------------------------------
 set ratio            18
-set msel             {1 1}
 set fref             250e6
 set window_low       0.30
 set window_guard     0.15
@@ -38,13 +37,13 @@ source [file join [pwd] scripts corerun.tcl]
 set corerun::fref $fref
 
 proc core_setup {} {
-    global msel pump_code
-    return [dict create code $pump_code msel $msel]
+    global ratio pump_code
+    return [dict create code $pump_code ratio $ratio]
 }
 
 proc bit_sources {band} {
-    global msel pump_code
-    return [corerun::bit_sources $band $pump_code $msel]
+    global ratio pump_code
+    return [corerun::bit_sources $band $pump_code $ratio]
 }
 
 proc trim_nodes {} { return [corerun::trim_nodes] }

@@ -122,7 +122,7 @@ bench::main {
     lassign [split_levels] includes supplies
     set vectors [list v(ref) v(div) v(ph0) v(xcore.vctl) i(vcore)]
     foreach supply $supplies { lappend vectors [sense_vector $supply] }
-    set setup [dict create code $code msel [loopparts::msel $ratio] title "power run" \
+    set setup [dict create code $code ratio $ratio title "power run" \
         levels {vco_ring} supply vddcore vectors $vectors \
         extra "$includes\nVcore vdd vddcore 0"]
     set pulses [corerun::lock_pulses $setup $band $vlock $settle_cycles [expr {$power_cycles + 1}] 0.0]

@@ -294,7 +294,7 @@ test core-supply {the core's vdd pin goes to the given node, with the extra line
     set here_dir [pwd]
     cd [temporaryDirectory]
 } -body {
-    set setup [dict create code 12 msel {1 1} levels {} supply vddcore extra "Vcore vdd vddcore 0" vectors {v(ref) i(vcore)}]
+    set setup [dict create code 12 ratio 18 levels {} supply vddcore extra "Vcore vdd vddcore 0" vectors {v(ref) i(vcore)}]
     corerun::core_deck sensed $setup 1 0.41 {} 1.5e-9
     set text [case_text [file join [temporaryDirectory] sensed.cir]]
     list [regexp -line {^Xcore .* vddcore 0 pll_core$} $text] \
@@ -306,6 +306,31 @@ test core-supply {the core's vdd pin goes to the given node, with the extra line
     file delete [file join [temporaryDirectory] sensed.cir]
     cd $here_dir
 } -result {1 1 1 1 1}
+
+test core-msel {msel follows the ratio, N = 12 and N = 18 in either order} -setup {
+    set bench::corner [dict create name tt vdd 0.70 header /h.spice cells /c.spice]
+    set here_dir [pwd]
+    cd [temporaryDirectory]
+} -body {
+    set found {}
+    foreach ratio {12 18 14} {
+        corerun::core_deck msel$ratio [dict create code 6 ratio $ratio levels {}] 1 0.41 {} 1.5e-9
+        set text [case_text [file join [temporaryDirectory] msel$ratio.cir]]
+        regexp -line {^Vmsel0 +msel0 +0 (\S+)$} $text -> msel0
+        regexp -line {^Vmsel1 +msel1 +0 (\S+)$} $text -> msel1
+        lappend found [string map {"{vdd}" 1} "$msel0 $msel1"]
+    }
+    set found
+} -cleanup {
+    foreach ratio {12 18 14} { file delete [file join [temporaryDirectory] msel$ratio.cir] }
+    cd $here_dir
+} -result {{0 0} {1 1} {1 0}}
+
+test core-msel-odd {a ratio the divider does not have fails} -setup {
+    set bench::corner [dict create name tt vdd 0.70 header /h.spice cells /c.spice]
+} -body {
+    corerun::bit_sources 1 6 15
+} -returnCodes error -match glob -result {*no divide ratio 15}
 
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)
