@@ -89,20 +89,6 @@ proc vco::measure_point {file vdd} {
 # ---------------------------------------------------------------------------
 # Tuning curves
 # ---------------------------------------------------------------------------
-# vctl where a falling curve {v f v f ...} crosses a frequency, interpolating
-# log(f); empty when the curve does not reach it
-proc vco::crossing {curve target} {
-    lassign [lrange $curve 0 1] v1 f1
-    foreach {v2 f2} [lrange $curve 2 end] {
-        if {($f1 - $target) * ($f2 - $target) <= 0 && $f1 != $f2} {
-            return [expr {$v1 + log($target / $f1) * ($v2 - $v1) / log($f2 / $f1)}]
-        }
-        set v1 $v2
-        set f1 $f2
-    }
-    return {}
-}
-
 # Least overlap of adjacent bands (%) inside the window, as a share of the
 # slower band's span. Each curve runs from the fast end to the slow end of
 # the window; the curves come in band order, fastest first.

@@ -170,7 +170,7 @@ bench::main {
     set sigma [bench::corner vth_sigma_fin]
 
     # -----------------------------------------------------------------------
-    # Nominal fit: band as the search keeps it, then vctl for 4.5 GHz
+    # Nominal fit: band as the search keeps it, then the refined lock point
     # -----------------------------------------------------------------------
     lassign [search_band $middle $target] band found
     set fmid [lindex $found $band]
@@ -178,10 +178,15 @@ bench::main {
     set length [loopparts::run_length $target]
     set fedge [lindex [frequencies [list [list edge_b$band $band $edge $length {}]]] 0]
     set curve [list [list $middle $fmid] [list $edge $fedge]]
-    set start [format %.5f [loopparts::lock_point $curve $target]]
-    set fstart [lindex [frequencies [list [list fit_start $band $start $length {}]]] 0]
+    set lock [lindex [loopparts::ring_locks [list [list $band $curve $target]]] 0]
+    set vlock [format %.5f [dict get $lock vlock]]
+
+    # Slope for the relock: the secant that gave the refined point
+    lassign [dict get $lock run] vrun frun
     set slope [expr {($fmid - $fedge) / ($middle - $edge)}]
-    lassign [lindex [lock_rings fit $band [list [list {} $start $fstart $slope]] $target] 0] - vlock flock slope
+    if {abs($vrun - [dict get $lock vlock]) > 1e-4} {
+        set slope [expr {($frun - $target) / ($vrun - [dict get $lock vlock])}]
+    }
 
     # -----------------------------------------------------------------------
     # Each seed relocked to 4.5 GHz, as the loop would relock its die
@@ -236,7 +241,6 @@ bench::main {
     bench::figure band $band %d
     bench::figure vctl_v $vlock %.5f
     bench::figure frequency_ghz [expr {[dict get $nominal frequency] / 1e9}] %.5f
-    bench::figure kvco_ghz_per_v [expr {abs($slope) / 1e9}]
     bench::figure nominal_error_ps [expr {[lindex [phases::worst [dict get $nominal output]] 1] * 1e12}]
     bench::figure nominal_ring_error_ps [expr {[lindex [phases::worst [dict get $nominal ring]] 1] * 1e12}]
     foreach seed $mismatch::seeds output $worst_output ring $worst_ring {

@@ -16,7 +16,6 @@ source [file join [pwd] scripts power_measure.tcl]
 set ratio         18
 set settle_cycles 2
 set power_cycles  2
-set gain_span     0.02
 set balance_pct   0.5
 set frequency_pct 1.0
 
@@ -47,23 +46,13 @@ proc mid_window {band} {
     return [ring_at $band [lindex [loopparts::window] 2]]
 }
 
-# Lock point in the searched band from the mid-window point, one window end
-# and a pair either side of the first estimate
+# Lock point in the searched band from the mid-window point and one window
+# end, refined by a run there
 proc fit_lock {band f_middle target} {
-    global gain_span
     lassign [loopparts::window] low high middle
     set end [expr {$f_middle < $target ? $low : $high}]
-    set points [list [list $middle $f_middle] [list $end [ring_at $band $end]]]
-    set first [loopparts::lock_point $points $target]
-    set below [expr {max($low, $first - $gain_span)}]
-    set above [expr {min($high, $first + $gain_span)}]
-    set pair [list \
-        [list $band $below [loopparts::run_length $target] $target] \
-        [list $band $above [loopparts::run_length $target] $target]]
-    lassign [loopparts::ring_frequencies $pair] f_below f_above
-    lappend points [list $below $f_below] [list $above $f_above]
-    set vlock [loopparts::lock_point $points $target]
-    return [list $vlock [loopparts::gain [list $below $f_below] [list $above $f_above]]]
+    set curve [list [list $middle $f_middle] [list $end [ring_at $band $end]]]
+    return [dict get [lindex [loopparts::ring_locks [list [list $band $curve $target]]] 0] vlock]
 }
 
 # ---------------------------------------------------------------------------
@@ -113,7 +102,7 @@ bench::main {
     } else {
         set f_middle [mid_window $band]
     }
-    lassign [fit_lock $band $f_middle $target] vlock kvco
+    set vlock [fit_lock $band $f_middle $target]
 
     # Core started in lock with the product's pump code, the PHY's loads on
     # every phase and a kit buffer on the reference. Neither the loads nor
@@ -162,7 +151,6 @@ bench::main {
     bench::figure cycles $power_cycles %d
     bench::figure band $band %d
     bench::figure vctl_lock_v $vlock
-    bench::figure kvco_ghz_per_v [expr {abs($kvco) / 1e9}]
     bench::figure pump_code $code %d
     bench::figure vctl_drift_mv [expr {$drift * 1e3}]
     bench::figure phase_error_first_ps [expr {[lindex $errors 0] * 1e12}]

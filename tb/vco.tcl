@@ -5,6 +5,8 @@
 source [file join [pwd] scripts bench.tcl]
 source [file join [pwd] scripts measure.tcl]
 source [file join [pwd] scripts vco_measure.tcl]
+source [file join [pwd] scripts noise.tcl]
+source [file join [pwd] scripts loopparts.tcl]
 
 namespace eval vco {
     variable parallel 3
@@ -379,51 +381,27 @@ bench::main {
     bench::figure replica_error_mv [vco::replica_error replica.txt 0.10 $slow]
 
     # -----------------------------------------------------------------------
-    # Lock points: the band whose crossing lies nearest below mid-window, as
-    # the logic's search keeps it (the slowest crossing above it when none
-    # lies below), then two close points for Kvco
+    # Lock points: the band the logic's search keeps, refined by a ring run
     # -----------------------------------------------------------------------
-    set groups [dict create]
+    set requests {}
     foreach ratio {12 14 16 18} {
-        set target [expr {$ratio * 0.25}]
-        set best {}
-        set above {}
-        for {set band 0} {$band < 8} {incr band} {
-            set vctl [vco::crossing [lindex $curves $band] $target]
-            if {$vctl eq {}} continue
-            if {$vctl <= $middle} {
-                if {$best eq {} || $vctl > [lindex $best 1]} { set best [list $band $vctl] }
-            } elseif {$above eq {} || $vctl < [lindex $above 1]} {
-                set above [list $band $vctl]
-            }
-        }
-        if {$best eq {}} { set best $above }
-        if {$best eq {}} { error "vco: no band holds [format %.2f $target] GHz" }
-        lassign $best band vctl
-        set points {}
-        foreach offset {-0.01 0.01} {
-            set v [format %.4f [expr {$vctl + $offset}]]
-            lappend points [list $band $v [vco::stop_time $band $v]]
-        }
-        dict set groups lock$ratio $points
+        set target [expr {$ratio * $loopparts::fref}]
+        set band [loopparts::lock_band [lmap curve $curves { expr {[lindex $curve 3] * 1e9} }] $target]
+        set curve [lmap {vctl frequency} [lindex $curves $band] { list $vctl [expr {$frequency * 1e9}] }]
+        lappend requests [list $band $curve $target]
     }
-    set results [vco::run_points $groups]
-    foreach ratio {12 14 16 18} {
-        lassign [dict get $groups lock$ratio] first second
-        lassign $first band v1
-        set v2 [lindex $second 1]
-        lassign [dict get $results [list $band $v1]] f1 p1
-        lassign [dict get $results [list $band $v2]] f2 p2
-        set target [expr {$ratio * 0.25}]
-        set vctl [expr {$v1 + ($target - $f1) * ($v2 - $v1) / ($f2 - $f1)}]
-        set kvco [expr {abs(($f2 - $f1) / ($v2 - $v1))}]
-        bench::figure band_n$ratio $band
-        bench::figure vctl_n${ratio}_v $vctl
-        bench::figure kvco_n${ratio}_ghz_per_v $kvco
-        if {$ratio == 18} {
-            set power [expr {$p1 + ($p2 - $p1) * ($vctl - $v1) / ($v2 - $v1)}]
-        }
+    set locks [loopparts::ring_locks $requests]
+    foreach ratio {12 14 16 18} lock $locks {
+        bench::figure band_n$ratio [dict get $lock band]
+        bench::figure vctl_n${ratio}_v [dict get $lock vlock]
     }
+
+    # Ring power at the N = 18 lock point, in this bench's own fixture
+    set lock [lindex $locks end]
+    set vctl [format %.4f [dict get $lock vlock]]
+    set band [dict get $lock band]
+    set results [vco::run_points [dict create lock18 [list [list $band $vctl [vco::stop_time $band $vctl]]]]]
+    set power [lindex [dict get $results [list $band $vctl]] 1]
 
     # -----------------------------------------------------------------------
     # Pump limits, divider reach and ring power

@@ -118,17 +118,6 @@ test replica-garbled {a garbled sweep fails} -body {
 } -cleanup { removeFile sweep.txt } -returnCodes error -match glob -result {bench: *'nan' is not a number}
 
 # ---------------------------------------------------------------------------
-# Lock point crossing
-# ---------------------------------------------------------------------------
-test crossing-known {a curve falling from 5 to 4 GHz crosses 4.472 GHz halfway} -body {
-    format %.4f [vco::crossing {0.30 5.0 0.50 4.0} [expr {sqrt(20.0)}]]
-} -result 0.4000
-
-test crossing-none {a curve that misses the target gives nothing} -body {
-    vco::crossing {0.30 5.0 0.50 4.0} 3.0
-} -result {}
-
-# ---------------------------------------------------------------------------
 # Totals
 # ---------------------------------------------------------------------------
 set passed $::tcltest::numTests(Passed)
