@@ -752,3 +752,87 @@ but neither gives the same response as the 1 ps trapezoidal run:
 Every run counted 180 ring cycles over the last ten reference cycles. Gear
 damps the ring and shifts its phase by about 20 ps, and at 1.5 ps the
 trapezoidal run drifts by 3 ps over the run, so the bench keeps 1 ps at ss.
+
+1.44 Kvco differs between benches at the same lock point
+---------------------------------------------------------
+
+The model bench and the loop bench's fit read different Kvco at N = 18 for
+the same band and nearly the same lock point: 12.40 GHz/V in the model bench
+and 13.24 GHz/V in the loop bench at tt, 6.8% apart (model and loop benches,
+tt, before the fix). At ff the vco and model benches were up to 16% apart
+(N = 16: 10.33 against 8.92 GHz/V). Cause: each bench found its lock point
+its own way and read the slope somewhere else. The model bench interpolated
+on the band's three tuning points (0.30 V, mid-window and the window's top)
+and took the slope 20 mV either side of that first point, which lay 11 mV
+above the lock point at tt (0.3745 against 0.3640 V). The loop bench took a
+secant over points 40 to 80 mV apart around mid-window, and the vco bench
+took 10 mV either side of a crossing interpolated on log(f). The slope
+changes 2.6 times across a band, so each read a different Kvco.
+
+Fix: every bench finds the lock point with `loopparts::ring_locks`. The
+procedure interpolates on the band's tuning points, runs the ring once
+there, and interpolates again with that run among the points. Only where a
+row reads Kvco (the model bench and the loop bench's fit) does it also run
+the ring 20 mV either side of the refined point for the slope. The loop
+bench now takes its band from the mid-window runs of the same fixture, so
+both benches run the same decks at a corner and read the same Kvco.
+
+The following table gives the N = 18 figures at tt before and after the fix
+(`signoff sim`, schematic, QUAVEL_JOBS=3 except where noted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Lock point (V)
+     - Kvco (GHz/V)
+     - Bandwidth at N = 18 (MHz)
+     - CPU (min)
+   * - model bench, before
+     - 0.3631
+     - 12.40
+     - 6.997
+     - 15.2
+   * - loop bench, before
+     - 0.3631
+     - 13.24
+     - (none)
+     - 56.9
+   * - model bench, after (QUAVEL_JOBS=1)
+     - 0.3640
+     - 13.31
+     - 7.490
+     - 16.6
+   * - loop bench, after (with note 1.45, QUAVEL_JOBS=2)
+     - 0.3640
+     - 13.31
+     - (none)
+     - 38.5
+
+The loop bench no longer runs the model bench's tuning of every band, gain
+pairs and pump runs for its step comparison. It writes a parameter file that
+holds its own N = 18 entry, the filter and the divider delay, and model.step
+reads only those. The higher Kvco moves the bandwidth at N = 18 and tt from
+6.997 to 7.490 MHz, against the specification's 8 MHz.
+
+1.45 Transistor run started at the shared lock point runs slow
+---------------------------------------------------------------
+
+With the shared lock point the loop bench's whole-core run at tt started
+14.5 MHz slow (core_frequency_error_mhz = -14.48), its phase error moved
+from 63.64 to 61.42 ps over the counted cycles against 35.14 to 11.08 ps
+before, and the model comparison of that run grew from 2.5% to 8.37%
+(loop bench, tt, first run after note 1.44). Cause: the shared procedure
+reads the ring over about four periods of a 1 ns run, while the loop bench's
+12 ns run at the same point (the one that gives the divider delay) read
+4.486 GHz, 14 MHz below the target. The two runs differ in length, in the
+node they read (the ring's own differential node against ph0 after its
+buffer) and in the control sources. Which of these gives the 0.3% was not
+separated. Fix: the settling and transistor runs start where the 12 ns run
+reads the target, interpolated on the loop bench's own tuning points and
+that run (0.3631 V against the shared 0.3640 V at tt). Kvco is still read
+at the shared lock point, 1 mV away. The next run at tt started 2.14 MHz
+slow, with 34.75 to 10.40 ps over the counted cycles, a lock error of
+0.948 ps, a count error of 0 and a model comparison of 2.39% (loop bench,
+tt, 38.5 CPU-minutes and 21.1 minutes of wall time beside the model bench
+at ff).

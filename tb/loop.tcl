@@ -234,7 +234,11 @@ bench::main {
         }
         if {[llength $div_edges] < 2} { error "loop: the divider gave [llength $div_edges] edges at the lock point" }
     }]
+    # The settling and transistor runs start where the 12 ns run itself
+    # reads the target. At tt the 12 ns run at the shared lock point read
+    # 14 MHz low, and the transistor run started there ran 14.5 MHz slow.
     lappend points [list $vlock $flock]
+    set vstart [loopparts::lock_point $points $target]
 
     set last_div [lindex $div_edges end]
     set previous {}
@@ -260,15 +264,15 @@ bench::main {
     set phase0 [expr {$ratio * ($delay_cycles + 1.0) - $target * ($first_ref + $initial_error)}]
 
     # Settling run in the background
-    set settle [bench::ngspice_start [settle_deck $points $vlock $target $delay_cycles $phase0 $ref_edges $stop]]
+    set settle [bench::ngspice_start [settle_deck $points $vstart $target $delay_cycles $phase0 $ref_edges $stop]]
 
     # Transistor run, started in lock, with the reference a little ahead of
     # div after settle_cycles. The ring still drifts by about 1 MHz at a fixed
     # vctl for some 10 ns after power-up, so the step waits that long.
     set failed [catch {set run_wall [wall_seconds {
-        set pulses [corerun::lock_pulses [core_setup] $band $vlock $settle_cycles \
+        set pulses [corerun::lock_pulses [core_setup] $band $vstart $settle_cycles \
             [expr {$count_cycles + 2}] $transistor_error]
-        corerun::run_core core [core_setup] $band $vlock $pulses
+        corerun::run_core core [core_setup] $band $vstart $pulses
     }]} message options]
 
     # A failed transistor run stops the settling run too, so none outlives the bench
@@ -309,7 +313,8 @@ bench::main {
     bench::figure lock_error_ps [expr {$lock_error * 1e12}]
     bench::figure count_error $count_error %d
     bench::figure band $band %d
-    bench::figure vctl_lock_v $vlock
+    bench::figure vctl_lock_v $vstart
+    bench::figure vctl_shared_lock_v $vlock
     bench::figure kvco_ghz_per_v [expr {abs($kvco) / 1e9}]
     bench::figure ring_lock_ghz [expr {$flock / 1e9}]
     bench::figure chain_delay_ps [expr {$chain_delay * 1e12}]
