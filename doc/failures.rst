@@ -815,6 +815,16 @@ holds its own N = 18 entry, the filter and the divider delay, and model.step
 reads only those. The higher Kvco moves the bandwidth at N = 18 and tt from
 6.997 to 7.490 MHz, against the specification's 8 MHz.
 
+With the lock point moved, the model bench at ff stopped on the frozen-ring
+noise deck of bias point 15: the operating point needed gmin stepping after
+the plain Newton pass, and ngspice then aborted in the noise solve on an
+unfactored matrix (spSolveTransposed assertion, model bench, ff, 12.2
+CPU-minutes to the abort). Held nodes at 0.73 V, next to the 0.735 V supply,
+made that point hard. The frozen-ring decks now start with gmin stepping
+(noopiter). On private copies of that run's decks, point 15 ran through,
+and points 0, 5, 10 and 14 gave the same noise to eight digits as without
+it.
+
 1.45 Transistor run started at the shared lock point runs slow
 ---------------------------------------------------------------
 

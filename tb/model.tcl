@@ -102,9 +102,13 @@ proc noise_deck {index band vctl values} {
             lappend lines "Vh$node $node 0 dc $value"
         }
     }
+    # noopiter: at ff one frozen point needed gmin stepping after the plain
+    # Newton pass, and the noise solve then stopped on an unfactored matrix
+    # (failures note 1.44). Starting with gmin stepping gives the same noise
+    # at the other points to eight digits.
     lappend lines \
         "Hsense sense 0 Vsense 1" \
-        ".option rshunt=1e9" \
+        ".option rshunt=1e9 noopiter" \
         ".control" \
         "noise v(sense) vhop0 lin 3 $noise_low $noise_high" \
         "setplot noise1" \
