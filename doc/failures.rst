@@ -846,3 +846,15 @@ slow, with 34.75 to 10.40 ps over the counted cycles, a lock error of
 0.948 ps, a count error of 0 and a model comparison of 2.39% (loop bench,
 tt, 38.5 CPU-minutes and 21.1 minutes of wall time beside the model bench
 at ff).
+
+The fix is not enough at ff, where the step comparison now fails (open).
+There the 12 ns run at the shared lock point (0.4030 V, band 4) read
+4.399 GHz, 2.2% below the target, the runs started at 0.3972 V, the
+transistor run started 23.5 MHz slow, and the model comparison gave 10.87%
+for the settling run and 25.62% for the transistor run, against the
+specification's 20% (loop bench, ff, 43.3 CPU-minutes). Both benches read
+Kvco of 12.93 GHz/V at N = 18 from the same decks. The likely cause is the
+length of the shared procedure's ring runs, about four periods with the
+first two edges dropped, against runs read after their first nanosecond in
+the loop bench. That was not checked, and a longer run at the refined point
+was not tried.
