@@ -350,6 +350,67 @@ proc loopparts::gain {below above} {
     return [expr {($f2 - $f1) / ($v2 - $v1)}]
 }
 
+proc loopparts::checked_frequencies {frequencies count} {
+    if {[llength $frequencies] != $count} {
+        error "loopparts: [llength $frequencies] ring frequencies for $count runs"
+    }
+    foreach frequency $frequencies {
+        if {![bench::is_number $frequency] || $frequency <= 0} { error "loopparts: '$frequency' is not a ring frequency" }
+    }
+    return $frequencies
+}
+
+# ---------------------------------------------------------------------------
+# Lock point of a band, refined by a ring run there
+# ---------------------------------------------------------------------------
+# requests holds {band curve target}, the curve being {vctl frequency} points
+# of that band. The ring runs once at the lock point interpolated on the
+# curve, and the lock point is interpolated again with that run among the
+# points, because the slope changes up to 2.6 times across a band and a
+# three-point curve puts the first point some millivolts off. With a span,
+# runs that far either side of the refined point (kept in the window) give
+# the slope there as kvco. Every run goes through run, which takes
+# {band vctl length expected} points as ring_frequencies does.
+proc loopparts::ring_locks {requests {span {}} {run loopparts::ring_frequencies}} {
+    lassign [window] low high
+    set points {}
+    foreach request $requests {
+        lassign $request band curve target
+        if {[llength $curve] < 2} { error "loopparts: band $band has [llength $curve] tuning points, fewer than 2" }
+        set vctl [lock_point $curve $target]
+        if {$vctl < $low || $vctl > $high} {
+            error "loopparts: the lock point of band $band at $target Hz lies outside the window ($vctl V)"
+        }
+        lappend points [list $band $vctl [run_length $target] $target]
+    }
+    set frequencies [checked_frequencies [{*}$run $points] [llength $points]]
+
+    set result {}
+    set pairs {}
+    foreach request $requests point $points frequency $frequencies {
+        lassign $request band curve target
+        set vctl [lindex $point 1]
+        set vlock [lock_point [concat $curve [list [list $vctl $frequency]]] $target]
+        lappend result [dict create band $band target $target vlock $vlock run [list $vctl $frequency]]
+        if {$span ne {}} {
+            lappend pairs [list $band [expr {max($low, $vlock - $span)}] [run_length $target] $target] \
+                [list $band [expr {min($high, $vlock + $span)}] [run_length $target] $target]
+        }
+    }
+    if {$span eq {}} { return $result }
+
+    # Slope from runs either side of each refined point
+    set frequencies [checked_frequencies [{*}$run $pairs] [llength $pairs]]
+    set index 0
+    foreach entry $result {
+        set below [list [lindex $pairs $index 1] [lindex $frequencies $index]]
+        set above [list [lindex $pairs $index+1 1] [lindex $frequencies $index+1]]
+        lset result [expr {$index / 2}] [dict merge $entry [dict create kvco [gain $below $above] below $below above $above]]
+        incr index 2
+    }
+    return $result
+}
+
 # ---------------------------------------------------------------------------
 # Pump current into the filter, up and dn held on in turn
 # ---------------------------------------------------------------------------
@@ -534,6 +595,29 @@ proc loopparts::locked_ripple {cycles} {
 }
 
 # ---------------------------------------------------------------------------
+# Tuning runs at the window's ends and middle
+# ---------------------------------------------------------------------------
+# The fast end runs first, because its frequencies set the length of the
+# other runs (the ring slows about 1.8 and 2.8 times across the window)
+proc loopparts::fast_end {} {
+    lassign [window] low
+    set points {}
+    for {set band 0} {$band < 8} {incr band} { lappend points [list $band $low 1.1e-9] }
+    return [ring_frequencies $points]
+}
+
+# Run point {band vctl length expected} at the middle or the high end
+proc loopparts::tuning_run {band end fast} {
+    lassign [window] low high middle
+    switch -- $end {
+        middle  { set vctl $middle; set guess [expr {$fast / 1.8}] }
+        high    { set vctl $high;   set guess [expr {$fast / 2.8}] }
+        default { error "loopparts: no tuning run at the window's '$end'" }
+    }
+    return [list $band $vctl [run_length $guess] $guess]
+}
+
+# ---------------------------------------------------------------------------
 # Loop part: tuning of every band, lock points, gains and pump currents
 # ---------------------------------------------------------------------------
 proc loopparts::loop_part {codes {gain_span 0.02}} {
@@ -541,17 +625,10 @@ proc loopparts::loop_part {codes {gain_span 0.02}} {
     variable fref
     lassign [window] low high middle
     set vctl_points [list $low $middle $high]
-    # Fast end of the window first, whose frequencies set the length of the
-    # other runs (the ring slows about 1.8 and 2.8 times across the window)
-    set points {}
-    for {set band 0} {$band < 8} {incr band} { lappend points [list $band $low 1.1e-9] }
-    set fast [ring_frequencies $points]
+    set fast [fast_end]
     set points {}
     foreach frequency $fast band {0 1 2 3 4 5 6 7} {
-        set guess [expr {$frequency / 1.8}]
-        lappend points [list $band $middle [run_length $guess] $guess]
-        set guess [expr {$frequency / 2.8}]
-        lappend points [list $band $high [run_length $guess] $guess]
+        lappend points [tuning_run $band middle $frequency] [tuning_run $band high $frequency]
     }
     set slow [ring_frequencies $points]
     set curves {}
@@ -559,31 +636,18 @@ proc loopparts::loop_part {codes {gain_span 0.02}} {
         lappend curves [list $frequency $middle_frequency $high_frequency]
     }
 
-    set pairs {}
-    set lock [dict create]
+    # Lock points and gains
+    set requests {}
     foreach ratio $ratios {
         set target [expr {$ratio * $fref}]
         set band [lock_band [lmap curve $curves { lindex $curve 1 }] $target]
         set curve {}
         foreach vctl $vctl_points frequency [lindex $curves $band] { lappend curve [list $vctl $frequency] }
-        set vlock [lock_point $curve $target]
-        set below [expr {max($low, $vlock - $gain_span)}]
-        set above [expr {min($high, $vlock + $gain_span)}]
-        dict set lock $ratio [dict create band $band curve $curve below $below above $above]
-        lappend pairs [list $band $below [run_length $target] $target] [list $band $above [run_length $target] $target]
+        lappend requests [list $band $curve $target]
     }
-
-    # Gain from runs either side of each lock point
-    set pair_frequencies [ring_frequencies $pairs]
-    set index 0
-    foreach ratio $ratios {
-        set entry [dict get $lock $ratio]
-        set lower [list [dict get $entry below] [lindex $pair_frequencies $index]]
-        set upper [list [dict get $entry above] [lindex $pair_frequencies [expr {$index + 1}]]]
-        set curve [concat [dict get $entry curve] [list $lower $upper]]
-        dict set lock $ratio vlock [lock_point $curve [expr {$ratio * $fref}]]
-        dict set lock $ratio kvco [gain $lower $upper]
-        incr index 2
+    set lock [dict create]
+    foreach ratio $ratios entry [ring_locks $requests $gain_span] {
+        dict set lock $ratio $entry
     }
 
     # Pump current at each ratio's code
@@ -684,6 +748,25 @@ proc loopparts::write_text {path text} {
     close $handle
 }
 
+# Lock entry of one ratio and the filter as JSON objects
+proc loopparts::lock_json {entry indent} {
+    return [json_object [list \
+        band          [dict get $entry band] \
+        vctl_v        [format %.5f [dict get $entry vlock]] \
+        kvco_hz_per_v [format %.6e [dict get $entry kvco]] \
+        icp_a         [format %.6e [dict get $entry icp]] \
+        icp_up_a      [format %.6e [dict get $entry up]] \
+        icp_dn_a      [format %.6e [dict get $entry dn]] \
+        code          [dict get $entry code]] $indent]
+}
+
+proc loopparts::filter_json {filter} {
+    return [json_object [list \
+        r_ohm [format %.6e [dict get $filter r_ohm]] \
+        c1_f  [format %.6e [dict get $filter c1_f]] \
+        c2_f  [format %.6e [dict get $filter c2_f]]] "  "]
+}
+
 # Base keys of the parameter file as {key json} pairs
 proc loopparts::base_pairs {part filter vmid chain_delay reset_width source} {
     variable fref
@@ -696,17 +779,7 @@ proc loopparts::base_pairs {part filter vmid chain_delay reset_width source} {
         lappend tuning_lists [json_list $row]
     }
     set lock_pairs {}
-    foreach ratio $ratios {
-        set entry [dict get $part lock $ratio]
-        lappend lock_pairs $ratio [json_object [list \
-            band          [dict get $entry band] \
-            vctl_v        [format %.5f [dict get $entry vlock]] \
-            kvco_hz_per_v [format %.6e [dict get $entry kvco]] \
-            icp_a         [format %.6e [dict get $entry icp]] \
-            icp_up_a      [format %.6e [dict get $entry up]] \
-            icp_dn_a      [format %.6e [dict get $entry dn]] \
-            code          [dict get $entry code]] "    "]
-    }
+    foreach ratio $ratios { lappend lock_pairs $ratio [lock_json [dict get $part lock $ratio] "    "] }
     return [list \
         corner  [json [bench::corner name]] \
         source  [json $source] \
@@ -719,10 +792,7 @@ proc loopparts::base_pairs {part filter vmid chain_delay reset_width source} {
             vctl_v [json_list [lmap vctl [dict get $part vctl_points] {format %.4f $vctl}]] \
             f_hz "\[\n      [join $tuning_lists ",\n      "]\n    \]"] "  "] \
         lock    [json_object $lock_pairs "  "] \
-        filter  [json_object [list \
-            r_ohm [format %.6e [dict get $filter r_ohm]] \
-            c1_f  [format %.6e [dict get $filter c1_f]] \
-            c2_f  [format %.6e [dict get $filter c2_f]]] "  "] \
+        filter  [filter_json $filter] \
         delay   [json_object [list \
             divider_s   [format %.6e $chain_delay] \
             pfd_reset_s [format %.6e $reset_width]] "  "]]
