@@ -14,6 +14,8 @@ namespace eval loopparts {
     variable parallel       2
     variable finished       {}
     variable ripple_offsets {-20 0 20}
+    variable lock_rounds    2
+    variable lock_tolerance 0.005
 }
 
 # ---------------------------------------------------------------------------
@@ -361,51 +363,72 @@ proc loopparts::checked_frequencies {frequencies count} {
 }
 
 # ---------------------------------------------------------------------------
-# Lock point of a band, refined by a ring run there
+# Lock point of a band, refined by ring runs there
 # ---------------------------------------------------------------------------
 # requests holds {band curve target}, the curve being {vctl frequency} points
-# of that band. The ring runs once at the lock point interpolated on the
-# curve, and the lock point is interpolated again with that run among the
-# points, because the slope changes up to 2.6 times across a band and a
-# three-point curve puts the first point some millivolts off. With a span,
-# runs that far either side of the refined point (kept in the window) give
-# the slope there as kvco. Every run goes through run, which takes
-# {band vctl length expected} points as ring_frequencies does.
+# of that band. The ring runs at the lock point interpolated on the curve,
+# and the lock point is interpolated again with that run among the points,
+# because the slope changes up to 2.6 times across a band and a three-point
+# curve puts the first point some millivolts off. A run still more than
+# lock_tolerance off the target is followed by another, at most lock_rounds
+# runs in all. With a span, runs that far either side of the refined point
+# (kept in the window) give the slope there as kvco, and the lock point is
+# interpolated once more with them. At ff one refinement from the window's
+# end left band 4 2.2% slow (note 1.45). Every run goes through run, which
+# takes {band vctl length expected} points as ring_frequencies does.
 proc loopparts::ring_locks {requests {span {}} {run loopparts::ring_frequencies}} {
+    variable lock_rounds
+    variable lock_tolerance
     lassign [window] low high
-    set points {}
+    set curves {}
+    set result {}
     foreach request $requests {
         lassign $request band curve target
         if {[llength $curve] < 2} { error "loopparts: band $band has [llength $curve] tuning points, fewer than 2" }
-        set vctl [lock_point $curve $target]
-        if {$vctl < $low || $vctl > $high} {
-            error "loopparts: the lock point of band $band at $target Hz lies outside the window ($vctl V)"
-        }
-        lappend points [list $band $vctl [run_length $target] $target]
+        lappend curves $curve
+        lappend result [dict create band $band target $target vlock [lock_point $curve $target] run {}]
     }
-    set frequencies [checked_frequencies [{*}$run $points] [llength $points]]
-
-    set result {}
-    set pairs {}
-    foreach request $requests point $points frequency $frequencies {
-        lassign $request band curve target
-        set vctl [lindex $point 1]
-        set vlock [lock_point [concat $curve [list [list $vctl $frequency]]] $target]
-        lappend result [dict create band $band target $target vlock $vlock run [list $vctl $frequency]]
-        if {$span ne {}} {
-            lappend pairs [list $band [expr {max($low, $vlock - $span)}] [run_length $target] $target] \
-                [list $band [expr {min($high, $vlock + $span)}] [run_length $target] $target]
+    set open [lsearch -all $result *]
+    for {set round 0} {$round < $lock_rounds && $open ne {}} {incr round} {
+        set points {}
+        foreach index $open {
+            set entry [lindex $result $index]
+            set vctl [dict get $entry vlock]
+            if {$vctl < $low || $vctl > $high} {
+                error "loopparts: the lock point of band [dict get $entry band] at [dict get $entry target] Hz lies outside the window ($vctl V)"
+            }
+            lappend points [list [dict get $entry band] $vctl [run_length [dict get $entry target]] [dict get $entry target]]
         }
+        set frequencies [checked_frequencies [{*}$run $points] [llength $points]]
+        set still {}
+        foreach index $open point $points frequency $frequencies {
+            set target [dict get [lindex $result $index] target]
+            set measured [list [lindex $point 1] $frequency]
+            lset curves $index [concat [lindex $curves $index] [list $measured]]
+            set vlock [lock_point [lindex $curves $index] $target]
+            lset result $index [dict merge [lindex $result $index] [dict create vlock $vlock run $measured]]
+            if {abs($frequency / $target - 1.0) > $lock_tolerance} { lappend still $index }
+        }
+        set open $still
     }
     if {$span eq {}} { return $result }
 
     # Slope from runs either side of each refined point
+    set pairs {}
+    foreach entry $result {
+        set vlock [dict get $entry vlock]
+        set length [run_length [dict get $entry target]]
+        lappend pairs [list [dict get $entry band] [expr {max($low, $vlock - $span)}] $length [dict get $entry target]] \
+            [list [dict get $entry band] [expr {min($high, $vlock + $span)}] $length [dict get $entry target]]
+    }
     set frequencies [checked_frequencies [{*}$run $pairs] [llength $pairs]]
     set index 0
-    foreach entry $result {
+    foreach entry $result curve $curves {
         set below [list [lindex $pairs $index 1] [lindex $frequencies $index]]
         set above [list [lindex $pairs $index+1 1] [lindex $frequencies $index+1]]
-        lset result [expr {$index / 2}] [dict merge $entry [dict create kvco [gain $below $above] below $below above $above]]
+        set vlock [lock_point [concat $curve [list $below $above]] [dict get $entry target]]
+        lset result [expr {$index / 2}] [dict merge $entry \
+            [dict create vlock $vlock kvco [gain $below $above] below $below above $above]]
         incr index 2
     }
     return $result

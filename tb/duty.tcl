@@ -17,6 +17,10 @@ set window_guard  0.15
 set ratio         18
 set jobs          3
 set osc_stop      2.8e-9
+# Band picks and lock runs read only the period, over two cycles after the
+# two start-up edges, as the model bench's ring runs do
+set pick_stop     1.6e-9
+set pick_cycles   2
 set osc_cycles    4
 set buffer_periods 4.5
 set buffer_cycles 2
@@ -77,7 +81,8 @@ set solver ".option method=trap rshunt=1e9 abstol=1e-10"
 # decks of that run (failures note 1.39)
 set decide_solver ".option method=trap rshunt=1e9 noopiter abstol=1e-10"
 
-proc osc_body {name band vctl codes {ring 0}} {
+proc osc_body {name band vctl codes {ring 0} {stop {}}} {
+    if {$stop eq {}} { set stop $::osc_stop }
     set phases {ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7}
     set lines [list \
         "Vdd vdd 0 {vdd}" \
@@ -99,7 +104,7 @@ proc osc_body {name band vctl codes {ring 0}} {
         "* the detector's averages settle over microseconds; start them at the reference" \
         ".ic [join [lmap phase {0 1 2 3 4 5 6 7} {string cat "v(xduty.m$phase)={vdd/2}"}]] v(xduty.avg)={vdd/2} v(xduty.ref)={vdd/2}" \
         $::solver \
-        ".tran 2p $::osc_stop" \
+        ".tran 2p $stop" \
         ".control" \
         "run" \
         "wrdata $name.dat [join [lmap phase $phases {string cat v($phase)}]]"
@@ -112,8 +117,8 @@ proc osc_body {name band vctl codes {ring 0}} {
 # input (ph4 to ph7 take the same nodes swapped)
 proc ring_nodes {} { return {op0 op1 op2 op3 on0 on1 on2 on3} }
 
-proc osc_deck {name band vctl codes {seed {}} {ring 0}} {
-    set body [osc_body $name $band $vctl $codes $ring]
+proc osc_deck {name band vctl codes {seed {}} {ring 0} {stop {}}} {
+    set body [osc_body $name $band $vctl $codes $ring $stop]
     if {$seed eq {}} {
         bench::write_deck $name.cir "duty oscillator $name" {vco_ring pll_osc} $body
     } else {
@@ -431,7 +436,7 @@ bench::main {
             set runs {}
             dict for {seed bands} $wanted {
                 foreach candidate [dict keys $bands] {
-                    lappend decks [osc_deck n${ratio}_s${seed}_b${candidate}_mid $candidate $middle [lrepeat 8 $duty::start_code] $seed]
+                    lappend decks [osc_deck n${ratio}_s${seed}_b${candidate}_mid $candidate $middle [lrepeat 8 $duty::start_code] $seed 0 $pick_stop]
                     lappend runs [list $seed $candidate]
                 }
             }
@@ -439,7 +444,7 @@ bench::main {
             foreach run $runs deck $decks {
                 lassign $run seed candidate
                 dict set mids $seed [lreplace [dict get $mids $seed] $candidate $candidate \
-                    [expr {1.0 / [dict get [read_osc [file rootname $deck]] period]}]]
+                    [expr {1.0 / [dict get [read_osc [file rootname $deck] $pick_cycles] period]}]]
             }
 
             # A band not run counts as above the target when it is faster
@@ -466,12 +471,12 @@ bench::main {
         foreach seed $mismatch::seeds {
             set chosen [dict get $bseed $seed]
             dict set fmid $seed [lindex [dict get $mids $seed] $chosen]
-            lappend decks [osc_deck n${ratio}_s${seed}_lock $chosen [expr {$middle - $lock_span}] [lrepeat 8 $duty::start_code] $seed]
+            lappend decks [osc_deck n${ratio}_s${seed}_lock $chosen [expr {$middle - $lock_span}] [lrepeat 8 $duty::start_code] $seed 0 $pick_stop]
         }
         bench::ngspice_pool $decks $jobs
         foreach seed $mismatch::seeds {
             set f0 [dict get $fmid $seed]
-            set f1 [expr {1.0 / [dict get [read_osc n${ratio}_s${seed}_lock] period]}]
+            set f1 [expr {1.0 / [dict get [read_osc n${ratio}_s${seed}_lock $pick_cycles] period]}]
             if {$f1 <= $f0} { error "duty: seed $seed does not speed up as vctl falls ($f0 and $f1 Hz)" }
             dict set vseed $seed [expr {$middle - $lock_span * ($target - $f0) / ($f1 - $f0)}]
         }

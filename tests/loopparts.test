@@ -102,7 +102,8 @@ test gain-swapped {points in the wrong order fail} -body {
 # ---------------------------------------------------------------------------
 # Ring runs replaced by a bent tuning curve that crosses 4.5 GHz at exactly
 # 0.40 V with a slope of -12 GHz/V there. The three-point curve puts the
-# first lock point 6.7 mV high; the run there brings it to 1.7 mV.
+# first lock point 6.7 mV high, 1.7% slow, so a second run follows at
+# 1.7 mV, and the runs 20 mV either side of that bring it to 0.1 mV.
 set bench::corner [dict create name tt vdd 0.70]
 
 proc bent_ring {band vctl} {
@@ -119,32 +120,32 @@ proc bent_curve {band} {
     return [lmap vctl {0.30 0.425 0.55} { list $vctl [bent_ring $band $vctl] }]
 }
 
-test ring-locks-refined {lock point within 2 mV and slope within 2% of the crossing's} -setup {
+test ring-locks-refined {lock point within 0.5 mV and slope within 2% of the crossing's} -setup {
     set ::ring_runs {}
 } -body {
     set entry [lindex [loopparts::ring_locks [list [list 0 [bent_curve 0] 4.5e9]] 0.02 bent_runs] 0]
-    list [expr {abs([dict get $entry vlock] - 0.40) < 2e-3}] \
+    list [expr {abs([dict get $entry vlock] - 0.40) < 0.5e-3}] \
          [expr {abs([dict get $entry kvco] / -12e9 - 1.0) < 0.02}] [llength $::ring_runs]
-} -result {1 1 3}
+} -result {1 1 4}
 
-test ring-locks-values {first run, refined point and slope as interpolated} -body {
+test ring-locks-values {last run, refined point and slope as interpolated} -body {
     set entry [lindex [loopparts::ring_locks [list [list 0 [bent_curve 0] 4.5e9]] 0.02 bent_runs] 0]
     list [lindex [dict get $entry run] 0] [dict get $entry vlock] [dict get $entry kvco]
-} -match relative -result {1e-4 {0.4066667 0.4016949 -11.86441e9}}
+} -match relative -result {1e-4 {0.4016949 0.4001044 -11.96596e9}}
 
-test ring-locks-runs {the ring runs at the lock point, then 20 mV either side of the refined one} -setup {
+test ring-locks-runs {the ring runs at the lock point, again where it read 1.7% slow, then 20 mV either side} -setup {
     set ::ring_runs {}
 } -body {
     loopparts::ring_locks [list [list 0 [bent_curve 0] 4.5e9]] 0.02 bent_runs
     lmap point $::ring_runs { format "%d %.4f %s %.3g" {*}$point }
-} -result {{0 0.4067 1e-09 4.5e+09} {0 0.3817 1e-09 4.5e+09} {0 0.4217 1e-09 4.5e+09}}
+} -result {{0 0.4067 1e-09 4.5e+09} {0 0.4017 1e-09 4.5e+09} {0 0.3804 1e-09 4.5e+09} {0 0.4204 1e-09 4.5e+09}}
 
-test ring-locks-no-slope {without a span the ring runs once and no slope is given} -setup {
+test ring-locks-no-slope {without a span the ring runs at most twice and no slope is given} -setup {
     set ::ring_runs {}
 } -body {
     set entry [lindex [loopparts::ring_locks [list [list 0 [bent_curve 0] 4.5e9]] {} bent_runs] 0]
     list [llength $::ring_runs] [dict exists $entry kvco] [format %.4f [dict get $entry vlock]]
-} -result {1 0 0.4017}
+} -result {2 0 0.4004}
 
 test ring-locks-bands {two bands in either order keep their own points} -body {
     set slow [list 1 [bent_curve 1] 3.8e9]
@@ -152,12 +153,20 @@ test ring-locks-bands {two bands in either order keep their own points} -body {
     set forward [loopparts::ring_locks [list $slow $fast] 0.02 bent_runs]
     set backward [loopparts::ring_locks [list $fast $slow] 0.02 bent_runs]
     lmap entry [concat $forward [lreverse $backward]] { format "%d %.4f" [dict get $entry band] [dict get $entry vlock] }
-} -result {{1 0.4184} {0 0.4017} {1 0.4184} {0 0.4017}}
+} -result {{1 0.4178} {0 0.4001} {1 0.4178} {0 0.4001}}
 
 test ring-locks-reversed {curve points in the other order give the same lock point} -body {
     set entry [lindex [loopparts::ring_locks [list [list 0 [lreverse [bent_curve 0]] 4.5e9]] 0.02 bent_runs] 0]
     list [dict get $entry vlock] [dict get $entry kvco]
-} -match relative -result {1e-4 {0.4016949 -11.86441e9}}
+} -match relative -result {1e-4 {0.4001044 -11.96596e9}}
+
+test ring-locks-close {a first run within half a percent of the target is not repeated} -setup {
+    set ::ring_runs {}
+} -body {
+    set straight [lmap vctl {0.30 0.425 0.55} { list $vctl [expr {4.5e9 - 12e9 * ($vctl - 0.40)}] }]
+    set entry [lindex [loopparts::ring_locks [list [list 0 $straight 4.5e9]] {} bent_runs] 0]
+    list [llength $::ring_runs] [format %.4f [dict get $entry vlock]]
+} -result {1 0.4000}
 
 test ring-locks-outside {a target beyond the band's curve fails} -body {
     loopparts::ring_locks [list [list 0 [bent_curve 0] 7.0e9]] 0.02 bent_runs

@@ -322,9 +322,11 @@ pll_ctrl (rtl/pll_ctrl.sv) runs on ref_clk and holds the start-up sequencer,
 the band search by frequency count with the end-band windows at the
 window's ends (hold_sel), lock and loss-of-lock detection, the reference-loss
 detector, the duty trim, the ready output and the APB registers. A
-cycle slip is called only when the running difference between the div_clk
-and ref_clk counts moves by two or more, because in lock the Gray count
-changes right at the sampling edge. Of the last two bands counted, the
+cycle slip is called when the running difference between the div_clk and
+ref_clk counts spans two or more since it was last cleared. In lock the
+Gray count changes right at the sampling edge, so the difference wobbles
+between two adjacent values, and which two depends on where the first
+sample fell (Quavel design failures, note 1.41). Of the last two bands counted, the
 search keeps the slower one, whose count at vmid is below the target, so
 every lock point lies below vmid, where the tuning curves are steep at
 every corner (Quavel design failures, note 1.27). The duty trim runs two
@@ -333,6 +335,9 @@ second with chop high, and keeps the mean of the two codes, so the
 detector's comparator offset cancels. It waits 256 cycles after each code
 for the detector's 100 ns averaging poles, and the whole trim takes about
 102 us after lock (note 1.38). ready rises when all eight phases are
-trimmed, and the PHY must wait for it. The logic bench (`make logic`) runs 13
+trimmed, and the PHY must wait for it. The logic bench (`make logic`) runs 15
 cocotb scenarios around a phase-domain plant fed by
-tests/cases/model_params_tt.json, and an Icarus reset test.
+tests/cases/model_params_tt.json, and an Icarus reset test. The slip rule
+and the N = 18 cold start run at pump codes 11 and 12 through the pump
+register. `make plant` regenerates the plant file from a model bench run at
+tt, and the file names that run.
