@@ -298,6 +298,19 @@ proc frequencies {points} {
     return [lmap deck $decks {ring_frequency [file rootname $deck]}]
 }
 
+# Ring frequencies of one seed at {band vctl ...} points, for the shared
+# lock-point procedure; the runs are as short as the band picks
+proc seed_frequencies {ratio seed points} {
+    set decks {}
+    foreach point $points {
+        lassign $point band vctl
+        set name [format n%d_s%d_fix%d_%04d $ratio $seed $band [expr {round($vctl * 10000)}]]
+        lappend decks [osc_deck $name $band $vctl [lrepeat 8 $duty::start_code] $seed 0 $::pick_stop]
+    }
+    bench::ngspice_pool $decks $::jobs
+    return [lmap deck $decks { expr {1.0 / [dict get [read_osc [file rootname $deck] $::pick_cycles] period]} }]
+}
+
 # Fastest band below the target at mid-window (the slower band of the
 # search's last pair), band 7 when every band is above it
 proc pick_band {mid_frequencies target} {
@@ -422,7 +435,8 @@ bench::main {
         # several percent at a fixed vctl, so the logic's search may keep a
         # neighbour of the nominal band for a seed, and the loop then moves
         # vctl to the lock point. The band comes from the seed's rings at
-        # mid-window, and the lock point from there and a point below it.
+        # mid-window, and the lock point from there and a point below it,
+        # refined by a run at the interpolated point.
         set mids [dict create]
         foreach seed $mismatch::seeds {
             dict set mids $seed [lrepeat 8 {}]
@@ -478,7 +492,14 @@ bench::main {
             set f0 [dict get $fmid $seed]
             set f1 [expr {1.0 / [dict get [read_osc n${ratio}_s${seed}_lock $pick_cycles] period]}]
             if {$f1 <= $f0} { error "duty: seed $seed does not speed up as vctl falls ($f0 and $f1 Hz)" }
-            dict set vseed $seed [expr {$middle - $lock_span * ($target - $f0) / ($f1 - $f0)}]
+            set curve [list [list $middle $f0] [list [expr {$middle - $lock_span}] $f1]]
+            if {$f1 < $target} {
+                set below [expr {$middle - 2.0 * $lock_span}]
+                lappend curve [list $below [lindex [seed_frequencies $ratio $seed [list [list [dict get $bseed $seed] $below]]] 0]]
+            }
+            set lock [lindex [loopparts::ring_locks [list [list [dict get $bseed $seed] $curve $target]] {} \
+                [list seed_frequencies $ratio $seed]] 0]
+            dict set vseed $seed [dict get $lock vlock]
         }
 
         # Two passes per seed, chop low and chop high, side by side. Runs at

@@ -1,12 +1,10 @@
 # ============================================================================
-# vco.tcl : ring oscillator tuning, gain and divider reach
+# vco.tcl : ring oscillator tuning, range and divider reach
 # ============================================================================
 
 source [file join [pwd] scripts bench.tcl]
 source [file join [pwd] scripts measure.tcl]
 source [file join [pwd] scripts vco_measure.tcl]
-source [file join [pwd] scripts noise.tcl]
-source [file join [pwd] scripts loopparts.tcl]
 
 namespace eval vco {
     variable parallel 3
@@ -381,30 +379,7 @@ bench::main {
     bench::figure replica_error_mv [vco::replica_error replica.txt 0.10 $slow]
 
     # -----------------------------------------------------------------------
-    # Lock points: the band the logic's search keeps, refined by a ring run
-    # -----------------------------------------------------------------------
-    set requests {}
-    foreach ratio {12 14 16 18} {
-        set target [expr {$ratio * $loopparts::fref}]
-        set band [loopparts::lock_band [lmap curve $curves { expr {[lindex $curve 3] * 1e9} }] $target]
-        set curve [lmap {vctl frequency} [lindex $curves $band] { list $vctl [expr {$frequency * 1e9}] }]
-        lappend requests [list $band $curve $target]
-    }
-    set locks [loopparts::ring_locks $requests]
-    foreach ratio {12 14 16 18} lock $locks {
-        bench::figure band_n$ratio [dict get $lock band]
-        bench::figure vctl_n${ratio}_v [dict get $lock vlock]
-    }
-
-    # Ring power at the N = 18 lock point, in this bench's own fixture
-    set lock [lindex $locks end]
-    set vctl [format %.4f [dict get $lock vlock]]
-    set band [dict get $lock band]
-    set results [vco::run_points [dict create lock18 [list [list $band $vctl [vco::stop_time $band $vctl]]]]]
-    set power [lindex [dict get $results [list $band $vctl]] 1]
-
-    # -----------------------------------------------------------------------
-    # Pump limits, divider reach and ring power
+    # Pump limits and divider reach
     # -----------------------------------------------------------------------
     vco::finish $reach_deck
     set reach [vco::measure_reach reach0.txt $reach_start]
@@ -418,5 +393,4 @@ bench::main {
     bench::figure ring_max_ghz $fastest
     bench::figure ring_min_ghz $slowest
     bench::figure divider_reach_ok $reach_ok %d
-    bench::figure power_mw $power
 }
