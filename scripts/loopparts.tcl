@@ -559,6 +559,7 @@ proc loopparts::ripple_deck {code vlock} {
         "Xlpf vctl 0 lpf" \
         ".ic v(vctl)=$vlock v(xlpf.zero)=$vlock v(out)=$vlock" \
         ".ic v(xpfd.xu)=$vdd v(xpfd.xd)=$vdd v(xpfd.ybu)=$vdd v(xpfd.ybd)=$vdd v(xpfd.ok)=$vdd v(xpfd.miss)=0" \
+        ".ic v(xpfd.fm)=0 v(xpfd.fmb)=$vdd" \
         [format ".nodeset v(xbias.vp)=%.4f v(xbias.nb)=0.28 v(xbias.kick)=0 v(xcp.vbp)=%.4f v(xcp.vbn)=0.28" \
             [expr {$vdd - 0.27}] [expr {$vdd - 0.27}]] \
         ".option method=trap rshunt=1e9" \
