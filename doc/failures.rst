@@ -881,8 +881,14 @@ with it, so it is kept. The bench now takes 3.4 to 4.1 CPU-minutes and about
 pfdcp bench no longer searches, and with doubled wire loads at ss it now
 runs to the end. In the detector and pfdcp decks the operating point now
 converges by source stepping after gmin stepping fails, where the old pfd's
-decks mostly converged by gmin stepping. The loop, power and model benches
-were not run on the new pfd.
+decks mostly converged by gmin stepping. In the whole core the operating
+point then failed outright: gmin stepping and source stepping both failed
+(power bench, tt, after the merge), where the old pfd converged by gmin
+stepping on a copy of the same deck. The master of the new flag flop is a
+latch whose keeper holds while ref is low, as it is at the start of every
+deck. With the master started in its hold state (.ic on fm and fmb, fm low)
+source stepping completes. The whole-core, settling and ripple decks now
+carry that start state.
 
 Its static phase error at ss is now 15.34 ps at 0.15 fF and 18.57 ps at 0.30
 fF, against 10.72 ps before, which misses the specification's 15 ps (pfdcp
@@ -1080,3 +1086,18 @@ length of the shared procedure's ring runs, about four periods with the
 first two edges dropped, against runs read after their first nanosecond in
 the loop bench. That was not checked, and a longer run at the refined point
 was not tried.
+
+The cause at ff lay in the interpolation, not in the length of the runs.
+The first run, at 0.4163 V, read 4.26 GHz, 5% slow, and the second
+interpolation drew the chord from the window's end at 0.30 V to it. On a
+curve that steepens toward low vctl that chord lands 7 to 8 mV above the
+lock point. The short runs read close to long ones: a 4 ns copy of the run
+at 0.423 V gave 4.212 and 4.187 GHz over its third and fourth cycles and
+4.186 to 4.182 GHz after them, and at 0.4425 V the shared procedure's
+1.26 ns run read 4.062 GHz against 4.060 GHz from the loop bench's own 3 ns
+run (private copies of the loop bench's ff decks). The procedure now runs
+the ring a second time where its first run reads more than 0.5% off the
+target, at the point interpolated with that run, and where it reads a slope
+the lock point is interpolated once more with the two runs 20 mV either
+side, which bracket it. On the bent curve of the unit tests the lock point
+moves from 1.7 to 0.1 mV off, for one more run.
