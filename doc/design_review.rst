@@ -318,3 +318,138 @@ with the fix and the run that covers it.
        1.30; 1.018 ps at tt, 0.783 ps at ss and 1.164 ps at ff on the
        present detector and bench (duty bench in the local CI run of
        23 December, note 1.39).
+
+4. Review of the margins
+========================
+
+The design with the resized ring, the model, the logic and the margin benches
+was read from its leaf schematics, bench decks, logs of a clean CI run at tt,
+ss and ff, the model's report and the plots. A second reading of the plan of
+work after it found five faults between the parts (W6 to W10). The table
+below keeps each finding with the fix and the run that covers it. M2, M3,
+M4, M7, W6 and W9 belong to later parts of the work and are listed as open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - CI took 339 CPU-minutes and 61 minutes of wall time against 240
+       CPU-minutes for 30 minutes on eight cores, because benches repeated
+       each other's runs and the cp fault reruns the whole model bench.
+     - serious
+     - Every bench prints its own CPU time (scripts/timed), the README keeps
+       a CPU table from a clean run, and benches run what their own rows
+       read: the loop bench no longer reruns the model bench's tuning of
+       every band, the vco bench runs no lock points, and the duty bench's
+       band picks read shorter runs.
+     - README CPU table and the `.ci/run` total: @@CI@@.
+   * - M2
+     - The ring's 1/f^3 corner is 892 kHz at tt and bias flicker leads the
+       oscillator's share of the jitter, which misses its 1.2 ps budget.
+     - serious
+     - Bias lines outside the tuning path filtered, the replica amplifier
+       sized for its own noise, noise printed by device group.
+     - Open, with the bias start-up bypass of W6.
+   * - M3
+     - Phase spacing misses at 4.458 ps at ss, set by each buffer's own bias
+       reference, and the phases bench kept the nominal band for every seed.
+     - serious
+     - One bias for the eight buffers; the phases bench picks each seed's
+       band by the logic's rule.
+     - Open; phases bench at ss (pending phase_spacing).
+   * - M4
+     - The duty detector averages the phase voltage, which reads below the
+       duty at the vdd/2 crossings, so decisions point the wrong way inside
+       that gap.
+     - serious
+     - Square each phase with a full-swing gate before the averaging.
+     - Open; duty bench at every corner (pending duty_decisions).
+   * - M5
+     - Kvco at the same lock point differed between the vco and model
+       benches by up to 16% at ff, because each found its lock point its own
+       way on a three-point curve.
+     - moderate
+     - One procedure, loopparts::ring_locks: interpolate, run the ring there,
+       run again where it reads more than 0.5% off, interpolate again; the
+       slope from runs 20 mV either side only where a row reads Kvco, in the
+       model bench and the loop bench's fit, which run the same decks
+       (failures notes 1.44 and 1.45).
+     - Unit tests in tests/loopparts.test on a curve with a known crossing
+       and slope. Kvco at N = 18 of the model bench and the loop bench's fit:
+       @@KVCO@@.
+   * - M6
+     - At doubled wire loads the model bench stopped at ss on its bias
+       start-up, and the pfdcp bench stopped because the lock window's
+       threshold passed 128 ps at ss.
+     - serious
+     - The start-up reading takes its final value over the last tenth of
+       the run, and the deck uses Gear (note 1.43). The window chain is two
+       gate-loaded stages and the flag is sampled at the falling reference
+       edge by a static flop (note 1.42).
+     - model bench at ss with cwire = 0.30 fF (all rows met, signoff sim);
+       detector bench at tt, ss and ff at 1x and 2x; pfdcp bench at ss at
+       1x and 2x. The loop at ss and ff and the duty bench were not run at
+       2x (pending wire_load_report).
+   * - M7
+     - The tuning-curve plot has three points a band, so the slope change
+       that M5 turns on cannot be seen.
+     - minor
+     - A finer sweep in `make vco`, outside CI, at every corner.
+     - Open.
+   * - M8
+     - tb/loop.tcl set the ratio and msel apart, so a run at another ratio
+       divided by 18.
+     - minor
+     - msel follows from the ratio through loopparts::msel in the loop,
+       power, duty and whole-core decks.
+     - Unit tests of the whole-core deck's sources (tests/power.test). The
+       loop bench at N = 12 was not run.
+   * - W6
+     - A bias filter with a time constant near 0.5 us would still settle
+       while the band search counts, which no bench starting from an
+       operating point would see.
+     - serious
+     - A start-up bypass across each filter resistor until a bias-ready
+       count in pll_ctrl runs out, with a power-up run at every corner.
+     - Open, with M2.
+   * - W7
+     - Taking a slope at every lock point in every bench would cost 120 to
+       180 ring runs, and the loop bench's whole-core run at ss sets a wall
+       time near 48 minutes with the faults after it.
+     - serious
+     - Kvco only in the model bench and the loop bench's fit; CI aimed at
+       240 CPU-minutes and never past 300, with the critical path measured.
+     - README CPU table (@@CI@@).
+   * - W8
+     - At N = 18 and pump code 11 the slip_rule scenario failed for a
+       reason not found, and the plant read a parameter file that no step
+       regenerated.
+     - serious
+     - The slip is called on the spread of the count difference since it
+       was cleared, not on its distance from zero, because the first sample
+       decides which two values it wobbles between (note 1.41). `make plant`
+       regenerates the plant file from a model bench run at tt and stamps it
+       with that run.
+     - logic bench: 15 scenarios, 0 failures, the slip rule and the N = 18
+       cold start at codes 11 and 12.
+   * - W9
+     - The flow order timed div_clk six times faster than pll_ctrl can
+       count it.
+     - serious
+     - div_clk constrained at the ring's highest frequency at the pump's
+       lower limit over the smallest ratio, with the 5% derate.
+     - Open, with the flow.
+   * - W10
+     - At ss the lock window's threshold passed 128 ps at doubled wire
+       loads, so wires set the window chain's delay.
+     - moderate
+     - Devices set the chain's delay (M6), and the project rows
+       window_late and window_early hold the threshold within 30 to 100 ps
+       at every corner.
+     - detector bench at tt, ss and ff: @@WIN@@.

@@ -263,7 +263,7 @@ def test_step_own_file(capsys, tmp_path, scale, expected):
     assert own == full
 
 
-@pytest.mark.parametrize("ratio, kvco, band", [(12, -14.0e9, 5), (18, -20.0e9, 0)])
+@pytest.mark.parametrize("ratio, kvco, band", [(12, -6.932041e9, 4), (18, -12.40462e9, 2)])
 def test_load_step_ratio(ratio, kvco, band):
     params = load_step(TT, ratio)
     assert list(params["lock"]) == [ratio]
