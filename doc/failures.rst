@@ -1101,3 +1101,19 @@ target, at the point interpolated with that run, and where it reads a slope
 the lock point is interpolated once more with the two runs 20 mV either
 side, which bracket it. On the bent curve of the unit tests the lock point
 moves from 1.7 to 0.1 mV off, for one more run.
+
+1.46 Bandwidth above 8 MHz at ff once the lock point is refined
+----------------------------------------------------------------
+
+With the lock point refined by a second ring run and the slope runs (note
+1.45), the model bench at ff put N = 18 in band 4 at 0.3967 V with Kvco
+13.94 GHz/V, against 0.4030 V and 12.93 GHz/V before and 10.00 GHz/V with
+the three-point curve of the CI run of 23 December. The curve steepens
+toward low vctl, so each closer lock point read a higher gain. At pump code
+12 the bandwidth at N = 18 came to 8.296 MHz against the specification's
+8 MHz (model bench, ff, schematic, `signoff sim`). The pump code for N = 18
+is now 11, which the logic bench's slip rule holds since note 1.41. With
+that run's parameters and the N = 18 pump current scaled by 11/12, the model
+gives 7.63 MHz, 64.7 degrees and 2.68 ps at ff (model.report on a copy of
+the run's parameter file). The figures of the code itself are those of the
+next CI run.
