@@ -887,8 +887,16 @@ point then failed outright: gmin stepping and source stepping both failed
 stepping on a copy of the same deck. The master of the new flag flop is a
 latch whose keeper holds while ref is low, as it is at the start of every
 deck. With the master started in its hold state (.ic on fm and fmb, fm low)
-source stepping completes. The whole-core, settling and ripple decks now
-carry that start state.
+source stepping completes. That was not enough at pump code 11: the loop
+bench's whole-core deck at tt failed its operating point again in the
+local CI run. With the window latch also started with ok set (ok at vdd,
+miss at 0, as the ripple deck already did) the operating point converged
+on the whole-core decks of the loop bench at tt, ss and ff, on the power
+bench's at tt and on the settling decks at tt, ss and ff (copies of those
+decks run to 5 ps). Setting the slave and win as well failed on the
+settling deck at tt and the power deck. The whole-core, settling and
+ripple decks now carry that start state. The operating point of the whole
+core stays fragile, and which start state converges was found by trial.
 
 Its static phase error at ss is now 15.34 ps at 0.15 fF and 18.57 ps at 0.30
 fF, against 10.72 ps before, which misses the specification's 15 ps (pfdcp

@@ -97,14 +97,13 @@ proc corerun::start_state {prefix} {
     set vdd [bench::corner vdd]
     set gate [expr {$vdd - 0.27}]
     set lines {}
-    # The lock-window latch (ok, miss) is left to its own operating point.
-    # Holding it against the window input gave a singular matrix at miss.
     lappend lines [format ".ic v(%sxpfd.xu)=%s v(%sxpfd.xd)=%s v(%sxpfd.ybu)=%s v(%sxpfd.ybd)=%s" \
         $prefix $vdd $prefix $vdd $prefix $vdd $prefix $vdd]
-    # The window flag's master holds while ref is low, as it is at the start.
-    # Left free, its keeper loop failed every operating-point method in the
-    # whole core (note 1.42).
-    lappend lines [format ".ic v(%sxpfd.fm)=0 v(%sxpfd.fmb)=%s" $prefix $prefix $vdd]
+    # The window flag's master holds while ref is low, as it is at the start,
+    # and the window latch starts with ok set. With either left free, every
+    # operating-point method failed on some whole-core deck (note 1.42).
+    lappend lines [format ".ic v(%sxpfd.fm)=0 v(%sxpfd.fmb)=%s v(%sxpfd.ok)=%s v(%sxpfd.miss)=0" \
+        $prefix $prefix $vdd $prefix $vdd $prefix]
     lappend lines [format ".nodeset v(%sxbias.vp)=%s v(%sxbias.nb)=0.28 v(%sxbias.kick)=0 v(%sxcp.vbp)=%s v(%sxcp.vbn)=0.28" \
         $prefix $gate $prefix $prefix $prefix $gate $prefix]
     return [join $lines \n]
