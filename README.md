@@ -273,36 +273,22 @@ print `signoff/pending`. `.ci/run` calls this target:
 
     make test
 
-The benches run at their three corners side by side, so CI takes longer
-than the 30 minutes it aims at. In the CI run of 22 December on the eight
-cores of this machine the vco bench took 22 to 25 minutes a corner, the
-model bench 18 to 22, and the loop bench 24 minutes at ff and about an hour
-at tt and ss, where its whole-core run is the longest single simulation. The
-whole run took 71 minutes, and the second run of that day 66 minutes. The
-phases, pfdcp, power and duty benches came after. The project's CI on the
-last submitted work did not end within its 7200 s: the duty bench took 83.8
-minutes at tt, and at ff one of its ring runs crawled (note 1.39). In the
-local CI run of 23 December, with that crawl mended and the duty bench
-cheaper, the phases bench took 25 minutes, model 28 to 38, vco 34 and 36 at
-tt and ss, and duty 43.2, 31.8 and 37.6 at tt, ss and ff, all under the load
-of the others. The vco bench at ff was stopped at its 40-minute limit, so
-that run ends in SIGNOFF FAIL. The loop bench started 40 minutes into the
-run, once six earlier bench runs had ended (signoff seems to start them in
-the order of the rows), and 96 minutes into the run one loop corner was
-still running. The vco bench's pool had been running one deck at a time
-(note 1.40). Mended, it took 8.5 minutes at ff beside one loop bench run,
-so its slots free early and the loop bench starts sooner. The whole-core run
-of the loop bench at ss took 86 s of CPU for its first 3 ns (private copy
-of the bench's deck) and 23 minutes of wall time for its 64 ns in a loop
-bench run at ss, and is the longest single simulation. In the last local CI run of 23 December, on the commit that
-added the vco bench's 1 ps retry, the whole `.ci/run` took 84 minutes. Its
-spec checks took 66 minutes, and the loop benches started about 33 minutes
-in and ended near 64. The faults took 17 minutes. CI still runs well past
-the 30 minutes it aims at.
+### 3.1 CPU time
+
+Every bench runs under `scripts/timed`, which prints its CPU and wall time
+as the figures bench_cpu_s and bench_wall_s (from `/usr/bin/time`, every
+ngspice run the bench waited for included), and `.ci/run` prints the same
+for the whole check. The table below gives each bench at each corner and
+the planted faults, from @@RUN@@. Wall times overlap,
+because signoff runs several benches at once and some benches run their
+decks side by side.
+
+@@TABLE@@
 
 Other targets: `make vco` (tuning curves and `doc/tuning_curves.png`),
 `make blocks` (the divider, pfdcp, clkbuf and hold design benches),
-`make wires` and `make crossings` (section 2, outside CI), `make unit`, and
+`make wires` and `make crossings` (section 2, outside CI), `make plant`
+(the logic bench's plant file from a model bench run), `make unit`, and
 `CORNER=ss` on any bench target.
 
 ## 4. Tools
