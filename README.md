@@ -35,80 +35,85 @@ device.
 
 ## 2. Results
 
-The tables below hold the figures measured on the present design. All come
-from schematic netlists with 0.15 fF on every local net, run through
-`signoff sim`. Model figures
-come from the phase-domain model (model/) with parameters that the model
-bench measured at the same corner; jitter and phase noise are estimates from
-simulated sensitivities and device noise. Limits are the specification's.
+The tables below hold the figures measured on the design. All come from
+schematic netlists with 0.15 fF on every local net, run through `signoff`.
+Model figures come from the phase-domain model (model/) with parameters
+that the model bench measured at the same corner; jitter and phase noise are
+estimates from simulated sensitivities and device noise. Limits are the
+specification's.
 
 The table below gives each figure at the three corners (tt 0.70 V 25 °C, ss
 0.665 V 125 °C, ff 0.735 V -40 °C). An empty cell is a figure not measured
-at that corner.
+at that corner. The Run column names the run: A is the local CI run of 24
+December on a clean clone of the commit that started the window latch with
+ok set, which had not finished when this table was written; B are
+`signoff sim` runs of 24 December on the same benches (B1 a clean clone at
+pump code 12 for N = 18, before the code moved to 11; B2 the detector and
+pfdcp benches on the new window chain; B3 the logic bench); C is the local
+CI run of 23 December, before the changes of failures notes 1.41 to 1.46,
+kept where the bench has not run since.
 
-| Figure | tt | ss | ff | Limit | Bench | Netlist |
-|--------|----|----|----|-------|-------|---------|
-| Lowest band at the window's slow end (GHz) | 1.752 | 1.312 | 2.809 | at most 3.0 | vco | schematic |
-| Highest band at the window's fast end (GHz) | 7.643 | 5.420 | 11.97 | at least 4.5 | vco | schematic |
-| Least overlap of adjacent bands (%) | 65.7 | 60.6 | 67.3 | at least 10 | vco | schematic |
-| Kvco at the lock points, N = 12, 14, 16, 18 (GHz/V) | 6.93, 8.15, 8.97, 12.40 | 6.95, 8.05, 8.64, 8.40 | 4.16, 6.84, 8.92, 10.00 | | model | schematic |
-| Pump current at codes 10 and 12 (uA) | 49.1, 58.8 | 41.7, 49.8 | 64.1, 76.9 | | model | schematic |
-| Ring and replica power at the N = 18 lock point (mW) | 8.47 | 5.00 | 10.82 | | vco | schematic |
-| Ring at the pump's lower limit, divided exactly by 18 (GHz) | 12.04, yes | 7.97, yes | 18.80, yes | | vco | schematic |
-| Ring at the pump's upper limit (GHz) | 1.702 | 1.149 | 2.831 | | vco | schematic |
-| Replica regulation error, 0.10 V to vdd - 0.05 V (mV) | 115.5 | 123.5 | 114.6 | | vco | schematic |
-| Loop bandwidth, least and most over N (MHz) | 4.81, 7.00 | 4.66, 4.99 | 3.33, 6.04 | 2.5 to 8 | model | model |
-| Phase margin, worst over N (deg) | 70.6 | 72.0 | 62.4 | at least 55 | model | model |
-| Jitter at 4.5 GHz, 10 kHz to 100 MHz, estimate (ps) | 2.44 | 2.89 | 3.04 | at most 4 | model | model |
-| Oscillator, resistor, pump shares, estimate (ps) | 2.19, 0.98, 0.43 | 2.67, 1.00, 0.43 | 2.94, 0.66, 0.35 | | model | model |
-| Free-running L(1 MHz) at 4.5 GHz, estimate (dBc/Hz) | -79.5 | -80.3 | -77.5 | | model | model |
-| Ring figure of merit at 1 MHz, estimate (dB) | -143.3 | -146.4 | -140.2 | | model | model |
-| Lock time from start-up, worst over N (us) | 1.55 | 1.89 | 1.37 | at most 3 | model | model |
-| Reference spur (dBc) | -76.3 | -74.8 | -78.6 | at most -35 (stretch) | model | model |
-| Phase error held, settling run (ps) | 0.92 | 4.94 | 1.43 | at most 15 | loop | schematic, ring behavioural |
-| Output cycles over 10 reference cycles less 10 N | 0 | 0 | 0 | 0 | loop | schematic, whole core |
-| Model against the loop's step responses (%) | 2.5 | 4.9 | 10.1 | at most 20 | loop | model and schematic |
-| Phase spacing at 4.5 GHz before trim, worst of five seeds (ps) | | 4.458 | | at most 3 | phases | schematic, mismatch |
-| Spacing at the ring nodes, worst of five seeds (ps) | | 0.502 | | | phases | schematic, mismatch |
-| Static phase error, worst of five seeds at three window points, code 10 (ps) | | 10.72 | | at most 15 | pfdcp | schematic, mismatch |
-| Lock window threshold, div late and early (ps) | | 65.5, 79.5 | | | pfdcp | schematic |
-| Detector reset pulse at zero offset (ps) | 60.07 | 82.55 | 45.5 | at least 40 (project row) | detector | schematic |
-| Detector gain within 5 ps against 40 ps | 0.974 | 0.933 | 0.892 | | detector | schematic |
-| Core power in lock at 4.5 GHz, pll_ctrl not included (mW) | 17.58 | | | at most 20 | power | schematic, whole core |
-| Ring, buffers, d2s, dividers, pump, rest at 4.5 GHz (mW) | 8.47, 8.91, 0.048, 0.016, 0.115, 0.025 | | | | power | schematic, whole core |
-| Duty after trim, worst phase of five seeds (%) | 50.99 | 51.11 | 50.96 | 48 to 52 | duty | schematic, mismatch |
-| Trim decisions against the crossing duty, five seeds | 16 | 32 | 15 | 0 (project row) | duty | schematic, mismatch |
-| Spacing at the trimmed codes, worst of five seeds (ps) | 1.018 | 0.783 | 1.164 | at most 3 (project row) | duty | schematic, mismatch |
-| Logic bench scenarios, failures | 13, 0 | | | at least 6, 0 | logic | RTL |
-| Outputs unknown after reset | 0 | | | 0 | logic | RTL |
-| Hold settling from power-up (ns) | | 15.3 | | | hold | schematic |
-| Hold leakage into vctl (nA) | | 4.65 | | | hold | schematic |
+| Figure | tt | ss | ff | Limit | Bench | Run |
+|--------|----|----|----|-------|-------|-----|
+| Lowest band at the window's slow end (GHz) | 1.752 | 1.312 | 2.809 | at most 3.0 | vco | B1 tt, C ss ff |
+| Highest band at the window's fast end (GHz) | 7.643 | 5.420 | 11.97 | at least 4.5 | vco | B1 tt, C ss ff |
+| Least overlap of adjacent bands (%) | 65.7 | 60.6 | 67.3 | at least 10 | vco | B1 tt, C ss ff |
+| Kvco at the lock points, N = 12, 14, 16, 18 (GHz/V) | 7.49, 8.80, 9.51, 13.43 | 7.11, 8.22, 8.78, 8.44 | 4.96, 9.76, 12.48, 13.94 | | model | A tt ss, B1 ff |
+| Pump current at codes 10 and 11 (uA) | 49.1, 54.0 | 41.7, 45.7 | 64.1, (76.9 at code 12) | | model | A tt ss, B1 ff |
+| Ring at the pump's lower limit, divided exactly by 18 (GHz) | 12.04, yes | 7.97, yes | 18.80, yes | | vco | B1 tt, C ss ff |
+| Ring at the pump's upper limit (GHz) | 1.702 | 1.149 | 2.831 | | vco | B1 tt, C ss ff |
+| Replica regulation error, 0.10 V to vdd - 0.05 V (mV) | 115.5 | 123.5 | 114.6 | | vco | B1 tt, C ss ff |
+| Loop bandwidth, least and most over N (MHz) | 5.09, 6.95 | 4.46, 5.10 | 3.89, 8.30 at code 12 | 2.5 to 8 | model | A tt ss, B1 ff |
+| Phase margin, worst over N (deg) | 70.6 | 72.0 | 64.7 | at least 55 | model | A tt ss, B1 ff |
+| Jitter at 4.5 GHz, 10 kHz to 100 MHz, estimate (ps) | 2.46 | 2.96 | 2.58 | at most 4 | model | A tt ss, B1 ff |
+| Oscillator, resistor, pump shares, estimate (ps) | 2.18, 1.06, 0.44 | 2.74, 1.04, 0.42 | 2.42, 0.80, 0.41 | | model | A tt ss, B1 ff |
+| Free-running L(1 MHz) at 4.5 GHz, estimate (dBc/Hz) | -79.6 | -80.4 | -78.3 | | model | A tt ss, B1 ff |
+| Lock time from start-up, worst over N (us) | 1.56 | 1.89 | 1.35 | at most 3 | model | A tt ss, B1 ff |
+| Reference spur (dBc) | -76.3 | -75.3 | -75.6 | at most -35 (stretch) | model | A tt ss, B1 ff |
+| Phase error held, settling run (ps) | 0.92 | 4.94 | 1.43 | at most 15 | loop | C |
+| Output cycles over 10 reference cycles less 10 N | 0 | 0 | 0 | 0 | loop | C |
+| Model against the loop's step responses (%) | 2.5 | 4.9 | 10.1 | at most 20 | loop | C |
+| Phase spacing at 4.5 GHz before trim, worst of five seeds (ps) | | 4.457 | | at most 3 | phases | B1 |
+| Spacing at the ring nodes, worst of five seeds (ps) | | 0.502 | | | phases | B1 |
+| Static phase error, worst of five seeds at three window points (ps) | | 15.34 | | at most 15 | pfdcp | B2 |
+| Lock window threshold, div late and early (ps) | 50.5, 62.5 | 63.5, 78.5 | 42.5, 52.5 | 30 to 100 (project rows) | detector | B2 |
+| Detector reset pulse at zero offset (ps) | 60.07 | 82.54 | 45.5 | at least 40 (project row) | detector | B2 |
+| Detector gain within 5 ps against 40 ps | 0.975 | 0.934 | 0.894 | | detector | B2 |
+| Core power in lock at 4.5 GHz, pll_ctrl not included (mW) | 17.60 | | | at most 20 | power | B1 |
+| Ring, buffers, d2s, dividers, pump, rest at 4.5 GHz (mW) | 8.49, 8.91, 0.048, 0.016, 0.115, 0.025 | | | | power | B1 |
+| Duty after trim, worst phase of five seeds (%) | 50.98 | 51.05 | 50.96 | 48 to 52 | duty | B1 tt, A ss, C ff |
+| Trim decisions against the crossing duty, five seeds | 20 | 39 | 15 | 0 (project row) | duty | B1 tt, A ss, C ff |
+| Spacing at the trimmed codes, worst of five seeds (ps) | 1.018 | 0.714 | 1.164 | at most 3 (project row) | duty | B1 tt, A ss, C ff |
+| Logic bench scenarios, failures | 15, 0 | | | at least 6, 0 | logic | B3 |
+| Outputs unknown after reset | 0 | | | 0 | logic | B3 |
+| Hold settling from power-up (ns) | | 15.3 | | | hold | earlier hold bench run |
+| Hold leakage into vctl (nA) | | 4.65 | | | hold | earlier hold bench run |
 
-Every figure above except the hold rows comes from the last local CI run
-of 23 December on a clean clone (`signoff run`, schematic netlists, 84
-minutes), which checked out the commit that added the vco bench's 1 ps
-retry. The hold rows
-come from an earlier run of the hold bench, which CI does not run. The duty
-rows come from the duty bench of note 1.39 (the solver tolerance that ended
-the ff crawl, and trim steps on the buffers driven by the ring's harmonics)
-in the local CI run of 23 December on a clean clone; `signoff sim` runs
-beforehand gave the same figures at tt and ff. The figure of merit is L(1 MHz) - 20 log(4.5 GHz /
-1 MHz) + 10 log(P / 1 mW), with L the model's free-running estimate and P
-the ring's power above.
+The loop rows come from run C, before the shared lock-point procedure, the
+new window chain and pump code 11, because no loop bench run on the present
+design had finished when this table was written. The ff model figures
+(B1) were made at pump code 12 for N = 18, where the bandwidth read 8.30
+MHz against 8. With that run's parameters and the N = 18 pump current scaled
+by 11/12 the model gives 7.63 MHz, 64.7 degrees and 2.68 ps (failures note
+1.46). The ring's power at a lock point is now read from the power bench
+only, so the figure of merit is given at tt: -79.6 - 20 log(4.5 GHz / 1 MHz)
++ 10 log(8.49) = -143.4 dB (estimate).
 
 The loop (R = 1.1 kOhm, C1 = 160 pF, C2 = 2.5 pF, pump codes 10, 10, 10 and
-12 in rtl/pump_codes.svh) was sized from the measured Kvco, and the band
+11 in rtl/pump_codes.svh) was sized from the measured Kvco, and the band
 search keeps the slower band of its last pair, so every lock point lies
 below mid-window (note 1.27). The ring capacitors were made 10% smaller so
 that band 0 reaches 4.5 GHz at ss and -40 °C (note 1.31). That moved the
-N = 18 lock point at tt into band 2 at 12.4 GHz/V, whose 7.00 MHz against
-8 is now the loop figure closest to its limit. It also moved the ss lock
-point up the window, where the buffers' mismatch costs more time, so the
+N = 18 lock point at tt into band 2, now at 13.4 GHz/V with the lock point
+refined by the shared procedure (notes 1.44 and 1.45). At ff that procedure
+read 13.9 GHz/V at N = 18, and the pump code for N = 18 moved from 12 to 11
+so that the bandwidth stays below 8 MHz (note 1.46). The smaller ring
+capacitors also moved the ss lock point up the window, where the buffers' mismatch costs more time, so the
 phase spacing misses at 4.458 ps (2.58 ps on the ring before the change,
 note 1.30). The buffers sized for phase spacing take 8.9 mW of the 17.6 mW
-core power. The oscillator term of the jitter is 2.19 ps at tt and 2.94 ps
-at ff against the 1.2 ps that the plan gave it, and the row holds with
-0.96 ps of margin (note 1.22). signoff/pending lists every open row with its
+core power. The oscillator term of the jitter is 2.18 ps at tt and 2.74 ps
+at ss against the 1.2 ps that the plan gave it, and the row holds with
+1.04 ps of margin at ss (note 1.22). signoff/pending lists every open row with its
 figures.
 
 ### 2.1 Crossings
