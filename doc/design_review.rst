@@ -348,7 +348,8 @@ M4, M7, W6 and W9 belong to later parts of the work and are listed as open.
        read: the loop bench no longer reruns the model bench's tuning of
        every band, the vco bench runs no lock points, and the duty bench's
        band picks read shorter runs.
-     - README CPU table and the `.ci/run` total: @@CI@@.
+     - README CPU table. The whole check stays above 300 CPU-minutes and is
+       listed as ci_cpu_minutes.
    * - M2
      - The ring's 1/f^3 corner is 892 kHz at tt and bias flicker leads the
        oscillator's share of the jitter, which misses its 1.2 ps budget.
@@ -381,8 +382,12 @@ M4, M7, W6 and W9 belong to later parts of the work and are listed as open.
        model bench and the loop bench's fit, which run the same decks
        (failures notes 1.44 and 1.45).
      - Unit tests in tests/loopparts.test on a curve with a known crossing
-       and slope. Kvco at N = 18 of the model bench and the loop bench's fit:
-       @@KVCO@@.
+       and slope. Kvco at N = 18 of the model bench and the loop bench's fit
+       from the same decks: 13.31 and 13.31 GHz/V at tt, 12.93 and 12.93 at
+       ff, before the second run of note 1.45 (signoff sim). The model bench
+       now reads 13.43, 8.44 and 13.94 GHz/V at tt, ss and ff; the loop
+       bench on the present procedure had not finished a run when this was
+       written.
    * - M6
      - At doubled wire loads the model bench stopped at ss on its bias
        start-up, and the pfdcp bench stopped because the lock window's
@@ -425,7 +430,7 @@ M4, M7, W6 and W9 belong to later parts of the work and are listed as open.
      - serious
      - Kvco only in the model bench and the loop bench's fit; CI aimed at
        240 CPU-minutes and never past 300, with the critical path measured.
-     - README CPU table (@@CI@@).
+     - README CPU table; ci_cpu_minutes in the pending list.
    * - W8
      - At N = 18 and pump code 11 the slip_rule scenario failed for a
        reason not found, and the plant read a parameter file that no step
@@ -452,4 +457,6 @@ M4, M7, W6 and W9 belong to later parts of the work and are listed as open.
      - Devices set the chain's delay (M6), and the project rows
        window_late and window_early hold the threshold within 30 to 100 ps
        at every corner.
-     - detector bench at tt, ss and ff: @@WIN@@.
+     - detector bench at tt, ss and ff: 50.5 and 62.5 ps, 63.5 and 78.5 ps,
+       42.5 and 52.5 ps at 0.15 fF; 56.5 and 70.5 ps, 70.5 and 90.5 ps,
+       47.5 and 58.5 ps at 0.30 fF (signoff sim, schematic).
