@@ -73,7 +73,7 @@ kept where the bench has not run since.
 | Phase error held, settling run (ps) | 0.92 | 4.94 | 1.43 | at most 15 | loop | C |
 | Output cycles over 10 reference cycles less 10 N | 0 | 0 | 0 | 0 | loop | C |
 | Model against the loop's step responses (%) | 2.5 | 4.9 | 10.1 | at most 20 | loop | C |
-| Phase spacing at 4.5 GHz before trim, worst of five seeds (ps) | | 4.457 | | at most 3 | phases | B1 |
+| Phase spacing at 4.5 GHz before trim, worst of five seeds (ps) | | 4.457 | | at most 3 | phases | A, B1 |
 | Spacing at the ring nodes, worst of five seeds (ps) | | 0.502 | | | phases | B1 |
 | Static phase error, worst of five seeds at three window points (ps) | | 15.34 | | at most 15 | pfdcp | B2 |
 | Lock window threshold, div late and early (ps) | 50.5, 62.5 | 63.5, 78.5 | 42.5, 52.5 | 30 to 100 (project rows) | detector | B2 |
@@ -81,9 +81,9 @@ kept where the bench has not run since.
 | Detector gain within 5 ps against 40 ps | 0.975 | 0.934 | 0.894 | | detector | B2 |
 | Core power in lock at 4.5 GHz, pll_ctrl not included (mW) | 17.60 | | | at most 20 | power | B1 |
 | Ring, buffers, d2s, dividers, pump, rest at 4.5 GHz (mW) | 8.49, 8.91, 0.048, 0.016, 0.115, 0.025 | | | | power | B1 |
-| Duty after trim, worst phase of five seeds (%) | 50.98 | 51.05 | 50.96 | 48 to 52 | duty | B1 tt, A ss, C ff |
-| Trim decisions against the crossing duty, five seeds | 20 | 39 | 15 | 0 (project row) | duty | B1 tt, A ss, C ff |
-| Spacing at the trimmed codes, worst of five seeds (ps) | 1.018 | 0.714 | 1.164 | at most 3 (project row) | duty | B1 tt, A ss, C ff |
+| Duty after trim, worst phase of five seeds (%) | 50.98 | 51.05 | 50.96 | 48 to 52 | duty | B1 tt, A ss ff |
+| Trim decisions against the crossing duty, five seeds | 20 | 39 | 19 | 0 (project row) | duty | B1 tt, A ss ff |
+| Spacing at the trimmed codes, worst of five seeds (ps) | 1.018 | 0.714 | 1.127 | at most 3 (project row) | duty | B1 tt, A ss ff |
 | Logic bench scenarios, failures | 15, 0 | | | at least 6, 0 | logic | B3 |
 | Outputs unknown after reset | 0 | | | 0 | logic | B3 |
 | Hold settling from power-up (ns) | | 15.3 | | | hold | earlier hold bench run |
