@@ -283,12 +283,47 @@ print `signoff/pending`. `.ci/run` calls this target:
 Every bench runs under `scripts/timed`, which prints its CPU and wall time
 as the figures bench_cpu_s and bench_wall_s (from `/usr/bin/time`, every
 ngspice run the bench waited for included), and `.ci/run` prints the same
-for the whole check. The table below gives each bench at each corner and
-the planted faults, from @@RUN@@. Wall times overlap,
-because signoff runs several benches at once and some benches run their
-decks side by side.
+for the whole check. The table below gives each bench at each corner, from
+run A (the local CI run of 24 December on a clean clone of c833aa2, eight
+cores, HOME unset) where its run had ended when the table was written, and
+from `signoff sim` runs of 24 December (B1 to B3 as in section 2, and runs
+made before note 1.45 on the same benches). Run A holds up to nine bench
+runs at once, each with its own decks side by side, and a bench takes 1.25
+to 1.5 times the CPU there that it takes in a `signoff sim` run with fewer
+beside it (duty at tt: 40.5 against 28.7 minutes,
+phases at ss: 18.4 against 12.2). Wall times overlap.
 
-@@TABLE@@
+| Bench | Corner | CPU (min), run A | Wall (min), run A | CPU (min), signoff sim | Wall (min), signoff sim | signoff sim run |
+|---|---|---|---|---|---|---|
+| loop | tt | not finished |  | 38.5 | 21.1 | before note 1.45 |
+| loop | ss | not finished |  |  |  |  |
+| loop | ff | not finished |  | 43.3 | 23.8 | before note 1.45 |
+| duty | tt | 40.5 | 41.3 | 28.7 | 21.2 | B1 |
+| duty | ss | 26.0 | 24.3 |  |  |  |
+| duty | ff | 43.8 | 43.7 |  |  |  |
+| model | tt | 20.7 | 22.4 | 16.6 | 17.8 | before note 1.45 |
+| model | ss | 24.7 | 25.5 | 17.4 | 11.2 | before note 1.45 |
+| model | ff | not finished |  | 14.7 | 8.6 | B1, code 12 |
+| phases | ss | 18.4 | 22.9 | 12.2 | 9.3 | B1 |
+| vco | tt | not finished |  | 20.4 | 10.5 | B1 |
+| vco | ss | not finished |  |  |  |  |
+| vco | ff | not finished |  |  |  |  |
+| pfdcp | ss | not finished |  | 5.8 | 4.3 | B2 |
+| power | tt | not finished |  | 10.6 | 10.6 | B1 |
+| detector | tt | not finished |  | 3.8 | 2.3 | B2 |
+| detector | ss | not finished |  | 3.5 | 2.1 | B2 |
+| detector | ff | not finished |  | 3.6 | 2.1 | B2 |
+| logic | tt | not finished |  | 0.2 | 0.2 | B3 |
+
+In run A 6 of the 19 bench runs had ended, with 174.1 CPU-minutes
+between them. The faults add three model bench runs (cp_leg_quarter),
+three detector bench runs (pfd_reset_delay) and one logic bench run
+(band_search_sign); they were not timed. From the rows above the whole
+check comes to well over 300 CPU-minutes, so ci_cpu_minutes stands in
+signoff/pending. The largest items are the loop bench, whose whole-core
+run and behavioural settling run each take over 30 minutes of wall time at
+every corner in run A and set the critical path, the duty bench, and the
+model bench, which the cp fault runs again at every corner.
 
 Other targets: `make vco` (tuning curves and `doc/tuning_curves.png`),
 `make blocks` (the divider, pfdcp, clkbuf and hold design benches),
