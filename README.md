@@ -173,9 +173,10 @@ not in either.
 | jitter, estimate (ps) | tt, ff | at most 4 | 2.44, 3.04 | 2.45, 3.042 | met |
 | lock_time (us) | tt, ff | at most 3 | 1.55, 1.37 | 1.554, 1.344 | met |
 | reference_spur (dBc) | tt, ff | at most -35 | -76.3, -78.6 | -74.08, -76.59 | met, 2 dB less margin |
-| model rows at ss | ss | as above | met | no figure | the model bench stops: "noise: waveform never settles" |
+| model rows at ss | ss | as above | met | met: jitter 2.897 ps, lock time 1.893 us, bandwidth most 4.993 MHz, 71.95 deg | met (signoff sim after note 1.43; before it the bench stopped on its start-up reading) |
 | phase_spacing (ps) | ss | at most 3 | 4.458 | 4.476 | missed at both |
-| static_phase_error (ps) | ss | at most 15 | 10.72 | 12.06 printed, no row value | the bench then stops: the lock window flag stays high at every probe up to 128 ps |
+| static_phase_error (ps) | ss | at most 15 | 15.34 | 18.57 | missed at both on the new window chain (note 1.42; the pfdcp bench now runs to its end at 2x) |
+| window_late, window_early (ps) | tt, ss, ff | 30 to 100 | 50.5/62.5, 63.5/78.5, 42.5/52.5 | 56.5/70.5, 70.5/90.5, 47.5/58.5 | met (detector bench, note 1.42) |
 | power (mW) | tt | at most 20 | 17.58 | 17.61 | met |
 | lock_typical, lock_every_corner (ps) | tt | at most 15 | 0.92 | 0.586 | met |
 | lock_count rows | tt | 0 | 0 | 0 | met |
@@ -183,12 +184,13 @@ not in either.
 | loop rows at ss and ff | ss, ff | as above | met | not run | the ss run was stopped to free the machine, and ff was not started |
 | duty rows | every corner | as in section 2 | | not run | |
 
-Two benches stop at 2x, and neither stop is understood yet. At ss the lock
-window's threshold, 65.5 and 79.5 ps at 1x, no longer falls below 128 ps, so
-the lock flag would stay high well past the 60 ps window (review case S2,
-pending as review_win_threshold). The model bench's noise measurement at ss
-finds a waveform that never settles. Both stay as found, on the pending list
-under wire_load_report. The logic bench and the flow carry no wire load.
+Two benches stopped at 2x on the netlists of this table. The model bench's
+start-up reading at ss took its final value from one sample of a solver
+ringing (note 1.43), and the lock window's threshold at ss passed 128 ps
+because wires set the window chain's delay (note 1.42). Both are mended,
+and the rows above marked so come from `signoff sim` runs of 24 December
+on the mended benches. The other rows at 2x were not run again. The logic
+bench and the flow carry no wire load.
 
 ### 2.3 First loop
 
