@@ -55,27 +55,27 @@ kept where the bench has not run since.
 
 | Figure | tt | ss | ff | Limit | Bench | Run |
 |--------|----|----|----|-------|-------|-----|
-| Lowest band at the window's slow end (GHz) | 1.752 | 1.312 | 2.809 | at most 3.0 | vco | B1 tt, C ss ff |
-| Highest band at the window's fast end (GHz) | 7.643 | 5.420 | 11.97 | at least 4.5 | vco | B1 tt, C ss ff |
-| Least overlap of adjacent bands (%) | 65.7 | 60.6 | 67.3 | at least 10 | vco | B1 tt, C ss ff |
-| Kvco at the lock points, N = 12, 14, 16, 18 (GHz/V) | 7.49, 8.80, 9.51, 13.43 | 7.11, 8.22, 8.78, 8.44 | 4.96, 9.76, 12.48, 13.94 | | model | A tt ss, B1 ff |
-| Pump current at codes 10 and 11 (uA) | 49.1, 54.0 | 41.7, 45.7 | 64.1, (76.9 at code 12) | | model | A tt ss, B1 ff |
-| Ring at the pump's lower limit, divided exactly by 18 (GHz) | 12.04, yes | 7.97, yes | 18.80, yes | | vco | B1 tt, C ss ff |
-| Ring at the pump's upper limit (GHz) | 1.702 | 1.149 | 2.831 | | vco | B1 tt, C ss ff |
-| Replica regulation error, 0.10 V to vdd - 0.05 V (mV) | 115.5 | 123.5 | 114.6 | | vco | B1 tt, C ss ff |
-| Loop bandwidth, least and most over N (MHz) | 5.09, 6.95 | 4.46, 5.10 | 3.89, 8.30 at code 12 | 2.5 to 8 | model | A tt ss, B1 ff |
-| Phase margin, worst over N (deg) | 70.6 | 72.0 | 64.7 | at least 55 | model | A tt ss, B1 ff |
-| Jitter at 4.5 GHz, 10 kHz to 100 MHz, estimate (ps) | 2.46 | 2.96 | 2.58 | at most 4 | model | A tt ss, B1 ff |
-| Oscillator, resistor, pump shares, estimate (ps) | 2.18, 1.06, 0.44 | 2.74, 1.04, 0.42 | 2.42, 0.80, 0.41 | | model | A tt ss, B1 ff |
-| Free-running L(1 MHz) at 4.5 GHz, estimate (dBc/Hz) | -79.6 | -80.4 | -78.3 | | model | A tt ss, B1 ff |
-| Lock time from start-up, worst over N (us) | 1.56 | 1.89 | 1.35 | at most 3 | model | A tt ss, B1 ff |
-| Reference spur (dBc) | -76.3 | -75.3 | -75.6 | at most -35 (stretch) | model | A tt ss, B1 ff |
+| Lowest band at the window's slow end (GHz) | 1.752 | 1.312 | 2.809 | at most 3.0 | vco | A, B1 tt |
+| Highest band at the window's fast end (GHz) | 7.643 | 5.420 | 11.97 | at least 4.5 | vco | A, B1 tt |
+| Least overlap of adjacent bands (%) | 65.7 | 60.6 | 67.3 | at least 10 | vco | A, B1 tt |
+| Kvco at the lock points, N = 12, 14, 16, 18 (GHz/V) | 7.49, 8.80, 9.51, 13.43 | 7.11, 8.22, 8.78, 8.44 | 4.96, 9.76, 12.48, 13.94 | | model | A |
+| Pump current at codes 10 and 11 (uA) | 49.1, 54.0 | 41.7, 45.7 | 64.1, 70.5 | | model | A |
+| Ring at the pump's lower limit, divided exactly by 18 (GHz) | 12.04, yes | 7.97, yes | 18.80, yes | | vco | A, B1 tt |
+| Ring at the pump's upper limit (GHz) | 1.702 | 1.149 | 2.831 | | vco | A, B1 tt |
+| Replica regulation error, 0.10 V to vdd - 0.05 V (mV) | 115.5 | 123.5 | 114.6 | | vco | A, B1 tt |
+| Loop bandwidth, least and most over N (MHz) | 5.09, 6.95 | 4.46, 5.10 | 3.89, 7.63 | 2.5 to 8 | model | A |
+| Phase margin, worst over N (deg) | 70.6 | 72.0 | 64.7 | at least 55 | model | A |
+| Jitter at 4.5 GHz, 10 kHz to 100 MHz, estimate (ps) | 2.46 | 2.96 | 2.68 | at most 4 | model | A |
+| Oscillator, resistor, pump shares, estimate (ps) | 2.18, 1.06, 0.44 | 2.74, 1.04, 0.42 | 2.51, 0.83, 0.40 | | model | A |
+| Free-running L(1 MHz) at 4.5 GHz, estimate (dBc/Hz) | -79.6 | -80.4 | -78.3 | | model | A |
+| Lock time from start-up, worst over N (us) | 1.56 | 1.89 | 1.35 | at most 3 | model | A |
+| Reference spur (dBc) | -76.3 | -75.3 | -76.2 | at most -35 (stretch) | model | A |
 | Phase error held, settling run (ps) | 0.92 | 4.94 | 1.43 | at most 15 | loop | C |
 | Output cycles over 10 reference cycles less 10 N | 0 | 0 | 0 | 0 | loop | C |
 | Model against the loop's step responses (%) | 2.5 | 4.9 | 10.1 | at most 20 | loop | C |
 | Phase spacing at 4.5 GHz before trim, worst of five seeds (ps) | | 4.457 | | at most 3 | phases | A, B1 |
 | Spacing at the ring nodes, worst of five seeds (ps) | | 0.502 | | | phases | B1 |
-| Static phase error, worst of five seeds at three window points (ps) | | 15.34 | | at most 15 | pfdcp | B2 |
+| Static phase error, worst of five seeds at three window points (ps) | | 15.34 | | at most 15 | pfdcp | A, B2 |
 | Lock window threshold, div late and early (ps) | 50.5, 62.5 | 63.5, 78.5 | 42.5, 52.5 | 30 to 100 (project rows) | detector | B2 |
 | Detector reset pulse at zero offset (ps) | 60.07 | 82.54 | 45.5 | at least 40 (project row) | detector | B2 |
 | Detector gain within 5 ps against 40 ps | 0.975 | 0.934 | 0.894 | | detector | B2 |
@@ -84,18 +84,16 @@ kept where the bench has not run since.
 | Duty after trim, worst phase of five seeds (%) | 50.98 | 51.05 | 50.96 | 48 to 52 | duty | B1 tt, A ss ff |
 | Trim decisions against the crossing duty, five seeds | 20 | 39 | 19 | 0 (project row) | duty | B1 tt, A ss ff |
 | Spacing at the trimmed codes, worst of five seeds (ps) | 1.018 | 0.714 | 1.127 | at most 3 (project row) | duty | B1 tt, A ss ff |
-| Logic bench scenarios, failures | 15, 0 | | | at least 6, 0 | logic | B3 |
-| Outputs unknown after reset | 0 | | | 0 | logic | B3 |
+| Logic bench scenarios, failures | 15, 0 | | | at least 6, 0 | logic | A, B3 |
+| Outputs unknown after reset | 0 | | | 0 | logic | A, B3 |
 | Hold settling from power-up (ns) | | 15.3 | | | hold | earlier hold bench run |
 | Hold leakage into vctl (nA) | | 4.65 | | | hold | earlier hold bench run |
 
 The loop rows come from run C, before the shared lock-point procedure, the
 new window chain and pump code 11, because no loop bench run on the present
-design had finished when this table was written. The ff model figures
-(B1) were made at pump code 12 for N = 18, where the bandwidth read 8.30
-MHz against 8. With that run's parameters and the N = 18 pump current scaled
-by 11/12 the model gives 7.63 MHz, 64.7 degrees and 2.68 ps (failures note
-1.46). The ring's power at a lock point is now read from the power bench
+design had finished when this table was written. At pump code 12
+for N = 18 the ff bandwidth read 8.30 MHz against 8 (B1), and at code 11 it
+reads 7.63 MHz in run A (failures note 1.46). The ring's power at a lock point is now read from the power bench
 only, so the figure of merit is given at tt: -79.6 - 20 log(4.5 GHz / 1 MHz)
 + 10 log(8.49) = -143.4 dB (estimate).
 
@@ -305,19 +303,19 @@ phases at ss: 18.4 against 12.2). Wall times overlap.
 | duty | ff | 43.8 | 43.7 |  |  |  |
 | model | tt | 20.7 | 22.4 | 16.6 | 17.8 | before note 1.45 |
 | model | ss | 24.7 | 25.5 | 17.4 | 11.2 | before note 1.45 |
-| model | ff | not finished |  | 14.7 | 8.6 | B1, code 12 |
+| model | ff | 25.1 | 32.8 | 14.7 | 8.6 | B1, code 12 |
 | phases | ss | 18.4 | 22.9 | 12.2 | 9.3 | B1 |
-| vco | tt | not finished |  | 20.4 | 10.5 | B1 |
-| vco | ss | not finished |  |  |  |  |
-| vco | ff | not finished |  |  |  |  |
-| pfdcp | ss | not finished |  | 5.8 | 4.3 | B2 |
+| vco | tt | 30.5 | 28.3 | 20.4 | 10.5 | B1 |
+| vco | ss | 23.2 | 16.3 |  |  |  |
+| vco | ff | 27.9 | 18.4 |  |  |  |
+| pfdcp | ss | 10.0 | 14.0 | 5.8 | 4.3 | B2 |
 | power | tt | not finished |  | 10.6 | 10.6 | B1 |
-| detector | tt | not finished |  | 3.8 | 2.3 | B2 |
+| detector | tt | 5.4 | 6.2 | 3.8 | 2.3 | B2 |
 | detector | ss | not finished |  | 3.5 | 2.1 | B2 |
 | detector | ff | not finished |  | 3.6 | 2.1 | B2 |
-| logic | tt | not finished |  | 0.2 | 0.2 | B3 |
+| logic | tt | 0.3 | 0.6 | 0.2 | 0.2 | B3 |
 
-In run A 6 of the 19 bench runs had ended, with 174.1 CPU-minutes
+In run A 13 of the 19 bench runs had ended, with 296.5 CPU-minutes
 between them. The faults add three model bench runs (cp_leg_quarter),
 three detector bench runs (pfd_reset_delay) and one logic bench run
 (band_search_sign); they were not timed. From the rows above the whole
