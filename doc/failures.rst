@@ -1123,5 +1123,5 @@ toward low vctl, so each closer lock point read a higher gain. At pump code
 is now 11, which the logic bench's slip rule holds since note 1.41. With
 that run's parameters and the N = 18 pump current scaled by 11/12, the model
 gives 7.63 MHz, 64.7 degrees and 2.68 ps at ff (model.report on a copy of
-the run's parameter file). The figures of the code itself are those of the
-next CI run.
+the run's parameter file). The model bench at code 11 then gave 7.632 MHz,
+64.7 degrees and 2.679 ps at ff (local CI run of 24 December).
