@@ -384,10 +384,10 @@ M4, M7, W6 and W9 belong to later parts of the work and are listed as open.
      - Unit tests in tests/loopparts.test on a curve with a known crossing
        and slope. Kvco at N = 18 of the model bench and the loop bench's fit
        from the same decks: 13.31 and 13.31 GHz/V at tt, 12.93 and 12.93 at
-       ff, before the second run of note 1.45 (signoff sim). The model bench
-       now reads 13.43, 8.44 and 13.94 GHz/V at tt, ss and ff; the loop
-       bench on the present procedure had not finished a run when this was
-       written.
+       ff, before the second run of note 1.45 (signoff sim), and 13.43 and
+       13.43 at tt, 13.94 and 13.94 at ff on the present procedure (local CI
+       run of 24 December). The model bench reads 8.44 GHz/V at ss, where
+       the loop bench's run had not finished when this was written.
    * - M6
      - At doubled wire loads the model bench stopped at ss on its bias
        start-up, and the pfdcp bench stopped because the lock window's

@@ -70,9 +70,10 @@ kept where the bench has not run since.
 | Free-running L(1 MHz) at 4.5 GHz, estimate (dBc/Hz) | -79.6 | -80.4 | -78.3 | | model | A |
 | Lock time from start-up, worst over N (us) | 1.56 | 1.89 | 1.35 | at most 3 | model | A |
 | Reference spur (dBc) | -76.3 | -75.3 | -76.2 | at most -35 (stretch) | model | A |
-| Phase error held, settling run (ps) | 0.92 | 4.94 | 1.43 | at most 15 | loop | C |
-| Output cycles over 10 reference cycles less 10 N | 0 | 0 | 0 | 0 | loop | C |
-| Model against the loop's step responses (%) | 2.5 | 4.9 | 10.1 | at most 20 | loop | C |
+| Phase error held, settling run (ps) | 1.385 | 4.94 | 1.385 | at most 15 | loop | A tt ff, C ss |
+| Output cycles over 10 reference cycles less 10 N | 0 | 0 | 0 | 0 | loop | A tt ff, C ss |
+| Model against the loop's step responses (%) | 5.68 | 4.9 | 5.46 | at most 20 | loop | A tt ff, C ss |
+| Kvco at N = 18 in the loop bench's fit (GHz/V) | 13.43 | | 13.94 | | loop | A tt ff |
 | Phase spacing at 4.5 GHz before trim, worst of five seeds (ps) | | 4.457 | | at most 3 | phases | A, B1 |
 | Spacing at the ring nodes, worst of five seeds (ps) | | 0.502 | | | phases | B1 |
 | Static phase error, worst of five seeds at three window points (ps) | | 15.34 | | at most 15 | pfdcp | A, B2 |
@@ -89,9 +90,9 @@ kept where the bench has not run since.
 | Hold settling from power-up (ns) | | 15.3 | | | hold | earlier hold bench run |
 | Hold leakage into vctl (nA) | | 4.65 | | | hold | earlier hold bench run |
 
-The loop rows come from run C, before the shared lock-point procedure, the
-new window chain and pump code 11, because no loop bench run on the present
-design had finished when this table was written. At pump code 12
+The loop rows at ss come from run C, before the shared lock-point
+procedure, the new window chain and pump code 11, because run A's loop bench
+at ss had not finished when this table was written. At pump code 12
 for N = 18 the ff bandwidth read 8.30 MHz against 8 (B1), and at code 11 it
 reads 7.63 MHz in run A (failures note 1.46). The ring's power at a lock point is now read from the power bench
 only, so the figure of merit is given at tt: -79.6 - 20 log(4.5 GHz / 1 MHz)
@@ -295,9 +296,9 @@ phases at ss: 18.4 against 12.2). Wall times overlap.
 
 | Bench | Corner | CPU (min), run A | Wall (min), run A | CPU (min), signoff sim | Wall (min), signoff sim | signoff sim run |
 |---|---|---|---|---|---|---|
-| loop | tt | not finished |  | 38.5 | 21.1 | before note 1.45 |
+| loop | tt | 70.3 | 67.0 | 38.5 | 21.1 | before note 1.45 |
 | loop | ss | not finished |  |  |  |  |
-| loop | ff | not finished |  | 43.3 | 23.8 | before note 1.45 |
+| loop | ff | 66.3 | 65.1 | 43.3 | 23.8 | before note 1.45 |
 | duty | tt | 40.5 | 41.3 | 28.7 | 21.2 | B1 |
 | duty | ss | 26.0 | 24.3 |  |  |  |
 | duty | ff | 43.8 | 43.7 |  |  |  |
@@ -311,11 +312,11 @@ phases at ss: 18.4 against 12.2). Wall times overlap.
 | pfdcp | ss | 10.0 | 14.0 | 5.8 | 4.3 | B2 |
 | power | tt | not finished |  | 10.6 | 10.6 | B1 |
 | detector | tt | 5.4 | 6.2 | 3.8 | 2.3 | B2 |
-| detector | ss | not finished |  | 3.5 | 2.1 | B2 |
-| detector | ff | not finished |  | 3.6 | 2.1 | B2 |
+| detector | ss | 5.3 | 5.2 | 3.5 | 2.1 | B2 |
+| detector | ff | 5.6 | 3.8 | 3.6 | 2.1 | B2 |
 | logic | tt | 0.3 | 0.6 | 0.2 | 0.2 | B3 |
 
-In run A 13 of the 19 bench runs had ended, with 296.5 CPU-minutes
+In run A 17 of the 19 bench runs had ended, with 443.9 CPU-minutes
 between them. The faults add three model bench runs (cp_leg_quarter),
 three detector bench runs (pfd_reset_delay) and one logic bench run
 (band_search_sign); they were not timed. From the rows above the whole
