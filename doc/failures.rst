@@ -1108,7 +1108,12 @@ the ring a second time where its first run reads more than 0.5% off the
 target, at the point interpolated with that run, and where it reads a slope
 the lock point is interpolated once more with the two runs 20 mV either
 side, which bracket it. On the bent curve of the unit tests the lock point
-moves from 1.7 to 0.1 mV off, for one more run.
+moves from 1.7 to 0.1 mV off, for one more run. In the local CI run of 24
+December, with that procedure and pump code 11, the loop bench at ff started
+its transistor run 4.9 MHz slow and its model comparison gave 4.02% for the
+settling run and 5.46% for the transistor run. At tt it started 2.1 MHz slow,
+with 5.68% and 2.16%. The model bench and the loop bench's fit both read
+13.94 GHz/V at ff and 13.43 GHz/V at tt.
 
 1.46 Bandwidth above 8 MHz at ff once the lock point is refined
 ----------------------------------------------------------------
