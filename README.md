@@ -80,8 +80,8 @@ kept where the bench has not run since.
 | Lock window threshold, div late and early (ps) | 50.5, 62.5 | 63.5, 78.5 | 42.5, 52.5 | 30 to 100 (project rows) | detector | B2 |
 | Detector reset pulse at zero offset (ps) | 60.07 | 82.54 | 45.5 | at least 40 (project row) | detector | B2 |
 | Detector gain within 5 ps against 40 ps | 0.975 | 0.934 | 0.894 | | detector | B2 |
-| Core power in lock at 4.5 GHz, pll_ctrl not included (mW) | 17.60 | | | at most 20 | power | B1 |
-| Ring, buffers, d2s, dividers, pump, rest at 4.5 GHz (mW) | 8.49, 8.91, 0.048, 0.016, 0.115, 0.025 | | | | power | B1 |
+| Core power in lock at 4.5 GHz, pll_ctrl not included (mW) | 17.60 | | | at most 20 | power | A, B1 |
+| Ring, buffers, d2s, dividers, pump, rest at 4.5 GHz (mW) | 8.49, 8.91, 0.048, 0.016, 0.115, 0.025 | | | | power | B1; A gives 8.49 and 8.91 for the first two |
 | Duty after trim, worst phase of five seeds (%) | 50.98 | 51.05 | 50.96 | 48 to 52 | duty | B1 tt, A ss ff |
 | Trim decisions against the crossing duty, five seeds | 20 | 39 | 19 | 0 (project row) | duty | B1 tt, A ss ff |
 | Spacing at the trimmed codes, worst of five seeds (ps) | 1.018 | 0.714 | 1.127 | at most 3 (project row) | duty | B1 tt, A ss ff |
@@ -310,13 +310,13 @@ phases at ss: 18.4 against 12.2). Wall times overlap.
 | vco | ss | 23.2 | 16.3 |  |  |  |
 | vco | ff | 27.9 | 18.4 |  |  |  |
 | pfdcp | ss | 10.0 | 14.0 | 5.8 | 4.3 | B2 |
-| power | tt | not finished |  | 10.6 | 10.6 | B1 |
+| power | tt | 16.1 | 19.9 | 10.6 | 10.6 | B1 |
 | detector | tt | 5.4 | 6.2 | 3.8 | 2.3 | B2 |
 | detector | ss | 5.3 | 5.2 | 3.5 | 2.1 | B2 |
 | detector | ff | 5.6 | 3.8 | 3.6 | 2.1 | B2 |
 | logic | tt | 0.3 | 0.6 | 0.2 | 0.2 | B3 |
 
-In run A 17 of the 19 bench runs had ended, with 443.9 CPU-minutes
+In run A 18 of the 19 bench runs had ended, with 460.0 CPU-minutes
 between them. The faults add three model bench runs (cp_leg_quarter),
 three detector bench runs (pfd_reset_delay) and one logic bench run
 (band_search_sign); they were not timed. From the rows above the whole
