@@ -17,10 +17,10 @@ namespace eval vco {
 # ---------------------------------------------------------------------------
 # Test fixture: ring, bias block, loads, kick
 # ---------------------------------------------------------------------------
-proc vco::fixture {chain control} {
+proc vco::fixture {chain control {band 0}} {
     set vdd [bench::corner vdd]
-    set text "
-.param vc=0.4 b0=0 b1=0 b2=0
+    set text [format ".param b0=%d b1=%d b2=%d\n" [expr {$band & 1}] [expr {($band >> 1) & 1}] [expr {($band >> 2) & 1}]]
+    append text "
 vring vring 0 {vdd}
 vdd   vdd   0 {vdd}
 vctl  vctl  0 $control
@@ -79,18 +79,34 @@ vtrim0 trim_lo 0 0
 # ---------------------------------------------------------------------------
 # Frequency guess, only to size each transient
 # ---------------------------------------------------------------------------
-# Fitted to tuning runs at tt; a point that comes out short is run again
+# Fitted to the tuning runs at tt, scaled to the lowest ratio of measured to
+# fitted frequency at each corner in the local CI run of 24 December. Any
+# other corner takes the ss scale. A point that comes out short is run again.
 proc vco::guess {band vctl} {
-    return [expr {5.2 * exp(-2.0 * ($vctl - 0.425)) / pow(1.14, $band)}]
+    set scales {tt 1.0 ss 0.71 ff 1.6}
+    set corner [bench::corner name]
+    set scale [expr {[dict exists $scales $corner] ? [dict get $scales $corner] : 0.71}]
+    return [expr {$scale * 5.2 * exp(-2.0 * ($vctl - 0.425)) / pow(1.14, $band)}]
 }
 
-# The 0.7 mA kick puts about 50 mV on the ring, near the swing of the slow
-# end, so little growth is left there. A point whose amplitude has not
-# settled is run again for twice as long.
-proc vco::stop_time {band vctl} {
+# Every point of the local CI run of 24 December had its eight edges and a
+# settled swing within 8.9 periods, start-up included (the kick puts about
+# 50 mV on the ring, near the swing of the slow end, so little growth is
+# left there). A point whose amplitude has not settled is run again for
+# twice as long. The stop is a whole number of steps because a stop between
+# steps once ended a run on "Timestep too small" at its last time point.
+proc vco::stop_time {band vctl step} {
     variable periods
-    set grow [expr {0.4e-9 * exp(max(0.0, $vctl - 0.30) / 0.25)}]
-    return [expr {min(6e-9, $grow) + ($periods + 3) / (0.8 * [guess $band $vctl] * 1e9)}]
+    set stop [expr {($periods + 5) / ([guess $band $vctl] * 1e9)}]
+    return [expr {$step * ceil($stop / $step)}]
+}
+
+# A 150th of the expected period, in whole picoseconds from 2 to 4. At
+# 1.31 GHz (band 7 at the window's top at ss) 4 ps reads 0.007% below 2 ps,
+# and 6 ps stopped on "Timestep too small" at 1.75 GHz at tt (note 1.53).
+proc vco::step {band vctl} {
+    set step [expr {floor(1e12 / (150.0 * [guess $band $vctl] * 1e9))}]
+    return [expr {min(4.0, max(2.0, $step)) * 1e-12}]
 }
 
 # ---------------------------------------------------------------------------
@@ -160,30 +176,6 @@ proc vco::run_decks_unchecked {decks} {
     }
 }
 
-# Tuning decks run at 2 ps. A deck that stops there on "Timestep too small"
-# (band 6 at the window's top at tt, at a trim source's branch) is run again
-# at 1 ps, with its first log kept beside it as .coarse.log (note 1.40)
-proc vco::run_tuning {decks} {
-    variable status
-    run_decks_unchecked $decks
-    set again {}
-    foreach deck $decks {
-        if {[catch {check $deck} message options]} {
-            if {![string match "*imestep too small*" $message]} { return -options $options $message }
-            set handle [open $deck r]
-            set text [read $handle]
-            close $handle
-            if {[string first "tran 2p " $text] < 0} { return -options $options $message }
-            file rename -force [file rootname $deck].log [file rootname $deck].coarse.log
-            set handle [open $deck w]
-            puts -nonewline $handle [string map {"tran 2p " "tran 1p "} $text]
-            close $handle
-            lappend again $deck
-        }
-    }
-    if {[llength $again] > 0} { run_decks $again }
-}
-
 proc vco::finish {deck} {
     variable status
     while {![dict exists $status $deck]} { vwait ::vco::wake }
@@ -191,61 +183,80 @@ proc vco::finish {deck} {
 }
 
 # ---------------------------------------------------------------------------
-# Free-running points: one deck for each group of {band vctl stop}
+# Free-running points: one deck for each {band vctl}
 # ---------------------------------------------------------------------------
-proc vco::write_group {name points} {
-    set body [fixture 0 "{vc}"]
+proc vco::write_point {name band vctl stop step} {
+    set body [fixture 0 $vctl $band]
     append body ".control\n"
-    set index 0
-    foreach point $points {
-        lassign $point band vctl stop
-        append body "alterparam vc=$vctl\n"
-        append body "alterparam b0=[expr {$band & 1}]\nalterparam b1=[expr {($band >> 1) & 1}]\nalterparam b2=[expr {($band >> 2) & 1}]\n"
-        # 2 ps steps: at 12 GHz (band 0 at ff, the fastest point) the
-        # frequency reads 0.3% below a 1 ps run, and at the lock points below
-        # 0.05%, for half the time (note 1.40)
-        append body "reset\ntran 2p [format %.4g $stop]\n"
-        append body "let ring = v(op0)-v(on0)\nwrdata ${name}_$index.txt ring i(vring)\n"
-        incr index
-    }
-    append body ".endc\n"
+    append body [format "tran %dp %dp\n" [expr {round($step * 1e12)}] [expr {round($stop * 1e12)}]]
+    append body "let ring = v(op0)-v(on0)\nwrdata $name.txt ring i(vring)\n.endc\n"
     bench::write_deck $name.cir "vco bench: $name" {vco_ring} $body
     return $name.cir
 }
 
-# Runs every group of points; a short point is run once more, twice as long
-proc vco::run_points {groups} {
+# Deck name of a point
+proc vco::point_name {band vctl attempt} {
+    return [format "band%d_%04d_%d" $band [expr {round($vctl * 1e4)}] $attempt]
+}
+
+# Runs every {band vctl} point and returns {band vctl} -> {frequency power}.
+# A short point is run once more, twice as long. A point that stops on
+# "Timestep too small" is run again at half its step, at least 1 ps, with
+# its first log kept beside it as .coarse.log (note 1.40).
+proc vco::run_points {points} {
     set results [dict create]
-    set pending $groups
+    set pending [dict create]
+    foreach point $points {
+        lassign $point band vctl
+        set step [step $band $vctl]
+        dict set pending $point [list [stop_time $band $vctl $step] $step]
+    }
     set vdd [bench::corner vdd]
     for {set attempt 0} {$attempt < 2 && [dict size $pending] > 0} {incr attempt} {
-        set decks {}
-        set order [lsort -real -decreasing -index 1 [lmap {name points} $pending {
-            list $name [tcl::mathop::+ 0 {*}[lmap point $points { lindex $point 2 }]]
+        set order [lsort -real -decreasing -index 1 [lmap {point run} $pending {
+            list $point [expr {[lindex $run 0] / [lindex $run 1]}]
         }]]
+        set decks [dict create]
         foreach entry $order {
-            set name [lindex $entry 0]
-            lappend decks [write_group $name$attempt [dict get $pending $name]]
+            set point [lindex $entry 0]
+            lassign $point band vctl
+            lassign [dict get $pending $point] stop step
+            set name [point_name $band $vctl $attempt]
+            file delete $name.txt
+            dict set decks $point [write_point $name $band $vctl $stop $step]
         }
-        run_tuning $decks
-        set retry [dict create]
-        dict for {name points} $pending {
-            set index 0
-            foreach point $points {
-                lassign $point band vctl stop
-                set value [measure_point $name${attempt}_$index.txt $vdd]
-                if {$value eq {}} {
-                    dict lappend retry $name [list $band $vctl [expr {2 * $stop}]]
-                } else {
-                    dict set results [lrange $point 0 1] $value
+        run_decks_unchecked [dict values $decks]
+
+        set finer [dict create]
+        dict for {point deck} $decks {
+            if {[catch {check $deck} message options]} {
+                lassign [dict get $pending $point] stop step
+                if {![string match "*imestep too small*" $message] || $step < 1.5e-12} {
+                    return -options $options $message
                 }
-                incr index
+                set step [expr {max(1e-12, 1e-12 * floor($step / 2e-12))}]
+                file rename -force [file rootname $deck].log [file rootname $deck].coarse.log
+                lassign $point band vctl
+                dict set finer $point [write_point [file rootname $deck] $band $vctl $stop $step]
+                dict set pending $point [list $stop $step]
+            }
+        }
+        if {[dict size $finer] > 0} { run_decks [dict values $finer] }
+
+        set retry [dict create]
+        dict for {point deck} $decks {
+            set value [measure_point [file rootname $deck].txt $vdd]
+            if {$value eq {}} {
+                lassign [dict get $pending $point] stop step
+                dict set retry $point [list [expr {2 * $stop}] $step]
+            } else {
+                dict set results $point $value
             }
         }
         set pending $retry
     }
     if {[dict size $pending] > 0} {
-        error "vco: no steady ring over $vco::periods cycles at [join [dict values $pending] {, }]"
+        error "vco: no steady ring over $vco::periods cycles at [join [dict keys $pending] {, }]"
     }
     return $results
 }
@@ -257,11 +268,11 @@ proc vco::run_points {groups} {
 # out of regulation there, so the run starts at 0.30 V and vctl falls to
 # 0.10 V in 100 ps, as the pump would drive it. vbn then slews for about
 # 4 ns on the tail gates, and the measure starts after that.
-proc vco::write_reach {name stop} {
+proc vco::write_reach {name stop step} {
     set body [fixture 1 "PWL(0 0.30 100p 0.30 200p 0.10)"]
     append body "
 .control
-tran 1p [format %.4g $stop]
+tran [format %dp [expr {round($step * 1e12)}]] [format %dp [expr {round($stop * 1e12)}]]
 let ring = v(op0)-v(on0)
 wrdata $name.txt ring v(divout)
 .endc
@@ -329,6 +340,7 @@ wrdata $name.txt v(xrep.vrep)
 
 bench::main {
     bench::setup
+    set vco::parallel [bench::pool_width $vco::parallel]
     set vdd    [bench::corner vdd]
     set low    0.30
     set high   [format %.4f [expr {$vdd - 0.15}]]
@@ -336,25 +348,39 @@ bench::main {
     set slow   [format %.4f [expr {$vdd - 0.05}]]
 
     # -----------------------------------------------------------------------
-    # Tuning ends and middle, ring_min, divider reach and replica sweep
+    # Tuning ends, ring_min, divider reach and replica sweep
     # -----------------------------------------------------------------------
-    set reach_start 5e-9
-    set reach_stop  [expr {$reach_start + 4.5 * 2 * $vco::ratio_m / 8e9}]
-    set groups [dict create]
-    for {set band 0} {$band < 8} {incr band} {
-        set points {}
-        foreach vctl [list $low $middle $high] {
-            lappend points [list $band $vctl [vco::stop_time $band $vctl]]
-        }
-        set tuning($band) $points
-        dict set groups band$band $points
+    # Rows read only the ends of each band. QUAVEL_TUNING_MIDDLE=1 adds the
+    # middle of the window for the tuning plot.
+    set window [list $low $high]
+    if {[info exists env(QUAVEL_TUNING_MIDDLE)] && $env(QUAVEL_TUNING_MIDDLE) eq "1"} {
+        set window [list $low $middle $high]
     }
-    dict set groups limit [list [list 7 $slow [vco::stop_time 7 $slow]]]
+    set points {}
+    for {set band 0} {$band < 8} {incr band} {
+        set tuning($band) {}
+        foreach vctl $window {
+            lappend tuning($band) [list $band $vctl]
+            lappend points [list $band $vctl]
+        }
+    }
+    lappend points [list 7 $slow]
+
+    # The reach deck is sized for the faster of 8 GHz and the guess at
+    # vctl = 0.10 V, which lay 17 to 21% below the ring at tt and ff. Its
+    # step is a 60th of the guessed period in whole picoseconds, so 2 ps at
+    # ss, where the ring read 0.11% below 1 ps, and 1 ps at tt and ff, where
+    # 2 ps read 0.7% low at ff (note 1.53).
+    set reach_start 5e-9
+    set reach_guess [expr {[vco::guess 0 0.10] * 1e9}]
+    set reach_step  [expr {1e-12 * min(2.0, max(1.0, floor(1e12 / (60.0 * $reach_guess))))}]
+    set reach_stop  [expr {$reach_start + 4.5 * 2 * $vco::ratio_m / max(8e9, $reach_guess)}]
+    set reach_stop  [expr {$reach_step * ceil($reach_stop / $reach_step)}]
 
     set replica_deck [vco::write_replica replica 0.10 $slow]
-    set reach_deck [vco::write_reach reach0 $reach_stop]
+    set reach_deck [vco::write_reach reach0 $reach_stop $reach_step]
     vco::launch $reach_deck
-    set results [vco::run_points $groups]
+    set results [vco::run_points $points]
     vco::run_decks [list $replica_deck]
     set slowest [lindex [dict get $results [list 7 $slow]] 0]
 
@@ -384,7 +410,7 @@ bench::main {
     vco::finish $reach_deck
     set reach [vco::measure_reach reach0.txt $reach_start]
     if {[llength $reach] < 2 || [lindex $reach 1] eq {}} {
-        vco::run_decks [list [vco::write_reach reach1 [expr {2 * $reach_stop}]]]
+        vco::run_decks [list [vco::write_reach reach1 [expr {2 * $reach_stop}] $reach_step]]
         set reach [vco::measure_reach reach1.txt $reach_start]
     }
     if {$reach eq {}} { error "vco: the ring did not start at vctl = 0.10 V" }
