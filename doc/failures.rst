@@ -1130,3 +1130,98 @@ that run's parameters and the N = 18 pump current scaled by 11/12, the model
 gives 7.63 MHz, 64.7 degrees and 2.68 ps at ff (model.report on a copy of
 the run's parameter file). The model bench at code 11 then gave 7.632 MHz,
 64.7 degrees and 2.679 ps at ff (local CI run of 24 December).
+
+1.53 vco bench over its share of the CI time
+--------------------------------------------
+
+The vco bench took 30.4, 23.1 and 27.9 CPU-minutes at tt, ss and ff in the
+local CI run of 24 December, against about 10 that the whole check can give
+it. Every time point costs about the same (11 ms alone, about twice that on
+a loaded machine), and the run held 75200, 65100 and 70600 of them. The
+tuning runs were sized from a frequency fitted at tt, so at ff they ran 17
+to 29 ring edges where the measure needs 8. Every tuning run took 2 ps even
+at the slow end, where a period holds 380 steps. A third of them, the middle
+of each band, is read by no row. The reach deck ran 15.1 ns at 1 ps at every
+corner, sized for 8 GHz. Band 6 at the window's top at tt stopped on
+"Timestep too small" at its last time point and its whole deck ran again at
+1 ps (note 1.40), which cost 15100 more time points.
+
+The bench now runs each point in its own deck. The frequency guess is
+scaled at each corner to the lowest ratio of measured to fitted frequency
+in that run (1.0, 0.71 and 1.6 at tt, ss and ff). Each run lasts ten guessed
+periods, where every point of that run had its eight edges and a settled
+swing within 8.9 actual periods. The stop is a whole number of steps. The
+step is a 150th of the guessed period in whole picoseconds from 2 to 4, so
+the fast end keeps 2 ps. A point that stops on "Timestep too small" runs
+again alone at half its step. The reach deck is sized for the faster of
+8 GHz and the guess at vctl = 0.10 V, with a 60th of the guessed period as
+its step (2 ps at ss, 1 ps at tt and ff). The middle of each band runs only
+with QUAVEL_TUNING_MIDDLE=1, for the tuning plot.
+
+The steps were chosen on copies of that run's decks. The table below gives
+the frequencies they read.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Reference
+     - Trial
+   * - band 7, 0.55 V, tt
+     - 1.75174 GHz at 2 ps (39.7 s)
+     - 1.75149 GHz at 4 ps (19.1 s); 6 ps stopped at 1.85 ns on "Timestep
+       too small" at the replica node
+   * - band 7, 0.515 V, ss
+     - 1.31202 GHz at 2 ps
+     - 1.31193 GHz at 4 ps
+   * - band 7, 0.615 V, ss (ring_min)
+     - 1.14851 GHz at 2 ps
+     - 1.14845 GHz at 4 ps
+   * - reach deck, ss
+     - 7.9725 GHz at 1 ps, 18 ring cycles in each of 3 divider periods
+     - 7.9635 GHz at 2 ps, the same counts
+   * - reach deck, ff
+     - 18.8005 GHz at 1 ps, 18 ring cycles in each of 9 divider periods
+     - 18.6636 GHz at 2 ps, the same counts, so ff keeps 1 ps
+
+The bench then gave the figures below (`signoff sim`, vco bench, schematic,
+one deck at a time beside other runs, 24 December), against the local CI
+run of the same day.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - f_low_ghz
+     - f_high_ghz
+     - overlap_pct
+     - ring_max_ghz
+     - ring_min_ghz
+     - CPU-minutes
+   * - tt
+     - 1.752 (1.752)
+     - 7.638 (7.643)
+     - 65.69 (65.74)
+     - 12.04 (12.04)
+     - 1.702 (1.702)
+     - 8.8 (30.4)
+   * - ss
+     - 1.312 (1.312)
+     - 5.421 (5.42)
+     - 60.68 (60.64)
+     - 7.963 (7.973)
+     - 1.148 (1.149)
+     - 9.3 (23.1)
+   * - ff
+     - 2.809 (2.809)
+     - 11.95 (11.97)
+     - 67.14 (67.28)
+     - 18.80 (18.80)
+     - 2.831 (2.831)
+     - 10.0 (27.9)
+
+replica_error_mv (115.5, 123.5 and 114.6 mV) and divider_reach_ok (1) did
+not change. At ff the run held 29300 time points against 70600. The fast
+end reads up to 0.17% lower because its run now ends after 0.94 ns instead
+of 1.90 ns, and at ff its period still shortens from 83.85 to 83.52 ps over
+the first 20 cycles.
