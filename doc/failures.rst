@@ -1225,3 +1225,21 @@ not change. At ff the run held 29300 time points against 70600. The fast
 end reads up to 0.17% lower because its run now ends after 0.94 ns instead
 of 1.90 ns, and at ff its period still shortens from 83.85 to 83.52 ps over
 the first 20 cycles.
+
+1.54 Phases bench frequency runs at 1 ps
+----------------------------------------
+
+The phases bench took 18.4 CPU-minutes at ss in the local CI run of 24
+December. Besides its six spacing runs it ran 23 short ring runs for the
+band search and the lock of the nominal ring and the five seeds, all at the
+1 ps step of the spacing runs, which only the spacing needs. The frequency
+runs now take 2 ps, which reads about 0.05% low at 4.5 GHz (note 1.40), a
+quarter of the 0.2% lock tolerance. The spacing runs keep 1 ps, 4 ns and the
+reading from 2 ns, and every seed is still relocked before its run.
+
+The bench then took 9.9 CPU-minutes at ss (`signoff sim`, phases bench,
+schematic, one deck at a time beside other runs, 24 December). The spacing
+error was 4.446 ps against 4.457 ps, with seed 4 still the worst. The seeds
+read 1.251, 2.122, 1.932, 4.446 and 2.242 ps at the buffer outputs (1.250,
+2.113, 1.933, 4.457 and 2.244 ps before), and their vctl moved by at most
+0.8 mV. The nominal ring locked at 0.39601 V against 0.39602 V.

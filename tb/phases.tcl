@@ -16,6 +16,7 @@ set ratio       18
 set jobs        2
 set band_length 1.8e-9
 set step        1e-12
+set ring_step   2e-12
 set settle      2.0e-9
 set stop        4.0e-9
 set tolerance   0.002
@@ -26,8 +27,11 @@ set least       6
 # ---------------------------------------------------------------------------
 # Short ring runs for frequency
 # ---------------------------------------------------------------------------
-proc ring_deck {name band vctl length vectors seed} {
-    global ratio step
+# The frequency runs take 2 ps, which reads about 0.05% low at 4.5 GHz
+# (note 1.40), a quarter of the lock tolerance. The spacing runs keep 1 ps.
+proc ring_deck {name band vctl length vectors seed {step {}}} {
+    global ratio ring_step
+    if {$step eq {}} { set step $ring_step }
     if {$seed eq {}} {
         return [loopparts::osc_deck $name $band $ratio $vctl $length $step $vectors]
     }
@@ -205,9 +209,9 @@ bench::main {
     # -----------------------------------------------------------------------
     # Spacing runs: the nominal ring and every seed
     # -----------------------------------------------------------------------
-    set decks [list [ring_deck nominal $band $vlock $stop [spacing_vectors] {}]]
+    set decks [list [ring_deck nominal $band $vlock $stop [spacing_vectors] {} $step]]
     foreach seed $mismatch::seeds {
-        lappend decks [ring_deck seed$seed $band [dict get $seed_vctl $seed] $stop [spacing_vectors] $seed]
+        lappend decks [ring_deck seed$seed $band [dict get $seed_vctl $seed] $stop [spacing_vectors] $seed $step]
     }
     bench::ngspice_pool $decks $jobs
 
