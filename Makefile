@@ -21,8 +21,9 @@ lock: netlist
 	$(SIM) loop --corner $(CORNER)
 	$(PYTHON) scripts/plots.py lock $(RUNS).loop/spec/loop/$(CORNER)/lock.csv doc/lock_transient.png "loop bench, $(CORNER), schematic"
 
+# The middle point of each band is read by no row, only by the plot
 vco: netlist
-	$(SIM) vco --corner $(CORNER)
+	QUAVEL_TUNING_MIDDLE=1 $(SIM) vco --corner $(CORNER)
 	$(PYTHON) scripts/plots.py tuning $(RUNS).vco/spec/vco/$(CORNER)/tuning.csv doc/tuning_curves.png "vco bench, $(CORNER), schematic"
 
 # Block design benches (no row reads them)
