@@ -22,6 +22,11 @@ set osc_stop      2.8e-9
 set pick_stop     1.6e-9
 set pick_cycles   2
 set osc_cycles    4
+# The final runs stop at 2 ns: against 2.8 ns over four cycles, the worst duty
+# of every seed moved by 0.009% or less and the spacing by 0.07 ps or less
+# (failures note 1.50)
+set final_stop    2.0e-9
+set final_cycles  2
 set buffer_periods 4.5
 set buffer_cycles 2
 set ring_harmonics 12
@@ -274,28 +279,42 @@ proc replay_period {columns t0 period} {
     return $points
 }
 
+# At the start codes the buffer deck must give the ring run's duties, as the
+# replay and the buffers' offsets are the same. The check runs from make
+# duty-replay (failures note 1.50), not in the signed-off bench.
+proc replay_check {ratio ring_run ring_replay bseed vseed} {
+    set decks {}
+    foreach seed $mismatch::seeds {
+        lappend decks [buffer_deck replay_n${ratio}_s${seed} [dict get $vseed $seed] [dict get $bseed $seed] \
+            [lrepeat 8 $duty::start_code] [dict get $ring_replay $seed] [dict get $ring_run $seed period] $seed]
+    }
+    bench::ngspice_pool $decks $::jobs
+    set worst 0.0
+    foreach seed $mismatch::seeds deck $decks {
+        set ring_duties [dict get $ring_run $seed duties]
+        set buffer_duties [dict get [read_osc [file rootname $deck] $::buffer_cycles] duties]
+        set gap [tcl::mathfunc::max {*}[lmap a $ring_duties b $buffer_duties {expr {abs($a - $b)}}]]
+        set worst [expr {max($worst, $gap)}]
+        puts [format "replay N = %d seed %d: buffer deck against ring run at code %d, largest duty gap %.3f%%" \
+            $ratio $seed $duty::start_code $gap]
+    }
+    return $worst
+}
+
 # ---------------------------------------------------------------------------
 # Fit: band and lock point of each ratio, as the logic's search keeps them
 # ---------------------------------------------------------------------------
-proc ring_frequency {name} {
-    set columns [bench::read_wrdata $name.dat 8]
-    set half [expr {[bench::corner vdd] / 2.0}]
-    set edges {}
-    foreach edge [measure::crossings [lindex $columns 0] [lindex $columns 1] $half rise] {
-        if {$edge > 1.0e-9} { lappend edges $edge }
-    }
-    if {[llength $edges] < 4} { return 0.0 }
-    return [measure::frequency $edges]
-}
-
+# Nominal ring frequencies at {band vctl ...} points, as short as the band
+# picks
 proc frequencies {points} {
     set decks {}
     foreach point $points {
         lassign $point band vctl
-        lappend decks [osc_deck [format fit_b%d_%03d $band [expr {round($vctl * 1000)}]] $band $vctl [lrepeat 8 16]]
+        lappend decks [osc_deck [format fit_b%d_%03d $band [expr {round($vctl * 1000)}]] $band $vctl \
+            [lrepeat 8 $duty::start_code] {} 0 $::pick_stop]
     }
     bench::ngspice_pool $decks $::jobs
-    return [lmap deck $decks {ring_frequency [file rootname $deck]}]
+    return [lmap deck $decks { expr {1.0 / [dict get [read_osc [file rootname $deck] $::pick_cycles] period]} }]
 }
 
 # Ring frequencies of one seed at {band vctl ...} points, for the shared
@@ -411,6 +430,11 @@ bench::main {
     set window_high [expr {$vdd - $window_guard}]
     set middle [expr {($window_low + $window_high) / 2.0}]
     set started [clock seconds]
+    set replay_check 0
+    if {[info exists ::env(QUAVEL_DUTY_REPLAY)] && $::env(QUAVEL_DUTY_REPLAY) ne ""} {
+        if {$::env(QUAVEL_DUTY_REPLAY) ni {0 1}} { error "duty: QUAVEL_DUTY_REPLAY must be 0 or 1, not '$::env(QUAVEL_DUTY_REPLAY)'" }
+        set replay_check $::env(QUAVEL_DUTY_REPLAY)
+    }
 
     # N = 18, the speed extreme. The search keeps the slower band of its last
     # pair, so every lock point lies below mid-window, and at tt the N = 18
@@ -523,8 +547,14 @@ bench::main {
             dict set ring_replay $seed [read_ring n${ratio}_s${seed}_ring [dict get $run t0] [dict get $run period]]
         }
 
+        # The ring runs are the start codes' waveforms, so every step's
+        # decisions at code 16 read the ring run itself
         set osc [dict create]
-        set replay_error 0.0
+        foreach seed $mismatch::seeds {
+            dict set osc [list $seed [lrepeat 8 $duty::start_code]] [dict get $ring_run $seed]
+        }
+        if {$replay_check} { set replay_error [replay_check $ratio $ring_run $ring_replay $bseed $vseed] }
+
         for {set step 0} {$step < $duty::bits} {incr step} {
             set decks {}
             set names {}
@@ -542,32 +572,26 @@ bench::main {
                 dict set osc $key [read_osc [file rootname $deck] $buffer_cycles]
             }
 
-            # At the start codes the buffer deck must give the ring run's
-            # duties: the replay and the buffers' offsets are the same
-            if {$step == 0} {
-                foreach seed $mismatch::seeds {
-                    set ring_duties [dict get $ring_run $seed duties]
-                    set buffer_duties [dict get $osc [list $seed [lrepeat 8 $duty::start_code]] duties]
-                    set gap [tcl::mathfunc::max {*}[lmap a $ring_duties b $buffer_duties {expr {abs($a - $b)}}]]
-                    set replay_error [expr {max($replay_error, $gap)}]
-                    puts [format "replay N = %d seed %d: buffer deck against ring run at code %d, largest duty gap %.3f%%" \
-                        $ratio $seed $duty::start_code $gap]
-                }
-            }
-
             # Detector decisions for every phase in each pass's chop state,
-            # and its trip points once
+            # and its trip points once. Passes at the same codes share a deck,
+            # as they share the replayed phases.
             set decks {}
+            set deck_of [dict create]
             foreach seed $mismatch::seeds {
-                foreach pass {0 1} {
-                    set run [dict get $osc [list $seed [dict get $codes $seed $pass]]]
+                set groups [dict create]
+                foreach pass {0 1} { dict lappend groups [dict get $codes $seed $pass] $pass }
+                dict for {key passes} $groups {
+                    set run [dict get $osc [list $seed $key]]
                     set cases_now {}
-                    for {set phase 0} {$phase < 8} {incr phase} {
-                        set mean [duty::pwl_mean [lindex [dict get $run replay] $phase]]
-                        lappend cases_now [list pass${pass}_$phase $phase $pass $mean]
+                    foreach pass $passes {
+                        for {set phase 0} {$phase < 8} {incr phase} {
+                            set mean [duty::pwl_mean [lindex [dict get $run replay] $phase]]
+                            lappend cases_now [list pass${pass}_$phase $phase $pass $mean]
+                        }
+                        dict set deck_of $seed $pass [llength $decks]
                     }
-                    if {$step == 0 && $pass == 0} { lappend cases_now {*}[trip_cases] }
-                    lappend decks [decide_deck dec_n${ratio}_s${seed}_$step$pass [dict get $run replay] $seed $cases_now]
+                    if {$step == 0 && 0 in $passes} { lappend cases_now {*}[trip_cases] }
+                    lappend decks [decide_deck dec_n${ratio}_s${seed}_$step[join $passes {}] [dict get $run replay] $seed $cases_now]
                 }
             }
             set logs [bench::ngspice_pool $decks $jobs]
@@ -575,7 +599,8 @@ bench::main {
             # Decisions read from dout, checked against the measured duty
             set bit [expr {$duty::bits - 1 - $step}]
             foreach seed $mismatch::seeds {
-                set logs [lassign $logs log0 log1]
+                set log0 [lindex $logs [dict get $deck_of $seed 0]]
+                set log1 [lindex $logs [dict get $deck_of $seed 1]]
                 if {$step == 0} {
                     set trips [read_trips $log0]
                     dict set band_of $seed $trips
@@ -620,11 +645,11 @@ bench::main {
         foreach seed $mismatch::seeds {
             set final [lmap direct [dict get $codes $seed 0] chopped [dict get $codes $seed 1] {duty::mean_code $direct $chopped}]
             dict set codes $seed final $final
-            lappend decks [osc_deck n${ratio}_s${seed}_final [dict get $bseed $seed] [dict get $vseed $seed] $final $seed]
+            lappend decks [osc_deck n${ratio}_s${seed}_final [dict get $bseed $seed] [dict get $vseed $seed] $final $seed 0 $final_stop]
         }
         bench::ngspice_pool $decks $jobs
         foreach seed $mismatch::seeds {
-            dict set final_run $seed [read_osc n${ratio}_s${seed}_final]
+            dict set final_run $seed [read_osc n${ratio}_s${seed}_final $final_cycles]
         }
 
         # Final codes: duty and spacing of each seed
@@ -650,6 +675,6 @@ bench::main {
     bench::figure decisions_in_dead_band $inside
     bench::figure spacing_error_ps       [expr {1e12 * $spacing_worst}]
     bench::figure detector_offset_pct    $offset
-    bench::figure replay_error_pct       $replay_error
+    if {$replay_check} { bench::figure replay_error_pct $replay_error }
     puts [format "wall time %.1f minutes" [expr {([clock seconds] - $started) / 60.0}]]
 }
