@@ -8,7 +8,7 @@ PYTHON  ?= python3
 SIM     := signoff sim $(CONFIG)
 RUNS    := build/signoff/quavel.sim
 
-.PHONY: all netlist lock vco blocks model plant unit logic wires crossings test clean
+.PHONY: all netlist lock vco blocks model plant unit duty-replay logic wires crossings test clean
 
 all: netlist
 
@@ -48,6 +48,10 @@ plant: netlist
 unit:
 	@for file in tests/*.test; do tclsh $$file || exit 1; done
 	$(PYTHON) -m pytest -q tests
+
+# Duty bench with its replay check: buffer decks against the ring runs
+duty-replay: netlist
+	QUAVEL_DUTY_REPLAY=1 $(SIM) duty --corner $(CORNER)
 
 # RTL bench of pll_ctrl: closed-loop scenarios and the reset test
 logic:
