@@ -1130,3 +1130,74 @@ that run's parameters and the N = 18 pump current scaled by 11/12, the model
 gives 7.63 MHz, 64.7 degrees and 2.68 ps at ff (model.report on a copy of
 the run's parameter file). The model bench at code 11 then gave 7.632 MHz,
 64.7 degrees and 2.679 ps at ff (local CI run of 24 December).
+
+1.50 Duty bench over its CPU budget
+-----------------------------------
+
+The duty bench took 40.3, 25.8 and 43.6 CPU-minutes at tt, ss and ff in the
+local CI run of 24 December, with 129, 114 and 136 decks. Run alone, one
+1.6 ns ring deck of the band pick takes 21.6 s of CPU, of which 9 s is the
+operating point (about 1300 Newton iterations of dynamic gmin stepping), a
+2.8 ns ring deck 32 s, a buffer deck 6.1 s and a detector deck 0.6 s for each
+case (private copies of that run's tt decks, one at a time). The band picks,
+lock runs and refinement runs together take about 40% of the bench.
+
+Three kinds of run repeated others or ran longer than any row needs, and now
+do not:
+
+- At the start codes the buffer decks replayed the ring runs, whose own
+  phases are the same waveforms. Step 0 now reads the ring runs, and the
+  buffer decks at code 16 only serve the replay check. That check gave a
+  largest duty gap of 0.028% at tt (0.003 to 0.028% over the five seeds),
+  0.025% at ss (0.016 to 0.025%) and 0.029% at ff (0.011 to 0.029%) in the
+  local CI run of 24 December. It now runs with `make duty-replay`, which
+  prints replay_error_pct.
+- Where both passes of a seed sit at the same codes (every seed at step 0),
+  their detector cases now share one deck, as they share the replayed
+  phases. Each case is still read from dout in its own chop state. The
+  passes do not repeat each other at the same code: at step 0 at tt, seeds
+  1, 3 and 4 read different decisions in the two chop states.
+- The final runs stop at 2.0 ns and measure two cycles, against 2.8 ns and
+  four. On the fifteen final runs of the local CI run of 24 December cut
+  at 2.0 ns, the worst duty of each seed moved by 0.009% or less, each phase
+  by 0.019% or less, and the spacing by 0.067 ps or less. The nominal band
+  search runs as long as the seeds' band picks (1.6 ns, two cycles), and a
+  ring that gives too few edges there now fails the bench instead of
+  reading as slow.
+
+With these changes the duty bench gave the figures below, with those of the
+local CI run of 24 December in parentheses (duty bench, schematic, 0.15 fF
+wire loads, two ngspice runs at a time):
+
+========  ==============  ===============  ================  ==============
+Corner    duty_pct (%)    decision_errors  spacing (ps)      CPU (minutes)
+========  ==============  ===============  ================  ==============
+tt        50.97 (50.98)   20 (20)          1.018 (1.018)     31.6 (40.3)
+ss        51.06 (51.05)   39 (39)          0.721 (0.714)     18.6 (25.8)
+ff        50.95 (50.96)   19 (19)          1.136 (1.127)     24.5 (43.6)
+========  ==============  ===============  ================  ==============
+
+Every final code matched the CI run at every corner, and the deck count fell
+to 112, 94 and 123. The runs took 21.6, 12.9 and 16.6 wall minutes on a
+machine at a load of 5 to 7, so their CPU times do not compare one for one
+with the CI run's, which ran 12 to 18 ngspice runs on 8 cores.
+
+Tried and dropped, because the figures moved or the run failed: a step
+ceiling above 2 ps (note 1.51), band picks and lock runs of 1.2 or 1.4 ns
+(the frequency moved by up to 0.15% at tt and 0.48% at ff, against the lock
+tolerance of 0.5%), buffer decks of 3.5 periods (too few edges on the late
+phases), and a .nodeset taken from another run of the same seed, band and
+vctl, which still fell back to gmin stepping (1258 iterations). Only a
+deck's own operating point as .nodeset converged at once (5 iterations),
+and noopiter or another gminfactor saved at most 1 s of the 9 s.
+
+1.51 Step ceiling of the duty bench's ring decks
+------------------------------------------------
+
+Every ring deck of the duty bench runs at its 2 ps ceiling (1423 points in
+2.8 ns). With a 6 ps ceiling the final deck of seed 4 at tt stopped with
+"timestep too small" at 1.04 ns on xosc.on0. With 4 ps it ran in 21.6 s of
+CPU against 32 s, but its frequency fell by 0.14%, its worst duty rose from
+50.752 to 50.808% and its spacing from 1.018 to 1.229 ps, and the spacing
+moved by up to 0.4 ps between windows of the same run (private copies of
+the local CI run's tt deck). The ceiling stays at 2 ps.
