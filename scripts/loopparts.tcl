@@ -641,6 +641,32 @@ proc loopparts::tuning_run {band end fast} {
     return [list $band $vctl [run_length $guess] $guess]
 }
 
+# Band search of one target from band 0 up, width bands at a time: the fast
+# end, then the middle of each band, until one runs below the target at
+# mid-window. Bands past that one are never run. Gives {band fast runs
+# middles}, the lists running from band 0, and runs through run as
+# ring_locks does.
+proc loopparts::band_search {target width {run loopparts::ring_frequencies}} {
+    if {![string is integer -strict $width] || $width < 1} { error "loopparts: search width must be a positive integer, not '$width'" }
+    lassign [window] low
+    set fast {}
+    set runs {}
+    set middles {}
+    set band {}
+    for {set first 0} {$band eq {}} {incr first $width} {
+        set bands {}
+        for {set next $first} {$next < min(8, $first + $width)} {incr next} { lappend bands $next }
+        set points [lmap next $bands { list $next $low 1.1e-9 }]
+        set batch [checked_frequencies [{*}$run $points] [llength $points]]
+        set batch_runs [lmap next $bands frequency $batch { tuning_run $next middle $frequency }]
+        lappend fast {*}$batch
+        lappend runs {*}$batch_runs
+        lappend middles {*}[checked_frequencies [{*}$run $batch_runs] [llength $batch_runs]]
+        set band [lock_band $middles $target]
+    }
+    return [list $band $fast $runs $middles]
+}
+
 # ---------------------------------------------------------------------------
 # Loop part: tuning of every band, lock points, gains and pump currents
 # ---------------------------------------------------------------------------

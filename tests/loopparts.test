@@ -210,6 +210,82 @@ test lock-band-nine {nine bands fail} -body {
     loopparts::lock_band [concat $middles 2.9e9] 4.5e9
 } -returnCodes error -match glob -result {*1 to 8*}
 
+# ---------------------------------------------------------------------------
+# band_search
+# ---------------------------------------------------------------------------
+# Ring runs replaced by a table: each band runs 1.8 times its mid-window
+# frequency at the window's fast end (0.30 V) and its middle at 0.425 V
+proc table_runs {points} {
+    lappend ::ring_runs {*}$points
+    return [lmap point $points {
+        lassign $point band vctl
+        expr {[lindex $::table $band] * ($vctl < 0.35 ? 1.8 : 1.0)}
+    }]
+}
+
+test band-search-stops {the search stops with the batch that holds the lock band} -setup {
+    set ::table $middles
+    set ::ring_runs {}
+} -body {
+    lassign [loopparts::band_search 4.5e9 2 table_runs] band fast runs found
+    list $band [llength $fast] [llength $found] [lmap point $::ring_runs { lindex $point 0 }]
+} -result {4 6 6 {0 1 0 1 2 3 2 3 4 5 4 5}}
+
+test band-search-widths {every width and target gives the band of the whole table} -setup {
+    set ::table $middles
+} -body {
+    set result {}
+    foreach target {8.0e9 6.0e9 4.5e9 3.6e9 3.0e9 2.5e9} {
+        foreach width {1 2 3 8} {
+            if {[lindex [loopparts::band_search $target $width table_runs] 0] != [loopparts::lock_band $middles $target]} {
+                lappend result "$target $width"
+            }
+        }
+    }
+    set result
+} -result {}
+
+test band-search-first {a target below band 0 runs two fast ends and two middles} -setup {
+    set ::table $middles
+    set ::ring_runs {}
+} -body {
+    lassign [loopparts::band_search 8.0e9 2 table_runs] band fast runs found
+    list $band [lmap value [concat $fast $found] { format %.4g $value }] [llength $::ring_runs]
+} -result {0 {1.278e+10 1.116e+10 7.1e+09 6.2e+09} 4}
+
+test band-search-every {a target under every band runs all eight, band 7} -setup {
+    set ::table $middles
+    set ::ring_runs {}
+} -body {
+    lassign [loopparts::band_search 2.5e9 3 table_runs] band fast runs found
+    list $band [llength $::ring_runs] [format "%d %.4f %s %.4g" {*}[lindex $runs 7]]
+} -result {7 16 {7 0.4250 1.45e-09 3.1e+09}}
+
+test band-search-unordered {a slower band ahead of a faster one is taken first in either batch} -setup {
+    set ::table {5.0e9 4.0e9 4.6e9 4.2e9 3.9e9 3.5e9 3.1e9 2.8e9}
+} -body {
+    list [lindex [loopparts::band_search 4.5e9 1 table_runs] 0] [lindex [loopparts::band_search 4.5e9 2 table_runs] 0] \
+         [lindex [loopparts::band_search 4.1e9 2 table_runs] 0] [lindex [loopparts::band_search 4.1e9 3 table_runs] 0]
+} -result {1 1 1 1}
+
+test band-search-middle-length {the middle runs take their length and step from the fast end} -setup {
+    set ::table $middles
+} -body {
+    lmap point [lindex [loopparts::band_search 8.0e9 2 table_runs] 2] { format "%d %.4f %s %.4g" {*}$point }
+} -result {{0 0.4250 8e-10 7.1e+09} {1 0.4250 8e-10 6.2e+09}}
+
+test band-search-short {a runner that gives too few frequencies fails} -body {
+    loopparts::band_search 4.5e9 2 [list apply {{points} { list 7.0e9 }}]
+} -returnCodes error -match glob -result {*1 ring frequencies for 2 runs*}
+
+test band-search-garbled {a runner that gives no number fails} -body {
+    loopparts::band_search 4.5e9 2 [list apply {{points} { lmap point $points { list x } }}]
+} -returnCodes error -match glob -result {*'x' is not a ring frequency*}
+
+test band-search-width {a width below one fails} -body {
+    loopparts::band_search 4.5e9 0 table_runs
+} -returnCodes error -match glob -result {*positive integer*}
+
 test msel-codes {N = 12 to 18 count msel from 0 to 3} -body {
     list [loopparts::msel 12] [loopparts::msel 14] [loopparts::msel 16] [loopparts::msel 18]
 } -result {{0 0} {1 0} {0 1} {1 1}}
