@@ -28,6 +28,9 @@ set count_cycles     10
 set transistor_error 30e-12
 set settle_cycles    3
 set fit_parallel     4
+set search_bands     2
+set settle_ceiling   5p
+set settle_retry     3p
 set gain_span        0.02
 
 # ---------------------------------------------------------------------------
@@ -117,7 +120,7 @@ proc settle_points {band middle vlock} {
 # ---------------------------------------------------------------------------
 # Settling run: behavioural ring and dividers, transistor pump and detector
 # ---------------------------------------------------------------------------
-proc settle_deck {points vlock fnom delay_cycles phase0 ref_edges stop} {
+proc settle_deck {points vlock fnom delay_cycles phase0 ref_edges stop ceiling} {
     global ratio
     set table {}
     foreach point [lsort -real -index 0 $points] {
@@ -143,9 +146,10 @@ proc settle_deck {points vlock fnom delay_cycles phase0 ref_edges stop} {
         "Xdivbuf 0 vdd divraw div BUFx4_ASAP7_75t_R" \
         ".ic v(vctl)=$vlock v(xlpf.zero)=$vlock v(phase)=$phase0" \
         [start_state ""] \
-        ".option method=trap rshunt=1e9" \
-        "* the detector's edges abort the run above a 3 ps step" \
-        ".tran 1p $stop 0 3p" \
+        "* with the default chgtol the charge check does not shorten the step across the" \
+        "* reference edge, and a 10 ps ceiling aborted there" \
+        ".option method=trap rshunt=1e9 chgtol=1e-16" \
+        ".tran 1p $stop 0 $ceiling" \
         ".control" \
         "run" \
         "set wr_singlescale" \
@@ -210,11 +214,7 @@ bench::main {
 
     # Band, lock point and gain as the model bench finds them
     set fit_wall [wall_seconds {
-        set fast [loopparts::fast_end]
-        set runs {}
-        foreach frequency $fast band {0 1 2 3 4 5 6 7} { lappend runs [loopparts::tuning_run $band middle $frequency] }
-        set middles [loopparts::ring_frequencies $runs]
-        set band [loopparts::lock_band $middles $target]
+        lassign [loopparts::band_search $target $search_bands] band fast runs middles
         set curve [list [list [lindex [loopparts::window] 0] [lindex $fast $band]] \
             [list [lindex $runs $band 1] [lindex $middles $band]]]
         if {[lindex $middles $band] > $target} {
@@ -264,7 +264,8 @@ bench::main {
     set phase0 [expr {$ratio * ($delay_cycles + 1.0) - $target * ($first_ref + $initial_error)}]
 
     # Settling run in the background
-    set settle [bench::ngspice_start [settle_deck $points $vstart $target $delay_cycles $phase0 $ref_edges $stop]]
+    set settle_args [list $points $vstart $target $delay_cycles $phase0 $ref_edges $stop]
+    set settle [bench::ngspice_start [settle_deck {*}$settle_args $settle_ceiling]]
 
     # Transistor run, started in lock, with the reference a little ahead of
     # div after settle_cycles. The ring still drifts by about 1 MHz at a fixed
@@ -281,7 +282,13 @@ bench::main {
         catch {bench::ngspice_wait $settle}
         error $message [dict get $options -errorinfo]
     }
-    bench::ngspice_finish $settle
+    # A settling run that stops on "timestep too small" goes again at 3 ps
+    if {[catch {bench::ngspice_finish $settle} message options]} {
+        if {![string match "*Timestep too small*" $message]} { error $message [dict get $options -errorinfo] }
+        puts "loop: settling run stopped at the $settle_ceiling ceiling, again at $settle_retry"
+        set settle_ceiling $settle_retry
+        bench::ngspice_pool [list [settle_deck {*}$settle_args $settle_ceiling]] 1
+    }
 
     lassign [bench::read_wrdata settle.dat 3] time ref div vctl
     set ref_times [measure::crossings $time $ref $half rise]
@@ -322,6 +329,7 @@ bench::main {
     bench::figure core_error_first_ps [expr {[lindex $core_errors end-[expr {$count_cycles + 1}]] * 1e12}]
     bench::figure core_error_last_ps [expr {[lindex $core_errors end] * 1e12}]
     bench::figure core_vctl_move_mv [expr {$core_move * 1e3}]
+    bench::figure settle_ceiling_ps [string trimright $settle_ceiling p] %d
     bench::figure fit_wall_s $fit_wall
     bench::figure runs_wall_s $run_wall
 
