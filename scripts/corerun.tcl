@@ -6,9 +6,10 @@ package require Tcl 8.6
 package provide quavel::corerun 1.0
 
 namespace eval corerun {
-    variable fref      250e6
-    variable trim_code 16
-    variable vectors   {v(ref) v(div) v(ph0) v(xcore.vctl) v(xcore.dn) v(xcore.xlpf.zero)}
+    variable fref          250e6
+    variable start_lengths {6.5e-9 9.0e-9}
+    variable trim_code     16
+    variable vectors       {v(ref) v(div) v(ph0) v(xcore.vctl) v(xcore.dn) v(xcore.xlpf.zero)}
 }
 
 # ---------------------------------------------------------------------------
@@ -154,6 +155,7 @@ proc corerun::core_deck {name setup band vlock pulses stop {step 2p}} {
 # by lead seconds for more cycles after that.
 proc corerun::lock_pulses {setup band vlock settle more lead} {
     variable fref
+    variable start_lengths
     set period [expr {1.0 / $fref}]
     set half [expr {[bench::corner vdd] / 2.0}]
     dict unset setup vectors
@@ -168,13 +170,18 @@ proc corerun::lock_pulses {setup band vlock settle more lead} {
         lappend pulses [list $clear [expr {$clear + 0.3e-9}]]
     }
 
-    bench::ngspice_pool [list [core_deck corestart $setup $band $vlock $pulses 9.0e-9]] 1
-    lassign [bench::read_wrdata corestart.dat 6] time ref div
-    set regular {}
-    foreach edge [measure::crossings $time $div $half rise] {
-        if {$pulses eq {} || $edge > [lindex $pulses 0 1] + 0.2e-9} { lappend regular $edge }
+    # The first regular edge came at 3.9 to 5.2 ns over tt, ss and ff, so the
+    # start run stops at 6.5 ns and goes again for 9 ns when it has none
+    foreach length $start_lengths {
+        bench::ngspice_pool [list [core_deck corestart $setup $band $vlock $pulses $length]] 1
+        lassign [bench::read_wrdata corestart.dat 6] time ref div
+        set regular {}
+        foreach edge [measure::crossings $time $div $half rise] {
+            if {$pulses eq {} || $edge > [lindex $pulses 0 1] + 0.2e-9} { lappend regular $edge }
+        }
+        if {[llength $regular] > 0} { break }
     }
-    if {[llength $regular] < 1} { error "corerun: no regular divider edge in the first 9 ns" }
+    if {[llength $regular] < 1} { error "corerun: no regular divider edge in the first [lindex $start_lengths end] s" }
 
     set buffer_delay 0.0
     if {$pulses ne {}} {
