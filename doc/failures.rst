@@ -1130,3 +1130,77 @@ that run's parameters and the N = 18 pump current scaled by 11/12, the model
 gives 7.63 MHz, 64.7 degrees and 2.68 ps at ff (model.report on a copy of
 the run's parameter file). The model bench at code 11 then gave 7.632 MHz,
 64.7 degrees and 2.679 ps at ff (local CI run of 24 December).
+
+1.47 Settling run ceiling above 3 ps
+------------------------------------
+
+The loop bench's settling run aborted on "timestep too small" at node refin,
+the reference buffer's input, at its first reference edge (1.035 ns) with a
+10 ps ceiling, and at 1.135 ns with 20 ps (private 40 ns copies of the ss
+settling deck of the local CI run of 24 December). Cause: with the default
+chgtol of 1e-14 C the charge check does not shorten the step across the
+40 ps reference edge, as in note 1.43. With chgtol = 1e-16 C the 10 ps copy
+ran through. The phase errors at the ten reference edges of those copies,
+against the 3 ps deck, are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ceiling and options
+     - CPU s
+     - Points
+     - Largest difference (ps)
+   * - 3 ps
+     - 127.2
+     - 14937
+     - reference
+   * - 3 ps, chgtol 1e-16
+     - 136.0
+     - 14939
+     - 0.000
+   * - 5 ps
+     - 32.8
+     - 8186
+     - 0.345
+   * - 5 ps, chgtol 1e-16
+     - 32.0
+     - 8203
+     - 0.181
+   * - 7 ps, chgtol 1e-16
+     - 24.5
+     - 5996
+     - 0.555
+   * - 10 ps, chgtol 1e-16
+     - 18.3
+     - 4342
+     - 0.567
+   * - 10 ps, gear, chgtol 1e-16
+     - 21.3
+     - 4746
+     - 1.256
+
+The settling run now takes 5 ps with chgtol = 1e-16 C, and goes again at
+3 ps when it stops on "timestep too small". The reference edges already
+carry breakpoints from their PWL corners. Over the whole 880 ns the slow
+tail moved by up to 0.5 ps. At ss the 3 ps deck of the CI run read a lock
+error of 5.652 ps and a settled error of 4.463 ps (private run, 54
+CPU-minutes), against 6.139 and 4.853 ps at 5 ps (`signoff sim`, loop
+bench, ss, 10.4 CPU-minutes for the settling run). At tt the lock error
+went from 1.385 to 1.240 ps.
+
+At ff the 5 ps run stopped on "timestep too small" and the second try at
+3 ps ran through (`signoff sim`, loop bench, ff). The retry overwrote the
+log, so the time and node of that abort are not known (open).
+
+1.48 Whole-core run at ss with a 2 ps ceiling
+---------------------------------------------
+
+With chgtol = 1e-16 C the whole-core deck at ss ran through at a 2 ps
+ceiling in 13.8 CPU-minutes (32373 points for 64.3 ns), where note 1.28
+had it stop at 24 ns or crawl, so the default chgtol is the likely cause
+there too. Its divider edges drifted from those of the 1 ps run by 0.5 ps
+at the first edge and 8.0 ps at the last, and the phase error at the last
+counted edge read 9.14 ps against 1.14 ps (private copy of the loop bench's
+ss deck, the same deck as the local CI run of 24 December). That is a
+0.03% shift of the ring's frequency, large against the counted cycles'
+phase errors, so the bench keeps 1 ps at ss.

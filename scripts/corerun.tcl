@@ -202,7 +202,9 @@ proc corerun::lock_pulses {setup band vlock settle more lead} {
 # At ss a 2 ps ceiling stopped the run at 24 ns on "timestep too small" at
 # the enable source, or crawled on rejected steps, while 1 ps runs through at
 # one point a picosecond. Elsewhere 2 ps runs through at half the cost, and
-# 1 ps is the second try after an abort.
+# 1 ps is the second try after an abort. With chgtol = 1e-16 the 2 ps run
+# goes through at ss, but its divider drifts 8 ps from the 1 ps run's over
+# the run (note 1.48).
 proc corerun::run_core {name setup band vlock pulses} {
     variable fref
     set period [expr {1.0 / $fref}]

@@ -287,6 +287,7 @@ bench::main {
         if {![string match "*Timestep too small*" $message]} { error $message [dict get $options -errorinfo] }
         puts "loop: settling run stopped at the $settle_ceiling ceiling, again at $settle_retry"
         set settle_ceiling $settle_retry
+        file rename -force settle.log settle_first.log
         bench::ngspice_pool [list [settle_deck {*}$settle_args $settle_ceiling]] 1
     }
 
