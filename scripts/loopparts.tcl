@@ -16,6 +16,9 @@ namespace eval loopparts {
     variable ripple_offsets {-20 0 20}
     variable lock_rounds    2
     variable lock_tolerance 0.005
+    variable step_ceiling   2e-12
+    variable high_slowing   1.3
+    variable ring_options   {}
 }
 
 # ---------------------------------------------------------------------------
@@ -170,12 +173,14 @@ proc loopparts::osc_fixture {band ratio vctl extra} {
 
 # A 20 ps current pulse across one stage starts the ring, because .ic on a
 # ring node fails the operating point. The d2s mirrors leave the operating
-# point singular without rshunt.
+# point singular without rshunt. ring_options is added to the deck's
+# options.
 proc loopparts::osc_body {name band ratio vctl stop step vectors {extra ""}} {
+    variable ring_options
     return [join [list \
         [osc_fixture $band $ratio $vctl $extra] \
         "Istart xosc.on0 xosc.op0 pwl(0 0 5p 0.7m 25p 0.7m 30p 0)" \
-        ".option method=trap rshunt=1e9" \
+        [string trimright ".option method=trap rshunt=1e9 $ring_options"] \
         ".tran $step $stop 0 $step" \
         ".control" \
         "run" \
@@ -210,35 +215,45 @@ proc loopparts::run_length {frequency} {
 
 # Time step for a ring expected near the given frequency (Hz, or {})
 proc loopparts::ring_step {frequency} {
+    variable step_ceiling
     if {$frequency eq {}} { return 1e-12 }
-    set step [expr {min(2e-12, max(1e-12, 1.0 / (60.0 * $frequency)))}]
+    set step [expr {min($step_ceiling, max(1e-12, 1.0 / (60.0 * $frequency)))}]
     return [format %.3g $step]
 }
 
-# Frequencies at a list of {band vctl ?length? ?frequency?} points, the
-# frequency being the expected one. The step is a 60th of the expected
-# period, at most 2 ps, and 1 ps where nothing is expected. At ff every run
-# with a 4 ps step aborted (timestep too small at the bias block's enb, at
-# 4.1 and 11.6 GHz alike), and 3 ps read band 0 at 11.6 GHz 0.5% low
-# against 1 ps. A run too short for three settled edges is run again for
-# twice as long.
+# Frequencies at a list of {band vctl ?length? ?frequency? ?step?} points,
+# the frequency being the expected one. The step is a 60th of the expected
+# period, at most step_ceiling, and 1 ps where nothing is expected, unless
+# the point gives its own. At ff every run with a 4 ps step aborted
+# (timestep too small at the bias block's enb, at 4.1 and 11.6 GHz alike),
+# and 3 ps read band 0 at 11.6 GHz 0.5% low against 1 ps. A run too short
+# for three settled edges is run again for twice as long.
 proc loopparts::ring_frequencies {points {stop 1.8e-9}} {
     set result {}
     set lengths {}
     foreach point $points {
         lappend result {}
         lappend lengths [expr {[llength $point] > 2 ? [lindex $point 2] : $stop}]
+        set step [lindex $point 4]
+        if {$step ne {} && (![bench::is_number $step] || $step <= 0)} {
+            error "loopparts: '$step' is not a time step"
+        }
     }
     set pending [lsearch -all $result {}]
     for {set attempt 0} {$attempt < 3 && $pending ne {}} {incr attempt} {
         set decks {}
         set names {}
         foreach index $pending {
-            lassign [lindex $points $index] band vctl - expected
+            lassign [lindex $points $index] band vctl - expected step
             set length [lindex $lengths $index]
             set name [format "ring_b%d_%04d_%d" $band [expr {round($vctl * 10000)}] [expr {round($length * 1e12)}]]
+            if {$step eq {}} {
+                set step [ring_step $expected]
+            } else {
+                append name [format "_s%d" [expr {round($step * 1e15)}]]
+            }
             lappend names $name
-            lappend decks [osc_deck $name $band 18 $vctl $length [ring_step $expected] {v(xosc.op0) v(xosc.on0)}]
+            lappend decks [osc_deck $name $band 18 $vctl $length $step {v(xosc.op0) v(xosc.on0)}]
         }
         run_pool $decks
         set still {}
@@ -622,12 +637,35 @@ proc loopparts::locked_ripple {cycles} {
 # Tuning runs at the window's ends and middle
 # ---------------------------------------------------------------------------
 # The fast end runs first, because its frequencies set the length of the
-# other runs (the ring slows about 1.8 and 2.8 times across the window)
-proc loopparts::fast_end {} {
+# other runs (the ring slows about 1.8 and 2.8 times across the window).
+# With a step, every band runs at that step first, and a band whose
+# frequency calls for a step more than 10% finer runs again at the finer
+# one, because 1 ps for all eight bands costs twice 2 ps and only band 0
+# at ff is fast enough to need it.
+proc loopparts::fast_end {{step {}} {run loopparts::ring_frequencies}} {
     lassign [window] low
     set points {}
-    for {set band 0} {$band < 8} {incr band} { lappend points [list $band $low 1.1e-9] }
-    return [ring_frequencies $points]
+    if {$step eq {}} {
+        for {set band 0} {$band < 8} {incr band} { lappend points [list $band $low 1.1e-9] }
+        return [{*}$run $points]
+    }
+    for {set band 0} {$band < 8} {incr band} { lappend points [list $band $low 1.1e-9 {} $step] }
+    set frequencies [checked_frequencies [{*}$run $points] 8]
+
+    # Fast bands again at their own step
+    set bands {}
+    set again {}
+    foreach frequency $frequencies band {0 1 2 3 4 5 6 7} {
+        if {[ring_step $frequency] < 0.9 * $step} {
+            lappend bands $band
+            lappend again [list $band $low 1.1e-9 $frequency]
+        }
+    }
+    if {$again eq {}} { return $frequencies }
+    foreach band $bands frequency [checked_frequencies [{*}$run $again] [llength $again]] {
+        lset frequencies $band $frequency
+    }
+    return $frequencies
 }
 
 # Run point {band vctl length expected} at the middle or the high end
@@ -644,19 +682,38 @@ proc loopparts::tuning_run {band end fast} {
 # ---------------------------------------------------------------------------
 # Loop part: tuning of every band, lock points, gains and pump currents
 # ---------------------------------------------------------------------------
-proc loopparts::loop_part {codes {gain_span 0.02}} {
+# Run points {band vctl length expected} at the window's high end from the
+# middle's frequencies of bands 0 up. From the middle the ring slowed a
+# further 1.05 to 1.23 times at tt, ss and ff (model bench, local CI run of
+# 24 December), where runs guessed from the fast end slowed 2.8 times, as
+# tuning_run has it, were 7.6 to 8.5 periods long.
+proc loopparts::high_runs {middles} {
+    variable high_slowing
+    lassign [window] low high
+    set points {}
+    set band 0
+    foreach frequency $middles {
+        if {![bench::is_number $frequency] || $frequency <= 0} { error "loopparts: '$frequency' is not a ring frequency" }
+        set guess [expr {$frequency / $high_slowing}]
+        lappend points [list $band $high [run_length $guess] $guess]
+        incr band
+    }
+    return $points
+}
+
+# fast_step goes to fast_end, and the high end runs after the middle
+proc loopparts::loop_part {codes {gain_span 0.02} {fast_step {}}} {
     variable ratios
     variable fref
     lassign [window] low high middle
     set vctl_points [list $low $middle $high]
-    set fast [fast_end]
+    set fast [fast_end $fast_step]
     set points {}
-    foreach frequency $fast band {0 1 2 3 4 5 6 7} {
-        lappend points [tuning_run $band middle $frequency] [tuning_run $band high $frequency]
-    }
-    set slow [ring_frequencies $points]
+    foreach frequency $fast band {0 1 2 3 4 5 6 7} { lappend points [tuning_run $band middle $frequency] }
+    set middles [ring_frequencies $points]
+    set highs [ring_frequencies [high_runs $middles]]
     set curves {}
-    foreach frequency $fast {middle_frequency high_frequency} $slow {
+    foreach frequency $fast middle_frequency $middles high_frequency $highs {
         lappend curves [list $frequency $middle_frequency $high_frequency]
     }
 

@@ -21,6 +21,17 @@ set isf_ratio      18
 set noise_low      1e3
 set noise_high     1e9
 set pump_offset    1e6
+set fast_step      2e-12
+
+# Ring runs of a known frequency step at up to 3 ps, as the ISF runs do.
+# 4 ps aborted at ff on the bias block's enb, and 3 ps moved no ring
+# frequency by more than 0.06% against 2 ps (note 1.56).
+set loopparts::step_ceiling 3e-12
+
+# KLU for the ring and ISF runs: the same frequencies to five digits as
+# Sparse at tt, ss and ff, in a fifth less time. The ripple run with its
+# .ic lines fails the operating point on KLU, so the other decks keep Sparse.
+set loopparts::ring_options klu
 
 # Stated inputs, not measured
 set lock_window    60e-12
@@ -59,32 +70,31 @@ proc isf_vectors {} {
     return [concat $vectors v(ph0) v(div)]
 }
 
+# Time and ring node columns of the reference run between two instants
+proc saved_state {columns start stop} {
+    set saved [lrepeat 9 {}]
+    set times [lindex $columns 0]
+    for {set row 0} {$row < [llength $times]} {incr row} {
+        set time [lindex $times $row]
+        if {$time < $start || $time > $stop} continue
+        for {set column 0} {$column < 9} {incr column} {
+            lset saved $column end+1 [lindex $columns $column $row]
+        }
+    }
+    if {[llength [lindex $saved 0]] < 2} { error "model: the reference run holds no samples from $start to $stop s" }
+    return $saved
+}
+
 # ---------------------------------------------------------------------------
 # Frozen ring: noise current into op0 and its admittance
 # ---------------------------------------------------------------------------
-# A short run saves the ring nodes over the last cycles before the kicks.
-# Each bias point holds them by sources at their values at one instant. The
-# frozen deck carries the ring and its bias alone, because with the
-# converters and dividers on the held nodes the operating point fails at
+# The reference run's ring nodes over the last cycles before the kicks give
+# the bias points. Each point holds them by sources at their values at one
+# instant. The frozen deck carries the ring and its bias alone, because with
+# the converters and dividers on the held nodes the operating point fails at
 # some instants. Their gates add a negligible noise current into op0, and
 # the capacitance read here is the ring's own, which scales qmax and gamma
 # alike, so the phase noise does not depend on it.
-proc freeze_deck {band vctl start stop} {
-    set vectors {}
-    foreach node [ring_nodes] { lappend vectors v(xosc.$node) }
-    set body [join [list \
-        [loopparts::osc_fixture $band $::isf_ratio $vctl ""] \
-        "Istart xosc.on0 xosc.op0 pwl(0 0 5p 0.7m 25p 0.7m 30p 0)" \
-        ".option method=trap rshunt=1e9" \
-        ".tran 3p $stop $start 3p" \
-        ".control" \
-        "run" \
-        "wrdata freeze.dat [join $vectors { }]" \
-        ".endc"] \n]
-    bench::write_deck freeze.cir "ring state before the kicks" {vco_ring pll_osc} $body
-    return freeze.cir
-}
-
 proc noise_deck {index band vctl values} {
     global noise_low noise_high
     set lines [list \
@@ -233,7 +243,7 @@ bench::main {
     set filter [loopparts::filter_values [bench::corner cells] [bench::corner res_scale] [bench::corner cap_scale]]
 
     # Tuning, lock points, gains and pump currents
-    set part [loopparts::loop_part $codes $gain_span]
+    set part [loopparts::loop_part $codes $gain_span $fast_step]
     set lock [dict get $part lock]
     set curves [dict get $part curves]
     set vctl_points [dict get $part vctl_points]
@@ -248,7 +258,6 @@ bench::main {
     set ripple_vlock [dict get $lock $isf_ratio vlock]
     loopparts::run_pool [list \
         [loopparts::osc_deck isf_ref $isf_band $isf_ratio $isf_vctl $isf_stop 3p [isf_vectors]] \
-        [freeze_deck $isf_band $isf_vctl [expr {$first_kick - 2.5 * $ring_period}] $first_kick] \
         [loopparts::ripple_deck [dict get $codes $isf_ratio] $ripple_vlock] \
         [startup_deck 400e-9]]
     set columns [bench::read_wrdata isf_ref.dat 10]
@@ -278,9 +287,9 @@ bench::main {
     foreach edge $ph0_edges { if {$edge < [lindex $div_edges end]} { set previous $edge } }
     set chain_delay [expr {[lindex $div_edges end] - $previous}]
 
-    # Bias points at even phases of one cycle of the saved state, half a step
+    # Bias points at even phases of one cycle before the kicks, half a step
     # off the crossings
-    set saved [bench::read_wrdata freeze.dat 8]
+    set saved [saved_state $columns [expr {$first_kick - 2.5 * $ring_period}] $first_kick]
     set saved_time [lindex $saved 0]
     set cycle_start [lindex [measure::crossings $saved_time [lindex $saved 1] $level rise] 0]
     if {$cycle_start eq {} || $cycle_start + 1.0 / $f0 > [lindex $saved_time end]} {

@@ -369,6 +369,66 @@ foreach name {known slow stalled short garbled} {
     file delete [file join [temporaryDirectory] $name.dat]
 }
 
+# ---------------------------------------------------------------------------
+# ring_step, fast_end, high_runs and ring options
+# ---------------------------------------------------------------------------
+test ring-step-ceiling {a 60th of the period, 1 ps unexpected, at most the ceiling} -body {
+    set steps [lmap frequency {{} 12e9 4.5e9 2e9} { loopparts::ring_step $frequency }]
+    set loopparts::step_ceiling 3e-12
+    lappend steps {*}[lmap frequency {12e9 4.5e9 2e9} { loopparts::ring_step $frequency }]
+    set loopparts::step_ceiling 2e-12
+    set steps
+} -result {1e-12 1.39e-12 2e-12 2e-12 1.39e-12 3e-12 3e-12}
+
+test ring-frequencies-bad-step {a step that is not a number fails before any run} -body {
+    loopparts::ring_frequencies {{0 0.30 1.1e-9 {} 2ps}}
+} -returnCodes error -match glob -result {*'2ps' is not a time step*}
+
+# Fast ends as at ff; a run with an expected frequency reads 0.3% higher
+set fast_table {12.0e9 10.2e9 8.7e9 7.5e9 6.4e9 5.7e9 5.1e9 4.7e9}
+
+proc fast_runs {points} {
+    lappend ::ring_runs {*}$points
+    return [lmap point $points {
+        set frequency [lindex $::fast_table [lindex $point 0]]
+        expr {[lindex $point 3] eq {} ? $frequency : 1.003 * $frequency}
+    }]
+}
+
+test fast-end-plain {without a step every band runs once at 1.1 ns} -setup {
+    set ::ring_runs {}
+} -body {
+    list [loopparts::fast_end {} fast_runs] [lsort -unique [lmap point $::ring_runs { lrange $point 1 end }]]
+} -result [list $fast_table {{0.30 1.1e-9}}]
+
+test fast-end-step {bands 0 and 1 run again at their own step, band 2 at 1.92 ps does not} -setup {
+    set ::ring_runs {}
+} -body {
+    set frequencies [loopparts::fast_end 2e-12 fast_runs]
+    list [lmap point $::ring_runs { concat [lindex $point 0] [lrange $point 3 4] }] \
+        [lmap frequency $frequencies { format %.5g $frequency }]
+} -result {{{0 {} 2e-12} {1 {} 2e-12} {2 {} 2e-12} {3 {} 2e-12} {4 {} 2e-12} {5 {} 2e-12} {6 {} 2e-12} {7 {} 2e-12} {0 12.0e9} {1 10.2e9}} {1.2036e+10 1.0231e+10 8.7e+09 7.5e+09 6.4e+09 5.7e+09 5.1e+09 4.7e+09}}
+
+test fast-end-missing {a run that returns too few frequencies fails} -body {
+    loopparts::fast_end 2e-12 [list apply {{points} { lrange [lmap point $points { expr 5e9 }] 1 end }}]
+} -returnCodes error -match glob -result {*7 ring frequencies for 8 runs*}
+
+test high-runs {the middle slowed 1.3 times, 4.5 periods, at least 0.8 ns} -body {
+    lmap point [loopparts::high_runs {10.4e9 3.9e9 2.6e9}] { format "%d %.3f %s %.4g" {*}$point }
+} -result {{0 0.550 8e-10 8e+09} {1 0.550 1.5e-09 3e+09} {2 0.550 2.25e-09 2e+09}}
+
+test high-runs-garbled {a middle frequency that is not a number fails} -body {
+    loopparts::high_runs {3.9e9 fast}
+} -returnCodes error -match glob -result {*'fast' is not a ring frequency*}
+
+test ring-options {the deck carries ring_options only when set} -body {
+    set plain [loopparts::osc_body plain 2 18 0.40 1e-9 3e-12 {v(xosc.op0)}]
+    set loopparts::ring_options klu
+    set fast [loopparts::osc_body fast 2 18 0.40 1e-9 3e-12 {v(xosc.op0)}]
+    set loopparts::ring_options {}
+    list [lindex [regexp -inline -line {^\.option.*$} $plain] 0] [lindex [regexp -inline -line {^\.option.*$} $fast] 0]
+} -result {{.option method=trap rshunt=1e9} {.option method=trap rshunt=1e9 klu}}
+
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)
 cleanupTests
