@@ -18,7 +18,6 @@ namespace eval loopparts {
     variable lock_tolerance 0.005
     variable step_ceiling   2e-12
     variable high_slowing   1.3
-    variable ring_options   {}
 }
 
 # ---------------------------------------------------------------------------
@@ -173,14 +172,12 @@ proc loopparts::osc_fixture {band ratio vctl extra} {
 
 # A 20 ps current pulse across one stage starts the ring, because .ic on a
 # ring node fails the operating point. The d2s mirrors leave the operating
-# point singular without rshunt. ring_options is added to the deck's
-# options.
+# point singular without rshunt.
 proc loopparts::osc_body {name band ratio vctl stop step vectors {extra ""}} {
-    variable ring_options
     return [join [list \
         [osc_fixture $band $ratio $vctl $extra] \
         "Istart xosc.on0 xosc.op0 pwl(0 0 5p 0.7m 25p 0.7m 30p 0)" \
-        [string trimright ".option method=trap rshunt=1e9 $ring_options"] \
+        ".option method=trap rshunt=1e9" \
         ".tran $step $stop 0 $step" \
         ".control" \
         "run" \

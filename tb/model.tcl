@@ -28,11 +28,6 @@ set fast_step      2e-12
 # frequency by more than 0.06% against 2 ps (note 1.56).
 set loopparts::step_ceiling 3e-12
 
-# KLU for the ring and ISF runs: the same frequencies to five digits as
-# Sparse at tt, ss and ff, in a fifth less time. The ripple run with its
-# .ic lines fails the operating point on KLU, so the other decks keep Sparse.
-set loopparts::ring_options klu
-
 # Stated inputs, not measured
 set lock_window    60e-12
 set divider_floor  -150.0

@@ -370,7 +370,7 @@ foreach name {known slow stalled short garbled} {
 }
 
 # ---------------------------------------------------------------------------
-# ring_step, fast_end, high_runs and ring options
+# ring_step, fast_end and high_runs
 # ---------------------------------------------------------------------------
 test ring-step-ceiling {a 60th of the period, 1 ps unexpected, at most the ceiling} -body {
     set steps [lmap frequency {{} 12e9 4.5e9 2e9} { loopparts::ring_step $frequency }]
@@ -420,14 +420,6 @@ test high-runs {the middle slowed 1.3 times, 4.5 periods, at least 0.8 ns} -body
 test high-runs-garbled {a middle frequency that is not a number fails} -body {
     loopparts::high_runs {3.9e9 fast}
 } -returnCodes error -match glob -result {*'fast' is not a ring frequency*}
-
-test ring-options {the deck carries ring_options only when set} -body {
-    set plain [loopparts::osc_body plain 2 18 0.40 1e-9 3e-12 {v(xosc.op0)}]
-    set loopparts::ring_options klu
-    set fast [loopparts::osc_body fast 2 18 0.40 1e-9 3e-12 {v(xosc.op0)}]
-    set loopparts::ring_options {}
-    list [lindex [regexp -inline -line {^\.option.*$} $plain] 0] [lindex [regexp -inline -line {^\.option.*$} $fast] 0]
-} -result {{.option method=trap rshunt=1e9} {.option method=trap rshunt=1e9 klu}}
 
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)
