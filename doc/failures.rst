@@ -1130,3 +1130,82 @@ that run's parameters and the N = 18 pump current scaled by 11/12, the model
 gives 7.63 MHz, 64.7 degrees and 2.68 ps at ff (model.report on a copy of
 the run's parameter file). The model bench at code 11 then gave 7.632 MHz,
 64.7 degrees and 2.679 ps at ff (local CI run of 24 December).
+
+1.56 Ring runs abort above a 3 ps step
+--------------------------------------
+
+To cut the model bench's CPU time, its ring runs of a known frequency now
+step at a 60th of the expected period up to 3 ps instead of 2 ps, and the
+fast end of the eight bands runs at 2 ps instead of 1 ps, again at the finer
+step where the frequency found calls for one more than 10% finer (bands 0
+and 1 at ff). Copies of decks of the local CI run of 24 December, run alone,
+read the following frequencies.
+
+=====================================  =============  =============
+Deck                                   Before (GHz)   After (GHz)
+=====================================  =============  =============
+tt, band 2 at 0.3745 V, 2 to 3 ps      4.3404         4.3380
+tt, band 7 at 0.55 V, 2 to 3 ps        1.7522         1.7520
+ss, band 7 at 0.515 V, 2 to 3 ps       1.3120         1.3120
+ff, band 7 at 0.585 V, 2 to 3 ps       2.8101         2.8096
+tt, band 0 at 0.30 V, 1 to 2 ps        7.6384         7.6295
+ff, band 0 at 0.30 V, 1 to 2 ps        11.985         11.949
+ff, band 0 at 0.30 V, 1 to 1.4 ps      11.985         11.974
+=====================================  =============  =============
+
+A 4 ps step on the ff deck of band 7 aborted at 0.556 ns on "timestep too
+small" at the bias block's enb, as the shared ring procedure's comment
+records for 4 ps. Gear at 6 ps aborted on the same node at tt and on the
+replica bias's vrep at ff, and the ripple deck with a 6 or 10 ps ceiling
+aborted on enb at 1.03 ns. The enb node is static in these decks, held by an
+inverter from a DC enable with only its wire capacitance, and why the
+solver loses it at long steps was not found. Fix: the ceiling stays at 3 ps,
+which the ISF runs have used at every corner.
+
+The high end of each band now runs after the middle, for 4.5 periods of the
+middle's frequency slowed 1.3 times, where the ring slowed a further 1.05 to
+1.23 times in that CI run. Runs guessed from the fast end had been 7.6 to
+8.5 periods long. The frozen-ring deck, which repeated the first 1.2 ns of
+the ISF reference run to the last digit, was dropped, and the bias points
+are read from the reference run.
+
+1.57 KLU fails ring operating points
+------------------------------------
+
+With ".option klu" the ring decks of the model bench read the same
+frequencies to five digits as Sparse 1.3 (the solver this ngspice uses by
+default) at tt, ss and ff, in 19 to 23% less CPU time, after gmin stepping
+in the operating point. The ripple deck with its .ic lines got no operating
+point at all ("timestep too small" at the initial time point at the
+reference buffer). In the model bench at ff (signoff sim) the ring deck of
+band 7 at 0.4111 V failed the same way at iref_vco, which stopped the bench.
+Fix: every deck stays on Sparse.
+
+The model bench at tt, ss and ff (signoff sim, two runs at a time, beside
+the other benches' runs) gave these figures against the local CI run of 24
+December.
+
+===============================  =============  =============  =============
+Figure                           tt             ss             ff
+===============================  =============  =============  =============
+Bandwidth before (MHz)           5.087-6.949    4.455-5.101    3.887-7.632
+Bandwidth after (MHz)            5.091-6.945    4.448-5.098    3.899-7.647
+Phase margin before (deg)        70.60          71.95          64.70
+Phase margin after (deg)         70.61          71.95          64.74
+Jitter before (ps)               2.462          2.958          2.679
+Jitter after (ps)                2.460          2.947          2.752
+Lock time before (us)            1.558          1.889          1.345
+Lock time after (us)             1.558          1.893          1.345
+Kvco at N = 18 before (GHz/V)    13.43          8.442          13.94
+Kvco at N = 18 after (GHz/V)     13.42          8.429          13.97
+CPU before (minutes)             20.6           24.7           25.0
+CPU after (minutes)              12.2           12.9           10.8
+===============================  =============  =============  =============
+
+The jitter at ff rose 2.7% although the device noise of the frozen points
+agreed to 0.3%. The lock point at N = 18 came 0.3 mV lower, so the ring of
+the ISF runs ran 0.07% faster and the 20 kicks fell at other phases. The
+ISF interpolated between them then changed near the cycle's start and end,
+where it is steep (0.65 against 0.86 at phase 0.03 and 1.25 against 1.62 at
+phase 0.97), which sets the resolution of the estimate, not a change of the
+ring.
