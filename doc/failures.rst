@@ -1146,6 +1146,169 @@ against the 3 ps deck, are given below.
 .. list-table::
    :header-rows: 1
 
+   * - Ceiling and options
+     - CPU s
+     - Points
+     - Largest difference (ps)
+   * - 3 ps
+     - 127.2
+     - 14937
+     - reference
+   * - 3 ps, chgtol 1e-16
+     - 136.0
+     - 14939
+     - 0.000
+   * - 5 ps
+     - 32.8
+     - 8186
+     - 0.345
+   * - 5 ps, chgtol 1e-16
+     - 32.0
+     - 8203
+     - 0.181
+   * - 7 ps, chgtol 1e-16
+     - 24.5
+     - 5996
+     - 0.555
+   * - 10 ps, chgtol 1e-16
+     - 18.3
+     - 4342
+     - 0.567
+   * - 10 ps, gear, chgtol 1e-16
+     - 21.3
+     - 4746
+     - 1.256
+
+The settling run now takes 5 ps with chgtol = 1e-16 C, and goes again at
+3 ps when it stops on "timestep too small". The reference edges already
+carry breakpoints from their PWL corners. Over the whole 880 ns the slow
+tail moved by up to 0.5 ps. At ss the 3 ps deck of the CI run read a lock
+error of 5.652 ps and a settled error of 4.463 ps (private run, 54
+CPU-minutes), against 6.139 and 4.853 ps at 5 ps (`signoff sim`, loop
+bench, ss, 10.4 CPU-minutes for the settling run). At tt the lock error
+went from 1.385 to 1.240 ps.
+
+At ff the 5 ps run stopped on "timestep too small" and the second try at
+3 ps ran through (`signoff sim`, loop bench, ff). The retry overwrote the
+log, so the time and node of that abort are not known (open).
+
+1.48 Whole-core run at ss with a 2 ps ceiling
+---------------------------------------------
+
+With chgtol = 1e-16 C the whole-core deck at ss ran through at a 2 ps
+ceiling in 13.8 CPU-minutes (32373 points for 64.3 ns), where note 1.28
+had it stop at 24 ns or crawl, so the default chgtol is the likely cause
+there too. Its divider edges drifted from those of the 1 ps run by 0.5 ps
+at the first edge and 8.0 ps at the last, and the phase error at the last
+counted edge read 9.14 ps against 1.14 ps (private copy of the loop bench's
+ss deck, the same deck as the local CI run of 24 December). That is a
+0.03% shift of the ring's frequency, large against the counted cycles'
+phase errors, so the bench keeps 1 ps at ss.
+
+1.50 Duty bench over its CPU budget
+-----------------------------------
+
+The duty bench took 40.3, 25.8 and 43.6 CPU-minutes at tt, ss and ff in the
+local CI run of 24 December, with 129, 114 and 136 decks. Run alone, one
+1.6 ns ring deck of the band pick takes 21.6 s of CPU, of which 9 s is the
+operating point (about 1300 Newton iterations of dynamic gmin stepping), a
+2.8 ns ring deck 32 s, a buffer deck 6.1 s and a detector deck 0.6 s for each
+case (private copies of that run's tt decks, one at a time). The band picks,
+lock runs and refinement runs together take about 40% of the bench.
+
+Three kinds of run repeated others or ran longer than any row needs, and now
+do not:
+
+- At the start codes the buffer decks replayed the ring runs, whose own
+  phases are the same waveforms. Step 0 now reads the ring runs, and the
+  buffer decks at code 16 only serve the replay check. That check gave a
+  largest duty gap of 0.028% at tt (0.003 to 0.028% over the five seeds),
+  0.025% at ss (0.016 to 0.025%) and 0.029% at ff (0.011 to 0.029%) in the
+  local CI run of 24 December. It now runs with `make duty-replay`, which
+  prints replay_error_pct.
+- Where both passes of a seed sit at the same codes (every seed at step 0),
+  their detector cases now share one deck, as they share the replayed
+  phases. Each case is still read from dout in its own chop state. The
+  passes do not repeat each other at the same code: at step 0 at tt, seeds
+  1, 3 and 4 read different decisions in the two chop states.
+- The final runs stop at 2.0 ns and measure two cycles, against 2.8 ns and
+  four. On the fifteen final runs of the local CI run of 24 December cut
+  at 2.0 ns, the worst duty of each seed moved by 0.009% or less, each phase
+  by 0.019% or less, and the spacing by 0.067 ps or less. The nominal band
+  search runs as long as the seeds' band picks (1.6 ns, two cycles), and a
+  ring that gives too few edges there now fails the bench instead of
+  reading as slow.
+
+With these changes the duty bench gave the figures below, with those of the
+local CI run of 24 December in parentheses (duty bench, schematic, 0.15 fF
+wire loads, two ngspice runs at a time):
+
+========  ==============  ===============  ================  ==============
+Corner    duty_pct (%)    decision_errors  spacing (ps)      CPU (minutes)
+========  ==============  ===============  ================  ==============
+tt        50.97 (50.98)   20 (20)          1.018 (1.018)     31.6 (40.3)
+ss        51.06 (51.05)   39 (39)          0.721 (0.714)     18.6 (25.8)
+ff        50.95 (50.96)   19 (19)          1.136 (1.127)     24.5 (43.6)
+========  ==============  ===============  ================  ==============
+
+Every final code matched the CI run at every corner, and the deck count fell
+to 112, 94 and 123. The runs took 21.6, 12.9 and 16.6 wall minutes on a
+machine at a load of 5 to 7, so their CPU times do not compare one for one
+with the CI run's, which ran 12 to 18 ngspice runs on 8 cores.
+
+Tried and dropped, because the figures moved or the run failed: a step
+ceiling above 2 ps (note 1.51), band picks and lock runs of 1.2 or 1.4 ns
+(the frequency moved by up to 0.15% at tt and 0.48% at ff, against the lock
+tolerance of 0.5%), buffer decks of 3.5 periods (too few edges on the late
+phases), and a .nodeset taken from another run of the same seed, band and
+vctl, which still fell back to gmin stepping (1258 iterations). Only a
+deck's own operating point as .nodeset converged at once (5 iterations),
+and noopiter or another gminfactor saved at most 1 s of the 9 s.
+
+1.51 Step ceiling of the duty bench's ring decks
+------------------------------------------------
+
+Every ring deck of the duty bench runs at its 2 ps ceiling (1423 points in
+2.8 ns). With a 6 ps ceiling the final deck of seed 4 at tt stopped with
+"timestep too small" at 1.04 ns on xosc.on0. With 4 ps it ran in 21.6 s of
+CPU against 32 s, but its frequency fell by 0.14%, its worst duty rose from
+50.752 to 50.808% and its spacing from 1.018 to 1.229 ps, and the spacing
+moved by up to 0.4 ps between windows of the same run (private copies of
+the local CI run's tt deck). The ceiling stays at 2 ps.
+
+1.53 vco bench over its share of the CI time
+--------------------------------------------
+
+The vco bench took 30.4, 23.1 and 27.9 CPU-minutes at tt, ss and ff in the
+local CI run of 24 December, against about 10 that the whole check can give
+it. Every time point costs about the same (11 ms alone, about twice that on
+a loaded machine), and the run held 75200, 65100 and 70600 of them. The
+tuning runs were sized from a frequency fitted at tt, so at ff they ran 17
+to 29 ring edges where the measure needs 8. Every tuning run took 2 ps even
+at the slow end, where a period holds 380 steps. A third of them, the middle
+of each band, is read by no row. The reach deck ran 15.1 ns at 1 ps at every
+corner, sized for 8 GHz. Band 6 at the window's top at tt stopped on
+"Timestep too small" at its last time point and its whole deck ran again at
+1 ps (note 1.40), which cost 15100 more time points.
+
+The bench now runs each point in its own deck. The frequency guess is
+scaled at each corner to the lowest ratio of measured to fitted frequency
+in that run (1.0, 0.71 and 1.6 at tt, ss and ff). Each run lasts ten guessed
+periods, where every point of that run had its eight edges and a settled
+swing within 8.9 actual periods. The stop is a whole number of steps. The
+step is a 150th of the guessed period in whole picoseconds from 2 to 4, so
+the fast end keeps 2 ps. A point that stops on "Timestep too small" runs
+again alone at half its step. The reach deck is sized for the faster of
+8 GHz and the guess at vctl = 0.10 V, with a 60th of the guessed period as
+its step (2 ps at ss, 1 ps at tt and ff). The middle of each band runs only
+with QUAVEL_TUNING_MIDDLE=1, for the tuning plot.
+
+The steps were chosen on copies of that run's decks. The table below gives
+the frequencies they read.
+
+.. list-table::
+   :header-rows: 1
+
    * - Point
      - Reference
      - Trial
@@ -1208,121 +1371,6 @@ end reads up to 0.17% lower because its run now ends after 0.94 ns instead
 of 1.90 ns, and at ff its period still shortens from 83.85 to 83.52 ps over
 the first 20 cycles.
 
-1.48 Whole-core run at ss with a 2 ps ceiling
----------------------------------------------
-
-With chgtol = 1e-16 C the whole-core deck at ss ran through at a 2 ps
-ceiling in 13.8 CPU-minutes (32373 points for 64.3 ns), where note 1.28
-had it stop at 24 ns or crawl, so the default chgtol is the likely cause
-there too. Its divider edges drifted from those of the 1 ps run by 0.5 ps
-at the first edge and 8.0 ps at the last, and the phase error at the last
-counted edge read 9.14 ps against 1.14 ps (private copy of the loop bench's
-ss deck, the same deck as the local CI run of 24 December). That is a
-0.03% shift of the ring's frequency, large against the counted cycles'
-phase errors, so the bench keeps 1 ps at ss.
-
-1.50 Duty bench over its CPU budget
------------------------------------
-
-The duty bench took 40.3, 25.8 and 43.6 CPU-minutes at tt, ss and ff in the
-local CI run of 24 December, with 129, 114 and 136 decks. Run alone, one
-1.6 ns ring deck of the band pick takes 21.6 s of CPU, of which 9 s is the
-operating point (about 1300 Newton iterations of dynamic gmin stepping), a
-2.8 ns ring deck 32 s, a buffer deck 6.1 s and a detector deck 0.6 s for each
-case (private copies of that run's tt decks, one at a time). The band picks,
-lock runs and refinement runs together take about 40% of the bench.
-
-Three kinds of run repeated others or ran longer than any row needs, and now
-do not:
-
-- At the start codes the buffer decks replayed the ring runs, whose own
-  phases are the same waveforms. Step 0 now reads the ring runs, and the
-  buffer decks at code 16 only serve the replay check. That check gave a
-  largest duty gap of 0.028% at tt (0.003 to 0.028% over the five seeds),
-  0.025% at ss (0.016 to 0.025%) and 0.029% at ff (0.011 to 0.029%) in the
-  local CI run of 24 December. It now runs with `make duty-replay`, which
-  prints replay_error_pct.
-- Where both passes of a seed sit at the same codes (every seed at step 0),
-  their detector cases now share one deck, as they share the replayed
-  phases. Each case is still read from dout in its own chop state. The
-  passes do not repeat each other at the same code: at step 0 at tt, seeds
-  1, 3 and 4 read different decisions in the two chop states.
-- The final runs stop at 2.0 ns and measure two cycles, against 2.8 ns and
-  four. On the fifteen final runs of the local CI run of 24 December cut
-  at 2.0 ns, the worst duty of each seed moved by 0.009% or less, each phase
-  by 0.019% or less, and the spacing by 0.067 ps or less. The nominal band
-  search runs as long as the seeds' band picks (1.6 ns, two cycles), and a
-  ring that gives too few edges there now fails the bench instead of
-  reading as slow.
-
-With these changes the duty bench gave the figures below, with those of the
-local CI run of 24 December in parentheses (duty bench, schematic, 0.15 fF
-wire loads, two ngspice runs at a time):
-
-
-Corner    duty_pct (%)    decision_errors  spacing (ps)      CPU (minutes)
-
-tt        50.97 (50.98)   20 (20)          1.018 (1.018)     31.6 (40.3)
-ss        51.06 (51.05)   39 (39)          0.721 (0.714)     18.6 (25.8)
-ff        50.95 (50.96)   19 (19)          1.136 (1.127)     24.5 (43.6)
-========  ==============  ===============  ================  ==============
-
-Every final code matched the CI run at every corner, and the deck count fell
-to 112, 94 and 123. The runs took 21.6, 12.9 and 16.6 wall minutes on a
-machine at a load of 5 to 7, so their CPU times do not compare one for one
-with the CI run's, which ran 12 to 18 ngspice runs on 8 cores.
-
-Tried and dropped, because the figures moved or the run failed: a step
-ceiling above 2 ps (note 1.51), band picks and lock runs of 1.2 or 1.4 ns
-(the frequency moved by up to 0.15% at tt and 0.48% at ff, against the lock
-tolerance of 0.5%), buffer decks of 3.5 periods (too few edges on the late
-phases), and a .nodeset taken from another run of the same seed, band and
-vctl, which still fell back to gmin stepping (1258 iterations). Only a
-deck's own operating point as .nodeset converged at once (5 iterations),
-and noopiter or another gminfactor saved at most 1 s of the 9 s.
-
-1.51 Step ceiling of the duty bench's ring decks
-------------------------------------------------
-
-Every ring deck of the duty bench runs at its 2 ps ceiling (1423 points in
-2.8 ns). With a 6 ps ceiling the final deck of seed 4 at tt stopped with
-"timestep too small" at 1.04 ns on xosc.on0. With 4 ps it ran in 21.6 s of
-CPU against 32 s, but its frequency fell by 0.14%, its worst duty rose from
-50.752 to 50.808% and its spacing from 1.018 to 1.229 ps, and the spacing
-moved by up to 0.4 ps between windows of the same run (private copies of
-the local CI run's tt deck). The ceiling stays at 2 ps.
-
-1.53 vco bench over its share of the CI time
---------------------------------------------
-
-The vco bench took 30.4, 23.1 and 27.9 CPU-minutes at tt, ss and ff in the
-local CI run of 24 December, against about 10 that the whole check can give
-it. Every time point costs about the same (11 ms alone, about twice that on
-a loaded machine), and the run held 75200, 65100 and 70600 of them. The
-tuning runs were sized from a frequency fitted at tt, so at ff they ran 17
-to 29 ring edges where the measure needs 8. Every tuning run took 2 ps even
-at the slow end, where a period holds 380 steps. A third of them, the middle
-of each band, is read by no row. The reach deck ran 15.1 ns at 1 ps at every
-corner, sized for 8 GHz. Band 6 at the window's top at tt stopped on
-"Timestep too small" at its last time point and its whole deck ran again at
-1 ps (note 1.40), which cost 15100 more time points.
-
-The bench now runs each point in its own deck. The frequency guess is
-scaled at each corner to the lowest ratio of measured to fitted frequency
-in that run (1.0, 0.71 and 1.6 at tt, ss and ff). Each run lasts ten guessed
-periods, where every point of that run had its eight edges and a settled
-swing within 8.9 actual periods. The stop is a whole number of steps. The
-step is a 150th of the guessed period in whole picoseconds from 2 to 4, so
-the fast end keeps 2 ps. A point that stops on "Timestep too small" runs
-again alone at half its step. The reach deck is sized for the faster of
-8 GHz and the guess at vctl = 0.10 V, with a 60th of the guessed period as
-its step (2 ps at ss, 1 ps at tt and ff). The middle of each band runs only
-with QUAVEL_TUNING_MIDDLE=1, for the tuning plot.
-
-The steps were chosen on copies of that run's decks. The table below gives
-the frequencies they read.
-=======
-
 1.54 Phases bench frequency runs at 1 ps
 ----------------------------------------
 
@@ -1340,53 +1388,6 @@ error was 4.446 ps against 4.457 ps, with seed 4 still the worst. The seeds
 read 1.251, 2.122, 1.932, 4.446 and 2.242 ps at the buffer outputs (1.250,
 2.113, 1.933, 4.457 and 2.244 ps before), and their vctl moved by at most
 0.8 mV. The nominal ring locked at 0.39601 V against 0.39602 V.
-
-   * - Ceiling and options
-     - CPU s
-     - Points
-     - Largest difference (ps)
-   * - 3 ps
-     - 127.2
-     - 14937
-     - reference
-   * - 3 ps, chgtol 1e-16
-     - 136.0
-     - 14939
-     - 0.000
-   * - 5 ps
-     - 32.8
-     - 8186
-     - 0.345
-   * - 5 ps, chgtol 1e-16
-     - 32.0
-     - 8203
-     - 0.181
-   * - 7 ps, chgtol 1e-16
-     - 24.5
-     - 5996
-     - 0.555
-   * - 10 ps, chgtol 1e-16
-     - 18.3
-     - 4342
-     - 0.567
-   * - 10 ps, gear, chgtol 1e-16
-     - 21.3
-     - 4746
-     - 1.256
-
-The settling run now takes 5 ps with chgtol = 1e-16 C, and goes again at
-3 ps when it stops on "timestep too small". The reference edges already
-carry breakpoints from their PWL corners. Over the whole 880 ns the slow
-tail moved by up to 0.5 ps. At ss the 3 ps deck of the CI run read a lock
-error of 5.652 ps and a settled error of 4.463 ps (private run, 54
-CPU-minutes), against 6.139 and 4.853 ps at 5 ps (`signoff sim`, loop
-bench, ss, 10.4 CPU-minutes for the settling run). At tt the lock error
-went from 1.385 to 1.240 ps.
-
-At ff the 5 ps run stopped on "timestep too small" and the second try at
-3 ps ran through (`signoff sim`, loop bench, ff). The retry overwrote the
-log, so the time and node of that abort are not known (open).
-=======
 
 1.56 Ring runs abort above a 3 ps step
 --------------------------------------
