@@ -346,10 +346,15 @@ M4, M7, W6 and W9 belong to later parts of the work and are listed as open.
      - Every bench prints its own CPU time (scripts/timed), the README keeps
        a CPU table from a clean run, and benches run what their own rows
        read: the loop bench no longer reruns the model bench's tuning of
-       every band, the vco bench runs no lock points, and the duty bench's
-       band picks read shorter runs.
-     - README CPU table. The whole check stays above 300 CPU-minutes and is
-       listed as ci_cpu_minutes.
+       every band and searches bands only up to the lock band, the vco bench
+       runs no lock points and only the ends of each band, the duty bench
+       reads its first decisions from the ring runs, and the model bench's
+       ring runs step at up to 3 ps. The settling run steps at 5 ps with a
+       tighter charge tolerance (notes 1.47 to 1.57).
+     - README CPU table, from the local CI run of 24 December on 18818d3:
+       379.2 CPU-minutes and 71.6 minutes of wall time, against 107 minutes
+       for the CI run before the cuts of notes 1.47 to 1.57. The whole check
+       stays above 300 CPU-minutes and is listed as ci_cpu_minutes.
    * - M2
      - The ring's 1/f^3 corner is 892 kHz at tt and bias flicker leads the
        oscillator's share of the jitter, which misses its 1.2 ps budget.
@@ -430,7 +435,9 @@ M4, M7, W6 and W9 belong to later parts of the work and are listed as open.
      - serious
      - Kvco only in the model bench and the loop bench's fit; CI aimed at
        240 CPU-minutes and never past 300, with the critical path measured.
-     - README CPU table; ci_cpu_minutes in the pending list.
+     - README CPU table; ci_cpu_minutes in the pending list. Kvco at N = 18
+       from the model bench and the loop bench's fit agree within 0.2% at
+       tt, ss and ff in the local CI run of 24 December on 18818d3.
    * - W8
      - At N = 18 and pump code 11 the slip_rule scenario failed for a
        reason not found, and the plant read a parameter file that no step

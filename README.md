@@ -44,59 +44,59 @@ specification's.
 
 The table below gives each figure at the three corners (tt 0.70 V 25 °C, ss
 0.665 V 125 °C, ff 0.735 V -40 °C). An empty cell is a figure not measured
-at that corner. The Run column names the run: A is the local CI run of 24
-December on a clean clone of the commit that started the window latch with
-ok set, which had not finished when this table was written; B are
-`signoff sim` runs of 24 December on the same benches (B1 a clean clone at
-pump code 12 for N = 18, before the code moved to 11; B2 the detector and
-pfdcp benches on the new window chain; B3 the logic bench); C is the local
-CI run of 23 December, before the changes of failures notes 1.41 to 1.46,
-kept where the bench has not run since.
+at that corner. Run A is the local CI run of 24 December on a clean clone
+of 18818d3 (section 3.1), which ran every row's bench at every corner it
+binds. The hold figures come from an earlier hold bench run, since no row
+reads that bench.
 
 | Figure | tt | ss | ff | Limit | Bench | Run |
 |--------|----|----|----|-------|-------|-----|
-| Lowest band at the window's slow end (GHz) | 1.752 | 1.312 | 2.809 | at most 3.0 | vco | A, B1 tt |
-| Highest band at the window's fast end (GHz) | 7.643 | 5.420 | 11.97 | at least 4.5 | vco | A, B1 tt |
-| Least overlap of adjacent bands (%) | 65.7 | 60.6 | 67.3 | at least 10 | vco | A, B1 tt |
-| Kvco at the lock points, N = 12, 14, 16, 18 (GHz/V) | 7.49, 8.80, 9.51, 13.43 | 7.11, 8.22, 8.78, 8.44 | 4.96, 9.76, 12.48, 13.94 | | model | A |
+| Lowest band at the window's slow end (GHz) | 1.752 | 1.312 | 2.809 | at most 3.0 | vco | A |
+| Highest band at the window's fast end (GHz) | 7.638 | 5.421 | 11.95 | at least 4.5 | vco | A |
+| Least overlap of adjacent bands (%) | 65.7 | 60.7 | 67.1 | at least 10 | vco | A |
+| Kvco at the lock points, N = 12, 14, 16, 18 (GHz/V) | 7.49, 8.80, 9.51, 13.42 | 7.10, 8.21, 8.77, 8.43 | 4.98, 9.77, 12.49, 13.97 | | model | A |
 | Pump current at codes 10 and 11 (uA) | 49.1, 54.0 | 41.7, 45.7 | 64.1, 70.5 | | model | A |
-| Ring at the pump's lower limit, divided exactly by 18 (GHz) | 12.04, yes | 7.97, yes | 18.80, yes | | vco | A, B1 tt |
-| Ring at the pump's upper limit (GHz) | 1.702 | 1.149 | 2.831 | | vco | A, B1 tt |
-| Replica regulation error, 0.10 V to vdd - 0.05 V (mV) | 115.5 | 123.5 | 114.6 | | vco | A, B1 tt |
-| Loop bandwidth, least and most over N (MHz) | 5.09, 6.95 | 4.46, 5.10 | 3.89, 7.63 | 2.5 to 8 | model | A |
+| Ring at the pump's lower limit, divided exactly by 18 (GHz) | 12.04, yes | 7.96, yes | 18.80, yes | | vco | A |
+| Ring at the pump's upper limit (GHz) | 1.702 | 1.148 | 2.831 | | vco | A |
+| Replica regulation error, 0.10 V to vdd - 0.05 V (mV) | 115.5 | 123.5 | 114.6 | | vco | A |
+| Loop bandwidth, least and most over N (MHz) | 5.09, 6.95 | 4.45, 5.10 | 3.90, 7.65 | 2.5 to 8 | model | A |
 | Phase margin, worst over N (deg) | 70.6 | 72.0 | 64.7 | at least 55 | model | A |
-| Jitter at 4.5 GHz, 10 kHz to 100 MHz, estimate (ps) | 2.46 | 2.96 | 2.68 | at most 4 | model | A |
-| Oscillator, resistor, pump shares, estimate (ps) | 2.18, 1.06, 0.44 | 2.74, 1.04, 0.42 | 2.51, 0.83, 0.40 | | model | A |
-| Free-running L(1 MHz) at 4.5 GHz, estimate (dBc/Hz) | -79.6 | -80.4 | -78.3 | | model | A |
+| Jitter at 4.5 GHz, 10 kHz to 100 MHz, estimate (ps) | 2.46 | 2.95 | 2.75 | at most 4 | model | A |
+| Oscillator, resistor, pump shares, estimate (ps) | 2.17, 1.06, 0.44 | 2.73, 1.04, 0.42 | 2.59, 0.83, 0.40 | | model | A |
+| Free-running L(1 MHz) at 4.5 GHz, estimate (dBc/Hz) | -79.5 | -80.4 | -77.8 | | model | A |
 | Lock time from start-up, worst over N (us) | 1.56 | 1.89 | 1.35 | at most 3 | model | A |
 | Reference spur (dBc) | -76.3 | -75.3 | -76.2 | at most -35 (stretch) | model | A |
-| Phase error held, settling run (ps) | 1.385 | 4.94 | 1.385 | at most 15 | loop | A tt ff, C ss |
-| Output cycles over 10 reference cycles less 10 N | 0 | 0 | 0 | 0 | loop | A tt ff, C ss |
-| Model against the loop's step responses (%) | 5.68 | 4.9 | 5.46 | at most 20 | loop | A tt ff, C ss |
-| Kvco at N = 18 in the loop bench's fit (GHz/V) | 13.43 | | 13.94 | | loop | A tt ff |
-| Phase spacing at 4.5 GHz before trim, worst of five seeds (ps) | | 4.457 | | at most 3 | phases | A, B1 |
-| Spacing at the ring nodes, worst of five seeds (ps) | | 0.502 | | | phases | B1 |
-| Static phase error, worst of five seeds at three window points (ps) | | 15.34 | | at most 15 | pfdcp | A, B2 |
-| Lock window threshold, div late and early (ps) | 50.5, 62.5 | 63.5, 78.5 | 42.5, 52.5 | 30 to 100 (project rows) | detector | B2 |
-| Detector reset pulse at zero offset (ps) | 60.07 | 82.54 | 45.5 | at least 40 (project row) | detector | B2 |
-| Detector gain within 5 ps against 40 ps | 0.975 | 0.934 | 0.894 | | detector | B2 |
-| Core power in lock at 4.5 GHz, pll_ctrl not included (mW) | 17.60 | | | at most 20 | power | A, B1 |
-| Ring, buffers, d2s, dividers, pump, rest at 4.5 GHz (mW) | 8.49, 8.91, 0.048, 0.016, 0.115, 0.025 | | | | power | B1; A gives 8.49 and 8.91 for the first two |
-| Duty after trim, worst phase of five seeds (%) | 50.98 | 51.05 | 50.96 | 48 to 52 | duty | B1 tt, A ss ff |
-| Trim decisions against the crossing duty, five seeds | 20 | 39 | 19 | 0 (project row) | duty | B1 tt, A ss ff |
-| Spacing at the trimmed codes, worst of five seeds (ps) | 1.018 | 0.714 | 1.127 | at most 3 (project row) | duty | B1 tt, A ss ff |
-| Logic bench scenarios, failures | 15, 0 | | | at least 6, 0 | logic | A, B3 |
-| Outputs unknown after reset | 0 | | | 0 | logic | A, B3 |
+| Phase error held, settling run (ps) | 1.240 | 6.139 | 1.031 | at most 15 | loop | A |
+| Output cycles over 10 reference cycles less 10 N | 0 | 0 | 0 | 0 | loop | A |
+| Model against the loop's step responses (%) | 5.66 | 6.56 | 6.56 | at most 20 | loop | A |
+| Kvco at N = 18 in the loop bench's fit (GHz/V) | 13.43 | 8.44 | 13.94 | | loop | A |
+| Phase spacing at 4.5 GHz before trim, worst of five seeds (ps) | | 4.446 | | at most 3 | phases | A |
+| Spacing at the ring nodes, worst of five seeds (ps) | | 0.503 | | | phases | A |
+| Static phase error, worst of five seeds at three window points (ps) | | 15.34 | | at most 15 | pfdcp | A |
+| Lock window threshold, div late and early (ps) | 50.5, 62.5 | 63.5, 78.5 | 42.5, 52.5 | 30 to 100 (project rows) | detector | A |
+| Detector reset pulse at zero offset (ps) | 60.07 | 82.54 | 45.5 | at least 40 (project row) | detector | A |
+| Detector gain within 5 ps against 40 ps | 0.975 | 0.934 | 0.894 | | detector | A |
+| Core power in lock at 4.5 GHz, pll_ctrl not included (mW) | 17.60 | | | at most 20 | power | A |
+| Ring, buffers, d2s, dividers, pump, rest at 4.5 GHz (mW) | 8.49, 8.91, 0.048, 0.016, 0.111, 0.025 | | | | power | A |
+| Duty after trim, worst phase of five seeds (%) | 50.97 | 51.06 | 50.95 | 48 to 52 | duty | A |
+| Trim decisions against the crossing duty, five seeds | 20 | 39 | 19 | 0 (project row) | duty | A |
+| Spacing at the trimmed codes, worst of five seeds (ps) | 1.018 | 0.721 | 1.136 | at most 3 (project row) | duty | A |
+| Logic bench scenarios, failures | 15, 0 | | | at least 6, 0 | logic | A |
+| Outputs unknown after reset | 0 | | | 0 | logic | A |
 | Hold settling from power-up (ns) | | 15.3 | | | hold | earlier hold bench run |
 | Hold leakage into vctl (nA) | | 4.65 | | | hold | earlier hold bench run |
 
-The loop rows at ss come from run C, before the shared lock-point
-procedure, the new window chain and pump code 11, because run A's loop bench
-at ss had not finished when this table was written. At pump code 12
-for N = 18 the ff bandwidth read 8.30 MHz against 8 (B1), and at code 11 it
-reads 7.63 MHz in run A (failures note 1.46). The ring's power at a lock point is now read from the power bench
-only, so the figure of merit is given at tt: -79.6 - 20 log(4.5 GHz / 1 MHz)
-+ 10 log(8.49) = -143.4 dB (estimate).
+Kvco at N = 18 from the model bench and from the loop bench's fit agree
+within 0.2% at every corner (13.42 and 13.43, 8.43 and 8.44, 13.97 and
+13.94 GHz/V), since both take it from the shared lock-point procedure. The
+settling run now steps at 5 ps with a tighter charge tolerance (note 1.47),
+which moved the phase error held at tt from 1.385 to 1.240 ps and at ss
+from 5.65 to 6.14 ps against the 3 ps run of the same deck. At ff it
+stopped at 5 ps and the bench ran it again at 3 ps. At pump code 12
+for N = 18 the ff bandwidth read 8.30 MHz against 8, and at code 11 it
+reads 7.65 MHz in run A (failures note 1.46). The ring's power at a lock point is read from the power bench
+only, so the figure of merit is given at tt: -79.5 - 20 log(4.5 GHz / 1 MHz)
++ 10 log(8.49) = -143.3 dB (estimate).
 
 The loop (R = 1.1 kOhm, C1 = 160 pF, C2 = 2.5 pF, pump codes 10, 10, 10 and
 11 in rtl/pump_codes.svh) was sized from the measured Kvco, and the band
@@ -108,11 +108,11 @@ refined by the shared procedure (notes 1.44 and 1.45). At ff that procedure
 read 13.9 GHz/V at N = 18, and the pump code for N = 18 moved from 12 to 11
 so that the bandwidth stays below 8 MHz (note 1.46). The smaller ring
 capacitors also moved the ss lock point up the window, where the buffers' mismatch costs more time, so the
-phase spacing misses at 4.458 ps (2.58 ps on the ring before the change,
+phase spacing misses at 4.446 ps (2.58 ps on the ring before the change,
 note 1.30). The buffers sized for phase spacing take 8.9 mW of the 17.6 mW
-core power. The oscillator term of the jitter is 2.18 ps at tt and 2.74 ps
+core power. The oscillator term of the jitter is 2.17 ps at tt and 2.73 ps
 at ss against the 1.2 ps that the plan gave it, and the row holds with
-1.04 ps of margin at ss (note 1.22). signoff/pending lists every open row with its
+1.05 ps of margin at ss (note 1.22). signoff/pending lists every open row with its
 figures.
 
 ### 2.1 Crossings
@@ -284,50 +284,60 @@ print `signoff/pending`. `.ci/run` calls this target:
 Every bench runs under `scripts/timed`, which prints its CPU and wall time
 as the figures bench_cpu_s and bench_wall_s (from `/usr/bin/time`, every
 ngspice run the bench waited for included), and `.ci/run` prints the same
-for the whole check. The table below gives each bench at each corner, from
-run A (the local CI run of 24 December on a clean clone of c833aa2, eight
-cores, HOME unset) where its run had ended when the table was written, and
-from `signoff sim` runs of 24 December (B1 to B3 as in section 2, and runs
-made before note 1.45 on the same benches). Run A holds up to nine bench
-runs at once, each with its own decks side by side, and a bench takes 1.25
-to 1.5 times the CPU there that it takes in a `signoff sim` run with fewer
-beside it (duty at tt: 40.5 against 28.7 minutes,
-phases at ss: 18.4 against 12.2). Wall times overlap.
+for the whole check. The table below gives each bench run of run A, the
+local CI run of 24 December on a clean clone of 18818d3 with the shared
+lock beside it, eight cores and HOME unset. CPU is user plus system time.
+Up to nine bench runs share the eight cores there, and wall times overlap.
 
-| Bench | Corner | CPU (min), run A | Wall (min), run A | CPU (min), signoff sim | Wall (min), signoff sim | signoff sim run |
-|---|---|---|---|---|---|---|
-| loop | tt | 70.3 | 67.0 | 38.5 | 21.1 | before note 1.45 |
-| loop | ss | not finished |  |  |  |  |
-| loop | ff | 66.3 | 65.1 | 43.3 | 23.8 | before note 1.45 |
-| duty | tt | 40.5 | 41.3 | 28.7 | 21.2 | B1 |
-| duty | ss | 26.0 | 24.3 |  |  |  |
-| duty | ff | 43.8 | 43.7 |  |  |  |
-| model | tt | 20.7 | 22.4 | 16.6 | 17.8 | before note 1.45 |
-| model | ss | 24.7 | 25.5 | 17.4 | 11.2 | before note 1.45 |
-| model | ff | 25.1 | 32.8 | 14.7 | 8.6 | B1, code 12 |
-| phases | ss | 18.4 | 22.9 | 12.2 | 9.3 | B1 |
-| vco | tt | 30.5 | 28.3 | 20.4 | 10.5 | B1 |
-| vco | ss | 23.2 | 16.3 |  |  |  |
-| vco | ff | 27.9 | 18.4 |  |  |  |
-| pfdcp | ss | 10.0 | 14.0 | 5.8 | 4.3 | B2 |
-| power | tt | 16.1 | 19.9 | 10.6 | 10.6 | B1 |
-| detector | tt | 5.4 | 6.2 | 3.8 | 2.3 | B2 |
-| detector | ss | 5.3 | 5.2 | 3.5 | 2.1 | B2 |
-| detector | ff | 5.6 | 3.8 | 3.6 | 2.1 | B2 |
-| logic | tt | 0.3 | 0.6 | 0.2 | 0.2 | B3 |
+| Bench | Corner | CPU (min) | Wall (min) |
+|-------|--------|----------:|-----------:|
+| loop | tt | 39.6 | 39.3 |
+| loop | ss | 46.4 | 46.6 |
+| loop | ff | 46.2 | 55.6 |
+| duty | tt | 29.8 | 30.1 |
+| duty | ss | 20.0 | 18.4 |
+| duty | ff | 32.5 | 30.8 |
+| model | tt | 12.7 | 14.3 |
+| model | ss | 14.4 | 14.9 |
+| model | ff | 14.4 | 16.8 |
+| phases | ss | 10.6 | 11.3 |
+| vco | tt | 11.0 | 8.1 |
+| vco | ss | 10.1 | 5.9 |
+| vco | ff | 9.1 | 5.8 |
+| pfdcp | ss | 7.3 | 6.7 |
+| power | tt | 11.8 | 12.8 |
+| detector | tt | 4.0 | 3.2 |
+| detector | ss | 3.7 | 3.0 |
+| detector | ff | 3.9 | 2.9 |
+| logic | — | 0.2 | 0.3 |
+| fault cp_leg_quarter, model | tt | 12.2 | 7.6 |
+| fault cp_leg_quarter, model | ss | 13.8 | 8.4 |
+| fault cp_leg_quarter, model | ff | 13.5 | 8.1 |
+| fault pfd_reset_delay, detector | tt | 3.6 | 2.2 |
+| fault pfd_reset_delay, detector | ss | 3.4 | 2.1 |
+| fault pfd_reset_delay, detector | ff | 3.8 | 2.3 |
+| fault band_search_sign, logic | — | 0.2 | 0.2 |
+| Benches, 19 runs | | 327.6 | |
+| Faults, 7 runs | | 50.5 | |
+| Whole `.ci/run` | | 379.2 | 71.6 |
 
-In run A 18 of the 19 bench runs had ended, with 460.0 CPU-minutes
-between them. The faults add three model bench runs (cp_leg_quarter),
-three detector bench runs (pfd_reset_delay) and one logic bench run
-(band_search_sign); they were not timed. From the rows above the whole
-check comes to well over 300 CPU-minutes, so ci_cpu_minutes stands in
-signoff/pending. The largest items are the loop bench, whose whole-core
-run and behavioural settling run each take over 30 minutes of wall time at
-every corner in run A and set the critical path, the duty bench, and the
-model bench, which the cp fault runs again at every corner.
+The whole check took 379.2 CPU-minutes and 71.6 minutes of wall time
+(`ci: cpu 22661.29 s user, 88.41 s system, 4294.07 s wall`), against 107
+minutes for the CI run of the commit before these cuts. It stays over the
+300 CPU-minutes it may take, so ci_cpu_minutes stands in signoff/pending.
+The critical path is the loop bench at ff (55.6 minutes, the spec check
+took 55.6), whose settling run stopped at the 5 ps ceiling and ran again at
+3 ps (note 1.47), then the faults (15.7 minutes). The loop bench at three
+corners and the duty bench at three corners hold 214 of the 379 minutes.
+Both keep every row, corner, seed and load. What is left in them is the
+whole-core run of ten reference cycles (1 ps ceiling at ss, note 1.48), the
+880 ns settling run, and in the duty bench the operating points of about 45
+oscillator decks a corner, 9 s of about 21 s each (note 1.50).
 
-Other targets: `make vco` (tuning curves and `doc/tuning_curves.png`),
-`make blocks` (the divider, pfdcp, clkbuf and hold design benches),
+Other targets: `make vco` (tuning curves and `doc/tuning_curves.png`,
+with the mid-window point of each band that no row reads),
+`make duty-replay` (the duty bench with its replay check of the buffer
+decks, which prints replay_error_pct), `make blocks` (the divider, pfdcp, clkbuf and hold design benches),
 `make wires` and `make crossings` (section 2, outside CI), `make plant`
 (the logic bench's plant file from a model bench run), `make unit`, and
 `CORNER=ss` on any bench target.
