@@ -1189,8 +1189,10 @@ bench, ss, 10.4 CPU-minutes for the settling run). At tt the lock error
 went from 1.385 to 1.240 ps.
 
 At ff the 5 ps run stopped on "timestep too small" and the second try at
-3 ps ran through (`signoff sim`, loop bench, ff). The retry overwrote the
-log, so the time and node of that abort are not known (open).
+3 ps ran through (`signoff sim`, loop bench, ff). In the local CI run of 24
+December on 18818d3 the kept first log shows the same abort at 57.0 ns at
+node refin, the reference buffer's input, so at ff the charge tolerance
+alone does not hold the 5 ps ceiling across that edge (open).
 
 1.48 Whole-core run at ss with a 2 ps ceiling
 ---------------------------------------------
