@@ -1192,7 +1192,14 @@ At ff the 5 ps run stopped on "timestep too small" and the second try at
 3 ps ran through (`signoff sim`, loop bench, ff). In the local CI run of 24
 December on 18818d3 the kept first log shows the same abort at 57.0 ns at
 node refin, the reference buffer's input, so at ff the charge tolerance
-alone does not hold the 5 ps ceiling across that edge (open).
+alone does not hold the 5 ps ceiling across that edge (open). The bench
+sees that abort only when it waits for the settling run, after the
+whole-core run has ended, so the 3 ps run starts about half an hour late
+and runs alone. That set the critical path of that CI run (loop bench at
+ff, 55.6 minutes of wall time). Either the abort should be caught while the
+whole-core run goes on, or its cause at refin (a 40 ps PWL edge through
+100 Ohm into a buffer gate, with no other capacitance on the node) should
+be mended in the fixture. Neither was made or run.
 
 1.48 Whole-core run at ss with a 2 ps ceiling
 ---------------------------------------------
