@@ -23,6 +23,7 @@ module pll_ctrl (
 
     // To pll_core
     output logic            en,
+    output logic            bias_fast,
     output logic            vctl_hold,
     output logic [1:0]      hold_sel,
     output logic [2:0]      band,
@@ -269,7 +270,7 @@ module pll_ctrl (
     logic [1:0]  search_bit;
     logic        last_fast;
     logic [1:0]  hold_sel_reg;
-    logic        hold_reg, en_reg;
+    logic        hold_reg, en_reg, bypass_reg;
     logic [3:0]  icp_reg;
     logic [6:0]  good_cycles;
     logic [2:0]  miss_cycles;
@@ -305,6 +306,7 @@ module pll_ctrl (
             hold_sel_reg <= HOLD_MID;
             hold_reg     <= 1'b1;
             en_reg       <= 1'b0;
+            bypass_reg   <= 1'b0;
             icp_reg      <= '0;
             good_cycles  <= '0;
             miss_cycles  <= '0;
@@ -322,6 +324,7 @@ module pll_ctrl (
             hold_sel_reg <= HOLD_MID;
             hold_reg     <= 1'b1;
             en_reg       <= 1'b1;
+            bypass_reg   <= bypass_reg || !en_reg;
             icp_reg      <= '0;
             lock_reg     <= 1'b0;
             fail_search  <= 1'b0;
@@ -331,14 +334,19 @@ module pll_ctrl (
 
             case (state)
                 S_IDLE: begin
-                    state  <= S_BIAS;
-                    en_reg <= 1'b1;
-                    timer  <= '0;
+                    state      <= S_BIAS;
+                    en_reg     <= 1'b1;
+                    bypass_reg <= 1'b1;
+                    timer      <= '0;
                 end
 
+                // The bias filter bypasses close with en only, since a restart
+                // finds the bias lines settled. They open as the count ends,
+                // a settle time ahead of the first count window.
                 S_BIAS:
                     if (timer == 11'(BIAS_CYCLES - 1)) begin
                         state      <= S_SEARCH;
+                        bypass_reg <= 1'b0;
                         band_reg   <= 3'd4;
                         search_bit <= 2'd2;
                         timer      <= '0;
@@ -607,6 +615,7 @@ module pll_ctrl (
     // Reference loss acts through the div_clk flop directly, because the
     // ref_clk logic has stopped.
     assign en        = en_reg;
+    assign bias_fast = bypass_reg;
     assign vctl_hold = hold_reg || ref_lost;
     assign hold_sel  = ref_lost ? HOLD_MID : hold_sel_reg;
     assign icp       = ref_lost ? 4'd0 : icp_reg;

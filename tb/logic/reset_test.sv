@@ -24,7 +24,7 @@ module reset_test;
 
     logic [31:0]     prdata;
     logic            pready, pslverr;
-    logic            en, vctl_hold, chop, lock, ready, cal_fail;
+    logic            en, bias_fast, vctl_hold, chop, lock, ready, cal_fail;
     logic [1:0]      hold_sel, msel;
     logic [2:0]      band, dsel;
     logic [3:0]      icp;
@@ -58,6 +58,7 @@ module reset_test;
         check_port("pready",    $isunknown(pready));
         check_port("pslverr",   $isunknown(pslverr));
         check_port("en",        $isunknown(en));
+        check_port("bias_fast", $isunknown(bias_fast));
         check_port("vctl_hold", $isunknown(vctl_hold));
         check_port("hold_sel",  $isunknown(hold_sel));
         check_port("band",      $isunknown(band));
