@@ -2,13 +2,18 @@
 # lock.py : start-up, band search and acquisition time
 # ============================================================================
 import math
+import re
 from bisect import bisect_right
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 from scipy.linalg import expm
 
-from model.params import BANDS, RATIOS, need
+from model.loop import ModelError
+from model.params import BANDS, RATIOS, ParameterError, need
+
+SEQUENCER = Path(__file__).resolve().parent.parent / "rtl" / "pll_ctrl.sv"
 
 # ---------------------------------------------------------------------------
 # Sequencer counts (reference cycles)
@@ -41,6 +46,31 @@ class Acquisition:
 def band_search_s(fref_hz):
     windows = SEARCH_STEPS + NEIGHBOUR_WINDOWS
     return windows * (COUNT_WINDOW_CYCLES + BAND_SETTLE_CYCLES) / fref_hz
+
+
+def bias_cycles(path=SEQUENCER):
+    """The bias count of pll_ctrl, read from its one localparam line."""
+    path = Path(path)
+    if not path.is_file():
+        raise ParameterError(f"sequencer source missing: {path}")
+    values = re.findall(r"^\s*localparam\s+int\s+BIAS_CYCLES\s*=\s*([^;\n]*);", path.read_text(), re.MULTILINE)
+    if len(values) != 1:
+        raise ParameterError(f"{path} has {len(values)} BIAS_CYCLES lines, not one")
+    value = values[0].strip()
+    if not re.fullmatch(r"\d+", value) or int(value) == 0:
+        raise ParameterError(f"{path}: BIAS_CYCLES is '{value}', not a whole count above zero")
+    return int(value)
+
+
+def bias_wait_s(params, cycles=None):
+    """Time from enable to the band search, once the bias count covers the settling."""
+    cycles = bias_cycles() if cycles is None else cycles
+    settle = need(params, "startup")["bias_settle_s"]
+    wait = cycles / params["fref_hz"]
+    if settle > wait:
+        raise ModelError(f"bias settles in {settle * 1e9:.1f} ns, longer than the bias count of {cycles} "
+                         f"reference cycles ({wait * 1e9:.1f} ns), so the band search would count an unsettled ring")
+    return wait
 
 
 # ---------------------------------------------------------------------------
@@ -178,14 +208,13 @@ def acquire(params, ratio, band, start_phase=0.0, limit_cycles=LIMIT_CYCLES, tra
     return None
 
 
-def lock_time(params, ratio, start_phases=START_PHASES):
+def lock_time(params, ratio, start_phases=START_PHASES, cycles=None):
     """Worst lock time over the start phases, from enable to lock.
 
     A loop that never locks is given the run's limit and reached = False."""
-    startup = need(params, "startup")
     fref = params["fref_hz"]
+    fixed = bias_wait_s(params, cycles) + band_search_s(fref) + LOCK_CHECK_CYCLES / fref
     band = search_band(params, ratio)
-    fixed = startup["bias_settle_s"] + band_search_s(fref) + LOCK_CHECK_CYCLES / fref
     worst = None
     for phase in start_phases:
         acquired = acquire(params, ratio, band, phase)
@@ -197,5 +226,6 @@ def lock_time(params, ratio, start_phases=START_PHASES):
 
 
 def lock_times(params, ratios=RATIOS):
-    return {ratio: lock_time(params, ratio) for ratio in ratios}
+    cycles = bias_cycles()
+    return {ratio: lock_time(params, ratio, cycles=cycles) for ratio in ratios}
 

@@ -7,10 +7,12 @@ from pathlib import Path
 import pytest
 
 from model import lock
-from model.params import RATIOS, load
+from model.loop import ModelError
+from model.params import RATIOS, ParameterError, load
 
 ROOT = Path(__file__).resolve().parent.parent
-TT = ROOT / "tests" / "cases" / "model_params_tt.json"
+CASES = ROOT / "tests" / "cases"
+TT = CASES / "model_params_tt.json"
 
 
 def lock_vctl(params, ratio, band):
@@ -28,6 +30,45 @@ def lock_vctl(params, ratio, band):
 def test_band_search_time():
     # Four windows of 32 cycles, each after a 4-cycle settle, at 250 MHz
     assert lock.band_search_s(250e6) == pytest.approx(4 * 36 * 4e-9)
+
+
+# ---------------------------------------------------------------------------
+# Bias count from the sequencer
+# ---------------------------------------------------------------------------
+def test_bias_count_read_from_its_line():
+    # The commented line and BIAS_CYCLES_MAX are not the count
+    assert lock.bias_cycles(CASES / "sequencer_bias.sv") == 24
+
+
+def test_bias_count_of_the_rtl():
+    assert lock.bias_cycles() == lock.bias_cycles(ROOT / "rtl" / "pll_ctrl.sv") > 0
+
+
+@pytest.mark.parametrize("name", ["sequencer_bias_twice.sv", "sequencer_bias_garbled.sv",
+                                  "sequencer_bias_missing.sv", "sequencer_bias_zero.sv", "none.sv"])
+def test_bias_count_bad_sources_fail(name):
+    with pytest.raises(ParameterError):
+        lock.bias_cycles(CASES / name)
+
+
+def test_bias_wait_is_the_count():
+    params = load(TT)
+    params["startup"]["bias_settle_s"] = 60e-9
+    assert lock.bias_wait_s(params, 16) == pytest.approx(64e-9)
+    assert lock.bias_wait_s(params, 24) == pytest.approx(96e-9)
+    params["startup"]["bias_settle_s"] = 64e-9
+    assert lock.bias_wait_s(params, 16) == pytest.approx(64e-9)
+
+
+def test_bias_slower_than_the_count_fails():
+    params = load(TT)
+    params["startup"]["bias_settle_s"] = 65e-9
+    with pytest.raises(ModelError, match="longer than the bias count of 16 reference cycles"):
+        lock.bias_wait_s(params, 16)
+    params["startup"]["bias_settle_s"] = 40e-9
+    assert lock.bias_wait_s(params, 16) == pytest.approx(64e-9)
+    with pytest.raises(ModelError, match="unsettled ring"):
+        lock.bias_wait_s(params, 8)
 
 
 def test_tuning_extends_end_segments():
@@ -93,12 +134,31 @@ def test_weak_pump_locks_later():
 
 
 def test_lock_time_adds_its_parts():
+    # The bias count of 16 cycles, not the 24 ns settling, starts the search
     params = load(TT)
-    result = lock.lock_time(params, 18, start_phases=(0.5,))
+    result = lock.lock_time(params, 18, start_phases=(0.5,), cycles=16)
     acquired = lock.acquire(params, 18, 2, 0.5)
-    expected = 24.3376e-9 + lock.band_search_s(250e6) + acquired + 64 * 4e-9
+    expected = 16 * 4e-9 + lock.band_search_s(250e6) + acquired + 64 * 4e-9
     assert result.reached and result.band == 2
     assert result.time_s == pytest.approx(expected)
+    longer = lock.lock_time(params, 18, start_phases=(0.5,), cycles=40)
+    assert longer.time_s - result.time_s == pytest.approx(24 * 4e-9)
+
+
+def test_lock_time_reads_the_rtl_count():
+    params = load(TT)
+    read = lock.lock_time(params, 18, start_phases=(0.5,))
+    given = lock.lock_time(params, 18, start_phases=(0.5,), cycles=lock.bias_cycles())
+    assert read.time_s == given.time_s
+
+
+def test_lock_time_fails_on_unsettled_bias():
+    params = load(TT)
+    params["startup"]["bias_settle_s"] = 2 * lock.bias_cycles() / params["fref_hz"]
+    with pytest.raises(ModelError, match="unsettled ring"):
+        lock.lock_time(params, 18)
+    with pytest.raises(ModelError, match="unsettled ring"):
+        lock.lock_times(params)
 
 
 def test_lock_time_is_worst_start_phase():

@@ -1,0 +1,2 @@
+// test sequencer without a bias count
+    localparam int SETTLE_CYCLES  = 8;

@@ -1,0 +1,2 @@
+// test sequencer with a zero bias count
+    localparam int BIAS_CYCLES    = 0;
