@@ -13,8 +13,9 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "tb" / "logic")]
 
-from model.params import PUMP_STEP_A, ParameterError, load   # noqa: E402
-from plant import EDGE_LEAD, TRIM_STEP, Controls, Plant         # noqa: E402
+from model.loop import ModelError                                       # noqa: E402
+from model.params import PUMP_STEP_A, ParameterError, load              # noqa: E402
+from plant import BIAS_POLE_HZ, EDGE_LEAD, TRIM_STEP, Controls, Plant   # noqa: E402
 import plant_file                                               # noqa: E402
 import run as bench                                             # noqa: E402
 
@@ -28,7 +29,11 @@ def params():
 
 
 def quiet(params, **options):
-    return Plant(params, detector_offset=0.0, detector_noise=0.0, **options)
+    """A plant with its bias settled long ago."""
+    plant = Plant(params, detector_offset=0.0, detector_noise=0.0, **options)
+    plant.enabled_s = math.inf
+    plant.bias = 1.0
+    return plant
 
 
 def place_edge(plant, late):
@@ -38,8 +43,12 @@ def place_edge(plant, late):
     plant.v1 = plant.v2 = plant.vmid
 
 
-def free_run(band=0, msel=3, icp=0, hold=0, hold_sel=0):
-    return Controls(en=1, vctl_hold=hold, hold_sel=hold_sel, band=band, icp=icp, msel=msel)
+def free_run(band=0, msel=3, icp=0, hold=0, hold_sel=0, bias_fast=0):
+    return Controls(en=1, bias_fast=bias_fast, vctl_hold=hold, hold_sel=hold_sel, band=band, icp=icp, msel=msel)
+
+
+def count_window(plant, controls, cycles=32):
+    return sum(len(plant.step(controls).div_edges) for _ in range(cycles))
 
 
 # ---------------------------------------------------------------------------
@@ -69,6 +78,92 @@ def test_edge_count_follows_ratio(params):
     ring = plant.frequency(0, plant.vmid)
     edges = sum(len(plant.step(controls).div_edges) for _ in range(100))
     assert edges == pytest.approx(100 * PERIOD * ring / 12, abs=1)
+
+
+# ---------------------------------------------------------------------------
+# Bias lines from enable
+# ---------------------------------------------------------------------------
+def cold(params, **options):
+    return Plant(params, detector_offset=0.0, detector_noise=0.0, **options)
+
+
+def test_bypassed_bias_settles_in_its_time(params):
+    # 1% left after the settling time of ten cycles, 10% after five
+    plant = cold(params, bias_settle_s=10 * PERIOD)
+    controls = free_run(hold=1, bias_fast=1)
+    levels = [(plant.step(controls), plant.bias)[1] for _ in range(10)]
+    assert levels[4] == pytest.approx(0.9, abs=1e-9)
+    assert levels[9] == pytest.approx(0.99, abs=1e-9)
+
+
+def test_open_bypass_follows_the_filter_pole(params):
+    plant = cold(params, bias_settle_s=0.0)
+    controls = free_run(hold=1)
+    tau = 1.0 / (2.0 * math.pi * BIAS_POLE_HZ)
+    cycles = 100
+    for _ in range(cycles):
+        plant.step(controls)
+    assert plant.bias == pytest.approx(1.0 - math.exp(-cycles * PERIOD / tau), rel=1e-9)
+    assert 0.5 < plant.bias < 0.6
+
+
+def test_bypass_ignored_when_absent(params):
+    plant = cold(params, bias_settle_s=0.0, bypass=False)
+    plant.step(free_run(hold=1, bias_fast=1))
+    assert plant.bias == pytest.approx(1.0 - math.exp(-PERIOD * 2.0 * math.pi * BIAS_POLE_HZ))
+
+
+def test_bias_falls_with_enable(params):
+    plant = quiet(params)
+    controls = free_run(hold=1)
+    controls.en = 0
+    cycle = plant.step(controls)
+    assert plant.bias == 0.0 and plant.enabled_s == 0.0 and cycle.divided == 0.0
+
+
+def test_ring_scales_with_bias(params):
+    plant = quiet(params)
+    plant.v1 = plant.v2 = plant.vmid
+    controls = free_run(band=0, hold=1)
+    settled = plant.frequency(0, plant.vmid) / 18
+    assert plant.step(controls).divided == pytest.approx(settled)
+    plant.bias, plant.bias_tau = 0.5, 0.0
+    controls.bias_fast = 1
+    assert plant.step(controls).divided == pytest.approx(settled)
+    # Half the bias, less what the filter regains within the cycle
+    plant.bias = 0.5
+    controls.bias_fast = 0
+    regained = 0.5 * (1.0 - math.exp(-PERIOD * 2.0 * math.pi * BIAS_POLE_HZ))
+    assert plant.step(controls).divided == pytest.approx((0.5 + regained) * settled)
+
+
+def test_early_count_reads_a_fast_band_as_slow(params):
+    # N = 18: band 1 counts 32 settled, so the search keeps its bit, but
+    # not while the filter still settles
+    controls = free_run(band=1, hold=1)
+    settled = quiet(params)
+    settled.v1 = settled.v2 = settled.vmid
+    assert count_window(settled, controls) >= 32
+    early = cold(params, bypass=False)
+    for _ in range(24):
+        early.step(controls)
+    assert count_window(early, controls) < 32
+    bypassed = cold(params)
+    controls.bias_fast = 1
+    for _ in range(16):
+        bypassed.step(controls)
+    controls.bias_fast = 0
+    for _ in range(8):
+        bypassed.step(controls)
+    assert count_window(bypassed, controls) >= 32
+
+
+def test_plant_needs_the_bias_settling(params):
+    broken = copy.deepcopy(params)
+    del broken["startup"]
+    with pytest.raises(ParameterError, match="startup"):
+        Plant(broken)
+    assert Plant(broken, bias_settle_s=20e-9).bias_tau == pytest.approx(20e-9 / math.log(100.0))
 
 
 # ---------------------------------------------------------------------------
@@ -273,6 +368,22 @@ def test_stamp_bad_inputs_fail(tmp_path):
         plant_file.stamp(tmp_path / "none.json", target, "tt", "abc1234")
     with pytest.raises(ParameterError):
         plant_file.stamp(CASES / "model_params_tt.json", target, "tt", "")
+    assert not target.exists()
+
+
+def test_stamp_needs_bias_settling_within_the_count(tmp_path):
+    target = tmp_path / "params.json"
+    data = json.loads((CASES / "model_params_tt.json").read_text())
+    del data["startup"]
+    source = tmp_path / "no_startup.json"
+    source.write_text(json.dumps(data))
+    with pytest.raises(ParameterError, match="startup"):
+        plant_file.stamp(source, target, "tt", "abc1234")
+    data["startup"] = {"bias_settle_s": 1e-6}
+    source.write_text(json.dumps(data))
+    with pytest.raises(ModelError, match="bias count"):
+        plant_file.stamp(source, target, "tt", "abc1234")
+    assert plant_file.main(["plant_file.py", str(source), str(target), "tt", "abc1234"]) == 1
     assert not target.exists()
 
 

@@ -6,7 +6,7 @@ import math
 import random
 from dataclasses import dataclass, field
 
-from model.params import PUMP_STEP_A, RATIOS
+from model.params import PUMP_STEP_A, RATIOS, need
 
 TRIM_STEP      = 0.006
 TRIM_MID       = 16
@@ -15,11 +15,14 @@ VCTL_FLOOR_V   = 0.10
 VCTL_HEADROOM  = 0.05
 EDGE_LEAD      = 20e-12
 DETECTOR_POLE  = 100e-9
+BIAS_POLE_HZ   = 0.3e6
+BIAS_SETTLED   = 0.01
 
 
 @dataclass
 class Controls:
     en:        int = 0
+    bias_fast: int = 0
     vctl_hold: int = 1
     hold_sel:  int = 0
     band:      int = 4
@@ -40,10 +43,11 @@ class Cycle:
 
 
 class Plant:
-    """Ring, pump, filter, detector and duty detector, one reference cycle a step."""
+    """Bias lines, ring, pump, filter, detector and duty detector, one reference cycle a step."""
 
     def __init__(self, params, tuning_scale=1.0, duty_offsets=None,
-                 detector_offset=0.007, detector_noise=0.007, ring_jitter=0.0, seed=1):
+                 detector_offset=0.007, detector_noise=0.007, ring_jitter=0.0, seed=1,
+                 bias_settle_s=None, bypass=True):
         self.period = 1.0 / params["fref_hz"]
         self.vdd = params["vdd_v"]
         self.window = tuple(params["window_v"])
@@ -63,6 +67,14 @@ class Plant:
         self.ring_jitter = ring_jitter
         self.random = random.Random(seed)
         self.averages = [0.0, 0.0]
+
+        # Bias source settling to 1% in bias_settle_s, and the line filters
+        settle = need(params, "startup")["bias_settle_s"] if bias_settle_s is None else bias_settle_s
+        self.bias_tau = settle / math.log(1.0 / BIAS_SETTLED)
+        self.filter_tau = 1.0 / (2.0 * math.pi * BIAS_POLE_HZ)
+        self.bypass = bypass
+        self.enabled_s = 0.0
+        self.bias = 0.0
 
         # Cold start: the filter capacitors are empty
         self.v1 = 0.0
@@ -90,6 +102,22 @@ class Plant:
             value = curve[index - 1] + fraction * (curve[index] - curve[index - 1])
         return value * self.tuning_scale
 
+    def settle_bias(self, controls, time):
+        """Bias line after time, as a share of its settled level.
+
+        The source rises from enable. The filter follows it through its pole,
+        or at once while bias_fast closes the bypass."""
+        if not controls.en:
+            self.enabled_s = 0.0
+            self.bias = 0.0
+            return
+        self.enabled_s += time
+        source = 1.0 - math.exp(-self.enabled_s / self.bias_tau) if self.bias_tau > 0.0 else 1.0
+        if controls.bias_fast and self.bypass:
+            self.bias = source
+        else:
+            self.bias += (source - self.bias) * (1.0 - math.exp(-time / self.filter_tau))
+
     def hold_level(self, hold_sel):
         if hold_sel == 1:
             return self.window[0]
@@ -107,7 +135,10 @@ class Plant:
         """Advance one reference period from a reference edge at time 0."""
         period = self.period
         ratio = RATIOS[controls.msel & 3]
-        ring = self.frequency(controls.band, self.v2) if controls.en else 0.0
+
+        # The ring's frequency scales with its bias current
+        self.settle_bias(controls, period)
+        ring = self.frequency(controls.band, self.v2) * self.bias if controls.en else 0.0
         divided = ring / ratio
 
         # div_clk edges where the ring phase crosses a multiple of N. The

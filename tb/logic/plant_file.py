@@ -11,6 +11,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
+from model.lock import bias_wait_s              # noqa: E402
+from model.loop import ModelError               # noqa: E402
 from model.params import ParameterError, load   # noqa: E402
 
 GENERATOR = "make plant (model bench through signoff sim, then tb/logic/plant_file.py)"
@@ -36,6 +38,11 @@ def stamp(source, target, corner, revision):
     data = load(source)
     if data["corner"] != corner:
         raise ParameterError(f"{source} is for corner {data['corner']}, not {corner}")
+
+    # The plant's ring runs off frequency until the bias settles, so the run
+    # must hold that time, and within the sequencer's bias count
+    bias_wait_s(data)
+
     text = json.loads(source.read_text())
     finished = datetime.datetime.fromtimestamp(source.stat().st_mtime, datetime.timezone.utc)
     stamped = {
@@ -54,7 +61,7 @@ def main(argv):
         return 2
     try:
         stamp(argv[1], argv[2], argv[3], argv[4])
-    except ParameterError as error:
+    except (ParameterError, ModelError) as error:
         print(f"plant_file: {error}", file=sys.stderr)
         return 1
     print(f"plant_file: {argv[2]} from {argv[1]}")

@@ -9,6 +9,7 @@ import cocotb
 from cocotb.triggers import Timer
 from cocotb.utils import get_sim_time
 
+from model.lock import bias_cycles
 from model.params import RATIOS, load, pump_codes
 from plant import PHASES, TRIM_STEP, Controls, Plant
 
@@ -23,6 +24,7 @@ SLIP_LIMIT     = 4
 WOBBLE_CYCLES  = 2000
 TRIM_LIMIT     = 30000
 SETTLED_CYCLES = 100
+BIAS_CYCLES    = bias_cycles()
 
 ADDR_CTRL   = 0x00
 ADDR_STATUS = 0x04
@@ -53,6 +55,7 @@ class Harness:
         self.glitches = 0
         self.withheld = 0
         self.altered = None
+        self.bias = BiasMonitor()
 
     def push(self, time, priority, name, value):
         self.order += 1
@@ -63,6 +66,7 @@ class Harness:
         trim_bits = int(dut.trim.value)
         self.controls = Controls(
             en=int(dut.en.value),
+            bias_fast=int(dut.bias_fast.value),
             vctl_hold=int(dut.vctl_hold.value),
             hold_sel=int(dut.hold_sel.value),
             band=int(dut.band.value),
@@ -83,6 +87,8 @@ class Harness:
             "win": cycle.win,
             "error_s": cycle.up_s - cycle.dn_s,
             "vctl": self.plant.v2,
+            "bias": self.plant.bias,
+            "counting": int(dut.counting.value),
         }
         self.last = sample
         self.trace.append(sample)
@@ -214,6 +220,51 @@ class Checks:
         assert not self.misses, "; ".join(self.misses)
 
 
+class BiasMonitor:
+    """Cycles with bias_fast high, and the plant's bias when the first count window opens."""
+
+    def __init__(self):
+        self.enabled_at = None
+        self.fast_at = None
+        self.fast_cycles = 0
+        self.rises = 0
+        self.fast_in_window = 0
+        self.bias_at_count = None
+        self.previous = 0
+
+    def __call__(self, sample):
+        controls = sample["controls"]
+        if controls.en and self.enabled_at is None:
+            self.enabled_at = sample["cycle"]
+        if controls.bias_fast:
+            if self.fast_at is None:
+                self.fast_at = sample["cycle"]
+            self.rises += not self.previous
+            self.fast_cycles += 1
+            self.fast_in_window += sample["counting"]
+        if sample["counting"] and self.bias_at_count is None:
+            self.bias_at_count = sample["bias"]
+        self.previous = controls.bias_fast
+
+
+def expect_bias_wait(harness, checks, exact):
+    """bias_fast high from enable for the bias count, low in every count window.
+
+    A ratio write restarts the count, so the pulse is exact only without one."""
+    monitor = harness.bias
+    checks.expect(all(not sample["controls"].bias_fast for sample in harness.trace if not sample["controls"].en),
+                  "bias_fast high while en was low")
+    checks.expect(monitor.enabled_at is not None and monitor.fast_at == monitor.enabled_at,
+                  f"bias_fast rose in cycle {monitor.fast_at}, en in cycle {monitor.enabled_at}")
+    length = monitor.fast_cycles == BIAS_CYCLES if exact else monitor.fast_cycles >= BIAS_CYCLES
+    checks.expect(monitor.rises == 1 and length,
+                  f"bias_fast high for {monitor.fast_cycles} cycles in {monitor.rises} pulses, "
+                  f"expected one pulse of {'' if exact else 'at least '}{BIAS_CYCLES}")
+    checks.expect(monitor.fast_in_window == 0, f"bias_fast high in {monitor.fast_in_window} counting cycles")
+    checks.expect(monitor.bias_at_count is not None and monitor.bias_at_count > 0.999,
+                  f"bias at {monitor.bias_at_count} of its settled level when the search counted")
+
+
 def parameters():
     return load(PARAMS)
 
@@ -231,6 +282,7 @@ async def start(dut, name, ratio=18, code=None, **plant_options):
     harness = Harness(dut, Plant(params, **plant_options))
     checks = Checks(dut, name)
     await harness.reset()
+    harness.monitors.append(harness.bias)
     if code is not None:
         checks.expect(await harness.set_pump_code(ratio, code), f"pump code {code} for N = {ratio} not taken")
     if ratio != 18:
@@ -274,6 +326,7 @@ async def cold_start(dut, ratio, code=None):
                             if sample["controls"].vctl_hold else None)
     lock_time = await expect_lock(harness, checks, params, ratio, f"N = {ratio}", begin=0)
     checks.expect(not any(seen_pump), "pump on while vctl was held")
+    expect_bias_wait(harness, checks, exact=ratio == 18)
     if lock_time is not None:
         checks.expect(lock_time < LOCK_LIMIT_S, f"lock time {lock_time * 1e6:.2f} us")
     checks.finish()
@@ -307,6 +360,40 @@ async def cold_start_n18_code11(dut):
 
 
 # ---------------------------------------------------------------------------
+# Bias lines still settling when the search counts
+# ---------------------------------------------------------------------------
+# The plant's ring runs slow until its bias has settled, so a search that
+# counts early keeps a band too fast for the settled ring. Both runs must
+# show it, or the bias checks of the cold starts prove nothing.
+async def early_search(dut, name, **plant_options):
+    params, harness, checks = await start(dut, name, 18, **plant_options)
+    bias = harness.bias
+    ended = await harness.run(LOCK_LIMIT, until=lambda sample: sample["cal_fail"] or not sample["controls"].vctl_hold)
+    checks.expect(ended is not None, "the band search never ended")
+    table = lock_band(params, 18)
+    band = harness.last["controls"].band
+    failed = harness.last["cal_fail"] == 1
+    if not checks.expect(bias.bias_at_count is not None, "the search never counted"):
+        checks.finish()
+    dut._log.info("%s: bias at %.3f when counting began, search ended at band %d%s (settled ring: band %d)",
+                  name, bias.bias_at_count, band, " with cal_fail" if failed else "", table)
+    checks.expect(bias.fast_cycles == BIAS_CYCLES, f"bias_fast high for {bias.fast_cycles} cycles")
+    checks.expect(bias.bias_at_count < 0.99, f"bias at {bias.bias_at_count:.4f} when counting began, so not early")
+    checks.expect(failed or band < table, f"search kept band {band}, not one faster than band {table}")
+    checks.finish()
+
+
+@cocotb.test()
+async def early_search_no_bypass(dut):
+    await early_search(dut, "bias filters without bypass", bypass=False)
+
+
+@cocotb.test()
+async def early_search_slow_bias(dut):
+    await early_search(dut, "bias slower than its count", bias_settle_s=2 * BIAS_CYCLES * PERIOD_PS * 1e-12)
+
+
+# ---------------------------------------------------------------------------
 # Ratio write during lock
 # ---------------------------------------------------------------------------
 @cocotb.test()
@@ -319,6 +406,8 @@ async def ratio_write_in_lock(dut):
     await harness.run(2)
     checks.expect(not any(sample["lock"] for sample in harness.trace[mark + 2:]), "lock held after the ratio write")
     await expect_lock(harness, checks, params, 12, "N = 12 after the write")
+    checks.expect(not any(sample["controls"].bias_fast for sample in harness.trace[mark:]),
+                  "bias_fast rose again on the ratio write")
     status = await harness.read_register(ADDR_STATUS)
     checks.expect(status & 0x7 == 0x1, f"status {status:#x} after relock")
     checks.finish()
@@ -333,7 +422,7 @@ async def reference_loss(dut):
     await expect_lock(harness, checks, params, 16, "N = 16")
 
     outage = 60
-    mark = len(harness.trace)
+    mark = stopped = len(harness.trace)
     await harness.run(outage, ref_present=False)
     during = harness.trace[mark:]
     cleared = next((index for index, sample in enumerate(during) if not sample["lock"]), None)
@@ -352,6 +441,8 @@ async def reference_loss(dut):
     after = harness.trace[mark:]
     searched = any(sample["controls"].vctl_hold and sample["controls"].band == 4 for sample in after)
     checks.expect(searched, "no band search after the reference returned")
+    checks.expect(not any(sample["controls"].bias_fast for sample in harness.trace[stopped:]),
+                  "bias_fast rose again after the reference loss")
     checks.finish()
 
 
