@@ -1476,3 +1476,23 @@ ISF interpolated between them then changed near the cycle's start and end,
 where it is steep (0.65 against 0.86 at phase 0.03 and 1.25 against 1.62 at
 phase 0.97), which sets the resolution of the estimate, not a change of the
 ring.
+
+1.67 Band search through settling bias filters
+----------------------------------------------
+
+With filters on the ring's bias lines (a pole near 0.3 MHz, so a time
+constant of 0.53 us) and no bypass, the band search counted a ring whose
+bias was at 16% of its settled level. The first count window opens 25
+reference cycles (100 ns) after enable. At N = 18 the search ended on band 0
+in place of band 2 (logic bench, scenario early_search_no_bypass, whose
+plant leaves the bypass open). With bias_fast tied low in a scratch copy of
+pll_ctrl, no cold start locked within 3 us (tb/logic/run.py run directly on
+that copy). A bias that settles in twice the bias count (128 ns) was at 90%
+when the search counted, and the search kept band 1 (scenario
+early_search_slow_bias).
+
+Fix: pll_ctrl drives bias_fast from enable until its bias count
+(BIAS_CYCLES) runs out, and the filters' bypass switches are closed while
+it is high. A restart with the core already enabled leaves the bypasses
+open. The model's lock time waits the count, read from the RTL, and the
+model fails when the model bench's bias settling is longer than the count.
