@@ -21,7 +21,7 @@ SEQUENCER = Path(__file__).resolve().parent.parent / "rtl" / "pll_ctrl.sv"
 SEARCH_STEPS         = 3
 COUNT_WINDOW_CYCLES  = 32
 NEIGHBOUR_WINDOWS    = 1
-BAND_SETTLE_CYCLES   = 4
+SETTLE_CYCLES        = 8
 LOCK_CHECK_CYCLES    = 64
 
 # ---------------------------------------------------------------------------
@@ -43,23 +43,27 @@ class Acquisition:
     start_phase: float
 
 
-def band_search_s(fref_hz):
-    windows = SEARCH_STEPS + NEIGHBOUR_WINDOWS
-    return windows * (COUNT_WINDOW_CYCLES + BAND_SETTLE_CYCLES) / fref_hz
+def band_search_s(fref_hz, windows=SEARCH_STEPS + NEIGHBOUR_WINDOWS):
+    """Count windows, each after its settle, then the release back to vmid."""
+    return (windows * (SETTLE_CYCLES + COUNT_WINDOW_CYCLES) + SETTLE_CYCLES) / fref_hz
 
 
-def bias_cycles(path=SEQUENCER):
-    """The bias count of pll_ctrl, read from its one localparam line."""
+def sequencer_count(name, path=SEQUENCER):
+    """One count of pll_ctrl, read from its one localparam line."""
     path = Path(path)
     if not path.is_file():
         raise ParameterError(f"sequencer source missing: {path}")
-    values = re.findall(r"^\s*localparam\s+int\s+BIAS_CYCLES\s*=\s*([^;\n]*);", path.read_text(), re.MULTILINE)
+    values = re.findall(rf"^\s*localparam\s+int\s+{name}\s*=\s*([^;\n]*);", path.read_text(), re.MULTILINE)
     if len(values) != 1:
-        raise ParameterError(f"{path} has {len(values)} BIAS_CYCLES lines, not one")
+        raise ParameterError(f"{path} has {len(values)} {name} lines, not one")
     value = values[0].strip()
     if not re.fullmatch(r"\d+", value) or int(value) == 0:
-        raise ParameterError(f"{path}: BIAS_CYCLES is '{value}', not a whole count above zero")
+        raise ParameterError(f"{path}: {name} is '{value}', not a whole count above zero")
     return int(value)
+
+
+def bias_cycles(path=SEQUENCER):
+    return sequencer_count("BIAS_CYCLES", path)
 
 
 def bias_wait_s(params, cycles=None):
@@ -112,6 +116,16 @@ def search_band(params, ratio):
     if code + 1 < BANDS and count(curves[code], vmid, ratio, fref) >= COUNT_WINDOW_CYCLES:
         code += 1
     return code
+
+
+def search_windows(params, ratio, band):
+    """Count windows of the search, with band 0's second window at the fast end."""
+    windows = SEARCH_STEPS + NEIGHBOUR_WINDOWS
+    if band == 0:
+        curve = Tuning(params["tuning"]["vctl_v"], params["tuning"]["f_hz"][0])
+        if count(curve, params["vmid_v"], ratio, params["fref_hz"]) < COUNT_WINDOW_CYCLES:
+            windows += 1
+    return windows
 
 
 # ---------------------------------------------------------------------------
@@ -213,8 +227,9 @@ def lock_time(params, ratio, start_phases=START_PHASES, cycles=None):
 
     A loop that never locks is given the run's limit and reached = False."""
     fref = params["fref_hz"]
-    fixed = bias_wait_s(params, cycles) + band_search_s(fref) + LOCK_CHECK_CYCLES / fref
     band = search_band(params, ratio)
+    fixed = (bias_wait_s(params, cycles) + band_search_s(fref, search_windows(params, ratio, band))
+             + LOCK_CHECK_CYCLES / fref)
     worst = None
     for phase in start_phases:
         acquired = acquire(params, ratio, band, phase)

@@ -28,8 +28,26 @@ def lock_vctl(params, ratio, band):
 
 
 def test_band_search_time():
-    # Four windows of 32 cycles, each after a 4-cycle settle, at 250 MHz
-    assert lock.band_search_s(250e6) == pytest.approx(4 * 36 * 4e-9)
+    # Four windows of 32 cycles, each after an 8-cycle settle, and the
+    # 8-cycle release, at 250 MHz
+    assert lock.band_search_s(250e6) == pytest.approx((4 * 40 + 8) * 4e-9)
+    assert lock.band_search_s(250e6, 5) == pytest.approx((5 * 40 + 8) * 4e-9)
+
+
+def test_search_counts_match_the_sequencer():
+    assert lock.sequencer_count("SETTLE_CYCLES") == lock.SETTLE_CYCLES
+    assert lock.sequencer_count("WINDOW_CYCLES") == lock.COUNT_WINDOW_CYCLES
+    assert lock.sequencer_count("LOCK_CYCLES") == lock.LOCK_CHECK_CYCLES
+
+
+def test_band_zero_second_window():
+    params = copy.deepcopy(load(TT))
+    assert lock.search_windows(params, 18, 3) == 4
+    # band 0 slow at vmid gets its second window
+    params["tuning"]["f_hz"][0] = [f * 0.5 for f in params["tuning"]["f_hz"][0]]
+    assert lock.search_windows(params, 18, 0) == 5
+    params["tuning"]["f_hz"][0] = [f * 4.0 for f in params["tuning"]["f_hz"][0]]
+    assert lock.search_windows(params, 18, 0) == 4
 
 
 # ---------------------------------------------------------------------------
