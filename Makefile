@@ -21,10 +21,14 @@ lock: netlist
 	$(SIM) loop --corner $(CORNER)
 	$(PYTHON) scripts/plots.py lock $(RUNS).loop/spec/loop/$(CORNER)/lock.csv doc/lock_transient.png "loop bench, $(CORNER), schematic"
 
-# The middle point of each band is read by no row, only by the plot
+# Tuning curves of every band at eleven points, outside CI, where rows read
+# only the two ends. The tt plot goes to doc/, the others stay in build/.
+vco: REVISION := $(shell git describe --always --dirty)
+vco: TUNING_PNG := $(if $(filter tt,$(CORNER)),doc/tuning_curves.png,build/tuning_curves_$(CORNER).png)
 vco: netlist
-	QUAVEL_TUNING_MIDDLE=1 $(SIM) vco --corner $(CORNER)
-	$(PYTHON) scripts/plots.py tuning $(RUNS).vco/spec/vco/$(CORNER)/tuning.csv doc/tuning_curves.png "vco bench, $(CORNER), schematic"
+	QUAVEL_TUNING_POINTS=11 $(SIM) vco --corner $(CORNER)
+	$(PYTHON) scripts/plots.py tuning $(RUNS).vco/spec/vco/$(CORNER)/tuning.csv $(TUNING_PNG) \
+	  "vco bench, $(CORNER), schematic, commit $(REVISION)"
 
 # Block design benches (no row reads them)
 blocks: netlist

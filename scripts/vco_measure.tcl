@@ -89,6 +89,23 @@ proc vco::measure_point {file vdd} {
 # ---------------------------------------------------------------------------
 # Tuning curves
 # ---------------------------------------------------------------------------
+# Control voltages of a band's tuning points: count points evenly from low to
+# high. The ends keep the text they were given, so a run with more points
+# names its end decks as a run with two does.
+proc vco::window {low high count} {
+    require_numbers [list $low $high]
+    if {![string is integer -strict $count] || $count < 2} {
+        error "vco: a tuning window needs a whole number of at least 2 points, not '$count'"
+    }
+    if {$high <= $low} { error "vco: the tuning window's top $high is not above $low" }
+    set window [list $low]
+    for {set index 1} {$index < $count - 1} {incr index} {
+        lappend window [format %.4f [expr {$low + ($high - $low) * $index / ($count - 1.0)}]]
+    }
+    lappend window $high
+    return $window
+}
+
 # Least overlap of adjacent bands (%) inside the window, as a share of the
 # slower band's span. Each curve runs from the fast end to the slow end of
 # the window; the curves come in band order, fastest first.

@@ -344,18 +344,16 @@ bench::main {
     set vdd    [bench::corner vdd]
     set low    0.30
     set high   [format %.4f [expr {$vdd - 0.15}]]
-    set middle [format %.4f [expr {($low + $high) / 2}]]
     set slow   [format %.4f [expr {$vdd - 0.05}]]
 
     # -----------------------------------------------------------------------
     # Tuning ends, ring_min, divider reach and replica sweep
     # -----------------------------------------------------------------------
-    # Rows read only the ends of each band. QUAVEL_TUNING_MIDDLE=1 adds the
-    # middle of the window for the tuning plot.
-    set window [list $low $high]
-    if {[info exists env(QUAVEL_TUNING_MIDDLE)] && $env(QUAVEL_TUNING_MIDDLE) eq "1"} {
-        set window [list $low $middle $high]
-    }
+    # Rows read only the ends of each band. QUAVEL_TUNING_POINTS=N runs N
+    # points evenly across the window for the tuning plot (make vco).
+    set count 2
+    if {[info exists env(QUAVEL_TUNING_POINTS)]} { set count $env(QUAVEL_TUNING_POINTS) }
+    set window [vco::window $low $high $count]
     set points {}
     for {set band 0} {$band < 8} {incr band} {
         set tuning($band) {}

@@ -63,6 +63,33 @@ test point-garbled {a garbled waveform fails} -body {
 } -returnCodes error -match glob -result {bench: *}
 
 # ---------------------------------------------------------------------------
+# Tuning window
+# ---------------------------------------------------------------------------
+test window-ends {two points are the ends, as given} -body {
+    vco::window 0.30 0.5500 2
+} -result {0.30 0.5500}
+
+test window-fine {eleven points step 25 mV from 0.30 to 0.55 V} -body {
+    vco::window 0.30 0.5500 11
+} -result {0.30 0.3250 0.3500 0.3750 0.4000 0.4250 0.4500 0.4750 0.5000 0.5250 0.5500}
+
+test window-odd-step {eleven points at ss step 21.5 mV} -body {
+    lrange [vco::window 0.30 0.5150 11] 0 2
+} -result {0.30 0.3215 0.3430}
+
+test window-one {one point fails} -body {
+    vco::window 0.30 0.5500 1
+} -returnCodes error -match glob -result {vco: a tuning window needs *'1'}
+
+test window-garbled {a count that is not a whole number fails} -body {
+    vco::window 0.30 0.5500 ten
+} -returnCodes error -match glob -result {vco: a tuning window needs *'ten'}
+
+test window-reversed {a top below the bottom fails} -body {
+    vco::window 0.55 0.30 11
+} -returnCodes error -match glob -result {vco: the tuning window's top *}
+
+# ---------------------------------------------------------------------------
 # Band overlap
 # ---------------------------------------------------------------------------
 test overlap-known {bands 5.0-4.0 and 4.6-3.6 GHz overlap by 0.6 of 1.0 GHz} -body {
