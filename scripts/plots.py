@@ -5,13 +5,16 @@
 """Usage: plots.py tuning|lock|noise CSV PNG [RUN]"""
 
 import csv
+import io
 import math
 import sys
 
 import matplotlib
+import numpy
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from PIL import Image  # noqa: E402
 
 TUNING_HEADER = ["band", "vctl_v", "f_ghz"]
 LOCK_HEADER = ["time_ns", "vctl_v", "phase_error_ps"]
@@ -21,6 +24,8 @@ NOISE_SIZE_IN = (6.0, 4.0)
 F_LOW_GHZ = 3.0
 F_HIGH_GHZ = 4.5
 SIZE_IN = (8.0, 5.0)
+TUNING_SIZE_IN = (8.0, 7.0)
+BANDS = range(8)
 DPI = 100
 
 
@@ -75,7 +80,17 @@ def read_tuning(path):
             raise PlotError(f"{path} line {line}: band '{band.strip()}' is not a code from 0 to 7")
         bands.setdefault(int(code), []).append(
             (number(path, line, "vctl_v", vctl), number(path, line, "f_ghz", frequency)))
-    return {band: sorted(points) for band, points in sorted(bands.items())}
+    missing = [str(band) for band in BANDS if band not in bands]
+    if missing:
+        raise PlotError(f"{path}: no rows for band {', '.join(missing)}")
+    for band, points in bands.items():
+        points.sort()
+        if len(points) < 2:
+            raise PlotError(f"{path}: band {band} has one point, a curve needs two")
+        for first, second in zip(points, points[1:]):
+            if second[0] == first[0]:
+                raise PlotError(f"{path}: band {band} has two points at vctl {first[0]:g} V")
+    return dict(sorted(bands.items()))
 
 
 def read_lock(path):
@@ -108,27 +123,98 @@ def read_noise(path):
 
 
 # ---------------------------------------------------------------------------
+# Tuning slope
+# ---------------------------------------------------------------------------
+# Kvco (GHz/V) at every point of a band, as -df/dvctl, so a falling curve
+# reads positive. Three or more points take the second-order difference of
+# numpy.gradient, which is exact for a parabola at the ends too; two points
+# give their secant at both.
+def kvco(points):
+    vctl = numpy.array([p[0] for p in points])
+    frequency = numpy.array([p[1] for p in points])
+    order = 2 if len(points) > 2 else 1
+    return [-value for value in numpy.gradient(frequency, vctl, edge_order=order)]
+
+
+# Kvco at the bottom and top of each band's window, and the band whose two
+# differ most as a ratio. A band whose Kvco is not above zero at both ends
+# has no ratio and is never the worst.
+def slope_ends(bands):
+    ends = {}
+    for band, points in bands.items():
+        slopes = kvco(points)
+        bottom, top = slopes[0], slopes[-1]
+        ratio = max(bottom, top) / min(bottom, top) if min(bottom, top) > 0 else math.nan
+        ends[band] = (points[0][0], bottom, points[-1][0], top, ratio)
+    return ends
+
+
+def largest_change(ends):
+    ratios = {band: end[4] for band, end in ends.items() if not math.isnan(end[4])}
+    if not ratios:
+        return None
+    return max(ratios, key=ratios.get)
+
+
+def slope_report(bands):
+    ends = slope_ends(bands)
+    lines = ["band  vctl_v  kvco_ghz_v  vctl_v  kvco_ghz_v  ratio"]
+    for band, (low, bottom, high, top, ratio) in ends.items():
+        lines.append(f"{band:>4}  {low:6.4f}  {bottom:10.3f}  {high:6.4f}  {top:10.3f}  {ratio:5.3f}")
+    for band, points in bands.items():
+        if any(value <= 0 for value in kvco(points)):
+            lines.append(f"band {band}: f does not fall everywhere across the window")
+    worst = largest_change(ends)
+    if worst is None:
+        lines.append("largest change: none, no band falls at both ends")
+    else:
+        low, bottom, high, top, ratio = ends[worst]
+        lines.append(f"largest change: band {worst}, {bottom:.3f} GHz/V at {low:.4f} V"
+                     f" and {top:.3f} GHz/V at {high:.4f} V, ratio {ratio:.3f}")
+    return "\n".join(lines)
+
+
+# ---------------------------------------------------------------------------
 # Plots
 # ---------------------------------------------------------------------------
 def titled(text, run):
     return f"{text}, {run}" if run else text
 
 
+# The committed plot is kept on a 256-colour palette, under a third of the
+# size of matplotlib's RGBA file
+def save_small(figure, png_path):
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png", dpi=DPI)
+    buffer.seek(0)
+    with Image.open(buffer) as image:
+        image.convert("RGB").quantize(colors=256).save(png_path, optimize=True)
+
+
 def plot_tuning(csv_path, png_path, run=""):
     bands = read_tuning(csv_path)
-    figure, axes = plt.subplots(figsize=SIZE_IN, dpi=DPI)
+    report = slope_report(bands)
+    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=TUNING_SIZE_IN, dpi=DPI,
+                                          height_ratios=(3, 2))
     for band, points in bands.items():
-        axes.plot([p[0] for p in points], [p[1] for p in points], marker=".", label=f"band {band}")
+        vctl = [p[0] for p in points]
+        line, = upper.plot(vctl, [p[1] for p in points], marker=".", label=f"band {band}")
+        lower.plot(vctl, kvco(points), marker=".", color=line.get_color())
     for limit in (F_LOW_GHZ, F_HIGH_GHZ):
-        axes.axhline(limit, color="black", linestyle="--", linewidth=0.8)
-    axes.set_xlabel("vctl (V)")
-    axes.set_ylabel("f (GHz)")
-    axes.set_title(titled("Tuning curves", run))
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize="small", ncol=2)
+        upper.axhline(limit, color="black", linestyle="--", linewidth=0.8)
+    upper.set_ylabel("f (GHz)")
+    upper.set_title(titled("Tuning curves", run), fontsize="medium")
+    upper.grid(True, alpha=0.3)
+    upper.legend(fontsize="small", ncol=2)
+    lower.set_ylabel("Kvco = -df/dvctl (GHz/V)")
+    lower.set_xlabel("vctl (V)")
+    lower.grid(True, alpha=0.3)
     figure.tight_layout()
-    figure.savefig(png_path, dpi=DPI)
-    plt.close(figure)
+    try:
+        save_small(figure, png_path)
+    finally:
+        plt.close(figure)
+    print(report)
 
 
 def plot_lock(csv_path, png_path, run=""):

@@ -28,12 +28,15 @@ def png_size(path):
 # ---------------------------------------------------------------------------
 # Good cases
 # ---------------------------------------------------------------------------
-@pytest.mark.parametrize("kind, case", [("tuning", "tuning_small.csv"), ("lock", "lock_small.csv")])
-def test_draws(tmp_path, kind, case):
+@pytest.mark.parametrize("kind, case, size", [
+    ("tuning", "tuning_fine.csv", (800, 700)),
+    ("lock", "lock_small.csv", (800, 500)),
+])
+def test_draws(tmp_path, kind, case, size):
     out = tmp_path / f"{kind}.png"
     result = run_plots(kind, CASES / case, out, "unit test, tt, schematic")
     assert result.returncode == 0, result.stderr
-    assert png_size(out) == (800, 500)
+    assert png_size(out) == size
 
 
 def test_title_optional(tmp_path):
