@@ -137,40 +137,37 @@ def kvco(points):
 
 
 # Kvco at the bottom and top of each band's window, and the band whose two
-# differ most as a ratio. A band whose Kvco is not above zero at both ends
-# has no ratio and is never the worst.
+# differ most in GHz/V. The ratio of the two is given only where both are
+# above zero, because a curve that turns back has no meaningful ratio.
 def slope_ends(bands):
     ends = {}
     for band, points in bands.items():
         slopes = kvco(points)
-        bottom, top = slopes[0], slopes[-1]
-        ratio = max(bottom, top) / min(bottom, top) if min(bottom, top) > 0 else math.nan
-        ends[band] = (points[0][0], bottom, points[-1][0], top, ratio)
+        ends[band] = (points[0][0], slopes[0], points[-1][0], slopes[-1])
     return ends
 
 
 def largest_change(ends):
-    ratios = {band: end[4] for band, end in ends.items() if not math.isnan(end[4])}
-    if not ratios:
-        return None
-    return max(ratios, key=ratios.get)
+    return max(ends, key=lambda band: abs(ends[band][1] - ends[band][3]))
+
+
+def ratio_text(bottom, top):
+    return f"{max(bottom, top) / min(bottom, top):.3f}" if min(bottom, top) > 0 else "-"
 
 
 def slope_report(bands):
     ends = slope_ends(bands)
     lines = ["band  vctl_v  kvco_ghz_v  vctl_v  kvco_ghz_v  ratio"]
-    for band, (low, bottom, high, top, ratio) in ends.items():
-        lines.append(f"{band:>4}  {low:6.4f}  {bottom:10.3f}  {high:6.4f}  {top:10.3f}  {ratio:5.3f}")
+    for band, (low, bottom, high, top) in ends.items():
+        lines.append(f"{band:>4}  {low:6.4f}  {bottom:10.3f}  {high:6.4f}  {top:10.3f}  {ratio_text(bottom, top):>5}")
     for band, points in bands.items():
-        if any(value <= 0 for value in kvco(points)):
-            lines.append(f"band {band}: f does not fall everywhere across the window")
+        turns = [vctl for (vctl, _), slope in zip(points, kvco(points)) if slope <= 0]
+        if turns:
+            lines.append(f"band {band}: f does not fall at vctl {', '.join(f'{vctl:.4f}' for vctl in turns)} V")
     worst = largest_change(ends)
-    if worst is None:
-        lines.append("largest change: none, no band falls at both ends")
-    else:
-        low, bottom, high, top, ratio = ends[worst]
-        lines.append(f"largest change: band {worst}, {bottom:.3f} GHz/V at {low:.4f} V"
-                     f" and {top:.3f} GHz/V at {high:.4f} V, ratio {ratio:.3f}")
+    low, bottom, high, top = ends[worst]
+    lines.append(f"largest change: band {worst}, {bottom:.3f} GHz/V at {low:.4f} V"
+                 f" and {top:.3f} GHz/V at {high:.4f} V")
     return "\n".join(lines)
 
 

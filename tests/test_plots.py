@@ -84,10 +84,9 @@ def test_kvco_two_points_secant():
 
 
 def test_slope_ends_known():
-    ends = plots.slope_ends({0: parabola(6.0, 12.0, 8.0)})
-    low, bottom, high, top, ratio = ends[0]
+    low, bottom, high, top = plots.slope_ends({0: parabola(6.0, 12.0, 8.0)})[0]
     assert (low, high) == pytest.approx((0.30, 0.55))
-    assert (bottom, top, ratio) == pytest.approx((12.0, 8.0, 1.5))
+    assert (bottom, top) == pytest.approx((12.0, 8.0))
 
 
 @pytest.mark.parametrize("first, second, worst", [((12.0, 8.0), (10.0, 16.0), 1), ((10.0, 16.0), (12.0, 8.0), 0)])
@@ -96,18 +95,19 @@ def test_largest_change_either_order(first, second, worst):
     assert plots.largest_change(plots.slope_ends(bands)) == worst
 
 
-def test_largest_change_skips_rising_band():
-    bands = {0: parabola(6.0, 12.0, 8.0), 1: [(vctl, 10.0 - f) for vctl, f in parabola(6.0, 12.0, 40.0)]}
-    ends = plots.slope_ends(bands)
-    assert math.isnan(ends[1][4])
-    assert plots.largest_change(ends) == 0
+def test_largest_change_counts_a_turn():
+    bands = {0: parabola(6.0, 12.0, 8.0), 1: parabola(5.0, 6.0, 36.0)}
+    assert plots.slope_ends(bands)[1][3] == pytest.approx(-12.0)
+    assert plots.largest_change(plots.slope_ends(bands)) == 1
 
 
-def test_report_names_rising_band():
-    bands = {0: parabola(6.0, 12.0, 8.0), 1: parabola(5.0, 2.0, 12.0)}
-    report = plots.slope_report(bands)
-    assert "band 1: f does not fall everywhere across the window" in report
-    assert "largest change: band 0, 12.000 GHz/V at 0.3000 V and 8.000 GHz/V at 0.5500 V, ratio 1.500" in report
+def test_report_names_turning_band():
+    bands = {0: parabola(6.0, 12.0, 8.0), 1: parabola(5.0, 2.0, 8.0)}
+    lines = plots.slope_report(bands).splitlines()
+    assert lines[1].split() == ["0", "0.3000", "12.000", "0.5500", "8.000", "1.500"]
+    assert lines[2].split() == ["1", "0.3000", "2.000", "0.5500", "-2.000", "-"]
+    assert lines[3] == "band 1: f does not fall at vctl 0.4500, 0.4750, 0.5000, 0.5250, 0.5500 V"
+    assert lines[4] == "largest change: band 1, 2.000 GHz/V at 0.3000 V and -2.000 GHz/V at 0.5500 V"
 
 
 def test_tuning_prints_slopes(tmp_path):
@@ -117,7 +117,7 @@ def test_tuning_prints_slopes(tmp_path):
     lines = result.stdout.splitlines()
     assert lines[1].split() == ["0", "0.3000", "12.000", "0.5500", "8.000", "1.500"]
     assert lines[6].split() == ["5", "0.3000", "7.000", "0.5500", "2.800", "2.500"]
-    assert lines[-1] == "largest change: band 5, 7.000 GHz/V at 0.3000 V and 2.800 GHz/V at 0.5500 V, ratio 2.500"
+    assert lines[-1] == "largest change: band 5, 7.000 GHz/V at 0.3000 V and 2.800 GHz/V at 0.5500 V"
 
 
 # ---------------------------------------------------------------------------
