@@ -1476,3 +1476,32 @@ ISF interpolated between them then changed near the cycle's start and end,
 where it is steep (0.65 against 0.86 at phase 0.03 and 1.25 against 1.62 at
 phase 0.97), which sets the resolution of the estimate, not a change of the
 ring.
+
+1.69 Tuning curves turn back at the top of the window
+-----------------------------------------------------
+
+The vco bench with eleven points a band at ff (`make vco`, schematic, one
+deck at a time, 24 December) showed every band falling to a lowest
+frequency at 0.528 or 0.5565 V and rising again to the window's top at
+0.585 V. Band 0 read 7.388 GHz at 0.5565 V and 7.465 GHz at 0.585 V, and
+band 7 read 2.760 GHz at 0.528 V and 2.809 GHz at 0.585 V. Kvco (-df/dvctl,
+second-order differences) falls in every band from 17 to 35 GHz/V at 0.30 V
+to -2.0 to -4.2 GHz/V at 0.585 V. Rows read only the two ends of each band,
+so none saw the turn. The range_low figure is band 7 at the window's top,
+49 MHz above the band's lowest point, and stays within its limit. The pump
+can drive vctl to 0.685 V at ff (ring_min, 2.831 GHz in band 7), so a loop
+that carries vctl past the turn meets a gain of the wrong sign there and is
+driven on towards the pump's limit.
+
+The turn lies where the replica leaves regulation. In the bench's replica
+sweep at ff, vrep follows vctl within 11 mV up to 0.566 V and stops near
+0.577 V. In the ring runs of band 0, vbn falls only from 0.311 to 0.305 V
+between 0.528 and 0.585 V, so the tail current stays nearly fixed while the
+vctl-gated loads keep weakening. Private copies of those three decks with
+the lift transistor of vco_bias (N37) removed read the same frequencies to
+0.01%, so the lift path plays no part.
+
+No fix is made with the plot. The window's top (vdd - 0.15 V) lies about
+20 mV above the replica's limit, so either the window or the replica's
+range must move. Whether a loop can reach the turn, and whether pll_ctrl's
+slip detection then starts a new band search, was not run for this note.
