@@ -1501,6 +1501,14 @@ vctl-gated loads keep weakening. Private copies of those three decks with
 the lift transistor of vco_bias (N37) removed read the same frequencies to
 0.01%, so the lift path plays no part.
 
+The same runs at tt and ss (two decks at a time) fall across the whole
+window. At tt the top lies past the replica's limit as well (vrep 15 mV below
+vctl at 0.55 V), and Kvco falls from 9.2 to 20.2 GHz/V at 0.30 V to 0.38 to
+1.43 GHz/V at 0.55 V, so the curves flatten without turning. At ss Kvco is
+lowest near 0.47 V and rises again towards the top (band 0 reads 10.5, 6.7
+and 7.8 GHz/V at 0.30, 0.47 and 0.515 V). The ends of every band matched
+the local CI run of 24 December to the last digit at all three corners.
+
 No fix is made with the plot. The window's top (vdd - 0.15 V) lies about
 20 mV above the replica's limit, so either the window or the replica's
 range must move. Whether a loop can reach the turn, and whether pll_ctrl's
