@@ -1502,7 +1502,7 @@ the lift transistor of vco_bias (N37) removed read the same frequencies to
 0.01%, so the lift path plays no part.
 
 The same runs at tt and ss (two decks at a time) fall across the whole
-window. At tt the top lies past the replica's limit as well (vrep 15 mV below
+window. At tt the top lies past the replica's limit as well (vrep 16 mV below
 vctl at 0.55 V), and Kvco falls from 9.2 to 20.2 GHz/V at 0.30 V to 0.38 to
 1.43 GHz/V at 0.55 V, so the curves flatten without turning. At ss Kvco is
 lowest near 0.47 V and rises again towards the top (band 0 reads 10.5, 6.7
