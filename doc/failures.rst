@@ -1309,8 +1309,9 @@ step is a 150th of the guessed period in whole picoseconds from 2 to 4, so
 the fast end keeps 2 ps. A point that stops on "Timestep too small" runs
 again alone at half its step. The reach deck is sized for the faster of
 8 GHz and the guess at vctl = 0.10 V, with a 60th of the guessed period as
-its step (2 ps at ss, 1 ps at tt and ff). The middle of each band runs only
-with QUAVEL_TUNING_MIDDLE=1, for the tuning plot.
+its step (2 ps at ss, 1 ps at tt and ff). The middle of each band ran only
+with QUAVEL_TUNING_MIDDLE=1, for the tuning plot. Since note 1.69 `make vco`
+sets QUAVEL_TUNING_POINTS=11 instead, and CI still runs the two ends.
 
 The steps were chosen on copies of that run's decks. The table below gives
 the frequencies they read.

@@ -334,8 +334,9 @@ whole-core run of ten reference cycles (1 ps ceiling at ss, note 1.48), the
 880 ns settling run, and in the duty bench the operating points of about 45
 oscillator decks a corner, 9 s of about 21 s each (note 1.50).
 
-Other targets: `make vco` (tuning curves and `doc/tuning_curves.png`,
-with the mid-window point of each band that no row reads),
+Other targets: `make vco` (eleven points across the window in every band
+at tt, ss and ff, the tuning curves with Kvco beneath them, and
+`doc/tuning_curves.png` at tt; CI's vco bench runs only the two ends),
 `make duty-replay` (the duty bench with its replay check of the buffer
 decks, which prints replay_error_pct), `make blocks` (the divider, pfdcp, clkbuf and hold design benches),
 `make wires` and `make crossings` (section 2, outside CI), `make plant`
@@ -372,7 +373,11 @@ second with chop high, and keeps the mean of the two codes, so the
 detector's comparator offset cancels. It waits 256 cycles after each code
 for the detector's 100 ns averaging poles, and the whole trim takes about
 102 us after lock (note 1.38). ready rises when all eight phases are
-trimmed, and the PHY must wait for it. The logic bench (`make logic`) runs 15
+trimmed, and the PHY must wait for it. pll_ctrl holds its bias_fast
+output high for 16 reference cycles from enable, ahead of the band search,
+to close the start-up bypasses of the bias filters; the analog core has no
+such filter yet, so the output is not connected (note 1.67). The logic
+bench (`make logic`) runs 17
 cocotb scenarios around a phase-domain plant fed by
 tests/cases/model_params_tt.json, and an Icarus reset test. The slip rule
 and the N = 18 cold start run at pump codes 11 and 12 through the pump
