@@ -232,7 +232,7 @@ bench::main {
     # -----------------------------------------------------------------------
     # Report
     # -----------------------------------------------------------------------
-    puts "Mismatch is delvtrand on every transistor, with sigma [format %.4g $sigma] V for one fin divided by the square root of nfin."
+    puts "Mismatch is delvtrand on every transistor of the blocks, drawn from the seed and the instance path, with sigma [format %.4g $sigma] V for one fin divided by the square root of nfin."
     puts "Seeds [join $mismatch::seeds {, }], one run each; every seed is relocked to [format %.4g [expr {$target / 1e9}]] GHz within [format %.2g [expr {100 * $tolerance}]]% before its spacing run."
     puts "Edges are read from [format %.3g [expr {$settle * 1e9}]] ns to [format %.3g [expr {$stop * 1e9}]] ns at a [format %.3g [expr {$step * 1e12}]] ps step, trim code $loopparts::trim_code on every buffer."
     foreach seed $mismatch::seeds output $worst_output ring $worst_ring {
