@@ -1534,3 +1534,85 @@ No fix is made with the plot. The window's top (vdd - 0.15 V) lies about
 20 mV above the replica's limit, so either the window or the replica's
 range must move. Whether a loop can reach the turn, and whether pll_ctrl's
 slip detection then starts a new band search, was not run for this note.
+
+1.71 Offsets redrawn by devices elsewhere in the deck
+-----------------------------------------------------
+
+Each transistor used to carry delvtrand = agauss(0, sigma, 1) in its
+subcircuit, so ngspice drew the offsets in the order it expanded the deck,
+and a device added anywhere ahead of another redrew that device's offset.
+The 11 transistors that note 1.42 added to the pfd, which is expanded ahead
+of the pump, moved seed 4's static phase error from 10.72 to 15.34 ps with
+the pump unchanged (pfdcp bench, ss).
+
+Each offset is now drawn from the seed and the device's instance path in
+the deck (for example xosc.xring.xstage0.nmp1). The key "seed/path" goes
+through 64-bit FNV-1a and the splitmix64 finaliser, whose two 32-bit halves
+give two uniform numbers for Box-Muller. The finaliser is needed because
+FNV-1a alone gives nearly equal high bits to names that differ only in
+their last character. The normal variate depends on seed and path alone,
+and the offset is that variate times vth_sigma_fin divided by the square
+root of nfin, so a resized device keeps its normalised draw.
+scripts/mismatch.tcl reads the subcircuits of the cells netlist, the
+levels and the deck body (with the files that the body includes), writes a
+copy of each subcircuit for every instance path that holds transistors,
+with the offsets as numbers, and lets the X lines name the copies.
+Transistors at the top of a bench deck are the bench's own loads (the
+diodes on iref_cp and iref_vco) and carry no offset, as before. A block
+placed under another instance name draws other offsets, so the same seed
+gives the same die only between decks that name the block alike.
+
+In ngspice's expanded listing of six bench decks, every transistor inside
+a subcircuit carries exactly one offset and no other does. The decks were
+a pfdcp static deck (286 transistors) and leakage deck (150), a phases
+frequency deck (696), and a duty oscillator deck (775), buffer deck (470)
+and decision deck (79). The duty buffer deck of seed 1 gives the ring, the
+buffers and their loads the same offsets as the oscillator deck of seed 1.
+The duty bench's decision decks name the detector xd and its oscillator
+decks name it xduty, so the detector draws different offsets in the two.
+Under the old draws it also took different places in the sequence.
+
+The table below gives the rows' figures on the new draws (`signoff sim`,
+schematic, one bench at a time beside other runs, 25 December) against run
+A. The nominal ring of the phases bench, which takes no offset, locked at
+0.39601 V, as in the run of note 1.54.
+
+===========================================  ======  ===========  ===========
+Figure (bench)                               Corner  Run A        New draws
+===========================================  ======  ===========  ===========
+static_phase_error, ps (pfdcp)               ss      15.34        9.929
+phase_spacing, ps (phases)                   ss      4.446        3.235
+spacing at the ring nodes, ps (phases)       ss      0.503        0.982
+duty_cycle, % (duty)                         tt      50.97        50.87
+duty_decisions (duty)                        tt      20           12
+spacing_after_trim, ps (duty)                tt      1.018        0.8716
+===========================================  ======  ===========  ===========
+
+The seeds' own figures on the new draws are given in the next table, with
+the worst of the three window points for the static phase error, the worst
+phase for the duty and the decision errors counted over both passes.
+
+===========================================  ======  ======  ======  ======  ======
+Figure                                       Seed 1  Seed 2  Seed 3  Seed 4  Seed 5
+===========================================  ======  ======  ======  ======  ======
+Static phase error, ss (ps)                  9.625   5.869   7.032   9.762   9.929
+Phase spacing at the buffers, ss (ps)        1.285   1.756   1.285   3.235   0.850
+Phase spacing at the ring nodes, ss (ps)     0.982   0.586   0.289   0.383   0.149
+Duty after trim, tt (%)                      50.59   50.87   50.61   50.65   50.82
+Decision errors, tt                          3       2       0       1       6
+Spacing after trim, tt (ps)                  0.798   0.478   0.467   0.872   0.395
+===========================================  ======  ======  ======  ======  ======
+
+In run A the phases bench's seeds read 1.251, 2.122, 1.932, 4.446 and
+2.242 ps at the buffer outputs (note 1.54). Seed 4 is still the worst seed
+of the phases bench, and phase_spacing still misses. No row that was met
+misses on the new draws, and static_phase_error now meets its 15 ps. The
+pump itself did not change, so the fall from 15.34 to 9.93 ps is the spread
+between two samples of five dies, and the pump's margin is still the one
+that the design review's finding C1 describes. The duty bench ran at tt
+only, so its ss and ff figures are still those of the old draws.
+
+The benches took 5.25 CPU-minutes (3.95 minutes of wall time) for pfdcp at
+ss, 9.86 (6.47) for phases at ss and 22.4 (17.2) for duty at tt. The copies
+cost about 0.1 s of Tcl for a duty oscillator deck, which is small beside
+its ngspice run.
