@@ -46,8 +46,12 @@ The table below gives each figure at the three corners (tt 0.70 V 25 °C, ss
 0.665 V 125 °C, ff 0.735 V -40 °C). An empty cell is a figure not measured
 at that corner. Run A is the local CI run of 24 December on a clean clone
 of 18818d3 (section 3.1), which ran every row's bench at every corner it
-binds. The hold figures come from an earlier hold bench run, since no row
-reads that bench.
+binds. Run B consists of the `signoff sim` runs of the pfdcp and phases benches at
+ss and the duty bench at tt on 25 December, after the mismatch offsets were
+keyed to each device's instance path (failures note 1.71). That change drew
+new offsets for every seed, so the duty figures at ss and ff, which come
+from run A, are still to be run on the new draws. The hold figures come
+from an earlier hold bench run, since no row reads that bench.
 
 | Figure | tt | ss | ff | Limit | Bench | Run |
 |--------|----|----|----|-------|-------|-----|
@@ -70,17 +74,17 @@ reads that bench.
 | Output cycles over 10 reference cycles less 10 N | 0 | 0 | 0 | 0 | loop | A |
 | Model against the loop's step responses (%) | 5.66 | 6.56 | 6.56 | at most 20 | loop | A |
 | Kvco at N = 18 in the loop bench's fit (GHz/V) | 13.43 | 8.44 | 13.94 | | loop | A |
-| Phase spacing at 4.5 GHz before trim, worst of five seeds (ps) | | 4.446 | | at most 3 | phases | A |
-| Spacing at the ring nodes, worst of five seeds (ps) | | 0.503 | | | phases | A |
-| Static phase error, worst of five seeds at three window points (ps) | | 15.34 | | at most 15 | pfdcp | A |
+| Phase spacing at 4.5 GHz before trim, worst of five seeds (ps) | | 3.235 | | at most 3 | phases | B |
+| Spacing at the ring nodes, worst of five seeds (ps) | | 0.982 | | | phases | B |
+| Static phase error, worst of five seeds at three window points (ps) | | 9.929 | | at most 15 | pfdcp | B |
 | Lock window threshold, div late and early (ps) | 50.5, 62.5 | 63.5, 78.5 | 42.5, 52.5 | 30 to 100 (project rows) | detector | A |
 | Detector reset pulse at zero offset (ps) | 60.07 | 82.54 | 45.5 | at least 40 (project row) | detector | A |
 | Detector gain within 5 ps against 40 ps | 0.975 | 0.934 | 0.894 | | detector | A |
 | Core power in lock at 4.5 GHz, pll_ctrl not included (mW) | 17.60 | | | at most 20 | power | A |
 | Ring, buffers, d2s, dividers, pump, rest at 4.5 GHz (mW) | 8.49, 8.91, 0.048, 0.016, 0.111, 0.025 | | | | power | A |
-| Duty after trim, worst phase of five seeds (%) | 50.97 | 51.06 | 50.95 | 48 to 52 | duty | A |
-| Trim decisions against the crossing duty, five seeds | 20 | 39 | 19 | 0 (project row) | duty | A |
-| Spacing at the trimmed codes, worst of five seeds (ps) | 1.018 | 0.721 | 1.136 | at most 3 (project row) | duty | A |
+| Duty after trim, worst phase of five seeds (%) | 50.87 | 51.06 | 50.95 | 48 to 52 | duty | B at tt, A |
+| Trim decisions against the crossing duty, five seeds | 12 | 39 | 19 | 0 (project row) | duty | B at tt, A |
+| Spacing at the trimmed codes, worst of five seeds (ps) | 0.8716 | 0.721 | 1.136 | at most 3 (project row) | duty | B at tt, A |
 | Logic bench scenarios, failures | 15, 0 | | | at least 6, 0 | logic | A |
 | Outputs unknown after reset | 0 | | | 0 | logic | A |
 | Hold settling from power-up (ns) | | 15.3 | | | hold | earlier hold bench run |
@@ -108,8 +112,8 @@ refined by the shared procedure (notes 1.44 and 1.45). At ff that procedure
 read 13.9 GHz/V at N = 18, and the pump code for N = 18 moved from 12 to 11
 so that the bandwidth stays below 8 MHz (note 1.46). The smaller ring
 capacitors also moved the ss lock point up the window, where the buffers' mismatch costs more time, so the
-phase spacing misses at 4.446 ps (2.58 ps on the ring before the change,
-note 1.30). The buffers sized for phase spacing take 8.9 mW of the 17.6 mW
+phase spacing misses at 3.235 ps in run B (4.446 ps on the draws of run A,
+and 2.58 ps on the ring before the change, note 1.30). The buffers sized for phase spacing take 8.9 mW of the 17.6 mW
 core power. The oscillator term of the jitter is 2.17 ps at tt and 2.73 ps
 at ss against the 1.2 ps that the plan gave it, and the row holds with
 1.05 ps of margin at ss (note 1.22). signoff/pending lists every open row with its
@@ -189,7 +193,9 @@ ringing (note 1.43), and the lock window's threshold at ss passed 128 ps
 because wires set the window chain's delay (note 1.42). Both are mended,
 and the rows above marked so come from `signoff sim` runs of 24 December
 on the mended benches. The other rows at 2x were not run again. The logic
-bench and the flow carry no wire load.
+bench and the flow carry no wire load. The phase_spacing and
+static_phase_error figures of this table come from offsets drawn in device
+order, before note 1.71, and were not run at 2x on the new draws.
 
 ### 2.3 First loop
 
