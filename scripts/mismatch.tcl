@@ -8,7 +8,9 @@ package provide quavel::mismatch 1.0
 namespace eval mismatch {
     variable seeds {1 2 3 4 5}
     variable prepared
+    variable holds
     array set prepared {}
+    array set holds {}
 }
 
 # ---------------------------------------------------------------------------
@@ -91,7 +93,7 @@ proc mismatch::logical_lines {text source} {
     return $result
 }
 
-# Subcircuit name of an X line: the last node-like token before any
+# Index and name of an X line's subcircuit, the last token ahead of any
 # parameter
 proc mismatch::instance_target {line} {
     set tokens [regexp -all -inline {\S+} [regsub {\s[;$].*$} $line {}]]
