@@ -234,12 +234,12 @@ proc mismatch::write_copy {libraryName name path state} {
     }
     dict set context names $key 1
 
-    set text [list [regsub -nocase {^(\.subckt\s+)\S+} $header "\\1$copy"]]
+    set text [list [join [lreplace [regexp -all -inline {\S+} $header] 1 1 $copy]]]
     foreach line $lines {
         if {[is_device $line]} {
-            set name $path.[string tolower [lindex [regexp -all -inline {\S+} $line] 0]]
-            lassign [device_line $line $name [dict get $context seed] [dict get $context sigma_fin]] line offset
-            dict set context offsets $name $offset
+            set device $path.[string tolower [lindex [regexp -all -inline {\S+} $line] 0]]
+            lassign [device_line $line $device [dict get $context seed] [dict get $context sigma_fin]] line offset
+            dict set context offsets $device $offset
         } elseif {[is_instance $line]} {
             set line [instance_line $line $path context]
         }
