@@ -1586,6 +1586,9 @@ spacing at the ring nodes, ps (phases)       ss      0.503        0.982
 duty_cycle, % (duty)                         tt      50.97        50.87
 duty_decisions (duty)                        tt      20           12
 spacing_after_trim, ps (duty)                tt      1.018        0.8716
+duty_cycle, % (duty)                         ss      51.06        51.47
+duty_decisions (duty)                        ss      39           30
+spacing_after_trim, ps (duty)                ss      0.721        1.106
 ===========================================  ======  ===========  ===========
 
 The seeds' own figures on the new draws are given in the next table, with
@@ -1601,6 +1604,9 @@ Phase spacing at the ring nodes, ss (ps)     0.982   0.586   0.289   0.383   0.1
 Duty after trim, tt (%)                      50.59   50.87   50.61   50.65   50.82
 Decision errors, tt                          3       2       0       1       6
 Spacing after trim, tt (ps)                  0.798   0.478   0.467   0.872   0.395
+Duty after trim, ss (%)                      50.87   51.23   51.47   51.04   50.98
+Decision errors, ss                          6       8       2       6       8
+Spacing after trim, ss (ps)                  1.106   0.987   0.715   0.678   0.480
 ===========================================  ======  ======  ======  ======  ======
 
 In run A the phases bench's seeds read 1.251, 2.122, 1.932, 4.446 and
@@ -1609,10 +1615,12 @@ of the phases bench, and phase_spacing still misses. No row that was met
 misses on the new draws, and static_phase_error now meets its 15 ps. The
 pump itself did not change, so the fall from 15.34 to 9.93 ps is the spread
 between two samples of five dies, and the pump's margin is still the one
-that the design review's finding C1 describes. The duty bench ran at tt
-only, so its ss and ff figures are still those of the old draws.
+that the design review's finding C1 describes. At ss the worst duty moved
+from 51.06 to 51.47%, which leaves 0.53% to the 52% limit, and the spacing
+after trim from 0.721 to 1.106 ps.
 
 The benches took 5.25 CPU-minutes (3.95 minutes of wall time) for pfdcp at
-ss, 9.86 (6.47) for phases at ss and 22.4 (17.2) for duty at tt. The copies
+ss, 9.86 (6.47) for phases at ss, 22.4 (17.2) for duty at tt and 15.9
+(12.2) for duty at ss. The copies
 cost about 0.1 s of Tcl for a duty oscillator deck, which is small beside
 its ngspice run.
