@@ -1589,6 +1589,9 @@ spacing_after_trim, ps (duty)                tt      1.018        0.8716
 duty_cycle, % (duty)                         ss      51.06        51.47
 duty_decisions (duty)                        ss      39           30
 spacing_after_trim, ps (duty)                ss      0.721        1.106
+duty_cycle, % (duty)                         ff      50.95        50.65
+duty_decisions (duty)                        ff      19           12
+spacing_after_trim, ps (duty)                ff      1.136        0.7478
 ===========================================  ======  ===========  ===========
 
 The seeds' own figures on the new draws are given in the next table, with
@@ -1607,6 +1610,9 @@ Spacing after trim, tt (ps)                  0.798   0.478   0.467   0.872   0.3
 Duty after trim, ss (%)                      50.87   51.23   51.47   51.04   50.98
 Decision errors, ss                          6       8       2       6       8
 Spacing after trim, ss (ps)                  1.106   0.987   0.715   0.678   0.480
+Duty after trim, ff (%)                      49.39   50.57   50.47   50.65   50.52
+Decision errors, ff                          4       3       0       2       3
+Spacing after trim, ff (ps)                  0.748   0.523   0.612   0.608   0.430
 ===========================================  ======  ======  ======  ======  ======
 
 In run A the phases bench's seeds read 1.251, 2.122, 1.932, 4.446 and
@@ -1620,7 +1626,7 @@ from 51.06 to 51.47%, which leaves 0.53% to the 52% limit, and the spacing
 after trim from 0.721 to 1.106 ps.
 
 The benches took 5.25 CPU-minutes (3.95 minutes of wall time) for pfdcp at
-ss, 9.86 (6.47) for phases at ss, 22.4 (17.2) for duty at tt and 15.9
-(12.2) for duty at ss. The copies
+ss, 9.86 (6.47) for phases at ss, and 22.4 (17.2), 15.9 (12.2) and 24.8
+(17.2) for duty at tt, ss and ff. The copies
 cost about 0.1 s of Tcl for a duty oscillator deck, which is small beside
 its ngspice run.

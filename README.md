@@ -46,11 +46,10 @@ The table below gives each figure at the three corners (tt 0.70 V 25 °C, ss
 0.665 V 125 °C, ff 0.735 V -40 °C). An empty cell is a figure not measured
 at that corner. Run A is the local CI run of 24 December on a clean clone
 of 18818d3 (section 3.1), which ran every row's bench at every corner it
-binds. Run B consists of the `signoff sim` runs of the pfdcp and phases benches at
-ss and the duty bench at tt and ss on 25 December, after the mismatch
-offsets were keyed to each device's instance path (failures note 1.71).
-That change drew new offsets for every seed, so the duty figures at ff,
-which come from run A, are still to be run on the new draws. The hold figures come
+binds. Run B consists of the `signoff sim` runs of the pfdcp and phases
+benches at ss and the duty bench at tt, ss and ff on 25 December, after the
+mismatch offsets were keyed to each device's instance path (failures note
+1.71), which drew new offsets for every seed. The hold figures come
 from an earlier hold bench run, since no row reads that bench.
 
 | Figure | tt | ss | ff | Limit | Bench | Run |
@@ -82,9 +81,9 @@ from an earlier hold bench run, since no row reads that bench.
 | Detector gain within 5 ps against 40 ps | 0.975 | 0.934 | 0.894 | | detector | A |
 | Core power in lock at 4.5 GHz, pll_ctrl not included (mW) | 17.60 | | | at most 20 | power | A |
 | Ring, buffers, d2s, dividers, pump, rest at 4.5 GHz (mW) | 8.49, 8.91, 0.048, 0.016, 0.111, 0.025 | | | | power | A |
-| Duty after trim, worst phase of five seeds (%) | 50.87 | 51.47 | 50.95 | 48 to 52 | duty | B at tt and ss, A at ff |
-| Trim decisions against the crossing duty, five seeds | 12 | 30 | 19 | 0 (project row) | duty | B at tt and ss, A at ff |
-| Spacing at the trimmed codes, worst of five seeds (ps) | 0.8716 | 1.106 | 1.136 | at most 3 (project row) | duty | B at tt and ss, A at ff |
+| Duty after trim, worst phase of five seeds (%) | 50.87 | 51.47 | 50.65 | 48 to 52 | duty | B |
+| Trim decisions against the crossing duty, five seeds | 12 | 30 | 12 | 0 (project row) | duty | B |
+| Spacing at the trimmed codes, worst of five seeds (ps) | 0.8716 | 1.106 | 0.7478 | at most 3 (project row) | duty | B |
 | Logic bench scenarios, failures | 15, 0 | | | at least 6, 0 | logic | A |
 | Outputs unknown after reset | 0 | | | 0 | logic | A |
 | Hold settling from power-up (ns) | | 15.3 | | | hold | earlier hold bench run |
