@@ -1615,8 +1615,9 @@ Decision errors, ff                          4       3       0       2       3
 Spacing after trim, ff (ps)                  0.748   0.523   0.612   0.608   0.430
 ===========================================  ======  ======  ======  ======  ======
 
-In run A the phases bench's seeds read 1.251, 2.122, 1.932, 4.446 and
-2.242 ps at the buffer outputs (note 1.54). Seed 4 is still the worst seed
+On the old draws the phases bench's seeds read 1.251, 2.122, 1.932, 4.446
+and 2.242 ps at the buffer outputs (the run of note 1.54, whose worst equals
+run A's). Seed 4 is still the worst seed
 of the phases bench, and phase_spacing still misses. No row that was met
 misses on the new draws, and static_phase_error now meets its 15 ps. The
 pump itself did not change, so the fall from 15.34 to 9.93 ps is the spread
@@ -1627,6 +1628,5 @@ after trim from 0.721 to 1.106 ps.
 
 The benches took 5.25 CPU-minutes (3.95 minutes of wall time) for pfdcp at
 ss, 9.86 (6.47) for phases at ss, and 22.4 (17.2), 15.9 (12.2) and 24.8
-(17.2) for duty at tt, ss and ff. The copies
-cost about 0.1 s of Tcl for a duty oscillator deck, which is small beside
-its ngspice run.
+(17.2) for duty at tt, ss and ff. The copies cost about 0.1 s of Tcl for a
+duty oscillator deck, which is small beside its ngspice run.
