@@ -426,47 +426,66 @@ proc pfdcp::window_run {} {
 }
 
 # ---------------------------------------------------------------------------
-# Short run: reset pulse and gain near zero offset
+# Reset pulse at zero offset
 # ---------------------------------------------------------------------------
-proc pfdcp::short_run {} {
+
+# A settling cycle, then the pulses of the second cycle. The run stops half
+# a nanosecond after that cycle's edge, once both pulses have ended.
+proc pfdcp::reset_run {} {
     variable code
-    variable gain_offsets
     set vdd [bench::corner vdd]
     set half [format %.4f [expr {$vdd / 2}]]
     set mid [lindex [loopparts::window] 2]
-    set offsets [concat 0 0 $gain_offsets]
     set start [expr {[edge_time 1] - 0.2e-9}]
     set measures {}
     foreach pulse {up dn} {
         lappend measures [format "meas tran width_%s trig v(%s) val=%s td=%.6e rise=1 targ v(%s) val=%s td=%.6e fall=1" \
             $pulse $pulse $half $start $pulse $half $start]
     }
+    set stop [expr {[edge_time 1] + 0.5e-9}]
+    bench::write_deck pfdcp_reset.cir "pfdcp reset pulse" {} [tran_body $code $mid {0 0} $measures $stop]
+    set log [bench::ngspice pfdcp_reset.cir]
+
+    set widths [list [bench::log_value $log width_up] [bench::log_value $log width_dn]]
+    return [expr {[tcl::mathfunc::min {*}$widths] * 1e12}]
+}
+
+# ---------------------------------------------------------------------------
+# Gain near zero offset
+# ---------------------------------------------------------------------------
+proc pfdcp::gain_run {} {
+    variable code
+    variable gain_offsets
+    set mid [lindex [loopparts::window] 2]
+    set offsets [concat 0 0 $gain_offsets]
+    set measures {}
     set cycle 2
     foreach offset $gain_offsets {
         lappend measures [charge_measure q$cycle $cycle]
         incr cycle
     }
-    bench::write_deck pfdcp_short.cir "pfdcp reset pulse and gain" {} [tran_body $code $mid $offsets $measures]
-    set log [bench::ngspice pfdcp_short.cir]
+    bench::write_deck pfdcp_gain.cir "pfdcp gain near zero" {} [tran_body $code $mid $offsets $measures]
+    set log [bench::ngspice pfdcp_gain.cir]
 
     set charges {}
     for {set cycle 2} {$cycle < [llength $offsets]} {incr cycle} {
         lappend charges [expr {[bench::log_value $log q$cycle] * 1e15}]
     }
-    set widths [list [bench::log_value $log width_up] [bench::log_value $log width_dn]]
-    return [list [expr {[tcl::mathfunc::min {*}$widths] * 1e12}] $charges]
+    return $charges
 }
 
 # ---------------------------------------------------------------------------
 # Figures
 # ---------------------------------------------------------------------------
+proc pfdcp::reset_figures {} {
+    bench::figure reset_pulse_ps [reset_run]
+}
+
 proc pfdcp::short_figures {} {
     variable gain_offsets
     variable gain_small
     variable gain_large
-    lassign [short_run] reset_ps charges
-    lassign [charge::gain_ratio $gain_offsets $charges $gain_small $gain_large] near far ratio
-    bench::figure reset_pulse_ps           $reset_ps
+    lassign [charge::gain_ratio $gain_offsets [gain_run] $gain_small $gain_large] near far ratio
     bench::figure gain_near_zero_fc_per_ps $near
     bench::figure gain_far_fc_per_ps       $far
     bench::figure gain_ratio               $ratio
@@ -584,6 +603,7 @@ bench::main {
     switch -- [lindex $argv 0] {
         ""      { pfdcp::full_figures }
         short   { pfdcp::short_figures }
+        reset   { pfdcp::reset_figures }
         default { error "pfdcp: unknown part '[lindex $argv 0]'" }
     }
 }
