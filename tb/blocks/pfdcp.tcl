@@ -205,6 +205,10 @@ proc pfdcp::circuit {code vctl offsets} {
 
     # The hold switch is off and sits on the pump side of vmeas, so that its
     # leakage is part of the measured charge.
+
+    # Both gmin stepping methods fail on this circuit at every corner before
+    # source stepping converges, so they are skipped. They took about 3 s of
+    # CPU in each deck.
     return "[bias_block]
 [code_sources $code]
 vref_src ref_src 0 [clock_pwl $ref_rises]
@@ -219,7 +223,7 @@ xlpf vctl 0 lpf
 .ic v(vctl)=$vctl v(xlpf.zero)=$vctl v(out)=$vctl
 .ic v(xpfd.xu)=$vdd v(xpfd.xd)=$vdd v(xpfd.ybu)=$vdd v(xpfd.ybd)=$vdd v(xpfd.ok)=$vdd v(xpfd.miss)=0
 .nodeset v(xbias.vp)=$gate_p v(xbias.nb)=0.28 v(xbias.kick)=0 v(xcp.vbp)=$gate_p v(xcp.vbn)=0.28 v(iref)=$gate_p
-.option method=trap rshunt=1e9"
+.option method=trap rshunt=1e9 gminsteps=0"
 }
 
 proc pfdcp::tran_body {code vctl offsets measures {stop {}}} {
