@@ -179,3 +179,95 @@ proc charge::search {start steps command} {
     }
     return [list [threshold $late $start] [threshold $early $start]]
 }
+
+# ---------------------------------------------------------------------------
+# Window threshold by a walk from a predicted offset
+# ---------------------------------------------------------------------------
+
+# Width of the first xor pulse after a time and the delay of the window
+# chain's copy of it, both in seconds, or empty when either edge is missing
+proc charge::pulse_timing {times xor late vdd after} {
+    set half [expr {$vdd / 2.0}]
+    set rises [lmap edge [measure::crossings $times $xor $half rise] { if {$edge > $after} { set edge } else continue }]
+    if {$rises eq {}} { return {} }
+    set rise [lindex $rises 0]
+    set falls [lmap edge [measure::crossings $times $xor $half fall] { if {$edge > $rise} { set edge } else continue }]
+    set copies [lmap edge [measure::crossings $times $late $half rise] { if {$edge > $rise} { set edge } else continue }]
+    if {$falls eq {} || $copies eq {}} { return {} }
+    return [list [expr {[lindex $falls 0] - $rise}] [expr {[lindex $copies 0] - $rise}]]
+}
+
+# The flag falls once the xor pulse is 1.23 times as long as the chain's
+# delay, and the pulse widens by about 1.05 ps for each ps of offset. Decks
+# either side of the threshold at tt, ss and ff gave 1.20 to 1.26 and 0.97
+# to 1.09. An error in either costs probes, never resolution.
+proc charge::predict {probe width delay} {
+    require_numbers prediction [list $probe $width $delay]
+    if {$width <= 0 || $delay <= 0} { error "charge: pulse width and chain delay must be positive" }
+    return [expr {$probe + (1.23 * $delay - $width) * 1e12 / 1.05}]
+}
+
+# Next probe of one side. A side walks on from its last probe by 1, 1, 2,
+# 4 ps while its flags point the same way, and bisects once a stride would
+# leave its bracket.
+proc charge::next_probe {bracket way run} {
+    lassign $bracket low high
+    if {$high - $low <= 1} { return {} }
+    set stride [expr {$run <= 2 ? 1 : 1 << ($run - 2)}]
+    set target [expr {$way eq "up" ? $low + $stride : $high - $stride}]
+    if {$target > $low && $target < $high} { return $target }
+    return [expr {($low + $high) / 2}]
+}
+
+# Both sides on the whole-picosecond grid of charge::search, so a flag that
+# falls once gives the same thresholds. The command takes the step and the
+# late and early probes, empty for a side already settled, and returns their
+# flags. After the first step, predict returns each side's expected
+# threshold, empty where there is none, and each side next probes the whole
+# picosecond below it.
+proc charge::walk {start command predict} {
+    lassign $start first last
+    if {![string is integer -strict $first] || ![string is integer -strict $last] || $last - $first < 2} {
+        error "charge: the walk needs whole-picosecond bounds at least 2 ps apart, not '$start'"
+    }
+    set brackets [list $start $start]
+    set middle [expr {($first + $last) / 2}]
+    set probes [list $middle $middle]
+    set ways {{} {}}
+    set runs {0 0}
+    for {set step 0} {[join $probes {}] ne {}} {incr step} {
+        set flags [{*}$command $step $probes]
+        if {[llength $flags] != 2} {
+            error "charge: step $step returned [llength $flags] flags, not 2 ($flags)"
+        }
+        foreach side {0 1} {
+            set probe [lindex $probes $side]
+            if {$probe eq {}} continue
+            set flag [lindex $flags $side]
+            lset brackets $side [narrow [lindex $brackets $side] $probe $flag]
+            set way [expr {$flag ? "up" : "down"}]
+            if {$way eq [lindex $ways $side]} {
+                lset runs $side [expr {[lindex $runs $side] + 1}]
+            } else {
+                lset runs $side 1
+            }
+            lset ways $side $way
+            lset probes $side [next_probe [lindex $brackets $side] $way [lindex $runs $side]]
+        }
+        if {$step > 0} continue
+
+        set guesses [{*}$predict]
+        if {[llength $guesses] != 2} { error "charge: the prediction gave [llength $guesses] values, not 2" }
+        foreach side {0 1} guess $guesses {
+            if {$guess eq {} || [lindex $probes $side] eq {}} continue
+            require_numbers prediction [list $guess]
+            lassign [lindex $brackets $side] low high
+            set target [expr {int(floor($guess))}]
+            if {$target > $low && $target < $high} {
+                lset probes $side $target
+                lset ways $side {}
+            }
+        }
+    }
+    return [list [threshold [lindex $brackets 0] $start] [threshold [lindex $brackets 1] $start]]
+}

@@ -8,6 +8,7 @@ namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 set cases [file join $here cases]
 source [file join $here .. scripts bench.tcl]
+source [file join $here .. scripts measure.tcl]
 source [file join $here .. scripts charge.tcl]
 
 proc near {expected actual} {
@@ -179,6 +180,112 @@ test search-garbled {a flag that is not 0 or 1 fails} -body {
 test search-no-steps {a search of no steps fails} -body {
     charge::search {0 128} 0 {sides 60.0 70.0}
 } -returnCodes error -match glob -result {*one step or more*}
+
+# ---------------------------------------------------------------------------
+# Window threshold by a walk from a prediction
+# ---------------------------------------------------------------------------
+
+# Flags as sides gives them, counting the probes run
+proc walk_sides {late early step probes} {
+    set flags {}
+    foreach threshold [list $late $early] probe $probes {
+        if {$probe eq {}} { lappend flags {}; continue }
+        incr ::probes_run
+        lappend flags [expr {$probe < $threshold ? 1 : 0}]
+    }
+    return $flags
+}
+
+proc walk {late early guesses} {
+    set ::probes_run 0
+    return [charge::walk {0 128} [list walk_sides $late $early] [list list {*}$guesses]]
+}
+
+test walk-close {a close prediction lands on the thresholds of the bisection in three probes a side} -body {
+    list {*}[walk 47.3 71.8 {47.6 71.2}] $::probes_run
+} -result {47.5 71.5 6}
+
+test walk-sides {each side keeps its own threshold in either order} -body {
+    list {*}[walk 71.8 47.3 {71.2 47.6}] {*}[walk 47.3 71.8 {71.2 47.6}]
+} -result {71.5 47.5 47.5 71.5}
+
+test walk-same-as-search {any prediction gives what the bisection gives, failures included} -body {
+    set differ {}
+    foreach late {0.6 12.4 50.5 63.2 64.0 77.9 127.2} {
+        foreach early {3.3 62.5 64.7 99.1 126.8} {
+            catch {charge::search {0 128} 7 [list sides $late $early]} want
+            foreach guesses [list [list $late $early] {5 120} {120 5} {{} {}} [list [expr {$late + 3}] {}]] {
+                catch {walk $late $early $guesses} got
+                if {$got ne $want} { lappend differ [list $late $early $guesses $got $want] }
+            }
+        }
+    }
+    set differ
+} -result {}
+
+test walk-beyond {an early side past the bracket fails} -body {
+    walk 60.0 140.0 {60 127}
+} -returnCodes error -match glob -result {*high at every probe up to 128*}
+
+test walk-below {a side low at every probe fails} -body {
+    walk -2.0 60.0 {1 60}
+} -returnCodes error -match glob -result {*low at every probe from 0*}
+
+test walk-missing {a step with one flag fails} -body {
+    charge::walk {0 128} {apply {{step probes} { return 1 }}} {list 50 60}
+} -returnCodes error -match glob -result {*returned 1 flags*}
+
+test walk-garbled {a prediction that is not a number fails} -body {
+    walk 47.3 71.8 {47.6 high}
+} -returnCodes error -match glob -result {*not a number*}
+
+test walk-short {a prediction with one value fails} -body {
+    walk 47.3 71.8 {47.6}
+} -returnCodes error -match glob -result {*gave 1 values*}
+
+test walk-bounds {bounds off the whole-picosecond grid fail} -body {
+    charge::walk {0 127.5} [list walk_sides 40 50] {list {} {}}
+} -returnCodes error -match glob -result {*whole-picosecond bounds*}
+
+test predict-known {a pulse 15 ps past its critical width puts the threshold 14.3 ps below the probe} -body {
+    charge::predict 64 77.5e-12 50.8e-12
+} -match near -result {0.01 49.69}
+
+test predict-narrow {a pulse short of its critical width puts the threshold above the probe} -body {
+    charge::predict 64 60.0e-12 60.0e-12
+} -match near -result {0.01 77.14}
+
+test predict-garbled {a width that is not a number fails} -body {
+    charge::predict 64 wide 50e-12
+} -returnCodes error -match glob -result {*not a number*}
+
+# A pulse on xor from rise to fall and its copy from copy on, in ns
+proc pulse_pair {rise fall copy} {
+    set times {}; set xor {}; set late {}
+    for {set step 0} {$step <= 400} {incr step} {
+        set time [expr {$step * 0.5e-12}]
+        lappend times $time
+        lappend xor [expr {$time >= $rise * 1e-9 && $time < $fall * 1e-9 ? 0.7 : 0.0}]
+        lappend late [expr {$time >= $copy * 1e-9 ? 0.7 : 0.0}]
+    }
+    return [list $times $xor $late]
+}
+
+test timing-known {width and delay of a 60 ps pulse with a 50 ps copy} -body {
+    lassign [pulse_pair 0.05 0.11 0.10] times xor late
+    lmap value [charge::pulse_timing $times $xor $late 0.7 0.01e-9] { expr {$value * 1e12} }
+} -match near -result {0.6 {60 50}}
+
+test timing-no-fall {a pulse that never ends gives nothing} -body {
+    lassign [pulse_pair 0.05 0.5 0.10] times xor late
+    charge::pulse_timing $times $xor $late 0.7 0.01e-9
+} -result {}
+
+test timing-garbled {a waveform that is not numbers fails} -body {
+    lassign [pulse_pair 0.05 0.11 0.10] times xor late
+    lset xor 3 high
+    charge::pulse_timing $times $xor $late 0.7 0.01e-9
+} -returnCodes error -match glob -result {*not a number*}
 
 # Window flag as the bench reads it from one run's log
 proc log_flag {name vdd} {

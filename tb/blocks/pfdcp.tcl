@@ -5,6 +5,7 @@
 source [file join [pwd] scripts bench.tcl]
 source [file join [pwd] scripts mismatch.tcl]
 source [file join [pwd] scripts loopparts.tcl]
+source [file join [pwd] scripts measure.tcl]
 source [file join [pwd] scripts charge.tcl]
 
 namespace eval pfdcp {
@@ -16,7 +17,7 @@ namespace eval pfdcp {
     variable static_offsets  {-20 0 20}
     variable window_points   3
     variable threshold_start {0 128}
-    variable threshold_steps 7
+    variable first_probes    {}
     variable gain_offsets    {-40 -5 5 40}
     variable gain_small      5
     variable gain_large      40
@@ -394,7 +395,7 @@ proc pfdcp::static_run {} {
 }
 
 # ---------------------------------------------------------------------------
-# Lock window threshold: bisection on each side at once
+# Lock window threshold: a walk on each side at once
 # ---------------------------------------------------------------------------
 
 # Settling cycle, then one cycle at the probe offset (positive for div late,
@@ -406,27 +407,56 @@ proc pfdcp::window_deck {file offset} {
     variable period
     set mid [lindex [loopparts::window] 2]
     set read [expr {[edge_time 1] + $period / 2 + 0.3e-9}]
-    set measures [list [format "meas tran win_flag find v(win) at=%.6e" $read]]
+    set measures [list [format "meas tran win_flag find v(win) at=%.6e" $read] \
+        "wrdata [file rootname $file].txt v(xpfd.xor) v(xpfd.xor_late)"]
     set body [tran_body $code $mid [list 0 $offset] $measures [expr {$read + 0.1e-9}]]
     return [bench::write_deck $file "pfdcp window flag, div offset $offset ps" {} $body]
 }
 
-# Flags with div late by one probe and early by the other, side by side
-proc pfdcp::window_flags {step late early} {
+# Flags with div late by one probe and early by the other, side by side; a
+# side with no probe gets no deck
+proc pfdcp::window_flags {step probes} {
     variable width
+    variable first_probes
     set vdd [bench::corner vdd]
-    set decks [list [window_deck window_late_$step.cir $late] [window_deck window_early_$step.cir [expr {-$early}]]]
+    if {$step == 0} { set first_probes $probes }
+    set decks {}
+    foreach side {late early} sign {1 -1} probe $probes {
+        if {$probe ne {}} { lappend decks [window_deck window_${side}_$step.cir [expr {$sign * $probe}]] }
+    }
+    set logs [bench::ngspice_pool $decks $width]
     set flags {}
-    foreach log [bench::ngspice_pool $decks $width] {
-        lappend flags [charge::flag [bench::log_value $log win_flag] $vdd]
+    foreach probe $probes {
+        if {$probe eq {}} { lappend flags {}; continue }
+        lappend flags [charge::flag [bench::log_value [lindex $logs 0] win_flag] $vdd]
+        set logs [lrange $logs 1 end]
     }
     return $flags
 }
 
+# Expected thresholds from the xor pulse and its delayed copy in the first
+# probe cycle of each side
+proc pfdcp::window_prediction {} {
+    variable first_probes
+    set vdd [bench::corner vdd]
+    set after [expr {[edge_time 1] - 0.2e-9}]
+    set guesses {}
+    foreach side {late early} probe $first_probes {
+        lassign [bench::read_wrdata window_${side}_0.txt 2] times xor late
+        set timing [charge::pulse_timing $times $xor $late $vdd $after]
+        if {$timing eq {}} {
+            puts "The first $side probe showed no whole xor pulse, so that side bisects from it."
+            lappend guesses {}
+            continue
+        }
+        lappend guesses [charge::predict $probe {*}$timing]
+    }
+    return $guesses
+}
+
 proc pfdcp::window_run {} {
     variable threshold_start
-    variable threshold_steps
-    return [charge::search $threshold_start $threshold_steps pfdcp::window_flags]
+    return [charge::walk $threshold_start pfdcp::window_flags pfdcp::window_prediction]
 }
 
 # ---------------------------------------------------------------------------
