@@ -195,7 +195,7 @@ proc pfdcp::charge_measure {name cycle} {
 }
 
 # Detector, pump, filter and hold switch at one control voltage
-proc pfdcp::circuit {code vctl offsets} {
+proc pfdcp::circuit {code vctl offsets options} {
     set vdd [bench::corner vdd]
     set gate_p [expr {$vdd - 0.27}]
     lassign [edges $offsets] ref_rises div_rises
@@ -207,9 +207,10 @@ proc pfdcp::circuit {code vctl offsets} {
     # The hold switch is off and sits on the pump side of vmeas, so that its
     # leakage is part of the measured charge.
 
-    # Both gmin stepping methods fail on this circuit at every corner before
-    # source stepping converges, so they are skipped. They took about 3 s of
-    # CPU in each deck.
+    # Both gmin stepping methods fail on the nominal decks at tt, ss and ff
+    # before source stepping converges, so those decks skip them, which saves
+    # about 3 s of CPU each. The seeded decks keep them, because at ss two
+    # decks of seed 3 converged by gmin stepping and one failed without it.
     return "[bias_block]
 [code_sources $code]
 vref_src ref_src 0 [clock_pwl $ref_rises]
@@ -224,13 +225,13 @@ xlpf vctl 0 lpf
 .ic v(vctl)=$vctl v(xlpf.zero)=$vctl v(out)=$vctl
 .ic v(xpfd.xu)=$vdd v(xpfd.xd)=$vdd v(xpfd.ybu)=$vdd v(xpfd.ybd)=$vdd v(xpfd.ok)=$vdd v(xpfd.miss)=0
 .nodeset v(xbias.vp)=$gate_p v(xbias.nb)=0.28 v(xbias.kick)=0 v(xcp.vbp)=$gate_p v(xcp.vbn)=0.28 v(iref)=$gate_p
-.option method=trap rshunt=1e9 gminsteps=0"
+.option method=trap rshunt=1e9 $options"
 }
 
-proc pfdcp::tran_body {code vctl offsets measures {stop {}}} {
+proc pfdcp::tran_body {code vctl offsets measures {stop {}} {options gminsteps=0}} {
     variable period
     if {$stop eq {}} { set stop [expr {[edge_time [llength $offsets]] - 0.5e-9}] }
-    return "[circuit $code $vctl $offsets]
+    return "[circuit $code $vctl $offsets $options]
 .tran 1p [format %.6e $stop] 0 3p
 .control
 run
@@ -300,7 +301,7 @@ proc pfdcp::static_deck {file seed cells code vctl} {
         lappend measures [charge_measure q$cycle $cycle]
         incr cycle
     }
-    set body [tran_body $code $vctl [concat 0 $static_offsets] $measures]
+    set body [tran_body $code $vctl [concat 0 $static_offsets] $measures {} {}]
     return [mismatch::write_deck $file "pfdcp static offset, seed $seed" {} $body $seed $cells]
 }
 
