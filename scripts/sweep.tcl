@@ -17,7 +17,7 @@ set limits  signoff/quavel.limits.toml
 set python  [expr {[info exists env(PYTHON)] ? $env(PYTHON) : "python3"}]
 
 # Benches that carry wire loads; the logic bench and the flow have none
-set wire_benches {vco model loop phases duty pfdcp detector power}
+set wire_benches {vco model loop phases duty pfdcp detector reset power}
 set wire_skip    {logic "RTL, no wire load" flow "digital flow, its own parasitics"}
 
 # Each block's shortest bench at the crossings of the specification's ranges
