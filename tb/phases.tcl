@@ -17,8 +17,8 @@ set jobs        2
 set band_length 1.8e-9
 set step        1e-12
 set ring_step   2e-12
-set settle      2.0e-9
-set stop        4.0e-9
+set settle      1.5e-9
+set stop        3.5e-9
 set tolerance   0.002
 set drift       0.01
 set lock_runs   3
@@ -28,7 +28,9 @@ set least       6
 # Short ring runs for frequency
 # ---------------------------------------------------------------------------
 # The frequency runs take 2 ps, which reads about 0.05% low at 4.5 GHz
-# (note 1.40), a quarter of the lock tolerance. The spacing runs keep 1 ps.
+# (note 1.40), a quarter of the lock tolerance. The spacing runs keep 1 ps
+# and read seven cycles from 1.5 ns, where the ring's periods already agree
+# within 0.05%. From 1.0 ns they spread by 0.1% and fail the check below.
 proc ring_deck {name band vctl length vectors seed {step {}}} {
     global ratio ring_step
     if {$step eq {}} { set step $ring_step }
