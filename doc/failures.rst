@@ -1534,3 +1534,106 @@ No fix is made with the plot. The window's top (vdd - 0.15 V) lies about
 20 mV above the replica's limit, so either the window or the replica's
 range must move. Whether a loop can reach the turn, and whether pll_ctrl's
 slip detection then starts a new band search, was not run for this note.
+
+1.76 Detector, reset fault and phases runs over their share of the CI time
+--------------------------------------------------------------------------
+
+The detector bench took 4.0, 3.7 and 3.9 CPU-minutes at tt, ss and ff in
+the local CI run of 24 December, and the pfd_reset_delay fault ran the
+whole bench again at every corner for 3.4 to 3.8 more, although its row
+reads only the reset pulse. Of the 10.6 s of CPU that one window deck took
+alone at tt, 3.5 s went to the operating point, where dynamic and true gmin
+stepping both failed before source stepping converged. This happened in
+every detector deck at tt and ss. The bisection ran seven probes on each
+side at every corner.
+
+Fix: the reset pulse has a bench of its own, reset, whose one nominal deck
+runs a settling cycle and a second cycle at zero offset and stops 0.5 ns
+after the second edge (1862 time points against the 8297 of the deck that
+also carried the gain offsets). The reset_pulse row reads that bench, so
+the fault reruns one deck. The detector bench keeps the window rows and the
+gain figures. The nominal detector decks skip gmin stepping.
+
+The window threshold is now found by a walk on the bisection's grid of
+whole picoseconds. The first probe (64 ps on each side, the bisection's
+first) also writes xor and its delayed copy from the window chain. The flag
+falls where the xor pulse reaches 1.20 to 1.26 times the chain's delay, and
+the pulse widens by 0.97 to 1.09 ps for each ps of offset (decks either
+side of each threshold at tt, ss and ff), so the threshold is predicted
+from the first probe with 1.23 and 1.05. Each side then probes the whole
+picosecond below its prediction and walks by 1, 1, 2 and 4 ps until its
+flag changes between neighbouring picoseconds, bisecting where a stride
+would leave its bracket. A flag that falls once gives the bisection's
+threshold exactly, and the unit tests compare the two searches over 35
+pairs of thresholds with five kinds of prediction, failures included.
+
+The table below gives the runs (`signoff sim`, schematic, one bench at a
+time beside other runs on a loaded machine, 25 December). The runs before
+are of the same commit without these changes, except that the ff run
+before already had the reset pulse moved out.
+
+=================  ==============  ==============  =====================================
+Bench and corner   CPU before (s)  CPU after (s)   Figures before and after
+=================  ==============  ==============  =====================================
+detector, tt       153.5           87.3            thresholds 50.5 and 62.5 ps in both
+detector, ss       181.1           90.4            thresholds 63.5 and 78.5 ps in both
+detector, ff       185.9           67.1            thresholds 42.5 and 52.5 ps in both
+reset, tt                          5.6             60.07 ps (60.07 in the detector bench)
+reset, ss                          5.0             82.54 ps (82.54)
+reset, ff                          5.4             45.5 ps (45.5)
+=================  ==============  ==============  =====================================
+
+The window decks fell from 14 at each corner to 7, 10 and 6 at tt, ss and
+ff. The gain figures did not change, except the far gain at ss, which moved
+from 0.03769 to 0.0377 fC/ps in the fourth digit with the changed
+operating-point path. At ss and -40 °C the detector bench ran 7 window decks
+and gave 53.5 and 65.5 ps, and the reset bench gave 68.23 ps. No bisection
+was run at that crossing. With the fault patch applied to a copy of the
+branch, the reset bench read 27.14, 36.87 and 21.12 ps at tt, ss and ff, so
+the row misses at every corner.
+
+Three further attempts were not kept. A 6 or 10 ps ceiling on the gain deck
+at tt aborted on "Timestep too small" at xbias.enb at 1.03 ns, the hazard
+of note 1.56. With chgtol = 1e-16 C the 10 ps run aborted on the same node
+at 8.99 ns, and the 6 ps run completed but read the reset pulse 1.46 ps
+longer and the charge at -5 ps 12% higher, so the ceiling stays at 3 ps.
+Skipping gmin stepping in the seeded static decks of the pfdcp bench failed
+the operating point of seed 3 at the window's low end at ss, where source
+stepping had converged after gmin stepping, and two other decks of that
+seed converge by dynamic gmin stepping, so the seeded decks keep the
+default. In the vco bench a step of a 100th of the guessed period in place
+of a 150th ran 16% fewer time points in the tuning decks at tt, but the
+bench took 576.6 s of CPU against 580.4 s, within the spread of the loaded
+machine, and the tuning points fell by up to 0.035% (band 6 at 0.30 V, from
+3.1906 to 3.1895 GHz), so the step rule stays. The reach deck's 5 ns start
+stays as well, because the ring at 0.10 V still slows from 12.08 GHz at
+5 ns to 12.03 GHz at 12.4 ns, and a reading from 2 ns would give 12.10 GHz.
+
+The phases bench's six spacing runs took most of its 9.3 CPU-minutes at ss
+(4000 time points each at 1 ps, against 517 for each frequency run). They
+read the edges from 2.0 to 4.0 ns, seven cycles, where the bench needs six.
+On the seeds' runs of the bench at ss, the edges from 1.5 to 3.5 ns gave
+every seed's worst error within 0.001 ps of the reading from 2.0 ns, with
+the ring's periods within 0.05%. From 1.0 to 3.0 ns they spread by 0.10%
+and fail the bench's 0.1% check, and the 1 ps step stays. The spacing runs
+now read from 1.5 ns and stop at 3.5 ns. The pfdcp bench's figures at ss
+moved only where its one nominal transient deck took the new
+operating-point path (charge at 100 ps from -3.702 to -3.703 fC), and
+static_phase_error stayed 15.34 ps on seed 4. Its seeded decks did not
+change, so its CPU time falls by only about 3 s.
+
+=================  ==============  ==============  =====================================
+Bench and corner   CPU before (s)  CPU after (s)   Figures before and after
+=================  ==============  ==============  =====================================
+phases, ss         519.4           410.5           spacing_error 4.446 ps in both
+pfdcp, ss          346.9           292.4           static_phase_error 15.34 ps in both
+=================  ==============  ==============  =====================================
+
+In the phases run the seeds read 1.251, 2.123, 1.932, 4.446 and 2.242 ps
+(2.122 ps for seed 2 before), ring_error stayed 0.5025 ps, and every seed
+locked at the same vctl. The nominal ring ran 4.5084 GHz against 4.5089 GHz,
+because its window starts 0.5 ns earlier while the ring still slows, and its
+spacing error rose from 0.007 to 0.016 ps. The rest of the fall in both
+benches' CPU time beyond the shorter runs comes from the load of the
+machine, which differed between the runs.
+

@@ -86,6 +86,9 @@ reads that bench.
 | Hold settling from power-up (ns) | | 15.3 | | | hold | earlier hold bench run |
 | Hold leakage into vctl (nA) | | 4.65 | | | hold | earlier hold bench run |
 
+The reset_pulse row now reads the reset bench, whose one deck gave the
+figures of run A's detector bench at tt, ss and ff (note 1.76).
+
 Kvco at N = 18 from the model bench and from the loop bench's fit agree
 within 0.2% at every corner (13.42 and 13.43, 8.43 and 8.44, 13.97 and
 13.94 GHz/V), since both take it from the shared lock-point procedure. The
@@ -333,6 +336,16 @@ Both keep every row, corner, seed and load. What is left in them is the
 whole-core run of ten reference cycles (1 ps ceiling at ss, note 1.48), the
 880 ns settling run, and in the duty bench the operating points of about 45
 oscillator decks a corner, 9 s of about 21 s each (note 1.50).
+
+Since run A the reset pulse has a bench of its own (`reset`, one nominal
+deck of about 6 s of CPU), so the pfd_reset_delay fault no longer reruns the
+detector bench. The detector bench finds the window thresholds in 6 to 10
+decks a corner in place of 14, and its nominal decks skip the gmin stepping
+that always failed. The phases bench's spacing runs stop at 3.5 ns in place
+of 4.0 ns. In `signoff sim` runs on a loaded machine the detector bench fell
+from 154, 181 and 186 s of CPU at tt, ss and ff to 87, 90 and 67 s, and the
+phases bench at ss from 519 to 410 s, with every row's figure unchanged
+(note 1.76). These runs are not part of run A.
 
 Other targets: `make vco` (eleven points across the window in every band
 at tt, ss and ff, the tuning curves with Kvco beneath them, and
