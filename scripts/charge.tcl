@@ -209,10 +209,11 @@ proc charge::predict {probe width delay} {
 
 # Next probe of one side. A side walks on from its last probe by 1, 1, 2,
 # 4 ps while its flags point the same way, and bisects once a stride would
-# leave its bracket.
+# leave its bracket or once its flag has turned (run 0).
 proc charge::next_probe {bracket way run} {
     lassign $bracket low high
     if {$high - $low <= 1} { return {} }
+    if {$run == 0} { return [expr {($low + $high) / 2}] }
     set stride [expr {$run <= 2 ? 1 : 1 << ($run - 2)}]
     set target [expr {$way eq "up" ? $low + $stride : $high - $stride}]
     if {$target > $low && $target < $high} { return $target }
@@ -224,7 +225,7 @@ proc charge::next_probe {bracket way run} {
 # late and early probes, empty for a side already settled, and returns their
 # flags. After the first step, predict returns each side's expected
 # threshold, empty where there is none, and each side next probes the whole
-# picosecond below it.
+# picosecond below it. A side without a prediction bisects.
 proc charge::walk {start command predict} {
     lassign $start first last
     if {![string is integer -strict $first] || ![string is integer -strict $last] || $last - $first < 2} {
@@ -246,7 +247,10 @@ proc charge::walk {start command predict} {
             set flag [lindex $flags $side]
             lset brackets $side [narrow [lindex $brackets $side] $probe $flag]
             set way [expr {$flag ? "up" : "down"}]
-            if {$way eq [lindex $ways $side]} {
+            set previous [lindex $ways $side]
+            if {$previous ne {} && ($way ne $previous || [lindex $runs $side] == 0)} {
+                lset runs $side 0
+            } elseif {$way eq $previous} {
                 lset runs $side [expr {[lindex $runs $side] + 1}]
             } else {
                 lset runs $side 1
@@ -259,13 +263,17 @@ proc charge::walk {start command predict} {
         set guesses [{*}$predict]
         if {[llength $guesses] != 2} { error "charge: the prediction gave [llength $guesses] values, not 2" }
         foreach side {0 1} guess $guesses {
-            if {$guess eq {} || [lindex $probes $side] eq {}} continue
+            if {[lindex $probes $side] eq {}} continue
+            lset runs $side 0
+            lset probes $side [next_probe [lindex $brackets $side] {} 0]
+            if {$guess eq {}} continue
             require_numbers prediction [list $guess]
             lassign [lindex $brackets $side] low high
             set target [expr {int(floor($guess))}]
             if {$target > $low && $target < $high} {
                 lset probes $side $target
                 lset ways $side {}
+                lset runs $side 1
             }
         }
     }

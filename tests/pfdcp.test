@@ -205,6 +205,14 @@ test walk-close {a close prediction lands on the thresholds of the bisection in 
     list {*}[walk 47.3 71.8 {47.6 71.2}] $::probes_run
 } -result {47.5 71.5 6}
 
+test walk-unpredicted {a side without a prediction bisects in seven probes} -body {
+    list {*}[walk 56.3 70.2 {{} {}}] $::probes_run
+} -result {56.5 70.5 14}
+
+test walk-turn {a prediction 4 ps low walks past the threshold and then bisects} -body {
+    list {*}[walk 56.3 70.2 {52.7 66.4}] $::probes_run
+} -result {56.5 70.5 16}
+
 test walk-sides {each side keeps its own threshold in either order} -body {
     list {*}[walk 71.8 47.3 {71.2 47.6}] {*}[walk 47.3 71.8 {71.2 47.6}]
 } -result {71.5 47.5 47.5 71.5}
