@@ -1561,26 +1561,27 @@ falls where the xor pulse reaches 1.20 to 1.26 times the chain's delay, and
 the pulse widens by 0.97 to 1.09 ps for each ps of offset (decks either
 side of each threshold at tt, ss and ff), so the threshold is predicted
 from the first probe with 1.23 and 1.05. Each side then probes the whole
-picosecond below its prediction and walks by 1, 1, 2 and 4 ps until its
-flag changes between neighbouring picoseconds, bisecting where a stride
-would leave its bracket. A flag that falls once gives the bisection's
-threshold exactly, and the unit tests compare the two searches over 35
-pairs of thresholds with five kinds of prediction, failures included.
+picosecond below its prediction and walks by 1, 1, 2 and 4 ps while its
+flag points the same way. Once the flag has turned, or where a stride
+would leave the bracket, the side bisects, and a side without a prediction
+bisects from the first probe. A flag that falls once gives the
+bisection's threshold exactly, and the unit tests compare the two searches
+over 35 pairs of thresholds with five kinds of prediction, failures
+included.
 
-The table below gives the runs (`signoff sim`, schematic, one bench at a
-time beside other runs on a loaded machine, 25 December). The runs before
-are of the same commit without these changes, except that the ff run
-before already had the reset pulse moved out.
+The table below gives CPU time as the benches print it (user and system,
+`signoff sim`, schematic, one ngspice run at a time beside other runs, 25
+December). The runs before are of 1daa77e in a copy of the tree.
 
 =================  ==============  ==============  =====================================
 Bench and corner   CPU before (s)  CPU after (s)   Figures before and after
 =================  ==============  ==============  =====================================
-detector, tt       153.5           87.3            thresholds 50.5 and 62.5 ps in both
-detector, ss       181.1           90.4            thresholds 63.5 and 78.5 ps in both
-detector, ff       185.9           67.1            thresholds 42.5 and 52.5 ps in both
-reset, tt                          5.6             60.07 ps (60.07 in the detector bench)
-reset, ss                          5.0             82.54 ps (82.54)
-reset, ff                          5.4             45.5 ps (45.5)
+detector, tt       141.3           57.8            thresholds 50.5 and 62.5 ps in both
+detector, ss       129.7           70.4            thresholds 63.5 and 78.5 ps in both
+detector, ff       162.1           57.1            thresholds 42.5 and 52.5 ps in both
+reset, tt                          5.0             60.07 ps (60.07 in the detector bench)
+reset, ss                          4.2             82.54 ps (82.54)
+reset, ff                          4.1             45.5 ps (45.5)
 =================  ==============  ==============  =====================================
 
 The window decks fell from 14 at each corner to 7, 10 and 6 at tt, ss and
@@ -1588,11 +1589,15 @@ ff. The gain figures did not change, except the far gain at ss, which moved
 from 0.03769 to 0.0377 fC/ps in the fourth digit with the changed
 operating-point path. At ss and -40 °C the detector bench ran 7 window decks
 and gave 53.5 and 65.5 ps, and the reset bench gave 68.23 ps. No bisection
-was run at that crossing. With the fault patch applied to a copy of the
-branch, the reset bench read 27.14, 36.87 and 21.12 ps at tt, ss and ff, so
-the row misses at every corner.
+was run at that crossing. With 0.30 fF of wire load at tt the benches gave
+56.5, 70.5 and 77.93 ps, the figures of note 1.42, but there the prediction
+lay 4 ps low. The first version of the walk, which went on walking after
+the flag had turned, took 18 window decks (157.5 s of CPU), and the present
+one took 16 (126.2 s), against 14 for the bisection. With the fault patch
+applied to a copy of the branch, the reset bench read 27.14, 36.87 and
+21.12 ps at tt, ss and ff, so the row misses at every corner.
 
-Three further attempts were not kept. A 6 or 10 ps ceiling on the gain deck
+The attempts below were not kept. A 6 or 10 ps ceiling on the gain deck
 at tt aborted on "Timestep too small" at xbias.enb at 1.03 ns, the hazard
 of note 1.56. With chgtol = 1e-16 C the 10 ps run aborted on the same node
 at 8.99 ns, and the 6 ps run completed but read the reset pulse 1.46 ps
@@ -1603,7 +1608,7 @@ stepping had converged after gmin stepping, and two other decks of that
 seed converge by dynamic gmin stepping, so the seeded decks keep the
 default. In the vco bench a step of a 100th of the guessed period in place
 of a 150th ran 16% fewer time points in the tuning decks at tt, but the
-bench took 576.6 s of CPU against 580.4 s, within the spread of the loaded
+bench took 578.0 s of CPU against 581.9 s, within the spread of the loaded
 machine, and the tuning points fell by up to 0.035% (band 6 at 0.30 V, from
 3.1906 to 3.1895 GHz), so the step rule stays. The reach deck's 5 ns start
 stays as well, because the ring at 0.10 V still slows from 12.08 GHz at
@@ -1625,8 +1630,8 @@ change, so its CPU time falls by only about 3 s.
 =================  ==============  ==============  =====================================
 Bench and corner   CPU before (s)  CPU after (s)   Figures before and after
 =================  ==============  ==============  =====================================
-phases, ss         519.4           410.5           spacing_error 4.446 ps in both
-pfdcp, ss          346.9           292.4           static_phase_error 15.34 ps in both
+phases, ss         521.3           412.0           spacing_error 4.446 ps in both
+pfdcp, ss          348.4           293.8           static_phase_error 15.34 ps in both
 =================  ==============  ==============  =====================================
 
 In the phases run the seeds read 1.251, 2.123, 1.932, 4.446 and 2.242 ps
@@ -1636,4 +1641,13 @@ because its window starts 0.5 ns earlier while the ring still slows, and its
 spacing error rose from 0.007 to 0.016 ps. The rest of the fall in both
 benches' CPU time beyond the shorter runs comes from the load of the
 machine, which differed between the runs.
+
+The phases bench at ss and -40 °C stopped before its spacing runs on 1daa77e
+as well: "seed4 stays 9.19% off after 3 runs" in the relock, so the bench
+gives no figure at that crossing with or without this change. Spacing decks
+made from two of its rings at that crossing (the nominal ring at 0.3115 V
+and seed 1 at its last relock point, 4 ns at 1 ps) read from 1.5 ns gave
+six and seven cycles with periods within 0.049% and 0.073%, and seed 1's
+worst error moved from 1.0049 to 1.0044 ps. The periods agreed within
+0.050% at ss, so the cold crossing leaves less margin to the 0.1% check.
 

@@ -29,8 +29,9 @@ set least       6
 # ---------------------------------------------------------------------------
 # The frequency runs take 2 ps, which reads about 0.05% low at 4.5 GHz
 # (note 1.40), a quarter of the lock tolerance. The spacing runs keep 1 ps
-# and read seven cycles from 1.5 ns, where the ring's periods already agree
-# within 0.05%. From 1.0 ns they spread by 0.1% and fail the check below.
+# and read their edges from 1.5 ns, where the ring's periods already agree
+# within 0.05% at ss and 0.07% at ss and -40 C. From 1.0 ns they spread by
+# 0.1% at ss and fail the check below.
 proc ring_deck {name band vctl length vectors seed {step {}}} {
     global ratio ring_step
     if {$step eq {}} { set step $ring_step }

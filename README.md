@@ -338,14 +338,14 @@ whole-core run of ten reference cycles (1 ps ceiling at ss, note 1.48), the
 oscillator decks a corner, 9 s of about 21 s each (note 1.50).
 
 Since run A the reset pulse has a bench of its own (`reset`, one nominal
-deck of about 6 s of CPU), so the pfd_reset_delay fault no longer reruns the
+deck of about 5 s of CPU), so the pfd_reset_delay fault no longer reruns the
 detector bench. The detector bench finds the window thresholds in 6 to 10
 decks a corner in place of 14, and its nominal decks skip the gmin stepping
 that always failed. The phases bench's spacing runs stop at 3.5 ns in place
-of 4.0 ns. In `signoff sim` runs on a loaded machine the detector bench fell
-from 154, 181 and 186 s of CPU at tt, ss and ff to 87, 90 and 67 s, and the
-phases bench at ss from 519 to 410 s, with every row's figure unchanged
-(note 1.76). These runs are not part of run A.
+of 4.0 ns. In `signoff sim` runs beside other work, the detector bench fell
+from 7.2 to 3.1 CPU-minutes over tt, ss and ff, and the phases bench at ss
+from 8.7 to 6.9, with every row's figure unchanged (note 1.76). These runs
+are not part of run A.
 
 Other targets: `make vco` (eleven points across the window in every band
 at tt, ss and ff, the tuning curves with Kvco beneath them, and
