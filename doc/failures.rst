@@ -1651,6 +1651,14 @@ six and seven cycles with periods within 0.049% and 0.073%, and seed 1's
 worst error moved from 1.0049 to 1.0044 ps. The periods agreed within
 0.050% at ss, so the cold crossing leaves less margin to the 0.1% check.
 
+The pfdcp bench at ss and -40 °C stopped on the operating point of seed 1
+at mid-window ("Transient op failed, timestep too small", after gmin and
+source stepping both failed), on 1daa77e and on this branch alike, since
+its seeded decks did not change. Its nominal transient deck converged by
+source stepping on this branch and read the same reset pulse (69.37 ps) and
+charges as on 1daa77e, so the cold pfdcp row still needs a start state that
+converges for the seeded decks.
+
 A spacing step of 1.11 ps, 200 steps in a cycle at 4.5 GHz, was tried on a
 copy of seed 4's spacing deck at ss and read 4.4405 ps against 4.4457 ps at
 1 ps (4.4420 ps at 1.25 ps). It would save about a tenth of each spacing
