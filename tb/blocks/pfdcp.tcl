@@ -5,6 +5,7 @@
 source [file join [pwd] scripts bench.tcl]
 source [file join [pwd] scripts mismatch.tcl]
 source [file join [pwd] scripts loopparts.tcl]
+source [file join [pwd] scripts measure.tcl]
 source [file join [pwd] scripts charge.tcl]
 
 namespace eval pfdcp {
@@ -16,7 +17,7 @@ namespace eval pfdcp {
     variable static_offsets  {-20 0 20}
     variable window_points   3
     variable threshold_start {0 128}
-    variable threshold_steps 7
+    variable first_probes    {}
     variable gain_offsets    {-40 -5 5 40}
     variable gain_small      5
     variable gain_large      40
@@ -194,7 +195,7 @@ proc pfdcp::charge_measure {name cycle} {
 }
 
 # Detector, pump, filter and hold switch at one control voltage
-proc pfdcp::circuit {code vctl offsets} {
+proc pfdcp::circuit {code vctl offsets options} {
     set vdd [bench::corner vdd]
     set gate_p [expr {$vdd - 0.27}]
     lassign [edges $offsets] ref_rises div_rises
@@ -205,6 +206,11 @@ proc pfdcp::circuit {code vctl offsets} {
 
     # The hold switch is off and sits on the pump side of vmeas, so that its
     # leakage is part of the measured charge.
+
+    # Both gmin stepping methods fail on the nominal decks at tt, ss and ff
+    # before source stepping converges, so those decks skip them, which saves
+    # about 3 s of CPU each. The seeded decks keep them, because at ss two
+    # decks of seed 3 converged by gmin stepping and one failed without it.
     return "[bias_block]
 [code_sources $code]
 vref_src ref_src 0 [clock_pwl $ref_rises]
@@ -219,13 +225,13 @@ xlpf vctl 0 lpf
 .ic v(vctl)=$vctl v(xlpf.zero)=$vctl v(out)=$vctl
 .ic v(xpfd.xu)=$vdd v(xpfd.xd)=$vdd v(xpfd.ybu)=$vdd v(xpfd.ybd)=$vdd v(xpfd.ok)=$vdd v(xpfd.miss)=0
 .nodeset v(xbias.vp)=$gate_p v(xbias.nb)=0.28 v(xbias.kick)=0 v(xcp.vbp)=$gate_p v(xcp.vbn)=0.28 v(iref)=$gate_p
-.option method=trap rshunt=1e9"
+.option method=trap rshunt=1e9 $options"
 }
 
-proc pfdcp::tran_body {code vctl offsets measures {stop {}}} {
+proc pfdcp::tran_body {code vctl offsets measures {stop {}} {options gminsteps=0}} {
     variable period
     if {$stop eq {}} { set stop [expr {[edge_time [llength $offsets]] - 0.5e-9}] }
-    return "[circuit $code $vctl $offsets]
+    return "[circuit $code $vctl $offsets $options]
 .tran 1p [format %.6e $stop] 0 3p
 .control
 run
@@ -295,7 +301,7 @@ proc pfdcp::static_deck {file seed cells code vctl} {
         lappend measures [charge_measure q$cycle $cycle]
         incr cycle
     }
-    set body [tran_body $code $vctl [concat 0 $static_offsets] $measures]
+    set body [tran_body $code $vctl [concat 0 $static_offsets] $measures {} {}]
     return [mismatch::write_deck $file "pfdcp static offset, seed $seed" {} $body $seed $cells]
 }
 
@@ -390,7 +396,7 @@ proc pfdcp::static_run {} {
 }
 
 # ---------------------------------------------------------------------------
-# Lock window threshold: bisection on each side at once
+# Lock window threshold: a walk on each side at once
 # ---------------------------------------------------------------------------
 
 # Settling cycle, then one cycle at the probe offset (positive for div late,
@@ -402,71 +408,119 @@ proc pfdcp::window_deck {file offset} {
     variable period
     set mid [lindex [loopparts::window] 2]
     set read [expr {[edge_time 1] + $period / 2 + 0.3e-9}]
-    set measures [list [format "meas tran win_flag find v(win) at=%.6e" $read]]
+    set measures [list [format "meas tran win_flag find v(win) at=%.6e" $read] \
+        "wrdata [file rootname $file].txt v(xpfd.xor) v(xpfd.xor_late)"]
     set body [tran_body $code $mid [list 0 $offset] $measures [expr {$read + 0.1e-9}]]
     return [bench::write_deck $file "pfdcp window flag, div offset $offset ps" {} $body]
 }
 
-# Flags with div late by one probe and early by the other, side by side
-proc pfdcp::window_flags {step late early} {
+# Flags with div late by one probe and early by the other, side by side; a
+# side with no probe gets no deck
+proc pfdcp::window_flags {step probes} {
     variable width
+    variable first_probes
     set vdd [bench::corner vdd]
-    set decks [list [window_deck window_late_$step.cir $late] [window_deck window_early_$step.cir [expr {-$early}]]]
+    if {$step == 0} { set first_probes $probes }
+    set decks {}
+    foreach side {late early} sign {1 -1} probe $probes {
+        if {$probe ne {}} { lappend decks [window_deck window_${side}_$step.cir [expr {$sign * $probe}]] }
+    }
+    set logs [bench::ngspice_pool $decks $width]
     set flags {}
-    foreach log [bench::ngspice_pool $decks $width] {
-        lappend flags [charge::flag [bench::log_value $log win_flag] $vdd]
+    foreach probe $probes {
+        if {$probe eq {}} { lappend flags {}; continue }
+        lappend flags [charge::flag [bench::log_value [lindex $logs 0] win_flag] $vdd]
+        set logs [lrange $logs 1 end]
     }
     return $flags
 }
 
+# Expected thresholds from the xor pulse and its delayed copy in the first
+# probe cycle of each side
+proc pfdcp::window_prediction {} {
+    variable first_probes
+    set vdd [bench::corner vdd]
+    set after [expr {[edge_time 1] - 0.2e-9}]
+    set guesses {}
+    foreach side {late early} probe $first_probes {
+        lassign [bench::read_wrdata window_${side}_0.txt 2] times xor late
+        set timing [charge::pulse_timing $times $xor $late $vdd $after]
+        if {$timing eq {}} {
+            puts "The first $side probe showed no whole xor pulse, so that side bisects from it."
+            lappend guesses {}
+            continue
+        }
+        lappend guesses [charge::predict $probe {*}$timing]
+    }
+    return $guesses
+}
+
 proc pfdcp::window_run {} {
     variable threshold_start
-    variable threshold_steps
-    return [charge::search $threshold_start $threshold_steps pfdcp::window_flags]
+    return [charge::walk $threshold_start pfdcp::window_flags pfdcp::window_prediction]
 }
 
 # ---------------------------------------------------------------------------
-# Short run: reset pulse and gain near zero offset
+# Reset pulse at zero offset
 # ---------------------------------------------------------------------------
-proc pfdcp::short_run {} {
+
+# A settling cycle, then the pulses of the second cycle. The run stops half
+# a nanosecond after that cycle's edge, once both pulses have ended.
+proc pfdcp::reset_run {} {
     variable code
-    variable gain_offsets
     set vdd [bench::corner vdd]
     set half [format %.4f [expr {$vdd / 2}]]
     set mid [lindex [loopparts::window] 2]
-    set offsets [concat 0 0 $gain_offsets]
     set start [expr {[edge_time 1] - 0.2e-9}]
     set measures {}
     foreach pulse {up dn} {
         lappend measures [format "meas tran width_%s trig v(%s) val=%s td=%.6e rise=1 targ v(%s) val=%s td=%.6e fall=1" \
             $pulse $pulse $half $start $pulse $half $start]
     }
+    set stop [expr {[edge_time 1] + 0.5e-9}]
+    bench::write_deck pfdcp_reset.cir "pfdcp reset pulse" {} [tran_body $code $mid {0 0} $measures $stop]
+    set log [bench::ngspice pfdcp_reset.cir]
+
+    set widths [list [bench::log_value $log width_up] [bench::log_value $log width_dn]]
+    return [expr {[tcl::mathfunc::min {*}$widths] * 1e12}]
+}
+
+# ---------------------------------------------------------------------------
+# Gain near zero offset
+# ---------------------------------------------------------------------------
+proc pfdcp::gain_run {} {
+    variable code
+    variable gain_offsets
+    set mid [lindex [loopparts::window] 2]
+    set offsets [concat 0 0 $gain_offsets]
+    set measures {}
     set cycle 2
     foreach offset $gain_offsets {
         lappend measures [charge_measure q$cycle $cycle]
         incr cycle
     }
-    bench::write_deck pfdcp_short.cir "pfdcp reset pulse and gain" {} [tran_body $code $mid $offsets $measures]
-    set log [bench::ngspice pfdcp_short.cir]
+    bench::write_deck pfdcp_gain.cir "pfdcp gain near zero" {} [tran_body $code $mid $offsets $measures]
+    set log [bench::ngspice pfdcp_gain.cir]
 
     set charges {}
     for {set cycle 2} {$cycle < [llength $offsets]} {incr cycle} {
         lappend charges [expr {[bench::log_value $log q$cycle] * 1e15}]
     }
-    set widths [list [bench::log_value $log width_up] [bench::log_value $log width_dn]]
-    return [list [expr {[tcl::mathfunc::min {*}$widths] * 1e12}] $charges]
+    return $charges
 }
 
 # ---------------------------------------------------------------------------
 # Figures
 # ---------------------------------------------------------------------------
+proc pfdcp::reset_figures {} {
+    bench::figure reset_pulse_ps [reset_run]
+}
+
 proc pfdcp::short_figures {} {
     variable gain_offsets
     variable gain_small
     variable gain_large
-    lassign [short_run] reset_ps charges
-    lassign [charge::gain_ratio $gain_offsets $charges $gain_small $gain_large] near far ratio
-    bench::figure reset_pulse_ps           $reset_ps
+    lassign [charge::gain_ratio $gain_offsets [gain_run] $gain_small $gain_large] near far ratio
     bench::figure gain_near_zero_fc_per_ps $near
     bench::figure gain_far_fc_per_ps       $far
     bench::figure gain_ratio               $ratio
@@ -584,6 +638,7 @@ bench::main {
     switch -- [lindex $argv 0] {
         ""      { pfdcp::full_figures }
         short   { pfdcp::short_figures }
+        reset   { pfdcp::reset_figures }
         default { error "pfdcp: unknown part '[lindex $argv 0]'" }
     }
 }
