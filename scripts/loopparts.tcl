@@ -13,11 +13,14 @@ namespace eval loopparts {
     variable trim_code      16
     variable parallel       2
     variable finished       {}
-    variable ripple_offsets {-20 0 20}
+    variable ripple_offsets {0 -20 20}
     variable lock_rounds    2
     variable lock_tolerance 0.005
     variable step_ceiling   2e-12
     variable high_slowing   1.3
+    variable ring_options   {}
+    variable known_bands    4
+    variable band_slowing   0.9
 }
 
 # ---------------------------------------------------------------------------
@@ -174,10 +177,11 @@ proc loopparts::osc_fixture {band ratio vctl extra} {
 # ring node fails the operating point. The d2s mirrors leave the operating
 # point singular without rshunt.
 proc loopparts::osc_body {name band ratio vctl stop step vectors {extra ""}} {
+    variable ring_options
     return [join [list \
         [osc_fixture $band $ratio $vctl $extra] \
         "Istart xosc.on0 xosc.op0 pwl(0 0 5p 0.7m 25p 0.7m 30p 0)" \
-        ".option method=trap rshunt=1e9" \
+        [string trimright ".option method=trap rshunt=1e9 $ring_options"] \
         ".tran $step $stop 0 $step" \
         ".control" \
         "run" \
@@ -531,14 +535,14 @@ proc loopparts::clock_pwl {rises period} {
     return "pwl([join $points { }])"
 }
 
-# Two settling cycles, two cycles at each offset, and a last plain cycle.
-# The second cycle of each offset is read.
+# Two cycles at each offset, of which the second is read, so each read
+# cycle follows one at its own offset. The zero offset comes first, so its
+# first cycle also settles the detector from its initial state.
 proc loopparts::ripple_schedule {period} {
     variable ripple_offsets
     set first 1e-9
-    set offsets {0 0}
+    set offsets {}
     foreach offset $ripple_offsets { lappend offsets $offset $offset }
-    lappend offsets 0
     set ref {}
     set div {}
     set index 0
@@ -595,7 +599,7 @@ proc loopparts::ripple_cycles {} {
     set up_rises [measure::crossings $time $up $half rise]
     set up_falls [measure::crossings $time $up $half fall]
     set result {}
-    set cycle 3
+    set cycle 1
     foreach offset $ripple_offsets {
         set edge [lindex $ref_edges $cycle]
         if {$edge eq {}} { error "loopparts: ripple run has no reference edge $cycle" }
@@ -635,34 +639,62 @@ proc loopparts::locked_ripple {cycles} {
 # ---------------------------------------------------------------------------
 # The fast end runs first, because its frequencies set the length of the
 # other runs (the ring slows about 1.8 and 2.8 times across the window).
-# With a step, every band runs at that step first, and a band whose
-# frequency calls for a step more than 10% finer runs again at the finer
-# one, because 1 ps for all eight bands costs twice 2 ps and only band 0
-# at ff is fast enough to need it.
+# With a step, the first known_bands bands run at that step for 1.1 ns, and
+# a band whose frequency calls for a step more than 10% finer runs again at
+# the finer one, because 1 ps for every band costs twice 2 ps and only bands
+# 0 and 1 at ff are fast enough to need it. The slower bands are then run
+# at their own step and length from the frequency extrapolated from the
+# bands before them, because at 1.1 ns they gave too few edges and ran a
+# second time for 2.2 ns (band 7 at tt and bands 4 to 7 at ss, model bench
+# at 1daa77e).
 proc loopparts::fast_end {{step {}} {run loopparts::ring_frequencies}} {
+    variable known_bands
+    variable band_slowing
+    if {$known_bands < 2 || $known_bands > 8} { error "loopparts: known_bands must be 2 to 8, not $known_bands" }
     lassign [window] low
     set points {}
     if {$step eq {}} {
         for {set band 0} {$band < 8} {incr band} { lappend points [list $band $low 1.1e-9] }
         return [{*}$run $points]
     }
-    for {set band 0} {$band < 8} {incr band} { lappend points [list $band $low 1.1e-9 {} $step] }
-    set frequencies [checked_frequencies [{*}$run $points] 8]
+    for {set band 0} {$band < $known_bands} {incr band} { lappend points [list $band $low 1.1e-9 {} $step] }
+    set frequencies [finer_again [checked_frequencies [{*}$run $points] $known_bands] $points $run]
 
-    # Fast bands again at their own step
-    set bands {}
+    # Slower bands from the slowing per band so far
+    set first [lindex $frequencies 0]
+    set last [lindex $frequencies end]
+    set per_band [expr {pow($last / $first, 1.0 / ($known_bands - 1))}]
+    set points {}
+    for {set band $known_bands} {$band < 8} {incr band} {
+        set guess [expr {$last * pow($per_band, $band - $known_bands + 1)}]
+        lappend points [list $band $low [run_length [expr {$band_slowing * $guess}]] $guess]
+    }
+    set slower [checked_frequencies [{*}$run $points] [llength $points]]
+    return [concat $frequencies [finer_again $slower $points $run]]
+}
+
+# Bands run again where the frequency found calls for a step more than 10%
+# finer than the one used
+proc loopparts::finer_again {frequencies points run} {
+    set indices {}
     set again {}
-    foreach frequency $frequencies band {0 1 2 3 4 5 6 7} {
+    foreach frequency $frequencies point $points {
+        lassign $point band vctl length expected step
+        if {$step eq {}} { set step [ring_step $expected] }
         if {[ring_step $frequency] < 0.9 * $step} {
-            lappend bands $band
-            lappend again [list $band $low 1.1e-9 $frequency]
+            lappend indices [llength $again]
+            lappend again [list $band $vctl $length $frequency]
+        } else {
+            lappend indices {}
         }
     }
     if {$again eq {}} { return $frequencies }
-    foreach band $bands frequency [checked_frequencies [{*}$run $again] [llength $again]] {
-        lset frequencies $band $frequency
+    set found [checked_frequencies [{*}$run $again] [llength $again]]
+    set result {}
+    foreach frequency $frequencies index $indices {
+        lappend result [expr {$index eq {} ? $frequency : [lindex $found $index]}]
     }
-    return $frequencies
+    return $result
 }
 
 # Run point {band vctl length expected} at the middle or the high end

@@ -28,6 +28,10 @@ set fast_step      2e-12
 # frequency by more than 0.06% against 2 ps (note 1.56).
 set loopparts::step_ceiling 3e-12
 
+# Ring operating points start with gmin stepping, because the plain Newton
+# pass fails on every ring deck and costs about 0.5 s of CPU first
+set loopparts::ring_options noopiter
+
 # Stated inputs, not measured
 set lock_window    60e-12
 set divider_floor  -150.0

@@ -477,17 +477,40 @@ test fast-end-plain {without a step every band runs once at 1.1 ns} -setup {
     list [loopparts::fast_end {} fast_runs] [lsort -unique [lmap point $::ring_runs { lrange $point 1 end }]]
 } -result [list $fast_table {{0.30 1.1e-9}}]
 
-test fast-end-step {bands 0 and 1 run again at their own step, band 2 at 1.92 ps does not} -setup {
+test fast-end-step {bands 0 to 3 at the step, bands 0 and 1 again at their own, bands 4 to 7 sized from the slowing per band} -setup {
     set ::ring_runs {}
 } -body {
     set frequencies [loopparts::fast_end 2e-12 fast_runs]
-    list [lmap point $::ring_runs { concat [lindex $point 0] [lrange $point 3 4] }] \
+    set expected [lmap point $::ring_runs { if {[lindex $point 3] eq {}} { list } else { format %.4g [lindex $point 3] } }]
+    list [lmap point $::ring_runs guess $expected { list [lindex $point 0] [lindex $point 2] $guess [lindex $point 4] }] \
         [lmap frequency $frequencies { format %.5g $frequency }]
-} -result {{{0 {} 2e-12} {1 {} 2e-12} {2 {} 2e-12} {3 {} 2e-12} {4 {} 2e-12} {5 {} 2e-12} {6 {} 2e-12} {7 {} 2e-12} {0 12.0e9} {1 10.2e9}} {1.2036e+10 1.0231e+10 8.7e+09 7.5e+09 6.4e+09 5.7e+09 5.1e+09 4.7e+09}}
+} -result {{{0 1.1e-9 {} 2e-12} {1 1.1e-9 {} 2e-12} {2 1.1e-9 {} 2e-12} {3 1.1e-9 {} 2e-12} {0 1.1e-9 1.2e+10 {}} {1 1.1e-9 1.02e+10 {}} {4 8e-10 6.406e+09 {}} {5 9.14e-10 5.472e+09 {}} {6 1.07e-09 4.673e+09 {}} {7 1.25e-09 3.992e+09 {}}} {1.2036e+10 1.0231e+10 8.7e+09 7.5e+09 6.4192e+09 5.7171e+09 5.1153e+09 4.7141e+09}}
+
+test fast-end-slower-again {a slower band far above its guess runs again at its own step} -setup {
+    set ::ring_runs {}
+    set saved $::fast_table
+    set ::fast_table {12.0e9 10.2e9 8.7e9 7.5e9 9.0e9 5.7e9 5.1e9 4.7e9}
+    set loopparts::step_ceiling 3e-12
+} -body {
+    set frequencies [loopparts::fast_end 2e-12 fast_runs]
+    list [lmap point [lrange $::ring_runs 10 end] { list [lindex $point 0] [format %.4g [lindex $point 3]] }] \
+        [format %.5g [lindex $frequencies 4]]
+} -cleanup {
+    set ::fast_table $saved
+    set loopparts::step_ceiling 2e-12
+} -result {{{4 9.027e+09}} 9.027e+09}
 
 test fast-end-missing {a run that returns too few frequencies fails} -body {
     loopparts::fast_end 2e-12 [list apply {{points} { lrange [lmap point $points { expr 5e9 }] 1 end }}]
-} -returnCodes error -match glob -result {*7 ring frequencies for 8 runs*}
+} -returnCodes error -match glob -result {*3 ring frequencies for 4 runs*}
+
+test fast-end-known {fewer than two bands to extrapolate from fail} -setup {
+    set loopparts::known_bands 1
+} -body {
+    loopparts::fast_end 2e-12 fast_runs
+} -cleanup {
+    set loopparts::known_bands 4
+} -returnCodes error -match glob -result {*known_bands must be 2 to 8*}
 
 test high-runs {the middle slowed 1.3 times, 4.5 periods, at least 0.8 ns} -body {
     lmap point [loopparts::high_runs {10.4e9 3.9e9 2.6e9}] { format "%d %.3f %s %.4g" {*}$point }
