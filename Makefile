@@ -42,10 +42,11 @@ model: netlist
 	$(SIM) model --corner $(CORNER)
 
 # Logic bench plant parameters from a fresh model bench run. The revision is
-# read before the run starts, so later edits do not get its name.
+# read before the run starts, so later edits do not get its name. The plant
+# reads every band's tuning, which the model bench runs in full only here.
 plant: REVISION := $(shell git describe --always --dirty)
 plant: netlist
-	$(SIM) model --corner $(CORNER)
+	QUAVEL_TUNING_FULL=1 $(SIM) model --corner $(CORNER)
 	$(PYTHON) tb/logic/plant_file.py $(RUNS).model/spec/model/$(CORNER)/params.json \
 	  tests/cases/model_params_$(CORNER).json $(CORNER) "$(REVISION)"
 

@@ -1,8 +1,10 @@
 # ============================================================================
 # lock.py : start-up, band search and acquisition time
 # ============================================================================
+import argparse
 import math
 import re
+import sys
 from bisect import bisect_right
 from dataclasses import dataclass
 from pathlib import Path
@@ -11,7 +13,7 @@ import numpy as np
 from scipy.linalg import expm
 
 from model.loop import ModelError
-from model.params import BANDS, RATIOS, ParameterError, need
+from model.params import BANDS, RATIOS, ParameterError, load_tuning, need
 
 SEQUENCER = Path(__file__).resolve().parent.parent / "rtl" / "pll_ctrl.sv"
 
@@ -80,19 +82,43 @@ def bias_wait_s(params, cycles=None):
 # ---------------------------------------------------------------------------
 # Tuning curve
 # ---------------------------------------------------------------------------
+class MissingPoint(ModelError):
+    """A tuning point that the search or the acquisition reads was not measured."""
+
+    def __init__(self, band, vctl):
+        super().__init__(f"the tuning of band {band} at {vctl:.4f} V was not measured, and the lock time reads it")
+        self.band = band
+        self.vctl = vctl
+
+
 class Tuning:
     """Ring frequency of one band against vctl, linear beyond the measured points."""
 
-    def __init__(self, vctl_v, f_hz):
+    def __init__(self, vctl_v, f_hz, band=None):
         self.vctl = list(vctl_v)
         self.f = list(f_hz)
+        self.band = band
 
     def __call__(self, vctl):
         points = self.vctl
         index = min(max(bisect_right(points, vctl) - 1, 0), len(points) - 2)
         v0, v1 = points[index], points[index + 1]
         f0, f1 = self.f[index], self.f[index + 1]
+        for value, point in ((f0, v0), (f1, v1)):
+            if value is None:
+                raise MissingPoint(self.band, point)
         return max(f0 + (f1 - f0) * (vctl - v0) / (v1 - v0), 0.0)
+
+    def complete(self):
+        """The curve itself, or MissingPoint for its first point not measured."""
+        for value, point in zip(self.f, self.vctl):
+            if value is None:
+                raise MissingPoint(self.band, point)
+        return self
+
+
+def band_curve(params, band):
+    return Tuning(params["tuning"]["vctl_v"], params["tuning"]["f_hz"][band], band)
 
 
 def count(tuning, vctl, ratio, fref_hz):
@@ -104,7 +130,7 @@ def search_band(params, ratio):
     """Band that the 3-step search and the neighbour window settle on at vmid."""
     fref = params["fref_hz"]
     vmid = params["vmid_v"]
-    curves = [Tuning(params["tuning"]["vctl_v"], f) for f in params["tuning"]["f_hz"]]
+    curves = [band_curve(params, band) for band in range(BANDS)]
 
     # Band 0 is the fastest, so a count above the window keeps the bit
     code = 0
@@ -122,8 +148,7 @@ def search_windows(params, ratio, band):
     """Count windows of the search, with band 0's second window at the fast end."""
     windows = SEARCH_STEPS + NEIGHBOUR_WINDOWS
     if band == 0:
-        curve = Tuning(params["tuning"]["vctl_v"], params["tuning"]["f_hz"][0])
-        if count(curve, params["vmid_v"], ratio, params["fref_hz"]) < COUNT_WINDOW_CYCLES:
+        if count(band_curve(params, 0), params["vmid_v"], ratio, params["fref_hz"]) < COUNT_WINDOW_CYCLES:
             windows += 1
     return windows
 
@@ -146,7 +171,7 @@ def acquire(params, ratio, band, start_phase=0.0, limit_cycles=LIMIT_CYCLES, tra
     icp = params["lock"][ratio]["icp_a"]
     window = params["lock_window_s"]
     low, high = VCTL_FLOOR_V, params["vdd_v"] - VCTL_HEADROOM_V
-    tuning = Tuning(params["tuning"]["vctl_v"], params["tuning"]["f_hz"][band])
+    tuning = band_curve(params, band).complete()
     r, c1, c2 = (params["filter"][key] for key in ("r_ohm", "c1_f", "c2_f"))
 
     # Filter over one step with a constant pump current (states vc1, vctl)
@@ -243,4 +268,40 @@ def lock_time(params, ratio, start_phases=START_PHASES, cycles=None):
 def lock_times(params, ratios=RATIOS):
     cycles = bias_cycles()
     return {ratio: lock_time(params, ratio, cycles=cycles) for ratio in ratios}
+
+
+# ---------------------------------------------------------------------------
+# Tuning points that the lock time reads
+# ---------------------------------------------------------------------------
+def missing_points(params, ratios=RATIOS):
+    """(band, vctl) of each point not measured that a ratio's search or its
+    band's acquisition reads next. A point measured may reveal another, so
+    the bench asks again until none is left."""
+    missing = set()
+    for ratio in ratios:
+        try:
+            band_curve(params, search_band(params, ratio)).complete()
+        except MissingPoint as point:
+            missing.add((point.band, point.vctl))
+    return sorted(missing)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model.lock",
+                                     description="Tuning points not measured that the lock time reads.")
+    parser.add_argument("params", help="parameter file with fref_hz, vmid_v and tuning (JSON)")
+    args = parser.parse_args(argv)
+    try:
+        params = load_tuning(args.params)
+        points = missing_points(params)
+    except (ParameterError, ModelError) as error:
+        print(f"model: {args.params}: {error}", file=sys.stderr)
+        return 1
+    for band, vctl in points:
+        print(f"{band} {vctl:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
 

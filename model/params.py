@@ -129,21 +129,32 @@ def _delay(data, keys, path):
         data["delay"][key] = _number(data["delay"][key], f"{path}: delay {key}")
 
 
+def _tuning(data, path):
+    """Tuning points of every band; a point not measured is None."""
+    tuning = data["tuning"]
+    vctl = [_number(v, f"{path}: tuning.vctl_v") for v in tuning.get("vctl_v", [])]
+    curves = tuning.get("f_hz", [])
+    if len(vctl) < 2 or not isinstance(curves, list) or len(curves) != BANDS:
+        raise ParameterError(f"{path}: tuning needs vctl_v (2 or more points) and f_hz for {BANDS} bands")
+    if any(high <= low for low, high in zip(vctl, vctl[1:])):
+        raise ParameterError(f"{path}: tuning.vctl_v must rise")
+    for band, curve in enumerate(curves):
+        if not isinstance(curve, list) or len(curve) != len(vctl):
+            raise ParameterError(f"{path}: tuning band {band} does not hold {len(vctl)} points")
+        tuning["f_hz"][band] = [None if f is None else _number(f, f"{path}: tuning band {band}") for f in curve]
+    tuning["vctl_v"] = vctl
+
+
+def complete_tuning(data):
+    """True when every band holds every tuning point."""
+    return all(f is not None for curve in data["tuning"]["f_hz"] for f in curve)
+
+
 def load(path):
     """Corner parameters from a JSON file, checked key by key."""
     path, data = _read(path)
     _required(data, REQUIRED, path)
-
-    tuning = data["tuning"]
-    vctl = [_number(v, f"{path}: tuning.vctl_v") for v in tuning.get("vctl_v", [])]
-    curves = tuning.get("f_hz", [])
-    if len(vctl) < 2 or len(curves) != BANDS:
-        raise ParameterError(f"{path}: tuning needs vctl_v (2 or more points) and f_hz for {BANDS} bands")
-    for band, curve in enumerate(curves):
-        if len(curve) != len(vctl):
-            raise ParameterError(f"{path}: tuning band {band} has {len(curve)} points, not {len(vctl)}")
-        tuning["f_hz"][band] = [_number(f, f"{path}: tuning band {band}") for f in curve]
-    tuning["vctl_v"] = vctl
+    _tuning(data, path)
 
     data["lock"] = _lock(data, RATIOS, path)
     _filter(data, path)
@@ -152,6 +163,14 @@ def load(path):
     for name in GROUPS:
         if name in data:
             data[name] = _group(data[name], name, f"{path}: ")
+    return data
+
+
+def load_tuning(path):
+    """What the band search and the acquisition read: fref, vmid and the tuning points."""
+    path, data = _read(path)
+    _required(data, {key: REQUIRED[key] for key in ("fref_hz", "vmid_v", "tuning")}, path)
+    _tuning(data, path)
     return data
 
 

@@ -756,8 +756,12 @@ proc loopparts::high_runs {middles} {
     return $points
 }
 
-# fast_step goes to fast_end, and the high end runs after the middle
-proc loopparts::loop_part {codes {gain_span 0.02} {fast_step {}}} {
+# fast_step goes to fast_end, and the high end runs after the middle. With
+# complete, the high end runs only in the bands that the ratios lock in, and
+# {*}$complete is given the curves, {} at each high end not run, with the
+# high-end run points of every band, and returns the curves with the high
+# ends that its caller reads.
+proc loopparts::loop_part {codes {gain_span 0.02} {fast_step {}} {complete {}}} {
     variable ratios
     variable fref
     lassign [window] low high middle
@@ -766,20 +770,29 @@ proc loopparts::loop_part {codes {gain_span 0.02} {fast_step {}}} {
     set points {}
     foreach frequency $fast band {0 1 2 3 4 5 6 7} { lappend points [tuning_run $band middle $frequency] }
     set middles [ring_frequencies $points]
-    set highs [ring_frequencies [high_runs $middles]]
-    set curves {}
-    foreach frequency $fast middle_frequency $middles high_frequency $highs {
-        lappend curves [list $frequency $middle_frequency $high_frequency]
+    set bands [lmap ratio $ratios { lock_band $middles [expr {$ratio * $fref}] }]
+
+    # High ends
+    set high_points [high_runs $middles]
+    set runs $high_points
+    if {$complete ne {}} {
+        set runs [lmap band [lsort -unique -integer $bands] { lindex $high_points $band }]
     }
+    set highs [lrepeat 8 {}]
+    foreach run $runs frequency [checked_frequencies [ring_frequencies $runs] [llength $runs]] {
+        lset highs [lindex $run 0] $frequency
+    }
+    set curves [lmap frequency $fast middle_frequency $middles high_frequency $highs {
+        list $frequency $middle_frequency $high_frequency
+    }]
+    if {$complete ne {}} { set curves [{*}$complete $curves $high_points] }
 
     # Lock points and gains
     set requests {}
-    foreach ratio $ratios {
-        set target [expr {$ratio * $fref}]
-        set band [lock_band [lmap curve $curves { lindex $curve 1 }] $target]
+    foreach ratio $ratios band $bands {
         set curve {}
         foreach vctl $vctl_points frequency [lindex $curves $band] { lappend curve [list $vctl $frequency] }
-        lappend requests [list $band $curve $target]
+        lappend requests [list $band $curve [expr {$ratio * $fref}]]
     }
     set lock [dict create]
     foreach ratio $ratios entry [ring_locks $requests $gain_span] {
@@ -903,17 +916,26 @@ proc loopparts::filter_json {filter} {
         c2_f  [format %.6e [dict get $filter c2_f]]] "  "]
 }
 
+# Tuning points of every band, null where a point was not run
+proc loopparts::tuning_json {vctl_points curves} {
+    set rows {}
+    foreach curve $curves {
+        set row {}
+        foreach value $curve {
+            if {$value eq {}} { lappend row null } else { lappend row [format %.6e $value] }
+        }
+        lappend rows "\[[join $row {, }]\]"
+    }
+    return [json_object [list \
+        vctl_v [json_list [lmap vctl $vctl_points {format %.4f $vctl}]] \
+        f_hz "\[\n      [join $rows ",\n      "]\n    \]"] "  "]
+}
+
 # Base keys of the parameter file as {key json} pairs
 proc loopparts::base_pairs {part filter vmid chain_delay reset_width source} {
     variable fref
     variable ratios
     lassign [window] low high middle
-    set tuning_lists {}
-    foreach curve [dict get $part curves] {
-        set row {}
-        foreach value $curve { lappend row [format %.6e $value] }
-        lappend tuning_lists [json_list $row]
-    }
     set lock_pairs {}
     foreach ratio $ratios { lappend lock_pairs $ratio [lock_json [dict get $part lock $ratio] "    "] }
     return [list \
@@ -924,9 +946,7 @@ proc loopparts::base_pairs {part filter vmid chain_delay reset_width source} {
         fref_hz $fref \
         window_v [json_list [list [format %.4f $low] [format %.4f $high]]] \
         vmid_v  [format %.5f $vmid] \
-        tuning  [json_object [list \
-            vctl_v [json_list [lmap vctl [dict get $part vctl_points] {format %.4f $vctl}]] \
-            f_hz "\[\n      [join $tuning_lists ",\n      "]\n    \]"] "  "] \
+        tuning  [tuning_json [dict get $part vctl_points] [dict get $part curves]] \
         lock    [json_object $lock_pairs "  "] \
         filter  [filter_json $filter] \
         delay   [json_object [list \

@@ -222,6 +222,43 @@ proc circular {samples phase} {
     error "model: phase $phase lies outside the samples"
 }
 
+# ---------------------------------------------------------------------------
+# High ends of the tuning that the lock time reads
+# ---------------------------------------------------------------------------
+# The model's band search counts each band it tries at vmid, which lies
+# above mid-window, so it reads the high end of those bands as well as of
+# the band it keeps. The model names the points it reads and lacks, one
+# search step at a time, until none is left.
+proc tuning_complete {vmid curves high_points} {
+    lassign [loopparts::window] low high
+    for {set round 0} {$round < 8} {incr round} {
+        loopparts::write_text tuning.json [loopparts::json_object [list \
+            fref_hz $loopparts::fref \
+            vmid_v  [format %.5f $vmid] \
+            tuning  [loopparts::tuning_json [list $low [expr {($low + $high) / 2.0}] $high] $curves]] ""]
+        set here [pwd]
+        cd $bench::root
+        set failed [catch {exec python3 -m model.lock [file join $here tuning.json] 2>@1} output]
+        cd $here
+        if {$failed} { error "model: model.lock failed: $output" }
+        set points {}
+        foreach line [split [string trim $output] \n] {
+            if {![regexp {^(\d)\s+([0-9.]+)$} $line -> band vctl]} {
+                error "model: model.lock printed a line that is not 'band vctl': $line"
+            }
+            if {abs($vctl - $high) > 1e-4 || [lindex $curves $band 2] ne {}} {
+                error "model: model.lock asks for band $band at $vctl V, which is not a high end still to run"
+            }
+            lappend points [lindex $high_points $band]
+        }
+        if {$points eq {}} { return $curves }
+        foreach point $points frequency [loopparts::checked_frequencies [loopparts::ring_frequencies $points] [llength $points]] {
+            lset curves [lindex $point 0] 2 $frequency
+        }
+    }
+    error "model: model.lock still asks for high ends after 8 rounds"
+}
+
 proc wall_seconds {script} {
     set start [clock milliseconds]
     uplevel 1 $script
@@ -241,8 +278,17 @@ bench::main {
     set codes [loopparts::pump_codes [file join $bench::root rtl pump_codes.svh]]
     set filter [loopparts::filter_values [bench::corner cells] [bench::corner res_scale] [bench::corner cap_scale]]
 
-    # Tuning, lock points, gains and pump currents
-    set part [loopparts::loop_part $codes $gain_span $fast_step]
+    # Bias start-up to 1% of its final current, and vmid
+    loopparts::run_pool [list [startup_deck 400e-9]]
+    lassign [bench::read_wrdata startup.dat 2] time iref vmid_wave
+    set settle [noise::settle_time $time $iref 2e-9 0.01]
+    set vmid [lindex $vmid_wave end]
+
+    # Tuning, lock points, gains and pump currents. make plant sets
+    # QUAVEL_TUNING_FULL, because the logic bench's plant reads every band.
+    set complete [list tuning_complete $vmid]
+    if {[info exists ::env(QUAVEL_TUNING_FULL)] && $::env(QUAVEL_TUNING_FULL) ne ""} { set complete {} }
+    set part [loopparts::loop_part $codes $gain_span $fast_step $complete]
     set lock [dict get $part lock]
     set curves [dict get $part curves]
     set vctl_points [dict get $part vctl_points]
@@ -257,8 +303,7 @@ bench::main {
     set ripple_vlock [dict get $lock $isf_ratio vlock]
     loopparts::run_pool [list \
         [loopparts::osc_deck isf_ref $isf_band $isf_ratio $isf_vctl $isf_stop 3p [isf_vectors]] \
-        [loopparts::ripple_deck [dict get $codes $isf_ratio] $ripple_vlock] \
-        [startup_deck 400e-9]]
+        [loopparts::ripple_deck [dict get $codes $isf_ratio] $ripple_vlock]]
     set columns [bench::read_wrdata isf_ref.dat 10]
     set time [lindex $columns 0]
     set op0 [lindex $columns 1]
@@ -361,11 +406,6 @@ bench::main {
         set pump_flicker [expr {$pump_flicker + $share * $flicker}]
     }
     set pump_psd [expr {$pump_white + $pump_flicker / $pump_offset}]
-
-    # Bias start-up to 1% of its final current
-    lassign [bench::read_wrdata startup.dat 2] time iref vmid_wave
-    set settle [noise::settle_time $time $iref 2e-9 0.01]
-    set vmid [lindex $vmid_wave end]
 
     # Parameter file
     set reference_pairs {}

@@ -520,6 +520,17 @@ test high-runs-garbled {a middle frequency that is not a number fails} -body {
     loopparts::high_runs {3.9e9 fast}
 } -returnCodes error -match glob -result {*'fast' is not a ring frequency*}
 
+# ---------------------------------------------------------------------------
+# tuning_json
+# ---------------------------------------------------------------------------
+test tuning-json-null {a high end not run is written as null, the others in order} -body {
+    loopparts::tuning_json {0.3 0.425 0.55} {{7.6e9 5.5e9 {}} {6.4e9 4.5e9 3.9e9}}
+} -result "\{\n    \"vctl_v\": \[0.3000, 0.4250, 0.5500\],\n    \"f_hz\": \[\n      \[7.600000e+09, 5.500000e+09, null\],\n      \[6.400000e+09, 4.500000e+09, 3.900000e+09\]\n    \]\n  \}"
+
+test tuning-json-garbled {a frequency that is not a number fails} -body {
+    loopparts::tuning_json {0.3 0.425 0.55} {{7.6e9 fast 4.9e9}}
+} -returnCodes error -match glob -result {*expected floating-point number*}
+
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)
 cleanupTests

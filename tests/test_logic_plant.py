@@ -391,3 +391,14 @@ def test_plant_file_names_its_run():
     data = json.loads((CASES / "model_params_tt.json").read_text())
     assert data.get("generator", "").startswith("make plant")
     assert data.get("run", "").startswith("model bench, tt, schematic netlist, revision ")
+
+
+def test_stamp_needs_every_tuning_point(tmp_path):
+    data = json.loads((CASES / "model_params_tt.json").read_text())
+    data["tuning"]["f_hz"][6][-1] = None
+    source = tmp_path / "partial.json"
+    source.write_text(json.dumps(data))
+    target = tmp_path / "params.json"
+    with pytest.raises(ParameterError, match="QUAVEL_TUNING_FULL"):
+        plant_file.stamp(source, target, "tt", "abc1234")
+    assert not target.exists()

@@ -2,6 +2,7 @@
 # test_model_lock.py : band search and acquisition
 # ============================================================================
 import copy
+import json
 from pathlib import Path
 
 import pytest
@@ -192,3 +193,73 @@ def test_lock_time_needs_startup():
     del params["startup"]
     with pytest.raises(Exception, match="missing key 'startup'"):
         lock.lock_time(params, 18)
+
+
+# ---------------------------------------------------------------------------
+# Tuning points that the lock time reads
+# ---------------------------------------------------------------------------
+def without_high_ends(params, bands=range(8)):
+    partial = copy.deepcopy(params)
+    for band in bands:
+        partial["tuning"]["f_hz"][band][-1] = None
+    return partial
+
+
+def test_full_tuning_misses_nothing():
+    assert lock.missing_points(load(TT)) == []
+
+
+def test_missing_high_ends_asked_step_by_step():
+    # vmid (0.433 V) lies above mid-window, so each band the search tries
+    # is read on its high end; band 4 comes first for every ratio
+    full = load(TT)
+    partial = without_high_ends(full)
+    asked = []
+    while points := lock.missing_points(partial):
+        asked.append(points)
+        for band, vctl in points:
+            assert vctl == pytest.approx(0.55)
+            partial["tuning"]["f_hz"][band][-1] = full["tuning"]["f_hz"][band][-1]
+    assert asked == [[(4, 0.55)], [(2, 0.55)], [(1, 0.55), (3, 0.55)]]
+    assert [band for band in range(8) if partial["tuning"]["f_hz"][band][-1] is None] == [0, 5, 6, 7]
+    for ratio in RATIOS:
+        assert lock.lock_time(partial, ratio) == lock.lock_time(full, ratio)
+
+
+def test_kept_band_needs_every_point():
+    params = copy.deepcopy(load(TT))
+    params["tuning"]["f_hz"][2][0] = None
+    assert lock.missing_points(params) == [(2, 0.3)]
+    with pytest.raises(lock.MissingPoint, match="band 2 at 0.3000 V"):
+        lock.lock_time(params, 18)
+
+
+def test_missing_points_command(tmp_path, capsys):
+    data = json.loads(TT.read_text())
+    for curve in data["tuning"]["f_hz"]:
+        curve[-1] = None
+    path = tmp_path / "tuning.json"
+    path.write_text(json.dumps(data))
+    assert lock.main([str(path)]) == 0
+    assert capsys.readouterr().out == "4 0.5500\n"
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda data: data["tuning"]["f_hz"][3].__setitem__(1, "fast"), "tuning band 3 is not a finite number"),
+    (lambda data: data["tuning"]["vctl_v"].__setitem__(1, None), "tuning.vctl_v is not a finite number"),
+    (lambda data: data["tuning"]["vctl_v"].reverse(), "tuning.vctl_v must rise"),
+    (lambda data: data["tuning"]["f_hz"].pop(), "f_hz for 8 bands"),
+    (lambda data: data.pop("vmid_v"), "missing key 'vmid_v'"),
+])
+def test_missing_points_command_bad_file(tmp_path, capsys, edit, message):
+    data = json.loads(TT.read_text())
+    edit(data)
+    path = tmp_path / "tuning.json"
+    path.write_text(json.dumps(data))
+    assert lock.main([str(path)]) == 1
+    assert message in capsys.readouterr().err
+
+
+def test_missing_points_command_no_file(tmp_path, capsys):
+    assert lock.main([str(tmp_path / "none.json")]) == 1
+    assert "parameter file missing" in capsys.readouterr().err

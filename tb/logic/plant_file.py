@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 from model.lock import bias_wait_s              # noqa: E402
 from model.loop import ModelError               # noqa: E402
-from model.params import ParameterError, load   # noqa: E402
+from model.params import ParameterError, complete_tuning, load   # noqa: E402
 
 GENERATOR = "make plant (model bench through signoff sim, then tb/logic/plant_file.py)"
 
@@ -38,6 +38,9 @@ def stamp(source, target, corner, revision):
     data = load(source)
     if data["corner"] != corner:
         raise ParameterError(f"{source} is for corner {data['corner']}, not {corner}")
+    if not complete_tuning(data):
+        raise ParameterError(f"{source} lacks tuning points that the plant reads; "
+                             "run the model bench with QUAVEL_TUNING_FULL=1, as make plant does")
 
     # The plant's ring runs off frequency until the bias settles, so the run
     # must hold that time, and within the sequencer's bias count
