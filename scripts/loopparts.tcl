@@ -648,29 +648,61 @@ proc loopparts::locked_ripple {cycles} {
 # second time for 2.2 ns (band 7 at tt and bands 4 to 7 at ss, model bench
 # at 1daa77e).
 proc loopparts::fast_end {{step {}} {run loopparts::ring_frequencies}} {
-    variable known_bands
-    variable band_slowing
-    if {$known_bands < 2 || $known_bands > 8} { error "loopparts: known_bands must be 2 to 8, not $known_bands" }
     lassign [window] low
     set points {}
     if {$step eq {}} {
         for {set band 0} {$band < 8} {incr band} { lappend points [list $band $low 1.1e-9] }
         return [{*}$run $points]
     }
-    for {set band 0} {$band < $known_bands} {incr band} { lappend points [list $band $low 1.1e-9 {} $step] }
-    set frequencies [finer_again [checked_frequencies [{*}$run $points] $known_bands] $points $run]
-
-    # Slower bands from the slowing per band so far
-    set first [lindex $frequencies 0]
-    set last [lindex $frequencies end]
-    set per_band [expr {pow($last / $first, 1.0 / ($known_bands - 1))}]
-    set points {}
-    for {set band $known_bands} {$band < 8} {incr band} {
-        set guess [expr {$last * pow($per_band, $band - $known_bands + 1)}]
-        lappend points [list $band $low [run_length [expr {$band_slowing * $guess}]] $guess]
-    }
+    set frequencies [first_fast_ends $step $run]
+    set points [slower_fast_points $frequencies [lrange {0 1 2 3 4 5 6 7} [llength $frequencies] end]]
     set slower [checked_frequencies [{*}$run $points] [llength $points]]
     return [concat $frequencies [finer_again $slower $points $run]]
+}
+
+# Fast ends of the first known_bands bands at the step, for 1.1 ns
+proc loopparts::first_fast_ends {step run} {
+    variable known_bands
+    if {$known_bands < 2 || $known_bands > 8} { error "loopparts: known_bands must be 2 to 8, not $known_bands" }
+    lassign [window] low
+    set points {}
+    for {set band 0} {$band < $known_bands} {incr band} { lappend points [list $band $low 1.1e-9 {} $step] }
+    return [finer_again [checked_frequencies [{*}$run $points] $known_bands] $points $run]
+}
+
+# Fast-end run points of slower bands from the slowing per band over the
+# fast ends found, which run from band 0
+proc loopparts::slower_fast_points {fast bands} {
+    variable band_slowing
+    lassign [window] low
+    if {[llength $fast] < 2} { error "loopparts: the slowing per band needs 2 fast ends, not [llength $fast]" }
+    set last [lindex $fast end]
+    set per_band [expr {pow($last / [lindex $fast 0], 1.0 / ([llength $fast] - 1))}]
+    set points {}
+    foreach band $bands {
+        set guess [expr {$last * pow($per_band, $band - [llength $fast] + 1)}]
+        lappend points [list $band $low [run_length [expr {$band_slowing * $guess}]] $guess]
+    }
+    return $points
+}
+
+# Fast ends and middles from band 0 up until a band runs below the target
+# at mid-window, the first known_bands bands as fast_end runs them and each
+# further band alone. Gives {fast middles}, both from band 0.
+proc loopparts::searched_bands {step target {run loopparts::ring_frequencies}} {
+    set fast [first_fast_ends $step $run]
+    set points [lmap frequency $fast band [lrange {0 1 2 3 4 5 6 7} 0 [llength $fast]-1] {
+        tuning_run $band middle $frequency
+    }]
+    set middles [checked_frequencies [{*}$run $points] [llength $points]]
+    while {[lock_band $middles $target] eq {} && [llength $fast] < 8} {
+        set points [slower_fast_points $fast [list [llength $fast]]]
+        set frequency [lindex [finer_again [checked_frequencies [{*}$run $points] 1] $points $run] 0]
+        set point [tuning_run [llength $fast] middle $frequency]
+        lappend fast $frequency
+        lappend middles [checked_frequencies [{*}$run [list $point]] 1]
+    }
+    return [list $fast $middles]
 }
 
 # Bands run again where the frequency found calls for a step more than 10%
@@ -743,49 +775,53 @@ proc loopparts::band_search {target width {run loopparts::ring_frequencies}} {
 # 24 December), where runs guessed from the fast end slowed 2.8 times, as
 # tuning_run has it, were 7.6 to 8.5 periods long.
 proc loopparts::high_runs {middles} {
-    variable high_slowing
-    lassign [window] low high
     set points {}
     set band 0
     foreach frequency $middles {
-        if {![bench::is_number $frequency] || $frequency <= 0} { error "loopparts: '$frequency' is not a ring frequency" }
-        set guess [expr {$frequency / $high_slowing}]
-        lappend points [list $band $high [run_length $guess] $guess]
+        lappend points [high_run $band $frequency]
         incr band
     }
     return $points
 }
 
+proc loopparts::high_run {band middle} {
+    variable high_slowing
+    lassign [window] low high
+    if {![bench::is_number $middle] || $middle <= 0} { error "loopparts: '$middle' is not a ring frequency" }
+    set guess [expr {$middle / $high_slowing}]
+    return [list $band $high [run_length $guess] $guess]
+}
+
 # fast_step goes to fast_end, and the high end runs after the middle. With
-# complete, the high end runs only in the bands that the ratios lock in, and
-# {*}$complete is given the curves, {} at each high end not run, with the
-# high-end run points of every band, and returns the curves with the high
-# ends that its caller reads.
+# complete, the fast ends and middles run from band 0 up to the band of the
+# slowest target, the high end only in the bands that the ratios lock in,
+# and {*}$complete is given the curves, {} at each point not run, and
+# returns them with the points that its caller reads.
 proc loopparts::loop_part {codes {gain_span 0.02} {fast_step {}} {complete {}}} {
     variable ratios
     variable fref
     lassign [window] low high middle
     set vctl_points [list $low $middle $high]
-    set fast [fast_end $fast_step]
-    set points {}
-    foreach frequency $fast band {0 1 2 3 4 5 6 7} { lappend points [tuning_run $band middle $frequency] }
-    set middles [ring_frequencies $points]
+    if {$complete eq {}} {
+        set fast [fast_end $fast_step]
+        set points {}
+        foreach frequency $fast band {0 1 2 3 4 5 6 7} { lappend points [tuning_run $band middle $frequency] }
+        set middles [ring_frequencies $points]
+    } else {
+        set slowest [expr {[tcl::mathfunc::min {*}$ratios] * $fref}]
+        lassign [searched_bands $fast_step $slowest] fast middles
+    }
     set bands [lmap ratio $ratios { lock_band $middles [expr {$ratio * $fref}] }]
 
     # High ends
-    set high_points [high_runs $middles]
-    set runs $high_points
-    if {$complete ne {}} {
-        set runs [lmap band [lsort -unique -integer $bands] { lindex $high_points $band }]
-    }
-    set highs [lrepeat 8 {}]
+    set runs [lmap band [lsort -unique -integer $bands] { high_run $band [lindex $middles $band] }]
+    if {$complete eq {}} { set runs [high_runs $middles] }
+    set curves {}
+    for {set band 0} {$band < 8} {incr band} { lappend curves [list [lindex $fast $band] [lindex $middles $band] {}] }
     foreach run $runs frequency [checked_frequencies [ring_frequencies $runs] [llength $runs]] {
-        lset highs [lindex $run 0] $frequency
+        lset curves [lindex $run 0] 2 $frequency
     }
-    set curves [lmap frequency $fast middle_frequency $middles high_frequency $highs {
-        list $frequency $middle_frequency $high_frequency
-    }]
-    if {$complete ne {}} { set curves [{*}$complete $curves $high_points] }
+    if {$complete ne {}} { set curves [{*}$complete $curves] }
 
     # Lock points and gains
     set requests {}

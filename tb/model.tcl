@@ -223,40 +223,90 @@ proc circular {samples phase} {
 }
 
 # ---------------------------------------------------------------------------
-# High ends of the tuning that the lock time reads
+# Tuning points that the lock time reads
 # ---------------------------------------------------------------------------
-# The model's band search counts each band it tries at vmid, which lies
-# above mid-window, so it reads the high end of those bands as well as of
-# the band it keeps. The model names the points it reads and lacks, one
-# search step at a time, until none is left.
-proc tuning_complete {vmid curves high_points} {
-    lassign [loopparts::window] low high
+# The model's band search counts each band it tries at vmid, and keeps a
+# band whose whole curve the acquisition then reads. The model names the
+# points it reads and lacks, one search step at a time, until none is left.
+# A band asked for gets its fast end and middle first, and its high end as
+# well when vmid lies above mid-window, where the count reads it.
+proc tuning_complete {vmid curves} {
+    lassign [loopparts::window] low high middle
     for {set round 0} {$round < 8} {incr round} {
-        loopparts::write_text tuning.json [loopparts::json_object [list \
-            fref_hz $loopparts::fref \
-            vmid_v  [format %.5f $vmid] \
-            tuning  [loopparts::tuning_json [list $low [expr {($low + $high) / 2.0}] $high] $curves]] ""]
-        set here [pwd]
-        cd $bench::root
-        set failed [catch {exec python3 -m model.lock [file join $here tuning.json] 2>@1} output]
-        cd $here
-        if {$failed} { error "model: model.lock failed: $output" }
+        set asked [missing_points $vmid $curves]
+        if {$asked eq {}} { return $curves }
+        set bands [lsort -unique -integer [lmap point $asked { lindex $point 0 }]]
+
+        # Fast ends from the slowing per band over those found
+        set known {}
+        foreach curve $curves {
+            if {[lindex $curve 0] eq {}} break
+            lappend known [lindex $curve 0]
+        }
+        set points [loopparts::slower_fast_points $known [lmap band $bands {
+            if {[lindex $curves $band 0] ne {}} continue
+            set band
+        }]]
+        set curves [run_points $curves 0 $points]
+
+        # Middles, then high ends
         set points {}
-        foreach line [split [string trim $output] \n] {
-            if {![regexp {^(\d)\s+([0-9.]+)$} $line -> band vctl]} {
-                error "model: model.lock printed a line that is not 'band vctl': $line"
-            }
-            if {abs($vctl - $high) > 1e-4 || [lindex $curves $band 2] ne {}} {
-                error "model: model.lock asks for band $band at $vctl V, which is not a high end still to run"
-            }
-            lappend points [lindex $high_points $band]
+        foreach band $bands {
+            if {[lindex $curves $band 1] ne {}} continue
+            lappend points [loopparts::tuning_run $band middle [lindex $curves $band 0]]
         }
-        if {$points eq {}} { return $curves }
-        foreach point $points frequency [loopparts::checked_frequencies [loopparts::ring_frequencies $points] [llength $points]] {
-            lset curves [lindex $point 0] 2 $frequency
+        set curves [run_points $curves 1 $points]
+        set points {}
+        foreach point $asked {
+            lassign $point band vctl
+            if {[lindex $curves $band 2] ne {}} continue
+            if {abs($vctl - $high) < 1e-4 || $vmid >= $middle} {
+                lappend points [loopparts::high_run $band [lindex $curves $band 1]]
+            }
         }
+        set curves [run_points $curves 2 [lsort -unique $points]]
     }
-    error "model: model.lock still asks for high ends after 8 rounds"
+    error "model: model.lock still asks for tuning points after 8 rounds"
+}
+
+# Tuning points {band vctl} that model.lock finds missing
+proc missing_points {vmid curves} {
+    lassign [loopparts::window] low high middle
+    loopparts::write_text tuning.json [loopparts::json_object [list \
+        fref_hz $loopparts::fref \
+        vmid_v  [format %.5f $vmid] \
+        tuning  [loopparts::tuning_json [list $low $middle $high] $curves]] ""]
+    set here [pwd]
+    cd $bench::root
+    set failed [catch {exec python3 -m model.lock [file join $here tuning.json] 2>@1} output]
+    cd $here
+    if {$failed} { error "model: model.lock failed: $output" }
+    set points {}
+    foreach line [split [string trim $output] \n] {
+        if {![regexp {^([0-7])\s+([0-9.]+)$} $line -> band vctl]} {
+            error "model: model.lock printed a line that is not 'band vctl': $line"
+        }
+        foreach index {0 1 2} point [list $low $middle $high] {
+            if {abs($vctl - $point) < 1e-4} break
+        }
+        if {abs($vctl - $point) >= 1e-4 || [lindex $curves $band $index] ne {}} {
+            error "model: model.lock asks for band $band at $vctl V, which is no tuning point still to run"
+        }
+        lappend points [list $band $vctl]
+    }
+    return $points
+}
+
+# Ring runs of points {band vctl length expected} into one column of the
+# curves, the fast ends again at a finer step where they call for one
+proc run_points {curves column points} {
+    if {$points eq {}} { return $curves }
+    set frequencies [loopparts::checked_frequencies [loopparts::ring_frequencies $points] [llength $points]]
+    if {$column == 0} { set frequencies [loopparts::finer_again $frequencies $points loopparts::ring_frequencies] }
+    foreach point $points frequency $frequencies {
+        lset curves [lindex $point 0] $column $frequency
+    }
+    return $curves
 }
 
 proc wall_seconds {script} {
