@@ -521,6 +521,40 @@ test high-runs-garbled {a middle frequency that is not a number fails} -body {
 } -returnCodes error -match glob -result {*'fast' is not a ring frequency*}
 
 # ---------------------------------------------------------------------------
+# searched_bands and slower_fast_points
+# ---------------------------------------------------------------------------
+test searched-bands-stop {bands 0 to 3, then one band at a time until one runs below the target} -setup {
+    set ::table $middles
+    set ::ring_runs {}
+} -body {
+    lassign [loopparts::searched_bands 2e-12 3.6e9 table_runs] fast found
+    list [llength $fast] [lmap value $found { format %.2g $value }] [lmap point $::ring_runs { lindex $point 0 }]
+} -result {7 {7.1e+09 6.2e+09 5.5e+09 4.9e+09 4.4e+09 3.9e+09 3.5e+09} {0 1 2 3 0 1 2 0 1 2 3 4 4 5 5 6 6}}
+
+test searched-bands-first {a target that band 3 runs below needs no further band} -setup {
+    set ::table $middles
+    set ::ring_runs {}
+} -body {
+    lassign [loopparts::searched_bands 2e-12 5.0e9 table_runs] fast found
+    list [llength $fast] [llength $found] [llength $::ring_runs]
+} -result {4 4 11}
+
+test searched-bands-every {a target under every band runs all eight} -setup {
+    set ::table $middles
+} -body {
+    lassign [loopparts::searched_bands 2e-12 2.5e9 table_runs] fast found
+    list [llength $fast] [loopparts::lock_band $found 2.5e9]
+} -result {8 7}
+
+test slower-fast-points {guesses from the slowing per band, runs 0.9 of the guess long} -body {
+    lmap point [loopparts::slower_fast_points {8.0e9 6.4e9 5.12e9} {3 5}] { format "%d %.2f %s %.4g" {*}$point }
+} -result {{3 0.30 1.22e-09 4.096e+09} {5 0.30 1.91e-09 2.621e+09}}
+
+test slower-fast-points-one {a single fast end gives no slowing} -body {
+    loopparts::slower_fast_points {8.0e9} {1}
+} -returnCodes error -match glob -result {*needs 2 fast ends*}
+
+# ---------------------------------------------------------------------------
 # tuning_json
 # ---------------------------------------------------------------------------
 test tuning-json-null {a high end not run is written as null, the others in order} -body {
