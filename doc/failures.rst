@@ -1534,3 +1534,153 @@ No fix is made with the plot. The window's top (vdd - 0.15 V) lies about
 20 mV above the replica's limit, so either the window or the replica's
 range must move. Whether a loop can reach the turn, and whether pll_ctrl's
 slip detection then starts a new band search, was not run for this note.
+
+1.75 Model bench over its share of the CI time
+----------------------------------------------
+
+The model bench took 12.3, 13.7 and 12.6 CPU-minutes at tt, ss and ff in
+the local CI run of 24 December, and the cp_leg_quarter fault reran it at
+every corner for about 30 more. At tt it ran 41 ring decks besides the two
+ISF runs. Three kinds of run were read by no row or repeated a run:
+
+- Every band ran at the window's fast end, middle and high end, 24 decks.
+  The lock time reads only the bands that its search tries at vmid and the
+  band it keeps, and at tt and ss no row reads bands 5 to 7.
+- The fast end ran 1.1 ns in every band, which gave too few edges in band 7
+  at tt and in bands 4 to 7 at ss, and each of those ran a second time for
+  2.2 ns.
+- The ripple deck ran nine reference cycles to read three.
+
+Fix:
+
+- The fast ends and middles run from band 0 up, bands 0 to 3 together and
+  each further band alone, until one band runs below 3 GHz (N = 12) at
+  mid-window. A band past band 3 runs at the step of the frequency
+  extrapolated from the slowing per band of those before it, for 4.5
+  periods of 0.9 times that frequency.
+- The high end runs in the bands that the ratios lock in. The bench then
+  asks `python3 -m model.lock` which tuning points the band search and the
+  acquisition read and lack, runs them and asks again until none is left.
+  A point not run is null in the parameter file, and the model stops with
+  an error if it reads one. The logic bench's plant reads every band, so
+  `make plant` runs all 24 points (QUAVEL_TUNING_FULL=1), and the plant
+  file tool refuses a file with a null.
+- The ripple deck runs two cycles at each offset, the zero offset first,
+  and reads the second of each, six cycles in place of nine.
+- The ring decks start the operating point with gmin stepping (noopiter).
+  The plain Newton pass failed on all 43 ring decks of the tt run before
+  this change and took about 0.5 s of CPU each.
+
+The table below gives the bench before (1daa77e, a clean copy of main) and
+after (cba7c67, whose bench code is that of the branch's head), each one
+`signoff sim` of the model bench on the schematic netlists. The runs shared
+the eight cores with other runs at a load of 6 to 14, so CPU
+times compare only roughly. Ring decks count the two ISF runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Ring decks
+     - Ring time points
+     - CPU (minutes)
+     - Wall (minutes)
+     - Pool
+   * - tt before
+     - 43
+     - 30436
+     - 9.66
+     - 6.4
+     - 2
+   * - tt after
+     - 32
+     - 21853
+     - 7.79
+     - 8.3
+     - 2
+   * - ss before
+     - not kept
+     - not kept
+     - 12.90
+     - 18.0
+     - 1
+   * - ss after
+     - 32
+     - 23681
+     - 6.98
+     - 5.5
+     - 2
+   * - ff before
+     - 44
+     - 27481
+     - 11.88
+     - 15.1
+     - 1
+   * - ff after
+     - 42
+     - 25984
+     - 9.87
+     - 9.6
+     - 2
+
+At ff the ratios lock in bands 4 to 7, so every band's fast end and middle
+is read and only the high ends of bands 0 and 1 fall away. The row figures
+are given below, before and after.
+
+=======================  ===============  ===============  ===============
+Figure                   tt               ss               ff
+=======================  ===============  ===============  ===============
+lock_time_us             1.692, 1.692     2.004, 2.004     1.496, 1.496
+bandwidth_mhz            6.945, 6.945     5.098, 5.098     7.647, 7.654
+bandwidth_min_mhz        5.091, 5.091     not kept, 4.448  3.899, 3.900
+phase_margin_deg         70.61, 70.61     71.95, 71.95     64.74, 64.74
+jitter_ps                2.460, 2.461     2.947, 2.947     2.752, 2.760
+spur_dbc                 -76.32, -76.32   -75.28, -75.28   -76.15, -76.08
+kvco_n18_ghz_per_v       13.42, 13.42     8.429, 8.429     13.97, 13.98
+=======================  ===============  ===============  ===============
+
+At tt and ss every lock point and Kvco is the same to the printed digits.
+The ripple deck's reading moved the locked offset from -0.2944 to -0.2986
+ps at tt and from 1.817 to 1.803 ps at ss, which moved the pump's noise
+share and gave the 0.001 ps of jitter at tt. At ff the fast ends of bands 4
+to 7 now run 0.80 to 1.12 ns at 2.6 to 3 ps in place of 1.1 ns at 2 ps, and
+read 0.04 to 0.20% lower (band 4 at 6.427 against 6.440 GHz). They enter
+the first interpolation of each lock point, so the lock points moved by at
+most 0.02 mV and Kvco by 0.02 to 0.14%, which gave the 0.09% of bandwidth.
+The ISF run then ran 0.003% faster and its kicks fell at other phases,
+which moved the jitter by 0.3% (see note 1.57 for that resolution).
+
+The cp_leg_quarter fault now names loop_bandwidth_typical, a project row
+that holds model.bandwidth_mhz to the locked limits at tt alone, so the
+fault reruns the model bench once. loop_bandwidth still holds every corner.
+On a patched copy of the branch (`make netlist`, `signoff sim`, model
+bench, tt, pool 1) the pump gave 19.70 uA at code 10 and 24.61 uA at code
+11, and the bandwidth row missed at 2.184 MHz in 6.90 CPU-minutes and 9.7
+minutes of wall time. The patched pump decks at ss and ff gave 16.81 and
+20.98 uA, and 25.72 and 32.14 uA. With those currents in the clean runs'
+parameter files the model gives 1.996 MHz at ss and 1.851 MHz at ff
+(model.report on copies of the files), so the fault fails the row at
+every corner. Neither corner's patched bench was run.
+
+Tried and dropped:
+
+- A 4 ps ceiling on the ring runs aborted at ff on xbias.enb (band 4 at
+  0.40 V, band 7 at 0.4425 V), as in note 1.56. With chgtol = 1e-16 C it
+  ran, but took more time points than 3 ps on rings near 4.4 GHz (493
+  against 418 for band 4 at 0.40 V at ff) and fewer only on slow rings
+  (776 against 1018 for band 7 at 0.55 V at tt). 5 ps with that chgtol
+  aborted at ff on enb.
+- A .nodeset from the operating point of band 2 at 0.3823 V, on band 2 at
+  0.3639 V, band 4 at 0.3973 V and band 7 at 0.55 V, still ran gmin stepping
+  and took as long.
+- The ripple deck at a 6 or 10 ps ceiling with chgtol = 1e-16 C ran in half
+  the time but moved the ripple by 6 to 8% and the reset width by 1.3 to
+  1.7 ps. One cycle at each offset moved the locked offset by 0.057 ps,
+  because each read cycle then followed one at another offset.
+- A first lock-point guess interpolated on the period in place of the
+  frequency lands within 0.5% of the target only for some ratios at tt and
+  ss and for none at ff, and would move Kvco, so ring_locks is unchanged.
+
+These were private copies of the bench's decks, run one or three at a time.
+The ISF runs still take 3 ps, 74 steps a cycle at 4.5 GHz, and were not
+changed, so the model bench at ff remains near 10 CPU-minutes (open).

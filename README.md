@@ -334,13 +334,21 @@ whole-core run of ten reference cycles (1 ps ceiling at ss, note 1.48), the
 880 ns settling run, and in the duty bench the operating points of about 45
 oscillator decks a corner, 9 s of about 21 s each (note 1.50).
 
+Since run A the model bench runs only the tuning points that the lock time
+reads, and its single `signoff sim` runs took 7.8, 7.0 and 9.9 CPU-minutes
+at tt, ss and ff with every row's figure unchanged within its noise (note
+1.75). The cp_leg_quarter fault now reruns it at tt alone, through the
+project row loop_bandwidth_typical, in 6.9 CPU-minutes on a patched copy.
+These runs are not a CI run and are not in the table above.
+
 Other targets: `make vco` (eleven points across the window in every band
 at tt, ss and ff, the tuning curves with Kvco beneath them, and
 `doc/tuning_curves.png` at tt; CI's vco bench runs only the two ends),
 `make duty-replay` (the duty bench with its replay check of the buffer
 decks, which prints replay_error_pct), `make blocks` (the divider, pfdcp, clkbuf and hold design benches),
 `make wires` and `make crossings` (section 2, outside CI), `make plant`
-(the logic bench's plant file from a model bench run), `make unit`, and
+(the logic bench's plant file from a model bench run with every band's
+tuning), `make unit`, and
 `CORNER=ss` on any bench target.
 
 ## 4. Tools
