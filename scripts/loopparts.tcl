@@ -724,7 +724,7 @@ proc loopparts::finer_again {frequencies points run} {
     set found [checked_frequencies [{*}$run $again] [llength $again]]
     set result {}
     foreach frequency $frequencies index $indices {
-        lappend result [expr {$index eq {} ? $frequency : [lindex $found $index]}]
+        if {$index eq {}} { lappend result $frequency } else { lappend result [lindex $found $index] }
     }
     return $result
 }
@@ -814,8 +814,11 @@ proc loopparts::loop_part {codes {gain_span 0.02} {fast_step {}} {complete {}}} 
     set bands [lmap ratio $ratios { lock_band $middles [expr {$ratio * $fref}] }]
 
     # High ends
-    set runs [lmap band [lsort -unique -integer $bands] { high_run $band [lindex $middles $band] }]
-    if {$complete eq {}} { set runs [high_runs $middles] }
+    if {$complete eq {}} {
+        set runs [high_runs $middles]
+    } else {
+        set runs [lmap band [lsort -unique -integer $bands] { high_run $band [lindex $middles $band] }]
+    }
     set curves {}
     for {set band 0} {$band < 8} {incr band} { lappend curves [list [lindex $fast $band] [lindex $middles $band] {}] }
     foreach run $runs frequency [checked_frequencies [ring_frequencies $runs] [llength $runs]] {
