@@ -1639,7 +1639,10 @@ spur_dbc                 -76.32, -76.32   -75.28, -75.28   -76.15, -76.08
 kvco_n18_ghz_per_v       13.42, 13.42     8.429, 8.429     13.97, 13.98
 =======================  ===============  ===============  ===============
 
-At tt and ss every lock point and Kvco is the same to the printed digits.
+The lock times lie above those of the local CI run of 24 December (1.558,
+1.893 and 1.345 us) before and after this change, because since note 1.67
+the model waits the bias count. At tt and ss every lock point and Kvco is
+the same to the printed digits.
 The ripple deck's reading moved the locked offset from -0.2944 to -0.2986
 ps at tt and from 1.817 to 1.803 ps at ss, which moved the pump's noise
 share and gave the 0.001 ps of jitter at tt. At ff the fast ends of bands 4
