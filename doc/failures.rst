@@ -1572,10 +1572,12 @@ Fix:
   this change and took about 0.5 s of CPU each.
 
 The table below gives the bench before (1daa77e, a clean copy of main) and
-after (cba7c67, whose bench code is that of the branch's head), each one
-`signoff sim` of the model bench on the schematic netlists. The runs shared
-the eight cores with other runs at a load of 6 to 14, so CPU
-times compare only roughly. Ring decks count the two ISF runs.
+after (cba7c67, and again at dc44a11 for tt and ff), each one `signoff sim`
+of the model bench on the schematic netlists. The two later runs gave every
+figure of the first to the last digit. The runs shared the eight cores with
+other runs at a load of 6 to 14, and the same deck list took 7.79 and 5.77
+CPU-minutes at tt, so CPU times compare only roughly. Ring decks count the
+two ISF runs.
 
 .. list-table::
    :header-rows: 1
@@ -1592,11 +1594,23 @@ times compare only roughly. Ring decks count the two ISF runs.
      - 9.66
      - 6.4
      - 2
+   * - tt before, again
+     - 43
+     - 30436
+     - 10.21
+     - 11.8
+     - 1
    * - tt after
      - 32
      - 21853
      - 7.79
      - 8.3
+     - 2
+   * - tt after, again
+     - 32
+     - 21853
+     - 5.77
+     - 4.3
      - 2
    * - ss before
      - not kept
@@ -1621,6 +1635,12 @@ times compare only roughly. Ring decks count the two ISF runs.
      - 25984
      - 9.87
      - 9.6
+     - 2
+   * - ff after, again
+     - 42
+     - 25984
+     - 9.89
+     - 8.5
      - 2
 
 At ff the ratios lock in bands 4 to 7, so every band's fast end and middle

@@ -335,7 +335,7 @@ whole-core run of ten reference cycles (1 ps ceiling at ss, note 1.48), the
 oscillator decks a corner, 9 s of about 21 s each (note 1.50).
 
 Since run A the model bench runs only the tuning points that the lock time
-reads, and its single `signoff sim` runs took 7.8, 7.0 and 9.9 CPU-minutes
+reads, and its `signoff sim` runs took 5.8 to 7.8, 7.0 and 9.9 CPU-minutes
 at tt, ss and ff with every row's figure unchanged within its noise (note
 1.75). The cp_leg_quarter fault now reruns it at tt alone, through the
 project row loop_bandwidth_typical, in 6.9 CPU-minutes on a patched copy.
