@@ -13,11 +13,14 @@ namespace eval loopparts {
     variable trim_code      16
     variable parallel       2
     variable finished       {}
-    variable ripple_offsets {-20 0 20}
+    variable ripple_offsets {0 -20 20}
     variable lock_rounds    2
     variable lock_tolerance 0.005
     variable step_ceiling   2e-12
     variable high_slowing   1.3
+    variable ring_options   {}
+    variable known_bands    4
+    variable band_slowing   0.9
 }
 
 # ---------------------------------------------------------------------------
@@ -174,10 +177,11 @@ proc loopparts::osc_fixture {band ratio vctl extra} {
 # ring node fails the operating point. The d2s mirrors leave the operating
 # point singular without rshunt.
 proc loopparts::osc_body {name band ratio vctl stop step vectors {extra ""}} {
+    variable ring_options
     return [join [list \
         [osc_fixture $band $ratio $vctl $extra] \
         "Istart xosc.on0 xosc.op0 pwl(0 0 5p 0.7m 25p 0.7m 30p 0)" \
-        ".option method=trap rshunt=1e9" \
+        [string trimright ".option method=trap rshunt=1e9 $ring_options"] \
         ".tran $step $stop 0 $step" \
         ".control" \
         "run" \
@@ -531,14 +535,14 @@ proc loopparts::clock_pwl {rises period} {
     return "pwl([join $points { }])"
 }
 
-# Two settling cycles, two cycles at each offset, and a last plain cycle.
-# The second cycle of each offset is read.
+# Two cycles at each offset, of which the second is read, so each read
+# cycle follows one at its own offset. The zero offset comes first, so its
+# first cycle also settles the detector from its initial state.
 proc loopparts::ripple_schedule {period} {
     variable ripple_offsets
     set first 1e-9
-    set offsets {0 0}
+    set offsets {}
     foreach offset $ripple_offsets { lappend offsets $offset $offset }
-    lappend offsets 0
     set ref {}
     set div {}
     set index 0
@@ -595,7 +599,7 @@ proc loopparts::ripple_cycles {} {
     set up_rises [measure::crossings $time $up $half rise]
     set up_falls [measure::crossings $time $up $half fall]
     set result {}
-    set cycle 3
+    set cycle 1
     foreach offset $ripple_offsets {
         set edge [lindex $ref_edges $cycle]
         if {$edge eq {}} { error "loopparts: ripple run has no reference edge $cycle" }
@@ -635,10 +639,14 @@ proc loopparts::locked_ripple {cycles} {
 # ---------------------------------------------------------------------------
 # The fast end runs first, because its frequencies set the length of the
 # other runs (the ring slows about 1.8 and 2.8 times across the window).
-# With a step, every band runs at that step first, and a band whose
-# frequency calls for a step more than 10% finer runs again at the finer
-# one, because 1 ps for all eight bands costs twice 2 ps and only band 0
-# at ff is fast enough to need it.
+# With a step, the first known_bands bands run at that step for 1.1 ns, and
+# a band whose frequency calls for a step more than 10% finer runs again at
+# the finer one, because 1 ps for every band costs twice 2 ps and only bands
+# 0 and 1 at ff are fast enough to need it. The slower bands are then run
+# at their own step and length from the frequency extrapolated from the
+# bands before them, because at 1.1 ns they gave too few edges and ran a
+# second time for 2.2 ns (band 7 at tt and bands 4 to 7 at ss, model bench
+# at 1daa77e).
 proc loopparts::fast_end {{step {}} {run loopparts::ring_frequencies}} {
     lassign [window] low
     set points {}
@@ -646,23 +654,79 @@ proc loopparts::fast_end {{step {}} {run loopparts::ring_frequencies}} {
         for {set band 0} {$band < 8} {incr band} { lappend points [list $band $low 1.1e-9] }
         return [{*}$run $points]
     }
-    for {set band 0} {$band < 8} {incr band} { lappend points [list $band $low 1.1e-9 {} $step] }
-    set frequencies [checked_frequencies [{*}$run $points] 8]
+    set frequencies [first_fast_ends $step $run]
+    set points [slower_fast_points $frequencies [lrange {0 1 2 3 4 5 6 7} [llength $frequencies] end]]
+    set slower [checked_frequencies [{*}$run $points] [llength $points]]
+    return [concat $frequencies [finer_again $slower $points $run]]
+}
 
-    # Fast bands again at their own step
-    set bands {}
+# Fast ends of the first known_bands bands at the step, for 1.1 ns
+proc loopparts::first_fast_ends {step run} {
+    variable known_bands
+    if {$known_bands < 2 || $known_bands > 8} { error "loopparts: known_bands must be 2 to 8, not $known_bands" }
+    lassign [window] low
+    set points {}
+    for {set band 0} {$band < $known_bands} {incr band} { lappend points [list $band $low 1.1e-9 {} $step] }
+    return [finer_again [checked_frequencies [{*}$run $points] $known_bands] $points $run]
+}
+
+# Fast-end run points of slower bands from the slowing per band over the
+# fast ends found, which run from band 0
+proc loopparts::slower_fast_points {fast bands} {
+    variable band_slowing
+    lassign [window] low
+    if {[llength $fast] < 2} { error "loopparts: the slowing per band needs 2 fast ends, not [llength $fast]" }
+    set last [lindex $fast end]
+    set per_band [expr {pow($last / [lindex $fast 0], 1.0 / ([llength $fast] - 1))}]
+    set points {}
+    foreach band $bands {
+        set guess [expr {$last * pow($per_band, $band - [llength $fast] + 1)}]
+        lappend points [list $band $low [run_length [expr {$band_slowing * $guess}]] $guess]
+    }
+    return $points
+}
+
+# Fast ends and middles from band 0 up until a band runs below the target
+# at mid-window, the first known_bands bands as fast_end runs them and each
+# further band alone. Gives {fast middles}, both from band 0.
+proc loopparts::searched_bands {step target {run loopparts::ring_frequencies}} {
+    set fast [first_fast_ends $step $run]
+    set points [lmap frequency $fast band [lrange {0 1 2 3 4 5 6 7} 0 [llength $fast]-1] {
+        tuning_run $band middle $frequency
+    }]
+    set middles [checked_frequencies [{*}$run $points] [llength $points]]
+    while {[lock_band $middles $target] eq {} && [llength $fast] < 8} {
+        set points [slower_fast_points $fast [list [llength $fast]]]
+        set frequency [lindex [finer_again [checked_frequencies [{*}$run $points] 1] $points $run] 0]
+        set point [tuning_run [llength $fast] middle $frequency]
+        lappend fast $frequency
+        lappend middles [checked_frequencies [{*}$run [list $point]] 1]
+    }
+    return [list $fast $middles]
+}
+
+# Bands run again where the frequency found calls for a step more than 10%
+# finer than the one used
+proc loopparts::finer_again {frequencies points run} {
+    set indices {}
     set again {}
-    foreach frequency $frequencies band {0 1 2 3 4 5 6 7} {
+    foreach frequency $frequencies point $points {
+        lassign $point band vctl length expected step
+        if {$step eq {}} { set step [ring_step $expected] }
         if {[ring_step $frequency] < 0.9 * $step} {
-            lappend bands $band
-            lappend again [list $band $low 1.1e-9 $frequency]
+            lappend indices [llength $again]
+            lappend again [list $band $vctl $length $frequency]
+        } else {
+            lappend indices {}
         }
     }
     if {$again eq {}} { return $frequencies }
-    foreach band $bands frequency [checked_frequencies [{*}$run $again] [llength $again]] {
-        lset frequencies $band $frequency
+    set found [checked_frequencies [{*}$run $again] [llength $again]]
+    set result {}
+    foreach frequency $frequencies index $indices {
+        if {$index eq {}} { lappend result $frequency } else { lappend result [lindex $found $index] }
     }
-    return $frequencies
+    return $result
 }
 
 # Run point {band vctl length expected} at the middle or the high end
@@ -711,43 +775,63 @@ proc loopparts::band_search {target width {run loopparts::ring_frequencies}} {
 # 24 December), where runs guessed from the fast end slowed 2.8 times, as
 # tuning_run has it, were 7.6 to 8.5 periods long.
 proc loopparts::high_runs {middles} {
-    variable high_slowing
-    lassign [window] low high
     set points {}
     set band 0
     foreach frequency $middles {
-        if {![bench::is_number $frequency] || $frequency <= 0} { error "loopparts: '$frequency' is not a ring frequency" }
-        set guess [expr {$frequency / $high_slowing}]
-        lappend points [list $band $high [run_length $guess] $guess]
+        lappend points [high_run $band $frequency]
         incr band
     }
     return $points
 }
 
-# fast_step goes to fast_end, and the high end runs after the middle
-proc loopparts::loop_part {codes {gain_span 0.02} {fast_step {}}} {
+proc loopparts::high_run {band middle} {
+    variable high_slowing
+    lassign [window] low high
+    if {![bench::is_number $middle] || $middle <= 0} { error "loopparts: '$middle' is not a ring frequency" }
+    set guess [expr {$middle / $high_slowing}]
+    return [list $band $high [run_length $guess] $guess]
+}
+
+# fast_step goes to fast_end, and the high end runs after the middle. With
+# complete, the fast ends and middles run from band 0 up to the band of the
+# slowest target, the high end only in the bands that the ratios lock in,
+# and {*}$complete is given the curves, {} at each point not run, and
+# returns them with the points that its caller reads.
+proc loopparts::loop_part {codes {gain_span 0.02} {fast_step {}} {complete {}}} {
     variable ratios
     variable fref
     lassign [window] low high middle
     set vctl_points [list $low $middle $high]
-    set fast [fast_end $fast_step]
-    set points {}
-    foreach frequency $fast band {0 1 2 3 4 5 6 7} { lappend points [tuning_run $band middle $frequency] }
-    set middles [ring_frequencies $points]
-    set highs [ring_frequencies [high_runs $middles]]
-    set curves {}
-    foreach frequency $fast middle_frequency $middles high_frequency $highs {
-        lappend curves [list $frequency $middle_frequency $high_frequency]
+    if {$complete eq {}} {
+        set fast [fast_end $fast_step]
+        set points {}
+        foreach frequency $fast band {0 1 2 3 4 5 6 7} { lappend points [tuning_run $band middle $frequency] }
+        set middles [ring_frequencies $points]
+    } else {
+        set slowest [expr {[tcl::mathfunc::min {*}$ratios] * $fref}]
+        lassign [searched_bands $fast_step $slowest] fast middles
     }
+    set bands [lmap ratio $ratios { lock_band $middles [expr {$ratio * $fref}] }]
+
+    # High ends
+    if {$complete eq {}} {
+        set runs [high_runs $middles]
+    } else {
+        set runs [lmap band [lsort -unique -integer $bands] { high_run $band [lindex $middles $band] }]
+    }
+    set curves {}
+    for {set band 0} {$band < 8} {incr band} { lappend curves [list [lindex $fast $band] [lindex $middles $band] {}] }
+    foreach run $runs frequency [checked_frequencies [ring_frequencies $runs] [llength $runs]] {
+        lset curves [lindex $run 0] 2 $frequency
+    }
+    if {$complete ne {}} { set curves [{*}$complete $curves] }
 
     # Lock points and gains
     set requests {}
-    foreach ratio $ratios {
-        set target [expr {$ratio * $fref}]
-        set band [lock_band [lmap curve $curves { lindex $curve 1 }] $target]
+    foreach ratio $ratios band $bands {
         set curve {}
         foreach vctl $vctl_points frequency [lindex $curves $band] { lappend curve [list $vctl $frequency] }
-        lappend requests [list $band $curve $target]
+        lappend requests [list $band $curve [expr {$ratio * $fref}]]
     }
     set lock [dict create]
     foreach ratio $ratios entry [ring_locks $requests $gain_span] {
@@ -871,17 +955,26 @@ proc loopparts::filter_json {filter} {
         c2_f  [format %.6e [dict get $filter c2_f]]] "  "]
 }
 
+# Tuning points of every band, null where a point was not run
+proc loopparts::tuning_json {vctl_points curves} {
+    set rows {}
+    foreach curve $curves {
+        set row {}
+        foreach value $curve {
+            if {$value eq {}} { lappend row null } else { lappend row [format %.6e $value] }
+        }
+        lappend rows "\[[join $row {, }]\]"
+    }
+    return [json_object [list \
+        vctl_v [json_list [lmap vctl $vctl_points {format %.4f $vctl}]] \
+        f_hz "\[\n      [join $rows ",\n      "]\n    \]"] "  "]
+}
+
 # Base keys of the parameter file as {key json} pairs
 proc loopparts::base_pairs {part filter vmid chain_delay reset_width source} {
     variable fref
     variable ratios
     lassign [window] low high middle
-    set tuning_lists {}
-    foreach curve [dict get $part curves] {
-        set row {}
-        foreach value $curve { lappend row [format %.6e $value] }
-        lappend tuning_lists [json_list $row]
-    }
     set lock_pairs {}
     foreach ratio $ratios { lappend lock_pairs $ratio [lock_json [dict get $part lock $ratio] "    "] }
     return [list \
@@ -892,9 +985,7 @@ proc loopparts::base_pairs {part filter vmid chain_delay reset_width source} {
         fref_hz $fref \
         window_v [json_list [list [format %.4f $low] [format %.4f $high]]] \
         vmid_v  [format %.5f $vmid] \
-        tuning  [json_object [list \
-            vctl_v [json_list [lmap vctl [dict get $part vctl_points] {format %.4f $vctl}]] \
-            f_hz "\[\n      [join $tuning_lists ",\n      "]\n    \]"] "  "] \
+        tuning  [tuning_json [dict get $part vctl_points] [dict get $part curves]] \
         lock    [json_object $lock_pairs "  "] \
         filter  [filter_json $filter] \
         delay   [json_object [list \

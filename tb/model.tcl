@@ -28,6 +28,10 @@ set fast_step      2e-12
 # frequency by more than 0.06% against 2 ps (note 1.56).
 set loopparts::step_ceiling 3e-12
 
+# Ring operating points start with gmin stepping, because the plain Newton
+# pass fails on every ring deck and costs about 0.5 s of CPU first
+set loopparts::ring_options noopiter
+
 # Stated inputs, not measured
 set lock_window    60e-12
 set divider_floor  -150.0
@@ -218,6 +222,93 @@ proc circular {samples phase} {
     error "model: phase $phase lies outside the samples"
 }
 
+# ---------------------------------------------------------------------------
+# Tuning points that the lock time reads
+# ---------------------------------------------------------------------------
+# The model's band search counts each band it tries at vmid, and keeps a
+# band whose whole curve the acquisition then reads. The model names the
+# points it reads and lacks, one search step at a time, until none is left.
+# A band asked for gets its fast end and middle first, and its high end as
+# well when vmid lies above mid-window, where the count reads it.
+proc tuning_complete {vmid curves} {
+    lassign [loopparts::window] low high middle
+    for {set round 0} {$round < 8} {incr round} {
+        set asked [missing_points $vmid $curves]
+        if {$asked eq {}} { return $curves }
+        set bands [lsort -unique -integer [lmap point $asked { lindex $point 0 }]]
+
+        # Fast ends from the slowing per band over those found
+        set known {}
+        foreach curve $curves {
+            if {[lindex $curve 0] eq {}} break
+            lappend known [lindex $curve 0]
+        }
+        set points [loopparts::slower_fast_points $known [lmap band $bands {
+            if {[lindex $curves $band 0] ne {}} continue
+            set band
+        }]]
+        set curves [run_points $curves 0 $points]
+
+        # Middles, then high ends
+        set points {}
+        foreach band $bands {
+            if {[lindex $curves $band 1] ne {}} continue
+            lappend points [loopparts::tuning_run $band middle [lindex $curves $band 0]]
+        }
+        set curves [run_points $curves 1 $points]
+        set points {}
+        foreach point $asked {
+            lassign $point band vctl
+            if {[lindex $curves $band 2] ne {}} continue
+            if {abs($vctl - $high) < 1e-4 || $vmid >= $middle} {
+                lappend points [loopparts::high_run $band [lindex $curves $band 1]]
+            }
+        }
+        set curves [run_points $curves 2 [lsort -unique $points]]
+    }
+    error "model: model.lock still asks for tuning points after 8 rounds"
+}
+
+# Tuning points {band vctl} that model.lock finds missing
+proc missing_points {vmid curves} {
+    lassign [loopparts::window] low high middle
+    loopparts::write_text tuning.json [loopparts::json_object [list \
+        fref_hz $loopparts::fref \
+        vmid_v  [format %.5f $vmid] \
+        tuning  [loopparts::tuning_json [list $low $middle $high] $curves]] ""]
+    set here [pwd]
+    cd $bench::root
+    set failed [catch {exec python3 -m model.lock [file join $here tuning.json] 2>@1} output]
+    cd $here
+    if {$failed} { error "model: model.lock failed: $output" }
+    set points {}
+    foreach line [split [string trim $output] \n] {
+        if {![regexp {^([0-7])\s+([0-9.]+)$} $line -> band vctl]} {
+            error "model: model.lock printed a line that is not 'band vctl': $line"
+        }
+        foreach index {0 1 2} point [list $low $middle $high] {
+            if {abs($vctl - $point) < 1e-4} break
+        }
+        if {abs($vctl - $point) >= 1e-4 || [lindex $curves $band $index] ne {}} {
+            error "model: model.lock asks for band $band at $vctl V, which is no tuning point still to run"
+        }
+        lappend points [list $band $vctl]
+    }
+    return $points
+}
+
+# Ring runs of points {band vctl length expected} into one column of the
+# curves, the fast ends again at a finer step where they call for one
+proc run_points {curves column points} {
+    if {$points eq {}} { return $curves }
+    set frequencies [loopparts::checked_frequencies [loopparts::ring_frequencies $points] [llength $points]]
+    if {$column == 0} { set frequencies [loopparts::finer_again $frequencies $points loopparts::ring_frequencies] }
+    foreach point $points frequency $frequencies {
+        lset curves [lindex $point 0] $column $frequency
+    }
+    return $curves
+}
+
 proc wall_seconds {script} {
     set start [clock milliseconds]
     uplevel 1 $script
@@ -237,8 +328,17 @@ bench::main {
     set codes [loopparts::pump_codes [file join $bench::root rtl pump_codes.svh]]
     set filter [loopparts::filter_values [bench::corner cells] [bench::corner res_scale] [bench::corner cap_scale]]
 
-    # Tuning, lock points, gains and pump currents
-    set part [loopparts::loop_part $codes $gain_span $fast_step]
+    # Bias start-up to 1% of its final current, and vmid
+    loopparts::run_pool [list [startup_deck 400e-9]]
+    lassign [bench::read_wrdata startup.dat 2] time iref vmid_wave
+    set settle [noise::settle_time $time $iref 2e-9 0.01]
+    set vmid [lindex $vmid_wave end]
+
+    # Tuning, lock points, gains and pump currents. make plant sets
+    # QUAVEL_TUNING_FULL, because the logic bench's plant reads every band.
+    set complete [list tuning_complete $vmid]
+    if {[info exists ::env(QUAVEL_TUNING_FULL)] && $::env(QUAVEL_TUNING_FULL) ne ""} { set complete {} }
+    set part [loopparts::loop_part $codes $gain_span $fast_step $complete]
     set lock [dict get $part lock]
     set curves [dict get $part curves]
     set vctl_points [dict get $part vctl_points]
@@ -253,8 +353,7 @@ bench::main {
     set ripple_vlock [dict get $lock $isf_ratio vlock]
     loopparts::run_pool [list \
         [loopparts::osc_deck isf_ref $isf_band $isf_ratio $isf_vctl $isf_stop 3p [isf_vectors]] \
-        [loopparts::ripple_deck [dict get $codes $isf_ratio] $ripple_vlock] \
-        [startup_deck 400e-9]]
+        [loopparts::ripple_deck [dict get $codes $isf_ratio] $ripple_vlock]]
     set columns [bench::read_wrdata isf_ref.dat 10]
     set time [lindex $columns 0]
     set op0 [lindex $columns 1]
@@ -357,11 +456,6 @@ bench::main {
         set pump_flicker [expr {$pump_flicker + $share * $flicker}]
     }
     set pump_psd [expr {$pump_white + $pump_flicker / $pump_offset}]
-
-    # Bias start-up to 1% of its final current
-    lassign [bench::read_wrdata startup.dat 2] time iref vmid_wave
-    set settle [noise::settle_time $time $iref 2e-9 0.01]
-    set vmid [lindex $vmid_wave end]
 
     # Parameter file
     set reference_pairs {}

@@ -352,13 +352,21 @@ from 7.2 to 3.1 CPU-minutes over tt, ss and ff, and the phases bench at ss
 from 8.7 to 6.9, with every row's figure unchanged (note 1.76). These runs
 are not part of run A.
 
+Since run A the model bench runs only the tuning points that the lock time
+reads, and its `signoff sim` runs took 5.8 to 7.8, 7.0 and 9.9 CPU-minutes
+at tt, ss and ff with every row's figure unchanged within its noise (note
+1.75). The cp_leg_quarter fault now reruns it at tt alone, through the
+project row loop_bandwidth_typical, in 6.9 CPU-minutes on a patched copy.
+These runs are not a CI run and are not in the table above.
+
 Other targets: `make vco` (eleven points across the window in every band
 at tt, ss and ff, the tuning curves with Kvco beneath them, and
 `doc/tuning_curves.png` at tt; CI's vco bench runs only the two ends),
 `make duty-replay` (the duty bench with its replay check of the buffer
 decks, which prints replay_error_pct), `make blocks` (the divider, pfdcp, clkbuf and hold design benches),
 `make wires` and `make crossings` (section 2, outside CI), `make plant`
-(the logic bench's plant file from a model bench run), `make unit`, and
+(the logic bench's plant file from a model bench run with every band's
+tuning), `make unit`, and
 `CORNER=ss` on any bench target.
 
 ## 4. Tools
