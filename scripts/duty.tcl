@@ -50,6 +50,33 @@ proc duty::cycle_duty {times values threshold start} {
 }
 
 # ---------------------------------------------------------------------------
+# Duty of a periodic waveform over one known period
+# ---------------------------------------------------------------------------
+# The window from..to must be one period of a waveform that repeats, so it
+# holds exactly one rising and one falling crossing. Samples are joined by
+# straight lines, as the crossings are.
+proc duty::window_duty {times values threshold from to} {
+    require_numbers window [list $from $to]
+    if {$to <= $from} { error "duty: window from $from to $to s is empty" }
+    set rises [lmap edge [measure::crossings $times $values $threshold rise] { expr {$edge >= $from && $edge < $to ? $edge : [continue]} }]
+    set falls [lmap edge [measure::crossings $times $values $threshold fall] { expr {$edge >= $from && $edge < $to ? $edge : [continue]} }]
+    if {$from < [lindex $times 0] || $to > [lindex $times end]} {
+        error "duty: window from $from to $to s lies outside the run"
+    }
+    if {[llength $rises] != 1 || [llength $falls] != 1} {
+        error "duty: window from $from s holds [llength $rises] rising and [llength $falls] falling edges, not one of each"
+    }
+    set rise [lindex $rises 0]
+    set fall [lindex $falls 0]
+    if {$fall > $rise} {
+        set high [expr {$fall - $rise}]
+    } else {
+        set high [expr {($to - $from) - ($rise - $fall)}]
+    }
+    return [expr {100.0 * $high / ($to - $from)}]
+}
+
+# ---------------------------------------------------------------------------
 # Mean of a piecewise-linear waveform over its span
 # ---------------------------------------------------------------------------
 # points holds time and value pairs in rising time, as a PWL source takes them

@@ -16,19 +16,21 @@ set window_low    0.30
 set window_guard  0.15
 set ratio         18
 set jobs          3
-set osc_stop      2.8e-9
+# Ring and final runs stop at 2 ns: against 2.8 ns over four cycles, the
+# worst duty of every seed moved by 0.009% or less and the spacing by 0.07 ps
+# or less (failures note 1.50)
+set osc_stop      2.0e-9
+set osc_cycles    2
+set osc_step      2e-12
 # Band picks and lock runs read only the period, over two cycles after the
-# two start-up edges, as the model bench's ring runs do
+# two start-up edges, as the model bench's ring runs do. A 3 ps step is 74
+# points a cycle at 4.5 GHz and reads 0.03% slow against 2 ps.
 set pick_stop     1.6e-9
 set pick_cycles   2
-set osc_cycles    4
-# The final runs stop at 2 ns: against 2.8 ns over four cycles, the worst duty
-# of every seed moved by 0.009% or less and the spacing by 0.07 ps or less
-# (failures note 1.50)
-set final_stop    2.0e-9
-set final_cycles  2
-set buffer_periods 4.5
-set buffer_cycles 2
+set pick_step     3e-12
+# The buffers settle within one period of the replayed ring, so the last of
+# two and a half periods is read
+set buffer_periods 2.5
 set ring_harmonics 12
 set replay_points 64
 set decide_stop   0.25e-9
@@ -36,7 +38,7 @@ set lock_span     0.08
 set trip_offsets  {-40 -20 -10 -5 -2 0 2 5 10 20 40}
 
 # ---------------------------------------------------------------------------
-# Oscillator deck: ring, eight buffers, divider, detector and PHY loads
+# Oscillator deck: ring, eight buffers, divider, detector input, PHY loads
 # ---------------------------------------------------------------------------
 proc level_source {name level} {
     return [format "V%-8s %-8s 0 %s" $name $name [expr {$level ? "{vdd}" : "0"}]]
@@ -86,8 +88,23 @@ set solver ".option method=trap rshunt=1e9 abstol=1e-10"
 # decks of that run (failures note 1.39)
 set decide_solver ".option method=trap rshunt=1e9 noopiter abstol=1e-10"
 
-proc osc_body {name band vctl codes {ring 0} {stop {}}} {
+# The detector loads each phase with 500 kOhm into its 200 fF average and
+# nothing else, so the oscillator decks carry that network in its place.
+# Its comparator, clock and tree only slowed every run (failures note 1.74).
+proc detector_load {} {
+    set lines {}
+    for {set phase 0} {$phase < 8} {incr phase} {
+        lappend lines "Rdet$phase ph$phase m$phase {500k*res_scale}" "Cdet$phase m$phase 0 {200f*cap_scale}"
+    }
+    lappend lines \
+        "* the averages settle over microseconds; start them at the reference" \
+        ".ic [join [lmap phase {0 1 2 3 4 5 6 7} {string cat "v(m$phase)={vdd/2}"}]]"
+    return [join $lines \n]
+}
+
+proc osc_body {name band vctl codes {ring 0} {stop {}} {step {}}} {
     if {$stop eq {}} { set stop $::osc_stop }
+    if {$step eq {}} { set step $::osc_step }
     set phases {ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7}
     set lines [list \
         "Vdd vdd 0 {vdd}" \
@@ -97,8 +114,7 @@ proc osc_body {name band vctl codes {ring 0} {stop {}}} {
         "* pump reference load as the pump presents it" \
         "Ncpload iref_cp iref_cp vdd vdd pmos_lvt l=40n nfin=2" \
         "Xosc vctl band0 band1 band2 en iref_vco msel0 msel1 [trim_ports] [join $phases] div vdd 0 pll_osc" \
-        "Xduty [join $phases] dsel0 dsel1 dsel2 chop ref dout vdd 0 duty_det" \
-        [reference_clock 1n] \
+        [detector_load] \
         "Xdivload 0 vdd div divload BUFx4_ASAP7_75t_R"]
     foreach phase $phases {
         lappend lines "Xload$phase 0 vdd $phase phy$phase INVx8_ASAP7_75t_R" "Croute$phase $phase 0 15f"
@@ -106,10 +122,8 @@ proc osc_body {name band vctl codes {ring 0} {stop {}}} {
     lappend lines \
         "* a current pulse across one stage starts the ring; .ic on a ring node fails the operating point" \
         "Ikick xosc.on0 xosc.op0 pwl(0 0 5p 0.7m 25p 0.7m 30p 0)" \
-        "* the detector's averages settle over microseconds; start them at the reference" \
-        ".ic [join [lmap phase {0 1 2 3 4 5 6 7} {string cat "v(xduty.m$phase)={vdd/2}"}]] v(xduty.avg)={vdd/2} v(xduty.ref)={vdd/2}" \
         $::solver \
-        ".tran 2p $stop" \
+        ".tran $step $stop" \
         ".control" \
         "run" \
         "wrdata $name.dat [join [lmap phase $phases {string cat v($phase)}]]"
@@ -122,8 +136,8 @@ proc osc_body {name band vctl codes {ring 0} {stop {}}} {
 # input (ph4 to ph7 take the same nodes swapped)
 proc ring_nodes {} { return {op0 op1 op2 op3 on0 on1 on2 on3} }
 
-proc osc_deck {name band vctl codes {seed {}} {ring 0} {stop {}}} {
-    set body [osc_body $name $band $vctl $codes $ring $stop]
+proc osc_deck {name band vctl codes {seed {}} {ring 0} {stop {}} {step {}}} {
+    set body [osc_body $name $band $vctl $codes $ring $stop $step]
     if {$seed eq {}} {
         bench::write_deck $name.cir "duty oscillator $name" {vco_ring pll_osc} $body
     } else {
@@ -175,10 +189,7 @@ proc buffer_deck {name vctl band codes ring_replay period seed} {
     set body [osc_body $name $band $vctl $codes]
     set lines {}
     foreach line [split $body \n] {
-        # the detector loads each phase with 500 kOhm into its 200 fF
-        # average and nothing else, so it stays as that load, without the
-        # reference that only its comparator uses
-        if {[regexp {^(Xduty|Vrefsrc|Rrefsrc|Xrefbuf|Xdivload|\.ic|\* the detector)} $line]} continue
+        if {[regexp {^Xdivload\s} $line]} continue
         if {[regexp {^Ven\s} $line]} {
             set line [level_source en 0]
         } elseif {[regexp {^Xosc\s} $line]} {
@@ -186,7 +197,7 @@ proc buffer_deck {name vctl band codes ring_replay period seed} {
         } elseif {[regexp {^(Ikick|\* a current pulse)} $line]} {
             continue
         } elseif {[regexp {^\.tran} $line]} {
-            set line [format ".tran 2p %.6e" [expr {$::buffer_periods * $period}]]
+            set line [format ".tran %s %.6e" $::osc_step [expr {$::buffer_periods * $period}]]
         }
         lappend lines $line
     }
@@ -205,10 +216,6 @@ proc buffer_deck {name vctl band codes ring_replay period seed} {
             set from $to
         }
     }
-    for {set phase 0} {$phase < 8} {incr phase} {
-        lappend lines "Rdet$phase ph$phase m$phase {500k*res_scale}" "Cdet$phase m$phase 0 {200f*cap_scale}"
-    }
-    lappend lines ".ic [join [lmap phase {0 1 2 3 4 5 6 7} {string cat "v(m$phase)={vdd/2}"}]]"
     # the divider's output has no driver here
     lappend lines "Vdiv div 0 0"
     set body [join $lines \n]
@@ -220,6 +227,19 @@ proc buffer_deck {name vctl band codes ring_replay period seed} {
 # One period of the ring's nodes from a run made with ring 1
 proc read_ring {name t0 period} {
     return [replay_period [bench::read_wrdata ${name}_ring.dat 8] $t0 $period]
+}
+
+# Duty and one period of every phase from a buffer deck, whose period is
+# that of its replayed ring. The window ends one step before the run does,
+# so that rounding cannot carry it past the last point.
+proc read_buffers {name period} {
+    set columns [bench::read_wrdata $name.dat 8]
+    set time [lindex $columns 0]
+    set half [expr {[bench::corner vdd] / 2.0}]
+    set to [expr {[lindex $time end] - $::osc_step}]
+    set from [expr {$to - $period}]
+    set duties [lmap column [lrange $columns 1 end] { duty::window_duty $time $column $half $from $to }]
+    return [dict create period $period duties $duties replay [replay_period $columns $from $period]]
 }
 
 # Waveforms of a finished run: frequency, duty, rising edges and one period
@@ -292,7 +312,7 @@ proc replay_check {ratio ring_run ring_replay bseed vseed} {
     set worst 0.0
     foreach seed $mismatch::seeds deck $decks {
         set ring_duties [dict get $ring_run $seed duties]
-        set buffer_duties [dict get [read_osc [file rootname $deck] $::buffer_cycles] duties]
+        set buffer_duties [dict get [read_buffers [file rootname $deck] [dict get $ring_run $seed period]] duties]
         set gap [tcl::mathfunc::max {*}[lmap a $ring_duties b $buffer_duties {expr {abs($a - $b)}}]]
         set worst [expr {max($worst, $gap)}]
         puts [format "replay N = %d seed %d: buffer deck against ring run at code %d, largest duty gap %.3f%%" \
@@ -311,7 +331,7 @@ proc frequencies {points} {
     foreach point $points {
         lassign $point band vctl
         lappend decks [osc_deck [format fit_b%d_%03d $band [expr {round($vctl * 1000)}]] $band $vctl \
-            [lrepeat 8 $duty::start_code] {} 0 $::pick_stop]
+            [lrepeat 8 $duty::start_code] {} 0 $::pick_stop $::pick_step]
     }
     bench::ngspice_pool $decks $::jobs
     return [lmap deck $decks { expr {1.0 / [dict get [read_osc [file rootname $deck] $::pick_cycles] period]} }]
@@ -324,7 +344,7 @@ proc seed_frequencies {ratio seed points} {
     foreach point $points {
         lassign $point band vctl
         set name [format n%d_s%d_fix%d_%04d $ratio $seed $band [expr {round($vctl * 10000)}]]
-        lappend decks [osc_deck $name $band $vctl [lrepeat 8 $duty::start_code] $seed 0 $::pick_stop]
+        lappend decks [osc_deck $name $band $vctl [lrepeat 8 $duty::start_code] $seed 0 $::pick_stop $::pick_step]
     }
     bench::ngspice_pool $decks $::jobs
     return [lmap deck $decks { expr {1.0 / [dict get [read_osc [file rootname $deck] $::pick_cycles] period]} }]
@@ -474,7 +494,7 @@ bench::main {
             set runs {}
             dict for {seed bands} $wanted {
                 foreach candidate [dict keys $bands] {
-                    lappend decks [osc_deck n${ratio}_s${seed}_b${candidate}_mid $candidate $middle [lrepeat 8 $duty::start_code] $seed 0 $pick_stop]
+                    lappend decks [osc_deck n${ratio}_s${seed}_b${candidate}_mid $candidate $middle [lrepeat 8 $duty::start_code] $seed 0 $pick_stop $pick_step]
                     lappend runs [list $seed $candidate]
                 }
             }
@@ -509,7 +529,7 @@ bench::main {
         foreach seed $mismatch::seeds {
             set chosen [dict get $bseed $seed]
             dict set fmid $seed [lindex [dict get $mids $seed] $chosen]
-            lappend decks [osc_deck n${ratio}_s${seed}_lock $chosen [expr {$middle - $lock_span}] [lrepeat 8 $duty::start_code] $seed 0 $pick_stop]
+            lappend decks [osc_deck n${ratio}_s${seed}_lock $chosen [expr {$middle - $lock_span}] [lrepeat 8 $duty::start_code] $seed 0 $pick_stop $pick_step]
         }
         bench::ngspice_pool $decks $jobs
         foreach seed $mismatch::seeds {
@@ -569,7 +589,7 @@ bench::main {
             }
             bench::ngspice_pool $decks $jobs
             foreach key $names deck $decks {
-                dict set osc $key [read_osc [file rootname $deck] $buffer_cycles]
+                dict set osc $key [read_buffers [file rootname $deck] [dict get $ring_run [lindex $key 0] period]]
             }
 
             # Detector decisions for every phase in each pass's chop state,
@@ -645,11 +665,11 @@ bench::main {
         foreach seed $mismatch::seeds {
             set final [lmap direct [dict get $codes $seed 0] chopped [dict get $codes $seed 1] {duty::mean_code $direct $chopped}]
             dict set codes $seed final $final
-            lappend decks [osc_deck n${ratio}_s${seed}_final [dict get $bseed $seed] [dict get $vseed $seed] $final $seed 0 $final_stop]
+            lappend decks [osc_deck n${ratio}_s${seed}_final [dict get $bseed $seed] [dict get $vseed $seed] $final $seed]
         }
         bench::ngspice_pool $decks $jobs
         foreach seed $mismatch::seeds {
-            dict set final_run $seed [read_osc n${ratio}_s${seed}_final $final_cycles]
+            dict set final_run $seed [read_osc n${ratio}_s${seed}_final]
         }
 
         # Final codes: duty and spacing of each seed

@@ -51,6 +51,42 @@ test duty-garbled {a value that is not a number fails} -body {
 } -returnCodes error -match glob -result {*not a number*}
 
 # ---------------------------------------------------------------------------
+# Duty over one known period
+# ---------------------------------------------------------------------------
+test window-known {a 40% wave reads 40% from a window starting low} -body {
+    lassign [square 200e-12 40 13.3e-12 4] times values
+    format %.1f [duty::window_duty $times $values 0.35 300e-12 500e-12]
+} -result 40.0
+
+test window-high-start {a window starting high wraps the high time} -body {
+    lassign [square 200e-12 40 13.3e-12 4] times values
+    format %.1f [duty::window_duty $times $values 0.35 420e-12 620e-12]
+} -result 40.0
+
+test window-inverted {the complement of a 40% wave reads 60%} -body {
+    lassign [square 200e-12 40 13.3e-12 4] times values
+    format %.1f [duty::window_duty $times [lmap value $values {expr {0.7 - $value}}] 0.35 420e-12 620e-12]
+} -result 60.0
+
+test window-two-periods {a window of two periods fails} -body {
+    lassign [square 200e-12 40 13.3e-12 4] times values
+    duty::window_duty $times $values 0.35 100e-12 500e-12
+} -returnCodes error -match glob -result {*2 rising and 2 falling*}
+
+test window-flat {a stopped output fails} -body {
+    duty::window_duty {0 1e-12 2e-12 3e-12} {0.7 0.7 0.7 0.7} 0.35 0 2e-12
+} -returnCodes error -match glob -result {*0 rising and 0 falling*}
+
+test window-outside {a window past the run's end fails} -body {
+    lassign [square 200e-12 40 13.3e-12 4] times values
+    duty::window_duty $times $values 0.35 700e-12 900e-12
+} -returnCodes error -match glob -result {*outside the run*}
+
+test window-garbled {a value that is not a number fails} -body {
+    duty::window_duty {0 1e-12 2e-12} {0 nan 0.7} 0.35 0 2e-12
+} -returnCodes error -match glob -result {*not a number*}
+
+# ---------------------------------------------------------------------------
 # Worst duty
 # ---------------------------------------------------------------------------
 test worst-both-orders {the duty farthest from 50% wins in either order} -body {
