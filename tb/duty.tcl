@@ -88,6 +88,10 @@ set solver ".option method=trap rshunt=1e9 abstol=1e-10"
 # decks of that run (failures note 1.39)
 set decide_solver ".option method=trap rshunt=1e9 noopiter abstol=1e-10"
 
+# Frequency decks read only a period, which came out the same to 0.001% with
+# a relative tolerance of 0.3% in 40% less CPU time (failures note 1.74)
+set pick_solver ".option method=trap rshunt=1e9 abstol=1e-10 reltol=3e-3"
+
 # The detector loads each phase with 500 kOhm into its 200 fF average and
 # nothing else, so the oscillator decks carry that network in its place.
 # Its comparator, clock and tree only slowed every run (failures note 1.74).
@@ -102,32 +106,40 @@ proc detector_load {} {
     return [join $lines \n]
 }
 
-proc osc_body {name band vctl codes {ring 0} {stop {}} {step {}}} {
-    if {$stop eq {}} { set stop $::osc_stop }
-    if {$step eq {}} { set step $::osc_step }
+# kind is pick for a frequency deck, ring for a run that also writes the
+# ring's nodes, and final for the phases alone
+proc osc_body {name band vctl codes kind} {
+    switch -- $kind {
+        pick        { lassign [list $::pick_stop $::pick_step $::pick_solver pll_ring] stop step solver level }
+        ring -
+        final       { lassign [list $::osc_stop $::osc_step $::solver pll_osc] stop step solver level }
+        default     { error "duty: oscillator deck kind must be pick, ring or final, not '$kind'" }
+    }
     set phases {ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7}
-    set lines [list \
+    set lines {}
+    if {$kind eq "pick"} { lappend lines ".include $::ring_level" "Vdiv div 0 0" }
+    lappend lines \
         "Vdd vdd 0 {vdd}" \
         [control_sources $band $::ratio $codes] \
         "Vctl vctl 0 $vctl" \
         "Xbias en iref_cp iref_vco vmid vdd 0 bias" \
         "* pump reference load as the pump presents it" \
         "Ncpload iref_cp iref_cp vdd vdd pmos_lvt l=40n nfin=2" \
-        "Xosc vctl band0 band1 band2 en iref_vco msel0 msel1 [trim_ports] [join $phases] div vdd 0 pll_osc" \
+        "Xosc vctl band0 band1 band2 en iref_vco msel0 msel1 [trim_ports] [join $phases] div vdd 0 $level" \
         [detector_load] \
-        "Xdivload 0 vdd div divload BUFx4_ASAP7_75t_R"]
+        "Xdivload 0 vdd div divload BUFx4_ASAP7_75t_R"
     foreach phase $phases {
         lappend lines "Xload$phase 0 vdd $phase phy$phase INVx8_ASAP7_75t_R" "Croute$phase $phase 0 15f"
     }
     lappend lines \
         "* a current pulse across one stage starts the ring; .ic on a ring node fails the operating point" \
         "Ikick xosc.on0 xosc.op0 pwl(0 0 5p 0.7m 25p 0.7m 30p 0)" \
-        $::solver \
+        $solver \
         ".tran $step $stop" \
         ".control" \
         "run" \
         "wrdata $name.dat [join [lmap phase $phases {string cat v($phase)}]]"
-    if {$ring} { lappend lines "wrdata ${name}_ring.dat [join [lmap node [ring_nodes] {string cat v(xosc.$node)}]]" }
+    if {$kind eq "ring"} { lappend lines "wrdata ${name}_ring.dat [join [lmap node [ring_nodes] {string cat v(xosc.$node)}]]" }
     lappend lines ".endc"
     return [join $lines \n]
 }
@@ -136,14 +148,49 @@ proc osc_body {name band vctl codes {ring 0} {stop {}} {step {}}} {
 # input (ph4 to ph7 take the same nodes swapped)
 proc ring_nodes {} { return {op0 op1 op2 op3 on0 on1 on2 on3} }
 
-proc osc_deck {name band vctl codes {seed {}} {ring 0} {stop {}} {step {}}} {
-    set body [osc_body $name $band $vctl $codes $ring $stop $step]
+proc osc_deck {name band vctl codes {seed {}} {kind final}} {
+    set body [osc_body $name $band $vctl $codes $kind]
     if {$seed eq {}} {
         bench::write_deck $name.cir "duty oscillator $name" {vco_ring pll_osc} $body
     } else {
         mismatch::write_deck $name.cir "duty oscillator $name" {vco_ring pll_osc} $body $seed $::mismatch_cells
     }
     return $name.cir
+}
+
+# Frequency deck at the start codes
+proc pick_deck {name band vctl {seed {}}} {
+    return [osc_deck $name $band $vctl [lrepeat 8 $duty::start_code] $seed pick]
+}
+
+# The divide-by-M counter loads only the divider by two, behind a converter,
+# so the frequency decks leave it out, with its output tied low. A band-1
+# deck at tt read the same period to 0.001% in 17% less CPU time (failures
+# note 1.74). The ring and final runs keep it.
+proc write_ring_level {path} {
+    set handle [open [bench::level pll_osc] r]
+    set text [read $handle]
+    close $handle
+    set lines {}
+    set found 0
+    foreach line [split $text \n] {
+        if {[regexp {^\s*\.subckt\s+pll_osc\s} $line]} {
+            regsub {pll_osc} $line pll_ring line
+            incr found
+        } elseif {[regexp {^\s*\.ends\s+pll_osc} $line]} {
+            set line ".ends pll_ring"
+            incr found
+        } elseif {[regexp {^Xdivm\s} $line]} {
+            incr found
+            continue
+        }
+        lappend lines $line
+    }
+    if {$found != 3} { error "duty: pll_osc is not laid out as pll_ring expects ($found of 3 lines found)" }
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+    return $path
 }
 
 # ---------------------------------------------------------------------------
@@ -186,7 +233,7 @@ proc write_bufs_level {path} {
 }
 
 proc buffer_deck {name vctl band codes ring_replay period seed} {
-    set body [osc_body $name $band $vctl $codes]
+    set body [osc_body $name $band $vctl $codes final]
     set lines {}
     foreach line [split $body \n] {
         if {[regexp {^Xdivload\s} $line]} continue
@@ -330,8 +377,7 @@ proc frequencies {points} {
     set decks {}
     foreach point $points {
         lassign $point band vctl
-        lappend decks [osc_deck [format fit_b%d_%03d $band [expr {round($vctl * 1000)}]] $band $vctl \
-            [lrepeat 8 $duty::start_code] {} 0 $::pick_stop $::pick_step]
+        lappend decks [pick_deck [format fit_b%d_%03d $band [expr {round($vctl * 1000)}]] $band $vctl]
     }
     bench::ngspice_pool $decks $::jobs
     return [lmap deck $decks { expr {1.0 / [dict get [read_osc [file rootname $deck] $::pick_cycles] period]} }]
@@ -344,7 +390,7 @@ proc seed_frequencies {ratio seed points} {
     foreach point $points {
         lassign $point band vctl
         set name [format n%d_s%d_fix%d_%04d $ratio $seed $band [expr {round($vctl * 10000)}]]
-        lappend decks [osc_deck $name $band $vctl [lrepeat 8 $duty::start_code] $seed 0 $::pick_stop $::pick_step]
+        lappend decks [pick_deck $name $band $vctl $seed]
     }
     bench::ngspice_pool $decks $::jobs
     return [lmap deck $decks { expr {1.0 / [dict get [read_osc [file rootname $deck] $::pick_cycles] period]} }]
@@ -456,6 +502,9 @@ bench::main {
         set replay_check $::env(QUAVEL_DUTY_REPLAY)
     }
 
+    set ::ring_level [write_ring_level [file join [pwd] pll_ring.spice]]
+    set ::bufs_level [write_bufs_level [file join [pwd] pll_bufs.spice]]
+
     # N = 18, the speed extreme. The search keeps the slower band of its last
     # pair, so every lock point lies below mid-window, and at tt the N = 18
     # lock point is also the highest of the four ratios, where the swing is
@@ -466,7 +515,6 @@ bench::main {
     lassign [nominal_band $middle $target] band seen
     puts "band $band for N = $ratio; mid-window GHz by band: [join [lmap {b f} $seen {format %d:%.3f $b [expr {$f / 1e9}]}]]"
 
-    set ::bufs_level [write_bufs_level [file join [pwd] pll_bufs.spice]]
     set ::mismatch_cells [file join [pwd] cells_mismatch.spice]
     mismatch::write_cells [bench::corner cells] $::mismatch_cells [bench::corner vth_sigma_fin]
 
@@ -494,7 +542,7 @@ bench::main {
             set runs {}
             dict for {seed bands} $wanted {
                 foreach candidate [dict keys $bands] {
-                    lappend decks [osc_deck n${ratio}_s${seed}_b${candidate}_mid $candidate $middle [lrepeat 8 $duty::start_code] $seed 0 $pick_stop $pick_step]
+                    lappend decks [pick_deck n${ratio}_s${seed}_b${candidate}_mid $candidate $middle $seed]
                     lappend runs [list $seed $candidate]
                 }
             }
@@ -529,7 +577,7 @@ bench::main {
         foreach seed $mismatch::seeds {
             set chosen [dict get $bseed $seed]
             dict set fmid $seed [lindex [dict get $mids $seed] $chosen]
-            lappend decks [osc_deck n${ratio}_s${seed}_lock $chosen [expr {$middle - $lock_span}] [lrepeat 8 $duty::start_code] $seed 0 $pick_stop $pick_step]
+            lappend decks [pick_deck n${ratio}_s${seed}_lock $chosen [expr {$middle - $lock_span}] $seed]
         }
         bench::ngspice_pool $decks $jobs
         foreach seed $mismatch::seeds {
@@ -558,7 +606,7 @@ bench::main {
         set decks {}
         foreach seed $mismatch::seeds {
             lappend decks [osc_deck n${ratio}_s${seed}_ring [dict get $bseed $seed] [dict get $vseed $seed] \
-                [lrepeat 8 $duty::start_code] $seed 1]
+                [lrepeat 8 $duty::start_code] $seed ring]
         }
         bench::ngspice_pool $decks $jobs
         foreach seed $mismatch::seeds {
