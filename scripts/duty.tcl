@@ -76,6 +76,27 @@ proc duty::window_duty {times values threshold from to} {
     return [expr {100.0 * $high / ($to - $from)}]
 }
 
+# Start of such a window: the middle of the widest gap between edges (of any
+# waveform) whose middle lies from earliest to latest, so that no edge sits
+# at the window's ends, where a drift of femtoseconds could count it twice
+proc duty::window_start {edges earliest latest} {
+    require_numbers edges $edges
+    require_numbers range [list $earliest $latest]
+    if {$latest < $earliest} { error "duty: window range from $earliest to $latest s is reversed" }
+    set edges [lsort -real $edges]
+    set start {}
+    set widest 0.0
+    foreach first [lrange $edges 0 end-1] second [lrange $edges 1 end] {
+        set middle [expr {($first + $second) / 2.0}]
+        if {$middle >= $earliest && $middle <= $latest && $second - $first > $widest} {
+            set widest [expr {$second - $first}]
+            set start $middle
+        }
+    }
+    if {$start eq {}} { error "duty: no gap between edges has its middle from $earliest to $latest s" }
+    return $start
+}
+
 # ---------------------------------------------------------------------------
 # Mean of a piecewise-linear waveform over its span
 # ---------------------------------------------------------------------------

@@ -88,8 +88,8 @@ set solver ".option method=trap rshunt=1e9 abstol=1e-10"
 # decks of that run (failures note 1.39)
 set decide_solver ".option method=trap rshunt=1e9 noopiter abstol=1e-10"
 
-# Frequency decks read only a period, which came out the same to 0.001% with
-# a relative tolerance of 0.3% in 40% less CPU time (failures note 1.74)
+# Frequency decks read only a period, which a relative tolerance of 0.3% left
+# the same to 0.001% in a quarter less CPU time (failures note 1.74)
 set pick_solver ".option method=trap rshunt=1e9 abstol=1e-10 reltol=3e-3"
 
 # The detector loads each phase with 500 kOhm into its 200 fF average and
@@ -164,8 +164,8 @@ proc pick_deck {name band vctl {seed {}}} {
 }
 
 # The divide-by-M counter loads only the divider by two, behind a converter,
-# so the frequency decks leave it out, with its output tied low. A band-1
-# deck at tt read the same period to 0.001% in 17% less CPU time (failures
+# so the frequency decks leave it out, with its output tied low. A lock deck
+# at tt read the same period to 0.001% in a third less CPU time (failures
 # note 1.74). The ring and final runs keep it.
 proc write_ring_level {path} {
     set handle [open [bench::level pll_osc] r]
@@ -277,14 +277,19 @@ proc read_ring {name t0 period} {
 }
 
 # Duty and one period of every phase from a buffer deck, whose period is
-# that of its replayed ring. The window ends one step before the run does,
-# so that rounding cannot carry it past the last point.
+# that of its replayed ring. The window starts between edges within a
+# quarter period before the last full period, and ends a step before the run.
 proc read_buffers {name period} {
     set columns [bench::read_wrdata $name.dat 8]
     set time [lindex $columns 0]
     set half [expr {[bench::corner vdd] / 2.0}]
-    set to [expr {[lindex $time end] - $::osc_step}]
-    set from [expr {$to - $period}]
+    set latest [expr {[lindex $time end] - $::osc_step - $period}]
+    set edges {}
+    foreach column [lrange $columns 1 end] {
+        lappend edges {*}[measure::crossings $time $column $half rise] {*}[measure::crossings $time $column $half fall]
+    }
+    set from [duty::window_start $edges [expr {$latest - 0.25 * $period}] $latest]
+    set to [expr {$from + $period}]
     set duties [lmap column [lrange $columns 1 end] { duty::window_duty $time $column $half $from $to }]
     return [dict create period $period duties $duties replay [replay_period $columns $from $period]]
 }

@@ -86,6 +86,22 @@ test window-garbled {a value that is not a number fails} -body {
     duty::window_duty {0 1e-12 2e-12} {0 nan 0.7} 0.35 0 2e-12
 } -returnCodes error -match glob -result {*not a number*}
 
+test window-start-widest {the window starts in the widest gap, in either order} -body {
+    list [duty::window_start {10 20 50 60} 0 100] [duty::window_start {60 50 20 10} 0 100]
+} -result {35.0 35.0}
+
+test window-start-range {a wider gap with its middle out of range is passed over} -body {
+    duty::window_start {10 20 24 80} 16 30
+} -result 22.0
+
+test window-start-none {no gap in range fails} -body {
+    duty::window_start {10 20} 30 40
+} -returnCodes error -match glob -result {*no gap*}
+
+test window-start-garbled {an edge that is not a number fails} -body {
+    duty::window_start {10 x 30} 0 40
+} -returnCodes error -match glob -result {*not a number*}
+
 # ---------------------------------------------------------------------------
 # Worst duty
 # ---------------------------------------------------------------------------
