@@ -1534,3 +1534,131 @@ No fix is made with the plot. The window's top (vdd - 0.15 V) lies about
 20 mV above the replica's limit, so either the window or the replica's
 range must move. Whether a loop can reach the turn, and whether pll_ctrl's
 slip detection then starts a new band search, was not run for this note.
+
+1.74 Duty bench CPU time
+------------------------
+
+The duty bench took 26.6, 18.4 and 28.7 CPU-minutes at tt, ss and ff in the
+last clean CI run, with 112, 94 and 123 ngspice decks, where about 12 a
+corner is its share. Run again on commit 1daa77e on this machine (duty
+bench, schematic, `signoff sim` beside other helpers' runs), it took 24.5,
+14.8 and 25.1 CPU-minutes and gave the CI run's figures.
+
+Cause: most of the time went to parts of decks that no figure reads. Every
+oscillator deck carried the whole transistor detector and its reference
+buffer, although only the detector decks read dout and the detector loads a
+phase only through its 500 kOhm into 200 fF. The band picks and lock runs,
+which read only a period, ran at the 2 ps step and the default tolerance of
+the runs whose duty is read, and with the divide-by-M counter, which loads
+no ring node. The buffer decks ran 4.5 periods, and the ring runs 2.8 ns.
+
+Private copies of the bench's decks at tt, run one at a time beside other
+runs, gave the times and frequencies in the table below. Their CPU times
+compare only with each other.
+
+================================================  =========  ===============
+Deck                                              CPU (s)    Frequency (GHz)
+================================================  =========  ===============
+Seed 1, band 2 at mid-window, as on 1daa77e       25.5       3.25426
+The same without the detector                     16.3       3.25425
+The same at a 3 ps step                           12.4       3.25324
+Seed 1, band 1 at 0.3819 V, 3 ps                  12.6       4.49132
+The same with reltol = 3e-3                       9.2        4.49132
+The same without the divide-by-M counter          8.6        4.49134
+The same with both                                7.5        4.49135
+================================================  =========  ===============
+
+In the buffer deck of seed 1 at step 1, the duty of every phase over its
+second period matched the 4.5-period reading within 0.005%, and over a
+period ending at 2.5 periods within 0.006%.
+
+Fix: the oscillator decks carry the detector's input network (500 kOhm and
+200 fF on each phase, the averages started at vdd/2) in place of the
+detector. The detector decks are unchanged and still read every decision
+from the transistor detector. The band picks, lock runs and the nominal
+band search step at 3 ps with reltol = 3e-3 and leave out the divide-by-M
+counter, whose output is tied low. The ring and final runs keep the whole
+pll_osc, the 2 ps step and the default tolerance. The ring runs stop at
+2.0 ns and read two cycles, as the final runs have done since note 1.50.
+The buffer decks run 2.5 periods of the replayed ring and read the duty of
+each phase over one period near the end (duty::window_duty), whose length
+the replayed sources fix exactly. No deck was dropped, since no two decks
+simulated the same circuit at the same point.
+
+The first ff run of this bench stopped in a buffer deck of seed 2 at step 2:
+the window of one period ended a step before the run, and a falling edge of
+ph0 lay 25 fs after its start and again 1 fs before its end, because the
+buffers still drift by some femtoseconds a period. The window now starts in
+the widest gap between the edges of all eight phases within a quarter
+period before the last full period (duty::window_start), at least 1.25
+periods after the run's start.
+
+Tried and dropped, on the same private decks:
+
+- A start without an operating point (uic) from every node voltage that
+  wrnodev wrote from the deck's own operating point read 2.452 GHz against
+  3.254 GHz. The same node voltages as .nodeset, at the same point and at
+  5 mV from it, still fell back to gmin stepping (1370 iterations at 5 mV).
+- Source stepping first (gminsteps = 0) took 2127 iterations and 12.8 s
+  against 8.6 s for the operating point, and itl1 = 400 took 1698
+  iterations in the same time.
+- A second and a third transient in the same ngspice run, after alters of
+  vctl by 75 mV and then 1 mV, ran dynamic gmin stepping again (1024
+  iterations each time).
+- Buffer decks started with uic took 2.9 s against 8.2 s, but read duties
+  up to 0.012% from the decks with an operating point after 2.5 periods and
+  still 0.014% after 4.5, so some node settles slowly from 0 V.
+
+The detector decks were not shortened. At tt the last edge of dout over the
+38 cases of seeds 3 and 4 came at 130 ps of their 250 ps, and ss was not
+measured.
+
+Results (duty bench, schematic, 0.15 fF wire loads, five seeds, `signoff
+sim` on this machine beside other helpers' runs at a load of 8 to 12 on
+eight cores): the table below gives the figures and costs on commit 4c66f99
+with those of commit 1daa77e in parentheses. The runs on 1daa77e took two
+ngspice runs at a time at tt and one at ss and ff. The runs on 4c66f99 took
+two at ss and ff and one at tt.
+
+========  ==============  ===============  ==============  ============  ===========
+Corner    duty_pct (%)    decision_errors  spacing (ps)    CPU (min)     Decks
+========  ==============  ===============  ==============  ============  ===========
+tt        50.99 (50.97)   18 (20)          0.990 (1.018)   11.7 (24.5)   113 (112)
+ss        51.04 (51.06)   34 (39)          0.709 (0.721)   9.8 (14.8)    94 (94)
+ff        49.16 (50.95)   18 (19)          1.127 (1.136)   14.1 (25.1)   123 (123)
+========  ==============  ===============  ==============  ============  ===========
+
+The lock points came 0.1 to 0.8 mV lower, because the 3 ps runs read 0.03
+to 0.07% slow, so the ring runs read 4.5033 to 4.5064 GHz at tt (4.4971 to
+4.5054 before), 4.5031 to 4.5039 GHz at ss (4.5018 to 4.5029) and 4.4921 to
+4.5006 GHz at ff (4.4869 to 4.4984). At the same code a measured duty moved
+by at most 0.073% at tt, 0.039% at ss and 0.099% at ff, the most on phases
+trimmed far from 50% (seed 5 near 41% at tt, seed 4 near 39% at ff).
+
+At tt and ss every final code of every seed and phase matched the runs on
+1daa77e, and so did every decision at tt. At tt two decisions of seed 1
+(ph0 at code 14, both passes) measured 50.140% against 50.149%, inside the
+dead band's edge at 50.143%, so they no longer count as wrong. At ss the
+direct trip point of seed 5 moved from 0.526% to 1.128%, because the
+detector read its 5 mV sweep point low instead of high. A sweep of 4.6 to
+5.4 mV in 0.1 mV steps on the step-0 detector deck of each run put the trip
+between 4.9 and 5.0 mV on 1daa77e and between 5.0 and 5.1 mV now, so the
+detector moved by about 0.1 mV and the sweep's grid turned that into 4 mV.
+The wider dead band accepts five decisions of seed 5 at 50.54 to 51.00%.
+Two more changed at bit 0, at a dead band's edge (seed 3, ph7, now inside)
+and by a flipped decision (seed 2, ph7, chop high, mean 49.891% against
+49.900%), which leaves seed 2's final code unchanged. detector_offset_pct,
+which no row reads, rose from 0 to 0.30 with it.
+
+At ff one decision changed: seed 5's ph0 at code 18 in the chop-low pass
+read a mean of 50.648% against 50.625% and now clears the bit, as its
+measured duty (50.97%) and the chopped pass ask. Before, it was one of the
+19 wrong decisions. That pass now ends at code 17 instead of 19, the phase's
+final code is 17 instead of 18, and its duty 49.36% instead of 50.95%.
+duty_pct then comes from seed 4's ph1, at 49.16% (49.15% before). All other
+39 final codes are unchanged.
+
+The ff run stays above the 12 minutes a corner, and duty_decisions is still
+missed at every corner (note 1.38). The replay check (`make duty-replay`)
+and the runs at 2x wire loads and at the crossings were not run on 4c66f99
+for this note.

@@ -28,8 +28,8 @@ set osc_step      2e-12
 set pick_stop     1.6e-9
 set pick_cycles   2
 set pick_step     3e-12
-# The buffers settle within one period of the replayed ring, so the last of
-# two and a half periods is read
+# The buffers settle within one period of the replayed ring, so a run of
+# two and a half periods leaves one to read after the first 1.25
 set buffer_periods 2.5
 set ring_harmonics 12
 set replay_points 64

@@ -334,6 +334,13 @@ whole-core run of ten reference cycles (1 ps ceiling at ss, note 1.48), the
 880 ns settling run, and in the duty bench the operating points of about 45
 oscillator decks a corner, 9 s of about 21 s each (note 1.50).
 
+Since run A the duty bench's oscillator decks carry the detector's input
+network in place of the detector, and its frequency decks step at 3 ps
+without the divide-by-M counter (note 1.74). Run with `signoff sim` on this
+machine beside other runs, it took 11.7, 9.8 and 14.1 CPU-minutes at tt, ss
+and ff against 24.5, 14.8 and 25.1 for commit 1daa77e in the same way. The
+table above still holds run A's times.
+
 Other targets: `make vco` (eleven points across the window in every band
 at tt, ss and ff, the tuning curves with Kvco beneath them, and
 `doc/tuning_curves.png` at tt; CI's vco bench runs only the two ends),
