@@ -278,7 +278,8 @@ proc read_ring {name t0 period} {
 
 # Duty and one period of every phase from a buffer deck, whose period is
 # that of its replayed ring. The window starts between edges within a
-# quarter period before the last full period, and ends a step before the run.
+# quarter period before the last full period, so it ends a step or more
+# before the run does.
 proc read_buffers {name period} {
     set columns [bench::read_wrdata $name.dat 8]
     set time [lindex $columns 0]
