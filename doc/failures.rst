@@ -1658,7 +1658,10 @@ final code is 17 instead of 18, and its duty 49.36% instead of 50.95%.
 duty_pct then comes from seed 4's ph1, at 49.16% (49.15% before). All other
 39 final codes are unchanged.
 
-The ff run stays above the 12 minutes a corner, and duty_decisions is still
-missed at every corner (note 1.38). The replay check (`make duty-replay`)
-and the runs at 2x wire loads and at the crossings were not run on 4c66f99
-for this note.
+The replay check at tt (`make duty-replay`, commit 4c66f99, a clone of the
+branch) gave a largest duty gap of 0.027% between the buffer decks and the
+ring runs at code 16 (0.008 to 0.027% over the five seeds), against 0.028%
+in note 1.50, with the same rows' figures as the tt run above. It was not
+run at ss or ff, and the runs at 2x wire loads and at the crossings were not
+run for this note. The ff run stays above the 12 minutes a corner, and
+duty_decisions is still missed at every corner (note 1.38).
