@@ -16,19 +16,21 @@ set window_low    0.30
 set window_guard  0.15
 set ratio         18
 set jobs          3
-set osc_stop      2.8e-9
+# Ring and final runs stop at 2 ns: against 2.8 ns over four cycles, the
+# worst duty of every seed moved by 0.009% or less and the spacing by 0.07 ps
+# or less (failures note 1.50)
+set osc_stop      2.0e-9
+set osc_cycles    2
+set osc_step      2e-12
 # Band picks and lock runs read only the period, over two cycles after the
-# two start-up edges, as the model bench's ring runs do
+# two start-up edges, as the model bench's ring runs do. A 3 ps step is 74
+# points a cycle at 4.5 GHz and reads 0.03% slow against 2 ps.
 set pick_stop     1.6e-9
 set pick_cycles   2
-set osc_cycles    4
-# The final runs stop at 2 ns: against 2.8 ns over four cycles, the worst duty
-# of every seed moved by 0.009% or less and the spacing by 0.07 ps or less
-# (failures note 1.50)
-set final_stop    2.0e-9
-set final_cycles  2
-set buffer_periods 4.5
-set buffer_cycles 2
+set pick_step     3e-12
+# The buffers settle within one period of the replayed ring, so a run of
+# two and a half periods leaves one to read after the first 1.25
+set buffer_periods 2.5
 set ring_harmonics 12
 set replay_points 64
 set decide_stop   0.25e-9
@@ -36,7 +38,7 @@ set lock_span     0.08
 set trip_offsets  {-40 -20 -10 -5 -2 0 2 5 10 20 40}
 
 # ---------------------------------------------------------------------------
-# Oscillator deck: ring, eight buffers, divider, detector and PHY loads
+# Oscillator deck: ring, eight buffers, divider, detector input, PHY loads
 # ---------------------------------------------------------------------------
 proc level_source {name level} {
     return [format "V%-8s %-8s 0 %s" $name $name [expr {$level ? "{vdd}" : "0"}]]
@@ -86,34 +88,58 @@ set solver ".option method=trap rshunt=1e9 abstol=1e-10"
 # decks of that run (failures note 1.39)
 set decide_solver ".option method=trap rshunt=1e9 noopiter abstol=1e-10"
 
-proc osc_body {name band vctl codes {ring 0} {stop {}}} {
-    if {$stop eq {}} { set stop $::osc_stop }
+# Frequency decks read only a period, which a relative tolerance of 0.3% left
+# the same to 0.001% in a quarter less CPU time (failures note 1.74)
+set pick_solver ".option method=trap rshunt=1e9 abstol=1e-10 reltol=3e-3"
+
+# The detector loads each phase with 500 kOhm into its 200 fF average and
+# nothing else, so the oscillator decks carry that network in its place.
+# Its comparator, clock and tree only slowed every run (failures note 1.74).
+proc detector_load {} {
+    set lines {}
+    for {set phase 0} {$phase < 8} {incr phase} {
+        lappend lines "Rdet$phase ph$phase m$phase {500k*res_scale}" "Cdet$phase m$phase 0 {200f*cap_scale}"
+    }
+    lappend lines \
+        "* the averages settle over microseconds; start them at the reference" \
+        ".ic [join [lmap phase {0 1 2 3 4 5 6 7} {string cat "v(m$phase)={vdd/2}"}]]"
+    return [join $lines \n]
+}
+
+# kind is pick for a frequency deck, ring for a run that also writes the
+# ring's nodes, and final for the phases alone
+proc osc_body {name band vctl codes kind} {
+    switch -- $kind {
+        pick        { lassign [list $::pick_stop $::pick_step $::pick_solver pll_ring] stop step solver level }
+        ring -
+        final       { lassign [list $::osc_stop $::osc_step $::solver pll_osc] stop step solver level }
+        default     { error "duty: oscillator deck kind must be pick, ring or final, not '$kind'" }
+    }
     set phases {ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7}
-    set lines [list \
+    set lines {}
+    if {$kind eq "pick"} { lappend lines ".include $::ring_level" "Vdiv div 0 0" }
+    lappend lines \
         "Vdd vdd 0 {vdd}" \
         [control_sources $band $::ratio $codes] \
         "Vctl vctl 0 $vctl" \
         "Xbias en iref_cp iref_vco vmid vdd 0 bias" \
         "* pump reference load as the pump presents it" \
         "Ncpload iref_cp iref_cp vdd vdd pmos_lvt l=40n nfin=2" \
-        "Xosc vctl band0 band1 band2 en iref_vco msel0 msel1 [trim_ports] [join $phases] div vdd 0 pll_osc" \
-        "Xduty [join $phases] dsel0 dsel1 dsel2 chop ref dout vdd 0 duty_det" \
-        [reference_clock 1n] \
-        "Xdivload 0 vdd div divload BUFx4_ASAP7_75t_R"]
+        "Xosc vctl band0 band1 band2 en iref_vco msel0 msel1 [trim_ports] [join $phases] div vdd 0 $level" \
+        [detector_load] \
+        "Xdivload 0 vdd div divload BUFx4_ASAP7_75t_R"
     foreach phase $phases {
         lappend lines "Xload$phase 0 vdd $phase phy$phase INVx8_ASAP7_75t_R" "Croute$phase $phase 0 15f"
     }
     lappend lines \
         "* a current pulse across one stage starts the ring; .ic on a ring node fails the operating point" \
         "Ikick xosc.on0 xosc.op0 pwl(0 0 5p 0.7m 25p 0.7m 30p 0)" \
-        "* the detector's averages settle over microseconds; start them at the reference" \
-        ".ic [join [lmap phase {0 1 2 3 4 5 6 7} {string cat "v(xduty.m$phase)={vdd/2}"}]] v(xduty.avg)={vdd/2} v(xduty.ref)={vdd/2}" \
-        $::solver \
-        ".tran 2p $stop" \
+        $solver \
+        ".tran $step $stop" \
         ".control" \
         "run" \
         "wrdata $name.dat [join [lmap phase $phases {string cat v($phase)}]]"
-    if {$ring} { lappend lines "wrdata ${name}_ring.dat [join [lmap node [ring_nodes] {string cat v(xosc.$node)}]]" }
+    if {$kind eq "ring"} { lappend lines "wrdata ${name}_ring.dat [join [lmap node [ring_nodes] {string cat v(xosc.$node)}]]" }
     lappend lines ".endc"
     return [join $lines \n]
 }
@@ -122,14 +148,49 @@ proc osc_body {name band vctl codes {ring 0} {stop {}}} {
 # input (ph4 to ph7 take the same nodes swapped)
 proc ring_nodes {} { return {op0 op1 op2 op3 on0 on1 on2 on3} }
 
-proc osc_deck {name band vctl codes {seed {}} {ring 0} {stop {}}} {
-    set body [osc_body $name $band $vctl $codes $ring $stop]
+proc osc_deck {name band vctl codes {seed {}} {kind final}} {
+    set body [osc_body $name $band $vctl $codes $kind]
     if {$seed eq {}} {
         bench::write_deck $name.cir "duty oscillator $name" {vco_ring pll_osc} $body
     } else {
         mismatch::write_deck $name.cir "duty oscillator $name" {vco_ring pll_osc} $body $seed $::mismatch_cells
     }
     return $name.cir
+}
+
+# Frequency deck at the start codes
+proc pick_deck {name band vctl {seed {}}} {
+    return [osc_deck $name $band $vctl [lrepeat 8 $duty::start_code] $seed pick]
+}
+
+# The divide-by-M counter loads only the divider by two, behind a converter,
+# so the frequency decks leave it out, with its output tied low. A lock deck
+# at tt read the same period to 0.001% in a third less CPU time (failures
+# note 1.74). The ring and final runs keep it.
+proc write_ring_level {path} {
+    set handle [open [bench::level pll_osc] r]
+    set text [read $handle]
+    close $handle
+    set lines {}
+    set found 0
+    foreach line [split $text \n] {
+        if {[regexp {^\s*\.subckt\s+pll_osc\s} $line]} {
+            regsub {pll_osc} $line pll_ring line
+            incr found
+        } elseif {[regexp {^\s*\.ends\s+pll_osc} $line]} {
+            set line ".ends pll_ring"
+            incr found
+        } elseif {[regexp {^Xdivm\s} $line]} {
+            incr found
+            continue
+        }
+        lappend lines $line
+    }
+    if {$found != 3} { error "duty: pll_osc is not laid out as pll_ring expects ($found of 3 lines found)" }
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+    return $path
 }
 
 # ---------------------------------------------------------------------------
@@ -172,13 +233,10 @@ proc write_bufs_level {path} {
 }
 
 proc buffer_deck {name vctl band codes ring_replay period seed} {
-    set body [osc_body $name $band $vctl $codes]
+    set body [osc_body $name $band $vctl $codes final]
     set lines {}
     foreach line [split $body \n] {
-        # the detector loads each phase with 500 kOhm into its 200 fF
-        # average and nothing else, so it stays as that load, without the
-        # reference that only its comparator uses
-        if {[regexp {^(Xduty|Vrefsrc|Rrefsrc|Xrefbuf|Xdivload|\.ic|\* the detector)} $line]} continue
+        if {[regexp {^Xdivload\s} $line]} continue
         if {[regexp {^Ven\s} $line]} {
             set line [level_source en 0]
         } elseif {[regexp {^Xosc\s} $line]} {
@@ -186,7 +244,7 @@ proc buffer_deck {name vctl band codes ring_replay period seed} {
         } elseif {[regexp {^(Ikick|\* a current pulse)} $line]} {
             continue
         } elseif {[regexp {^\.tran} $line]} {
-            set line [format ".tran 2p %.6e" [expr {$::buffer_periods * $period}]]
+            set line [format ".tran %s %.6e" $::osc_step [expr {$::buffer_periods * $period}]]
         }
         lappend lines $line
     }
@@ -205,10 +263,6 @@ proc buffer_deck {name vctl band codes ring_replay period seed} {
             set from $to
         }
     }
-    for {set phase 0} {$phase < 8} {incr phase} {
-        lappend lines "Rdet$phase ph$phase m$phase {500k*res_scale}" "Cdet$phase m$phase 0 {200f*cap_scale}"
-    }
-    lappend lines ".ic [join [lmap phase {0 1 2 3 4 5 6 7} {string cat "v(m$phase)={vdd/2}"}]]"
     # the divider's output has no driver here
     lappend lines "Vdiv div 0 0"
     set body [join $lines \n]
@@ -220,6 +274,25 @@ proc buffer_deck {name vctl band codes ring_replay period seed} {
 # One period of the ring's nodes from a run made with ring 1
 proc read_ring {name t0 period} {
     return [replay_period [bench::read_wrdata ${name}_ring.dat 8] $t0 $period]
+}
+
+# Duty and one period of every phase from a buffer deck, whose period is
+# that of its replayed ring. The window starts between edges within a
+# quarter period before the last full period, so it ends a step or more
+# before the run does.
+proc read_buffers {name period} {
+    set columns [bench::read_wrdata $name.dat 8]
+    set time [lindex $columns 0]
+    set half [expr {[bench::corner vdd] / 2.0}]
+    set latest [expr {[lindex $time end] - $::osc_step - $period}]
+    set edges {}
+    foreach column [lrange $columns 1 end] {
+        lappend edges {*}[measure::crossings $time $column $half rise] {*}[measure::crossings $time $column $half fall]
+    }
+    set from [duty::window_start $edges [expr {$latest - 0.25 * $period}] $latest]
+    set to [expr {$from + $period}]
+    set duties [lmap column [lrange $columns 1 end] { duty::window_duty $time $column $half $from $to }]
+    return [dict create period $period duties $duties replay [replay_period $columns $from $period]]
 }
 
 # Waveforms of a finished run: frequency, duty, rising edges and one period
@@ -292,7 +365,7 @@ proc replay_check {ratio ring_run ring_replay bseed vseed} {
     set worst 0.0
     foreach seed $mismatch::seeds deck $decks {
         set ring_duties [dict get $ring_run $seed duties]
-        set buffer_duties [dict get [read_osc [file rootname $deck] $::buffer_cycles] duties]
+        set buffer_duties [dict get [read_buffers [file rootname $deck] [dict get $ring_run $seed period]] duties]
         set gap [tcl::mathfunc::max {*}[lmap a $ring_duties b $buffer_duties {expr {abs($a - $b)}}]]
         set worst [expr {max($worst, $gap)}]
         puts [format "replay N = %d seed %d: buffer deck against ring run at code %d, largest duty gap %.3f%%" \
@@ -310,8 +383,7 @@ proc frequencies {points} {
     set decks {}
     foreach point $points {
         lassign $point band vctl
-        lappend decks [osc_deck [format fit_b%d_%03d $band [expr {round($vctl * 1000)}]] $band $vctl \
-            [lrepeat 8 $duty::start_code] {} 0 $::pick_stop]
+        lappend decks [pick_deck [format fit_b%d_%03d $band [expr {round($vctl * 1000)}]] $band $vctl]
     }
     bench::ngspice_pool $decks $::jobs
     return [lmap deck $decks { expr {1.0 / [dict get [read_osc [file rootname $deck] $::pick_cycles] period]} }]
@@ -324,7 +396,7 @@ proc seed_frequencies {ratio seed points} {
     foreach point $points {
         lassign $point band vctl
         set name [format n%d_s%d_fix%d_%04d $ratio $seed $band [expr {round($vctl * 10000)}]]
-        lappend decks [osc_deck $name $band $vctl [lrepeat 8 $duty::start_code] $seed 0 $::pick_stop]
+        lappend decks [pick_deck $name $band $vctl $seed]
     }
     bench::ngspice_pool $decks $::jobs
     return [lmap deck $decks { expr {1.0 / [dict get [read_osc [file rootname $deck] $::pick_cycles] period]} }]
@@ -436,6 +508,9 @@ bench::main {
         set replay_check $::env(QUAVEL_DUTY_REPLAY)
     }
 
+    set ::ring_level [write_ring_level [file join [pwd] pll_ring.spice]]
+    set ::bufs_level [write_bufs_level [file join [pwd] pll_bufs.spice]]
+
     # N = 18, the speed extreme. The search keeps the slower band of its last
     # pair, so every lock point lies below mid-window, and at tt the N = 18
     # lock point is also the highest of the four ratios, where the swing is
@@ -446,7 +521,6 @@ bench::main {
     lassign [nominal_band $middle $target] band seen
     puts "band $band for N = $ratio; mid-window GHz by band: [join [lmap {b f} $seen {format %d:%.3f $b [expr {$f / 1e9}]}]]"
 
-    set ::bufs_level [write_bufs_level [file join [pwd] pll_bufs.spice]]
     set ::mismatch_cells [file join [pwd] cells_mismatch.spice]
     mismatch::write_cells [bench::corner cells] $::mismatch_cells [bench::corner vth_sigma_fin]
 
@@ -474,7 +548,7 @@ bench::main {
             set runs {}
             dict for {seed bands} $wanted {
                 foreach candidate [dict keys $bands] {
-                    lappend decks [osc_deck n${ratio}_s${seed}_b${candidate}_mid $candidate $middle [lrepeat 8 $duty::start_code] $seed 0 $pick_stop]
+                    lappend decks [pick_deck n${ratio}_s${seed}_b${candidate}_mid $candidate $middle $seed]
                     lappend runs [list $seed $candidate]
                 }
             }
@@ -509,7 +583,7 @@ bench::main {
         foreach seed $mismatch::seeds {
             set chosen [dict get $bseed $seed]
             dict set fmid $seed [lindex [dict get $mids $seed] $chosen]
-            lappend decks [osc_deck n${ratio}_s${seed}_lock $chosen [expr {$middle - $lock_span}] [lrepeat 8 $duty::start_code] $seed 0 $pick_stop]
+            lappend decks [pick_deck n${ratio}_s${seed}_lock $chosen [expr {$middle - $lock_span}] $seed]
         }
         bench::ngspice_pool $decks $jobs
         foreach seed $mismatch::seeds {
@@ -538,7 +612,7 @@ bench::main {
         set decks {}
         foreach seed $mismatch::seeds {
             lappend decks [osc_deck n${ratio}_s${seed}_ring [dict get $bseed $seed] [dict get $vseed $seed] \
-                [lrepeat 8 $duty::start_code] $seed 1]
+                [lrepeat 8 $duty::start_code] $seed ring]
         }
         bench::ngspice_pool $decks $jobs
         foreach seed $mismatch::seeds {
@@ -569,7 +643,7 @@ bench::main {
             }
             bench::ngspice_pool $decks $jobs
             foreach key $names deck $decks {
-                dict set osc $key [read_osc [file rootname $deck] $buffer_cycles]
+                dict set osc $key [read_buffers [file rootname $deck] [dict get $ring_run [lindex $key 0] period]]
             }
 
             # Detector decisions for every phase in each pass's chop state,
@@ -645,11 +719,11 @@ bench::main {
         foreach seed $mismatch::seeds {
             set final [lmap direct [dict get $codes $seed 0] chopped [dict get $codes $seed 1] {duty::mean_code $direct $chopped}]
             dict set codes $seed final $final
-            lappend decks [osc_deck n${ratio}_s${seed}_final [dict get $bseed $seed] [dict get $vseed $seed] $final $seed 0 $final_stop]
+            lappend decks [osc_deck n${ratio}_s${seed}_final [dict get $bseed $seed] [dict get $vseed $seed] $final $seed]
         }
         bench::ngspice_pool $decks $jobs
         foreach seed $mismatch::seeds {
-            dict set final_run $seed [read_osc n${ratio}_s${seed}_final $final_cycles]
+            dict set final_run $seed [read_osc n${ratio}_s${seed}_final]
         }
 
         # Final codes: duty and spacing of each seed

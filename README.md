@@ -359,6 +359,13 @@ at tt, ss and ff with every row's figure unchanged within its noise (note
 project row loop_bandwidth_typical, in 6.9 CPU-minutes on a patched copy.
 These runs are not a CI run and are not in the table above.
 
+Since run A the duty bench's oscillator decks carry the detector's input
+network in place of the detector, and its frequency decks step at 3 ps
+without the divide-by-M counter (note 1.74). Run with `signoff sim` on this
+machine beside other runs, it took 11.7, 9.8 and 14.1 CPU-minutes at tt, ss
+and ff against 24.5, 14.8 and 25.1 for commit 1daa77e in the same way. The
+table above still holds run A's times.
+
 Other targets: `make vco` (eleven points across the window in every band
 at tt, ss and ff, the tuning curves with Kvco beneath them, and
 `doc/tuning_curves.png` at tt; CI's vco bench runs only the two ends),
