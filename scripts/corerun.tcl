@@ -10,6 +10,7 @@ namespace eval corerun {
     variable start_lengths {6.5e-9 9.0e-9}
     variable trim_code     16
     variable vectors       {v(ref) v(div) v(ph0) v(xcore.vctl) v(xcore.dn) v(xcore.xlpf.zero)}
+    variable tail          0.5e-9
 }
 
 # ---------------------------------------------------------------------------
@@ -206,9 +207,13 @@ proc corerun::lock_pulses {setup band vlock settle more lead} {
 # goes through at ss, but its divider drifts 8 ps from the 1 ps run's over
 # the run (note 1.48).
 proc corerun::run_core {name setup band vlock pulses} {
-    variable fref
-    set period [expr {1.0 / $fref}]
-    set stop [expr {[lindex $pulses end 1] + 0.3 * $period}]
+    variable tail
+
+    # Every figure ends at the last reference edge, so the run stops soon
+    # after it and that pulse is cut short to fit
+    lassign [lindex $pulses end] rise fall
+    lset pulses end [list $rise [expr {min($fall, $rise + 0.5 * $tail)}]]
+    set stop [expr {$rise + $tail}]
     set step [expr {[bench::corner name] eq "ss" ? "1p" : "2p"}]
     if {[catch {bench::ngspice_pool [list [core_deck $name $setup $band $vlock $pulses $stop $step]] 1} first]} {
         if {$step eq "1p" || ![string match "*Timestep too small*" $first]} { error $first }
