@@ -364,6 +364,95 @@ proc loopparts::gain {below above} {
     return [expr {($f2 - $f1) / ($v2 - $v1)}]
 }
 
+# Least-squares quadratic {a b c} of points {vctl frequency}, the frequency
+# being a + b x + c x^2 with x = vctl - center
+proc loopparts::quadratic_fit {points center} {
+    if {![bench::is_number $center]} { error "loopparts: '$center' is not a vctl" }
+    set sums [lrepeat 5 0.0]
+    set moments [lrepeat 3 0.0]
+    set seen {}
+    foreach point $points {
+        if {[llength $point] != 2} { error "loopparts: tuning point '$point' is not {vctl frequency}" }
+        lassign $point vctl frequency
+        foreach value [list $vctl $frequency] {
+            if {![bench::is_number $value]} { error "loopparts: '$value' is not a tuning value" }
+        }
+        set x [expr {$vctl - $center}]
+        for {set power 0} {$power < 5} {incr power} { lset sums $power [expr {[lindex $sums $power] + $x ** $power}] }
+        for {set power 0} {$power < 3} {incr power} {
+            lset moments $power [expr {[lindex $moments $power] + $frequency * $x ** $power}]
+        }
+        lappend seen [format %.5f $vctl]
+    }
+    if {[llength [lsort -unique $seen]] < 3} {
+        error "loopparts: [llength [lsort -unique $seen]] distinct tuning points, fewer than the 3 a quadratic needs"
+    }
+
+    # Normal equations by Cramer's rule
+    lassign $sums s0 s1 s2 s3 s4
+    lassign $moments m0 m1 m2
+    set matrix [list [list $s0 $s1 $s2] [list $s1 $s2 $s3] [list $s2 $s3 $s4]]
+    set determinant [determinant3 $matrix]
+    if {abs($determinant) < 1e-30} { error "loopparts: the tuning points give no quadratic" }
+    set result {}
+    for {set column 0} {$column < 3} {incr column} {
+        set replaced $matrix
+        foreach row {0 1 2} moment [list $m0 $m1 $m2] { lset replaced $row $column $moment }
+        lappend result [expr {[determinant3 $replaced] / $determinant}]
+    }
+    return $result
+}
+
+proc loopparts::determinant3 {matrix} {
+    lassign $matrix first second third
+    lassign $first a b c
+    lassign $second d e f
+    lassign $third g h i
+    return [expr {$a * ($e * $i - $f * $h) - $b * ($d * $i - $f * $g) + $c * ($d * $h - $e * $g)}]
+}
+
+# Offset x from the center where a + b x + c x^2 reaches target, the root
+# that the straight line through the center would put it nearest
+proc loopparts::quadratic_root {coefficients target} {
+    lassign $coefficients a b c
+    if {$b == 0.0} { error "loopparts: a flat tuning curve has no lock point" }
+    set x [expr {($target - $a) / $b}]
+    for {set iteration 0} {$iteration < 20} {incr iteration} {
+        set slope [expr {$b + 2.0 * $c * $x}]
+        if {$slope * $b <= 0.0} { error "loopparts: the tuning curve turns back before it reaches $target Hz" }
+        set step [expr {($a + $b * $x + $c * $x * $x - $target) / $slope}]
+        set x [expr {$x - $step}]
+        if {abs($step) < 1e-9} { return $x }
+    }
+    error "loopparts: no lock point on the quadratic after 20 steps"
+}
+
+# Time from start after which every error up to stop stays within band of
+# the mean of the last ten errors before stop. An interval whose last ten
+# errors leave the band fails, because its settled value is not known.
+proc loopparts::settled_after {times errors start stop band} {
+    measure::require_numbers times $times
+    measure::require_numbers errors $errors
+    if {[llength $times] != [llength $errors]} {
+        error "loopparts: [llength $times] edge times but [llength $errors] phase errors"
+    }
+    set inside {}
+    foreach time $times error $errors {
+        if {$time >= $start && $time < $stop} { lappend inside [list $time $error] }
+    }
+    if {[llength $inside] < 20} { error "loopparts: [llength $inside] edges in the interval, fewer than 20" }
+    set tail [lmap pair [lrange $inside end-9 end] { lindex $pair 1 }]
+    set settled [expr {[tcl::mathop::+ {*}$tail] / 10.0}]
+    foreach value $tail {
+        if {abs($value - $settled) > $band} { error "loopparts: the phase error is still moving at the end of the interval" }
+    }
+    set first [lindex $inside 0 0]
+    foreach pair $inside {
+        if {abs([lindex $pair 1] - $settled) > $band} { set first {} } elseif {$first eq {}} { set first [lindex $pair 0] }
+    }
+    return [expr {$first - $start}]
+}
+
 proc loopparts::checked_frequencies {frequencies count} {
     if {[llength $frequencies] != $count} {
         error "loopparts: [llength $frequencies] ring frequencies for $count runs"

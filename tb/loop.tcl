@@ -17,8 +17,6 @@ source [file join [pwd] scripts measure.tcl]
 # ---------------------------------------------------------------------------
 set ratio            18
 set fref             250e6
-set window_low       0.30
-set window_guard     0.15
 set initial_error    100e-12
 set step_delay       150e-12
 set settle_time      400e-9
@@ -27,10 +25,10 @@ set lock_cycles      20
 set count_cycles     10
 set transistor_error 30e-12
 set settle_cycles    3
-set fit_parallel     4
+set lock_run         12.0e-9
+set fit_span         0.03
 set search_bands     2
-set settle_ceiling   5p
-set settle_retry     3p
+set settle_ceiling   {tt 5p ss 5p ff 3p}
 set gain_span        0.02
 
 # ---------------------------------------------------------------------------
@@ -96,37 +94,13 @@ proc read_osc {name} {
     return [list [measure::frequency $settled] $time $ph0 $div $edges]
 }
 
-# Tuning points of the settling run's behavioural ring around mid-window,
-# beside the run at the lock point that gives the divider delay
-proc settle_points {band middle vlock} {
-    global fit_parallel
-    set decks [list [osc_deck lockpoint $band $vlock 12.0e-9]]
-    set names {}
-    foreach offset {-0.08 -0.04 0 0.04 0.08} {
-        set vctl [expr {$middle + $offset}]
-        set name [format "fit_b%d_%03d" $band [expr {round($vctl * 1000)}]]
-        lappend names [list $name $vctl]
-        lappend decks [osc_deck $name $band $vctl 3.0e-9]
-    }
-    bench::ngspice_pool $decks $fit_parallel
-    set points {}
-    foreach pair $names {
-        lassign $pair name vctl
-        lappend points [list $vctl [lindex [read_osc $name] 0]]
-    }
-    return $points
-}
-
 # ---------------------------------------------------------------------------
 # Settling run: behavioural ring and dividers, transistor pump and detector
 # ---------------------------------------------------------------------------
-proc settle_deck {points vlock fnom delay_cycles phase0 ref_edges stop ceiling} {
+proc settle_deck {curve vlock fnom delay_cycles phase0 ref_edges stop ceiling} {
     global ratio
-    set table {}
-    foreach point [lsort -real -index 0 $points] {
-        lassign $point vctl frequency
-        lappend table [format %.5f $vctl] [format %.6e [expr {$frequency - $fnom}]]
-    }
+    lassign $curve center level slope curvature
+    set offset [format "(v(vctl)-%.6f)" $center]
     set body [join [list \
         "Vdd vdd 0 {vdd}" \
         [bit_sources 0] \
@@ -139,7 +113,7 @@ proc settle_deck {points vlock fnom delay_cycles phase0 ref_edges stop ceiling} 
         "Xpfd ref div up upb dn dnb win vdd 0 pfd" \
         "Xcp up upb dn dnb icp0 icp1 icp2 icp3 iref_cp en vctl vdd 0 cp" \
         "* ring phase less the nominal phase, in cycles, fitted tuning curve" \
-        "Bphase 0 phase I = pwl(v(vctl), [join $table {, }])" \
+        [format "Bphase 0 phase I = %.6e + %.6e*%s + %.6e*%s*%s" [expr {$level - $fnom}] $slope $offset $curvature $offset $offset] \
         "Cphase phase 0 1" \
         "* divider edge when the ring phase passes each multiple of N, after the fitted delay" \
         "Bdiv divraw 0 V = {vdd}/2*(1+tanh(40*sin(2*pi*(($fnom*time + v(phase))/$ratio - $delay_cycles))))" \
@@ -209,8 +183,6 @@ bench::main {
     set vdd [bench::corner vdd]
     set half [expr {$vdd / 2.0}]
     set target [expr {$ratio * $fref}]
-    set window_high [expr {$vdd - $window_guard}]
-    set middle [expr {($window_low + $window_high) / 2.0}]
 
     # Band, lock point and gain as the model bench finds them
     set fit_wall [wall_seconds {
@@ -225,8 +197,8 @@ bench::main {
         set vlock [dict get $lock_entry vlock]
         set kvco [dict get $lock_entry kvco]
 
-        # Own tuning points, divider delay and first edges at the lock point
-        set points [settle_points $band $middle $vlock]
+        # Divider delay and settled frequency at the lock point
+        bench::ngspice_pool [list [osc_deck lockpoint $band $vlock $lock_run]] 1
         lassign [read_osc lockpoint] flock time ph0 div ring_edges
         set div_edges {}
         foreach edge [measure::crossings $time $div $half rise] {
@@ -234,11 +206,19 @@ bench::main {
         }
         if {[llength $div_edges] < 2} { error "loop: the divider gave [llength $div_edges] edges at the lock point" }
     }]
-    # The settling and transistor runs start where the 12 ns run itself
-    # reads the target. At tt the 12 ns run at the shared lock point read
-    # 14 MHz low, and the transistor run started there ran 14.5 MHz slow.
-    lappend points [list $vlock $flock]
-    set vstart [loopparts::lock_point $points $target]
+
+    # The behavioural ring is a quadratic through the runs at the lock point,
+    # raised or lowered to the 12 ns run there. The short runs read their
+    # first cycles, up to 0.7% fast at ff, and a transistor run started where
+    # they read the target ran 14.5 MHz slow at tt. A piecewise-linear curve
+    # stopped the run on "timestep too small" at ff (note 1.72).
+    set near {}
+    foreach point [concat $curve [list [dict get $lock_entry run] [dict get $lock_entry below] [dict get $lock_entry above]]] {
+        if {abs([lindex $point 0] - $vlock) <= $fit_span} { lappend near $point }
+    }
+    lassign [loopparts::quadratic_fit $near $vlock] level slope curvature
+    set ring_curve [list $vlock $flock $slope $curvature]
+    set vstart [expr {$vlock + [loopparts::quadratic_root [lrange $ring_curve 1 end] $target]}]
 
     set last_div [lindex $div_edges end]
     set previous {}
@@ -263,9 +243,11 @@ bench::main {
     # div edges at first_ref + initial_error: the reference leads
     set phase0 [expr {$ratio * ($delay_cycles + 1.0) - $target * ($first_ref + $initial_error)}]
 
-    # Settling run in the background
-    set settle_args [list $points $vstart $target $delay_cycles $phase0 $ref_edges $stop]
-    set settle [bench::ngspice_start [settle_deck {*}$settle_args $settle_ceiling]]
+    # Settling run in the background. At ff it stopped on "timestep too
+    # small" at an edge with a 5 or 4 ps ceiling and ran through at 3 ps
+    # (note 1.72), so a stop now fails the bench.
+    set ceiling [dict get $settle_ceiling [bench::corner name]]
+    set settle [bench::ngspice_start [settle_deck $ring_curve $vstart $target $delay_cycles $phase0 $ref_edges $stop $ceiling]]
 
     # Transistor run, started in lock, with the reference a little ahead of
     # div after settle_cycles. The ring still drifts by about 1 MHz at a fixed
@@ -282,20 +264,18 @@ bench::main {
         catch {bench::ngspice_wait $settle}
         error $message [dict get $options -errorinfo]
     }
-    # A settling run that stops on "timestep too small" goes again at 3 ps
-    if {[catch {bench::ngspice_finish $settle} message options]} {
-        if {![string match "*Timestep too small*" $message]} { error $message [dict get $options -errorinfo] }
-        puts "loop: settling run stopped at the $settle_ceiling ceiling, again at $settle_retry"
-        set settle_ceiling $settle_retry
-        file rename -force settle.log settle_first.log
-        bench::ngspice_pool [list [settle_deck {*}$settle_args $settle_ceiling]] 1
-    }
+    bench::ngspice_finish $settle
 
     lassign [bench::read_wrdata settle.dat 3] time ref div vctl
     set ref_times [measure::crossings $time $ref $half rise]
     set div_times [measure::crossings $time $div $half rise]
     set lock_error [measure::lock_error $ref_times $div_times $lock_cycles]
     set errors [measure::phase_errors $ref_times $div_times]
+
+    # Settling read from the run, within 1% of the step
+    set settled_band [expr {0.01 * $step_delay}]
+    set settled_start [loopparts::settled_after $ref_times $errors 0 $settle_time $settled_band]
+    set settled_step [loopparts::settled_after $ref_times $errors $settle_time $stop $settled_band]
 
     # Lock transient for the plot
     set handle [open lock.csv w]
@@ -325,12 +305,17 @@ bench::main {
     bench::figure vctl_shared_lock_v $vlock
     bench::figure kvco_ghz_per_v [expr {abs($kvco) / 1e9}]
     bench::figure ring_lock_ghz [expr {$flock / 1e9}]
+    bench::figure fit_level_shift_mhz [expr {($flock - $level) / 1e6}]
+    bench::figure fit_points [llength $near] %d
+    bench::figure settle_kvco_ghz_per_v [expr {abs($slope + 2.0 * $curvature * ($vstart - $vlock)) / 1e9}]
     bench::figure chain_delay_ps [expr {$chain_delay * 1e12}]
     bench::figure settle_static_error_ps [expr {[lindex $errors end] * 1e12}]
     bench::figure core_error_first_ps [expr {[lindex $core_errors end-[expr {$count_cycles + 1}]] * 1e12}]
     bench::figure core_error_last_ps [expr {[lindex $core_errors end] * 1e12}]
     bench::figure core_vctl_move_mv [expr {$core_move * 1e3}]
-    bench::figure settle_ceiling_ps [string trimright $settle_ceiling p] %d
+    bench::figure settled_start_ns [expr {$settled_start * 1e9}]
+    bench::figure settled_step_ns [expr {$settled_step * 1e9}]
+    bench::figure settle_ceiling_ps [string trimright $ceiling p] %d
     bench::figure fit_wall_s $fit_wall
     bench::figure runs_wall_s $run_wall
 

@@ -489,6 +489,97 @@ test fast-end-missing {a run that returns too few frequencies fails} -body {
     loopparts::fast_end 2e-12 [list apply {{points} { lrange [lmap point $points { expr 5e9 }] 1 end }}]
 } -returnCodes error -match glob -result {*7 ring frequencies for 8 runs*}
 
+# ---------------------------------------------------------------------------
+# quadratic_fit and quadratic_root
+# ---------------------------------------------------------------------------
+# 4.5 GHz at 0.40 V, -14 GHz/V and a curvature of 100 GHz/V^2
+proc quadratic_ring {vctl} {
+    set x [expr {$vctl - 0.40}]
+    return [expr {4.5e9 - 14e9 * $x + 100e9 * $x * $x}]
+}
+
+test quadratic-fit-exact {three points give the curve's own coefficients} -body {
+    loopparts::quadratic_fit [lmap vctl {0.38 0.403 0.42} { list $vctl [quadratic_ring $vctl] }] 0.40
+} -match relative -result {1e-6 {4.5e9 -14e9 100e9}}
+
+test quadratic-fit-center {the coefficients follow the center: slope -10 GHz/V at 0.42 V} -body {
+    lrange [loopparts::quadratic_fit [lmap vctl {0.38 0.40 0.42 0.44} { list $vctl [quadratic_ring $vctl] }] 0.42] 1 2
+} -match relative -result {1e-6 {-10e9 100e9}}
+
+test quadratic-fit-least {a point 10 MHz off moves the level by a share of it, not all} -body {
+    set points [lmap vctl {0.38 0.39 0.40 0.41 0.42} { list $vctl [quadratic_ring $vctl] }]
+    lset points 2 1 [expr {[lindex $points 2 1] + 10e6}]
+    set level [lindex [loopparts::quadratic_fit $points 0.40] 0]
+    expr {$level - 4.5e9 > 1e6 && $level - 4.5e9 < 9e6}
+} -result 1
+
+test quadratic-fit-two {two distinct points fail} -body {
+    loopparts::quadratic_fit {{0.38 4.8e9} {0.42 4.2e9} {0.38 4.8e9}} 0.40
+} -returnCodes error -match glob -result {*2 distinct tuning points*}
+
+test quadratic-fit-garbled {a frequency that is not a number fails} -body {
+    loopparts::quadratic_fit {{0.38 4.8e9} {0.40 fast} {0.42 4.2e9}} 0.40
+} -returnCodes error -match glob -result {*'fast' is not a tuning value*}
+
+test quadratic-root {4.6 GHz lies 6.8 mV below the center, on the near root} -body {
+    format %.6f [loopparts::quadratic_root {4.5e9 -14e9 100e9} 4.6e9]
+} -result -0.006811
+
+test quadratic-root-sign {a slower target lies above the center} -body {
+    expr {[loopparts::quadratic_root {4.5e9 -14e9 100e9} 4.4e9] > 0}
+} -result 1
+
+test quadratic-root-turn {a target past the curve's turn fails} -body {
+    loopparts::quadratic_root {4.5e9 -14e9 100e9} 3.9e9
+} -returnCodes error -match glob -result {*turns back*}
+
+# ---------------------------------------------------------------------------
+# settled_after
+# ---------------------------------------------------------------------------
+# Phase errors at 4 ns edges decaying as 100 ps exp(-t / 50 ns) toward a
+# settled 5 ps, optionally with a second response after a step at 400 ns.
+proc decay_edges {sign {step 0.0}} {
+    set times {}
+    set errors {}
+    for {set index 0} {$index < 200} {incr index} {
+        set time [expr {$index * 4e-9}]
+        set error [expr {5e-12 + $sign * 100e-12 * exp(-$time / 50e-9)}]
+        if {$time >= 400e-9} { set error [expr {$error + $step * exp(-($time - 400e-9) / 20e-9)}] }
+        lappend times $time
+        lappend errors $error
+    }
+    return [list $times $errors]
+}
+
+test settled-after-decay {100 ps comes within 1 ps of its last ten edges at 228 ns, about 50 ns ln 100} -body {
+    lassign [decay_edges 1] times errors
+    format %.0f [expr {[loopparts::settled_after $times $errors 0 400e-9 1e-12] * 1e9}]
+} -result 228
+
+test settled-after-sign {a decay from below settles at the same time} -body {
+    lassign [decay_edges -1] times errors
+    format %.0f [expr {[loopparts::settled_after $times $errors 0 400e-9 1e-12] * 1e9}]
+} -result 228
+
+test settled-after-step {the second interval is timed from its own start} -body {
+    lassign [decay_edges 1 150e-12] times errors
+    format %.0f [expr {[loopparts::settled_after $times $errors 400e-9 800e-9 1e-12] * 1e9}]
+} -result 104
+
+test settled-after-moving {an interval still moving at its end fails} -body {
+    lassign [decay_edges 1] times errors
+    loopparts::settled_after $times $errors 0 120e-9 1e-12
+} -returnCodes error -match glob -result {*still moving*}
+
+test settled-after-garbled {an error that is not a number fails} -body {
+    loopparts::settled_after {0 4e-9} {1e-12 late} 0 1e-8 1e-12
+} -returnCodes error -match glob -result {*'late', which is not a number*}
+
+test settled-after-short {too few edges in the interval fail} -body {
+    lassign [decay_edges 1] times errors
+    loopparts::settled_after $times $errors 0 40e-9 1e-12
+} -returnCodes error -match glob -result {*fewer than 20*}
+
 test high-runs {the middle slowed 1.3 times, 4.5 periods, at least 0.8 ns} -body {
     lmap point [loopparts::high_runs {10.4e9 3.9e9 2.6e9}] { format "%d %.3f %s %.4g" {*}$point }
 } -result {{0 0.550 8e-10 8e+09} {1 0.550 1.5e-09 3e+09} {2 0.550 2.25e-09 2e+09}}
