@@ -1534,3 +1534,153 @@ No fix is made with the plot. The window's top (vdd - 0.15 V) lies about
 20 mV above the replica's limit, so either the window or the replica's
 range must move. Whether a loop can reach the turn, and whether pll_ctrl's
 slip detection then starts a new band search, was not run for this note.
+
+1.72 Settling run stops at an edge at ff
+----------------------------------------
+
+The loop bench's settling run at ff stopped on "Timestep too small" with
+"trouble with node refin" at 57.0 ns with its 5 ps ceiling in the local CI
+run of 24 December, and at 57.0125 ns in a private copy of the same deck
+(loop bench, ff, schematic, deck copied from a `signoff sim` run of 1daa77e).
+The bench then ran it again at 3 ps after the whole-core run (note 1.47).
+
+The stop does not come from refin. ngspice names the first node in the
+deck's order that fails its convergence test, and refin is the first node
+of the settling deck that no source holds. With the reference source and
+its buffer moved to the end of the deck, the same run stopped at the same
+instant and named xbias.enb. Every stop fell within 90 ps after a reference
+or div edge, while the detector and pump switch. The step then fell from the
+ceiling to 6e-24 s without a converged point, and 50 Newton iterations a
+step in place of 10 stopped at the same instant, so the state reached at the
+ceiling has no nearby solution at any step. The device or node that fails
+was not found. Two of the stops logged "singular matrix: check node
+n.xcp.ndload#di" just before them. That is the internal drain node of the
+pump's load device on dn, whose drain and source both sit on vdd.
+
+The runs below are private copies of that deck, each run once, over the
+first 62 ns unless the whole 880 ns is given.
+
+=============================================  ===================================
+Change to the deck                             Result
+=============================================  ===================================
+None (5 ps, tuning table, trap)                stop at 57.0125 ns, refin
+Reference source and buffer moved to the end   stop at 57.0125 ns, xbias.enb
+10 fF from refin to ground, 880 ns             stop at 7.0908 ns, refin
+50 fF from refin to ground                     stop at 37.0263 ns, refin
+A kit BUFx4 driving the 100 Ohm                no operating point
+Gear integration                               stop at 53.0117 ns, refin
+Default chgtol                                 stop at 1.0875 ns, refin
+vntol 1e-5 V                                   stop at 53.0125 ns, refin
+abstol 1e-10 A                                 stop at 53.0125 ns, refin
+itl4 50                                        stop at 57.0125 ns, refin
+xmu 0.4, 880 ns                                stop at 65.0125 ns, xrefbuf.n_m0_s
+Quadratic tuning curve, 880 ns                 stop at 413.09 ns, refin
+Quadratic tuning curve, 4 ps, 880 ns           stop at 405.05 ns, refin
+=============================================  ===================================
+
+A capacitance on refin therefore does not mend the stop. The behavioural
+ring's table of tuning points has a kink in its slope at each point, one of
+them 0.9 mV from the settled vctl. A quadratic in its place ran 103 reference
+edges before it stopped, where the table stopped after 14, so the kinks play
+a part but are not the whole cause.
+
+Fix: the behavioural ring is now a quadratic (note 1.73). The settling run
+takes 3 ps at ff, which is the ceiling the second try ran through in the CI
+run, and 5 ps at tt and ss, where it has run through in every CI run since
+note 1.47. There is no second try, and a stop fails the bench. The bench
+runs of note 1.73 ran through at every corner, at ff with 298191 points in
+19 minutes of wall time.
+
+1.73 Loop bench over its CPU share
+----------------------------------
+
+The loop bench took 35.4, 41.2 and 39.7 CPU-minutes at tt, ss and ff in the
+last clean CI run, against about 20 a corner. Its whole-core run, settling
+run and fit runs took most of it. Three changes were made.
+
+- The fit ran five 3 ns tuning runs at mid-window and 40 and 80 mV either
+  side, beside the 12 ns run at the lock point. The middle one repeated the
+  band search's run at the same band and vctl. They are dropped. The
+  behavioural ring is now a quadratic through the shared lock-point runs
+  within 30 mV of the lock point (the last refinement run and the runs
+  20 mV either side), raised or lowered as a whole to the 12 ns run's
+  frequency at the lock point. The short runs read their first cycles,
+  which is why the level comes from the long run (fit_level_shift_mhz).
+  The settling and transistor runs start where the quadratic reaches
+  4.5 GHz.
+- The whole-core runs of the loop and power benches stopped 3.2 ns after
+  the last reference edge, where every figure ends. They now stop 0.5 ns
+  after it, with that pulse cut short to fit.
+- The settling run takes 3 ps at ff from the start (note 1.72).
+
+The settling run kept its length. Its phase error comes within 1% of the
+step (1.5 ps) of the mean of each interval's last ten edges after the times
+below, and it still moves by 0.5 to 1 ps over those last ten edges at every
+corner. That is the slow tail of the filter's zero, which fell from 9.51 to
+2.00 ps between 561 and 761 ns at tt, a time constant of 128 ns against
+R C1 = 176 ns. The lock row's last 20 cycles (80 ns) fit after those
+times, but the model comparison does not. The step responses of the
+three runs below, cut short after the step and compared again with
+model.step, gave the step_error_settling_pct figures in the table.
+
+======================  ==============  ==============  ==============
+Figure                  tt              ss              ff
+======================  ==============  ==============  ==============
+settled_start_ns        317             309             241
+settled_step_ns         377.2           393.2           301.2
+Step interval 480 ns    2.81%           5.41%           0.88%
+Step interval 400 ns    3.73%           6.63%           1.40%
+Step interval 320 ns    5.02%           8.13%           2.00%
+======================  ==============  ==============  ==============
+
+A shorter interval therefore moves the model comparison by more than its
+noise, so both intervals stay at 400 and 480 ns.
+
+The bench then gave the figures below (`signoff sim`, loop bench,
+schematic, on 4b96835, the three corners partly side by side, on eight
+cores shared with other work at a load of 9 to 13). The figures in
+parentheses are those of the last clean CI run.
+
+======================  ===============  ===============  ===============
+Figure                  tt               ss               ff
+======================  ===============  ===============  ===============
+lock_error_ps           0.917 (1.240)    6.223 (6.139)    1.064 (1.031)
+count_error             0 (0)            0 (0)            0 (0)
+step_error_pct          3.251 (5.66)     6.90 (6.56)      2.21 (6.56)
+Settling comparison     2.808%           5.407%           0.884%
+Transistor comparison   3.251%           6.90%            2.21%
+Start frequency error   -1.54 MHz        +0.73 MHz        -1.89 MHz
+Settling ceiling        5 ps             5 ps             3 ps
+CPU (minutes)           28.4 (35.4)      32.9 (41.2)      35.1 (39.7)
+Wall (minutes)          29.5             29.7             33.4
+======================  ===============  ===============  ===============
+
+No settling run stopped. The lock errors moved by 0.32, 0.08 and 0.03 ps.
+Each is read over cycles where the slow tail still moves, so it follows the
+behavioural ring's shape, as the ceiling moved it by 0.15 to 0.5 ps in note
+1.47. The settling comparison fell at tt and ff because the behavioural
+ring's slope at the operating point is now close to the gain the model reads
+(13.39 against 13.43 GHz/V at tt and 14.41 against 13.94 GHz/V at ff). The
+table in the ff deck of 1daa77e had chords of 17.5 GHz/V below the lock point
+and 13.3 GHz/V above it. The transistor comparison subtracts the settling
+run's settled value on a 30 ps scale, so each picosecond of that value moves
+it by 3.3%, and it also follows the start point. In the local CI run of 24
+December (note 1.45) the transistor runs started 2.1 MHz slow at tt and
+4.9 MHz slow at ff.
+
+The power bench runs the same whole-core deck. Its run fell from 23.2 to
+20.5 ns and it gave 17.60 mW as before (`signoff sim`, power bench, tt,
+schematic, on 679efc3), with 10.2 CPU-minutes against 10.0 and 17.1 minutes
+of wall time on the loaded machine, so the saving is within the spread of
+CPU time under load. Its two averaged cycles differ by 0.014%
+(cycle_spread_pct), but that figure needs both, so they were kept. Its
+start runs (1.5 and 6.5 ns of the whole core, each with an operating point
+of about 45 s) took 5.2 of its 17.1 minutes.
+
+The loop bench stays above 20 CPU-minutes a corner. The whole-core run
+(61.6 ns, 1 ps at ss) and the settling run (880 ns) are most of it, and
+neither was shortened. Not tried in a bench: running the whole core's two
+start runs as one deck that stops, adds the clearing pulse and resumes
+(ngspice took a changed PWL source after a stop in a small deck), which
+would save one operating point of the whole core in each of the loop and
+power benches.

@@ -207,11 +207,10 @@ bench::main {
         if {[llength $div_edges] < 2} { error "loop: the divider gave [llength $div_edges] edges at the lock point" }
     }]
 
-    # The behavioural ring is a quadratic through the runs at the lock point,
+    # Behavioural ring: a quadratic through the runs near the lock point,
     # raised or lowered to the 12 ns run there. The short runs read their
     # first cycles, up to 0.7% fast at ff, and a transistor run started where
-    # they read the target ran 14.5 MHz slow at tt. A piecewise-linear curve
-    # stopped the run on "timestep too small" at ff (note 1.72).
+    # they read the target ran 14.5 MHz slow at tt.
     set near {}
     foreach point [concat $curve [list [dict get $lock_entry run] [dict get $lock_entry below] [dict get $lock_entry above]]] {
         if {abs([lindex $point 0] - $vlock) <= $fit_span} { lappend near $point }
@@ -243,9 +242,8 @@ bench::main {
     # div edges at first_ref + initial_error: the reference leads
     set phase0 [expr {$ratio * ($delay_cycles + 1.0) - $target * ($first_ref + $initial_error)}]
 
-    # Settling run in the background. At ff it stopped on "timestep too
-    # small" at an edge with a 5 or 4 ps ceiling and ran through at 3 ps
-    # (note 1.72), so a stop now fails the bench.
+    # Settling run in the background. At ff a 5 or 4 ps ceiling stopped it
+    # on "timestep too small" at an edge (note 1.72). A stop fails the bench.
     set ceiling [dict get $settle_ceiling [bench::corner name]]
     set settle [bench::ngspice_start [settle_deck $ring_curve $vstart $target $delay_cycles $phase0 $ref_edges $stop $ceiling]]
 

@@ -227,9 +227,11 @@ bench runs in two parts instead:
 
 1. Fit. Short transistor runs of the ring with every load it has in the
    PLL (eight clkbufs driving INVx8 and 15 fF, four d2s with their div2) and
-   the bias block choose the band that the logic's search keeps for 4.5 GHz,
-   measure the tuning curve around it and the divider's delay, and refine the
-   lock point with a run there.
+   the bias block choose the band that the logic's search keeps for 4.5 GHz
+   and refine the lock point, with runs 20 mV either side for the gain, as
+   the model bench does. A quadratic through those runs is the behavioural
+   ring's tuning curve, raised or lowered to a 12 ns run at the lock point,
+   which also gives the divider's delay.
 2. Settling run. The pump, detector, filter, hold switch and bias are
    transistors, and the ring and dividers are a phase integrator with the
    fitted tuning curve and delay. The loop starts at the lock point with the
