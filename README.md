@@ -92,7 +92,8 @@ within 0.2% at every corner (13.42 and 13.43, 8.43 and 8.44, 13.97 and
 settling run now steps at 5 ps with a tighter charge tolerance (note 1.47),
 which moved the phase error held at tt from 1.385 to 1.240 ps and at ss
 from 5.65 to 6.14 ps against the 3 ps run of the same deck. At ff it
-stopped at 5 ps and the bench ran it again at 3 ps. At pump code 12
+stopped at 5 ps and the bench ran it again at 3 ps. It now runs at 3 ps
+at ff from the start, with no second try (failures note 1.72). At pump code 12
 for N = 18 the ff bandwidth read 8.30 MHz against 8, and at code 11 it
 reads 7.65 MHz in run A (failures note 1.46). The ring's power at a lock point is read from the power bench
 only, so the figure of merit is given at tt: -79.5 - 20 log(4.5 GHz / 1 MHz)
