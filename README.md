@@ -98,7 +98,8 @@ within 0.2% at every corner (13.42 and 13.43, 8.43 and 8.44, 13.97 and
 settling run now steps at 5 ps with a tighter charge tolerance (note 1.47),
 which moved the phase error held at tt from 1.385 to 1.240 ps and at ss
 from 5.65 to 6.14 ps against the 3 ps run of the same deck. At ff it
-stopped at 5 ps and the bench ran it again at 3 ps. At pump code 12
+stopped at 5 ps and the bench ran it again at 3 ps. It now runs at 3 ps
+at ff from the start, with no second try (failures note 1.72). At pump code 12
 for N = 18 the ff bandwidth read 8.30 MHz against 8, and at code 11 it
 reads 7.65 MHz in run A (failures note 1.46). The ring's power at a lock point is read from the power bench
 only, so the figure of merit is given at tt: -79.5 - 20 log(4.5 GHz / 1 MHz)
@@ -235,9 +236,11 @@ bench runs in two parts instead:
 
 1. Fit. Short transistor runs of the ring with every load it has in the
    PLL (eight clkbufs driving INVx8 and 15 fF, four d2s with their div2) and
-   the bias block choose the band that the logic's search keeps for 4.5 GHz,
-   measure the tuning curve around it and the divider's delay, and refine the
-   lock point with a run there.
+   the bias block choose the band that the logic's search keeps for 4.5 GHz
+   and refine the lock point, with runs 20 mV either side for the gain, as
+   the model bench does. A quadratic through those runs is the behavioural
+   ring's tuning curve, raised or lowered to a 12 ns run at the lock point,
+   which also gives the divider's delay.
 2. Settling run. The pump, detector, filter, hold switch and bias are
    transistors, and the ring and dividers are a phase integrator with the
    fitted tuning curve and delay. The loop starts at the lock point with the
