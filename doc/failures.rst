@@ -1631,135 +1631,286 @@ ss, 9.86 (6.47) for phases at ss, and 22.4 (17.2), 15.9 (12.2) and 24.8
 (17.2) for duty at tt, ss and ff. The copies cost about 0.1 s of Tcl for a
 duty oscillator deck, which is small beside its ngspice run.
 
-1.76 Detector, reset fault and phases runs over their share of the CI time
---------------------------------------------------------------------------
+1.72 Settling run stops at an edge at ff
+----------------------------------------
 
-The detector bench took 4.0, 3.7 and 3.9 CPU-minutes at tt, ss and ff in
-the local CI run of 24 December, and the pfd_reset_delay fault ran the
-whole bench again at every corner for 3.4 to 3.8 more, although its row
-reads only the reset pulse. Of the 10.6 s of CPU that one window deck took
-alone at tt, 3.5 s went to the operating point, where dynamic and true gmin
-stepping both failed before source stepping converged. This happened in
-every detector deck at tt and ss. The bisection ran seven probes on each
-side at every corner.
+The loop bench's settling run at ff stopped on "Timestep too small" with
+"trouble with node refin" at 57.0 ns with its 5 ps ceiling in the local CI
+run of 24 December, and at 57.0125 ns in a private copy of the same deck
+(loop bench, ff, schematic, deck copied from a `signoff sim` run of 1daa77e).
+The bench then ran it again at 3 ps after the whole-core run (note 1.47).
 
-Fix: the reset pulse has a bench of its own, reset, whose one nominal deck
-runs a settling cycle and a second cycle at zero offset and stops 0.5 ns
-after the second edge (1862 time points against the 8297 of the deck that
-also carried the gain offsets). The reset_pulse row reads that bench, so
-the fault reruns one deck. The detector bench keeps the window rows and the
-gain figures. The nominal detector decks skip gmin stepping.
+The stop does not come from refin. ngspice names the first node in the
+deck's order that fails its convergence test, and refin is the first node
+of the settling deck that no source holds. With the reference source and
+its buffer moved to the end of the deck, the same run stopped at the same
+instant and named xbias.enb. Every stop fell within 90 ps after a reference
+or div edge, while the detector and pump switch. The step then fell from the
+ceiling to 6e-24 s without a converged point, and 50 Newton iterations a
+step in place of 10 stopped at the same instant, so the state reached at the
+ceiling has no nearby solution at any step. The device or node that fails
+was not found. Two of the stops logged "singular matrix: check node
+n.xcp.ndload#di" just before them. That is the internal drain node of the
+pump's load device on dn, whose drain and source both sit on vdd.
 
-The window threshold is now found by a walk on the bisection's grid of
-whole picoseconds. The first probe (64 ps on each side, the bisection's
-first) also writes xor and its delayed copy from the window chain. The flag
-falls where the xor pulse reaches 1.20 to 1.26 times the chain's delay, and
-the pulse widens by 0.97 to 1.09 ps for each ps of offset (decks either
-side of each threshold at tt, ss and ff), so the threshold is predicted
-from the first probe with 1.23 and 1.05. Each side then probes the whole
-picosecond below its prediction and walks by 1, 1, 2 and 4 ps while its
-flag points the same way. Once the flag has turned, or where a stride
-would leave the bracket, the side bisects, and a side without a prediction
-bisects from the first probe. A flag that falls once gives the
-bisection's threshold exactly, and the unit tests compare the two searches
-over 35 pairs of thresholds with five kinds of prediction, failures
-included.
+The runs below are private copies of that deck, each run once, over the
+first 62 ns unless the whole 880 ns is given.
 
-The table below gives CPU time as the benches print it (user and system,
-`signoff sim`, schematic, one ngspice run at a time beside other runs, 25
-December). The runs before are of 1daa77e in a copy of the tree.
+=============================================  ===================================
+Change to the deck                             Result
+=============================================  ===================================
+None (5 ps, tuning table, trap)                stop at 57.0125 ns, refin
+Reference source and buffer moved to the end   stop at 57.0125 ns, xbias.enb
+10 fF from refin to ground, 880 ns             stop at 7.0908 ns, refin
+50 fF from refin to ground                     stop at 37.0263 ns, refin
+A kit BUFx4 driving the 100 Ohm                no operating point
+Gear integration                               stop at 53.0117 ns, refin
+Default chgtol                                 stop at 1.0875 ns, refin
+vntol 1e-5 V                                   stop at 53.0125 ns, refin
+abstol 1e-10 A                                 stop at 53.0125 ns, refin
+itl4 50                                        stop at 57.0125 ns, refin
+xmu 0.4, 880 ns                                stop at 65.0125 ns, xrefbuf.n_m0_s
+Quadratic tuning curve, 880 ns                 stop at 413.09 ns, refin
+Quadratic tuning curve, 4 ps, 880 ns           stop at 405.05 ns, refin
+=============================================  ===================================
 
-=================  ==============  ==============  =====================================
-Bench and corner   CPU before (s)  CPU after (s)   Figures before and after
-=================  ==============  ==============  =====================================
-detector, tt       141.3           57.8            thresholds 50.5 and 62.5 ps in both
-detector, ss       129.7           70.4            thresholds 63.5 and 78.5 ps in both
-detector, ff       162.1           57.1            thresholds 42.5 and 52.5 ps in both
-reset, tt                          5.0             60.07 ps (60.07 in the detector bench)
-reset, ss                          4.2             82.54 ps (82.54)
-reset, ff                          4.1             45.5 ps (45.5)
-=================  ==============  ==============  =====================================
+A capacitance on refin therefore does not mend the stop. The behavioural
+ring's table of tuning points has a kink in its slope at each point, one of
+them 0.9 mV from the settled vctl. A quadratic in its place ran 103 reference
+edges before it stopped, where the table stopped after 14, so the kinks play
+a part but are not the whole cause.
 
-The window decks fell from 14 at each corner to 7, 10 and 6 at tt, ss and
-ff. The gain figures did not change, except the far gain at ss, which moved
-from 0.03769 to 0.0377 fC/ps in the fourth digit with the changed
-operating-point path. At ss and -40 °C the detector bench ran 7 window decks
-and gave 53.5 and 65.5 ps, and the reset bench gave 68.23 ps. No bisection
-was run at that crossing. With 0.30 fF of wire load at tt the benches gave
-56.5, 70.5 and 77.93 ps, the figures of note 1.42, but there the prediction
-lay 4 ps low. The first version of the walk, which went on walking after
-the flag had turned, took 18 window decks (157.5 s of CPU), and the present
-one took 16 (126.2 s), against 14 for the bisection. With the fault patch
-applied to a copy of the branch, the reset bench read 27.14, 36.87 and
-21.12 ps at tt, ss and ff, so the row misses at every corner.
+Fix: the behavioural ring is now a quadratic (note 1.73). The settling run
+takes 3 ps at ff, which is the ceiling the second try ran through in the CI
+run, and 5 ps at tt and ss, where it has run through in every CI run since
+note 1.47. There is no second try, and a stop fails the bench. The bench
+runs of note 1.73 ran through at every corner, at ff with 298191 points in
+19 minutes of wall time.
 
-The attempts below were not kept. A 6 or 10 ps ceiling on the gain deck
-at tt aborted on "Timestep too small" at xbias.enb at 1.03 ns, the hazard
-of note 1.56. With chgtol = 1e-16 C the 10 ps run aborted on the same node
-at 8.99 ns, and the 6 ps run completed but read the reset pulse 1.46 ps
-longer and the charge at -5 ps 12% higher, so the ceiling stays at 3 ps.
-Skipping gmin stepping in the seeded static decks of the pfdcp bench failed
-the operating point of seed 3 at the window's low end at ss, where source
-stepping had converged after gmin stepping, and two other decks of that
-seed converge by dynamic gmin stepping, so the seeded decks keep the
-default. In the vco bench a step of a 100th of the guessed period in place
-of a 150th ran 16% fewer time points in the tuning decks at tt, but the
-bench took 578.0 s of CPU against 581.9 s, within the spread of the loaded
-machine, and the tuning points fell by up to 0.035% (band 6 at 0.30 V, from
-3.1906 to 3.1895 GHz), so the step rule stays. The reach deck's 5 ns start
-stays as well, because the ring at 0.10 V still slows from 12.08 GHz at
-5 ns to 12.03 GHz at 12.4 ns, and a reading from 2 ns would give 12.10 GHz.
+1.73 Loop bench over its CPU share
+----------------------------------
 
-The phases bench's six spacing runs took most of its 9.3 CPU-minutes at ss
-(4000 time points each at 1 ps, against 517 for each frequency run). They
-read the edges from 2.0 to 4.0 ns, seven cycles, where the bench needs six.
-On the seeds' runs of the bench at ss, the edges from 1.5 to 3.5 ns gave
-every seed's worst error within 0.001 ps of the reading from 2.0 ns, with
-the ring's periods within 0.05%. From 1.0 to 3.0 ns they spread by 0.10%
-and fail the bench's 0.1% check, and the 1 ps step stays. The spacing runs
-now read from 1.5 ns and stop at 3.5 ns. The pfdcp bench's figures at ss
-moved only where its one nominal transient deck took the new
-operating-point path (charge at 100 ps from -3.702 to -3.703 fC), and
-static_phase_error stayed 15.34 ps on seed 4. Its seeded decks did not
-change, so its CPU time falls by only about 3 s.
+The loop bench took 35.4, 41.2 and 39.7 CPU-minutes at tt, ss and ff in the
+last clean CI run, against about 20 a corner. Its whole-core run, settling
+run and fit runs took most of it. Three changes were made.
 
-=================  ==============  ==============  =====================================
-Bench and corner   CPU before (s)  CPU after (s)   Figures before and after
-=================  ==============  ==============  =====================================
-phases, ss         521.3           412.0           spacing_error 4.446 ps in both
-pfdcp, ss          348.4           293.8           static_phase_error 15.34 ps in both
-=================  ==============  ==============  =====================================
+- The fit ran five 3 ns tuning runs at mid-window and 40 and 80 mV either
+  side, beside the 12 ns run at the lock point. The middle one repeated the
+  band search's run at the same band and vctl. They are dropped. The
+  behavioural ring is now a quadratic through the shared lock-point runs
+  within 30 mV of the lock point (the last refinement run and the runs
+  20 mV either side), raised or lowered as a whole to the 12 ns run's
+  frequency at the lock point. The short runs read their first cycles,
+  which is why the level comes from the long run (fit_level_shift_mhz).
+  The settling and transistor runs start where the quadratic reaches
+  4.5 GHz.
+- The whole-core runs of the loop and power benches stopped 3.2 ns after
+  the last reference edge, where every figure ends. They now stop 0.5 ns
+  after it, with that pulse cut short to fit.
+- The settling run takes 3 ps at ff from the start (note 1.72).
 
-In the phases run the seeds read 1.251, 2.123, 1.932, 4.446 and 2.242 ps
-(2.122 ps for seed 2 before), ring_error stayed 0.5025 ps, and every seed
-locked at the same vctl. The nominal ring ran 4.5084 GHz against 4.5089 GHz,
-because its window starts 0.5 ns earlier while the ring still slows, and its
-spacing error rose from 0.007 to 0.016 ps. The rest of the fall in both
-benches' CPU time beyond the shorter runs comes from the load of the
-machine, which differed between the runs.
+The settling run kept its length. Its phase error comes within 1% of the
+step (1.5 ps) of the mean of each interval's last ten edges after the times
+below, and it still moves by 0.5 to 1 ps over those last ten edges at every
+corner. That is the slow tail of the filter's zero, which fell from 9.51 to
+2.00 ps between 561 and 761 ns at tt, a time constant of 128 ns against
+R C1 = 176 ns. The lock row's last 20 cycles (80 ns) fit after those
+times, but the model comparison does not. The step responses of the
+three runs below, cut short after the step and compared again with
+model.step, gave the step_error_settling_pct figures in the table.
 
-The phases bench at ss and -40 °C stopped before its spacing runs on 1daa77e
-as well: "seed4 stays 9.19% off after 3 runs" in the relock, so the bench
-gives no figure at that crossing with or without this change. Spacing decks
-made from two of its rings at that crossing (the nominal ring at 0.3115 V
-and seed 1 at its last relock point, 4 ns at 1 ps) read from 1.5 ns gave
-six and seven cycles with periods within 0.049% and 0.073%, and seed 1's
-worst error moved from 1.0049 to 1.0044 ps. The periods agreed within
-0.050% at ss, so the cold crossing leaves less margin to the 0.1% check.
+======================  ==============  ==============  ==============
+Figure                  tt              ss              ff
+======================  ==============  ==============  ==============
+settled_start_ns        317             309             241
+settled_step_ns         377.2           393.2           301.2
+Step interval 480 ns    2.81%           5.41%           0.88%
+Step interval 400 ns    3.73%           6.63%           1.40%
+Step interval 320 ns    5.02%           8.13%           2.00%
+======================  ==============  ==============  ==============
 
-The pfdcp bench at ss and -40 °C stopped on the operating point of seed 1
-at mid-window ("Transient op failed, timestep too small", after gmin and
-source stepping both failed), on 1daa77e and on this branch alike, since
-its seeded decks did not change. Its nominal transient deck converged by
-source stepping on this branch and read the same reset pulse (69.37 ps) and
-charges as on 1daa77e, so the cold pfdcp row still needs a start state that
-converges for the seeded decks.
+A shorter interval therefore moves the model comparison by more than its
+noise, so both intervals stay at 400 and 480 ns.
 
-A spacing step of 1.11 ps, 200 steps in a cycle at 4.5 GHz, was tried on a
-copy of seed 4's spacing deck at ss and read 4.4405 ps against 4.4457 ps at
-1 ps (4.4420 ps at 1.25 ps). It would save about a tenth of each spacing
-run, and it was not taken, so the 1 ps step stays.
+The bench then gave the figures below (`signoff sim`, loop bench,
+schematic, on 4b96835, the three corners partly side by side, on eight
+cores shared with other work at a load of 9 to 13). The figures in
+parentheses are those of the last clean CI run.
 
+======================  ===============  ===============  ===============
+Figure                  tt               ss               ff
+======================  ===============  ===============  ===============
+lock_error_ps           0.917 (1.240)    6.223 (6.139)    1.064 (1.031)
+count_error             0 (0)            0 (0)            0 (0)
+step_error_pct          3.251 (5.66)     6.90 (6.56)      2.21 (6.56)
+Settling comparison     2.808%           5.407%           0.884%
+Transistor comparison   3.251%           6.90%            2.21%
+Start frequency error   -1.54 MHz        +0.73 MHz        -1.89 MHz
+Settling ceiling        5 ps             5 ps             3 ps
+CPU (minutes)           28.4 (35.4)      32.9 (41.2)      35.1 (39.7)
+Wall (minutes)          29.5             29.7             33.4
+======================  ===============  ===============  ===============
+
+No settling run stopped. The lock errors moved by 0.32, 0.08 and 0.03 ps.
+Each is read over cycles where the slow tail still moves, so it follows the
+behavioural ring's shape, as the ceiling moved it by 0.15 to 0.5 ps in note
+1.47. The settling comparison fell at tt and ff because the behavioural
+ring's slope at the operating point is now close to the gain the model reads
+(13.39 against 13.43 GHz/V at tt and 14.41 against 13.94 GHz/V at ff). The
+table in the ff deck of 1daa77e had chords of 17.5 GHz/V below the lock point
+and 13.3 GHz/V above it. The transistor comparison subtracts the settling
+run's settled value on a 30 ps scale, so each picosecond of that value moves
+it by 3.3%, and it also follows the start point. In the local CI run of 24
+December (note 1.45) the transistor runs started 2.1 MHz slow at tt and
+4.9 MHz slow at ff.
+
+The power bench runs the same whole-core deck. Its run fell from 23.2 to
+20.5 ns and it gave 17.60 mW as before (`signoff sim`, power bench, tt,
+schematic, on 679efc3), with 10.2 CPU-minutes against 10.0 and 17.1 minutes
+of wall time on the loaded machine, so the saving is within the spread of
+CPU time under load. Its two averaged cycles differ by 0.014%
+(cycle_spread_pct), but that figure needs both, so they were kept. Its
+start runs (1.5 and 6.5 ns of the whole core, each with an operating point
+of about 45 s) took 5.2 of its 17.1 minutes.
+
+The loop bench stays above 20 CPU-minutes a corner. The whole-core run
+(61.6 ns, 1 ps at ss) and the settling run (880 ns) are most of it, and
+neither was shortened. Not tried in a bench: running the whole core's two
+start runs as one deck that stops, adds the clearing pulse and resumes
+(ngspice took a changed PWL source after a stop in a small deck), which
+would save one operating point of the whole core in each of the loop and
+power benches.
+
+1.74 Duty bench CPU time
+------------------------
+
+The duty bench took 26.6, 18.4 and 28.7 CPU-minutes at tt, ss and ff in the
+last clean CI run, with 112, 94 and 123 ngspice decks, where about 12 a
+corner is its share. Run again on commit 1daa77e on this machine (duty
+bench, schematic, `signoff sim` beside other helpers' runs), it took 24.5,
+14.8 and 25.1 CPU-minutes and gave the CI run's figures.
+
+Cause: most of the time went to parts of decks that no figure reads. Every
+oscillator deck carried the whole transistor detector and its reference
+buffer, although only the detector decks read dout and the detector loads a
+phase only through its 500 kOhm into 200 fF. The band picks and lock runs,
+which read only a period, ran at the 2 ps step and the default tolerance of
+the runs whose duty is read, and with the divide-by-M counter, which loads
+no ring node. The buffer decks ran 4.5 periods, and the ring runs 2.8 ns.
+
+Private copies of the bench's decks at tt, run one at a time beside other
+runs, gave the times and frequencies in the table below. Their CPU times
+compare only with each other.
+
+================================================  =========  ===============
+Deck                                              CPU (s)    Frequency (GHz)
+================================================  =========  ===============
+Seed 1, band 2 at mid-window, as on 1daa77e       25.5       3.25426
+The same without the detector                     16.3       3.25425
+The same at a 3 ps step                           12.4       3.25324
+Seed 1, band 1 at 0.3819 V, 3 ps                  12.6       4.49132
+The same with reltol = 3e-3                       9.2        4.49132
+The same without the divide-by-M counter          8.6        4.49134
+The same with both                                7.5        4.49135
+================================================  =========  ===============
+
+In the buffer deck of seed 1 at step 1, the duty of every phase over its
+second period matched the 4.5-period reading within 0.005%, and over a
+period ending at 2.5 periods within 0.006%.
+
+Fix: the oscillator decks carry the detector's input network (500 kOhm and
+200 fF on each phase, the averages started at vdd/2) in place of the
+detector. The detector decks are unchanged and still read every decision
+from the transistor detector. The band picks, lock runs and the nominal
+band search step at 3 ps with reltol = 3e-3 and leave out the divide-by-M
+counter, whose output is tied low. The ring and final runs keep the whole
+pll_osc, the 2 ps step and the default tolerance. The ring runs stop at
+2.0 ns and read two cycles, as the final runs have done since note 1.50.
+The buffer decks run 2.5 periods of the replayed ring and read the duty of
+each phase over one period near the end (duty::window_duty), whose length
+the replayed sources fix exactly. No deck was dropped, since no two decks
+simulated the same circuit at the same point.
+
+The first ff run of this bench stopped in a buffer deck of seed 2 at step 2:
+the window of one period ended a step before the run, and a falling edge of
+ph0 lay 25 fs after its start and again 1 fs before its end, because the
+buffers still drift by some femtoseconds a period. The window now starts in
+the widest gap between the edges of all eight phases within a quarter
+period before the last full period (duty::window_start), at least 1.25
+periods after the run's start.
+
+Tried and dropped, on the same private decks:
+
+- A start without an operating point (uic) from every node voltage that
+  wrnodev wrote from the deck's own operating point read 2.452 GHz against
+  3.254 GHz. The same node voltages as .nodeset, at the same point and at
+  5 mV from it, still fell back to gmin stepping (1370 iterations at 5 mV).
+- Source stepping first (gminsteps = 0) took 2127 iterations and 12.8 s
+  against 8.6 s for the operating point, and itl1 = 400 took 1698
+  iterations in the same time.
+- A second and a third transient in the same ngspice run, after alters of
+  vctl by 75 mV and then 1 mV, ran dynamic gmin stepping again (1024
+  iterations each time).
+- Buffer decks started with uic took 2.9 s against 8.2 s, but read duties
+  up to 0.012% from the decks with an operating point after 2.5 periods and
+  still 0.014% after 4.5, so some node settles slowly from 0 V.
+
+The detector decks were not shortened. At tt the last edge of dout over the
+38 cases of seeds 3 and 4 came at 130 ps of their 250 ps, and ss was not
+measured.
+
+Results (duty bench, schematic, 0.15 fF wire loads, five seeds, `signoff
+sim` on this machine beside other helpers' runs at a load of 8 to 12 on
+eight cores): the table below gives the figures and costs on commit 4c66f99
+with those of commit 1daa77e in parentheses. The runs on 1daa77e took two
+ngspice runs at a time at tt and one at ss and ff. The runs on 4c66f99 took
+two at ss and ff and one at tt.
+
+========  ==============  ===============  ==============  ============  ===========
+Corner    duty_pct (%)    decision_errors  spacing (ps)    CPU (min)     Decks
+========  ==============  ===============  ==============  ============  ===========
+tt        50.99 (50.97)   18 (20)          0.990 (1.018)   11.7 (24.5)   113 (112)
+ss        51.04 (51.06)   34 (39)          0.709 (0.721)   9.8 (14.8)    94 (94)
+ff        49.16 (50.95)   18 (19)          1.127 (1.136)   14.1 (25.1)   123 (123)
+========  ==============  ===============  ==============  ============  ===========
+
+The lock points came 0.1 to 0.8 mV lower, because the 3 ps runs read 0.03
+to 0.07% slow, so the ring runs read 4.5033 to 4.5064 GHz at tt (4.4971 to
+4.5054 before), 4.5031 to 4.5039 GHz at ss (4.5018 to 4.5029) and 4.4921 to
+4.5006 GHz at ff (4.4869 to 4.4984). At the same code a measured duty moved
+by at most 0.073% at tt, 0.039% at ss and 0.099% at ff, the most on phases
+trimmed far from 50% (seed 5 near 41% at tt, seed 4 near 39% at ff).
+
+At tt and ss every final code of every seed and phase matched the runs on
+1daa77e, and so did every decision at tt. At tt two decisions of seed 1
+(ph0 at code 14, both passes) measured 50.140% against 50.149%, inside the
+dead band's edge at 50.143%, so they no longer count as wrong. At ss the
+direct trip point of seed 5 moved from 0.526% to 1.128%, because the
+detector read its 5 mV sweep point low instead of high. A sweep of 4.6 to
+5.4 mV in 0.1 mV steps on the step-0 detector deck of each run put the trip
+between 4.9 and 5.0 mV on 1daa77e and between 5.0 and 5.1 mV now, so the
+detector moved by about 0.1 mV and the sweep's grid turned that into 4 mV.
+The wider dead band accepts five decisions of seed 5 at 50.54 to 51.00%.
+Two more changed at bit 0, at a dead band's edge (seed 3, ph7, now inside)
+and by a flipped decision (seed 2, ph7, chop high, mean 49.891% against
+49.900%), which leaves seed 2's final code unchanged. detector_offset_pct,
+which no row reads, rose from 0 to 0.30 with it.
+
+At ff one decision changed: seed 5's ph0 at code 18 in the chop-low pass
+read a mean of 50.648% against 50.625% and now clears the bit, as its
+measured duty (50.97%) and the chopped pass ask. Before, it was one of the
+19 wrong decisions. That pass now ends at code 17 instead of 19, the phase's
+final code is 17 instead of 18, and its duty 49.36% instead of 50.95%.
+duty_pct then comes from seed 4's ph1, at 49.16% (49.15% before). All other
+39 final codes are unchanged.
+
+The replay check at tt (`make duty-replay`, commit 4c66f99, a clone of the
+branch) gave a largest duty gap of 0.027% between the buffer decks and the
+ring runs at code 16 (0.008 to 0.027% over the five seeds), against 0.028%
+in note 1.50, with the same rows' figures as the tt run above. It was not
+run at ss or ff, and the runs at 2x wire loads and at the crossings were not
+run for this note. The ff run stays above the 12 minutes a corner, and
+duty_decisions is still missed at every corner (note 1.38).
 
 1.75 Model bench over its share of the CI time
 ----------------------------------------------
@@ -1934,283 +2085,131 @@ These were private copies of the bench's decks, run one or three at a time.
 The ISF runs still take 3 ps, 74 steps a cycle at 4.5 GHz, and were not
 changed, so the model bench at ff remains near 10 CPU-minutes (open).
 
-1.74 Duty bench CPU time
-------------------------
+1.76 Detector, reset fault and phases runs over their share of the CI time
+--------------------------------------------------------------------------
 
-The duty bench took 26.6, 18.4 and 28.7 CPU-minutes at tt, ss and ff in the
-last clean CI run, with 112, 94 and 123 ngspice decks, where about 12 a
-corner is its share. Run again on commit 1daa77e on this machine (duty
-bench, schematic, `signoff sim` beside other helpers' runs), it took 24.5,
-14.8 and 25.1 CPU-minutes and gave the CI run's figures.
+The detector bench took 4.0, 3.7 and 3.9 CPU-minutes at tt, ss and ff in
+the local CI run of 24 December, and the pfd_reset_delay fault ran the
+whole bench again at every corner for 3.4 to 3.8 more, although its row
+reads only the reset pulse. Of the 10.6 s of CPU that one window deck took
+alone at tt, 3.5 s went to the operating point, where dynamic and true gmin
+stepping both failed before source stepping converged. This happened in
+every detector deck at tt and ss. The bisection ran seven probes on each
+side at every corner.
 
-Cause: most of the time went to parts of decks that no figure reads. Every
-oscillator deck carried the whole transistor detector and its reference
-buffer, although only the detector decks read dout and the detector loads a
-phase only through its 500 kOhm into 200 fF. The band picks and lock runs,
-which read only a period, ran at the 2 ps step and the default tolerance of
-the runs whose duty is read, and with the divide-by-M counter, which loads
-no ring node. The buffer decks ran 4.5 periods, and the ring runs 2.8 ns.
+Fix: the reset pulse has a bench of its own, reset, whose one nominal deck
+runs a settling cycle and a second cycle at zero offset and stops 0.5 ns
+after the second edge (1862 time points against the 8297 of the deck that
+also carried the gain offsets). The reset_pulse row reads that bench, so
+the fault reruns one deck. The detector bench keeps the window rows and the
+gain figures. The nominal detector decks skip gmin stepping.
 
-Private copies of the bench's decks at tt, run one at a time beside other
-runs, gave the times and frequencies in the table below. Their CPU times
-compare only with each other.
+The window threshold is now found by a walk on the bisection's grid of
+whole picoseconds. The first probe (64 ps on each side, the bisection's
+first) also writes xor and its delayed copy from the window chain. The flag
+falls where the xor pulse reaches 1.20 to 1.26 times the chain's delay, and
+the pulse widens by 0.97 to 1.09 ps for each ps of offset (decks either
+side of each threshold at tt, ss and ff), so the threshold is predicted
+from the first probe with 1.23 and 1.05. Each side then probes the whole
+picosecond below its prediction and walks by 1, 1, 2 and 4 ps while its
+flag points the same way. Once the flag has turned, or where a stride
+would leave the bracket, the side bisects, and a side without a prediction
+bisects from the first probe. A flag that falls once gives the
+bisection's threshold exactly, and the unit tests compare the two searches
+over 35 pairs of thresholds with five kinds of prediction, failures
+included.
 
-================================================  =========  ===============
-Deck                                              CPU (s)    Frequency (GHz)
-================================================  =========  ===============
-Seed 1, band 2 at mid-window, as on 1daa77e       25.5       3.25426
-The same without the detector                     16.3       3.25425
-The same at a 3 ps step                           12.4       3.25324
-Seed 1, band 1 at 0.3819 V, 3 ps                  12.6       4.49132
-The same with reltol = 3e-3                       9.2        4.49132
-The same without the divide-by-M counter          8.6        4.49134
-The same with both                                7.5        4.49135
-================================================  =========  ===============
+The table below gives CPU time as the benches print it (user and system,
+`signoff sim`, schematic, one ngspice run at a time beside other runs, 25
+December). The runs before are of 1daa77e in a copy of the tree.
 
-In the buffer deck of seed 1 at step 1, the duty of every phase over its
-second period matched the 4.5-period reading within 0.005%, and over a
-period ending at 2.5 periods within 0.006%.
+=================  ==============  ==============  =====================================
+Bench and corner   CPU before (s)  CPU after (s)   Figures before and after
+=================  ==============  ==============  =====================================
+detector, tt       141.3           57.8            thresholds 50.5 and 62.5 ps in both
+detector, ss       129.7           70.4            thresholds 63.5 and 78.5 ps in both
+detector, ff       162.1           57.1            thresholds 42.5 and 52.5 ps in both
+reset, tt                          5.0             60.07 ps (60.07 in the detector bench)
+reset, ss                          4.2             82.54 ps (82.54)
+reset, ff                          4.1             45.5 ps (45.5)
+=================  ==============  ==============  =====================================
 
-Fix: the oscillator decks carry the detector's input network (500 kOhm and
-200 fF on each phase, the averages started at vdd/2) in place of the
-detector. The detector decks are unchanged and still read every decision
-from the transistor detector. The band picks, lock runs and the nominal
-band search step at 3 ps with reltol = 3e-3 and leave out the divide-by-M
-counter, whose output is tied low. The ring and final runs keep the whole
-pll_osc, the 2 ps step and the default tolerance. The ring runs stop at
-2.0 ns and read two cycles, as the final runs have done since note 1.50.
-The buffer decks run 2.5 periods of the replayed ring and read the duty of
-each phase over one period near the end (duty::window_duty), whose length
-the replayed sources fix exactly. No deck was dropped, since no two decks
-simulated the same circuit at the same point.
+The window decks fell from 14 at each corner to 7, 10 and 6 at tt, ss and
+ff. The gain figures did not change, except the far gain at ss, which moved
+from 0.03769 to 0.0377 fC/ps in the fourth digit with the changed
+operating-point path. At ss and -40 °C the detector bench ran 7 window decks
+and gave 53.5 and 65.5 ps, and the reset bench gave 68.23 ps. No bisection
+was run at that crossing. With 0.30 fF of wire load at tt the benches gave
+56.5, 70.5 and 77.93 ps, the figures of note 1.42, but there the prediction
+lay 4 ps low. The first version of the walk, which went on walking after
+the flag had turned, took 18 window decks (157.5 s of CPU), and the present
+one took 16 (126.2 s), against 14 for the bisection. With the fault patch
+applied to a copy of the branch, the reset bench read 27.14, 36.87 and
+21.12 ps at tt, ss and ff, so the row misses at every corner.
 
-The first ff run of this bench stopped in a buffer deck of seed 2 at step 2:
-the window of one period ended a step before the run, and a falling edge of
-ph0 lay 25 fs after its start and again 1 fs before its end, because the
-buffers still drift by some femtoseconds a period. The window now starts in
-the widest gap between the edges of all eight phases within a quarter
-period before the last full period (duty::window_start), at least 1.25
-periods after the run's start.
+The attempts below were not kept. A 6 or 10 ps ceiling on the gain deck
+at tt aborted on "Timestep too small" at xbias.enb at 1.03 ns, the hazard
+of note 1.56. With chgtol = 1e-16 C the 10 ps run aborted on the same node
+at 8.99 ns, and the 6 ps run completed but read the reset pulse 1.46 ps
+longer and the charge at -5 ps 12% higher, so the ceiling stays at 3 ps.
+Skipping gmin stepping in the seeded static decks of the pfdcp bench failed
+the operating point of seed 3 at the window's low end at ss, where source
+stepping had converged after gmin stepping, and two other decks of that
+seed converge by dynamic gmin stepping, so the seeded decks keep the
+default. In the vco bench a step of a 100th of the guessed period in place
+of a 150th ran 16% fewer time points in the tuning decks at tt, but the
+bench took 578.0 s of CPU against 581.9 s, within the spread of the loaded
+machine, and the tuning points fell by up to 0.035% (band 6 at 0.30 V, from
+3.1906 to 3.1895 GHz), so the step rule stays. The reach deck's 5 ns start
+stays as well, because the ring at 0.10 V still slows from 12.08 GHz at
+5 ns to 12.03 GHz at 12.4 ns, and a reading from 2 ns would give 12.10 GHz.
 
-Tried and dropped, on the same private decks:
+The phases bench's six spacing runs took most of its 9.3 CPU-minutes at ss
+(4000 time points each at 1 ps, against 517 for each frequency run). They
+read the edges from 2.0 to 4.0 ns, seven cycles, where the bench needs six.
+On the seeds' runs of the bench at ss, the edges from 1.5 to 3.5 ns gave
+every seed's worst error within 0.001 ps of the reading from 2.0 ns, with
+the ring's periods within 0.05%. From 1.0 to 3.0 ns they spread by 0.10%
+and fail the bench's 0.1% check, and the 1 ps step stays. The spacing runs
+now read from 1.5 ns and stop at 3.5 ns. The pfdcp bench's figures at ss
+moved only where its one nominal transient deck took the new
+operating-point path (charge at 100 ps from -3.702 to -3.703 fC), and
+static_phase_error stayed 15.34 ps on seed 4. Its seeded decks did not
+change, so its CPU time falls by only about 3 s.
 
-- A start without an operating point (uic) from every node voltage that
-  wrnodev wrote from the deck's own operating point read 2.452 GHz against
-  3.254 GHz. The same node voltages as .nodeset, at the same point and at
-  5 mV from it, still fell back to gmin stepping (1370 iterations at 5 mV).
-- Source stepping first (gminsteps = 0) took 2127 iterations and 12.8 s
-  against 8.6 s for the operating point, and itl1 = 400 took 1698
-  iterations in the same time.
-- A second and a third transient in the same ngspice run, after alters of
-  vctl by 75 mV and then 1 mV, ran dynamic gmin stepping again (1024
-  iterations each time).
-- Buffer decks started with uic took 2.9 s against 8.2 s, but read duties
-  up to 0.012% from the decks with an operating point after 2.5 periods and
-  still 0.014% after 4.5, so some node settles slowly from 0 V.
+=================  ==============  ==============  =====================================
+Bench and corner   CPU before (s)  CPU after (s)   Figures before and after
+=================  ==============  ==============  =====================================
+phases, ss         521.3           412.0           spacing_error 4.446 ps in both
+pfdcp, ss          348.4           293.8           static_phase_error 15.34 ps in both
+=================  ==============  ==============  =====================================
 
-The detector decks were not shortened. At tt the last edge of dout over the
-38 cases of seeds 3 and 4 came at 130 ps of their 250 ps, and ss was not
-measured.
+In the phases run the seeds read 1.251, 2.123, 1.932, 4.446 and 2.242 ps
+(2.122 ps for seed 2 before), ring_error stayed 0.5025 ps, and every seed
+locked at the same vctl. The nominal ring ran 4.5084 GHz against 4.5089 GHz,
+because its window starts 0.5 ns earlier while the ring still slows, and its
+spacing error rose from 0.007 to 0.016 ps. The rest of the fall in both
+benches' CPU time beyond the shorter runs comes from the load of the
+machine, which differed between the runs.
 
-Results (duty bench, schematic, 0.15 fF wire loads, five seeds, `signoff
-sim` on this machine beside other helpers' runs at a load of 8 to 12 on
-eight cores): the table below gives the figures and costs on commit 4c66f99
-with those of commit 1daa77e in parentheses. The runs on 1daa77e took two
-ngspice runs at a time at tt and one at ss and ff. The runs on 4c66f99 took
-two at ss and ff and one at tt.
+The phases bench at ss and -40 °C stopped before its spacing runs on 1daa77e
+as well: "seed4 stays 9.19% off after 3 runs" in the relock, so the bench
+gives no figure at that crossing with or without this change. Spacing decks
+made from two of its rings at that crossing (the nominal ring at 0.3115 V
+and seed 1 at its last relock point, 4 ns at 1 ps) read from 1.5 ns gave
+six and seven cycles with periods within 0.049% and 0.073%, and seed 1's
+worst error moved from 1.0049 to 1.0044 ps. The periods agreed within
+0.050% at ss, so the cold crossing leaves less margin to the 0.1% check.
 
-========  ==============  ===============  ==============  ============  ===========
-Corner    duty_pct (%)    decision_errors  spacing (ps)    CPU (min)     Decks
-========  ==============  ===============  ==============  ============  ===========
-tt        50.99 (50.97)   18 (20)          0.990 (1.018)   11.7 (24.5)   113 (112)
-ss        51.04 (51.06)   34 (39)          0.709 (0.721)   9.8 (14.8)    94 (94)
-ff        49.16 (50.95)   18 (19)          1.127 (1.136)   14.1 (25.1)   123 (123)
-========  ==============  ===============  ==============  ============  ===========
+The pfdcp bench at ss and -40 °C stopped on the operating point of seed 1
+at mid-window ("Transient op failed, timestep too small", after gmin and
+source stepping both failed), on 1daa77e and on this branch alike, since
+its seeded decks did not change. Its nominal transient deck converged by
+source stepping on this branch and read the same reset pulse (69.37 ps) and
+charges as on 1daa77e, so the cold pfdcp row still needs a start state that
+converges for the seeded decks.
 
-The lock points came 0.1 to 0.8 mV lower, because the 3 ps runs read 0.03
-to 0.07% slow, so the ring runs read 4.5033 to 4.5064 GHz at tt (4.4971 to
-4.5054 before), 4.5031 to 4.5039 GHz at ss (4.5018 to 4.5029) and 4.4921 to
-4.5006 GHz at ff (4.4869 to 4.4984). At the same code a measured duty moved
-by at most 0.073% at tt, 0.039% at ss and 0.099% at ff, the most on phases
-trimmed far from 50% (seed 5 near 41% at tt, seed 4 near 39% at ff).
-
-At tt and ss every final code of every seed and phase matched the runs on
-1daa77e, and so did every decision at tt. At tt two decisions of seed 1
-(ph0 at code 14, both passes) measured 50.140% against 50.149%, inside the
-dead band's edge at 50.143%, so they no longer count as wrong. At ss the
-direct trip point of seed 5 moved from 0.526% to 1.128%, because the
-detector read its 5 mV sweep point low instead of high. A sweep of 4.6 to
-5.4 mV in 0.1 mV steps on the step-0 detector deck of each run put the trip
-between 4.9 and 5.0 mV on 1daa77e and between 5.0 and 5.1 mV now, so the
-detector moved by about 0.1 mV and the sweep's grid turned that into 4 mV.
-The wider dead band accepts five decisions of seed 5 at 50.54 to 51.00%.
-Two more changed at bit 0, at a dead band's edge (seed 3, ph7, now inside)
-and by a flipped decision (seed 2, ph7, chop high, mean 49.891% against
-49.900%), which leaves seed 2's final code unchanged. detector_offset_pct,
-which no row reads, rose from 0 to 0.30 with it.
-
-At ff one decision changed: seed 5's ph0 at code 18 in the chop-low pass
-read a mean of 50.648% against 50.625% and now clears the bit, as its
-measured duty (50.97%) and the chopped pass ask. Before, it was one of the
-19 wrong decisions. That pass now ends at code 17 instead of 19, the phase's
-final code is 17 instead of 18, and its duty 49.36% instead of 50.95%.
-duty_pct then comes from seed 4's ph1, at 49.16% (49.15% before). All other
-39 final codes are unchanged.
-
-The replay check at tt (`make duty-replay`, commit 4c66f99, a clone of the
-branch) gave a largest duty gap of 0.027% between the buffer decks and the
-ring runs at code 16 (0.008 to 0.027% over the five seeds), against 0.028%
-in note 1.50, with the same rows' figures as the tt run above. It was not
-run at ss or ff, and the runs at 2x wire loads and at the crossings were not
-run for this note. The ff run stays above the 12 minutes a corner, and
-duty_decisions is still missed at every corner (note 1.38).
-
-1.72 Settling run stops at an edge at ff
-----------------------------------------
-
-The loop bench's settling run at ff stopped on "Timestep too small" with
-"trouble with node refin" at 57.0 ns with its 5 ps ceiling in the local CI
-run of 24 December, and at 57.0125 ns in a private copy of the same deck
-(loop bench, ff, schematic, deck copied from a `signoff sim` run of 1daa77e).
-The bench then ran it again at 3 ps after the whole-core run (note 1.47).
-
-The stop does not come from refin. ngspice names the first node in the
-deck's order that fails its convergence test, and refin is the first node
-of the settling deck that no source holds. With the reference source and
-its buffer moved to the end of the deck, the same run stopped at the same
-instant and named xbias.enb. Every stop fell within 90 ps after a reference
-or div edge, while the detector and pump switch. The step then fell from the
-ceiling to 6e-24 s without a converged point, and 50 Newton iterations a
-step in place of 10 stopped at the same instant, so the state reached at the
-ceiling has no nearby solution at any step. The device or node that fails
-was not found. Two of the stops logged "singular matrix: check node
-n.xcp.ndload#di" just before them. That is the internal drain node of the
-pump's load device on dn, whose drain and source both sit on vdd.
-
-The runs below are private copies of that deck, each run once, over the
-first 62 ns unless the whole 880 ns is given.
-
-=============================================  ===================================
-Change to the deck                             Result
-=============================================  ===================================
-None (5 ps, tuning table, trap)                stop at 57.0125 ns, refin
-Reference source and buffer moved to the end   stop at 57.0125 ns, xbias.enb
-10 fF from refin to ground, 880 ns             stop at 7.0908 ns, refin
-50 fF from refin to ground                     stop at 37.0263 ns, refin
-A kit BUFx4 driving the 100 Ohm                no operating point
-Gear integration                               stop at 53.0117 ns, refin
-Default chgtol                                 stop at 1.0875 ns, refin
-vntol 1e-5 V                                   stop at 53.0125 ns, refin
-abstol 1e-10 A                                 stop at 53.0125 ns, refin
-itl4 50                                        stop at 57.0125 ns, refin
-xmu 0.4, 880 ns                                stop at 65.0125 ns, xrefbuf.n_m0_s
-Quadratic tuning curve, 880 ns                 stop at 413.09 ns, refin
-Quadratic tuning curve, 4 ps, 880 ns           stop at 405.05 ns, refin
-=============================================  ===================================
-
-A capacitance on refin therefore does not mend the stop. The behavioural
-ring's table of tuning points has a kink in its slope at each point, one of
-them 0.9 mV from the settled vctl. A quadratic in its place ran 103 reference
-edges before it stopped, where the table stopped after 14, so the kinks play
-a part but are not the whole cause.
-
-Fix: the behavioural ring is now a quadratic (note 1.73). The settling run
-takes 3 ps at ff, which is the ceiling the second try ran through in the CI
-run, and 5 ps at tt and ss, where it has run through in every CI run since
-note 1.47. There is no second try, and a stop fails the bench. The bench
-runs of note 1.73 ran through at every corner, at ff with 298191 points in
-19 minutes of wall time.
-
-1.73 Loop bench over its CPU share
-----------------------------------
-
-The loop bench took 35.4, 41.2 and 39.7 CPU-minutes at tt, ss and ff in the
-last clean CI run, against about 20 a corner. Its whole-core run, settling
-run and fit runs took most of it. Three changes were made.
-
-- The fit ran five 3 ns tuning runs at mid-window and 40 and 80 mV either
-  side, beside the 12 ns run at the lock point. The middle one repeated the
-  band search's run at the same band and vctl. They are dropped. The
-  behavioural ring is now a quadratic through the shared lock-point runs
-  within 30 mV of the lock point (the last refinement run and the runs
-  20 mV either side), raised or lowered as a whole to the 12 ns run's
-  frequency at the lock point. The short runs read their first cycles,
-  which is why the level comes from the long run (fit_level_shift_mhz).
-  The settling and transistor runs start where the quadratic reaches
-  4.5 GHz.
-- The whole-core runs of the loop and power benches stopped 3.2 ns after
-  the last reference edge, where every figure ends. They now stop 0.5 ns
-  after it, with that pulse cut short to fit.
-- The settling run takes 3 ps at ff from the start (note 1.72).
-
-The settling run kept its length. Its phase error comes within 1% of the
-step (1.5 ps) of the mean of each interval's last ten edges after the times
-below, and it still moves by 0.5 to 1 ps over those last ten edges at every
-corner. That is the slow tail of the filter's zero, which fell from 9.51 to
-2.00 ps between 561 and 761 ns at tt, a time constant of 128 ns against
-R C1 = 176 ns. The lock row's last 20 cycles (80 ns) fit after those
-times, but the model comparison does not. The step responses of the
-three runs below, cut short after the step and compared again with
-model.step, gave the step_error_settling_pct figures in the table.
-
-======================  ==============  ==============  ==============
-Figure                  tt              ss              ff
-======================  ==============  ==============  ==============
-settled_start_ns        317             309             241
-settled_step_ns         377.2           393.2           301.2
-Step interval 480 ns    2.81%           5.41%           0.88%
-Step interval 400 ns    3.73%           6.63%           1.40%
-Step interval 320 ns    5.02%           8.13%           2.00%
-======================  ==============  ==============  ==============
-
-A shorter interval therefore moves the model comparison by more than its
-noise, so both intervals stay at 400 and 480 ns.
-
-The bench then gave the figures below (`signoff sim`, loop bench,
-schematic, on 4b96835, the three corners partly side by side, on eight
-cores shared with other work at a load of 9 to 13). The figures in
-parentheses are those of the last clean CI run.
-
-======================  ===============  ===============  ===============
-Figure                  tt               ss               ff
-======================  ===============  ===============  ===============
-lock_error_ps           0.917 (1.240)    6.223 (6.139)    1.064 (1.031)
-count_error             0 (0)            0 (0)            0 (0)
-step_error_pct          3.251 (5.66)     6.90 (6.56)      2.21 (6.56)
-Settling comparison     2.808%           5.407%           0.884%
-Transistor comparison   3.251%           6.90%            2.21%
-Start frequency error   -1.54 MHz        +0.73 MHz        -1.89 MHz
-Settling ceiling        5 ps             5 ps             3 ps
-CPU (minutes)           28.4 (35.4)      32.9 (41.2)      35.1 (39.7)
-Wall (minutes)          29.5             29.7             33.4
-======================  ===============  ===============  ===============
-
-No settling run stopped. The lock errors moved by 0.32, 0.08 and 0.03 ps.
-Each is read over cycles where the slow tail still moves, so it follows the
-behavioural ring's shape, as the ceiling moved it by 0.15 to 0.5 ps in note
-1.47. The settling comparison fell at tt and ff because the behavioural
-ring's slope at the operating point is now close to the gain the model reads
-(13.39 against 13.43 GHz/V at tt and 14.41 against 13.94 GHz/V at ff). The
-table in the ff deck of 1daa77e had chords of 17.5 GHz/V below the lock point
-and 13.3 GHz/V above it. The transistor comparison subtracts the settling
-run's settled value on a 30 ps scale, so each picosecond of that value moves
-it by 3.3%, and it also follows the start point. In the local CI run of 24
-December (note 1.45) the transistor runs started 2.1 MHz slow at tt and
-4.9 MHz slow at ff.
-
-The power bench runs the same whole-core deck. Its run fell from 23.2 to
-20.5 ns and it gave 17.60 mW as before (`signoff sim`, power bench, tt,
-schematic, on 679efc3), with 10.2 CPU-minutes against 10.0 and 17.1 minutes
-of wall time on the loaded machine, so the saving is within the spread of
-CPU time under load. Its two averaged cycles differ by 0.014%
-(cycle_spread_pct), but that figure needs both, so they were kept. Its
-start runs (1.5 and 6.5 ns of the whole core, each with an operating point
-of about 45 s) took 5.2 of its 17.1 minutes.
-
-The loop bench stays above 20 CPU-minutes a corner. The whole-core run
-(61.6 ns, 1 ps at ss) and the settling run (880 ns) are most of it, and
-neither was shortened. Not tried in a bench: running the whole core's two
-start runs as one deck that stops, adds the clearing pulse and resumes
-(ngspice took a changed PWL source after a stop in a small deck), which
-would save one operating point of the whole core in each of the loop and
-power benches.
+A spacing step of 1.11 ps, 200 steps in a cycle at 4.5 GHz, was tried on a
+copy of seed 4's spacing deck at ss and read 4.4405 ps against 4.4457 ps at
+1 ps (4.4420 ps at 1.25 ps). It would save about a tenth of each spacing
+run, and it was not taken, so the 1 ps step stays.
