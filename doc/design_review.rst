@@ -467,3 +467,150 @@ M4, M7, W6 and W9 belong to later parts of the work and are listed as open.
      - detector bench at tt, ss and ff: 50.5 and 62.5 ps, 63.5 and 78.5 ps,
        42.5 and 52.5 ps at 0.15 fF; 56.5 and 70.5 ps, 70.5 and 90.5 ps,
        47.5 and 58.5 ps at 0.30 fF (signoff sim, schematic).
+
+5. Review after the CPU cuts
+============================
+
+The design after the CPU cuts of 24 December was read from its pump,
+replica and stage schematics, pll_ctrl's sequencer, the bench logs and model
+report of a clean CI run, the tuning curves and the lock transient, with
+extra runs at the crossings and at doubled wire loads (C1 to C10). Two
+readings of the plan of work after it found ten faults between the parts
+(W11 to W20). The table below keeps each finding with the fix and the run
+that covers it. Only C4, W18 and W19 were worked on in the change that
+added this section, and the others are listed as open with the part that
+covers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - static_phase_error, met at 10.72 ps, read 15.34 ps at ss after the
+       window chain redrew the pump's offsets, so a redraw could tip the row.
+     - serious
+     - Size the matching loop, the mirror diodes and the sources' overdrive
+       for the spread, to mean + 3 sigma of at most 15 ps over 20 seeds.
+     - Open. On the offsets keyed to each device (W18) the row reads 9.929
+       ps (pfdcp bench, ss, run C, the local CI run of 25 December on 224f436); `make pump-seeds` is not built.
+   * - C2
+     - At ff every band's tuning curve turns back above 0.53 to 0.56 V,
+       inside the pump's reach, and a lost lock carried past the turn ends in
+       fail_lock.
+     - serious
+     - One sign of tuning gain over the pump's reach, and a band search
+       again after a failed acquisition.
+     - Open (tuning_turn_ff).
+   * - C3
+     - Four repairs measured on a private branch were cited while none had
+       landed, and bundled they failed three operating points.
+     - serious
+     - Each repair lands alone on main with its runs.
+     - Open, with the circuit repairs.
+   * - C4
+     - CI took 379.2 CPU-minutes and 71.6 minutes of wall time, and the
+       settling run at ff ran a second time at 3 ps after the whole-core run.
+     - serious
+     - The benches cut to what their figures need, each fault aimed at a
+       short bench, and the settling run at ff at 3 ps from the start, so no
+       run goes twice (notes 1.72 to 1.76).
+     - README CPU table from run C, the local CI run of 25 December on 224f436.
+   * - C5
+     - The README kept the first loop's figures and a stale pump code, and
+       the failures notes ran long.
+     - minor
+     - A datasheet for the figures, a shorter README and notes.
+     - Open (datasheet).
+   * - C6
+     - The pfdcp bench stops at ss and -40 C on its deck start at
+       xbias.enb.
+     - serious
+     - A deck start that holds at every corner, crossing and seed, and a
+       cold pfdcp row.
+     - Open (crossings). Still seen on seed 1 at ss and -40 C (note 1.76).
+   * - C7
+     - range_high has 2.1% of margin at ss and -40 C, which CI does not run.
+     - moderate
+     - The vco bench at ss and -40 C before every ring change lands.
+     - Open (crossings).
+   * - C8
+     - div_count's carry chain met setup by 19 ps without the 5% derate.
+     - moderate
+     - A counter structure or flow repair that holds the derate at 2.0 GHz.
+     - Open (flow).
+   * - C9
+     - The reset pulse grows by 29 to 34% at doubled wire loads, and the
+       static error with it.
+     - serious
+     - A reset delay set by devices.
+     - Open (wire_load_report).
+   * - C10
+     - The duty and phases benches stop at ss and -40 C.
+     - serious
+     - Range margin and run lengths that hold at ss and -40 C, with project
+       rows there.
+     - Open (crossings). The phases bench still stops there (note 1.76).
+   * - W11
+     - A search started only by the acquisition time-out relocks 5.4 to
+       6.0 us after a runaway.
+     - serious
+     - A runaway seen in the frequency count starts the search at once.
+     - Open, with the logic's retry.
+   * - W12
+     - ready stays high through a new acquisition and band search.
+     - serious
+     - ready falls within a few cycles of every exit from lock.
+     - Open, with the logic's retry.
+   * - W13
+     - A tuning-gain row from dense points in CI costs 110 to 220
+       CPU-minutes.
+     - serious
+     - Judge the turn by DC and close pairs at the reach's ends.
+     - Open (tuning_turn_ff).
+   * - W14
+     - Pump seeds at 125 C alone size the pump where its error is least.
+     - serious
+     - pump-seeds at 125 C and at -40 C, with a cold project row.
+     - Open.
+   * - W15
+     - div_clk constrained at 1.6 GHz rests on a replica out of regulation.
+     - moderate
+     - div_clk at 2.0 GHz and a vco bench row below 24 GHz.
+     - Open (flow).
+   * - W16
+     - A runaway past the turn at ff reads 32 or 33 counts, so a rule of
+       two windows never fires.
+     - serious
+     - Detect the runaway from the running count difference.
+     - Open, with the logic's retry.
+   * - W17
+     - ready stays high while the reference is lost.
+     - serious
+     - ready falls with ref_lost.
+     - Open, with the logic's retry.
+   * - W18
+     - Offsets were drawn in the order ngspice expands the deck, so a
+       device added anywhere redrew every offset behind it.
+     - serious
+     - Each offset is drawn from the seed and the device's instance path
+       (note 1.71).
+     - tests/mismatch.test (an added device leaves the others unchanged, two
+       seeds differ). pfdcp, phases and duty benches on the new draws in
+       run C, the local CI run of 25 December on 224f436.
+   * - W19
+     - The CPU cut planned last would leave CI over 300 CPU-minutes once the
+       flow and the cold rows are added.
+     - serious
+     - The CPU cut first.
+     - README CPU table from run C, the local CI run of 25 December on 224f436.
+   * - W20
+     - The replica leaves regulation inside the control window, and a DC
+       row can accept a pump bound above band 7's turn.
+     - moderate
+     - Judge the bound by close tuning pairs in band 7 at each corner.
+     - Open (tuning_turn_ff).

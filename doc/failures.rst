@@ -2213,3 +2213,33 @@ A spacing step of 1.11 ps, 200 steps in a cycle at 4.5 GHz, was tried on a
 copy of seed 4's spacing deck at ss and read 4.4405 ps against 4.4457 ps at
 1 ps (4.4420 ps at 1.25 ps). It would save about a tenth of each spacing
 run, and it was not taken, so the 1 ps step stays.
+
+1.77 CI over its 200 CPU-minutes after three cuts
+-------------------------------------------------
+
+The whole check was cut three times, each with every row, corner, seed and
+load kept. The first cut (note 1.40 and the shared lock-point procedure of
+notes 1.44 and 1.45) gave 339 CPU-minutes. The second (notes 1.47 to 1.57)
+gave 379.2 CPU-minutes in the local CI run of 24 December on 18818d3 once
+the window chain and the duty detector were in, and 327.7 on 1daa77e. The
+third (notes 1.72 to 1.76) gives 261.1 CPU-minutes and 45.9 minutes of wall
+time in the local CI run of 25 December on 224f436 (run C), within the 300
+that the check may never pass and over the 200 that it aims at.
+
+Run C's table is in the README, section 3.1. The loop bench holds 114 of
+the 254 bench minutes, the duty bench 49 and the model bench 31. The loop
+bench's own cuts read 7.0, 8.3 and 4.6 CPU-minutes less at tt, ss and ff in
+`signoff sim` runs (note 1.73), but only 0.4, 3.1 and -0.8 less in run C
+against the CI run of 1daa77e, because a bench's CPU time grows with the
+machine's load. The model bench took 5.5 CPU-minutes at tt alone in the
+cp_leg_quarter fault run after the benches had ended, and 9.3 in the middle
+of run C.
+
+The next cut is in the loop bench. The settling run at ff needs a 3 ps
+ceiling because 5 and 4 ps stop just after an edge (note 1.72), and the
+singular matrix logged at the internal drain node of the pump's gate-load
+device on dn (xcp.ndload) is the lead to follow, since note 1.42 met the
+same fault on gate capacitors whose drain and source sat on a rail. The
+whole core's power-up and start runs each pay a whole-core operating point
+before the ten counted cycles, and one run that stops, adds the clearing
+pulse and goes on would pay one. Neither was made.

@@ -44,66 +44,65 @@ specification's.
 
 The table below gives each figure at the three corners (tt 0.70 V 25 °C, ss
 0.665 V 125 °C, ff 0.735 V -40 °C). An empty cell is a figure not measured
-at that corner. Run A is the local CI run of 24 December on a clean clone
-of 18818d3 (section 3.1), which ran every row's bench at every corner it
-binds. Run B consists of the `signoff sim` runs of the pfdcp and phases
-benches at ss and the duty bench at tt, ss and ff on 25 December, after the
-mismatch offsets were keyed to each device's instance path (failures note
-1.71), which drew new offsets for every seed. The hold figures come
-from an earlier hold bench run, since no row reads that bench.
+at that corner. Run C is the local CI run of 25 December on a clean clone
+of 224f436 (section 3.1), which ran every row's bench at every corner it
+binds, with the mismatch offsets keyed to each device's instance path
+(failures note 1.71). The hold figures come from an earlier hold bench run,
+since no row reads that bench.
 
 | Figure | tt | ss | ff | Limit | Bench | Run |
 |--------|----|----|----|-------|-------|-----|
-| Lowest band at the window's slow end (GHz) | 1.752 | 1.312 | 2.809 | at most 3.0 | vco | A |
-| Highest band at the window's fast end (GHz) | 7.638 | 5.421 | 11.95 | at least 4.5 | vco | A |
-| Least overlap of adjacent bands (%) | 65.7 | 60.7 | 67.1 | at least 10 | vco | A |
-| Kvco at the lock points, N = 12, 14, 16, 18 (GHz/V) | 7.49, 8.80, 9.51, 13.42 | 7.10, 8.21, 8.77, 8.43 | 4.98, 9.77, 12.49, 13.97 | | model | A |
-| Pump current at codes 10 and 11 (uA) | 49.1, 54.0 | 41.7, 45.7 | 64.1, 70.5 | | model | A |
-| Ring at the pump's lower limit, divided exactly by 18 (GHz) | 12.04, yes | 7.96, yes | 18.80, yes | | vco | A |
-| Ring at the pump's upper limit (GHz) | 1.702 | 1.148 | 2.831 | | vco | A |
-| Replica regulation error, 0.10 V to vdd - 0.05 V (mV) | 115.5 | 123.5 | 114.6 | | vco | A |
-| Loop bandwidth, least and most over N (MHz) | 5.09, 6.95 | 4.45, 5.10 | 3.90, 7.65 | 2.5 to 8 | model | A |
-| Phase margin, worst over N (deg) | 70.6 | 72.0 | 64.7 | at least 55 | model | A |
-| Jitter at 4.5 GHz, 10 kHz to 100 MHz, estimate (ps) | 2.46 | 2.95 | 2.75 | at most 4 | model | A |
-| Oscillator, resistor, pump shares, estimate (ps) | 2.17, 1.06, 0.44 | 2.73, 1.04, 0.42 | 2.59, 0.83, 0.40 | | model | A |
-| Free-running L(1 MHz) at 4.5 GHz, estimate (dBc/Hz) | -79.5 | -80.4 | -77.8 | | model | A |
-| Lock time from start-up, worst over N (us) | 1.56 | 1.89 | 1.35 | at most 3 | model | A |
-| Reference spur (dBc) | -76.3 | -75.3 | -76.2 | at most -35 (stretch) | model | A |
-| Phase error held, settling run (ps) | 1.240 | 6.139 | 1.031 | at most 15 | loop | A |
-| Output cycles over 10 reference cycles less 10 N | 0 | 0 | 0 | 0 | loop | A |
-| Model against the loop's step responses (%) | 5.66 | 6.56 | 6.56 | at most 20 | loop | A |
-| Kvco at N = 18 in the loop bench's fit (GHz/V) | 13.43 | 8.44 | 13.94 | | loop | A |
-| Phase spacing at 4.5 GHz before trim, worst of five seeds (ps) | | 3.235 | | at most 3 | phases | B |
-| Spacing at the ring nodes, worst of five seeds (ps) | | 0.982 | | | phases | B |
-| Static phase error, worst of five seeds at three window points (ps) | | 9.929 | | at most 15 | pfdcp | B |
-| Lock window threshold, div late and early (ps) | 50.5, 62.5 | 63.5, 78.5 | 42.5, 52.5 | 30 to 100 (project rows) | detector | A |
-| Detector reset pulse at zero offset (ps) | 60.07 | 82.54 | 45.5 | at least 40 (project row) | detector | A |
-| Detector gain within 5 ps against 40 ps | 0.975 | 0.934 | 0.894 | | detector | A |
-| Core power in lock at 4.5 GHz, pll_ctrl not included (mW) | 17.60 | | | at most 20 | power | A |
-| Ring, buffers, d2s, dividers, pump, rest at 4.5 GHz (mW) | 8.49, 8.91, 0.048, 0.016, 0.111, 0.025 | | | | power | A |
-| Duty after trim, worst phase of five seeds (%) | 50.87 | 51.47 | 50.65 | 48 to 52 | duty | B |
-| Trim decisions against the crossing duty, five seeds | 12 | 30 | 12 | 0 (project row) | duty | B |
-| Spacing at the trimmed codes, worst of five seeds (ps) | 0.8716 | 1.106 | 0.7478 | at most 3 (project row) | duty | B |
-| Logic bench scenarios, failures | 15, 0 | | | at least 6, 0 | logic | A |
-| Outputs unknown after reset | 0 | | | 0 | logic | A |
+| Lowest band at the window's slow end (GHz) | 1.752 | 1.312 | 2.809 | at most 3.0 | vco | C |
+| Highest band at the window's fast end (GHz) | 7.638 | 5.421 | 11.95 | at least 4.5 | vco | C |
+| Least overlap of adjacent bands (%) | 65.69 | 60.68 | 67.14 | at least 10 | vco | C |
+| Kvco at the lock points, N = 12, 14, 16, 18 (GHz/V) | 7.49, 8.80, 9.51, 13.42 | 7.10, 8.21, 8.77, 8.43 | 4.98, 9.78, 12.51, 13.98 | | model | C |
+| Pump current at codes 10 and 11 (uA) | 49.1, 54.0 | 41.7, 45.7 | 64.1, 70.5 | | model | C |
+| Ring at the pump's lower limit, divided exactly by 18 (GHz) | 12.04, yes | 7.963, yes | 18.80, yes | | vco | C |
+| Ring at the pump's upper limit (GHz) | 1.702 | 1.148 | 2.831 | | vco | C |
+| Replica regulation error, 0.10 V to vdd - 0.05 V (mV) | 115.5 | 123.5 | 114.6 | | vco | C |
+| Loop bandwidth, least and most over N (MHz) | 5.09, 6.95 | 4.45, 5.10 | 3.90, 7.65 | 2.5 to 8 | model | C |
+| Phase margin, worst over N (deg) | 70.6 | 72.0 | 64.7 | at least 55 | model | C |
+| Jitter at 4.5 GHz, 10 kHz to 100 MHz, estimate (ps) | 2.46 | 2.95 | 2.76 | at most 4 | model | C |
+| Oscillator, resistor, pump shares, estimate (ps) | 2.17, 1.06, 0.44 | 2.73, 1.04, 0.42 | 2.60, 0.83, 0.40 | | model | C |
+| Free-running L(1 MHz) at 4.5 GHz, estimate (dBc/Hz) | -79.5 | -80.4 | -77.7 | | model | C |
+| Lock time from start-up, worst over N (us) | 1.69 | 2.00 | 1.50 | at most 3 | model | C |
+| Reference spur (dBc) | -76.3 | -75.3 | -76.1 | at most -35 (stretch) | model | C |
+| Phase error held, settling run (ps) | 0.917 | 6.223 | 1.064 | at most 15 | loop | C |
+| Output cycles over 10 reference cycles less 10 N | 0 | 0 | 0 | 0 | loop | C |
+| Model against the loop's step responses (%) | 3.25 | 6.90 | 2.21 | at most 20 | loop | C |
+| Kvco at N = 18 in the loop bench's fit (GHz/V) | 13.43 | 8.44 | 13.94 | | loop | C |
+| Phase spacing at 4.5 GHz before trim, worst of five seeds (ps) | | 3.234 | | at most 3 | phases | C |
+| Spacing at the ring nodes, worst of five seeds (ps) | | 0.982 | | | phases | C |
+| Static phase error, worst of five seeds at three window points (ps) | | 9.929 | | at most 15 | pfdcp | C |
+| Lock window threshold, div late and early (ps) | 50.5, 62.5 | 63.5, 78.5 | 42.5, 52.5 | 30 to 100 (project rows) | detector | C |
+| Detector reset pulse at zero offset (ps) | 60.07 | 82.54 | 45.5 | at least 40 (project row) | reset | C |
+| Detector gain within 5 ps against 40 ps | 0.975 | 0.934 | 0.894 | | detector | C |
+| Core power in lock at 4.5 GHz, pll_ctrl not included (mW) | 17.60 | | | at most 20 | power | C |
+| Ring, buffers, d2s, dividers, pump, rest at 4.5 GHz (mW) | 8.49, 8.91, 0.048, 0.016, 0.111, 0.025 | | | | power | C |
+| Duty after trim, worst phase of five seeds (%) | 50.85 | 51.47 | 49.39 | 48 to 52 | duty | C |
+| Trim decisions against the crossing duty, five seeds | 12 | 29 | 11 | 0 (project row) | duty | C |
+| Spacing at the trimmed codes, worst of five seeds (ps) | 0.845 | 1.110 | 0.751 | at most 3 (project row) | duty | C |
+| Logic bench scenarios, failures | 17, 0 | | | at least 6, 0 | logic | C |
+| Outputs unknown after reset | 0 | | | 0 | logic | C |
 | Hold settling from power-up (ns) | | 15.3 | | | hold | earlier hold bench run |
 | Hold leakage into vctl (nA) | | 4.65 | | | hold | earlier hold bench run |
 
-The reset_pulse row now reads the reset bench, whose one deck gave the
-figures of run A's detector bench at tt, ss and ff (note 1.76).
-
-Kvco at N = 18 from the model bench and from the loop bench's fit agree
-within 0.2% at every corner (13.42 and 13.43, 8.43 and 8.44, 13.97 and
-13.94 GHz/V), since both take it from the shared lock-point procedure. The
-settling run now steps at 5 ps with a tighter charge tolerance (note 1.47),
-which moved the phase error held at tt from 1.385 to 1.240 ps and at ss
-from 5.65 to 6.14 ps against the 3 ps run of the same deck. At ff it
-stopped at 5 ps and the bench ran it again at 3 ps. It now runs at 3 ps
-at ff from the start, with no second try (failures note 1.72). At pump code 12
+The reset_pulse row reads the reset bench, one nominal deck, so that the
+pfd_reset_delay fault reruns only that deck (note 1.76). Kvco at N = 18 from
+the model bench and from the loop bench's fit agree within 0.3% at every
+corner (13.42 and 13.43, 8.43 and 8.44, 13.98 and 13.94 GHz/V), since both
+take it from the shared lock-point procedure. The settling run steps at
+5 ps with a tighter charge tolerance at tt and ss (note 1.47) and at 3 ps
+at ff, where 5 and 4 ps stop on "timestep too small" just after an edge
+(note 1.72), so no settling run goes twice. Its behavioural ring is now a
+quadratic through the lock-point runs (note 1.73), which moved the
+settling comparison at tt from 5.66 to 2.81% against run A. At pump code 12
 for N = 18 the ff bandwidth read 8.30 MHz against 8, and at code 11 it
-reads 7.65 MHz in run A (failures note 1.46). The ring's power at a lock point is read from the power bench
-only, so the figure of merit is given at tt: -79.5 - 20 log(4.5 GHz / 1 MHz)
-+ 10 log(8.49) = -143.3 dB (estimate).
+reads 7.65 MHz in run C (failures note 1.46). The lock times are 0.1 to
+0.15 us longer than in run A because the band search now waits the bias
+count of note 1.67. The ring's power at a lock point is read from the power
+bench only, so the figure of merit is given at tt: -79.5 - 20 log(4.5 GHz /
+1 MHz) + 10 log(8.49) = -143.3 dB (estimate).
 
 The loop (R = 1.1 kOhm, C1 = 160 pF, C2 = 2.5 pF, pump codes 10, 10, 10 and
 11 in rtl/pump_codes.svh) was sized from the measured Kvco, and the band
@@ -115,8 +114,8 @@ refined by the shared procedure (notes 1.44 and 1.45). At ff that procedure
 read 13.9 GHz/V at N = 18, and the pump code for N = 18 moved from 12 to 11
 so that the bandwidth stays below 8 MHz (note 1.46). The smaller ring
 capacitors also moved the ss lock point up the window, where the buffers' mismatch costs more time, so the
-phase spacing misses at 3.235 ps in run B (4.446 ps on the draws of run A,
-and 2.58 ps on the ring before the change, note 1.30). The buffers sized for phase spacing take 8.9 mW of the 17.6 mW
+phase spacing misses at 3.234 ps in run C (4.446 ps in run A on offsets
+drawn in deck order, and 2.58 ps on the ring before the change, note 1.30). The buffers sized for phase spacing take 8.9 mW of the 17.6 mW
 core power. The oscillator term of the jitter is 2.17 ps at tt and 2.73 ps
 at ss against the 1.2 ps that the plan gave it, and the row holds with
 1.05 ps of margin at ss (note 1.22). signoff/pending lists every open row with its
@@ -295,79 +294,73 @@ print `signoff/pending`. `.ci/run` calls this target:
 Every bench runs under `scripts/timed`, which prints its CPU and wall time
 as the figures bench_cpu_s and bench_wall_s (from `/usr/bin/time`, every
 ngspice run the bench waited for included), and `.ci/run` prints the same
-for the whole check. The table below gives each bench run of run A, the
-local CI run of 24 December on a clean clone of 18818d3 with the shared
-lock beside it, eight cores and HOME unset. CPU is user plus system time.
-Up to nine bench runs share the eight cores there, and wall times overlap.
+for the whole check. The table below gives each bench and fault run of run
+C, the local CI run of 25 December on a clean clone of 224f436 with the
+shared lock beside it, eight cores and HOME unset, beside run A, the local
+CI run of 24 December on 18818d3. CPU is user plus system time. Up to nine
+bench runs share the eight cores, and wall times overlap.
 
-| Bench | Corner | CPU (min) | Wall (min) |
-|-------|--------|----------:|-----------:|
-| loop | tt | 39.6 | 39.3 |
-| loop | ss | 46.4 | 46.6 |
-| loop | ff | 46.2 | 55.6 |
-| duty | tt | 29.8 | 30.1 |
-| duty | ss | 20.0 | 18.4 |
-| duty | ff | 32.5 | 30.8 |
-| model | tt | 12.7 | 14.3 |
-| model | ss | 14.4 | 14.9 |
-| model | ff | 14.4 | 16.8 |
-| phases | ss | 10.6 | 11.3 |
-| vco | tt | 11.0 | 8.1 |
-| vco | ss | 10.1 | 5.9 |
-| vco | ff | 9.1 | 5.8 |
-| pfdcp | ss | 7.3 | 6.7 |
-| power | tt | 11.8 | 12.8 |
-| detector | tt | 4.0 | 3.2 |
-| detector | ss | 3.7 | 3.0 |
-| detector | ff | 3.9 | 2.9 |
-| logic | — | 0.2 | 0.3 |
-| fault cp_leg_quarter, model | tt | 12.2 | 7.6 |
-| fault cp_leg_quarter, model | ss | 13.8 | 8.4 |
-| fault cp_leg_quarter, model | ff | 13.5 | 8.1 |
-| fault pfd_reset_delay, detector | tt | 3.6 | 2.2 |
-| fault pfd_reset_delay, detector | ss | 3.4 | 2.1 |
-| fault pfd_reset_delay, detector | ff | 3.8 | 2.3 |
-| fault band_search_sign, logic | — | 0.2 | 0.2 |
-| Benches, 19 runs | | 327.6 | |
-| Faults, 7 runs | | 50.5 | |
-| Whole `.ci/run` | | 379.2 | 71.6 |
+| Bench | Corner | Run A CPU (min) | Run C CPU (min) | Run C wall (min) |
+|-------|--------|----------------:|----------------:|-----------------:|
+| loop | tt | 39.6 | 35.0 | 38.1 |
+| loop | ss | 46.4 | 38.1 | 41.8 |
+| loop | ff | 46.2 | 40.5 | 38.6 |
+| duty | tt | 29.8 | 16.4 | 16.0 |
+| duty | ss | 20.0 | 13.2 | 13.0 |
+| duty | ff | 32.5 | 19.1 | 20.4 |
+| model | tt | 12.7 | 9.3 | 12.0 |
+| model | ss | 14.4 | 9.8 | 12.7 |
+| model | ff | 14.4 | 12.3 | 18.2 |
+| phases | ss | 10.6 | 9.9 | 13.0 |
+| vco | tt | 11.0 | 10.3 | 8.8 |
+| vco | ss | 10.1 | 9.8 | 7.9 |
+| vco | ff | 9.1 | 8.8 | 7.4 |
+| pfdcp | ss | 7.3 | 6.5 | 8.6 |
+| power | tt | 11.8 | 10.2 | 13.4 |
+| detector | tt | 4.0 | 1.4 | 1.7 |
+| detector | ss | 3.7 | 1.7 | 2.0 |
+| detector | ff | 3.9 | 1.2 | 1.2 |
+| reset | tt, ss, ff | | 0.1 each | 0.2 to 0.3 |
+| logic | — | 0.2 | 0.2 | 0.7 |
+| fault cp_leg_quarter, model | tt | 12.2 | 5.5 | 3.7 |
+| fault cp_leg_quarter, model | ss | 13.8 | | |
+| fault cp_leg_quarter, model | ff | 13.5 | | |
+| fault pfd_reset_delay, detector (run A) or reset (run C) | tt, ss, ff | 10.8 | 0.2 | 0.3 |
+| fault band_search_sign, logic | — | 0.2 | 0.2 | 0.2 |
+| Benches | | 327.6 | 254.0 | 41.9 |
+| Faults | | 50.5 | 5.9 | 3.7 |
+| Whole `.ci/run` | | 379.2 | 261.1 | 45.9 |
 
-The whole check took 379.2 CPU-minutes and 71.6 minutes of wall time
-(`ci: cpu 22661.29 s user, 88.41 s system, 4294.07 s wall`), against 107
-minutes for the CI run of the commit before these cuts. It stays over the
-300 CPU-minutes it may take, so ci_cpu_minutes stands in signoff/pending.
-The critical path is the loop bench at ff (55.6 minutes, the spec check
-took 55.6), whose settling run stopped at the 5 ps ceiling and ran again at
-3 ps (note 1.47), then the faults (15.7 minutes). The loop bench at three
-corners and the duty bench at three corners hold 214 of the 379 minutes.
-Both keep every row, corner, seed and load. What is left in them is the
-whole-core run of ten reference cycles (1 ps ceiling at ss, note 1.48), the
-880 ns settling run, and in the duty bench the operating points of about 45
-oscillator decks a corner, 9 s of about 21 s each (note 1.50).
+Run C took 261.1 CPU-minutes and 45.9 minutes of wall time (`ci: cpu
+15596.78 s user, 70.09 s system, 2755.95 s wall`). The CI run of 1daa77e
+took 327.7 CPU-minutes and 59.6 minutes on the same machine. The check is
+within the 300 CPU-minutes it may never pass and over the 200 it aims at,
+so ci_cpu_minutes stands in signoff/pending. The critical path is the loop
+bench at ss (41.8 minutes), which waits on its whole-core run of ten
+reference cycles at a 1 ps ceiling (note 1.48). No settling run went twice.
 
-Since run A the reset pulse has a bench of its own (`reset`, one nominal
-deck of about 5 s of CPU), so the pfd_reset_delay fault no longer reruns the
-detector bench. The detector bench finds the window thresholds in 6 to 10
-decks a corner in place of 14, and its nominal decks skip the gmin stepping
-that always failed. The phases bench's spacing runs stop at 3.5 ns in place
-of 4.0 ns. In `signoff sim` runs beside other work, the detector bench fell
-from 7.2 to 3.1 CPU-minutes over tt, ss and ff, and the phases bench at ss
-from 8.7 to 6.9, with every row's figure unchanged (note 1.76). These runs
-are not part of run A.
+A bench's CPU time grows with the load on the machine. The cp_leg_quarter
+fault ran the model bench at tt alone after the benches had ended, in 5.5
+CPU-minutes, against 9.3 for the same bench in the middle of the run, so
+the CPU of a bench in the table is not its CPU alone. The loop bench, whose
+cuts gave 28.4, 32.9 and 35.1 CPU-minutes in `signoff sim` runs at tt, ss
+and ff (note 1.73), read 35.0, 38.1 and 40.5 in run C. It holds 114 of the
+254 bench minutes, and the next cut is there: the whole-core run and the
+settling run at ff, whose 3 ps ceiling follows from a stop just after an
+edge whose cause is not found (note 1.72), and the whole core's two start
+runs, which could share one operating point.
 
-Since run A the model bench runs only the tuning points that the lock time
-reads, and its `signoff sim` runs took 5.8 to 7.8, 7.0 and 9.9 CPU-minutes
-at tt, ss and ff with every row's figure unchanged within its noise (note
-1.75). The cp_leg_quarter fault now reruns it at tt alone, through the
-project row loop_bandwidth_typical, in 6.9 CPU-minutes on a patched copy.
-These runs are not a CI run and are not in the table above.
-
-Since run A the duty bench's oscillator decks carry the detector's input
-network in place of the detector, and its frequency decks step at 3 ps
-without the divide-by-M counter (note 1.74). Run with `signoff sim` on this
-machine beside other runs, it took 11.7, 9.8 and 14.1 CPU-minutes at tt, ss
-and ff against 24.5, 14.8 and 25.1 for commit 1daa77e in the same way. The
-table above still holds run A's times.
+The cuts since run A, each with its runs, are in failures notes 1.71 to
+1.76. The reset pulse has a bench of its own, so the pfd_reset_delay fault
+reruns one deck, and the cp_leg_quarter fault reruns the model bench at tt
+only, through the project row loop_bandwidth_typical, while loop_bandwidth
+holds at every corner. The detector bench finds its window thresholds in 6
+to 10 decks in place of 14. The model bench runs only the tuning points
+that the lock time and the lock points read. The duty bench's oscillator
+decks carry the detector's input network in place of the detector, and its
+frequency decks step at 3 ps without the divide-by-M counter. The loop
+bench's behavioural ring comes from the lock-point runs that it already
+makes, and its whole-core runs stop 0.5 ns after the last reference edge.
 
 Other targets: `make vco` (eleven points across the window in every band
 at tt, ss and ff, the tuning curves with Kvco beneath them, and
