@@ -199,10 +199,10 @@ proc write_ring_level {path} {
 # A trim code changes only its buffer, so the trim's steps need no ring run:
 # one ring run per seed at the start codes gives one period of the ring's
 # nodes, and each step replays it into the buffers. The buffers must draw the
-# same offsets as in the ring run, and ngspice draws them in the order of the
-# devices, so the buffer deck is the oscillator deck with the ring cut from
-# the buffers and held off (en low): pll_bufs is pll_osc whose buffers take
-# the replayed nodes as ports, without the divider that follows them.
+# same offsets as in the ring run, and each offset follows its instance path,
+# so the buffer deck is the oscillator deck with the ring cut from the
+# buffers and held off (en low): pll_bufs is pll_osc whose buffers take the
+# replayed nodes as ports, without the divider that follows them.
 proc write_bufs_level {path} {
     set handle [open [bench::level pll_osc] r]
     set text [read $handle]
