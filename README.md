@@ -339,6 +339,15 @@ so ci_cpu_minutes stands in signoff/pending. The critical path is the loop
 bench at ss (41.8 minutes), which waits on its whole-core run of ten
 reference cycles at a 1 ps ceiling (note 1.48). No settling run went twice.
 
+A run of the same commit pinned to two cores (`taskset -c 0,1 .ci/run`,
+clean clone, HOME unset) was stopped after 74.4 minutes, when the loop
+bench at tt, ss and ff and the duty bench at tt and ss had ended. They took
+32.1, 34.8, 32.4, 13.0 and 14.1 CPU-minutes there, 126.4 in all against
+143.2 for the same runs in run C, with the duty bench at ss the one that
+took longer. The rest of the check, 117.9 CPU-minutes in run C, would have
+needed about 55 more minutes on two cores, past the 110 that the two-core
+run may take, so the check is not ready for a two-core CI machine.
+
 A bench's CPU time grows with the load on the machine. The cp_leg_quarter
 fault ran the model bench at tt alone after the benches had ended, in 5.5
 CPU-minutes, against 9.3 for the same bench in the middle of the run, so
