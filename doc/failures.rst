@@ -2218,22 +2218,28 @@ run, and it was not taken, so the 1 ps step stays.
 -------------------------------------------------
 
 The whole check was cut three times, each with every row, corner, seed and
-load kept. The first cut (note 1.40 and the shared lock-point procedure of
-notes 1.44 and 1.45) gave 339 CPU-minutes. The second (notes 1.47 to 1.57)
-gave 379.2 CPU-minutes in the local CI run of 24 December on 18818d3 once
-the window chain and the duty detector were in, and 327.7 on 1daa77e. The
-third (notes 1.72 to 1.76) gives 261.1 CPU-minutes and 45.9 minutes of wall
-time in the local CI run of 25 December on 224f436 (run C), within the 300
-that the check may never pass and over the 200 that it aims at.
+load kept. Before the first cut it took 339 CPU-minutes (design review
+finding M1). The first cut (the shared lock-point procedure of notes 1.44
+and 1.45) came with new rows
+and benches, and 18 of the 19 bench runs of its local CI run of 24 December
+on c833aa2 took 460.0 CPU-minutes before the faults. The second (notes 1.47
+to 1.57) gave 379.2 CPU-minutes in the local CI run of 24 December on
+18818d3, and 327.7 on 1daa77e. The third (notes 1.72 to 1.76) gives 261.1
+CPU-minutes and 45.9 minutes of wall time in the local CI run of 25
+December on 224f436 (run C), within the 300 that the check may never pass
+and over the 200 that it aims at.
 
 Run C's table is in the README, section 3.1. The loop bench holds 114 of
 the 254 bench minutes, the duty bench 49 and the model bench 31. The loop
 bench's own cuts read 7.0, 8.3 and 4.6 CPU-minutes less at tt, ss and ff in
-`signoff sim` runs (note 1.73), but only 0.4, 3.1 and -0.8 less in run C
-against the CI run of 1daa77e, because a bench's CPU time grows with the
-machine's load. The model bench took 5.5 CPU-minutes at tt alone in the
+`signoff sim` runs (note 1.73), but 0.4 and 3.1 less at tt and ss and 0.8
+more at ff in run C against the CI run of 1daa77e, and a bench's CPU time
+grows with the machine's load. The model bench took 5.5 CPU-minutes at tt alone in the
 cp_leg_quarter fault run after the benches had ended, and 9.3 in the middle
-of run C.
+of run C. A run of the same commit pinned to two cores was stopped after
+74.4 minutes, with 126.4 CPU-minutes of the loop and duty benches done
+against 143.2 for the same runs in run C, so the check would run past the
+110 minutes that a two-core machine leaves.
 
 The next cut is in the loop bench. The settling run at ff needs a 3 ps
 ceiling because 5 and 4 ps stop just after an edge (note 1.72), and the
