@@ -51,6 +51,8 @@ module pll_ctrl (
     localparam int LOCK_CYCLES    = 64;
     localparam int MISS_LIMIT     = 4;
     localparam int LOCK_TIMEOUT   = 1024;
+    localparam int RUNAWAY_CYCLES = 2;
+    localparam int RETRY_LIMIT    = 3;
     localparam int REF_LOSS_LIMIT = 8;
     localparam int TRIM_SETTLE    = 256;
     localparam int TRIM_SAMPLES   = 64;
@@ -205,6 +207,7 @@ module pll_ctrl (
     trim_state_t      trim_state;
     logic             lock_reg, ready_reg;
     logic [2:0]       band_reg;
+    logic [1:0]       retries;
 
     // Read data is registered in every cycle that does not complete a
     // transfer, and pready is held low for one cycle after the reset
@@ -217,7 +220,7 @@ module pll_ctrl (
         read_error = 1'b0;
         case (paddr)
             ADDR_CTRL:    read_value = {30'd0, msel_reg};
-            ADDR_STATUS:  read_value = {21'd0, fail_cause, 1'b0, band_reg,
+            ADDR_STATUS:  read_value = {19'd0, retries, fail_cause, 1'b0, band_reg,
                                         lost_sync, cal_fail, ready_reg, lock_reg};
             ADDR_PUMP:    read_value = {16'd0, pump_code[3], pump_code[2], pump_code[1], pump_code[0]};
             ADDR_TRIM_LO: read_value = {2'd0, trim[5], trim[4], trim[3], trim[2], trim[1], trim[0]};
@@ -276,6 +279,9 @@ module pll_ctrl (
     logic [2:0]  miss_cycles;
     logic signed [3:0] slip_offset, slip_next, slip_low, slip_high;
     logic        slip;
+    logic [2:0]  regain;
+    logic [3:0]  regain_sum, regain_next;
+    logic        runaway, search_again;
     logic        window_end;
     logic        fast;
     logic        fail_search, fail_lock, fail_trim;
@@ -292,6 +298,16 @@ module pll_ctrl (
     // or more is a slip.
     assign slip_next = slip_offset + $signed({1'b0, cycle_count[2:0]}) - 4'sd1;
     assign slip      = cycle_count > 8'd3 || slip_next > slip_low + 4'sd1 || slip_next < slip_high - 4'sd1;
+
+    // A ring carried past the turn of its tuning curve gains on the reference
+    // by only 1 to 3% (0.3 to 0.8 cycle a count window), so the runaway is
+    // read from the div_clk cycles gained since the running difference was
+    // last at its lowest, not from one window. The sampling wobble adds one
+    // cycle to that, and a healthy acquisition gains none.
+    assign regain_sum   = {1'b0, regain} + (cycle_count > 8'd3 ? 4'd3 : cycle_count[3:0]);
+    assign regain_next  = regain_sum == 4'd0 ? 4'd0 : regain_sum - 4'd1;
+    assign runaway      = regain_next >= 4'(RUNAWAY_CYCLES);
+    assign search_again = runaway || timer == 11'(LOCK_TIMEOUT - 1);
 
     always_ff @(posedge ref_clk or negedge ref_rst_n)
         if (!ref_rst_n) begin
@@ -314,6 +330,8 @@ module pll_ctrl (
             slip_low     <= '0;
             slip_high    <= '0;
             lock_reg     <= 1'b0;
+            regain       <= '0;
+            retries      <= '0;
             fail_search  <= 1'b0;
             fail_lock    <= 1'b0;
         end else if (restart || lost_sync) begin
@@ -327,6 +345,7 @@ module pll_ctrl (
             bypass_reg   <= bypass_reg || !en_reg;
             icp_reg      <= '0;
             lock_reg     <= 1'b0;
+            retries      <= '0;
             fail_search  <= 1'b0;
             fail_lock    <= 1'b0;
         end else begin
@@ -426,6 +445,7 @@ module pll_ctrl (
                         slip_offset <= '0;
                         slip_low    <= '0;
                         slip_high   <= '0;
+                        regain      <= '0;
                     end
 
                 S_ACQUIRE: begin
@@ -451,11 +471,26 @@ module pll_ctrl (
                     end else
                         good_cycles <= good_cycles + 7'd1;
 
-                    if (timer == 11'(LOCK_TIMEOUT - 1)) begin
-                        state     <= S_FAIL;
-                        fail_lock <= 1'b1;
-                        hold_reg  <= 1'b1;
-                        icp_reg   <= '0;
+                    regain <= regain_next[2:0];
+
+                    // Runaway or time-out: search again from band 4 with vctl
+                    // held at vmid, a bounded number of times
+                    if (search_again) begin
+                        lock_reg     <= 1'b0;
+                        hold_reg     <= 1'b1;
+                        icp_reg      <= '0;
+                        hold_sel_reg <= HOLD_MID;
+                        timer        <= '0;
+                        if (retries == 2'(RETRY_LIMIT)) begin
+                            state     <= S_FAIL;
+                            fail_lock <= 1'b1;
+                        end else begin
+                            state      <= S_SEARCH;
+                            retries    <= retries + 2'd1;
+                            counting   <= 1'b0;
+                            band_reg   <= 3'd4;
+                            search_bit <= 2'd2;
+                        end
                     end
                 end
 
@@ -473,6 +508,7 @@ module pll_ctrl (
                         slip_offset <= '0;
                         slip_low    <= '0;
                         slip_high   <= '0;
+                        regain      <= '0;
                     end
                 end
 
@@ -505,6 +541,7 @@ module pll_ctrl (
     logic        trim_restart;
     logic        above;
     logic [4:0]  trim_decided, trim_next;
+    logic [2:0]  trim_band;
     logic [5:0]  code_sum;
     logic [4:0]  trim_mean;
 
@@ -537,6 +574,7 @@ module pll_ctrl (
             trim_timer   <= '0;
             sample_count <= '0;
             above_count  <= '0;
+            trim_band    <= 3'd4;
             ready_reg    <= 1'b0;
             fail_trim    <= 1'b0;
         end else if (trim_restart) begin
@@ -545,13 +583,29 @@ module pll_ctrl (
             trim_pass  <= 1'b0;
             ready_reg  <= 1'b0;
             fail_trim  <= 1'b0;
-        end else if (state != S_LOCKED && trim_state != T_DONE) begin
-            trim_state <= T_IDLE;
-            trim_phase <= '0;
-            trim_pass  <= 1'b0;
+        end else if (state != S_LOCKED) begin
+            ready_reg <= 1'b0;
+            if (trim_state != T_DONE) begin
+                trim_state <= T_IDLE;
+                trim_phase <= '0;
+                trim_pass  <= 1'b0;
+            end
+
+        // A relock in the band that was trimmed keeps the codes. Another band
+        // moves the ring's bias and load, so every phase is trimmed again.
+        end else if (trim_state == T_DONE) begin
+            if (band_reg == trim_band) begin
+                ready_reg <= 1'b1;
+            end else begin
+                trim_state <= T_IDLE;
+                trim_phase <= '0;
+                trim_pass  <= 1'b0;
+                fail_trim  <= 1'b0;
+            end
         end else
             case (trim_state)
                 T_IDLE: begin
+                    trim_band        <= band_reg;
                     trim_state       <= T_SETTLE;
                     trim_bit         <= 3'd4;
                     trim_code        <= 5'b10000;
@@ -613,7 +667,8 @@ module pll_ctrl (
     assign fail_cause = {fail_trim, fail_lock, fail_search};
 
     // Reference loss acts through the div_clk flop directly, because the
-    // ref_clk logic has stopped.
+    // ref_clk logic has stopped. ready falls with lock, in the cycle that
+    // leaves S_LOCKED, while ready_reg follows a cycle later.
     assign en        = en_reg;
     assign bias_fast = bypass_reg;
     assign vctl_hold = hold_reg || ref_lost;
@@ -624,7 +679,7 @@ module pll_ctrl (
     assign dsel      = trim_phase;
     assign chop      = trim_pass;
     assign lock      = lock_reg && !ref_lost;
-    assign ready     = ready_reg;
+    assign ready     = ready_reg && lock;
     assign cal_fail  = |fail_cause;
 
 endmodule

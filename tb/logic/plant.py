@@ -34,6 +34,12 @@ class Controls:
 
 
 @dataclass
+class Turn:
+    vctl_v: float
+    rise:   float
+
+
+@dataclass
 class Cycle:
     div_edges: list
     divided:   float
@@ -47,7 +53,7 @@ class Plant:
 
     def __init__(self, params, tuning_scale=1.0, duty_offsets=None,
                  detector_offset=0.007, detector_noise=0.007, ring_jitter=0.0, seed=1,
-                 bias_settle_s=None, bypass=True):
+                 bias_settle_s=None, bypass=True, turn=None):
         self.period = 1.0 / params["fref_hz"]
         self.vdd = params["vdd_v"]
         self.window = tuple(params["window_v"])
@@ -59,6 +65,7 @@ class Plant:
         self.c1 = params["filter"]["c1_f"]
         self.c2 = params["filter"]["c2_f"]
         self.tuning_scale = tuning_scale
+        self.turn = turn
         self.duty_offsets = list(duty_offsets) if duty_offsets is not None else [0.0] * PHASES
         if len(self.duty_offsets) != PHASES:
             raise ValueError(f"duty offsets need {PHASES} values")
@@ -87,7 +94,14 @@ class Plant:
     # Ring and hold levels
     # ------------------------------------------------------------------------
     def frequency(self, band, vctl):
-        """Ring frequency from the band's tuning curve, held flat past its ends."""
+        """Ring frequency from the band's tuning curve, held flat past its ends.
+
+        With a turn, every band rises again above the turn's vctl, in a
+        straight line to the turn's rise at the pump's upper limit."""
+        if self.turn is not None and vctl > self.turn.vctl_v:
+            limit = self.vdd - VCTL_HEADROOM
+            share = min((vctl - self.turn.vctl_v) / (limit - self.turn.vctl_v), 1.0)
+            return self.frequency(band, self.turn.vctl_v) * (1.0 + self.turn.rise * share)
         points = self.vctl_points
         curve = self.curves[band]
         if vctl <= points[0]:
@@ -220,3 +234,7 @@ class Plant:
     # ------------------------------------------------------------------------
     def shift_phase(self, cycles):
         self.div_phase = (self.div_phase + cycles) % 1.0
+
+    def carry_vctl(self, vctl):
+        """Both filter capacitors moved to vctl at once, as by a charge step."""
+        self.v1 = self.v2 = vctl

@@ -15,6 +15,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 RTL = ROOT / "rtl"
 TOP = "pll_ctrl"
+RELOCK_FIGURES = ("relock_rise_1pct_us", "relock_rise_2p6pct_us")
 
 
 class BenchError(RuntimeError):
@@ -76,12 +77,15 @@ def run_scenarios(folder):
     build.mkdir(parents=True, exist_ok=True)
     results = build / "results.xml"
     log = build / "cocotb.log"
+    figures = build / "figures.txt"
+    figures.unlink(missing_ok=True)
     runner = get_runner("icarus")
     try:
         runner.build(sources=[RTL / "pll_ctrl.sv"], includes=[RTL], hdl_toplevel=TOP,
                      build_dir=build, timescale=("1ps", "1ps"), always=True, log_file=log)
         runner.test(hdl_toplevel=TOP, test_module="test_pll_ctrl", build_dir=build,
-                    test_dir=build, results_xml=str(results), log_file=log)
+                    test_dir=build, results_xml=str(results), log_file=log,
+                    extra_env={"LOGIC_FIGURES": str(figures)})
     except (RuntimeError, subprocess.CalledProcessError, SystemExit) as error:
         tail = log.read_text().splitlines()[-40:] if log.is_file() else []
         raise BenchError("cocotb run failed: {}\n{}".format(error, "\n".join(tail))) from None
@@ -91,7 +95,35 @@ def run_scenarios(folder):
             print("note: " + line.split("cocotb.pll_ctrl", 1)[1].strip().replace(" = ", "="))
     for name in expected:
         print(f"scenario {name:24s} {'FAIL ' + outcomes[name] if outcomes[name] else 'pass'}")
-    return sum(bool(outcomes[name]) for name in expected), len(expected)
+    return sum(bool(outcomes[name]) for name in expected), len(expected), read_figures(figures)
+
+
+def read_figures(path):
+    """Figures the scenarios wrote, one 'name value' a line; none at all is an empty file."""
+    figures = {}
+    if not path.is_file():
+        return figures
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        try:
+            if len(fields) != 2 or not re.fullmatch(r"\w+", fields[0]):
+                raise ValueError
+            value = float(fields[1])
+        except ValueError:
+            raise BenchError(f"{path}:{number}: '{line}' is not a name and a number") from None
+        if fields[0] in figures:
+            raise BenchError(f"{path}:{number}: {fields[0]} written twice")
+        figures[fields[0]] = value
+    return figures
+
+
+def relock_time(figures):
+    """Worse relock time of the runaway scenarios, or None when one of them wrote none."""
+    missing = [name for name in RELOCK_FIGURES if name not in figures]
+    if missing:
+        print(f"note: relock_us not printed, since no scenario wrote {', '.join(missing)}")
+        return None
+    return max(figures[name] for name in RELOCK_FIGURES)
 
 
 # ---------------------------------------------------------------------------
@@ -121,13 +153,16 @@ def main():
         check_tools()
         folder = work_folder()
         unknowns = run_reset_test(folder)
-        failures, scenarios = run_scenarios(folder)
+        failures, scenarios, figures = run_scenarios(folder)
     except BenchError as error:
         print(f"bench failed: {error}", file=sys.stderr)
         return 1
+    relock = relock_time(figures)
     print(f"failures = {failures}")
     print(f"scenarios = {scenarios}")
     print(f"reset_unknowns = {unknowns}")
+    if relock is not None:
+        print(f"relock_us = {relock:.3f}")
     return 0
 
 

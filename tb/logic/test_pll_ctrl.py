@@ -3,6 +3,7 @@
 # ============================================================================
 
 import heapq
+import os
 from pathlib import Path
 
 import cocotb
@@ -11,7 +12,7 @@ from cocotb.utils import get_sim_time
 
 from model.lock import bias_cycles
 from model.params import RATIOS, load, pump_codes
-from plant import PHASES, TRIM_STEP, Controls, Plant
+from plant import PHASES, TRIM_STEP, VCTL_HEADROOM, Controls, Plant, Turn
 
 ROOT = Path(__file__).resolve().parents[2]
 PARAMS = ROOT / "tests" / "cases" / "model_params_tt.json"
@@ -33,6 +34,22 @@ ADDR_PUMP   = 0x08
 FAIL_SEARCH = 1 << 8
 FAIL_LOCK   = 1 << 9
 FAIL_TRIM   = 1 << 10
+RETRY_SHIFT = 11
+RETRY_MASK  = 3
+
+LOCK_TIMEOUT = 1024
+RETRY_LIMIT  = 3
+SEARCH_LIMIT = 250
+
+
+def retries(status):
+    return (status >> RETRY_SHIFT) & RETRY_MASK
+
+
+def record_figure(name, value):
+    """One figure for run.py, which names the file in LOGIC_FIGURES."""
+    with open(os.environ["LOGIC_FIGURES"], "a") as figures:
+        figures.write(f"{name} {value:.6g}\n")
 
 
 # ---------------------------------------------------------------------------
@@ -467,6 +484,115 @@ async def loss_of_lock(dut):
 
 
 # ---------------------------------------------------------------------------
+# Runaway past the turn of the tuning curve
+# ---------------------------------------------------------------------------
+# At ff every band turns back at 0.528 to 0.5565 V and rises again towards the
+# pump's limit, by 1.0% in band 0 and 2.6% in band 7 (failures note 1.69).
+# The search keeps a band whose lock point lies below vmid, far from the turn,
+# so the ring is first sped up in lock until its lock point lies just below
+# the turn. The target is then inside the rise, and vctl carried past the
+# turn meets a ring that is fast and runs to the pump's limit.
+TURN_VCTL_V    = 0.528
+RUNAWAY_RATIO  = 16
+LOCK_BELOW_V   = 0.001
+DRIFT_CYCLES   = 40000
+KICK_VCTL_V    = 0.60
+RELOCK_LIMIT_S = 3e-6
+
+
+def is_ready(sample):
+    return sample["ready"] == 1
+
+
+async def wait_ready(harness, checks, label):
+    ready = await harness.run(TRIM_LIMIT, until=is_ready)
+    checks.expect(ready is not None, f"{label}: ready not raised within {TRIM_LIMIT} cycles")
+    return ready
+
+
+async def runaway(dut, name, rise, tag):
+    params, harness, checks = await start(dut, name, RUNAWAY_RATIO, turn=Turn(TURN_VCTL_V, rise))
+    plant = harness.plant
+    target = RUNAWAY_RATIO * params["fref_hz"]
+    await expect_lock(harness, checks, params, RUNAWAY_RATIO, f"N = {RUNAWAY_RATIO}")
+    if await wait_ready(harness, checks, "first trim") is None:
+        checks.finish()
+    band = harness.last["controls"].band
+
+    # Ring sped up in lock until the lock point is LOCK_BELOW_V under the turn
+    scale = target / plant.frequency(band, TURN_VCTL_V - LOCK_BELOW_V) * plant.tuning_scale
+    mark = len(harness.trace)
+    for step in range(DRIFT_CYCLES):
+        plant.tuning_scale = 1.0 + (scale - 1.0) * (step + 1) / DRIFT_CYCLES
+        await harness.run(1)
+    await harness.run(500)
+    checks.expect(all(sample["lock"] and sample["ready"] for sample in harness.trace[mark:]),
+                  "lock or ready fell while the ring sped up")
+    limit = plant.vdd - VCTL_HEADROOM
+    fast = plant.frequency(band, limit) / target - 1.0
+    dut._log.info("%s: ring sped up %.1f%%, lock at %.4f V, %.2f%% fast at the pump's limit",
+                  name, (scale - 1.0) * 100, plant.v2, fast * 100)
+    checks.expect(TURN_VCTL_V - 3 * LOCK_BELOW_V < plant.v2 < TURN_VCTL_V,
+                  f"lock at {plant.v2:.4f} V, not just below the turn")
+    checks.expect(fast > 0.0, "the target is not inside the rise past the turn")
+
+    # Charge step past the turn
+    codes = list(harness.last["controls"].trim)
+    searches = SearchMonitor()
+    harness.monitors.append(searches)
+    kick = harness.cycle
+    mark = len(harness.trace)
+    plant.carry_vctl(KICK_VCTL_V)
+    relocked = await harness.run(LOCK_TIMEOUT + 2 * SEARCH_LIMIT + LOCK_LIMIT,
+                                 until=lambda sample: sample["lock"] and sample["cycle"] > kick + LOSS_LIMIT)
+    after = harness.trace[mark:]
+    lost = next((sample["cycle"] - kick for sample in after if not sample["lock"]), None)
+    fallen = next((sample["cycle"] - kick for sample in after if not sample["ready"]), None)
+    checks.expect(lost is not None and lost <= LOSS_LIMIT, f"lock cleared {lost} cycles after the step")
+    checks.expect(fallen is not None and fallen == lost, f"ready fell {fallen} cycles after the step, lock {lost}")
+    highest = max(sample["vctl"] for sample in after)
+    checks.expect(highest > limit - 0.005, f"vctl reached only {highest:.3f} V, so the loop did not run away")
+    checks.expect(searches.starts == 1, f"{searches.starts} searches after the step, expected one")
+    if searches.starts_at:
+        started = searches.starts_at[0] - kick
+        dut._log.info("%s: lock cleared after %s cycles, search again after %d cycles", name, lost, started)
+        checks.expect(started < LOCK_TIMEOUT, "the search waited for the time-out")
+    if not checks.expect(relocked is not None, "no relock after the step"):
+        checks.finish()
+    relock_s = (relocked - kick) * PERIOD_PS * 1e-12
+    new_band = harness.last["controls"].band
+    dut._log.info("%s: relock %.2f us after the step, band %d to %d", name, relock_s * 1e6, band, new_band)
+    checks.expect(relock_s <= RELOCK_LIMIT_S, f"relock {relock_s * 1e6:.2f} us after the step")
+    record_figure(f"relock_{tag}_us", relock_s * 1e6)
+    checks.expect(not any(sample["ready"] for sample in harness.trace[mark:][fallen:]),
+                  "ready high between the loss and the relock")
+
+    # Another band is trimmed again before ready rises
+    trims = TrimMonitor()
+    harness.monitors.append(trims)
+    await wait_ready(harness, checks, "after the relock")
+    if new_band != band:
+        checks.expect(trims.ready_passes == [2] * PHASES,
+                      f"passes per phase when ready rose again: {trims.ready_passes}")
+    else:
+        checks.expect(trims.passes == [0] * PHASES and harness.last["controls"].trim == codes,
+                      "trim ran again after a relock in the same band")
+    status = await harness.read_register(ADDR_STATUS)
+    checks.expect(retries(status) == 1 and not status & 0x4, f"status {status:#x} after the relock")
+    checks.finish()
+
+
+@cocotb.test()
+async def runaway_rise_1pct(dut):
+    await runaway(dut, "runaway, 1.0% rise (band 0)", 0.010, "rise_1pct")
+
+
+@cocotb.test()
+async def runaway_rise_2p6pct(dut):
+    await runaway(dut, "runaway, 2.6% rise (band 7)", 0.026, "rise_2p6pct")
+
+
+# ---------------------------------------------------------------------------
 # Duty trim
 # ---------------------------------------------------------------------------
 class TrimMonitor:
@@ -580,12 +706,43 @@ async def pump_off_never_locks(dut):
     checks.expect(await harness.read_register(ADDR_PUMP) == table, "pump table read back differs")
     await harness.set_ratio(18)
     mark = len(harness.trace)
-    failed = await harness.run(1600, until=lambda sample: sample["cal_fail"] == 1)
-    checks.expect(failed is not None, "no lock time-out")
+    searches = SearchMonitor()
+    harness.monitors.append(searches)
+    limit = (RETRY_LIMIT + 1) * (LOCK_TIMEOUT + SEARCH_LIMIT)
+    failed = await harness.run(limit, until=lambda sample: sample["cal_fail"] == 1)
+    checks.expect(failed is not None, f"no lock time-out within {limit} cycles")
     checks.expect(not any(sample["lock"] for sample in harness.trace[mark:]), "lock declared with the pump off")
     status = await harness.read_register(ADDR_STATUS)
     checks.expect(status & FAIL_LOCK, f"status {status:#x} has no lock time-out")
+    checks.expect(retries(status) == RETRY_LIMIT, f"status {status:#x} counts {retries(status)} searches again")
+    # Each time-out holds vctl again, a time-out after the release: the
+    # last for the failure, the others for a search again
+    gaps = [start - release for release, start in zip(searches.releases, searches.starts_at)]
+    checks.expect(searches.starts == RETRY_LIMIT + 1 and len(searches.releases) == RETRY_LIMIT + 1,
+                  f"vctl held {searches.starts} times after {len(searches.releases)} releases")
+    checks.expect(all(gap == LOCK_TIMEOUT for gap in gaps), f"cycles from release to the next search: {gaps}")
     checks.finish()
+
+
+class SearchMonitor:
+    """Cycles where vctl is held again after the pump ran (a search again) and where it is released."""
+
+    def __init__(self):
+        self.starts = 0
+        self.starts_at = []
+        self.releases = []
+        self.previous = None
+
+    def __call__(self, sample):
+        controls = sample["controls"]
+        held = controls.vctl_hold == 1
+        if self.previous is not None:
+            if held and not self.previous.vctl_hold:
+                self.starts += 1
+                self.starts_at.append(sample["cycle"])
+            if not held and self.previous.vctl_hold:
+                self.releases.append(sample["cycle"])
+        self.previous = controls
 
 
 # ---------------------------------------------------------------------------
