@@ -43,6 +43,8 @@ class Acquisition:
     reached: bool
     time_s: float
     start_phase: float
+    searches: int = 1
+    regained: float = 0.0
 
 
 def band_search_s(fref_hz, windows=SEARCH_STEPS + NEIGHBOUR_WINDOWS):
@@ -66,6 +68,19 @@ def sequencer_count(name, path=SEQUENCER):
 
 def bias_cycles(path=SEQUENCER):
     return sequencer_count("BIAS_CYCLES", path)
+
+
+@dataclass
+class Retry:
+    """Acquisition time-out and runaway rule of pll_ctrl, and the searches again they allow."""
+    timeout_cycles: int
+    runaway_cycles: int
+    limit: int
+
+
+def retry_rule(path=SEQUENCER):
+    return Retry(sequencer_count("LOCK_TIMEOUT", path), sequencer_count("RUNAWAY_CYCLES", path),
+                 sequencer_count("RETRY_LIMIT", path))
 
 
 def bias_wait_s(params, cycles=None):
@@ -156,7 +171,7 @@ def search_windows(params, ratio, band):
 # ---------------------------------------------------------------------------
 # Nonlinear loop, step by step
 # ---------------------------------------------------------------------------
-def acquire(params, ratio, band, start_phase=0.0, limit_cycles=LIMIT_CYCLES, trace=None):
+def acquire(params, ratio, band, start_phase=0.0, limit_cycles=LIMIT_CYCLES, trace=None, phases=None):
     """Time from pump release at vmid until the lock check starts (s).
 
     The tristate PFD is simulated edge by edge, the pump adds exactly its
@@ -164,7 +179,8 @@ def acquire(params, ratio, band, start_phase=0.0, limit_cycles=LIMIT_CYCLES, tra
     result is the first reference edge of the run of LOCK_CHECK_CYCLES edges
     that each see one div edge and a phase error inside lock_window_s.
     A list given as trace receives (time, phase error, vctl) at every
-    reference edge."""
+    reference edge, and a list given as phases the div cycles run since the
+    release at every reference edge."""
     fref = params["fref_hz"]
     period = 1.0 / fref
     step = period / STEPS_PER_CYCLE
@@ -215,6 +231,8 @@ def acquire(params, ratio, band, start_phase=0.0, limit_cycles=LIMIT_CYCLES, tra
                 error = -(phase - round(phase)) / rate if rate > 0.0 else math.inf
                 if trace is not None:
                     trace.append((edge, error, vctl))
+                if phases is not None:
+                    phases.append(phase - start_phase)
                 if div_edges == 1 and abs(error) < window:
                     if run == 0:
                         run_start = edge
@@ -247,27 +265,83 @@ def acquire(params, ratio, band, start_phase=0.0, limit_cycles=LIMIT_CYCLES, tra
     return None
 
 
-def lock_time(params, ratio, start_phases=START_PHASES, cycles=None):
+def regained(phases):
+    """Most div cycles gained on the reference since the difference was at its lowest."""
+    most = 0.0
+    lowest = math.inf
+    for edge, phase in enumerate(phases):
+        difference = phase - edge
+        lowest = min(lowest, difference)
+        most = max(most, difference - lowest)
+    return most
+
+
+def runaway_edge(phases, cycles):
+    """First reference edge where the cycles regained reach the rule's count, or None.
+
+    pll_ctrl counts whole div edges, and an edge at the sampling instant can
+    be counted a cycle early, so the model calls a runaway one cycle sooner
+    than the rule does."""
+    lowest = math.inf
+    for edge, phase in enumerate(phases):
+        difference = phase - edge
+        lowest = min(lowest, difference)
+        if difference - lowest >= cycles - 1:
+            return edge
+    return None
+
+
+def attempt(params, ratio, band, start_phase, rule):
+    """One acquisition: (cycles it took, locked, cycles regained).
+
+    It ends at lock, at a runaway or at the time-out, whichever comes first."""
+    fref = params["fref_hz"]
+    phases = []
+    acquired = acquire(params, ratio, band, start_phase, limit_cycles=rule.timeout_cycles, phases=phases)
+    locked_at = None if acquired is None else acquired * fref + LOCK_CHECK_CYCLES
+    fired = runaway_edge(phases, rule.runaway_cycles)
+    if fired is not None and (locked_at is None or fired + 1 < locked_at):
+        return fired + 1, False, regained(phases[:fired + 1])
+    if locked_at is None or locked_at > rule.timeout_cycles:
+        return rule.timeout_cycles, False, regained(phases)
+    return locked_at, True, regained(phases)
+
+
+def lock_time(params, ratio, start_phases=START_PHASES, cycles=None, rule=None):
     """Worst lock time over the start phases, from enable to lock.
 
-    A loop that never locks is given the run's limit and reached = False."""
+    An acquisition that runs away or times out searches again, up to the
+    rule's limit. The model starts every search from the same state, so a
+    search again repeats the first; a loop that never locks is given the
+    time of all its searches and reached = False."""
     fref = params["fref_hz"]
+    rule = retry_rule() if rule is None else rule
     band = search_band(params, ratio)
-    fixed = (bias_wait_s(params, cycles) + band_search_s(fref, search_windows(params, ratio, band))
-             + LOCK_CHECK_CYCLES / fref)
+    search = band_search_s(fref, search_windows(params, ratio, band))
+    wait = bias_wait_s(params, cycles)
     worst = None
+    most = 0.0
     for phase in start_phases:
-        acquired = acquire(params, ratio, band, phase)
-        if acquired is None:
-            return Acquisition(ratio, band, False, fixed + LIMIT_CYCLES / fref, phase)
-        if worst is None or fixed + acquired > worst.time_s:
-            worst = Acquisition(ratio, band, True, fixed + acquired, phase)
+        elapsed = wait
+        for searches in range(1, rule.limit + 2):
+            taken, locked, gained = attempt(params, ratio, band, phase, rule)
+            elapsed += search + taken / fref
+            most = max(most, gained)
+            if locked:
+                break
+        result = Acquisition(ratio, band, locked, elapsed, phase, searches, most)
+        if not locked:
+            return result
+        if worst is None or result.time_s > worst.time_s:
+            worst = result
+    worst.regained = most
     return worst
 
 
 def lock_times(params, ratios=RATIOS):
     cycles = bias_cycles()
-    return {ratio: lock_time(params, ratio, cycles=cycles) for ratio in ratios}
+    rule = retry_rule()
+    return {ratio: lock_time(params, ratio, cycles=cycles, rule=rule) for ratio in ratios}
 
 
 # ---------------------------------------------------------------------------

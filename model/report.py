@@ -103,12 +103,15 @@ def figures(params):
     times = lock.lock_times(params)
     slowest = largest({ratio: result.time_s for ratio, result in times.items()})
     put("lock_time_us", times[slowest].time_s * 1e6)
-    # A ratio that never locks is printed at the run's limit with lock_reached 0
+    # A ratio that never locks is printed with the time of all its searches
+    # and lock_reached 0
     for ratio in RATIOS:
         put(f"lock_time_n{ratio}_us", times[ratio].time_s * 1e6)
         put(f"lock_band_n{ratio}", times[ratio].band)
         put(f"lock_reached_n{ratio}", int(times[ratio].reached))
+        put(f"lock_searches_n{ratio}", times[ratio].searches)
     put("lock_reached", int(all(result.reached for result in times.values())))
+    put("acquire_regain_cycles", max(result.regained for result in times.values()))
 
     # Reference spur, a stretch figure
     spurs = {ratio: spur_dbc(params, ratio) for ratio in RATIOS}

@@ -263,3 +263,86 @@ def test_missing_points_command_bad_file(tmp_path, capsys, edit, message):
 def test_missing_points_command_no_file(tmp_path, capsys):
     assert lock.main([str(tmp_path / "none.json")]) == 1
     assert "parameter file missing" in capsys.readouterr().err
+
+
+# ---------------------------------------------------------------------------
+# Runaway rule and searches again
+# ---------------------------------------------------------------------------
+def test_retry_rule_read_from_the_rtl():
+    rule = lock.retry_rule()
+    assert (rule.timeout_cycles, rule.runaway_cycles, rule.limit) == (1024, 3, 3)
+
+
+def test_retry_rule_needs_every_count():
+    with pytest.raises(ParameterError):
+        lock.retry_rule(CASES / "sequencer_bias.sv")
+
+
+def test_regained_from_the_lowest_point():
+    # 2.6% fast gains 2.6 cycles in 100 edges, 1.3% half that, a slow ring none
+    assert lock.regained([1.026 * edge for edge in range(101)]) == pytest.approx(2.6)
+    assert lock.regained([1.013 * edge for edge in range(101)]) == pytest.approx(1.3)
+    assert lock.regained([0.97 * edge for edge in range(101)]) == 0.0
+    # A fall and a rise, in both orders: the rise after the lowest point counts
+    assert lock.regained([edge + step for edge, step in enumerate([0.0, -1.0, 0.4, 0.1])]) == pytest.approx(1.4)
+    assert lock.regained([edge + step for edge, step in enumerate([0.0, 1.5, 0.0, 0.5])]) == pytest.approx(1.5)
+
+
+def test_runaway_called_a_cycle_before_the_rule():
+    fast = [1.026 * edge for edge in range(200)]
+    assert lock.runaway_edge(fast, 3) == 77
+    assert lock.runaway_edge(fast, 2) == 39
+    assert lock.runaway_edge([0.99 * edge for edge in range(200)], 3) is None
+
+
+def test_acquisition_phases_follow_the_ring():
+    # With the pump off the ring runs at vmid, so the div cycles per
+    # reference edge are its frequency over N fref
+    params = copy.deepcopy(load(TT))
+    params["lock"][18]["icp_a"] = 0.0
+    phases = []
+    assert lock.acquire(params, 18, 2, 0.25, limit_cycles=100, phases=phases) is None
+    rate = lock.band_curve(params, 2)(params["vmid_v"]) / 18 / params["fref_hz"]
+    assert 99 <= len(phases) <= 100
+    assert phases[0] == pytest.approx(rate)
+    assert phases[-1] - phases[0] == pytest.approx((len(phases) - 1) * rate)
+    assert rate < 0.9
+
+
+def test_every_search_times_out_without_pump():
+    params = copy.deepcopy(load(TT))
+    params["lock"][18]["icp_a"] = 0.0
+    rule = lock.Retry(timeout_cycles=1024, runaway_cycles=3, limit=3)
+    result = lock.lock_time(params, 18, start_phases=(0.5,), cycles=16, rule=rule)
+    search = lock.band_search_s(250e6)
+    assert not result.reached and result.searches == 4
+    assert result.time_s == pytest.approx(16 * 4e-9 + 4 * (search + 1024 * 4e-9))
+    fewer = lock.lock_time(params, 18, start_phases=(0.5,), cycles=16, rule=lock.Retry(1024, 3, 1))
+    assert fewer.searches == 2 and result.time_s - fewer.time_s == pytest.approx(2 * (search + 1024 * 4e-9))
+
+
+def test_runaway_starts_the_search_again():
+    # A rule of one cycle is met at the first reference edge, ahead of lock
+    params = load(TT)
+    rule = lock.Retry(timeout_cycles=1024, runaway_cycles=1, limit=2)
+    result = lock.lock_time(params, 18, start_phases=(0.5,), cycles=16, rule=rule)
+    assert not result.reached and result.searches == 3
+    assert result.time_s == pytest.approx(16 * 4e-9 + 3 * (lock.band_search_s(250e6) + 4e-9))
+
+
+def test_slow_acquisition_times_out():
+    # Half the pump current still locks, but not within a 200-cycle time-out
+    params = copy.deepcopy(load(TT))
+    params["lock"][18]["icp_a"] *= 0.5
+    taken, locked, _ = lock.attempt(params, 18, 2, 0.5, lock.Retry(1024, 3, 3))
+    assert locked and 200 < taken < 1024
+    taken, locked, _ = lock.attempt(params, 18, 2, 0.5, lock.Retry(200, 3, 3))
+    assert not locked and taken == 200
+
+
+@pytest.mark.parametrize("ratio", RATIOS)
+def test_healthy_acquisition_never_runs_away(ratio):
+    # The rule counts whole edges, so it can read a cycle more than the ring gained
+    result = lock.lock_time(load(TT), ratio)
+    assert result.reached and result.searches == 1
+    assert 0.0 < result.regained < lock.retry_rule().runaway_cycles - 1

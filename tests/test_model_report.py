@@ -104,6 +104,9 @@ def test_report_prints_every_figure(tmp_path):
         assert name in figures
     for ratio in (12, 14, 16, 18):
         assert f"bandwidth_n{ratio}_mhz" in figures and f"lock_time_n{ratio}_us" in figures
+        assert figures[f"lock_searches_n{ratio}"] == 1
+    # N = 18 regains most, 0.80 cycle, over the four start phases
+    assert figures["acquire_regain_cycles"] == pytest.approx(0.799, abs=0.001)
     assert figures["bandwidth_min_mhz"] <= figures["bandwidth_mhz"] <= figures["bandwidth_max_mhz"]
     assert figures["phase_margin_deg"] == min(figures[f"phase_margin_n{n}_deg"] for n in (12, 14, 16, 18))
     assert figures["lock_time_us"] == max(figures[f"lock_time_n{n}_us"] for n in (12, 14, 16, 18))
@@ -317,7 +320,9 @@ def test_report_unlocked_ratio(capsys, tmp_path):
     figures = figures_of(result.stdout)
     assert figures["lock_reached_n18"] == 0 and figures["lock_reached"] == 0
     assert figures["lock_reached_n12"] == 1
-    assert figures["lock_time_us"] == figures["lock_time_n18_us"] > 20.0
+    # Every search ends in the 1024-cycle time-out, and three more follow the first
+    assert figures["lock_searches_n18"] == 4 and figures["lock_searches_n12"] == 1
+    assert figures["lock_time_us"] == figures["lock_time_n18_us"] > 4 * 1024 * 4e-3
 
 
 def test_report_silent_source(capsys, tmp_path):
