@@ -51,7 +51,7 @@ module pll_ctrl (
     localparam int LOCK_CYCLES    = 64;
     localparam int MISS_LIMIT     = 4;
     localparam int LOCK_TIMEOUT   = 1024;
-    localparam int RUNAWAY_CYCLES = 2;
+    localparam int RUNAWAY_CYCLES = 3;
     localparam int RETRY_LIMIT    = 3;
     localparam int REF_LOSS_LIMIT = 8;
     localparam int TRIM_SETTLE    = 256;

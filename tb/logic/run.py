@@ -158,11 +158,14 @@ def main():
         print(f"bench failed: {error}", file=sys.stderr)
         return 1
     relock = relock_time(figures)
+    regained = [value for name, value in figures.items() if name.startswith("regain_")]
     print(f"failures = {failures}")
     print(f"scenarios = {scenarios}")
     print(f"reset_unknowns = {unknowns}")
     if relock is not None:
         print(f"relock_us = {relock:.3f}")
+    if regained:
+        print(f"acquire_regain_cycles = {max(regained):.0f}")
     return 0
 
 

@@ -34,6 +34,7 @@ ADDR_PUMP   = 0x08
 FAIL_SEARCH = 1 << 8
 FAIL_LOCK   = 1 << 9
 FAIL_TRIM   = 1 << 10
+S_ACQUIRE   = 5
 RETRY_SHIFT = 11
 RETRY_MASK  = 3
 
@@ -106,6 +107,7 @@ class Harness:
             "vctl": self.plant.v2,
             "bias": self.plant.bias,
             "counting": int(dut.counting.value),
+            "acquiring": int(dut.state.value) == S_ACQUIRE,
         }
         self.last = sample
         self.trace.append(sample)
@@ -264,6 +266,18 @@ class BiasMonitor:
         self.previous = controls.bias_fast
 
 
+class RegainMonitor:
+    """Most div_clk cycles regained in acquisition, as the runaway rule counts them."""
+
+    def __init__(self, dut):
+        self.dut = dut
+        self.most = 0
+
+    def __call__(self, sample):
+        if sample["acquiring"]:
+            self.most = max(self.most, int(self.dut.regain_next.value))
+
+
 def expect_bias_wait(harness, checks, exact):
     """bias_fast high from enable for the bias count, low in every count window.
 
@@ -341,11 +355,17 @@ async def cold_start(dut, ratio, code=None):
     seen_pump = []
     harness.monitors.append(lambda sample: seen_pump.append(sample["controls"].icp)
                             if sample["controls"].vctl_hold else None)
+    regained = RegainMonitor(dut)
+    harness.monitors.append(regained)
     lock_time = await expect_lock(harness, checks, params, ratio, f"N = {ratio}", begin=0)
     checks.expect(not any(seen_pump), "pump on while vctl was held")
     expect_bias_wait(harness, checks, exact=ratio == 18)
     if lock_time is not None:
         checks.expect(lock_time < LOCK_LIMIT_S, f"lock time {lock_time * 1e6:.2f} us")
+    status = await harness.read_register(ADDR_STATUS)
+    checks.expect(retries(status) == 0, f"status {status:#x} counts a search again")
+    dut._log.info("%s: at most %d cycles regained in acquisition", name, regained.most)
+    record_figure(f"regain_n{ratio}" + ("" if code is None else f"_code{code}"), regained.most)
     checks.finish()
 
 
@@ -437,6 +457,7 @@ async def ratio_write_in_lock(dut):
 async def reference_loss(dut):
     params, harness, checks = await start(dut, "reference loss", 16)
     await expect_lock(harness, checks, params, 16, "N = 16")
+    await wait_ready(harness, checks, "first trim")
 
     outage = 60
     mark = stopped = len(harness.trace)
@@ -446,6 +467,8 @@ async def reference_loss(dut):
     checks.expect(cleared is not None and cleared <= LOSS_LIMIT,
                   f"lock cleared {cleared} cycles after the reference stopped")
     dut._log.info("reference loss: lock cleared in reference period %s of the outage", cleared)
+    fallen = next((index for index, sample in enumerate(during) if not sample["ready"]), None)
+    checks.expect(fallen is not None and fallen == cleared, f"ready fell in period {fallen}, lock in {cleared}")
     if cleared is not None:
         safe = during[cleared:]
         checks.expect(all(sample["controls"].icp == 0 for sample in safe), "pump on without reference")
@@ -454,10 +477,16 @@ async def reference_loss(dut):
     checks.expect(abs(harness.plant.v2 - params["vmid_v"]) < 1e-3, f"vctl {harness.plant.v2:.3f} V after the outage")
 
     mark = len(harness.trace)
+    trims = TrimMonitor()
+    harness.monitors.append(trims)
     await expect_lock(harness, checks, params, 16, "after the reference returned")
     after = harness.trace[mark:]
     searched = any(sample["controls"].vctl_hold and sample["controls"].band == 4 for sample in after)
     checks.expect(searched, "no band search after the reference returned")
+    checks.expect(not any(sample["ready"] for sample in during[cleared or 0:] + after),
+                  "ready high before the relock after the outage")
+    await wait_ready(harness, checks, "after the reference returned")
+    checks.expect(trims.ready_passes == [2] * PHASES, f"passes per phase when ready rose again: {trims.ready_passes}")
     checks.expect(not any(sample["controls"].bias_fast for sample in harness.trace[stopped:]),
                   "bias_fast rose again after the reference loss")
     checks.finish()
@@ -470,16 +499,31 @@ async def reference_loss(dut):
 async def loss_of_lock(dut):
     params, harness, checks = await start(dut, "loss of lock", 14)
     await expect_lock(harness, checks, params, 14, "N = 14")
+    await wait_ready(harness, checks, "first trim")
+    codes = list(harness.last["controls"].trim)
+
+    async def relock_same_band(label):
+        mark = len(harness.trace)
+        trims = TrimMonitor()
+        harness.monitors.append(trims)
+        lost = await harness.run(LOSS_LIMIT, until=lambda sample: not sample["lock"])
+        checks.expect(lost is not None, f"lock held through {label}")
+        checks.expect(harness.last["ready"] == 0, f"ready high with lock lost after {label}")
+        await expect_lock(harness, checks, params, 14, f"after {label}")
+        after = harness.trace[mark:]
+        locked = next(index for index, sample in enumerate(after) if index and sample["lock"] and not after[index - 1]["lock"])
+        rose = next((index for index, sample in enumerate(after) if index > locked and sample["ready"]), None)
+        checks.expect(rose is not None and rose - locked <= 2, f"ready rose {rose} cycles after lock ({locked}) after {label}")
+        checks.expect(trims.passes == [0] * PHASES and harness.last["controls"].trim == codes,
+                      f"trim ran again after {label} in the same band")
+        harness.monitors.remove(trims)
 
     harness.plant.shift_phase(0.5)
-    lost = await harness.run(LOSS_LIMIT, until=lambda sample: not sample["lock"])
-    checks.expect(lost is not None, "lock held through a half-cycle phase step")
-    await expect_lock(harness, checks, params, 14, "after the phase step")
-
+    await relock_same_band("a half-cycle phase step")
     harness.plant.tuning_scale *= 1.04
-    lost = await harness.run(LOSS_LIMIT, until=lambda sample: not sample["lock"])
-    checks.expect(lost is not None, "lock held through a 4% frequency step")
-    await expect_lock(harness, checks, params, 14, "after the frequency step")
+    await relock_same_band("a 4% frequency step")
+    status = await harness.read_register(ADDR_STATUS)
+    checks.expect(retries(status) == 0, f"status {status:#x} counts a search again")
     checks.finish()
 
 
