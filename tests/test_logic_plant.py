@@ -15,7 +15,7 @@ sys.path[:0] = [str(ROOT), str(ROOT / "tb" / "logic")]
 
 from model.loop import ModelError                                       # noqa: E402
 from model.params import PUMP_STEP_A, ParameterError, load              # noqa: E402
-from plant import BIAS_POLE_HZ, EDGE_LEAD, TRIM_STEP, Controls, Plant   # noqa: E402
+from plant import BIAS_POLE_HZ, EDGE_LEAD, TRIM_STEP, Controls, Plant, Turn   # noqa: E402
 import plant_file                                               # noqa: E402
 import run as bench                                             # noqa: E402
 
@@ -63,6 +63,33 @@ def test_frequency_on_and_between_points(params):
     assert plant.frequency(3, middle) == pytest.approx((curve[1] + curve[2]) / 2)
     assert plant.frequency(3, 0.10) == pytest.approx(curve[0])
     assert plant.frequency(3, 0.70) == pytest.approx(curve[-1])
+
+
+def test_turn_rises_to_the_pump_limit(params):
+    # 0.528 V to the pump's limit at 0.65 V: half the rise at 0.589 V, all of it at the limit
+    flat = quiet(params)
+    plant = quiet(params, turn=Turn(0.528, 0.026))
+    base = flat.frequency(7, 0.528)
+    assert plant.frequency(7, 0.50) == flat.frequency(7, 0.50)
+    assert plant.frequency(7, 0.528) == pytest.approx(base)
+    assert plant.frequency(7, 0.589) == pytest.approx(1.013 * base)
+    assert plant.frequency(7, 0.65) == pytest.approx(1.026 * base)
+    assert plant.frequency(7, 0.70) == pytest.approx(1.026 * base)
+    assert plant.frequency(0, 0.65) == pytest.approx(1.026 * flat.frequency(0, 0.528))
+    # The rise is a share of the turn's frequency, so the scale applies once
+    scaled = quiet(params, tuning_scale=1.2, turn=Turn(0.528, 0.010))
+    assert scaled.frequency(3, 0.65) == pytest.approx(1.2 * 1.010 * flat.frequency(3, 0.528))
+
+
+def test_ring_past_the_turn_runs_fast(params):
+    # A target inside the rise: slow at the turn, fast at the pump's limit
+    plant = quiet(params, turn=Turn(0.528, 0.026))
+    plant.curves = [[18 * 250e6 / 1.01] * len(plant.vctl_points)] * 8
+    plant.carry_vctl(0.528)
+    assert (plant.v1, plant.v2) == (0.528, 0.528)
+    assert plant.step(free_run(band=2)).divided == pytest.approx(250e6 / 1.01)
+    plant.carry_vctl(0.65)
+    assert plant.step(free_run(band=2)).divided == pytest.approx(250e6 * 1.026 / 1.01)
 
 
 def test_higher_band_is_slower_and_scale_applies(params):
@@ -339,6 +366,37 @@ def test_every_scenario_is_declared():
     assert len(names) == len(set(names)) >= 6
     assert "unreachable_slow" in names and "duty_trim" in names
     assert "slip_rule_code11" in names and "slip_rule_code12" in names
+    assert "runaway_rise_1pct" in names and "runaway_rise_2p6pct" in names
+
+
+# ---------------------------------------------------------------------------
+# Figures the scenarios write
+# ---------------------------------------------------------------------------
+def test_figures_read_by_name(tmp_path):
+    path = tmp_path / "figures.txt"
+    path.write_text("relock_rise_1pct_us 2.904\nregain_n12 1\nrelock_rise_2p6pct_us 1.95\n")
+    figures = bench.read_figures(path)
+    assert figures == {"relock_rise_1pct_us": 2.904, "regain_n12": 1.0, "relock_rise_2p6pct_us": 1.95}
+    assert bench.read_figures(tmp_path / "none.txt") == {}
+
+
+@pytest.mark.parametrize("text", ["relock_rise_1pct_us fast\n", "relock_rise_1pct_us 2.9 us\n",
+                                  "2.9\n", "relock us 2.9\n", "regain_n12 1\nregain_n12 0\n"])
+def test_garbled_figures_fail(tmp_path, text):
+    path = tmp_path / "figures.txt"
+    path.write_text(text)
+    with pytest.raises(bench.BenchError):
+        bench.read_figures(path)
+
+
+def test_relock_is_the_worse_scenario():
+    assert bench.relock_time({"relock_rise_1pct_us": 2.9, "relock_rise_2p6pct_us": 1.9}) == 2.9
+    assert bench.relock_time({"relock_rise_1pct_us": 1.9, "relock_rise_2p6pct_us": 2.9}) == 2.9
+
+
+def test_relock_missing_a_scenario_is_not_printed(capsys):
+    assert bench.relock_time({"relock_rise_2p6pct_us": 1.9, "regain_n12": 1.0}) is None
+    assert "relock_rise_1pct_us" in capsys.readouterr().out
 
 
 # ---------------------------------------------------------------------------
