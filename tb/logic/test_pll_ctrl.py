@@ -514,6 +514,8 @@ async def loss_of_lock(dut):
         locked = next(index for index, sample in enumerate(after) if index and sample["lock"] and not after[index - 1]["lock"])
         rose = next((index for index, sample in enumerate(after) if index > locked and sample["ready"]), None)
         checks.expect(rose is not None and rose - locked <= 2, f"ready rose {rose} cycles after lock ({locked}) after {label}")
+        if rose is not None:
+            dut._log.info("loss of lock: ready rose %d cycles after the relock after %s", rose - locked, label)
         checks.expect(trims.passes == [0] * PHASES and harness.last["controls"].trim == codes,
                       f"trim ran again after {label} in the same band")
         harness.monitors.remove(trims)

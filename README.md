@@ -414,10 +414,92 @@ for the detector's 100 ns averaging poles, and the whole trim takes about
 trimmed, and the PHY must wait for it. pll_ctrl holds its bias_fast
 output high for 16 reference cycles from enable, ahead of the band search,
 to close the start-up bypasses of the bias filters; the analog core has no
-such filter yet, so the output is not connected (note 1.67). The logic
-bench (`make logic`) runs 17
-cocotb scenarios around a phase-domain plant fed by
-tests/cases/model_params_tt.json, and an Icarus reset test. The slip rule
-and the N = 18 cold start run at pump codes 11 and 12 through the pump
-register. `make plant` regenerates the plant file from a model bench run at
-tt, and the file names that run.
+such filter yet, so the output is not connected (note 1.67).
+
+### 5.1 Acquisition and search again
+
+At ff every band's tuning curve turns back at 0.528 to 0.5565 V and rises
+again towards the pump's limit, by 1.0% in band 0 and 2.6% in band 7
+(note 1.69). A loop carried past the turn with its target inside that rise
+is driven to the pump's limit, where the ring is fast by at most that much,
+0.3 to 0.8 cycle in a 32-cycle count window. In acquisition pll_ctrl
+therefore keeps the div_clk cycles gained on the reference since the
+running difference of the two counts was last at its lowest, and three
+such cycles start the band search again at once, from band 4 with vctl held
+at vmid. The detector's phase range keeps the phase that a healthy
+acquisition recovers below one cycle, and counting whole edges can add one
+more, so the rule fires only on two cycles or more of real gain. The
+model's healthy acquisitions regain at most 0.80, 0.89 and 0.68 cycle at
+tt, ss and ff (model bench of f55e2c9 at each corner, schematic netlist,
+read by model.lock of 7b4bb4f), and the logic bench's cold starts count at
+most one.
+
+The 1024-cycle acquisition time-out (4.1 us) also starts the search again.
+After a ratio write or a reference return three searches again are
+allowed, and STATUS counts them. The next runaway or time-out holds vctl at
+vmid, turns the pump off and raises cal_fail with fail_lock, and software
+starts again with a CTRL write. The model's lock time holds every search
+that the rule and the time-out start, and none starts at any corner, so the
+lock times stay 1.69, 2.00 and 1.50 us at tt, ss and ff.
+
+ready is the trim's done flag gated by lock, so it falls in the cycle that
+leaves S_LOCKED and, through lock, within a few div_clk cycles of the
+reference stopping. A relock in the band that was trimmed raises ready again in the
+next cycle with the codes kept. A relock in another band trims every phase
+again before ready rises.
+
+### 5.2 Registers
+
+The table below gives the APB registers. Unused bits read zero, and an
+address outside the table answers with pslverr. STATUS holds the
+sequencer's own lock and ready flags, while the lock and ready outputs also
+fall with the reference-loss flag.
+
+| Address | Name | Bits | Access | Content |
+|---------|------|------|--------|---------|
+| 0x00 | CTRL | [1:0] | read, write | Divide ratio 12, 14, 16 or 18 as 0 to 3, reset 3. A write restarts the calibration. |
+| 0x04 | STATUS | [0] | read | Locked |
+| | | [1] | read | Trimmed and locked (ready) |
+| | | [2] | read | cal_fail |
+| | | [3] | read | Reference lost |
+| | | [6:4] | read | Band |
+| | | [10:8] | read | Failure cause: search, lock, trim |
+| | | [12:11] | read | Searches started again since the last restart |
+| 0x08 | PUMP | [15:0] | read, write | Pump code of N = 12, 14, 16, 18 in four 4-bit fields from [3:0], reset from rtl/pump_codes.svh |
+| 0x0C | TRIM_LO | [29:0] | read | Trim codes of phases 0 to 5, 5 bits each from [4:0] |
+| 0x10 | TRIM_HI | [9:0] | read | Trim codes of phases 6 and 7 |
+| 0x14 | COUNT | [7:0] | read | div_clk count of the last search window |
+
+### 5.3 Logic bench
+
+The logic bench (`make logic`) runs 19 cocotb scenarios around a
+phase-domain plant fed by tests/cases/model_params_tt.json, and an Icarus
+reset test. The slip rule and the N = 18 cold start run at pump codes 11
+and 12 through the pump register. `make plant` regenerates the plant file
+from a model bench run at tt, and the file names that run.
+
+The two runaway scenarios give every band of the plant a curve that turns
+back at 0.528 V and rises in a straight line to the pump's limit, by 1.0%
+and by 2.6%. After lock and trim at N = 16 the ring speeds up by 18.4% over
+160 us, so the lock point climbs to 1 mV below the turn, where the target
+lies inside the rise (note 1.83). A charge step then carries vctl to
+0.60 V. The scenario must see lock and ready fall together, vctl run to the
+pump's limit, one search again before the time-out, a relock in band 3 and
+a second trim before ready rises. The bench prints relock_us, the worse
+time from the step to the relock, and the project row relock_after_runaway
+holds it to 3 us. The table below gives the two scenarios in a run of
+0530f3b (logic bench, `signoff sim`).
+
+| Rise past the turn | Ring fast at the pump's limit | Lock cleared | Search again | Relock |
+|--------------------|------------------------------:|-------------:|-------------:|-------:|
+| 1.0% (band 0) | 0.87% | 9 cycles | 381 cycles | 2.90 us |
+| 2.6% (band 7) | 2.46% | 7 cycles | 141 cycles | 1.95 us |
+
+The reference-loss scenario checks that ready falls with lock in the 11th
+reference period of the outage and rises only after the relock and a new
+trim. The loss-of-lock scenario checks that ready falls at a phase step and
+at a frequency step and rises one cycle after each relock in the same band,
+with the trim codes kept. With the pump off every acquisition times out,
+three searches again follow, and cal_fail rises with fail_lock. The bench
+took 41.0 CPU-seconds user and 0.6 system (41.5 s wall), against about
+11 before the runaway scenarios.
