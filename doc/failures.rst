@@ -2249,3 +2249,74 @@ same fault on gate capacitors whose drain and source sat on a rail. The
 whole core's power-up and start runs each pay a whole-core operating point
 before the ten counted cycles, and one run that stops, adds the clearing
 pulse and goes on would pay one. Neither was made.
+
+1.82 A runaway past the turn held in fail_lock, and ready outliving lock
+-------------------------------------------------------------------------
+
+Design review findings C2, W11, W12, W16 and W17 found three faults in
+pll_ctrl of f55e2c9, and the new scenarios of the logic bench (note 1.83),
+run on a private copy of that pll_ctrl, showed each of them. A loop carried
+past the turn of note 1.69 ran to the pump's limit, and only the 1024-cycle
+acquisition time-out acted, 1031 and 1033 cycles after the step, into
+fail_lock with vctl held until software wrote the ratio again. ready stayed
+high after lock fell at a half-cycle phase step, at a 4% frequency step and
+through the runaway. With the reference stopped, lock fell in the 11th
+reference period of the outage and ready stayed high, and after the
+reference returned ready rose again with no new trim. ready left its high
+state only on a restart seen in the ref_clk domain, and the ring's count of
+32 or 33 in a window at 1 to 2.6% fast is one that no rule on single windows
+can read.
+
+In acquisition pll_ctrl now keeps the div_clk cycles gained since the
+running difference of the two counts was last at its lowest, and three of
+them, or the time-out, start the band search again from band 4 with vctl
+held at vmid. Three searches again are allowed after a ratio write or a
+reference return and are counted in STATUS[12:11], and the next runaway or
+time-out ends in fail_lock. ready is gated by lock, and a relock in another
+band trims every phase again. On 0530f3b the two runaway scenarios relock
+2.90 and 1.95 us after the step, and ready falls with lock in each loss
+scenario (logic bench, `signoff sim`).
+
+1.83 A target inside the rise past the turn
+-------------------------------------------
+
+The search keeps a band whose count at vmid is below the target, so the
+locked band runs slow at vmid and slower still at its turn. A rise of 1.0
+or 2.6% then holds the target only where the lock point lies a few
+millivolts below the turn, and a plant run from a cold start never gets
+there. Two ways were tried on the plant with a fixed pump code (private
+script, tests/cases/model_params_tt.json). With every band fast at vmid, so
+that the search keeps band 7 by its window at the slow end, the lock point
+lies above vmid and the acquisition climbs to it from below. With the
+target 0.3% inside a 2.6% rise at 0.528 V, the first acquisition overshot
+into the part of the rise where the ring is fast and ran to the pump's
+limit. With the target 1.3% inside it locked, 34 mV of overshoot short of
+that point, but the ring was then only 1.3% fast at the limit.
+
+The scenarios therefore lock and trim at N = 16 on the plant as it is, and
+then speed the ring up in lock until the lock point lies 1 mV below the
+turn. The first ramp, 18.4% in 4000 cycles (16 us), dropped lock when vctl
+passed 0.425 V, where the plant's Kvco falls from 13 to 3.6 GHz/V and the
+phase error of the ramp reached 137 ps, and the runaway rule then fired on
+the loop trailing the ramp (logic bench, private run of e5f9f88). Over
+40000 cycles (160 us) the error stays near 10 ps and lock and ready hold.
+At 1 mV below the turn the target lies 0.1% above the turn's frequency, so
+the ring at the pump's limit is 0.87% and 2.46% fast, a little short of
+the rises. The 18.4% ramp stands for whatever carries a lock point up to
+the turn after calibration and is larger than any one cause of this
+design has been shown to give.
+
+1.84 Runaway rule at two cycles
+-------------------------------
+
+With two counted cycles the runaway scenarios relocked 2.44 and 1.79 us
+after the step (logic bench, private run of e5f9f88). Counting whole edges
+can add one cycle, so two counted cycles can fire on one cycle of real
+gain. The phase-domain model's healthy acquisitions regain up to 0.86,
+0.87 and 0.63 cycle at tt, ss and ff over its four start phases, and up to
+0.88, 0.89 and 0.68 over 32 (model bench runs of f55e2c9 at each corner,
+schematic netlist, read by model.lock of 7b4bb4f). The worst, N = 12 at ss,
+sits 0.11 cycle from firing. The rule now needs three counted cycles, which
+take two of real gain, 1.11 cycles above the worst healthy acquisition.
+The runaway scenarios then relock in 2.90 and 1.95 us (0530f3b), and the
+1.0% rise leaves 0.10 us to the 3 us row.
