@@ -2261,8 +2261,8 @@ acquisition time-out acted, 1031 and 1033 cycles after the step, into
 fail_lock with vctl held until software wrote the ratio again. ready stayed
 high after lock fell at a half-cycle phase step, at a 4% frequency step and
 through the runaway. With the reference stopped, lock fell in the 11th
-reference period of the outage and ready stayed high, and after the
-reference returned ready rose again with no new trim. ready left its high
+reference period of the outage, and ready stayed high through the outage
+until the returning reference restarted the trim. ready left its high
 state only on a restart seen in the ref_clk domain, and the ring's count of
 32 or 33 in a window at 1 to 2.6% fast is one that no rule on single windows
 can read.
