@@ -302,8 +302,8 @@ module pll_ctrl (
     // A ring carried past the turn of its tuning curve gains on the reference
     // by only 1 to 3% (0.3 to 0.8 cycle a count window), so the runaway is
     // read from the div_clk cycles gained since the running difference was
-    // last at its lowest, not from one window. The sampling wobble adds one
-    // cycle to that, and a healthy acquisition gains none.
+    // last at its lowest, not from one window. Counting whole edges can add
+    // a cycle, and a healthy acquisition regains less than one.
     assign regain_sum   = {1'b0, regain} + (cycle_count > 8'd3 ? 4'd3 : cycle_count[3:0]);
     assign regain_next  = regain_sum == 4'd0 ? 4'd0 : regain_sum - 4'd1;
     assign runaway      = regain_next >= 4'(RUNAWAY_CYCLES);
