@@ -2273,7 +2273,7 @@ them, or the time-out, start the band search again from band 4 with vctl
 held at vmid. Three searches again are allowed after a ratio write or a
 reference return and are counted in STATUS[12:11], and the next runaway or
 time-out ends in fail_lock. ready is gated by lock, and a relock in another
-band trims every phase again. On 0530f3b the two runaway scenarios relock
+band trims every phase again. On d600fba the two runaway scenarios relock
 2.90 and 1.95 us after the step, and ready falls with lock in each loss
 scenario (logic bench, `signoff sim`).
 
@@ -2318,5 +2318,5 @@ gain. The phase-domain model's healthy acquisitions regain up to 0.86,
 schematic netlist, read by model.lock of 7b4bb4f). The worst, N = 12 at ss,
 sits 0.11 cycle from firing. The rule now needs three counted cycles, which
 take two of real gain, 1.11 cycles above the worst healthy acquisition.
-The runaway scenarios then relock in 2.90 and 1.95 us (0530f3b), and the
+The runaway scenarios then relock in 2.90 and 1.95 us (d600fba), and the
 1.0% rise leaves 0.10 us to the 3 us row.

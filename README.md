@@ -84,6 +84,7 @@ since no row reads that bench.
 | Spacing at the trimmed codes, worst of five seeds (ps) | 0.845 | 1.110 | 0.751 | at most 3 (project row) | duty | C |
 | Logic bench scenarios, failures | 17, 0 | | | at least 6, 0 | logic | C |
 | Outputs unknown after reset | 0 | | | 0 | logic | C |
+| Relock after a runaway past the turn, worse of the 1.0% and 2.6% rises (us) | 2.90 | | | at most 3 (project row) | logic | logic bench of d600fba |
 | Hold settling from power-up (ns) | | 15.3 | | | hold | earlier hold bench run |
 | Hold leakage into vctl (nA) | | 4.65 | | | hold | earlier hold bench run |
 
@@ -488,7 +489,7 @@ pump's limit, one search again before the time-out, a relock in band 3 and
 a second trim before ready rises. The bench prints relock_us, the worse
 time from the step to the relock, and the project row relock_after_runaway
 holds it to 3 us. The table below gives the two scenarios in a run of
-0530f3b (logic bench, `signoff sim`).
+d600fba (logic bench, `signoff sim`).
 
 | Rise past the turn | Ring fast at the pump's limit | Lock cleared | Search again | Relock |
 |--------------------|------------------------------:|-------------:|-------------:|-------:|
@@ -501,5 +502,5 @@ trim. The loss-of-lock scenario checks that ready falls at a phase step and
 at a frequency step and rises one cycle after each relock in the same band,
 with the trim codes kept. With the pump off every acquisition times out,
 three searches again follow, and cal_fail rises with fail_lock. The bench
-took 41.0 CPU-seconds user and 0.6 system (41.5 s wall), against about
-11 before the runaway scenarios.
+took 39.8 CPU-seconds user and 0.5 system (40.2 s wall) in that run, against
+11.4 for the 17 scenarios of f55e2c9 on the same machine.
