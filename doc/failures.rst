@@ -2319,4 +2319,6 @@ schematic netlist, read by model.lock of 7b4bb4f). The worst, N = 12 at ss,
 sits 0.11 cycle from firing. The rule now needs three counted cycles, which
 take two of real gain, 1.11 cycles above the worst healthy acquisition.
 The runaway scenarios then relock in 2.90 and 1.95 us (d600fba), and the
-1.0% rise leaves 0.10 us to the 3 us row.
+1.0% rise leaves 0.10 us to the 3 us row. The model bench prints the most
+cycles regained as acquire_regain_cycles, and the project row
+acquire_regain holds it below two at every corner.

@@ -434,8 +434,9 @@ model's healthy acquisitions regain at most 0.86, 0.87 and 0.63 cycle at
 tt, ss and ff over its four start phases, and 0.88, 0.89 and 0.68 over 32
 (model bench runs of f55e2c9 at each corner, schematic netlist, read by
 model.lock of 7b4bb4f), so the rule stands 1.11 cycles clear. The model
-bench prints the first of these as acquire_regain_cycles, and the logic
-bench's cold starts count at most one.
+bench prints the first of these as acquire_regain_cycles, the project row
+acquire_regain holds it below two at every corner, and the logic bench's
+cold starts count at most one.
 
 The 1024-cycle acquisition time-out (4.1 us) also starts the search again.
 After a ratio write or a reference return three searches again are
