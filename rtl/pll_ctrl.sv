@@ -110,13 +110,24 @@ module pll_ctrl (
 
     assign ref_seen = ref_gray_sync != ref_gray_last;
 
+    // The count is two nibbles, and the carry into the upper one is
+    // registered a cycle ahead, while the lower one reads 14. An 8-bit
+    // increment maps to a chain of eight half adders, which misses 2.0 GHz at
+    // the slow corner under the sign-off derate.
+    logic [7:0] div_next;
+    logic       div_carry;
+
+    assign div_next = {div_count[7:4] + {3'd0, div_carry}, div_count[3:0] + 4'd1};
+
     always_ff @(posedge div_clk or negedge div_rst_n)
         if (!div_rst_n) begin
             div_count <= '0;
             div_gray  <= '0;
+            div_carry <= 1'b0;
         end else begin
-            div_count <= div_count + 8'd1;
-            div_gray  <= (div_count + 8'd1) ^ ((div_count + 8'd1) >> 1);
+            div_count <= div_next;
+            div_gray  <= div_next ^ (div_next >> 1);
+            div_carry <= div_count[3:0] == 4'd14;
         end
 
     // A 4-bit Gray count of reference cycles crosses over instead of a toggle,
