@@ -8,7 +8,7 @@ PYTHON  ?= python3
 SIM     := signoff sim $(CONFIG)
 RUNS    := build/signoff/quavel.sim
 
-.PHONY: all netlist lock vco blocks model plant unit duty-replay logic wires crossings test clean
+.PHONY: all netlist lock vco blocks model plant unit duty-replay logic flow wires crossings test clean
 
 all: netlist
 
@@ -62,6 +62,10 @@ duty-replay: netlist
 # RTL bench of pll_ctrl: closed-loop scenarios and the reset test
 logic:
 	$(SIM) logic --corner $(CORNER)
+
+# pll_ctrl through the stock OpenROAD flow, and its sign-off timing
+flow:
+	tclsh flow/flow.tcl
 
 # Every row's bench with doubled wire loads, against the figures of the last make test
 wires: netlist
