@@ -2249,3 +2249,60 @@ same fault on gate capacitors whose drain and source sat on a rail. The
 whole core's power-up and start runs each pay a whole-core operating point
 before the ten counted cycles, and one run that stops, adds the clearing
 pulse and goes on would pay one. Neither was made.
+
+1.78 div_count's carry chain under the sign-off derate
+------------------------------------------------------
+
+The first flow run on pll_ctrl of f55e2c9, timed by flow.tcl at the slow
+corner with the 5% derate and the constraints of this branch, missed setup
+by 6.4 ps from div_count[1] to div_count[7]. Synthesis mapped the 8-bit
+increment to six half adders in a row, each with an inverter, and the data
+arrived 474 ps after the launching clock pin. The derate adds about 23 ps
+to that path.
+
+The carries were first written as separate AND terms of the lower bits.
+Synthesis found the same half adders in them (the flow runs extract_fa
+ahead of mapping) and rebuilt the chain, and setup missed by 2.6 ps.
+
+Fix: the count is two nibbles, and the carry into the upper one is a
+register set while the lower one reads 14, so at most four half adders lie
+between two registers. The count and its Gray code are unchanged cycle for
+cycle (an Icarus comparison over 1000 cycles against a plain counter, and
+the logic bench with 17 scenarios and no failure). Setup slack at slow is
+now 97.4 ps, on the path from ref_lost to the hold_sel output.
+
+1.79 Flow constraints that OpenSTA read another way
+---------------------------------------------------
+
+The first constraints bounded the Gray crossing with set_max_delay
+-datapath_only, which the installed OpenSTA rejects (STA-0563), and
+synthesis stopped. OpenSTA's form is -ignore_clock_latency, which bounds
+the data path alone.
+
+Its next run timed every analog control output against ref_clk with an
+output delay of 800 ps. vctl_hold, hold_sel, icp and lock also switch from
+ref_lost, a div_clk register, and the crossing bound of 500 ps less the
+800 ps output delay left those paths -504 ps of slack, which the flow could
+not repair.
+
+Fix: the analog control outputs are timed against div_clk, the shorter
+period, with a fifth of it (100 ps) as output delay. Paths to them from
+ref_clk registers fall under the crossing bound. The reset and the two
+analog flags, which enter through synchronisers, get a max delay of one
+div_clk period from their ports.
+
+1.80 A dropped fast corner that no row catches
+----------------------------------------------
+
+The planned fault of the flow removed the fast corner from the flow's
+repair (CORNERS = slow, no FAST_LIB_FILES). On a copy of this branch the
+flow then inserted 7 hold buffers in place of 15, and sign-off read 4.0 ps
+of hold slack at the fast corner (on div_gray[3] to gray_meta[3]) and
+17.8 ps at slow, with setup unchanged at 97.6 ps. Every row passed, so it
+is no fault at this design's size. The hold margin of 10 ps at the slow
+corner is enough for the few hold paths that pll_ctrl has.
+
+Fix: the fault writes the div_clk period in ns (0.5) where the kit takes
+ps. On a copy with that patch the flow bench read -367 ps of setup slack at
+slow and -172 ps at fast, and -6.9 ps of hold slack at fast, so the
+flow_setup_slack row fails. The design and its constraints are unchanged.

@@ -421,3 +421,69 @@ tests/cases/model_params_tt.json, and an Icarus reset test. The slip rule
 and the N = 18 cold start run at pump codes 11 and 12 through the pump
 register. `make plant` regenerates the plant file from a model bench run at
 tt, and the file names that run.
+
+## 6. Flow
+
+pll_ctrl is placed and routed by the kit's stock OpenROAD flow
+(OpenROAD-flow-scripts, platform asap7) from flow/config.mk and
+flow/constraint.sdc. flow/flow.tcl runs the flow from an empty work folder
+under build/flow, times the routed design and prints the figures:
+
+    make flow
+
+Synthesis reads the SystemVerilog through slang at the slow corner
+(CORNER = WC). The flow repairs timing at the slow and fast corners
+(CORNERS = slow fast, with the platform's WC and BC NLDM lists) with a hold
+margin of 10 ps. Its own repair step after the clock tree is skipped, and
+flow/post_cts.tcl sources the constraints again and repairs. The flow runs
+on two threads, since CI shares its cores with the ngspice benches.
+
+Sign-off timing reads 6_final.odb and the flow's SPEF into OpenROAD once
+for each corner, with only that corner's Liberty loaded. The slow and fast
+lists are fixed in flow.tcl and do not follow the corners that the flow was
+given. Cell delays are derated by 5% (late 1.05, early 0.95). Setup and hold
+are read at both corners, and each figure is the worst of the two. The
+route violations are the detailed router's last count, which must agree
+with its DRC report. The flow's `make lvs` fails as installed, and
+flow.tcl does not call it.
+
+### 6.1 Constraints
+
+The constraints are in ps, as the kit's Liberty is. The table below gives
+each one with its reason.
+
+| Constraint | Value | Reason |
+|---|---|---|
+| ref_clk period | 4000 ps | 250 MHz reference |
+| div_clk period | 500 ps | ring at the pump's lower limit over the smallest ratio, 18.80/12 = 1.57 GHz at ff, and up to about 1.9 GHz after a replica repair |
+| div_clk to ref_clk and back | max delay 500 ps, clock latency ignored | keeps each Gray word within one step of its source |
+| APB inputs and outputs | 800 ps against ref_clk | a fifth of the period for the bus |
+| Analog control outputs | 100 ps against div_clk | a fifth of the shorter period; vctl_hold, hold_sel, icp and lock also switch from the div_clk register ref_lost |
+| rst_n, win, dout | max delay 500 ps from the port | enter through two-stage synchronisers |
+
+The vco bench's row ring_max_div_clk holds the ring at the pump's lower
+limit below 24 GHz, 12 times the div_clk constraint, at every corner.
+
+### 6.2 Results
+
+The table below gives the flow bench's figures from `signoff sim
+signoff/quavel.toml flow` on 83e4b3d (25 December). The flow routes once,
+so the route, cell and area figures have one value. Slacks are printed in
+ns for the rows and given here in ps.
+
+| Figure | Slow | Fast | Limit |
+|---|---|---|---|
+| Detailed-route violations | 0 | | 0 |
+| Setup slack, 5% derate (ps) | 97.4 | 255.4 | at least 0 |
+| Hold slack, 5% derate (ps) | 41.4 | 14.5 | at least 0 |
+| Cells, fill and tap cells not counted | 1943 | | |
+| Design area (um²) | 252 | | |
+| Worst setup path | ref_lost to output hold_sel[0] | | |
+| Worst hold path | | div_gray[0] to gray_meta[0] | |
+
+The run took 7.3 CPU-minutes and 5.3 minutes of wall time, most of it in
+the detailed router. The div_count counter keeps its carry in a register
+between its two nibbles (Quavel design failures, note 1.78). The fault
+flow_period_ns writes the div_clk period in ns, and the flow_setup_slack
+row catches it. A fault that dropped the fast corner from the repair left
+4.0 ps of hold slack at fast, which no row catches (note 1.80).
