@@ -44,8 +44,8 @@ export PLACE_DENSITY        = 0.60
 export HOLD_SLACK_MARGIN    = 10
 export SETUP_SLACK_MARGIN   = 0
 
-# Repair after the clock tree runs from POST_CTS_TCL, because the stock step
-# loses the port budgets of the SDC
+# The stock repair after the clock tree is replaced by post_cts.tcl, which
+# sources the constraints again once the tree is built
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL         = $(PROJECT_ROOT)/flow/post_cts.tcl
 

@@ -173,8 +173,10 @@ proc flow::sections {text} {
 # each from its Startpoint line to its slack line
 proc flow::worst_path {path check body} {
     set worst {}
-    foreach block [lrange [regexp -all -inline -indices -line {^Startpoint: } $body] 0 end] {
-        set text [string range $body [lindex $block 0] end]
+    set starts [lmap match [regexp -all -inline -indices -line {^Startpoint: } $body] {lindex $match 0}]
+    foreach first $starts next [lrange $starts 1 end] {
+        set last [expr {$next eq "" ? "end" : $next - 1}]
+        set text [string range $body $first $last]
         if {![regexp -line {^Startpoint: (\S+)} $text -> start]
             || ![regexp -line {^Endpoint: (\S+)} $text -> end]
             || ![regexp -line {^\s*(\S+)\s+slack \((MET|VIOLATED)\)\s*$} $text -> slack state]} {

@@ -72,6 +72,10 @@ test signoff-truncated {a report cut short inside a setup path fails} -body {
     flow::read_signoff [case flow_signoff_truncated.rpt]
 } -returnCodes error -match glob -result {*has no hold section*}
 
+test signoff-cut {a path that lost its slack line between two whole ones fails} -body {
+    flow::read_signoff [case flow_signoff_cut.rpt]
+} -returnCodes error -match glob -result {*setup path without its ends or slack*}
+
 test signoff-garbled {a positive slack called violated fails} -body {
     flow::read_signoff [case flow_signoff_garbled.rpt]
 } -returnCodes error -match glob -result {*slack of 256.11, VIOLATED*}
