@@ -322,14 +322,21 @@ bench runs share the eight cores, and wall times overlap.
 | detector | ff | 3.9 | 1.2 | 1.2 |
 | reset | tt, ss, ff | | 0.1 each | 0.2 to 0.3 |
 | logic | — | 0.2 | 0.2 | 0.7 |
+| flow, `signoff sim` alone on 83e4b3d, not in run C | — | | 7.3 | 5.3 |
 | fault cp_leg_quarter, model | tt | 12.2 | 5.5 | 3.7 |
 | fault cp_leg_quarter, model | ss | 13.8 | | |
 | fault cp_leg_quarter, model | ff | 13.5 | | |
 | fault pfd_reset_delay, detector (run A) or reset (run C) | tt, ss, ff | 10.8 | 0.2 | 0.3 |
 | fault band_search_sign, logic | — | 0.2 | 0.2 | 0.2 |
+| fault flow_period_ns, flow, `signoff sim` alone on a patched copy of 83e4b3d, not in run C | — | | 6.2 | 4.2 |
 | Benches | | 327.6 | 254.0 | 41.9 |
 | Faults | | 50.5 | 5.9 | 3.7 |
 | Whole `.ci/run` | | 379.2 | 261.1 | 45.9 |
+
+The flow bench and its fault were added after run C and timed alone with
+`/usr/bin/time`, so they are not in the sums. Together they add 13.5
+CPU-minutes to run C's 261.1. The flow bench starts fourth, after the loop
+bench's three runs, since its rows follow the loop rows in the locked file.
 
 Run C took 261.1 CPU-minutes and 45.9 minutes of wall time (`ci: cpu
 15596.78 s user, 70.09 s system, 2755.95 s wall`). The CI run of 1daa77e
