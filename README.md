@@ -397,7 +397,8 @@ pending list. It also needs ngspice 45 with the OSDI BSIM-CMG model of the
 ASAP7 kit under `$PDK_ROOT`, xschem 3.4, tclsh 8.6 with tcltest, and Python 3
 with NumPy, SciPy, matplotlib, pytest and cocotb, and Icarus Verilog for
 the logic bench (`.ci/run` installs the Python packages, and iverilog where
-it is missing).
+it is missing). The flow bench needs OpenROAD-flow-scripts at `$FLOW_HOME`
+with the openroad and yosys that it calls, all installed on this machine.
 
 ## 5. Logic
 
