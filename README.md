@@ -323,14 +323,21 @@ bench runs share the eight cores, and wall times overlap.
 | detector | ff | 3.9 | 1.2 | 1.2 |
 | reset | tt, ss, ff | | 0.1 each | 0.2 to 0.3 |
 | logic | — | 0.2 | 0.2 | 0.7 |
+| flow, `signoff sim` alone on 83e4b3d, not in run C | — | | 7.3 | 5.3 |
 | fault cp_leg_quarter, model | tt | 12.2 | 5.5 | 3.7 |
 | fault cp_leg_quarter, model | ss | 13.8 | | |
 | fault cp_leg_quarter, model | ff | 13.5 | | |
 | fault pfd_reset_delay, detector (run A) or reset (run C) | tt, ss, ff | 10.8 | 0.2 | 0.3 |
 | fault band_search_sign, logic | — | 0.2 | 0.2 | 0.2 |
+| fault flow_period_ns, flow, `signoff sim` alone on a patched copy of 83e4b3d, not in run C | — | | 6.2 | 4.2 |
 | Benches | | 327.6 | 254.0 | 41.9 |
 | Faults | | 50.5 | 5.9 | 3.7 |
 | Whole `.ci/run` | | 379.2 | 261.1 | 45.9 |
+
+The flow bench and its fault were added after run C and timed alone with
+`/usr/bin/time`, so they are not in the sums. Together they add 13.5
+CPU-minutes to run C's 261.1. The flow bench starts fourth, after the loop
+bench's three runs, since its rows follow the loop rows in the locked file.
 
 Run C took 261.1 CPU-minutes and 45.9 minutes of wall time (`ci: cpu
 15596.78 s user, 70.09 s system, 2755.95 s wall`). The CI run of 1daa77e
@@ -391,7 +398,8 @@ pending list. It also needs ngspice 45 with the OSDI BSIM-CMG model of the
 ASAP7 kit under `$PDK_ROOT`, xschem 3.4, tclsh 8.6 with tcltest, and Python 3
 with NumPy, SciPy, matplotlib, pytest and cocotb, and Icarus Verilog for
 the logic bench (`.ci/run` installs the Python packages, and iverilog where
-it is missing).
+it is missing). The flow bench needs OpenROAD-flow-scripts at `$FLOW_HOME`
+with the openroad and yosys that it calls, all installed on this machine.
 
 ## 5. Logic
 
@@ -507,3 +515,77 @@ with the trim codes kept. With the pump off every acquisition times out,
 three searches again follow, and cal_fail rises with fail_lock. The bench
 took 39.8 CPU-seconds user and 0.5 system (40.2 s wall) in that run, against
 11.4 for the 17 scenarios of f55e2c9 on the same machine.
+
+such filter yet, so the output is not connected (note 1.67). The logic
+bench (`make logic`) runs 17
+cocotb scenarios around a phase-domain plant fed by
+tests/cases/model_params_tt.json, and an Icarus reset test. The slip rule
+and the N = 18 cold start run at pump codes 11 and 12 through the pump
+register. `make plant` regenerates the plant file from a model bench run at
+tt, and the file names that run.
+
+## 6. Flow
+
+pll_ctrl is placed and routed by the kit's stock OpenROAD flow
+(OpenROAD-flow-scripts, platform asap7) from flow/config.mk and
+flow/constraint.sdc. flow/flow.tcl runs the flow from an empty work folder
+under build/flow, times the routed design and prints the figures:
+
+    make flow
+
+Synthesis reads the SystemVerilog through slang at the slow corner
+(CORNER = WC). The flow repairs timing at the slow and fast corners
+(CORNERS = slow fast, with the platform's WC and BC NLDM lists) with a hold
+margin of 10 ps. Its own repair step after the clock tree is skipped, and
+flow/post_cts.tcl sources the constraints again and repairs. The flow runs
+on two threads, since CI shares its cores with the ngspice benches.
+
+Sign-off timing reads 6_final.odb and the flow's SPEF into OpenROAD once
+for each corner, with only that corner's Liberty loaded. The slow and fast
+lists are fixed in flow.tcl and do not follow the corners that the flow was
+given. Cell delays are derated by 5% (late 1.05, early 0.95). Setup and hold
+are read at both corners, and each figure is the worst of the two. The
+route violations are the detailed router's last count, which must agree
+with its DRC report. The flow's `make lvs` fails as installed, and
+flow.tcl does not call it.
+
+### 6.1 Constraints
+
+The constraints are in ps, as the kit's Liberty is. The table below gives
+each one with its reason.
+
+| Constraint | Value | Reason |
+|---|---|---|
+| ref_clk period | 4000 ps | 250 MHz reference |
+| div_clk period | 500 ps | ring at the pump's lower limit over the smallest ratio, 18.80/12 = 1.57 GHz at ff, and up to about 1.9 GHz after a replica repair |
+| div_clk to ref_clk and back | max delay 500 ps, clock latency ignored | keeps each Gray word within one step of its source |
+| APB inputs and outputs | 800 ps against ref_clk | a fifth of the period for the bus |
+| Analog control outputs | 100 ps against div_clk | a fifth of the shorter period; vctl_hold, hold_sel, icp and lock also switch from the div_clk register ref_lost |
+| rst_n, win, dout | max delay 500 ps from the port | enter through two-stage synchronisers |
+
+The vco bench's row ring_max_div_clk holds the ring at the pump's lower
+limit below 24 GHz, 12 times the div_clk constraint, at every corner.
+
+### 6.2 Results
+
+The table below gives the flow bench's figures from `signoff sim
+signoff/quavel.toml flow` on 83e4b3d (25 December). The flow routes once,
+so the route, cell and area figures have one value. Slacks are printed in
+ns for the rows and given here in ps.
+
+| Figure | Slow | Fast | Limit |
+|---|---|---|---|
+| Detailed-route violations | 0 | | 0 |
+| Setup slack, 5% derate (ps) | 97.4 | 255.4 | at least 0 |
+| Hold slack, 5% derate (ps) | 41.4 | 14.5 | at least 0 |
+| Cells, fill and tap cells not counted | 1943 | | |
+| Design area (um²) | 252 | | |
+| Worst setup path | ref_lost to output hold_sel[0] | | |
+| Worst hold path | | div_gray[0] to gray_meta[0] | |
+
+The run took 7.3 CPU-minutes and 5.3 minutes of wall time, most of it in
+the detailed router. The div_count counter keeps its carry in a register
+between its two nibbles (Quavel design failures, note 1.78). The fault
+flow_period_ns writes the div_clk period in ns, and the flow_setup_slack
+row catches it. A fault that dropped the fast corner from the repair left
+4.0 ps of hold slack at fast, which no row catches (note 1.80).
