@@ -7,6 +7,7 @@ source [file join [pwd] scripts measure.tcl]
 source [file join [pwd] scripts mismatch.tcl]
 source [file join [pwd] scripts duty.tcl]
 source [file join [pwd] scripts loopparts.tcl]
+source [file join [pwd] scripts solver.tcl]
 
 # ---------------------------------------------------------------------------
 # Settings
@@ -126,8 +127,9 @@ proc osc_body {name band vctl codes kind} {
         "* pump reference load as the pump presents it" \
         "Ncpload iref_cp iref_cp vdd vdd pmos_lvt l=40n nfin=2" \
         "Xosc vctl band0 band1 band2 en iref_vco msel0 msel1 [trim_ports] [join $phases] div vdd 0 $level" \
-        [detector_load] \
-        "Xdivload 0 vdd div divload BUFx4_ASAP7_75t_R"
+        [detector_load]
+    # The frequency decks tie div to 0 V, so a load on it would change nothing
+    if {$kind ne "pick"} { lappend lines "Xdivload 0 vdd div divload BUFx4_ASAP7_75t_R" }
     foreach phase $phases {
         lappend lines "Xload$phase 0 vdd $phase phy$phase INVx8_ASAP7_75t_R" "Croute$phase $phase 0 15f"
     }
@@ -201,8 +203,10 @@ proc write_ring_level {path} {
 # nodes, and each step replays it into the buffers. The buffers must draw the
 # same offsets as in the ring run, and each offset follows its instance path,
 # so the buffer deck is the oscillator deck with the ring cut from the
-# buffers and held off (en low): pll_bufs is pll_osc whose buffers take the
-# replayed nodes as ports, without the divider that follows them.
+# buffers: pll_bufs is pll_osc whose buffers take the replayed nodes as
+# ports, without the ring and the divider. The bias block, which feeds only
+# the ring, is left out as well. Held off in the deck, the ring and the bias
+# read the same duties to 1e-4% and took a third of the run (note 1.90).
 proc write_bufs_level {path} {
     set handle [open [bench::level pll_osc] r]
     set text [read $handle]
@@ -219,13 +223,16 @@ proc write_bufs_level {path} {
             incr found
         } elseif {[regexp {^X(d2s|div2|dummy|divm)} $line]} {
             continue
+        } elseif {[regexp {^Xring\s} $line]} {
+            incr found
+            continue
         } elseif {[regexp {^Xbuf} $line]} {
             set line [join [lmap token $line {expr {$token in [ring_nodes] ? "r$token" : $token}}]]
             incr found
         }
         lappend lines $line
     }
-    if {$found != 10} { error "duty: pll_osc is not laid out as pll_bufs expects ($found of 10 lines found)" }
+    if {$found != 11} { error "duty: pll_osc is not laid out as pll_bufs expects ($found of 11 lines found)" }
     set handle [open $path w]
     puts $handle [join $lines \n]
     close $handle
@@ -236,7 +243,7 @@ proc buffer_deck {name vctl band codes ring_replay period seed} {
     set body [osc_body $name $band $vctl $codes final]
     set lines {}
     foreach line [split $body \n] {
-        if {[regexp {^Xdivload\s} $line]} continue
+        if {[regexp {^(Xdivload|Xbias|Ncpload|\* pump reference load)\s} $line]} continue
         if {[regexp {^Ven\s} $line]} {
             set line [level_source en 0]
         } elseif {[regexp {^Xosc\s} $line]} {
@@ -361,7 +368,7 @@ proc replay_check {ratio ring_run ring_replay bseed vseed} {
         lappend decks [buffer_deck replay_n${ratio}_s${seed} [dict get $vseed $seed] [dict get $bseed $seed] \
             [lrepeat 8 $duty::start_code] [dict get $ring_replay $seed] [dict get $ring_run $seed period] $seed]
     }
-    bench::ngspice_pool $decks $::jobs
+    solver::pool $decks $::jobs
     set worst 0.0
     foreach seed $mismatch::seeds deck $decks {
         set ring_duties [dict get $ring_run $seed duties]
@@ -385,7 +392,7 @@ proc frequencies {points} {
         lassign $point band vctl
         lappend decks [pick_deck [format fit_b%d_%03d $band [expr {round($vctl * 1000)}]] $band $vctl]
     }
-    bench::ngspice_pool $decks $::jobs
+    solver::pool $decks $::jobs
     return [lmap deck $decks { expr {1.0 / [dict get [read_osc [file rootname $deck] $::pick_cycles] period]} }]
 }
 
@@ -398,7 +405,7 @@ proc seed_frequencies {ratio seed points} {
         set name [format n%d_s%d_fix%d_%04d $ratio $seed $band [expr {round($vctl * 10000)}]]
         lappend decks [pick_deck $name $band $vctl $seed]
     }
-    bench::ngspice_pool $decks $::jobs
+    solver::pool $decks $::jobs
     return [lmap deck $decks { expr {1.0 / [dict get [read_osc [file rootname $deck] $::pick_cycles] period]} }]
 }
 
@@ -552,7 +559,7 @@ bench::main {
                     lappend runs [list $seed $candidate]
                 }
             }
-            bench::ngspice_pool $decks $jobs
+            solver::pool $decks $jobs
             foreach run $runs deck $decks {
                 lassign $run seed candidate
                 dict set mids $seed [lreplace [dict get $mids $seed] $candidate $candidate \
@@ -585,7 +592,7 @@ bench::main {
             dict set fmid $seed [lindex [dict get $mids $seed] $chosen]
             lappend decks [pick_deck n${ratio}_s${seed}_lock $chosen [expr {$middle - $lock_span}] $seed]
         }
-        bench::ngspice_pool $decks $jobs
+        solver::pool $decks $jobs
         foreach seed $mismatch::seeds {
             set f0 [dict get $fmid $seed]
             set f1 [expr {1.0 / [dict get [read_osc n${ratio}_s${seed}_lock $pick_cycles] period]}]
@@ -614,7 +621,7 @@ bench::main {
             lappend decks [osc_deck n${ratio}_s${seed}_ring [dict get $bseed $seed] [dict get $vseed $seed] \
                 [lrepeat 8 $duty::start_code] $seed ring]
         }
-        bench::ngspice_pool $decks $jobs
+        solver::pool $decks $jobs
         foreach seed $mismatch::seeds {
             set run [read_osc n${ratio}_s${seed}_ring]
             dict set ring_run $seed $run
@@ -641,7 +648,7 @@ bench::main {
                         [lindex $key 1] [dict get $ring_replay $seed] [dict get $ring_run $seed period] $seed]
                 }
             }
-            bench::ngspice_pool $decks $jobs
+            solver::pool $decks $jobs
             foreach key $names deck $decks {
                 dict set osc $key [read_buffers [file rootname $deck] [dict get $ring_run [lindex $key 0] period]]
             }
@@ -721,7 +728,7 @@ bench::main {
             dict set codes $seed final $final
             lappend decks [osc_deck n${ratio}_s${seed}_final [dict get $bseed $seed] [dict get $vseed $seed] $final $seed]
         }
-        bench::ngspice_pool $decks $jobs
+        solver::pool $decks $jobs
         foreach seed $mismatch::seeds {
             dict set final_run $seed [read_osc n${ratio}_s${seed}_final]
         }
