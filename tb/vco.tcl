@@ -5,6 +5,7 @@
 source [file join [pwd] scripts bench.tcl]
 source [file join [pwd] scripts measure.tcl]
 source [file join [pwd] scripts vco_measure.tcl]
+source [file join [pwd] scripts solver.tcl]
 
 namespace eval vco {
     variable parallel 3
@@ -152,7 +153,27 @@ proc vco::check {deck} {
 # deck already running; returns when all of these have finished
 proc vco::run_decks {decks} {
     run_decks_unchecked $decks
+    rerun_failed $decks
     foreach deck $decks { check $deck }
+}
+
+# Decks whose run on KLU failed run once more on Sparse, with the KLU log
+# kept as .klu.log (solver.tcl). Decks written for Sparse are left as they
+# are, for the caller's checks.
+proc vco::rerun_failed {decks} {
+    set again {}
+    foreach deck $decks {
+        if {[catch {check $deck}] && [solver::uses_klu $deck]} {
+            set log [file rootname $deck].log
+            if {[file exists $log]} { file rename -force $log [file rootname $deck].klu.log }
+            solver::choose $deck 0
+            lappend again $deck
+        }
+    }
+    if {$again ne {}} {
+        puts "vco: [llength $again] decks failed on KLU and run on Sparse: [join [lmap deck $again {file tail $deck}] {, }]"
+        run_decks_unchecked $again
+    }
 }
 
 # Queue of vco::run_decks, with the log checks left to the caller
@@ -179,6 +200,7 @@ proc vco::run_decks_unchecked {decks} {
 proc vco::finish {deck} {
     variable status
     while {![dict exists $status $deck]} { vwait ::vco::wake }
+    rerun_failed [list $deck]
     check $deck
 }
 
@@ -191,7 +213,7 @@ proc vco::write_point {name band vctl stop step} {
     append body [format "tran %dp %dp\n" [expr {round($step * 1e12)}] [expr {round($stop * 1e12)}]]
     append body "let ring = v(op0)-v(on0)\nwrdata $name.txt ring i(vring)\n.endc\n"
     bench::write_deck $name.cir "vco bench: $name" {vco_ring} $body
-    return $name.cir
+    return [solver::choose $name.cir 1]
 }
 
 # Deck name of a point
@@ -226,6 +248,7 @@ proc vco::run_points {points} {
             dict set decks $point [write_point $name $band $vctl $stop $step]
         }
         run_decks_unchecked [dict values $decks]
+        rerun_failed [dict values $decks]
 
         set finer [dict create]
         dict for {point deck} $decks {
@@ -278,7 +301,7 @@ wrdata $name.txt ring v(divout)
 .endc
 "
     bench::write_deck $name.cir "vco bench: divider reach" {vco_ring} $body
-    return $name.cir
+    return [solver::choose $name.cir 1]
 }
 
 # Ring frequency and the check that every div_m period after start-up
