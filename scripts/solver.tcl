@@ -80,3 +80,56 @@ proc solver::pool {decks width {sparse {}}} {
     }
     return [lmap deck $decks { dict get $texts $deck }]
 }
+
+# ---------------------------------------------------------------------------
+# Ring frequencies on KLU
+# ---------------------------------------------------------------------------
+# loopparts::ring_frequencies with its decks run through solver::pool, for
+# the benches that hand ring_locks and the band search a run of their own.
+# Points, deck names, steps, lengths and the rerun of a short run at twice
+# the length are those of loopparts.
+proc solver::ring_frequencies {points {stop 1.8e-9}} {
+    set result {}
+    set lengths {}
+    foreach point $points {
+        lappend result {}
+        lappend lengths [expr {[llength $point] > 2 ? [lindex $point 2] : $stop}]
+        set step [lindex $point 4]
+        if {$step ne {} && (![bench::is_number $step] || $step <= 0)} {
+            error "solver: '$step' is not a time step"
+        }
+    }
+    set pending [lsearch -all $result {}]
+    for {set attempt 0} {$attempt < 3 && $pending ne {}} {incr attempt} {
+        set decks {}
+        set names {}
+        foreach index $pending {
+            lassign [lindex $points $index] band vctl - expected step
+            set length [lindex $lengths $index]
+            set name [format "ring_b%d_%04d_%d" $band [expr {round($vctl * 10000)}] [expr {round($length * 1e12)}]]
+            if {$step eq {}} {
+                set step [loopparts::ring_step $expected]
+            } else {
+                append name [format "_s%d" [expr {round($step * 1e15)}]]
+            }
+            lappend names $name
+            lappend decks [loopparts::osc_deck $name $band 18 $vctl $length $step {v(xosc.op0) v(xosc.on0)}]
+        }
+        pool $decks $loopparts::parallel
+        set still {}
+        foreach index $pending name $names {
+            set frequency [loopparts::ring_frequency $name]
+            if {$frequency eq {}} {
+                lappend still $index
+                lset lengths $index [expr {2.0 * [lindex $lengths $index]}]
+            } else {
+                lset result $index $frequency
+            }
+        }
+        set pending $still
+    }
+    if {$pending ne {}} {
+        error "solver: the ring gave too few edges at [llength $pending] points, first at band and vctl [lrange [lindex $points [lindex $pending 0]] 0 1]"
+    }
+    return $result
+}

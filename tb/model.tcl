@@ -7,6 +7,7 @@ source [file join [pwd] scripts measure.tcl]
 source [file join [pwd] scripts noise.tcl]
 source [file join [pwd] scripts vco_measure.tcl]
 source [file join [pwd] scripts loopparts.tcl]
+source [file join [pwd] scripts solver.tcl]
 
 # ---------------------------------------------------------------------------
 # Settings
@@ -301,12 +302,72 @@ proc missing_points {vmid curves} {
 # curves, the fast ends again at a finer step where they call for one
 proc run_points {curves column points} {
     if {$points eq {}} { return $curves }
-    set frequencies [loopparts::checked_frequencies [loopparts::ring_frequencies $points] [llength $points]]
-    if {$column == 0} { set frequencies [loopparts::finer_again $frequencies $points loopparts::ring_frequencies] }
+    set frequencies [loopparts::checked_frequencies [solver::ring_frequencies $points] [llength $points]]
+    if {$column == 0} { set frequencies [loopparts::finer_again $frequencies $points solver::ring_frequencies] }
     foreach point $points frequency $frequencies {
         lset curves [lindex $point 0] $column $frequency
     }
     return $curves
+}
+
+# ---------------------------------------------------------------------------
+# Tuning, lock points, gains and pump currents
+# ---------------------------------------------------------------------------
+# loopparts::loop_part with every ring run on KLU (solver::ring_frequencies),
+# which took a fifth less CPU time on the ring decks and read the same
+# frequencies (note 1.91). The steps of the search are those of loop_part.
+proc loop_part {codes gain_span fast_step complete} {
+    set run solver::ring_frequencies
+    set ratios $loopparts::ratios
+    set fref $loopparts::fref
+    lassign [loopparts::window] low high middle
+    set vctl_points [list $low $middle $high]
+    if {$complete eq {}} {
+        set fast [loopparts::fast_end $fast_step $run]
+        set points {}
+        foreach frequency $fast band {0 1 2 3 4 5 6 7} { lappend points [loopparts::tuning_run $band middle $frequency] }
+        set middles [$run $points]
+    } else {
+        set slowest [expr {[tcl::mathfunc::min {*}$ratios] * $fref}]
+        lassign [loopparts::searched_bands $fast_step $slowest $run] fast middles
+    }
+    set bands [lmap ratio $ratios { loopparts::lock_band $middles [expr {$ratio * $fref}] }]
+
+    # High ends
+    if {$complete eq {}} {
+        set runs [loopparts::high_runs $middles]
+    } else {
+        set runs [lmap band [lsort -unique -integer $bands] { loopparts::high_run $band [lindex $middles $band] }]
+    }
+    set curves {}
+    for {set band 0} {$band < 8} {incr band} { lappend curves [list [lindex $fast $band] [lindex $middles $band] {}] }
+    foreach point $runs frequency [loopparts::checked_frequencies [$run $runs] [llength $runs]] {
+        lset curves [lindex $point 0] 2 $frequency
+    }
+    if {$complete ne {}} { set curves [{*}$complete $curves] }
+
+    # Lock points and gains
+    set requests {}
+    foreach ratio $ratios band $bands {
+        set curve {}
+        foreach vctl $vctl_points frequency [lindex $curves $band] { lappend curve [list $vctl $frequency] }
+        lappend requests [list $band $curve [expr {$ratio * $fref}]]
+    }
+    set lock [dict create]
+    foreach ratio $ratios entry [loopparts::ring_locks $requests $gain_span $run] {
+        dict set lock $ratio $entry
+    }
+
+    # Pump current at each ratio's code
+    set currents [loopparts::pump_currents [dict values $codes]]
+    foreach ratio $ratios {
+        set code [dict get $codes $ratio]
+        dict set lock $ratio code $code
+        dict set lock $ratio up [dict get $currents $code up]
+        dict set lock $ratio dn [dict get $currents $code dn]
+        dict set lock $ratio icp [expr {([dict get $currents $code up] + [dict get $currents $code dn]) / 2.0}]
+    }
+    return [dict create vctl_points $vctl_points curves $curves lock $lock]
 }
 
 proc wall_seconds {script} {
@@ -338,7 +399,7 @@ bench::main {
     # QUAVEL_TUNING_FULL, because the logic bench's plant reads every band.
     set complete [list tuning_complete $vmid]
     if {[info exists ::env(QUAVEL_TUNING_FULL)] && $::env(QUAVEL_TUNING_FULL) ne ""} { set complete {} }
-    set part [loopparts::loop_part $codes $gain_span $fast_step $complete]
+    set part [loop_part $codes $gain_span $fast_step $complete]
     set lock [dict get $part lock]
     set curves [dict get $part curves]
     set vctl_points [dict get $part vctl_points]
@@ -351,9 +412,14 @@ bench::main {
     set times [kick_times $first_kick $ring_period]
     set isf_stop [expr {[lindex $times end] + ($kick_spacing + 1.5) * $ring_period}]
     set ripple_vlock [dict get $lock $isf_ratio vlock]
-    loopparts::run_pool [list \
+
+    # The ISF runs take KLU (solver.tcl). The ripple deck's .ic lines gave
+    # KLU no operating point, and KLU breaks .noise, so those decks stay on
+    # Sparse (note 1.57).
+    set ripple_deck [loopparts::ripple_deck [dict get $codes $isf_ratio] $ripple_vlock]
+    solver::pool [list \
         [loopparts::osc_deck isf_ref $isf_band $isf_ratio $isf_vctl $isf_stop 3p [isf_vectors]] \
-        [loopparts::ripple_deck [dict get $codes $isf_ratio] $ripple_vlock]]
+        $ripple_deck] 2 [list $ripple_deck]
     set columns [bench::read_wrdata isf_ref.dat 10]
     set time [lindex $columns 0]
     set op0 [lindex $columns 1]
@@ -410,7 +476,8 @@ bench::main {
     # Kicked run beside the pump noise
     set kicked_deck [loopparts::osc_deck isf_kick $isf_band $isf_ratio $isf_vctl $isf_stop 3p \
         [isf_vectors] [kick_source $times $charge]]
-    loopparts::run_pool [list $kicked_deck [pump_noise_deck [dict get $codes $isf_ratio] $ripple_vlock]]
+    set pump_deck [pump_noise_deck [dict get $codes $isf_ratio] $ripple_vlock]
+    solver::pool [list $kicked_deck $pump_deck] 2 [list $pump_deck]
     set kicked [bench::read_wrdata isf_kick.dat 10]
     set kicked_edges [measure::crossings [lindex $kicked 0] [lindex $kicked 1] $level rise]
     set count [expr {min([llength $ref_edges], [llength $kicked_edges])}]
