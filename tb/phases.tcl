@@ -8,6 +8,7 @@ source [file join [pwd] scripts vco_measure.tcl]
 source [file join [pwd] scripts loopparts.tcl]
 source [file join [pwd] scripts mismatch.tcl]
 source [file join [pwd] scripts phases.tcl]
+source [file join [pwd] scripts solver.tcl]
 
 # ---------------------------------------------------------------------------
 # Settings
@@ -57,7 +58,7 @@ proc frequencies {points} {
             lassign [lindex $points $index] name band vctl - seed
             lappend decks [ring_deck ${name}_$attempt $band $vctl [lindex $lengths $index] {v(xosc.op0) v(xosc.on0)} $seed]
         }
-        bench::ngspice_pool $decks $jobs
+        solver::pool $decks $jobs
         set still {}
         foreach index $pending deck $decks {
             set frequency [loopparts::ring_frequency [file rootname $deck]]
@@ -185,7 +186,7 @@ bench::main {
     set length [loopparts::run_length $target]
     set fedge [lindex [frequencies [list [list edge_b$band $band $edge $length {}]]] 0]
     set curve [list [list $middle $fmid] [list $edge $fedge]]
-    set lock [lindex [loopparts::ring_locks [list [list $band $curve $target]]] 0]
+    set lock [lindex [loopparts::ring_locks [list [list $band $curve $target]] {} solver::ring_frequencies] 0]
     set vlock [format %.5f [dict get $lock vlock]]
 
     # Slope for the relock: the secant that gave the refined point
@@ -216,7 +217,7 @@ bench::main {
     foreach seed $mismatch::seeds {
         lappend decks [ring_deck seed$seed $band [dict get $seed_vctl $seed] $stop [spacing_vectors] $seed $step]
     }
-    bench::ngspice_pool $decks $jobs
+    solver::pool $decks $jobs
 
     set nominal [spacing nominal $target]
     set results [dict create]
