@@ -130,8 +130,12 @@ proc osc_body {name band vctl codes kind} {
         [detector_load]
     # The frequency decks tie div to 0 V, so a load on it would change nothing
     if {$kind ne "pick"} { lappend lines "Xdivload 0 vdd div divload BUFx4_ASAP7_75t_R" }
+    # The frequency decks keep each phase's route but not the PHY's inverter,
+    # which moved the ring's period by 2e-5 or less and cost a quarter of the
+    # run (note 1.92). Every deck whose duty is read keeps it.
     foreach phase $phases {
-        lappend lines "Xload$phase 0 vdd $phase phy$phase INVx8_ASAP7_75t_R" "Croute$phase $phase 0 15f"
+        if {$kind ne "pick"} { lappend lines "Xload$phase 0 vdd $phase phy$phase INVx8_ASAP7_75t_R" }
+        lappend lines "Croute$phase $phase 0 15f"
     }
     lappend lines \
         "* a current pulse across one stage starts the ring; .ic on a ring node fails the operating point" \
