@@ -49,8 +49,10 @@ vtrim0 trim_lo 0 0
         append text "Xbuf$k op$k on$k trim_lo trim_lo trim_lo trim_lo trim_hi ph$k vdd 0 clkbuf\n"
         append text "Xbuf$j on$k op$k trim_lo trim_lo trim_lo trim_lo trim_hi ph$j vdd 0 clkbuf\n"
     }
+    # Each phase keeps its route but not the PHY's inverter, which lies two
+    # inverters past the buffer's input pair and moved the ring by 1.4e-7 of
+    # its frequency, against a third of each run's CPU time (note 1.92)
     for {set k 0} {$k < 8} {incr k} {
-        append text "Xinv$k 0 vdd ph$k phb$k INVx8_ASAP7_75t_R\n"
         append text "Croute$k ph$k 0 15f\n"
     }
     append text "\n* feedback converter and three dummies, each into a divide-by-2\n"
@@ -65,7 +67,7 @@ vtrim0 trim_lo 0 0
     append text "\n* wire load on every net made here\n"
     set nets {vctl band0 band1 band2 iref_vco iref_cp vmid trim_hi trim_lo}
     for {set k 0} {$k < 4} {incr k} { lappend nets op$k on$k clk$k half$k halfb$k }
-    for {set k 0} {$k < 8} {incr k} { lappend nets ph$k phb$k }
+    for {set k 0} {$k < 8} {incr k} { lappend nets ph$k }
     if {$chain} { lappend nets divout pfdin }
     foreach net $nets { append text "Cwire_$net $net 0 {cwire}\n" }
     append text "
