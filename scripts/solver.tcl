@@ -5,7 +5,9 @@
 package require Tcl 8.6
 package provide quavel::solver 1.0
 
-namespace eval solver {}
+namespace eval solver {
+    variable phy_loads 1
+}
 
 # KLU reaches the operating point of a ring deck in a third of the Newton
 # iterations of Sparse and gives the same waveforms to 1e-8, but it fails
@@ -81,14 +83,38 @@ proc solver::pool {decks width {sparse {}}} {
     return [lmap deck $decks { dict get $texts $deck }]
 }
 
+# Deck without the inverters Xload0 to Xload7 on the phases; all eight
+# must be there
+proc solver::without_phy_loads {deck} {
+    set handle [open $deck r]
+    set text [read $handle]
+    close $handle
+    set lines {}
+    set found 0
+    foreach line [split $text \n] {
+        if {[regexp {^Xload[0-7]\s.*\sINVx8_ASAP7_75t_R\s*$} $line]} {
+            incr found
+            continue
+        }
+        lappend lines $line
+    }
+    if {$found != 8} { error "solver: $deck holds $found PHY inverters, not 8" }
+    set handle [open $deck w]
+    puts -nonewline $handle [join $lines \n]
+    close $handle
+    return $deck
+}
+
 # ---------------------------------------------------------------------------
 # Ring frequencies on KLU
 # ---------------------------------------------------------------------------
 # loopparts::ring_frequencies with its decks run through solver::pool, for
 # the benches that hand ring_locks and the band search a run of their own.
 # Points, deck names, steps, lengths and the rerun of a short run at twice
-# the length are those of loopparts.
+# the length are those of loopparts. With phy_loads at 0 the decks leave
+# out the PHY's inverter on each phase and keep its route (note 1.92).
 proc solver::ring_frequencies {points {stop 1.8e-9}} {
+    variable phy_loads
     set result {}
     set lengths {}
     foreach point $points {
@@ -113,7 +139,9 @@ proc solver::ring_frequencies {points {stop 1.8e-9}} {
                 append name [format "_s%d" [expr {round($step * 1e15)}]]
             }
             lappend names $name
-            lappend decks [loopparts::osc_deck $name $band 18 $vctl $length $step {v(xosc.op0) v(xosc.on0)}]
+            set deck [loopparts::osc_deck $name $band 18 $vctl $length $step {v(xosc.op0) v(xosc.on0)}]
+            if {!$phy_loads} { without_phy_loads $deck }
+            lappend decks $deck
         }
         pool $decks $loopparts::parallel
         set still {}

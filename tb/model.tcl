@@ -33,6 +33,10 @@ set loopparts::step_ceiling 3e-12
 # pass fails on every ring deck and costs about 0.5 s of CPU first
 set loopparts::ring_options noopiter
 
+# The tuning and lock runs read only the ring, so they leave out the PHY's
+# inverters (note 1.92). The ISF runs keep them.
+set solver::phy_loads 0
+
 # Stated inputs, not measured
 set lock_window    60e-12
 set divider_floor  -150.0

@@ -73,6 +73,34 @@ test choose-missing {a missing deck fails} -body {
 } -returnCodes error -match glob -result {*no_such.cir*}
 
 # ---------------------------------------------------------------------------
+# PHY inverters
+# ---------------------------------------------------------------------------
+proc loaded_deck {name count} {
+    set path [file join $::work $name]
+    set lines [list "ring deck" "Xosc a b pll_osc"]
+    for {set phase 0} {$phase < $count} {incr phase} {
+        lappend lines "Xload$phase 0 vdd ph$phase phy$phase INVx8_ASAP7_75t_R" "Croute$phase ph$phase 0 15f"
+    }
+    lappend lines ".option method=trap" ".end"
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+    return $path
+}
+
+test phy-loads {the eight inverters go and the routes stay} -body {
+    set deck [solver::without_phy_loads [loaded_deck loads.cir 8]]
+    set handle [open $deck r]
+    set text [read $handle]
+    close $handle
+    list [regexp -all -line {^Xload} $text] [regexp -all -line {^Croute} $text] [regexp -all -line {^Xosc} $text]
+} -result {0 8 1}
+
+test phy-loads-short {a deck with seven inverters fails} -body {
+    solver::without_phy_loads [loaded_deck seven.cir 7]
+} -returnCodes error -match glob -result {solver: * holds 7 PHY inverters, not 8}
+
+# ---------------------------------------------------------------------------
 # Runs with the fake ngspice
 # ---------------------------------------------------------------------------
 test pool-klu {clean decks stay on KLU and their logs come back in order} -setup {
