@@ -83,8 +83,8 @@ proc solver::pool {decks width {sparse {}}} {
     return [lmap deck $decks { dict get $texts $deck }]
 }
 
-# Deck without the inverters Xload0 to Xload7 on the phases; all eight
-# must be there
+# Deck without the inverters Xload0 to Xload7 on the phases, named as the
+# kit cell or as a seeded copy of it; all eight must be there
 proc solver::without_phy_loads {deck} {
     set handle [open $deck r]
     set text [read $handle]
@@ -92,7 +92,7 @@ proc solver::without_phy_loads {deck} {
     set lines {}
     set found 0
     foreach line [split $text \n] {
-        if {[regexp {^Xload[0-7]\s.*\sINVx8_ASAP7_75t_R\s*$} $line]} {
+        if {[regexp {^Xload[0-7]\s.*\sINVx8_ASAP7_75t_R(_xload[0-7])?\s*$} $line]} {
             incr found
             continue
         }

@@ -24,6 +24,7 @@ set tolerance   0.002
 set drift       0.01
 set lock_runs   3
 set least       6
+set solver::phy_loads 0
 
 # ---------------------------------------------------------------------------
 # Short ring runs for frequency
@@ -45,7 +46,8 @@ proc ring_deck {name band vctl length vectors seed {step {}}} {
 
 # Each point is {name band vctl length seed}, seed empty for the nominal
 # ring. A run too short for three settled edges is run once more for twice
-# as long.
+# as long. These runs read only the ring, so they leave out the PHY's
+# inverters and keep the routes (note 1.92). The spacing runs keep them.
 proc frequencies {points} {
     global jobs
     set result [lrepeat [llength $points] {}]
@@ -56,7 +58,8 @@ proc frequencies {points} {
         set decks {}
         foreach index $pending {
             lassign [lindex $points $index] name band vctl - seed
-            lappend decks [ring_deck ${name}_$attempt $band $vctl [lindex $lengths $index] {v(xosc.op0) v(xosc.on0)} $seed]
+            set deck [ring_deck ${name}_$attempt $band $vctl [lindex $lengths $index] {v(xosc.op0) v(xosc.on0)} $seed]
+            lappend decks [solver::without_phy_loads $deck]
         }
         solver::pool $decks $jobs
         set still {}

@@ -75,11 +75,12 @@ test choose-missing {a missing deck fails} -body {
 # ---------------------------------------------------------------------------
 # PHY inverters
 # ---------------------------------------------------------------------------
-proc loaded_deck {name count} {
+proc loaded_deck {name count {suffix {}}} {
     set path [file join $::work $name]
     set lines [list "ring deck" "Xosc a b pll_osc"]
     for {set phase 0} {$phase < $count} {incr phase} {
-        lappend lines "Xload$phase 0 vdd ph$phase phy$phase INVx8_ASAP7_75t_R" "Croute$phase ph$phase 0 15f"
+        set cell INVx8_ASAP7_75t_R[expr {$suffix eq {} ? {} : "_xload$phase"}]
+        lappend lines "Xload$phase 0 vdd ph$phase phy$phase $cell" "Croute$phase ph$phase 0 15f"
     }
     lappend lines ".option method=trap" ".end"
     set handle [open $path w]
@@ -95,6 +96,14 @@ test phy-loads {the eight inverters go and the routes stay} -body {
     close $handle
     list [regexp -all -line {^Xload} $text] [regexp -all -line {^Croute} $text] [regexp -all -line {^Xosc} $text]
 } -result {0 8 1}
+
+test phy-loads-seeded {the seeded copies of the inverter go as well} -body {
+    set deck [solver::without_phy_loads [loaded_deck seeded.cir 8 seeded]]
+    set handle [open $deck r]
+    set text [read $handle]
+    close $handle
+    list [regexp -all -line {^Xload} $text] [regexp -all -line {^Croute} $text]
+} -result {0 8}
 
 test phy-loads-short {a deck with seven inverters fails} -body {
     solver::without_phy_loads [loaded_deck seven.cir 7]
