@@ -2249,3 +2249,171 @@ same fault on gate capacitors whose drain and source sat on a rail. The
 whole core's power-up and start runs each pay a whole-core operating point
 before the ten counted cycles, and one run that stops, adds the clearing
 pulse and goes on would pay one. Neither was made.
+
+1.90 Ring decks spend a quarter of each run in the operating point
+------------------------------------------------------------------
+
+The duty, model, vco, power, phases and pfdcp benches took 135.6
+CPU-minutes in run C, against about 85 that the check can give them beside
+the loop bench and the flow. Copies of run C's decks, run alone or two at a
+time on this machine at a load of 5 to 8, gave the costs below. The
+operating-point and transient iterations are ngspice's own counts (rusage).
+
+=====================================  ======  =======  =========  ==========  ======
+Deck (bench, corner)                   Decks   CPU (s)  OP iter.   Tran iter.  Points
+=====================================  ======  =======  =========  ==========  ======
+Frequency, 1.6 ns at 3 ps (duty, tt)   30      9.96     746        2217        551
+Ring run, 2 ns at 2 ps (duty, tt)      5       19.27    518        3976        1017
+Final run (duty, tt)                   5       19.02    962        4000        1017
+Buffer deck (duty, tt)                 37      3.95     620        1060        286
+Detector deck, 16 cases (duty, tt)     37      2.01
+Detector deck, 38 cases (duty, tt)     5       9.65
+Ring run at 3 ps (model, tt)           30      7.57     510        1469        351
+ISF reference run (model, tt)          1       61.16    511        15213       3562
+ISF kicked run (model, tt)             1       61.88    511        16072       3865
+Ripple deck (model, tt)                1       20.34    3575       17733       8300
+Fast end, band 0 (vco, tt)             8       10.54    606        3117        766
+Slow end, band 7 (vco, tt)             9       18.92    423        6241        1563
+Reach deck, 1 ps (vco, tt)             1       194.71   615        49639       13155
+Spacing run, 1 ps (phases, ss)         6       43.79    862        10763       3517
+Frequency run, 2 ps (phases, ss)       18      10.94    862        1901        517
+Static deck (pfdcp, ss)                15      16.63    2867       11966       5584
+Nominal transient (pfdcp, ss)          1       58.04    308        50566       23198
+Power-up run, 1.5 ns (power, tt)       1       61.28    4718       3057        768
+Start run, 6.5 ns (power, tt)          1       111.42   4718       13027       3280
+=====================================  ======  =======  =========  ==========  ======
+
+In the ring decks every Newton iteration costs about the same, most of it in
+loading the BSIM-CMG devices, and the operating point takes 510 to 960
+iterations of gmin stepping where the transient takes 1470 to 4000. With
+``.option klu`` the operating point of the duty ring run took 253
+iterations against 518, and the run took 15.76 s of CPU against 19.61 s
+(both side by side). The edges of every phase agreed with Sparse to 1e-8 of
+the period and every duty to 1e-4%. A vco fast end took 10.25 s against
+13.17 s and read 7.6377726 against 7.6377725 GHz, and a model ring deck
+5.70 s against 7.65 s with its edges within 6 fs. KLU fails the
+operating point of some decks, which note 1.57 met in the ripple deck and
+at ff.
+
+The duty buffer decks carried the ring, its bias and the bias block, held
+off, which load nothing that the buffers see. Without them a buffer deck
+took 1.83 s against 2.89 s and gave every edge and duty to the last printed
+digit.
+
+Fix (scripts/solver.tcl): the oscillator, ring, final and buffer decks of
+the duty bench, the tuning points and reach deck of the vco bench, the
+frequency and spacing runs of the phases bench, and the ring and ISF runs
+of the model bench run with KLU first. A deck that fails on KLU runs again
+on Sparse, with the KLU log kept as .klu.log. The model bench runs its
+tuning, lock and gain runs through its own copy of loopparts::loop_part,
+which hands the band search and ring_locks solver::ring_frequencies, since
+loopparts::ring_frequencies has no rerun. The decks with .ic start states
+(detector, ripple, pfdcp) and the .noise decks stay on Sparse. The buffer
+decks leave out the ring and the bias blocks.
+
+In the duty bench at tt, one frequency deck of seed 1 (n18_s1_fix2_3649)
+failed on KLU after dynamic gmin, true gmin and source stepping, with a
+singular matrix at xosc.on3, and ran again on Sparse.
+
+1.91 KLU on the whole core and the pump
+---------------------------------------
+
+Tried and dropped:
+
+- The whole-core power-up deck of the power bench on KLU took 168.4 s of
+  CPU against 61.3 s. Its operating point converged, but its transient took
+  27636 iterations against 3057, with 224 time points rejected. The
+  whole-core decks stay on Sparse.
+- The power bench's ring fit on KLU put the lock point 1.6e-8 V lower
+  (0.3625332939 against 0.3625333104 V), and the whole-core power-up deck
+  then failed its operating point at tt (dynamic gmin, true gmin and source
+  stepping all failed, "Transient op failed"). The fit was put back on
+  Sparse, so the power bench is unchanged. The whole core's operating point
+  depends on the eighth digit of its start value of vctl, which is a hazard
+  for any change to the runs that feed it.
+- A pfdcp static deck at ss on KLU took 16.18 s against 16.63 s, with the
+  same charges, so the pfdcp bench stays on Sparse.
+- reltol = 3e-3 on a model ring deck took 1441 transient iterations
+  against 1469, so its tolerance is unchanged.
+
+1.92 PHY inverters on the frequency decks
+-----------------------------------------
+
+Each phase carries a route of 15 fF and an INVx8 for the PHY, 128 of the
+585 transistors of a duty frequency deck. The inverter lies two inverters
+past the buffer's input pair, which loads the ring. Without it (route kept)
+the vco fast end of band 0 took 4.42 s of CPU against 6.47 s and read
+7.6377715 against 7.6377726 GHz, and the duty frequency deck of seed 1 in
+band 1 took 4.01 s against 5.42 s, with the period of each phase within
+2.2e-5 and each buffer edge 2.1 ps earlier (both on KLU, side by side).
+
+Fix: the duty bench's frequency decks, the vco bench's fixture and the
+model bench's tuning and lock runs (solver::phy_loads) leave out the PHY's
+inverters and keep the routes. Every deck whose duty, edges or phase noise
+is read keeps them: the duty ring, final and buffer decks, the phases
+bench's runs and the model bench's ISF runs.
+
+1.93 The six benches after notes 1.90 to 1.92
+---------------------------------------------
+
+The table below gives CPU time (user and system of `signoff sim`, from
+/usr/bin/time, two ngspice runs at a time) on this machine beside the other
+helpers' runs, with the one-minute load at the start and end of each run.
+Run C ran under CI's load of 9 to 18 ngspice runs on eight cores, so its
+column is not comparable one for one. The base column is commit f55e2c9
+run in a clone at the same time as the run after, where there is one. At
+ss the base ran beside the run with KLU alone, which took 7.7 minutes.
+
+=================  ===========  ==========  ===========  ==========
+Bench and corner   Run C (min)  Base (min)  After (min)  Load
+=================  ===========  ==========  ===========  ==========
+duty, tt           16.4         11.0        7.6          4.7 to 7.2
+duty, ss           13.2         10.7        5.2          3.3 to 2.7
+duty, ff           19.1                     8.3          5.0 to 4.2
+model, tt          9.3          6.2         4.7          4.8 to 3.7
+model, ss          9.8                      4.3          5.6 to 4.4
+model, ff          12.3                     5.7          3.8 to 5.5
+vco, tt            10.3         5.9         3.7          2.6 to 5.5
+vco, ss            9.8                      3.9          6.1 to 8.1
+vco, ff            8.8                      3.4          5.6 to 6.7
+phases, ss         9.9                      4.5          3.8 to 6.2
+power, tt          10.2                     unchanged
+pfdcp, ss          6.5                      unchanged
+=================  ===========  ==========  ===========  ==========
+Six benches        135.6                    68.0
+=================  ===========  ==========  ===========  ==========
+
+Every figure that a row reads came out as in run C, except those named
+here. In the duty bench the frequency decks without the PHY's inverters
+(note 1.92) read the ring's period within 2e-5, so each seed's lock point
+moved by 0.1 mV or less and its ring by 0.033% or less. Every final code at
+tt, ss and ff matched run C, and every measured duty moved by 0.02% or
+less. duty_pct went from 50.85 to 50.86% at tt and stayed 51.47 and 49.39%
+at ss and ff. spacing_error_ps went from 0.8447 to 0.8479 ps at tt and from
+0.7507 to 0.7556 ps at ff, and stayed 1.11 ps at ss. decision_errors stayed
+12, 29 and 11. With KLU alone (before note 1.92) the duty bench gave run
+C's figures to every printed digit at tt, ss and ff.
+
+In the vco bench every tuning point at tt and ff read as in run C to the
+four decimals of tuning.csv. At ss band 2 at 0.515 V read 2.4946 against
+2.4945 GHz, which moved no figure. ring_max_ghz at ff read 18.80500
+against 18.80497 GHz (printed 18.81 against 18.8). In the model bench every
+row figure matched run C except jitter_ps at ss (2.946 against 2.947 ps)
+and at tt (printed 2.46 against 2.461 ps), and some shares moved in their fourth
+digit (jitter_share_resistor_pct 8.99 against 8.991 at ff). The phases
+bench gave run C's figures to every printed digit. One ring deck of the
+model bench at tt and one at ff failed on KLU and ran again on Sparse, as
+did one duty deck in the first duty run at tt (note 1.90).
+
+The six benches' total counts power and pfdcp at run C's figures. Against
+the base runs beside them the cut is 24 to 37%. Their CPU time under CI's
+load was not measured, and run C's column shows how much that load adds.
+The power bench (10.2 in run C) spends most of its time in the whole-core
+runs of scripts/corerun.tcl, whose two start runs each pay a whole-core
+operating point of about 45 s (note 1.73), and that file was not changed
+here. The model bench's ISF runs (about 55 s each at tt) and ripple deck,
+the duty bench's detector decks (about a quarter of that bench now) and the
+pfdcp bench were not cut. The model bench's copy of loopparts::loop_part
+should give way to loop_part itself once loopparts::ring_frequencies can
+run its decks through solver::pool, which would also put the loop bench's
+ring decks on KLU. The whole-core decks must stay on Sparse (note 1.91).

@@ -371,6 +371,14 @@ frequency decks step at 3 ps without the divide-by-M counter. The loop
 bench's behavioural ring comes from the lock-point runs that it already
 makes, and its whole-core runs stop 0.5 ns after the last reference edge.
 
+Since run C the ring decks of the duty, model, vco and phases benches run
+on KLU, and a deck that fails on KLU runs again on Sparse (note 1.90). The
+decks with .ic start states, the .noise decks and the whole-core decks stay
+on Sparse (note 1.91). The duty buffer decks leave out the held-off ring and
+its bias, and the decks that read only a ring frequency leave out the PHY's
+inverters but keep the routes (note 1.92). Note 1.93 gives those benches'
+CPU time beside run C's.
+
 Other targets: `make vco` (eleven points across the window in every band
 at tt, ss and ff, the tuning curves with Kvco beneath them, and
 `doc/tuning_curves.png` at tt; CI's vco bench runs only the two ends),
