@@ -2379,7 +2379,6 @@ vco, ff            8.8                      3.4          5.6 to 6.7
 phases, ss         9.9                      4.5          3.8 to 6.2
 power, tt          10.2                     unchanged
 pfdcp, ss          6.5                      unchanged
-=================  ===========  ==========  ===========  ==========
 Six benches        135.6                    68.0
 =================  ===========  ==========  ===========  ==========
 
