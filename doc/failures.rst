@@ -2299,9 +2299,10 @@ The duty buffer decks carried the ring, its bias and the bias block, held
 off, which load nothing that the buffers see. Without them a buffer deck
 took 1.83 s against 2.89 s and gave every edge and duty to the last printed
 digit. The replay check of the bench with the buffer decks cut and on KLU
-(`make duty-replay` at tt, commit 5c6c5fe) gave a largest duty gap of
-0.024% between the buffer decks and the ring runs at code 16 (0.006 to
-0.024% over the five seeds), against 0.027% in note 1.74.
+(QUAVEL_DUTY_REPLAY=1, as `make duty-replay` sets it, at tt on commit
+5c6c5fe) gave a largest duty gap of 0.024% between the buffer decks and the
+ring runs at code 16 (0.006 to 0.024% over the five seeds), against 0.027%
+in note 1.74.
 
 Fix (scripts/solver.tcl): the oscillator, ring, final and buffer decks of
 the duty bench, the tuning points and reach deck of the vco bench, the
