@@ -2311,9 +2311,10 @@ of the model bench run with KLU first. A deck that fails on KLU runs again
 on Sparse, with the KLU log kept as .klu.log. The model bench runs its
 tuning, lock and gain runs through its own copy of loopparts::loop_part,
 which hands the band search and ring_locks solver::ring_frequencies, since
-loopparts::ring_frequencies has no rerun. The decks with .ic start states
-(detector, ripple, pfdcp) and the .noise decks stay on Sparse. The buffer
-decks leave out the ring and the bias blocks.
+loopparts::ring_frequencies has no rerun. The detector, ripple, pump and
+pfdcp decks, which start from .ic states of the detector or the filter, and
+the .noise decks stay on Sparse. The buffer decks leave out the ring and the
+bias blocks.
 
 In the duty bench at tt, one frequency deck of seed 1 (n18_s1_fix2_3649)
 failed on KLU after dynamic gmin, true gmin and source stepping, with a

@@ -373,8 +373,8 @@ makes, and its whole-core runs stop 0.5 ns after the last reference edge.
 
 Since run C the ring decks of the duty, model, vco and phases benches run
 on KLU, and a deck that fails on KLU runs again on Sparse (note 1.90). The
-decks with .ic start states, the .noise decks and the whole-core decks stay
-on Sparse (note 1.91). The duty buffer decks leave out the held-off ring and
+detector, ripple, pump and pfdcp decks, the .noise decks and the whole-core
+decks stay on Sparse (note 1.91). The duty buffer decks leave out the held-off ring and
 its bias, and the decks that read only a ring frequency leave out the PHY's
 inverters but keep the routes (note 1.92). Note 1.93 gives those benches'
 CPU time beside run C's.
