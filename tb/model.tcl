@@ -319,7 +319,7 @@ proc run_points {curves column points} {
 # ---------------------------------------------------------------------------
 # loopparts::loop_part with every ring run on KLU (solver::ring_frequencies),
 # which took a fifth less CPU time on the ring decks and read the same
-# frequencies (note 1.91). The steps of the search are those of loop_part.
+# frequencies (note 1.90). The steps of the search are those of loop_part.
 proc loop_part {codes gain_span fast_step complete} {
     set run solver::ring_frequencies
     set ratios $loopparts::ratios
