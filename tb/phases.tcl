@@ -8,6 +8,7 @@ source [file join [pwd] scripts vco_measure.tcl]
 source [file join [pwd] scripts loopparts.tcl]
 source [file join [pwd] scripts mismatch.tcl]
 source [file join [pwd] scripts phases.tcl]
+source [file join [pwd] scripts solver.tcl]
 
 # ---------------------------------------------------------------------------
 # Settings
@@ -23,6 +24,7 @@ set tolerance   0.002
 set drift       0.01
 set lock_runs   3
 set least       6
+set solver::phy_loads 0
 
 # ---------------------------------------------------------------------------
 # Short ring runs for frequency
@@ -44,7 +46,8 @@ proc ring_deck {name band vctl length vectors seed {step {}}} {
 
 # Each point is {name band vctl length seed}, seed empty for the nominal
 # ring. A run too short for three settled edges is run once more for twice
-# as long.
+# as long. These runs read only the ring, so they leave out the PHY's
+# inverters and keep the routes (note 1.92). The spacing runs keep them.
 proc frequencies {points} {
     global jobs
     set result [lrepeat [llength $points] {}]
@@ -55,9 +58,10 @@ proc frequencies {points} {
         set decks {}
         foreach index $pending {
             lassign [lindex $points $index] name band vctl - seed
-            lappend decks [ring_deck ${name}_$attempt $band $vctl [lindex $lengths $index] {v(xosc.op0) v(xosc.on0)} $seed]
+            set deck [ring_deck ${name}_$attempt $band $vctl [lindex $lengths $index] {v(xosc.op0) v(xosc.on0)} $seed]
+            lappend decks [solver::without_phy_loads $deck]
         }
-        bench::ngspice_pool $decks $jobs
+        solver::pool $decks $jobs
         set still {}
         foreach index $pending deck $decks {
             set frequency [loopparts::ring_frequency [file rootname $deck]]
@@ -185,7 +189,7 @@ bench::main {
     set length [loopparts::run_length $target]
     set fedge [lindex [frequencies [list [list edge_b$band $band $edge $length {}]]] 0]
     set curve [list [list $middle $fmid] [list $edge $fedge]]
-    set lock [lindex [loopparts::ring_locks [list [list $band $curve $target]]] 0]
+    set lock [lindex [loopparts::ring_locks [list [list $band $curve $target]] {} solver::ring_frequencies] 0]
     set vlock [format %.5f [dict get $lock vlock]]
 
     # Slope for the relock: the secant that gave the refined point
@@ -216,7 +220,7 @@ bench::main {
     foreach seed $mismatch::seeds {
         lappend decks [ring_deck seed$seed $band [dict get $seed_vctl $seed] $stop [spacing_vectors] $seed $step]
     }
-    bench::ngspice_pool $decks $jobs
+    solver::pool $decks $jobs
 
     set nominal [spacing nominal $target]
     set results [dict create]

@@ -5,6 +5,7 @@
 source [file join [pwd] scripts bench.tcl]
 source [file join [pwd] scripts measure.tcl]
 source [file join [pwd] scripts vco_measure.tcl]
+source [file join [pwd] scripts solver.tcl]
 
 namespace eval vco {
     variable parallel 3
@@ -48,8 +49,10 @@ vtrim0 trim_lo 0 0
         append text "Xbuf$k op$k on$k trim_lo trim_lo trim_lo trim_lo trim_hi ph$k vdd 0 clkbuf\n"
         append text "Xbuf$j on$k op$k trim_lo trim_lo trim_lo trim_lo trim_hi ph$j vdd 0 clkbuf\n"
     }
+    # Each phase keeps its route but not the PHY's inverter, which lies two
+    # inverters past the buffer's input pair and moved the ring by 1.4e-7 of
+    # its frequency, against a third of each run's CPU time (note 1.92)
     for {set k 0} {$k < 8} {incr k} {
-        append text "Xinv$k 0 vdd ph$k phb$k INVx8_ASAP7_75t_R\n"
         append text "Croute$k ph$k 0 15f\n"
     }
     append text "\n* feedback converter and three dummies, each into a divide-by-2\n"
@@ -64,7 +67,7 @@ vtrim0 trim_lo 0 0
     append text "\n* wire load on every net made here\n"
     set nets {vctl band0 band1 band2 iref_vco iref_cp vmid trim_hi trim_lo}
     for {set k 0} {$k < 4} {incr k} { lappend nets op$k on$k clk$k half$k halfb$k }
-    for {set k 0} {$k < 8} {incr k} { lappend nets ph$k phb$k }
+    for {set k 0} {$k < 8} {incr k} { lappend nets ph$k }
     if {$chain} { lappend nets divout pfdin }
     foreach net $nets { append text "Cwire_$net $net 0 {cwire}\n" }
     append text "
@@ -152,7 +155,27 @@ proc vco::check {deck} {
 # deck already running; returns when all of these have finished
 proc vco::run_decks {decks} {
     run_decks_unchecked $decks
+    rerun_failed $decks
     foreach deck $decks { check $deck }
+}
+
+# Decks whose run on KLU failed run once more on Sparse, with the KLU log
+# kept as .klu.log (solver.tcl). Decks written for Sparse are left as they
+# are, for the caller's checks.
+proc vco::rerun_failed {decks} {
+    set again {}
+    foreach deck $decks {
+        if {[catch {check $deck}] && [solver::uses_klu $deck]} {
+            set log [file rootname $deck].log
+            if {[file exists $log]} { file rename -force $log [file rootname $deck].klu.log }
+            solver::choose $deck 0
+            lappend again $deck
+        }
+    }
+    if {$again ne {}} {
+        puts "vco: [llength $again] decks failed on KLU and run on Sparse: [join [lmap deck $again {file tail $deck}] {, }]"
+        run_decks_unchecked $again
+    }
 }
 
 # Queue of vco::run_decks, with the log checks left to the caller
@@ -179,6 +202,7 @@ proc vco::run_decks_unchecked {decks} {
 proc vco::finish {deck} {
     variable status
     while {![dict exists $status $deck]} { vwait ::vco::wake }
+    rerun_failed [list $deck]
     check $deck
 }
 
@@ -191,7 +215,7 @@ proc vco::write_point {name band vctl stop step} {
     append body [format "tran %dp %dp\n" [expr {round($step * 1e12)}] [expr {round($stop * 1e12)}]]
     append body "let ring = v(op0)-v(on0)\nwrdata $name.txt ring i(vring)\n.endc\n"
     bench::write_deck $name.cir "vco bench: $name" {vco_ring} $body
-    return $name.cir
+    return [solver::choose $name.cir 1]
 }
 
 # Deck name of a point
@@ -226,6 +250,7 @@ proc vco::run_points {points} {
             dict set decks $point [write_point $name $band $vctl $stop $step]
         }
         run_decks_unchecked [dict values $decks]
+        rerun_failed [dict values $decks]
 
         set finer [dict create]
         dict for {point deck} $decks {
@@ -278,7 +303,7 @@ wrdata $name.txt ring v(divout)
 .endc
 "
     bench::write_deck $name.cir "vco bench: divider reach" {vco_ring} $body
-    return $name.cir
+    return [solver::choose $name.cir 1]
 }
 
 # Ring frequency and the check that every div_m period after start-up
