@@ -8,6 +8,7 @@ package provide quavel::corerun 1.0
 namespace eval corerun {
     variable fref          250e6
     variable start_lengths {6.5e-9 9.0e-9}
+    variable power_up      1.5e-9
     variable trim_code     16
     variable vectors       {v(ref) v(div) v(ph0) v(xcore.vctl) v(xcore.dn) v(xcore.xlpf.zero)}
     variable tail          0.5e-9
@@ -115,8 +116,9 @@ proc corerun::start_state {prefix} {
 # Whole-core deck
 # ---------------------------------------------------------------------------
 # setup holds code and ratio, and may hold title, levels, supply (the node of
-# the core's vdd pin), extra (lines ahead of the core) and vectors
-proc corerun::core_deck {name setup band vlock pulses stop {step 2p}} {
+# the core's vdd pin), extra (lines ahead of the core) and vectors. control
+# replaces the plain run ahead of wrdata.
+proc corerun::core_deck {name setup band vlock pulses stop {step 2p} {control run}} {
     variable vectors
     set title  [expr {[dict exists $setup title] ? [dict get $setup title] : "loop transistor run"}]
     set levels [expr {[dict exists $setup levels] ? [dict get $setup levels] : {vco_ring pll_osc pll_core}}]
@@ -136,7 +138,7 @@ proc corerun::core_deck {name setup band vlock pulses stop {step 2p}} {
         ".option method=trap rshunt=1e9" \
         ".tran 1p $stop 0 $step" \
         ".control" \
-        "run" \
+        $control \
         "set wr_singlescale" \
         "set wr_vecnames" \
         "wrdata $name.dat [join $saved { }]" \
@@ -150,10 +152,10 @@ proc corerun::core_deck {name setup band vlock pulses stop {step 2p}} {
 # ---------------------------------------------------------------------------
 # The detector can come up with dn set, because the divider output sits high
 # at the operating point; a first reference pulse right after that clears it.
-# A short run finds the power-up state, and a second finds the regular divider
-# edges with the clearing pulse in place. The pulses then follow those edges,
-# less the delay of the reference's buffer, for settle cycles, and lead them
-# by lead seconds for more cycles after that.
+# The start run finds the power-up state and the first regular divider edge
+# with the clearing pulse in place. The pulses then follow that edge, less
+# the delay of the reference's buffer, for settle cycles, and lead it by lead
+# seconds for more cycles after that.
 proc corerun::lock_pulses {setup band vlock settle more lead} {
     variable fref
     variable start_lengths
@@ -161,20 +163,13 @@ proc corerun::lock_pulses {setup band vlock settle more lead} {
     set half [expr {[bench::corner vdd] / 2.0}]
     dict unset setup vectors
 
-    set pulses {}
-    bench::ngspice_pool [list [core_deck corepower $setup $band $vlock {} 1.5e-9]] 1
-    lassign [bench::read_wrdata corepower.dat 6] time ref div ph0 vctl dn
-    set early [measure::crossings $time $dn $half rise]
-    if {[lindex $dn 0] > $half} { set early [list 0] }
-    if {[llength $early] > 0} {
-        set clear [expr {max([lindex $early 0], 0.1e-9) + 30e-12}]
-        lappend pulses [list $clear [expr {$clear + 0.3e-9}]]
-    }
-
     # The first regular edge came at 3.9 to 5.2 ns over tt, ss and ff, so the
     # start run stops at 6.5 ns and goes again for 9 ns when it has none
     foreach length $start_lengths {
-        bench::ngspice_pool [list [core_deck corestart $setup $band $vlock $pulses $length]] 1
+        set deck [core_deck corestart $setup $band $vlock {} $length 2p [clearing_control $length]]
+        set clear [bench::log_value [paused_run $deck] clear_time]
+        set pulses {}
+        if {$clear > 0} { lappend pulses [list $clear [expr {$clear + 0.3e-9}]] }
         lassign [bench::read_wrdata corestart.dat 6] time ref div
         set regular {}
         foreach edge [measure::crossings $time $div $half rise] {
@@ -195,6 +190,64 @@ proc corerun::lock_pulses {setup band vlock settle more lead} {
         lappend pulses [list $edge [expr {$edge + 0.5 * $period}]]
     }
     return $pulses
+}
+
+# Control lines of the start run. It stops where dn is first seen high within
+# power_up, puts the clearing pulse 30 ps after that (and no earlier than
+# 0.13 ns) into the reference source, and goes on, so that one operating point
+# of the whole core serves both. Where dn stays low the run goes on without
+# the pulse. clear_time is 0 then.
+proc corerun::clearing_control {stop} {
+    variable power_up
+    set high [bench::corner vdd]
+    set half [expr {$high / 2.0}]
+    return [join [list \
+        "stop when v(xcore.dn) > $half" \
+        "stop when time > $power_up" \
+        "run" \
+        "let last = length(time) - 1" \
+        "let clear_time = 0" \
+        "if v(xcore.dn)\[last\] > $half" \
+        "  let clear_time = time\[last\]" \
+        "  if clear_time < 0.1n" \
+        "    let clear_time = 0.1n" \
+        "  end" \
+        "  let clear_time = clear_time + 30p" \
+        "  let rise_start = clear_time - 20p" \
+        "  let rise_end = clear_time + 20p" \
+        "  let fall_start = clear_time + 280p" \
+        "  let fall_end = clear_time + 320p" \
+        "  alter @vrefsrc\[pwl\] = \[ 0 0 \$&rise_start 0 \$&rise_end $high \$&fall_start $high \$&fall_end 0 [format %.6e $stop] 0 \]" \
+        "end" \
+        "print clear_time" \
+        "delete all" \
+        "resume"] \n]
+}
+
+# A run that pauses once on a stop. ngspice reports the pause on a
+# "doAnalyses:" line, which bench::check_log takes for a failed analysis, and
+# on the whole core it reads "Too many iterations without convergence" there
+# although the run goes on. That one line, between the stop's own notice and
+# "run simulation interrupted", is left out of the log that is judged.
+proc corerun::paused_run {deck} {
+    set message [bench::ngspice_wait [bench::ngspice_start $deck]]
+    set log [file rootname $deck].log
+    if {![file exists $log]} { error "corerun: ngspice left no log for $deck: $message" }
+    set handle [open $log r]
+    set lines [split [read $handle] \n]
+    close $handle
+    set stops [lsearch -all -regexp $lines {condition met: stop}]
+    if {[llength $stops] != 1} { error "corerun: $deck stopped [llength $stops] times, not once (log $log)" }
+    set report [expr {[lindex $stops 0] + 1}]
+    set resumed [lsearch -start $report -regexp $lines {^run simulation interrupted\s*$}]
+    if {![string match "doAnalyses: *" [lindex $lines $report]] || $resumed < 0 || $resumed > $report + 2} {
+        error "corerun: $deck did not pause on its stop (log $log)"
+    }
+    set checked [file rootname $deck].checked.log
+    set handle [open $checked w]
+    puts -nonewline $handle [join [lreplace $lines $report $report] \n]
+    close $handle
+    return [bench::check_log $deck $checked $message]
 }
 
 # ---------------------------------------------------------------------------
