@@ -249,10 +249,12 @@ bench::main {
 
     # Transistor run, started in lock, with the reference a little ahead of
     # div after settle_cycles. The ring still drifts by about 1 MHz at a fixed
-    # vctl for some 10 ns after power-up, so the step waits that long.
+    # vctl for some 10 ns after power-up, so the step waits that long. The
+    # count and the model comparison both start at the first led edge, so
+    # the run holds count_cycles led cycles and no more.
     set failed [catch {set run_wall [wall_seconds {
         set pulses [corerun::lock_pulses [core_setup] $band $vstart $settle_cycles \
-            [expr {$count_cycles + 2}] $transistor_error]
+            [expr {$count_cycles + 1}] $transistor_error]
         corerun::run_core core [core_setup] $band $vstart $pulses
     }]} message options]
 
@@ -308,7 +310,7 @@ bench::main {
     bench::figure settle_kvco_ghz_per_v [expr {abs($slope + 2.0 * $curvature * ($vstart - $vlock)) / 1e9}]
     bench::figure chain_delay_ps [expr {$chain_delay * 1e12}]
     bench::figure settle_static_error_ps [expr {[lindex $errors end] * 1e12}]
-    bench::figure core_error_first_ps [expr {[lindex $core_errors end-[expr {$count_cycles + 1}]] * 1e12}]
+    bench::figure core_error_first_ps [expr {[lindex $core_errors end-$count_cycles] * 1e12}]
     bench::figure core_error_last_ps [expr {[lindex $core_errors end] * 1e12}]
     bench::figure core_vctl_move_mv [expr {$core_move * 1e3}]
     bench::figure settled_start_ns [expr {$settled_start * 1e9}]
@@ -347,7 +349,7 @@ bench::main {
 
     # (b) transistor run from its own phase error, ring frequency and C2
     # charge at the first reference edge, less the settling run's settled value
-    set core_refs [lrange $ref_times end-[expr {$count_cycles + 1}] end]
+    set core_refs [lrange $ref_times end-$count_cycles end]
     write_response step_transistor.csv $ref_times $core_errors
     lassign [loopparts::ring_start_state $core_time $ph0_times $vctl_core $zero_core [lindex $core_refs 0] $target \
         $kvco 1.2e-9] frequency_error split
