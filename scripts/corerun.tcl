@@ -135,7 +135,7 @@ proc corerun::core_deck {name setup band vlock pulses stop {step 2p} {control ru
         "Ikick xcore.xosc.on0 xcore.xosc.op0 pwl(0 0 5p 0.7m 25p 0.7m 30p 0)" \
         ".ic v(xcore.vctl)=$vlock v(xcore.xlpf.zero)=$vlock" \
         [start_state xcore.] \
-        ".option method=trap rshunt=1e9" \
+        ".option method=trap rshunt=1e9 chgtol=1e-16" \
         ".tran 1p $stop 0 $step" \
         ".control" \
         $control \
@@ -253,12 +253,12 @@ proc corerun::paused_run {deck} {
 # ---------------------------------------------------------------------------
 # Core run over the pulses
 # ---------------------------------------------------------------------------
-# At ss a 2 ps ceiling stopped the run at 24 ns on "timestep too small" at
-# the enable source, or crawled on rejected steps, while 1 ps runs through at
-# one point a picosecond. Elsewhere 2 ps runs through at half the cost, and
-# 1 ps is the second try after an abort. With chgtol = 1e-16 the 2 ps run
-# goes through at ss, but its divider drifts 8 ps from the 1 ps run's over
-# the run (note 1.48).
+# The run steps at 2 ps at every corner, with 1 ps as the second try after
+# an abort. Without a tighter charge tolerance the 2 ps run stopped at ss on
+# "timestep too small" at the enable source (note 1.28), as the settling run
+# did at the reference edge. Its divider then drifts from a 1 ps run's by
+# some picoseconds over the run (note 1.48), a ring frequency 0.02 to 0.03%
+# off that the fit's own 2 ps ring runs share at every corner.
 proc corerun::run_core {name setup band vlock pulses} {
     variable tail
 
@@ -267,9 +267,8 @@ proc corerun::run_core {name setup band vlock pulses} {
     lassign [lindex $pulses end] rise fall
     lset pulses end [list $rise [expr {min($fall, $rise + 0.5 * $tail)}]]
     set stop [expr {$rise + $tail}]
-    set step [expr {[bench::corner name] eq "ss" ? "1p" : "2p"}]
-    if {[catch {bench::ngspice_pool [list [core_deck $name $setup $band $vlock $pulses $stop $step]] 1} first]} {
-        if {$step eq "1p" || ![string match "*Timestep too small*" $first]} { error $first }
+    if {[catch {bench::ngspice_pool [list [core_deck $name $setup $band $vlock $pulses $stop 2p]] 1} first]} {
+        if {![string match "*Timestep too small*" $first]} { error $first }
         bench::ngspice_pool [list [core_deck $name $setup $band $vlock $pulses $stop 1p]] 1
     }
     return $name.dat
