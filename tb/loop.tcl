@@ -28,7 +28,7 @@ set settle_cycles    3
 set lock_run         12.0e-9
 set fit_span         0.03
 set search_bands     2
-set settle_ceiling   {tt 5p ss 5p ff 3p}
+set settle_ceiling   10p
 set gain_span        0.02
 
 # ---------------------------------------------------------------------------
@@ -121,8 +121,9 @@ proc settle_deck {curve vlock fnom delay_cycles phase0 ref_edges stop ceiling} {
         ".ic v(vctl)=$vlock v(xlpf.zero)=$vlock v(phase)=$phase0" \
         [start_state ""] \
         "* with the default chgtol the charge check does not shorten the step across the" \
-        "* reference edge, and a 10 ps ceiling aborted there" \
-        ".option method=trap rshunt=1e9 chgtol=1e-16" \
+        "* reference edge. trtol = 1 keeps the step short through the detector's and" \
+        "* pump's events, where a ceiling alone of 5 to 10 ps stopped the run" \
+        ".option method=trap rshunt=1e9 chgtol=1e-16 trtol=1" \
         ".tran 1p $stop 0 $ceiling" \
         ".control" \
         "run" \
@@ -242,9 +243,10 @@ bench::main {
     # div edges at first_ref + initial_error: the reference leads
     set phase0 [expr {$ratio * ($delay_cycles + 1.0) - $target * ($first_ref + $initial_error)}]
 
-    # Settling run in the background. At ff a 5 or 4 ps ceiling stopped it
-    # on "timestep too small" at an edge (note 1.72). A stop fails the bench.
-    set ceiling [dict get $settle_ceiling [bench::corner name]]
+    # Settling run in the background. With the default trtol a 4 to 10 ps
+    # ceiling stopped it on "timestep too small" just after an edge (notes
+    # 1.72 and 1.87). A stop fails the bench.
+    set ceiling $settle_ceiling
     set settle [bench::ngspice_start [settle_deck $ring_curve $vstart $target $delay_cycles $phase0 $ref_edges $stop $ceiling]]
 
     # Transistor run, started in lock, with the reference a little ahead of
