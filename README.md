@@ -92,9 +92,10 @@ pfd_reset_delay fault reruns only that deck (note 1.76). Kvco at N = 18 from
 the model bench and from the loop bench's fit agree within 0.3% at every
 corner (13.42 and 13.43, 8.43 and 8.44, 13.98 and 13.94 GHz/V), since both
 take it from the shared lock-point procedure. The settling run steps at
-5 ps with a tighter charge tolerance at tt and ss (note 1.47) and at 3 ps
-at ff, where 5 and 4 ps stop on "timestep too small" just after an edge
-(note 1.72), so no settling run goes twice. Its behavioural ring is now a
+up to 10 ps with a tighter charge tolerance (note 1.47) and trtol = 1 at
+every corner, since a ceiling alone of 4 to 10 ps stopped on "timestep too
+small" just after an edge (notes 1.72 and 1.87), so no settling run goes
+twice. Its behavioural ring is now a
 quadratic through the lock-point runs (note 1.73), which moved the
 settling comparison at tt from 5.66 to 2.81% against run A. At pump code 12
 for N = 18 the ff bandwidth read 8.30 MHz against 8, and at code 11 it
@@ -246,12 +247,13 @@ bench runs in two parts instead:
    reference 100 ps ahead, settles for 400 ns, then the reference edge moves
    by 150 ps and the loop settles for 480 ns more. `lock_error_ps` comes from
    this run.
-3. Transistor run. The whole pll_core starts at the fitted lock point with
-   the reference 30 ps ahead of div and runs for twelve reference cycles.
-   `count_error` comes from this run, and the phase error's move from the
-   first to the last cycle with vctl moving down shows a correction of the
-   right sign. Two short runs before it find the detector's power-up state and
-   the first regular divider edge.
+3. Transistor run. The whole pll_core starts at the fitted lock point,
+   runs three reference cycles in step with div and then ten with the
+   reference 30 ps ahead. `count_error` comes from those ten, and the phase
+   error's move from the first to the last cycle with vctl moving down shows
+   a correction of the right sign. A short run before it finds the
+   detector's power-up state, adds the clearing pulse where dn came up set,
+   and finds the first regular divider edge.
 
 The bench takes 14.3 minutes of wall time at tt (28.5 minutes of CPU, the
 settling and transistor runs side by side). Its lock transient is below,
