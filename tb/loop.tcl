@@ -28,7 +28,7 @@ set settle_cycles    3
 set lock_run         12.0e-9
 set fit_span         0.03
 set search_bands     2
-set settle_ceiling   {tt 5p ss 5p ff 3p}
+set settle_ceiling   10p
 set gain_span        0.02
 
 # ---------------------------------------------------------------------------
@@ -121,8 +121,9 @@ proc settle_deck {curve vlock fnom delay_cycles phase0 ref_edges stop ceiling} {
         ".ic v(vctl)=$vlock v(xlpf.zero)=$vlock v(phase)=$phase0" \
         [start_state ""] \
         "* with the default chgtol the charge check does not shorten the step across the" \
-        "* reference edge, and a 10 ps ceiling aborted there" \
-        ".option method=trap rshunt=1e9 chgtol=1e-16" \
+        "* reference edge. trtol = 1 keeps the step short through the detector's and" \
+        "* pump's events, where a ceiling alone of 5 to 10 ps stopped the run" \
+        ".option method=trap rshunt=1e9 chgtol=1e-16 trtol=1" \
         ".tran 1p $stop 0 $ceiling" \
         ".control" \
         "run" \
@@ -242,17 +243,20 @@ bench::main {
     # div edges at first_ref + initial_error: the reference leads
     set phase0 [expr {$ratio * ($delay_cycles + 1.0) - $target * ($first_ref + $initial_error)}]
 
-    # Settling run in the background. At ff a 5 or 4 ps ceiling stopped it
-    # on "timestep too small" at an edge (note 1.72). A stop fails the bench.
-    set ceiling [dict get $settle_ceiling [bench::corner name]]
+    # Settling run in the background. With the default trtol a 4 to 10 ps
+    # ceiling stopped it on "timestep too small" just after an edge (notes
+    # 1.72 and 1.87). A stop fails the bench.
+    set ceiling $settle_ceiling
     set settle [bench::ngspice_start [settle_deck $ring_curve $vstart $target $delay_cycles $phase0 $ref_edges $stop $ceiling]]
 
     # Transistor run, started in lock, with the reference a little ahead of
     # div after settle_cycles. The ring still drifts by about 1 MHz at a fixed
-    # vctl for some 10 ns after power-up, so the step waits that long.
+    # vctl for some 10 ns after power-up, so the step waits that long. The
+    # count and the model comparison both start at the first led edge, so
+    # the run holds count_cycles led cycles and no more.
     set failed [catch {set run_wall [wall_seconds {
         set pulses [corerun::lock_pulses [core_setup] $band $vstart $settle_cycles \
-            [expr {$count_cycles + 2}] $transistor_error]
+            [expr {$count_cycles + 1}] $transistor_error]
         corerun::run_core core [core_setup] $band $vstart $pulses
     }]} message options]
 
@@ -308,7 +312,7 @@ bench::main {
     bench::figure settle_kvco_ghz_per_v [expr {abs($slope + 2.0 * $curvature * ($vstart - $vlock)) / 1e9}]
     bench::figure chain_delay_ps [expr {$chain_delay * 1e12}]
     bench::figure settle_static_error_ps [expr {[lindex $errors end] * 1e12}]
-    bench::figure core_error_first_ps [expr {[lindex $core_errors end-[expr {$count_cycles + 1}]] * 1e12}]
+    bench::figure core_error_first_ps [expr {[lindex $core_errors end-$count_cycles] * 1e12}]
     bench::figure core_error_last_ps [expr {[lindex $core_errors end] * 1e12}]
     bench::figure core_vctl_move_mv [expr {$core_move * 1e3}]
     bench::figure settled_start_ns [expr {$settled_start * 1e9}]
@@ -347,7 +351,7 @@ bench::main {
 
     # (b) transistor run from its own phase error, ring frequency and C2
     # charge at the first reference edge, less the settling run's settled value
-    set core_refs [lrange $ref_times end-[expr {$count_cycles + 1}] end]
+    set core_refs [lrange $ref_times end-$count_cycles end]
     write_response step_transistor.csv $ref_times $core_errors
     lassign [loopparts::ring_start_state $core_time $ph0_times $vctl_core $zero_core [lindex $core_refs 0] $target \
         $kvco 1.2e-9] frequency_error split
