@@ -885,20 +885,20 @@ proc loopparts::high_run {band middle} {
 # complete, the fast ends and middles run from band 0 up to the band of the
 # slowest target, the high end only in the bands that the ratios lock in,
 # and {*}$complete is given the curves, {} at each point not run, and
-# returns them with the points that its caller reads.
-proc loopparts::loop_part {codes {gain_span 0.02} {fast_step {}} {complete {}}} {
+# returns them with the points that its caller reads. run takes the ring runs.
+proc loopparts::loop_part {codes {gain_span 0.02} {fast_step {}} {complete {}} {run loopparts::ring_frequencies}} {
     variable ratios
     variable fref
     lassign [window] low high middle
     set vctl_points [list $low $middle $high]
     if {$complete eq {}} {
-        set fast [fast_end $fast_step]
+        set fast [fast_end $fast_step $run]
         set points {}
         foreach frequency $fast band {0 1 2 3 4 5 6 7} { lappend points [tuning_run $band middle $frequency] }
-        set middles [ring_frequencies $points]
+        set middles [$run $points]
     } else {
         set slowest [expr {[tcl::mathfunc::min {*}$ratios] * $fref}]
-        lassign [searched_bands $fast_step $slowest] fast middles
+        lassign [searched_bands $fast_step $slowest $run] fast middles
     }
     set bands [lmap ratio $ratios { lock_band $middles [expr {$ratio * $fref}] }]
 
@@ -910,7 +910,7 @@ proc loopparts::loop_part {codes {gain_span 0.02} {fast_step {}} {complete {}}} 
     }
     set curves {}
     for {set band 0} {$band < 8} {incr band} { lappend curves [list [lindex $fast $band] [lindex $middles $band] {}] }
-    foreach run $runs frequency [checked_frequencies [ring_frequencies $runs] [llength $runs]] {
+    foreach run $runs frequency [checked_frequencies [$run $runs] [llength $runs]] {
         lset curves [lindex $run 0] 2 $frequency
     }
     if {$complete ne {}} { set curves [{*}$complete $curves] }
@@ -923,7 +923,7 @@ proc loopparts::loop_part {codes {gain_span 0.02} {fast_step {}} {complete {}}} 
         lappend requests [list $band $curve [expr {$ratio * $fref}]]
     }
     set lock [dict create]
-    foreach ratio $ratios entry [ring_locks $requests $gain_span] {
+    foreach ratio $ratios entry [ring_locks $requests $gain_span $run] {
         dict set lock $ratio $entry
     }
 

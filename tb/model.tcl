@@ -314,66 +314,6 @@ proc run_points {curves column points} {
     return $curves
 }
 
-# ---------------------------------------------------------------------------
-# Tuning, lock points, gains and pump currents
-# ---------------------------------------------------------------------------
-# loopparts::loop_part with every ring run on KLU (solver::ring_frequencies),
-# which took a fifth less CPU time on the ring decks and read the same
-# frequencies (note 1.90). The steps of the search are those of loop_part.
-proc loop_part {codes gain_span fast_step complete} {
-    set run solver::ring_frequencies
-    set ratios $loopparts::ratios
-    set fref $loopparts::fref
-    lassign [loopparts::window] low high middle
-    set vctl_points [list $low $middle $high]
-    if {$complete eq {}} {
-        set fast [loopparts::fast_end $fast_step $run]
-        set points {}
-        foreach frequency $fast band {0 1 2 3 4 5 6 7} { lappend points [loopparts::tuning_run $band middle $frequency] }
-        set middles [$run $points]
-    } else {
-        set slowest [expr {[tcl::mathfunc::min {*}$ratios] * $fref}]
-        lassign [loopparts::searched_bands $fast_step $slowest $run] fast middles
-    }
-    set bands [lmap ratio $ratios { loopparts::lock_band $middles [expr {$ratio * $fref}] }]
-
-    # High ends
-    if {$complete eq {}} {
-        set runs [loopparts::high_runs $middles]
-    } else {
-        set runs [lmap band [lsort -unique -integer $bands] { loopparts::high_run $band [lindex $middles $band] }]
-    }
-    set curves {}
-    for {set band 0} {$band < 8} {incr band} { lappend curves [list [lindex $fast $band] [lindex $middles $band] {}] }
-    foreach point $runs frequency [loopparts::checked_frequencies [$run $runs] [llength $runs]] {
-        lset curves [lindex $point 0] 2 $frequency
-    }
-    if {$complete ne {}} { set curves [{*}$complete $curves] }
-
-    # Lock points and gains
-    set requests {}
-    foreach ratio $ratios band $bands {
-        set curve {}
-        foreach vctl $vctl_points frequency [lindex $curves $band] { lappend curve [list $vctl $frequency] }
-        lappend requests [list $band $curve [expr {$ratio * $fref}]]
-    }
-    set lock [dict create]
-    foreach ratio $ratios entry [loopparts::ring_locks $requests $gain_span $run] {
-        dict set lock $ratio $entry
-    }
-
-    # Pump current at each ratio's code
-    set currents [loopparts::pump_currents [dict values $codes]]
-    foreach ratio $ratios {
-        set code [dict get $codes $ratio]
-        dict set lock $ratio code $code
-        dict set lock $ratio up [dict get $currents $code up]
-        dict set lock $ratio dn [dict get $currents $code dn]
-        dict set lock $ratio icp [expr {([dict get $currents $code up] + [dict get $currents $code dn]) / 2.0}]
-    }
-    return [dict create vctl_points $vctl_points curves $curves lock $lock]
-}
-
 proc wall_seconds {script} {
     set start [clock milliseconds]
     uplevel 1 $script
@@ -403,7 +343,8 @@ bench::main {
     # QUAVEL_TUNING_FULL, because the logic bench's plant reads every band.
     set complete [list tuning_complete $vmid]
     if {[info exists ::env(QUAVEL_TUNING_FULL)] && $::env(QUAVEL_TUNING_FULL) ne ""} { set complete {} }
-    set part [loop_part $codes $gain_span $fast_step $complete]
+    # Ring runs on KLU, which took a fifth less CPU here (note 1.90)
+    set part [loopparts::loop_part $codes $gain_span $fast_step $complete solver::ring_frequencies]
     set lock [dict get $part lock]
     set curves [dict get $part curves]
     set vctl_points [dict get $part vctl_points]
