@@ -910,8 +910,8 @@ proc loopparts::loop_part {codes {gain_span 0.02} {fast_step {}} {complete {}} {
     }
     set curves {}
     for {set band 0} {$band < 8} {incr band} { lappend curves [list [lindex $fast $band] [lindex $middles $band] {}] }
-    foreach run $runs frequency [checked_frequencies [$run $runs] [llength $runs]] {
-        lset curves [lindex $run 0] 2 $frequency
+    foreach point $runs frequency [checked_frequencies [$run $runs] [llength $runs]] {
+        lset curves [lindex $point 0] 2 $frequency
     }
     if {$complete ne {}} { set curves [{*}$complete $curves] }
 
