@@ -478,8 +478,9 @@ extra runs at the crossings and at doubled wire loads (C1 to C10). Two
 readings of the plan of work after it found ten faults between the parts
 (W11 to W20). The table below keeps each finding with the fix and the run
 that covers it. Only C4, W18 and W19 were worked on in the change that
-added this section, and the others are listed as open with the part that
-covers them.
+added this section. C8, W11, W12, W15, W16 and W17 were then closed with
+the flow and the logic's search again (run D), and the others are listed as
+open with the part that covers them.
 
 .. list-table::
    :header-rows: 1
@@ -505,7 +506,8 @@ covers them.
      - serious
      - One sign of tuning gain over the pump's reach, and a band search
        again after a failed acquisition.
-     - Open (tuning_turn_ff).
+     - Open (tuning_turn_ff) for the tuning sign. The search again after a
+       runaway or a time-out is built (W11, W16).
    * - C3
      - Four repairs measured on a private branch were cited while none had
        landed, and bundled they failed three operating points.
@@ -542,7 +544,9 @@ covers them.
      - div_count's carry chain met setup by 19 ps without the 5% derate.
      - moderate
      - A counter structure or flow repair that holds the derate at 2.0 GHz.
-     - Open (flow).
+     - Closed. The count is two nibbles with the carry into the upper one
+       registered a cycle ahead (note 1.78). Flow bench in run D, the local CI run of 25 December on 8433880: 81.9 ps of
+       setup slack at slow with the derate.
    * - C9
      - The reset pulse grows by 29 to 34% at doubled wire loads, and the
        static error with it.
@@ -560,12 +564,16 @@ covers them.
        6.0 us after a runaway.
      - serious
      - A runaway seen in the frequency count starts the search at once.
-     - Open, with the logic's retry.
+     - Closed. Logic bench, runaway scenarios at 1.0% and 2.6%: relock
+       2.904 us after the loss at worst, held to 3 us by the row
+       relock_after_runaway (run D, the local CI run of 25 December on 8433880).
    * - W12
      - ready stays high through a new acquisition and band search.
      - serious
      - ready falls within a few cycles of every exit from lock.
-     - Open, with the logic's retry.
+     - Closed. ready is ready_reg and lock, and a relock in another band
+       trims again. Logic bench: the runaway and loss-of-lock scenarios
+       check ready at every loss.
    * - W13
      - A tuning-gain row from dense points in CI costs 110 to 220
        CPU-minutes.
@@ -581,18 +589,23 @@ covers them.
      - div_clk constrained at 1.6 GHz rests on a replica out of regulation.
      - moderate
      - div_clk at 2.0 GHz and a vco bench row below 24 GHz.
-     - Open (flow).
+     - Closed. flow/constraint.sdc times div_clk at 500 ps, and the row
+       ring_max_div_clk read 18.81 GHz at ff in run D, the local CI run of 25 December on 8433880.
    * - W16
      - A runaway past the turn at ff reads 32 or 33 counts, so a rule of
        two windows never fires.
      - serious
      - Detect the runaway from the running count difference.
-     - Open, with the logic's retry.
+     - Closed. The rule counts the cycles regained since the running
+       difference was last at its lowest and fires at three. The model's
+       healthy acquisitions regain at most 0.872 cycles (row acquire_regain,
+       every corner).
    * - W17
      - ready stays high while the reference is lost.
      - serious
      - ready falls with ref_lost.
-     - Open, with the logic's retry.
+     - Closed. Logic bench, reference-loss scenario: ready falls with lock
+       in the 11th reference period of the outage.
    * - W18
      - Offsets were drawn in the order ngspice expands the deck, so a
        device added anywhere redrew every offset behind it.
@@ -607,7 +620,8 @@ covers them.
        flow and the cold rows are added.
      - serious
      - The CPU cut first.
-     - README CPU table from run C, the local CI run of 25 December on 224f436.
+     - README CPU table: run D, the local CI run of 25 December on 8433880 took 199.8 CPU-minutes with the flow and its
+       fault. No run pinned to two cores was made on it.
    * - W20
      - The replica leaves regulation inside the control window, and a DC
        row can accept a pump bound above band 7's turn.

@@ -2250,6 +2250,10 @@ whole core's power-up and start runs each pay a whole-core operating point
 before the ten counted cycles, and one run that stops, adds the clearing
 pulse and goes on would pay one. Neither was made.
 
+After the cuts of notes 1.86 to 1.93 the check took 199.8 CPU-minutes and
+38.0 minutes of wall time with the flow bench and its fault added, in the
+local CI run of 25 December on 8433880 (run D, README section 3.1).
+
 1.78 div_count's carry chain under the sign-off derate
 ------------------------------------------------------
 

@@ -44,47 +44,50 @@ specification's.
 
 The table below gives each figure at the three corners (tt 0.70 V 25 °C, ss
 0.665 V 125 °C, ff 0.735 V -40 °C). An empty cell is a figure not measured
-at that corner. Run C is the local CI run of 25 December on a clean clone
-of 224f436 (section 3.1), which ran every row's bench at every corner it
+at that corner. Run D is the local CI run of 25 December on a clean clone
+of 8433880 (section 3.1), which ran every row's bench at every corner it
 binds, with the mismatch offsets keyed to each device's instance path
 (failures note 1.71). The hold figures come from an earlier hold bench run,
 since no row reads that bench.
 
 | Figure | tt | ss | ff | Limit | Bench | Run |
 |--------|----|----|----|-------|-------|-----|
-| Lowest band at the window's slow end (GHz) | 1.752 | 1.312 | 2.809 | at most 3.0 | vco | C |
-| Highest band at the window's fast end (GHz) | 7.638 | 5.421 | 11.95 | at least 4.5 | vco | C |
-| Least overlap of adjacent bands (%) | 65.69 | 60.68 | 67.14 | at least 10 | vco | C |
-| Kvco at the lock points, N = 12, 14, 16, 18 (GHz/V) | 7.49, 8.80, 9.51, 13.42 | 7.10, 8.21, 8.77, 8.43 | 4.98, 9.78, 12.51, 13.98 | | model | C |
-| Pump current at codes 10 and 11 (uA) | 49.1, 54.0 | 41.7, 45.7 | 64.1, 70.5 | | model | C |
-| Ring at the pump's lower limit, divided exactly by 18 (GHz) | 12.04, yes | 7.963, yes | 18.80, yes | | vco | C |
-| Ring at the pump's upper limit (GHz) | 1.702 | 1.148 | 2.831 | | vco | C |
-| Replica regulation error, 0.10 V to vdd - 0.05 V (mV) | 115.5 | 123.5 | 114.6 | | vco | C |
-| Loop bandwidth, least and most over N (MHz) | 5.09, 6.95 | 4.45, 5.10 | 3.90, 7.65 | 2.5 to 8 | model | C |
-| Phase margin, worst over N (deg) | 70.6 | 72.0 | 64.7 | at least 55 | model | C |
-| Jitter at 4.5 GHz, 10 kHz to 100 MHz, estimate (ps) | 2.46 | 2.95 | 2.76 | at most 4 | model | C |
-| Oscillator, resistor, pump shares, estimate (ps) | 2.17, 1.06, 0.44 | 2.73, 1.04, 0.42 | 2.60, 0.83, 0.40 | | model | C |
-| Free-running L(1 MHz) at 4.5 GHz, estimate (dBc/Hz) | -79.5 | -80.4 | -77.7 | | model | C |
-| Lock time from start-up, worst over N (us) | 1.69 | 2.00 | 1.50 | at most 3 | model | C |
-| Reference spur (dBc) | -76.3 | -75.3 | -76.1 | at most -35 (stretch) | model | C |
-| Phase error held, settling run (ps) | 0.917 | 6.223 | 1.064 | at most 15 | loop | C |
-| Output cycles over 10 reference cycles less 10 N | 0 | 0 | 0 | 0 | loop | C |
-| Model against the loop's step responses (%) | 3.25 | 6.90 | 2.21 | at most 20 | loop | C |
-| Kvco at N = 18 in the loop bench's fit (GHz/V) | 13.43 | 8.44 | 13.94 | | loop | C |
-| Phase spacing at 4.5 GHz before trim, worst of five seeds (ps) | | 3.234 | | at most 3 | phases | C |
-| Spacing at the ring nodes, worst of five seeds (ps) | | 0.982 | | | phases | C |
-| Static phase error, worst of five seeds at three window points (ps) | | 9.929 | | at most 15 | pfdcp | C |
-| Lock window threshold, div late and early (ps) | 50.5, 62.5 | 63.5, 78.5 | 42.5, 52.5 | 30 to 100 (project rows) | detector | C |
-| Detector reset pulse at zero offset (ps) | 60.07 | 82.54 | 45.5 | at least 40 (project row) | reset | C |
-| Detector gain within 5 ps against 40 ps | 0.975 | 0.934 | 0.894 | | detector | C |
-| Core power in lock at 4.5 GHz, pll_ctrl not included (mW) | 17.60 | | | at most 20 | power | C |
-| Ring, buffers, d2s, dividers, pump, rest at 4.5 GHz (mW) | 8.49, 8.91, 0.048, 0.016, 0.111, 0.025 | | | | power | C |
-| Duty after trim, worst phase of five seeds (%) | 50.85 | 51.47 | 49.39 | 48 to 52 | duty | C |
-| Trim decisions against the crossing duty, five seeds | 12 | 29 | 11 | 0 (project row) | duty | C |
-| Spacing at the trimmed codes, worst of five seeds (ps) | 0.845 | 1.110 | 0.751 | at most 3 (project row) | duty | C |
-| Logic bench scenarios, failures | 17, 0 | | | at least 6, 0 | logic | C |
-| Outputs unknown after reset | 0 | | | 0 | logic | C |
-| Relock after a runaway past the turn, worse of the 1.0% and 2.6% rises (us) | 2.90 | | | at most 3 (project row) | logic | logic bench of d600fba |
+| Lowest band at the window's slow end (GHz) | 1.752 | 1.312 | 2.809 | at most 3.0 | vco | D |
+| Highest band at the window's fast end (GHz) | 7.638 | 5.421 | 11.95 | at least 4.5 | vco | D |
+| Least overlap of adjacent bands (%) | 65.69 | 60.68 | 67.14 | at least 10 | vco | D |
+| Kvco at the lock points, N = 12, 14, 16, 18 (GHz/V) | 7.49, 8.80, 9.51, 13.42 | 7.10, 8.21, 8.77, 8.43 | 4.98, 9.78, 12.51, 13.98 | | model | D |
+| Pump current at codes 10 and 11 (uA) | 49.1, 54.0 | 41.7, 45.7 | 64.1, 70.5 | | model | D |
+| Ring at the pump's lower limit, divided exactly by 18 (GHz) | 12.04, yes | 7.963, yes | 18.81, yes | at most 24 (project row) | vco | D |
+| Ring at the pump's upper limit (GHz) | 1.702 | 1.148 | 2.831 | | vco | D |
+| Replica regulation error, 0.10 V to vdd - 0.05 V (mV) | 115.5 | 123.5 | 114.6 | | vco | D |
+| Loop bandwidth, least and most over N (MHz) | 5.09, 6.95 | 4.45, 5.10 | 3.90, 7.65 | 2.5 to 8 | model | D |
+| Phase margin, worst over N (deg) | 70.6 | 72.0 | 64.7 | at least 55 | model | D |
+| Jitter at 4.5 GHz, 10 kHz to 100 MHz, estimate (ps) | 2.46 | 2.95 | 2.76 | at most 4 | model | D |
+| Oscillator, resistor, pump shares, estimate (ps) | 2.17, 1.06, 0.44 | 2.73, 1.04, 0.42 | 2.60, 0.83, 0.40 | | model | D |
+| Free-running L(1 MHz) at 4.5 GHz, estimate (dBc/Hz) | -79.5 | -80.4 | -77.7 | | model | D |
+| Lock time from start-up, worst over N (us) | 1.69 | 2.00 | 1.50 | at most 3 | model | D |
+| Reference spur (dBc) | -76.3 | -75.3 | -76.1 | at most -35 (stretch) | model | D |
+| Phase error held, settling run (ps) | 0.929 | 5.745 | 0.904 | at most 15 | loop | D |
+| Output cycles over 10 reference cycles less 10 N | 0 | 0 | 0 | 0 | loop | D |
+| Model against the loop's step responses (%) | 2.98 | 5.37 | 2.80 | at most 20 | loop | D |
+| Kvco at N = 18 in the loop bench's fit (GHz/V) | 13.43 | 8.44 | 13.94 | | loop | D |
+| Phase spacing at 4.5 GHz before trim, worst of five seeds (ps) | | 3.234 | | at most 3 | phases | D |
+| Spacing at the ring nodes, worst of five seeds (ps) | | 0.982 | | | phases | D |
+| Static phase error, worst of five seeds at three window points (ps) | | 9.929 | | at most 15 | pfdcp | D |
+| Lock window threshold, div late and early (ps) | 50.5, 62.5 | 63.5, 78.5 | 42.5, 52.5 | 30 to 100 (project rows) | detector | D |
+| Detector reset pulse at zero offset (ps) | 60.07 | 82.54 | 45.5 | at least 40 (project row) | reset | D |
+| Detector gain within 5 ps against 40 ps | 0.975 | 0.934 | 0.894 | | detector | D |
+| Core power in lock at 4.5 GHz, pll_ctrl not included (mW) | 17.60 | | | at most 20 | power | D |
+| Ring, buffers, d2s, dividers, pump, rest at 4.5 GHz (mW) | 8.49, 8.91, 0.048, 0.016, 0.111, 0.025 | | | | power | D |
+| Duty after trim, worst phase of five seeds (%) | 50.86 | 51.47 | 49.39 | 48 to 52 | duty | D |
+| Trim decisions against the crossing duty, five seeds | 12 | 29 | 11 | 0 (project row) | duty | D |
+| Spacing at the trimmed codes, worst of five seeds (ps) | 0.848 | 1.110 | 0.756 | at most 3 (project row) | duty | D |
+| Logic bench scenarios, failures | 19, 0 | | | at least 6, 0 | logic | D |
+| Outputs unknown after reset | 0 | | | 0 | logic | D |
+| Relock after a runaway past the turn, worse of the 1.0% and 2.6% rises (us) | 2.90 | | | at most 3 (project row) | logic | D |
+| Healthy acquisition, most cycles regained, worst over N (cycles) | 0.857 | 0.872 | 0.634 | at most 2 (project row) | model | D |
+| pll_ctrl route violations after the stock flow (no process corner) | 0 | | | 0 | flow | D |
+| pll_ctrl setup and hold slack, worse of the slow and fast Liberty corners, 5% derate (ps) | 81.9, 13.8 | | | at least 0 | flow | D |
 | Hold settling from power-up (ns) | | 15.3 | | | hold | earlier hold bench run |
 | Hold leakage into vctl (nA) | | 4.65 | | | hold | earlier hold bench run |
 
@@ -98,9 +101,10 @@ every corner, since a ceiling alone of 4 to 10 ps stopped on "timestep too
 small" just after an edge (notes 1.72 and 1.87), so no settling run goes
 twice. Its behavioural ring is now a
 quadratic through the lock-point runs (note 1.73), which moved the
-settling comparison at tt from 5.66 to 2.81% against run A. At pump code 12
+settling comparison at tt from 5.66 to 2.81% against run A (2.98% in run D,
+note 1.86). At pump code 12
 for N = 18 the ff bandwidth read 8.30 MHz against 8, and at code 11 it
-reads 7.65 MHz in run C (failures note 1.46). The lock times are 0.1 to
+reads 7.65 MHz in run D (failures note 1.46). The lock times are 0.1 to
 0.15 us longer than in run A because the band search now waits the bias
 count of note 1.67. The ring's power at a lock point is read from the power
 bench only, so the figure of merit is given at tt: -79.5 - 20 log(4.5 GHz /
@@ -116,7 +120,7 @@ refined by the shared procedure (notes 1.44 and 1.45). At ff that procedure
 read 13.9 GHz/V at N = 18, and the pump code for N = 18 moved from 12 to 11
 so that the bandwidth stays below 8 MHz (note 1.46). The smaller ring
 capacitors also moved the ss lock point up the window, where the buffers' mismatch costs more time, so the
-phase spacing misses at 3.234 ps in run C (4.446 ps in run A on offsets
+phase spacing misses at 3.234 ps in runs C and D (4.446 ps in run A on offsets
 drawn in deck order, and 2.58 ps on the ring before the change, note 1.30). The buffers sized for phase spacing take 8.9 mW of the 17.6 mW
 core power. The oscillator term of the jitter is 2.17 ps at tt and 2.73 ps
 at ss against the 1.2 ps that the plan gave it, and the row holds with
@@ -298,96 +302,75 @@ Every bench runs under `scripts/timed`, which prints its CPU and wall time
 as the figures bench_cpu_s and bench_wall_s (from `/usr/bin/time`, every
 ngspice run the bench waited for included), and `.ci/run` prints the same
 for the whole check. The table below gives each bench and fault run of run
-C, the local CI run of 25 December on a clean clone of 224f436 with the
-shared lock beside it, eight cores and HOME unset, beside run A, the local
-CI run of 24 December on 18818d3. CPU is user plus system time. Up to nine
+D, the local CI run of 25 December on a clean clone of 8433880 with the
+shared lock beside it, eight cores and HOME unset, beside run C, the local
+CI run of 25 December on 224f436. CPU is user plus system time. Up to nine
 bench runs share the eight cores, and wall times overlap.
 
-| Bench | Corner | Run A CPU (min) | Run C CPU (min) | Run C wall (min) |
+| Bench | Corner | Run C CPU (min) | Run D CPU (min) | Run D wall (min) |
 |-------|--------|----------------:|----------------:|-----------------:|
-| loop | tt | 39.6 | 35.0 | 38.1 |
-| loop | ss | 46.4 | 38.1 | 41.8 |
-| loop | ff | 46.2 | 40.5 | 38.6 |
-| duty | tt | 29.8 | 16.4 | 16.0 |
-| duty | ss | 20.0 | 13.2 | 13.0 |
-| duty | ff | 32.5 | 19.1 | 20.4 |
-| model | tt | 12.7 | 9.3 | 12.0 |
-| model | ss | 14.4 | 9.8 | 12.7 |
-| model | ff | 14.4 | 12.3 | 18.2 |
-| phases | ss | 10.6 | 9.9 | 13.0 |
-| vco | tt | 11.0 | 10.3 | 8.8 |
-| vco | ss | 10.1 | 9.8 | 7.9 |
-| vco | ff | 9.1 | 8.8 | 7.4 |
-| pfdcp | ss | 7.3 | 6.5 | 8.6 |
-| power | tt | 11.8 | 10.2 | 13.4 |
-| detector | tt | 4.0 | 1.4 | 1.7 |
-| detector | ss | 3.7 | 1.7 | 2.0 |
-| detector | ff | 3.9 | 1.2 | 1.2 |
-| reset | tt, ss, ff | | 0.1 each | 0.2 to 0.3 |
-| logic | — | 0.2 | 0.2 | 0.7 |
-| flow, `signoff sim` alone on 83e4b3d, not in run C | — | | 7.3 | 5.3 |
-| fault cp_leg_quarter, model | tt | 12.2 | 5.5 | 3.7 |
-| fault cp_leg_quarter, model | ss | 13.8 | | |
-| fault cp_leg_quarter, model | ff | 13.5 | | |
-| fault pfd_reset_delay, detector (run A) or reset (run C) | tt, ss, ff | 10.8 | 0.2 | 0.3 |
-| fault band_search_sign, logic | — | 0.2 | 0.2 | 0.2 |
-| fault flow_period_ns, flow, `signoff sim` alone on a patched copy of 83e4b3d, not in run C | — | | 6.2 | 4.2 |
-| Benches | | 327.6 | 254.0 | 41.9 |
-| Faults | | 50.5 | 5.9 | 3.7 |
-| Whole `.ci/run` | | 379.2 | 261.1 | 45.9 |
+| loop | tt | 35.0 | 29.5 | 31.4 |
+| loop | ss | 38.1 | 25.5 | 28.3 |
+| loop | ff | 40.5 | 32.3 | 32.9 |
+| duty | tt | 16.4 | 9.4 | 8.3 |
+| duty | ss | 13.2 | 7.5 | 6.3 |
+| duty | ff | 19.1 | 10.6 | 9.1 |
+| model | tt | 9.3 | 5.7 | 6.9 |
+| model | ss | 9.8 | 5.8 | 7.8 |
+| model | ff | 12.3 | 8.2 | 12.0 |
+| phases | ss | 9.9 | 6.4 | 7.3 |
+| vco | tt | 10.3 | 5.7 | 4.6 |
+| vco | ss | 9.8 | 5.2 | 3.8 |
+| vco | ff | 8.8 | 4.8 | 4.0 |
+| pfdcp | ss | 6.5 | 6.4 | 8.6 |
+| power | tt | 10.2 | 9.7 | 14.4 |
+| detector | tt | 1.4 | 1.5 | 2.2 |
+| detector | ss | 1.7 | 1.8 | 2.5 |
+| detector | ff | 1.2 | 1.2 | 1.2 |
+| reset | tt, ss, ff | 0.1 each | 0.1 each | 0.2 each |
+| logic | — | 0.2 | 0.8 | 1.5 |
+| flow | — | | 7.5 | 8.7 |
+| fault cp_leg_quarter, model | tt | 5.5 | 5.0 | 3.6 |
+| fault pfd_reset_delay, reset | tt, ss, ff | 0.2 | 0.3 | 0.3 |
+| fault band_search_sign, logic | — | 0.2 | 0.5 | 0.6 |
+| fault flow_period_ns, flow | — | | 7.1 | 4.8 |
+| Benches | | 254.0 | 185.6 | 32.9 |
+| Faults | | 5.9 | 12.9 | 4.8 |
+| Whole `.ci/run` | | 261.1 | 199.8 | 38.0 |
 
-The flow bench and its fault were added after run C and timed alone with
-`/usr/bin/time`, so they are not in the sums. Together they add 13.5
-CPU-minutes to run C's 261.1. The flow bench starts fourth, after the loop
-bench's three runs, since its rows follow the loop rows in the locked file.
+Run D took 199.8 CPU-minutes and 38.0 minutes of wall time (`ci: cpu
+11887.58 s user, 100.71 s system, 2281.73 s wall`), within the 200
+CPU-minutes that the check aims at, with 0.2 CPU-minutes to spare. Run C
+took 261.1 CPU-minutes and 45.9 minutes. The critical path is the loop
+bench at ff (32.9 minutes), which waits on its settling run and then its
+whole-core run of ten reference cycles. The flow bench starts beside the
+loop bench's three runs. No settling run went twice. The logic bench grew
+from 0.2 to 0.8 CPU-minutes with its two runaway scenarios.
 
-Run C took 261.1 CPU-minutes and 45.9 minutes of wall time (`ci: cpu
-15596.78 s user, 70.09 s system, 2755.95 s wall`). The CI run of 1daa77e
-took 327.7 CPU-minutes and 59.6 minutes on the same machine. The check is
-within the 300 CPU-minutes it may never pass and over the 200 it aims at,
-so ci_cpu_minutes stands in signoff/pending. The critical path is the loop
-bench at ss (41.8 minutes), which waits on its whole-core run of ten
-reference cycles at a 1 ps ceiling (note 1.48). No settling run went twice.
+A bench's CPU time grows with the load on the machine, so the margin to
+200 is within the spread of a run. The loop bench took 20.1, 16.9 and 21.2
+CPU-minutes at tt, ss and ff in `signoff sim` runs at a load of 1 to 4
+(note 1.86), against 29.5, 25.5 and 32.3 in run D, where up to nine benches
+ran at once and the load reached 16. No run of the check pinned to two
+cores was made on 8433880. At 199.8 CPU-minutes it would need about 100
+minutes of wall time on two cores if the two were kept busy, and the loop
+bench at ff alone is a serial chain of about 21 CPU-minutes, so it is not
+known whether a two-core CI machine stays within its 120 minutes. A run of
+224f436 pinned to two cores was stopped after 74.4 minutes with 126.4
+CPU-minutes done.
 
-A run of the same commit pinned to two cores (`taskset -c 0,1 .ci/run`,
-clean clone, HOME unset) was stopped after 74.4 minutes, when the loop
-bench at tt, ss and ff and the duty bench at tt and ss had ended. They took
-32.1, 34.8, 32.4, 13.0 and 14.1 CPU-minutes there, 126.4 in all against
-143.2 for the same runs in run C, with the duty bench at ss the one that
-took longer. The rest of the check, 117.9 CPU-minutes in run C, would have
-needed about 55 more minutes on two cores, past the 110 that the two-core
-run may take, so the check is not ready for a two-core CI machine.
-
-A bench's CPU time grows with the load on the machine. The cp_leg_quarter
-fault ran the model bench at tt alone after the benches had ended, in 5.5
-CPU-minutes, against 9.3 for the same bench in the middle of the run, so
-the CPU of a bench in the table is not its CPU alone. The loop bench, whose
-cuts gave 28.4, 32.9 and 35.1 CPU-minutes in `signoff sim` runs at tt, ss
-and ff (note 1.73), read 35.0, 38.1 and 40.5 in run C. It holds 114 of the
-254 bench minutes, and the next cut is there: the whole-core run and the
-settling run at ff, whose 3 ps ceiling follows from a stop just after an
-edge whose cause is not found (note 1.72), and the whole core's two start
-runs, which could share one operating point.
-
-The cuts since run A, each with its runs, are in failures notes 1.71 to
-1.76. The reset pulse has a bench of its own, so the pfd_reset_delay fault
-reruns one deck, and the cp_leg_quarter fault reruns the model bench at tt
-only, through the project row loop_bandwidth_typical, while loop_bandwidth
-holds at every corner. The detector bench finds its window thresholds in 6
-to 10 decks in place of 14. The model bench runs only the tuning points
-that the lock time and the lock points read. The duty bench's oscillator
-decks carry the detector's input network in place of the detector, and its
-frequency decks step at 3 ps without the divide-by-M counter. The loop
-bench's behavioural ring comes from the lock-point runs that it already
-makes, and its whole-core runs stop 0.5 ns after the last reference edge.
-
-Since run C the ring decks of the duty, model, vco and phases benches run
-on KLU, and a deck that fails on KLU runs again on Sparse (note 1.90). The
-detector, ripple, pump and pfdcp decks, the .noise decks and the whole-core
-decks stay on Sparse (note 1.91). The duty buffer decks leave out the held-off ring and
-its bias, and the decks that read only a ring frequency leave out the PHY's
-inverters but keep the routes (note 1.92). Note 1.93 gives those benches'
-CPU time beside run C's.
+The cuts, each with its runs, are in failures notes 1.71 to 1.76 (run C)
+and 1.86 to 1.93 (run D). Since run C the whole core pays one operating
+point for its power-up and start, with the clearing pulse added after a
+stop, the whole-core run ends after its ten counted cycles and steps at up
+to 2 ps at every corner, and the settling run steps at up to 10 ps with
+trtol = 1 (notes 1.86 to 1.88). The ring decks of the duty, model, vco and
+phases benches run on KLU, and a deck that fails on KLU runs again on
+Sparse (note 1.90). The detector, ripple, pump and pfdcp decks, the .noise
+decks and the whole-core decks stay on Sparse (note 1.91). The duty buffer
+decks leave out the held-off ring and its bias, and the decks that read
+only a ring frequency leave out the PHY's inverters but keep the routes
+(note 1.92). Note 1.93 gives those benches' CPU time beside run C's.
 
 Other targets: `make vco` (eleven points across the window in every band
 at tt, ss and ff, the tuning curves with Kvco beneath them, and
@@ -524,15 +507,8 @@ at a frequency step and rises one cycle after each relock in the same band,
 with the trim codes kept. With the pump off every acquisition times out,
 three searches again follow, and cal_fail rises with fail_lock. The bench
 took 39.8 CPU-seconds user and 0.5 system (40.2 s wall) in that run, against
-11.4 for the 17 scenarios of f55e2c9 on the same machine.
-
-such filter yet, so the output is not connected (note 1.67). The logic
-bench (`make logic`) runs 17
-cocotb scenarios around a phase-domain plant fed by
-tests/cases/model_params_tt.json, and an Icarus reset test. The slip rule
-and the N = 18 cold start run at pump codes 11 and 12 through the pump
-register. `make plant` regenerates the plant file from a model bench run at
-tt, and the file names that run.
+11.4 for the 17 scenarios of f55e2c9 on the same machine. Run D read the
+same relock time, 2.904 us, and took 0.8 CPU-minutes for the bench.
 
 ## 6. Flow
 
@@ -578,24 +554,26 @@ limit below 24 GHz, 12 times the div_clk constraint, at every corner.
 
 ### 6.2 Results
 
-The table below gives the flow bench's figures from `signoff sim
-signoff/quavel.toml flow` on 83e4b3d (25 December). The flow routes once,
-so the route, cell and area figures have one value. Slacks are printed in
-ns for the rows and given here in ps.
+The table below gives the flow bench's figures from run D (section 3.1),
+the local CI run of 8433880, which carries the search-again logic of
+section 5. The flow routes once, so the route, cell and area figures have
+one value. Slacks are printed in ns for the rows and given here in ps.
 
 | Figure | Slow | Fast | Limit |
 |---|---|---|---|
 | Detailed-route violations | 0 | | 0 |
-| Setup slack, 5% derate (ps) | 97.4 | 255.4 | at least 0 |
-| Hold slack, 5% derate (ps) | 41.4 | 14.5 | at least 0 |
-| Cells, fill and tap cells not counted | 1943 | | |
-| Design area (um²) | 252 | | |
-| Worst setup path | ref_lost to output hold_sel[0] | | |
-| Worst hold path | | div_gray[0] to gray_meta[0] | |
+| Setup slack, 5% derate (ps) | 81.9 | 245.3 | at least 0 |
+| Hold slack, 5% derate (ps) | 38.3 | 13.8 | at least 0 |
+| Cells, fill and tap cells not counted | 2019 | | |
+| Design area (um²) | 262 | | |
+| Worst setup path | ref_lost to output icp[0] | | |
+| Worst hold path | | div_gray[1] to gray_meta[1] | |
 
-The run took 7.3 CPU-minutes and 5.3 minutes of wall time, most of it in
-the detailed router. The div_count counter keeps its carry in a register
-between its two nibbles (Quavel design failures, note 1.78). The fault
-flow_period_ns writes the div_clk period in ns, and the flow_setup_slack
-row catches it. A fault that dropped the fast corner from the repair left
+The bench took 7.5 CPU-minutes and 8.7 minutes of wall time in run D, most
+of it in the detailed router. Before the search-again logic, on 83e4b3d,
+it read 97.4 ps of setup and 14.5 ps of hold slack for 1943 cells. The
+div_count counter keeps its carry in a register between its two nibbles
+(Quavel design failures, note 1.78). The fault flow_period_ns writes the
+div_clk period in ns, and the flow_setup_slack row catches it: in run D the
+patched flow read -359.8 ps of setup slack at slow. A fault that dropped the fast corner from the repair left
 4.0 ps of hold slack at fast, which no row catches (note 1.80).
