@@ -228,8 +228,9 @@ proc loopparts::ring_step {frequency} {
 # the point gives its own. At ff every run with a 4 ps step aborted
 # (timestep too small at the bias block's enb, at 4.1 and 11.6 GHz alike),
 # and 3 ps read band 0 at 11.6 GHz 0.5% low against 1 ps. A run too short
-# for three settled edges is run again for twice as long.
-proc loopparts::ring_frequencies {points {stop 1.8e-9}} {
+# for three settled edges is run again for twice as long. pool runs the
+# decks, and edit, where given, changes each deck before it runs.
+proc loopparts::ring_frequencies {points {stop 1.8e-9} {pool loopparts::run_pool} {edit {}}} {
     set result {}
     set lengths {}
     foreach point $points {
@@ -254,9 +255,11 @@ proc loopparts::ring_frequencies {points {stop 1.8e-9}} {
                 append name [format "_s%d" [expr {round($step * 1e15)}]]
             }
             lappend names $name
-            lappend decks [osc_deck $name $band 18 $vctl $length $step {v(xosc.op0) v(xosc.on0)}]
+            set deck [osc_deck $name $band 18 $vctl $length $step {v(xosc.op0) v(xosc.on0)}]
+            if {$edit ne {}} { {*}$edit $deck }
+            lappend decks $deck
         }
-        run_pool $decks
+        {*}$pool $decks
         set still {}
         foreach index $pending name $names {
             set frequency [ring_frequency $name]

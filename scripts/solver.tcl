@@ -108,56 +108,12 @@ proc solver::without_phy_loads {deck} {
 # ---------------------------------------------------------------------------
 # Ring frequencies on KLU
 # ---------------------------------------------------------------------------
-# loopparts::ring_frequencies with its decks run through solver::pool, for
-# the benches that hand ring_locks and the band search a run of their own.
-# Points, deck names, steps, lengths and the rerun of a short run at twice
-# the length are those of loopparts. With phy_loads at 0 the decks leave
-# out the PHY's inverter on each phase and keep its route (note 1.92).
+# loopparts::ring_frequencies with its decks run through solver::pool.
+# With phy_loads at 0 the decks leave out the PHY's inverter on each phase
+# and keep its route (note 1.92).
 proc solver::ring_frequencies {points {stop 1.8e-9}} {
     variable phy_loads
-    set result {}
-    set lengths {}
-    foreach point $points {
-        lappend result {}
-        lappend lengths [expr {[llength $point] > 2 ? [lindex $point 2] : $stop}]
-        set step [lindex $point 4]
-        if {$step ne {} && (![bench::is_number $step] || $step <= 0)} {
-            error "solver: '$step' is not a time step"
-        }
-    }
-    set pending [lsearch -all $result {}]
-    for {set attempt 0} {$attempt < 3 && $pending ne {}} {incr attempt} {
-        set decks {}
-        set names {}
-        foreach index $pending {
-            lassign [lindex $points $index] band vctl - expected step
-            set length [lindex $lengths $index]
-            set name [format "ring_b%d_%04d_%d" $band [expr {round($vctl * 10000)}] [expr {round($length * 1e12)}]]
-            if {$step eq {}} {
-                set step [loopparts::ring_step $expected]
-            } else {
-                append name [format "_s%d" [expr {round($step * 1e15)}]]
-            }
-            lappend names $name
-            set deck [loopparts::osc_deck $name $band 18 $vctl $length $step {v(xosc.op0) v(xosc.on0)}]
-            if {!$phy_loads} { without_phy_loads $deck }
-            lappend decks $deck
-        }
-        pool $decks $loopparts::parallel
-        set still {}
-        foreach index $pending name $names {
-            set frequency [loopparts::ring_frequency $name]
-            if {$frequency eq {}} {
-                lappend still $index
-                lset lengths $index [expr {2.0 * [lindex $lengths $index]}]
-            } else {
-                lset result $index $frequency
-            }
-        }
-        set pending $still
-    }
-    if {$pending ne {}} {
-        error "solver: the ring gave too few edges at [llength $pending] points, first at band and vctl [lrange [lindex $points [lindex $pending 0]] 0 1]"
-    }
-    return $result
+    set pool [list apply {{decks} { solver::pool $decks $loopparts::parallel }}]
+    set edit [expr {$phy_loads ? {} : "solver::without_phy_loads"}]
+    return [loopparts::ring_frequencies $points $stop $pool $edit]
 }
