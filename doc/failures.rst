@@ -2722,3 +2722,14 @@ pfdcp bench were not cut. The model bench's copy of loopparts::loop_part
 should give way to loop_part itself once loopparts::ring_frequencies can
 run its decks through solver::pool, which would also put the loop bench's
 ring decks on KLU. The whole-core decks must stay on Sparse (note 1.91).
+
+After the merge, the model bench called loopparts::loop_part with the KLU
+runner in place of its own copy. Its first run at tt stopped on 'invalid
+command name "4"', because loop_part's loop over the high-end runs used run
+as its variable and so overwrote the runner before ring_locks was called.
+The loop variable was renamed (8433880). solver::ring_frequencies then
+became a call to loopparts::ring_frequencies with its own pool and deck edit,
+in place of a copy of that procedure (55b0532). On 55b0532 the model bench at
+tt (4.3 CPU-minutes) and the phases bench at ss (4.4 CPU-minutes) printed
+every figure exactly as in run D (`signoff sim`, schematic). The phases
+bench exits 1 there only for the phase_spacing row, which is pending.
