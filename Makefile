@@ -8,7 +8,7 @@ PYTHON  ?= python3
 SIM     := signoff sim $(CONFIG)
 RUNS    := build/signoff/quavel.sim
 
-.PHONY: all netlist lock vco blocks model plant unit duty-replay logic flow wires crossings test clean
+.PHONY: all netlist lock vco blocks pump-seeds model plant unit duty-replay logic flow wires crossings test clean
 
 all: netlist
 
@@ -36,6 +36,12 @@ blocks: netlist
 	$(SIM) pfdcp --corner $(CORNER)
 	$(SIM) clkbuf --corner $(CORNER)
 	$(SIM) hold --corner $(CORNER)
+
+# Static error of the pump over twenty seeds at ss, hot and cold, outside CI.
+# Each run keeps its own folder, so the second does not clobber the first.
+pump-seeds: netlist
+	$(SIM) pump_seeds --corner ss --out build/pump_seeds/ss_hot
+	$(SIM) pump_seeds --corner ss --at temp=-40 --out build/pump_seeds/ss_cold
 
 # Block measurements for the loop model, then the model's figures
 model: netlist

@@ -100,6 +100,44 @@ proc charge::worst {labels values} {
 }
 
 # ---------------------------------------------------------------------------
+# Spread over seeds
+# ---------------------------------------------------------------------------
+
+# Mean, sample standard deviation and |mean| + 3 sigma of one set of seeds
+proc charge::spread {values} {
+    require_numbers values $values
+    set count [llength $values]
+    if {$count < 2} { error "charge: a spread needs two values or more, not $count" }
+    set sum 0.0
+    foreach value $values { set sum [expr {$sum + $value}] }
+    set mean [expr {$sum / $count}]
+    set squares 0.0
+    foreach value $values { set squares [expr {$squares + ($value - $mean) ** 2}] }
+    set sigma [expr {sqrt($squares / ($count - 1))}]
+    return [list $mean $sigma [expr {abs($mean) + 3.0 * $sigma}]]
+}
+
+# Spread of each labelled set, then the label and bound of the worst set.
+# Every set must hold the same seeds, so their counts must agree.
+proc charge::worst_spread {labels sets} {
+    if {[llength $labels] == 0} { error "charge: no sets to spread" }
+    if {[llength $labels] != [llength $sets]} {
+        error "charge: [llength $labels] labels against [llength $sets] sets"
+    }
+    set spreads {}
+    set bounds {}
+    foreach values $sets {
+        if {[llength $values] != [llength [lindex $sets 0]]} {
+            error "charge: sets of [llength [lindex $sets 0]] and [llength $values] values"
+        }
+        set spread [spread $values]
+        lappend spreads $spread
+        lappend bounds [lindex $spread 2]
+    }
+    return [list $spreads {*}[worst $labels $bounds]]
+}
+
+# ---------------------------------------------------------------------------
 # Gain near zero offset against the gain at large offset
 # ---------------------------------------------------------------------------
 

@@ -90,6 +90,52 @@ test worst-empty {no values fail} -body {
 } -returnCodes error -match glob -result {*empty*}
 
 # ---------------------------------------------------------------------------
+# Spread over seeds
+# ---------------------------------------------------------------------------
+test spread-known {mean, sample sigma and bound of a known set} -body {
+    charge::spread {-2.0 -4.0 -6.0 -8.0}
+} -match near -result {1e-9 {-5.0 2.5819888974716 12.745966692415}}
+
+test spread-sign {a positive set of the same size gives the same bound} -body {
+    charge::spread {8.0 6.0 4.0 2.0}
+} -match near -result {1e-9 {5.0 2.5819888974716 12.745966692415}}
+
+test spread-worst-first {the worst window point first} -body {
+    lassign [charge::worst_spread {0.30 0.41 0.52} {{10 12 14} {1 2 3} {-3 -5 -4}}] spreads label bound
+    list $label $bound {*}[lmap spread $spreads {lindex $spread 2}]
+} -match near -result {1e-9 {0.30 18.0 18.0 5.0 7.0}}
+
+test spread-worst-last {the worst window point last} -body {
+    lassign [charge::worst_spread {0.30 0.41 0.52} {{10 12 14} {1 2 3} {-20 -22 -24}}] spreads label bound
+    list $label $bound
+} -match near -result {1e-9 {0.52 28.0}}
+
+test spread-worst-sigma {a wide set with zero mean beats a narrow one with a larger mean} -body {
+    lassign [charge::worst_spread {a b} {{15.0 15.1 14.9} {-9.0 0.0 9.0}}] spreads label bound
+    list $label $bound
+} -result {b 27.0}
+
+test spread-garbled {a value that is not a number fails} -body {
+    charge::spread {1.0 abc 2.0}
+} -returnCodes error -match glob -result {*not a number*}
+
+test spread-empty {an empty set fails} -body {
+    charge::spread {}
+} -returnCodes error -match glob -result {*empty*}
+
+test spread-single {one seed has no spread} -body {
+    charge::spread {4.2}
+} -returnCodes error -match glob -result {*two values or more*}
+
+test spread-uneven {sets of different sizes fail} -body {
+    charge::worst_spread {a b} {{1 2 3} {1 2}}
+} -returnCodes error -match glob -result {*sets of 3 and 2 values*}
+
+test spread-no-sets {no window points fail} -body {
+    charge::worst_spread {} {}
+} -returnCodes error -match glob -result {*no sets*}
+
+# ---------------------------------------------------------------------------
 # Gain near zero
 # ---------------------------------------------------------------------------
 test gain-linear {a linear pump has a ratio of one} -body {

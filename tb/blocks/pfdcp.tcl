@@ -22,6 +22,8 @@ namespace eval pfdcp {
     variable gain_small      5
     variable gain_large      40
     variable width           2
+    variable spread_seeds    {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20}
+    variable spread_width    4
 }
 
 # ---------------------------------------------------------------------------
@@ -354,16 +356,18 @@ proc pfdcp::ring_leaks {deck log points} {
     return $leaks
 }
 
-proc pfdcp::static_run {} {
+proc pfdcp::static_run {{seeds {}} {jobs {}}} {
     variable static_offsets
     variable period
     variable width
+    if {$seeds eq {}} { set seeds $mismatch::seeds }
+    if {$jobs eq {}} { set jobs $width }
     set code [static_code]
     set points [window_voltages]
     set cells [mismatch::write_cells [bench::corner cells] cells_mismatch.spice [bench::corner vth_sigma_fin]]
 
     set decks {}
-    foreach seed $mismatch::seeds {
+    foreach seed $seeds {
         lappend decks [ring_deck ring_s$seed.cir $seed $cells $points]
         set index 0
         foreach point $points {
@@ -371,12 +375,12 @@ proc pfdcp::static_run {} {
             incr index
         }
     }
-    set logs [bench::ngspice_pool $decks $width]
+    set logs [bench::ngspice_pool $decks $jobs]
 
     # Ring leakage enters as a steady current over the whole period
     set results [dict create]
     set leaks {}
-    foreach seed $mismatch::seeds {
+    foreach seed $seeds {
         set ring_leaks [ring_leaks ring_s$seed.cir [lindex $logs 0] $points]
         set logs [lrange $logs 1 end]
         set index 0
@@ -633,12 +637,61 @@ proc pfdcp::full_figures {} {
     bench::figure static_phase_error_ps    $magnitude
 }
 
+# ---------------------------------------------------------------------------
+# Spread of the static error over twenty seeds (make pump-seeds)
+# ---------------------------------------------------------------------------
+proc pfdcp::spread_figures {} {
+    variable spread_seeds
+    variable spread_width
+    lassign [static_run $spread_seeds $spread_width] code points results leaks
+
+    set labels {}
+    set zeros {}
+    set sets {}
+    set index 0
+    foreach point $points {
+        set column {}
+        foreach seed $spread_seeds {
+            set zero [dict get $results $seed $index]
+            lappend column $zero
+            lappend labels [list $seed $point]
+            lappend zeros $zero
+            bench::figure static_offset_s${seed}_v${index}_ps $zero
+        }
+        mismatch::check_distinct "zero-charge offset at [format %.3f $point] V" $column
+        lappend sets $column
+        incr index
+    }
+
+    lassign [charge::worst_spread $points $sets] spreads bound_vctl bound
+    set index 0
+    foreach point $points spread $spreads {
+        lassign $spread mean sigma point_bound
+        bench::figure window_v${index}_v          $point
+        bench::figure static_mean_v${index}_ps    $mean
+        bench::figure static_sigma_v${index}_ps   $sigma
+        bench::figure static_bound_v${index}_ps   $point_bound
+        incr index
+    }
+    lassign [charge::worst $labels $zeros] where magnitude
+    lassign [charge::worst $leaks $leaks] -> leak
+    bench::figure static_code              $code
+    bench::figure static_seeds             [llength $spread_seeds]
+    bench::figure ring_leak_na             [expr {$leak * 1e9}]
+    bench::figure static_bound_ps          $bound
+    bench::figure static_bound_vctl_v      $bound_vctl
+    bench::figure static_worst_seed        [lindex $where 0]
+    bench::figure static_worst_vctl_v      [lindex $where 1]
+    bench::figure static_worst_ps          $magnitude
+}
+
 bench::main {
     bench::setup
     switch -- [lindex $argv 0] {
         ""      { pfdcp::full_figures }
         short   { pfdcp::short_figures }
         reset   { pfdcp::reset_figures }
+        seeds   { pfdcp::spread_figures }
         default { error "pfdcp: unknown part '[lindex $argv 0]'" }
     }
 }
