@@ -42,6 +42,10 @@ blocks: netlist
 pump-seeds: netlist
 	$(SIM) pump_seeds --corner ss --out build/pump_seeds/ss_hot
 	$(SIM) pump_seeds --corner ss --at temp=-40 --out build/pump_seeds/ss_cold
+	@for run in ss_hot ss_cold; do \
+	  echo "== pump_seeds, $$run"; \
+	  grep -hv '^static_offset_s' build/pump_seeds/$$run/spec/pump_seeds/*/command.log; \
+	done
 
 # Block measurements for the loop model, then the model's figures
 model: netlist
