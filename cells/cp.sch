@@ -174,30 +174,30 @@ C {lab_pin.sym} 400 930 0 0 {name=l102 lab=selb3}
 C {lab_pin.sym} 440 960 0 1 {name=l103 lab=vss}
 C {lab_pin.sym} 440 930 0 1 {name=l104 lab=vss}
 T {select gate, static, one fin} 360 975 0 0 0.18 0.18 {}
-C {pfet.sym} 840 930 0 0 {name=Nref model=pmos_lvt l=60n nfin=12}
+C {pfet.sym} 840 930 0 0 {name=Nref model=pmos_lvt l=60n nfin=24}
 C {lab_pin.sym} 860 900 0 1 {name=l105 lab=vdd}
 C {lab_pin.sym} 820 930 0 0 {name=l106 lab=iref}
 C {lab_pin.sym} 860 960 0 1 {name=l107 lab=iref}
 C {lab_pin.sym} 860 930 0 1 {name=l108 lab=vdd}
-T {iref diode, same unit as the pump sources} 780 975 0 0 0.18 0.18 {}
-C {pfet.sym} 1260 930 0 0 {name=Nrefo model=pmos_lvt l=60n nfin=11}
+T {iref diode, 24 fins with Nrefo at 22 hold 5 uA a unit into the 2 um sinks} 780 975 0 0 0.18 0.18 {}
+C {pfet.sym} 1260 930 0 0 {name=Nrefo model=pmos_lvt l=60n nfin=22}
 C {lab_pin.sym} 1280 900 0 1 {name=l109 lab=vdd}
 C {lab_pin.sym} 1240 930 0 0 {name=l110 lab=iref}
 C {lab_pin.sym} 1280 960 0 1 {name=l111 lab=nref_a}
 C {lab_pin.sym} 1280 930 0 1 {name=l112 lab=vdd}
-T {one fin short, offsets the Vds gain of the sinks} 1200 975 0 0 0.18 0.18 {}
+T {one fin in twelve short, offsets the Vds gain of the sinks} 1200 975 0 0 0.18 0.18 {}
 C {pfet.sym} 1680 930 0 0 {name=Nrefs model=pmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 1700 900 0 1 {name=l113 lab=nref_a}
 C {lab_pin.sym} 1660 930 0 0 {name=l114 lab=enb}
 C {lab_pin.sym} 1700 960 0 1 {name=l115 lab=vbn}
 C {lab_pin.sym} 1700 930 0 1 {name=l116 lab=vdd}
 T {enable switch, wide for a small drop} 1620 975 0 0 0.18 0.18 {}
-C {nfet.sym} 2100 930 0 0 {name=Nbias model=nmos_lvt l=180n nfin=8}
+C {nfet.sym} 2100 930 0 0 {name=Nbias model=nmos_slvt l=2000n nfin=24}
 C {lab_pin.sym} 2120 900 0 1 {name=l117 lab=vbn}
 C {lab_pin.sym} 2080 930 0 0 {name=l118 lab=vbn}
 C {lab_pin.sym} 2120 960 0 1 {name=l119 lab=vss}
 C {lab_pin.sym} 2120 930 0 1 {name=l120 lab=vss}
-T {NMOS unit diode, 5 uA, as long as the sinks} 2040 975 0 0 0.18 0.18 {}
+T {NMOS unit diode, 5 uA, slvt and as long as the sinks} 2040 975 0 0 0.18 0.18 {}
 C {nfet.sym} 0 1130 0 0 {name=Nbnoff model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 20 1100 0 1 {name=l121 lab=vbn}
 C {lab_pin.sym} -20 1130 0 0 {name=l122 lab=enb}
@@ -246,12 +246,12 @@ C {lab_pin.sym} 400 1330 0 0 {name=l150 lab=sel0}
 C {lab_pin.sym} 440 1360 0 1 {name=l151 lab=gp0}
 C {lab_pin.sym} 440 1330 0 1 {name=l152 lab=vdd}
 T {parks the unselected source} 360 1375 0 0 0.18 0.18 {}
-C {pfet.sym} 840 1330 0 0 {name=Nsp0 model=pmos_lvt l=120n nfin=12}
+C {pfet.sym} 840 1330 0 0 {name=Nsp0 model=pmos_lvt l=480n nfin=72}
 C {lab_pin.sym} 860 1300 0 1 {name=l153 lab=vdd}
 C {lab_pin.sym} 820 1330 0 0 {name=l154 lab=gp0}
 C {lab_pin.sym} 860 1360 0 1 {name=l155 lab=ps0}
 C {lab_pin.sym} 860 1330 0 1 {name=l156 lab=vdd}
-T {1 units of 12 fins, 120 nm for matching, short enough for headroom at the window top} 780 1375 0 0 0.18 0.18 {}
+T {1 unit of 72 fins, 480 nm: overdrive for a low gm/Id, still 10% current at the window top at ss} 780 1375 0 0 0.18 0.18 {}
 C {pfet.sym} 1260 1330 0 0 {name=Nwpo0 model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 1280 1300 0 1 {name=l157 lab=ps0}
 C {lab_pin.sym} 1240 1330 0 0 {name=l158 lab=dnb}
@@ -264,12 +264,12 @@ C {lab_pin.sym} 1660 1330 0 0 {name=l162 lab=dn2}
 C {lab_pin.sym} 1700 1360 0 1 {name=l163 lab=dummy}
 C {lab_pin.sym} 1700 1330 0 1 {name=l164 lab=vdd}
 T {steers to dummy, equal to its twin} 1620 1375 0 0 0.18 0.18 {}
-C {nfet.sym} 2100 1330 0 0 {name=Nsn0 model=nmos_lvt l=180n nfin=8}
+C {nfet.sym} 2100 1330 0 0 {name=Nsn0 model=nmos_slvt l=2000n nfin=24}
 C {lab_pin.sym} 2120 1300 0 1 {name=l165 lab=ns0}
 C {lab_pin.sym} 2080 1330 0 0 {name=l166 lab=gn0}
 C {lab_pin.sym} 2120 1360 0 1 {name=l167 lab=vss}
 C {lab_pin.sym} 2120 1330 0 1 {name=l168 lab=vss}
-T {1 units of 8 fins, 180 nm for matching} 2040 1375 0 0 0.18 0.18 {}
+T {1 unit of 24 fins, 2 um slvt: overdrive for a low gm/Id near the old vbn, fins for a small offset} 2040 1375 0 0 0.18 0.18 {}
 C {nfet.sym} 0 1530 0 0 {name=Nwno0 model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 20 1500 0 1 {name=l169 lab=out}
 C {lab_pin.sym} -20 1530 0 0 {name=l170 lab=up}
@@ -318,12 +318,12 @@ C {lab_pin.sym} 400 1730 0 0 {name=l198 lab=sel1}
 C {lab_pin.sym} 440 1760 0 1 {name=l199 lab=gp1}
 C {lab_pin.sym} 440 1730 0 1 {name=l200 lab=vdd}
 T {parks the unselected source} 360 1775 0 0 0.18 0.18 {}
-C {pfet.sym} 840 1730 0 0 {name=Nsp1 model=pmos_lvt l=120n nfin=24}
+C {pfet.sym} 840 1730 0 0 {name=Nsp1 model=pmos_lvt l=480n nfin=144}
 C {lab_pin.sym} 860 1700 0 1 {name=l201 lab=vdd}
 C {lab_pin.sym} 820 1730 0 0 {name=l202 lab=gp1}
 C {lab_pin.sym} 860 1760 0 1 {name=l203 lab=ps1}
 C {lab_pin.sym} 860 1730 0 1 {name=l204 lab=vdd}
-T {2 units of 12 fins, 120 nm for matching, short enough for headroom at the window top} 780 1775 0 0 0.18 0.18 {}
+T {2 units of 72 fins, 480 nm: overdrive for a low gm/Id, still 10% current at the window top at ss} 780 1775 0 0 0.18 0.18 {}
 C {pfet.sym} 1260 1730 0 0 {name=Nwpo1 model=pmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 1280 1700 0 1 {name=l205 lab=ps1}
 C {lab_pin.sym} 1240 1730 0 0 {name=l206 lab=dnb}
@@ -336,12 +336,12 @@ C {lab_pin.sym} 1660 1730 0 0 {name=l210 lab=dn2}
 C {lab_pin.sym} 1700 1760 0 1 {name=l211 lab=dummy}
 C {lab_pin.sym} 1700 1730 0 1 {name=l212 lab=vdd}
 T {steers to dummy, equal to its twin} 1620 1775 0 0 0.18 0.18 {}
-C {nfet.sym} 2100 1730 0 0 {name=Nsn1 model=nmos_lvt l=180n nfin=16}
+C {nfet.sym} 2100 1730 0 0 {name=Nsn1 model=nmos_slvt l=2000n nfin=48}
 C {lab_pin.sym} 2120 1700 0 1 {name=l213 lab=ns1}
 C {lab_pin.sym} 2080 1730 0 0 {name=l214 lab=gn1}
 C {lab_pin.sym} 2120 1760 0 1 {name=l215 lab=vss}
 C {lab_pin.sym} 2120 1730 0 1 {name=l216 lab=vss}
-T {2 units of 8 fins, 180 nm for matching} 2040 1775 0 0 0.18 0.18 {}
+T {2 units of 24 fins, 2 um slvt: overdrive for a low gm/Id near the old vbn, fins for a small offset} 2040 1775 0 0 0.18 0.18 {}
 C {nfet.sym} 0 1930 0 0 {name=Nwno1 model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 20 1900 0 1 {name=l217 lab=out}
 C {lab_pin.sym} -20 1930 0 0 {name=l218 lab=up}
@@ -390,12 +390,12 @@ C {lab_pin.sym} 400 2130 0 0 {name=l246 lab=sel2}
 C {lab_pin.sym} 440 2160 0 1 {name=l247 lab=gp2}
 C {lab_pin.sym} 440 2130 0 1 {name=l248 lab=vdd}
 T {parks the unselected source} 360 2175 0 0 0.18 0.18 {}
-C {pfet.sym} 840 2130 0 0 {name=Nsp2 model=pmos_lvt l=120n nfin=48}
+C {pfet.sym} 840 2130 0 0 {name=Nsp2 model=pmos_lvt l=480n nfin=288}
 C {lab_pin.sym} 860 2100 0 1 {name=l249 lab=vdd}
 C {lab_pin.sym} 820 2130 0 0 {name=l250 lab=gp2}
 C {lab_pin.sym} 860 2160 0 1 {name=l251 lab=ps2}
 C {lab_pin.sym} 860 2130 0 1 {name=l252 lab=vdd}
-T {4 units of 12 fins, 120 nm for matching, short enough for headroom at the window top} 780 2175 0 0 0.18 0.18 {}
+T {4 units of 72 fins, 480 nm: overdrive for a low gm/Id, still 10% current at the window top at ss} 780 2175 0 0 0.18 0.18 {}
 C {pfet.sym} 1260 2130 0 0 {name=Nwpo2 model=pmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 1280 2100 0 1 {name=l253 lab=ps2}
 C {lab_pin.sym} 1240 2130 0 0 {name=l254 lab=dnb}
@@ -408,12 +408,12 @@ C {lab_pin.sym} 1660 2130 0 0 {name=l258 lab=dn2}
 C {lab_pin.sym} 1700 2160 0 1 {name=l259 lab=dummy}
 C {lab_pin.sym} 1700 2130 0 1 {name=l260 lab=vdd}
 T {steers to dummy, equal to its twin} 1620 2175 0 0 0.18 0.18 {}
-C {nfet.sym} 2100 2130 0 0 {name=Nsn2 model=nmos_lvt l=180n nfin=32}
+C {nfet.sym} 2100 2130 0 0 {name=Nsn2 model=nmos_slvt l=2000n nfin=96}
 C {lab_pin.sym} 2120 2100 0 1 {name=l261 lab=ns2}
 C {lab_pin.sym} 2080 2130 0 0 {name=l262 lab=gn2}
 C {lab_pin.sym} 2120 2160 0 1 {name=l263 lab=vss}
 C {lab_pin.sym} 2120 2130 0 1 {name=l264 lab=vss}
-T {4 units of 8 fins, 180 nm for matching} 2040 2175 0 0 0.18 0.18 {}
+T {4 units of 24 fins, 2 um slvt: overdrive for a low gm/Id near the old vbn, fins for a small offset} 2040 2175 0 0 0.18 0.18 {}
 C {nfet.sym} 0 2330 0 0 {name=Nwno2 model=nmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 20 2300 0 1 {name=l265 lab=out}
 C {lab_pin.sym} -20 2330 0 0 {name=l266 lab=up}
@@ -462,12 +462,12 @@ C {lab_pin.sym} 400 2530 0 0 {name=l294 lab=sel3}
 C {lab_pin.sym} 440 2560 0 1 {name=l295 lab=gp3}
 C {lab_pin.sym} 440 2530 0 1 {name=l296 lab=vdd}
 T {parks the unselected source} 360 2575 0 0 0.18 0.18 {}
-C {pfet.sym} 840 2530 0 0 {name=Nsp3 model=pmos_lvt l=120n nfin=96}
+C {pfet.sym} 840 2530 0 0 {name=Nsp3 model=pmos_lvt l=480n nfin=576}
 C {lab_pin.sym} 860 2500 0 1 {name=l297 lab=vdd}
 C {lab_pin.sym} 820 2530 0 0 {name=l298 lab=gp3}
 C {lab_pin.sym} 860 2560 0 1 {name=l299 lab=ps3}
 C {lab_pin.sym} 860 2530 0 1 {name=l300 lab=vdd}
-T {8 units of 12 fins, 120 nm for matching, short enough for headroom at the window top} 780 2575 0 0 0.18 0.18 {}
+T {8 units of 72 fins, 480 nm: overdrive for a low gm/Id, still 10% current at the window top at ss} 780 2575 0 0 0.18 0.18 {}
 C {pfet.sym} 1260 2530 0 0 {name=Nwpo3 model=pmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 1280 2500 0 1 {name=l301 lab=ps3}
 C {lab_pin.sym} 1240 2530 0 0 {name=l302 lab=dnb}
@@ -480,12 +480,12 @@ C {lab_pin.sym} 1660 2530 0 0 {name=l306 lab=dn2}
 C {lab_pin.sym} 1700 2560 0 1 {name=l307 lab=dummy}
 C {lab_pin.sym} 1700 2530 0 1 {name=l308 lab=vdd}
 T {steers to dummy, equal to its twin} 1620 2575 0 0 0.18 0.18 {}
-C {nfet.sym} 2100 2530 0 0 {name=Nsn3 model=nmos_lvt l=180n nfin=64}
+C {nfet.sym} 2100 2530 0 0 {name=Nsn3 model=nmos_slvt l=2000n nfin=192}
 C {lab_pin.sym} 2120 2500 0 1 {name=l309 lab=ns3}
 C {lab_pin.sym} 2080 2530 0 0 {name=l310 lab=gn3}
 C {lab_pin.sym} 2120 2560 0 1 {name=l311 lab=vss}
 C {lab_pin.sym} 2120 2530 0 1 {name=l312 lab=vss}
-T {8 units of 8 fins, 180 nm for matching} 2040 2575 0 0 0.18 0.18 {}
+T {8 units of 24 fins, 2 um slvt: overdrive for a low gm/Id near the old vbn, fins for a small offset} 2040 2575 0 0 0.18 0.18 {}
 C {nfet.sym} 0 2730 0 0 {name=Nwno3 model=nmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 20 2700 0 1 {name=l313 lab=out}
 C {lab_pin.sym} -20 2730 0 0 {name=l314 lab=up}
@@ -498,94 +498,94 @@ C {lab_pin.sym} 400 2730 0 0 {name=l318 lab=upb}
 C {lab_pin.sym} 440 2760 0 1 {name=l319 lab=ns3}
 C {lab_pin.sym} 440 2730 0 1 {name=l320 lab=vss}
 T {steers from dummy, equal to its twin} 360 2775 0 0 0.18 0.18 {}
-C {pfet.sym} 840 2730 0 0 {name=Nrsp model=pmos_lvt l=120n nfin=48}
+C {pfet.sym} 840 2730 0 0 {name=Nrsp model=pmos_lvt l=480n nfin=720}
 C {lab_pin.sym} 860 2700 0 1 {name=l321 lab=vdd}
 C {lab_pin.sym} 820 2730 0 0 {name=l322 lab=vbp}
 C {lab_pin.sym} 860 2760 0 1 {name=l323 lab=rp}
 C {lab_pin.sym} 860 2730 0 1 {name=l324 lab=vdd}
-T {replica source, four units for matching} 780 2775 0 0 0.18 0.18 {}
-C {pfet.sym} 1260 2730 0 0 {name=Nrwp model=pmos_lvt l=20n nfin=8}
+T {replica source, ten units like the code-10 array, which sets the p leg offsets} 780 2775 0 0 0.18 0.18 {}
+C {pfet.sym} 1260 2730 0 0 {name=Nrwp model=pmos_lvt l=20n nfin=20}
 C {lab_pin.sym} 1280 2700 0 1 {name=l325 lab=rp}
 C {lab_pin.sym} 1240 2730 0 0 {name=l326 lab=vss}
 C {lab_pin.sym} 1280 2760 0 1 {name=l327 lab=rx}
 C {lab_pin.sym} 1280 2730 0 1 {name=l328 lab=vdd}
-T {replica of a closed switch, four units} 1200 2775 0 0 0.18 0.18 {}
-C {nfet.sym} 1680 2730 0 0 {name=Nrwn model=nmos_lvt l=20n nfin=8}
+T {replica of a closed switch, ten units} 1200 2775 0 0 0.18 0.18 {}
+C {nfet.sym} 1680 2730 0 0 {name=Nrwn model=nmos_lvt l=20n nfin=20}
 C {lab_pin.sym} 1700 2700 0 1 {name=l329 lab=rx}
 C {lab_pin.sym} 1660 2730 0 0 {name=l330 lab=vdd}
 C {lab_pin.sym} 1700 2760 0 1 {name=l331 lab=rn}
 C {lab_pin.sym} 1700 2730 0 1 {name=l332 lab=vss}
-T {replica of a closed switch, four units} 1620 2775 0 0 0.18 0.18 {}
-C {nfet.sym} 2100 2730 0 0 {name=Nrsn model=nmos_lvt l=180n nfin=32}
+T {replica of a closed switch, ten units} 1620 2775 0 0 0.18 0.18 {}
+C {nfet.sym} 2100 2730 0 0 {name=Nrsn model=nmos_slvt l=2000n nfin=240}
 C {lab_pin.sym} 2120 2700 0 1 {name=l333 lab=rn}
 C {lab_pin.sym} 2080 2730 0 0 {name=l334 lab=vbn}
 C {lab_pin.sym} 2120 2760 0 1 {name=l335 lab=vss}
 C {lab_pin.sym} 2120 2730 0 1 {name=l336 lab=vss}
-T {replica sink, four units for matching} 2040 2775 0 0 0.18 0.18 {}
-C {nfet.sym} 0 2930 0 0 {name=Nma model=nmos_slvt l=40n nfin=4}
+T {replica sink, ten units like the code-10 array, which sets the p leg offsets} 2040 2775 0 0 0.18 0.18 {}
+C {nfet.sym} 0 2930 0 0 {name=Nma model=nmos_slvt l=160n nfin=16}
 C {lab_pin.sym} 20 2900 0 1 {name=l337 lab=ma}
 C {lab_pin.sym} -20 2930 0 0 {name=l338 lab=rx}
 C {lab_pin.sym} 20 2960 0 1 {name=l339 lab=mt}
 C {lab_pin.sym} 20 2930 0 1 {name=l340 lab=vss}
-T {low-threshold pair for the low end of the window} -60 2975 0 0 0.18 0.18 {}
-C {nfet.sym} 420 2930 0 0 {name=Nmb model=nmos_slvt l=40n nfin=4}
+T {low-threshold pair, four times the fins and length of the first one: same Vgs, half the offset} -60 2975 0 0 0.18 0.18 {}
+C {nfet.sym} 420 2930 0 0 {name=Nmb model=nmos_slvt l=160n nfin=16}
 C {lab_pin.sym} 440 2900 0 1 {name=l341 lab=vbp}
 C {lab_pin.sym} 400 2930 0 0 {name=l342 lab=out}
 C {lab_pin.sym} 440 2960 0 1 {name=l343 lab=mt}
 C {lab_pin.sym} 440 2930 0 1 {name=l344 lab=vss}
-T {low-threshold pair for the low end of the window} 360 2975 0 0 0.18 0.18 {}
-C {pfet.sym} 840 2930 0 0 {name=Nmc model=pmos_lvt l=60n nfin=4}
+T {low-threshold pair, four times the fins and length of the first one: same Vgs, half the offset} 360 2975 0 0 0.18 0.18 {}
+C {pfet.sym} 840 2930 0 0 {name=Nmc model=pmos_lvt l=240n nfin=16}
 C {lab_pin.sym} 860 2900 0 1 {name=l345 lab=vdd}
 C {lab_pin.sym} 820 2930 0 0 {name=l346 lab=ma}
 C {lab_pin.sym} 860 2960 0 1 {name=l347 lab=ma}
 C {lab_pin.sym} 860 2930 0 1 {name=l348 lab=vdd}
-T {load mirror, long for gain} 780 2975 0 0 0.18 0.18 {}
-C {pfet.sym} 1260 2930 0 0 {name=Nmd model=pmos_lvt l=60n nfin=4}
+T {load mirror, four times the fins and length: same Vgs, half the offset} 780 2975 0 0 0.18 0.18 {}
+C {pfet.sym} 1260 2930 0 0 {name=Nmd model=pmos_lvt l=240n nfin=16}
 C {lab_pin.sym} 1280 2900 0 1 {name=l349 lab=vdd}
 C {lab_pin.sym} 1240 2930 0 0 {name=l350 lab=ma}
 C {lab_pin.sym} 1280 2960 0 1 {name=l351 lab=vbp}
 C {lab_pin.sym} 1280 2930 0 1 {name=l352 lab=vdd}
-T {load mirror, long for gain} 1200 2975 0 0 0.18 0.18 {}
-C {nfet.sym} 1680 2930 0 0 {name=Nmt model=nmos_lvt l=180n nfin=8}
+T {load mirror, four times the fins and length: same Vgs, half the offset} 1200 2975 0 0 0.18 0.18 {}
+C {nfet.sym} 1680 2930 0 0 {name=Nmt model=nmos_slvt l=2000n nfin=24}
 C {lab_pin.sym} 1700 2900 0 1 {name=l353 lab=mt}
 C {lab_pin.sym} 1660 2930 0 0 {name=l354 lab=vbn}
 C {lab_pin.sym} 1700 2960 0 1 {name=l355 lab=vss}
 C {lab_pin.sym} 1700 2930 0 1 {name=l356 lab=vss}
-T {tail, one 5 uA unit, as long as the sinks} 1620 2975 0 0 0.18 0.18 {}
+T {tail, one 5 uA unit, slvt and as long as the sinks} 1620 2975 0 0 0.18 0.18 {}
 C {capa.sym} 2100 2930 0 0 {name=C1 value="\{4p*cap_scale\}" m=1}
 C {lab_pin.sym} 2100 2900 0 0 {name=l357 lab=vdd}
 C {lab_pin.sym} 2100 2960 0 0 {name=l358 lab=vbp}
 T {dominant pole of the matching loop} 2040 2975 0 0 0.18 0.18 {}
-C {nfet.sym} 0 3130 0 0 {name=Nfa model=nmos_slvt l=20n nfin=16}
+C {nfet.sym} 0 3130 0 0 {name=Nfa model=nmos_slvt l=40n nfin=64}
 C {lab_pin.sym} 20 3100 0 1 {name=l359 lab=fa}
 C {lab_pin.sym} -20 3130 0 0 {name=l360 lab=out}
 C {lab_pin.sym} 20 3160 0 1 {name=l361 lab=ft}
 C {lab_pin.sym} 20 3130 0 1 {name=l362 lab=vss}
-T {wide low-threshold pair, 40 uA a side} -60 3175 0 0 0.18 0.18 {}
-C {nfet.sym} 420 3130 0 0 {name=Nfb model=nmos_slvt l=20n nfin=16}
+T {low-threshold pair, 40 uA a side, 64 fins for a small offset on dummy} -60 3175 0 0 0.18 0.18 {}
+C {nfet.sym} 420 3130 0 0 {name=Nfb model=nmos_slvt l=40n nfin=64}
 C {lab_pin.sym} 440 3100 0 1 {name=l363 lab=dummy}
 C {lab_pin.sym} 400 3130 0 0 {name=l364 lab=dummy}
 C {lab_pin.sym} 440 3160 0 1 {name=l365 lab=ft}
 C {lab_pin.sym} 440 3130 0 1 {name=l366 lab=vss}
-T {wide low-threshold pair, 40 uA a side} 360 3175 0 0 0.18 0.18 {}
-C {pfet.sym} 840 3130 0 0 {name=Nfc model=pmos_lvt l=40n nfin=16}
+T {low-threshold pair, 40 uA a side, 64 fins for a small offset on dummy} 360 3175 0 0 0.18 0.18 {}
+C {pfet.sym} 840 3130 0 0 {name=Nfc model=pmos_lvt l=40n nfin=64}
 C {lab_pin.sym} 860 3100 0 1 {name=l367 lab=vdd}
 C {lab_pin.sym} 820 3130 0 0 {name=l368 lab=fa}
 C {lab_pin.sym} 860 3160 0 1 {name=l369 lab=fa}
 C {lab_pin.sym} 860 3130 0 1 {name=l370 lab=vdd}
-T {mirror sized for 40 uA} 780 3175 0 0 0.18 0.18 {}
-C {pfet.sym} 1260 3130 0 0 {name=Nfd model=pmos_lvt l=40n nfin=16}
+T {mirror for 40 uA, 64 fins so that dummy follows out to the window top} 780 3175 0 0 0.18 0.18 {}
+C {pfet.sym} 1260 3130 0 0 {name=Nfd model=pmos_lvt l=40n nfin=64}
 C {lab_pin.sym} 1280 3100 0 1 {name=l371 lab=vdd}
 C {lab_pin.sym} 1240 3130 0 0 {name=l372 lab=fa}
 C {lab_pin.sym} 1280 3160 0 1 {name=l373 lab=dummy}
 C {lab_pin.sym} 1280 3130 0 1 {name=l374 lab=vdd}
-T {mirror sized for 40 uA} 1200 3175 0 0 0.18 0.18 {}
-C {nfet.sym} 1680 3130 0 0 {name=Nft model=nmos_lvt l=180n nfin=128}
+T {mirror for 40 uA, 64 fins so that dummy follows out to the window top} 1200 3175 0 0 0.18 0.18 {}
+C {nfet.sym} 1680 3130 0 0 {name=Nft model=nmos_slvt l=2000n nfin=384}
 C {lab_pin.sym} 1700 3100 0 1 {name=l375 lab=ft}
 C {lab_pin.sym} 1660 3130 0 0 {name=l376 lab=vbn}
 C {lab_pin.sym} 1700 3160 0 1 {name=l377 lab=vss}
 C {lab_pin.sym} 1700 3130 0 1 {name=l378 lab=vss}
-T {tail, 16 units, above the largest pump code, as long as the sinks} 1620 3175 0 0 0.18 0.18 {}
+T {tail, 16 units, above the largest pump code, slvt and as long as the sinks} 1620 3175 0 0 0.18 0.18 {}
 C {capa.sym} 2100 3130 0 0 {name=C2 value="\{0.5p*cap_scale\}" m=1}
 C {lab_pin.sym} 2100 3100 0 0 {name=l379 lab=dummy}
 C {lab_pin.sym} 2100 3160 0 0 {name=l380 lab=vss}

@@ -2733,3 +2733,173 @@ in place of a copy of that procedure (55b0532). On 55b0532 the model bench at
 tt (4.3 CPU-minutes) and the phases bench at ss (4.4 CPU-minutes) printed
 every figure exactly as in run D (`signoff sim`, schematic). The phases
 bench exits 1 there only for the phase_spacing row, which is pending.
+
+1.102 Static error over twenty seeds at ss
+------------------------------------------
+
+`make pump-seeds` on 152797f, with the pump and the pfd of 3b5da5d, gave
+the figures below at ss and 125 C (build/pump_seeds/ss_hot). The design
+target is |mean| + 3 sigma at most 15 ps, and it was missed at every
+window point. The -40 C run was not made, because the static decks stop
+at their initial timepoint there (design review finding C6).
+
+=================  ==========  ===========  ==================
+Window point (V)   Mean (ps)   Sigma (ps)   |mean| + 3 sigma
+=================  ==========  ===========  ==================
+0.30               -1.40       5.601        18.20
+0.4075             1.729       5.556        18.40
+0.515              -3.629      6.295        22.51
+=================  ==========  ===========  ==================
+
+The worst single seed read 13.71 ps (seed 19 at 0.515 V). The run took
+20.1 CPU-minutes and 10.1 minutes of wall time with three decks at a time.
+
+The pump's share was found on private DC decks of the pump at code 10,
+with up and dn both on and out held at a window point. Each device's
+threshold was moved by 1 mV in turn, and the change in net current, times
+that device's sigma (vth_sigma_fin divided by the square root of nfin),
+gives its share of the current error. The table below gives the shares as
+a percentage of the pump current, the groups added in quadrature.
+
+==================================  ==========  ==========
+Devices                             ss, 125 C   ss, -40 C
+==================================  ==========  ==========
+Replica sink Nrsn                   4.14        6.14
+Replica source Nrsp                 2.95        5.01
+Sinks of the code, Nsn1 and Nsn3    2.63        3.89
+Sources of the code, Nsp1 and Nsp3  1.88        3.22
+Amplifier Nma, Nmb, Nmc, Nmd        0.80        0.50
+Mirror diodes Nref, Nrefo, Nbias    0.02        0.01
+Total                               6.08        9.41
+==================================  ==========  ==========
+
+The 125 C column is at 0.4075 V and the -40 C column at 0.30 V. The four
+units of the replica carry most of the spread, because every p source is
+slaved to them through the amplifier. The mirror diodes set both currents
+alike and play no part in the match, although they set the spread of the
+pump current itself. The sinks ran at a gm/Id of 15.6 per volt at 125 C and
+23 per volt at -40 C, near weak inversion, so the cold spread is 1.55 times
+the hot one.
+
+Against the bench's twenty seeds at 0.4075 V, the DC shares predict the
+offset as 3.1 ps plus 101 ps times the relative current error, with 2.0 ps
+of residual sigma. The same twenty decks with the pump's offsets removed
+(private copies) read a mean of 2.48 ps and a sigma of 1.76 ps, which come
+from the pfd, the input buffers, the bias and the hold switch, and which
+no pump sizing removes.
+
+1.103 Pump sizing, attempt 1: dummy below out at the window top
+----------------------------------------------------------------
+
+The first sizing kept the unit current and the code table and scaled the
+devices that dominate. The sinks, their diode and the tails went to 24 fins
+a unit at 1 um, the sources to 48 fins a unit at 480 nm, the replica to ten
+units like the code-10 array, the amplifier pair to 16 fins at 160 nm and
+its mirror to 16 fins at 240 nm, and Nref and Nrefo to 24 and 22 fins. The
+DC shares fell to 2.26% at 125 C and 3.45% at -40 C. `make pump-seeds` at
+ss and 125 C on that pump read a sigma of 2.9 to 3.5 ps, but a mean of
+-11.16 ps at 0.515 V, which gave 21.64 ps and a worst seed of 19.36 ps.
+The run took 19.7 CPU-minutes.
+
+The dummy buffer held dummy 30 mV below out at 0.515 V (private DC decks
+at ss, 125 C), so each sink node moved by that much when its switch
+changed from dummy to out, and three times the fins gave three times the
+charge. The nominal offset without mismatch went from -4.05 to -12.30 ps
+at 0.515 V (private copies of the static decks). With the buffer's mirror
+Nfc and Nfd at 64 fins in place of 16, dummy follows out within 7 mV over
+the window (0.3070, 0.4096 and 0.5080 V at 0.30, 0.4075 and 0.515 V), and
+the nominal offsets read -0.47, 1.77 and -1.34 ps.
+
+1.104 Pump sizing, attempt 2: offsets outside the DC match
+-----------------------------------------------------------
+
+Attempt 1 with the buffer's mirror at 64 fins read the figures below at ss
+and 125 C. The worst seed was 8.79 ps (seed 19 at 0.515 V), and the run
+took 20.8 CPU-minutes.
+
+=================  ==========  ===========  ==================
+Window point (V)   Mean (ps)   Sigma (ps)   |mean| + 3 sigma
+=================  ==========  ===========  ==================
+0.30               -0.035      3.016        9.084
+0.4075             2.483       2.934        11.28
+0.515              -0.3215     3.065        9.517
+=================  ==========  ===========  ==================
+
+The DC shares account for 1.9 ps of that sigma and leave 2.3 to 2.4 ps,
+against 1.76 ps from the rest of the deck in note 1.102. The buffer's
+input pair (Nfa and Nfb, 16 fins) gives dummy an offset of 5.3 mV sigma,
+which the larger sink nodes turn into charge at every switch. At -40 C the
+DC shares (3.45%) predicted about 3.8 ps of sigma from the pump alone, too
+much for the target with the rest of the deck added.
+
+1.105 Pump sizing, attempt 3: the sizes taken
+---------------------------------------------
+
+The third sizing lengthened the sinks, their diode and the tails to 2 um,
+which lowers their gm/Id from 23 to about 19 per volt at -40 C, widened
+the sources to 72 fins a unit at 480 nm and the buffer's input pair Nfa and
+Nfb to 64 fins at 40 nm. With lvt sinks at 2 um, vbn rose by 80 to 100 mV
+(0.3994 against 0.3169 V at tt, private DC decks), and the model bench's
+ripple deck at tt failed its operating point ("trouble with node
+xbias.enb", model bench, tt), since that deck, like the settling,
+whole-core and pfdcp decks, starts vbn from a .nodeset of 0.28 V. The
+sinks, their diode and the tails are therefore slvt at 2 um, which keeps
+the overdrive and puts vbn at 0.333, 0.337 and 0.330 V at tt, ss and ff
+against 0.317, 0.305 and 0.324 V before. Nref and Nrefo stay at 24 and 22
+fins, which hold the pump current at code 9 within 0.3% at every corner.
+A private copy of the failed ripple deck converged with these sizes by
+source stepping, as before. The table below gives the sizes before and
+after.
+
+====================================  =====================  =====================
+Devices                               Before                 After
+====================================  =====================  =====================
+Sinks Nsn0 to Nsn3, a unit            lvt, 8 fins, 180 nm    slvt, 24 fins, 2 um
+Sources Nsp0 to Nsp3, a unit          12 fins, 120 nm        72 fins, 480 nm
+Replica Nrsn, Nrsp                    4 units                10 units
+Replica switches Nrwp, Nrwn           8 fins                 20 fins
+Amplifier pair Nma, Nmb               4 fins, 40 nm          16 fins, 160 nm
+Amplifier mirror Nmc, Nmd             4 fins, 60 nm          16 fins, 240 nm
+Diode Nbias, tails Nmt, Nft           lvt, 180 nm            slvt, 2 um, 3x fins
+Mirror Nref, Nrefo                    12, 11 fins            24, 22 fins
+Buffer pair Nfa, Nfb                  16 fins, 20 nm         64 fins, 40 nm
+Buffer mirror Nfc, Nfd                16 fins                64 fins
+====================================  =====================  =====================
+
+The replica now draws 50 uA in place of 20 uA. The DC shares fell to 1.92%
+at 125 C and 2.92% at -40 C, from 6.08 and 9.41%, with the replica, the
+sinks and the sources each near a quarter of the variance. The table below
+gives `make pump-seeds` at ss and 125 C on these sizes with the pfd of
+3b5da5d. The worst seed read 6.62 ps (seed 7 at 0.4075 V), and the run took
+23.2 CPU-minutes and 12.7 minutes of wall time at a load of about 16.
+
+=================  ==========  ===========  ==================
+Window point (V)   Mean (ps)   Sigma (ps)   |mean| + 3 sigma
+=================  ==========  ===========  ==================
+0.30               -0.2575     2.676        8.285
+0.4075             1.869       2.49         9.339
+0.515              0.5733      2.658        8.547
+=================  ==========  ===========  ==================
+
+At ss and -40 C the run stopped at seed 6, whose three static decks failed
+their initial timepoint at node xbias.enb, as in finding C6, after 6.0
+CPU-minutes. The lvt version with sinks at 2 um stopped at the same seed.
+
+The pfdcp bench at ss (CI's five seeds) read a static phase error of 4.255
+ps (seed 2 at 0.4075 V) against 9.929 ps on 5bade49, with the same bench
+run in a clone. The pump current at code 9 read 37.96 and 37.99 uA against
+37.95 and 37.95 uA, the worst DC mismatch 0.086% against 1.374%, the
+compliance 0.1803 to 0.5829 V against 0.1648 to 0.5618 V, the charge slope
+-0.03742 against -0.03775 fC/ps and the zero-charge offset without
+mismatch 1.488 against 1.985 ps. The reset pulse (83.79 against 83.61 ps),
+iref_cp (4.437 against 4.406 uA), the ring leakage and the window flags
+hardly moved. The bench took 6.7 CPU-minutes against 6.8.
+
+The model bench at tt read a bandwidth of 5.067 to 6.914 MHz, a phase
+margin of 70.63 degrees, jitter of 2.432 ps, a lock time of 1.692 us, a
+reference spur of -76.62 dBc and 0.8606 cycles regained, against 5.09 to
+6.95 MHz, 70.6 degrees, 2.46 ps, 1.69 us, -76.3 dBc and 0.857 cycles in run
+D. The pump current at codes 10 and 11 read 48.86 and 53.70 uA against
+49.1 and 54.0 uA, and the pump's jitter share fell from 0.44 to 0.17 ps,
+since the long gates carry less flicker noise. The bench took 7.1
+CPU-minutes at a load of about 16.
