@@ -22,6 +22,8 @@ namespace eval pfdcp {
     variable gain_small      5
     variable gain_large      40
     variable width           2
+    variable settle_rise     0.3e-9
+    variable settle_fall     0.2e-9
 }
 
 # ---------------------------------------------------------------------------
@@ -240,6 +242,125 @@ run
 "
 }
 
+# ---------------------------------------------------------------------------
+# Paced transient: 3 ps steps only around the clock edges
+# ---------------------------------------------------------------------------
+
+# Spans that need the 3 ps ceiling: each group of rising or falling edges,
+# until the pulses and the pump's output have settled
+proc pfdcp::fine_spans {offsets} {
+    variable period
+    variable settle_rise
+    variable settle_fall
+    lassign [edges $offsets] ref_rises div_rises
+    set spans {}
+    foreach ref $ref_rises div $div_rises {
+        foreach shift [list 0 [expr {$period / 2}]] settle [list $settle_rise $settle_fall] {
+            set early [expr {min($ref, $div) + $shift}]
+            set late  [expr {max($ref, $div) + $shift}]
+            lappend spans [list $early [expr {$late + $settle}]]
+        }
+    }
+    return $spans
+}
+
+# ngspice sets the ceiling again on every resume, to tstep or, with
+# nostepsizelimit, to a 50th of the run. The .tran line therefore gives
+# tstep = 3 ps and no tmax, and the control block switches the variable
+# between spans.
+proc pfdcp::paced_control {spans} {
+    set lines {"set nostepsizelimit"}
+    set command run
+    foreach span $spans {
+        lassign $span start end
+
+        # The edge is a corner of the clock source, so the step lands on it
+        lappend lines [format "stop when time > %.6e" [expr {$start - 1e-12}]] $command \
+            "delete all" "unset nostepsizelimit"
+        set command resume
+
+        lappend lines [format "stop when time > %.6e" $end] resume "delete all" "set nostepsizelimit"
+    }
+    lappend lines resume
+    return [join $lines \n]
+}
+
+# Charge into the filter over one period from 1 ns before the cycle's
+# reference edge, read from the running trapezoidal integral of the pump
+# current. meas integ takes Simpson's rules wherever three steps are equal,
+# and on the trap ringing of that current its result follows the step
+# pattern (note 1.98).
+proc pfdcp::charge_lines {name cycle} {
+    variable period
+    set start [expr {[edge_time $cycle] - 1e-9}]
+    return [list \
+        [format "meas tran %s_from find charge at=%.6e" $name $start] \
+        [format "meas tran %s_to find charge at=%.6e" $name [expr {$start + $period}]] \
+        "let $name = ${name}_to - ${name}_from" \
+        "print $name"]
+}
+
+proc pfdcp::paced_body {code vctl offsets measures {options gminsteps=0}} {
+    set stop [expr {[edge_time [llength $offsets]] - 0.5e-9}]
+    return "[circuit $code $vctl $offsets $options]
+.tran 3p [format %.6e $stop]
+.control
+[paced_control [fine_spans $offsets]]
+let charge = integ(i(vmeas))
+[join $measures \n]
+.endc
+"
+}
+
+# Every pause prints a "doAnalyses:" line, which bench::check_log takes for a
+# failed analysis. The first one repeats the operating point's last gmin
+# message. Each such line between a stop's notice and "simulation
+# interrupted" is left out of the log that is judged, and the deck must have
+# paused once for each of its stops.
+proc pfdcp::paced_log {deck message} {
+    set log [file rootname $deck].log
+    if {![file exists $log]} { error "pfdcp: ngspice left no log for $deck: $message" }
+    set handle [open $log r]
+    set lines [split [read $handle] \n]
+    close $handle
+    set handle [open $deck r]
+    set expected [llength [regexp -all -inline -line {^stop when } [read $handle]]]
+    close $handle
+
+    set stops [lsearch -all -regexp $lines {condition met: stop}]
+    if {[llength $stops] != $expected} {
+        error "pfdcp: $deck paused [llength $stops] times against $expected stops (log $log)"
+    }
+    foreach stop [lreverse $stops] {
+        set report [expr {$stop + 1}]
+        set resumed [lsearch -start $report -regexp $lines {^(run )?simulation interrupted\s*$}]
+        if {![string match "doAnalyses: *" [lindex $lines $report]] || $resumed < 0 || $resumed > $report + 2} {
+            error "pfdcp: $deck did not pause on its stop at line [expr {$stop + 1}] (log $log)"
+        }
+        set lines [lreplace $lines $report $report]
+    }
+    set checked [file rootname $deck].checked.log
+    set handle [open $checked w]
+    puts -nonewline $handle [join $lines \n]
+    close $handle
+    return [bench::check_log $deck $checked $message]
+}
+
+# bench::ngspice_pool for decks that may pause
+proc pfdcp::paced_pool {decks width} {
+    set width [bench::pool_width $width]
+    set texts {}
+    for {set first 0} {$first < [llength $decks]} {incr first $width} {
+        set group [lrange $decks $first [expr {$first + $width - 1}]]
+        set runs {}
+        foreach deck $group { lappend runs [bench::ngspice_start $deck] }
+        set messages {}
+        foreach run $runs { lappend messages [bench::ngspice_wait $run] }
+        foreach deck $group message $messages { lappend texts [paced_log $deck $message] }
+    }
+    return $texts
+}
+
 proc pfdcp::tran_run {} {
     variable offsets_ps
     variable code
@@ -298,10 +419,10 @@ proc pfdcp::static_deck {file seed cells code vctl} {
     set measures {}
     set cycle 1
     foreach offset $static_offsets {
-        lappend measures [charge_measure q$cycle $cycle]
+        lappend measures {*}[charge_lines q$cycle $cycle]
         incr cycle
     }
-    set body [tran_body $code $vctl [concat 0 $static_offsets] $measures {} {}]
+    set body [paced_body $code $vctl [concat 0 $static_offsets] $measures {}]
     return [mismatch::write_deck $file "pfdcp static offset, seed $seed" {} $body $seed $cells]
 }
 
@@ -371,7 +492,7 @@ proc pfdcp::static_run {} {
             incr index
         }
     }
-    set logs [bench::ngspice_pool $decks $width]
+    set logs [paced_pool $decks $width]
 
     # Ring leakage enters as a steady current over the whole period
     set results [dict create]
@@ -633,12 +754,14 @@ proc pfdcp::full_figures {} {
     bench::figure static_phase_error_ps    $magnitude
 }
 
-bench::main {
-    bench::setup
-    switch -- [lindex $argv 0] {
-        ""      { pfdcp::full_figures }
-        short   { pfdcp::short_figures }
-        reset   { pfdcp::reset_figures }
-        default { error "pfdcp: unknown part '[lindex $argv 0]'" }
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    bench::main {
+        bench::setup
+        switch -- [lindex $argv 0] {
+            ""      { pfdcp::full_figures }
+            short   { pfdcp::short_figures }
+            reset   { pfdcp::reset_figures }
+            default { error "pfdcp: unknown part '[lindex $argv 0]'" }
+        }
     }
 }
