@@ -378,7 +378,7 @@ proc pfdcp::tran_run {} {
     foreach offset $offsets_ps {
         set cycle [expr {$index + 1}]
         set tag [expr {$offset < 0 ? "m[expr {-$offset}]" : "p$offset"}]
-        lappend measures [charge_measure q_$tag $cycle]
+        lappend measures {*}[charge_lines q_$tag $cycle]
         lappend measures [format "meas tran win_%s find v(win) at=%.6e" $tag [expr {[edge_time [expr {$cycle + 1}]] + 0.3e-9}]]
         if {$offset == 0} {
             set edge_time [expr {[edge_time $cycle] - 0.2e-9}]
@@ -387,8 +387,8 @@ proc pfdcp::tran_run {} {
         }
         incr index 2
     }
-    bench::write_deck pfdcp_tran.cir "pfdcp transient" {} [tran_body $code $mid $cycle_offsets $measures]
-    return [bench::ngspice pfdcp_tran.cir]
+    bench::write_deck pfdcp_tran.cir "pfdcp transient" {} [paced_body $code $mid $cycle_offsets $measures]
+    return [lindex [paced_pool pfdcp_tran.cir 1] 0]
 }
 
 # ---------------------------------------------------------------------------
