@@ -55,7 +55,7 @@ test control-stops {each span starts just before its edge and ends at its close}
 
 test charge-window {the charge of cycle 2 runs from 1 ns before its edge for one period} -body {
     lrange [pfdcp::charge_lines q2 2] 0 1
-} -result {{meas tran q2_from find charge at=8.000000e-09} {meas tran q2_to find charge at=1.200000e-08}}
+} -result {{meas tran q2_from find v(probe) at=8.000000e-09} {meas tran q2_to find v(probe) at=1.200000e-08}}
 
 # ---------------------------------------------------------------------------
 # Charge of a known current through a paced run
@@ -71,11 +71,11 @@ ileak 0 out 1n
 vmeas out vctl 0
 c1 vctl 0 1p
 r1 vctl 0 1e12
+[pfdcp::charge_probe]
 .option method=trap
 .tran 3p 12.5e-9
 .control
 [pfdcp::paced_control [pfdcp::fine_spans {0 0 0}]]
-let charge = integ(i(vmeas))
 [join $measures \n]
 .endc
 .end

@@ -285,28 +285,38 @@ proc pfdcp::paced_control {spans} {
     return [join $lines \n]
 }
 
+# Charge probe: v(probe) in volts is the charge through vmeas in fC. The
+# probe's capacitor is integrated by the same rule as the filter's, step for
+# step, so its charge follows the filter's on any step pattern. Both meas
+# integ (Simpson's rules wherever three steps are equal) and a trapezoidal
+# sum of i(vmeas) miss the backward-Euler steps after each breakpoint and
+# the trap ringing of the pump current, by up to 2e-17 C (note 1.98). The
+# 1 nF keeps the node's rshunt leak below 1e-7 of the charge.
+proc pfdcp::charge_probe {} {
+    return "fprobe 0 probe vmeas 1e6
+cprobe probe 0 1n
+.ic v(probe)=0"
+}
+
 # Charge into the filter over one period from 1 ns before the cycle's
-# reference edge, read from the running trapezoidal integral of the pump
-# current. meas integ takes Simpson's rules wherever three steps are equal,
-# and on the trap ringing of that current its result follows the step
-# pattern (note 1.98).
+# reference edge
 proc pfdcp::charge_lines {name cycle} {
     variable period
     set start [expr {[edge_time $cycle] - 1e-9}]
     return [list \
-        [format "meas tran %s_from find charge at=%.6e" $name $start] \
-        [format "meas tran %s_to find charge at=%.6e" $name [expr {$start + $period}]] \
-        "let $name = ${name}_to - ${name}_from" \
+        [format "meas tran %s_from find v(probe) at=%.6e" $name $start] \
+        [format "meas tran %s_to find v(probe) at=%.6e" $name [expr {$start + $period}]] \
+        "let $name = (${name}_to - ${name}_from) * 1e-15" \
         "print $name"]
 }
 
-proc pfdcp::paced_body {code vctl offsets measures {options gminsteps=0}} {
-    set stop [expr {[edge_time [llength $offsets]] - 0.5e-9}]
+proc pfdcp::paced_body {code vctl offsets measures {stop {}} {options gminsteps=0}} {
+    if {$stop eq {}} { set stop [expr {[edge_time [llength $offsets]] - 0.5e-9}] }
     return "[circuit $code $vctl $offsets $options]
+[charge_probe]
 .tran 3p [format %.6e $stop]
 .control
 [paced_control [fine_spans $offsets]]
-let charge = integ(i(vmeas))
 [join $measures \n]
 .endc
 "
@@ -422,7 +432,7 @@ proc pfdcp::static_deck {file seed cells code vctl} {
         lappend measures {*}[charge_lines q$cycle $cycle]
         incr cycle
     }
-    set body [paced_body $code $vctl [concat 0 $static_offsets] $measures {}]
+    set body [paced_body $code $vctl [concat 0 $static_offsets] $measures {} {}]
     return [mismatch::write_deck $file "pfdcp static offset, seed $seed" {} $body $seed $cells]
 }
 
@@ -531,7 +541,7 @@ proc pfdcp::window_deck {file offset} {
     set read [expr {[edge_time 1] + $period / 2 + 0.3e-9}]
     set measures [list [format "meas tran win_flag find v(win) at=%.6e" $read] \
         "wrdata [file rootname $file].txt v(xpfd.xor) v(xpfd.xor_late)"]
-    set body [tran_body $code $mid [list 0 $offset] $measures [expr {$read + 0.1e-9}]]
+    set body [paced_body $code $mid [list 0 $offset] $measures [expr {$read + 0.1e-9}]]
     return [bench::write_deck $file "pfdcp window flag, div offset $offset ps" {} $body]
 }
 
@@ -546,7 +556,7 @@ proc pfdcp::window_flags {step probes} {
     foreach side {late early} sign {1 -1} probe $probes {
         if {$probe ne {}} { lappend decks [window_deck window_${side}_$step.cir [expr {$sign * $probe}]] }
     }
-    set logs [bench::ngspice_pool $decks $width]
+    set logs [paced_pool $decks $width]
     set flags {}
     foreach probe $probes {
         if {$probe eq {}} { lappend flags {}; continue }

@@ -11,10 +11,9 @@ resume
 delete all
 set nostepsizelimit
 resume
-let charge = integ(i(vmeas))
-meas tran q1_from find charge at=4.000000e-09
-meas tran q1_to find charge at=8.000000e-09
-let q1 = q1_to - q1_from
+meas tran q1_from find v(probe) at=4.000000e-09
+meas tran q1_to find v(probe) at=8.000000e-09
+let q1 = (q1_to - q1_from) * 1e-15
 print q1
 .endc
 .end
