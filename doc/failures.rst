@@ -2733,3 +2733,130 @@ in place of a copy of that procedure (55b0532). On 55b0532 the model bench at
 tt (4.3 CPU-minutes) and the phases bench at ss (4.4 CPU-minutes) printed
 every figure exactly as in run D (`signoff sim`, schematic). The phases
 bench exits 1 there only for the phase_spacing row, which is pending.
+
+1.97 pfdcp bench over its share of the CI time
+----------------------------------------------
+
+The cold row runs the pfdcp bench a second time at ss, which would add about
+6 CPU-minutes to a check that stood at 199.8. Of the bench's 6.1
+CPU-minutes at ss, the 15 static decks took about 4.2 and the nominal
+transient about 1.1. Each static deck stepped at the 3 ps ceiling through
+four reference cycles of 4 ns (5584 time points), although the detector
+and pump are active for only a few hundred picoseconds after each clock
+edge. Its operating point took a further 2867 iterations (dynamic and true
+gmin stepping fail, then source stepping converges), about 3.8 s of CPU.
+
+ngspice takes no ceiling that changes with time, but it sets the ceiling
+again on every resume: to tstep, or to a 50th of the run when the variable
+nostepsizelimit is set. The paced decks therefore give `.tran 3p STOP`
+with no tmax, stop just before each group of clock edges, resume at 3 ps
+until 0.3 ns after the later rising edge or 0.2 ns after the later falling
+edge, and resume between spans with nostepsizelimit set, where the
+truncation error sets the step. The edges are corners of the clock
+sources, so the step lands on them. The static decks, the nominal
+transient and the detector bench's window decks are paced. A stop given
+after the run has started sets no breakpoint, so it cannot force a point
+at a measurement boundary (a coarse step ran to 4.017 ns past a stop at
+3.984 ns). Every pause prints a "doAnalyses:" line, the first one
+repeating the failed gmin message of the operating point, so
+pfdcp::paced_log leaves those lines out of the judged log and checks that
+the deck paused once for each of its stops.
+
+The spans were chosen on copies of the static deck of seed 1 at 0.30 V at
+ss, run two at a time. The table below gives their size and cost.
+
+=============================  ======  =======
+Spans after rise, fall (ns)    Points  CPU (s)
+=============================  ======  =======
+3 ps throughout                5584    18.8
+1.0, 0.6                       2404    10.8
+0.5, 0.3                       1348    8.8
+0.3, 0.2 (taken)               953     6.9
+0.2, 0.1                       685     6.5
+=============================  ======  =======
+
+All four spans read the same charges within 1e-18 C (about 0.02 ps) with
+the trapezoidal reading used at the time (note 1.98), and 0.3 ns leaves
+room for the 110 ps reset pulse at ss with doubled wire loads. The solver was not tried again (a static deck
+on KLU took 16.18 s against 16.63 s in note 1.91), the operating point was
+left to the deck start work, which changes the start lines, and the number
+of cycles was kept, since the settling cycle and the tail now cost only a
+few coarse steps.
+
+Paced decks and 3 ps decks were compared with the charge read from the
+probe of note 1.98, since the old reading follows the step pattern. The
+table below gives the pfdcp bench at ss (`signoff sim`, schematic, two
+ngspice runs at a time beside the other helpers' runs). The base is
+3b5da5d. The 3 ps column is this branch with the paced control replaced
+by one run at `.tran 1p STOP 0 3p`, in a copy of the tree.
+
+============================  ============  ===============  ==============
+Figure                        Base          Probe, 3 ps      Probe, paced
+============================  ============  ===============  ==============
+static_phase_error_ps         9.929         9.652            9.652
+static offsets, range (ps)    -9.929, 5.869 -9.652, 6.073    -9.652, 6.073
+reset_pulse_ps                83.61         83.61            83.61
+charge_p0_fc                  0.07332       0.08465          0.08466
+zero_charge_offset_ps         1.985         2.263            2.264
+CPU (s)                       367.1         353.2            145.5
+Wall (s)                      301.2         260.3            107.3
+============================  ============  ===============  ==============
+
+Between the 3 ps and paced columns every static_offset_sN_vK_ps agreed
+within 0.0005 ps (s4_v1: 0.1772 and 0.1775 ps), every charge figure
+within 0.07% (charge_p10_fc: -0.2894 and -0.2892 fC), and reset_pulse_ps
+to the printed digit (83.61374 and 83.61323 ps in the logs). The bench's
+CPU time fell by 60% against the base, to 2.4 CPU-minutes, and a static
+deck now takes about 7 s, half of it in the operating point. The moves
+between the base and the 3 ps column come from the charge reading alone
+(note 1.98).
+
+Copies of eight static decks with the header's temperature set to -40 °C
+or its wire load to 0.30 fF (seeds 1, 2, 4 and 5 at 0.30, 0.4075, 0.515
+and 0.515 V) were run both ways. Every zero-charge offset agreed within
+0.0034 ps (seed 2 at 0.4075 V and -40 °C: 4.7004 against 4.7038 ps), and
+no deck stopped on its time step. A paced deck took 7.1 to 9.0 s against
+16.9 to 23.7 s. The bench itself was not run at -40 °C, where seed 1 at
+mid-window still fails its operating point (finding C6), and the nominal
+transient was not compared at -40 °C or at 0.30 fF.
+
+1.98 Charge reading that follows the step pattern
+-------------------------------------------------
+
+The pfdcp bench read each cycle's charge with `meas tran integ i(vmeas)`.
+ngspice 45 integrates there with Simpson's 3/8 rule wherever three
+successive steps are equal to 100 ulps, with the 1/3 rule where two are,
+and with the trapezoidal rule elsewhere. Under trap the pump current
+through vmeas rings from step to step (in the idle part of a cycle at ss
+it alternates between -4.97 and -1.69 nA at 3 ps), and the Simpson weights
+turn that ringing into charge. On the base static deck of seed 1 at 0.30 V
+at ss (3b5da5d, `signoff sim`), the reading of the offset-0 cycle was
+-0.2286 fC, while the filter's own charge over the same cycle, taken from
+its capacitor voltages plus the rshunt currents of its two nodes, was
+-0.2043 fC. The gap of 0.024 fC is 0.5 ps at the pump's 0.046 fC/ps.
+
+A trapezoidal sum of i(vmeas), through ngspice's integ function, came
+within 1e-18 C of the filter's charge on that deck, but it is not the rule
+the simulator used at every step: after each breakpoint the step is
+backward Euler. At ss and -40 °C the static deck of seed 5 at 0.515 V read
+its zero-charge offset 0.11 ps apart on the 3 ps and the paced steps,
+while the filter's charges of the two runs agreed within 4e-19 C.
+
+Fix: a probe (fprobe, a current-controlled source on vmeas with gain 1e6,
+into cprobe of 1 nF, started at 0 V by an .ic) gives v(probe) in volts as
+the charge through vmeas in fC. Its capacitor is integrated by the same
+rule as the filter's at every step. With the probe, the same seed 5 deck
+read -3.8341 and -3.8354 ps on the two step patterns. The probe loads
+nothing, since it only senses the current of the existing vmeas.
+
+The figures of the static decks and the nominal transient move with the
+reading alone. In the pfdcp bench at ss (table of note 1.97),
+static_phase_error went from 9.929 to 9.652 ps with the same worst seed
+and window point (seed 5, 0.515 V), and the single offsets moved by -0.105
+to +0.532 ps (seed 4 at 0.4075 V, -0.3548 to 0.1772 ps). In the nominal
+transient charge_p0_fc went from 0.07332 to 0.08465 fC and
+zero_charge_offset_ps from 1.985 to 2.263 ps. The charges at 10 ps either
+side moved by about 2%, and those at 30 and 100 ps by 0.5% or less. Every static phase error read before this note, in the
+README and in notes 1.33, 1.42 and 1.71, carries an error of this kind.
+The detector bench's gain deck still reads its charges with meas integ at
+3 ps, so its gain figures carry it too.
