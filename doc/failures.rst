@@ -2816,9 +2816,12 @@ or its wire load to 0.30 fF (seeds 1, 2, 4 and 5 at 0.30, 0.4075, 0.515
 and 0.515 V) were run both ways. Every zero-charge offset agreed within
 0.0034 ps (seed 2 at 0.4075 V and -40 °C: 4.7004 against 4.7038 ps), and
 no deck stopped on its time step. A paced deck took 7.1 to 9.0 s against
-16.9 to 23.7 s. The bench itself was not run at -40 °C, where seed 1 at
-mid-window still fails its operating point (finding C6), and the nominal
-transient was not compared at -40 °C or at 0.30 fF.
+16.9 to 23.7 s. A copy of the nominal transient at -40 °C gave every
+charge within 0.22% (0.2558 and 0.2553 fC at +10 ps), the same window
+flags and a reset pulse of 69.370 against 69.372 ps, in 19.2 against 66.1 s
+of CPU. The bench itself was not run at -40 °C, where seed 1 at mid-window
+still fails its operating point (finding C6), and the nominal transient
+was not compared at 0.30 fF.
 
 1.98 Charge reading that follows the step pattern
 -------------------------------------------------
@@ -2859,4 +2862,36 @@ zero_charge_offset_ps from 1.985 to 2.263 ps. The charges at 10 ps either
 side moved by about 2%, and those at 30 and 100 ps by 0.5% or less. Every static phase error read before this note, in the
 README and in notes 1.33, 1.42 and 1.71, carries an error of this kind.
 The detector bench's gain deck still reads its charges with meas integ at
-3 ps, so its gain figures carry it too.
+3 ps, and its gain figures carry the error too. Copies of that deck at tt,
+ss and ff with the probe at 3 ps read the gain within 5 ps against 40 ps as
+0.968, 0.978 and 0.929, against 0.975, 0.934 and 0.894 with meas integ.
+
+The detector bench's window decks are paced too. They read only the window
+flag and the xor pulse of the first probe, and each now runs about 530
+time points against 2521 at tt. The table below gives the detector bench
+on 3b5da5d and on this branch (`signoff sim`, schematic, one bench at a
+time).
+
+=================  ==============  ==============  ==========================
+Bench and corner   CPU before (s)  CPU after (s)   Window decks, before, after
+=================  ==============  ==============  ==========================
+detector, tt       76.3            39.1            7, 6
+detector, ss       90.3            41.3            10, 10
+detector, ff       61.0            39.5            6, 6
+=================  ==============  ==============  ==========================
+
+Every figure of the bench read as before at each corner: the thresholds
+50.5 and 62.5, 63.5 and 78.5, and 42.5 and 52.5 ps, and the three gain
+figures to the printed digit. At tt the first probe's xor pulse gave a
+slightly different prediction, and the early side reached its threshold
+without the probe at -61 ps. Every probe run both ways gave the same flag.
+
+The gain deck was paced as well, with the charge read from the probe, and
+then put back. Against the probe at 3 ps in copies of the same decks, the
+paced deck read the gain ratio 0.46%, 0.24% and 0.80% low at tt, ss and ff,
+and the charge at +5 ps at ff 1.3% low. Spans of 1.0 and 0.6 ns read the
+same charges as 0.3 and 0.2 ns, so the gap comes from the coarse steps
+between the spans, which the truncation error controls to ngspice's
+default charge tolerance of 1e-14 C. That deck saved about 10 s a corner.
+The gain deck therefore still steps at 3 ps and reads its charges with
+meas integ, whose error there is large (note 1.98).
