@@ -2821,7 +2821,10 @@ charge within 0.22% (0.2558 and 0.2553 fC at +10 ps), the same window
 flags and a reset pulse of 69.370 against 69.372 ps, in 19.2 against 66.1 s
 of CPU. The bench itself was not run at -40 °C, where seed 1 at mid-window
 still fails its operating point (finding C6), and the nominal transient
-was not compared at 0.30 fF.
+was not compared at 0.30 fF. The paced bench at ss with 0.30 fF of wire
+load read static_phase_error 13.28 ps (seed 5, 0.515 V) and reset_pulse
+110.3 ps in 2.6 CPU-minutes. No 3 ps run of the bench at 0.30 fF was made
+on these draws.
 
 1.98 Charge reading that follows the step pattern
 -------------------------------------------------
