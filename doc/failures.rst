@@ -2740,10 +2740,10 @@ bench exits 1 there only for the phase_spacing row, which is pending.
 The cold row runs the pfdcp bench a second time at ss, which would add about
 6 CPU-minutes to a check that stood at 199.8. Of the bench's 6.1
 CPU-minutes at ss, the 15 static decks took about 4.2 and the nominal
-transient about 1.1. Each static deck stepped at the 3 ps ceiling through
-four reference cycles of 4 ns (5584 time points), although the detector
-and pump are active for only a few hundred picoseconds after each clock
-edge. Its operating point took a further 2867 iterations (dynamic and true
+transient about 1.0 (note 1.90). Each static deck stepped at the 3 ps
+ceiling through four reference cycles of 4 ns (5584 time points),
+although the detector and pump are active for only a few hundred
+picoseconds after each clock edge. Its operating point took a further 2867 iterations (dynamic and true
 gmin stepping fail, then source stepping converges), about 3.8 s of CPU.
 
 ngspice takes no ceiling that changes with time, but it sets the ceiling
@@ -2777,30 +2777,30 @@ Spans after rise, fall (ns)    Points  CPU (s)
 
 All four spans read the same charges within 1e-18 C (about 0.02 ps) with
 the trapezoidal reading used at the time (note 1.98), and 0.3 ns leaves
-room for the 110 ps reset pulse at ss with doubled wire loads. The solver was not tried again (a static deck
-on KLU took 16.18 s against 16.63 s in note 1.91), the operating point was
-left to the deck start work, which changes the start lines, and the number
-of cycles was kept, since the settling cycle and the tail now cost only a
-few coarse steps.
+room for the 110 ps reset pulse at ss with doubled wire loads. The solver
+was not tried again (a static deck on KLU took 16.18 s against 16.63 s in
+note 1.91), the operating point was left to the deck start work, which
+changes the start lines, and the number of cycles was kept, since the
+settling cycle and the tail now cost only a few coarse steps.
 
-Paced decks and 3 ps decks were compared with the charge read from the
-probe of note 1.98, since the old reading follows the step pattern. The
+Paced decks and 3 ps decks were compared with the charge probe of note
+1.98, since the old reading follows the step pattern. The
 table below gives the pfdcp bench at ss (`signoff sim`, schematic, two
 ngspice runs at a time beside the other helpers' runs). The base is
 3b5da5d. The 3 ps column is this branch with the paced control replaced
 by one run at `.tran 1p STOP 0 3p`, in a copy of the tree.
 
-============================  ============  ===============  ==============
-Figure                        Base          Probe, 3 ps      Probe, paced
-============================  ============  ===============  ==============
-static_phase_error_ps         9.929         9.652            9.652
-static offsets, range (ps)    -9.929, 5.869 -9.652, 6.073    -9.652, 6.073
-reset_pulse_ps                83.61         83.61            83.61
-charge_p0_fc                  0.07332       0.08465          0.08466
-zero_charge_offset_ps         1.985         2.263            2.264
-CPU (s)                       367.1         353.2            145.5
-Wall (s)                      301.2         260.3            107.3
-============================  ============  ===============  ==============
+============================  ==============  ==============  ==============
+Figure                        Base            Probe, 3 ps     Probe, paced
+============================  ==============  ==============  ==============
+static_phase_error_ps         9.929           9.652           9.652
+static offsets, range (ps)    -9.929, 5.869   -9.652, 6.073   -9.652, 6.073
+reset_pulse_ps                83.61           83.61           83.61
+charge_p0_fc                  0.07332         0.08465         0.08466
+zero_charge_offset_ps         1.985           2.263           2.264
+CPU (s)                       367.1           353.2           145.5
+Wall (s)                      301.2           260.3           107.3
+============================  ==============  ==============  ==============
 
 Between the 3 ps and paced columns every static_offset_sN_vK_ps agreed
 within 0.0005 ps (s4_v1: 0.1772 and 0.1775 ps), every charge figure
@@ -2825,6 +2825,37 @@ was not compared at 0.30 fF. The paced bench at ss with 0.30 fF of wire
 load read static_phase_error 13.28 ps (seed 5, 0.515 V) and reset_pulse
 110.3 ps in 2.6 CPU-minutes. No 3 ps run of the bench at 0.30 fF was made
 on these draws.
+
+The detector bench's window decks are paced too. They read only the window
+flag and the xor pulse of the first probe, and each now runs about 530
+time points against 2521 at tt. The table below gives the detector bench
+on 3b5da5d and on this branch (`signoff sim`, schematic, one bench at a
+time).
+
+=================  ==============  ==============  ==========================
+Bench and corner   CPU before (s)  CPU after (s)   Window decks, before, after
+=================  ==============  ==============  ==========================
+detector, tt       76.3            39.1            7, 6
+detector, ss       90.3            41.3            10, 10
+detector, ff       61.0            39.5            6, 6
+=================  ==============  ==============  ==========================
+
+Every figure of the bench read as before at each corner: the thresholds
+50.5 and 62.5, 63.5 and 78.5, and 42.5 and 52.5 ps, and the three gain
+figures to the printed digit. At tt the first probe's xor pulse gave a
+slightly different prediction, and the early side reached its threshold
+without the probe at -61 ps. Every probe run both ways gave the same flag.
+
+The gain deck was paced as well, with the charge probe of note 1.98, and
+then put back. Against the charge probe at 3 ps in copies of the decks, the
+paced deck read the gain ratio 0.46%, 0.24% and 0.80% low at tt, ss and ff,
+and the charge at +5 ps at ff 1.3% low. Spans of 1.0 and 0.6 ns read the
+same charges as 0.3 and 0.2 ns, so the gap comes from the coarse steps
+between the spans, probably because their truncation error is judged
+against ngspice's default charge tolerance of 1e-14 C. Pacing that deck
+saved 7 to 13 s of CPU a corner. The gain deck therefore still steps at
+3 ps and reads its charges with meas integ, whose error there is large
+(note 1.98).
 
 1.98 Charge reading that follows the step pattern
 -------------------------------------------------
@@ -2862,39 +2893,10 @@ and window point (seed 5, 0.515 V), and the single offsets moved by -0.105
 to +0.532 ps (seed 4 at 0.4075 V, -0.3548 to 0.1772 ps). In the nominal
 transient charge_p0_fc went from 0.07332 to 0.08465 fC and
 zero_charge_offset_ps from 1.985 to 2.263 ps. The charges at 10 ps either
-side moved by about 2%, and those at 30 and 100 ps by 0.5% or less. Every static phase error read before this note, in the
-README and in notes 1.33, 1.42 and 1.71, carries an error of this kind.
+side moved by about 2%, and those at 30 and 100 ps by 0.5% or less. Every
+static phase error read before this note, in the README and in notes 1.33,
+1.42 and 1.71, carries an error of this kind.
 The detector bench's gain deck still reads its charges with meas integ at
 3 ps, and its gain figures carry the error too. Copies of that deck at tt,
-ss and ff with the probe at 3 ps read the gain within 5 ps against 40 ps as
+ss and ff with the charge probe at 3 ps read the gain within 5 ps against 40 ps as
 0.968, 0.978 and 0.929, against 0.975, 0.934 and 0.894 with meas integ.
-
-The detector bench's window decks are paced too. They read only the window
-flag and the xor pulse of the first probe, and each now runs about 530
-time points against 2521 at tt. The table below gives the detector bench
-on 3b5da5d and on this branch (`signoff sim`, schematic, one bench at a
-time).
-
-=================  ==============  ==============  ==========================
-Bench and corner   CPU before (s)  CPU after (s)   Window decks, before, after
-=================  ==============  ==============  ==========================
-detector, tt       76.3            39.1            7, 6
-detector, ss       90.3            41.3            10, 10
-detector, ff       61.0            39.5            6, 6
-=================  ==============  ==============  ==========================
-
-Every figure of the bench read as before at each corner: the thresholds
-50.5 and 62.5, 63.5 and 78.5, and 42.5 and 52.5 ps, and the three gain
-figures to the printed digit. At tt the first probe's xor pulse gave a
-slightly different prediction, and the early side reached its threshold
-without the probe at -61 ps. Every probe run both ways gave the same flag.
-
-The gain deck was paced as well, with the charge read from the probe, and
-then put back. Against the probe at 3 ps in copies of the same decks, the
-paced deck read the gain ratio 0.46%, 0.24% and 0.80% low at tt, ss and ff,
-and the charge at +5 ps at ff 1.3% low. Spans of 1.0 and 0.6 ns read the
-same charges as 0.3 and 0.2 ns, so the gap comes from the coarse steps
-between the spans, which the truncation error controls to ngspice's
-default charge tolerance of 1e-14 C. That deck saved about 10 s a corner.
-The gain deck therefore still steps at 3 ps and reads its charges with
-meas integ, whose error there is large (note 1.98).
