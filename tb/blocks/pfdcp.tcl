@@ -188,14 +188,6 @@ proc pfdcp::edge_time {cycle} {
     return [expr {$first + $cycle * $period}]
 }
 
-# Net charge into the filter over one period, from 1 ns before the cycle's
-# reference edge
-proc pfdcp::charge_measure {name cycle} {
-    variable period
-    set start [expr {[edge_time $cycle] - 1e-9}]
-    return [format "meas tran %s integ i(vmeas) from=%.6e to=%.6e" $name $start [expr {$start + $period}]]
-}
-
 # Detector, pump, filter and hold switch at one control voltage
 proc pfdcp::circuit {code vctl offsets options} {
     set vdd [bench::corner vdd]
@@ -626,10 +618,13 @@ proc pfdcp::gain_run {} {
     set measures {}
     set cycle 2
     foreach offset $gain_offsets {
-        lappend measures [charge_measure q$cycle $cycle]
+        lappend measures {*}[charge_lines q$cycle $cycle]
         incr cycle
     }
-    bench::write_deck pfdcp_gain.cir "pfdcp gain near zero" {} [tran_body $code $mid $offsets $measures]
+
+    # Fixed 3 ps steps: paced spans left the small charges 1.3% off at ff
+    set body "[charge_probe]\n[tran_body $code $mid $offsets $measures]"
+    bench::write_deck pfdcp_gain.cir "pfdcp gain near zero" {} $body
     set log [bench::ngspice pfdcp_gain.cir]
 
     set charges {}
