@@ -194,15 +194,100 @@ proc pfdcp::charge_measure {name cycle} {
     return [format "meas tran %s integ i(vmeas) from=%.6e to=%.6e" $name $start [expr {$start + $period}]]
 }
 
+# ---------------------------------------------------------------------------
+# Start values from the corner
+# ---------------------------------------------------------------------------
+
+# Fixed hints fitted at tt stopped seeded decks at ss and -40 C, and so did
+# no hints at all (failures note 1.94). Every deck now starts from the
+# operating point of the nominal circuit at its own pump code and control
+# voltage, since the pump's replica nodes follow vctl.
+namespace eval pfdcp {
+    variable starts  [dict create]
+    variable solving {}
+}
+
+# Node voltages of the table that ngspice prints ahead of a transient.
+# Branch currents and device-internal nodes carry '#' and are left out.
+proc pfdcp::operating_point {text} {
+    set at [string first "Initial Transient Solution" $text]
+    if {$at < 0} { error "pfdcp: the log holds no initial transient solution" }
+    set values [dict create]
+    set reading 0
+    foreach line [split [string range $text $at end] \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {!$reading} {
+            if {[lindex $fields 0] eq "----"} { set reading 1 }
+            continue
+        }
+        if {[llength $fields] != 2} break
+        lassign $fields node value
+        if {![bench::is_number $value]} { error "pfdcp: node $node is not a number in the operating point: $value" }
+        if {[string first # $node] < 0} { dict set values $node $value }
+    }
+    if {![dict size $values]} { error "pfdcp: the operating point table is empty" }
+    return $values
+}
+
+# A .nodeset of every solved node that the deck does not hold with an .ic
+proc pfdcp::nodeset {values held} {
+    set terms {}
+    dict for {node value} $values {
+        if {$node ni $held} { lappend terms "v($node)=$value" }
+    }
+    if {$terms eq {}} { error "pfdcp: no node is left for the .nodeset" }
+    return ".nodeset [join $terms { }]"
+}
+
+# Nodes held by the .ic lines of a deck body
+proc pfdcp::held_nodes {body} {
+    set nodes {}
+    foreach {- node} [regexp -all -inline -line {v\(([^)]+)\)=} [join [regexp -all -inline -line {^\.ic .*$} $body] \n]] {
+        lappend nodes $node
+    }
+    return $nodes
+}
+
+# .nodeset from the nominal circuit, solved with no hints in a deck that
+# runs a single picosecond
+proc pfdcp::start_values {code vctl} {
+    variable starts
+    variable solving
+    set key [list $code [format %.6g $vctl]]
+    if {[dict exists $starts $key]} { return [dict get $starts $key] }
+    set solving $key
+    try {
+        set body "[circuit $code $vctl {0 0} {}]
+.tran 1p 1p
+.control
+run
+.endc
+"
+    } finally {
+        set solving {}
+    }
+    set deck [format pfdcp_start_c%d_%03.0fmv.cir $code [expr {$vctl * 1e3}]]
+    bench::write_deck $deck "pfdcp start, code $code, vctl $vctl V" {} $body
+    set line [nodeset [operating_point [bench::ngspice $deck]] [held_nodes $body]]
+    dict set starts $key $line
+    return $line
+}
+
+proc pfdcp::start_line {code vctl} {
+    variable solving
+    if {$solving eq [list $code [format %.6g $vctl]]} { return "" }
+    return [start_values $code $vctl]
+}
+
 # Detector, pump, filter and hold switch at one control voltage
 proc pfdcp::circuit {code vctl offsets options} {
     set vdd [bench::corner vdd]
-    set gate_p [expr {$vdd - 0.27}]
     lassign [edges $offsets] ref_rises div_rises
 
     # The dynamic nodes of the detector and the floating filter have no DC
     # solution of their own, so the operating point starts from a reset
-    # detector and a filter at the chosen voltage.
+    # detector and a filter at the chosen voltage. Every other node starts
+    # from the nominal circuit's own operating point at this corner.
 
     # The hold switch is off and sits on the pump side of vmeas, so that its
     # leakage is part of the measured charge.
@@ -224,7 +309,7 @@ vmeas out vctl 0
 xlpf vctl 0 lpf
 .ic v(vctl)=$vctl v(xlpf.zero)=$vctl v(out)=$vctl
 .ic v(xpfd.xu)=$vdd v(xpfd.xd)=$vdd v(xpfd.ybu)=$vdd v(xpfd.ybd)=$vdd v(xpfd.ok)=$vdd v(xpfd.miss)=0
-.nodeset v(xbias.vp)=$gate_p v(xbias.nb)=0.28 v(xbias.kick)=0 v(xcp.vbp)=$gate_p v(xcp.vbn)=0.28 v(iref)=$gate_p
+[start_line $code $vctl]
 .option method=trap rshunt=1e9 $options"
 }
 
