@@ -8,7 +8,7 @@ PYTHON  ?= python3
 SIM     := signoff sim $(CONFIG)
 RUNS    := build/signoff/quavel.sim
 
-.PHONY: all netlist lock vco blocks model plant unit duty-replay logic flow wires crossings test clean
+.PHONY: all netlist lock vco blocks bias-start model plant unit duty-replay logic flow wires crossings test clean
 
 all: netlist
 
@@ -36,6 +36,10 @@ blocks: netlist
 	$(SIM) pfdcp --corner $(CORNER)
 	$(SIM) clkbuf --corner $(CORNER)
 	$(SIM) hold --corner $(CORNER)
+
+# Bias block from a supply ramp, outside CI; TEMP=-40 gives the cold crossing
+bias-start: netlist
+	$(SIM) bias_start --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP))
 
 # Block measurements for the loop model, then the model's figures
 model: netlist

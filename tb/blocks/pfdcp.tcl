@@ -7,6 +7,7 @@ source [file join [pwd] scripts mismatch.tcl]
 source [file join [pwd] scripts loopparts.tcl]
 source [file join [pwd] scripts measure.tcl]
 source [file join [pwd] scripts charge.tcl]
+source [file join [pwd] scripts start.tcl]
 
 namespace eval pfdcp {
     variable period          4e-9
@@ -201,55 +202,48 @@ proc pfdcp::charge_measure {name cycle} {
 # Fixed hints fitted at tt stopped seeded decks at ss and -40 C, and so did
 # no hints at all (failures note 1.94). Every deck now starts from the
 # operating point of the nominal circuit at its own pump code and control
-# voltage, since the pump's replica nodes follow vctl.
+# voltage, since the pump's replica nodes follow vctl. That solution in turn
+# starts from the bias part alone.
 namespace eval pfdcp {
     variable starts  [dict create]
     variable solving {}
 }
 
-# Node voltages of the table that ngspice prints ahead of a transient.
-# Branch currents and device-internal nodes carry '#' and are left out.
-proc pfdcp::operating_point {text} {
-    set at [string first "Initial Transient Solution" $text]
-    if {$at < 0} { error "pfdcp: the log holds no initial transient solution" }
-    set values [dict create]
-    set reading 0
-    foreach line [split [string range $text $at end] \n] {
-        set fields [regexp -all -inline {\S+} $line]
-        if {!$reading} {
-            if {[lindex $fields 0] eq "----"} { set reading 1 }
-            continue
-        }
-        if {[llength $fields] != 2} break
-        lassign $fields node value
-        if {![bench::is_number $value]} { error "pfdcp: node $node is not a number in the operating point: $value" }
-        if {[string first # $node] < 0} { dict set values $node $value }
-    }
-    if {![dict size $values]} { error "pfdcp: the operating point table is empty" }
-    return $values
+# Reset detector and filter at the deck's control voltage
+proc pfdcp::held_lines {vctl} {
+    set vdd [bench::corner vdd]
+    return ".ic v(vctl)=$vctl v(xlpf.zero)=$vctl v(out)=$vctl
+.ic v(xpfd.xu)=$vdd v(xpfd.xd)=$vdd v(xpfd.ybu)=$vdd v(xpfd.ybd)=$vdd v(xpfd.ok)=$vdd v(xpfd.miss)=0"
 }
 
-# A .nodeset of every solved node that the deck does not hold with an .ic
-proc pfdcp::nodeset {values held} {
-    set terms {}
-    dict for {node value} $values {
-        if {$node ni $held} { lappend terms "v($node)=$value" }
-    }
-    if {$terms eq {}} { error "pfdcp: no node is left for the .nodeset" }
-    return ".nodeset [join $terms { }]"
+# Bias, pump, hold switch and filter with the detector's reset levels and
+# vctl from sources. This part converges by gmin stepping where the whole
+# circuit does not, and its nodes seed the nominal circuit's own solution.
+proc pfdcp::bias_values {code vctl} {
+    set body "[bias_block]
+[code_sources $code]
+vup up 0 0
+vupb upb 0 {vdd}
+vdn dn 0 0
+vdnb dnb 0 {vdd}
+xcp up upb dn dnb icp0 icp1 icp2 icp3 iref en out vdd 0 cp
+xhold 0 0 0 vmid out vdd 0 vhold
+vmeas out vctl 0
+xlpf vctl 0 lpf
+vstart vctl 0 $vctl
+.option rshunt=1e9
+.control
+op
+print all
+.endc
+"
+    set deck [format pfdcp_bias_c%d_%03.0fmv.cir $code [expr {$vctl * 1e3}]]
+    bench::write_deck $deck "pfdcp bias start, code $code, vctl $vctl V" {} $body
+    return [start::printed_nodes [bench::ngspice $deck]]
 }
 
-# Nodes held by the .ic lines of a deck body
-proc pfdcp::held_nodes {body} {
-    set nodes {}
-    foreach {- node} [regexp -all -inline -line {v\(([^)]+)\)=} [join [regexp -all -inline -line {^\.ic .*$} $body] \n]] {
-        lappend nodes $node
-    }
-    return $nodes
-}
-
-# .nodeset from the nominal circuit, solved with no hints in a deck that
-# runs a single picosecond
+# .nodeset from the nominal circuit, solved from the bias part's values in a
+# deck that runs a single picosecond
 proc pfdcp::start_values {code vctl} {
     variable starts
     variable solving
@@ -268,20 +262,21 @@ run
     }
     set deck [format pfdcp_start_c%d_%03.0fmv.cir $code [expr {$vctl * 1e3}]]
     bench::write_deck $deck "pfdcp start, code $code, vctl $vctl V" {} $body
-    set line [nodeset [operating_point [bench::ngspice $deck]] [held_nodes $body]]
+    set line [start::nodeset [start::operating_point [bench::ngspice $deck]] [start::held_nodes $body]]
     dict set starts $key $line
     return $line
 }
 
 proc pfdcp::start_line {code vctl} {
     variable solving
-    if {$solving eq [list $code [format %.6g $vctl]]} { return "" }
+    if {$solving eq [list $code [format %.6g $vctl]]} {
+        return [start::nodeset [bias_values $code $vctl] [start::held_nodes [held_lines $vctl]]]
+    }
     return [start_values $code $vctl]
 }
 
 # Detector, pump, filter and hold switch at one control voltage
 proc pfdcp::circuit {code vctl offsets options} {
-    set vdd [bench::corner vdd]
     lassign [edges $offsets] ref_rises div_rises
 
     # The dynamic nodes of the detector and the floating filter have no DC
@@ -307,8 +302,7 @@ xcp up upb dn dnb icp0 icp1 icp2 icp3 iref en out vdd 0 cp
 xhold 0 0 0 vmid out vdd 0 vhold
 vmeas out vctl 0
 xlpf vctl 0 lpf
-.ic v(vctl)=$vctl v(xlpf.zero)=$vctl v(out)=$vctl
-.ic v(xpfd.xu)=$vdd v(xpfd.xd)=$vdd v(xpfd.ybu)=$vdd v(xpfd.ybd)=$vdd v(xpfd.ok)=$vdd v(xpfd.miss)=0
+[held_lines $vctl]
 [start_line $code $vctl]
 .option method=trap rshunt=1e9 $options"
 }
@@ -595,6 +589,111 @@ proc pfdcp::gain_run {} {
 }
 
 # ---------------------------------------------------------------------------
+# Bias block from a supply ramp
+# ---------------------------------------------------------------------------
+
+# en rises over a whole microsecond. Edges of 1, 10 and 100 ns stopped the
+# solver halfway up at tt, ss and ss at -40 C alike (failures note 1.95).
+namespace eval pfdcp {
+    variable ramp_time  1e-6
+    variable en_delay   0.5e-6
+    variable en_rise    1e-6
+    variable ramp_stop  5e-6
+}
+
+# The bias block with the two diode loads of the ring deck, and no .ic,
+# .nodeset or rshunt, since a shunt on vp would start the block by itself
+proc pfdcp::ramp_loads {} {
+    return {xbias en iref_cp iref_vco vmid vdd 0 bias
+viref iref_cp cp_load 0
+Ncp_load cp_load cp_load vdd vdd pmos_lvt l=60n nfin=12
+vivco iref_vco vco_load 0
+Nvco_load vco_load vco_load vdd vdd pmos_lvt l=60n nfin=24}
+}
+
+# Operating point at the full supply, for the settled values to meet
+proc pfdcp::ramp_reference {} {
+    set body "vdd vdd 0 {vdd}
+ven en 0 {vdd}
+[ramp_loads]
+.control
+op
+let iref_cp_a = -i(viref)
+let iref_vco_a = -i(vivco)
+let vmid_v = v(vmid)
+print iref_cp_a iref_vco_a vmid_v
+.endc
+"
+    bench::write_deck bias_op.cir "bias block operating point" {} $body
+    set log [bench::ngspice bias_op.cir]
+    return [list [bench::log_value $log iref_cp_a] [bench::log_value $log iref_vco_a] [bench::log_value $log vmid_v]]
+}
+
+# vdd from 0 in ramp_time, with en tied to vdd (tied) or rising en_delay
+# after the ramp ends (late); returns the time from which settling counts,
+# the start of the supply's or en's rise
+proc pfdcp::ramp_deck {case} {
+    variable ramp_time
+    variable en_delay
+    variable en_rise
+    variable ramp_stop
+    set vdd [bench::corner vdd]
+    set ramp_end [format %.6e $ramp_time]
+    switch -- $case {
+        tied {
+            set enable "ven en vdd 0"
+            set from 0
+        }
+        late {
+            set rise [expr {$ramp_time + $en_delay}]
+            set enable [format "ven en 0 pwl(0 0 %.6e 0 %.6e %s)" $rise [expr {$rise + $en_rise}] $vdd]
+            set from $rise
+        }
+        default { error "pfdcp: no ramp case '$case'" }
+    }
+    set body "vdd vdd 0 pwl(0 0 $ramp_end $vdd)
+$enable
+[ramp_loads]
+.tran 1n [format %.6e $ramp_stop]
+.control
+run
+let iref_cp_a = -i(viref)
+let iref_vco_a = -i(vivco)
+wrdata ramp_$case.txt iref_cp_a iref_vco_a v(vmid)
+.endc
+"
+    bench::write_deck ramp_$case.cir "bias block from a supply ramp, en $case" {} $body
+    return $from
+}
+
+proc pfdcp::ramp_figures {} {
+    set names {iref_cp_ua iref_vco_ua vmid_v}
+    set scales {1e6 1e6 1}
+    set reference [ramp_reference]
+    foreach name $names scale $scales value $reference {
+        bench::figure bias_op_$name [expr {$value * $scale}]
+    }
+
+    set starts [dict create]
+    foreach case {tied late} { dict set starts $case [ramp_deck $case] }
+    bench::ngspice_pool {ramp_tied.cir ramp_late.cir} 2
+
+    foreach case {tied late} {
+        set columns [bench::read_wrdata ramp_$case.txt 3]
+        set times [lindex $columns 0]
+        set worst 0.0
+        foreach name $names scale $scales dc $reference values [lrange $columns 1 end] {
+            lassign [start::settling $times $values [dict get $starts $case]] final settle
+            set error_pct [start::require_on "$name with en $case" $final $dc]
+            bench::figure bias_${case}_$name [expr {$final * $scale}]
+            bench::figure bias_${case}_${name}_error_pct $error_pct
+            set worst [expr {max($worst, $settle)}]
+        }
+        bench::figure bias_${case}_settle_us [expr {$worst * 1e6}]
+    }
+}
+
+# ---------------------------------------------------------------------------
 # Figures
 # ---------------------------------------------------------------------------
 proc pfdcp::reset_figures {} {
@@ -724,6 +823,7 @@ bench::main {
         ""      { pfdcp::full_figures }
         short   { pfdcp::short_figures }
         reset   { pfdcp::reset_figures }
+        ramp    { pfdcp::ramp_figures }
         default { error "pfdcp: unknown part '[lindex $argv 0]'" }
     }
 }
