@@ -593,7 +593,7 @@ proc pfdcp::gain_run {} {
 # ---------------------------------------------------------------------------
 
 # en rises over a whole microsecond. Edges of 1, 10 and 100 ns stopped the
-# solver halfway up at tt, ss and ss at -40 C alike (failures note 1.95).
+# solver halfway up at tt, ss and ss at -40 C alike (failures note 1.96).
 namespace eval pfdcp {
     variable ramp_time  1e-6
     variable en_delay   0.5e-6
