@@ -2733,3 +2733,182 @@ in place of a copy of that procedure (55b0532). On 55b0532 the model bench at
 tt (4.3 CPU-minutes) and the phases bench at ss (4.4 CPU-minutes) printed
 every figure exactly as in run D (`signoff sim`, schematic). The phases
 bench exits 1 there only for the phase_spacing row, which is pending.
+
+1.94 pfdcp decks that stop at their operating point at ss and -40 °C
+----------------------------------------------------------------------
+
+Review C6 found seed 1's static deck at 0.4075 V stopped at ss and -40 °C
+with "trouble with node xbias.enb". On 3b5da5d, whose offsets are keyed to
+instance paths (note 1.71), the pfdcp bench at that crossing ran to its end
+and read 12.57 ps (seed 3 at 0.30 V), so the stop moved with the draws and
+was not seen with the five seeds. Private start decks, each the static
+deck's circuit at the static code run for 0.3 ns, then stopped at ss and
+-40 °C in 10 of 60 seeded decks over seeds 1 to 20: seed 6 at all three
+window points, seed 8 and seed 16 at 0.30 V, seed 14 at 0.4075 V, seed 15
+at 0.30 and 0.4075 V and seed 17 at 0.30 and 0.515 V. In each, dynamic and
+true gmin stepping failed, source stepping failed after "singular matrix:
+check nodes n.xpfd.nlana#t and xpfd.miss", every node read nan, and the
+transient operating point stopped at its initial timepoint on xbias.enb.
+As note 1.57 found for refin, xbias.enb is named because it is the first
+node in the deck's order that no source holds.
+
+The bias block is not at fault. On the deck of seed 6 at 0.30 V, the bias
+block with its loads, the bias block with the pump (the detector replaced by
+its reset levels) and the whole deck without the detector each converged by
+dynamic gmin stepping, at vp = 0.3601 V and nb = 0.3030 V. The whole deck
+stopped the same way without the .nodeset, without the detector's .ic,
+without the .ic on vctl, and with no hint at all. The cause is the start.
+The deck's only start values were the hints fitted at tt (vp at vdd - 0.27 V,
+0.395 V here, and nb at 0.28 V) and the held nodes, and the detector's and
+the kit buffers' other nodes started from zero. The operating point then
+depended on gmin and source stepping through the detector and buffers,
+which fail for some offset draws at cold, where the devices' off currents
+are smallest.
+
+Fix: every deck of the pfdcp, detector and reset benches starts from the
+nominal circuit's operating point at its own corner, pump code and control
+voltage. The bias block, the pump (with up and dn at their reset levels),
+the hold switch and the filter are solved first, with vctl from a source.
+Their node voltages are the .nodeset of a one-picosecond run of the
+nominal deck, and the operating point of that run gives every node that no
+.ic holds, the detector's and the kit buffers' nodes included, as the
+.nodeset of the bench's decks. The seeded decks then converge by Newton
+alone, with no gmin or source stepping. The .ic lines on vctl, the filter
+and the detector's dynamic nodes are kept, since those nodes have no DC
+solution of their own.
+
+The table below gives private start decks of d03cbca at each corner and
+crossing of scripts/sweep.tcl, at 0.15 and 0.30 fF. Each condition ran the
+nominal deck and seeds 1 to 20 at the static code's three window points
+(63 decks), and the nominal deck at code 9 at the window's three points. A
+deck passes when its operating point converges and its 0.3 ns run ends. The
+old start, on 3b5da5d, was run at three of the conditions, without the
+decks at code 9.
+
+==================================  =========  ======================  ==================
+Condition                           Wire load  Stopped, old start      Stopped, new start
+==================================  =========  ======================  ==================
+tt                                  0.15 fF                            0 of 66
+tt                                  0.30 fF    4 of 63 (seeds 6, 8)    0 of 66
+ss                                  0.15 fF                            0 of 66
+ss                                  0.30 fF                            0 of 66
+ff                                  0.15 fF                            0 of 66
+ff                                  0.30 fF    11 of 63 (seeds 6, 8,   0 of 66
+                                               14, 15, 16)
+slow_cold (ss, -40 °C)              0.15 fF    10 of 63 (seeds 6, 8,   0 of 66
+                                               14, 15, 16, 17)
+slow_cold                           0.30 fF                            0 of 66
+fast_hot_low (ff, 125 °C, 0.665 V)  0.15 fF                            0 of 66
+fast_hot_low                        0.30 fF                            0 of 66
+slow_passives_08 (ss, R, C 0.8)     0.15 fF                            0 of 66
+slow_passives_08                    0.30 fF                            0 of 66
+fast_passives_12 (ff, R, C 1.2)     0.15 fF                            0 of 66
+fast_passives_12                    0.30 fF                            0 of 66
+==================================  =========  ======================  ==================
+
+At ff with 0.30 fF the three decks of seed 17 converged and ran, but took
+3595 time points for 0.3 ns against 110 for the other seeds, about 3
+minutes each. From the same operating point reached by source stepping
+(the old hints), the first 20 ps took 19 points against 165. The node
+voltages of the two solutions agree within 11 uV, so the cause was not
+found. No bench runs seeded decks at ff. At ss and -40 °C the static decks
+of seeds 2 to 5 took 5584 time points, as before, and those of seed 1 took
+5718 to 5805 against 5584 to 5590.
+
+The attempts below were not kept.
+
+- One solve of the nominal circuit with no hints. Its deck stopped at tt
+  with 0.30 fF (code 10 at 0.30 V, source stepping failed), so the bias
+  part is now solved first.
+- One solution at the window's middle for all three points. Seed 8 at
+  0.30 V still stopped at ss and -40 °C, because the pump's replica nodes
+  follow vctl.
+- The kit buffers' 230 extracted nodes left out of the .nodeset. Seeds 6,
+  8, 14, 15 and 17 stopped at ss and -40 °C (7 of 18 decks), and seed 17 at
+  0.515 V at ff with 0.30 fF.
+
+The table below gives the benches of d03cbca (`signoff sim`, schematic,
+two ngspice runs at a time beside other helpers' runs, load 7 to 8 on 8
+cores) against runs of 3b5da5d made beside them. Note that `signoff sim
+signoff/quavel.toml pfdcp --corner ss` now runs the bench at ss and at ss
+and -40 °C side by side, because the cold row binds that bench at ss.
+
+=====================  ===================  ==================  =====================================
+Bench and corner       CPU on 3b5da5d (s)   CPU on d03cbca (s)  Figures on d03cbca
+=====================  ===================  ==================  =====================================
+pfdcp, ss, -40 °C      386.2                360.5, 350.3        12.57 ps, seed 3 at 0.30 V
+pfdcp, ss              380.9 (run D)        361.4               9.929 ps, seed 5 at 0.515 V
+detector, tt           70.1, 78.6           83.6, 82.7          thresholds 50.5 and 62.5 ps
+detector, ss           87.9                 103.8               thresholds 63.5 and 78.5 ps
+detector, ff           69.2                 69.5                thresholds 42.5 and 52.5 ps
+reset, tt              7.0                  12.0                60.07 ps
+reset, ss              6.7                  11.0                82.54 ps
+reset, ff              7.3                  11.2                45.5 ps
+=====================  ===================  ==================  =====================================
+
+Every figure of the detector and reset benches read as on 3b5da5d, except
+the far gain at ss (0.03769 against 0.0377 fC/ps) and the gain ratio there
+(0.9342 against 0.934). The pfdcp bench at ss read 9.929 ps (seed 5 at
+0.515 V) as in run D, and its other figures were not compared. At ss and
+-40 °C every pfdcp figure read as on 3b5da5d within 0.012 ps in the
+offsets and 0.004 fC in the charges. A window deck of the
+detector bench at tt took 6.1 and 6.8 s of CPU against 7.4 and 8.9 s on
+3b5da5d (each run twice alone, same time points), since it no longer
+steps its operating point. Each start pays one bias deck and one
+one-picosecond deck for every code and control voltage a bench uses, about
+6 s in all, so the reset bench, with its one deck, costs about 5 s more.
+
+1.95 Bias block from a supply ramp
+----------------------------------
+
+No run had started the bias block from power-up. The bias_start bench
+(`make bias-start`, which no row reads, so CI does not run it) ramps vdd
+from 0 to the corner's supply in 1 us. en is tied to vdd in one deck, and
+in the other it rises over 1 us from 0.5 us after the supply has settled.
+iref_cp and iref_vco drive the two diode loads of the ring deck (12 and 24
+p fins). The decks carry no .ic, no .nodeset and no rshunt, since a shunt
+to ground on vp would start the block by itself. The bench prints the
+settled iref_cp, iref_vco and vmid (the mean over the last 5% of the run)
+against the block's operating point at the full supply, and the time from
+the start of the supply's or en's rise until all three stay within 1%. A
+value that settles below half its operating point fails the bench, as does
+one still outside 1% in the last 5% of the run.
+
+The table below gives the bench's runs on d03cbca (`signoff sim`,
+schematic). The settled values matched the operating point within 0.001%
+in every case that ran.
+
+============  ======================  ===============  ===============  =======
+Corner        Operating point         en tied, settle  en late, settle  CPU (s)
+              (uA, uA, V)             (us)             (us)
+============  ======================  ===============  ===============  =======
+ss, -40 °C    3.952, 7.904, 0.4116    0.995            0.664            3.0
+tt            5.209, 10.42, 0.4328    0.994            0.734            3.1
+ff            6.785, 13.57, 0.4554    0.992            stopped          2.2
+============  ======================  ===============  ===============  =======
+
+With en tied to vdd the block follows the supply, and at ss and -40 °C it
+carries 1.69 uA at 0.79 us (vdd at 0.525 V) and 3.89 uA at 0.99 us. At ff
+the deck with en tied settled at 0.992 us (read from that run's waveform with
+the bench's own procedures), while the late deck stopped (note 1.96), so
+the bench fails at ff.
+
+1.96 en edge that stops the solver (open)
+-----------------------------------------
+
+A first version of the bias_start bench raised en in 1 ns. At ss and -40 °C
+that deck stopped on "Timestep too small" with "trouble with node
+xbias.enb" at 1.5003 us, when en was at about 0.2 V. Private copies of the
+deck stopped in the same way with edges of 10 ns and 100 ns (en at 0.30 and
+0.32 V), with the 1 ns edge at tt and at ss at 125 °C, with gear in place of
+trap, a 0.1 ns ceiling, abstol 1e-15, vntol 1e-8, gmin 1e-15 or rshunt 1e9,
+with the supply steady from the start, without the diode loads, and with any
+one of Nds, Nsup, Nnboff, Nsuoff, Nms, Nvpoff, Nenp or enb's wire capacitor
+taken out. A DC sweep of en at ss and -40 °C in 1 mV steps ran through the
+same range, and a lone two-fin inverter on enb's wire load took the 1 ns
+edge. A 1 us edge runs at ss and -40 °C and at tt, and stops at ff at
+1.98 us (en at 0.35 V).
+
+The cause was not found, so the bench raises en over 1 us, and the bias
+block's start from a fast enable is not shown at any corner. A bench that
+raises the block's en in 100 ns or less can meet the same stop.
