@@ -2762,8 +2762,8 @@ The deck's only start values were the hints fitted at tt (vp at vdd - 0.27 V,
 0.395 V here, and nb at 0.28 V) and the held nodes, and the detector's and
 the kit buffers' other nodes started from zero. The operating point then
 depended on gmin and source stepping through the detector and buffers,
-which fail for some offset draws at cold, where the devices' off currents
-are smallest.
+which fail for some offset draws at cold and with doubled wire loads (table
+below).
 
 Fix: every deck of the pfdcp, detector and reset benches starts from the
 nominal circuit's operating point at its own corner, pump code and control
