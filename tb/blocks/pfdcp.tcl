@@ -7,6 +7,7 @@ source [file join [pwd] scripts mismatch.tcl]
 source [file join [pwd] scripts loopparts.tcl]
 source [file join [pwd] scripts measure.tcl]
 source [file join [pwd] scripts charge.tcl]
+source [file join [pwd] scripts start.tcl]
 
 namespace eval pfdcp {
     variable period          4e-9
@@ -188,15 +189,94 @@ proc pfdcp::edge_time {cycle} {
     return [expr {$first + $cycle * $period}]
 }
 
+# ---------------------------------------------------------------------------
+# Start values from the corner
+# ---------------------------------------------------------------------------
+
+# Fixed hints fitted at tt stopped seeded decks at ss and -40 C, and so did
+# no hints at all (failures note 1.94). Every deck now starts from the
+# operating point of the nominal circuit at its own pump code and control
+# voltage, since the pump's replica nodes follow vctl. That solution in turn
+# starts from the bias part alone.
+namespace eval pfdcp {
+    variable starts  [dict create]
+    variable solving {}
+}
+
+# Reset detector and filter at the deck's control voltage
+proc pfdcp::held_lines {vctl} {
+    set vdd [bench::corner vdd]
+    return ".ic v(vctl)=$vctl v(xlpf.zero)=$vctl v(out)=$vctl
+.ic v(xpfd.xu)=$vdd v(xpfd.xd)=$vdd v(xpfd.ybu)=$vdd v(xpfd.ybd)=$vdd v(xpfd.ok)=$vdd v(xpfd.miss)=0"
+}
+
+# Bias, pump, hold switch and filter with the detector's reset levels and
+# vctl from sources. This part converges by gmin stepping where the whole
+# circuit does not, and its nodes seed the nominal circuit's own solution.
+proc pfdcp::bias_values {code vctl} {
+    set body "[bias_block]
+[code_sources $code]
+vup up 0 0
+vupb upb 0 {vdd}
+vdn dn 0 0
+vdnb dnb 0 {vdd}
+xcp up upb dn dnb icp0 icp1 icp2 icp3 iref en out vdd 0 cp
+xhold 0 0 0 vmid out vdd 0 vhold
+vmeas out vctl 0
+xlpf vctl 0 lpf
+vstart vctl 0 $vctl
+.option rshunt=1e9
+.control
+op
+print all
+.endc
+"
+    set deck [format pfdcp_bias_c%d_%03.0fmv.cir $code [expr {$vctl * 1e3}]]
+    bench::write_deck $deck "pfdcp bias start, code $code, vctl $vctl V" {} $body
+    return [start::printed_nodes [bench::ngspice $deck]]
+}
+
+# .nodeset from the nominal circuit, solved from the bias part's values in a
+# deck that runs a single picosecond
+proc pfdcp::start_values {code vctl} {
+    variable starts
+    variable solving
+    set key [list $code [format %.6g $vctl]]
+    if {[dict exists $starts $key]} { return [dict get $starts $key] }
+    set solving $key
+    try {
+        set body "[circuit $code $vctl {0 0} {}]
+.tran 1p 1p
+.control
+run
+.endc
+"
+    } finally {
+        set solving {}
+    }
+    set deck [format pfdcp_start_c%d_%03.0fmv.cir $code [expr {$vctl * 1e3}]]
+    bench::write_deck $deck "pfdcp start, code $code, vctl $vctl V" {} $body
+    set line [start::nodeset [start::operating_point [bench::ngspice $deck]] [start::held_nodes $body]]
+    dict set starts $key $line
+    return $line
+}
+
+proc pfdcp::start_line {code vctl} {
+    variable solving
+    if {$solving eq [list $code [format %.6g $vctl]]} {
+        return [start::nodeset [bias_values $code $vctl] [start::held_nodes [held_lines $vctl]]]
+    }
+    return [start_values $code $vctl]
+}
+
 # Detector, pump, filter and hold switch at one control voltage
 proc pfdcp::circuit {code vctl offsets options} {
-    set vdd [bench::corner vdd]
-    set gate_p [expr {$vdd - 0.27}]
     lassign [edges $offsets] ref_rises div_rises
 
     # The dynamic nodes of the detector and the floating filter have no DC
     # solution of their own, so the operating point starts from a reset
-    # detector and a filter at the chosen voltage.
+    # detector and a filter at the chosen voltage. Every other node starts
+    # from the nominal circuit's own operating point at this corner.
 
     # The hold switch is off and sits on the pump side of vmeas, so that its
     # leakage is part of the measured charge.
@@ -216,9 +296,8 @@ xcp up upb dn dnb icp0 icp1 icp2 icp3 iref en out vdd 0 cp
 xhold 0 0 0 vmid out vdd 0 vhold
 vmeas out vctl 0
 xlpf vctl 0 lpf
-.ic v(vctl)=$vctl v(xlpf.zero)=$vctl v(out)=$vctl
-.ic v(xpfd.xu)=$vdd v(xpfd.xd)=$vdd v(xpfd.ybu)=$vdd v(xpfd.ybd)=$vdd v(xpfd.ok)=$vdd v(xpfd.miss)=0
-.nodeset v(xbias.vp)=$gate_p v(xbias.nb)=0.28 v(xbias.kick)=0 v(xcp.vbp)=$gate_p v(xcp.vbn)=0.28 v(iref)=$gate_p
+[held_lines $vctl]
+[start_line $code $vctl]
 .option method=trap rshunt=1e9 $options"
 }
 
@@ -635,6 +714,111 @@ proc pfdcp::gain_run {} {
 }
 
 # ---------------------------------------------------------------------------
+# Bias block from a supply ramp
+# ---------------------------------------------------------------------------
+
+# en rises over a whole microsecond. Edges of 1, 10 and 100 ns stopped the
+# solver halfway up at tt, ss and ss at -40 C alike (failures note 1.96).
+namespace eval pfdcp {
+    variable ramp_time  1e-6
+    variable en_delay   0.5e-6
+    variable en_rise    1e-6
+    variable ramp_stop  5e-6
+}
+
+# The bias block with the two diode loads of the ring deck, and no .ic,
+# .nodeset or rshunt, since a shunt on vp would start the block by itself
+proc pfdcp::ramp_loads {} {
+    return {xbias en iref_cp iref_vco vmid vdd 0 bias
+viref iref_cp cp_load 0
+Ncp_load cp_load cp_load vdd vdd pmos_lvt l=60n nfin=12
+vivco iref_vco vco_load 0
+Nvco_load vco_load vco_load vdd vdd pmos_lvt l=60n nfin=24}
+}
+
+# Operating point at the full supply, for the settled values to meet
+proc pfdcp::ramp_reference {} {
+    set body "vdd vdd 0 {vdd}
+ven en 0 {vdd}
+[ramp_loads]
+.control
+op
+let iref_cp_a = -i(viref)
+let iref_vco_a = -i(vivco)
+let vmid_v = v(vmid)
+print iref_cp_a iref_vco_a vmid_v
+.endc
+"
+    bench::write_deck bias_op.cir "bias block operating point" {} $body
+    set log [bench::ngspice bias_op.cir]
+    return [list [bench::log_value $log iref_cp_a] [bench::log_value $log iref_vco_a] [bench::log_value $log vmid_v]]
+}
+
+# vdd from 0 in ramp_time, with en tied to vdd (tied) or rising en_delay
+# after the ramp ends (late); returns the time from which settling counts,
+# the start of the supply's or en's rise
+proc pfdcp::ramp_deck {case} {
+    variable ramp_time
+    variable en_delay
+    variable en_rise
+    variable ramp_stop
+    set vdd [bench::corner vdd]
+    set ramp_end [format %.6e $ramp_time]
+    switch -- $case {
+        tied {
+            set enable "ven en vdd 0"
+            set from 0
+        }
+        late {
+            set rise [expr {$ramp_time + $en_delay}]
+            set enable [format "ven en 0 pwl(0 0 %.6e 0 %.6e %s)" $rise [expr {$rise + $en_rise}] $vdd]
+            set from $rise
+        }
+        default { error "pfdcp: no ramp case '$case'" }
+    }
+    set body "vdd vdd 0 pwl(0 0 $ramp_end $vdd)
+$enable
+[ramp_loads]
+.tran 1n [format %.6e $ramp_stop]
+.control
+run
+let iref_cp_a = -i(viref)
+let iref_vco_a = -i(vivco)
+wrdata ramp_$case.txt iref_cp_a iref_vco_a v(vmid)
+.endc
+"
+    bench::write_deck ramp_$case.cir "bias block from a supply ramp, en $case" {} $body
+    return $from
+}
+
+proc pfdcp::ramp_figures {} {
+    set names {iref_cp_ua iref_vco_ua vmid_v}
+    set scales {1e6 1e6 1}
+    set reference [ramp_reference]
+    foreach name $names scale $scales value $reference {
+        bench::figure bias_op_$name [expr {$value * $scale}]
+    }
+
+    set starts [dict create]
+    foreach case {tied late} { dict set starts $case [ramp_deck $case] }
+    bench::ngspice_pool {ramp_tied.cir ramp_late.cir} 2
+
+    foreach case {tied late} {
+        set columns [bench::read_wrdata ramp_$case.txt 3]
+        set times [lindex $columns 0]
+        set worst 0.0
+        foreach name $names scale $scales dc $reference values [lrange $columns 1 end] {
+            lassign [start::settling $times $values [dict get $starts $case]] final settle
+            set error_pct [start::require_on "$name with en $case" $final $dc]
+            bench::figure bias_${case}_$name [expr {$final * $scale}]
+            bench::figure bias_${case}_${name}_error_pct $error_pct
+            set worst [expr {max($worst, $settle)}]
+        }
+        bench::figure bias_${case}_settle_us [expr {$worst * 1e6}]
+    }
+}
+
+# ---------------------------------------------------------------------------
 # Figures
 # ---------------------------------------------------------------------------
 proc pfdcp::reset_figures {} {
@@ -765,6 +949,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             ""      { pfdcp::full_figures }
             short   { pfdcp::short_figures }
             reset   { pfdcp::reset_figures }
+            ramp    { pfdcp::ramp_figures }
             default { error "pfdcp: unknown part '[lindex $argv 0]'" }
         }
     }
