@@ -139,85 +139,37 @@ C {lab_pin.sym} 860 580 0 1 {name=l81 lab=vdd}
 C {lab_pin.sym} 820 610 0 0 {name=l82 lab=up}
 C {lab_pin.sym} 860 640 0 1 {name=l83 lab=both_b}
 C {lab_pin.sym} 860 610 0 1 {name=l84 lab=vdd}
-T {NAND2, stack doubled in fins} 780 655 0 0 0.18 0.18 {}
+T {two fins, since four loaded up and dn and cut the gain near zero at ff} 780 655 0 0 0.18 0.18 {}
 C {pfet.sym} 1260 610 0 0 {name=Nrapb model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 1280 580 0 1 {name=l85 lab=vdd}
 C {lab_pin.sym} 1240 610 0 0 {name=l86 lab=dn}
 C {lab_pin.sym} 1280 640 0 1 {name=l87 lab=both_b}
 C {lab_pin.sym} 1280 610 0 1 {name=l88 lab=vdd}
-T {NAND2, stack doubled in fins} 1200 655 0 0 0.18 0.18 {}
-C {nfet.sym} 1680 610 0 0 {name=Nrana model=nmos_lvt l=20n nfin=2}
+T {two fins, since four loaded up and dn and cut the gain near zero at ff} 1200 655 0 0 0.18 0.18 {}
+C {nfet.sym} 1680 610 0 0 {name=Nrana model=nmos_lvt l=20n nfin=5}
 C {lab_pin.sym} 1700 580 0 1 {name=l89 lab=both_b}
 C {lab_pin.sym} 1660 610 0 0 {name=l90 lab=up}
 C {lab_pin.sym} 1700 640 0 1 {name=l91 lab=ra_m}
 C {lab_pin.sym} 1700 610 0 1 {name=l92 lab=vss}
-T {NAND2, stack doubled in fins} 1620 655 0 0 0.18 0.18 {}
-C {nfet.sym} 2100 610 0 0 {name=Nranb model=nmos_lvt l=20n nfin=2}
+T {series pair of five fins, sets the reset delay into the 56-fin gate} 1620 655 0 0 0.18 0.18 {}
+C {nfet.sym} 2100 610 0 0 {name=Nranb model=nmos_lvt l=20n nfin=5}
 C {lab_pin.sym} 2120 580 0 1 {name=l93 lab=ra_m}
 C {lab_pin.sym} 2080 610 0 0 {name=l94 lab=dn}
 C {lab_pin.sym} 2120 640 0 1 {name=l95 lab=vss}
 C {lab_pin.sym} 2120 610 0 1 {name=l96 lab=vss}
-T {NAND2, stack doubled in fins} 2040 655 0 0 0.18 0.18 {}
-C {pfet.sym} 0 810 0 0 {name=Nrbp model=pmos_lvt l=20n nfin=2}
+T {series pair of five fins, sets the reset delay into the 56-fin gate} 2040 655 0 0 0.18 0.18 {}
+C {pfet.sym} 0 810 0 0 {name=Nrdp model=pmos_lvt l=40n nfin=56}
 C {lab_pin.sym} 20 780 0 1 {name=l97 lab=vdd}
 C {lab_pin.sym} -20 810 0 0 {name=l98 lab=both_b}
-C {lab_pin.sym} 20 840 0 1 {name=l99 lab=rd0}
+C {lab_pin.sym} 20 840 0 1 {name=l99 lab=rst}
 C {lab_pin.sym} 20 810 0 1 {name=l100 lab=vdd}
-T {logic inverter, minimum length} -60 855 0 0 0.18 0.18 {}
-C {nfet.sym} 420 810 0 0 {name=Nrbn model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 440 780 0 1 {name=l101 lab=rd0}
+T {56 fins of gate set the reset delay, far above the wire load. 55 and 57 fins stopped the operating point of the reset deck at tt (failures note 1.100)} -60 855 0 0 0.18 0.18 {}
+C {nfet.sym} 420 810 0 0 {name=Nrdn model=nmos_lvt l=40n nfin=56}
+C {lab_pin.sym} 440 780 0 1 {name=l101 lab=rst}
 C {lab_pin.sym} 400 810 0 0 {name=l102 lab=both_b}
 C {lab_pin.sym} 440 840 0 1 {name=l103 lab=vss}
 C {lab_pin.sym} 440 810 0 1 {name=l104 lab=vss}
-T {logic inverter, minimum length} 360 855 0 0 0.18 0.18 {}
-C {pfet.sym} 840 810 0 0 {name=Nrd0p model=pmos_lvt l=40n nfin=1}
-C {lab_pin.sym} 860 780 0 1 {name=l105 lab=vdd}
-C {lab_pin.sym} 820 810 0 0 {name=l106 lab=rd0}
-C {lab_pin.sym} 860 840 0 1 {name=l107 lab=rd1}
-C {lab_pin.sym} 860 810 0 1 {name=l108 lab=vdd}
-T {single fin, long gate sets the reset delay} 780 855 0 0 0.18 0.18 {}
-C {nfet.sym} 1260 810 0 0 {name=Nrd0n model=nmos_lvt l=40n nfin=1}
-C {lab_pin.sym} 1280 780 0 1 {name=l109 lab=rd1}
-C {lab_pin.sym} 1240 810 0 0 {name=l110 lab=rd0}
-C {lab_pin.sym} 1280 840 0 1 {name=l111 lab=vss}
-C {lab_pin.sym} 1280 810 0 1 {name=l112 lab=vss}
-T {single fin, long gate sets the reset delay} 1200 855 0 0 0.18 0.18 {}
-C {pfet.sym} 1680 810 0 0 {name=Nrd1p model=pmos_lvt l=40n nfin=1}
-C {lab_pin.sym} 1700 780 0 1 {name=l113 lab=vdd}
-C {lab_pin.sym} 1660 810 0 0 {name=l114 lab=rd1}
-C {lab_pin.sym} 1700 840 0 1 {name=l115 lab=rd2}
-C {lab_pin.sym} 1700 810 0 1 {name=l116 lab=vdd}
-T {single fin, long gate sets the reset delay} 1620 855 0 0 0.18 0.18 {}
-C {nfet.sym} 2100 810 0 0 {name=Nrd1n model=nmos_lvt l=40n nfin=1}
-C {lab_pin.sym} 2120 780 0 1 {name=l117 lab=rd2}
-C {lab_pin.sym} 2080 810 0 0 {name=l118 lab=rd1}
-C {lab_pin.sym} 2120 840 0 1 {name=l119 lab=vss}
-C {lab_pin.sym} 2120 810 0 1 {name=l120 lab=vss}
-T {single fin, long gate sets the reset delay} 2040 855 0 0 0.18 0.18 {}
-C {pfet.sym} 0 1010 0 0 {name=Nrd2p model=pmos_lvt l=40n nfin=1}
-C {lab_pin.sym} 20 980 0 1 {name=l121 lab=vdd}
-C {lab_pin.sym} -20 1010 0 0 {name=l122 lab=rd2}
-C {lab_pin.sym} 20 1040 0 1 {name=l123 lab=rd3}
-C {lab_pin.sym} 20 1010 0 1 {name=l124 lab=vdd}
-T {single fin, long gate sets the reset delay} -60 1055 0 0 0.18 0.18 {}
-C {nfet.sym} 420 1010 0 0 {name=Nrd2n model=nmos_lvt l=40n nfin=1}
-C {lab_pin.sym} 440 980 0 1 {name=l125 lab=rd3}
-C {lab_pin.sym} 400 1010 0 0 {name=l126 lab=rd2}
-C {lab_pin.sym} 440 1040 0 1 {name=l127 lab=vss}
-C {lab_pin.sym} 440 1010 0 1 {name=l128 lab=vss}
-T {single fin, long gate sets the reset delay} 360 1055 0 0 0.18 0.18 {}
-C {pfet.sym} 840 1010 0 0 {name=Nrd3p model=pmos_lvt l=40n nfin=1}
-C {lab_pin.sym} 860 980 0 1 {name=l129 lab=vdd}
-C {lab_pin.sym} 820 1010 0 0 {name=l130 lab=rd3}
-C {lab_pin.sym} 860 1040 0 1 {name=l131 lab=rst}
-C {lab_pin.sym} 860 1010 0 1 {name=l132 lab=vdd}
-T {single fin, long gate sets the reset delay} 780 1055 0 0 0.18 0.18 {}
-C {nfet.sym} 1260 1010 0 0 {name=Nrd3n model=nmos_lvt l=40n nfin=1}
-C {lab_pin.sym} 1280 980 0 1 {name=l133 lab=rst}
-C {lab_pin.sym} 1240 1010 0 0 {name=l134 lab=rd3}
-C {lab_pin.sym} 1280 1040 0 1 {name=l135 lab=vss}
-C {lab_pin.sym} 1280 1010 0 1 {name=l136 lab=vss}
-T {single fin, long gate sets the reset delay} 1200 1055 0 0 0.18 0.18 {}
+T {56 fins of gate set the reset delay, far above the wire load. 55 and 57 fins stopped the operating point of the reset deck at tt (failures note 1.100)} 360 855 0 0 0.18 0.18 {}
 C {pfet.sym} 1680 1010 0 0 {name=Nxpa model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 1700 980 0 1 {name=l137 lab=xnor_a}
 C {lab_pin.sym} 1660 1010 0 0 {name=l138 lab=upb}
