@@ -2733,3 +2733,195 @@ in place of a copy of that procedure (55b0532). On 55b0532 the model bench at
 tt (4.3 CPU-minutes) and the phases bench at ss (4.4 CPU-minutes) printed
 every figure exactly as in run D (`signoff sim`, schematic). The phases
 bench exits 1 there only for the phase_spacing row, which is pending.
+
+1.99 Reset delay set by wires
+-----------------------------
+
+The reset delay was a logic inverter after the NAND of up and dn and then
+four single-fin inverters with 40 nm gates, each loading the one before with
+a gate of the same order as its 0.15 fF of wire. Doubled wire loads
+lengthened the reset pulse by 26 to 32% (reset bench at tt, ss and ff, 0.15
+and 0.30 fF, on 3b5da5d), and the static phase error at ss rose from 9.929
+to 13.15 ps (pfdcp bench, ss, 0.15 and 0.30 fF, seed 5 at the window's top).
+Node by node in copies of the reset deck at ss, the four inverters took 46.1
+ps at 0.15 fF and 64.0 ps at 0.30 fF, and the NAND and the logic inverter
+took 15.2 and 18.8 ps.
+
+Fix: the NAND drives the gates of one 56-fin inverter with 40 nm gates, which
+drives rst. The NAND's series n pair, five fins each, discharges that gate,
+so device capacitance sets the delay and no light node remains between the
+NAND and rst. The NAND's p pair stays at two fins (note 1.101). In the same
+copies of the reset deck at ss, the NAND stage took 35.2 and 35.7 ps at 0.15
+and 0.30 fF and the 56-fin inverter 8.3 and 8.6 ps. Most of what still moves
+lies in the flops' own reset path, from rst to the output's fall, which took
+18.8 and 22.7 ps.
+
+The table below gives the reset pulse (reset bench, schematic, before on
+3b5da5d and after on the new pfd).
+
+=================  =============  =============  =============  =============
+Corner             Before 0.15    Before 0.30    After 0.15     After 0.30
+=================  =============  =============  =============  =============
+tt (ps)            60.07          77.93          50.37          53.56
+ss (ps)            82.54          109.2          63.90          68.67
+ff (ps)            45.5           57.33          42.62          44.82
+ss, -40 °C (ps)    68.23                         53.45          57.39
+=================  =============  =============  =============  =============
+
+The pulse moves by 6.3, 7.5 and 5.2% at tt, ss and ff, and by 7.4% at ss and
+-40 °C. The figure before at ss and -40 °C is the one of note 1.76, where
+0.30 fF was not run. The ff pulse was held at 42.62 ps, 2.6 ps above the
+reset_pulse row, to keep the overlap short at ss.
+
+The detector bench gives the figures below (schematic, 0.15 fF). The
+figures before are those of run D.
+
+=================  ======================  ======================  =============  =============
+Corner             Threshold before (ps)   Threshold after (ps)    Gain before    Gain after
+=================  ======================  ======================  =============  =============
+tt                 50.5, 62.5              50.5, 62.5              0.975          0.993
+ss                 63.5, 78.5              62.5, 79.5              0.934          0.926
+ff                 42.5, 52.5              42.5, 52.5              0.894          0.958
+=================  ======================  ======================  =============  =============
+
+The thresholds are div late and div early, and the gain is that within 5 ps
+against 40 ps. Near and far gains after are 0.0443 and 0.04461 fC/ps at tt,
+0.03472 and 0.03749 fC/ps at ss, and 0.05576 and 0.0582 fC/ps at ff.
+
+The pfdcp bench at ss gives the seeded offsets below (ps, five seeds at the
+window's low end, middle and top, code 10). Before is 3b5da5d and after is
+the new pfd.
+
+=========  =============  =============  =============  =============
+Seed       Before 0.15    After 0.15     Before 0.30    After 0.30
+=========  =============  =============  =============  =============
+1, low     -4.718         -3.223         -5.673         -2.601
+2, low     2.757          2.405          3.497          3.051
+3, low     -7.032         -6.541         -8.419         -6.300
+4, low     -1.673         -0.964         -1.821         -0.8385
+5, low     -5.864         -4.973         -7.186         -5.148
+1, mid     -2.178         -0.4617        -3.836         -0.324
+2, mid     5.869          5.726          6.213          5.858
+3, mid     -3.637         -2.735         -4.919         -2.532
+4, mid     -0.3548        0.7538         -0.9526        0.6648
+5, mid     -2.507         -1.457         -4.302         -2.103
+1, top     -9.625         -6.833         -12.76         -7.684
+2, top     0.8365         1.485          -0.1441        1.268
+3, top     -4.753         -3.375         -6.554         -4.045
+4, top     -9.762         -7.491         -12.86         -8.265
+5, top     -9.929         -7.784         -13.15         -8.864
+=========  =============  =============  =============  =============
+
+static_phase_error fell from 9.929 to 7.784 ps at 0.15 fF and from 13.15 to
+8.864 ps at 0.30 fF. In the same runs the pfdcp bench's own reset pulse read
+83.61 and 64.86 ps at 0.15 fF and 110.3 and 69.64 ps at 0.30 fF, and the
+zero-charge offset without mismatch read 1.985 and 2.433 ps at 0.15 fF and
+1.783 and 2.235 ps at 0.30 fF. The pump-seeds runs over 20 seeds and the
+pfdcp bench at ss and -40 °C were not run on the new pfd.
+
+The fault patch now puts a four-fin, minimum-length inverter in place of the
+56-fin one. With it the reset bench read 23.33, 31.05 and 18.45 ps at tt,
+ss and ff (a copy of the tree with the patch applied), so reset_pulse misses
+at every corner.
+
+The table below gives CPU time (user and system of `signoff sim` from
+/usr/bin/time, QUAVEL_JOBS=2 for the detector and pfdcp benches, beside the
+other work on the machine).
+
+=============================  ==============  ==============
+Run                            CPU (min)       Wall (s)
+=============================  ==============  ==============
+reset, each corner and load    0.11 to 0.14    6.6 to 12.0
+detector, tt                   1.40            63.5
+detector, ss                   1.65            80.7
+detector, ff                   1.01            41.1
+pfdcp, ss, 0.15 fF, before     6.17            297.6
+pfdcp, ss, 0.30 fF, before     6.04            280.6
+pfdcp, ss, 0.15 fF, after      5.45            242.1
+pfdcp, ss, 0.30 fF, after      5.25            232.5
+=============================  ==============  ==============
+
+The pfd has eight transistors fewer. The pfdcp runs before and after did not
+run at the same time, so the fall in their CPU time is not a measured saving.
+
+1.100 Operating point of the reset deck at tt lost at some sizes
+----------------------------------------------------------------
+
+With gmin stepping skipped, the reset deck at tt failed its operating point
+at many sizes of the new stage. Source stepping failed, and the transient
+stopped with "Timestep too small; initial timepoint: trouble with node
+xbias.enb", the stop of finding C6 in the design review (Review after the
+CPU cuts). The table below gives the result at tt on the reset bench and on
+copies of its tt deck with only the pfd's sizes changed.
+
+=============  =============  ==============================  ========================
+NAND p fins    NAND n fins    Inverter fins, converged        Inverter fins, failed
+=============  =============  ==============================  ========================
+2              3              33, 35                          34
+2              4              50, 56                          30, 36, 40, 45
+2              5              56                              55, 57
+2              6              66, 67, 68
+4              4              30, 40, 45, 46, 50              36, 42, 43, 44, 56
+6              6                                              40
+=============  =============  ==============================  ========================
+
+The fault patch's minimum-length inverter failed the same way at one, two,
+three and six fins, and converged at four. The ss and ff decks converged at
+every size run. The stop names the bias block's node and follows no trend in
+any size, so the 56-fin inverter and the four-fin fault inverter were chosen
+among the sizes that converged. Until the deck start holds at every corner,
+a change to any device of the pfd must be run through the reset deck at tt,
+and through the detector and pfdcp benches.
+
+1.101 Delay stages behind the NAND, and a four-fin NAND
+-------------------------------------------------------
+
+A delay in the form of the window chain (note 1.42), placed after the NAND
+and a logic inverter, did not hold the pulse within 10%. The table below
+gives the reset bench with a two-fin, 40 nm inverter into a 20-fin one, then
+with a four-fin one into a 40-fin one and a four-fin logic inverter, then
+with the same and a six-fin NAND.
+
+=================================  ===============  ===============  ===============
+Stage                              tt (ps)          ss (ps)          ff (ps)
+=================================  ===============  ===============  ===============
+2 into 20 fins                     no op            67.62, 77.90     42.5, 47.19
+4 into 40 fins                     no op            67.92, 75.90     42.95, 46.78
+4 into 40 fins, six-fin NAND       49.08, 53.83     63.79, 70.70     40.23, 43.73
+=================================  ===============  ===============  ===============
+
+Each cell gives the pulse at 0.15 and 0.30 fF. In copies of the reset deck
+at ss (four into 40 fins), the NAND's output added 1.4 ps at 0.30 fF, the
+logic inverter's 1.3 ps, the delay stage 1.5 ps and the flops 3.7 ps. The
+NAND's and logic inverter's outputs each carry a few fins of gate beside
+their wire, so the NAND now drives the delay gate itself.
+
+With the NAND at four fins in both pairs and a 45-fin inverter, the reset
+bench read 51.52 and 54.83 ps at tt, 65.51 and 70.45 ps at ss and 43.47 and
+45.73 ps at ff, the detector bench 0.952, 0.955 and 0.852 for the gain
+within 5 ps against 40 ps at tt, ss and ff (thresholds 50.5 and 62.5, 63.5
+and 79.5, 42.5 and 52.5 ps), and the pfdcp bench at ss 7.747 and 8.747 ps
+static phase error at 0.15 and 0.30 fF. The gain at ff fell from 0.894 to
+0.852. On copies of the detector bench's gain deck at ff with only the pfd
+changed, the ratio read as below.
+
+===================================  ============
+NAND p, NAND n, inverter (fins)      Gain at ff
+===================================  ============
+before (reset chain of note 1.99)    0.894
+4, 4, 45                             0.852
+2, 4, 45                             0.997
+2, 5, 56                             0.958
+2, 6, 67                             0.934
+3, 3, 34                             0.928
+4, 2, 22                             0.782
+2, 2, 22                             1.081
+===================================  ============
+
+An n side of two stacks of two fins in opposite order, with the p pair at
+four fins and a 45-fin inverter, read 0.862, so the order of the stack is
+not the cause. The p pair loads up and dn, and at four fins the gain near
+zero fell, so it stays at two fins. Of the sizes with two p fins, the 2, 4,
+45 set failed the reset deck's operating point at tt (note 1.100). On the tt
+and ss gain decks the 2, 5, 56 set read 0.993 and 0.926 and the 2, 6, 67 set
+0.996 and 0.929, so 2, 5, 56 was taken for its higher gain at ff.
