@@ -2816,8 +2816,25 @@ static_phase_error fell from 9.929 to 7.784 ps at 0.15 fF and from 13.15 to
 8.864 ps at 0.30 fF. In the same runs the pfdcp bench's own reset pulse read
 83.61 and 64.86 ps at 0.15 fF and 110.3 and 69.64 ps at 0.30 fF, and the
 zero-charge offset without mismatch read 1.985 and 2.433 ps at 0.15 fF and
-1.783 and 2.235 ps at 0.30 fF. The pump-seeds runs over 20 seeds and the
-pfdcp bench at ss and -40 °C were not run on the new pfd.
+1.783 and 2.235 ps at 0.30 fF. The pump-seeds runs over 20 seeds were not
+run on the new pfd.
+
+At ss and -40 °C the pfdcp bench ran to the end on the new pfd, with no
+change to its decks, and gave a static_phase_error of 9.224 ps (seed 3 at
+the window's low end) and a reset pulse of 54.42 ps (5.96 CPU-minutes, 267 s
+of wall time). Its offsets at the low end, middle and top were -4.826,
+-1.616 and -3.206 ps for seed 1, -0.3376, 3.792 and 4.898 ps for seed 2,
+-9.224, -4.907 and -2.101 ps for seed 3, -1.92, 0.6028 and -2.128 ps for
+seed 4, and -6.384, -2.417 and -2.88 ps for seed 5. Fourteen of its 15
+static decks converged by source stepping. On 3b5da5d seed 1 stopped there
+(note 1.76), and since the start of these decks did not change, the run
+shows only that this pfd's matrix converged, not that the start holds
+(note 1.100).
+
+The power bench at tt read 17.6 mW of core power, as in run D, and its
+whole-core start deck converged by source stepping (9.6 CPU-minutes, 596 s).
+Copies of that deck with the ss and ff corner files, the tt lock voltage
+kept, converged the same way. The loop bench was not run.
 
 The fault patch now puts a four-fin, minimum-length inverter in place of the
 56-fin one. With it the reset bench read 23.33, 31.05 and 18.45 ps at tt,
