@@ -8,7 +8,7 @@ PYTHON  ?= python3
 SIM     := signoff sim $(CONFIG)
 RUNS    := build/signoff/quavel.sim
 
-.PHONY: all netlist lock vco blocks pump-seeds model plant unit duty-replay logic flow wires crossings test clean
+.PHONY: all netlist lock vco blocks pump-seeds bias-start model plant unit duty-replay logic flow wires crossings test clean
 
 all: netlist
 
@@ -46,6 +46,10 @@ pump-seeds: netlist
 	  echo "== pump_seeds, $$run"; \
 	  grep -hv '^static_offset_s' build/pump_seeds/$$run/spec/pump_seeds/*/command.log; \
 	done
+
+# Bias block from a supply ramp, outside CI; TEMP=-40 gives the cold crossing
+bias-start: netlist
+	$(SIM) bias_start --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP))
 
 # Block measurements for the loop model, then the model's figures
 model: netlist

@@ -2734,6 +2734,561 @@ tt (4.3 CPU-minutes) and the phases bench at ss (4.4 CPU-minutes) printed
 every figure exactly as in run D (`signoff sim`, schematic). The phases
 bench exits 1 there only for the phase_spacing row, which is pending.
 
+1.94 pfdcp decks that stop at their operating point at ss and -40 °C
+----------------------------------------------------------------------
+
+Review C6 found seed 1's static deck at 0.4075 V stopped at ss and -40 °C
+with "trouble with node xbias.enb". On 3b5da5d, whose offsets are keyed to
+instance paths (note 1.71), the pfdcp bench at that crossing ran to its end
+and read 12.57 ps (seed 3 at 0.30 V), so the stop moved with the draws and
+was not seen with the five seeds. Private start decks, each the static
+deck's circuit at the static code run for 0.3 ns, then stopped at ss and
+-40 °C in 10 of 60 seeded decks over seeds 1 to 20: seed 6 at all three
+window points, seed 8 and seed 16 at 0.30 V, seed 14 at 0.4075 V, seed 15
+at 0.30 and 0.4075 V and seed 17 at 0.30 and 0.515 V. In each, dynamic and
+true gmin stepping failed, source stepping failed after "singular matrix:
+check nodes n.xpfd.nlana#t and xpfd.miss", every node read nan, and the
+transient operating point stopped at its initial timepoint on xbias.enb.
+As note 1.57 found for refin, xbias.enb is named because it is the first
+node in the deck's order that no source holds.
+
+The bias block is not at fault. On the deck of seed 6 at 0.30 V, the bias
+block with its loads, the bias block with the pump (the detector replaced by
+its reset levels) and the whole deck without the detector each converged by
+dynamic gmin stepping, at vp = 0.3601 V and nb = 0.3030 V. The whole deck
+stopped the same way without the .nodeset, without the detector's .ic,
+without the .ic on vctl, and with no hint at all. The cause is the start.
+The deck's only start values were the hints fitted at tt (vp at vdd - 0.27 V,
+0.395 V here, and nb at 0.28 V) and the held nodes, and the detector's and
+the kit buffers' other nodes started from zero. The operating point then
+depended on gmin and source stepping through the detector and buffers,
+which fail for some offset draws at cold and with doubled wire loads (table
+below).
+
+Fix: every deck of the pfdcp, detector and reset benches starts from the
+nominal circuit's operating point at its own corner, pump code and control
+voltage. The bias block, the pump (with up and dn at their reset levels),
+the hold switch and the filter are solved first, with vctl from a source.
+Their node voltages are the .nodeset of a one-picosecond run of the
+nominal deck, and the operating point of that run gives every node that no
+.ic holds, the detector's and the kit buffers' nodes included, as the
+.nodeset of the bench's decks. The seeded decks then converge by Newton
+alone, with no gmin or source stepping. The .ic lines on vctl, the filter
+and the detector's dynamic nodes are kept, since those nodes have no DC
+solution of their own.
+
+The table below gives private start decks of d03cbca at each corner and
+crossing of scripts/sweep.tcl, at 0.15 and 0.30 fF. Each condition ran the
+nominal deck and seeds 1 to 20 at the static code's three window points
+(63 decks), and the nominal deck at code 9 at the window's three points. A
+deck passes when its operating point converges and its 0.3 ns run ends. The
+old start, on 3b5da5d, was run at three of the conditions, without the
+decks at code 9.
+
+==================================  =========  ======================  ==================
+Condition                           Wire load  Stopped, old start      Stopped, new start
+==================================  =========  ======================  ==================
+tt                                  0.15 fF                            0 of 66
+tt                                  0.30 fF    4 of 63 (seeds 6, 8)    0 of 66
+ss                                  0.15 fF                            0 of 66
+ss                                  0.30 fF                            0 of 66
+ff                                  0.15 fF                            0 of 66
+ff                                  0.30 fF    11 of 63 (seeds 6, 8,   0 of 66
+                                               14, 15, 16)
+slow_cold (ss, -40 °C)              0.15 fF    10 of 63 (seeds 6, 8,   0 of 66
+                                               14, 15, 16, 17)
+slow_cold                           0.30 fF                            0 of 66
+fast_hot_low (ff, 125 °C, 0.665 V)  0.15 fF                            0 of 66
+fast_hot_low                        0.30 fF                            0 of 66
+slow_passives_08 (ss, R, C 0.8)     0.15 fF                            0 of 66
+slow_passives_08                    0.30 fF                            0 of 66
+fast_passives_12 (ff, R, C 1.2)     0.15 fF                            0 of 66
+fast_passives_12                    0.30 fF                            0 of 66
+==================================  =========  ======================  ==================
+
+At ff with 0.30 fF the three decks of seed 17 converged and ran, but took
+3595 time points for 0.3 ns against 110 for the other seeds, about 3
+minutes each. From the same operating point reached by source stepping
+(the old hints), the first 20 ps took 19 points against 165. The node
+voltages of the two solutions agree within 11 uV, so the cause was not
+found. No bench runs seeded decks at ff. At ss and -40 °C the static decks
+of seeds 2 to 5 took 5584 time points, as before, and those of seed 1 took
+5718 to 5805 against 5584 to 5590.
+
+The attempts below were not kept.
+
+- One solve of the nominal circuit with no hints. Its deck stopped at tt
+  with 0.30 fF (code 10 at 0.30 V, source stepping failed), so the bias
+  part is now solved first.
+- One solution at the window's middle for all three points. Seed 8 at
+  0.30 V still stopped at ss and -40 °C, because the pump's replica nodes
+  follow vctl.
+- The kit buffers' 230 extracted nodes left out of the .nodeset. Seeds 6,
+  8, 14, 15 and 17 stopped at ss and -40 °C (7 of 18 decks), and seed 17 at
+  0.515 V at ff with 0.30 fF.
+
+The table below gives the benches of d03cbca (`signoff sim`, schematic,
+two ngspice runs at a time beside other helpers' runs, load 7 to 8 on 8
+cores) against runs of 3b5da5d made beside them. Note that `signoff sim
+signoff/quavel.toml pfdcp --corner ss` now runs the bench at ss and at ss
+and -40 °C side by side, because the cold row binds that bench at ss.
+
+=====================  ===================  ==================  =====================================
+Bench and corner       CPU on 3b5da5d (s)   CPU on d03cbca (s)  Figures on d03cbca
+=====================  ===================  ==================  =====================================
+pfdcp, ss, -40 °C      386.2                360.5, 350.3        12.57 ps, seed 3 at 0.30 V
+pfdcp, ss              380.9 (run D)        361.4               9.929 ps, seed 5 at 0.515 V
+detector, tt           70.1, 78.6           83.6, 82.7          thresholds 50.5 and 62.5 ps
+detector, ss           87.9                 103.8               thresholds 63.5 and 78.5 ps
+detector, ff           69.2                 69.5                thresholds 42.5 and 52.5 ps
+reset, tt              7.0                  12.0                60.07 ps
+reset, ss              6.7                  11.0                82.54 ps
+reset, ff              7.3                  11.2                45.5 ps
+=====================  ===================  ==================  =====================================
+
+Every figure of the detector and reset benches read as on 3b5da5d, except
+the far gain at ss (0.03769 against 0.0377 fC/ps) and the gain ratio there
+(0.9342 against 0.934). The pfdcp bench at ss read 9.929 ps (seed 5 at
+0.515 V) as in run D, and its other figures were not compared. At ss and
+-40 °C every pfdcp figure read as on 3b5da5d within 0.012 ps in the
+offsets and 0.004 fC in the charges. A window deck of the
+detector bench at tt took 6.1 and 6.8 s of CPU against 7.4 and 8.9 s on
+3b5da5d (each run twice alone, same time points), since it no longer
+steps its operating point. Each start pays one bias deck and one
+one-picosecond deck for every code and control voltage a bench uses, about
+6 s in all, so the reset bench, with its one deck, costs about 5 s more.
+
+1.95 Bias block from a supply ramp
+----------------------------------
+
+No run had started the bias block from power-up. The bias_start bench
+(`make bias-start`, which no row reads, so CI does not run it) ramps vdd
+from 0 to the corner's supply in 1 us. en is tied to vdd in one deck, and
+in the other it rises over 1 us from 0.5 us after the supply has settled.
+iref_cp and iref_vco drive the two diode loads of the ring deck (12 and 24
+p fins). The decks carry no .ic, no .nodeset and no rshunt, since a shunt
+to ground on vp would start the block by itself. The bench prints the
+settled iref_cp, iref_vco and vmid (the mean over the last 5% of the run)
+against the block's operating point at the full supply, and the time from
+the start of the supply's or en's rise until all three stay within 1%. A
+value that settles below half its operating point fails the bench, as does
+one still outside 1% in the last 5% of the run.
+
+The table below gives the bench's runs on d03cbca (`signoff sim`,
+schematic). The settled values matched the operating point within 0.001%
+in every case that ran.
+
+============  ======================  ===============  ===============  =======
+Corner        Operating point         en tied, settle  en late, settle  CPU (s)
+              (uA, uA, V)             (us)             (us)
+============  ======================  ===============  ===============  =======
+ss, -40 °C    3.952, 7.904, 0.4116    0.995            0.664            3.0
+tt            5.209, 10.42, 0.4328    0.994            0.734            3.1
+ff            6.785, 13.57, 0.4554    0.992            stopped          2.2
+============  ======================  ===============  ===============  =======
+
+With en tied to vdd the block follows the supply, and at ss and -40 °C it
+carries 1.69 uA at 0.79 us (vdd at 0.525 V) and 3.89 uA at 0.99 us. At ff
+the deck with en tied settled at 0.992 us (read from that run's waveform with
+the bench's own procedures), while the late deck stopped (note 1.96), so
+the bench fails at ff.
+
+1.96 en edge that stops the solver (open)
+-----------------------------------------
+
+A first version of the bias_start bench raised en in 1 ns. At ss and -40 °C
+that deck stopped on "Timestep too small" with "trouble with node
+xbias.enb" at 1.5003 us, when en was at about 0.2 V. Private copies of the
+deck stopped in the same way with edges of 10 ns and 100 ns (en at 0.30 and
+0.32 V), with the 1 ns edge at tt and at ss at 125 °C, with gear in place of
+trap, a 0.1 ns ceiling, abstol 1e-15, vntol 1e-8, gmin 1e-15 or rshunt 1e9,
+with the supply steady from the start, without the diode loads, and with any
+one of Nds, Nsup, Nnboff, Nsuoff, Nms, Nvpoff, Nenp or enb's wire capacitor
+taken out. A DC sweep of en at ss and -40 °C in 1 mV steps ran through the
+same range, and a lone two-fin inverter on enb's wire load took the 1 ns
+edge. A 1 us edge runs at ss and -40 °C and at tt, and stops at ff at
+1.98 us (en at 0.35 V).
+
+The cause was not found, so the bench raises en over 1 us, and the bias
+block's start from a fast enable is not shown at any corner. A bench that
+raises the block's en in 100 ns or less can meet the same stop.
+
+1.97 pfdcp bench over its share of the CI time
+----------------------------------------------
+
+The cold row runs the pfdcp bench a second time at ss, which would add about
+6 CPU-minutes to a check that stood at 199.8. Of the bench's 6.1
+CPU-minutes at ss, the 15 static decks took about 4.2 and the nominal
+transient about 1.0 (note 1.90). Each static deck stepped at the 3 ps
+ceiling through four reference cycles of 4 ns (5584 time points),
+although the detector and pump are active for only a few hundred
+picoseconds after each clock edge. Its operating point took a further 2867 iterations (dynamic and true
+gmin stepping fail, then source stepping converges), about 3.8 s of CPU.
+
+ngspice takes no ceiling that changes with time, but it sets the ceiling
+again on every resume: to tstep, or to a 50th of the run when the variable
+nostepsizelimit is set. The paced decks therefore give `.tran 3p STOP`
+with no tmax, stop just before each group of clock edges, resume at 3 ps
+until 0.3 ns after the later rising edge or 0.2 ns after the later falling
+edge, and resume between spans with nostepsizelimit set, where the
+truncation error sets the step. The edges are corners of the clock
+sources, so the step lands on them. The static decks, the nominal
+transient and the detector bench's window decks are paced. A stop given
+after the run has started sets no breakpoint, so it cannot force a point
+at a measurement boundary (a coarse step ran to 4.017 ns past a stop at
+3.984 ns). Every pause prints a "doAnalyses:" line, the first one
+repeating the failed gmin message of the operating point, so
+pfdcp::paced_log leaves those lines out of the judged log and checks that
+the deck paused once for each of its stops.
+
+The spans were chosen on copies of the static deck of seed 1 at 0.30 V at
+ss, run two at a time. The table below gives their size and cost.
+
+=============================  ======  =======
+Spans after rise, fall (ns)    Points  CPU (s)
+=============================  ======  =======
+3 ps throughout                5584    18.8
+1.0, 0.6                       2404    10.8
+0.5, 0.3                       1348    8.8
+0.3, 0.2 (taken)               953     6.9
+0.2, 0.1                       685     6.5
+=============================  ======  =======
+
+All four spans read the same charges within 1e-18 C (about 0.02 ps) with
+the trapezoidal reading used at the time (note 1.98), and 0.3 ns leaves
+room for the 110 ps reset pulse at ss with doubled wire loads. The solver
+was not tried again (a static deck on KLU took 16.18 s against 16.63 s in
+note 1.91), the operating point was left to the deck start work, which
+changes the start lines, and the number of cycles was kept, since the
+settling cycle and the tail now cost only a few coarse steps.
+
+Paced decks and 3 ps decks were compared with the charge probe of note
+1.98, since the old reading follows the step pattern. The
+table below gives the pfdcp bench at ss (`signoff sim`, schematic, two
+ngspice runs at a time beside the other helpers' runs). The base is
+3b5da5d. The 3 ps column is this branch with the paced control replaced
+by one run at `.tran 1p STOP 0 3p`, in a copy of the tree.
+
+============================  ==============  ==============  ==============
+Figure                        Base            Probe, 3 ps     Probe, paced
+============================  ==============  ==============  ==============
+static_phase_error_ps         9.929           9.652           9.652
+static offsets, range (ps)    -9.929, 5.869   -9.652, 6.073   -9.652, 6.073
+reset_pulse_ps                83.61           83.61           83.61
+charge_p0_fc                  0.07332         0.08465         0.08466
+zero_charge_offset_ps         1.985           2.263           2.264
+CPU (s)                       367.1           353.2           145.5
+Wall (s)                      301.2           260.3           107.3
+============================  ==============  ==============  ==============
+
+Between the 3 ps and paced columns every static_offset_sN_vK_ps agreed
+within 0.0005 ps (s4_v1: 0.1772 and 0.1775 ps), every charge figure
+within 0.07% (charge_p10_fc: -0.2894 and -0.2892 fC), and reset_pulse_ps
+to the printed digit (83.61374 and 83.61323 ps in the logs). The bench's
+CPU time fell by 60% against the base, to 2.4 CPU-minutes, and a static
+deck now takes about 7 s, half of it in the operating point. The moves
+between the base and the 3 ps column come from the charge reading alone
+(note 1.98).
+
+Copies of eight static decks with the header's temperature set to -40 °C
+or its wire load to 0.30 fF (seeds 1, 2, 4 and 5 at 0.30, 0.4075, 0.515
+and 0.515 V) were run both ways. Every zero-charge offset agreed within
+0.0034 ps (seed 2 at 0.4075 V and -40 °C: 4.7004 against 4.7038 ps), and
+no deck stopped on its time step. A paced deck took 7.1 to 9.0 s against
+16.9 to 23.7 s. A copy of the nominal transient at -40 °C gave every
+charge within 0.22% (0.2558 and 0.2553 fC at +10 ps), the same window
+flags and a reset pulse of 69.370 against 69.372 ps, in 19.2 against 66.1 s
+of CPU. The bench itself was not run at -40 °C, where seed 1 at mid-window
+still fails its operating point (finding C6), and the nominal transient
+was not compared at 0.30 fF. The paced bench at ss with 0.30 fF of wire
+load read static_phase_error 13.28 ps (seed 5, 0.515 V) and reset_pulse
+110.3 ps in 2.6 CPU-minutes. No 3 ps run of the bench at 0.30 fF was made
+on these draws.
+
+The detector bench's window decks are paced too. They read only the window
+flag and the xor pulse of the first probe, and each now runs about 530
+time points against 2521 at tt. The table below gives the detector bench
+on 3b5da5d and on this branch (`signoff sim`, schematic, one bench at a
+time).
+
+=================  ==============  ==============  ==========================
+Bench and corner   CPU before (s)  CPU after (s)   Window decks, before, after
+=================  ==============  ==============  ==========================
+detector, tt       76.3            39.1            7, 6
+detector, ss       90.3            41.3            10, 10
+detector, ff       61.0            39.5            6, 6
+=================  ==============  ==============  ==========================
+
+Every figure of the bench read as before at each corner: the thresholds
+50.5 and 62.5, 63.5 and 78.5, and 42.5 and 52.5 ps, and the three gain
+figures to the printed digit. At tt the first probe's xor pulse gave a
+slightly different prediction, and the early side reached its threshold
+without the probe at -61 ps. Every probe run both ways gave the same flag.
+
+The gain deck was paced as well, with the charge probe of note 1.98, and
+then put back. Against the charge probe at 3 ps in copies of the decks, the
+paced deck read the gain ratio 0.46%, 0.24% and 0.80% low at tt, ss and ff,
+and the charge at +5 ps at ff 1.3% low. Spans of 1.0 and 0.6 ns read the
+same charges as 0.3 and 0.2 ns, so the gap comes from the coarse steps
+between the spans, probably because their truncation error is judged
+against ngspice's default charge tolerance of 1e-14 C. Pacing that deck
+saved 7 to 13 s of CPU a corner. The gain deck therefore still steps at
+3 ps and reads its charges with meas integ, whose error there is large
+(note 1.98).
+
+1.98 Charge reading that follows the step pattern
+-------------------------------------------------
+
+The pfdcp bench read each cycle's charge with `meas tran integ i(vmeas)`.
+ngspice 45 integrates there with Simpson's 3/8 rule wherever three
+successive steps are equal to 100 ulps, with the 1/3 rule where two are,
+and with the trapezoidal rule elsewhere. Under trap the pump current
+through vmeas rings from step to step (in the idle part of a cycle at ss
+it alternates between -4.97 and -1.69 nA at 3 ps), and the Simpson weights
+turn that ringing into charge. On the base static deck of seed 1 at 0.30 V
+at ss (3b5da5d, `signoff sim`), the reading of the offset-0 cycle was
+-0.2286 fC, while the filter's own charge over the same cycle, taken from
+its capacitor voltages plus the rshunt currents of its two nodes, was
+-0.2043 fC. The gap of 0.024 fC is 0.5 ps at the pump's 0.046 fC/ps.
+
+A trapezoidal sum of i(vmeas), through ngspice's integ function, came
+within 1e-18 C of the filter's charge on that deck, but it is not the rule
+the simulator used at every step: after each breakpoint the step is
+backward Euler. At ss and -40 °C the static deck of seed 5 at 0.515 V read
+its zero-charge offset 0.11 ps apart on the 3 ps and the paced steps,
+while the filter's charges of the two runs agreed within 4e-19 C.
+
+Fix: a probe (fprobe, a current-controlled source on vmeas with gain 1e6,
+into cprobe of 1 nF, started at 0 V by an .ic) gives v(probe) in volts as
+the charge through vmeas in fC. Its capacitor is integrated by the same
+rule as the filter's at every step. With the probe, the same seed 5 deck
+read -3.8341 and -3.8354 ps on the two step patterns. The probe loads
+nothing, since it only senses the current of the existing vmeas.
+
+The figures of the static decks and the nominal transient move with the
+reading alone. In the pfdcp bench at ss (table of note 1.97),
+static_phase_error went from 9.929 to 9.652 ps with the same worst seed
+and window point (seed 5, 0.515 V), and the single offsets moved by -0.105
+to +0.532 ps (seed 4 at 0.4075 V, -0.3548 to 0.1772 ps). In the nominal
+transient charge_p0_fc went from 0.07332 to 0.08465 fC and
+zero_charge_offset_ps from 1.985 to 2.263 ps. The charges at 10 ps either
+side moved by about 2%, and those at 30 and 100 ps by 0.5% or less. Every
+static phase error read before this note, in the README and in notes 1.33,
+1.42 and 1.71, carries an error of this kind.
+The detector bench's gain deck still reads its charges with meas integ at
+3 ps, and its gain figures carry the error too. Copies of that deck at tt,
+ss and ff with the charge probe at 3 ps read the gain within 5 ps against 40 ps as
+0.968, 0.978 and 0.929, against 0.975, 0.934 and 0.894 with meas integ.
+
+1.99 Reset delay set by wires
+-----------------------------
+
+The reset delay was a logic inverter after the NAND of up and dn and then
+four single-fin inverters with 40 nm gates, each loading the one before with
+a gate of the same order as its 0.15 fF of wire. Doubled wire loads
+lengthened the reset pulse by 26 to 32% (reset bench at tt, ss and ff, 0.15
+and 0.30 fF, on 3b5da5d), and the static phase error at ss rose from 9.929
+to 13.15 ps (pfdcp bench, ss, 0.15 and 0.30 fF, seed 5 at the window's top).
+Node by node in copies of the reset deck at ss, the four inverters took 46.1
+ps at 0.15 fF and 64.0 ps at 0.30 fF, and the NAND and the logic inverter
+took 15.2 and 18.8 ps.
+
+Fix: the NAND drives the gates of one 56-fin inverter with 40 nm gates, which
+drives rst. The NAND's series n pair, five fins each, discharges that gate,
+so device capacitance sets the delay and no light node remains between the
+NAND and rst. The NAND's p pair stays at two fins (note 1.101). In the same
+copies of the reset deck at ss, the NAND stage took 35.2 and 35.7 ps at 0.15
+and 0.30 fF and the 56-fin inverter 8.3 and 8.6 ps. Most of what still moves
+lies in the flops' own reset path, from rst to the output's fall, which took
+18.8 and 22.7 ps.
+
+The table below gives the reset pulse (reset bench, schematic, before on
+3b5da5d and after on the new pfd).
+
+=================  =============  =============  =============  =============
+Corner             Before 0.15    Before 0.30    After 0.15     After 0.30
+=================  =============  =============  =============  =============
+tt (ps)            60.07          77.93          50.37          53.56
+ss (ps)            82.54          109.2          63.90          68.67
+ff (ps)            45.5           57.33          42.62          44.82
+ss, -40 °C (ps)    68.23                         53.45          57.39
+=================  =============  =============  =============  =============
+
+The pulse moves by 6.3, 7.5 and 5.2% at tt, ss and ff, and by 7.4% at ss and
+-40 °C. The figure before at ss and -40 °C is the one of note 1.76, where
+0.30 fF was not run. The ff pulse was held at 42.62 ps, 2.6 ps above the
+reset_pulse row, to keep the overlap short at ss.
+
+The detector bench gives the figures below (schematic, 0.15 fF). The
+figures before are those of run D.
+
+=================  ======================  ======================  =============  =============
+Corner             Threshold before (ps)   Threshold after (ps)    Gain before    Gain after
+=================  ======================  ======================  =============  =============
+tt                 50.5, 62.5              50.5, 62.5              0.975          0.993
+ss                 63.5, 78.5              62.5, 79.5              0.934          0.926
+ff                 42.5, 52.5              42.5, 52.5              0.894          0.958
+=================  ======================  ======================  =============  =============
+
+The thresholds are div late and div early, and the gain is that within 5 ps
+against 40 ps. Near and far gains after are 0.0443 and 0.04461 fC/ps at tt,
+0.03472 and 0.03749 fC/ps at ss, and 0.05576 and 0.0582 fC/ps at ff.
+
+The pfdcp bench at ss gives the seeded offsets below (ps, five seeds at the
+window's low end, middle and top, code 10). Before is 3b5da5d and after is
+the new pfd.
+
+=========  =============  =============  =============  =============
+Seed       Before 0.15    After 0.15     Before 0.30    After 0.30
+=========  =============  =============  =============  =============
+1, low     -4.718         -3.223         -5.673         -2.601
+2, low     2.757          2.405          3.497          3.051
+3, low     -7.032         -6.541         -8.419         -6.300
+4, low     -1.673         -0.964         -1.821         -0.8385
+5, low     -5.864         -4.973         -7.186         -5.148
+1, mid     -2.178         -0.4617        -3.836         -0.324
+2, mid     5.869          5.726          6.213          5.858
+3, mid     -3.637         -2.735         -4.919         -2.532
+4, mid     -0.3548        0.7538         -0.9526        0.6648
+5, mid     -2.507         -1.457         -4.302         -2.103
+1, top     -9.625         -6.833         -12.76         -7.684
+2, top     0.8365         1.485          -0.1441        1.268
+3, top     -4.753         -3.375         -6.554         -4.045
+4, top     -9.762         -7.491         -12.86         -8.265
+5, top     -9.929         -7.784         -13.15         -8.864
+=========  =============  =============  =============  =============
+
+static_phase_error fell from 9.929 to 7.784 ps at 0.15 fF and from 13.15 to
+8.864 ps at 0.30 fF. In the same runs the pfdcp bench's own reset pulse read
+83.61 and 64.86 ps at 0.15 fF and 110.3 and 69.64 ps at 0.30 fF, and the
+zero-charge offset without mismatch read 1.985 and 2.433 ps at 0.15 fF and
+1.783 and 2.235 ps at 0.30 fF. The pump-seeds runs over 20 seeds were not
+run on the new pfd.
+
+At ss and -40 °C the pfdcp bench ran to the end on the new pfd, with no
+change to its decks, and gave a static_phase_error of 9.224 ps (seed 3 at
+the window's low end) and a reset pulse of 54.42 ps (5.96 CPU-minutes, 267 s
+of wall time). Its offsets at the low end, middle and top were -4.826,
+-1.616 and -3.206 ps for seed 1, -0.3376, 3.792 and 4.898 ps for seed 2,
+-9.224, -4.907 and -2.101 ps for seed 3, -1.92, 0.6028 and -2.128 ps for
+seed 4, and -6.384, -2.417 and -2.88 ps for seed 5. Fourteen of its 15
+static decks converged by source stepping. On 3b5da5d seed 1 stopped there
+(note 1.76), and since the start of these decks did not change, the run
+shows only that this pfd's matrix converged, not that the start holds
+(note 1.100).
+
+The power bench at tt read 17.6 mW of core power, as in run D, and its
+whole-core start deck converged by source stepping (9.6 CPU-minutes, 596 s).
+Copies of that deck with the ss and ff corner files, the tt lock voltage
+kept, converged the same way. The loop bench was not run.
+
+The fault patch now puts a four-fin, minimum-length inverter in place of the
+56-fin one. With it the reset bench read 23.33, 31.05 and 18.45 ps at tt,
+ss and ff (a copy of the tree with the patch applied), so reset_pulse misses
+at every corner.
+
+The table below gives CPU time (user and system of `signoff sim` from
+/usr/bin/time, QUAVEL_JOBS=2 for the detector and pfdcp benches, beside the
+other work on the machine).
+
+=============================  ==============  ==============
+Run                            CPU (min)       Wall (s)
+=============================  ==============  ==============
+reset, each corner and load    0.11 to 0.14    6.6 to 12.0
+detector, tt                   1.40            63.5
+detector, ss                   1.65            80.7
+detector, ff                   1.01            41.1
+pfdcp, ss, 0.15 fF, before     6.17            297.6
+pfdcp, ss, 0.30 fF, before     6.04            280.6
+pfdcp, ss, 0.15 fF, after      5.45            242.1
+pfdcp, ss, 0.30 fF, after      5.25            232.5
+=============================  ==============  ==============
+
+The pfd has eight transistors fewer. The pfdcp runs before and after did not
+run at the same time, so the fall in their CPU time is not a measured saving.
+
+1.100 Operating point of the reset deck at tt lost at some sizes
+----------------------------------------------------------------
+
+With gmin stepping skipped, the reset deck at tt failed its operating point
+at many sizes of the new stage. Source stepping failed, and the transient
+stopped with "Timestep too small; initial timepoint: trouble with node
+xbias.enb", the stop of finding C6 in the design review (Review after the
+CPU cuts). The table below gives the result at tt on the reset bench and on
+copies of its tt deck with only the pfd's sizes changed.
+
+=============  =============  ==============================  ========================
+NAND p fins    NAND n fins    Inverter fins, converged        Inverter fins, failed
+=============  =============  ==============================  ========================
+2              3              33, 35                          34
+2              4              50, 56                          30, 36, 40, 45
+2              5              56                              55, 57
+2              6              66, 67, 68
+4              4              30, 40, 45, 46, 50              36, 42, 43, 44, 56
+6              6                                              40
+=============  =============  ==============================  ========================
+
+The fault patch's minimum-length inverter failed the same way at one, two,
+three and six fins, and converged at four. The ss and ff decks converged at
+every size run. The stop names the bias block's node and follows no trend in
+any size, so the 56-fin inverter and the four-fin fault inverter were chosen
+among the sizes that converged. Until the deck start holds at every corner,
+a change to any device of the pfd must be run through the reset deck at tt,
+and through the detector and pfdcp benches.
+
+1.101 Delay stages behind the NAND, and a four-fin NAND
+-------------------------------------------------------
+
+A delay in the form of the window chain (note 1.42), placed after the NAND
+and a logic inverter, did not hold the pulse within 10%. The table below
+gives the reset bench with a two-fin, 40 nm inverter into a 20-fin one, then
+with a four-fin one into a 40-fin one and a four-fin logic inverter, then
+with the same and a six-fin NAND.
+
+=================================  ===============  ===============  ===============
+Stage                              tt (ps)          ss (ps)          ff (ps)
+=================================  ===============  ===============  ===============
+2 into 20 fins                     no op            67.62, 77.90     42.5, 47.19
+4 into 40 fins                     no op            67.92, 75.90     42.95, 46.78
+4 into 40 fins, six-fin NAND       49.08, 53.83     63.79, 70.70     40.23, 43.73
+=================================  ===============  ===============  ===============
+
+Each cell gives the pulse at 0.15 and 0.30 fF. In copies of the reset deck
+at ss (four into 40 fins), the NAND's output added 1.4 ps at 0.30 fF, the
+logic inverter's 1.3 ps, the delay stage 1.5 ps and the flops 3.7 ps. The
+NAND's and logic inverter's outputs each carry a few fins of gate beside
+their wire, so the NAND now drives the delay gate itself.
+
+With the NAND at four fins in both pairs and a 45-fin inverter, the reset
+bench read 51.52 and 54.83 ps at tt, 65.51 and 70.45 ps at ss and 43.47 and
+45.73 ps at ff, the detector bench 0.952, 0.955 and 0.852 for the gain
+within 5 ps against 40 ps at tt, ss and ff (thresholds 50.5 and 62.5, 63.5
+and 79.5, 42.5 and 52.5 ps), and the pfdcp bench at ss 7.747 and 8.747 ps
+static phase error at 0.15 and 0.30 fF. The gain at ff fell from 0.894 to
+0.852. On copies of the detector bench's gain deck at ff with only the pfd
+changed, the ratio read as below.
+
+===================================  ============
+NAND p, NAND n, inverter (fins)      Gain at ff
+===================================  ============
+before (reset chain of note 1.99)    0.894
+4, 4, 45                             0.852
+2, 4, 45                             0.997
+2, 5, 56                             0.958
+2, 6, 67                             0.934
+3, 3, 34                             0.928
+4, 2, 22                             0.782
+2, 2, 22                             1.081
+===================================  ============
+
+An n side of two stacks of two fins in opposite order, with the p pair at
+four fins and a 45-fin inverter, read 0.862, so the order of the stack is
+not the cause. The p pair loads up and dn, and at four fins the gain near
+zero fell, so it stays at two fins. Of the sizes with two p fins, the 2, 4,
+45 set failed the reset deck's operating point at tt (note 1.100). On the tt
+and ss gain decks the 2, 5, 56 set read 0.993 and 0.926 and the 2, 6, 67 set
+0.996 and 0.929, so 2, 5, 56 was taken for its higher gain at ff.
+
 1.102 Static error over twenty seeds at ss
 ------------------------------------------
 
@@ -2903,3 +3458,4 @@ D. The pump current at codes 10 and 11 read 48.86 and 53.70 uA against
 49.1 and 54.0 uA, and the pump's jitter share fell from 0.44 to 0.17 ps,
 since the long gates carry less flicker noise. The bench took 7.1
 CPU-minutes at a load of about 16.
+

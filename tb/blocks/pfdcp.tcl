@@ -7,6 +7,7 @@ source [file join [pwd] scripts mismatch.tcl]
 source [file join [pwd] scripts loopparts.tcl]
 source [file join [pwd] scripts measure.tcl]
 source [file join [pwd] scripts charge.tcl]
+source [file join [pwd] scripts start.tcl]
 
 namespace eval pfdcp {
     variable period          4e-9
@@ -24,6 +25,8 @@ namespace eval pfdcp {
     variable width           2
     variable spread_seeds    {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20}
     variable spread_width    4
+    variable settle_rise     0.3e-9
+    variable settle_fall     0.2e-9
 }
 
 # ---------------------------------------------------------------------------
@@ -188,23 +191,94 @@ proc pfdcp::edge_time {cycle} {
     return [expr {$first + $cycle * $period}]
 }
 
-# Net charge into the filter over one period, from 1 ns before the cycle's
-# reference edge
-proc pfdcp::charge_measure {name cycle} {
-    variable period
-    set start [expr {[edge_time $cycle] - 1e-9}]
-    return [format "meas tran %s integ i(vmeas) from=%.6e to=%.6e" $name $start [expr {$start + $period}]]
+# ---------------------------------------------------------------------------
+# Start values from the corner
+# ---------------------------------------------------------------------------
+
+# Fixed hints fitted at tt stopped seeded decks at ss and -40 C, and so did
+# no hints at all (failures note 1.94). Every deck now starts from the
+# operating point of the nominal circuit at its own pump code and control
+# voltage, since the pump's replica nodes follow vctl. That solution in turn
+# starts from the bias part alone.
+namespace eval pfdcp {
+    variable starts  [dict create]
+    variable solving {}
+}
+
+# Reset detector and filter at the deck's control voltage
+proc pfdcp::held_lines {vctl} {
+    set vdd [bench::corner vdd]
+    return ".ic v(vctl)=$vctl v(xlpf.zero)=$vctl v(out)=$vctl
+.ic v(xpfd.xu)=$vdd v(xpfd.xd)=$vdd v(xpfd.ybu)=$vdd v(xpfd.ybd)=$vdd v(xpfd.ok)=$vdd v(xpfd.miss)=0"
+}
+
+# Bias, pump, hold switch and filter with the detector's reset levels and
+# vctl from sources. This part converges by gmin stepping where the whole
+# circuit does not, and its nodes seed the nominal circuit's own solution.
+proc pfdcp::bias_values {code vctl} {
+    set body "[bias_block]
+[code_sources $code]
+vup up 0 0
+vupb upb 0 {vdd}
+vdn dn 0 0
+vdnb dnb 0 {vdd}
+xcp up upb dn dnb icp0 icp1 icp2 icp3 iref en out vdd 0 cp
+xhold 0 0 0 vmid out vdd 0 vhold
+vmeas out vctl 0
+xlpf vctl 0 lpf
+vstart vctl 0 $vctl
+.option rshunt=1e9
+.control
+op
+print all
+.endc
+"
+    set deck [format pfdcp_bias_c%d_%03.0fmv.cir $code [expr {$vctl * 1e3}]]
+    bench::write_deck $deck "pfdcp bias start, code $code, vctl $vctl V" {} $body
+    return [start::printed_nodes [bench::ngspice $deck]]
+}
+
+# .nodeset from the nominal circuit, solved from the bias part's values in a
+# deck that runs a single picosecond
+proc pfdcp::start_values {code vctl} {
+    variable starts
+    variable solving
+    set key [list $code [format %.6g $vctl]]
+    if {[dict exists $starts $key]} { return [dict get $starts $key] }
+    set solving $key
+    try {
+        set body "[circuit $code $vctl {0 0} {}]
+.tran 1p 1p
+.control
+run
+.endc
+"
+    } finally {
+        set solving {}
+    }
+    set deck [format pfdcp_start_c%d_%03.0fmv.cir $code [expr {$vctl * 1e3}]]
+    bench::write_deck $deck "pfdcp start, code $code, vctl $vctl V" {} $body
+    set line [start::nodeset [start::operating_point [bench::ngspice $deck]] [start::held_nodes $body]]
+    dict set starts $key $line
+    return $line
+}
+
+proc pfdcp::start_line {code vctl} {
+    variable solving
+    if {$solving eq [list $code [format %.6g $vctl]]} {
+        return [start::nodeset [bias_values $code $vctl] [start::held_nodes [held_lines $vctl]]]
+    }
+    return [start_values $code $vctl]
 }
 
 # Detector, pump, filter and hold switch at one control voltage
 proc pfdcp::circuit {code vctl offsets options} {
-    set vdd [bench::corner vdd]
-    set gate_p [expr {$vdd - 0.27}]
     lassign [edges $offsets] ref_rises div_rises
 
     # The dynamic nodes of the detector and the floating filter have no DC
     # solution of their own, so the operating point starts from a reset
-    # detector and a filter at the chosen voltage.
+    # detector and a filter at the chosen voltage. Every other node starts
+    # from the nominal circuit's own operating point at this corner.
 
     # The hold switch is off and sits on the pump side of vmeas, so that its
     # leakage is part of the measured charge.
@@ -224,9 +298,8 @@ xcp up upb dn dnb icp0 icp1 icp2 icp3 iref en out vdd 0 cp
 xhold 0 0 0 vmid out vdd 0 vhold
 vmeas out vctl 0
 xlpf vctl 0 lpf
-.ic v(vctl)=$vctl v(xlpf.zero)=$vctl v(out)=$vctl
-.ic v(xpfd.xu)=$vdd v(xpfd.xd)=$vdd v(xpfd.ybu)=$vdd v(xpfd.ybd)=$vdd v(xpfd.ok)=$vdd v(xpfd.miss)=0
-.nodeset v(xbias.vp)=$gate_p v(xbias.nb)=0.28 v(xbias.kick)=0 v(xcp.vbp)=$gate_p v(xcp.vbn)=0.28 v(iref)=$gate_p
+[held_lines $vctl]
+[start_line $code $vctl]
 .option method=trap rshunt=1e9 $options"
 }
 
@@ -240,6 +313,134 @@ run
 [join $measures \n]
 .endc
 "
+}
+
+# ---------------------------------------------------------------------------
+# Paced transient: 3 ps steps only around the clock edges
+# ---------------------------------------------------------------------------
+
+# Spans that need the 3 ps ceiling: each group of rising or falling edges,
+# until the pulses and the pump's output have settled. The reset pulse
+# reaches 110 ps at ss with doubled wire loads, well inside 0.3 ns.
+proc pfdcp::fine_spans {offsets} {
+    variable period
+    variable settle_rise
+    variable settle_fall
+    lassign [edges $offsets] ref_rises div_rises
+    set spans {}
+    foreach ref $ref_rises div $div_rises {
+        foreach shift [list 0 [expr {$period / 2}]] settle [list $settle_rise $settle_fall] {
+            set early [expr {min($ref, $div) + $shift}]
+            set late  [expr {max($ref, $div) + $shift}]
+            lappend spans [list $early [expr {$late + $settle}]]
+        }
+    }
+    return $spans
+}
+
+# ngspice sets the ceiling again on every resume, to tstep or, with
+# nostepsizelimit, to a 50th of the run. The .tran line therefore gives
+# tstep = 3 ps and no tmax, and the control block switches the variable
+# between spans.
+proc pfdcp::paced_control {spans} {
+    set lines {"set nostepsizelimit"}
+    set command run
+    foreach span $spans {
+        lassign $span start end
+
+        # The edge is a corner of the clock source, so the step lands on it
+        lappend lines [format "stop when time > %.6e" [expr {$start - 1e-12}]] $command \
+            "delete all" "unset nostepsizelimit"
+        set command resume
+
+        lappend lines [format "stop when time > %.6e" $end] resume "delete all" "set nostepsizelimit"
+    }
+    lappend lines resume
+    return [join $lines \n]
+}
+
+# Charge probe, v(probe) in volts being the charge through vmeas in fC. Its
+# capacitor is integrated by the same rule as the filter's at every step, so
+# the reading does not follow the step pattern, as meas integ and a
+# trapezoidal sum of i(vmeas) do (note 1.98). The 1 nF keeps the node's
+# rshunt leak below 1e-7 of the charge.
+proc pfdcp::charge_probe {} {
+    return "fprobe 0 probe vmeas 1e6
+cprobe probe 0 1n
+.ic v(probe)=0"
+}
+
+# Charge into the filter over one period from 1 ns before the cycle's
+# reference edge
+proc pfdcp::charge_lines {name cycle} {
+    variable period
+    set start [expr {[edge_time $cycle] - 1e-9}]
+    return [list \
+        [format "meas tran %s_from find v(probe) at=%.6e" $name $start] \
+        [format "meas tran %s_to find v(probe) at=%.6e" $name [expr {$start + $period}]] \
+        "let $name = (${name}_to - ${name}_from) * 1e-15" \
+        "print $name"]
+}
+
+proc pfdcp::paced_body {code vctl offsets measures {stop {}} {options gminsteps=0}} {
+    if {$stop eq {}} { set stop [expr {[edge_time [llength $offsets]] - 0.5e-9}] }
+    return "[circuit $code $vctl $offsets $options]
+[charge_probe]
+.tran 3p [format %.6e $stop]
+.control
+[paced_control [fine_spans $offsets]]
+[join $measures \n]
+.endc
+"
+}
+
+# Every pause prints a "doAnalyses:" line, which bench::check_log takes for a
+# failed analysis. The first one repeats the operating point's last gmin
+# message. Each such line between a stop's notice and "simulation
+# interrupted" is left out of the log that is judged, and the deck must have
+# paused once for each of its stops.
+proc pfdcp::paced_log {deck message} {
+    set log [file rootname $deck].log
+    if {![file exists $log]} { error "pfdcp: ngspice left no log for $deck: $message" }
+    set handle [open $log r]
+    set lines [split [read $handle] \n]
+    close $handle
+    set handle [open $deck r]
+    set expected [llength [regexp -all -inline -line {^stop when } [read $handle]]]
+    close $handle
+
+    set stops [lsearch -all -regexp $lines {condition met: stop}]
+    if {[llength $stops] != $expected} {
+        error "pfdcp: $deck paused [llength $stops] times against $expected stops (log $log)"
+    }
+    foreach stop [lreverse $stops] {
+        set report [expr {$stop + 1}]
+        set resumed [lsearch -start $report -regexp $lines {^(run )?simulation interrupted\s*$}]
+        if {![string match "doAnalyses: *" [lindex $lines $report]] || $resumed < 0 || $resumed > $report + 2} {
+            error "pfdcp: $deck did not pause on its stop at line [expr {$stop + 1}] (log $log)"
+        }
+        set lines [lreplace $lines $report $report]
+    }
+    set checked [file rootname $deck].checked.log
+    set handle [open $checked w]
+    puts -nonewline $handle [join $lines \n]
+    close $handle
+    return [bench::check_log $deck $checked $message]
+}
+
+# bench::ngspice_pool for decks that may pause
+proc pfdcp::paced_pool {decks width} {
+    set width [bench::pool_width $width]
+    set texts {}
+    for {set first 0} {$first < [llength $decks]} {incr first $width} {
+        set group [lrange $decks $first [expr {$first + $width - 1}]]
+        set runs {}
+        foreach deck $group { lappend runs [bench::ngspice_start $deck] }
+        set messages {}
+        foreach run $runs { lappend messages [bench::ngspice_wait $run] }
+        foreach deck $group message $messages { lappend texts [paced_log $deck $message] }
+    }
+    return $texts
 }
 
 proc pfdcp::tran_run {} {
@@ -259,7 +460,7 @@ proc pfdcp::tran_run {} {
     foreach offset $offsets_ps {
         set cycle [expr {$index + 1}]
         set tag [expr {$offset < 0 ? "m[expr {-$offset}]" : "p$offset"}]
-        lappend measures [charge_measure q_$tag $cycle]
+        lappend measures {*}[charge_lines q_$tag $cycle]
         lappend measures [format "meas tran win_%s find v(win) at=%.6e" $tag [expr {[edge_time [expr {$cycle + 1}]] + 0.3e-9}]]
         if {$offset == 0} {
             set edge_time [expr {[edge_time $cycle] - 0.2e-9}]
@@ -268,8 +469,8 @@ proc pfdcp::tran_run {} {
         }
         incr index 2
     }
-    bench::write_deck pfdcp_tran.cir "pfdcp transient" {} [tran_body $code $mid $cycle_offsets $measures]
-    return [bench::ngspice pfdcp_tran.cir]
+    bench::write_deck pfdcp_tran.cir "pfdcp transient" {} [paced_body $code $mid $cycle_offsets $measures]
+    return [lindex [paced_pool pfdcp_tran.cir 1] 0]
 }
 
 # ---------------------------------------------------------------------------
@@ -300,10 +501,10 @@ proc pfdcp::static_deck {file seed cells code vctl} {
     set measures {}
     set cycle 1
     foreach offset $static_offsets {
-        lappend measures [charge_measure q$cycle $cycle]
+        lappend measures {*}[charge_lines q$cycle $cycle]
         incr cycle
     }
-    set body [tran_body $code $vctl [concat 0 $static_offsets] $measures {} {}]
+    set body [paced_body $code $vctl [concat 0 $static_offsets] $measures {} {}]
     return [mismatch::write_deck $file "pfdcp static offset, seed $seed" {} $body $seed $cells]
 }
 
@@ -375,7 +576,7 @@ proc pfdcp::static_run {{seeds {}} {jobs {}}} {
             incr index
         }
     }
-    set logs [bench::ngspice_pool $decks $jobs]
+    set logs [paced_pool $decks $jobs]
 
     # Ring leakage enters as a steady current over the whole period
     set results [dict create]
@@ -414,7 +615,7 @@ proc pfdcp::window_deck {file offset} {
     set read [expr {[edge_time 1] + $period / 2 + 0.3e-9}]
     set measures [list [format "meas tran win_flag find v(win) at=%.6e" $read] \
         "wrdata [file rootname $file].txt v(xpfd.xor) v(xpfd.xor_late)"]
-    set body [tran_body $code $mid [list 0 $offset] $measures [expr {$read + 0.1e-9}]]
+    set body [paced_body $code $mid [list 0 $offset] $measures [expr {$read + 0.1e-9}]]
     return [bench::write_deck $file "pfdcp window flag, div offset $offset ps" {} $body]
 }
 
@@ -429,7 +630,7 @@ proc pfdcp::window_flags {step probes} {
     foreach side {late early} sign {1 -1} probe $probes {
         if {$probe ne {}} { lappend decks [window_deck window_${side}_$step.cir [expr {$sign * $probe}]] }
     }
-    set logs [bench::ngspice_pool $decks $width]
+    set logs [paced_pool $decks $width]
     set flags {}
     foreach probe $probes {
         if {$probe eq {}} { lappend flags {}; continue }
@@ -500,10 +701,13 @@ proc pfdcp::gain_run {} {
     set measures {}
     set cycle 2
     foreach offset $gain_offsets {
-        lappend measures [charge_measure q$cycle $cycle]
+        lappend measures {*}[charge_lines q$cycle $cycle]
         incr cycle
     }
-    bench::write_deck pfdcp_gain.cir "pfdcp gain near zero" {} [tran_body $code $mid $offsets $measures]
+
+    # Fixed 3 ps steps: paced spans left the small charges 1.3% off at ff
+    set body "[charge_probe]\n[tran_body $code $mid $offsets $measures]"
+    bench::write_deck pfdcp_gain.cir "pfdcp gain near zero" {} $body
     set log [bench::ngspice pfdcp_gain.cir]
 
     set charges {}
@@ -511,6 +715,111 @@ proc pfdcp::gain_run {} {
         lappend charges [expr {[bench::log_value $log q$cycle] * 1e15}]
     }
     return $charges
+}
+
+# ---------------------------------------------------------------------------
+# Bias block from a supply ramp
+# ---------------------------------------------------------------------------
+
+# en rises over a whole microsecond. Edges of 1, 10 and 100 ns stopped the
+# solver halfway up at tt, ss and ss at -40 C alike (failures note 1.96).
+namespace eval pfdcp {
+    variable ramp_time  1e-6
+    variable en_delay   0.5e-6
+    variable en_rise    1e-6
+    variable ramp_stop  5e-6
+}
+
+# The bias block with the two diode loads of the ring deck, and no .ic,
+# .nodeset or rshunt, since a shunt on vp would start the block by itself
+proc pfdcp::ramp_loads {} {
+    return {xbias en iref_cp iref_vco vmid vdd 0 bias
+viref iref_cp cp_load 0
+Ncp_load cp_load cp_load vdd vdd pmos_lvt l=60n nfin=12
+vivco iref_vco vco_load 0
+Nvco_load vco_load vco_load vdd vdd pmos_lvt l=60n nfin=24}
+}
+
+# Operating point at the full supply, for the settled values to meet
+proc pfdcp::ramp_reference {} {
+    set body "vdd vdd 0 {vdd}
+ven en 0 {vdd}
+[ramp_loads]
+.control
+op
+let iref_cp_a = -i(viref)
+let iref_vco_a = -i(vivco)
+let vmid_v = v(vmid)
+print iref_cp_a iref_vco_a vmid_v
+.endc
+"
+    bench::write_deck bias_op.cir "bias block operating point" {} $body
+    set log [bench::ngspice bias_op.cir]
+    return [list [bench::log_value $log iref_cp_a] [bench::log_value $log iref_vco_a] [bench::log_value $log vmid_v]]
+}
+
+# vdd from 0 in ramp_time, with en tied to vdd (tied) or rising en_delay
+# after the ramp ends (late); returns the time from which settling counts,
+# the start of the supply's or en's rise
+proc pfdcp::ramp_deck {case} {
+    variable ramp_time
+    variable en_delay
+    variable en_rise
+    variable ramp_stop
+    set vdd [bench::corner vdd]
+    set ramp_end [format %.6e $ramp_time]
+    switch -- $case {
+        tied {
+            set enable "ven en vdd 0"
+            set from 0
+        }
+        late {
+            set rise [expr {$ramp_time + $en_delay}]
+            set enable [format "ven en 0 pwl(0 0 %.6e 0 %.6e %s)" $rise [expr {$rise + $en_rise}] $vdd]
+            set from $rise
+        }
+        default { error "pfdcp: no ramp case '$case'" }
+    }
+    set body "vdd vdd 0 pwl(0 0 $ramp_end $vdd)
+$enable
+[ramp_loads]
+.tran 1n [format %.6e $ramp_stop]
+.control
+run
+let iref_cp_a = -i(viref)
+let iref_vco_a = -i(vivco)
+wrdata ramp_$case.txt iref_cp_a iref_vco_a v(vmid)
+.endc
+"
+    bench::write_deck ramp_$case.cir "bias block from a supply ramp, en $case" {} $body
+    return $from
+}
+
+proc pfdcp::ramp_figures {} {
+    set names {iref_cp_ua iref_vco_ua vmid_v}
+    set scales {1e6 1e6 1}
+    set reference [ramp_reference]
+    foreach name $names scale $scales value $reference {
+        bench::figure bias_op_$name [expr {$value * $scale}]
+    }
+
+    set starts [dict create]
+    foreach case {tied late} { dict set starts $case [ramp_deck $case] }
+    bench::ngspice_pool {ramp_tied.cir ramp_late.cir} 2
+
+    foreach case {tied late} {
+        set columns [bench::read_wrdata ramp_$case.txt 3]
+        set times [lindex $columns 0]
+        set worst 0.0
+        foreach name $names scale $scales dc $reference values [lrange $columns 1 end] {
+            lassign [start::settling $times $values [dict get $starts $case]] final settle
+            set error_pct [start::require_on "$name with en $case" $final $dc]
+            bench::figure bias_${case}_$name [expr {$final * $scale}]
+            bench::figure bias_${case}_${name}_error_pct $error_pct
+            set worst [expr {max($worst, $settle)}]
+        }
+        bench::figure bias_${case}_settle_us [expr {$worst * 1e6}]
+    }
 }
 
 # ---------------------------------------------------------------------------
@@ -685,13 +994,16 @@ proc pfdcp::spread_figures {} {
     bench::figure static_worst_ps          $magnitude
 }
 
-bench::main {
-    bench::setup
-    switch -- [lindex $argv 0] {
-        ""      { pfdcp::full_figures }
-        short   { pfdcp::short_figures }
-        reset   { pfdcp::reset_figures }
-        seeds   { pfdcp::spread_figures }
-        default { error "pfdcp: unknown part '[lindex $argv 0]'" }
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    bench::main {
+        bench::setup
+        switch -- [lindex $argv 0] {
+            ""      { pfdcp::full_figures }
+            short   { pfdcp::short_figures }
+            reset   { pfdcp::reset_figures }
+            ramp    { pfdcp::ramp_figures }
+            seeds   { pfdcp::spread_figures }
+            default { error "pfdcp: unknown part '[lindex $argv 0]'" }
+        }
     }
 }
