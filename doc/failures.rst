@@ -3459,3 +3459,63 @@ D. The pump current at codes 10 and 11 read 48.86 and 53.70 uA against
 since the long gates carry less flicker noise. The bench took 7.1
 CPU-minutes at a load of about 16.
 
+
+1.106 Pump sizing on the pfd with its device-set reset delay
+------------------------------------------------------------
+
+After main was merged (866cf39: the pfd's reset delay set by a 56-fin gate,
+the pfdcp decks started from the nominal circuit's operating point at
+their own corner, and paced steps), `make pump-seeds` ran at both
+temperatures on the sizes of note 1.105 and, in a clone of 866cf39 with
+cells/cp.sch of 3b5da5d, on the pump before. The table below gives the
+figures. The design target (|mean| + 3 sigma at most 15 ps) was missed at
+every point but the 125 C low end before, and is met at every point after.
+
+==========  =======  ================  ==========  ===========  ==================
+Pump        Temp     Window point (V)  Mean (ps)   Sigma (ps)   |mean| + 3 sigma
+==========  =======  ================  ==========  ===========  ==================
+Before      125 C    0.30              -0.9414     4.552        14.60
+Before      125 C    0.4075            2.404       4.399        15.60
+Before      125 C    0.515             -2.135      5.053        17.29
+Before      -40 C    0.30              -3.812      5.732        21.01
+Before      -40 C    0.4075            1.449       4.962        16.33
+Before      -40 C    0.515             2.039       5.523        18.61
+After       125 C    0.30              -0.1877     2.268        6.991
+After       125 C    0.4075            1.872       2.112        8.208
+After       125 C    0.515             0.788       2.226        7.467
+After       -40 C    0.30              -3.378      2.816        11.83
+After       -40 C    0.4075            1.004       2.042        7.131
+After       -40 C    0.515             2.695       2.18         9.237
+==========  =======  ================  ==========  ===========  ==================
+
+The worst single seed read 10.36 ps (seed 19, 0.515 V) and 12.48 ps (seed
+6, 0.30 V) before, and 5.943 ps (seed 7, 0.4075 V) and 9.302 ps (seed 13,
+0.30 V) after, at 125 C and -40 C. Each run took 4.2 to 4.4 CPU-minutes
+and 2.2 to 2.7 minutes of wall time with three decks at a time. The cold
+low end keeps a mean of -3.4 ps, as the pump before did (-3.8 ps), and the
+static deck at 0.30 V without offsets read -2.84 ps with the old pump on
+the old pfd (a private copy at -40 C), so most of it is not the pump's.
+
+The pfdcp bench at ss, which now also runs the cold row, read a static
+phase error of 3.782 ps at 125 C (seed 2 at 0.4075 V) and 7.582 ps at
+-40 C (seed 3 at 0.30 V), against 7.784 and 9.224 ps for the old pump on
+this pfd (note 1.99). At 125 C the reset pulse read 65.11 ps, the pump
+current at code 9 37.96 and 37.99 uA, the worst DC mismatch 0.086%, the
+compliance 0.1803 to 0.5829 V, the charge slope -0.03748 fC/ps and the
+zero-charge offset without mismatch 1.415 ps. At -40 C they read 54.59 ps,
+32.89 and 32.90 uA, 0.022%, 0.1265 to 0.6054 V, -0.03248 fC/ps and 1.008
+ps. Both runs took 3.7 CPU-minutes and 1.9 minutes of wall time. With
+doubled wire loads (cwire 0.30 fF) the bench read 4.361 ps at 125 C and
+7.515 ps at -40 C, with reset pulses of 69.87 and 58.65 ps, against 8.864
+ps at 125 C for the old pump (note 1.99), in 3.7 CPU-minutes.
+
+The model bench at tt on 866cf39 read the figures of note 1.105 again,
+with a reference spur of -78.06 dBc and jitter of 2.431 ps (6.4
+CPU-minutes). The fault cp_leg_quarter, drawn again for the new sizes (leg
+3 at a quarter of its fins), applies and is caught: the model bench at tt
+on 4e1449d with the patch read a least bandwidth of 2.184 MHz against the
+2.5 MHz of loop_bandwidth_typical, with 19.70 and 24.61 uA at codes 10 and
+11 (6.2 CPU-minutes). The power bench at tt on 4e1449d, with the pfd of
+3b5da5d, read 17.62 mW of core power against 17.60 mW in run D and 0.135
+mW for the pump against 0.111 mW, the replica's 30 uA more, and its
+whole-core start deck converged (9.9 CPU-minutes).
