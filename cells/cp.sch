@@ -179,7 +179,7 @@ C {lab_pin.sym} 860 900 0 1 {name=l105 lab=vdd}
 C {lab_pin.sym} 820 930 0 0 {name=l106 lab=iref}
 C {lab_pin.sym} 860 960 0 1 {name=l107 lab=iref}
 C {lab_pin.sym} 860 930 0 1 {name=l108 lab=vdd}
-T {iref diode, 24 fins with Nrefo at 22 hold 5 uA a unit into the 2 um sinks} 780 975 0 0 0.18 0.18 {}
+T {iref diode, 24 fins so that Nrefo at 22 gives 5 uA a unit into the 2 um sinks} 780 975 0 0 0.18 0.18 {}
 C {pfet.sym} 1260 930 0 0 {name=Nrefo model=pmos_lvt l=60n nfin=22}
 C {lab_pin.sym} 1280 900 0 1 {name=l109 lab=vdd}
 C {lab_pin.sym} 1240 930 0 0 {name=l110 lab=iref}
@@ -269,7 +269,7 @@ C {lab_pin.sym} 2120 1300 0 1 {name=l165 lab=ns0}
 C {lab_pin.sym} 2080 1330 0 0 {name=l166 lab=gn0}
 C {lab_pin.sym} 2120 1360 0 1 {name=l167 lab=vss}
 C {lab_pin.sym} 2120 1330 0 1 {name=l168 lab=vss}
-T {1 unit of 24 fins, 2 um slvt: overdrive for a low gm/Id near the old vbn, fins for a small offset} 2040 1375 0 0 0.18 0.18 {}
+T {1 unit of 24 fins, 2 um slvt: high overdrive with vbn near 0.33 V, fins for a small offset} 2040 1375 0 0 0.18 0.18 {}
 C {nfet.sym} 0 1530 0 0 {name=Nwno0 model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 20 1500 0 1 {name=l169 lab=out}
 C {lab_pin.sym} -20 1530 0 0 {name=l170 lab=up}
@@ -341,7 +341,7 @@ C {lab_pin.sym} 2120 1700 0 1 {name=l213 lab=ns1}
 C {lab_pin.sym} 2080 1730 0 0 {name=l214 lab=gn1}
 C {lab_pin.sym} 2120 1760 0 1 {name=l215 lab=vss}
 C {lab_pin.sym} 2120 1730 0 1 {name=l216 lab=vss}
-T {2 units of 24 fins, 2 um slvt: overdrive for a low gm/Id near the old vbn, fins for a small offset} 2040 1775 0 0 0.18 0.18 {}
+T {2 units of 24 fins, 2 um slvt: high overdrive with vbn near 0.33 V, fins for a small offset} 2040 1775 0 0 0.18 0.18 {}
 C {nfet.sym} 0 1930 0 0 {name=Nwno1 model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 20 1900 0 1 {name=l217 lab=out}
 C {lab_pin.sym} -20 1930 0 0 {name=l218 lab=up}
@@ -413,7 +413,7 @@ C {lab_pin.sym} 2120 2100 0 1 {name=l261 lab=ns2}
 C {lab_pin.sym} 2080 2130 0 0 {name=l262 lab=gn2}
 C {lab_pin.sym} 2120 2160 0 1 {name=l263 lab=vss}
 C {lab_pin.sym} 2120 2130 0 1 {name=l264 lab=vss}
-T {4 units of 24 fins, 2 um slvt: overdrive for a low gm/Id near the old vbn, fins for a small offset} 2040 2175 0 0 0.18 0.18 {}
+T {4 units of 24 fins, 2 um slvt: high overdrive with vbn near 0.33 V, fins for a small offset} 2040 2175 0 0 0.18 0.18 {}
 C {nfet.sym} 0 2330 0 0 {name=Nwno2 model=nmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 20 2300 0 1 {name=l265 lab=out}
 C {lab_pin.sym} -20 2330 0 0 {name=l266 lab=up}
@@ -485,7 +485,7 @@ C {lab_pin.sym} 2120 2500 0 1 {name=l309 lab=ns3}
 C {lab_pin.sym} 2080 2530 0 0 {name=l310 lab=gn3}
 C {lab_pin.sym} 2120 2560 0 1 {name=l311 lab=vss}
 C {lab_pin.sym} 2120 2530 0 1 {name=l312 lab=vss}
-T {8 units of 24 fins, 2 um slvt: overdrive for a low gm/Id near the old vbn, fins for a small offset} 2040 2575 0 0 0.18 0.18 {}
+T {8 units of 24 fins, 2 um slvt: high overdrive with vbn near 0.33 V, fins for a small offset} 2040 2575 0 0 0.18 0.18 {}
 C {nfet.sym} 0 2730 0 0 {name=Nwno3 model=nmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 20 2700 0 1 {name=l313 lab=out}
 C {lab_pin.sym} -20 2730 0 0 {name=l314 lab=up}
@@ -503,7 +503,7 @@ C {lab_pin.sym} 860 2700 0 1 {name=l321 lab=vdd}
 C {lab_pin.sym} 820 2730 0 0 {name=l322 lab=vbp}
 C {lab_pin.sym} 860 2760 0 1 {name=l323 lab=rp}
 C {lab_pin.sym} 860 2730 0 1 {name=l324 lab=vdd}
-T {replica source, ten units like the code-10 array, which sets the p leg offsets} 780 2775 0 0 0.18 0.18 {}
+T {replica source, ten units like the code-10 array, since every p source follows it} 780 2775 0 0 0.18 0.18 {}
 C {pfet.sym} 1260 2730 0 0 {name=Nrwp model=pmos_lvt l=20n nfin=20}
 C {lab_pin.sym} 1280 2700 0 1 {name=l325 lab=rp}
 C {lab_pin.sym} 1240 2730 0 0 {name=l326 lab=vss}
@@ -521,31 +521,31 @@ C {lab_pin.sym} 2120 2700 0 1 {name=l333 lab=rn}
 C {lab_pin.sym} 2080 2730 0 0 {name=l334 lab=vbn}
 C {lab_pin.sym} 2120 2760 0 1 {name=l335 lab=vss}
 C {lab_pin.sym} 2120 2730 0 1 {name=l336 lab=vss}
-T {replica sink, ten units like the code-10 array, which sets the p leg offsets} 2040 2775 0 0 0.18 0.18 {}
+T {replica sink, ten units like the code-10 array, since every p source follows it} 2040 2775 0 0 0.18 0.18 {}
 C {nfet.sym} 0 2930 0 0 {name=Nma model=nmos_slvt l=160n nfin=16}
 C {lab_pin.sym} 20 2900 0 1 {name=l337 lab=ma}
 C {lab_pin.sym} -20 2930 0 0 {name=l338 lab=rx}
 C {lab_pin.sym} 20 2960 0 1 {name=l339 lab=mt}
 C {lab_pin.sym} 20 2930 0 1 {name=l340 lab=vss}
-T {low-threshold pair, four times the fins and length of the first one: same Vgs, half the offset} -60 2975 0 0 0.18 0.18 {}
+T {low-threshold pair, 16 fins at 160 nm: the Vgs of 4 fins at 40 nm, half the offset} -60 2975 0 0 0.18 0.18 {}
 C {nfet.sym} 420 2930 0 0 {name=Nmb model=nmos_slvt l=160n nfin=16}
 C {lab_pin.sym} 440 2900 0 1 {name=l341 lab=vbp}
 C {lab_pin.sym} 400 2930 0 0 {name=l342 lab=out}
 C {lab_pin.sym} 440 2960 0 1 {name=l343 lab=mt}
 C {lab_pin.sym} 440 2930 0 1 {name=l344 lab=vss}
-T {low-threshold pair, four times the fins and length of the first one: same Vgs, half the offset} 360 2975 0 0 0.18 0.18 {}
+T {low-threshold pair, 16 fins at 160 nm: the Vgs of 4 fins at 40 nm, half the offset} 360 2975 0 0 0.18 0.18 {}
 C {pfet.sym} 840 2930 0 0 {name=Nmc model=pmos_lvt l=240n nfin=16}
 C {lab_pin.sym} 860 2900 0 1 {name=l345 lab=vdd}
 C {lab_pin.sym} 820 2930 0 0 {name=l346 lab=ma}
 C {lab_pin.sym} 860 2960 0 1 {name=l347 lab=ma}
 C {lab_pin.sym} 860 2930 0 1 {name=l348 lab=vdd}
-T {load mirror, four times the fins and length: same Vgs, half the offset} 780 2975 0 0 0.18 0.18 {}
+T {load mirror, 16 fins at 240 nm: the Vgs of 4 fins at 60 nm, half the offset} 780 2975 0 0 0.18 0.18 {}
 C {pfet.sym} 1260 2930 0 0 {name=Nmd model=pmos_lvt l=240n nfin=16}
 C {lab_pin.sym} 1280 2900 0 1 {name=l349 lab=vdd}
 C {lab_pin.sym} 1240 2930 0 0 {name=l350 lab=ma}
 C {lab_pin.sym} 1280 2960 0 1 {name=l351 lab=vbp}
 C {lab_pin.sym} 1280 2930 0 1 {name=l352 lab=vdd}
-T {load mirror, four times the fins and length: same Vgs, half the offset} 1200 2975 0 0 0.18 0.18 {}
+T {load mirror, 16 fins at 240 nm: the Vgs of 4 fins at 60 nm, half the offset} 1200 2975 0 0 0.18 0.18 {}
 C {nfet.sym} 1680 2930 0 0 {name=Nmt model=nmos_slvt l=2000n nfin=24}
 C {lab_pin.sym} 1700 2900 0 1 {name=l353 lab=mt}
 C {lab_pin.sym} 1660 2930 0 0 {name=l354 lab=vbn}
