@@ -3421,8 +3421,8 @@ Buffer pair Nfa, Nfb                  16 fins, 20 nm         64 fins, 40 nm
 Buffer mirror Nfc, Nfd                16 fins                64 fins
 ====================================  =====================  =====================
 
-The replica now draws 50 uA in place of 20 uA. The DC shares fell to 1.92%
-at 125 C and 2.92% at -40 C, from 6.08 and 9.41%, with the replica, the
+The replica now draws 50 uA in place of 20 uA. The DC shares fell to 1.90%
+at 125 C and 2.91% at -40 C, from 6.08 and 9.41%, with the replica, the
 sinks and the sources each near a quarter of the variance. The table below
 gives `make pump-seeds` at ss and 125 C on these sizes with the pfd of
 3b5da5d. The worst seed read 6.62 ps (seed 7 at 0.4075 V), and the run took
