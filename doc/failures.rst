@@ -3519,3 +3519,9 @@ on 4e1449d with the patch read a least bandwidth of 2.184 MHz against the
 3b5da5d, read 17.62 mW of core power against 17.60 mW in run D and 0.135
 mW for the pump against 0.111 mW, the replica's 30 uA more, and its
 whole-core start deck converged (9.9 CPU-minutes).
+
+The loop bench at tt on 866cf39 read a phase error held of 0.6786 ps, a
+count error of 0 and 2.868% between the model and the step responses,
+against 0.929 ps, 0 and 2.98% in run D. Its settling and whole-core decks,
+which start vbn from a .nodeset of 0.28 V, converged by source stepping
+(25.2 CPU-minutes, 18.3 minutes of wall time).
