@@ -3520,8 +3520,16 @@ on 4e1449d with the patch read a least bandwidth of 2.184 MHz against the
 mW for the pump against 0.111 mW, the replica's 30 uA more, and its
 whole-core start deck converged (9.9 CPU-minutes).
 
-The loop bench at tt on 866cf39 read a phase error held of 0.6786 ps, a
-count error of 0 and 2.868% between the model and the step responses,
-against 0.929 ps, 0 and 2.98% in run D. Its settling and whole-core decks,
-which start vbn from a .nodeset of 0.28 V, converged by source stepping
-(25.2 CPU-minutes, 18.3 minutes of wall time).
+The loop bench on 866cf39 gave the figures below, with run D's in
+parentheses. Its settling and whole-core decks, which start vbn from a
+.nodeset of 0.28 V, converged by source stepping at every corner. It took
+25.2, 20.1 and 24.9 CPU-minutes at tt, ss and ff, the ss and ff runs side
+by side.
+
+======  =====================  ===========  ===========================
+Corner  Phase error held (ps)  Count error  Model against the steps (%)
+======  =====================  ===========  ===========================
+tt      0.6786 (0.929)         0 (0)        2.868 (2.98)
+ss      4.838 (5.745)          0 (0)        5.70 (5.37)
+ff      1.435 (0.904)          0 (0)        2.885 (2.80)
+======  =====================  ===========  ===========================
