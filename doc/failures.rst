@@ -3294,12 +3294,12 @@ and ss gain decks the 2, 5, 56 set read 0.993 and 0.926 and the 2, 6, 67 set
 
 `make pump-seeds` on 152797f, with the pump and the pfd of 3b5da5d, gave
 the figures below at ss and 125 C (build/pump_seeds/ss_hot). The design
-target is |mean| + 3 sigma at most 15 ps, and it was missed at every
-window point. The -40 C run was not made, because the static decks stop
+target is a bound, the magnitude of the mean plus three sigma, of at most
+15 ps, and it was missed at every window point. The -40 C run was not made, because the static decks stop
 at their initial timepoint there (design review finding C6).
 
 =================  ==========  ===========  ==================
-Window point (V)   Mean (ps)   Sigma (ps)   |mean| + 3 sigma
+Window point (V)   Mean (ps)   Sigma (ps)   Bound (ps)
 =================  ==========  ===========  ==================
 0.30               -1.40       5.601        18.20
 0.4075             1.729       5.556        18.40
@@ -3373,7 +3373,7 @@ and 125 C. The worst seed was 8.79 ps (seed 19 at 0.515 V), and the run
 took 20.8 CPU-minutes.
 
 =================  ==========  ===========  ==================
-Window point (V)   Mean (ps)   Sigma (ps)   |mean| + 3 sigma
+Window point (V)   Mean (ps)   Sigma (ps)   Bound (ps)
 =================  ==========  ===========  ==================
 0.30               -0.035      3.016        9.084
 0.4075             2.483       2.934        11.28
@@ -3429,7 +3429,7 @@ gives `make pump-seeds` at ss and 125 C on these sizes with the pfd of
 23.2 CPU-minutes and 12.7 minutes of wall time at a load of about 16.
 
 =================  ==========  ===========  ==================
-Window point (V)   Mean (ps)   Sigma (ps)   |mean| + 3 sigma
+Window point (V)   Mean (ps)   Sigma (ps)   Bound (ps)
 =================  ==========  ===========  ==================
 0.30               -0.2575     2.676        8.285
 0.4075             1.869       2.49         9.339
@@ -3468,11 +3468,11 @@ the pfdcp decks started from the nominal circuit's operating point at
 their own corner, and paced steps), `make pump-seeds` ran at both
 temperatures on the sizes of note 1.105 and, in a clone of 866cf39 with
 cells/cp.sch of 3b5da5d, on the pump before. The table below gives the
-figures. The design target (|mean| + 3 sigma at most 15 ps) was missed at
-every point but the 125 C low end before, and is met at every point after.
+figures. The design target (a bound of at most 15 ps) was missed at every
+point but the 125 C low end before, and is met at every point after.
 
 ==========  =======  ================  ==========  ===========  ==================
-Pump        Temp     Window point (V)  Mean (ps)   Sigma (ps)   |mean| + 3 sigma
+Pump        Temp     Window point (V)  Mean (ps)   Sigma (ps)   Bound (ps)
 ==========  =======  ================  ==========  ===========  ==================
 Before      125 C    0.30              -0.9414     4.552        14.60
 Before      125 C    0.4075            2.404       4.399        15.60
