@@ -843,6 +843,29 @@ proc pfdcp::short_figures {} {
     bench::figure win_threshold_early_ps   $early
 }
 
+# Each seed's offset as a figure; returns the {seed vctl} labels, the
+# offsets in the same order, and one column of offsets a window point
+proc pfdcp::static_offsets {seeds points results} {
+    set labels {}
+    set zeros {}
+    set columns {}
+    set index 0
+    foreach point $points {
+        set column {}
+        foreach seed $seeds {
+            set zero [dict get $results $seed $index]
+            lappend column $zero
+            lappend labels [list $seed $point]
+            lappend zeros $zero
+            bench::figure static_offset_s${seed}_v${index}_ps $zero
+        }
+        mismatch::check_distinct "zero-charge offset at [format %.3f $point] V" $column
+        lappend columns $column
+        incr index
+    }
+    return [list $labels $zeros $columns]
+}
+
 proc pfdcp::full_figures {} {
     set vdd [bench::corner vdd]
     set mid [lindex [loopparts::window] 2]
@@ -922,21 +945,7 @@ proc pfdcp::full_figures {} {
 
     # Static phase error, worst over seeds and window points
     lassign [static_run] code points results leaks
-    set labels {}
-    set zeros {}
-    set index 0
-    foreach point $points {
-        set column {}
-        foreach seed $mismatch::seeds {
-            set zero [dict get $results $seed $index]
-            lappend column $zero
-            lappend labels [list $seed $point]
-            lappend zeros $zero
-            bench::figure static_offset_s${seed}_v${index}_ps $zero
-        }
-        mismatch::check_distinct "zero-charge offset at [format %.3f $point] V" $column
-        incr index
-    }
+    lassign [static_offsets $mismatch::seeds $points $results] labels zeros
     lassign [charge::worst $labels $zeros] where magnitude
     lassign [charge::worst $leaks $leaks] -> leak
     bench::figure static_code              $code
@@ -954,23 +963,7 @@ proc pfdcp::spread_figures {} {
     variable spread_width
     lassign [static_run $spread_seeds $spread_width] code points results leaks
 
-    set labels {}
-    set zeros {}
-    set sets {}
-    set index 0
-    foreach point $points {
-        set column {}
-        foreach seed $spread_seeds {
-            set zero [dict get $results $seed $index]
-            lappend column $zero
-            lappend labels [list $seed $point]
-            lappend zeros $zero
-            bench::figure static_offset_s${seed}_v${index}_ps $zero
-        }
-        mismatch::check_distinct "zero-charge offset at [format %.3f $point] V" $column
-        lappend sets $column
-        incr index
-    }
+    lassign [static_offsets $spread_seeds $points $results] labels zeros sets
 
     lassign [charge::worst_spread $points $sets] spreads bound_vctl bound
     set index 0
