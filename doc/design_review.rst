@@ -479,8 +479,9 @@ readings of the plan of work after it found ten faults between the parts
 (W11 to W20). The table below keeps each finding with the fix and the run
 that covers it. Only C4, W18 and W19 were worked on in the change that
 added this section. C8, W11, W12, W15, W16 and W17 were then closed with
-the flow and the logic's search again (run D), and the others are listed as
-open with the part that covers them.
+the flow and the logic's search again (run D), C1, C6, C9 and W14 with the
+detector and pump (run E), and the others are listed as open with the part
+that covers them.
 
 .. list-table::
    :header-rows: 1
@@ -497,8 +498,12 @@ open with the part that covers them.
      - serious
      - Size the matching loop, the mirror diodes and the sources' overdrive
        for the spread, to mean + 3 sigma of at most 15 ps over 20 seeds.
-     - Open. On the offsets keyed to each device (W18) the row reads 9.929
-       ps (pfdcp bench, ss, run C, the local CI run of 25 December on 224f436); `make pump-seeds` is not built.
+     - Closed. The pump was sized for its spread: a ten-unit replica,
+       sinks of 2 um, wider sources, a larger amplifier and a dummy buffer
+       that follows out (notes 1.102 to 1.105). `make pump-seeds` reads
+       |mean| + 3 sigma of 8.21 ps at 125 C and 11.83 ps at -40 C over 20
+       seeds (README section 2.4), and the row reads 3.782 ps in run E, the
+       local CI run of 25 December on d8ae101.
    * - C2
      - At ff every band's tuning curve turns back above 0.53 to 0.56 V,
        inside the pump's reach, and a lost lock carried past the turn ends in
@@ -513,7 +518,10 @@ open with the part that covers them.
        landed, and bundled they failed three operating points.
      - serious
      - Each repair lands alone on main with its runs.
-     - Open, with the circuit repairs.
+     - Open, with the circuit repairs of phase spacing, the duty decisions
+       and the bias filters. The pump sizing and the reset delay each landed
+       alone with their bench runs, and the reset delay passed a local CI run
+       (3baf477) before the pump's sizing landed.
    * - C4
      - CI took 379.2 CPU-minutes and 71.6 minutes of wall time, and the
        settling run at ff ran a second time at 3 ps after the whole-core run.
@@ -534,7 +542,13 @@ open with the part that covers them.
      - serious
      - A deck start that holds at every corner, crossing and seed, and a
        cold pfdcp row.
-     - Open (crossings). Still seen on seed 1 at ss and -40 C (note 1.76).
+     - Closed. Every pfdcp, detector and reset deck starts from the nominal
+       circuit's operating point at its own corner, code and vctl (note
+       1.94); start decks ran at tt, ss, ff and the four crossings at 0.15
+       and 0.30 fF for seeds 1 to 20. The bias block starts from a supply
+       ramp at ss and -40 C (note 1.95), and the row static_phase_error_cold
+       read 7.582 ps in run E. A fast enable edge still stops the solver
+       (note 1.96, pending bias_start_fast_enable).
    * - C7
      - range_high has 2.1% of margin at ss and -40 C, which CI does not run.
      - moderate
@@ -552,7 +566,9 @@ open with the part that covers them.
        static error with it.
      - serious
      - A reset delay set by devices.
-     - Open (wire_load_report).
+     - Closed. A 56-fin inverter behind the NAND sets the delay (note
+       1.99). The reset pulse moves by 6.3, 7.5 and 5.2% at tt, ss and ff
+       between 0.15 and 0.30 fF, and reads 42.66 ps at ff in run E.
    * - C10
      - The duty and phases benches stop at ss and -40 C.
      - serious
@@ -584,7 +600,9 @@ open with the part that covers them.
      - Pump seeds at 125 C alone size the pump where its error is least.
      - serious
      - pump-seeds at 125 C and at -40 C, with a cold project row.
-     - Open.
+     - Closed. `make pump-seeds` runs both temperatures, the sizing was
+       judged at the colder one, and static_phase_error_cold holds the
+       pfdcp bench at ss and -40 C in CI.
    * - W15
      - div_clk constrained at 1.6 GHz rests on a replica out of regulation.
      - moderate

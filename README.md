@@ -44,50 +44,53 @@ specification's.
 
 The table below gives each figure at the three corners (tt 0.70 V 25 °C, ss
 0.665 V 125 °C, ff 0.735 V -40 °C). An empty cell is a figure not measured
-at that corner. Run D is the local CI run of 25 December on a clean clone
-of 8433880 (section 3.1), which ran every row's bench at every corner it
+at that corner. Run E is the local CI run of 25 December on a clean clone
+of d8ae101 (section 3.1), which ran every row's bench at every corner it
 binds, with the mismatch offsets keyed to each device's instance path
-(failures note 1.71). The hold figures come from an earlier hold bench run,
+(failures note 1.71), the pump sized for its spread (note 1.105) and the
+detector's reset delay set by devices (note 1.99). Figures that neither
+change reaches read as in run D, the local CI run of 8433880. The hold figures come from an earlier hold bench run,
 since no row reads that bench.
 
 | Figure | tt | ss | ff | Limit | Bench | Run |
 |--------|----|----|----|-------|-------|-----|
-| Lowest band at the window's slow end (GHz) | 1.752 | 1.312 | 2.809 | at most 3.0 | vco | D |
-| Highest band at the window's fast end (GHz) | 7.638 | 5.421 | 11.95 | at least 4.5 | vco | D |
-| Least overlap of adjacent bands (%) | 65.69 | 60.68 | 67.14 | at least 10 | vco | D |
-| Kvco at the lock points, N = 12, 14, 16, 18 (GHz/V) | 7.49, 8.80, 9.51, 13.42 | 7.10, 8.21, 8.77, 8.43 | 4.98, 9.78, 12.51, 13.98 | | model | D |
-| Pump current at codes 10 and 11 (uA) | 49.1, 54.0 | 41.7, 45.7 | 64.1, 70.5 | | model | D |
-| Ring at the pump's lower limit, divided exactly by 18 (GHz) | 12.04, yes | 7.963, yes | 18.81, yes | at most 24 (project row) | vco | D |
-| Ring at the pump's upper limit (GHz) | 1.702 | 1.148 | 2.831 | | vco | D |
-| Replica regulation error, 0.10 V to vdd - 0.05 V (mV) | 115.5 | 123.5 | 114.6 | | vco | D |
-| Loop bandwidth, least and most over N (MHz) | 5.09, 6.95 | 4.45, 5.10 | 3.90, 7.65 | 2.5 to 8 | model | D |
-| Phase margin, worst over N (deg) | 70.6 | 72.0 | 64.7 | at least 55 | model | D |
-| Jitter at 4.5 GHz, 10 kHz to 100 MHz, estimate (ps) | 2.46 | 2.95 | 2.76 | at most 4 | model | D |
-| Oscillator, resistor, pump shares, estimate (ps) | 2.17, 1.06, 0.44 | 2.73, 1.04, 0.42 | 2.60, 0.83, 0.40 | | model | D |
-| Free-running L(1 MHz) at 4.5 GHz, estimate (dBc/Hz) | -79.5 | -80.4 | -77.7 | | model | D |
-| Lock time from start-up, worst over N (us) | 1.69 | 2.00 | 1.50 | at most 3 | model | D |
-| Reference spur (dBc) | -76.3 | -75.3 | -76.1 | at most -35 (stretch) | model | D |
-| Phase error held, settling run (ps) | 0.929 | 5.745 | 0.904 | at most 15 | loop | D |
-| Output cycles over 10 reference cycles less 10 N | 0 | 0 | 0 | 0 | loop | D |
-| Model against the loop's step responses (%) | 2.98 | 5.37 | 2.80 | at most 20 | loop | D |
-| Kvco at N = 18 in the loop bench's fit (GHz/V) | 13.43 | 8.44 | 13.94 | | loop | D |
-| Phase spacing at 4.5 GHz before trim, worst of five seeds (ps) | | 3.234 | | at most 3 | phases | D |
-| Spacing at the ring nodes, worst of five seeds (ps) | | 0.982 | | | phases | D |
-| Static phase error, worst of five seeds at three window points (ps) | | 9.929 | | at most 15 | pfdcp | D |
-| Lock window threshold, div late and early (ps) | 50.5, 62.5 | 63.5, 78.5 | 42.5, 52.5 | 30 to 100 (project rows) | detector | D |
-| Detector reset pulse at zero offset (ps) | 60.07 | 82.54 | 45.5 | at least 40 (project row) | reset | D |
-| Detector gain within 5 ps against 40 ps | 0.975 | 0.934 | 0.894 | | detector | D |
-| Core power in lock at 4.5 GHz, pll_ctrl not included (mW) | 17.60 | | | at most 20 | power | D |
-| Ring, buffers, d2s, dividers, pump, rest at 4.5 GHz (mW) | 8.49, 8.91, 0.048, 0.016, 0.111, 0.025 | | | | power | D |
-| Duty after trim, worst phase of five seeds (%) | 50.86 | 51.47 | 49.39 | 48 to 52 | duty | D |
-| Trim decisions against the crossing duty, five seeds | 12 | 29 | 11 | 0 (project row) | duty | D |
-| Spacing at the trimmed codes, worst of five seeds (ps) | 0.848 | 1.110 | 0.756 | at most 3 (project row) | duty | D |
-| Logic bench scenarios, failures | 19, 0 | | | at least 6, 0 | logic | D |
-| Outputs unknown after reset | 0 | | | 0 | logic | D |
-| Relock after a runaway past the turn, worse of the 1.0% and 2.6% rises (us) | 2.90 | | | at most 3 (project row) | logic | D |
-| Healthy acquisition, most cycles regained, worst over N (cycles) | 0.857 | 0.872 | 0.634 | at most 2 (project row) | model | D |
-| pll_ctrl route violations after the stock flow (no process corner) | 0 | | | 0 | flow | D |
-| pll_ctrl setup and hold slack, worse of the slow and fast Liberty corners, 5% derate (ps) | 81.9, 13.8 | | | at least 0 | flow | D |
+| Lowest band at the window's slow end (GHz) | 1.752 | 1.312 | 2.809 | at most 3.0 | vco || E |
+| Highest band at the window's fast end (GHz) | 7.638 | 5.421 | 11.95 | at least 4.5 | vco || E |
+| Least overlap of adjacent bands (%) | 65.69 | 60.68 | 67.14 | at least 10 | vco || E |
+| Kvco at the lock points, N = 12, 14, 16, 18 (GHz/V) | 7.49, 8.80, 9.51, 13.42 | 7.10, 8.21, 8.77, 8.43 | 4.98, 9.78, 12.51, 13.98 | | model || E |
+| Pump current at codes 10 and 11 (uA) | 48.86, 53.70 | 41.56, 45.64 | 64.01, 70.36 | | model | E |
+| Ring at the pump's lower limit, divided exactly by 18 (GHz) | 12.04, yes | 7.963, yes | 18.81, yes | at most 24 (project row) | vco || E |
+| Ring at the pump's upper limit (GHz) | 1.702 | 1.148 | 2.831 | | vco || E |
+| Replica regulation error, 0.10 V to vdd - 0.05 V (mV) | 115.5 | 123.5 | 114.6 | | vco || E |
+| Loop bandwidth, least and most over N (MHz) | 5.07, 6.91 | 4.44, 5.09 | 3.89, 7.64 | 2.5 to 8 | model | E |
+| Phase margin, worst over N (deg) | 70.6 | 72.0 | 64.7 | at least 55 | model | E |
+| Jitter at 4.5 GHz, 10 kHz to 100 MHz, estimate (ps) | 2.43 | 2.92 | 2.74 | at most 4 | model | E |
+| Oscillator, resistor, pump shares, estimate (ps) | 2.18, 1.06, 0.16 | 2.73, 1.04, 0.15 | 2.60, 0.83, 0.14 | | model | E |
+| Free-running L(1 MHz) at 4.5 GHz, estimate (dBc/Hz) | -79.5 | -80.4 | -77.7 | | model || E |
+| Lock time from start-up, worst over N (us) | 1.69 | 2.00 | 1.50 | at most 3 | model || E |
+| Reference spur (dBc) | -78.1 | -78.4 | -76.0 | at most -35 (stretch) | model | E |
+| Phase error held, settling run (ps) | 0.679 | 4.838 | 1.435 | at most 15 | loop | E |
+| Output cycles over 10 reference cycles less 10 N | 0 | 0 | 0 | 0 | loop || E |
+| Model against the loop's step responses (%) | 2.87 | 5.70 | 2.89 | at most 20 | loop | E |
+| Kvco at N = 18 in the loop bench's fit (GHz/V) | 13.43 | 8.44 | 13.94 | | loop || E |
+| Phase spacing at 4.5 GHz before trim, worst of five seeds (ps) | | 3.234 | | at most 3 | phases || E |
+| Spacing at the ring nodes, worst of five seeds (ps) | | 0.982 | | | phases || E |
+| Static phase error, worst of five seeds at three window points (ps) | | 3.782 | | at most 15 | pfdcp | E |
+| Static phase error at ss and -40 °C, worst of five seeds at three window points (ps) | | 7.582 | | at most 15 (project row) | pfdcp | E |
+| Lock window threshold, div late and early (ps) | 50.5, 62.5 | 62.5, 79.5 | 42.5, 52.5 | 30 to 100 (project rows) | detector | E |
+| Detector reset pulse at zero offset (ps) | 50.39 | 63.92 | 42.66 | at least 40 (project row) | reset | E |
+| Detector gain within 5 ps against 40 ps | 1.003 | 0.971 | 0.912 | | detector | E |
+| Core power in lock at 4.5 GHz, pll_ctrl not included (mW) | 17.62 | | | at most 20 | power | E |
+| Ring, buffers, d2s, dividers, pump, rest at 4.5 GHz (mW) | 8.49, 8.91, 0.048, 0.016, 0.135, 0.027 | | | | power | E |
+| Duty after trim, worst phase of five seeds (%) | 50.86 | 51.47 | 49.39 | 48 to 52 | duty || E |
+| Trim decisions against the crossing duty, five seeds | 12 | 29 | 11 | 0 (project row) | duty || E |
+| Spacing at the trimmed codes, worst of five seeds (ps) | 0.848 | 1.110 | 0.756 | at most 3 (project row) | duty || E |
+| Logic bench scenarios, failures | 19, 0 | | | at least 6, 0 | logic || E |
+| Outputs unknown after reset | 0 | | | 0 | logic || E |
+| Relock after a runaway past the turn, worse of the 1.0% and 2.6% rises (us) | 2.90 | | | at most 3 (project row) | logic || E |
+| Healthy acquisition, most cycles regained, worst over N (cycles) | 0.861 | 0.873 | 0.635 | at most 2 (project row) | model | E |
+| pll_ctrl route violations after the stock flow (no process corner) | 0 | | | 0 | flow || E |
+| pll_ctrl setup and hold slack, worse of the slow and fast Liberty corners, 5% derate (ps) | 81.9, 13.8 | | | at least 0 | flow || E |
 | Hold settling from power-up (ns) | | 15.3 | | | hold | earlier hold bench run |
 | Hold leakage into vctl (nA) | | 4.65 | | | hold | earlier hold bench run |
 
@@ -101,10 +104,10 @@ every corner, since a ceiling alone of 4 to 10 ps stopped on "timestep too
 small" just after an edge (notes 1.72 and 1.87), so no settling run goes
 twice. Its behavioural ring is now a
 quadratic through the lock-point runs (note 1.73), which moved the
-settling comparison at tt from 5.66 to 2.81% against run A (2.98% in run D,
+settling comparison at tt from 5.66 to 2.81% against run A (2.87% in run E,
 note 1.86). At pump code 12
 for N = 18 the ff bandwidth read 8.30 MHz against 8, and at code 11 it
-reads 7.65 MHz in run D (failures note 1.46). The lock times are 0.1 to
+reads 7.64 MHz in run E (failures note 1.46). The lock times are 0.1 to
 0.15 us longer than in run A because the band search now waits the bias
 count of note 1.67. The ring's power at a lock point is read from the power
 bench only, so the figure of merit is given at tt: -79.5 - 20 log(4.5 GHz /
@@ -122,9 +125,10 @@ so that the bandwidth stays below 8 MHz (note 1.46). The smaller ring
 capacitors also moved the ss lock point up the window, where the buffers' mismatch costs more time, so the
 phase spacing misses at 3.234 ps in runs C and D (4.446 ps in run A on offsets
 drawn in deck order, and 2.58 ps on the ring before the change, note 1.30). The buffers sized for phase spacing take 8.9 mW of the 17.6 mW
-core power. The oscillator term of the jitter is 2.17 ps at tt and 2.73 ps
+core power. The oscillator term of the jitter is 2.18 ps at tt and 2.73 ps
 at ss against the 1.2 ps that the plan gave it, and the row holds with
-1.05 ps of margin at ss (note 1.22). signoff/pending lists every open row with its
+1.08 ps of margin at ss (note 1.22). The pump's term fell from 0.44 to
+0.16 ps at tt with the long gates of the sized pump (note 1.105). signoff/pending lists every open row with its
 figures.
 
 ### 2.1 Crossings
@@ -283,6 +287,47 @@ time).
 signoff/pending lists every open row and every part not built yet, and the
 make test target prints it.
 
+### 2.4 Static phase error over seeds
+
+`make pump-seeds` runs the pfdcp bench's static-error decks (the ring's
+leakage deck and the static deck at the window's low end, middle and top,
+at pump code 10, the smallest of the ratio table) over seeds 1 to 20 at ss,
+at 125 °C and at -40 °C, outside CI. At each window point it prints the
+mean, the standard deviation and |mean| + 3 sigma of the signed zero-charge
+offset over the twenty seeds. The design target is |mean| + 3 sigma of at
+most 15 ps at both temperatures. The table below gives `make pump-seeds`
+on 4f8de0d, whose netlists equal those of run E, beside the same target
+run on the pump before its sizing (a clone of 866cf39 with the earlier
+pump schematic, note 1.106). Both columns come from the schematic netlists
+with the device-set reset delay of note 1.99.
+
+| Window point (V) | Temperature | Before: mean, sigma, bound (ps) | After: mean, sigma, bound (ps) |
+|---|---|---|---|
+| 0.30 | 125 °C | -0.94, 4.55, 14.60 | -0.19, 2.27, 6.99 |
+| 0.4075 | 125 °C | 2.40, 4.40, 15.60 | 1.87, 2.11, 8.21 |
+| 0.515 | 125 °C | -2.14, 5.05, 17.29 | 0.79, 2.23, 7.47 |
+| 0.30 | -40 °C | -3.81, 5.73, 21.01 | -3.38, 2.82, 11.83 |
+| 0.4075 | -40 °C | 1.45, 4.96, 16.33 | 1.00, 2.04, 7.13 |
+| 0.515 | -40 °C | 2.04, 5.52, 18.61 | 2.70, 2.18, 9.24 |
+
+The sized pump meets the target with 6.8 ps of margin at 125 °C and 3.2 ps
+at -40 °C. The worst single seed reads 5.94 ps at 125 °C (seed 7) and 9.30
+ps at -40 °C (seed 13). The replica, the sinks and the sources now carry
+about a quarter of the pump's current spread each, and offsets outside the
+pump (detector, input buffers, bias) leave about 1.8 ps of sigma that no
+pump sizing removes (notes 1.102 and 1.105). The cold mean of -3.4 ps at
+the window's low end is mostly outside the pump. The run took 8.0
+CPU-minutes and 3.4 minutes of wall time for both temperatures.
+
+The reset pulse now comes from a 56-fin inverter behind the NAND of up
+and dn, so gate capacitance sets it (note 1.99). At cwire 0.30 fF it reads
+53.56, 68.67 and 44.82 ps at tt, ss and ff against 50.37, 63.90 and 42.62
+ps at 0.15 fF, a rise of 6.3, 7.5 and 5.2% (reset bench, `signoff sim` on
+3baf477, whose pfd equals run E's; 26 to 32% with the earlier delay). On
+the sized pump the pfdcp bench at 0.30 fF reads 4.361 ps at ss and 7.515
+ps at ss and -40 °C (note 1.106), against 3.782 and 7.582 ps at 0.15 fF in
+run E.
+
 ## 3. Running it
 
 The main job netlists every cell and locks the PLL at tt, then writes the
@@ -302,62 +347,65 @@ Every bench runs under `scripts/timed`, which prints its CPU and wall time
 as the figures bench_cpu_s and bench_wall_s (from `/usr/bin/time`, every
 ngspice run the bench waited for included), and `.ci/run` prints the same
 for the whole check. The table below gives each bench and fault run of run
-D, the local CI run of 25 December on a clean clone of 8433880 with the
-shared lock beside it, eight cores and HOME unset, beside run C, the local
-CI run of 25 December on 224f436. CPU is user plus system time. Up to nine
-bench runs share the eight cores, and wall times overlap.
+E, the local CI run of 25 December on a clean clone of d8ae101 with the
+shared lock beside it, eight cores and HOME unset, beside run D, the local
+CI run of 25 December on 8433880. CPU is user plus system time. The bench
+runs share the eight cores, and wall times overlap.
 
-| Bench | Corner | Run C CPU (min) | Run D CPU (min) | Run D wall (min) |
+| Bench | Corner | Run D CPU (min) | Run E CPU (min) | Run E wall (min) |
 |-------|--------|----------------:|----------------:|-----------------:|
-| loop | tt | 35.0 | 29.5 | 31.4 |
-| loop | ss | 38.1 | 25.5 | 28.3 |
-| loop | ff | 40.5 | 32.3 | 32.9 |
-| duty | tt | 16.4 | 9.4 | 8.3 |
-| duty | ss | 13.2 | 7.5 | 6.3 |
-| duty | ff | 19.1 | 10.6 | 9.1 |
-| model | tt | 9.3 | 5.7 | 6.9 |
-| model | ss | 9.8 | 5.8 | 7.8 |
-| model | ff | 12.3 | 8.2 | 12.0 |
-| phases | ss | 9.9 | 6.4 | 7.3 |
-| vco | tt | 10.3 | 5.7 | 4.6 |
-| vco | ss | 9.8 | 5.2 | 3.8 |
-| vco | ff | 8.8 | 4.8 | 4.0 |
-| pfdcp | ss | 6.5 | 6.4 | 8.6 |
-| power | tt | 10.2 | 9.7 | 14.4 |
-| detector | tt | 1.4 | 1.5 | 2.2 |
-| detector | ss | 1.7 | 1.8 | 2.5 |
-| detector | ff | 1.2 | 1.2 | 1.2 |
-| reset | tt, ss, ff | 0.1 each | 0.1 each | 0.2 each |
-| logic | — | 0.2 | 0.8 | 1.5 |
-| flow | — | | 7.5 | 8.7 |
-| fault cp_leg_quarter, model | tt | 5.5 | 5.0 | 3.6 |
-| fault pfd_reset_delay, reset | tt, ss, ff | 0.2 | 0.3 | 0.3 |
-| fault band_search_sign, logic | — | 0.2 | 0.5 | 0.6 |
-| fault flow_period_ns, flow | — | | 7.1 | 4.8 |
-| Benches | | 254.0 | 185.6 | 32.9 |
-| Faults | | 5.9 | 12.9 | 4.8 |
-| Whole `.ci/run` | | 261.1 | 199.8 | 38.0 |
+| loop | tt | 29.5 | 27.6 | 26.6 |
+| loop | ss | 25.5 | 24.6 | 24.8 |
+| loop | ff | 32.3 | 30.3 | 28.8 |
+| duty | tt | 9.4 | 8.9 | 7.6 |
+| duty | ss | 7.5 | 7.0 | 5.9 |
+| duty | ff | 10.6 | 10.0 | 8.7 |
+| model | tt | 5.7 | 5.3 | 6.4 |
+| model | ss | 5.8 | 5.8 | 8.0 |
+| model | ff | 8.2 | 8.0 | 10.8 |
+| phases | ss | 6.4 | 6.5 | 7.3 |
+| vco | tt | 5.7 | 5.8 | 5.0 |
+| vco | ss | 5.2 | 5.5 | 3.9 |
+| vco | ff | 4.8 | 4.7 | 3.8 |
+| pfdcp | ss | 6.4 | 1.8 | 2.9 |
+| pfdcp | ss, -40 °C | | 1.5 | 1.8 |
+| power | tt | 9.7 | 9.2 | 10.6 |
+| detector | tt | 1.5 | 0.6 | 0.7 |
+| detector | ss | 1.8 | 0.7 | 0.8 |
+| detector | ff | 1.2 | 0.6 | 0.6 |
+| reset | tt, ss, ff | 0.1 each | 0.2 each | 0.2 to 0.3 each |
+| logic | — | 0.8 | 0.8 | 1.5 |
+| flow | — | 7.5 | 6.9 | 7.7 |
+| fault cp_leg_quarter, model | tt | 5.0 | 5.3 | 3.8 |
+| fault pfd_reset_delay, reset | tt, ss, ff | 0.3 | 0.5 | 0.2 each |
+| fault band_search_sign, logic | — | 0.5 | 0.5 | 0.5 |
+| fault flow_period_ns, flow | — | 7.1 | 7.2 | 4.7 |
+| Benches | | 185.6 | 172.6 | 28.8 |
+| Faults | | 12.9 | 13.5 | 4.7 |
+| Whole `.ci/run` | | 199.8 | 187.2 | 33.8 |
 
-Run D took 199.8 CPU-minutes and 38.0 minutes of wall time (`ci: cpu
-11887.58 s user, 100.71 s system, 2281.73 s wall`), within the 200
-CPU-minutes that the check aims at, with 0.2 CPU-minutes to spare. Run C
-took 261.1 CPU-minutes and 45.9 minutes. The critical path is the loop
-bench at ff (32.9 minutes), which waits on its settling run and then its
-whole-core run of ten reference cycles. The flow bench starts beside the
-loop bench's three runs. No settling run went twice. The logic bench grew
-from 0.2 to 0.8 CPU-minutes with its two runaway scenarios.
+Run E took 187.2 CPU-minutes and 33.8 minutes of wall time (`ci: cpu
+11138.88 s user, 92.81 s system, 2030.59 s wall`), within the 200
+CPU-minutes that the check aims at, with the cold pfdcp row added. The
+pfdcp and detector decks step at 3 ps only around the clock edges and read
+their charge from a probe capacitor (notes 1.97 and 1.98), which took the
+pfdcp bench at ss from 6.4 to 1.8 CPU-minutes, so the cold run costs less
+than the cut. Each pfdcp, detector and reset deck now pays a start from
+the nominal circuit's operating point (note 1.94), about 6 CPU-seconds a
+bench. The critical path is the loop bench at ff (28.8 minutes), which
+waits on its settling run and then its whole-core run of ten reference
+cycles. No settling run went twice.
 
-A bench's CPU time grows with the load on the machine, so the margin to
-200 is within the spread of a run. The loop bench took 20.1, 16.9 and 21.2
-CPU-minutes at tt, ss and ff in `signoff sim` runs at a load of 1 to 4
-(note 1.86), against 29.5, 25.5 and 32.3 in run D, where up to nine benches
-ran at once and the load reached 16. No run of the check pinned to two
-cores was made on 8433880. At 199.8 CPU-minutes it would need about 100
-minutes of wall time on two cores if the two were kept busy, and the loop
-bench at ff alone is a serial chain of about 21 CPU-minutes, so it is not
-known whether a two-core CI machine stays within its 120 minutes. A run of
-224f436 pinned to two cores was stopped after 74.4 minutes with 126.4
-CPU-minutes done.
+A bench's CPU time grows with the load on the machine. The loop bench took
+20.1, 16.9 and 21.2 CPU-minutes at tt, ss and ff in `signoff sim` runs at
+a load of 1 to 4 (note 1.86), against 27.6, 24.6 and 30.3 in run E. A local
+CI run of 3baf477 (the reset delay alone, before the pump's sizing) made
+while other benches ran beside it took 224.1 CPU-minutes and 51.0 minutes
+of wall time, which shows how far load alone moves the figure. No run of
+the check pinned to two cores was made. At 187.2 CPU-minutes it would need
+about 94 minutes of wall time on two cores if the two were kept busy, and
+the loop bench at ff alone is a serial chain of about 21 CPU-minutes, so it
+is not known whether a two-core CI machine stays within its 120 minutes.
 
 The cuts, each with its runs, are in failures notes 1.71 to 1.76 (run C)
 and 1.86 to 1.93 (run D). Since run C the whole core pays one operating
@@ -377,7 +425,9 @@ at tt, ss and ff, the tuning curves with Kvco beneath them, and
 `doc/tuning_curves.png` at tt; CI's vco bench runs only the two ends),
 `make duty-replay` (the duty bench with its replay check of the buffer
 decks, which prints replay_error_pct), `make blocks` (the divider, pfdcp, clkbuf and hold design benches),
-`make wires` and `make crossings` (section 2, outside CI), `make plant`
+`make wires` and `make crossings` (section 2, outside CI), `make
+pump-seeds` (section 2.4, outside CI), `make bias-start` (the bias block
+from a supply ramp, `TEMP=-40` for the cold crossing, outside CI), `make plant`
 (the logic bench's plant file from a model bench run with every band's
 tuning), `make unit`, and
 `CORNER=ss` on any bench target.
@@ -508,7 +558,8 @@ with the trim codes kept. With the pump off every acquisition times out,
 three searches again follow, and cal_fail rises with fail_lock. The bench
 took 39.8 CPU-seconds user and 0.5 system (40.2 s wall) in that run, against
 11.4 for the 17 scenarios of f55e2c9 on the same machine. Run D read the
-same relock time, 2.904 us, and took 0.8 CPU-minutes for the bench.
+same relock time, 2.904 us, and took 0.8 CPU-minutes for the bench, as
+did run E.
 
 ## 6. Flow
 
@@ -554,8 +605,8 @@ limit below 24 GHz, 12 times the div_clk constraint, at every corner.
 
 ### 6.2 Results
 
-The table below gives the flow bench's figures from run D (section 3.1),
-the local CI run of 8433880, which carries the search-again logic of
+The table below gives the flow bench's figures from run E (section 3.1),
+the local CI run of d8ae101, which carries the search-again logic of
 section 5. The flow routes once, so the route, cell and area figures have
 one value. Slacks are printed in ns for the rows and given here in ps.
 
@@ -569,11 +620,11 @@ one value. Slacks are printed in ns for the rows and given here in ps.
 | Worst setup path | ref_lost to output icp[0] | | |
 | Worst hold path | | div_gray[1] to gray_meta[1] | |
 
-The bench took 7.5 CPU-minutes and 8.7 minutes of wall time in run D, most
+The bench took 6.9 CPU-minutes and 7.7 minutes of wall time in run E, most
 of it in the detailed router. Before the search-again logic, on 83e4b3d,
 it read 97.4 ps of setup and 14.5 ps of hold slack for 1943 cells. The
 div_count counter keeps its carry in a register between its two nibbles
 (Quavel design failures, note 1.78). The fault flow_period_ns writes the
-div_clk period in ns, and the flow_setup_slack row catches it: in run D the
+div_clk period in ns, and the flow_setup_slack row catches it: in run E the
 patched flow read -359.8 ps of setup slack at slow. A fault that dropped the fast corner from the repair left
 4.0 ps of hold slack at fast, which no row catches (note 1.80).
