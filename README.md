@@ -408,7 +408,7 @@ the loop bench at ff alone is a serial chain of about 21 CPU-minutes, so it
 is not known whether a two-core CI machine stays within its 120 minutes.
 
 The cuts, each with its runs, are in failures notes 1.71 to 1.76 (run C)
-and 1.86 to 1.93 (run D). Since run C the whole core pays one operating
+and 1.86 to 1.93 (run D), and 1.97 and 1.98 (run E). Since run C the whole core pays one operating
 point for its power-up and start, with the clearing pulse added after a
 stop, the whole-core run ends after its ten counted cycles and steps at up
 to 2 ps at every corner, and the settling run steps at up to 10 ps with
