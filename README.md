@@ -394,7 +394,11 @@ than the cut. Each pfdcp, detector and reset deck now pays a start from
 the nominal circuit's operating point (note 1.94), about 6 CPU-seconds a
 bench. The critical path is the loop bench at ff (28.8 minutes), which
 waits on its settling run and then its whole-core run of ten reference
-cycles. No settling run went twice.
+cycles. No settling run went twice. Run F, a second local CI run on a
+clean clone of 32b4e4d (the same netlists, this README's earlier wording
+and one bench proc merged, commit 4f8de0d), gave every row the same figure
+and took 188.7 CPU-minutes and 32.8 minutes of wall time (`ci: cpu
+11228.99 s user, 92.54 s system, 1966.52 s wall`).
 
 A bench's CPU time grows with the load on the machine. The loop bench took
 20.1, 16.9 and 21.2 CPU-minutes at tt, ss and ff in `signoff sim` runs at
