@@ -127,16 +127,22 @@ proc bench::ngspice {deck} {
     return [lindex [bench::ngspice_all [list $deck]] 0]
 }
 
+# Log of one finished deck, judged by check_log
+proc bench::judge_log {deck message} {
+    return [bench::check_log $deck [file rootname $deck].log $message]
+}
+
 # Several decks at once, one thread each; every run has ended before any log
-# is judged, so a failure leaves no run behind
-proc bench::ngspice_all {decks} {
+# is judged, so a failure leaves no run behind. judge is called with the
+# deck and its exit message and returns the log's text.
+proc bench::ngspice_all {decks {judge bench::judge_log}} {
     set runs {}
     foreach deck $decks { lappend runs [bench::ngspice_start $deck] }
     set messages {}
     foreach run $runs { lappend messages [bench::ngspice_wait $run] }
     set texts {}
     foreach deck $decks message $messages {
-        lappend texts [bench::check_log $deck [file rootname $deck].log $message]
+        lappend texts [{*}$judge $deck $message]
     }
     return $texts
 }
@@ -156,11 +162,11 @@ proc bench::pool_width {width} {
 }
 
 # Decks in groups of at most width runs at a time
-proc bench::ngspice_pool {decks width} {
+proc bench::ngspice_pool {decks width {judge {}}} {
     set width [bench::pool_width $width]
     set texts {}
     for {set first 0} {$first < [llength $decks]} {incr first $width} {
-        lappend texts {*}[bench::ngspice_all [lrange $decks $first [expr {$first + $width - 1}]]]
+        lappend texts {*}[bench::ngspice_all [lrange $decks $first [expr {$first + $width - 1}]] {*}$judge]
     }
     return $texts
 }

@@ -105,6 +105,35 @@ test pool-never-raise {QUAVEL_JOBS never raises the width} -body {
     lindex [pool_groups {a b c} 2 8] 0
 } -result {{a b} c}
 
+# Each deck's log goes to the judge with its exit message, in deck order
+proc judged_runs {judge} {
+    rename bench::ngspice_start saved_ngspice_start
+    rename bench::ngspice_wait saved_ngspice_wait
+    rename bench::check_log saved_check_log
+    proc bench::ngspice_start {deck} { return [list $deck run] }
+    proc bench::ngspice_wait {run} { return [expr {[lindex $run 0] eq "b.cir" ? "exit status non-zero" : ""}] }
+    proc bench::check_log {deck log message} { return "checked $deck $log {$message}" }
+    set code [catch {bench::ngspice_pool {a.cir b.cir c.cir} 2 {*}$judge} result]
+    rename bench::ngspice_start {}
+    rename bench::ngspice_wait {}
+    rename bench::check_log {}
+    rename saved_ngspice_start bench::ngspice_start
+    rename saved_ngspice_wait bench::ngspice_wait
+    rename saved_check_log bench::check_log
+    if {$code} { error $result }
+    return $result
+}
+
+proc own_judge {deck message} { return "own $deck {$message}" }
+
+test pool-judge-default {without a judge every log goes through check_log} -body {
+    judged_runs {}
+} -result {{checked a.cir a.log {}} {checked b.cir b.log {exit status non-zero}} {checked c.cir c.log {}}}
+
+test pool-judge-own {a bench's own judge takes each deck and its exit message} -body {
+    judged_runs own_judge
+} -result {{own a.cir {}} {own b.cir {exit status non-zero}} {own c.cir {}}}
+
 test pool-width {the width that loopparts::run_pool takes follows QUAVEL_JOBS the same way} -body {
     set env(QUAVEL_JOBS) 1
     set lowered [bench::pool_width 2]

@@ -428,21 +428,6 @@ proc pfdcp::paced_log {deck message} {
     return [bench::check_log $deck $checked $message]
 }
 
-# bench::ngspice_pool for decks that may pause
-proc pfdcp::paced_pool {decks width} {
-    set width [bench::pool_width $width]
-    set texts {}
-    for {set first 0} {$first < [llength $decks]} {incr first $width} {
-        set group [lrange $decks $first [expr {$first + $width - 1}]]
-        set runs {}
-        foreach deck $group { lappend runs [bench::ngspice_start $deck] }
-        set messages {}
-        foreach run $runs { lappend messages [bench::ngspice_wait $run] }
-        foreach deck $group message $messages { lappend texts [paced_log $deck $message] }
-    }
-    return $texts
-}
-
 proc pfdcp::tran_run {} {
     variable offsets_ps
     variable code
@@ -470,7 +455,7 @@ proc pfdcp::tran_run {} {
         incr index 2
     }
     bench::write_deck pfdcp_tran.cir "pfdcp transient" {} [paced_body $code $mid $cycle_offsets $measures]
-    return [lindex [paced_pool pfdcp_tran.cir 1] 0]
+    return [lindex [bench::ngspice_pool pfdcp_tran.cir 1 pfdcp::paced_log] 0]
 }
 
 # ---------------------------------------------------------------------------
@@ -576,7 +561,7 @@ proc pfdcp::static_run {{seeds {}} {jobs {}}} {
             incr index
         }
     }
-    set logs [paced_pool $decks $jobs]
+    set logs [bench::ngspice_pool $decks $jobs pfdcp::paced_log]
 
     # Ring leakage enters as a steady current over the whole period
     set results [dict create]
@@ -630,7 +615,7 @@ proc pfdcp::window_flags {step probes} {
     foreach side {late early} sign {1 -1} probe $probes {
         if {$probe ne {}} { lappend decks [window_deck window_${side}_$step.cir [expr {$sign * $probe}]] }
     }
-    set logs [paced_pool $decks $width]
+    set logs [bench::ngspice_pool $decks $width pfdcp::paced_log]
     set flags {}
     foreach probe $probes {
         if {$probe eq {}} { lappend flags {}; continue }
