@@ -3075,10 +3075,13 @@ zero_charge_offset_ps from 1.985 to 2.263 ps. The charges at 10 ps either
 side moved by about 2%, and those at 30 and 100 ps by 0.5% or less. Every
 static phase error read before this note, in the README and in notes 1.33,
 1.42 and 1.71, carries an error of this kind.
-The detector bench's gain deck still reads its charges with meas integ at
-3 ps, and its gain figures carry the error too. Copies of that deck at tt,
-ss and ff with the charge probe at 3 ps read the gain within 5 ps against 40 ps as
-0.968, 0.978 and 0.929, against 0.975, 0.934 and 0.894 with meas integ.
+The detector bench's gain deck read its charges with meas integ at 3 ps,
+and its gain figures carried the error too. Copies of that deck at tt, ss
+and ff with the charge probe at 3 ps read the gain within 5 ps against 40
+ps as 0.968, 0.978 and 0.929, against 0.975, 0.934 and 0.894 with meas
+integ. The gain deck now reads the probe at fixed 3 ps steps (50493ec),
+and the detector bench at ff read 0.9294 on it (`signoff sim`, ff, on the
+pfd before note 1.99).
 
 1.99 Reset delay set by wires
 -----------------------------

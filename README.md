@@ -319,6 +319,14 @@ pump sizing removes (notes 1.102 and 1.105). The cold mean of -3.4 ps at
 the window's low end is mostly outside the pump. The run took 8.0
 CPU-minutes and 3.4 minutes of wall time for both temperatures.
 
+The plan splits the 15 ps into 3 ps each for pump mismatch, detector
+paths, leakage and injection. The seeds measure the sum, not the split. An
+estimate of the pump's own part at 125 °C takes the offsets from outside
+the pump (about 1.8 ps of sigma, note 1.102, on the pfd before note 1.99)
+out of the 2.1 to 2.3 ps measured here, which leaves about 1.3 ps of sigma,
+or about 4 ps at 3 sigma, over its 3 ps while the sum holds with 6.8 ps of
+margin. The split was not measured at -40 °C.
+
 The reset pulse now comes from a 56-fin inverter behind the NAND of up
 and dn, so gate capacitance sets it (note 1.99). At cwire 0.30 fF it reads
 53.56, 68.67 and 44.82 ps at tt, ss and ff against 50.37, 63.90 and 42.62
