@@ -163,13 +163,13 @@ C {lab_pin.sym} 20 780 0 1 {name=l97 lab=vdd}
 C {lab_pin.sym} -20 810 0 0 {name=l98 lab=both_b}
 C {lab_pin.sym} 20 840 0 1 {name=l99 lab=rst}
 C {lab_pin.sym} 20 810 0 1 {name=l100 lab=vdd}
-T {56 fins of gate set the reset delay, far above the wire load. On the decks' earlier start, 55 and 57 fins stopped the reset deck's operating point at tt (failures note 1.100)} -60 855 0 0 0.18 0.18 {}
+T {56 fins of gate set the reset delay, far above the wire load. 55 and 57 fins stopped the operating point of the reset deck at tt (failures note 1.100)} -60 855 0 0 0.18 0.18 {}
 C {nfet.sym} 420 810 0 0 {name=Nrdn model=nmos_lvt l=40n nfin=56}
 C {lab_pin.sym} 440 780 0 1 {name=l101 lab=rst}
 C {lab_pin.sym} 400 810 0 0 {name=l102 lab=both_b}
 C {lab_pin.sym} 440 840 0 1 {name=l103 lab=vss}
 C {lab_pin.sym} 440 810 0 1 {name=l104 lab=vss}
-T {56 fins of gate set the reset delay, far above the wire load. On the decks' earlier start, 55 and 57 fins stopped the reset deck's operating point at tt (failures note 1.100)} 360 855 0 0 0.18 0.18 {}
+T {56 fins of gate set the reset delay, far above the wire load. 55 and 57 fins stopped the operating point of the reset deck at tt (failures note 1.100)} 360 855 0 0 0.18 0.18 {}
 C {pfet.sym} 1680 1010 0 0 {name=Nxpa model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 1700 980 0 1 {name=l137 lab=xnor_a}
 C {lab_pin.sym} 1660 1010 0 0 {name=l138 lab=upb}
