@@ -406,7 +406,12 @@ cycles. No settling run went twice. Run F, a second local CI run on a
 clean clone of 32b4e4d (the same netlists, this README's earlier wording
 and one bench proc merged, commit 4f8de0d), gave every row the same figure
 and took 188.7 CPU-minutes and 32.8 minutes of wall time (`ci: cpu
-11228.99 s user, 92.54 s system, 1966.52 s wall`).
+11228.99 s user, 92.54 s system, 1966.52 s wall`). Run G, a third on
+a02b563 with the same netlists, took 206.0 CPU-minutes and 36.4 minutes
+(benches 190.0 against 172.6 in run E, over the aim of 200). Its rows read
+as in run E, and it failed because a reworded schematic note in that
+commit kept the pfd_reset_delay fault's patch from applying. That note
+is back as in run E.
 
 A bench's CPU time grows with the load on the machine. The loop bench took
 20.1, 16.9 and 21.2 CPU-minutes at tt, ss and ff in `signoff sim` runs at
