@@ -87,6 +87,19 @@ proc vco::measure_point {file vdd} {
 }
 
 # ---------------------------------------------------------------------------
+# Ramp deck
+# ---------------------------------------------------------------------------
+# Ring frequency (GHz) of a ramp deck after start, or {} when fewer than
+# periods + 1 rising edges follow it
+proc vco::ramp_frequency {file start} {
+    variable periods
+    lassign [bench::read_wrdata $file 2] time ring
+    set edges [ring_edges $time $ring $start]
+    if {[llength $edges] < $periods + 1} { return {} }
+    return [expr {[measure::frequency [lrange $edges end-$periods end]] / 1e9}]
+}
+
+# ---------------------------------------------------------------------------
 # Tuning curves
 # ---------------------------------------------------------------------------
 # Control voltages of a band's tuning points: count points evenly from low to
@@ -150,4 +163,58 @@ proc vco::replica_error {file low high} {
         error "vco: replica sweep in $file does not run from $low to $high V"
     }
     return $worst
+}
+
+# Control voltages below and above the window's middle at which the replica
+# first leaves regulation by more than tolerance (V), from the same DC
+# sweep. A side that stays in regulation gives the sweep's end on that side.
+proc vco::replica_limits {file middle tolerance} {
+    require_numbers [list $middle $tolerance]
+    lassign [bench::read_wrdata $file 1] vctl vrep
+    set rows [lsort -real -index 0 [lmap control $vctl level $vrep { list $control $level }]]
+    if {[llength $rows] < 3} { error "vco: replica sweep in $file has fewer than three points" }
+    if {$middle <= [lindex $rows 0 0] || $middle >= [lindex $rows end 0]} {
+        error "vco: replica sweep in $file does not hold the window's middle $middle V"
+    }
+
+    set bottom [lindex $rows 0 0]
+    set top    {}
+    set nearest {}
+    foreach row $rows {
+        lassign $row control level
+        set off [expr {abs($level - $control) > $tolerance}]
+        if {$nearest eq {} || abs($control - $middle) < abs([lindex $nearest 0] - $middle)} {
+            set nearest [list $control $off]
+        }
+        if {!$off} continue
+        if {$control < $middle} {
+            set bottom $control
+        } elseif {$top eq {}} {
+            set top $control
+        }
+    }
+    if {[lindex $nearest 1]} { error "vco: the replica is out of regulation at the window's middle" }
+    if {$top eq {}} { set top [lindex $rows end 0] }
+    return [list $bottom $top]
+}
+
+# ---------------------------------------------------------------------------
+# Tuning sign
+# ---------------------------------------------------------------------------
+# Least tuning gain (GHz/V, frequency falling as vctl rises counts positive)
+# over the successive pairs of a ladder of vctl f points, given in any order
+proc vco::least_gain {ladder} {
+    if {[llength $ladder] < 4 || [llength $ladder] % 2} {
+        error "vco: a tuning ladder needs at least two vctl and f pairs: $ladder"
+    }
+    require_numbers $ladder
+    set points [lsort -real -index 0 [lmap {control frequency} $ladder { list $control $frequency }]]
+    set least {}
+    foreach low [lrange $points 0 end-1] high [lrange $points 1 end] {
+        set step [expr {[lindex $high 0] - [lindex $low 0]}]
+        if {$step <= 0} { error "vco: a tuning ladder repeats vctl [lindex $low 0]" }
+        set gain [expr {([lindex $low 1] - [lindex $high 1]) / $step}]
+        if {$least eq {} || $gain < $least} { set least $gain }
+    }
+    return $least
 }

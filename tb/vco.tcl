@@ -287,23 +287,28 @@ proc vco::run_points {points} {
 }
 
 # ---------------------------------------------------------------------------
-# Divider reach at the pump's lower limit (band 0, vctl = 0.10 V)
+# Ramp decks: divider reach and the pump's lower limit
 # ---------------------------------------------------------------------------
-# The operating point at vctl = 0.10 V does not converge while the replica is
-# out of regulation there, so the run starts at 0.30 V and vctl falls to
-# 0.10 V in 100 ps, as the pump would drive it. vbn then slews for about
-# 4 ns on the tail gates, and the measure starts after that.
-proc vco::write_reach {name stop step} {
-    set body [fixture 1 "PWL(0 0.30 100p 0.30 200p 0.10)"]
+# The operating point below about 0.2 V does not converge while the replica
+# is out of regulation there, so these runs start at 0.30 V and vctl falls to
+# its target in 100 ps, as the pump would drive it. vbn then slews for about
+# 4 ns on the tail gates, and the measure starts after that. Only the reach
+# deck carries the divider chain.
+proc vco::write_ramp {name band target chain stop step} {
+    set body [fixture $chain "PWL(0 0.30 100p 0.30 200p $target)" $band]
     append body "
 .control
 tran [format %dp [expr {round($step * 1e12)}]] [format %dp [expr {round($stop * 1e12)}]]
 let ring = v(op0)-v(on0)
-wrdata $name.txt ring v(divout)
+wrdata $name.txt ring [expr {$chain ? {v(divout)} : {v(op0)}}]
 .endc
 "
-    bench::write_deck $name.cir "vco bench: divider reach" {vco_ring} $body
+    bench::write_deck $name.cir "vco bench: $name" {vco_ring} $body
     return [solver::choose $name.cir 1]
+}
+
+proc vco::write_reach {name stop step} {
+    return [write_ramp $name 0 0.10 1 $stop $step]
 }
 
 # Ring frequency and the check that every div_m period after start-up
@@ -389,6 +394,15 @@ bench::main {
     }
     lappend points [list 7 $slow]
 
+    # Tuning sign above the window: a ladder from 50 mV below the window's
+    # top to the pump's upper limit in bands 0 and 7, closing in 20 mV steps
+    set ladder [lmap offset {0.20 0.15 0.10 0.07 0.05} { format %.4f [expr {$vdd - $offset}] }]
+    foreach band {0 7} {
+        foreach vctl $ladder {
+            if {[list $band $vctl] ni $points} { lappend points [list $band $vctl] }
+        }
+    }
+
     # The reach deck is sized for the faster of 8 GHz and the guess at
     # vctl = 0.10 V, which lay 17 to 21% below the ring at tt and ff. Its
     # step is a 60th of the guessed period in whole picoseconds, so 2 ps at
@@ -403,6 +417,19 @@ bench::main {
     set replica_deck [vco::write_replica replica 0.10 $slow]
     set reach_deck [vco::write_reach reach0 $reach_stop $reach_step]
     vco::launch $reach_deck
+
+    # Tuning sign below the window: band 0 at 0.12 V and band 7 at 0.10 and
+    # 0.12 V, beside the reach deck's band 0 at 0.10 V
+    set bottom_decks [dict create]
+    foreach {band vctl} {0 0.12 7 0.10 7 0.12} {
+        set guess [expr {[vco::guess $band $vctl] * 1e9}]
+        set step [expr {1e-12 * min(2.0, max(1.0, floor(1e12 / (60.0 * $guess))))}]
+        set stop [expr {$reach_start + ($vco::periods + 3) / $guess}]
+        set stop [expr {$step * ceil($stop / $step)}]
+        set name [format "bottom%d_%04d" $band [expr {round($vctl * 1e4)}]]
+        dict set bottom_decks [list $band $vctl] [list [vco::write_ramp $name $band $vctl 0 $stop $step] $stop $step]
+    }
+    foreach entry [dict values $bottom_decks] { vco::launch [lindex $entry 0] }
     set results [vco::run_points $points]
     vco::run_decks [list $replica_deck]
     set slowest [lindex [dict get $results [list 7 $slow]] 0]
@@ -426,6 +453,19 @@ bench::main {
     bench::figure f_high_ghz  [lindex $curves 0 1]
     bench::figure overlap_pct [vco::overlap $curves]
     bench::figure replica_error_mv [vco::replica_error replica.txt 0.10 $slow]
+    lassign [vco::replica_limits replica.txt [expr {($low + $high) / 2.0}] 0.010] leave_low leave_high
+    bench::figure replica_leave_low_v  $leave_low
+    bench::figure replica_leave_high_v $leave_high
+
+    set top_gain {}
+    foreach band {0 7} {
+        set pairs {}
+        foreach vctl $ladder { lappend pairs $vctl [lindex [dict get $results [list $band $vctl]] 0] }
+        set gain [vco::least_gain $pairs]
+        bench::figure tuning_gain_top_band${band} $gain
+        if {$top_gain eq {} || $gain < $top_gain} { set top_gain $gain }
+    }
+    bench::figure tuning_gain_top $top_gain
 
     # -----------------------------------------------------------------------
     # Pump limits and divider reach
@@ -442,4 +482,28 @@ bench::main {
     bench::figure ring_max_ghz $fastest
     bench::figure ring_min_ghz $slowest
     bench::figure divider_reach_ok $reach_ok %d
+
+    # A bottom deck too short for its ring runs once more, twice as long
+    set bottom [dict create [list 0 0.10] $fastest]
+    dict for {point entry} $bottom_decks {
+        lassign $entry deck stop step
+        vco::finish $deck
+        set name [file rootname $deck]
+        set frequency [vco::ramp_frequency $name.txt $reach_start]
+        if {$frequency eq {}} {
+            vco::run_decks [list [vco::write_ramp ${name}_long {*}$point 0 [expr {2 * $stop}] $step]]
+            set frequency [vco::ramp_frequency ${name}_long.txt $reach_start]
+        }
+        if {$frequency eq {}} { error "vco: no steady ring in band [lindex $point 0] at [lindex $point 1] V" }
+        dict set bottom $point $frequency
+    }
+    set bottom_gain {}
+    foreach band {0 7} {
+        set pairs [list $low [lindex [dict get $results [list $band $low]] 0]]
+        foreach vctl {0.10 0.12} { lappend pairs $vctl [dict get $bottom [list $band $vctl]] }
+        set gain [vco::least_gain $pairs]
+        bench::figure tuning_gain_bottom_band${band} $gain
+        if {$bottom_gain eq {} || $gain < $bottom_gain} { set bottom_gain $gain }
+    }
+    bench::figure tuning_gain_bottom $bottom_gain
 }

@@ -116,6 +116,21 @@ test overlap-odd {a curve without pairs fails} -body {
     vco::overlap {{0.30 5.0 0.55} {0.30 4.6 0.55 3.6}}
 } -returnCodes error -match glob -result {vco: a tuning curve needs vctl and f pairs*}
 
+test ramp-known {a 4 GHz ring after 1 ns reads 4 GHz} -body {
+    set path [ring_file ramp.txt 4e9 0.5e-9 3e-9 0.0]
+    format %.4f [vco::ramp_frequency $path 1e-9]
+} -cleanup { removeFile ramp.txt } -result 4.0000
+
+test ramp-start {edges before the start are not counted} -body {
+    set path [ring_file ramp.txt 4e9 0.5e-9 3e-9 0.0]
+    vco::ramp_frequency $path 2.2e-9
+} -cleanup { removeFile ramp.txt } -result {}
+
+test ramp-garbled {a garbled waveform fails} -body {
+    set path [makeFile "time ring v(op0)\n0 0.1 0.3\n1e-12 x 0.3\n" ramp.txt]
+    vco::ramp_frequency $path 0
+} -cleanup { removeFile ramp.txt } -returnCodes error -match glob -result {bench: *}
+
 # ---------------------------------------------------------------------------
 # Replica regulation
 # ---------------------------------------------------------------------------
@@ -143,6 +158,71 @@ test replica-garbled {a garbled sweep fails} -body {
     set path [sweep_file sweep.txt {0.65 0.650 0.40 nan 0.10 0.100}]
     vco::replica_error $path 0.10 0.65
 } -cleanup { removeFile sweep.txt } -returnCodes error -match glob -result {bench: *'nan' is not a number}
+
+test limits-known {the replica leaves 10 mV at 0.20 V below and 0.58 V above} -body {
+    set path [sweep_file sweep.txt {0.65 0.560 0.60 0.570 0.58 0.569 0.55 0.545 0.40 0.401 0.25 0.252 0.20 0.215 0.10 0.210}]
+    vco::replica_limits $path 0.40 0.010
+} -cleanup { removeFile sweep.txt } -result {0.20 0.58}
+
+test limits-order {a sweep written from the top down gives the same limits} -body {
+    set path [sweep_file sweep.txt {0.10 0.210 0.20 0.215 0.25 0.252 0.40 0.401 0.55 0.545 0.58 0.569 0.60 0.570 0.65 0.560}]
+    vco::replica_limits $path 0.40 0.010
+} -cleanup { removeFile sweep.txt } -result {0.20 0.58}
+
+test limits-whole {a replica in regulation over the sweep gives its ends} -body {
+    set path [sweep_file sweep.txt {0.65 0.648 0.40 0.401 0.10 0.103}]
+    vco::replica_limits $path 0.40 0.010
+} -cleanup { removeFile sweep.txt } -result {0.10 0.65}
+
+test limits-middle {a replica out of regulation at the middle fails} -body {
+    set path [sweep_file sweep.txt {0.65 0.648 0.40 0.420 0.10 0.103}]
+    vco::replica_limits $path 0.40 0.010
+} -cleanup { removeFile sweep.txt } -returnCodes error -result {vco: the replica is out of regulation at the window's middle}
+
+test limits-short {a sweep that does not hold the middle fails} -body {
+    set path [sweep_file sweep.txt {0.65 0.648 0.55 0.549 0.45 0.450}]
+    vco::replica_limits $path 0.40 0.010
+} -cleanup { removeFile sweep.txt } -returnCodes error -match glob -result {vco: replica sweep * does not hold the window's middle 0.40 V}
+
+test limits-garbled {a garbled sweep fails} -body {
+    set path [sweep_file sweep.txt {0.65 0.650 0.40 nan 0.10 0.100}]
+    vco::replica_limits $path 0.40 0.010
+} -cleanup { removeFile sweep.txt } -returnCodes error -match glob -result {bench: *'nan' is not a number}
+
+# ---------------------------------------------------------------------------
+# Tuning sign
+# ---------------------------------------------------------------------------
+test gain-known {4.0 to 3.9 GHz over 20 mV is 5 GHz/V} -body {
+    format %.3f [vco::least_gain {0.60 4.0 0.62 3.9}]
+} -result 5.000
+
+test gain-turn {a ladder that turns back gives the negative pair} -body {
+    format %.3f [vco::least_gain {0.50 4.0 0.55 3.8 0.60 3.85}]
+} -result -1.000
+
+test gain-worst-first {the least pair is taken when it comes first} -body {
+    format %.3f [vco::least_gain {0.50 4.0 0.55 3.98 0.60 3.5}]
+} -result 0.400
+
+test gain-worst-last {the least pair is taken when it comes last} -body {
+    format %.3f [vco::least_gain {0.50 4.0 0.55 3.5 0.60 3.48}]
+} -result 0.400
+
+test gain-any-order {pairs given out of order are sorted by vctl} -body {
+    format %.3f [vco::least_gain {0.60 3.85 0.50 4.0 0.55 3.8}]
+} -result -1.000
+
+test gain-repeated {a repeated vctl fails} -body {
+    vco::least_gain {0.50 4.0 0.50 3.9}
+} -returnCodes error -match glob -result {vco: a tuning ladder repeats vctl 0.50}
+
+test gain-single {one point fails} -body {
+    vco::least_gain {0.50 4.0}
+} -returnCodes error -match glob -result {vco: a tuning ladder needs at least two*}
+
+test gain-garbled {a garbled frequency fails} -body {
+    vco::least_gain {0.50 4.0 0.55 x}
+} -returnCodes error -match glob -result {vco: 'x' is not a number}
 
 # ---------------------------------------------------------------------------
 # Totals
