@@ -275,3 +275,44 @@ C {lab_pin.sym} 1580 1600 0 0 {name=l164 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 1620 1630 0 0 {name=l165 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 1600 0 0 {name=l166 sig_type=std_logic lab=vss}
 T {disable: holds the floor off} 1670 1560 0 0 0.15 0.15 {}
+T {Fixed-load lift above the swing floor} -100 1840 0 0 0.3 0.3 {}
+C {nfet.sym} 0 1950 0 0 {name=N39 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 20 1920 0 0 {name=l167 sig_type=std_logic lab=tm}
+C {lab_pin.sym} -20 1950 0 0 {name=l168 sig_type=std_logic lab=vctl}
+C {lab_pin.sym} 20 1980 0 0 {name=l169 sig_type=std_logic lab=tsa}
+C {lab_pin.sym} 20 1950 0 0 {name=l170 sig_type=std_logic lab=vss}
+T {lift pair: vctl against vclamp} 70 1910 0 0 0.15 0.15 {}
+C {nfet.sym} 300 1950 0 0 {name=N40 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 320 1920 0 0 {name=l171 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 280 1950 0 0 {name=l172 sig_type=std_logic lab=vclamp}
+C {lab_pin.sym} 320 1980 0 0 {name=l173 sig_type=std_logic lab=tsb}
+C {lab_pin.sym} 320 1950 0 0 {name=l174 sig_type=std_logic lab=vss}
+T {lift pair reference side} 370 1910 0 0 0.15 0.15 {}
+C {res.sym} 600 1950 0 0 {name=R6 value="\{13.3k*res_scale\}" m=1}
+C {lab_pin.sym} 600 1920 0 0 {name=l175 sig_type=std_logic lab=tsa}
+C {lab_pin.sym} 600 1980 0 0 {name=l176 sig_type=std_logic lab=tsb}
+T {R6 spreads the lift over about 100 mV either side of vclamp, so it still rises at the pump limit} 650 1910 0 0 0.15 0.15 {}
+C {nfet.sym} 0 2150 0 0 {name=N41 model=nmos_lvt l=40n nfin=3}
+C {lab_pin.sym} 20 2120 0 0 {name=l177 sig_type=std_logic lab=tsa}
+C {lab_pin.sym} -20 2150 0 0 {name=l178 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 20 2180 0 0 {name=l179 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 2150 0 0 {name=l180 sig_type=std_logic lab=vss}
+T {lift tail: 7.5 uA from nref} 70 2110 0 0 0.15 0.15 {}
+C {nfet.sym} 300 2150 0 0 {name=N42 model=nmos_lvt l=40n nfin=3}
+C {lab_pin.sym} 320 2120 0 0 {name=l181 sig_type=std_logic lab=tsb}
+C {lab_pin.sym} 280 2150 0 0 {name=l182 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 320 2180 0 0 {name=l183 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 2150 0 0 {name=l184 sig_type=std_logic lab=vss}
+T {lift tail: 7.5 uA from nref} 370 2110 0 0 0.15 0.15 {}
+C {pfet.sym} 900 1950 0 0 {name=N43 model=pmos_lvt l=40n nfin=4}
+C {lab_pin.sym} 920 1920 0 0 {name=l185 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 880 1950 0 0 {name=l186 sig_type=std_logic lab=tm}
+C {lab_pin.sym} 920 1980 0 0 {name=l187 sig_type=std_logic lab=tm}
+C {lab_pin.sym} 920 1950 0 0 {name=l188 sig_type=std_logic lab=vdd}
+T {lift mirror diode} 970 1910 0 0 0.15 0.15 {}
+C {pfet.sym} 1200 1950 0 0 {name=N44 model=pmos_lvt l=40n nfin=4}
+C {lab_pin.sym} 1220 1920 0 0 {name=l189 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1180 1950 0 0 {name=l190 sig_type=std_logic lab=tm}
+C {lab_pin.sym} 1220 1980 0 0 {name=l191 sig_type=std_logic lab=vfix}
+C {lab_pin.sym} 1220 1950 0 0 {name=l192 sig_type=std_logic lab=vdd}
+T {lift output: takes up to 15 of the 20 uA of N29 from the vfix diode, so the fixed loads never turn fully off and the ring keeps running} 1270 1910 0 0 0.15 0.15 {}
