@@ -394,6 +394,11 @@ bench::main {
     }
     lappend points [list 7 $slow]
 
+    # Band 7 at the window's middle, where the band search holds vctl, must
+    # stay below the smallest target so that N = 12 is not searched past
+    set middle [format %.4f [expr {($low + $high) / 2.0}]]
+    if {[list 7 $middle] ni $points} { lappend points [list 7 $middle] }
+
     # Tuning sign above the window: a ladder from 50 mV below the window's
     # top to the pump's upper limit in bands 0 and 7, closing in 20 mV steps
     set ladder [lmap offset {0.20 0.15 0.10 0.07 0.05} { format %.4f [expr {$vdd - $offset}] }]
@@ -452,8 +457,9 @@ bench::main {
     bench::figure f_low_ghz   [lindex $curves 7 end]
     bench::figure f_high_ghz  [lindex $curves 0 1]
     bench::figure overlap_pct [vco::overlap $curves]
+    bench::figure f_middle_band7_ghz [lindex [dict get $results [list 7 $middle]] 0]
     bench::figure replica_error_mv [vco::replica_error replica.txt 0.10 $slow]
-    lassign [vco::replica_limits replica.txt [expr {($low + $high) / 2.0}] 0.010] leave_low leave_high
+    lassign [vco::replica_limits replica.txt $middle 0.010] leave_low leave_high
     bench::figure replica_leave_low_v  $leave_low
     bench::figure replica_leave_high_v $leave_high
 
