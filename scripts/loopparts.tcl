@@ -208,10 +208,28 @@ proc loopparts::ring_frequency {name} {
     return [measure::frequency $settled]
 }
 
+# Settled ring frequency as ring_frequency reads it, empty unless the run
+# ends with two periods past the start-up that agree within spread. The
+# bias holds its operating point from the start, and the first nanosecond
+# reads within 0.25% of a 20 ns run at ss and at ss and -40 C, so each run
+# is judged by its own last periods rather than given a longer fixed length
+# (note 1.107).
+proc loopparts::settled_frequency {name spread} {
+    if {![bench::is_number $spread] || $spread <= 0} { error "loopparts: '$spread' is not a period spread" }
+    lassign [bench::read_wrdata $name.dat 2] time positive negative
+    set ring [lmap high $positive low $negative { expr {$high - $low} }]
+    set settled [lrange [vco::ring_edges $time $ring [lindex $time 0]] 2 end]
+    if {[llength $settled] < 3} { return {} }
+    lassign [lrange $settled end-2 end] first middle last
+    set earlier [expr {$middle - $first}]
+    if {abs(($last - $middle) - $earlier) > $spread * $earlier} { return {} }
+    return [measure::frequency $settled]
+}
+
 # Run length for about four and a half periods of a ring at the given
 # frequency, the start-up included
-proc loopparts::run_length {frequency} {
-    return [format %.3g [expr {max(0.8e-9, 4.5 / $frequency)}]]
+proc loopparts::run_length {frequency {periods 4.5}} {
+    return [format %.3g [expr {max(0.8e-9, $periods / $frequency)}]]
 }
 
 # Time step for a ring expected near the given frequency (Hz, or {})
@@ -471,54 +489,143 @@ proc loopparts::checked_frequencies {frequencies count} {
 }
 
 # ---------------------------------------------------------------------------
+# Lock search inside the control window
+# ---------------------------------------------------------------------------
+# Every lock search steps vctl through window_step or window_lock, so no run
+# leaves the window. Unheld Newton steps took the phases bench's seeds to
+# 0.558 V and to 0.178 V at ss and -40 C (note 1.107).
+proc loopparts::window_clamp {vctl} {
+    lassign [window] low high
+    if {![bench::is_number $vctl]} { error "loopparts: '$vctl' is not a vctl" }
+    return [expr {min($high, max($low, $vctl))}]
+}
+
+# Newton step from a ring at vctl towards the target, held to the window
+proc loopparts::window_step {vctl frequency slope target} {
+    foreach value [list $vctl $frequency $slope $target] {
+        if {![bench::is_number $value]} { error "loopparts: '$value' is not a number for a lock step" }
+    }
+    if {$slope == 0} { error "loopparts: a flat slope gives no lock step" }
+    return [window_clamp [expr {$vctl + ($target - $frequency) / $slope}]]
+}
+
+# {vctl inside} of a curve's lock point held to the window, inside 0 where
+# it was held. Where the curve's points do not reach the target, the point
+# lies past the window's end on the side of the point nearest the target.
+proc loopparts::window_lock {curve target} {
+    lassign [window] low high
+    if {[catch {lock_point $curve $target} vlock]} {
+        if {![string match "*outside the tuning points" $vlock]} { error $vlock }
+        set sorted [lsort -real -index 0 $curve]
+        set nearest [lindex $sorted 0]
+        foreach point $sorted {
+            if {abs([lindex $point 1] - $target) < abs([lindex $nearest 1] - $target)} { set nearest $point }
+        }
+        set centre [expr {([lindex $sorted 0 0] + [lindex $sorted end 0]) / 2.0}]
+        set vlock [expr {[lindex $nearest 0] < $centre ? $low - 1.0 : $high + 1.0}]
+    }
+    return [list [window_clamp $vlock] [expr {$vlock >= $low && $vlock <= $high}]]
+}
+
+# Frequency of a curve {vctl frequency} at vctl, empty where it has no run
+proc loopparts::curve_at {curve vctl} {
+    foreach point $curve {
+        if {abs([lindex $point 0] - $vctl) < 1e-6} { return [lindex $point 1] }
+    }
+    return {}
+}
+
+# Window ends that a curve has not run
+proc loopparts::missing_ends {curve} {
+    set missing {}
+    foreach end [lrange [window] 0 1] {
+        if {[curve_at $curve $end] eq {}} { lappend missing $end }
+    }
+    return $missing
+}
+
+# Fails for rings whose target lies outside the window. Each miss is
+# {band label target curve}, the curve holding a run at each window end.
+proc loopparts::window_miss {misses} {
+    lassign [window] low high
+    set texts {}
+    foreach miss $misses {
+        lassign $miss band label target curve
+        set ends {}
+        foreach end [list $low $high] {
+            set frequency [curve_at $curve $end]
+            if {$frequency eq {}} { error "loopparts: band $band, $label has no run at the window's end $end V" }
+            lappend ends [format "%.4f GHz at %.3f V" [expr {$frequency / 1e9}] $end]
+        }
+        lappend texts [format "band %d, %s runs %s against %.4f GHz" $band $label [join $ends " and "] [expr {$target / 1e9}]]
+    }
+    error "loopparts: no lock point inside the window: [join $texts {; }]"
+}
+
+# ---------------------------------------------------------------------------
 # Lock point of a band, refined by ring runs there
 # ---------------------------------------------------------------------------
-# requests holds {band curve target}, the curve being {vctl frequency} points
-# of that band. The ring runs at the lock point interpolated on the curve,
-# and the lock point is interpolated again with that run among the points,
-# because the slope changes up to 2.6 times across a band and a three-point
-# curve puts the first point some millivolts off. A run still more than
-# lock_tolerance off the target is followed by another, at most lock_rounds
-# runs in all. With a span, runs that far either side of the refined point
-# (kept in the window) give the slope there as kvco, and the lock point is
-# interpolated once more with them. At ff one refinement from the window's
-# end left band 4 2.2% slow (note 1.45). Every run goes through run, which
-# takes {band vctl length expected} points as ring_frequencies does.
+# requests holds {band curve target ?label?}, the curve being {vctl
+# frequency} points of that band and the label naming the ring in a failure
+# (nominal where none is given). The ring runs at the lock point
+# interpolated on the curve, and the lock point is interpolated again with
+# that run among the points, because the slope changes up to 2.6 times
+# across a band and a three-point curve puts the first point some
+# millivolts off. A run still more than lock_tolerance off the target is
+# followed by another, at most lock_rounds runs in all. With a span, runs
+# that far either side of the refined point (kept in the window) give the
+# slope there as kvco, and the lock point is interpolated once more with
+# them. At ff one refinement from the window's end left band 4 2.2% slow
+# (note 1.45). Every run goes through run, which takes {band vctl length
+# expected} points as ring_frequencies does. A lock point past the window
+# runs at the window's end, and where the target still lies beyond it the
+# search fails with both ends' frequencies.
 proc loopparts::ring_locks {requests {span {}} {run loopparts::ring_frequencies}} {
     variable lock_rounds
     variable lock_tolerance
     lassign [window] low high
     set curves {}
     set result {}
+    set inside {}
     foreach request $requests {
         lassign $request band curve target
         if {[llength $curve] < 2} { error "loopparts: band $band has [llength $curve] tuning points, fewer than 2" }
         lappend curves $curve
-        lappend result [dict create band $band target $target vlock [lock_point $curve $target] run {}]
+        lassign [window_lock $curve $target] vlock held
+        lappend inside $held
+        lappend result [dict create band $band target $target vlock $vlock run {}]
     }
     set open [lsearch -all $result *]
     for {set round 0} {$round < $lock_rounds && $open ne {}} {incr round} {
         set points {}
+        set running {}
+        set misses {}
         foreach index $open {
             set entry [lindex $result $index]
             set vctl [dict get $entry vlock]
-            if {$vctl < $low || $vctl > $high} {
-                error "loopparts: the lock point of band [dict get $entry band] at [dict get $entry target] Hz lies outside the window ($vctl V)"
+            if {![lindex $inside $index] && [curve_at [lindex $curves $index] $vctl] ne {}} {
+                lappend misses $index
+                continue
             }
+            lappend running $index
             lappend points [list [dict get $entry band] $vctl [run_length [dict get $entry target]] [dict get $entry target]]
         }
+        if {$misses ne {}} { locks_outside $requests $curves $misses $run }
         set frequencies [checked_frequencies [{*}$run $points] [llength $points]]
         set still {}
-        foreach index $open point $points frequency $frequencies {
+        foreach index $running point $points frequency $frequencies {
             set target [dict get [lindex $result $index] target]
             set measured [list [lindex $point 1] $frequency]
             lset curves $index [concat [lindex $curves $index] [list $measured]]
-            set vlock [lock_point [lindex $curves $index] $target]
+            lassign [window_lock [lindex $curves $index] $target] vlock held
+            lset inside $index $held
             lset result $index [dict merge [lindex $result $index] [dict create vlock $vlock run $measured]]
-            if {abs($frequency / $target - 1.0) > $lock_tolerance} { lappend still $index }
+            if {!$held || abs($frequency / $target - 1.0) > $lock_tolerance} { lappend still $index }
         }
         set open $still
     }
+    set misses [lsearch -all $inside 0]
+    if {$misses ne {}} { locks_outside $requests $curves $misses $run }
     if {$span eq {}} { return $result }
 
     # Slope from runs either side of each refined point
@@ -540,6 +647,91 @@ proc loopparts::ring_locks {requests {span {}} {run loopparts::ring_frequencies}
         incr index 2
     }
     return $result
+}
+
+# ---------------------------------------------------------------------------
+# Relock of rings near a known lock point
+# ---------------------------------------------------------------------------
+# Newton steps on vctl until each ring is within tolerance of its target,
+# the rings of one round side by side. A state is {label band vctl frequency
+# slope target}. The slope becomes the secant of a ring's last two runs
+# where that has the sign of the one given. run takes points {label band
+# vctl round} and gives their frequencies. A ring still off after rounds
+# runs fails, and so does a ring whose step stays at the window's end it
+# already runs at, once the other end has run.
+proc loopparts::relock {states run rounds tolerance} {
+    lassign [window] low high
+    for {set round 0} {1} {incr round} {
+        set open {}
+        set points {}
+        set misses {}
+        for {set index 0} {$index < [llength $states]} {incr index} {
+            lassign [lindex $states $index] label band vctl frequency slope target
+            if {abs($frequency / $target - 1) <= $tolerance} continue
+            set next [format %.5f [window_step $vctl $frequency $slope $target]]
+            if {abs($next - $vctl) < 1e-6 && (abs($vctl - $low) < 1e-6 || abs($vctl - $high) < 1e-6)} {
+                lappend misses $index
+            } else {
+                lappend open $index
+                lappend points [list $label $band $next $round]
+            }
+        }
+        if {$misses ne {}} { relock_outside $states $misses $run }
+        if {$open eq {}} break
+        if {$round == $rounds} {
+            lassign [lindex $states [lindex $open 0]] label - - frequency - target
+            error "loopparts: $label stays [format %.2f [expr {100 * ($frequency / $target - 1)}]]% off after $rounds runs"
+        }
+        foreach index $open point $points measured [checked_frequencies [{*}$run $points] [llength $points]] {
+            lassign [lindex $states $index] label band vctl frequency slope target
+            set next [lindex $point 2]
+            if {$next != $vctl} {
+                set secant [expr {($measured - $frequency) / ($next - $vctl)}]
+                if {$secant * $slope > 0} { set slope $secant }
+            }
+            lset states $index [list $label $band $next $measured $slope $target]
+        }
+    }
+    return $states
+}
+
+# The other window end of each ring held at one, for the failure
+proc loopparts::relock_outside {states misses run} {
+    lassign [window] low high
+    set points {}
+    foreach index $misses {
+        lassign [lindex $states $index] label band vctl
+        lappend points [list $label $band [expr {abs($vctl - $low) < 1e-6 ? $high : $low}] end]
+    }
+    set frequencies [checked_frequencies [{*}$run $points] [llength $points]]
+    window_miss [lmap index $misses point $points frequency $frequencies {
+        lassign [lindex $states $index] label band vctl measured - target
+        list $band $label $target [list [list $vctl $measured] [list [lindex $point 2] $frequency]]
+    }]
+}
+
+# Both window ends of each missed request, run where its curve lacks them,
+# for the failure
+proc loopparts::locks_outside {requests curves misses run} {
+    set points {}
+    set owners {}
+    foreach index $misses {
+        lassign [lindex $requests $index] band - target
+        foreach end [missing_ends [lindex $curves $index]] {
+            lappend points [list $band $end [run_length $target] $target]
+            lappend owners $index
+        }
+    }
+    if {$points ne {}} {
+        foreach index $owners point $points frequency [checked_frequencies [{*}$run $points] [llength $points]] {
+            lset curves $index [concat [lindex $curves $index] [list [list [lindex $point 1] $frequency]]]
+        }
+    }
+    window_miss [lmap index $misses {
+        lassign [lindex $requests $index] band - target label
+        if {$label eq {}} { set label nominal }
+        list $band $label $target [lindex $curves $index]
+    }]
 }
 
 # ---------------------------------------------------------------------------

@@ -606,7 +606,7 @@ bench::main {
                 set below [expr {$middle - 2.0 * $lock_span}]
                 lappend curve [list $below [lindex [seed_frequencies $ratio $seed [list [list [dict get $bseed $seed] $below]]] 0]]
             }
-            set lock [lindex [loopparts::ring_locks [list [list [dict get $bseed $seed] $curve $target]] {} \
+            set lock [lindex [loopparts::ring_locks [list [list [dict get $bseed $seed] $curve $target "seed $seed"]] {} \
                 [list seed_frequencies $ratio $seed]] 0]
             dict set vseed $seed [dict get $lock vlock]
         }

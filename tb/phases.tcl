@@ -21,6 +21,8 @@ set ring_step   2e-12
 set settle      1.5e-9
 set stop        3.5e-9
 set tolerance   0.002
+set spread      0.001
+set ring_periods 6
 set drift       0.01
 set lock_runs   3
 set least       6
@@ -45,11 +47,12 @@ proc ring_deck {name band vctl length vectors seed {step {}}} {
 }
 
 # Each point is {name band vctl length seed}, seed empty for the nominal
-# ring. A run too short for three settled edges is run once more for twice
-# as long. These runs read only the ring, so they leave out the PHY's
-# inverters and keep the routes (note 1.92). The spacing runs keep them.
+# ring. A run without two settled periods that agree within spread is run
+# once more for twice as long. These runs read only the ring, so they leave
+# out the PHY's inverters and keep the routes (note 1.92). The spacing runs
+# keep them.
 proc frequencies {points} {
-    global jobs
+    global jobs spread
     set result [lrepeat [llength $points] {}]
     set lengths [lmap point $points { lindex $point 3 }]
     set pending {}
@@ -64,7 +67,7 @@ proc frequencies {points} {
         solver::pool $decks $jobs
         set still {}
         foreach index $pending deck $decks {
-            set frequency [loopparts::ring_frequency [file rootname $deck]]
+            set frequency [loopparts::settled_frequency [file rootname $deck] $spread]
             if {$frequency eq {}} {
                 lappend still $index
                 lset lengths $index [expr {2 * [lindex $lengths $index]}]
@@ -75,7 +78,7 @@ proc frequencies {points} {
         set pending $still
     }
     if {$pending ne {}} {
-        error "phases: the ring gave too few edges at [lrange [lindex $points [lindex $pending 0]] 0 2]"
+        error "phases: the ring gave no two settled periods at [lrange [lindex $points [lindex $pending 0]] 0 2]"
     }
     return $result
 }
@@ -99,42 +102,40 @@ proc search_band {middle target} {
     error "phases: the band search did not settle"
 }
 
-# Newton steps on vctl until each ring is within tolerance of the target,
-# the rings of one round side by side. A state is {seed vctl frequency
-# slope}, with seed empty for the nominal ring. The slope becomes the secant
-# of a ring's last two runs where that has the sign of the one given. A ring
-# still off after lock_runs rounds fails the bench.
+# Seeds relocked through the shared Newton steps, each state {seed vctl
+# frequency slope}
 proc lock_rings {prefix band states target} {
     global lock_runs tolerance
-    set length [loopparts::run_length $target]
-    for {set round 0} {1} {incr round} {
-        set open {}
-        for {set index 0} {$index < [llength $states]} {incr index} {
-            set frequency [lindex $states $index 2]
-            if {abs($frequency / $target - 1) > $tolerance} { lappend open $index }
-        }
-        if {$open eq {}} break
-        if {$round == $lock_runs} {
-            lassign [lindex $states [lindex $open 0]] seed vctl frequency
-            error "phases: $prefix$seed stays [format %.2f [expr {100 * ($frequency / $target - 1)}]]% off after $lock_runs runs"
-        }
-        set points {}
-        foreach index $open {
-            lassign [lindex $states $index] seed vctl frequency slope
-            set next [format %.5f [expr {$vctl + ($target - $frequency) / $slope}]]
-            lappend points [list $prefix${seed}_$round $band $next $length $seed]
-        }
-        foreach index $open point $points measured [frequencies $points] {
-            lassign [lindex $states $index] seed vctl frequency slope
-            set next [lindex $point 2]
-            if {$next != $vctl} {
-                set secant [expr {($measured - $frequency) / ($next - $vctl)}]
-                if {$secant * $slope > 0} { set slope $secant }
-            }
-            lset states $index [list $seed $next $measured $slope]
-        }
+    set labelled [lmap state $states {
+        lassign $state seed vctl frequency slope
+        list "seed $seed" $band $vctl $frequency $slope $target
+    }]
+    set result {}
+    foreach state [loopparts::relock $labelled [list relock_runs $prefix $target] $lock_runs $tolerance] {
+        lassign $state label - vctl frequency slope
+        lappend result [list [lindex $label 1] $vctl $frequency $slope]
     }
-    return $states
+    return $result
+}
+
+proc relock_runs {prefix target points} {
+    global ring_periods
+    set length [loopparts::run_length $target $ring_periods]
+    return [frequencies [lmap point $points {
+        lassign $point label band vctl round
+        set seed [lindex $label 1]
+        list $prefix${seed}_$round $band $vctl $length $seed
+    }]]
+}
+
+# Runs of the nominal lock search, points {band vctl length expected}
+proc nominal_runs {points} {
+    global ring_periods
+    return [frequencies [lmap point $points {
+        lassign $point band vctl - expected
+        set name [format "ring_b%d_%04d" $band [expr {round($vctl * 10000)}]]
+        list $name $band $vctl [loopparts::run_length $expected $ring_periods] {}
+    }]]
 }
 
 # ---------------------------------------------------------------------------
@@ -186,10 +187,10 @@ bench::main {
     lassign [search_band $middle $target] band found
     set fmid [lindex $found $band]
     set edge [expr {$fmid < $target ? $low : $high}]
-    set length [loopparts::run_length $target]
+    set length [loopparts::run_length $target $ring_periods]
     set fedge [lindex [frequencies [list [list edge_b$band $band $edge $length {}]]] 0]
     set curve [list [list $middle $fmid] [list $edge $fedge]]
-    set lock [lindex [loopparts::ring_locks [list [list $band $curve $target]] {} solver::ring_frequencies] 0]
+    set lock [lindex [loopparts::ring_locks [list [list $band $curve $target]] {} nominal_runs] 0]
     set vlock [format %.5f [dict get $lock vlock]]
 
     # Slope for the relock: the secant that gave the refined point

@@ -168,9 +168,23 @@ test ring-locks-close {a first run within half a percent of the target is not re
     list [llength $::ring_runs] [format %.4f [dict get $entry vlock]]
 } -result {1 0.4000}
 
-test ring-locks-outside {a target beyond the band's curve fails} -body {
-    loopparts::ring_locks [list [list 0 [bent_curve 0] 7.0e9]] 0.02 bent_runs
-} -returnCodes error -match glob -result {*outside the tuning points*}
+test ring-locks-outside {a target beyond the window's fast end fails with both ends} -body {
+    loopparts::ring_locks [list [list 0 [bent_curve 0] 7.0e9 "seed 5"]] 0.02 bent_runs
+} -returnCodes error -result {loopparts: no lock point inside the window: band 0, seed 5 runs 6.1000 GHz at 0.300 V and 3.6000 GHz at 0.550 V against 7.0000 GHz}
+
+test ring-locks-held {a lock point past the window runs at its end, and the other end runs for the failure} -setup {
+    set ::ring_runs {}
+} -body {
+    set curve [list [list 0.35 [bent_ring 0 0.35]] [list 0.425 [bent_ring 0 0.425]]]
+    catch {loopparts::ring_locks [list [list 0 $curve 6.5e9]] {} bent_runs} message
+    list [lmap point $::ring_runs { format %.3f [lindex $point 1] }] $message
+} -result {{0.300 0.550} {loopparts: no lock point inside the window: band 0, nominal runs 6.1000 GHz at 0.300 V and 3.6000 GHz at 0.550 V against 6.5000 GHz}}
+
+test ring-locks-end {a target reached just inside the window's end locks there} -body {
+    set curve [list [list 0.35 [bent_ring 0 0.35]] [list 0.425 [bent_ring 0 0.425]]]
+    set entry [lindex [loopparts::ring_locks [list [list 0 $curve [bent_ring 0 0.305]]] {} bent_runs] 0]
+    format %.3f [dict get $entry vlock]
+} -result 0.305
 
 test ring-locks-garbled {a run that gives no frequency fails} -body {
     loopparts::ring_locks [list [list 0 [bent_curve 0] 4.5e9]] 0.02 [list apply {{points} { lmap point $points { list x } }}]
@@ -179,6 +193,89 @@ test ring-locks-garbled {a run that gives no frequency fails} -body {
 test ring-locks-missing {a run that returns too few frequencies fails} -body {
     loopparts::ring_locks [list [list 0 [bent_curve 0] 4.5e9]] 0.02 [list apply {{points} { return {} }}]
 } -returnCodes error -match glob -result {*0 ring frequencies for 1 runs*}
+
+# ---------------------------------------------------------------------------
+# Steps inside the window (tt: 0.30 to 0.55 V)
+# ---------------------------------------------------------------------------
+test window-clamp {values below, inside and above the window} -body {
+    lmap vctl {0.25 0.42 0.60} { loopparts::window_clamp $vctl }
+} -match relative -result {1e-9 {0.30 0.42 0.55}}
+
+test window-step-known {a Newton step inside the window} -body {
+    list [loopparts::window_step 0.40 4.2e9 -12e9 4.5e9] [loopparts::window_step 0.40 4.8e9 -12e9 4.5e9]
+} -match relative -result {1e-9 {0.375 0.425}}
+
+test window-step-sign {the slope's sign sets the direction} -body {
+    loopparts::window_step 0.40 4.2e9 12e9 4.5e9
+} -match relative -result {1e-9 0.425}
+
+test window-step-held {steps past either end stop at it} -body {
+    list [loopparts::window_step 0.31 4.2e9 -1e9 4.5e9] [loopparts::window_step 0.54 4.8e9 -1e9 4.5e9]
+} -match relative -result {1e-9 {0.30 0.55}}
+
+test window-step-flat {a flat slope fails} -body {
+    loopparts::window_step 0.40 4.2e9 0 4.5e9
+} -returnCodes error -match glob -result {*flat slope*}
+
+test window-step-garbled {a garbled frequency fails} -body {
+    loopparts::window_step 0.40 x -12e9 4.5e9
+} -returnCodes error -match glob -result {*'x' is not a number*}
+
+test window-lock {interpolated, past the fast end, past the slow end} -body {
+    set curve {{0.30 6.0e9} {0.425 4.0e9} {0.55 3.0e9}}
+    concat [loopparts::window_lock $curve 4.5e9] [loopparts::window_lock $curve 7.0e9] [loopparts::window_lock $curve 2.0e9]
+} -match relative -result {1e-9 {0.39375 1 0.30 0 0.55 0}}
+
+test window-lock-outside-points {a curve point past the window gives a held lock point} -body {
+    loopparts::window_lock {{0.25 6.0e9} {0.35 5.0e9}} 5.8e9
+} -result {0.3 0}
+
+# Rings of the relock: each label runs a straight line through its own lock
+# point at 4.5 GHz with -12 GHz/V, seed 5 one that only reaches 3.6 GHz
+proc relock_ring {label vctl} {
+    switch -- $label {
+        "seed 1" { return [expr {4.5e9 - 12e9 * ($vctl - 0.42)}] }
+        "seed 2" { return [expr {4.5e9 - 12e9 * ($vctl - 0.36)}] }
+        "seed 5" { return [expr {3.6e9 - 1e9 * ($vctl - 0.30)}] }
+    }
+    error "no ring $label"
+}
+
+proc relock_runs {points} {
+    lappend ::relock_points {*}$points
+    return [lmap point $points { relock_ring [lindex $point 0] [lindex $point 2] }]
+}
+
+proc relock_state {label vctl slope} {
+    return [list $label 0 $vctl [relock_ring $label $vctl] $slope 4.5e9]
+}
+
+test relock-known {each seed reaches its own lock point in one step} -setup {
+    set ::relock_points {}
+} -body {
+    set states [loopparts::relock [list [relock_state "seed 1" 0.40 -12e9] [relock_state "seed 2" 0.40 -12e9]] relock_runs 3 0.002]
+    list [lmap state $states { lindex $state 2 }] [llength $::relock_points]
+} -result {{0.42000 0.36000} 2}
+
+test relock-order {seeds in the other order keep their own lock points} -body {
+    set states [loopparts::relock [list [relock_state "seed 2" 0.40 -12e9] [relock_state "seed 1" 0.40 -12e9]] relock_runs 3 0.002]
+    lmap state $states { list [lindex $state 0] [lindex $state 2] }
+} -result {{{seed 2} 0.36000} {{seed 1} 0.42000}}
+
+test relock-outside {a target past the window's end fails with both ends, and no run leaves the window} -setup {
+    set ::relock_points {}
+} -body {
+    catch {loopparts::relock [list [relock_state "seed 5" 0.3055 -12e9]] relock_runs 3 0.002} message
+    list [lmap point $::relock_points { format %.3f [lindex $point 2] }] $message
+} -result {{0.300 0.550} {loopparts: no lock point inside the window: band 0, seed 5 runs 3.6000 GHz at 0.300 V and 3.3500 GHz at 0.550 V against 4.5000 GHz}}
+
+test relock-garbled {a run that gives no frequency fails} -body {
+    loopparts::relock [list [relock_state "seed 1" 0.40 -12e9]] [list apply {{points} { return {x} }}] 3 0.002
+} -returnCodes error -match glob -result {*'x' is not a ring frequency*}
+
+test relock-rounds {a ring still off after the last round fails} -body {
+    loopparts::relock [list [relock_state "seed 1" 0.40 -120e9]] relock_runs 1 0.002
+} -returnCodes error -match glob -result {*seed 1 stays *% off after 1 runs}
 
 # ---------------------------------------------------------------------------
 # lock_band
@@ -441,7 +538,65 @@ test ring-frequency-garbled {a waveform of one node fails} -setup {
     ring_frequency_in garbled
 } -returnCodes error -match glob -result {*fields*}
 
-foreach name {known slow stalled short garbled} {
+# settled_frequency on the same files, and a ring whose period shortens by
+# 5% over the run, about 0.55% a period
+proc settled_in {name spread} {
+    set here [pwd]
+    cd [temporaryDirectory]
+    set failed [catch {loopparts::settled_frequency $name $spread} result]
+    cd $here
+    if {$failed} { error $result }
+    return $result
+}
+
+proc chirp_file {name frequency amplitude stop} {
+    set handle [open [file join [temporaryDirectory] $name.dat] w]
+    puts $handle "time v(xosc.op0) v(xosc.on0)"
+    set pi [expr {acos(-1)}]
+    set rate [expr {0.05 / $stop}]
+    for {set step 0} {$step * 1e-12 <= $stop} {incr step} {
+        set time [expr {$step * 1e-12}]
+        set half [expr {0.5 * $amplitude * sin(2 * $pi * $frequency * ($time + 0.5 * $rate * $time * $time))}]
+        puts $handle [format "%.6e %.6e %.6e" $time [expr {0.6 + $half}] [expr {0.6 - $half}]]
+    }
+    close $handle
+}
+
+test settled-known {a steady 4.5 GHz ring} -setup {
+    ring_file known 4.5e9 0.15 2e-9
+} -body {
+    settled_in known 0.001
+} -match relative -result {0.001 4.5e9}
+
+test settled-slow {a ring at half the frequency reads half} -setup {
+    ring_file slow 2.25e9 0.15 3e-9
+} -body {
+    settled_in slow 0.001
+} -match relative -result {0.001 2.25e9}
+
+test settled-drifting {a ring whose last periods differ by 0.55% is not settled at 0.1%} -setup {
+    chirp_file drifting 4.5e9 0.15 2e-9
+} -body {
+    list [settled_in drifting 0.001] [expr {[settled_in drifting 0.02] > 4.5e9}]
+} -result {{} 1}
+
+test settled-short {a run with one period past the start-up gives nothing} -setup {
+    ring_file short 4.5e9 0.15 0.9e-9
+} -body {
+    list [format %.4g [ring_frequency_in short]] [settled_in short 0.001]
+} -result {4.5e+09 {}}
+
+test settled-missing {a missing waveform file fails} -body {
+    settled_in nothing_here 0.001
+} -returnCodes error -match glob -result {*no waveform file*}
+
+test settled-spread {a spread that is not a positive number fails} -setup {
+    ring_file known 4.5e9 0.15 2e-9
+} -body {
+    settled_in known -0.001
+} -returnCodes error -match glob -result {*not a period spread*}
+
+foreach name {known slow stalled short garbled drifting} {
     file delete [file join [temporaryDirectory] $name.dat]
 }
 
