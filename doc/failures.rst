@@ -3536,3 +3536,108 @@ tt      0.6786 (0.929)         0 (0)        2.868 (2.98)
 ss      4.838 (5.745)          0 (0)        5.70 (5.37)
 ff      1.435 (0.904)          0 (0)        2.885 (2.80)
 ======  =====================  ===========  ===========================
+
+1.107 Cold tuning curve turns back inside the window
+----------------------------------------------------
+
+At ss and -40 °C the phases bench on 1daa77e stopped because seed 4 stayed
+9.19% fast after three Newton steps. Its 1 ns runs read 5.54, 4.81, 4.83 and
+4.92 GHz at 0.306, 0.440, 0.497 and 0.558 V while the swing fell from 0.56
+to 0.17 V (design review finding C10). Either band 0 turns back there or the
+short runs read a ring whose bias had not settled. On 86ddc12 the same
+crossing passed (`signoff sim`, phases bench, spacing error 2.03 ps), but
+only because the relock left the window: seeds 2 and 5 locked at 0.27898 and
+0.25960 V, after first steps to 0.23663 and 0.17821 V.
+
+Private copies of that run's frequency decks (86ddc12, band 0, without the
+PHY inverters, 2 ps step) ran for 20 ns at -40 °C and 12 ns at 125 °C, both
+at ss and 0.665 V, for the nominal ring and seed 4 of the keyed draws. They
+wrote the ring, vbn, vrep, vfix, the floor loop's vlift and the stage 0 tail
+current. The table below gives the settled values, the swing being the
+differential peak to peak of op0 and on0.
+
+========  ==========================  ==============  ==========================  ==============
+vctl (V)  Nominal, -40 °C             Seed 4, -40 °C  Nominal, 125 °C             Seed 4, 125 °C
+          GHz, swing (V), vbn (V)     GHz, swing (V)  GHz, swing (V), vbn (V)     GHz, swing (V)
+========  ==========================  ==============  ==========================  ==============
+0.300     4.597, 0.600, 0.3807        4.895, 0.631    5.426, 0.565, 0.3766        5.659, 0.591
+0.350     3.968, 0.458, 0.3554        4.220, 0.504    4.924, 0.466, 0.3514        5.168, 0.492
+0.400     3.791, 0.303, 0.3344        4.003, 0.360    4.474, 0.369, 0.3284        4.729, 0.398
+0.440     3.642, 0.229, 0.3226        3.991, 0.276    4.162, 0.295, 0.3117        4.427, 0.325
+0.470     3.582, 0.196, 0.3173        4.025, 0.236    3.956, 0.243, 0.3006        4.236, 0.273
+0.497     3.607, 0.173, 0.3143        4.102, 0.208    3.774, 0.208, 0.2924        4.092, 0.228
+0.515     3.660, 0.157, 0.3127        4.177, 0.190    3.639, 0.199, 0.2888        4.001, 0.205
+0.558     3.671, 0.151, 0.3120        4.315, 0.161    3.375, 0.198, 0.2836        3.776, 0.189
+0.615     3.675, 0.150, 0.3118        4.327, 0.159    3.221, 0.198, 0.2806        3.633, 0.186
+========  ==========================  ==============  ==========================  ==============
+
+The turn is real. At -40 °C both rings fall from 0.30 V to a lowest point
+between 0.44 and 0.497 V and rise again up to the pump's reach, so the
+frequency has one sign only from 0.30 V to at least 0.44 V, the lower two
+thirds of the window. vbn and the tail current fall across the whole range
+(2.099 to 0.550 mA for the nominal ring), and the nominal ring's vrep
+follows vctl within 2 mV up to 0.515 V, so the turn begins while the replica
+still regulates and before the lift of the swing floor (vlift 0.229 V at
+0.47 V, 0.528 V at 0.558 V). At 125 °C both rings fall over the whole reach,
+though vrep lies 5 to 26 mV below vctl from 0.47 V to the window's top and
+stops near 0.495 V above it.
+
+The bias is settled in the short runs. vbn stays within 0.5 mV of its final
+value from 1.0 ns at the latest, and vrep within 1 mV from 1.8 ns inside the
+window (2.7 ns at 0.615 V, -40 °C). Where the first nanosecond holds two
+settled edges, its frequency, read as the bench reads it, lies 0.24% low to
+0.02% high against the end of the long run. A slow creep of up to 0.15%
+follows at -40 °C, so the ring stays within 0.05% of its final value only
+from 9.2 ns (nominal, 0.35 V), against 3.5 ns at 125 °C. All of this lies
+well within the lock tolerance, and far from 9.19%.
+
+C10's die was rebuilt to make sure of this: the agauss draws of 1daa77e at
+seed 4 on the ring cells of 86ddc12 (the same as 1daa77e's), with the PHY
+inverters. Its 20 ns runs read 5.540, 4.813, 4.827 and 4.913 GHz at 0.306,
+0.440, 0.497 and 0.558 V with a swing of 0.554 to 0.165 V, which are C10's
+figures. That die never comes below about 4.8 GHz in band 0 inside the
+window. Its Newton steps followed the rising branch up to 0.558 V, outside
+the window, and the bench read a miss as a slow relock.
+
+The shared lock search now holds every step to the window (0.30 V to
+vdd - 0.15 V). Newton steps of the seed relock go through one procedure in
+loopparts, clamped at the window's ends. The interpolated lock point of the
+band's refinement is held the same way. A ring whose target lies past a
+window end it has already run at fails, and the message names the band, the
+seed and the frequencies at both window ends, running the other end where
+needed. The phases bench's lock runs now last six target periods instead of
+four and a half, and a run counts only when its last two periods past the
+start-up agree within 0.1%, half the lock tolerance. A run that does not is
+run again for twice as long. Unit tests cover the clamp (known steps, both
+signs, both ends), a target outside the window, two seeds in either order,
+the settled check on a drifting ring and the garbled or missing inputs.
+
+The table below gives the phases bench before and after the change
+(`signoff sim`, schematic, two decks at a time).
+
+=================  =========  ======================================  ========
+Run                Commit     Result                                  CPU (s)
+=================  =========  ======================================  ========
+ss                 86ddc12    spacing_error 3.234 ps, ring 0.9817 ps  357.3
+ss                 d96e2f1    spacing_error 3.242 ps, ring 0.9826 ps  366.2
+ss, -40 °C         86ddc12    spacing_error 2.03 ps, two seeds        448.2
+                              locked outside the window
+ss, -40 °C         d96e2f1    fails, seeds 2 and 5 short of 4.5 GHz   173.0
+=================  =========  ======================================  ========
+
+At ss every run passed the settled check at its first length. The longer
+runs read the rings within 0.04% of the 1 ns runs, which moved the nominal
+lock point from 0.39601 to 0.39622 V and each seed's by 0.1 to 0.3 mV. At
+-40 °C the bench now stops with "no lock point inside the window: band 0,
+seed 2 runs 4.0798 GHz at 0.300 V and 2.9037 GHz at 0.515 V against 4.5000
+GHz; band 0, seed 5 runs 3.6391 GHz at 0.300 V and 2.1402 GHz at 0.515 V
+against 4.5000 GHz". Band 0 is the fastest band, so these two dies cannot
+reach 4.5 GHz at that crossing with the ring as it stands. That range, and a
+curve with one sign over the window at -40 °C, are left to the replica
+redesign.
+
+The private runs took 1840 CPU-seconds at -40 °C, 1048 at 125 °C and 575 for
+the rebuilt die. The duty bench still takes a third curve point at
+middle - 0.16 V (0.2475 V at ss), outside the window. Its lock search is
+held by the change, but that point was not moved, and the duty, loop, model
+and power benches were not run again. No tt or ff crossing was swept.
