@@ -276,22 +276,22 @@ C {lab_pin.sym} 1620 1630 0 0 {name=l165 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 1600 0 0 {name=l166 sig_type=std_logic lab=vss}
 T {disable: holds the floor off} 1670 1560 0 0 0.15 0.15 {}
 T {Fixed-load lift above the swing floor} -100 1840 0 0 0.3 0.3 {}
-C {nfet.sym} 0 1950 0 0 {name=N39 model=nmos_lvt l=20n nfin=2}
+C {nfet.sym} 0 1950 0 0 {name=N39 model=nmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 20 1920 0 0 {name=l167 sig_type=std_logic lab=tm}
 C {lab_pin.sym} -20 1950 0 0 {name=l168 sig_type=std_logic lab=vctl}
 C {lab_pin.sym} 20 1980 0 0 {name=l169 sig_type=std_logic lab=tsa}
 C {lab_pin.sym} 20 1950 0 0 {name=l170 sig_type=std_logic lab=vss}
-T {lift pair: vctl against vclamp} 70 1910 0 0 0.15 0.15 {}
-C {nfet.sym} 300 1950 0 0 {name=N40 model=nmos_lvt l=20n nfin=2}
+T {lift pair: 8 fins keep vgs near threshold, so the lift is off below mid-window at ff} 70 1910 0 0 0.15 0.15 {}
+C {nfet.sym} 300 1950 0 0 {name=N40 model=nmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 320 1920 0 0 {name=l171 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 280 1950 0 0 {name=l172 sig_type=std_logic lab=vclamp}
 C {lab_pin.sym} 320 1980 0 0 {name=l173 sig_type=std_logic lab=tsb}
 C {lab_pin.sym} 320 1950 0 0 {name=l174 sig_type=std_logic lab=vss}
 T {lift pair reference side} 370 1910 0 0 0.15 0.15 {}
-C {res.sym} 600 1950 0 0 {name=R6 value="\{13.3k*res_scale\}" m=1}
+C {res.sym} 600 1950 0 0 {name=R6 value="\{4k*res_scale\}" m=1}
 C {lab_pin.sym} 600 1920 0 0 {name=l175 sig_type=std_logic lab=tsa}
 C {lab_pin.sym} 600 1980 0 0 {name=l176 sig_type=std_logic lab=tsb}
-T {R6 spreads the lift over about 100 mV either side of vclamp, so it still rises at the pump limit} 650 1910 0 0 0.15 0.15 {}
+T {R6 keeps the lift rising up to the pump limit; 13.3k leaked 2 uA at the ff lock points and broke the jitter row} 650 1910 0 0 0.15 0.15 {}
 C {nfet.sym} 0 2150 0 0 {name=N41 model=nmos_lvt l=40n nfin=3}
 C {lab_pin.sym} 20 2120 0 0 {name=l177 sig_type=std_logic lab=tsa}
 C {lab_pin.sym} -20 2150 0 0 {name=l178 sig_type=std_logic lab=nref}
