@@ -47,7 +47,8 @@ pump-seeds: netlist
 	  grep -hv '^static_offset_s' build/pump_seeds/$$run/spec/pump_seeds/*/command.log; \
 	done
 
-# Bias block from a supply ramp, outside CI; TEMP=-40 gives the cold crossing
+# Bias block from a supply ramp and from en edges of 1 ns and 1 us with the
+# ring attached, outside CI; TEMP=-40 gives the cold crossing
 bias-start: netlist
 	$(SIM) bias_start --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP))
 

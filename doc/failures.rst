@@ -2893,7 +2893,7 @@ the deck with en tied settled at 0.992 us (read from that run's waveform with
 the bench's own procedures), while the late deck stopped (note 1.96), so
 the bench fails at ff.
 
-1.96 en edge that stops the solver (open)
+1.96 en edge that stops the solver
 -----------------------------------------
 
 A first version of the bias_start bench raised en in 1 ns. At ss and -40 °C
@@ -3536,3 +3536,123 @@ tt      0.6786 (0.929)         0 (0)        2.868 (2.98)
 ss      4.838 (5.745)          0 (0)        5.70 (5.37)
 ff      1.435 (0.904)          0 (0)        2.885 (2.80)
 ======  =====================  ===========  ===========================
+
+1.108 en edge that stops the solver: a Newton step without a bound
+-------------------------------------------------------------------
+
+Resolution of note 1.96. The bias block starts from its enable. What stopped
+the solver is the decks' time step, not the circuit: a step that crosses a
+fast switching sends Newton away, the kit's OSDI model turns the iterate
+into nan, and ngspice retries every smaller step from that nan.
+
+Runs, on private decks under /tmp/enable (ngspice 45, schematic netlists):
+
+- The bias block with its two diode loads at tt, en rising in 1 ns at
+  100 ns, stopped at 100.3 ns on "trouble with node xbias.enb", as in note
+  1.96. ngspice's statistics gave 13 rejected time points, all at that
+  point, each after 101 Newton iterations. itl4 from 1 to 500 changed
+  nothing but the iteration count.
+- ngspice under gdb, with a breakpoint on the model's eval_0 that printed
+  the solution vector it is given (prev_solve, CKTrhsOld). The failing step
+  ran from 100.3 to 100.7 ns, en from 0.21 to 0.49 V. Newton took enb from
+  0.697 V to 0.665 V, then -2.29 V, -1.40 V and -4.00 V, dtop and mtop
+  to -4.6 and -4.0 V, iref_cp to -35 V by the seventh iterate, then hundreds
+  and thousands of volts, -5.5e18 V at the 21st and nan at the 22nd. The
+  retries at 100.35 ns and 100.306 ns started from that nan vector. After
+  the stop every BSIM-CMG instance reported nan for ids, qg and the
+  capacitances.
+- The same deck with a step ceiling of 25 or 50 ps ran through the edge
+  with no rejected point; 100 and 200 ps stopped at 100.45 and 100.5 ns.
+- A deck with no bias loop (the enable inverter, enb's wire and the five
+  gates on enb, their drains held by sources) stopped in the same way,
+  while each gate alone did not. The inverter with one 24-fin p gate on
+  enb stopped on its internal node nms#di. The step pattern decides which
+  decks stop, as in note 1.96, where taking out any one device did not help.
+- Diodes from enb to both rails let the reduced deck recover after one
+  rejected point, but not the bias deck, where other nodes ran away.
+- en through a kit BUFx4 driven over 1 ns or 1 us stopped inside the buffer
+  (xbuf_en.n_m0_g, at 100.3 and 597.5 ns), and en through 1 kOhm stopped at
+  100.3 ns. A real source does not mend a step that is too long.
+- The bias block and the ring with en over 1 ns, stepped freely once the
+  ring ran (median step 20 ps against a 170 ps period), stopped at 700.7
+  ns, again named at xbias.enb.
+
+Why: the kit's BSIM-CMG (bsimcmg.va, compiled by OpenVAF) has no $limit,
+so no junction or gate voltage is limited between iterates, and ngspice
+damps node steps only in the operating point. In the transient, the built-in
+models start each time point from values predicted from their own states
+(MODEINITPRED); the OSDI load evaluates the model at CKTrhsOld, which
+dctran.c does not restore after a failed step, so the retry starts from the
+iterate where the last one failed. Past a few volts the gate current grows
+without bound (a two-fin n device reads 0.92 A at 13 V and 76 kA at 100 V
+on its gate), and the iterate overflows. The 1 mOhm source and drain
+resistors (rshs = rshd = 0, clamped at 1e-3) make each device add two
+internal nodes tied by 1000 S. ngspice names the first node in its order
+that fails the test, so enb is named whether or not it diverged first. The
+options of note 1.96 (gear, abstol, vntol, gmin, rshunt, a 0.1 ns ceiling)
+neither bound the Newton step nor reset the iterate; the 0.1 ns ceiling
+was still too long for that edge (100 ps stopped here too, 50 ps ran).
+
+Cause, by the brief's three kinds: not a start-up circuit that does not
+fire (with bounded steps the block settles 26 ns after a 1 ns edge at tt,
+and kick reaches 0.65 V 0.12 ns after enb starts to fall), not a circuit
+hazard (the en DC sweep of note 1.96 passes, and no node runs away once the step
+is short), but a deck without a step bound across a fast switching, and,
+with the ring attached, without a start: at ss and -40 C the operating
+point with en low is singular at n.xbias.nvco#di without rshunt (ring
+nodes that only off devices reach, as the vco bench found at tt and ff).
+
+Fix, in the bench (tb/blocks/pfdcp.tcl, pfdcp::enable_deck and
+pfdcp::ring_loads); cells/bias.sch is unchanged:
+
+- The en decks step at no more than 10 ps from the start (.tran 10p STOP 0
+  10p), which also keeps the oscillating ring to 12 to 26 points a period.
+- en comes from its edge through 1 kOhm, vctl from the window's middle
+  (loopparts::window) through 10 kOhm, band 0, and the ring takes en and
+  iref_vco. The pump's 12-fin diode stays on iref_cp.
+- The ring decks carry the vco bench's rshunt of 1 GOhm and run on KLU.
+  With en low, the shunt on vp is 0.7 nA against Nvpoff, and it would take
+  about 1 ms to move vp by 1 V through C1, against the 9 to 49 ns in
+  which the block settles after a 1 ns edge.
+- The supply-ramp deck with en tied keeps its diode loads, no rshunt and
+  free steps: enb does not move there.
+- start::oscillation (scripts/start.tcl, tests/start.test) reads the
+  ring's op0 - on0 over the last 20 ns, and fails with fewer than 5 cycles
+  or less than 0.1 V of swing.
+
+The bias_start bench (`signoff sim signoff/quavel.toml bias_start`,
+QUAVEL_JOBS=2, beside other helpers' runs) gave the figures below. The
+operating point with the ring is the ring's balanced point with en high;
+every settled value met it within 3e-5%. Settling counts from the start of
+en's rise (of the supply's in the tied case) until iref_cp, iref_vco and
+vmid stay within 1%. The ring frequency is read at the 10 ps ceiling, so it
+shows that the ring runs, not its tuning.
+
+==========  ======================  ============  ===========  ===========  ============  =======
+Corner      Op. point with ring     Tied, settle  1 ns edge,   1 us edge,   Ring at end   CPU (s)
+            (uA, uA, V)             (us)          settle (us)  settle (us)  (GHz, V p-p)
+==========  ======================  ============  ===========  ===========  ============  =======
+tt          5.21, 10.22, 0.4327     0.9943        0.0262       0.7338       5.66, 0.38    221.5
+ss          4.406, 8.601, 0.4089    1             0.0494       0.8423       4.48, 0.35    226.6
+ff          6.785, 13.35, 0.4554    0.9923        0.0091       0.6777       8.03, 0.40    268.3
+ss, -40 C   3.952, 7.755, 0.4116    0.9953        0.0354       0.6493       3.84, 0.29    212.5
+==========  ======================  ============  ===========  ===========  ============  =======
+
+The tied case read as in note 1.95 at every corner (its deck is unchanged),
+and its operating point with the diode loads is 5.209, 10.42 and 0.4328 at
+tt. iref_vco is 2% lower into the ring's 4-fin reference diode than into
+the 24-fin load. The 1 ns and 1 us edges end in the same oscillation at
+each corner (the swings agree within 0.0004 V). Before this change the
+bench failed at ff (the 1 us deck stopped, as in note 1.96) and passed at
+tt, ss and ss at -40 C in 1.5 to 1.7 s of CPU. It now takes 3.5 to 4.5
+CPU-minutes a corner (user and system time of `signoff sim`). The 1 us deck
+runs the oscillating ring for about 0.6 us at 10 ps, the 1 ns deck for
+about 0.14 us.
+
+Not done: the ring's start was not examined. In the private decks it started
+4 to 7 ns after the start of a 1 ns edge (tt and ff) with no kick, from the
+solver's own asymmetry, and the bench reads only its last 20 ns. Nor was the
+bench run at the other crossings or at 0.30 fF. While en is low the block is
+not off: at tt vp sits at 0.533 V, since the one-fin Nvpoff loses against
+Nldb, and the block draws 20.2 uA from vdd (diode-load deck, operating point
+with en at 0). That was not changed here.

@@ -111,3 +111,37 @@ proc start::require_on {name final reference} {
     }
     return [expr {($final - $reference) / $reference * 100}]
 }
+
+# ---------------------------------------------------------------------------
+# Oscillation at the end of a run
+# ---------------------------------------------------------------------------
+
+# A differential waveform over the last window of the run: its frequency
+# from the rising zero crossings, its peak-to-peak swing and the number of
+# whole cycles. Fewer cycles or less swing than asked for fails, since the
+# oscillator has then stopped or never started. Needs measure.tcl.
+proc start::oscillation {times values window {cycles 5} {swing 0.1}} {
+    if {[llength $times] != [llength $values] || [llength $times] < 3} {
+        error "start: an oscillation needs matching time and value lists of three points or more"
+    }
+    if {$window <= 0} { error "start: the oscillation window must be positive, not $window" }
+    set from [expr {[lindex $times end] - $window}]
+    if {$from < [lindex $times 0]} { error "start: the oscillation window is longer than the run" }
+    set tail_times {}
+    set tail_values {}
+    foreach time $times value $values {
+        if {$time >= $from} {
+            lappend tail_times $time
+            lappend tail_values $value
+        }
+    }
+    set low  [tcl::mathfunc::min {*}$tail_values]
+    set high [tcl::mathfunc::max {*}$tail_values]
+    set edges [measure::crossings $tail_times $tail_values 0.0 rise]
+    set count [expr {max(0, [llength $edges] - 1)}]
+    set peak [expr {$high - $low}]
+    if {$count < $cycles || $peak < $swing} {
+        error [format "start: no oscillation at the end of the run (%d cycles and %.3g V of swing in the last %.3g s)" $count $peak $window]
+    }
+    return [list [measure::frequency $edges] $peak $count]
+}

@@ -8,6 +8,7 @@ namespace import ::tcltest::*
 set here  [file dirname [file normalize [info script]]]
 set cases [file join $here cases]
 source [file join $here .. scripts bench.tcl]
+source [file join $here .. scripts measure.tcl]
 source [file join $here .. scripts start.tcl]
 
 proc read_case {name} {
@@ -147,5 +148,56 @@ test on-order {the reference and the settled value are not swapped} -body {
 test on-garbled {a missing operating point fails} -body {
     start::require_on iref_cp 3.9e-6 {}
 } -returnCodes error -result {start: iref_cp needs a settled value and a non-zero operating point}
+
+# ---------------------------------------------------------------------------
+# Oscillation at the end of a run
+# ---------------------------------------------------------------------------
+
+# Sine of the given frequency and amplitude from t0, zero before, sampled
+# every step up to stop
+proc sine {frequency amplitude t0 stop step} {
+    set times {}
+    set values {}
+    for {set time 0.0} {$time <= $stop + $step / 2} {set time [expr {$time + $step}]} {
+        lappend times $time
+        lappend values [expr {$time < $t0 ? 0.0 : $amplitude * sin(2 * 3.141592653589793 * $frequency * ($time - $t0))}]
+    }
+    return [list $times $values]
+}
+
+test osc-frequency {frequency, swing and cycles over the last window} -body {
+    lassign [sine 5e9 0.2 10e-9 50e-9 2e-12] times values
+    start::oscillation $times $values 20e-9
+} -match near -result {0.002 {5e9 0.4 99}}
+
+test osc-window {only the window counts, so a late start is still read} -body {
+    lassign [sine 2e9 0.1 45e-9 50e-9 2e-12] times values
+    lrange [start::oscillation $times $values 4e-9] 1 2
+} -match near -result {0.002 {0.2 7}}
+
+test osc-stopped {a ring that stopped before the window fails} -body {
+    lassign [sine 5e9 0.2 0 50e-9 2e-12] times values
+    set quiet {}
+    foreach time $times value $values { lappend quiet [expr {$time < 25e-9 ? $value : 0.0}] }
+    start::oscillation $times $quiet 20e-9
+} -returnCodes error -result {start: no oscillation at the end of the run (0 cycles and 0 V of swing in the last 2e-08 s)}
+
+test osc-small {a swing below the floor fails} -body {
+    lassign [sine 5e9 0.01 0 50e-9 2e-12] times values
+    start::oscillation $times $values 20e-9
+} -returnCodes error -match glob -result {start: no oscillation at the end of the run (99 cycles and 0.02 V of swing*}
+
+test osc-few {too few cycles in the window fails} -body {
+    lassign [sine 1.3e8 0.2 0 50e-9 1e-11] times values
+    start::oscillation $times $values 20e-9
+} -returnCodes error -match glob -result {start: no oscillation at the end of the run (2 cycles*}
+
+test osc-long {a window longer than the run fails} -body {
+    start::oscillation {0 1e-9 2e-9} {0 1 0} 5e-9
+} -returnCodes error -result {start: the oscillation window is longer than the run}
+
+test osc-lengths {time and value lists of different lengths fail} -body {
+    start::oscillation {0 1 2 3} {0 1 2} 1
+} -returnCodes error -match glob -result {start: an oscillation needs matching*}
 
 cleanupTests

@@ -703,16 +703,26 @@ proc pfdcp::gain_run {} {
 }
 
 # ---------------------------------------------------------------------------
-# Bias block from a supply ramp
+# Bias block from a supply ramp and from its enable
 # ---------------------------------------------------------------------------
 
-# en rises over a whole microsecond. Edges of 1, 10 and 100 ns stopped the
-# solver halfway up at tt, ss and ss at -40 C alike (failures note 1.96).
+# Any step that crosses a fast switching of the kit's devices can send the
+# Newton iteration away without bound, since the OSDI BSIM-CMG has no
+# voltage limiting, and ngspice starts every retry at a smaller step from
+# the last, by then nan, iterate, so the run ends on "Timestep too small"
+# (failures notes 1.96 and 1.108). The decks with an en edge therefore step
+# at no more than ring_step from the start. The supply-ramp deck switches
+# nothing fast (en is tied, so enb never moves) and steps freely.
 namespace eval pfdcp {
-    variable ramp_time  1e-6
-    variable en_delay   0.5e-6
-    variable en_rise    1e-6
-    variable ramp_stop  5e-6
+    variable ramp_time    1e-6
+    variable ramp_stop    5e-6
+    variable en_start     5e-9
+    variable en_edges     {edge1ns 1e-9 edge1us 1e-6}
+    variable en_runs      {edge1ns 150e-9 edge1us 1.1e-6}
+    variable en_source    1e3
+    variable vctl_source  10e3
+    variable ring_step    10e-12
+    variable ring_window  20e-9
 }
 
 # The bias block with the two diode loads of the ring deck, and no .ic,
@@ -725,11 +735,37 @@ vivco iref_vco vco_load 0
 Nvco_load vco_load vco_load vdd vdd pmos_lvt l=60n nfin=24}
 }
 
-# Operating point at the full supply, for the settled values to meet
-proc pfdcp::ramp_reference {} {
+# The bias block driving the ring (band 0) with iref_vco, vctl held at the
+# window's middle from a source through vctl_source, and the pump's diode on
+# iref_cp. The 1 GOhm rshunt of the vco bench holds the ring's nodes that
+# only off devices reach when en is low (the operating point at ss and
+# -40 C is singular without it); on vp it is 0.7 nA against Nvpoff while
+# en is low and would take about 1 ms to move vp by 1 V through C1.
+proc pfdcp::ring_loads {} {
+    variable vctl_source
+    set mid [lindex [loopparts::window] 2]
+    set lines [list \
+        "xbias en iref_cp iref_vco vmid vdd 0 bias" \
+        "viref iref_cp cp_load 0" \
+        "Ncp_load cp_load cp_load vdd vdd pmos_lvt l=60n nfin=12" \
+        "vivco iref_vco ring_iref 0" \
+        [format "vctl_src vctl_src 0 %.4f" $mid] \
+        [format "rctl vctl_src vctl %g" $vctl_source] \
+        "vb0 band0 0 0" "vb1 band1 0 0" "vb2 band2 0 0" \
+        "Xring vctl band0 band1 band2 en ring_iref op0 op1 op2 op3 on0 on1 on2 on3 vdd 0 vco_ring"]
+    foreach net {en vctl ring_iref op0 op1 op2 op3 on0 on1 on2 on3} {
+        lappend lines "Cwire_$net $net 0 {cwire}"
+    }
+    lappend lines ".option klu rshunt=1e9"
+    return [join $lines \n]
+}
+
+# Operating point at the full supply with en high, for the settled values
+# to meet; the ring sits at its balanced point
+proc pfdcp::ramp_reference {loads file levels} {
     set body "vdd vdd 0 {vdd}
 ven en 0 {vdd}
-[ramp_loads]
+$loads
 .control
 op
 let iref_cp_a = -i(viref)
@@ -738,72 +774,107 @@ let vmid_v = v(vmid)
 print iref_cp_a iref_vco_a vmid_v
 .endc
 "
-    bench::write_deck bias_op.cir "bias block operating point" {} $body
-    set log [bench::ngspice bias_op.cir]
+    bench::write_deck $file "bias block operating point" $levels $body
+    set log [bench::ngspice $file]
     return [list [bench::log_value $log iref_cp_a] [bench::log_value $log iref_vco_a] [bench::log_value $log vmid_v]]
 }
 
-# vdd from 0 in ramp_time, with en tied to vdd (tied) or rising en_delay
-# after the ramp ends (late); returns the time from which settling counts,
-# the start of the supply's or en's rise
-proc pfdcp::ramp_deck {case} {
+# vdd from 0 in ramp_time with en tied to vdd and the diode loads; returns
+# the time from which settling counts, the start of the supply's rise
+proc pfdcp::ramp_deck {} {
     variable ramp_time
-    variable en_delay
-    variable en_rise
     variable ramp_stop
     set vdd [bench::corner vdd]
-    set ramp_end [format %.6e $ramp_time]
-    switch -- $case {
-        tied {
-            set enable "ven en vdd 0"
-            set from 0
-        }
-        late {
-            set rise [expr {$ramp_time + $en_delay}]
-            set enable [format "ven en 0 pwl(0 0 %.6e 0 %.6e %s)" $rise [expr {$rise + $en_rise}] $vdd]
-            set from $rise
-        }
-        default { error "pfdcp: no ramp case '$case'" }
-    }
-    set body "vdd vdd 0 pwl(0 0 $ramp_end $vdd)
-$enable
+    set body "vdd vdd 0 pwl(0 0 [format %.6e $ramp_time] $vdd)
+ven en vdd 0
 [ramp_loads]
 .tran 1n [format %.6e $ramp_stop]
 .control
 run
 let iref_cp_a = -i(viref)
 let iref_vco_a = -i(vivco)
-wrdata ramp_$case.txt iref_cp_a iref_vco_a v(vmid)
+wrdata ramp_tied.txt iref_cp_a iref_vco_a v(vmid)
 .endc
 "
-    bench::write_deck ramp_$case.cir "bias block from a supply ramp, en $case" {} $body
-    return $from
+    bench::write_deck ramp_tied.cir "bias block from a supply ramp, en tied" {} $body
+    return 0.0
+}
+
+# Supply steady, en low, then en rising over the case's edge from en_start,
+# from a source through en_source, with the ring attached; returns the time
+# from which settling counts, the start of en's rise
+proc pfdcp::enable_deck {case} {
+    variable en_start
+    variable en_edges
+    variable en_runs
+    variable en_source
+    variable ring_step
+    set vdd [bench::corner vdd]
+    set edge [dict get $en_edges $case]
+    set stop [expr {$en_start + [dict get $en_runs $case]}]
+    set body "vdd vdd 0 {vdd}
+[format {ven en_src 0 pwl(0 0 %.6e 0 %.6e %s)} $en_start [expr {$en_start + $edge}] $vdd]
+[format {ren en_src en %g} $en_source]
+[ring_loads]
+[format {.tran %g %.6e 0 %g} $ring_step $stop $ring_step]
+.control
+run
+let iref_cp_a = -i(viref)
+let iref_vco_a = -i(vivco)
+let ring = v(op0) - v(on0)
+wrdata $case.txt iref_cp_a iref_vco_a v(vmid) ring
+.endc
+"
+    bench::write_deck $case.cir "bias block and ring from an en edge of [format %g $edge] s" {vco_ring} $body
+    return $en_start
+}
+
+# Settled values, their error against the reference and the settling time
+# of one case
+proc pfdcp::settle_figures {case columns from reference} {
+    set names {iref_cp_ua iref_vco_ua vmid_v}
+    set scales {1e6 1e6 1}
+    set times [lindex $columns 0]
+    set worst 0.0
+    foreach name $names scale $scales dc $reference values [lrange $columns 1 3] {
+        lassign [start::settling $times $values $from] final settle
+        set error_pct [start::require_on "$name with $case" $final $dc]
+        bench::figure bias_${case}_$name [expr {$final * $scale}]
+        bench::figure bias_${case}_${name}_error_pct $error_pct
+        set worst [expr {max($worst, $settle)}]
+    }
+    bench::figure bias_${case}_settle_us [expr {$worst * 1e6}]
 }
 
 proc pfdcp::ramp_figures {} {
+    variable en_edges
+    variable ring_window
     set names {iref_cp_ua iref_vco_ua vmid_v}
     set scales {1e6 1e6 1}
-    set reference [ramp_reference]
-    foreach name $names scale $scales value $reference {
+    set tied_reference [ramp_reference [ramp_loads] bias_op.cir {}]
+    foreach name $names scale $scales value $tied_reference {
         bench::figure bias_op_$name [expr {$value * $scale}]
     }
+    set ring_reference [ramp_reference [ring_loads] bias_ring_op.cir {vco_ring}]
+    foreach name $names scale $scales value $ring_reference {
+        bench::figure bias_ring_op_$name [expr {$value * $scale}]
+    }
 
-    set starts [dict create]
-    foreach case {tied late} { dict set starts $case [ramp_deck $case] }
-    bench::ngspice_pool {ramp_tied.cir ramp_late.cir} 2
+    set starts [dict create tied [ramp_deck]]
+    set cases [dict keys $en_edges]
+    foreach case $cases { dict set starts $case [enable_deck $case] }
+    # The longest deck first, so the pool's two runs end near together
+    set decks {}
+    foreach case [lreverse $cases] { lappend decks $case.cir }
+    bench::ngspice_pool [linsert $decks end ramp_tied.cir] 2
 
-    foreach case {tied late} {
-        set columns [bench::read_wrdata ramp_$case.txt 3]
-        set times [lindex $columns 0]
-        set worst 0.0
-        foreach name $names scale $scales dc $reference values [lrange $columns 1 end] {
-            lassign [start::settling $times $values [dict get $starts $case]] final settle
-            set error_pct [start::require_on "$name with en $case" $final $dc]
-            bench::figure bias_${case}_$name [expr {$final * $scale}]
-            bench::figure bias_${case}_${name}_error_pct $error_pct
-            set worst [expr {max($worst, $settle)}]
-        }
-        bench::figure bias_${case}_settle_us [expr {$worst * 1e6}]
+    settle_figures tied [bench::read_wrdata ramp_tied.txt 3] 0.0 $tied_reference
+    foreach case $cases {
+        set columns [bench::read_wrdata $case.txt 4]
+        settle_figures $case [lrange $columns 0 3] [dict get $starts $case] $ring_reference
+        lassign [start::oscillation [lindex $columns 0] [lindex $columns 4] $ring_window] frequency swing cycles
+        bench::figure bias_${case}_ring_ghz [expr {$frequency * 1e-9}]
+        bench::figure bias_${case}_ring_swing_v $swing
     }
 }
 

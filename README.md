@@ -444,7 +444,8 @@ at tt, ss and ff, the tuning curves with Kvco beneath them, and
 decks, which prints replay_error_pct), `make blocks` (the divider, pfdcp, clkbuf and hold design benches),
 `make wires` and `make crossings` (section 2, outside CI), `make
 pump-seeds` (section 2.4, outside CI), `make bias-start` (the bias block
-from a supply ramp, `TEMP=-40` for the cold crossing, outside CI), `make plant`
+from a supply ramp, and from en edges of 1 ns and 1 us with the ring
+attached, `TEMP=-40` for the cold crossing, outside CI), `make plant`
 (the logic bench's plant file from a model bench run with every band's
 tuning), `make unit`, and
 `CORNER=ss` on any bench target.
