@@ -547,8 +547,9 @@ that covers them.
        1.94); start decks ran at tt, ss, ff and the four crossings at 0.15
        and 0.30 fF for seeds 1 to 20. The bias block starts from a supply
        ramp at ss and -40 C (note 1.95), and the row static_phase_error_cold
-       read 7.582 ps in run E. A fast enable edge still stops the solver
-       (note 1.96, pending bias_start_fast_enable).
+       read 7.582 ps in run E. The block also starts from en edges of 1 ns
+       and 1 us with the ring attached at tt, ss, ff and ss and -40 C, once
+       the decks bound their step (note 1.108).
    * - C7
      - range_high has 2.1% of margin at ss and -40 C, which CI does not run.
      - moderate
