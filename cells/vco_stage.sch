@@ -88,14 +88,14 @@ C {lab_pin.sym} 720 -180 0 0 {name=l43 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 720 -150 0 0 {name=l44 sig_type=std_logic lab=vdd}
 T {fixed-bias load: 2.5k fins, about half the tail current at mid-window, so Kvco falls} 770 -190 0 0 0.15 0.15 {}
 T {Band switches and capacitors} -100 300 0 0 0.3 0.3 {}
-T {band caps 50f, 101f, 208f: steps of 10 to 18%, total set so band 7 is below 3.0 GHz at the slow end at ff} -100 340 0 0 0.15 0.15 {}
-C {capa.sym} 900 100 0 0 {name=C7 value="\{138f*cap_scale\}" m=1}
+T {band caps 53f, 108f, 222f: the total keeps band 7 below 3.0 GHz at mid-window at ff; 24f moved here from C7, C8 widens the steps, which the spans of the fixed-load lift cover} -100 340 0 0 0.15 0.15 {}
+C {capa.sym} 900 100 0 0 {name=C7 value="\{114f*cap_scale\}" m=1}
 C {lab_pin.sym} 900 70 0 0 {name=l45 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 900 130 0 0 {name=l46 sig_type=std_logic lab=vdd}
-C {capa.sym} 1050 100 0 0 {name=C8 value="\{138f*cap_scale\}" m=1}
+C {capa.sym} 1050 100 0 0 {name=C8 value="\{114f*cap_scale\}" m=1}
 C {lab_pin.sym} 1050 70 0 0 {name=l47 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1050 130 0 0 {name=l48 sig_type=std_logic lab=vdd}
-T {C7, C8 keep band 0 above 4.5 GHz at the fast end at ss and -40 C} 900 30 0 0 0.15 0.15 {}
+T {C7, C8 put band 0 near 5.27 GHz at the fast end at ss and -40 C, 6% over the 4.95 GHz range target, with band 7 unchanged} 900 30 0 0 0.15 0.15 {}
 C {pfet.sym} -400 450 0 0 {name=N12 model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} -380 480 0 0 {name=l49 sig_type=std_logic lab=bandb0}
 C {lab_pin.sym} -420 450 0 0 {name=l50 sig_type=std_logic lab=band0}
@@ -108,22 +108,22 @@ C {lab_pin.sym} -420 550 0 0 {name=l54 sig_type=std_logic lab=band0}
 C {lab_pin.sym} -380 580 0 0 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -380 550 0 0 {name=l56 sig_type=std_logic lab=vss}
 T {inverter: drives only two switch gates} -330 510 0 0 0.15 0.15 {}
-C {pfet.sym} 100 450 0 0 {name=N14 model=pmos_lvt l=20n nfin=82}
+C {pfet.sym} 100 450 0 0 {name=N14 model=pmos_lvt l=20n nfin=87}
 C {lab_pin.sym} 120 480 0 0 {name=l57 sig_type=std_logic lab=cb0p}
 C {lab_pin.sym} 80 450 0 0 {name=l58 sig_type=std_logic lab=bandb0}
 C {lab_pin.sym} 120 420 0 0 {name=l59 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 120 450 0 0 {name=l60 sig_type=std_logic lab=vdd}
 T {switch: 1.5 fins per fF, on resistance well below the cap reactance} 170 410 0 0 0.15 0.15 {}
-C {capa.sym} 250 510 0 0 {name=C1 value="\{50f*cap_scale\}" m=1}
+C {capa.sym} 250 510 0 0 {name=C1 value="\{53f*cap_scale\}" m=1}
 C {lab_pin.sym} 250 480 0 0 {name=l61 sig_type=std_logic lab=cb0p}
 C {lab_pin.sym} 250 540 0 0 {name=l62 sig_type=std_logic lab=vdd}
-C {pfet.sym} 600 450 0 0 {name=N15 model=pmos_lvt l=20n nfin=82}
+C {pfet.sym} 600 450 0 0 {name=N15 model=pmos_lvt l=20n nfin=87}
 C {lab_pin.sym} 620 480 0 0 {name=l63 sig_type=std_logic lab=cb0n}
 C {lab_pin.sym} 580 450 0 0 {name=l64 sig_type=std_logic lab=bandb0}
 C {lab_pin.sym} 620 420 0 0 {name=l65 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 620 450 0 0 {name=l66 sig_type=std_logic lab=vdd}
 T {switch: 1.5 fins per fF, on resistance well below the cap reactance} 670 410 0 0 0.15 0.15 {}
-C {capa.sym} 750 510 0 0 {name=C2 value="\{50f*cap_scale\}" m=1}
+C {capa.sym} 750 510 0 0 {name=C2 value="\{53f*cap_scale\}" m=1}
 C {lab_pin.sym} 750 480 0 0 {name=l67 sig_type=std_logic lab=cb0n}
 C {lab_pin.sym} 750 540 0 0 {name=l68 sig_type=std_logic lab=vdd}
 C {pfet.sym} -400 750 0 0 {name=N16 model=pmos_lvt l=20n nfin=1}
@@ -138,22 +138,22 @@ C {lab_pin.sym} -420 850 0 0 {name=l74 sig_type=std_logic lab=band1}
 C {lab_pin.sym} -380 880 0 0 {name=l75 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -380 850 0 0 {name=l76 sig_type=std_logic lab=vss}
 T {inverter: drives only two switch gates} -330 810 0 0 0.15 0.15 {}
-C {pfet.sym} 100 750 0 0 {name=N18 model=pmos_lvt l=20n nfin=166}
+C {pfet.sym} 100 750 0 0 {name=N18 model=pmos_lvt l=20n nfin=178}
 C {lab_pin.sym} 120 780 0 0 {name=l77 sig_type=std_logic lab=cb1p}
 C {lab_pin.sym} 80 750 0 0 {name=l78 sig_type=std_logic lab=bandb1}
 C {lab_pin.sym} 120 720 0 0 {name=l79 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 120 750 0 0 {name=l80 sig_type=std_logic lab=vdd}
 T {switch: 1.5 fins per fF, on resistance well below the cap reactance} 170 710 0 0 0.15 0.15 {}
-C {capa.sym} 250 810 0 0 {name=C3 value="\{101f*cap_scale\}" m=1}
+C {capa.sym} 250 810 0 0 {name=C3 value="\{108f*cap_scale\}" m=1}
 C {lab_pin.sym} 250 780 0 0 {name=l81 sig_type=std_logic lab=cb1p}
 C {lab_pin.sym} 250 840 0 0 {name=l82 sig_type=std_logic lab=vdd}
-C {pfet.sym} 600 750 0 0 {name=N19 model=pmos_lvt l=20n nfin=166}
+C {pfet.sym} 600 750 0 0 {name=N19 model=pmos_lvt l=20n nfin=178}
 C {lab_pin.sym} 620 780 0 0 {name=l83 sig_type=std_logic lab=cb1n}
 C {lab_pin.sym} 580 750 0 0 {name=l84 sig_type=std_logic lab=bandb1}
 C {lab_pin.sym} 620 720 0 0 {name=l85 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 620 750 0 0 {name=l86 sig_type=std_logic lab=vdd}
 T {switch: 1.5 fins per fF, on resistance well below the cap reactance} 670 710 0 0 0.15 0.15 {}
-C {capa.sym} 750 810 0 0 {name=C4 value="\{101f*cap_scale\}" m=1}
+C {capa.sym} 750 810 0 0 {name=C4 value="\{108f*cap_scale\}" m=1}
 C {lab_pin.sym} 750 780 0 0 {name=l87 sig_type=std_logic lab=cb1n}
 C {lab_pin.sym} 750 840 0 0 {name=l88 sig_type=std_logic lab=vdd}
 C {pfet.sym} -400 1050 0 0 {name=N20 model=pmos_lvt l=20n nfin=1}
@@ -168,21 +168,21 @@ C {lab_pin.sym} -420 1150 0 0 {name=l94 sig_type=std_logic lab=band2}
 C {lab_pin.sym} -380 1180 0 0 {name=l95 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -380 1150 0 0 {name=l96 sig_type=std_logic lab=vss}
 T {inverter: drives only two switch gates} -330 1110 0 0 0.15 0.15 {}
-C {pfet.sym} 100 1050 0 0 {name=N22 model=pmos_lvt l=20n nfin=338}
+C {pfet.sym} 100 1050 0 0 {name=N22 model=pmos_lvt l=20n nfin=361}
 C {lab_pin.sym} 120 1080 0 0 {name=l97 sig_type=std_logic lab=cb2p}
 C {lab_pin.sym} 80 1050 0 0 {name=l98 sig_type=std_logic lab=bandb2}
 C {lab_pin.sym} 120 1020 0 0 {name=l99 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 120 1050 0 0 {name=l100 sig_type=std_logic lab=vdd}
 T {switch: 1.5 fins per fF, on resistance well below the cap reactance} 170 1010 0 0 0.15 0.15 {}
-C {capa.sym} 250 1110 0 0 {name=C5 value="\{208f*cap_scale\}" m=1}
+C {capa.sym} 250 1110 0 0 {name=C5 value="\{222f*cap_scale\}" m=1}
 C {lab_pin.sym} 250 1080 0 0 {name=l101 sig_type=std_logic lab=cb2p}
 C {lab_pin.sym} 250 1140 0 0 {name=l102 sig_type=std_logic lab=vdd}
-C {pfet.sym} 600 1050 0 0 {name=N23 model=pmos_lvt l=20n nfin=338}
+C {pfet.sym} 600 1050 0 0 {name=N23 model=pmos_lvt l=20n nfin=361}
 C {lab_pin.sym} 620 1080 0 0 {name=l103 sig_type=std_logic lab=cb2n}
 C {lab_pin.sym} 580 1050 0 0 {name=l104 sig_type=std_logic lab=bandb2}
 C {lab_pin.sym} 620 1020 0 0 {name=l105 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 620 1050 0 0 {name=l106 sig_type=std_logic lab=vdd}
 T {switch: 1.5 fins per fF, on resistance well below the cap reactance} 670 1010 0 0 0.15 0.15 {}
-C {capa.sym} 750 1110 0 0 {name=C6 value="\{208f*cap_scale\}" m=1}
+C {capa.sym} 750 1110 0 0 {name=C6 value="\{222f*cap_scale\}" m=1}
 C {lab_pin.sym} 750 1080 0 0 {name=l107 sig_type=std_logic lab=cb2n}
 C {lab_pin.sym} 750 1140 0 0 {name=l108 sig_type=std_logic lab=vdd}
