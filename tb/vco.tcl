@@ -85,11 +85,14 @@ vtrim0 trim_lo 0 0
 # Fitted to the tuning runs at tt, scaled to the lowest ratio of measured to
 # fitted frequency at each corner in the local CI run of 24 December. Any
 # other corner takes the ss scale. A point that comes out short is run again.
+# Above vdd - 0.20 V the fixed-load lift slows the ring further (note
+# 1.109), and a guess that stays high there runs those points twice.
 proc vco::guess {band vctl} {
     set scales {tt 1.0 ss 0.71 ff 1.6}
     set corner [bench::corner name]
     set scale [expr {[dict exists $scales $corner] ? [dict get $scales $corner] : 0.71}]
-    return [expr {$scale * 5.2 * exp(-2.0 * ($vctl - 0.425)) / pow(1.14, $band)}]
+    set lift [expr {exp(-3.0 * max(0.0, $vctl - ([bench::corner vdd] - 0.20)))}]
+    return [expr {$lift * $scale * 5.2 * exp(-2.0 * ($vctl - 0.425)) / pow(1.14, $band)}]
 }
 
 # Every point of the local CI run of 24 December had its eight edges and a
