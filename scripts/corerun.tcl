@@ -12,6 +12,7 @@ namespace eval corerun {
     variable trim_code     16
     variable vectors       {v(ref) v(div) v(ph0) v(xcore.vctl) v(xcore.dn) v(xcore.xlpf.zero)}
     variable tail          0.5e-9
+    variable starts        [dict create]
 }
 
 # ---------------------------------------------------------------------------
@@ -94,11 +95,10 @@ proc corerun::periodic_pulses {edges} {
     return $pulses
 }
 
-# Start-up state of the detector's dynamic nodes and the bias loops; without
-# it the operating point of the self-biased loops fails
-proc corerun::start_state {prefix} {
+# Start-up state of the detector's dynamic nodes, and the start values of
+# every other node (start)
+proc corerun::start_state {prefix start} {
     set vdd [bench::corner vdd]
-    set gate [expr {$vdd - 0.27}]
     set lines {}
     lappend lines [format ".ic v(%sxpfd.xu)=%s v(%sxpfd.xd)=%s v(%sxpfd.ybu)=%s v(%sxpfd.ybd)=%s" \
         $prefix $vdd $prefix $vdd $prefix $vdd $prefix $vdd]
@@ -107,23 +107,44 @@ proc corerun::start_state {prefix} {
     # operating-point method failed on some whole-core deck (note 1.42).
     lappend lines [format ".ic v(%sxpfd.fm)=0 v(%sxpfd.fmb)=%s v(%sxpfd.ok)=%s v(%sxpfd.miss)=0" \
         $prefix $prefix $vdd $prefix $vdd $prefix]
-    lappend lines [format ".nodeset v(%sxbias.vp)=%s v(%sxbias.nb)=0.28 v(%sxbias.kick)=0 v(%sxcp.vbp)=%s v(%sxcp.vbn)=0.28" \
-        $prefix $gate $prefix $prefix $prefix $gate $prefix]
+    if {$start ne {}} { lappend lines $start }
     return [join $lines \n]
+}
+
+# Setup with the .nodeset of the whole core from its own operating point at
+# this corner, code and control voltage, seeded by the loop's bias part. The
+# hints fitted at tt left some decks to source stepping and stopped others
+# (note 1.110). One start serves every deck of the same circuit.
+proc corerun::started {setup band vlock} {
+    variable starts
+    set key [list [bench::corner name] [bench::corner vdd] [bench::corner temp] $band [format %.9g $vlock]]
+    foreach name {code ratio levels supply extra} {
+        lappend key [expr {[dict exists $setup $name] ? [dict get $setup $name] : {}}]
+    }
+    if {![dict exists $starts $key]} {
+        set bias [start::placed [start::loop_bias [dict get $setup code] $vlock 1] xcore.]
+        set seed [dict replace $setup start [start::nodeset $bias {}]]
+        dict unset seed vectors
+        set deck [core_deck corepoint $seed $band $vlock {} 1e-9]
+        dict set starts $key [start::own_point $deck]
+    }
+    return [dict replace $setup start [dict get $starts $key]]
 }
 
 # ---------------------------------------------------------------------------
 # Whole-core deck
 # ---------------------------------------------------------------------------
 # setup holds code and ratio, and may hold title, levels, supply (the node of
-# the core's vdd pin), extra (lines ahead of the core) and vectors. control
-# replaces the plain run ahead of wrdata.
+# the core's vdd pin), extra (lines ahead of the core), vectors and start
+# (.nodeset lines from corerun::started). control replaces the plain run
+# ahead of wrdata.
 proc corerun::core_deck {name setup band vlock pulses stop {step 2p} {control run}} {
     variable vectors
     set title  [expr {[dict exists $setup title] ? [dict get $setup title] : "loop transistor run"}]
     set levels [expr {[dict exists $setup levels] ? [dict get $setup levels] : {vco_ring pll_osc pll_core}}]
     set supply [expr {[dict exists $setup supply] ? [dict get $setup supply] : "vdd"}]
     set saved  [expr {[dict exists $setup vectors] ? [dict get $setup vectors] : $vectors}]
+    set start  [expr {[dict exists $setup start] ? [dict get $setup start] : {}}]
     set lines [list \
         "Vdd vdd 0 {vdd}" \
         [bit_sources $band [dict get $setup code] [dict get $setup ratio]] \
@@ -134,7 +155,7 @@ proc corerun::core_deck {name setup band vlock pulses stop {step 2p} {control ru
         [phase_loads] \
         "Ikick xcore.xosc.on0 xcore.xosc.op0 pwl(0 0 5p 0.7m 25p 0.7m 30p 0)" \
         ".ic v(xcore.vctl)=$vlock v(xcore.xlpf.zero)=$vlock" \
-        [start_state xcore.] \
+        [start_state xcore. $start] \
         ".option method=trap rshunt=1e9 chgtol=1e-16" \
         ".tran 1p $stop 0 $step" \
         ".control" \
@@ -162,6 +183,7 @@ proc corerun::lock_pulses {setup band vlock settle more lead} {
     set period [expr {1.0 / $fref}]
     set half [expr {[bench::corner vdd] / 2.0}]
     dict unset setup vectors
+    set setup [started $setup $band $vlock]
 
     # The first regular edge came at 3.9 to 5.2 ns over tt, ss and ff, so the
     # start run stops at 6.5 ns and goes again for 9 ns when it has none
@@ -267,6 +289,7 @@ proc corerun::run_core {name setup band vlock pulses} {
     lassign [lindex $pulses end] rise fall
     lset pulses end [list $rise [expr {min($fall, $rise + 0.5 * $tail)}]]
     set stop [expr {$rise + $tail}]
+    set setup [started $setup $band $vlock]
     if {[catch {bench::ngspice_pool [list [core_deck $name $setup $band $vlock $pulses $stop 2p]] 1} first]} {
         if {![string match "*Timestep too small*" $first]} { error $first }
         bench::ngspice_pool [list [core_deck $name $setup $band $vlock $pulses $stop 1p]] 1

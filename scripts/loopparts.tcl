@@ -647,7 +647,14 @@ proc loopparts::ripple_schedule {period} {
     return [list $ref $div [expr {$first + $index * $period - 0.5e-9}]]
 }
 
+# The deck starts from its own operating point at this corner (note 1.110)
 proc loopparts::ripple_deck {code vlock} {
+    write_ripple $code $vlock [start::nodeset [start::loop_bias $code $vlock 0] {}]
+    write_ripple $code $vlock [start::own_point ripple.cir]
+    return ripple.cir
+}
+
+proc loopparts::write_ripple {code vlock start} {
     variable fref
     set period [expr {1.0 / $fref}]
     set vdd [bench::corner vdd]
@@ -668,8 +675,7 @@ proc loopparts::ripple_deck {code vlock} {
         ".ic v(vctl)=$vlock v(xlpf.zero)=$vlock v(out)=$vlock" \
         ".ic v(xpfd.xu)=$vdd v(xpfd.xd)=$vdd v(xpfd.ybu)=$vdd v(xpfd.ybd)=$vdd v(xpfd.ok)=$vdd v(xpfd.miss)=0" \
         ".ic v(xpfd.fm)=0 v(xpfd.fmb)=$vdd" \
-        [format ".nodeset v(xbias.vp)=%.4f v(xbias.nb)=0.28 v(xbias.kick)=0 v(xcp.vbp)=%.4f v(xcp.vbn)=0.28" \
-            [expr {$vdd - 0.27}] [expr {$vdd - 0.27}]] \
+        $start \
         ".option method=trap rshunt=1e9" \
         ".tran 1p [format %.6e $stop] 0 3p" \
         ".control" \

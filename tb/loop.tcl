@@ -11,6 +11,7 @@
 
 source [file join [pwd] scripts bench.tcl]
 source [file join [pwd] scripts measure.tcl]
+source [file join [pwd] scripts start.tcl]
 
 # ---------------------------------------------------------------------------
 # Loop settings
@@ -51,7 +52,7 @@ proc trim_nodes {} { return [corerun::trim_nodes] }
 proc phase_loads {} { return [corerun::phase_loads] }
 proc reference_source {pulses stop} { return [corerun::reference_source $pulses $stop] }
 proc periodic_pulses {edges} { return [corerun::periodic_pulses $edges] }
-proc start_state {prefix} { return [corerun::start_state $prefix] }
+proc start_state {prefix start} { return [corerun::start_state $prefix $start] }
 
 # ---------------------------------------------------------------------------
 # Fit: ring frequency and divider delay on transistors
@@ -97,7 +98,7 @@ proc read_osc {name} {
 # ---------------------------------------------------------------------------
 # Settling run: behavioural ring and dividers, transistor pump and detector
 # ---------------------------------------------------------------------------
-proc settle_deck {curve vlock fnom delay_cycles phase0 ref_edges stop ceiling} {
+proc settle_deck {curve vlock fnom delay_cycles phase0 ref_edges stop ceiling start} {
     global ratio
     lassign $curve center level slope curvature
     set offset [format "(v(vctl)-%.6f)" $center]
@@ -119,7 +120,7 @@ proc settle_deck {curve vlock fnom delay_cycles phase0 ref_edges stop ceiling} {
         "Bdiv divraw 0 V = {vdd}/2*(1+tanh(40*sin(2*pi*(($fnom*time + v(phase))/$ratio - $delay_cycles))))" \
         "Xdivbuf 0 vdd divraw div BUFx4_ASAP7_75t_R" \
         ".ic v(vctl)=$vlock v(xlpf.zero)=$vlock v(phase)=$phase0" \
-        [start_state ""] \
+        [start_state "" $start] \
         "* with the default chgtol the charge check does not shorten the step across the" \
         "* reference edge. trtol = 1 keeps the step short through the detector's and" \
         "* pump's events, where a ceiling alone of 5 to 10 ps stopped the run" \
@@ -247,7 +248,10 @@ bench::main {
     # ceiling stopped it on "timestep too small" just after an edge (notes
     # 1.72 and 1.87). A stop fails the bench.
     set ceiling $settle_ceiling
-    set settle [bench::ngspice_start [settle_deck $ring_curve $vstart $target $delay_cycles $phase0 $ref_edges $stop $ceiling]]
+    # It starts from its own operating point, seeded by the bias part (note 1.110)
+    set settle_setup [list $ring_curve $vstart $target $delay_cycles $phase0 $ref_edges $stop $ceiling]
+    settle_deck {*}$settle_setup [start::nodeset [start::loop_bias $pump_code $vstart 1] {}]
+    set settle [bench::ngspice_start [settle_deck {*}$settle_setup [start::own_point settle.cir]]]
 
     # Transistor run, started in lock, with the reference a little ahead of
     # div after settle_cycles. The ring still drifts by about 1 MHz at a fixed

@@ -8,6 +8,7 @@ source [file join [pwd] scripts noise.tcl]
 source [file join [pwd] scripts vco_measure.tcl]
 source [file join [pwd] scripts loopparts.tcl]
 source [file join [pwd] scripts solver.tcl]
+source [file join [pwd] scripts start.tcl]
 
 # ---------------------------------------------------------------------------
 # Settings

@@ -9,6 +9,7 @@ source [file join [pwd] scripts vco_measure.tcl]
 source [file join [pwd] scripts loopparts.tcl]
 source [file join [pwd] scripts corerun.tcl]
 source [file join [pwd] scripts power_measure.tcl]
+source [file join [pwd] scripts start.tcl]
 
 # ---------------------------------------------------------------------------
 # Settings

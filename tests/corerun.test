@@ -13,6 +13,7 @@ source [file join $here .. scripts noise.tcl]
 source [file join $here .. scripts vco_measure.tcl]
 source [file join $here .. scripts loopparts.tcl]
 source [file join $here .. scripts corerun.tcl]
+source [file join $here .. scripts start.tcl]
 
 proc case_text {name} {
     set handle [open [file join $::cases $name] r]
@@ -122,6 +123,62 @@ test start-deck {the start deck carries the control lines in place of the plain 
     cd $here_dir
 } -result {1 1 1 1}
 
+test core-start {the start lines follow the detector's .ic lines, and no fixed hint is left} -setup {
+    set bench::corner [dict create name tt vdd 0.70 header /h.spice cells /c.spice]
+    set here_dir [pwd]
+    cd [temporaryDirectory]
+} -body {
+    set setup [dict create code 11 ratio 18 levels {} start ".nodeset v(xcore.xbias.vp)=0.431\n.nodeset v(xcore.xcp.vbn)=0.333"]
+    corerun::core_deck started $setup 2 0.363 {} 1.5e-9
+    corerun::core_deck bare [dict create code 11 ratio 18 levels {}] 2 0.363 {} 1.5e-9
+    set text [case_text [file join [temporaryDirectory] started.cir]]
+    set bare [case_text [file join [temporaryDirectory] bare.cir]]
+    list [llength [regexp -all -inline -line {^\.nodeset .*$} $text]] \
+        [expr {[string last ".ic " $text] < [string first ".nodeset" $text]}] \
+        [regexp -line {^\.nodeset } $bare] [regexp {0\.28} $bare]
+} -cleanup {
+    file delete [file join [temporaryDirectory] started.cir] [file join [temporaryDirectory] bare.cir]
+    cd $here_dir
+} -result {2 1 0 0}
+
+# Canned ngspice for the start: the bias part's print, then the copy's table
+proc canned_start {} {
+    set ::canned_decks {}
+    rename ::bench::ngspice ::bench::real_ngspice
+    proc ::bench::ngspice {deck} {
+        lappend ::canned_decks $deck
+        if {[string match start_bias_* $deck]} {
+            return "xbias.vp = 4.3e-01\nxcp.vbn = 3.33e-01\nvmid = 4.3e-01\nvctl = 3.6e-01\n"
+        }
+        return "Initial Transient Solution\n----------\n\nNode Voltage\n---- -------\nxcore.xbias.vp 0.431\nxcore.vctl 0.363\nph0 0.35\n\n"
+    }
+}
+
+test core-started {one start for each circuit and control voltage, read from the core's own copy} -setup {
+    set bench::corner [dict create name tt vdd 0.70 temp 25 header /h.spice cells /c.spice]
+    set start::bias_points [dict create]
+    set corerun::starts [dict create]
+    set here_dir [pwd]
+    cd [temporaryDirectory]
+    canned_start
+} -body {
+    set setup [dict create code 11 ratio 18 levels {} vectors {v(ref)}]
+    set first [corerun::started $setup 2 0.363]
+    corerun::started $setup 2 0.363
+    corerun::started [dict replace $setup vectors {v(div)}] 2 0.363
+    corerun::started $setup 2 0.364
+    set seed [case_text [file join [temporaryDirectory] corepoint.cir]]
+    list $::canned_decks [dict get $first start] [dict get $first vectors] \
+        [regexp -line {^\.nodeset v\(xcore\.xbias\.vp\)=4\.3e-01 v\(xcore\.xcp\.vbn\)=3\.33e-01 v\(xcore\.vmid\)=4\.3e-01$} $seed]
+} -cleanup {
+    rename ::bench::ngspice {}
+    rename ::bench::real_ngspice ::bench::ngspice
+    foreach name {corepoint.cir corepoint_op.cir start_bias_c11_363000uv_hold.cir start_bias_c11_364000uv_hold.cir} {
+        file delete [file join [temporaryDirectory] $name]
+    }
+    cd $here_dir
+} -result {{start_bias_c11_363000uv_hold.cir corepoint_op.cir start_bias_c11_364000uv_hold.cir corepoint_op.cir} {.nodeset v(xcore.xbias.vp)=0.431 v(ph0)=0.35} v(ref) 1}
+
 # ---------------------------------------------------------------------------
 # Pulses from the start run
 # ---------------------------------------------------------------------------
@@ -148,13 +205,17 @@ proc start_run {clear ref_rise div_rises} {
 proc start_pulses {settle more lead} {
     set bench::corner [dict create name tt vdd 0.70 header /h.spice cells /c.spice]
     rename corerun::paused_run saved_paused
+    rename corerun::started saved_started
     proc corerun::paused_run {deck} { return $::start_text }
+    proc corerun::started {setup band vlock} { return [dict replace $setup start ".nodeset v(xcore.xbias.vp)=0.431"] }
     set here_dir [pwd]
     cd [temporaryDirectory]
     set failed [catch {corerun::lock_pulses [dict create code 11 ratio 18 levels {}] 2 0.363 $settle $more $lead} result]
     cd $here_dir
     rename corerun::paused_run {}
     rename saved_paused corerun::paused_run
+    rename corerun::started {}
+    rename saved_started corerun::started
     file delete [file join [temporaryDirectory] corestart.cir] [file join [temporaryDirectory] corestart.dat]
     if {$failed} { error $result }
     return [lmap pulse $result { lmap time $pulse { format %.4f [expr {$time * 1e9}] } }]

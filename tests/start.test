@@ -92,6 +92,214 @@ test nodeset-empty {a .nodeset with nothing left fails} -body {
     start::nodeset [dict create vctl 0.3] {vctl}
 } -returnCodes error -result {start: no node is left for the .nodeset}
 
+test nodeset-lines {a long .nodeset is cut into lines of twenty nodes} -body {
+    set values [dict create]
+    for {set index 0} {$index < 45} {incr index} { dict set values n$index 0.$index }
+    set lines [split [start::nodeset $values {n3}] \n]
+    list [llength $lines] [llength [lindex $lines 0]] [llength [lindex $lines 2]] \
+        [lindex $lines 0 3] [lindex $lines 0 4] [lindex $lines 1 1] [lindex $lines end end]
+} -result {3 21 5 v(n2)=0.2 v(n4)=0.4 v(n21)=0.21 v(n44)=0.44}
+
+# ---------------------------------------------------------------------------
+# Starts of the loop decks
+# ---------------------------------------------------------------------------
+set deck_text {loop transistor run
+.include /h.spice
+Xcore ref div vdd 0 pll_core
+.ic v(xcore.vctl)=0.36 v(xcore.xlpf.zero)=0.36
+.nodeset v(xcore.xbias.vp)=0.43
+.option method=trap rshunt=1e9 chgtol=1e-16
+.tran 1p 6.5e-9 0 2p
+.control
+stop when v(xcore.dn) > 0.35
+run
+wrdata corestart.dat v(ref)
+.endc
+.end}
+
+test placed {names are put under the instance} -body {
+    start::placed [dict create xbias.vp 0.43 vmid 0.41] xcore.
+} -result {xcore.xbias.vp 0.43 xcore.vmid 0.41}
+
+test one-ps {the copy runs one picosecond and keeps the circuit and its hints} -body {
+    set lines [split [start::one_ps $deck_text] \n]
+    list [lsearch -inline -glob $lines .tran*] \
+        [lrange $lines [lsearch $lines .control] [lsearch $lines .endc]] \
+        [llength [lsearch -all -regexp $lines {^\.(ic|nodeset|option|include) }]] [lindex $lines end]
+} -result {{.tran 1p 1p} {.control run .endc} 4 .end}
+
+test one-ps-no-tran {a deck without a .tran line fails} -body {
+    start::one_ps "t\nr1 a 0 1\n.op\n.end"
+} -returnCodes error -result {start: the deck needs one .tran line and a closed .control block}
+
+test one-ps-open {a .control block that is not closed fails} -body {
+    start::one_ps "t\n.tran 1p 1n\n.control\nrun\n.end"
+} -returnCodes error -result {start: the deck needs one .tran line and a closed .control block}
+
+test with-options {the options replace any solver or gmin stepping choice on every .option line} -body {
+    set text [start::with_options "t\n.option rshunt=1e9 gminsteps=10 klu\n.option method=trap\n.end" "gminsteps=0 klu"]
+    regexp -all -inline -line {^\.option.*$} $text
+} -result {{.option rshunt=1e9 gminsteps=0 klu} {.option method=trap gminsteps=0 klu}}
+
+test with-options-none {no options leave the default sequence on Sparse} -body {
+    set text [start::with_options "t\n.option rshunt=1e9 klu gminsteps=0\n.end" {}]
+    regexp -all -inline -line {^\.option.*$} $text
+} -result {{.option rshunt=1e9}}
+
+test with-options-missing {a deck without an .option line fails} -body {
+    start::with_options "t\n.tran 1p 1n\n.end" gminsteps=0
+} -returnCodes error -result {start: the deck has no .option line}
+
+# Canned ngspice: each run records its deck and returns the next reply; a
+# reply of ERROR fails as a failed run would
+proc canned {replies} {
+    set ::canned_replies $replies
+    set ::canned_decks {}
+    rename ::bench::ngspice ::bench::real_ngspice
+    proc ::bench::ngspice {deck} {
+        set handle [open $deck r]
+        lappend ::canned_decks [read $handle]
+        close $handle
+        set reply [lindex $::canned_replies 0]
+        set ::canned_replies [lrange $::canned_replies 1 end]
+        if {$reply eq "ERROR"} { error "bench: ngspice failed on $deck" }
+        return $reply
+    }
+}
+
+proc uncanned {} {
+    rename ::bench::ngspice {}
+    rename ::bench::real_ngspice ::bench::ngspice
+}
+
+set print_text "[read_case start_print_all.log]
+xcp.vbn = 3.3300000000e-01
+xcp.vbp = 4.2300000000e-01
+xhold.holdb = 7.0000000000e-01
+xpfd.miss = 0.0000000000e+00
+iref_cp = 4.5500000000e-01
+vctl = 3.6000000000e-01"
+
+test loop-bias {the bias part keeps the bias block, pump, hold switch and the nets between} -setup {
+    set bench::corner [dict create name tt vdd 0.70 temp 25 header /h.spice cells /c.spice]
+    set start::bias_points [dict create]
+    set here_dir [pwd]
+    cd [temporaryDirectory]
+    canned [list $print_text]
+} -body {
+    set values [start::loop_bias 11 0.36 1]
+    set deck [lindex $::canned_decks 0]
+    list [lsort [dict keys $values]] [dict get $values xcp.vbn] \
+        [regexp -all -inline -line {^Vicp\d icp\d 0 \S+$} $deck] \
+        [regexp -line {^Xhold 0 0 0 vmid vctl vdd 0 vhold$} $deck] [regexp -line {^Vstart vctl 0 0.36$} $deck]
+} -cleanup {
+    uncanned
+    file delete start_bias_c11_360000uv_hold.cir
+    cd $here_dir
+} -result {{iref_cp vmid xbias.nb xbias.vp xcp.vbn xcp.vbp xhold.holdb} 3.3300000000e-01 {{Vicp0 icp0 0 {vdd}} {Vicp1 icp1 0 {vdd}} {Vicp2 icp2 0 0} {Vicp3 icp3 0 {vdd}}} 1 1}
+
+test loop-bias-cached {a second call at the same point runs nothing, another code runs again without the hold switch} -setup {
+    set bench::corner [dict create name tt vdd 0.70 temp 25 header /h.spice cells /c.spice]
+    set start::bias_points [dict create]
+    set here_dir [pwd]
+    cd [temporaryDirectory]
+    canned [list $print_text $print_text]
+} -body {
+    start::loop_bias 11 0.36 1
+    start::loop_bias 11 0.36 1
+    start::loop_bias 4 0.36 0
+    list [llength $::canned_decks] [regexp -line {^Xhold } [lindex $::canned_decks 1]] \
+        [regexp -all -inline -line {^Vicp\d icp\d 0 \S+$} [lindex $::canned_decks 1]]
+} -cleanup {
+    uncanned
+    file delete start_bias_c11_360000uv_hold.cir start_bias_c4_360000uv.cir
+    cd $here_dir
+} -result {2 0 {{Vicp0 icp0 0 0} {Vicp1 icp1 0 0} {Vicp2 icp2 0 {vdd}} {Vicp3 icp3 0 0}}}
+
+test loop-bias-lacking {a bias part without the pump's bias fails} -setup {
+    set bench::corner [dict create name tt vdd 0.70 temp 25 header /h.spice cells /c.spice]
+    set start::bias_points [dict create]
+    set here_dir [pwd]
+    cd [temporaryDirectory]
+    canned [list [read_case start_print_all.log]]
+} -body {
+    start::loop_bias 11 0.36 1
+} -cleanup {
+    uncanned
+    file delete start_bias_c11_360000uv_hold.cir
+    cd $here_dir
+} -returnCodes error -result {start: the bias part's operating point lacks xbias.vp or xcp.vbn}
+
+test own-point {the copy runs on source stepping alone and held nodes get no .nodeset} -setup {
+    set here_dir [pwd]
+    cd [temporaryDirectory]
+    set handle [open point.cir w]
+    puts -nonewline $handle [string map {xcore.vctl vctl} $deck_text]
+    close $handle
+    canned [list [read_case start_op_clean.log]]
+} -body {
+    set line [start::own_point point.cir]
+    list [llength $::canned_decks] [regexp -line {^\.option .* gminsteps=0$} [lindex $::canned_decks 0]] \
+        [regexp -line {^\.tran 1p 1p$} [lindex $::canned_decks 0]] \
+        [string match "*v(xbias.vp)=0.430761*" $line] [string match "*v(vctl)=*" $line] [string match "*v(out)=*" $line]
+} -cleanup {
+    uncanned
+    file delete point.cir point_op.cir
+    cd $here_dir
+} -result {1 1 1 1 0 1}
+
+test own-point-again {failed tries go on to KLU and then to the default sequence, keeping each log} -setup {
+    set here_dir [pwd]
+    cd [temporaryDirectory]
+    set handle [open point.cir w]
+    puts -nonewline $handle $deck_text
+    close $handle
+    foreach name {point_op.log} { close [open $name w] }
+    canned [list ERROR [read_case start_op_clean.log]]
+} -body {
+    set line [start::own_point point.cir]
+    list [llength $::canned_decks] [regexp -all -inline -line {^\.option.*$} [lindex $::canned_decks 1]] \
+        [file exists point_op.1.log] [string match "*v(xbias.nb)=0.274698*" $line]
+} -cleanup {
+    uncanned
+    file delete point.cir point_op.cir point_op.1.log
+    cd $here_dir
+} -output "start: point_op.cir failed with 'gminsteps=0' (log point_op.1.log)\n" \
+  -result {2 {{.option method=trap rshunt=1e9 chgtol=1e-16 gminsteps=0 klu}} 1 1}
+
+test own-point-last {the last try runs the default sequence on Sparse} -setup {
+    set here_dir [pwd]
+    cd [temporaryDirectory]
+    set handle [open point.cir w]
+    puts -nonewline $handle $deck_text
+    close $handle
+    canned [list ERROR ERROR [read_case start_op_clean.log]]
+} -body {
+    start::own_point point.cir
+    regexp -all -inline -line {^\.option.*$} [lindex $::canned_decks 2]
+} -cleanup {
+    uncanned
+    file delete point.cir point_op.cir
+    cd $here_dir
+} -output "start: point_op.cir failed with 'gminsteps=0' (log point_op.1.log)\nstart: point_op.cir failed with 'gminsteps=0 klu' (log point_op.2.log)\n" \
+  -result {{.option method=trap rshunt=1e9 chgtol=1e-16}}
+
+test own-point-fails {a copy that fails every try fails} -setup {
+    set here_dir [pwd]
+    cd [temporaryDirectory]
+    set handle [open point.cir w]
+    puts -nonewline $handle $deck_text
+    close $handle
+    canned [list ERROR ERROR ERROR]
+} -body {
+    start::own_point point.cir
+} -cleanup {
+    uncanned
+    file delete point.cir point_op.cir
+    cd $here_dir
+} -returnCodes error -match glob -output "*failed with ''*" \
+  -result {start: no operating point for point.cir in 3 tries: bench: ngspice failed on point_op.cir}
+
 # ---------------------------------------------------------------------------
 # Settling
 # ---------------------------------------------------------------------------
