@@ -3536,3 +3536,119 @@ tt      0.6786 (0.929)         0 (0)        2.868 (2.98)
 ss      4.838 (5.745)          0 (0)        5.70 (5.37)
 ff      1.435 (0.904)          0 (0)        2.885 (2.80)
 ======  =====================  ===========  ===========================
+
+1.110 Loop, ripple and whole-core decks started from hints fitted at tt
+-----------------------------------------------------------------------
+
+The loop bench's settling and whole-core decks, the model bench's ripple
+deck and the power bench's whole-core decks started xbias.vp and xcp.vbp
+from a .nodeset at vdd - 0.27 V and xbias.nb and xcp.vbn at 0.28 V, values
+fitted at tt before the pump was sized (note 1.105 puts vbn near 0.33 V).
+In run E they converged at every corner, some by gmin or source stepping
+(note 1.106).
+
+Private copies of the operating-point part of each deck, written by the
+benches' own procedures on 86ddc12 and run for 1 ps, showed the cost and
+the hazard at tt, ss, ff, ss and -40 °C, and ff, 125 °C and 0.665 V. Each
+condition used pump code 11 and the band and lock point of the power
+bench's fit there (band 2 at 0.3625 V, 0 at 0.3960 V, 4 at 0.3980 V, 0 at
+0.3055 V and 5 at 0.3614 V). The settling copy held a fixed ring line
+(4.5 GHz at the lock point, 13 GHz/V), which only sets its behavioural
+sources. Of the 20 copies none converged by
+Newton alone. The ripple copy at tt converged by dynamic gmin stepping, 17
+by source stepping after both gmin methods had failed, and the loop bench's
+whole-core copy stopped at tt and at ff, 125 °C and 0.665 V ("timestep too
+small" at the initial time point, at the reference buffer and at refin).
+The loop bench at tt starts the core at its own vstart and converged in
+run E, so the stop at tt is the dependence on the start value of vctl that
+note 1.91 found.
+
+Fix (scripts/start.tcl): each of these decks starts from its own operating
+point at its corner, code and control voltage, as the pfdcp decks do (note
+1.94). start::loop_bias solves the bias block, the pump with up and dn at
+their reset levels, the filter and, where the deck has one, the hold
+switch, with vctl from a source. Its bias, pump and hold nodes (under
+xcore. for the whole core) seed a copy of the deck run for 1 ps
+(start::own_point), and that copy's operating point gives every node that
+no .ic holds as the .nodeset of the deck. The .ic lines on vctl, the filter,
+the behavioural phase and the detector's dynamic nodes stay. The copy tries
+source stepping alone on Sparse, then on KLU, then ngspice's default
+sequence on Sparse. On the whole core both gmin methods failed before
+source stepping converged, in 51 s of CPU at tt against 15 s for source
+stepping alone. corerun::started keeps one start for each circuit and
+control voltage, which the start runs and the core run share. A .nodeset
+line holds at most 20 nodes, since the whole core has some 1700.
+
+The table below counts the copies of 86ddc12 (old) and 85f2db9 (new) that
+converged by Newton alone, read from the "Starting ... stepping" notes of
+each log (`ngspice -b`, two at a time, beside other helpers' runs).
+
+==============================  ============  =============  =======  ============
+Condition                       Newton, old   Stepping, old  Stopped  Newton, new
+==============================  ============  =============  =======  ============
+tt                              0 of 4        3              1        4 of 4
+ss                              0 of 4        4              0        4 of 4
+ff                              0 of 4        4              0        4 of 4
+ss, -40 °C                      0 of 4        4              0        4 of 4
+ff, 125 °C, 0.665 V             0 of 4        3              1        4 of 4
+==============================  ============  =============  =======  ============
+
+The next table gives the CPU time of each operating point over the five
+conditions. The start is the bias part and the 1 ps copy, which converged
+by source stepping alone on Sparse in every case but one. At ff, 125 °C and
+0.665 V the loop bench's whole-core copy failed that way in 12.9 s and
+converged on KLU in 6.8 s.
+
+===========================  =======================  =================  =============
+Deck (bench)                 Old (s)                  Start, new (s)     Deck, new (s)
+===========================  =======================  =================  =============
+Settling (loop)              4.1 to 6.3               1.6 to 2.8         0.13 to 0.22
+Ripple (model)               3.4 to 4.8               0.7 to 2.5         0.14 to 0.18
+Whole core (loop)            27.2 to 36.5, two stops  9.0 to 12.6, 20.0  1.3 to 2.6
+Sensed whole core (power)    34.1 to 42.0             7.9 to 14.6        1.2 to 3.2
+===========================  =======================  =================  =============
+
+Where both converged, the old and new operating points agreed within
+0.16 mV on every node, except the sensed whole core at ff, 125 °C and
+0.665 V. There the new start of both whole cores has div high and the
+div_m latch between the rails (0.40 and 0.32 V), where the old sensed core
+had div low. The start run's clearing pulse serves a
+divider that sits high (corerun::lock_pulses), and no bench was run at that
+crossing.
+
+Tried and dropped:
+
+- The bias part alone as the seed of the whole core with ngspice's default
+  sequence. The copy took 51 s at tt and stopped at ff, 125 °C and
+  0.665 V.
+- The seed with the oscillator's own operating point and the settling
+  copy's detector and reference buffer added (1580 of the 1700 nodes).
+  The copy still stopped at ff, 125 °C and 0.665 V on Sparse, with source
+  stepping alone and with the default sequence.
+- KLU first. The sensed whole core failed on KLU with source stepping alone
+  at every condition, and the settling copy at ss and at ff, 125 °C and
+  0.665 V.
+
+The benches on 85f2db9 (`signoff sim`, schematic, QUAVEL_JOBS=2, beside
+other helpers' runs at a load of 5 to 16) gave the figures below. The power
+bench at tt read 17.62 mW, with the ring, buffers, d2s, dividers, pump and
+the rest at 8.49, 8.905, 0.048, 0.016, 0.135 and 0.027 mW, in 7.0
+CPU-minutes (420 s) against 9.2 in run E. The model bench at ff read
+bandwidths of 3.893 to 7.639 MHz, a phase margin of 64.72°, 2.738 ps of
+jitter, a reference spur of -76.03 dBc and a lock time of 1.496 us (run E
+3.89 to 7.64, 64.7, 2.74, -76.0 and 1.50), in 6.5 CPU-minutes (390 s)
+against 8.0. The loop bench at tt read a held phase error of 0.6905 ps
+against 0.6786 ps (note 1.106), a count error of 0, a model error of 2.861%
+against 2.868% and Kvco of 13.43 GHz/V, in 26.2 CPU-minutes (1573 s)
+against 27.6. Its settling copy failed with source stepping alone on Sparse
+("timestep too small" at refin) and converged on KLU, and the settling,
+start and core decks then converged by Newton alone. The held error moved
+by 12 fs, although the start moved no node of the settling copy at tt by
+more than 14 uV. The loop bench was not run with the old start beside it,
+so that move was not traced further. Run E ran under CI's load, so its CPU
+column is not comparable one for one. By the table above the start saves
+some 50 s of CPU in each bench that runs the whole core and about 2 s in
+the model bench. The loop bench at ss and ff, the power and model benches
+at the other corners and every bench at the crossings were not run. The
+pump-current decks of scripts/loopparts.tcl, the model bench's pump-noise
+deck and the vco bench's decks still carry the hints fitted at tt.

@@ -180,7 +180,7 @@ proc start::with_options {text options} {
 # The copy tries source stepping alone on Sparse, then on KLU, then the whole
 # default sequence on Sparse. On the whole core both gmin stepping methods
 # failed before source stepping converged, which took 51 s of CPU at tt
-# against 13 s for source stepping alone. At ff, 125 C and 0.665 V the loop
+# against 15 s for source stepping alone. At ff, 125 C and 0.665 V the loop
 # bench's core converged on KLU alone, and the power bench's sensed core on
 # Sparse alone (note 1.110). A failed try keeps its log as ROOT_op.N.log.
 proc start::own_point {deck} {
