@@ -365,6 +365,38 @@ proc loopparts::lock_band {frequencies target} {
     return {}
 }
 
+# Band of one die by the search's rule from the bands it has run at
+# mid-window, known being a dict band -> frequency over contiguous bands.
+# Returns {band {}} once the band and the one faster than it have run, else
+# {{} bands} with the bands still to run.
+proc loopparts::seed_band {known target} {
+    if {![dict size $known]} { error "loopparts: a seed's band needs at least one mid-window run" }
+    set bands [lsort -integer [dict keys $known]]
+    foreach band $bands {
+        if {![string is integer -strict $band] || $band < 0 || $band > 7} { error "loopparts: '$band' is not a band" }
+    }
+    if {[lindex $bands end] - [lindex $bands 0] != [llength $bands] - 1} {
+        error "loopparts: a seed's mid-window runs must cover contiguous bands, not $bands"
+    }
+    set filled {}
+    for {set band 0} {$band < 8} {incr band} {
+        if {[dict exists $known $band]} {
+            lappend filled [dict get $known $band]
+        } elseif {$band < [lindex $bands 0]} {
+            lappend filled [expr {2.0 * abs($target) + 1.0}]
+        } else {
+            lappend filled 0.0
+        }
+    }
+    set chosen [lock_band $filled $target]
+    set needed {}
+    foreach band [list [expr {$chosen - 1}] $chosen] {
+        if {$band >= 0 && ![dict exists $known $band]} { lappend needed $band }
+    }
+    if {$needed ne {}} { return [list {} $needed] }
+    return [list $chosen {}]
+}
+
 # ---------------------------------------------------------------------------
 # Tuning curve: linear interpolation and local slope
 # ---------------------------------------------------------------------------

@@ -102,18 +102,53 @@ proc search_band {middle target} {
     error "phases: the band search did not settle"
 }
 
-# Seeds relocked through the shared Newton steps, each state {seed vctl
-# frequency slope}
-proc lock_rings {prefix band states target} {
+# Each seed's band by the search's rule, from its rings at mid-window in
+# the nominal band and its neighbours, and more bands where those do not
+# settle the pick. Returns seed -> {band frequency at mid-window}.
+proc seed_bands {band middle target} {
+    global band_length
+    set known [dict create]
+    set wanted [dict create]
+    foreach seed $mismatch::seeds {
+        dict set known $seed [dict create]
+        dict set wanted $seed [lsort -integer -unique [list [expr {max(0, $band - 1)}] $band [expr {min(7, $band + 1)}]]]
+    }
+    set chosen [dict create]
+    for {set round 0} {[dict size $wanted]} {incr round} {
+        if {$round == 4} { error "phases: no band found for seeds [dict keys $wanted] in four rounds" }
+        set points {}
+        dict for {seed bands} $wanted {
+            foreach candidate $bands { lappend points [list seed${seed}_mid_b$candidate $candidate $middle $band_length $seed] }
+        }
+        foreach point $points frequency [frequencies $points] {
+            lassign $point - candidate - - seed
+            dict set known $seed $candidate $frequency
+        }
+        set wanted [dict create]
+        foreach seed $mismatch::seeds {
+            lassign [loopparts::seed_band [dict get $known $seed] $target] pick needed
+            if {$pick eq {}} {
+                dict set wanted $seed $needed
+            } else {
+                dict set chosen $seed [list $pick [dict get $known $seed $pick]]
+            }
+        }
+    }
+    return $chosen
+}
+
+# Seeds relocked through the shared Newton steps, each state {seed band
+# vctl frequency slope}
+proc lock_rings {prefix states target} {
     global lock_runs tolerance
     set labelled [lmap state $states {
-        lassign $state seed vctl frequency slope
+        lassign $state seed band vctl frequency slope
         list "seed $seed" $band $vctl $frequency $slope $target
     }]
     set result {}
     foreach state [loopparts::relock $labelled [list relock_runs $prefix $target] $lock_runs $tolerance] {
-        lassign $state label - vctl frequency slope
-        lappend result [list [lindex $label 1] $vctl $frequency $slope]
+        lassign $state label band vctl frequency slope
+        lappend result [list [lindex $label 1] $band $vctl $frequency $slope]
     }
     return $result
 }
@@ -201,17 +236,22 @@ bench::main {
     }
 
     # -----------------------------------------------------------------------
-    # Each seed relocked to 4.5 GHz, as the loop would relock its die
+    # Each seed in its own band, relocked to 4.5 GHz as the loop would
     # -----------------------------------------------------------------------
-    # Mismatch moves the ring by up to 11% at the nominal vctl at ss, and
-    # its swing at lock with it, which sets how much buffer offset turns into
-    # time. A vctl shared by every seed would judge rings the loop never runs.
+    # Mismatch moves the ring by up to 21% at a fixed vctl (ss at -40 C,
+    # note 1.111), and its swing at lock with it, which sets how much buffer
+    # offset turns into time. The search keeps a neighbour of the nominal
+    # band for such a die, and the relock starts at mid-window in that band
+    # with the nominal slope scaled to the seed's frequency.
     mismatch::write_cells [bench::corner cells] cells_mismatch.spice $sigma
-    set points [lmap seed $mismatch::seeds { list seed${seed}_at $band $vlock $length $seed }]
-    set states [lmap seed $mismatch::seeds frequency [frequencies $points] { list $seed $vlock $frequency $slope }]
+    set seed_band [seed_bands $band $middle $target]
+    set states [lmap seed $mismatch::seeds {
+        lassign [dict get $seed_band $seed] pick frequency
+        list $seed $pick $middle $frequency [expr {$slope * $frequency / $fmid}]
+    }]
     set seed_vctl [dict create]
-    foreach state [lock_rings seed $band $states $target] {
-        dict set seed_vctl [lindex $state 0] [lindex $state 1]
+    foreach state [lock_rings seed $states $target] {
+        dict set seed_vctl [lindex $state 0] [lindex $state 2]
     }
 
     # -----------------------------------------------------------------------
@@ -219,7 +259,7 @@ bench::main {
     # -----------------------------------------------------------------------
     set decks [list [ring_deck nominal $band $vlock $stop [spacing_vectors] {} $step]]
     foreach seed $mismatch::seeds {
-        lappend decks [ring_deck seed$seed $band [dict get $seed_vctl $seed] $stop [spacing_vectors] $seed $step]
+        lappend decks [ring_deck seed$seed [lindex [dict get $seed_band $seed] 0] [dict get $seed_vctl $seed] $stop [spacing_vectors] $seed $step]
     }
     solver::pool $decks $jobs
 
@@ -245,8 +285,9 @@ bench::main {
     puts "Edges are read from [format %.3g [expr {$settle * 1e9}]] ns to [format %.3g [expr {$stop * 1e9}]] ns at a [format %.3g [expr {$step * 1e12}]] ps step, trim code $loopparts::trim_code on every buffer."
     foreach seed $mismatch::seeds output $worst_output ring $worst_ring {
         set result [dict get $results $seed]
-        puts [format "Seed %d: %.3f ps at the buffer outputs, %.3f ps at the ring nodes, vctl %.4f V, %.4f GHz." \
-            $seed [expr {$output * 1e12}] [expr {$ring * 1e12}] [dict get $seed_vctl $seed] [expr {[dict get $result frequency] / 1e9}]]
+        puts [format "Seed %d: %.3f ps at the buffer outputs, %.3f ps at the ring nodes, band %d, vctl %.4f V, %.4f GHz." \
+            $seed [expr {$output * 1e12}] [expr {$ring * 1e12}] [lindex [dict get $seed_band $seed] 0] \
+            [dict get $seed_vctl $seed] [expr {[dict get $result frequency] / 1e9}]]
     }
     puts "The worst seed is [lindex $mismatch::seeds $worst_index]."
 
@@ -258,6 +299,7 @@ bench::main {
     foreach seed $mismatch::seeds output $worst_output ring $worst_ring {
         bench::figure seed${seed}_error_ps [expr {$output * 1e12}]
         bench::figure seed${seed}_ring_error_ps [expr {$ring * 1e12}]
+        bench::figure seed${seed}_band [lindex [dict get $seed_band $seed] 0] %d
         bench::figure seed${seed}_vctl_v [dict get $seed_vctl $seed] %.5f
     }
     bench::figure ring_error_ps [expr {$ring_worst * 1e12}]

@@ -811,6 +811,39 @@ test tuning-json-garbled {a frequency that is not a number fails} -body {
     loopparts::tuning_json {0.3 0.425 0.55} {{7.6e9 fast 4.9e9}}
 } -returnCodes error -match glob -result {*expected floating-point number*}
 
+test seed-band-known {the fastest band below the target at mid-window, its faster neighbour run} -body {
+    loopparts::seed_band {0 5.1e9 1 4.4e9 2 3.8e9} 4.5e9
+} -result {1 {}}
+
+test seed-band-faster {a die slow in the lowest band run needs the band above it} -body {
+    loopparts::seed_band {1 4.4e9 2 3.8e9} 4.5e9
+} -result {{} 0}
+
+test seed-band-slower {a die fast in every band run needs the next slower band} -body {
+    loopparts::seed_band {0 5.9e9 1 5.0e9} 4.5e9
+} -result {{} 2}
+
+test seed-band-zero {band 0 below the target is kept} -body {
+    loopparts::seed_band {0 4.2e9 1 3.6e9} 4.5e9
+} -result {0 {}}
+
+test seed-band-order {the dict's order does not matter} -body {
+    loopparts::seed_band {2 3.8e9 0 5.1e9 1 4.4e9} 4.5e9
+} -result {1 {}}
+
+test seed-band-gap {runs with a gap between bands fail} -body {
+    loopparts::seed_band {0 5.1e9 2 3.8e9} 4.5e9
+} -returnCodes error -match glob -result {loopparts: a seed's mid-window runs must cover contiguous bands*}
+
+test seed-band-empty {no run fails} -body {
+    loopparts::seed_band {} 4.5e9
+} -returnCodes error -result {loopparts: a seed's band needs at least one mid-window run}
+
+test seed-band-garbled {a garbled frequency fails} -body {
+    loopparts::seed_band {0 5.1e9 1 x} 4.5e9
+} -returnCodes error -match glob -result {loopparts: 'x' is not a frequency}
+
+
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)
 cleanupTests
