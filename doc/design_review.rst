@@ -511,8 +511,12 @@ that covers them.
      - serious
      - One sign of tuning gain over the pump's reach, and a band search
        again after a failed acquisition.
-     - Open (tuning_turn_ff) for the tuning sign. The search again after a
-       runaway or a time-out is built (W11, W16).
+     - Closed for the ring. A lift pair in vco_bias weakens the fixed loads
+       above the swing floor, so the gain keeps one sign to the pump's
+       limits (note 1.109). The rows tuning_sign_top and tuning_sign_bottom
+       hold the least gain of a ladder above the window and of pairs at the
+       pump's lower limit, bands 0 and 7, at tt, ss, ff and both crossings.
+       The search again after a runaway or a time-out is built (W11, W16).
    * - C3
      - Four repairs measured on a private branch were cited while none had
        landed, and bundled they failed three operating points.
@@ -554,7 +558,9 @@ that covers them.
      - range_high has 2.1% of margin at ss and -40 C, which CI does not run.
      - moderate
      - The vco bench at ss and -40 C before every ring change lands.
-     - Open (crossings).
+     - Closed. The vco bench runs at ss and -40 C in CI, and the row
+       range_high_slow_cold holds band 0 at 4.95 GHz or more there (5.263
+       GHz on 525ec03, note 1.111).
    * - C8
      - div_count's carry chain met setup by 19 ps without the 5% derate.
      - moderate
@@ -575,7 +581,11 @@ that covers them.
      - serious
      - Range margin and run lengths that hold at ss and -40 C, with project
        rows there.
-     - Open (crossings). The phases bench still stops there (note 1.76).
+     - Open (crossings, ring_seed_range). The curve turned back with a
+       settled bias (note 1.107) and is mended (note 1.109), the lock
+       searches stay inside the window, and the range rows hold at ss and
+       -40 C (note 1.111). The phases bench there stops on seeds 2 and 5,
+       whose band 0 is 11 and 21% slow.
    * - W11
      - A search started only by the acquisition time-out relocks 5.4 to
        6.0 us after a runaway.
@@ -596,7 +606,10 @@ that covers them.
        CPU-minutes.
      - serious
      - Judge the turn by DC and close pairs at the reach's ends.
-     - Open (tuning_turn_ff).
+     - Closed. The vco bench runs a ladder of five points from vdd - 0.20 V
+       to the pump's upper limit and pairs at 0.10 and 0.12 V in bands 0 and
+       7, and prints the replica's regulation limits from its DC sweep
+       (note 1.109).
    * - W14
      - Pump seeds at 125 C alone size the pump where its error is least.
      - serious
@@ -646,4 +659,5 @@ that covers them.
        row can accept a pump bound above band 7's turn.
      - moderate
      - Judge the bound by close tuning pairs in band 7 at each corner.
-     - Open (tuning_turn_ff).
+     - Closed. The sign is judged by the ladder and the pairs in bands 0 and
+       7, not by the regulation figure. The window's top did not move.

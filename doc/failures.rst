@@ -3877,3 +3877,136 @@ the model bench. The loop bench at ss and ff, the power and model benches
 at the other corners and every bench at the crossings were not run. The
 pump-current decks of scripts/loopparts.tcl, the model bench's pump-noise
 deck and the vco bench's decks still carry the hints fitted at tt.
+
+1.109 Tuning gain of one sign over the pump's reach
+---------------------------------------------------
+
+At ff every band turned back above 0.528 to 0.557 V (note 1.69), and at ss
+and -40 °C band 0 turned back inside the window, from 0.44 to 0.50 V (note
+1.107), while the pump can take vctl to vdd - 0.05 V (design review
+findings C2, W20 and W23). Private copies of the vco bench's ring decks on
+86ddc12 (6 ns, bands 0 and 7, 0.43 V to vdd - 0.05 V in 30 mV steps) read
+the turn at both cold conditions and one sign at the three others:
+
+=====================  ==========================  ==========================
+Condition              Band 0 (GHz)                Band 7 (GHz)
+=====================  ==========================  ==========================
+ff                     7.375 at 0.55 V, 7.505 at   2.762 at 0.55 V, 2.831 at
+                       0.685 V                     0.685 V
+ss, -40 °C             3.593 at 0.46 V, 3.676 at   1.253 at 0.46 V, 1.292 at
+                       0.615 V                     0.615 V
+tt, ss, ff at 125 °C   falling to the top, least   falling to the top, least
+and 0.665 V            0.1 GHz/V in the last pair  0.1 GHz/V in the last pair
+=====================  ==========================  ==========================
+
+Above the turn vbn stays within a few millivolts (0.304 V at ff, 0.312 V at
+ss and -40 °C), the vctl-gated load is off, and the fixed-bias load carries
+most of the stage current as a current source. As vctl rises the swing
+falls faster than the tail current, so the frequency rises. The replica
+does not see this, since it regulates the swing, not the ratio.
+
+A private trial lifted vfix by an ideal source, vfix + (vctl - 0.68 vdd)
+above that level. The curves turned down, but the ring stopped from
+mid-window up at ss and ff, because the fixed load is the positive
+conductance that keeps the symmetric load from latching. At 0.3 of that
+slope every band 0 curve fell to the pump's limit with the ring running.
+
+Fix: a lift pair in vco_bias compares vctl with vclamp (vdd - 0.12 to
+vdd - 0.13 V) and mirrors its current into the vfix diode, taking up to
+15 of the 20 uA of N29. vfix then rises above the swing floor, the fixed
+loads weaken, the replica lowers the tail current, and the frequency keeps
+falling. The lift is capped below N29's current, so the fixed loads never
+turn off.
+
+- Attempt 1 (c708be4): pair of 2 fins, 13.3 kOhm between the sources. The
+  sign held at all five conditions, with the last pair at 1.1 GHz/V or more
+  (private decks), and at ff and ss -40 °C in the vco bench. But the pair
+  leaked 2.3 uA at 0.44 V at ff, vfix rose by 6 mV at the lock points, N = 18
+  moved to band 3 at 0.4361 V, and the model bench at ff read 4.092 ps of
+  jitter against the 4 ps row (oscillator 4.02 ps).
+- Taken (2757e7a): pair of 8 fins with 4 kOhm. Private DC sweeps give
+  0.08 uA at 0.44 V at ff and 0.41 uA at 0.44 V at ss and -40 °C, and 7
+  to 12 uA at the pump's limit.
+
+The table below gives `signoff sim` runs of 2757e7a (schematic), with the
+tuning sign the least of the ladder from vdd - 0.20 V to vdd - 0.05 V and
+of the pairs from 0.10 V to 0.30 V, in bands 0 and 7.
+
+======================  =============  =============  ==================
+Bench, condition        Sign, top      Sign, bottom   Other figures
+                        (GHz/V)        (GHz/V)
+======================  =============  =============  ==================
+vco, ff                 1.573          15.26          f_low 2.273 GHz,
+                                                      overlap 78.56%
+vco, ss, -40 °C         1.044          9.603          f_high 4.596 GHz,
+                                                      overlap 52.89%
+model, ff                                             jitter 2.762 ps,
+                                                      4.12 to 7.69 MHz,
+                                                      65.4 deg
+phases, ss                                            spacing 2.971 ps
+duty, ss                                              51.35%, 27
+                                                      decisions
+======================  =============  =============  ==================
+
+The lock points at ff are those of run E within 8 mV (N = 18 in band 4 at
+0.3963 V, 14.08 GHz/V). The replica still leaves regulation by 10 mV
+below 0.219 V and above 0.566 V at ff (0.189 and 0.536 V at ss and
+-40 °C), and its worst error over the pump's reach stays 114.6 mV at ff,
+so the sign at the pump's lower limit rests on the pairs, not on the
+regulation. The phases and duty runs at ss on 2757e7a gave 2.971 ps and
+27 disagreeing decisions, against 3.234 ps and 29 in run E, because the
+lock points moved by a few millivolts.
+
+1.111 Band 0 short of range at ss and -40 °C
+--------------------------------------------
+
+Band 0 reached 4.596 GHz at the window's fast end at ss and -40 °C, 2.1%
+over 4.5 GHz, and review finding W21 asks for 4.95 GHz there with band 7
+at ff below 3.0 GHz at mid-window, range_low's margin kept, the ring below
+24 GHz at the pump's lower limit and 10% of overlap. The spans that the
+lift of note 1.109 adds (band 0 at ss and -40 °C now falls from 4.596 to
+about 3.1 GHz across the window, against 3.66 GHz before) leave room for
+wider band steps, so part of the fixed ring capacitor moves to the band
+capacitors and band 7 keeps its total.
+
+Private ring decks on the lift of note 1.109 (switches at 1.64 fins a fF,
+as before) gave the figures below.
+
+=======================  ====================  ====================  ====================
+Fixed C7, C8 (fF)        Band 0, ss, -40 °C,   Band 0, ff, 0.30 V    Band 7, ff, mid-
+and band caps (fF)       0.30 V (GHz)          (GHz)                 window (GHz)
+=======================  ====================  ====================  ====================
+138; 50, 101, 208        4.601                 11.98                 2.919
+118; 53, 107, 219        5.138                 13.05                 2.662 at 0.455 V
+110; 54, 109, 224        5.393                 13.54                 2.658 at 0.455 V
+=======================  ====================  ====================  ====================
+
+Taken (525ec03): 114 fF with 53, 108 and 222 fF, switches of 87, 178 and
+361 fins. The table below gives `signoff sim` runs of 525ec03 (schematic).
+
+=============================  ========  ========  ========  ==========  ========  =============
+Condition                      f_high    f_low     Overlap   Band 7 at   Ring at   Sign, top and
+                               (GHz)     (GHz)     (%)       mid (GHz)   0.10 V    bottom
+                                                                         (GHz)     (GHz/V)
+=============================  ========  ========  ========  ==========  ========  =============
+ss, -40 °C                     5.263     1.091     46.4      1.308       9.636     1.044, 9.701
+ff                             13.27     2.261     75.44     2.913       20.72     1.567, 15.39
+ff, 125 °C, 0.665 V            11.68     2.191     73.67     3.221       17.31     2.494, 14.05
+=============================  ========  ========  ========  ==========  ========  =============
+
+range_low at ff keeps 24.6% of margin against 6.4% in run E, and the model
+bench at ff reads 4.30 to 7.00 MHz, 65.9 deg, 2.978 ps of jitter and a lock
+time of 1.408 us, with N = 18 in band 4 at 0.4035 V and 12.76 GHz/V. Band 7
+at mid-window at ff keeps 2.9% of margin, the least of this budget.
+
+The five phases seeds do not all reach the window at ss and -40 °C on this
+range. Seeds 2 and 5 ran 4.080 and 3.639 GHz at 0.30 V in band 0 against
+4.597 GHz nominal (note 1.107), 11 and 21% slow, and seed 5 would need about
+5.7 GHz nominal. Private decks at ss and -40 °C put the spread in the
+fixed-load bias chain: one sigma of threshold offset on N30, N29 and N12
+moves band 0 by 4.1 to 4.4, 4.6 and 5.8%, and on the replica amplifier's
+input pair by 1.3%. A trial that made N8, N10 to N13, N29, N30 and the lift
+four times larger at the same current densities halved N30's share (2.1%)
+but left N12's at 4.9%, and raised band 7 at mid-window at ff to 3.055 GHz,
+over 3.0 GHz, so it was not taken. The spread of the bias chain is open
+(pending key ring_seed_range).
