@@ -4010,3 +4010,14 @@ four times larger at the same current densities halved N30's share (2.1%)
 but left N12's at 4.9%, and raised band 7 at mid-window at ff to 3.055 GHz,
 over 3.0 GHz, so it was not taken. The spread of the bias chain is open
 (pending key ring_seed_range).
+
+On 525ec03 the phases bench at ss stopped. Band 0 is now fast enough that
+the nominal ring locks 4.5 GHz in band 1 (0.3569 V), and seed 5, kept in
+the nominal band, ran 4.4465 GHz at 0.30 V in band 1, short of the target.
+The bench now takes each seed's band by the search's own rule from its
+rings at mid-window in the nominal band and its neighbours, and relocks
+the seed from there (loopparts::seed_band, with unit tests). On 5d2e0ae it read
+2.850 ps at ss with seeds 2 and 5 in band 0, the other seeds in band 1 and
+lock points from 0.3590 to 0.3951 V (452 CPU-seconds). The duty bench at ss
+on 525ec03 read 51.3%, 27 disagreeing decisions and 1.141 ps of spacing at
+the trimmed codes, against 51.47%, 29 and 1.110 ps in run E.
