@@ -368,7 +368,11 @@ M4, M7, W6 and W9 belong to later parts of the work and are listed as open.
      - serious
      - One bias for the eight buffers; the phases bench picks each seed's
        band by the logic's rule.
-     - Open; phases bench at ss (pending phase_spacing).
+     - Partly closed. The phases bench takes each seed's band by the
+       search's rule (note 1.111), and phase_spacing reads 2.850 ps at ss in
+       run H, the local CI run of 25 December on 8e53b36, with the margin
+       that the band 0 change of note 1.111 gave it. The one bias for the
+       eight buffers is not built.
    * - M4
      - The duty detector averages the phase voltage, which reads below the
        duty at the vdd/2 crossings, so decisions point the wrong way inside

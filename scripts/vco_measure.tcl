@@ -89,14 +89,22 @@ proc vco::measure_point {file vdd} {
 # ---------------------------------------------------------------------------
 # Ramp deck
 # ---------------------------------------------------------------------------
-# Ring frequency (GHz) of a ramp deck after start, or {} when fewer than
-# periods + 1 rising edges follow it
-proc vco::ramp_frequency {file start} {
+# Ring frequency (GHz) of a ramp deck from start to stop (the run's end
+# when stop is empty), or {} when fewer than periods + 1 rising edges lie
+# between them
+proc vco::ramp_frequency {file start {stop {}}} {
     variable periods
     lassign [bench::read_wrdata $file 2] time ring
     set edges [ring_edges $time $ring $start]
+    if {$stop ne {}} { set edges [lmap edge $edges { expr {$edge <= $stop ? $edge : [continue]} }] }
     if {[llength $edges] < $periods + 1} { return {} }
     return [expr {[measure::frequency [lrange $edges end-$periods end]] / 1e9}]
+}
+
+# Ring frequency of each window {level from to} of a step deck, {} for a
+# window with too few edges
+proc vco::step_frequencies {file windows} {
+    return [lmap window $windows { ramp_frequency $file [lindex $window 1] [lindex $window 2] }]
 }
 
 # ---------------------------------------------------------------------------

@@ -103,7 +103,7 @@ proc search_band {middle target} {
 }
 
 # Each seed's band by the search's rule, from its rings at mid-window in
-# the nominal band and its neighbours, and more bands where those do not
+# the nominal band and the one faster, and more bands where those do not
 # settle the pick. Returns seed -> {band frequency at mid-window}.
 proc seed_bands {band middle target} {
     global band_length
@@ -111,7 +111,7 @@ proc seed_bands {band middle target} {
     set wanted [dict create]
     foreach seed $mismatch::seeds {
         dict set known $seed [dict create]
-        dict set wanted $seed [lsort -integer -unique [list [expr {max(0, $band - 1)}] $band [expr {min(7, $band + 1)}]]]
+        dict set wanted $seed [lsort -integer -unique [list [expr {max(0, $band - 1)}] $band]]
     }
     set chosen [dict create]
     for {set round 0} {[dict size $wanted]} {incr round} {

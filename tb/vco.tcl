@@ -91,7 +91,7 @@ proc vco::guess {band vctl} {
     set scales {tt 1.0 ss 0.71 ff 1.6}
     set corner [bench::corner name]
     set scale [expr {[dict exists $scales $corner] ? [dict get $scales $corner] : 0.71}]
-    set lift [expr {exp(-3.0 * max(0.0, $vctl - ([bench::corner vdd] - 0.20)))}]
+    set lift [expr {exp(-1.5 * max(0.0, $vctl - ([bench::corner vdd] - 0.20)))}]
     return [expr {$lift * $scale * 5.2 * exp(-2.0 * ($vctl - 0.425)) / pow(1.14, $band)}]
 }
 
@@ -298,7 +298,8 @@ proc vco::run_points {points} {
 # 4 ns on the tail gates, and the measure starts after that. Only the reach
 # deck carries the divider chain.
 proc vco::write_ramp {name band target chain stop step} {
-    set body [fixture $chain "PWL(0 0.30 100p 0.30 200p $target)" $band]
+    set control [expr {[string match PWL(* $target] ? $target : "PWL(0 0.30 100p 0.30 200p $target)"}]
+    set body [fixture $chain $control $band]
     append body "
 .control
 tran [format %dp [expr {round($step * 1e12)}]] [format %dp [expr {round($stop * 1e12)}]]
@@ -312,6 +313,18 @@ wrdata $name.txt ring [expr {$chain ? {v(divout)} : {v(op0)}}]
 
 proc vco::write_reach {name stop step} {
     return [write_ramp $name 0 0.10 1 $stop $step]
+}
+
+# Ramp deck that holds vctl at each level of windows {level from to} up to
+# that window's end, moving to the next level in 100 ps
+proc vco::write_steps {name band windows step} {
+    set pwl "0 0.30 100p 0.30 200p [lindex $windows 0 0]"
+    foreach window [lrange $windows 0 end-1] next [lrange $windows 1 end] {
+        set to [lindex $window 2]
+        append pwl [format " %.4e %s %.4e %s" $to [lindex $window 0] [expr {$to + 100e-12}] [lindex $next 0]]
+    }
+    set stop [expr {$step * ceil([lindex $windows end 2] / $step)}]
+    return [write_ramp $name $band "PWL($pwl)" 0 $stop $step]
 }
 
 # Ring frequency and the check that every div_m period after start-up
@@ -404,7 +417,7 @@ bench::main {
 
     # Tuning sign above the window: a ladder from 50 mV below the window's
     # top to the pump's upper limit in bands 0 and 7, closing in 20 mV steps
-    set ladder [lmap offset {0.20 0.15 0.10 0.07 0.05} { format %.4f [expr {$vdd - $offset}] }]
+    set ladder [lmap offset {0.20 0.15 0.07 0.05} { format %.4f [expr {$vdd - $offset}] }]
     foreach band {0 7} {
         foreach vctl $ladder {
             if {[list $band $vctl] ni $points} { lappend points [list $band $vctl] }
@@ -426,16 +439,22 @@ bench::main {
     set reach_deck [vco::write_reach reach0 $reach_stop $reach_step]
     vco::launch $reach_deck
 
-    # Tuning sign below the window: band 0 at 0.12 V and band 7 at 0.10 and
-    # 0.12 V, beside the reach deck's band 0 at 0.10 V
+    # Tuning sign below the window: band 0 at 0.12 V beside the reach deck's
+    # 0.10 V, and band 7 at 0.12 V then 0.10 V in one deck, whose second
+    # step settles in well under the 1.5 ns given, being 20 mV
     set bottom_decks [dict create]
-    foreach {band vctl} {0 0.12 7 0.10 7 0.12} {
-        set guess [expr {[vco::guess $band $vctl] * 1e9}]
-        set step [expr {1e-12 * min(2.0, max(1.0, floor(1e12 / (60.0 * $guess))))}]
-        set stop [expr {$reach_start + ($vco::periods + 3) / $guess}]
-        set stop [expr {$step * ceil($stop / $step)}]
-        set name [format "bottom%d_%04d" $band [expr {round($vctl * 1e4)}]]
-        dict set bottom_decks [list $band $vctl] [list [vco::write_ramp $name $band $vctl 0 $stop $step] $stop $step]
+    foreach {band levels} {0 {0.12} 7 {0.12 0.10}} {
+        set windows {}
+        set from $reach_start
+        foreach level $levels {
+            set guess [expr {[vco::guess $band $level] * 1e9}]
+            set to [expr {$from + ($vco::periods + 3) / $guess}]
+            lappend windows [list $level $from $to]
+            set from [expr {$to + 1.5e-9}]
+        }
+        set guess [expr {[vco::guess $band [lindex $levels 0]] * 1e9}]
+        set step [expr {1e-12 * min(2.0, max(1.0, floor(1e12 / (30.0 * $guess))))}]
+        dict set bottom_decks $band [list [vco::write_steps bottom$band $band $windows $step] $windows $step]
     }
     foreach entry [dict values $bottom_decks] { vco::launch [lindex $entry 0] }
     set results [vco::run_points $points]
@@ -494,17 +513,23 @@ bench::main {
 
     # A bottom deck too short for its ring runs once more, twice as long
     set bottom [dict create [list 0 0.10] $fastest]
-    dict for {point entry} $bottom_decks {
-        lassign $entry deck stop step
+    dict for {band entry} $bottom_decks {
+        lassign $entry deck windows step
         vco::finish $deck
-        set name [file rootname $deck]
-        set frequency [vco::ramp_frequency $name.txt $reach_start]
-        if {$frequency eq {}} {
-            vco::run_decks [list [vco::write_ramp ${name}_long {*}$point 0 [expr {2 * $stop}] $step]]
-            set frequency [vco::ramp_frequency ${name}_long.txt $reach_start]
+        set frequencies [vco::step_frequencies [file rootname $deck].txt $windows]
+        if {{} in $frequencies} {
+            set windows [lmap window $windows {
+                lassign $window level from to
+                list $level [expr {$reach_start + 2 * ($from - $reach_start)}] [expr {$reach_start + 2 * ($to - $reach_start)}]
+            }]
+            set deck [vco::write_steps bottom${band}_long $band $windows $step]
+            vco::run_decks [list $deck]
+            set frequencies [vco::step_frequencies [file rootname $deck].txt $windows]
         }
-        if {$frequency eq {}} { error "vco: no steady ring in band [lindex $point 0] at [lindex $point 1] V" }
-        dict set bottom $point $frequency
+        foreach window $windows frequency $frequencies {
+            if {$frequency eq {}} { error "vco: no steady ring in band $band at [lindex $window 0] V" }
+            dict set bottom [list $band [lindex $window 0]] $frequency
+        }
     }
     set bottom_gain {}
     foreach band {0 7} {

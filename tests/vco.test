@@ -131,6 +131,30 @@ test ramp-garbled {a garbled waveform fails} -body {
     vco::ramp_frequency $path 0
 } -cleanup { removeFile ramp.txt } -returnCodes error -match glob -result {bench: *}
 
+test ramp-window {edges past the stop are not counted} -body {
+    set path [ring_file ramp.txt 4e9 0.5e-9 6e-9 0.0]
+    format %.4f [vco::ramp_frequency $path 1e-9 3e-9]
+} -cleanup { removeFile ramp.txt } -result 4.0000
+
+test ramp-window-short {a window with too few edges gives no result} -body {
+    set path [ring_file ramp.txt 4e9 0.5e-9 6e-9 0.0]
+    vco::ramp_frequency $path 1e-9 2e-9
+} -cleanup { removeFile ramp.txt } -result {}
+
+test steps-two {each window of a step deck is read on its own} -body {
+    set path [makeFile {} steps.txt]
+    set handle [open $path w]
+    puts $handle "time ring v(op0)"
+    for {set index 0} {$index <= 8000} {incr index} {
+        set time [expr {$index * 1e-12}]
+        set frequency [expr {$time < 4e-9 ? 4e9 : 2e9}]
+        set phase [expr {$time < 4e-9 ? 2.0 * acos(-1) * 4e9 * $time : 2.0 * acos(-1) * (16.0 + 2e9 * ($time - 4e-9))}]
+        puts $handle [format "%.6e %.6e 0.3" $time [expr {0.3 * sin($phase)}]]
+    }
+    close $handle
+    lmap frequency [vco::step_frequencies $path {{0.12 1e-9 4e-9} {0.10 4.5e-9 8e-9}}] { format %.3f $frequency }
+} -cleanup { removeFile steps.txt } -result {4.000 2.000}
+
 # ---------------------------------------------------------------------------
 # Replica regulation
 # ---------------------------------------------------------------------------

@@ -44,92 +44,90 @@ specification's.
 
 The table below gives each figure at the three corners (tt 0.70 V 25 °C, ss
 0.665 V 125 °C, ff 0.735 V -40 °C). An empty cell is a figure not measured
-at that corner. Run E is the local CI run of 25 December on a clean clone
-of d8ae101 (section 3.1), which ran every row's bench at every corner it
-binds, with the mismatch offsets keyed to each device's instance path
-(failures note 1.71), the pump sized for its spread (note 1.105) and the
-detector's reset delay set by devices (note 1.99). Figures that neither
-change reaches read as in run D, the local CI run of 8433880. The hold figures come from an earlier hold bench run,
-since no row reads that bench.
+at that corner. Run H is the local CI run of 25 December on a clean clone
+of 8e53b36 (section 3.1), which ran every row's bench at every corner it
+binds, with the fixed-load lift of failures note 1.109, the band
+capacitors of note 1.111 and each phases seed in its own band. The hold
+figures come from an earlier hold bench run, since no row reads that
+bench. Section 2.5 gives the ring at the two crossings that CI also runs.
 
 | Figure | tt | ss | ff | Limit | Bench | Run |
 |--------|----|----|----|-------|-------|-----|
-| Lowest band at the window's slow end (GHz) | 1.752 | 1.312 | 2.809 | at most 3.0 | vco || E |
-| Highest band at the window's fast end (GHz) | 7.638 | 5.421 | 11.95 | at least 4.5 | vco || E |
-| Least overlap of adjacent bands (%) | 65.69 | 60.68 | 67.14 | at least 10 | vco || E |
-| Kvco at the lock points, N = 12, 14, 16, 18 (GHz/V) | 7.49, 8.80, 9.51, 13.42 | 7.10, 8.21, 8.77, 8.43 | 4.98, 9.78, 12.51, 13.98 | | model || E |
-| Pump current at codes 10 and 11 (uA) | 48.86, 53.70 | 41.56, 45.64 | 64.01, 70.36 | | model | E |
-| Ring at the pump's lower limit, divided exactly by 18 (GHz) | 12.04, yes | 7.963, yes | 18.81, yes | at most 24 (project row) | vco || E |
-| Ring at the pump's upper limit (GHz) | 1.702 | 1.148 | 2.831 | | vco || E |
-| Replica regulation error, 0.10 V to vdd - 0.05 V (mV) | 115.5 | 123.5 | 114.6 | | vco || E |
-| Loop bandwidth, least and most over N (MHz) | 5.07, 6.91 | 4.44, 5.09 | 3.89, 7.64 | 2.5 to 8 | model | E |
-| Phase margin, worst over N (deg) | 70.6 | 72.0 | 64.7 | at least 55 | model | E |
-| Jitter at 4.5 GHz, 10 kHz to 100 MHz, estimate (ps) | 2.43 | 2.92 | 2.74 | at most 4 | model | E |
-| Oscillator, resistor, pump shares, estimate (ps) | 2.18, 1.06, 0.16 | 2.73, 1.04, 0.15 | 2.60, 0.83, 0.14 | | model | E |
-| Free-running L(1 MHz) at 4.5 GHz, estimate (dBc/Hz) | -79.5 | -80.4 | -77.7 | | model || E |
-| Lock time from start-up, worst over N (us) | 1.69 | 2.00 | 1.50 | at most 3 | model || E |
-| Reference spur (dBc) | -78.1 | -78.4 | -76.0 | at most -35 (stretch) | model | E |
-| Phase error held, settling run (ps) | 0.679 | 4.838 | 1.435 | at most 15 | loop | E |
-| Output cycles over 10 reference cycles less 10 N | 0 | 0 | 0 | 0 | loop || E |
-| Model against the loop's step responses (%) | 2.87 | 5.70 | 2.89 | at most 20 | loop | E |
-| Kvco at N = 18 in the loop bench's fit (GHz/V) | 13.43 | 8.44 | 13.94 | | loop || E |
-| Phase spacing at 4.5 GHz before trim, worst of five seeds (ps) | | 3.234 | | at most 3 | phases || E |
-| Spacing at the ring nodes, worst of five seeds (ps) | | 0.982 | | | phases || E |
-| Static phase error, worst of five seeds at three window points (ps) | | 3.782 | | at most 15 | pfdcp | E |
-| Static phase error at ss and -40 °C, worst of five seeds at three window points (ps) | | 7.582 | | at most 15 (project row) | pfdcp | E |
-| Lock window threshold, div late and early (ps) | 50.5, 62.5 | 62.5, 79.5 | 42.5, 52.5 | 30 to 100 (project rows) | detector | E |
-| Detector reset pulse at zero offset (ps) | 50.39 | 63.92 | 42.66 | at least 40 (project row) | reset | E |
-| Detector gain within 5 ps against 40 ps | 1.003 | 0.971 | 0.912 | | detector | E |
-| Core power in lock at 4.5 GHz, pll_ctrl not included (mW) | 17.62 | | | at most 20 | power | E |
-| Ring, buffers, d2s, dividers, pump, rest at 4.5 GHz (mW) | 8.49, 8.91, 0.048, 0.016, 0.135, 0.027 | | | | power | E |
-| Duty after trim, worst phase of five seeds (%) | 50.86 | 51.47 | 49.39 | 48 to 52 | duty || E |
-| Trim decisions against the crossing duty, five seeds | 12 | 29 | 11 | 0 (project row) | duty || E |
-| Spacing at the trimmed codes, worst of five seeds (ps) | 0.848 | 1.110 | 0.756 | at most 3 (project row) | duty || E |
-| Logic bench scenarios, failures | 19, 0 | | | at least 6, 0 | logic || E |
-| Outputs unknown after reset | 0 | | | 0 | logic || E |
-| Relock after a runaway past the turn, worse of the 1.0% and 2.6% rises (us) | 2.90 | | | at most 3 (project row) | logic || E |
-| Healthy acquisition, most cycles regained, worst over N (cycles) | 0.861 | 0.873 | 0.635 | at most 2 (project row) | model | E |
-| pll_ctrl route violations after the stock flow (no process corner) | 0 | | | 0 | flow || E |
-| pll_ctrl setup and hold slack, worse of the slow and fast Liberty corners, 5% derate (ps) | 81.9, 13.8 | | | at least 0 | flow || E |
+| Lowest band at the window's slow end (GHz) | 1.420 | 1.084 | 2.261 | at most 3.0 | vco | H |
+| Highest band at the window's fast end (GHz) | 8.607 | 6.156 | 13.27 | at least 4.5 | vco | H |
+| Least overlap of adjacent bands (%) | 74.11 | 70.02 | 75.45 | at least 10 | vco | H |
+| Band 7 at the window's middle (GHz) | 2.005 | 1.563 | 2.913 | at most 3.0 at ff (project row) | vco | H |
+| Least tuning gain, vdd - 0.20 V to the pump's upper limit, bands 0 and 7 (GHz/V) | 1.151 | 1.340 | 1.569 | at least 0.5 (project row) | vco | H |
+| Least tuning gain, pump's lower limit to 0.30 V, bands 0 and 7 (GHz/V) | 11.38 | 6.673 | 15.39 | at least 0.5 (project row) | vco | H |
+| Kvco at the lock points, N = 12, 14, 16, 18 (GHz/V) | 7.69, 8.85, 12.21, 12.83 | 7.91, 9.32, 10.87, 11.30 | 5.56, 9.78, 11.99, 12.76 | | model | H |
+| Bands of the lock points, N = 12, 14, 16, 18 | 4, 3, 3, 2 | 3, 2, 1, 1 | 7, 6, 5, 4 | | model | H |
+| Pump current at codes 10 and 11 (uA) | 48.86, 53.70 | 41.56, 45.64 | 64.01, 70.36 | | model | H |
+| Ring at the pump's lower limit, divided exactly by 18 (GHz) | 13.49, yes | 9.019, yes | 20.72, yes | at most 24 (project row) | vco | H |
+| Ring at the pump's upper limit (GHz) | 1.129 | 0.7885 | 1.870 | | vco | H |
+| Replica regulation error, 0.10 V to vdd - 0.05 V (mV) | 115.5 | 123.6 | 114.6 | | vco | H |
+| Replica within 10 mV of vctl (V) | 0.220 to 0.530 | 0.239 to 0.486 | 0.219 to 0.566 | | vco | H |
+| Loop bandwidth, least and most over N (MHz) | 5.37, 6.62 | 5.65, 5.90 | 4.30, 7.00 | 2.5 to 8 | model | H |
+| Phase margin, worst over N (deg) | 70.8 | 71.2 | 65.9 | at least 55 | model | H |
+| Jitter at 4.5 GHz, 10 kHz to 100 MHz, estimate (ps) | 2.80 | 2.61 | 2.98 | at most 4 | model | H |
+| Oscillator, resistor, pump shares, estimate (ps) | 2.60, 1.04, 0.15 | 2.29, 1.23, 0.17 | 2.87, 0.79, 0.13 | | model | H |
+| Free-running L(1 MHz) at 4.5 GHz, estimate (dBc/Hz) | -78.4 | -80.8 | -77.5 | | model | H |
+| Lock time from start-up, worst over N (us) | 1.64 | 1.97 | 1.41 | at most 3 | model | H |
+| Reference spur (dBc) | -77.6 | -77.3 | -76.4 | at most -35 (stretch) | model | H |
+| Phase error held, settling run (ps) | 0.775 | 2.374 | 1.261 | at most 15 | loop | H |
+| Output cycles over 10 reference cycles less 10 N | 0 | 0 | 0 | 0 | loop | H |
+| Model against the loop's step responses (%) | 2.79 | 5.16 | 3.55 | at most 20 | loop | H |
+| Kvco at N = 18 in the loop bench's fit (GHz/V) | 12.83 | 11.31 | 12.72 | | loop | H |
+| Phase spacing at 4.5 GHz before trim, worst of five seeds (ps) | | 2.850 | | at most 3 | phases | H |
+| Spacing at the ring nodes, worst of five seeds (ps) | | 0.892 | | | phases | H |
+| Static phase error, worst of five seeds at three window points (ps) | | 3.782 | | at most 15 | pfdcp | H |
+| Static phase error at ss and -40 °C, worst of five seeds at three window points (ps) | | 7.582 | | at most 15 (project row) | pfdcp | H |
+| Lock window threshold, div late and early (ps) | 50.5, 62.5 | 62.5, 79.5 | 42.5, 52.5 | 30 to 100 (project rows) | detector | H |
+| Detector reset pulse at zero offset (ps) | 50.39 | 63.92 | 42.66 | at least 40 (project row) | reset | H |
+| Detector gain within 5 ps against 40 ps | 1.003 | 0.971 | 0.912 | | detector | H |
+| Core power in lock at 4.5 GHz, pll_ctrl not included (mW) | 16.53 | | | at most 20 | power | H |
+| Ring, buffers, d2s, dividers, pump, rest at 4.5 GHz (mW) | 7.35, 8.95, 0.049, 0.016, 0.136, 0.027 | | | | power | H |
+| Duty after trim, worst phase of five seeds (%) | 50.84 | 51.30 | 50.73 | 48 to 52 | duty | H |
+| Trim decisions against the crossing duty, five seeds | 14 | 27 | 10 | 0 (project row) | duty | H |
+| Spacing at the trimmed codes, worst of five seeds (ps) | 0.935 | 1.141 | 0.621 | at most 3 (project row) | duty | H |
+| Logic bench scenarios, failures | 19, 0 | | | at least 6, 0 | logic | H |
+| Outputs unknown after reset | 0 | | | 0 | logic | H |
+| Relock after a runaway past the turn, worse of the 1.0% and 2.6% rises (us) | 2.90 | | | at most 3 (project row) | logic | H |
+| Healthy acquisition, most cycles regained, worst over N (cycles) | 0.595 | 0.741 | 0.582 | at most 2 (project row) | model | H |
+| pll_ctrl route violations after the stock flow (no process corner) | 0 | | | 0 | flow | H |
+| pll_ctrl setup and hold slack, worse of the slow and fast Liberty corners, 5% derate (ps) | 81.9, 13.8 | | | at least 0 | flow | H |
 | Hold settling from power-up (ns) | | 15.3 | | | hold | earlier hold bench run |
 | Hold leakage into vctl (nA) | | 4.65 | | | hold | earlier hold bench run |
 
 The reset_pulse row reads the reset bench, one nominal deck, so that the
 pfd_reset_delay fault reruns only that deck (note 1.76). Kvco at N = 18 from
 the model bench and from the loop bench's fit agree within 0.3% at every
-corner (13.42 and 13.43, 8.43 and 8.44, 13.98 and 13.94 GHz/V), since both
-take it from the shared lock-point procedure. The settling run steps at
-up to 10 ps with a tighter charge tolerance (note 1.47) and trtol = 1 at
-every corner, since a ceiling alone of 4 to 10 ps stopped on "timestep too
-small" just after an edge (notes 1.72 and 1.87), so no settling run goes
-twice. Its behavioural ring is now a
-quadratic through the lock-point runs (note 1.73), which moved the
-settling comparison at tt from 5.66 to 2.81% against run A (2.87% in run E,
-note 1.86). At pump code 12
-for N = 18 the ff bandwidth read 8.30 MHz against 8, and at code 11 it
-reads 7.64 MHz in run E (failures note 1.46). The lock times are 0.1 to
-0.15 us longer than in run A because the band search now waits the bias
-count of note 1.67. The ring's power at a lock point is read from the power
-bench only, so the figure of merit is given at tt: -79.5 - 20 log(4.5 GHz /
-1 MHz) + 10 log(8.49) = -143.3 dB (estimate).
+corner (12.83 and 12.83, 11.30 and 11.31, 12.76 and 12.72 GHz/V in run H),
+since both take it from the shared lock-point procedure. The settling run
+steps at up to 10 ps with a tighter charge tolerance (note 1.47) and
+trtol = 1 at every corner, since a ceiling alone of 4 to 10 ps stopped on
+"timestep too small" just after an edge (notes 1.72 and 1.87), so no
+settling run goes twice. Its behavioural ring is a quadratic through the
+lock-point runs (note 1.73). The lock times include the bias count of note
+1.67. The loop, ripple and whole-core decks start from their own operating
+point at the corner (note 1.110). The ring's power at a lock point is read
+from the power bench only, so the figure of merit is given at tt: -78.4 -
+20 log(4.5 GHz / 1 MHz) + 10 log(7.35) = -142.8 dB (estimate).
 
 The loop (R = 1.1 kOhm, C1 = 160 pF, C2 = 2.5 pF, pump codes 10, 10, 10 and
 11 in rtl/pump_codes.svh) was sized from the measured Kvco, and the band
 search keeps the slower band of its last pair, so every lock point lies
-below mid-window (note 1.27). The ring capacitors were made 10% smaller so
-that band 0 reaches 4.5 GHz at ss and -40 °C (note 1.31). That moved the
-N = 18 lock point at tt into band 2, now at 13.4 GHz/V with the lock point
-refined by the shared procedure (notes 1.44 and 1.45). At ff that procedure
-read 13.9 GHz/V at N = 18, and the pump code for N = 18 moved from 12 to 11
-so that the bandwidth stays below 8 MHz (note 1.46). The smaller ring
-capacitors also moved the ss lock point up the window, where the buffers' mismatch costs more time, so the
-phase spacing misses at 3.234 ps in runs C and D (4.446 ps in run A on offsets
-drawn in deck order, and 2.58 ps on the ring before the change, note 1.30). The buffers sized for phase spacing take 8.9 mW of the 17.6 mW
-core power. The oscillator term of the jitter is 2.18 ps at tt and 2.73 ps
-at ss against the 1.2 ps that the plan gave it, and the row holds with
-1.08 ps of margin at ss (note 1.22). The pump's term fell from 0.44 to
-0.16 ps at tt with the long gates of the sized pump (note 1.105). signoff/pending lists every open row with its
-figures.
+below mid-window (note 1.27). Above the swing floor a lift pair in vco_bias
+weakens the fixed-bias loads as vctl rises, so the tuning gain keeps one
+sign from the pump's lower limit to its upper limit at every corner and at
+both crossings (note 1.109). 24 fF of each node's fixed ring capacitor moved
+to the band capacitors, so band 0 reaches 5.26 GHz at ss and -40 °C with
+band 7 unchanged (note 1.111). That put the N = 18 lock point at ss in band
+1 at 0.357 V, lower in the window, and phase spacing now meets its row at
+2.850 ps with each seed in the band that the search would keep for it. The
+buffers take 8.95 mW of the 16.53 mW core power. The oscillator term of the
+jitter is 2.60 ps at tt and 2.87 ps at ff against the 1.2 ps that the plan
+gave it, and the row holds with 1.02 ps of margin at ff (note 1.22).
+signoff/pending lists every open row with its figures.
 
 ### 2.1 Crossings
 
@@ -335,6 +333,28 @@ ps at 0.15 fF, a rise of 6.3, 7.5 and 5.2% (reset bench, `signoff sim` on
 the sized pump the pfdcp bench at 0.30 fF reads 4.361 ps at ss and 7.515
 ps at ss and -40 °C (note 1.106), against 3.782 and 7.582 ps at 0.15 fF in
 run E.
+
+### 2.5 Ring at the crossings
+
+The vco bench also runs in CI at the slow and cold crossing (ss, -40 °C)
+and at the fast, hot, low-supply crossing (ff, 125 °C, 0.665 V), whose
+project rows hold the tuning sign and the range there. The table below
+gives run H.
+
+| Figure | ss, -40 °C | ff, 125 °C, 0.665 V | Limit |
+|--------|-----------:|--------------------:|-------|
+| Highest band at the window's fast end (GHz) | 5.263 | 11.68 | at least 4.95 and 4.5 |
+| Lowest band at the window's slow end (GHz) | 1.091 | 2.191 | at most 3.0 |
+| Least overlap of adjacent bands (%) | 46.42 | 73.68 | at least 10 |
+| Ring at the pump's lower limit (GHz) | 9.636 | 17.31 | at most 24 |
+| Least tuning gain above the window, bands 0 and 7 (GHz/V) | 1.052 | 2.502 | at least 0.5 |
+| Least tuning gain below the window, bands 0 and 7 (GHz/V) | 9.701 | 14.05 | at least 0.5 |
+| Replica within 10 mV of vctl (V) | 0.189 to 0.536 | 0.239 to 0.476 | |
+
+At ss and -40 °C the phases bench still stops, because two of its five
+mismatch seeds run 11 and 21% slow in band 0 (failures notes 1.107 and
+1.111, pending ring_seed_range). The model bench was not run at the
+crossings in CI.
 
 ## 3. Running it
 
