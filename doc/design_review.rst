@@ -370,7 +370,7 @@ M4, M7, W6 and W9 belong to later parts of the work and are listed as open.
        band by the logic's rule.
      - Partly closed. The phases bench takes each seed's band by the
        search's rule (note 1.111), and phase_spacing reads 2.850 ps at ss in
-       run H, the local CI run of 25 December on 8e53b36, with the margin
+       run I, the local CI run of 25 December on 53a573a, with the margin
        that the band 0 change of note 1.111 gave it. The one bias for the
        eight buffers is not built.
    * - M4

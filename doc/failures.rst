@@ -4021,3 +4021,42 @@ the seed from there (loopparts::seed_band, with unit tests). On 5d2e0ae it read
 lock points from 0.3590 to 0.3951 V (452 CPU-seconds). The duty bench at ss
 on 525ec03 read 51.3%, 27 disagreeing decisions and 1.141 ps of spacing at
 the trimmed codes, against 51.47%, 29 and 1.110 ps in run E.
+
+1.112 vco bench over its share of the CI time
+---------------------------------------------
+
+The tuning sign of note 1.109 and the crossing rows of note 1.111 took the
+vco bench from 16.0 CPU-minutes at three corners in run E to 52.6 at five
+conditions in run H (the local CI run of 25 December on 8e53b36), and the
+whole check to 243.2 CPU-minutes and 42.9 minutes of wall time. At tt the
+bench's decks ran 60,000 time points against about 33,000: the ladder
+above the window about 15,000, the three bottom ramp decks about 13,000
+(each with the 5 ns settling of the reach deck), and band 7 at mid-window
+1,600. The frequency guess, still the fit of 24 December, read 19% high
+at the ladder's top at ss and -40 °C, so four points ran twice there (vco
+bench on 2757e7a).
+
+The cuts below were read in the vco bench at tt and at ss and -40 °C
+(`signoff sim` on the cut, at a load near 16, 520 and 580 CPU-seconds):
+
+- The ladder lost its point at vdd - 0.10 V, keeping vdd - 0.20, 0.15, 0.07
+  and 0.05 V, so the closing pair is unchanged.
+- Band 7's bottom pair runs in one deck, 0.12 V then 0.10 V, the second
+  level read 1.5 ns after its 20 mV step.
+- Band 0's bottom deck steps at up to 2 ps where the ring is below about
+  16 GHz.
+- The guess falls by exp(-1.5 (vctl - vdd + 0.20)) above vdd - 0.20 V, so no
+  ladder point ran twice.
+
+Run I, the local CI run on 53a573a, took 40.6 CPU-minutes for the five vco
+runs and 211.8 for the whole check, with 34.8 minutes of wall time. Its
+range figures equal run H's within 0.2%. The least gain below the window
+moved from 15.39 to 16.85 GHz/V at ff and from 11.38 to 11.49 at tt,
+because band 7's two bottom levels now share one deck, whose second level
+starts from the first's settled bias.
+
+Private decks at ss and -40 °C showed that the ramp decks do not settle
+fully in 5 ns: band 0 at 0.12 V still fell by 1.1% from 5 to 6 ns, and
+band 7 by 0.04%. A start at 0.22 V read within 0.3% of the 0.30 V start's
+5 ns figure after 3 ns, which is the next cut named on the pending list;
+its operating point was not tried at the other conditions.

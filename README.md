@@ -44,8 +44,8 @@ specification's.
 
 The table below gives each figure at the three corners (tt 0.70 V 25 °C, ss
 0.665 V 125 °C, ff 0.735 V -40 °C). An empty cell is a figure not measured
-at that corner. Run H is the local CI run of 25 December on a clean clone
-of 8e53b36 (section 3.1), which ran every row's bench at every corner it
+at that corner. Run I is the local CI run of 25 December on a clean clone
+of 53a573a (section 3.1), which ran every row's bench at every corner it
 binds, with the fixed-load lift of failures note 1.109, the band
 capacitors of note 1.111 and each phases seed in its own band. The hold
 figures come from an earlier hold bench run, since no row reads that
@@ -53,55 +53,55 @@ bench. Section 2.5 gives the ring at the two crossings that CI also runs.
 
 | Figure | tt | ss | ff | Limit | Bench | Run |
 |--------|----|----|----|-------|-------|-----|
-| Lowest band at the window's slow end (GHz) | 1.420 | 1.084 | 2.261 | at most 3.0 | vco | H |
-| Highest band at the window's fast end (GHz) | 8.607 | 6.156 | 13.27 | at least 4.5 | vco | H |
-| Least overlap of adjacent bands (%) | 74.11 | 70.02 | 75.45 | at least 10 | vco | H |
-| Band 7 at the window's middle (GHz) | 2.005 | 1.563 | 2.913 | at most 3.0 at ff (project row) | vco | H |
-| Least tuning gain, vdd - 0.20 V to the pump's upper limit, bands 0 and 7 (GHz/V) | 1.151 | 1.340 | 1.569 | at least 0.5 (project row) | vco | H |
-| Least tuning gain, pump's lower limit to 0.30 V, bands 0 and 7 (GHz/V) | 11.38 | 6.673 | 15.39 | at least 0.5 (project row) | vco | H |
-| Kvco at the lock points, N = 12, 14, 16, 18 (GHz/V) | 7.69, 8.85, 12.21, 12.83 | 7.91, 9.32, 10.87, 11.30 | 5.56, 9.78, 11.99, 12.76 | | model | H |
-| Bands of the lock points, N = 12, 14, 16, 18 | 4, 3, 3, 2 | 3, 2, 1, 1 | 7, 6, 5, 4 | | model | H |
-| Pump current at codes 10 and 11 (uA) | 48.86, 53.70 | 41.56, 45.64 | 64.01, 70.36 | | model | H |
-| Ring at the pump's lower limit, divided exactly by 18 (GHz) | 13.49, yes | 9.019, yes | 20.72, yes | at most 24 (project row) | vco | H |
-| Ring at the pump's upper limit (GHz) | 1.129 | 0.7885 | 1.870 | | vco | H |
-| Replica regulation error, 0.10 V to vdd - 0.05 V (mV) | 115.5 | 123.6 | 114.6 | | vco | H |
-| Replica within 10 mV of vctl (V) | 0.220 to 0.530 | 0.239 to 0.486 | 0.219 to 0.566 | | vco | H |
-| Loop bandwidth, least and most over N (MHz) | 5.37, 6.62 | 5.65, 5.90 | 4.30, 7.00 | 2.5 to 8 | model | H |
-| Phase margin, worst over N (deg) | 70.8 | 71.2 | 65.9 | at least 55 | model | H |
-| Jitter at 4.5 GHz, 10 kHz to 100 MHz, estimate (ps) | 2.80 | 2.61 | 2.98 | at most 4 | model | H |
-| Oscillator, resistor, pump shares, estimate (ps) | 2.60, 1.04, 0.15 | 2.29, 1.23, 0.17 | 2.87, 0.79, 0.13 | | model | H |
-| Free-running L(1 MHz) at 4.5 GHz, estimate (dBc/Hz) | -78.4 | -80.8 | -77.5 | | model | H |
-| Lock time from start-up, worst over N (us) | 1.64 | 1.97 | 1.41 | at most 3 | model | H |
-| Reference spur (dBc) | -77.6 | -77.3 | -76.4 | at most -35 (stretch) | model | H |
-| Phase error held, settling run (ps) | 0.775 | 2.374 | 1.261 | at most 15 | loop | H |
-| Output cycles over 10 reference cycles less 10 N | 0 | 0 | 0 | 0 | loop | H |
-| Model against the loop's step responses (%) | 2.79 | 5.16 | 3.55 | at most 20 | loop | H |
-| Kvco at N = 18 in the loop bench's fit (GHz/V) | 12.83 | 11.31 | 12.72 | | loop | H |
-| Phase spacing at 4.5 GHz before trim, worst of five seeds (ps) | | 2.850 | | at most 3 | phases | H |
-| Spacing at the ring nodes, worst of five seeds (ps) | | 0.892 | | | phases | H |
-| Static phase error, worst of five seeds at three window points (ps) | | 3.782 | | at most 15 | pfdcp | H |
-| Static phase error at ss and -40 °C, worst of five seeds at three window points (ps) | | 7.582 | | at most 15 (project row) | pfdcp | H |
-| Lock window threshold, div late and early (ps) | 50.5, 62.5 | 62.5, 79.5 | 42.5, 52.5 | 30 to 100 (project rows) | detector | H |
-| Detector reset pulse at zero offset (ps) | 50.39 | 63.92 | 42.66 | at least 40 (project row) | reset | H |
-| Detector gain within 5 ps against 40 ps | 1.003 | 0.971 | 0.912 | | detector | H |
-| Core power in lock at 4.5 GHz, pll_ctrl not included (mW) | 16.53 | | | at most 20 | power | H |
-| Ring, buffers, d2s, dividers, pump, rest at 4.5 GHz (mW) | 7.35, 8.95, 0.049, 0.016, 0.136, 0.027 | | | | power | H |
-| Duty after trim, worst phase of five seeds (%) | 50.84 | 51.30 | 50.73 | 48 to 52 | duty | H |
-| Trim decisions against the crossing duty, five seeds | 14 | 27 | 10 | 0 (project row) | duty | H |
-| Spacing at the trimmed codes, worst of five seeds (ps) | 0.935 | 1.141 | 0.621 | at most 3 (project row) | duty | H |
-| Logic bench scenarios, failures | 19, 0 | | | at least 6, 0 | logic | H |
-| Outputs unknown after reset | 0 | | | 0 | logic | H |
-| Relock after a runaway past the turn, worse of the 1.0% and 2.6% rises (us) | 2.90 | | | at most 3 (project row) | logic | H |
-| Healthy acquisition, most cycles regained, worst over N (cycles) | 0.595 | 0.741 | 0.582 | at most 2 (project row) | model | H |
-| pll_ctrl route violations after the stock flow (no process corner) | 0 | | | 0 | flow | H |
-| pll_ctrl setup and hold slack, worse of the slow and fast Liberty corners, 5% derate (ps) | 81.9, 13.8 | | | at least 0 | flow | H |
+| Lowest band at the window's slow end (GHz) | 1.420 | 1.084 | 2.261 | at most 3.0 | vco | I |
+| Highest band at the window's fast end (GHz) | 8.607 | 6.156 | 13.27 | at least 4.5 | vco | I |
+| Least overlap of adjacent bands (%) | 74.11 | 70.02 | 75.44 | at least 10 | vco | I |
+| Band 7 at the window's middle (GHz) | 2.005 | 1.563 | 2.913 | at most 3.0 at ff (project row) | vco | I |
+| Least tuning gain, vdd - 0.20 V to the pump's upper limit, bands 0 and 7 (GHz/V) | 1.153 | 1.344 | 1.566 | at least 0.5 (project row) | vco | I |
+| Least tuning gain, pump's lower limit to 0.30 V, bands 0 and 7 (GHz/V) | 11.49 | 6.673 | 16.85 | at least 0.5 (project row) | vco | I |
+| Kvco at the lock points, N = 12, 14, 16, 18 (GHz/V) | 7.69, 8.85, 12.21, 12.83 | 7.91, 9.32, 10.87, 11.30 | 5.56, 9.78, 11.99, 12.76 | | model | I |
+| Bands of the lock points, N = 12, 14, 16, 18 | 4, 3, 3, 2 | 3, 2, 1, 1 | 7, 6, 5, 4 | | model | I |
+| Pump current at codes 10 and 11 (uA) | 48.86, 53.70 | 41.56, 45.64 | 64.01, 70.36 | | model | I |
+| Ring at the pump's lower limit, divided exactly by 18 (GHz) | 13.49, yes | 9.019, yes | 20.72, yes | at most 24 (project row) | vco | I |
+| Ring at the pump's upper limit (GHz) | 1.129 | 0.7886 | 1.871 | | vco | I |
+| Replica regulation error, 0.10 V to vdd - 0.05 V (mV) | 115.5 | 123.6 | 114.6 | | vco | I |
+| Replica within 10 mV of vctl (V) | 0.220 to 0.530 | 0.239 to 0.486 | 0.219 to 0.566 | | vco | I |
+| Loop bandwidth, least and most over N (MHz) | 5.37, 6.62 | 5.65, 5.90 | 4.30, 7.00 | 2.5 to 8 | model | I |
+| Phase margin, worst over N (deg) | 70.8 | 71.2 | 65.9 | at least 55 | model | I |
+| Jitter at 4.5 GHz, 10 kHz to 100 MHz, estimate (ps) | 2.80 | 2.61 | 2.98 | at most 4 | model | I |
+| Oscillator, resistor, pump shares, estimate (ps) | 2.60, 1.04, 0.15 | 2.29, 1.23, 0.17 | 2.87, 0.79, 0.13 | | model | I |
+| Free-running L(1 MHz) at 4.5 GHz, estimate (dBc/Hz) | -78.4 | -80.8 | -77.5 | | model | I |
+| Lock time from start-up, worst over N (us) | 1.64 | 1.97 | 1.41 | at most 3 | model | I |
+| Reference spur (dBc) | -77.6 | -77.3 | -76.4 | at most -35 (stretch) | model | I |
+| Phase error held, settling run (ps) | 0.775 | 2.374 | 1.261 | at most 15 | loop | I |
+| Output cycles over 10 reference cycles less 10 N | 0 | 0 | 0 | 0 | loop | I |
+| Model against the loop's step responses (%) | 2.79 | 5.16 | 3.55 | at most 20 | loop | I |
+| Kvco at N = 18 in the loop bench's fit (GHz/V) | 12.83 | 11.31 | 12.72 | | loop | I |
+| Phase spacing at 4.5 GHz before trim, worst of five seeds (ps) | | 2.850 | | at most 3 | phases | I |
+| Spacing at the ring nodes, worst of five seeds (ps) | | 0.892 | | | phases | I |
+| Static phase error, worst of five seeds at three window points (ps) | | 3.782 | | at most 15 | pfdcp | I |
+| Static phase error at ss and -40 °C, worst of five seeds at three window points (ps) | | 7.582 | | at most 15 (project row) | pfdcp | I |
+| Lock window threshold, div late and early (ps) | 50.5, 62.5 | 62.5, 79.5 | 42.5, 52.5 | 30 to 100 (project rows) | detector | I |
+| Detector reset pulse at zero offset (ps) | 50.39 | 63.92 | 42.66 | at least 40 (project row) | reset | I |
+| Detector gain within 5 ps against 40 ps | 1.003 | 0.971 | 0.912 | | detector | I |
+| Core power in lock at 4.5 GHz, pll_ctrl not included (mW) | 16.53 | | | at most 20 | power | I |
+| Ring, buffers, d2s, dividers, pump, rest at 4.5 GHz (mW) | 7.35, 8.95, 0.049, 0.016, 0.136, 0.027 | | | | power | I |
+| Duty after trim, worst phase of five seeds (%) | 50.84 | 51.30 | 50.73 | 48 to 52 | duty | I |
+| Trim decisions against the crossing duty, five seeds | 14 | 27 | 10 | 0 (project row) | duty | I |
+| Spacing at the trimmed codes, worst of five seeds (ps) | 0.935 | 1.141 | 0.621 | at most 3 (project row) | duty | I |
+| Logic bench scenarios, failures | 19, 0 | | | at least 6, 0 | logic | I |
+| Outputs unknown after reset | 0 | | | 0 | logic | I |
+| Relock after a runaway past the turn, worse of the 1.0% and 2.6% rises (us) | 2.90 | | | at most 3 (project row) | logic | I |
+| Healthy acquisition, most cycles regained, worst over N (cycles) | 0.595 | 0.741 | 0.582 | at most 2 (project row) | model | I |
+| pll_ctrl route violations after the stock flow (no process corner) | 0 | | | 0 | flow | I |
+| pll_ctrl setup and hold slack, worse of the slow and fast Liberty corners, 5% derate (ps) | 81.9, 13.8 | | | at least 0 | flow | I |
 | Hold settling from power-up (ns) | | 15.3 | | | hold | earlier hold bench run |
 | Hold leakage into vctl (nA) | | 4.65 | | | hold | earlier hold bench run |
 
 The reset_pulse row reads the reset bench, one nominal deck, so that the
 pfd_reset_delay fault reruns only that deck (note 1.76). Kvco at N = 18 from
 the model bench and from the loop bench's fit agree within 0.3% at every
-corner (12.83 and 12.83, 11.30 and 11.31, 12.76 and 12.72 GHz/V in run H),
+corner (12.83 and 12.83, 11.30 and 11.31, 12.76 and 12.72 GHz/V in run I),
 since both take it from the shared lock-point procedure. The settling run
 steps at up to 10 ps with a tighter charge tolerance (note 1.47) and
 trtol = 1 at every corner, since a ceiling alone of 4 to 10 ps stopped on
@@ -123,7 +123,7 @@ both crossings (note 1.109). 24 fF of each node's fixed ring capacitor moved
 to the band capacitors, so band 0 reaches 5.26 GHz at ss and -40 °C with
 band 7 unchanged (note 1.111). That put the N = 18 lock point at ss in band
 1 at 0.357 V, lower in the window, and phase spacing now meets its row at
-2.850 ps with each seed in the band that the search would keep for it. The
+2.850 ps in run I with each seed in the band that the search would keep for it. The
 buffers take 8.95 mW of the 16.53 mW core power. The oscillator term of the
 jitter is 2.60 ps at tt and 2.87 ps at ff against the 1.2 ps that the plan
 gave it, and the row holds with 1.02 ps of margin at ff (note 1.22).
@@ -339,15 +339,15 @@ run E.
 The vco bench also runs in CI at the slow and cold crossing (ss, -40 °C)
 and at the fast, hot, low-supply crossing (ff, 125 °C, 0.665 V), whose
 project rows hold the tuning sign and the range there. The table below
-gives run H.
+gives run I.
 
 | Figure | ss, -40 °C | ff, 125 °C, 0.665 V | Limit |
 |--------|-----------:|--------------------:|-------|
 | Highest band at the window's fast end (GHz) | 5.263 | 11.68 | at least 4.95 and 4.5 |
 | Lowest band at the window's slow end (GHz) | 1.091 | 2.191 | at most 3.0 |
-| Least overlap of adjacent bands (%) | 46.42 | 73.68 | at least 10 |
+| Least overlap of adjacent bands (%) | 46.42 | 73.66 | at least 10 |
 | Ring at the pump's lower limit (GHz) | 9.636 | 17.31 | at most 24 |
-| Least tuning gain above the window, bands 0 and 7 (GHz/V) | 1.052 | 2.502 | at least 0.5 |
+| Least tuning gain above the window, bands 0 and 7 (GHz/V) | 1.042 | 2.496 | at least 0.5 |
 | Least tuning gain below the window, bands 0 and 7 (GHz/V) | 9.701 | 14.05 | at least 0.5 |
 | Replica within 10 mV of vctl (V) | 0.189 to 0.536 | 0.239 to 0.476 | |
 
@@ -375,74 +375,74 @@ Every bench runs under `scripts/timed`, which prints its CPU and wall time
 as the figures bench_cpu_s and bench_wall_s (from `/usr/bin/time`, every
 ngspice run the bench waited for included), and `.ci/run` prints the same
 for the whole check. The table below gives each bench and fault run of run
-E, the local CI run of 25 December on a clean clone of d8ae101 with the
-shared lock beside it, eight cores and HOME unset, beside run D, the local
-CI run of 25 December on 8433880. CPU is user plus system time. The bench
-runs share the eight cores, and wall times overlap.
+I, the local CI run of 25 December on a clean clone of 53a573a with the
+shared lock beside it, eight cores and HOME unset, beside run H, the local
+CI run of 8e53b36 (the same netlists, before the vco bench's cuts of note
+1.112), and run E, the local CI run of d8ae101 before the ring changes.
+CPU is user plus system time. The bench runs share the eight cores, and
+wall times overlap.
 
-| Bench | Corner | Run D CPU (min) | Run E CPU (min) | Run E wall (min) |
-|-------|--------|----------------:|----------------:|-----------------:|
-| loop | tt | 29.5 | 27.6 | 26.6 |
-| loop | ss | 25.5 | 24.6 | 24.8 |
-| loop | ff | 32.3 | 30.3 | 28.8 |
-| duty | tt | 9.4 | 8.9 | 7.6 |
-| duty | ss | 7.5 | 7.0 | 5.9 |
-| duty | ff | 10.6 | 10.0 | 8.7 |
-| model | tt | 5.7 | 5.3 | 6.4 |
-| model | ss | 5.8 | 5.8 | 8.0 |
-| model | ff | 8.2 | 8.0 | 10.8 |
-| phases | ss | 6.4 | 6.5 | 7.3 |
-| vco | tt | 5.7 | 5.8 | 5.0 |
-| vco | ss | 5.2 | 5.5 | 3.9 |
-| vco | ff | 4.8 | 4.7 | 3.8 |
-| pfdcp | ss | 6.4 | 1.8 | 2.9 |
-| pfdcp | ss, -40 °C | | 1.5 | 1.8 |
-| power | tt | 9.7 | 9.2 | 10.6 |
-| detector | tt | 1.5 | 0.6 | 0.7 |
-| detector | ss | 1.8 | 0.7 | 0.8 |
-| detector | ff | 1.2 | 0.6 | 0.6 |
-| reset | tt, ss, ff | 0.1 each | 0.2 each | 0.2 to 0.3 each |
-| logic | — | 0.8 | 0.8 | 1.5 |
-| flow | — | 7.5 | 6.9 | 7.7 |
-| fault cp_leg_quarter, model | tt | 5.0 | 5.3 | 3.8 |
-| fault pfd_reset_delay, reset | tt, ss, ff | 0.3 | 0.5 | 0.2 each |
-| fault band_search_sign, logic | — | 0.5 | 0.5 | 0.5 |
-| fault flow_period_ns, flow | — | 7.1 | 7.2 | 4.7 |
-| Benches | | 185.6 | 172.6 | 28.8 |
-| Faults | | 12.9 | 13.5 | 4.7 |
-| Whole `.ci/run` | | 199.8 | 187.2 | 33.8 |
+| Bench | Corner | Run E CPU (min) | Run H CPU (min) | Run I CPU (min) | Run I wall (min) |
+|-------|--------|----------------:|----------------:|----------------:|-----------------:|
+| loop | tt | 27.6 | 28.7 | 25.3 | 26.6 |
+| loop | ss | 24.6 | 25.8 | 23.2 | 25.5 |
+| loop | ff | 30.3 | 32.6 | 29.1 | 29.7 |
+| duty | tt | 8.9 | 10.6 | 10.0 | 8.8 |
+| duty | ss | 7.0 | 9.0 | 8.7 | 7.2 |
+| duty | ff | 10.0 | 12.2 | 11.3 | 9.8 |
+| model | tt | 5.3 | 6.4 | 6.1 | 7.6 |
+| model | ss | 5.8 | 6.5 | 5.9 | 8.6 |
+| model | ff | 8.0 | 9.3 | 8.6 | 12.7 |
+| phases | ss | 6.5 | 9.8 | 8.3 | 9.3 |
+| vco | tt | 5.8 | 10.9 | 8.9 | 6.3 |
+| vco | ss | 5.5 | 11.4 | 9.7 | 8.1 |
+| vco | ff | 4.7 | 10.6 | 7.5 | 5.3 |
+| vco | ss, -40 °C | | 11.5 | 8.6 | 5.4 |
+| vco | ff, 125 °C, 0.665 V | | 8.2 | 5.9 | 3.3 |
+| pfdcp | ss | 1.8 | 1.9 | 1.6 | 2.5 |
+| pfdcp | ss, -40 °C | 1.5 | 2.0 | 1.6 | 2.2 |
+| power | tt | 9.2 | 8.0 | 6.5 | 8.5 |
+| detector | tt | 0.6 | 0.7 | 0.6 | 0.9 |
+| detector | ss | 0.7 | 0.9 | 0.6 | 0.7 |
+| detector | ff | 0.6 | 0.7 | 0.5 | 0.4 |
+| reset | tt, ss, ff | 0.2 each | 0.2 each | 0.1 to 0.2 each | 0.2 to 0.3 each |
+| logic | — | 0.8 | 0.9 | 0.7 | 1.4 |
+| flow | — | 6.9 | 8.5 | 7.8 | 8.7 |
+| fault cp_leg_quarter, model | tt | 5.3 | 5.4 | 5.0 | 3.7 |
+| fault pfd_reset_delay, reset | tt, ss, ff | 0.5 | 0.5 | 0.6 | 0.2 each |
+| fault band_search_sign, logic | — | 0.5 | 0.5 | 0.5 | 0.6 |
+| fault flow_period_ns, flow | — | 7.2 | 7.8 | 7.0 | 4.7 |
+| Benches | | 172.6 | 227.7 | 197.5 | 29.7 |
+| Faults | | 13.5 | 14.2 | 13.1 | 4.7 |
+| Whole `.ci/run` | | 187.2 | 243.2 | 211.8 | 34.8 |
 
-Run E took 187.2 CPU-minutes and 33.8 minutes of wall time (`ci: cpu
-11138.88 s user, 92.81 s system, 2030.59 s wall`), within the 200
-CPU-minutes that the check aims at, with the cold pfdcp row added. The
-pfdcp and detector decks step at 3 ps only around the clock edges and read
-their charge from a probe capacitor (notes 1.97 and 1.98), which took the
-pfdcp bench at ss from 6.4 to 1.8 CPU-minutes, so the cold run costs less
-than the cut. Each pfdcp, detector and reset deck now pays a start from
-the nominal circuit's operating point (note 1.94), about 6 CPU-seconds a
-bench. The critical path is the loop bench at ff (28.8 minutes), which
-waits on its settling run and then its whole-core run of ten reference
-cycles. No settling run went twice. Run F, a second local CI run on a
-clean clone of 32b4e4d (the same netlists, this README's earlier wording
-and one bench proc merged, commit 4f8de0d), gave every row the same figure
-and took 188.7 CPU-minutes and 32.8 minutes of wall time (`ci: cpu
-11228.99 s user, 92.54 s system, 1966.52 s wall`). Run G, a third on
-a02b563 with the same netlists, took 206.0 CPU-minutes and 36.4 minutes
-(benches 190.0 against 172.6 in run E, over the aim of 200). Its rows read
-as in run E, and it failed because a reworded schematic note in that
-commit kept the pfd_reset_delay fault's patch from applying. That note
-is back as in run E.
+Run I took 211.8 CPU-minutes and 34.8 minutes of wall time (`ci: cpu
+12604.62 s user, 103.10 s system, 2087.97 s wall`), over the 200
+CPU-minutes that the check aims at, so ci_cpu_minutes stands on the pending
+list with its next cut. The vco bench now runs at five conditions instead
+of three, each with a ladder of tuning points above the window, two ramp
+decks below it and band 7 at mid-window (notes 1.109 and 1.112), which
+took its share from 16.0 to 40.6 CPU-minutes. The loop, ripple and
+whole-core decks start from their own operating point (note 1.110), about
+50 CPU-seconds less for each whole-core bench. Run H, on the same netlists
+before the vco bench's cuts of note 1.112, took 243.2 CPU-minutes and 42.9
+minutes (`ci: cpu 14471.98 s user, 118.95 s system, 2572.40 s wall`) and
+failed only because the phase_spacing row, met at 2.850 ps, was still
+listed as pending. Every row figure of run I equals run H's, except the
+vco bench's, which moved by at most 0.2% in range and overlap and by up
+to 18% in the tuning gains below the window, since those pairs are now
+read from one deck. The critical path is the loop bench at ff (29.7
+minutes).
 
 A bench's CPU time grows with the load on the machine. The loop bench took
 20.1, 16.9 and 21.2 CPU-minutes at tt, ss and ff in `signoff sim` runs at
-a load of 1 to 4 (note 1.86), against 27.6, 24.6 and 30.3 in run E. A local
-CI run of 3baf477 (the reset delay alone, before the pump's sizing) made
-while other benches ran beside it took 224.1 CPU-minutes and 51.0 minutes
-of wall time, which shows how far load alone moves the figure. No run of
-the check pinned to two cores was made. At 187.2 CPU-minutes it would need
-about 94 minutes of wall time on two cores if the two were kept busy, and
-the loop bench at ff alone is a serial chain of about 21 CPU-minutes, so it
-is not known whether a two-core CI machine stays within its 120 minutes.
+a load of 1 to 4 (note 1.86), against 25.3, 23.2 and 29.1 in run I, and
+runs E, F and G on the same netlists took 187.2 to 206.0 CPU-minutes. No
+run of the check pinned to two cores was made. At 211.8 CPU-minutes it
+would need about 106 minutes of wall time on two cores if the two were
+kept busy, and the loop bench at ff alone is a serial chain of about 21
+CPU-minutes, so it is not known whether a two-core CI machine stays within
+its 120 minutes.
 
 The cuts, each with its runs, are in failures notes 1.71 to 1.76 (run C)
 and 1.86 to 1.93 (run D), and 1.97 and 1.98 (run E). Since run C the whole core pays one operating
