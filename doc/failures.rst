@@ -4060,3 +4060,44 @@ fully in 5 ns: band 0 at 0.12 V still fell by 1.1% from 5 to 6 ns, and
 band 7 by 0.04%. A start at 0.22 V read within 0.3% of the 0.30 V start's
 5 ns figure after 3 ns, which is the next cut named on the pending list;
 its operating point was not tried at the other conditions.
+
+The model bench was run at the crossings on 4a37f5f, whose netlists equal
+run I's (`signoff sim`, schematic, six runs side by side, model figures
+with the oscillator and resistor terms estimated). The table below gives
+each ratio's lock point as band, vctl (V) and Kvco (GHz/V), N = 12 to 18,
+with the bandwidth and the jitter. Run I gives tt, ss and ff.
+
+====================  =====================  =====================  =====================  =====================  ===========  ========
+Condition             N = 12                 N = 14                 N = 16                 N = 18                 Bandwidth    Jitter
+                                                                                                                  (MHz)        (ps)
+====================  =====================  =====================  =====================  =====================  ===========  ========
+tt (run I)            4, 0.4063, 7.69        3, 0.4129, 8.85        3, 0.3649, 12.21       2, 0.3839, 12.83       5.37-6.62    2.80
+ss (run I)            3, 0.3664, 7.91        2, 0.3749, 9.32        1, 0.4021, 10.87       1, 0.3565, 11.30       5.65-5.90    2.61
+ff (run I)            7, 0.4259, 5.56        6, 0.4051, 9.78        5, 0.4001, 11.99       4, 0.4035, 12.76       4.30-7.00    2.98
+ss, -40 °C            2, 0.3386, 7.49        1, 0.3762, 4.06        1, 0.3158, 13.93       0, 0.3585, 5.57        2.25-6.48    6.97
+ff, 125 °C, 0.665 V   7, 0.4316, 9.09        7, 0.3766, 9.35        5, 0.4065, 11.35       5, 0.3633, 11.98       5.99-6.76    2.37
+ff, R and C at 1.2    3, 0.4205, 11.69       2, 0.4279, 11.92       2, 0.3972, 19.33       1, 0.4207, 17.32       7.68-10.71   2.75
+ff, R 1.2, C 0.8      5, 0.4210, 11.65       4, 0.4148, 14.67       3, 0.4230, 14.83       2, 0.4388, 12.05       6.76-9.52    4.06
+ss, R and C at 0.8    6, 0.3779, 6.96        5, 0.3622, 7.92        4, 0.3595, 9.11        3, 0.3785, 10.81       4.69-5.41    2.92
+tt, R and C at 1.2    3, 0.3870, 9.72        2, 0.3952, 10.95       1, 0.4238, 10.82       1, 0.3840, 14.56       5.77-7.52    2.63
+====================  =====================  =====================  =====================  =====================  ===========  ========
+
+The gain at the lock points spans 4.06 to 19.33 GHz/V, against 3.9 to 21.1
+before (review finding C11). Three crossings miss rows of the
+specification in the model. At ff with the passives at 1.2, and at ff with
+R at 1.2 and C at 0.8, the bandwidth reads 10.71 and 9.52 MHz against 8, as
+C11 found before these changes (11.4 and 9.94 MHz), and the second reads
+4.06 ps of jitter. At ss and -40 °C the bandwidth reads 2.25 MHz against
+2.5 at N = 14 and the jitter 6.97 ps, with the oscillator term 6.94 ps and
+L(1 MHz) -73.6 dBc/Hz free-running, against 2.52 ps before these changes
+(C10). There the lock points moved from the window's bottom up into the
+part of the cold curve that is nearly flat above 0.35 V (note 1.107: 3.97
+GHz at 0.35 V and 3.79 GHz at 0.40 V), where the swing is small and Kvco
+is 4 to 6 GHz/V. The lift of note 1.109 acts only from about vdd - 0.22 V.
+These misses stand on the pending list (model_crossings).
+
+The same vco bench at doubled wire loads (cwire 0.30 fF, `signoff sim` on
+4a37f5f) read the least gain above the window at 1.041, 1.58 and 2.493
+GHz/V at ss and -40 °C, ff and ff at 125 °C and 0.665 V, band 0 at the
+window's fast end at 5.261 GHz at ss and -40 °C, and band 7 at mid-window
+at 2.91 GHz at ff, within 0.2% of 0.15 fF.
