@@ -353,8 +353,12 @@ gives run I.
 
 At ss and -40 °C the phases bench still stops, because two of its five
 mismatch seeds run 11 and 21% slow in band 0 (failures notes 1.107 and
-1.111, pending ring_seed_range). The model bench was not run at the
-crossings in CI.
+1.111, pending ring_seed_range). The model bench does not run at the
+crossings in CI. `signoff sim` runs of it there (failures note 1.111)
+meet every model row at ff, 125 °C and 0.665 V, but read 2.25 MHz and
+6.97 ps of jitter at ss and -40 °C, where the lock points lie on the nearly
+flat part of the cold curve, and 10.71 and 9.52 MHz at ff with the
+resistors at 1.2 (pending model_crossings).
 
 ## 3. Running it
 
