@@ -3650,7 +3650,7 @@ the solver is the decks' time step, not the circuit: a step that crosses a
 fast switching sends Newton away, the kit's OSDI model turns the iterate
 into nan, and ngspice retries every smaller step from that nan.
 
-Runs, on private decks under /tmp/enable (ngspice 45, schematic netlists):
+The runs below used private decks (ngspice 45, schematic netlists).
 
 - The bias block with its two diode loads at tt, en rising in 1 ns at
   100 ns, stopped at 100.3 ns on "trouble with node xbias.enb", as in note
