@@ -436,7 +436,10 @@ listed as pending. Every row figure of run I equals run H's, except the
 vco bench's, which moved by at most 0.2% in range and overlap and by up
 to 18% in the tuning gains below the window, since those pairs are now
 read from one deck. The critical path is the loop bench at ff (29.7
-minutes).
+minutes). Run J, a second clean-clone run on aac12a5 (this README's
+earlier wording, the same netlists and benches), gave every row the same
+figure and took 216.3 CPU-minutes and 35.7 minutes of wall time (`ci: cpu
+12874.53 s user, 100.58 s system, 2139.99 s wall`).
 
 A bench's CPU time grows with the load on the machine. The loop bench took
 20.1, 16.9 and 21.2 CPU-minutes at tt, ss and ff in `signoff sim` runs at
