@@ -4044,7 +4044,7 @@ The cuts below were read in the vco bench at tt and at ss and -40 °C
 - Band 7's bottom pair runs in one deck, 0.12 V then 0.10 V, the second
   level read 1.5 ns after its 20 mV step.
 - Band 0's bottom deck steps at up to 2 ps where the ring is below about
-  16 GHz.
+  16 GHz (taken back in part, below).
 - The guess falls by exp(-1.5 (vctl - vdd + 0.20)) above vdd - 0.20 V, so no
   ladder point ran twice.
 
@@ -4054,6 +4054,19 @@ range figures equal run H's within 0.2%. The least gain below the window
 moved from 15.39 to 16.85 GHz/V at ff and from 11.38 to 11.49 at tt,
 because band 7's two bottom levels now share one deck, whose second level
 starts from the first's settled bias.
+
+A reading of the change after run I found that band 0's pair mixed two
+decks: 0.12 V from the bottom deck at 2 ps and 0.10 V from the reach deck
+at 1 ps with the divider chain. The coarser step reads the faster ring low
+by a fixed share, so band 0's gain below the window read 36.96 GHz/V at ff
+in run I against 31.36 in run H, where both decks ran at 1 ps. Band 0 now
+runs 0.12 V then 0.10 V in one deck at one step, as band 7 does, and the
+reach deck gives only the ring's top frequency and the divider's reach.
+`signoff sim` runs of that change read band 0's gain below the window at
+30.93 GHz/V at ff, 26.95 at ff, 125 °C and 0.665 V, 13.88 at ss and 18.77
+at ss and -40 °C, and every row figure as in run I, since band 7 sets the
+least gain everywhere (482.8 to 588.9 CPU-seconds a run, four runs side by
+side). The whole check was not run again after this change.
 
 Private decks at ss and -40 °C showed that the ramp decks do not settle
 fully in 5 ns: band 0 at 0.12 V still fell by 1.1% from 5 to 6 ns, and

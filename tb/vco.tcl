@@ -439,11 +439,12 @@ bench::main {
     set reach_deck [vco::write_reach reach0 $reach_stop $reach_step]
     vco::launch $reach_deck
 
-    # Tuning sign below the window: band 0 at 0.12 V beside the reach deck's
-    # 0.10 V, and band 7 at 0.12 V then 0.10 V in one deck, whose second
-    # step settles in well under the 1.5 ns given, being 20 mV
+    # Tuning sign below the window: bands 0 and 7 at 0.12 V then 0.10 V, each
+    # pair in one deck at one step, whose second level settles in well under
+    # the 1.5 ns given, being 20 mV. The reach deck's 0.10 V runs at another
+    # step and with the divider chain, so it is not paired with these.
     set bottom_decks [dict create]
-    foreach {band levels} {0 {0.12} 7 {0.12 0.10}} {
+    foreach {band levels} {0 {0.12 0.10} 7 {0.12 0.10}} {
         set windows {}
         set from $reach_start
         foreach level $levels {
@@ -512,7 +513,7 @@ bench::main {
     bench::figure divider_reach_ok $reach_ok %d
 
     # A bottom deck too short for its ring runs once more, twice as long
-    set bottom [dict create [list 0 0.10] $fastest]
+    set bottom [dict create]
     dict for {band entry} $bottom_decks {
         lassign $entry deck windows step
         vco::finish $deck
