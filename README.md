@@ -98,6 +98,11 @@ bench. Section 2.5 gives the ring at the two crossings that CI also runs.
 | Hold settling from power-up (ns) | | 15.3 | | | hold | earlier hold bench run |
 | Hold leakage into vctl (nA) | | 4.65 | | | hold | earlier hold bench run |
 
+Phase spacing is each phase's rising vdd/2 edge against the eighth-period
+grid aligned to the mean of the eight edges, with every phase driving the
+kit's INVx8 and 15 fF; at the ring nodes the edges are the rising zero
+crossings of the differential pairs. It is not taken from ph0.
+
 The reset_pulse row reads the reset bench, one nominal deck, so that the
 pfd_reset_delay fault reruns only that deck (note 1.76). Kvco at N = 18 from
 the model bench and from the loop bench's fit agree within 0.3% at every
